@@ -1,0 +1,58 @@
+"""The cells Udvolt builds: source, role, and logic function (for simulation)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS_DIR = ROOT / "cells"
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    role: str = "logic"                # logic, tap, fill
+    sites: int | None = None           # fixed width for tap and fill
+    inputs: tuple = ()
+    outputs: tuple = ()
+    function: Callable | None = None   # inputs dict -> outputs dict
+    kit_peer: str | None = None        # sky130_fd_sc_hd cell of the same drive
+    tags: tuple = field(default_factory=tuple)
+
+    @property
+    def cdl(self) -> Path:
+        return CELLS_DIR / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return CELLS_DIR / f"{self.name}.v"
+
+
+def _inv(v):
+    return {"Y": 1 - v["A"]}
+
+
+def _buf(v):
+    return {"X": v["A"]}
+
+
+CELLS: list[CellSpec] = (
+    [CellSpec(f"udvolt_inv_{d}", inputs=("A",), outputs=("Y",), function=_inv,
+              kit_peer=f"sky130_fd_sc_hd__inv_{d}") for d in (1, 2, 4)]
+    + [CellSpec(f"udvolt_buf_{d}", inputs=("A",), outputs=("X",), function=_buf,
+                kit_peer=f"sky130_fd_sc_hd__buf_{d}") for d in (1, 2, 4)]
+    + [CellSpec("udvolt_tiehi", outputs=("HI",), function=lambda v: {"HI": 1}),
+       CellSpec("udvolt_tielo", outputs=("LO",), function=lambda v: {"LO": 0}),
+       CellSpec("udvolt_tap", role="tap", sites=2)]
+    + [CellSpec(f"udvolt_fill_{n}", role="fill", sites=n) for n in (1, 2, 4)]
+)
+
+BY_NAME = {c.name: c for c in CELLS}
+
+
+def spec(name: str) -> CellSpec:
+    try:
+        return BY_NAME[name]
+    except KeyError:
+        raise KeyError(f"no cell {name}; known: {', '.join(BY_NAME)}") from None

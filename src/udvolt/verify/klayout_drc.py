@@ -1,0 +1,70 @@
+"""KLayout DRC with the kit's deck sky130A_mr.drc, all rule groups switched on.
+
+The deck leaves every rule group off unless it is asked for: FEOL, BEOL and
+OFFGRID are passed explicitly.  (SEAL is for seal rings and FLOATING_MET flags
+any metal without a via, which a lone standard cell always has; both stay off
+as in the kit's default sign-off.)
+"""
+from __future__ import annotations
+
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from udvolt.rules import klayout_deck_path
+from udvolt.verify._run import (ToolFailedError, ToolMissingError, check_input, find_tool,
+                                prepare_workdir, run_tool)
+from udvolt.verify.drc import DrcError, DrcResult
+
+
+def _strip_quotes(s: str) -> str:
+    s = s.strip()
+    return s[1:-1] if len(s) >= 2 and s[0] == s[-1] and s[0] in "'\"" else s
+
+
+def parse_lyrdb(path: Path, log: Path | None = None) -> list[DrcError]:
+    try:
+        root = ET.parse(path).getroot()
+    except (OSError, ET.ParseError) as exc:
+        raise ToolFailedError(f"cannot read KLayout report {path}: {exc}", log) from None
+    if root.tag != "report-database":
+        raise ToolFailedError(f"{path} is not a KLayout report database", log)
+    descr: dict[str, str] = {}
+    for cat in root.iter("category"):
+        name = cat.findtext("name")
+        if name is not None:
+            descr[_strip_quotes(name)] = cat.findtext("description") or ""
+    items = root.find("items")
+    if items is None:
+        raise ToolFailedError(f"{path} has no <items> section (report incomplete?)", log)
+    errors = []
+    for item in items.findall("item"):
+        rule = _strip_quotes(item.findtext("category") or "?")
+        cell = _strip_quotes(item.findtext("cell") or "")
+        values = "; ".join((v.text or "").strip() for v in item.iter("value"))
+        errors.append(DrcError(rule, descr.get(rule, rule), cell, values))
+    return errors
+
+
+def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    gds = check_input(gds, "GDS")
+    workdir = prepare_workdir(workdir)
+    klayout = find_tool("klayout")
+    deck = klayout_deck_path()
+    if not deck.is_file():
+        raise ToolMissingError(f"KLayout DRC deck {deck} is missing")
+    report = workdir / "klayout_drc.lyrdb"
+    report.unlink(missing_ok=True)
+    cmd = [klayout, "-b", "-r", str(deck),
+           "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true"]
+    run = run_tool(cmd, workdir, "klayout_drc.log")
+    if not report.is_file():
+        raise ToolFailedError("KLayout DRC wrote no report", run.log)
+    missing = [s for s in ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
+               if s not in run.output]
+    if missing:
+        raise ToolFailedError(f"KLayout DRC log lacks {', '.join(missing)}: rule groups did not run",
+                              run.log)
+    errors = parse_lyrdb(report, run.log)
+    return DrcResult(len(errors), dict(Counter(e.rule for e in errors)), run.log, errors, run.seconds)

@@ -1,0 +1,112 @@
+"""LVS: Magic extraction of the layout, Netgen comparison with the kit's setup.
+
+The kit setup (sky130A_setup.tcl) merges parallel devices (a transistor drawn as
+several fingers compares equal to one device of the summed W) and compares W/L
+with the kit's tolerances; none of that is altered here.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from udvolt.verify._run import (ToolFailedError, VerifyError, check_input, find_tool, kit_file,
+                                prepare_workdir, run_magic, run_tool)
+
+
+@dataclass
+class LvsResult:
+    match: bool      # netgen: "Circuits match uniquely", no property, pin or subcell errors
+    unique: bool     # netgen matched the topology uniquely (property errors aside)
+    report: Path     # netgen's comparison report
+    summary: str     # the final result and the lines that explain a failure
+    log: Path | None = None
+    seconds: float = 0.0
+
+
+def _subckt_names(text: str) -> list[str]:
+    return [m.group(1) for m in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)", text)]
+
+
+def extract_lvs(gds: Path, top: str, workdir: Path) -> Path:
+    """Extract ``top`` from ``gds`` for LVS; returns ``workdir/<top>.lvs.spice``."""
+    gds = check_input(gds, "GDS")
+    workdir = prepare_workdir(workdir)
+    out = workdir / f"{top}.lvs.spice"
+    out.unlink(missing_ok=True)
+    run = run_magic("extract_lvs.tcl", {"gds": gds, "top": top, "out": out}, workdir, "magic_extract_lvs")
+    if not out.is_file() or top not in _subckt_names(out.read_text()):
+        raise ToolFailedError(f"Magic extraction gave no .subckt {top} in {out}", run.log)
+    return out
+
+
+_CDL_COMMENT = re.compile(r"(?<=\s)\$.*$")
+
+
+def clean_cdl(text: str) -> str:
+    """Drop CDL in-line comments: everything from a ``$`` that starts a word.
+
+    Netgen would otherwise read ``$domain=VDDH`` as a device property and report
+    a property mismatch.  A ``$`` inside a name (``net$1``) is kept."""
+    out = []
+    for line in text.splitlines():
+        if not line.lstrip().startswith("*"):
+            line = _CDL_COMMENT.sub("", line).rstrip()
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# Anything of these anywhere in the report fails the comparison.
+_FAIL_MARKS = ("Netlists do not match", "Property errors were found", "failed pin matching",
+               "**Mismatch**", "(no matching pin)", "(no matching net)", "has no matching property",
+               "do not match", "Top level cell failed")
+
+
+def parse_netgen_report(report: Path, log: Path | None = None) -> tuple[bool, bool, str]:
+    try:
+        text = report.read_text(errors="replace")
+    except OSError:
+        raise ToolFailedError(f"netgen wrote no report {report}", log) from None
+    at = text.rfind("Final result:")
+    if at < 0:
+        raise ToolFailedError(f"netgen report {report} has no final result", log)
+    final = " ".join(text[at:].split())
+    unique = "Circuits match uniquely" in final
+    failures = [m for m in _FAIL_MARKS if m in text]
+    match = unique and not failures
+    lines = [final]
+    if failures:
+        lines.append("failure marks in report: " + ", ".join(failures))
+        # the explaining lines: property deltas and unmatched pins / nets
+        for ln in text.splitlines():
+            if re.search(r"circuit1:.*circuit2:|no matching|Mismatch|do not match|property", ln):
+                lines.append(ln.strip())
+    return match, unique, "\n".join(dict.fromkeys(lines))
+
+
+def netgen_lvs(layout_spice: Path, layout_top: str, schematic: Path, schem_top: str,
+               workdir: Path) -> LvsResult:
+    layout_spice = check_input(layout_spice, "layout netlist")
+    schematic = check_input(schematic, "schematic")
+    workdir = prepare_workdir(workdir)
+    netgen = find_tool("netgen")
+    setup = kit_file("libs.tech/netgen/sky130A_setup.tcl")
+    schem_text = schematic.read_text(errors="replace")
+    if schem_top not in _subckt_names(schem_text):
+        raise VerifyError(f"schematic {schematic} has no .subckt {schem_top}")
+    if layout_top not in _subckt_names(layout_spice.read_text(errors="replace")):
+        raise VerifyError(f"layout netlist {layout_spice} has no .subckt {layout_top}")
+    clean = workdir / f"{schematic.stem}.netgen.cdl"
+    clean.write_text(clean_cdl(schem_text))
+    for p in (layout_spice, clean, setup):
+        if any(c in str(p) for c in " {}\"\\"):
+            raise VerifyError(f"netgen cannot take the path {p} (space, brace, quote or backslash)")
+    report = workdir / "netgen_lvs.out"
+    report.unlink(missing_ok=True)
+    cmd = [netgen, "-batch", "lvs", f"{layout_spice} {layout_top}", f"{clean} {schem_top}",
+           str(setup), str(report)]
+    run = run_tool(cmd, workdir, "netgen_lvs.log")
+    if "LVS Done" not in run.output:
+        raise ToolFailedError("netgen did not finish the comparison", run.log)
+    match, unique, summary = parse_netgen_report(report, run.log)
+    return LvsResult(match, unique, report, summary, run.log, run.seconds)
