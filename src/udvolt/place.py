@@ -187,3 +187,7 @@ def draw_row(canvas, width: float, *, implants: bool = True):
         canvas.rect("psdm", "drawing", 0, t.nwell_bot, width, ROW_H + over)
         canvas.rect("npc", "drawing", 0, t.npc_bot, width, t.npc_top)
     canvas.rect("areaid", "standardc", 0, 0, width, ROW_H)
+    # body labels: the n-well is VDDH's, the substrate VSS's, so LVS of a lone
+    # cell sees the bodies the schematic names
+    canvas.label("nwell", "VDDH", width / 2, ROW_H - 0.1)
+    canvas.label("pwell", "VSS", width / 2, 0.1)

@@ -1,0 +1,37 @@
+# Udvolt: every view and check rebuilt from source.
+#   make            venv, cells and views, DRC, LVS, extracted simulation, report
+#   make test       the same, then the test suite (what CI runs)
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+RUN    := $(PY) -m udvolt
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv cells lef drc lvs sim report test clean
+all: report
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+venv: $(VENV)/.stamp
+
+# GDS, LEF, Magic .mag, PNG, generator netlist, tapped and abutment checks
+cells: venv
+	$(RUN) cells
+lef: cells
+drc: cells
+	$(RUN) drc
+lvs: cells
+	$(RUN) lvs
+sim: cells
+	$(RUN) sim
+report: drc lvs sim
+	$(RUN) report
+
+test: all
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

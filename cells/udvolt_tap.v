@@ -1,0 +1,9 @@
+// udvolt_tap: no logic; power pins under USE_POWER_PINS.
+`timescale 1ns / 1ps
+module udvolt_tap (
+`ifdef USE_POWER_PINS
+    inout VDDH,
+    inout VSS
+`endif
+);
+endmodule

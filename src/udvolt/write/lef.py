@@ -1,0 +1,65 @@
+"""LEF abstract: a SITE for the row and one MACRO per cell (pins, OBS, class)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..template import ROW_H, SITE_NAME, SITE_W
+
+
+def site_lef() -> str:
+    return (f"SITE {SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {SITE_W:.3f} BY {ROW_H:.3f} ;\nEND {SITE_NAME}\n")
+
+
+def _rect(r) -> str:
+    return "RECT " + " ".join(f"{v:.3f}" for v in r) + " ;"
+
+
+def macro_lef(layout) -> str:
+    out = [f"MACRO {layout.name}",
+           f"  CLASS {layout.lef_class} ;",
+           f"  FOREIGN {layout.name} ;",
+           "  ORIGIN 0.000 0.000 ;",
+           f"  SIZE {layout.width:.3f} BY {layout.height:.3f} ;",
+           "  SYMMETRY X Y ;",
+           f"  SITE {SITE_NAME} ;"]
+    pin_rects = set()
+    for name in sorted(layout.pins, key=lambda n: (layout.pins[n].use != "SIGNAL", n)):
+        p = layout.pins[name]
+        out += [f"  PIN {name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
+        if p.use in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out += ["    PORT", f"      LAYER {p.layer} ;"]
+        for r in p.rects:
+            out.append("        " + _rect(r))
+            pin_rects.add((p.layer, tuple(round(v, 4) for v in r)))
+        out += ["    END", f"  END {name}"]
+    obs = {}
+    for s in layout.canvas.shapes():
+        if s.purpose == "drawing" and s.layer in ("li1", "met1", "met2"):
+            key = (s.layer, (s.x0, s.y0, s.x1, s.y1))
+            if key not in pin_rects:
+                obs.setdefault(s.layer, []).append(key[1])
+    if obs:
+        out.append("  OBS")
+        for layer in ("li1", "met1", "met2"):
+            if layer in obs:
+                out.append(f"    LAYER {layer} ;")
+                out += ["      " + _rect(r) for r in sorted(set(obs[layer]))]
+        out.append("  END")
+    out.append(f"END {layout.name}")
+    return "\n".join(out) + "\n"
+
+
+def write_lef(layouts, path: Path, *, with_site: bool = True) -> Path:
+    text = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if with_site:
+        text += [site_lef()]
+    text += [macro_lef(l) for l in layouts]
+    text.append("END LIBRARY\n")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text("\n".join(text))
+    tmp.replace(path)
+    return path

@@ -1,0 +1,3 @@
+* A .subckt that never ends (line 2).
+.subckt bad_inv A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH

@@ -1,0 +1,51 @@
+"""What `make` measured: every cell clean in both DRC decks between taps and in the
+abutment array, LVS-matched, and working after extraction at both corners.
+These read build/results, written by `make` (which `make test` runs first)."""
+import json
+
+import pytest
+
+from udvolt.flow import ARRAY_TOP, RESULTS
+from udvolt.library import CELLS
+
+
+def _load(name):
+    path = RESULTS / f"{name}.json"
+    assert path.exists(), f"{path} missing: run make"
+    return json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
+def test_drc_clean_between_taps(c):
+    r = _load("drc")[f"{c.name}_tapped"]
+    assert r["magic"] == 0, r["magic_rules"]
+    assert r["klayout"] == 0, r["klayout_rules"]
+
+
+def test_abutment_array_clean():
+    r = _load("drc")[ARRAY_TOP]
+    assert r["magic"] == 0 and r["klayout"] == 0, r
+
+
+@pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
+def test_lvs(c):
+    r = _load("lvs")[c.name]
+    assert r["match"] and r["unique"], r["summary"]
+
+
+@pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
+def test_extracted_simulation(c):
+    r = _load("sim")["cells"][c.name]
+    assert r["pass"], r
+    if c.role == "logic":
+        assert set(r["logic"]) == {"tt", "ss"}
+        assert all(v["pass"] for v in r["logic"].values())
+    else:
+        assert r["dc"]["devices"] == 0 and abs(r["dc"]["supply_current_a"]) < 1e-12
+
+
+def test_report_written_from_results():
+    from udvolt.library import ROOT
+    text = (ROOT / "reports" / "cells.md").read_text()
+    for c in CELLS:
+        assert f"| {c.name} |" in text

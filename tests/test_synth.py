@@ -1,0 +1,99 @@
+"""The synthesiser's steps, the rule table and the two placement back ends."""
+import os
+
+import pytest
+
+from udvolt import rules
+from udvolt.euler import euler_paths
+from udvolt.fold import finger_count, min_fingers
+from udvolt.library import CELLS, spec
+from udvolt.route import access_points
+from udvolt.template import ROW_H, SITE_W, template
+
+
+def test_rule_values_come_from_kit_files():
+    t = rules.rule_table()
+    assert t.value("nwell.2a") == 1.27
+    assert t.value("difftap.3", "Diffusion spacing") == 0.27
+    assert t.entries("poly.7")[0].source.startswith(str(rules.magic_tech_path()))
+    assert rules.gds_layer("areaid", "standardc") == (81, 4)
+
+
+def test_missing_rule_file_is_named(monkeypatch, tmp_path):
+    missing = tmp_path / "nope.tech"
+    monkeypatch.setenv("UDVOLT_MAGIC_TECH", str(missing))
+    rules.rule_table.cache_clear()
+    try:
+        with pytest.raises(rules.RuleFileError, match=str(missing)):
+            rules.rule_table()
+    finally:
+        rules.rule_table.cache_clear()
+
+
+def test_template_is_fixed():
+    assert ROW_H == pytest.approx(4.08) and SITE_W == pytest.approx(0.46)
+    t = template()
+    assert t.ndiff_top + t.nwell_ndiff <= t.nwell_bot <= t.pdiff_bot - t.nwell_pdiff
+
+
+def test_ratioed_devices_fold_as_ratioed():
+    t = template()
+    # a 3:1 pull-down pair: three fingers against one, not a symmetric pair
+    assert min_fingers(3 * t.wn_max, t.wn_max) == 3
+    assert min_fingers(t.wn_max, t.wn_max) == 1
+    # a stage keeps every finger on the grid and its W sum exact
+    assert finger_count([(2.6, t.wn_max), (4.0, t.wp_max)], 0.42) == 4
+
+
+def test_euler_path_covers_every_finger():
+    edges = [("VSS", "Y", i) for i in range(4)]
+    (trail,) = euler_paths(edges, start="VSS")
+    assert sorted(trail[1::2]) == [0, 1, 2, 3]
+    assert trail[0::2] == ["VSS", "Y", "VSS", "Y", "VSS"]
+    assert len(euler_paths([("a", "b", 1), ("c", "d", 2)])) == 2
+
+
+@pytest.mark.parametrize("c", [c for c in CELLS if c.role == "logic"], ids=lambda c: c.name)
+def test_signal_pins_offer_two_access_points(c):
+    from udvolt.synth import synthesise_file
+    lay = synthesise_file(c.cdl, c.name)
+    for name, pin in lay.pins.items():
+        if pin.use == "SIGNAL":
+            assert pin.layer == "li1"
+            assert len(access_points(pin.rects, lay.width)) >= 2, name
+
+
+def _shapes(backend, monkeypatch, c):
+    from udvolt.synth import synthesise_file
+    monkeypatch.setenv("UDVOLT_BACKEND", backend)
+    lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+    assert lay.canvas.backend == backend
+    return sorted((s.layer, s.purpose, s.x0, s.y0, s.x1, s.y1) for s in lay.canvas.shapes()), lay
+
+
+@pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
+def test_laygo2_and_gdstk_paths_draw_the_same(monkeypatch, c):
+    a, _ = _shapes("laygo2", monkeypatch, c)
+    b, _ = _shapes("gdstk", monkeypatch, c)
+    assert a == b and a
+
+
+def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
+    """The plain gdstk path, checked by the same decks and LVS as the laygo2 one."""
+    from udvolt.synth import synthesise_file
+    from udvolt.verify.drc import magic_drc
+    from udvolt.verify.klayout_drc import klayout_drc
+    from udvolt.verify.lvs import extract_lvs, netgen_lvs
+    from udvolt.write.gds import write_array_gds, write_cell_gds
+    monkeypatch.setenv("UDVOLT_BACKEND", "gdstk")
+    c, tap = spec("udvolt_buf_2"), spec("udvolt_tap")
+    lay = synthesise_file(c.cdl, c.name)
+    tl = synthesise_file(tap.cdl, tap.name, tap.role, tap.sites)
+    assert lay.canvas.backend == "gdstk"
+    gds = tmp_path / "t.gds"
+    write_array_gds(gds, "t", [tl, lay], [[(tap.name, False), (c.name, False), (tap.name, False)]])
+    assert magic_drc(gds, "t", tmp_path / "m").count == 0
+    assert klayout_drc(gds, "t", tmp_path / "k").count == 0
+    write_cell_gds(lay, tmp_path / "c.gds")
+    sp = extract_lvs(tmp_path / "c.gds", c.name, tmp_path / "l")
+    assert netgen_lvs(sp, c.name, c.cdl, c.name, tmp_path / "l").match
