@@ -21,7 +21,7 @@ from udvolt.verify import ToolFailedError, ToolMissingError, VerifyError
 from udvolt.verify._run import run_magic
 from udvolt.verify.drc import magic_drc
 from udvolt.verify.klayout_drc import klayout_drc
-from udvolt.verify.lvs import LvsResult, clean_cdl, extract_lvs, netgen_lvs
+from udvolt.verify.lvs import LabelJoinError, LvsResult, clean_cdl, extract_lvs, netgen_lvs
 from udvolt.verify.pex import extract_pex, fix_netlist, subckt_ports
 from udvolt.write.mag import write_mag
 
@@ -153,45 +153,79 @@ def _is_rect(p: gdstk.Polygon) -> bool:
     return len(p.points) == 4 and abs(p.area() - (x2 - x1) * (y2 - y1)) < 1e-9
 
 
-def _touches(a: gdstk.Polygon, others: list[gdstk.Polygon]) -> bool:
+def _touches(polys: list[gdstk.Polygon], others: list[gdstk.Polygon]) -> bool:
     # grown by 1 nm so that abutting shapes count as touching
-    grown = gdstk.offset(a, 0.001)
+    grown = gdstk.offset(polys, 0.001)
     return bool(others) and bool(gdstk.boolean(grown, others, "and"))
 
 
+def _components(polys: list[gdstk.Polygon]) -> list[list[int]]:
+    """Groups of polygons that overlap or abut (one merged shape each)."""
+    parent = list(range(len(polys)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i in range(len(polys)):
+        for j in range(i + 1, len(polys)):
+            if find(i) != find(j) and _touches([polys[i]], [polys[j]]):
+                parent[find(i)] = find(j)
+    groups: dict[int, list[int]] = {}
+    for i in range(len(polys)):
+        groups.setdefault(find(i), []).append(i)
+    return list(groups.values())
+
+
 def narrow_one_spacing(src: Path, top: str, dst: Path, layer: str, target: float):
-    """Copy ``src`` to ``dst`` with one ``layer`` rectangle of ``top`` moved so
-    that its gap to a neighbour becomes ``target`` um.  Picks the closest pair
-    whose moved shape stays apart from every other shape of the layer.
-    Returns the gap's box (x1, y1, x2, y2) in um, or None."""
+    """Copy ``src`` to ``dst`` with one merged ``layer`` shape of ``top`` (its
+    drawing and pin polygons together) moved so that its gap to a neighbouring
+    shape becomes ``target`` um.  Takes the closest pair whose moved shape stays
+    apart from every other shape of the layer.  Returns the gap's box
+    (x1, y1, x2, y2) in um, or None."""
     lib = gdstk.read_gds(str(src))
     cell = next(c for c in lib.cells if c.name == top)
-    ld = gds_layer(layer)
-    polys = [p for p in cell.polygons if (p.layer, p.datatype) == ld]
+    keys = {gds_layer(layer, "drawing"), gds_layer(layer, "pin")}
+    polys = [p for p in cell.polygons if (p.layer, p.datatype) in keys]
+    comps = _components(polys)
     cands = []
-    for i, a in enumerate(polys):
-        for j, b in enumerate(polys):
-            if i == j or not (_is_rect(a) and _is_rect(b)):
+    for ia, A in enumerate(comps):
+        for ib, B in enumerate(comps):
+            if ia == ib or not all(_is_rect(polys[k]) for k in B):
                 continue
-            (ax1, ay1), (ax2, ay2) = a.bounding_box()
-            (bx1, by1), (bx2, by2) = b.bounding_box()
-            if min(ax2, bx2) - max(ax1, bx1) > 0.1 and by1 - ay2 > target + 1e-6:
-                cands.append((by1 - ay2, j, (0.0, -(by1 - ay2 - target)),
-                              (max(ax1, bx1), ay2, min(ax2, bx2), ay2 + target)))
-            if min(ay2, by2) - max(ay1, by1) > 0.1 and bx1 - ax2 > target + 1e-6:
-                cands.append((bx1 - ax2, j, (-(bx1 - ax2 - target), 0.0),
-                              (ax2, max(ay1, by1), ax2 + target, min(ay2, by2))))
-    for _gap, j, (dx, dy), box in sorted(cands, key=lambda t: t[0]):
-        b = polys[j]
-        others = [p for k, p in enumerate(polys) if k != j]
-        if _touches(b, others):
-            continue          # part of a merged shape: moving it proves nothing
-        moved = gdstk.Polygon(b.points, b.layer, b.datatype)
-        moved.translate(round(dx, 4), round(dy, 4))
+            best = {}
+            for i in A:
+                (ax1, ay1), (ax2, ay2) = polys[i].bounding_box()
+                for j in B:
+                    (bx1, by1), (bx2, by2) = polys[j].bounding_box()
+                    if min(ax2, bx2) - max(ax1, bx1) > 0 and by1 - ay2 > 0:
+                        g = by1 - ay2
+                        box = (max(ax1, bx1), ay2, min(ax2, bx2), ay2 + target)
+                        if g < best.get("y", (9e9,))[0]:
+                            best["y"] = (g, box, min(ax2, bx2) - max(ax1, bx1))
+                    if min(ay2, by2) - max(ay1, by1) > 0 and bx1 - ax2 > 0:
+                        g = bx1 - ax2
+                        box = (ax2, max(ay1, by1), ax2 + target, min(ay2, by2))
+                        if g < best.get("x", (9e9,))[0]:
+                            best["x"] = (g, box, min(ay2, by2) - max(ay1, by1))
+            for axis, (g, box, overlap) in best.items():
+                if g > target + 1e-6 and overlap >= 0.1:
+                    shift = round(g - target, 4)
+                    cands.append((g, ib, (-shift, 0.0) if axis == "x" else (0.0, -shift), box))
+    for _gap, ib, (dx, dy), box in sorted(cands, key=lambda t: t[0]):
+        moved = []
+        for k in comps[ib]:
+            m = gdstk.Polygon(polys[k].points, polys[k].layer, polys[k].datatype)
+            m.translate(dx, dy)
+            moved.append(m)
+        others = [p for k, p in enumerate(polys) if k not in comps[ib]]
         if _touches(moved, others):
             continue
-        cell.remove(b)
-        cell.add(moved)
+        for k in comps[ib]:
+            cell.remove(polys[k])
+        cell.add(*moved)
         lib.write_gds(str(dst))
         return box
     return None
@@ -390,6 +424,20 @@ def test_lvs_wrong_wiring_fails(nfet_gds, tmp_path):
     assert not r.match, r.summary
 
 
+def test_same_label_on_unconnected_nets_is_refused(nfet_gds, tmp_path):
+    """A second, unconnected li1 shape labelled S must not pass as the S net."""
+    lib = gdstk.read_gds(str(nfet_gds))
+    cell = lib.cells[0]
+    rect(cell, "li1", 3.0, 0.0, 3.17, 0.5)
+    pin(cell, "li1", "S", 3.0, 0.0, 3.17, 0.5)
+    gds = write(lib, tmp_path / "two_s.gds")
+    with pytest.raises(LabelJoinError, match="S on 2 separate nets") as e:
+        extract_lvs(gds, "vt_nfet2", tmp_path / "strict")
+    assert "S" in e.value.labels and e.value.log.is_file()
+    spice = extract_lvs(gds, "vt_nfet2", tmp_path / "joined", join_same_labels=True)
+    assert spice.is_file()
+
+
 def test_clean_cdl_drops_dollar_comments_only():
     text = "* $ in a comment stays\nXM1 a$1 b c d nfet W=1 L=0.15 $domain=VDDH\n+ m=1 $x\n"
     assert clean_cdl(text) == "* $ in a comment stays\nXM1 a$1 b c d nfet W=1 L=0.15\n+ m=1\n"
@@ -453,7 +501,7 @@ def test_write_mag(nfet_gds, tmp_path):
     text = mag.read_text()
     assert mag == tmp_path / "mag" / "vt_nfet2.mag"
     assert text.startswith("magic") and "tech sky130A" in text
-    assert re.search(r"(?m)^rlabel .* [DGS]$", text)
+    assert len(re.findall(r"(?m)^[fr]label locali .* [DGS]$", text)) == 3
 
 
 def test_write_mag_hierarchical(tmp_path):
@@ -474,15 +522,30 @@ def generated_cells() -> list[str]:
     return sorted(p.stem for p in GEN_GDS.glob("*.gds")) if GEN_GDS.is_dir() else []
 
 
+def _devices(text: str) -> list[str]:
+    return [l for l in text.splitlines() if l[:1].upper() in "XMRCDQ" and not l.startswith("*")]
+
+
 def check_generated_cell(cell: str, work: Path) -> dict:
-    """All sign-off checks on build/cells/<cell>.gds (and cells/<cell>.cdl)."""
+    """All sign-off checks on build/cells/<cell>.gds (and cells/<cell>.cdl).
+
+    A cell without devices (fill, tap) cannot be compared by netgen ("no
+    elements ... Not checked"): there the extracted netlist must have no
+    devices either and the same pins."""
     gds = GEN_GDS / f"{cell}.gds"
     res = {"magic": magic_drc(gds, cell, work / "magic"),
            "klayout": klayout_drc(gds, cell, work / "klayout")}
     cdl = GEN_CDL / f"{cell}.cdl"
     if cdl.is_file():
         spice = extract_lvs(gds, cell, work / "lvs")
-        res["lvs"] = netgen_lvs(spice, cell, cdl, cell, work / "lvs")
+        schem = clean_cdl(cdl.read_text())
+        if _devices(schem):
+            res["lvs"] = netgen_lvs(spice, cell, cdl, cell, work / "lvs")
+        else:
+            same = (not _devices(spice.read_text())
+                    and set(subckt_ports(spice, cell)) == set(subckt_ports(cdl, cell)))
+            res["lvs"] = LvsResult(same, same, spice, "device-less cell: "
+                                   + ("no devices, same pins" if same else "devices or pins differ"))
     return res
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from . import euler
 from .fold import finger_count, fold_device
 from .netlist import Device, Subckt, min_width
-from .template import ROW_H, SITE_W, snap, template
+from .template import ROW_H, SITE_W, snap, snap_up, template
 
 
 class PlaceError(Exception):
@@ -191,3 +191,289 @@ def draw_row(canvas, width: float, *, implants: bool = True):
     # cell sees the bodies the schematic names
     canvas.label("nwell", "VDDH", width / 2, ROW_H - 0.1)
     canvas.label("pwell", "VSS", width / 2, 0.1)
+
+
+# ------------------------------------------------------------------ chains
+# The general placer: any mix of devices, each folded on its own (ratios kept),
+# fingers chained by Euler paths per region (n, VDDH p well, VDDL p well), every
+# diffusion node contacted, gates reaching poly contacts in the gap (n gates at
+# the lower gap track, p gates at the upper one).
+
+@dataclass
+class Contact:
+    x: float
+    net: str
+    y0: float          # diffusion extent at this column
+    y1: float
+    region: str        # n, p (VDDH well) or l (VDDL well)
+
+
+@dataclass
+class Gate:
+    x: float
+    net: str
+    l: float
+    y0: float
+    y1: float
+    region: str
+    model: str
+    pc: tuple | None = None     # poly contact centre, one per run of same-net gates
+    tie_x: float | None = None  # diode: the contact column its gate is tied to
+
+
+@dataclass
+class Island:
+    """The VDDL well: its own n-well, N+ tap and the pfets of the VDDL domain."""
+    well: tuple            # x0, y0, x1, y1
+    tap_x: float
+    tap_y: tuple           # y0, y1 of the tap diffusion
+    zone: tuple            # x range cleared of VDDH well (island well + nwell.2a)
+    split_x: float         # tap implant left of it, pfet implant right
+
+
+@dataclass
+class ChainPlacement:
+    cell: Subckt
+    width: float
+    contacts: list[Contact]
+    gates: list[Gate]
+    diffs: list[tuple]     # (x0, y0, x1, y1, region, model)
+    vddh_well_x1: float
+    island: Island | None = None
+
+
+def region_of(dev: Device) -> str:
+    if dev.polarity == "n":
+        return "n"
+    return "l" if dev.domain == "VDDL" else "p"
+
+
+def region_rows(region: str) -> tuple[float, float, float]:
+    """(anchor y, max finger width, pc track y) of a region; n diffusions hang
+    from ndiff_top, VDDH p diffusions stand on pdiff_bot, VDDL ones sit in the
+    island between the n diffusion and the row's top well."""
+    t = template()
+    if region == "n":
+        return t.ndiff_top, t.wn_max, t.pc_y[0]
+    if region == "p":
+        return t.pdiff_bot, t.wp_max, t.pc_y[2]
+    bot = snap_up(t.ndiff_top + t.nwell_ndiff + t.nwell_pdiff)
+    pc = t.pc_y[2] + (t.pc_y[2] - t.pc_y[1])  # the track above the p poly contacts
+    top = snap(pc - t.licon / 2 - t.pc_pdiff)
+    return bot, round(top - bot, 4), pc
+
+
+def _span(region, w):
+    anchor, _, _ = region_rows(region)
+    return (round(anchor - w, 4), anchor) if region == "n" else (anchor, round(anchor + w, 4))
+
+
+def gate_pitch(l: float) -> float:
+    """Contact-to-contact distance around a gate of length l, in whole sites."""
+    t = template()
+    need = l + 2 * t.gate_licon + t.licon
+    return round(math.ceil(need / SITE_W - 1e-9) * SITE_W, 4)
+
+
+def place_chains(cell: Subckt) -> ChainPlacement:
+    t = template()
+    groups: dict[tuple, list] = {}
+    for d in cell.devices:
+        reg = region_of(d)
+        _, wmax, _ = region_rows(reg)
+        nf = finger_count([(d.w, wmax)], min_width())
+        groups.setdefault((reg, d.domain), []).extend(fold_device(d, nf))
+    contacts: list[Contact] = []
+    gates: list[Gate] = []
+    diffs: list[tuple] = []
+    ends = {"n": SITE_W, "p": SITE_W}
+
+    def lay_chain(reg, trail, x):
+        nets, fingers = trail[0::2], trail[1::2]
+        prev = None
+        for k, f in enumerate(fingers):
+            dev = f.device
+            left, right = nets[k], nets[k + 1]
+            y0, y1 = _span(reg, f.w)
+            if k == 0:
+                contacts.append(Contact(x, left, y0, y1, reg))
+            elif prev is not None and (prev.device.gate != dev.gate or prev.device.diode or dev.diode):
+                # a second contact column keeps two poly contacts of different
+                # nets (or a diode tie) a site apart
+                py0, py1 = _span(reg, min(prev.w, f.w))
+                diffs.append((x, py0, x + SITE_W, py1, reg, dev.model))
+                x = round(x + SITE_W, 4)
+                contacts.append(Contact(x, left, py0, py1, reg))
+            pitch = gate_pitch(dev.l)
+            gx = round(x + pitch / 2, 4)
+            diffs.append((x, y0, x + pitch, y1, reg, dev.model))
+            g = Gate(gx, dev.gate, dev.l, y0, y1, reg, dev.model)
+            if dev.diode:
+                g.tie_x = x if left == dev.gate else round(x + pitch, 4)
+            gates.append(g)
+            x = round(x + pitch, 4)
+            contacts.append(Contact(x, right, y0, y1, reg))
+            prev = f
+        return x
+
+    island = None
+    for reg in ("n", "p", "l"):
+        for (r, dom), fingers in sorted(groups.items(), key=lambda kv: kv[0]):
+            if r != reg:
+                continue
+            rail = "VSS" if reg == "n" else dom
+            trails = euler.euler_paths([(f.device.source, f.device.drain, f) for f in fingers], start=rail)
+            if reg == "l" and island is None:
+                island = _open_island(ends)
+                ends["l"] = island.tap_x + 2 * SITE_W
+            for trail in trails:
+                x = lay_chain(reg, trail, ends[reg])
+                ends[reg] = round(x + 2 * SITE_W, 4)
+    _assign_poly_contacts(gates)
+    last = max(c.x for c in contacts)
+    edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
+    vddh_x1 = max((c.x for c in contacts if c.region == "p"), default=last) + t.licon / 2 + t.diff_licon + t.nwell_pdiff
+    if island:
+        lx = [c.x for c in contacts if c.region == "l"]
+        x0, y0, _, y1 = island.well
+        x1 = snap_up(max(lx) + t.licon / 2 + t.diff_licon + t.nwell_pdiff)
+        island.well = (x0, y0, x1, y1)
+        edge = max(edge, x1 + t.nwell_space)
+        island.zone = (snap_up(vddh_x1), edge)
+        first_l = min(lx)
+        island.split_x = snap((island.tap_x + first_l) / 2)
+    width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
+    if island:
+        island.zone = (island.zone[0], width)
+    return ChainPlacement(cell, width, contacts, gates, diffs, snap_up(vddh_x1) if island else width, island)
+
+
+def _open_island(ends) -> Island:
+    """Start the VDDL well a well spacing past the VDDH well."""
+    t = template()
+    bot, w, _ = region_rows("l")
+    vddh_x1 = ends["p"] - 2 * SITE_W + t.licon / 2 + t.diff_licon + t.nwell_pdiff
+    well_x0 = vddh_x1 + t.nwell_space
+    tap_x = math.ceil((well_x0 + t.nwell_pdiff + t.licon / 2 + t.diff_licon) / SITE_W - 1e-9) * SITE_W
+    tap_h = t.licon + 2 * t.tap_licon_end
+    ty0 = bot
+    well = (snap(tap_x - t.licon / 2 - t.diff_licon - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0,
+            snap_up(bot + max(w, tap_h) + t.nwell_pdiff))
+    return Island(well, round(tap_x, 4), (ty0, round(ty0 + tap_h, 4)), (0.0, 0.0), 0.0)
+
+
+def _assign_poly_contacts(gates: list[Gate]):
+    """One poly contact per run of adjacent same-net gates of one region; a
+    diode's gate gets its own next to its tie."""
+    by_region: dict[str, list[Gate]] = {}
+    for g in gates:
+        by_region.setdefault(g.region, []).append(g)
+    for reg, gs in by_region.items():
+        gs.sort(key=lambda g: g.x)
+        _, _, pcy = region_rows(reg)
+        run: list[Gate] = []
+        for g in gs + [None]:
+            if run and (g is None or g.net != run[-1].net or g.tie_x is not None or run[-1].tie_x is not None
+                        or g.x - run[-1].x > SITE_W + 1e-6):
+                mid = run[len(run) // 2]
+                mid.pc = (mid.x, pcy)
+                for o in run:
+                    o.pc_run = (run[0].x, run[-1].x, pcy)
+                run = []
+            if g is not None:
+                run.append(g)
+
+
+def draw_chains(canvas, pl: ChainPlacement):
+    """Diffusion, gates, poly contacts, threshold implants, the VDDL island."""
+    t = template()
+    half = t.licon / 2
+    for x0, y0, x1, y1, reg, model in pl.diffs:
+        canvas.rect("diff", "drawing", x0 - half - t.diff_licon, y0, x1 + half + t.diff_licon, y1)
+    for c in pl.contacts:
+        for yc in contact_centres(c.y0, c.y1):
+            canvas.rect("licon1", "drawing", c.x - half, yc - half, c.x + half, yc + half)
+    ph, pv = half + t.poly_licon, half + t.poly_licon_end
+    for g in pl.gates:
+        _, _, pcy = region_rows(g.region)
+        lo, hi = g.y0 - t.poly_ext, g.y1 + t.poly_ext
+        lo, hi = min(lo, pcy - pv), max(hi, pcy + pv)
+        canvas.rect("poly", "drawing", g.x - g.l / 2, lo, g.x + g.l / 2, hi)
+        r0, r1, _ = g.pc_run
+        canvas.rect("poly", "drawing", r0 - ph, pcy - pv, r1 + ph, pcy + pv)
+        if g.pc:
+            canvas.rect("licon1", "drawing", g.x - half, pcy - half, g.x + half, pcy + half)
+    for layer, r in vt_implants(pl):
+        canvas.rect(layer, "drawing", *r)
+    isl = pl.island
+    if isl:
+        x0, y0, x1, y1 = isl.well
+        canvas.rect("nwell", "drawing", x0, y0, x1, y1)
+        ty0, ty1 = isl.tap_y
+        tx = isl.tap_x
+        canvas.rect("tap", "drawing", tx - half - t.diff_licon, ty0, tx + half + t.diff_licon, ty1)
+        canvas.rect("licon1", "drawing", tx - half, (ty0 + ty1) / 2 - half, tx + half, (ty0 + ty1) / 2 + half)
+        canvas.label("nwell", "VDDL", (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def draw_chain_row(canvas, pl: ChainPlacement):
+    """Wells, implants and npc for a chain placement. Outside the VDDL zone the
+    row is as every other cell's; inside it the implants step around the island."""
+    t = template()
+    over = 0.19
+    w = pl.width
+    isl = pl.island
+    zl = isl.zone[0] if isl else w
+    canvas.rect("nwell", "drawing", 0, t.nwell_bot, pl.vddh_well_x1 if isl else w, ROW_H + over)
+    canvas.rect("nsdm", "drawing", 0, -over, zl, t.nwell_bot)
+    canvas.rect("psdm", "drawing", 0, t.nwell_bot, zl, ROW_H + over)
+    canvas.rect("npc", "drawing", 0, t.npc_bot, zl, t.npc_top)
+    if isl:
+        e = t.implant_diff
+        ty0, ty1 = isl.tap_y
+        lo = snap(min(ty0, isl.well[1] + t.nwell_pdiff) - e)
+        hi = snap_up(ty1 + e)
+        l_top = max(c.y1 for c in pl.contacts if c.region == "l")
+        hi = max(hi, snap_up(l_top + e))
+        sx = isl.split_x
+        canvas.rect("nsdm", "drawing", zl, -over, w, lo)
+        canvas.rect("nsdm", "drawing", zl, lo, sx, hi)
+        canvas.rect("psdm", "drawing", sx, lo, w, hi)
+        canvas.rect("psdm", "drawing", zl, hi, w, ROW_H + over)
+        # npc around the VDDL gates' poly contacts
+        _, _, pcy = region_rows("l")
+        xs = [g.x for g in pl.gates if g.region == "l"]
+        if xs:
+            m = t.npc_pc + 0.06
+            canvas.rect("npc", "drawing", min(xs) - t.licon / 2 - m, pcy - t.licon / 2 - m,
+                        max(xs) + t.licon / 2 + m, pcy + t.licon / 2 + m)
+    canvas.rect("areaid", "standardc", 0, 0, w, ROW_H)
+    canvas.label("nwell", "VDDH", min(pl.vddh_well_x1, w) / 2, ROW_H - 0.1)
+    canvas.label("pwell", "VSS", w / 2, 0.1)
+
+
+def vt_implants(pl: ChainPlacement) -> list[tuple[str, tuple]]:
+    """lvtn over low-Vt and hvtp over high-Vt diffusions, enclosing each by the
+    kit's gate spacing (lvtn.3a / hvtp.4); pieces closer than the implant
+    spacing (lvtn.2 / hvtp.2) are joined when no other diffusion lies between."""
+    from .rules import rule_table
+    r = rule_table()
+    t = template()
+    half = t.licon / 2 + t.diff_licon
+    out = []
+    for layer, flavour, enc, space in (("lvtn", "_lvt", r.value("lvtn.3a"), r.value("lvtn.2")),
+                                       ("hvtp", "_hvt", r.value("hvtp.4", "pFET"), r.value("hvtp.2"))):
+        for reg in ("n", "p", "l"):
+            mine = sorted((d for d in pl.diffs if d[4] == reg and d[5].endswith(flavour)), key=lambda d: d[0])
+            others = [d for d in pl.diffs if d[4] == reg and not d[5].endswith(flavour)]
+            rects = [[d[0] - half - enc, d[1] - enc, d[2] + half + enc, d[3] + enc] for d in mine]
+            merged: list[list] = []
+            for q in rects:
+                if merged and q[0] - merged[-1][2] < space and not any(
+                        o[0] - half < q[0] and o[2] + half > merged[-1][2] for o in others):
+                    m = merged[-1]
+                    merged[-1] = [m[0], min(m[1], q[1]), max(m[2], q[2]), max(m[3], q[3])]
+                else:
+                    merged.append(q)
+            out += [(layer, tuple(round(v, 4) for v in m)) for m in merged]
+    return out

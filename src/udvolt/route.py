@@ -8,6 +8,8 @@ crossings (access points).
 """
 from __future__ import annotations
 
+import itertools
+import random
 from dataclasses import dataclass, field
 
 from .place import Placement, Stage, contact_centres
@@ -152,3 +154,221 @@ def access_points(rects, width: float) -> list[tuple[float, float]]:
                 ky += 1
             kx += 1
     return sorted(pts)
+
+
+# ------------------------------------------------------------ chain routing
+def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
+    """li1 that belongs to the devices: contact strips (to the rail for rail
+    sources), poly-contact pads, diode ties at the device, the VDDL tap strip."""
+    from .place import region_rows
+    t = template()
+    hw = t.li_w / 2
+    out = []
+    strips = {}
+    for c in pl.contacts:
+        cs = contact_centres(c.y0, c.y1)
+        lo, hi = cs[0] - hw - t.li_licon_end, cs[-1] + hw + t.li_licon_end
+        if c.region == "n" and c.net == "VSS":
+            lo = 0.0
+        if c.region == "p" and c.net == "VDDH":
+            hi = ROW_H
+        strips[c.x, c.region] = [c.x - hw, lo, c.x + hw, hi]
+    for g in pl.gates:
+        _, _, pcy = region_rows(g.region)
+        if g.pc:
+            out.append(("li1", (g.x - hw, pcy - hw - t.li_licon_end, g.x + hw, pcy + hw + t.li_licon_end), g.net))
+        if g.tie_x is not None:
+            # the diode's gate meets its drain beside the device
+            s = strips[g.tie_x, g.region]
+            if g.region == "n":
+                s[3] = max(s[3], pcy + hw)
+            else:
+                s[1] = min(s[1], pcy - hw)
+            out.append(("li1", (min(g.x, g.tie_x) - hw, pcy - hw, max(g.x, g.tie_x) + hw, pcy + hw), g.net))
+    for (x, reg), r in strips.items():
+        net = next(c.net for c in pl.contacts if c.x == x and c.region == reg)
+        out.append(("li1", tuple(r), net))
+    isl = pl.island
+    if isl:
+        y0, y1 = isl.tap_y
+        yc = (y0 + y1) / 2
+        out.append(("li1", (isl.tap_x - hw, yc - hw - t.li_licon_end, isl.tap_x + hw, yc + hw + t.li_licon_end), "VDDL"))
+    return out
+
+
+def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
+    from . import maze
+    from .template import VDDL_BAR_W, VDDL_TRACK
+    t = template()
+    cell = pl.cell
+    fixed = chain_fixed_shapes(pl)
+    rails = []
+    for y, net in ((0.0, "VSS"), (ROW_H, "VDDH")):
+        rails.append(("li1", (0, y - t.li_w / 2, pl.width, y + t.li_w / 2), net))
+        rails.append(("met1", (0, y - RAIL_W / 2, pl.width, y + RAIL_W / 2), net))
+        k = 0
+        while canvas.track_x(k) + t.mcon / 2 <= pl.width - 0.05:
+            x = canvas.track_x(k)
+            rails.append(("mcon", (x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2), net))
+            k += 1
+    by_net: dict[str, list] = {}
+    for layer, r, net in fixed:
+        if layer == "li1":
+            by_net.setdefault(net, []).append(r)
+    nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
+    pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
+    errors = []
+    order0 = sorted(nets, key=lambda n: _span_of(by_net[n]))
+    rng = random.Random(1)
+    for attempt in range(seed_orders):
+        order = order0 if attempt == 0 else rng.sample(order0, len(order0))
+        shapes = maze.Shapes()
+        for layer, r, net in fixed + rails:
+            shapes.add(layer, r, net)
+        grid = maze.Grid(pl.width, shapes)
+        routed: list = []
+        try:
+            for net in order:
+                _route_net(grid, net, by_net[net], routed, maze)
+            for p in pins:
+                _route_pin(grid, p, routed, maze)
+            if "VDDL" in cell.pins:
+                _route_bar_via(grid, "VDDL", VDDL_TRACK, routed, maze)
+            break
+        except maze.RouteError as exc:
+            errors.append(str(exc))
+    else:
+        raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: {errors[-1]}")
+    for layer, r, net in fixed + routed + _notch_fill(fixed + routed):  # rails: draw_rails
+        if layer != "pinmark":
+            canvas.rect(layer, "drawing", *r, net)
+    pin_shapes = {}
+    for layer, r, net in routed:
+        if layer == "pinmark":
+            r = tuple(round(v, 4) for v in r)
+            pin_shapes[net] = PinShape(net, "li1", [r], "OUTPUT" if _drives(cell, net) else "INPUT")
+            canvas.rect("li1", "pin", *r, net)
+            canvas.label("li1", net, round((r[0] + r[2]) / 2, 3), round((r[1] + r[3]) / 2, 3))
+    if "VDDL" in cell.pins:
+        y = grid.xy(0, VDDL_TRACK)[1]
+        bar = (0, round(y - VDDL_BAR_W / 2, 4), pl.width, round(y + VDDL_BAR_W / 2, 4))
+        canvas.rect("met2", "drawing", *bar, "VDDL")
+        canvas.rect("met2", "pin", *bar, "VDDL")
+        canvas.label("met2", "VDDL", pl.width / 2, y)
+        pin_shapes["VDDL"] = PinShape("VDDL", "met2", [bar], "INOUT", "POWER")
+    return pin_shapes
+
+
+def _drives(cell, net):
+    return any(net in (d.drain, d.source) for d in cell.devices)
+
+
+def _span_of(rects):
+    return max(r[2] for r in rects) - min(r[0] for r in rects)
+
+
+def _route_net(grid, net, rects, routed, maze):
+    groups = maze.components(rects)
+    if len(groups) < 2:
+        return
+    groups.sort(key=lambda g: min(r[0] for r in g))
+    tree_rects = {"li1": list(groups[0]), "met1": []}
+    for g in groups[1:]:
+        sources = maze.net_nodes(grid, net, "li1", tree_rects["li1"]) | \
+            maze.net_nodes(grid, net, "met1", tree_rects["met1"])
+        goals = maze.net_nodes(grid, net, "li1", g)
+        if not sources or not goals:
+            raise maze.RouteError(f"net {net}: no legal access node")
+        path = maze.astar(grid, net, sources, lambda n: n in goals)
+        if path is None:
+            raise maze.RouteError(f"net {net}: no path")
+        new = []
+        maze.commit_path(grid, net, path, new)
+        routed += new
+        for layer, r, _ in new:
+            if layer in tree_rects:
+                tree_rects[layer].append(r)
+        tree_rects["li1"] += list(g)
+
+
+def _net_rects(grid, net, layer):
+    return [r for r, n in grid.shapes.layers[layer] if n == net]
+
+
+def _route_pin(grid, net, routed, maze):
+    """A vertical li1 piece on a met1 track, two tracks long: two access points."""
+    hw = grid.li_h
+
+    def pin_at(node):
+        layer, i, j = node
+        if layer != maze.LI or i % 2 == 0 or j + 1 > grid.jmax:
+            return False
+        return grid.legal(maze.LI, grid.seg_rect(maze.LI, (i, j), (i, j + 1)), net)
+
+    sources = maze.net_nodes(grid, net, "li1", _net_rects(grid, net, "li1")) | \
+        maze.net_nodes(grid, net, "met1", _net_rects(grid, net, "met1"))
+    done = [n for n in sources if pin_at(n)]
+    if done:
+        path = [done[0]]
+    else:
+        path = maze.astar(grid, net, sources, pin_at)
+        if path is None:
+            raise maze.RouteError(f"pin {net}: no track with two access points")
+        maze.commit_path(grid, net, path, routed)
+    _, i, j = path[-1]
+    r = grid.seg_rect(maze.LI, (i, j), (i, j + 1))
+    grid.shapes.add("li1", r, net)
+    routed.append(("li1", r, net))
+    routed.append(("pinmark", r, net))
+
+
+def _route_bar_via(grid, net, track, routed, maze):
+    """Reach the VDDL met2 bar: a via1 on a met1 node of the bar's track."""
+    t = grid.t
+    vh = t.via / 2
+    pad = (vh + t.m1_via_end, vh + t.m1_via)
+
+    def bar_at(node):
+        layer, i, j = node
+        if layer != maze.M1 or j != track:
+            return False
+        x, y = grid.xy(i, j)
+        p = (x - pad[0], y - pad[1], x + pad[0], y + pad[1])
+        return grid.legal(maze.M1, p, net)
+
+    sources = maze.net_nodes(grid, net, "li1", _net_rects(grid, net, "li1")) | \
+        maze.net_nodes(grid, net, "met1", _net_rects(grid, net, "met1"))
+    path = maze.astar(grid, net, sources, bar_at)
+    if path is None:
+        raise maze.RouteError(f"{net}: cannot reach its met2 bar")
+    maze.commit_path(grid, net, path, routed)
+    _, i, j = path[-1]
+    x, y = grid.xy(i, j)
+    p = (x - pad[0], y - pad[1], x + pad[0], y + pad[1])
+    m2 = (x - vh - t.m2_via_end, y - vh - t.m2_via, x + vh + t.m2_via_end, y + vh + t.m2_via)
+    for layer, r in (("via", (x - vh, y - vh, x + vh, y + vh)), ("met1", p), ("met2", m2)):
+        grid.shapes.add(layer, r, net) if layer in grid.shapes.layers else None
+        routed.append((layer, r, net))
+
+
+def _notch_fill(shapes):
+    """Same-net li1/met1 pieces closer than the spacing rule are joined: a
+    notch is a DRC error even inside one net."""
+    from .maze import _gap
+    t = template()
+    space = {"li1": t.li_space, "met1": 0.14}
+    out = []
+    for layer in space:
+        rs = [(r, n) for l, r, n in shapes if l == layer]
+        for (a, na), (b, nb) in itertools.combinations(rs, 2):
+            if na != nb:
+                continue
+            g = _gap(a, b)
+            if 0 < g < space[layer] - 1e-6:
+                ox = min(a[2], b[2]) - max(a[0], b[0])
+                oy = min(a[3], b[3]) - max(a[1], b[1])
+                if ox > 0:
+                    out.append((layer, (max(a[0], b[0]), min(a[3], b[3]), min(a[2], b[2]), max(a[1], b[1])), na))
+                elif oy > 0:
+                    out.append((layer, (min(a[2], b[2]), max(a[1], b[1]), max(a[0], b[0]), min(a[3], b[3])), na))
+    return out

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from .canvas import new_canvas
 from .netlist import Subckt, read_cdl
-from .place import Placement, draw_devices, draw_row, place
-from .route import PinShape, draw_rails, route_stages
+from .place import (PlaceError, Placement, draw_chain_row, draw_chains, draw_devices, draw_row, place,
+                    place_chains)
+from .route import PinShape, draw_rails, route_chains, route_stages
 from .template import ROW_H, SITE_W, template
 
 
@@ -33,11 +34,22 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
     pins: dict[str, PinShape] = {}
     pl = None
     if role == "logic":
-        pl = place(cell)
-        width = pl.width
-        draw_row(canvas, width)
-        draw_devices(canvas, pl)
-        pins.update(route_stages(canvas, pl))
+        try:
+            pl = place(cell)
+        except PlaceError:
+            pl = None
+        if pl is not None:
+            width = pl.width
+            draw_row(canvas, width)
+            draw_devices(canvas, pl)
+            pins.update(route_stages(canvas, pl))
+        else:
+            # anything that is not a chain of complementary stages
+            pl = place_chains(cell)
+            width = pl.width
+            draw_chain_row(canvas, pl)
+            draw_chains(canvas, pl)
+            pins.update(route_chains(canvas, pl))
         cls = "CORE"
     elif role == "tap":
         width = round((sites or 2) * SITE_W, 4)

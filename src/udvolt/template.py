@@ -111,8 +111,14 @@ def template() -> Template:
     pc_pdiff = r.value("licon.9")
     # The gap holds poly contacts on three horizontal tracks (4, 5, 6).
     pcs = (track_y(4), track_y(5), track_y(6))
-    ndiff_top = snap(pcs[0] - licon / 2 - pc_ndiff - 0.065)
-    pdiff_bot = snap_up(pcs[-1] + licon / 2 + pc_pdiff + 0.02)
+    li_w, li_space = r.value("li.1"), r.value("li.3")
+    li_end = r.value("li.5", "diffusion contact")
+    c_end = r.value("licon.5c", "N-diffusion overlap")
+    # a contact strip's li end must clear a gap poly contact's li pad by li.3,
+    # and the pad must clear the diffusion by licon.14 / licon.9
+    pad = licon / 2 + li_end
+    ndiff_top = snap(min(pcs[0] - licon / 2 - pc_ndiff, pcs[0] - pad - li_space - li_end + c_end))
+    pdiff_bot = snap_up(max(pcs[-1] + licon / 2 + pc_pdiff, pcs[-1] + pad + li_space + li_end - c_end))
     nwell_ndiff = r.value("difftap.9")
     nwell_pdiff = r.value("difftap.8")
     nwell_bot = snap(ROW_H / 2)
@@ -159,3 +165,9 @@ def template() -> Template:
         npc_top=snap(pdiff_bot - 0.11),
         pc_y=pcs,
     )
+
+
+# VDDL enters every VDDL-using cell on one met2 bar at this height, so abutted
+# cells join their bars; it never touches the rails.
+VDDL_TRACK = 5            # horizontal track index: y = 1.87
+VDDL_BAR_W = 0.30

@@ -28,8 +28,28 @@ def _subckt_names(text: str) -> list[str]:
     return [m.group(1) for m in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)", text)]
 
 
-def extract_lvs(gds: Path, top: str, workdir: Path) -> Path:
-    """Extract ``top`` from ``gds`` for LVS; returns ``workdir/<top>.lvs.spice``."""
+class LabelJoinError(VerifyError):
+    """One label name sits on nets that are not connected in the layout."""
+
+    def __init__(self, message: str, labels: dict[str, list[str]], log: Path):
+        super().__init__(f"{message} (log: {log})")
+        self.labels, self.log = labels, log
+
+
+_JOIN = re.compile(r'Label "([^"]+)" attached to more than one unconnected node: (\S+)')
+
+
+def extract_lvs(gds: Path, top: str, workdir: Path, *, join_same_labels: bool = False) -> Path:
+    """Extract ``top`` from ``gds`` for LVS; returns ``workdir/<top>.lvs.spice``.
+
+    Magic writes every net that carries a label under that label's name, so two
+    unconnected nets labelled alike (an n-well labelled VDDH and the VDDH rail
+    with no tap between them) come out as one net and LVS cannot see the gap.
+    Such labels raise :class:`LabelJoinError` unless ``join_same_labels`` is
+    set, for cells whose wells are tied only by tap cells placed beside them.
+    Magic's extraction warnings are in ``workdir/magic_extract_lvs.log`` (lines
+    ``udvolt feedback:``).
+    """
     gds = check_input(gds, "GDS")
     workdir = prepare_workdir(workdir)
     out = workdir / f"{top}.lvs.spice"
@@ -37,6 +57,13 @@ def extract_lvs(gds: Path, top: str, workdir: Path) -> Path:
     run = run_magic("extract_lvs.tcl", {"gds": gds, "top": top, "out": out}, workdir, "magic_extract_lvs")
     if not out.is_file() or top not in _subckt_names(out.read_text()):
         raise ToolFailedError(f"Magic extraction gave no .subckt {top} in {out}", run.log)
+    joins: dict[str, list[str]] = {}
+    for label, node in _JOIN.findall(run.output):
+        joins.setdefault(label, []).append(node)
+    if joins and not join_same_labels:
+        what = "; ".join(f"{k} on {len(v)} separate nets ({', '.join(v)})" for k, v in joins.items())
+        raise LabelJoinError(f"{top}: same label on unconnected nets, which LVS would take as one: {what}",
+                             joins, run.log)
     return out
 
 

@@ -7,6 +7,13 @@ extract no capacitance
 extract no coupling
 extract no resistance
 extract all
+# Extraction warnings (Magic's feedback) into the log, one "udvolt feedback:" line each
+set nfb [feedback count]
+puts "udvolt feedback count: $nfb"
+for {set i 1} {$i <= $nfb} {incr i} {
+    puts -nonewline "udvolt feedback: "
+    feedback find $i
+}
 ext2spice lvs
 ext2spice -o $udvolt_out
 if {![file exists $udvolt_out]} {

@@ -1,0 +1,203 @@
+"""A grid maze router for li1 and met1 inside one cell.
+
+Nodes sit every 0.23 um in x (site boundaries and met1 tracks) and on the
+horizontal met1 tracks in y. A node or segment is legal for a net when its
+rectangle keeps the kit's spacing (li.3, met1.2, ct.2) from every shape of
+another net, checked on the real rectangles. Nets are routed one by one with
+A*, each growing a tree from its first terminal; a failed order is retried.
+"""
+from __future__ import annotations
+
+import heapq
+import itertools
+import random
+from dataclasses import dataclass, field
+
+from .template import ROW_H, SITE_W, TRACK_PITCH, TRACK_Y0, template
+
+LI, M1 = 0, 1
+STEP_X = SITE_W / 2
+EPS = 1e-6
+
+
+class RouteError(Exception):
+    pass
+
+
+def _gap(a, b):
+    """Chebyshev gap between two rectangles; <= 0 when they touch or overlap."""
+    dx = max(b[0] - a[2], a[0] - b[2])
+    dy = max(b[1] - a[3], a[1] - b[3])
+    if dx <= EPS and dy <= EPS:
+        return 0.0
+    return max(dx, dy)
+
+
+BIN = 0.5
+
+
+class Shapes:
+    """Rectangles per layer with their nets (li1, met1, mcon, via), binned in x
+    so that a spacing query looks only at near shapes."""
+
+    def __init__(self):
+        self.layers = {"li1": [], "met1": [], "mcon": [], "via": []}
+        self._bins = {k: {} for k in self.layers}
+
+    def add(self, layer, rect, net):
+        rect = tuple(round(v, 4) for v in rect)
+        self.layers[layer].append((rect, net))
+        for b in range(int((rect[0] - 0.3) // BIN), int((rect[2] + 0.3) // BIN) + 1):
+            self._bins[layer].setdefault(b, []).append((rect, net))
+
+    def near(self, layer, rect):
+        seen = set()
+        for b in range(int(rect[0] // BIN), int(rect[2] // BIN) + 1):
+            for item in self._bins[layer].get(b, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
+
+    def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
+        for r, n in self.near(layer, rect):
+            if (n != net or same_net_too) and 0 <= _gap(rect, r) < space - EPS:
+                if n == net and _gap(rect, r) == 0.0:
+                    continue
+                return False
+        return True
+
+
+class Grid:
+    def __init__(self, width: float, shapes: Shapes):
+        t = template()
+        self.t = t
+        self.w = width
+        self.shapes = shapes
+        self.imax = int(round(width / STEP_X)) - 1
+        self.jmin, self.jmax = 1, 10
+        self.li_h = t.li_w / 2
+        self.m1_h = 0.07
+        self.mc_h = t.mcon / 2
+        self.pad = (t.mcon / 2 + t.m1_mcon_end, t.mcon / 2 + t.m1_mcon)   # met1 over mcon: x, y half sizes
+        self.li_sp = t.li_space
+        self.m1_sp = template_m1_space()
+        self.mc_sp = template_mcon_space()
+
+    def xy(self, i, j):
+        return round(i * STEP_X, 4), round(TRACK_Y0 + j * TRACK_PITCH, 4)
+
+    def node_rect(self, layer, i, j):
+        x, y = self.xy(i, j)
+        h = self.li_h if layer == LI else self.m1_h
+        return (x - h, y - h, x + h, y + h)
+
+    def seg_rect(self, layer, a, b):
+        ra, rb = self.node_rect(layer, *a), self.node_rect(layer, *b)
+        return (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+
+    def via_rects(self, i, j):
+        x, y = self.xy(i, j)
+        m = (x - self.mc_h, y - self.mc_h, x + self.mc_h, y + self.mc_h)
+        px, py = self.pad
+        return m, (x - px, y - py, x + px, y + py)
+
+    def legal(self, layer, rect, net):
+        if layer == LI:
+            return self.shapes.clear("li1", rect, net, self.li_sp)
+        return self.shapes.clear("met1", rect, net, self.m1_sp)
+
+    def via_legal(self, i, j, net):
+        m, p = self.via_rects(i, j)
+        return (self.shapes.clear("mcon", m, net, self.mc_sp, same_net_too=True)
+                and self.legal(M1, p, net) and self.legal(LI, self.node_rect(LI, i, j), net))
+
+
+def template_m1_space():
+    from .rules import rule_table
+    return rule_table().value("met1.2")
+
+
+def template_mcon_space():
+    from .rules import rule_table
+    return rule_table().value("mcon.2")
+
+
+def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=200000):
+    """Cheapest path from any source node (layer, i, j) to a goal node."""
+    li_c, m1_c, via_c = cost
+    frontier = []
+    seen = {}
+    tie = itertools.count()
+    for s in sources:
+        heapq.heappush(frontier, (0.0, next(tie), s, None))
+    came = {}
+    while frontier:
+        c, _, node, prev = heapq.heappop(frontier)
+        if node in seen:
+            continue
+        seen[node] = c
+        came[node] = prev
+        if prev is not None and is_goal(node):
+            path = [node]
+            while came[path[-1]] is not None:
+                path.append(came[path[-1]])
+            return path[::-1]
+        if len(seen) > limit:
+            break
+        layer, i, j = node
+        steps = [(layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1)]
+        for nxt in steps:
+            L, ni, nj = nxt
+            if not (1 <= ni <= grid.imax and grid.jmin <= nj <= grid.jmax) or nxt in seen:
+                continue
+            seg = grid.seg_rect(L, (i, j), (ni, nj))
+            if not grid.legal(L, seg, net):
+                continue
+            step_c = (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
+            heapq.heappush(frontier, (c + step_c, next(tie), nxt, node))
+        other = (M1 if layer == LI else LI, i, j)
+        if other not in seen and grid.via_legal(i, j, net):
+            heapq.heappush(frontier, (c + via_c, next(tie), other, node))
+    return None
+
+
+def commit_path(grid: Grid, net, path, out: list):
+    """Add a path's rectangles to the shapes (so later nets see them) and to out."""
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            m, p = grid.via_rects(a[1], a[2])
+            for layer, r in (("mcon", m), ("met1", p), ("li1", grid.node_rect(LI, a[1], a[2]))):
+                grid.shapes.add(layer, r, net)
+                out.append((layer, r, net))
+        else:
+            layer = "li1" if a[0] == LI else "met1"
+            r = grid.seg_rect(a[0], a[1:], b[1:])
+            grid.shapes.add(layer, r, net)
+            out.append((layer, r, net))
+
+
+def net_nodes(grid: Grid, net, layer_name, rects):
+    layer = LI if layer_name == "li1" else M1
+    nodes = set()
+    for i in range(1, grid.imax + 1):
+        for j in range(grid.jmin, grid.jmax + 1):
+            nr = grid.node_rect(layer, i, j)
+            if any(_gap(nr, r) == 0.0 and _contains_center(r, grid.xy(i, j)) for r in rects) \
+                    and grid.legal(layer, nr, net):
+                nodes.add((layer, i, j))
+    return nodes
+
+
+def _contains_center(r, xy):
+    x, y = xy
+    return r[0] - EPS <= x <= r[2] + EPS and r[1] - EPS <= y <= r[3] + EPS
+
+
+def components(rects):
+    """Groups of touching rectangles."""
+    groups: list[list] = []
+    for r in rects:
+        hit = [g for g in groups if any(_gap(r, q) == 0.0 for q in g)]
+        merged = [r] + [q for g in hit for q in g]
+        groups = [g for g in groups if g not in hit] + [merged]
+    return groups
