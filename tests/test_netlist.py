@@ -54,5 +54,9 @@ def test_library_sources_read_with_domains():
     for c in CELLS:
         cell = read_cdl(c.cdl)[c.name]
         assert {"VDDH", "VSS"} <= set(cell.pins)
-        assert all(d.domain == "VDDH" for d in cell.devices)
+        if c.shifter:
+            # the input inverter in VDDL, all else in VDDH
+            assert {d.name for d in cell.devices if d.domain == "VDDL"} == {"XMPI", "XMNI"}
+        else:
+            assert all(d.domain == "VDDH" for d in cell.devices)
         assert c.verilog.exists()

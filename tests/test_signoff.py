@@ -33,7 +33,7 @@ def test_lvs(c):
     assert r["match"] and r["unique"], r["summary"]
 
 
-@pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("c", [c for c in CELLS if not c.shifter], ids=lambda c: c.name)
 def test_extracted_simulation(c):
     r = _load("sim")["cells"][c.name]
     assert r["pass"], r
@@ -48,4 +48,5 @@ def test_report_written_from_results():
     from udvolt.library import ROOT
     text = (ROOT / "reports" / "cells.md").read_text()
     for c in CELLS:
-        assert f"| {c.name} |" in text
+        if not c.shifter:
+            assert f"| {c.name} |" in text

@@ -83,7 +83,8 @@ def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
     from udvolt.synth import synthesise_file
     from udvolt.verify.drc import magic_drc
     from udvolt.verify.klayout_drc import klayout_drc
-    from udvolt.verify.lvs import extract_lvs, netgen_lvs
+    from udvolt.flow import extract_for_lvs
+    from udvolt.verify.lvs import netgen_lvs
     from udvolt.write.gds import write_array_gds, write_cell_gds
     monkeypatch.setenv("UDVOLT_BACKEND", "gdstk")
     c, tap = spec("udvolt_buf_2"), spec("udvolt_tap")
@@ -95,5 +96,5 @@ def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
     assert magic_drc(gds, "t", tmp_path / "m").count == 0
     assert klayout_drc(gds, "t", tmp_path / "k").count == 0
     write_cell_gds(lay, tmp_path / "c.gds")
-    sp = extract_lvs(tmp_path / "c.gds", c.name, tmp_path / "l")
+    sp = extract_for_lvs(tmp_path / "c.gds", c.name, tmp_path / "l")
     assert netgen_lvs(sp, c.name, c.cdl, c.name, tmp_path / "l").match

@@ -7,7 +7,6 @@ and skip while those are not built.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -491,6 +490,13 @@ def test_pex_scaled_output_is_converted_to_um(nfet_gds, tmp_path):
     assert dev(fix_netlist(raw)) == dev(plain.read_text())
 
 
+def test_pex_port_order(nfet_gds, tmp_path):
+    pex = extract_pex(nfet_gds, "vt_nfet2", tmp_path, ports=["S", "G", "D"])
+    assert subckt_ports(pex, "vt_nfet2") == ["S", "G", "D"]
+    with pytest.raises(ToolFailedError, match="not the extracted ports"):
+        extract_pex(nfet_gds, "vt_nfet2", tmp_path / "bad", ports=["S", "G", "X"])
+
+
 def test_fix_netlist_strips_floating():
     text = "C1 a b 0.1f **FLOATING\nC2 a VSUBS 0.3f $ **FLOATING\n"
     assert fix_netlist(text) == "C1 a b 0.1f\nC2 a VSUBS 0.3f\n"
@@ -523,7 +529,7 @@ def generated_cells() -> list[str]:
 
 
 def _devices(text: str) -> list[str]:
-    return [l for l in text.splitlines() if l[:1].upper() in "XMRCDQ" and not l.startswith("*")]
+    return [l for l in text.splitlines() if l[:1] and l[0].upper() in "XMRCDQ"]
 
 
 def check_generated_cell(cell: str, work: Path) -> dict:
@@ -537,7 +543,11 @@ def check_generated_cell(cell: str, work: Path) -> dict:
            "klayout": klayout_drc(gds, cell, work / "klayout")}
     cdl = GEN_CDL / f"{cell}.cdl"
     if cdl.is_file():
-        spice = extract_lvs(gds, cell, work / "lvs")
+        try:
+            spice = extract_lvs(gds, cell, work / "lvs")
+        except LabelJoinError as exc:
+            res["lvs"] = LvsResult(False, False, exc.log, str(exc))
+            return res
         schem = clean_cdl(cdl.read_text())
         if _devices(schem):
             res["lvs"] = netgen_lvs(spice, cell, cdl, cell, work / "lvs")
@@ -560,10 +570,10 @@ def _need(cell: str) -> Path:
 def test_generated_cell_signoff(cell, tmp_path):
     _need(cell)
     res = check_generated_cell(cell, tmp_path)
-    assert res["klayout"].count == 0, res["klayout"].summary()
-    assert res["magic"].count == 0, res["magic"].summary()
-    if "lvs" in res:
-        assert res["lvs"].match, res["lvs"].summary
+    problems = [f"{k}: {r.summary()}" for k in ("magic", "klayout") if (r := res[k]).count]
+    if "lvs" in res and not res["lvs"].match:
+        problems.append(f"lvs: {res['lvs'].summary}")
+    assert not problems, "\n".join(problems)
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1"])

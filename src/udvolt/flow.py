@@ -75,7 +75,8 @@ def array_rows(names: list[str], tap: str = "udvolt_tap") -> list[list[tuple[str
     for a in names:
         row = [(tap, False)]
         for b in names:
-            row += [(a, False), (b, False), (a, True), (b, True), (tap, False)]
+            # a tap after each pair keeps every diffusion within reach of a tap
+            row += [(a, False), (b, False), (tap, False), (a, True), (b, True), (tap, False)]
         rows.append(row)
     return rows
 
@@ -105,7 +106,7 @@ def build_cells(names=()):
         write_array_gds(CHECK_DIR / f"{c.name}_tapped.gds", f"{c.name}_tapped", members,
                         [[("udvolt_tap", False), (c.name, False), ("udvolt_tap", False)]])
         pins = {n: len(access_points(p.rects, lay.width)) for n, p in lay.pins.items() if p.use == "SIGNAL"}
-        devices = sum(len(st.n_nets) - 1 + len(st.p_nets) - 1 for st in (lay.placement.stages if lay.placement else []))
+        devices = len(list(lay.placement.drawn_fingers())) if lay.placement else 0
         record[c.name] = {"sites": lay.sites, "width": lay.width, "height": lay.height,
                           "area": round(lay.width * lay.height, 4), "access_points": pins,
                           "devices": len(lay.netlist.devices), "fingers": devices,
@@ -127,13 +128,10 @@ def write_generated_netlist(lay, path: Path):
     """The netlist the generator drew: every finger as a device, for LVS and review."""
     lines = [f"* {lay.name}: devices as drawn (folded), written by udvolt",
              f".subckt {lay.name} {' '.join(lay.netlist.pins)}"]
-    for st in (lay.placement.stages if lay.placement else []):
-        for side, dev, nets in (("n", st.n, st.n_nets), ("p", st.p, st.p_nets)):
-            w = st.wn if side == "n" else st.wp
-            for j in range(st.nf):
-                a, b = nets[j], nets[j + 1]
-                lines.append(f"X{dev.name}_f{j} {a} {dev.gate} {b} {dev.body} {dev.model} "
-                             f"W={w} L={dev.l} $domain={dev.domain}")
+    fingers = list(lay.placement.drawn_fingers()) if lay.placement else []
+    for k, (dev, a, b, w) in enumerate(fingers):
+        lines.append(f"X{dev.name}_f{k} {a} {dev.gate} {b} {dev.body} {dev.model} "
+                     f"W={w} L={dev.l} $domain={dev.domain}")
     lines.append(".ends")
     path.write_text("\n".join(lines) + "\n")
 
@@ -165,15 +163,32 @@ def run_drc(names=()):
 
 
 # ---------------------------------------------------------------- lvs
+BODY_LABELS = {"VDDH", "VSS"}
+
+
+def extract_for_lvs(gds: Path, top: str, wd: Path) -> Path:
+    """Extract for LVS. The VDDH n-well and the substrate carry body labels and
+    are tied by the tap cells beside the cell (the tapped DRC checks every well
+    is tapped), so only those two labels may name unconnected pieces; any other
+    label on two nets (VDDL, a signal) fails."""
+    from .verify.lvs import LabelJoinError, extract_lvs
+    try:
+        return extract_lvs(gds, top, wd)
+    except LabelJoinError as exc:
+        if set(exc.labels) - BODY_LABELS:
+            raise
+        return extract_lvs(gds, top, wd, join_same_labels=True)
+
+
 def run_lvs(names=()):
-    from .verify.lvs import extract_lvs, netgen_lvs
+    from .verify.lvs import netgen_lvs
 
     record = {}
 
     def one(c: CellSpec):
         t0 = time.time()
         wd = WORK / "lvs" / c.name
-        sp = extract_lvs(CELL_DIR / f"{c.name}.gds", c.name, wd)
+        sp = extract_for_lvs(CELL_DIR / f"{c.name}.gds", c.name, wd)
         if c.role in ("tap", "fill"):
             # netgen does not compare cells without devices: check the
             # extraction instead (no device, VDDH and VSS stay two nets)
@@ -241,7 +256,7 @@ def run_sim(names=()):
             f"{json.dumps({k: v for k, v in r.items() if k in ('logic', 'delay', 'dc')})} "
             f"({time.time() - t0:.1f} s)")
 
-    _parallel(one, _select(names))
+    _parallel(one, [c for c in _select(names) if not c.shifter])
     if not names:
         kit = run_kit()
         save("sim", {"cells": record, "kit": kit, "load_ff": LOAD_FF})
@@ -251,7 +266,7 @@ def run_sim(names=()):
 def run_kit():
     """The same delay bench on the kit's hd cells of the same drive, read where they lie."""
     from .characterise import sim
-    peers = [c for c in CELLS if c.kit_peer]
+    peers = [c for c in CELLS if c.kit_peer and not c.shifter]
     out = {}
 
     def one(c: CellSpec):

@@ -21,6 +21,10 @@ class CellSpec:
     tags: tuple = field(default_factory=tuple)
 
     @property
+    def shifter(self) -> bool:
+        return "shifter" in self.tags
+
+    @property
     def cdl(self) -> Path:
         return CELLS_DIR / f"{self.name}.cdl"
 
@@ -46,6 +50,9 @@ CELLS: list[CellSpec] = (
        CellSpec("udvolt_tielo", outputs=("LO",), function=lambda v: {"LO": 0}),
        CellSpec("udvolt_tap", role="tap", sites=2)]
     + [CellSpec(f"udvolt_fill_{n}", role="fill", sites=n) for n in (1, 2, 4)]
+    + [CellSpec(f"udvolt_lsdcvs_{d}", inputs=("A",), outputs=("X",), function=_buf,
+                kit_peer=f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}", tags=("shifter",))
+       for d in (1, 2, 4)]
 )
 
 BY_NAME = {c.name: c for c in CELLS}

@@ -9,6 +9,7 @@ A*, each growing a tree from its first terminal; a failed order is retried.
 from __future__ import annotations
 
 import heapq
+import math
 import itertools
 import random
 from dataclasses import dataclass, field
@@ -46,17 +47,24 @@ class Shapes:
 
     def add(self, layer, rect, net):
         rect = tuple(round(v, 4) for v in rect)
-        self.layers[layer].append((rect, net))
-        for b in range(int((rect[0] - 0.3) // BIN), int((rect[2] + 0.3) // BIN) + 1):
-            self._bins[layer].setdefault(b, []).append((rect, net))
+        item = (rect, net)
+        self.layers[layer].append(item)
+        for bx in range(int((rect[0] - 0.3) // BIN), int((rect[2] + 0.3) // BIN) + 1):
+            for by in range(int((rect[1] - 0.3) // BIN), int((rect[3] + 0.3) // BIN) + 1):
+                self._bins[layer].setdefault((bx, by), []).append(item)
 
     def near(self, layer, rect):
-        seen = set()
-        for b in range(int(rect[0] // BIN), int(rect[2] // BIN) + 1):
-            for item in self._bins[layer].get(b, ()):
-                if id(item) not in seen:
-                    seen.add(id(item))
-                    yield item
+        bins = self._bins[layer]
+        bx0, bx1 = int(rect[0] // BIN), int(rect[2] // BIN)
+        by0, by1 = int(rect[1] // BIN), int(rect[3] // BIN)
+        if bx0 == bx1 and by0 == by1:
+            return bins.get((bx0, by0), ())
+        out = {}
+        for bx in range(bx0, bx1 + 1):
+            for by in range(by0, by1 + 1):
+                for item in bins.get((bx, by), ()):
+                    out[id(item)] = item
+        return out.values()
 
     def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
         for r, n in self.near(layer, rect):
@@ -177,14 +185,18 @@ def commit_path(grid: Grid, net, path, out: list):
 
 
 def net_nodes(grid: Grid, net, layer_name, rects):
+    """Grid nodes whose centre lies on one of the rectangles (so a wire from
+    there joins them), legal for the net."""
     layer = LI if layer_name == "li1" else M1
     nodes = set()
-    for i in range(1, grid.imax + 1):
-        for j in range(grid.jmin, grid.jmax + 1):
-            nr = grid.node_rect(layer, i, j)
-            if any(_gap(nr, r) == 0.0 and _contains_center(r, grid.xy(i, j)) for r in rects) \
-                    and grid.legal(layer, nr, net):
-                nodes.add((layer, i, j))
+    for r in rects:
+        i0, i1 = max(1, math.ceil((r[0] - EPS) / STEP_X)), min(grid.imax, math.floor((r[2] + EPS) / STEP_X))
+        j0 = max(grid.jmin, math.ceil((r[1] - TRACK_Y0 - EPS) / TRACK_PITCH))
+        j1 = min(grid.jmax, math.floor((r[3] - TRACK_Y0 + EPS) / TRACK_PITCH))
+        for i in range(i0, i1 + 1):
+            for j in range(j0, j1 + 1):
+                if (layer, i, j) not in nodes and grid.legal(layer, grid.node_rect(layer, i, j), net):
+                    nodes.add((layer, i, j))
     return nodes
 
 

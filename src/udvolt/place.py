@@ -63,6 +63,13 @@ class Placement:
     stages: list[Stage]
     width: float
 
+    def drawn_fingers(self):
+        """(device, net left, net right, finger W) as drawn."""
+        for st in self.stages:
+            for dev, nets, w in ((st.n, st.n_nets, st.wn), (st.p, st.p_nets, st.wp)):
+                for j in range(st.nf):
+                    yield dev, nets[j], nets[j + 1], w
+
 
 def cmos_stages(cell: Subckt) -> list[Stage]:
     by_gate: dict[str, list[Device]] = {}
@@ -174,17 +181,51 @@ def contact_centres(y0: float, y1: float) -> list[float]:
     return [snap(first + i * pitch) for i in range(n)]
 
 
-def draw_row(canvas, width: float, *, implants: bool = True):
-    """Wells, implants, poly-contact implant band and the row marker: the same
-    on every logic and fill cell, edge to edge, so that any two cells abut.
-    A tap cell draws its own implant islands instead (a full-width swap of
-    n+ and p+ would touch its neighbours' implants corner to corner)."""
+OVER = 0.19  # wells and implants run past the row edge, where the flipped row continues
+
+
+def _subtract(r, cut):
+    """r minus cut, as up to four rectangles."""
+    x0, y0, x1, y1 = r
+    cx0, cy0, cx1, cy1 = cut
+    if cx0 >= x1 or cx1 <= x0 or cy0 >= y1 or cy1 <= y0:
+        return [r]
+    out = []
+    if cy0 > y0:
+        out.append((x0, y0, x1, cy0))
+    if cy1 < y1:
+        out.append((x0, cy1, x1, y1))
+    my0, my1 = max(y0, cy0), min(y1, cy1)
+    if cx0 > x0:
+        out.append((x0, my0, cx0, my1))
+    if cx1 < x1:
+        out.append((cx1, my0, x1, my1))
+    return out
+
+
+def paint_implants(canvas, x0: float, x1: float, islands=()):
+    """n+ below the well edge, p+ above it, edge to edge and past the row edge,
+    so that every cell meets every neighbour (and the rows beyond the rails)
+    with the same implant; taps and other odd diffusions get islands of the
+    other implant cut into it, never reaching a cell or row edge."""
     t = template()
-    over = 0.19  # past the row edge, where the flipped neighbour row continues
-    canvas.rect("nwell", "drawing", 0, t.nwell_bot, width, ROW_H + over)
-    if implants:
-        canvas.rect("nsdm", "drawing", 0, -over, width, t.nwell_bot)
-        canvas.rect("psdm", "drawing", 0, t.nwell_bot, width, ROW_H + over)
+    rects = {"nsdm": [(x0, -OVER, x1, t.nwell_bot)], "psdm": [(x0, t.nwell_bot, x1, ROW_H + OVER)]}
+    for layer, cut in islands:
+        other = "psdm" if layer == "nsdm" else "nsdm"
+        rects[other] = [p for r in rects[other] for p in _subtract(r, cut)]
+        rects[layer].append(cut)
+    for layer, rs in rects.items():
+        for r in rs:
+            canvas.rect(layer, "drawing", *r)
+
+
+def draw_row(canvas, width: float, *, islands=(), npc: bool = True):
+    """Wells, implants, poly-contact implant band and the row marker: the same
+    on every cell, edge to edge, so that any two cells abut."""
+    t = template()
+    canvas.rect("nwell", "drawing", 0, t.nwell_bot, width, ROW_H + OVER)
+    paint_implants(canvas, 0, width, islands)
+    if npc:
         canvas.rect("npc", "drawing", 0, t.npc_bot, width, t.npc_top)
     canvas.rect("areaid", "standardc", 0, 0, width, ROW_H)
     # body labels: the n-well is VDDH's, the substrate VSS's, so LVS of a lone
@@ -228,7 +269,6 @@ class Island:
     tap_x: float
     tap_y: tuple           # y0, y1 of the tap diffusion
     zone: tuple            # x range cleared of VDDH well (island well + nwell.2a)
-    split_x: float         # tap implant left of it, pfet implant right
 
 
 @dataclass
@@ -240,6 +280,13 @@ class ChainPlacement:
     diffs: list[tuple]     # (x0, y0, x1, y1, region, model)
     vddh_well_x1: float
     island: Island | None = None
+    fingers: list = field(default_factory=list)
+
+    def drawn_fingers(self):
+        return iter(self.fingers)
+
+
+TAP_W = 2 * SITE_W  # the built-in tap block of a chain-placed cell
 
 
 def region_of(dev: Device) -> str:
@@ -250,15 +297,20 @@ def region_of(dev: Device) -> str:
 
 def region_rows(region: str) -> tuple[float, float, float]:
     """(anchor y, max finger width, pc track y) of a region; n diffusions hang
-    from ndiff_top, VDDH p diffusions stand on pdiff_bot, VDDL ones sit in the
-    island between the n diffusion and the row's top well."""
+    from ndiff_top, VDDH p diffusions stand on pdiff_bot. VDDL p diffusions sit
+    in an island in the lower half, beside the n diffusions: there the island
+    is far from every other row's n-well (half a well spacing from the row
+    edge), and the VDDH well can run the full cell width above it, so rows abut
+    with any neighbour."""
     t = template()
     if region == "n":
         return t.ndiff_top, t.wn_max, t.pc_y[0]
     if region == "p":
         return t.pdiff_bot, t.wp_max, t.pc_y[2]
-    bot = snap_up(t.ndiff_top + t.nwell_ndiff + t.nwell_pdiff)
-    pc = t.pc_y[2] + (t.pc_y[2] - t.pc_y[1])  # the track above the p poly contacts
+    # half a well spacing from the row edge: the row beyond the VSS rail may
+    # hold another island right there
+    bot = snap_up(t.nwell_space / 2 + t.nwell_pdiff)
+    pc = t.pc_y[1]
     top = snap(pc - t.licon / 2 - t.pc_pdiff)
     return bot, round(top - bot, 4), pc
 
@@ -282,11 +334,15 @@ def place_chains(cell: Subckt) -> ChainPlacement:
         reg = region_of(d)
         _, wmax, _ = region_rows(reg)
         nf = finger_count([(d.w, wmax)], min_width())
-        groups.setdefault((reg, d.domain), []).extend(fold_device(d, nf))
+        # diffusion is shared only inside one well, one supply and one Vt flavour
+        groups.setdefault((reg, d.domain, d.model), []).extend(fold_device(d, nf))
     contacts: list[Contact] = []
     gates: list[Gate] = []
     diffs: list[tuple] = []
-    ends = {"n": SITE_W, "p": SITE_W}
+    drawn: list[tuple] = []
+    # a cell with a well of its own carries its VDDH/VSS taps at its left end:
+    # abutted shifters leave each other's VDDH well no other tap
+    ends = {"n": SITE_W + TAP_W, "p": SITE_W + TAP_W}
 
     def lay_chain(reg, trail, x):
         nets, fingers = trail[0::2], trail[1::2]
@@ -311,6 +367,7 @@ def place_chains(cell: Subckt) -> ChainPlacement:
             if dev.diode:
                 g.tie_x = x if left == dev.gate else round(x + pitch, 4)
             gates.append(g)
+            drawn.append((dev, left, right, f.w))
             x = round(x + pitch, 4)
             contacts.append(Contact(x, right, y0, y1, reg))
             prev = f
@@ -318,7 +375,7 @@ def place_chains(cell: Subckt) -> ChainPlacement:
 
     island = None
     for reg in ("n", "p", "l"):
-        for (r, dom), fingers in sorted(groups.items(), key=lambda kv: kv[0]):
+        for (r, dom, _), fingers in sorted(groups.items(), key=lambda kv: kv[0]):
             if r != reg:
                 continue
             rail = "VSS" if reg == "n" else dom
@@ -335,31 +392,32 @@ def place_chains(cell: Subckt) -> ChainPlacement:
     vddh_x1 = max((c.x for c in contacts if c.region == "p"), default=last) + t.licon / 2 + t.diff_licon + t.nwell_pdiff
     if island:
         lx = [c.x for c in contacts if c.region == "l"]
-        x0, y0, _, y1 = island.well
+        x0, y0, _, _ = island.well
         x1 = snap_up(max(lx) + t.licon / 2 + t.diff_licon + t.nwell_pdiff)
-        island.well = (x0, y0, x1, y1)
+        top = max([c.y1 for c in contacts if c.region == "l"] + [island.tap_y[1]]) + t.nwell_pdiff
+        island.well = (x0, y0, x1, snap_up(max(top, y0 + t.nwell_w)))
         edge = max(edge, x1 + t.nwell_space)
         island.zone = (snap_up(vddh_x1), edge)
-        first_l = min(lx)
-        island.split_x = snap((island.tap_x + first_l) / 2)
     width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
     if island:
         island.zone = (island.zone[0], width)
-    return ChainPlacement(cell, width, contacts, gates, diffs, snap_up(vddh_x1) if island else width, island)
+    return ChainPlacement(cell, width, contacts, gates, diffs, snap_up(vddh_x1) if island else width, island,
+                          drawn)
 
 
 def _open_island(ends) -> Island:
-    """Start the VDDL well a well spacing past the VDDH well."""
+    """Start the VDDL well a well spacing past the VDDH well and clear of the
+    n diffusions."""
     t = template()
     bot, w, _ = region_rows("l")
-    vddh_x1 = ends["p"] - 2 * SITE_W + t.licon / 2 + t.diff_licon + t.nwell_pdiff
-    well_x0 = vddh_x1 + t.nwell_space
-    tap_x = math.ceil((well_x0 + t.nwell_pdiff + t.licon / 2 + t.diff_licon) / SITE_W - 1e-9) * SITE_W
+    edge = t.licon / 2 + t.diff_licon
+    vddh_x1 = ends["p"] - 2 * SITE_W + edge + t.nwell_pdiff
+    n_x1 = ends["n"] - 2 * SITE_W + edge
+    well_x0 = max(vddh_x1 + t.nwell_space, n_x1 + t.nwell_ndiff)
+    tap_x = math.ceil((well_x0 + t.nwell_pdiff + edge) / SITE_W - 1e-9) * SITE_W
     tap_h = t.licon + 2 * t.tap_licon_end
-    ty0 = bot
-    well = (snap(tap_x - t.licon / 2 - t.diff_licon - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0,
-            snap_up(bot + max(w, tap_h) + t.nwell_pdiff))
-    return Island(well, round(tap_x, 4), (ty0, round(ty0 + tap_h, 4)), (0.0, 0.0), 0.0)
+    well = (snap(tap_x - edge - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0, 0.0)
+    return Island(well, round(tap_x, 4), (bot, round(bot + tap_h, 4)), (0.0, 0.0))
 
 
 def _assign_poly_contacts(gates: list[Gate]):
@@ -413,33 +471,32 @@ def draw_chains(canvas, pl: ChainPlacement):
         tx = isl.tap_x
         canvas.rect("tap", "drawing", tx - half - t.diff_licon, ty0, tx + half + t.diff_licon, ty1)
         canvas.rect("licon1", "drawing", tx - half, (ty0 + ty1) / 2 - half, tx + half, (ty0 + ty1) / 2 + half)
-        canvas.label("nwell", "VDDL", (x0 + x1) / 2, (y0 + y1) / 2)
+        # no body label here: the island's tap ties it to VDDL inside the cell,
+        # so LVS must find that connection in the geometry
 
 
 def draw_chain_row(canvas, pl: ChainPlacement):
-    """Wells, implants and npc for a chain placement. Outside the VDDL zone the
-    row is as every other cell's; inside it the implants step around the island."""
+    """Wells, implants and npc for a chain placement: the row's own, plus the
+    built-in taps, the VDDL island's p+ island and the VDDH well's band over it."""
     t = template()
-    over = 0.19
     w = pl.width
     isl = pl.island
     zl = isl.zone[0] if isl else w
-    canvas.rect("nwell", "drawing", 0, t.nwell_bot, pl.vddh_well_x1 if isl else w, ROW_H + over)
-    canvas.rect("nsdm", "drawing", 0, -over, zl, t.nwell_bot)
-    canvas.rect("psdm", "drawing", 0, t.nwell_bot, zl, ROW_H + over)
-    canvas.rect("npc", "drawing", 0, t.npc_bot, zl, t.npc_top)
+    canvas.rect("nwell", "drawing", 0, t.nwell_bot, pl.vddh_well_x1 if isl else w, ROW_H + OVER)
+    islands = draw_taps(canvas, TAP_W)
+    canvas.rect("npc", "drawing", TAP_W, t.npc_bot, zl, t.npc_top)
     if isl:
-        e = t.implant_diff
-        ty0, ty1 = isl.tap_y
-        lo = snap(min(ty0, isl.well[1] + t.nwell_pdiff) - e)
-        hi = snap_up(ty1 + e)
-        l_top = max(c.y1 for c in pl.contacts if c.region == "l")
-        hi = max(hi, snap_up(l_top + e))
-        sx = isl.split_x
-        canvas.rect("nsdm", "drawing", zl, -over, w, lo)
-        canvas.rect("nsdm", "drawing", zl, lo, sx, hi)
-        canvas.rect("psdm", "drawing", sx, lo, w, hi)
-        canvas.rect("psdm", "drawing", zl, hi, w, ROW_H + over)
+        # above the island the VDDH well runs on to the cell edge, a well
+        # spacing clear of the island
+        band = snap_up(isl.well[3] + t.nwell_space)
+        canvas.rect("nwell", "drawing", pl.vddh_well_x1, band, w, ROW_H + OVER)
+        # the island's n+ tap sits in the row's n+ half; its pfets get a p+ island
+        lc = [c for c in pl.contacts if c.region == "l"]
+        e = t.licon / 2 + t.diff_licon + t.implant_diff
+        islands.append(("psdm", (snap(min(c.x for c in lc) - e), snap(min(c.y0 for c in lc) - t.implant_diff),
+                                 snap_up(max(c.x for c in lc) + e), snap_up(max(c.y1 for c in lc) + t.implant_diff))))
+    paint_implants(canvas, 0, w, islands)
+    if isl:
         # npc around the VDDL gates' poly contacts
         _, _, pcy = region_rows("l")
         xs = [g.x for g in pl.gates if g.region == "l"]
@@ -477,3 +534,37 @@ def vt_implants(pl: ChainPlacement) -> list[tuple[str, tuple]]:
                     merged.append(q)
             out += [(layer, tuple(round(v, 4) for v in m)) for m in merged]
     return out
+
+
+def tap_shapes(width: float, x0: float = 0.0) -> list[tuple[str, tuple, str | None]]:
+    """One p+ tap to VSS and one n+ tap to VDDH, centred in [x0, x0+width],
+    each in its own implant island: (layer, rect, net)."""
+    from .template import track_y
+    t = template()
+    x = x0 + width / 2
+    half = t.licon / 2
+    hw = t.li_w / 2
+    out = []
+    for y, rail, implant, net in ((track_y(2), 0.0, "psdm", "VSS"), (track_y(9), ROW_H, "nsdm", "VDDH")):
+        tx0, tx1 = x - half - t.diff_licon, x + half + t.diff_licon
+        ty0, ty1 = y - half - t.tap_licon_end, y + half + t.tap_licon_end
+        e = t.implant_diff
+        out += [("tap", (tx0, ty0, tx1, ty1), None),
+                # the island spans the tap block's width: a sliver of the row
+                # implant beside it would be too narrow at a row's end
+                (implant, (x0, ty0 - e, x0 + width, ty1 + e), None),
+                ("licon1", (x - half, y - half, x + half, y + half), None),
+                ("li1", (x - hw, min(y - half - t.li_licon_end, rail), x + hw,
+                         max(y + half + t.li_licon_end, rail)), net)]
+    return out
+
+
+def draw_taps(canvas, width: float, x0: float = 0.0) -> list:
+    """Draw the taps; return their implant islands for paint_implants."""
+    islands = []
+    for layer, r, net in tap_shapes(width, x0):
+        if layer in ("nsdm", "psdm"):
+            islands.append((layer, r))
+        else:
+            canvas.rect(layer, "drawing", *r, net)
+    return islands

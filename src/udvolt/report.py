@@ -23,6 +23,8 @@ def cells_report(cells, drc, lvs, sim) -> str:
            "delay tt rise/fall ps | delay ss rise/fall ps |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for c in CELLS:
+        if c.shifter:
+            continue
         k = cells[c.name]
         d = drc.get(f"{c.name}_tapped", {})
         s = sim["cells"].get(c.name, {})
@@ -45,7 +47,7 @@ def cells_report(cells, drc, lvs, sim) -> str:
             "| cell | area um2 | kit cell | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | "
             "ours ss | kit ss |", "|---|---|---|---|---|---|---|---|"]
     for c in CELLS:
-        if not c.kit_peer:
+        if not c.kit_peer or c.shifter:
             continue
         kit = sim["kit"][c.kit_peer]
         s = sim["cells"][c.name]

@@ -172,6 +172,7 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
             lo = 0.0
         if c.region == "p" and c.net == "VDDH":
             hi = ROW_H
+        lo, hi = _reach_track(lo, hi, hw)
         strips[c.x, c.region] = [c.x - hw, lo, c.x + hw, hi]
     for g in pl.gates:
         _, _, pcy = region_rows(g.region)
@@ -188,16 +189,30 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
     for (x, reg), r in strips.items():
         net = next(c.net for c in pl.contacts if c.x == x and c.region == reg)
         out.append(("li1", tuple(r), net))
+    from .place import TAP_W, tap_shapes
+    out += [(layer, r, net) for layer, r, net in tap_shapes(TAP_W) if layer == "li1"]
     isl = pl.island
     if isl:
         y0, y1 = isl.tap_y
         yc = (y0 + y1) / 2
-        out.append(("li1", (isl.tap_x - hw, yc - hw - t.li_licon_end, isl.tap_x + hw, yc + hw + t.li_licon_end), "VDDL"))
+        lo, hi = _reach_track(yc - hw - t.li_licon_end, yc + hw + t.li_licon_end, hw)
+        out.append(("li1", (isl.tap_x - hw, lo, isl.tap_x + hw, hi), "VDDL"))
     return out
+
+
+def _reach_track(lo, hi, hw):
+    """Stretch a contact strip so that a router node (a track centre) lies on it."""
+    from .template import track_y
+    ys = [track_y(j) for j in range(1, 11)]
+    if any(lo - 1e-6 <= y - hw and y + hw <= hi + 1e-6 for y in ys):
+        return lo, hi
+    y = min(ys, key=lambda y: abs(y - (lo + hi) / 2))
+    return round(min(lo, y - hw), 4), round(max(hi, y + hw), 4)
 
 
 def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
     from . import maze
+    from .place import TAP_W
     from .template import VDDL_BAR_W, VDDL_TRACK
     t = template()
     cell = pl.cell
@@ -218,10 +233,9 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
     nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
     pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
     errors = []
-    order0 = sorted(nets, key=lambda n: _span_of(by_net[n]))
+    order = sorted(nets, key=lambda n: _span_of(by_net[n]))
     rng = random.Random(1)
     for attempt in range(seed_orders):
-        order = order0 if attempt == 0 else rng.sample(order0, len(order0))
         shapes = maze.Shapes()
         for layer, r, net in fixed + rails:
             shapes.add(layer, r, net)
@@ -229,7 +243,17 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
         routed: list = []
         try:
             for net in order:
-                _route_net(grid, net, by_net[net], routed, maze)
+                try:
+                    _route_net(grid, net, by_net[net], routed, maze)
+                except maze.RouteError:
+                    # the failed net goes first next time (rip up all, reroute)
+                    order.remove(net)
+                    order.insert(0, net)
+                    if attempt % 3 == 2:
+                        tail = order[1:]
+                        rng.shuffle(tail)
+                        order[1:] = tail
+                    raise
             for p in pins:
                 _route_pin(grid, p, routed, maze)
             if "VDDL" in cell.pins:
@@ -239,7 +263,10 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
             errors.append(str(exc))
     else:
         raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: {errors[-1]}")
+    tap_li = {r for layer, r, net in fixed if net in ("VSS", "VDDH") and r[0] < TAP_W}
     for layer, r, net in fixed + routed + _notch_fill(fixed + routed):  # rails: draw_rails
+        if layer == "li1" and r in tap_li:
+            continue  # drawn with the taps
         if layer != "pinmark":
             canvas.rect(layer, "drawing", *r, net)
     pin_shapes = {}

@@ -27,6 +27,7 @@ expand``: W/L parse, no unknown parameter).
 from __future__ import annotations
 
 import math
+import os
 import re
 import sys
 import time
@@ -73,6 +74,13 @@ RAIL_FRAC = 0.05
 PRE_S = 10e-9
 # leakage: average of the supply current over the last LEAK_AVG_S of a held half period
 LEAK_AVG_S = 200e-9
+
+
+def _one_thread_per_ngspice() -> None:
+    """ngspice here is built with OpenMP: eight parallel runs each spreading
+    over all cores ran ~4x slower than with OMP_NUM_THREADS=1 (measured: 40 s
+    against ~10 s per bench).  Set it for the children unless the caller did."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 
 def corner_spec(corner: str) -> tuple[str, float]:
@@ -159,16 +167,27 @@ class ShifterResult:
 
     @property
     def energy_fj(self) -> float:
-        """Average of the rise and fall transition energies, both supplies, fJ."""
-        return 0.5e15 * (self.e_rise_vddh + self.e_rise_vddl + self.e_fall_vddh + self.e_fall_vddl)
+        """Energy per transition at 100 kHz, fJ: mean of the rise and fall
+        half-period energies (edge-10 ns to the next edge-10 ns), both
+        supplies, static current of the half period included (the
+        per-period/2 figure; it cannot go negative)."""
+        return 0.5e15 * (sum(self.e_rise_raw) + sum(self.e_fall_raw))
 
     @property
     def energy_vddh_fj(self) -> float:
-        return 0.5e15 * (self.e_rise_vddh + self.e_fall_vddh)
+        return 0.5e15 * (self.e_rise_raw[0] + self.e_fall_raw[0])
 
     @property
     def energy_vddl_fj(self) -> float:
-        return 0.5e15 * (self.e_rise_vddl + self.e_fall_vddl)
+        return 0.5e15 * (self.e_rise_raw[1] + self.e_fall_raw[1])
+
+    @property
+    def energy_dyn_fj(self) -> float:
+        """As energy_fj less the end-of-half-period static power times the
+        window: the switching part only.  Can come out near zero or negative
+        where the "static" current is still decaying at the end of the half
+        period (seen at sf/-25)."""
+        return 0.5e15 * (self.e_rise_vddh + self.e_rise_vddl + self.e_fall_vddh + self.e_fall_vddl)
 
     @property
     def leak_nw(self) -> float:
@@ -179,6 +198,7 @@ class ShifterResult:
         d = {k: v for k, v in asdict(self).items() if k not in ("workdir",)}
         d.update(delay_ps=self.delay_ps, energy_fj=self.energy_fj,
                  energy_vddh_fj=self.energy_vddh_fj, energy_vddl_fj=self.energy_vddl_fj,
+                 energy_dyn_fj=self.energy_dyn_fj,
                  leak_nw=self.leak_nw)
         return d
 
@@ -409,11 +429,13 @@ class Sizing:
     boost_w: float = 0.42  # MP5..MP8
     mp9_w: float = 0.84  # output buffer pull-up
     mn3_w: float = 0.42  # output buffer pull-down
+    diode_model: str = "pfet_01v8_hvt"  # MP1/MP2 (current limiters), MP5/MP7 (boost diodes)
 
     def label(self) -> str:
         f = "hvt" if self.pu_model.endswith("hvt") else "svt"
+        d = "" if self.diode_model.endswith("hvt") else "_dsvt"
         return (f"mn{self.mn_w:g}_pu{f}{self.pu_l:g}_b{self.boost_w:g}"
-                f"_o{self.mp9_w:g}-{self.mn3_w:g}")
+                f"_o{self.mp9_w:g}-{self.mn3_w:g}{d}")
 
     def check(self) -> None:
         for w in (self.mn_w, self.pu_w, self.boost_w, self.mp9_w, self.mn3_w):
@@ -422,6 +444,15 @@ class Sizing:
         if self.pu_l not in (0.15, 0.35, 0.5):
             raise ValueError(f"pull-up L {self.pu_l} not in (0.15, 0.35, 0.5)")
 
+
+# Result of ``python -m udvolt.characterise.shifter sweep`` (see the report):
+# the only core of 18 converting at tt/27 and sf/-25 (0.4 V) with min VDDL at
+# sf/-25 <= 0.35 V.  Apply with sized_cdl(cells/udvolt_lsdcvs_1.cdl text, ...).
+CHOSEN_SIZING: dict[int, Sizing] = {
+    n: Sizing(mn_w=3.0, pu_l=0.5, pu_model="pfet_01v8_hvt", pu_w=0.42, boost_w=0.42,
+              mp9_w=pw, mn3_w=nw, diode_model="pfet_01v8")
+    for n, (pw, nw) in {1: (0.84, 0.42), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
+}
 
 _DEV = re.compile(r"^(X\S+)(\s+.*?)sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", re.I)
 
@@ -435,9 +466,11 @@ def sized_cdl(template: str, s: Sizing, name: str) -> str:
         "XMN2": ("nfet_01v8_lvt", s.mn_w, 0.15),
         "XMP3": (s.pu_model, s.pu_w, s.pu_l),
         "XMP4": (s.pu_model, s.pu_w, s.pu_l),
-        "XMP5": (None, s.boost_w, None),
+        "XMP1": (s.diode_model, None, None),
+        "XMP2": (s.diode_model, None, None),
+        "XMP5": (s.diode_model, s.boost_w, None),
         "XMP6": (None, s.boost_w, None),
-        "XMP7": (None, s.boost_w, None),
+        "XMP7": (s.diode_model, s.boost_w, None),
         "XMP8": (None, s.boost_w, None),
         "XMP9": (None, s.mp9_w, None),
         "XMN3": (None, s.mn3_w, None),
@@ -460,7 +493,7 @@ def sized_cdl(template: str, s: Sizing, name: str) -> str:
 
 
 def _point(args) -> dict:
-    s, template, wd, load_f, vddl, corners, minv_corners, idx, n = args
+    s, template, wd, load_f, vddl, corners, minv_corners, minv_kw, idx, n = args
     t0 = time.monotonic()
     name = f"lsdcvs_{s.label().replace('.', 'p').replace('-', '_')}"
     pd = Path(wd) / name
@@ -473,10 +506,11 @@ def _point(args) -> dict:
             r = shifter_bench(cdl, name, c, vddl, load_f, pd)
             row.update({f"{c}_converts": r.converts, f"{c}_delay_ps": r.delay_ps,
                         f"{c}_rise_ps": r.rise_ps, f"{c}_fall_ps": r.fall_ps,
-                        f"{c}_energy_fj": r.energy_fj, f"{c}_leak_nw": r.leak_nw,
+                        f"{c}_energy_fj": r.energy_fj, f"{c}_energy_dyn_fj": r.energy_dyn_fj,
+                        f"{c}_leak_nw": r.leak_nw,
                         f"{c}_vhigh": r.v_high, f"{c}_vlow": r.v_low})
         for c in minv_corners:
-            row[f"{c}_min_vddl"] = (min_vddl(cdl, name, c, load_f, pd, hi=vddl)
+            row[f"{c}_min_vddl"] = (min_vddl(cdl, name, c, load_f, pd, **{"hi": vddl, **minv_kw})
                                     if row.get(f"{c}_converts") else math.inf)
     except SimError as exc:
         row["error"] = str(exc)
@@ -493,10 +527,13 @@ def _point(args) -> dict:
 
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
                corners: Sequence[str] = ("tt", "sf"), minv_corners: Sequence[str] = ("sf",),
-               template: str | None = None, jobs: int = 8) -> list[dict]:
+               template: str | None = None, jobs: int = 8,
+               minv_kw: Mapping | None = None) -> list[dict]:
+    _one_thread_per_ngspice()
     template = template or (CELLS / "udvolt_lsdcvs_1.cdl").read_text()
     n = len(sizings)
-    args = [(s, template, workdir, load_f, vddl, tuple(corners), tuple(minv_corners), i, n)
+    args = [(s, template, workdir, load_f, vddl, tuple(corners), tuple(minv_corners),
+             dict(minv_kw or {}), i, n)
             for i, s in enumerate(sizings)]
     with ThreadPoolExecutor(jobs) as ex:
         return list(ex.map(_point, args))
@@ -509,63 +546,70 @@ def _edp(row: dict, c: str) -> float:
     return d * e
 
 
-# default load for the sweep: 20 x C_in(udvolt_inv_1, extracted, tt 27 C)
-# measured by inverter_input_cap (see the report); pass load_f to override.
-SWEEP_LOAD_F = None
-
-
 def sweep_sizes(workdir: Path, *, load_f: float | None = None, jobs: int = 8,
-                vddl: float = 0.4, margin_v: float = 0.30) -> dict:
-    """Sizing sweep of udvolt_lsdcvs_* on the schematic.
+                vddl: float = 0.4, margin_v: float = 0.35, minv_res: float = 0.02) -> dict:
+    """Sizing sweep of udvolt_lsdcvs_* on the schematic (variants of the
+    udvolt_lsdcvs_1.cdl text written under ``workdir``).
 
-    Stage 1 (core, X1 buffer 0.84/0.42): MN1/MN2 W x pull-up (MP3/MP4) L and
-    flavour x boost (MP5..MP8) W, at tt/27 and sf/-25, VDDL 0.4 V; min VDDL at
-    sf/-25.  Chosen core: lowest tt energy*delay among points converting at
-    both corners with min VDDL(sf) <= ``margin_v`` (i.e. >= 100 mV margin
-    below 0.4 V); ties go to the lower min VDDL.
+    Stage 1 (core, X1 buffer MP9/MN3 0.84/0.42): MN1/MN2 W (nfet_01v8_lvt)
+    x pull-up MP3/MP4 L and flavour x diode flavour (MP1/MP2/MP5/MP7) x boost
+    W (MP5..MP8), at tt/27 and sf/-25, VDDL 0.4 V; min VDDL at sf/-25
+    (bisection to ``minv_res`` between 0.1 V and 0.4 V).  Chosen core:
+    lowest tt/27 energy*delay among points converting at both corners with
+    min VDDL(sf/-25) <= ``margin_v``, falling back to all points converting
+    at both corners; ties go to the lower min VDDL.
     Stage 2 (output buffer MP9/MN3 on the chosen core) for X1/X2/X4, benched
-    with n x the load: lowest tt energy*delay that still meets the margin.
+    with n x the load, tt and sf: lowest tt energy*delay converting at both.
 
     Returns {"table": [rows], "buffer_table": [rows], "chosen": {1: Sizing,
-    2: ..., 4: ...}, "reason": str, "load_f": F}.
+    2: ..., 4: ...}, "reason": str, "load_f": F, "best_core": row}.
     """
     workdir = Path(workdir)
     if load_f is None:
         load_f = 20 * default_inv_cap(workdir / "cin")
     t0 = time.monotonic()
+    H, S = "pfet_01v8_hvt", "pfet_01v8"
     core: list[Sizing] = []
-    for mn in (0.42, 1.0, 2.0, 3.0):
-        for pl, pm in ((0.15, "pfet_01v8_hvt"), (0.35, "pfet_01v8_hvt"), (0.5, "pfet_01v8_hvt"),
-                       (0.15, "pfet_01v8"), (0.5, "pfet_01v8")):
-            for bw in (0.42, 0.84):
-                core.append(Sizing(mn_w=mn, pu_l=pl, pu_model=pm, boost_w=bw))
+    for mn in (1.0, 2.0, 3.0):
+        for pl in (0.35, 0.5):
+            for dm in (H, S):
+                core.append(Sizing(mn_w=mn, pu_l=pl, pu_model=H, diode_model=dm))
+    core += [
+        Sizing(mn_w=3.0, pu_l=0.15, pu_model=H, diode_model=H),
+        Sizing(mn_w=3.0, pu_l=0.15, pu_model=H, diode_model=S),
+        Sizing(mn_w=2.0, pu_l=0.5, pu_model=S, diode_model=H),
+        Sizing(mn_w=2.0, pu_l=0.5, pu_model=S, diode_model=S),
+        Sizing(mn_w=2.0, pu_l=0.5, pu_model=H, diode_model=S, boost_w=0.84),
+        Sizing(mn_w=3.0, pu_l=0.5, pu_model=H, diode_model=S, boost_w=0.84),
+    ]
     print(f"[sweep] stage 1: {len(core)} core points, load {load_f * 1e15:.2f} fF",
           file=sys.stderr, flush=True)
-    table = run_points(core, workdir / "core", load_f=load_f, vddl=vddl, jobs=jobs)
+    table = run_points(core, workdir / "core", load_f=load_f, vddl=vddl, jobs=jobs,
+                       minv_kw={"lo": 0.1, "hi": vddl, "resolution": minv_res})
 
-    def ok(r):
-        return (r.get("tt_converts") and r.get("sf_converts")
-                and r.get("sf_min_vddl", math.inf) <= margin_v + 1e-9)
+    def conv(r):
+        return bool(r.get("tt_converts") and r.get("sf_converts"))
 
-    good = [r for r in table if ok(r)]
-    if not good:
-        raise RuntimeError("no sweep point converts with margin at sf/-25")
-    best = min(good, key=lambda r: (_edp(r, "tt"), r["sf_min_vddl"]))
+    good = [r for r in table if conv(r) and r.get("sf_min_vddl", math.inf) <= margin_v + 1e-9]
+    pool = good or [r for r in table if conv(r)]
+    if not pool:
+        raise RuntimeError("no sweep point converts at both corners")
+    best = min(pool, key=lambda r: (_edp(r, "tt"), r.get("sf_min_vddl", math.inf)))
     base = Sizing(**{k: best[k] for k in Sizing.__dataclass_fields__})
 
     bufs: list[tuple[int, Sizing]] = []
-    for n in (1, 2, 4):
-        for pw, nw in ((0.84, 0.42), (1.0, 0.65), (1.26, 0.65), (1.68, 0.84)):
-            if n > 1 and pw == 0.84:
-                continue
+    for n, opts in ((1, ((0.84, 0.42), (1.26, 0.65))),
+                    (2, ((1.68, 0.84), (2.52, 1.3))),
+                    (4, ((3.36, 1.68), (5.04, 2.6), (2.52, 1.3)))):
+        for pw, nw in opts:
             s = Sizing(**asdict(base))
-            s.mp9_w, s.mn3_w = round(pw * n, 3), round(nw * n, 3)
+            s.mp9_w, s.mn3_w = pw, nw
             bufs.append((n, s))
     print(f"[sweep] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)
     rows: list[dict] = []
-    with ThreadPoolExecutor(max(1, jobs // 2)) as ex:
-        futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl, jobs=1)
-                for n, s in bufs]
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl,
+                          jobs=1, minv_corners=()) for n, s in bufs]
         for (n, s), f in zip(bufs, futs):
             row = f.result()[0]
             row["drive"] = n
@@ -573,16 +617,15 @@ def sweep_sizes(workdir: Path, *, load_f: float | None = None, jobs: int = 8,
             rows.append(row)
     chosen: dict[int, Sizing] = {}
     for n in (1, 2, 4):
-        cand = [r for r in rows if r["drive"] == n and ok(r)]
-        if not cand:
-            cand = [r for r in rows if r["drive"] == n]
-        b = min(cand, key=lambda r: (_edp(r, "tt"), r.get("sf_min_vddl", math.inf)))
+        cand = [r for r in rows if r["drive"] == n and conv(r)] or [r for r in rows if r["drive"] == n]
+        b = min(cand, key=lambda r: _edp(r, "tt"))
         chosen[n] = Sizing(**{k: b[k] for k in Sizing.__dataclass_fields__})
     reason = (
-        f"core {base.label()}: lowest tt/27 energy*delay ({_edp(best, 'tt'):.0f} ps*fJ) of the "
-        f"{len(good)}/{len(table)} points converting at tt/27 and sf/-25 with min VDDL(sf/-25) <= "
-        f"{margin_v} V (this one {best['sf_min_vddl']:.2f} V); buffers: lowest tt energy*delay at "
-        f"n x {load_f * 1e15:.1f} fF with the same margin"
+        f"core {base.label()}: lowest tt/27 energy*delay ({_edp(best, 'tt'):.3g} ps*fJ) of the "
+        f"{len(pool)} of {len(table)} points converting at tt/27 and sf/-25"
+        + (f" with min VDDL(sf/-25) <= {margin_v} V" if good else " (none met the min-VDDL margin)")
+        + f" (this one {best.get('sf_min_vddl', math.inf):.2f} V); buffers: lowest tt energy*delay"
+        f" at n x {load_f * 1e15:.1f} fF converting at both corners"
     )
     print(f"[sweep] done in {time.monotonic() - t0:.0f} s: {reason}", file=sys.stderr, flush=True)
     return {"table": table, "buffer_table": rows, "chosen": chosen, "reason": reason,
@@ -606,6 +649,7 @@ def default_inv_cap(workdir: Path, corner: str = "tt") -> float:
 def vddl_sweep(netlist, subckt, corner, vddls: Iterable[float], load_f, workdir, *, jobs=8,
                **kw) -> list[ShifterResult]:
     vddls = list(vddls)
+    _one_thread_per_ngspice()
     with ThreadPoolExecutor(jobs) as ex:
         return list(ex.map(lambda v: shifter_bench(netlist, subckt, corner, v, load_f, workdir, **kw),
                            vddls))
@@ -641,3 +685,118 @@ def plot_vs_vddl(results: Mapping[str, Sequence[ShifterResult]], png: Path) -> P
     fig.savefig(png, dpi=120)
     plt.close(fig)
     return png
+
+
+# --------------------------------------------------------------------------
+# command line: python -m udvolt.characterise.shifter {sweep,report} OUTDIR
+
+
+def _fmt(v, f="{:.3g}"):
+    if v is None:
+        return "-"
+    if isinstance(v, float) and math.isinf(v):
+        return "inf"
+    return f.format(v) if isinstance(v, (int, float)) and not isinstance(v, bool) else str(v)
+
+
+def report(out: Path, *, load_f: float | None = None, jobs: int = 8,
+           extra: Mapping[str, Path] | None = None) -> list[dict]:
+    """Bench udvolt_lsdcvs_{1,2,4} (cells/), the kit's lsbuf_lh_isowell_tap_{1,2,4}
+    and any ``extra`` {name: cdl} (subckt = name) at tt/27 and sf/-25, VDDL 0.4 V,
+    with min VDDL (10 mV), a VDDL sweep 0.2..0.8 V of X1 and kit tap_1, and the
+    plot ``out/shifter_vs_vddl.png``.  Prints a table; returns the rows."""
+    out = Path(out)
+    _one_thread_per_ngspice()
+    t0 = time.monotonic()
+    if load_f is None:
+        cin = default_inv_cap(out / "cin")
+        print(f"C_in(udvolt_inv_1, PEX, tt/27, 100 ps ramp, FO4) = {cin * 1e15:.3f} fF", flush=True)
+        load_f = 20 * cin
+    cells: list[tuple[str, Path | None, str, bool]] = []
+    for n in (1, 2, 4):
+        cells.append((f"udvolt_lsdcvs_{n}", CELLS / f"udvolt_lsdcvs_{n}.cdl", f"udvolt_lsdcvs_{n}", False))
+    for name, p in (extra or {}).items():
+        cells.append((name, Path(p), name, False))
+    for n in (1, 2, 4):
+        cells.append((f"kit_tap_{n}", None, KIT_SHIFTER.format(n), True))
+
+    def one(args):
+        label, nl, sub, kit, corner = args
+        r = shifter_bench(nl, sub, corner, 0.4, load_f, out / "bench", kit=kit)
+        mv = min_vddl(nl, sub, corner, load_f, out / "bench", kit=kit, lo=0.05,
+                      hi=1.8 if kit else 0.8)
+        row = {"cell": label, "corner": corner, **r.summary(), "min_vddl": mv}
+        print(f"[report] {label} {corner} done", file=sys.stderr, flush=True)
+        return row
+
+    work = [(c[0], c[1], c[2], c[3], corner) for c in cells for corner in ("tt", "sf")]
+    vd = [round(0.2 + 0.1 * k, 2) for k in range(7)]
+    sweeps = [(lab, nl, sub, kit, corner, v)
+              for lab, nl, sub, kit in (cells[0], cells[-3])
+              for corner in ("tt", "sf") for v in vd]
+    with ThreadPoolExecutor(jobs) as ex:
+        fut_rows = [ex.submit(one, w) for w in work]
+        fut_sw = [ex.submit(shifter_bench, nl, sub, corner, v, load_f, out / "vsweep", kit=kit)
+                  for lab, nl, sub, kit, corner, v in sweeps]
+        rows = [f.result() for f in fut_rows]
+        sw = [f.result() for f in fut_sw]
+    curves: dict[str, list[ShifterResult]] = {}
+    for (lab, _, _, _, corner, _), r in zip(sweeps, sw):
+        curves.setdefault(f"{lab} {corner}", []).append(r)
+    plot_vs_vddl(curves, out / "shifter_vs_vddl.png")
+    print(f"load {load_f * 1e15:.2f} fF, VDDH 1.8 V, 100 kHz, 1 ns edges; VDDL 0.4 V except min VDDL")
+    hdr = ("cell", "corner", "converts", "rise_ps", "fall_ps", "energy_fj", "energy_vddh_fj",
+           "energy_vddl_fj", "energy_dyn_fj", "leak_high_w", "leak_low_w", "v_high", "v_low", "min_vddl")
+    print(" | ".join(hdr))
+    for r in rows:
+        print(" | ".join(_fmt(r.get(h)) for h in hdr))
+    print("VDDL sweep (delay ps / energy fJ):")
+    for lab, rs in curves.items():
+        print(lab, "; ".join(f"{r.vddl:.1f}V: {_fmt(r.delay_ps)}/{r.energy_fj:.1f}"
+                             + ("" if r.converts else " (no)") for r in rs))
+    print(f"report took {time.monotonic() - t0:.0f} s")
+    return rows
+
+
+def _main(argv: Sequence[str]) -> int:
+    import argparse
+    import json
+
+    ap = argparse.ArgumentParser(prog="python -m udvolt.characterise.shifter")
+    ap.add_argument("what", choices=("sweep", "report"))
+    ap.add_argument("out", type=Path)
+    ap.add_argument("--load-ff", type=float, default=None)
+    ap.add_argument("--jobs", type=int, default=8)
+    ap.add_argument("--extra", action="append", default=[], help="name=cdl (report only)")
+    a = ap.parse_args(argv)
+    load = a.load_ff * 1e-15 if a.load_ff else None
+    a.out.mkdir(parents=True, exist_ok=True)
+    if a.what == "sweep":
+        t0 = time.monotonic()
+        r = sweep_sizes(a.out, load_f=load, jobs=a.jobs)
+        hdr = ("label", "tt_converts", "tt_delay_ps", "tt_energy_fj", "tt_leak_nw",
+               "sf_converts", "sf_delay_ps", "sf_energy_fj", "sf_leak_nw", "sf_min_vddl")
+        print(f"load {r['load_f'] * 1e15:.2f} fF; core sweep (X1 buffer):")
+        print(" | ".join(hdr))
+        for row in r["table"]:
+            print(" | ".join(_fmt(row.get(h)) for h in hdr))
+        print("buffer sweep (load n x):")
+        for row in r["buffer_table"]:
+            print(f"X{row['drive']} " + " | ".join(_fmt(row.get(h)) for h in hdr))
+        print("reason:", r["reason"])
+        for n, s in r["chosen"].items():
+            print(f"chosen X{n}: {asdict(s)}")
+            (a.out / f"chosen_lsdcvs_{n}.cdl").write_text(
+                sized_cdl((CELLS / "udvolt_lsdcvs_1.cdl").read_text(), s, f"udvolt_lsdcvs_{n}"))
+        print(f"sweep took {time.monotonic() - t0:.0f} s")
+        (a.out / "sweep.json").write_text(json.dumps(
+            {"table": r["table"], "buffer_table": r["buffer_table"], "reason": r["reason"],
+             "chosen": {n: asdict(s) for n, s in r["chosen"].items()}}, indent=1, default=str))
+    else:
+        extra = dict(e.split("=", 1) for e in a.extra)
+        report(a.out, load_f=load, jobs=a.jobs, extra={k: Path(v) for k, v in extra.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(_main(sys.argv[1:]))

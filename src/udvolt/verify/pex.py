@@ -72,9 +72,29 @@ def subckt_ports(netlist: Path, top: str) -> list[str]:
     raise KeyError(f"no .subckt {top} in {netlist}")
 
 
-def extract_pex(gds: Path, top: str, workdir: Path) -> Path:
-    """Returns ``workdir/<top>.pex.spice`` with ``.subckt top <ports>``, ports in
-    Magic's port order (the order the pins were read from the GDS)."""
+def reorder_ports(text: str, top: str, ports: list[str]) -> str:
+    """Rewrite the ``.subckt top`` line with ``ports`` (same set, new order)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == top:
+            j = i + 1
+            have = tok[2:]
+            while j < len(lines) and lines[j].startswith("+"):
+                have += lines[j][1:].split()
+                j += 1
+            if sorted(have) != sorted(ports):
+                raise ValueError(f"ports {ports} are not the extracted ports {have}")
+            lines[i:j] = [f".subckt {top} " + " ".join(ports)]
+            return "\n".join(lines) + "\n"
+    raise ValueError(f"no .subckt {top}")
+
+
+def extract_pex(gds: Path, top: str, workdir: Path, *, ports: list[str] | None = None) -> Path:
+    """Returns ``workdir/<top>.pex.spice`` with ``.subckt top <ports>``: by
+    default in Magic's port order (the order the pins were read from the GDS),
+    or in the order ``ports`` gives (e.g. the CDL's), which must name exactly
+    the extracted ports."""
     gds = check_input(gds, "GDS")
     workdir = prepare_workdir(workdir)
     raw = workdir / f"{top}.pex.raw.spice"
@@ -84,7 +104,10 @@ def extract_pex(gds: Path, top: str, workdir: Path) -> Path:
         raise ToolFailedError(f"Magic wrote no PEX netlist {raw}", run.log)
     out = workdir / f"{top}.pex.spice"
     try:
-        out.write_text(fix_netlist(raw.read_text()))
+        text = fix_netlist(raw.read_text())
+        if ports is not None:
+            text = reorder_ports(text, top, list(ports))
+        out.write_text(text)
     except ValueError as exc:
         raise ToolFailedError(f"cannot convert {raw}: {exc}", run.log) from None
     try:
