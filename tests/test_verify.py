@@ -524,56 +524,11 @@ def test_write_mag_hierarchical(tmp_path):
 
 # ---------------------------------------------------------------- generated cells
 
-def generated_cells() -> list[str]:
-    return sorted(p.stem for p in GEN_GDS.glob("*.gds")) if GEN_GDS.is_dir() else []
-
-
-def _devices(text: str) -> list[str]:
-    return [l for l in text.splitlines() if l[:1] and l[0].upper() in "XMRCDQ"]
-
-
-def check_generated_cell(cell: str, work: Path) -> dict:
-    """All sign-off checks on build/cells/<cell>.gds (and cells/<cell>.cdl).
-
-    A cell without devices (fill, tap) cannot be compared by netgen ("no
-    elements ... Not checked"): there the extracted netlist must have no
-    devices either and the same pins."""
-    gds = GEN_GDS / f"{cell}.gds"
-    res = {"magic": magic_drc(gds, cell, work / "magic"),
-           "klayout": klayout_drc(gds, cell, work / "klayout")}
-    cdl = GEN_CDL / f"{cell}.cdl"
-    if cdl.is_file():
-        try:
-            spice = extract_lvs(gds, cell, work / "lvs")
-        except LabelJoinError as exc:
-            res["lvs"] = LvsResult(False, False, exc.log, str(exc))
-            return res
-        schem = clean_cdl(cdl.read_text())
-        if _devices(schem):
-            res["lvs"] = netgen_lvs(spice, cell, cdl, cell, work / "lvs")
-        else:
-            same = (not _devices(spice.read_text())
-                    and set(subckt_ports(spice, cell)) == set(subckt_ports(cdl, cell)))
-            res["lvs"] = LvsResult(same, same, spice, "device-less cell: "
-                                   + ("no devices, same pins" if same else "devices or pins differ"))
-    return res
-
-
 def _need(cell: str) -> Path:
     gds = GEN_GDS / f"{cell}.gds"
-    if not gds.is_file():
-        pytest.skip(f"{gds} not built")
+    # every cell's own sign-off is in test_signoff.py (tapped, from make's results)
+    assert gds.is_file(), f"{gds} not built: run make"
     return gds
-
-
-@pytest.mark.parametrize("cell", generated_cells() or ["udvolt_inv_1"])
-def test_generated_cell_signoff(cell, tmp_path):
-    _need(cell)
-    res = check_generated_cell(cell, tmp_path)
-    problems = [f"{k}: {r.summary()}" for k in ("magic", "klayout") if (r := res[k]).count]
-    if "lvs" in res and not res["lvs"].match:
-        problems.append(f"lvs: {res['lvs'].summary}")
-    assert not problems, "\n".join(problems)
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1"])
