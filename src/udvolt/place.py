@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from . import euler
 from .fold import finger_count, fold_device
 from .netlist import Device, Subckt, min_width
-from .template import ROW_H, SITE_W, snap, snap_up, template
+from .template import ROW_H, SITE_W, TRACK_PITCH, snap, snap_up, template
 
 
 class PlaceError(Exception):
@@ -268,7 +268,6 @@ class Island:
     well: tuple            # x0, y0, x1, y1
     tap_x: float
     tap_y: tuple           # y0, y1 of the tap diffusion
-    zone: tuple            # x range cleared of VDDH well (island well + nwell.2a)
 
 
 @dataclass
@@ -278,7 +277,6 @@ class ChainPlacement:
     contacts: list[Contact]
     gates: list[Gate]
     diffs: list[tuple]     # (x0, y0, x1, y1, region, model)
-    vddh_well_x1: float
     island: Island | None = None
     fingers: list = field(default_factory=list)
 
@@ -287,31 +285,50 @@ class ChainPlacement:
 
 
 TAP_W = 2 * SITE_W  # the built-in tap block of a chain-placed cell
+TAP_TRACKS = (2, 9)  # tracks of the p+ and n+ taps
 
 
-def region_of(dev: Device) -> str:
+def region_of(dev: Device, island: bool = False) -> str:
+    """n; l for VDDL pfets; h for VDDH pfets of a cell with a VDDL island, p otherwise."""
     if dev.polarity == "n":
         return "n"
-    return "l" if dev.domain == "VDDL" else "p"
+    if dev.domain == "VDDL":
+        return "l"
+    return "h" if island else "p"
+
+
+def island_rows() -> tuple[float, float, float]:
+    """The VDDL island sits in the lower half beside the n diffusions, half a
+    well spacing from the row edge (the row beyond the VSS rail may hold an
+    island right there). Above it, a well spacing up, the VDDH well runs the
+    whole cell width from the height where the tap block's n+ tap needs it, so
+    the cell meets any neighbour and any row with the row's own well.
+    Returns (island diffusion bottom, island top limit, VDDH well bottom)."""
+    from .template import track_y
+    t = template()
+    bot = snap_up(t.nwell_space / 2 + t.nwell_pdiff)
+    tap_bot = track_y(TAP_TRACKS[1]) - t.licon / 2 - t.tap_licon_end
+    well_bot = snap(tap_bot - t.nwell_pdiff)
+    return bot, round(well_bot - t.nwell_space, 4), well_bot
 
 
 def region_rows(region: str) -> tuple[float, float, float]:
-    """(anchor y, max finger width, pc track y) of a region; n diffusions hang
-    from ndiff_top, VDDH p diffusions stand on pdiff_bot. VDDL p diffusions sit
-    in an island in the lower half, beside the n diffusions: there the island
-    is far from every other row's n-well (half a well spacing from the row
-    edge), and the VDDH well can run the full cell width above it, so rows abut
-    with any neighbour."""
+    """(anchor y, max finger width, pc track y) of a region: n diffusions hang
+    from ndiff_top, VDDH p diffusions stand on pdiff_bot (on the raised well in
+    an island cell), VDDL p diffusions stand in the island (see island_rows)."""
     t = template()
     if region == "n":
         return t.ndiff_top, t.wn_max, t.pc_y[0]
     if region == "p":
         return t.pdiff_bot, t.wp_max, t.pc_y[2]
-    # half a well spacing from the row edge: the row beyond the VSS rail may
-    # hold another island right there
-    bot = snap_up(t.nwell_space / 2 + t.nwell_pdiff)
+    bot, top_limit, well_bot = island_rows()
+    if region == "h":
+        # raised diffusions take their poly contacts a track higher, clear of
+        # the island's poly contacts below
+        anchor = snap_up(well_bot + t.nwell_pdiff)
+        return anchor, round(t.pdiff_max_top - anchor, 4), round(t.pc_y[2] + TRACK_PITCH, 4)
     pc = t.pc_y[1]
-    top = snap(pc - t.licon / 2 - t.pc_pdiff)
+    top = min(snap(pc - t.licon / 2 - t.pc_pdiff), top_limit - t.nwell_pdiff)
     return bot, round(top - bot, 4), pc
 
 
@@ -330,8 +347,9 @@ def gate_pitch(l: float) -> float:
 def place_chains(cell: Subckt) -> ChainPlacement:
     t = template()
     groups: dict[tuple, list] = {}
+    has_island = any(d.domain == "VDDL" and d.polarity == "p" for d in cell.devices)
     for d in cell.devices:
-        reg = region_of(d)
+        reg = region_of(d, has_island)
         _, wmax, _ = region_rows(reg)
         nf = finger_count([(d.w, wmax)], min_width())
         # diffusion is shared only inside one well, one supply and one Vt flavour
@@ -342,7 +360,7 @@ def place_chains(cell: Subckt) -> ChainPlacement:
     drawn: list[tuple] = []
     # a cell with a well of its own carries its VDDH/VSS taps at its left end:
     # abutted shifters leave each other's VDDH well no other tap
-    ends = {"n": SITE_W + TAP_W, "p": SITE_W + TAP_W}
+    ends = {"n": SITE_W + TAP_W, "p": SITE_W + TAP_W, "h": SITE_W + TAP_W}
 
     def lay_chain(reg, trail, x):
         nets, fingers = trail[0::2], trail[1::2]
@@ -374,7 +392,7 @@ def place_chains(cell: Subckt) -> ChainPlacement:
         return x
 
     island = None
-    for reg in ("n", "p", "l"):
+    for reg in ("n", "p", "h", "l"):
         for (r, dom, _), fingers in sorted(groups.items(), key=lambda kv: kv[0]):
             if r != reg:
                 continue
@@ -389,35 +407,30 @@ def place_chains(cell: Subckt) -> ChainPlacement:
     _assign_poly_contacts(gates)
     last = max(c.x for c in contacts)
     edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
-    vddh_x1 = max((c.x for c in contacts if c.region == "p"), default=last) + t.licon / 2 + t.diff_licon + t.nwell_pdiff
     if island:
         lx = [c.x for c in contacts if c.region == "l"]
         x0, y0, _, _ = island.well
         x1 = snap_up(max(lx) + t.licon / 2 + t.diff_licon + t.nwell_pdiff)
         top = max([c.y1 for c in contacts if c.region == "l"] + [island.tap_y[1]]) + t.nwell_pdiff
         island.well = (x0, y0, x1, snap_up(max(top, y0 + t.nwell_w)))
+        # the neighbour's well starts at the row's usual height at the cell edge
         edge = max(edge, x1 + t.nwell_space)
-        island.zone = (snap_up(vddh_x1), edge)
     width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
-    if island:
-        island.zone = (island.zone[0], width)
-    return ChainPlacement(cell, width, contacts, gates, diffs, snap_up(vddh_x1) if island else width, island,
-                          drawn)
+    return ChainPlacement(cell, width, contacts, gates, diffs, island, drawn)
 
 
 def _open_island(ends) -> Island:
-    """Start the VDDL well a well spacing past the VDDH well and clear of the
-    n diffusions."""
+    """Start the VDDL well past the n diffusions (n-diffusion to well spacing)
+    and a well spacing from the left neighbour's well."""
     t = template()
-    bot, w, _ = region_rows("l")
+    bot, _, _ = region_rows("l")
     edge = t.licon / 2 + t.diff_licon
-    vddh_x1 = ends["p"] - 2 * SITE_W + edge + t.nwell_pdiff
     n_x1 = ends["n"] - 2 * SITE_W + edge
-    well_x0 = max(vddh_x1 + t.nwell_space, n_x1 + t.nwell_ndiff)
+    well_x0 = max(n_x1 + t.nwell_ndiff, TAP_W + t.nwell_space)
     tap_x = math.ceil((well_x0 + t.nwell_pdiff + edge) / SITE_W - 1e-9) * SITE_W
     tap_h = t.licon + 2 * t.tap_licon_end
     well = (snap(tap_x - edge - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0, 0.0)
-    return Island(well, round(tap_x, 4), (bot, round(bot + tap_h, 4)), (0.0, 0.0))
+    return Island(well, round(tap_x, 4), (bot, round(bot + tap_h, 4)))
 
 
 def _assign_poly_contacts(gates: list[Gate]):
@@ -481,15 +494,11 @@ def draw_chain_row(canvas, pl: ChainPlacement):
     t = template()
     w = pl.width
     isl = pl.island
-    zl = isl.zone[0] if isl else w
-    canvas.rect("nwell", "drawing", 0, t.nwell_bot, pl.vddh_well_x1 if isl else w, ROW_H + OVER)
+    well_bot = island_rows()[2] if isl else t.nwell_bot
+    canvas.rect("nwell", "drawing", 0, well_bot, w, ROW_H + OVER)
     islands = draw_taps(canvas, TAP_W)
-    canvas.rect("npc", "drawing", TAP_W, t.npc_bot, zl, t.npc_top)
+    canvas.rect("npc", "drawing", TAP_W, t.npc_bot, w, t.npc_top)
     if isl:
-        # above the island the VDDH well runs on to the cell edge, a well
-        # spacing clear of the island
-        band = snap_up(isl.well[3] + t.nwell_space)
-        canvas.rect("nwell", "drawing", pl.vddh_well_x1, band, w, ROW_H + OVER)
         # the island's n+ tap sits in the row's n+ half; its pfets get a p+ island
         lc = [c for c in pl.contacts if c.region == "l"]
         e = t.licon / 2 + t.diff_licon + t.implant_diff
@@ -505,7 +514,7 @@ def draw_chain_row(canvas, pl: ChainPlacement):
             canvas.rect("npc", "drawing", min(xs) - t.licon / 2 - m, pcy - t.licon / 2 - m,
                         max(xs) + t.licon / 2 + m, pcy + t.licon / 2 + m)
     canvas.rect("areaid", "standardc", 0, 0, w, ROW_H)
-    canvas.label("nwell", "VDDH", min(pl.vddh_well_x1, w) / 2, ROW_H - 0.1)
+    canvas.label("nwell", "VDDH", w / 2, ROW_H - 0.1)
     canvas.label("pwell", "VSS", w / 2, 0.1)
 
 
@@ -520,7 +529,7 @@ def vt_implants(pl: ChainPlacement) -> list[tuple[str, tuple]]:
     out = []
     for layer, flavour, enc, space in (("lvtn", "_lvt", r.value("lvtn.3a"), r.value("lvtn.2")),
                                        ("hvtp", "_hvt", r.value("hvtp.4", "pFET"), r.value("hvtp.2"))):
-        for reg in ("n", "p", "l"):
+        for reg in ("n", "p", "h", "l"):
             mine = sorted((d for d in pl.diffs if d[4] == reg and d[5].endswith(flavour)), key=lambda d: d[0])
             others = [d for d in pl.diffs if d[4] == reg and not d[5].endswith(flavour)]
             rects = [[d[0] - half - enc, d[1] - enc, d[2] + half + enc, d[3] + enc] for d in mine]
@@ -545,7 +554,8 @@ def tap_shapes(width: float, x0: float = 0.0) -> list[tuple[str, tuple, str | No
     half = t.licon / 2
     hw = t.li_w / 2
     out = []
-    for y, rail, implant, net in ((track_y(2), 0.0, "psdm", "VSS"), (track_y(9), ROW_H, "nsdm", "VDDH")):
+    for y, rail, implant, net in ((track_y(TAP_TRACKS[0]), 0.0, "psdm", "VSS"),
+                                  (track_y(TAP_TRACKS[1]), ROW_H, "nsdm", "VDDH")):
         tx0, tx1 = x - half - t.diff_licon, x + half + t.diff_licon
         ty0, ty1 = y - half - t.tap_licon_end, y + half + t.tap_licon_end
         e = t.implant_diff

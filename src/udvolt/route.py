@@ -170,7 +170,7 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
         lo, hi = cs[0] - hw - t.li_licon_end, cs[-1] + hw + t.li_licon_end
         if c.region == "n" and c.net == "VSS":
             lo = 0.0
-        if c.region == "p" and c.net == "VDDH":
+        if c.region in ("p", "h") and c.net == "VDDH":
             hi = ROW_H
         lo, hi = _reach_track(lo, hi, hw)
         strips[c.x, c.region] = [c.x - hw, lo, c.x + hw, hi]
