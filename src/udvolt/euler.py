@@ -33,7 +33,7 @@ def euler_paths(edges: list[tuple[str, str, object]], start: str | None = None) 
     for comp in comps:
         s = start if start in comp and _degrees(edges).get(start, 0) % 2 == 1 or (start in comp and not odd) else None
         if s is None:
-            cand = [v for v in comp if v in odd]
+            cand = [v for v in sorted(comp) if v in odd]  # sorted: same layout on every run
             s = cand[0] if cand else sorted(comp)[0]
         circuit = _hierholzer(s, adj, used)
         trails.extend(_cut(circuit, all_edges))

@@ -344,7 +344,8 @@ def gate_pitch(l: float) -> float:
     return round(math.ceil(need / SITE_W - 1e-9) * SITE_W, 4)
 
 
-def place_chains(cell: Subckt) -> ChainPlacement:
+def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
+    """spread: extra empty sites between chains, room for the router when it needs it."""
     t = template()
     groups: dict[tuple, list] = {}
     has_island = any(d.domain == "VDDL" and d.polarity == "p" for d in cell.devices)
@@ -403,7 +404,7 @@ def place_chains(cell: Subckt) -> ChainPlacement:
                 ends["l"] = island.tap_x + 2 * SITE_W
             for trail in trails:
                 x = lay_chain(reg, trail, ends[reg])
-                ends[reg] = round(x + 2 * SITE_W, 4)
+                ends[reg] = round(x + (2 + spread) * SITE_W, 4)
     _assign_poly_contacts(gates)
     last = max(c.x for c in contacts)
     edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
@@ -541,7 +542,11 @@ def vt_implants(pl: ChainPlacement) -> list[tuple[str, tuple]]:
                     merged[-1] = [m[0], min(m[1], q[1]), max(m[2], q[2]), max(m[3], q[3])]
                 else:
                     merged.append(q)
-            out += [(layer, tuple(round(v, 4) for v in m)) for m in merged]
+            # half the implant spacing inside the cell and row edges, so that
+            # flipped and abutted neighbours never come closer than the rule
+            lo_x, lo_y, hi_x, hi_y = space / 2, space / 2, pl.width - space / 2, ROW_H - space / 2
+            out += [(layer, (round(max(m[0], lo_x), 4), round(max(m[1], lo_y), 4),
+                             round(min(m[2], hi_x), 4), round(min(m[3], hi_y), 4))) for m in merged]
     return out
 
 

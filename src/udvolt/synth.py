@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .canvas import new_canvas
+from .maze import RouteError
 from .netlist import Subckt, read_cdl
 from .place import (PlaceError, draw_taps, Placement, draw_chain_row, draw_chains, draw_devices, draw_row, place,
                     place_chains)
@@ -44,12 +45,21 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
             draw_devices(canvas, pl)
             pins.update(route_stages(canvas, pl))
         else:
-            # anything that is not a chain of complementary stages
-            pl = place_chains(cell)
+            # anything that is not a chain of complementary stages; where the
+            # router finds no way, the chains move apart a site and it tries again
+            for spread in range(4):
+                pl = place_chains(cell, spread)
+                try:
+                    routed = route_chains(canvas, pl)
+                    break
+                except RouteError:
+                    if spread == 3:
+                        raise
+                    canvas = new_canvas(cell.name)
             width = pl.width
             draw_chain_row(canvas, pl)
             draw_chains(canvas, pl)
-            pins.update(route_chains(canvas, pl))
+            pins.update(routed)
         cls = "CORE"
     elif role == "tap":
         width = round((sites or 2) * SITE_W, 4)
