@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 RUN    := $(PY) -m udvolt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv cells lef drc lvs sim report test clean
+.PHONY: all venv cells lef drc lvs sim shifter sweep report test clean
 all: report
 
 $(VENV)/.stamp: pyproject.toml
@@ -27,7 +27,13 @@ lvs: cells
 	$(RUN) lvs
 sim: cells
 	$(RUN) sim
-report: drc lvs sim
+# level shifters: 0.4 V acceptance, delay, energy, leakage, min VDDL, beside the kit's
+shifter: cells
+	$(RUN) shifter
+# shifter sizing on the schematic (minutes); writes reports/level_shifter_sizing.md
+sweep: venv
+	$(RUN) sweep
+report: drc lvs sim shifter
 	$(RUN) report
 
 test: all

@@ -285,13 +285,159 @@ def run_kit():
     return out
 
 
+# ---------------------------------------------------------------- shifter
+SHIFTER_CORNERS = ("tt", "sf")   # tt at 27 C, sf at -25 C (the paper's weak-nfet corner)
+VDDL_NOMINAL = 0.4
+SHIFTER_STEP_PS = 20   # max time step around the input edges (ps); stated in the report
+VDDL_GRID = [round(0.10 + 0.10 * k, 2) for k in range(8)]   # 0.10 .. 0.80 V
+
+
+def _scan_min_vddl(bench, hi_limit=0.8):
+    """Lowest VDDL at which the cell converts, scanning 100 mV steps from the
+    top down while it converts, then 10 mV steps below the last good point.
+    The scan (not a bisection) is used because conversion need not be monotonic
+    in VDDL; holes above the minimum are reported."""
+    coarse = {v: bench(v) for v in VDDL_GRID if v <= hi_limit + 1e-9}
+    good = [v for v, r in sorted(coarse.items(), reverse=True)]
+    lowest = None
+    for v in good:
+        if coarse[v].converts:
+            lowest = v
+        elif lowest is not None:
+            break
+    holes = [v for v, r in coarse.items() if not r.converts and lowest is not None and v > lowest]
+    if lowest is None:
+        return None, holes, coarse
+    fine = lowest
+    for k in range(1, 10):
+        v = round(lowest - 0.01 * k, 2)
+        if v <= 0 or not bench(v).converts:
+            break
+        fine = v
+    return fine, holes, coarse
+
+
+def run_shifter(names=()):
+    """Acceptance and measurements of the level shifters on their Magic-extracted
+    netlists (with parasitic C), beside the kit's lpflow_lsbuf_lh_isowell_tap cells."""
+    from .characterise import shifter as sh
+    from .verify.pex import extract_pex
+
+    cells = [c for c in _select(names) if c.shifter]
+    wd = WORK / "shifter"
+    sh._one_thread_per_ngspice()
+    inv = extract_pex(CELL_DIR / "udvolt_inv_1.gds", "udvolt_inv_1", wd / "pex")
+    cin = sh.inverter_input_cap(inv, "udvolt_inv_1", "tt", wd / "cin")
+    load = 20 * cin
+    say(f"[shifter] C_in(udvolt_inv_1, extracted, tt 27 C) = {cin * 1e15:.3f} fF; load 20 x = {load * 1e15:.2f} fF")
+    targets = []
+    for c in cells:
+        net = extract_pex(CELL_DIR / f"{c.name}.gds", c.name, wd / "pex",
+                          ports=["A", "X", "VDDL", "VDDH", "VSS"])
+        targets.append((c.name, net, c.name, False, cells_area(c.name)))
+    for d in (1, 2, 4):
+        kname = f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}"
+        from .characterise.sim import kit_area
+        targets.append((kname, None, f"lpflow_lsbuf_lh_isowell_tap_{d}", True,
+                        kit_area(f"lpflow_lsbuf_lh_isowell_tap_{d}")))
+    rows = []
+
+    def one(args):
+        label, net, sub, kit, area, corner = args
+        t0 = time.time()
+
+        done = {}
+
+        def bench(v):
+            if v not in done:
+                done[v] = sh.shifter_bench(net, sub, corner, v, load, wd / "bench", kit=kit,
+                                           fine_ps=SHIFTER_STEP_PS)
+            return done[v]
+
+        nominal = bench(VDDL_NOMINAL)
+        mv, holes, coarse = _scan_min_vddl(bench, hi_limit=0.8)
+        at_min = bench(mv) if mv is not None else None
+        row = {"cell": label, "corner": corner, "kit": kit, "area_um2": round(area, 2),
+               "vddl": VDDL_NOMINAL, **_shifter_fields(nominal), "min_vddl": mv, "holes": holes,
+               "at_min": _shifter_fields(at_min) if at_min else None,
+               "curve": {str(v): _shifter_fields(r) for v, r in sorted(coarse.items())}}
+        rows.append(row)
+        say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, "
+            f"rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
+            f"{nominal.energy_fj:.0f} fJ, min VDDL {mv} ({time.time() - t0:.0f} s)")
+
+    _parallel(one, [t + (corner,) for t in targets for corner in SHIFTER_CORNERS])
+    rows.sort(key=lambda r: (r["kit"], r["cell"], r["corner"]))
+    if not names:
+        save("shifter", {"cin_f": cin, "load_f": load, "rows": rows})
+    return rows
+
+
+def run_sweep(names=()):
+    """Size the shifter on its schematic (ngspice sweep) and write the table and
+    the choice to reports/level_shifter_sizing.md (read by the shifter report)."""
+    from dataclasses import asdict
+    from .characterise import shifter as sh
+    r = sh.sweep_sizes(WORK / "sweep", jobs=jobs())
+    hdr = ["label", "tt_converts", "tt_delay_ps", "tt_energy_fj", "tt_leak_nw",
+           "sf_converts", "sf_delay_ps", "sf_energy_fj", "sf_leak_nw", "sf_min_vddl"]
+
+    def table(rows, first=()):
+        out = ["| " + " | ".join(list(first) + hdr) + " |", "|" + "---|" * (len(hdr) + len(first))]
+        for row in rows:
+            pre = [f"X{row['drive']}"] if first else []
+            out.append("| " + " | ".join(pre + [_cell(row.get(h)) for h in hdr]) + " |")
+        return out
+
+    lines = [f"Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`), on the "
+             f"hand-written schematic, VDDL 0.4 V, load {r['load_f'] * 1e15:.2f} fF, tt at 27 C and sf at "
+             "-25 C. Labels: mn<W of MN1/MN2> pu<flavour><L of MP3/MP4> b<boost W> o<MP9>-<MN3> "
+             "(_dsvt: plain-Vt diodes MP1/MP2/MP5/MP7).", "", "Core, with the X1 buffer:", ""]
+    lines += table(r["table"])
+    lines += ["", "Output buffer per drive (load n x):", ""] + table(r["buffer_table"], ("drive",))
+    lines += ["", f"Choice: {r['reason']}", ""]
+    for n, sz in r["chosen"].items():
+        lines.append(f"- X{n}: " + ", ".join(f"{k}={v}" for k, v in asdict(sz).items()))
+    (ROOT / "reports").mkdir(exist_ok=True)
+    (ROOT / "reports" / "level_shifter_sizing.md").write_text("\n".join(lines) + "\n")
+    say("[sweep] reports/level_shifter_sizing.md")
+
+
+def _cell(v):
+    if isinstance(v, float):
+        return f"{v:.3g}"
+    return "-" if v is None else str(v)
+
+
+def _ns(ps):
+    return "-" if ps is None else f"{ps / 1e3:.1f} ns"
+
+
+def _shifter_fields(r):
+    return {"converts": r.converts, "rise_ps": r.rise_ps, "fall_ps": r.fall_ps,
+            "v_high": r.v_high, "v_low": r.v_low, "energy_fj": r.energy_fj,
+            "energy_vddh_fj": r.energy_vddh_fj, "energy_vddl_fj": r.energy_vddl_fj,
+            "leak_high_w": r.leak_high_w, "leak_low_w": r.leak_low_w}
+
+
+def cells_area(name):
+    return load("cells")[name]["area"]
+
+
 # ---------------------------------------------------------------- report
 def write_report():
-    from .report import cells_report
-    path = ROOT / "reports" / "cells.md"
-    path.parent.mkdir(exist_ok=True)
-    path.write_text(cells_report(load("cells"), load("drc"), load("lvs"), load("sim")))
-    say(f"[report] {path.relative_to(ROOT)}")
+    from .report import cells_report, shifter_csv, shifter_plot, shifter_report
+    rep = ROOT / "reports"
+    rep.mkdir(exist_ok=True)
+    (rep / "cells.md").write_text(cells_report(load("cells"), load("drc"), load("lvs"), load("sim")))
+    say("[report] reports/cells.md")
+    sh = load("shifter")
+    sweep = rep / "level_shifter_sizing.md"
+    (rep / "level_shifter.md").write_text(
+        shifter_report(load("cells"), sh, sweep.read_text() if sweep.exists() else None))
+    (rep / "level_shifter.csv").write_text(shifter_csv(sh))
+    shifter_plot(sh, rep / "level_shifter_vs_vddl.png")
+    say("[report] reports/level_shifter.md, .csv, _vs_vddl.png")
 
 
 def synth_one(args):
@@ -312,7 +458,7 @@ def synth_one(args):
 
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "sweep": run_sweep, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

@@ -58,3 +58,90 @@ def cells_report(cells, drc, lvs, sim) -> str:
             ", ".join(f"{c.name} {cells[c.name]['access_points']}" for c in CELLS if cells[c.name]['access_points']),
             ""]
     return "\n".join(out)
+
+
+def _f(v, fmt="{:.3g}", none="-"):
+    return none if v is None else fmt.format(v)
+
+
+def shifter_csv(shifter) -> str:
+    cols = ["cell", "corner", "area_um2", "vddl", "converts", "rise_ps", "fall_ps", "v_high", "v_low",
+            "energy_fj", "energy_vddh_fj", "energy_vddl_fj", "leak_high_w", "leak_low_w", "min_vddl"]
+    out = [",".join(cols)]
+    for r in shifter["rows"]:
+        out.append(",".join("" if r.get(c) is None else str(r.get(c)) for c in cols))
+    return "\n".join(out) + "\n"
+
+
+def shifter_plot(shifter, png):
+    """Delay and energy against VDDL, ours and the kit's, at both corners."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4.2))
+    for r in shifter["rows"]:
+        pts = sorted((float(v), c) for v, c in r["curve"].items() if c["converts"] and c["rise_ps"] and c["fall_ps"])
+        if not pts:
+            continue
+        label = f"{r['cell'].replace('sky130_fd_sc_hd__', 'kit ')} {r['corner']}"
+        ls = "--" if r["kit"] else "-"
+        ax1.plot([v for v, _ in pts], [(c["rise_ps"] + c["fall_ps"]) / 2e3 for _, c in pts], ls, marker="o",
+                 ms=3, label=label)
+        ax2.plot([v for v, _ in pts], [c["energy_fj"] for _, c in pts], ls, marker="o", ms=3, label=label)
+    ax1.set_yscale("log")
+    ax1.set_xlabel("VDDL (V)")
+    ax1.set_ylabel("delay, mean of rise and fall (ns)")
+    ax2.set_yscale("log")
+    ax2.set_xlabel("VDDL (V)")
+    ax2.set_ylabel("energy per transition (fJ)")
+    for ax in (ax1, ax2):
+        ax.grid(True, which="both", alpha=0.3)
+    ax2.legend(fontsize=7)
+    fig.suptitle("Level shifters on extracted netlists: VDDH 1.8 V, 100 kHz, 20 x C_in load "
+                 "(points where the cell converts)")
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+
+
+def shifter_report(cells, shifter, sweep=None) -> str:
+    load = shifter["load_f"] * 1e15
+    out = ["# Level shifters: udvolt_lsdcvs beside the kit's lpflow_lsbuf_lh_isowell_tap", "",
+           "Written by `make shifter report` (src/udvolt/flow.py `run_shifter`, benches in "
+           "src/udvolt/characterise/shifter.py); the same rows are in level_shifter.csv, the plot in "
+           "level_shifter_vs_vddl.png.", "",
+           "Topology: ref. 000_639164b2297a667c Sec. II.A (input inverter in VDDL, pull-downs MN1/MN2, "
+           "diode limiters MP1/MP2, cross pull-ups MP3/MP4, boosts MP5..MP8, split-input buffer MP9/MN3); "
+           "every device's connection and the sentence that fixes it are in cells/udvolt_lsdcvs_*.cdl.", "",
+           f"Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlist where it lies "
+           f"(kit), VDDH 1.8 V, 100 kHz square input 0..VDDL with 1 ns edges, load 20 x C_in of udvolt_inv_1 "
+           f"= {load:.2f} fF (C_in = {shifter['cin_f'] * 1e15:.3f} fF, measured by charge on the extracted "
+           "inverter at tt 27 C). Corners: tt at 27 C, sf at -25 C. Delay: 50% of VDDL at A to 50% of VDDH "
+           "at X. Energy: per transition, both supplies, mean of the rising and falling half periods "
+           "(static current included). Leakage: end of each 5 us held half period. 'converts': X within 5% "
+           "of both rails within half a period. Min VDDL: 100 mV scan from 0.8 V down, then 10 mV steps.", "",
+           "| cell | corner | area um2 | converts 0.4 V | rise ns | fall ns | energy fJ (VDDH/VDDL) | "
+           "leak A high / low nW | V(X) high / low | min VDDL V |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in shifter["rows"]:
+        e = f"{r['energy_fj']:.0f} ({r['energy_vddh_fj']:.0f}/{r['energy_vddl_fj']:.1f})"
+        mv = _f(r["min_vddl"], "{:.2f}", "none <= 0.8")
+        if r["holes"]:
+            mv += f" (fails at {', '.join(str(h) for h in r['holes'])})"
+        out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['area_um2']:.2f} | "
+                   f"{'yes' if r['converts'] else 'NO'} | {_f(r['rise_ps'] and r['rise_ps'] / 1e3)} | "
+                   f"{_f(r['fall_ps'] and r['fall_ps'] / 1e3)} | {e} | "
+                   f"{r['leak_high_w'] * 1e9:.3g} / {r['leak_low_w'] * 1e9:.3g} | "
+                   f"{r['v_high']:.3f} / {r['v_low']:.3f} | {mv} |")
+    out += ["", "At each cell's own minimum VDDL:", "",
+            "| cell | corner | min VDDL V | rise ns | fall ns | energy fJ |", "|---|---|---|---|---|---|"]
+    for r in shifter["rows"]:
+        m = r["at_min"]
+        if m:
+            out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['min_vddl']:.2f} | "
+                       f"{_f(m['rise_ps'] and m['rise_ps'] / 1e3)} | {_f(m['fall_ps'] and m['fall_ps'] / 1e3)} | "
+                       f"{m['energy_fj']:.0f} |")
+    if sweep:
+        out += ["", "## Sizing (make sweep, on the schematic)", "", sweep.strip()]
+    out.append("")
+    return "\n".join(out)
