@@ -111,10 +111,13 @@ KIT_VDDL = 1.2
 
 @needs_sim
 @pytest.mark.parametrize("corner", ["tt", "sf"])
-def test_chosen_sizing_converts(tmp_path, corner):
-    """The sweep's chosen X1 sizing (not yet in cells/) converts at both corners."""
-    cdl = tmp_path / "chosen_1.cdl"
-    cdl.write_text(S.sized_cdl(CELL.read_text(), S.CHOSEN_SIZING[1], "chosen_1"))
-    r = S.shifter_bench(cdl, "chosen_1", corner, VDDL, LOAD_F, tmp_path)
+def test_folded_as_drawn_converts(tmp_path, corner):
+    """The kit's models are binned by finger width: the schematic with every
+    device split into the fingers the layout draws (the generator's own
+    netlist, build/cells/*.gen.spice) must convert too."""
+    gen = CELL.parents[1] / "build" / "cells" / "udvolt_lsdcvs_1.gen.spice"
+    assert gen.exists(), "run make"
+    assert gen.read_text().count("XXMN1_f") == 6
+    r = S.shifter_bench(gen, "udvolt_lsdcvs_1", corner, VDDL, LOAD_F, tmp_path)
     print(r.summary())
     assert r.converts, r.summary()

@@ -289,32 +289,32 @@ def run_kit():
 SHIFTER_CORNERS = ("tt", "sf")   # tt at 27 C, sf at -25 C (the paper's weak-nfet corner)
 VDDL_NOMINAL = 0.4
 SHIFTER_STEP_PS = 20   # max time step around the input edges (ps); stated in the report
-VDDL_GRID = [round(0.10 + 0.10 * k, 2) for k in range(8)]   # 0.10 .. 0.80 V
+VDDL_GRID_ALL = [round(0.10 + 0.10 * k, 2) for k in range(18)]   # 0.1 .. 1.8 V
+VDDL_SCAN_TOP = {False: 0.8, True: 1.8}   # ours from 0.8 V; the kit's cells up to VDDH
 
 
 def _scan_min_vddl(bench, hi_limit=0.8):
-    """Lowest VDDL at which the cell converts, scanning 100 mV steps from the
-    top down while it converts, then 10 mV steps below the last good point.
-    The scan (not a bisection) is used because conversion need not be monotonic
-    in VDDL; holes above the minimum are reported."""
-    coarse = {v: bench(v) for v in VDDL_GRID if v <= hi_limit + 1e-9}
-    good = [v for v, r in sorted(coarse.items(), reverse=True)]
+    """Lowest VDDL at which the cell converts: 100 mV steps from hi_limit down
+    while it converts (the first failure below a success ends the scan), then
+    10 mV steps below the last good point. Returns (min or None, the coarse
+    results by VDDL)."""
+    coarse = {}
     lowest = None
-    for v in good:
+    for v in sorted((v for v in VDDL_GRID_ALL if v <= hi_limit + 1e-9), reverse=True):
+        coarse[v] = bench(v)
         if coarse[v].converts:
             lowest = v
         elif lowest is not None:
             break
-    holes = [v for v, r in coarse.items() if not r.converts and lowest is not None and v > lowest]
     if lowest is None:
-        return None, holes, coarse
+        return None, coarse
     fine = lowest
     for k in range(1, 10):
         v = round(lowest - 0.01 * k, 2)
         if v <= 0 or not bench(v).converts:
             break
         fine = v
-    return fine, holes, coarse
+    return fine, coarse
 
 
 def run_shifter(names=()):
@@ -355,10 +355,10 @@ def run_shifter(names=()):
             return done[v]
 
         nominal = bench(VDDL_NOMINAL)
-        mv, holes, coarse = _scan_min_vddl(bench, hi_limit=0.8)
+        mv, coarse = _scan_min_vddl(bench, hi_limit=VDDL_SCAN_TOP[kit])
         at_min = bench(mv) if mv is not None else None
         row = {"cell": label, "corner": corner, "kit": kit, "area_um2": round(area, 2),
-               "vddl": VDDL_NOMINAL, **_shifter_fields(nominal), "min_vddl": mv, "holes": holes,
+               "vddl": VDDL_NOMINAL, **_shifter_fields(nominal), "min_vddl": mv,
                "at_min": _shifter_fields(at_min) if at_min else None,
                "curve": {str(v): _shifter_fields(r) for v, r in sorted(coarse.items())}}
         rows.append(row)
@@ -369,7 +369,7 @@ def run_shifter(names=()):
     _parallel(one, [t + (corner,) for t in targets for corner in SHIFTER_CORNERS])
     rows.sort(key=lambda r: (r["kit"], r["cell"], r["corner"]))
     if not names:
-        save("shifter", {"cin_f": cin, "load_f": load, "rows": rows})
+        save("shifter", {"cin_f": cin, "load_f": load, "rows": rows, "step_ps": SHIFTER_STEP_PS})
     return rows
 
 

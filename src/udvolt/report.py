@@ -119,15 +119,15 @@ def shifter_report(cells, shifter, sweep=None) -> str:
            "inverter at tt 27 C). Corners: tt at 27 C, sf at -25 C. Delay: 50% of VDDL at A to 50% of VDDH "
            "at X. Energy: per transition, both supplies, mean of the rising and falling half periods "
            "(static current included). Leakage: end of each 5 us held half period. 'converts': X within 5% "
-           "of both rails within half a period. Min VDDL: 100 mV scan from 0.8 V down, then 10 mV steps.", "",
+           "of both rails within half a period. Min VDDL: 100 mV scan down from 0.8 V (ours) or 1.8 V (kit) "
+           "while the cell converts, then 10 mV steps. Time step: at most "
+           f"{shifter.get('step_ps', 20)} ps around the input edges.", "",
            "| cell | corner | area um2 | converts 0.4 V | rise ns | fall ns | energy fJ (VDDH/VDDL) | "
            "leak A high / low nW | V(X) high / low | min VDDL V |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in shifter["rows"]:
         e = f"{r['energy_fj']:.0f} ({r['energy_vddh_fj']:.0f}/{r['energy_vddl_fj']:.1f})"
-        mv = _f(r["min_vddl"], "{:.2f}", "none <= 0.8")
-        if r["holes"]:
-            mv += f" (fails at {', '.join(str(h) for h in r['holes'])})"
+        mv = _f(r["min_vddl"], "{:.2f}", "none")
         out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['area_um2']:.2f} | "
                    f"{'yes' if r['converts'] else 'NO'} | {_f(r['rise_ps'] and r['rise_ps'] / 1e3)} | "
                    f"{_f(r['fall_ps'] and r['fall_ps'] / 1e3)} | {e} | "
@@ -141,7 +141,40 @@ def shifter_report(cells, shifter, sweep=None) -> str:
             out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['min_vddl']:.2f} | "
                        f"{_f(m['rise_ps'] and m['rise_ps'] / 1e3)} | {_f(m['fall_ps'] and m['fall_ps'] / 1e3)} | "
                        f"{m['energy_fj']:.0f} |")
+    out += ["", "## Reading the table", ""] + _shifter_findings(shifter)
     if sweep:
         out += ["", "## Sizing (make sweep, on the schematic)", "", sweep.strip()]
     out.append("")
     return "\n".join(out)
+
+
+def _shifter_findings(shifter) -> list[str]:
+    """Plain statements drawn from the rows: where ours works, where the kit's
+    cells fail and where they are better."""
+    rows = shifter["rows"]
+    ours = [r for r in rows if not r["kit"]]
+    kit = [r for r in rows if r["kit"]]
+    out = []
+    ok = all(r["converts"] for r in ours)
+    out.append(f"- Ours, extracted: {'every drive converts' if ok else 'NOT every drive converts'} 0.4 V to "
+               "1.8 V at tt/27 C and sf/-25 C. Worst high level "
+               f"{min(r['v_high'] for r in ours):.3f} V, worst low level {max(r['v_low'] for r in ours):.4f} V. "
+               f"Min VDDL {min(r['min_vddl'] for r in ours if r['min_vddl']):.2f}..."
+               f"{max(r['min_vddl'] for r in ours if r['min_vddl']):.2f} V.")
+    kc = [r for r in kit if r["converts"]]
+    out.append(f"- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at {len(kc)} of {len(kit)} "
+               "corner/drive points; their lowest converting VDDL is "
+               + ", ".join(f"{r['cell'][-5:]} {r['corner']} {_f(r['min_vddl'], '{:.2f} V', 'above 1.8 V')}"
+                           for r in kit) + ".")
+    ka = min(r["area_um2"] for r in kit)
+    oa = min(r["area_um2"] for r in ours)
+    out.append(f"- Where the kit is better: area ({ka:.2f} um2 against our {oa:.2f} um2, though double height), "
+               f"leakage with A held low ({min(r['leak_low_w'] for r in kit) * 1e9:.3g} nW against our "
+               f"{min(r['leak_low_w'] for r in ours) * 1e9:.3g} nW at best), and speed where it does convert "
+               "(see the min-VDDL table).")
+    worst = max(ours, key=lambda r: r["leak_high_w"])
+    out.append(f"- Where ours is weak: with A held high at 0.4 V the cross pull-up MP3 is not fully cut off, "
+               f"so a contention current flows ({worst['leak_high_w'] * 1e9:.0f} nW at worst, "
+               f"{worst['cell']} {worst['corner']}); it dominates the energy per transition at 100 kHz and the "
+               "rising delay is hundreds of ns. The paper's 60 pW / 93 fJ / 32 ns (180 nm) are not reached.")
+    return out

@@ -28,7 +28,9 @@ declaring it, so PyYAML is listed).
 | `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell and the array |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
-| `make report` | reports/cells.md from build/results/*.json |
+| `make shifter` | level shifters on their extracted netlists: 0.4 V to 1.8 V at tt/27 C and sf/-25 C into 20 x C_in of udvolt_inv_1, delay, energy, leakage, min VDDL, and the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
+| `make sweep` | shifter sizing sweep on the schematic (several minutes; not part of `make`): reports/level_shifter_sizing.md |
+| `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 
 One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 `UDVOLT_BACKEND=gdstk` forces the plain gdstk placer path; `UDVOLT_JOBS=N` sets parallelism.
@@ -40,3 +42,24 @@ One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 - Synthesiser, one module per step: `netlist.py` (CDL), `fold.py`, `euler.py`, `place.py`, `route.py`, `synth.py`;
   writers in `write/` (gds, lef, mag, png); checks in `verify/` (drc, klayout_drc, lvs, pex); benches in `characterise/sim.py`.
 - `cells/`: hand-written CDL sources and Verilog models. `tests/cases/`: inputs the tests write themselves.
+
+## Cells
+
+| cell | what |
+|---|---|
+| udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers, complementary-stage placer, li1-only routing |
+| udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
+| udvolt_tap | n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP) |
+| udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
+| udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own tap, VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell, built-in VDDH/VSS taps |
+
+## Notes for users
+
+- LVS of a lone cell: the VDDH n-well and the substrate carry body labels (VDDH, VSS) and are tied by
+  the tap cells beside the cell; the tapped DRC checks every well is tapped (Magic nwell.4). Only those
+  two labels may name unconnected pieces; the VDDL island carries no label, so its tie is checked by LVS.
+- A cell with a VDDL island raises its VDDH well (bottom at 2.845 um) over the whole cell and keeps the
+  island half a well spacing from the VSS row edge, so it abuts any neighbour in any row orientation
+  (the abutment array checks this).
+- ngspice here is built with OpenMP; benches set OMP_NUM_THREADS=1 and run side by side instead.
+- Every package named in the issues is served by PyPI at the pinned version; none was replaced.

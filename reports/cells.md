@@ -11,7 +11,7 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 | udvolt_inv_4 | 6 | 11.26 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
 | udvolt_buf_1 | 6 | 11.26 | 4 (4) | 0 | 0 | match | pass/pass | 124 / 122 | 172 / 170 |
 | udvolt_buf_2 | 7 | 13.14 | 4 (6) | 0 | 0 | match | pass/pass | 112 / 130 | 162 / 179 |
-| udvolt_buf_4 | 9 | 16.89 | 4 (10) | 0 | 0 | match | pass/pass | 103 / 129 | 144 / 174 |
+| udvolt_buf_4 | 9 | 16.89 | 4 (10) | 0 | 0 | match | pass/pass | 103 / 130 | 144 / 174 |
 | udvolt_tiehi | 3 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
 | udvolt_tielo | 3 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
 | udvolt_tap | 2 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
@@ -19,7 +19,7 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 | udvolt_fill_2 | 2 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 | udvolt_fill_4 | 4 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
-Abutment array (12 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items.
+Abutment array (15 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items.
 
 ## Beside the kit (sky130_fd_sc_hd, 2.72 um rows)
 
@@ -30,6 +30,6 @@ Abutment array (12 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items.
 | udvolt_inv_4 | 11.26 | sky130_fd_sc_hd__inv_4 | 6.26 | 47 / 35 | 56 / 32 | 56 / 48 | 69 / 45 |
 | udvolt_buf_1 | 11.26 | sky130_fd_sc_hd__buf_1 | 3.75 | 124 / 122 | 142 / 112 | 172 / 170 | 201 / 158 |
 | udvolt_buf_2 | 13.14 | sky130_fd_sc_hd__buf_2 | 5.00 | 112 / 130 | 109 / 130 | 162 / 179 | 159 / 184 |
-| udvolt_buf_4 | 16.89 | sky130_fd_sc_hd__buf_4 | 7.51 | 103 / 129 | 97 / 134 | 144 / 174 | 138 / 185 |
+| udvolt_buf_4 | 16.89 | sky130_fd_sc_hd__buf_4 | 7.51 | 103 / 130 | 97 / 134 | 144 / 174 | 138 / 185 |
 
-Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 3, 'Y': 3}, udvolt_inv_2 {'A': 3, 'Y': 3}, udvolt_inv_4 {'A': 3, 'Y': 2}, udvolt_buf_1 {'A': 3, 'X': 3}, udvolt_buf_2 {'A': 3, 'X': 3}, udvolt_buf_4 {'A': 3, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}
+Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 3, 'Y': 3}, udvolt_inv_2 {'A': 3, 'Y': 3}, udvolt_inv_4 {'A': 3, 'Y': 2}, udvolt_buf_1 {'A': 3, 'X': 3}, udvolt_buf_2 {'A': 3, 'X': 3}, udvolt_buf_4 {'A': 3, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}
