@@ -344,15 +344,34 @@ def gate_pitch(l: float) -> float:
     return round(math.ceil(need / SITE_W - 1e-9) * SITE_W, 4)
 
 
+def fold_cell(cell: Subckt) -> list[tuple[str, Device, int]]:
+    """(region, device, finger count) as the chain placer folds each device:
+    each on its own, to its region's height (ratios kept)."""
+    has_island = any(d.domain == "VDDL" and d.polarity == "p" for d in cell.devices)
+    out = []
+    for d in cell.devices:
+        reg = region_of(d, has_island)
+        _, wmax, _ = region_rows(reg)
+        out.append((reg, d, finger_count([(d.w, wmax)], min_width())))
+    return out
+
+
+def folded_spice(cell: Subckt) -> str:
+    """The cell with every device split into the fingers the layout draws: the
+    kit's models are binned by finger width, so sizing is simulated on this."""
+    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
+    for _, d, nf in fold_cell(cell):
+        for k in range(nf):
+            lines.append(f"{d.name}_f{k} {d.drain} {d.gate} {d.source} {d.body} {d.model} "
+                         f"W={round(d.w / nf, 4)} L={d.l}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
 def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
     """spread: extra empty sites between chains, room for the router when it needs it."""
     t = template()
     groups: dict[tuple, list] = {}
-    has_island = any(d.domain == "VDDL" and d.polarity == "p" for d in cell.devices)
-    for d in cell.devices:
-        reg = region_of(d, has_island)
-        _, wmax, _ = region_rows(reg)
-        nf = finger_count([(d.w, wmax)], min_width())
+    for reg, d, nf in fold_cell(cell):
         # diffusion is shared only inside one well, one supply and one Vt flavour
         groups.setdefault((reg, d.domain, d.model), []).extend(fold_device(d, nf))
     contacts: list[Contact] = []

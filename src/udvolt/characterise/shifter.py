@@ -420,6 +420,9 @@ def min_vddl(
 # sizing sweep
 
 
+PULLUP_L = (0.15, 0.35, 0.5, 0.75, 1.0)
+
+
 @dataclass
 class Sizing:
     mn_w: float = 1.0  # MN1/MN2 (nfet_01v8_lvt)
@@ -441,8 +444,8 @@ class Sizing:
         for w in (self.mn_w, self.pu_w, self.boost_w, self.mp9_w, self.mn3_w):
             if abs(w / 0.005 - round(w / 0.005)) > 1e-6:
                 raise ValueError(f"W {w} not on the 0.005 um grid")
-        if self.pu_l not in (0.15, 0.35, 0.5):
-            raise ValueError(f"pull-up L {self.pu_l} not in (0.15, 0.35, 0.5)")
+        if self.pu_l not in PULLUP_L:
+            raise ValueError(f"pull-up L {self.pu_l} not in {PULLUP_L}")
 
 
 # Result of ``python -m udvolt.characterise.shifter sweep`` (see the report):
@@ -498,8 +501,13 @@ def _point(args) -> dict:
     name = f"lsdcvs_{s.label().replace('.', 'p').replace('-', '_')}"
     pd = Path(wd) / name
     pd.mkdir(parents=True, exist_ok=True)
-    cdl = pd / f"{name}.cdl"
-    cdl.write_text(sized_cdl(template, s, name))
+    src = pd / f"{name}.cdl"
+    src.write_text(sized_cdl(template, s, name))
+    # simulate the devices folded as the layout draws them (binned models)
+    from udvolt.netlist import read_cdl
+    from udvolt.place import folded_spice
+    cdl = pd / f"{name}.folded.spice"
+    cdl.write_text(folded_spice(read_cdl(src)[name]))
     row: dict = {"label": s.label(), **asdict(s)}
     try:
         for c in corners:
@@ -570,17 +578,15 @@ def sweep_sizes(workdir: Path, *, load_f: float | None = None, jobs: int = 8,
     t0 = time.monotonic()
     H, S = "pfet_01v8_hvt", "pfet_01v8"
     core: list[Sizing] = []
-    for mn in (1.0, 2.0, 3.0):
-        for pl in (0.35, 0.5):
+    # input pair W in whole fingers of the n row (0.85 um), pull-up L and flavour, diode flavour
+    for mn in (1.7, 3.4, 5.1):
+        for pl in (0.5, 0.75, 1.0):
             for dm in (H, S):
                 core.append(Sizing(mn_w=mn, pu_l=pl, pu_model=H, diode_model=dm))
     core += [
-        Sizing(mn_w=3.0, pu_l=0.15, pu_model=H, diode_model=H),
-        Sizing(mn_w=3.0, pu_l=0.15, pu_model=H, diode_model=S),
-        Sizing(mn_w=2.0, pu_l=0.5, pu_model=S, diode_model=H),
-        Sizing(mn_w=2.0, pu_l=0.5, pu_model=S, diode_model=S),
-        Sizing(mn_w=2.0, pu_l=0.5, pu_model=H, diode_model=S, boost_w=0.84),
-        Sizing(mn_w=3.0, pu_l=0.5, pu_model=H, diode_model=S, boost_w=0.84),
+        Sizing(mn_w=3.4, pu_l=0.15, pu_model=H, diode_model=S),
+        Sizing(mn_w=3.4, pu_l=0.5, pu_model=S, diode_model=S),
+        Sizing(mn_w=5.1, pu_l=0.75, pu_model=H, diode_model=S, boost_w=0.84),
     ]
     print(f"[sweep] stage 1: {len(core)} core points, load {load_f * 1e15:.2f} fF",
           file=sys.stderr, flush=True)
