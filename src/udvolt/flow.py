@@ -212,6 +212,7 @@ def run_lvs(names=()):
 # ---------------------------------------------------------------- sim
 def run_sim(names=()):
     from .characterise import sim
+    from .characterise.verilog_truth import model_function
     from .verify.pex import extract_pex
 
     record = {}
@@ -229,14 +230,16 @@ def run_sim(names=()):
         else:
             r["logic"] = {}
             ok = True
+            # expected outputs from the cell's Verilog model, simulated in iverilog
+            model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
             for corner in sim.CORNERS:
-                lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), c.function,
+                lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
                                      corner, wd, load_ff=LOAD_FF)
                 if not c.inputs:  # tie cells: within 5% of the rail
                     vddh = lr.vddh
                     out = c.outputs[0]
                     level = lr.levels[out]
-                    want = c.function({})[out] * vddh
+                    want = model({})[out] * vddh
                     good = abs(level - want) <= 0.05 * vddh
                 else:
                     good = lr.passed
@@ -248,7 +251,7 @@ def run_sim(names=()):
                 r["delay"] = {}
                 for corner in sim.CORNERS:
                     d = sim.delay(net, c.name, ports, c.inputs[0], c.outputs[0], corner, wd, LOAD_FF,
-                                  inverting=c.function({c.inputs[0]: 0})[c.outputs[0]] == 1)
+                                  inverting=model({c.inputs[0]: 0})[c.outputs[0]] == 1)
                     r["delay"][corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
             r["pass"] = ok
         record[c.name] = r

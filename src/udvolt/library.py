@@ -1,9 +1,8 @@
-"""The cells Udvolt builds: source, role, and logic function (for simulation)."""
+"""The cells Udvolt builds: source, role, pins; the logic is the cell's Verilog model."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_DIR = ROOT / "cells"
@@ -16,7 +15,6 @@ class CellSpec:
     sites: int | None = None           # fixed width for tap and fill
     inputs: tuple = ()
     outputs: tuple = ()
-    function: Callable | None = None   # inputs dict -> outputs dict
     kit_peer: str | None = None        # sky130_fd_sc_hd cell of the same drive
     tags: tuple = field(default_factory=tuple)
 
@@ -33,24 +31,16 @@ class CellSpec:
         return CELLS_DIR / f"{self.name}.v"
 
 
-def _inv(v):
-    return {"Y": 1 - v["A"]}
-
-
-def _buf(v):
-    return {"X": v["A"]}
-
-
 CELLS: list[CellSpec] = (
-    [CellSpec(f"udvolt_inv_{d}", inputs=("A",), outputs=("Y",), function=_inv,
+    [CellSpec(f"udvolt_inv_{d}", inputs=("A",), outputs=("Y",),
               kit_peer=f"sky130_fd_sc_hd__inv_{d}") for d in (1, 2, 4)]
-    + [CellSpec(f"udvolt_buf_{d}", inputs=("A",), outputs=("X",), function=_buf,
+    + [CellSpec(f"udvolt_buf_{d}", inputs=("A",), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__buf_{d}") for d in (1, 2, 4)]
-    + [CellSpec("udvolt_tiehi", outputs=("HI",), function=lambda v: {"HI": 1}),
-       CellSpec("udvolt_tielo", outputs=("LO",), function=lambda v: {"LO": 0}),
+    + [CellSpec("udvolt_tiehi", outputs=("HI",)),
+       CellSpec("udvolt_tielo", outputs=("LO",)),
        CellSpec("udvolt_tap", role="tap", sites=2)]
     + [CellSpec(f"udvolt_fill_{n}", role="fill", sites=n) for n in (1, 2, 4)]
-    + [CellSpec(f"udvolt_lsdcvs_{d}", inputs=("A",), outputs=("X",), function=_buf,
+    + [CellSpec(f"udvolt_lsdcvs_{d}", inputs=("A",), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}", tags=("shifter",))
        for d in (1, 2, 4)]
 )
