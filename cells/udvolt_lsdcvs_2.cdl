@@ -2,9 +2,9 @@
 * split-input output buffer (ref. 000_639164b2297a667c, Sec. II.A, Fig. 1, Table I),
 * re-sized for SKY130. X = A; A swings 0..VDDL, X swings 0..VDDH.
 * Hand-written LVS reference: not derived from the layout. Sizes: make sweep
-* (reports/level_shifter_sizing.md) on the schematic, then re-checked with the
-* input pair folded as drawn (6 fingers): lvt input pair W=5.1 (6 x 0.85),
-* hvt cross pull-ups L=0.75, plain-Vt diodes (reports/level_shifter.md).
+* (reports/level_shifter_sizing.md) on the schematic with every device folded
+* as drawn (binned models): lvt input pair W=5.1 (6 x 0.85),
+* hvt cross pull-ups L=1.0, plain-Vt diodes (reports/level_shifter.md).
 .subckt udvolt_lsdcvs_2 A X VDDL VDDH VSS
 * "an input inverter to provide differential low-voltage signals": AN = !A in VDDL
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDL
@@ -17,9 +17,9 @@ XMP1 NH NH NHH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 * "MP2 which forms a voltage divider to keep the node NLL at a voltage higher than GND"
 XMP2 NL NL NLL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 * "the pull-up devices (i.e. MP3 and MP4) of the conventional DCVS structure"; "|VGS| of MP3 is reduced" as NLL stays above GND: MP3 gate on NLL
-XMP3 NHH NLL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.75 $domain=VDDH
+XMP3 NHH NLL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.0 $domain=VDDH
 * cross-coupled partner: "causing MP3 to be completely turned OFF"; "the pull-up of the right branch is now weakened due to the reduced |VGS| of MP4": MP4 gate on NHH
-XMP4 NLL NHH VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.75 $domain=VDDH
+XMP4 NLL NHH VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.0 $domain=VDDH
 * "two pull-up boost circuits were introduced in parallel to the pull-up devices": left boost, diode MP5 into NHH
 XMP5 NHH NHH BL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 * left boost switch MP6, turned on as NL discharges (mirror of the right branch)

@@ -121,3 +121,15 @@ def test_folded_as_drawn_converts(tmp_path, corner):
     r = S.shifter_bench(gen, "udvolt_lsdcvs_1", corner, VDDL, LOAD_F, tmp_path)
     print(r.summary())
     assert r.converts, r.summary()
+
+
+@pytest.mark.parametrize("d", [1, 2, 4])
+def test_cells_carry_the_sweeps_choice(tmp_path, d):
+    """cells/udvolt_lsdcvs_<d>.cdl holds the sizes make sweep chose."""
+    from udvolt.netlist import read_cdl
+    src = ROOT / "cells" / f"udvolt_lsdcvs_{d}.cdl"
+    want = tmp_path / "want.cdl"
+    want.write_text(S.sized_cdl(src.read_text(), S.CHOSEN_SIZING[d], f"udvolt_lsdcvs_{d}"))
+    a = {x.name: (x.model, x.w, x.l) for x in read_cdl(src)[f"udvolt_lsdcvs_{d}"].devices}
+    b = {x.name: (x.model, x.w, x.l) for x in read_cdl(want)[f"udvolt_lsdcvs_{d}"].devices}
+    assert a == b

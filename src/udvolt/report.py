@@ -173,8 +173,9 @@ def _shifter_findings(shifter) -> list[str]:
                f"{min(r['leak_low_w'] for r in ours) * 1e9:.3g} nW at best), and speed where it does convert "
                "(see the min-VDDL table).")
     worst = max(ours, key=lambda r: r["leak_high_w"])
-    out.append(f"- Where ours is weak: with A held high at 0.4 V the cross pull-up MP3 is not fully cut off, "
-               f"so a contention current flows ({worst['leak_high_w'] * 1e9:.0f} nW at worst, "
-               f"{worst['cell']} {worst['corner']}); it dominates the energy per transition at 100 kHz and the "
-               "rising delay is hundreds of ns. The paper's 60 pW / 93 fJ / 32 ns (180 nm) are not reached.")
+    out.append(f"- Where ours is weak: with A held high at 0.4 V a static current flows from VDDH "
+               f"({worst['leak_high_w'] * 1e9:.0f} nW at worst, {worst['cell']} {worst['corner']}; the held-high "
+               "output stays a few per cent below VDDH at tt), most likely the cross pull-up fighting the "
+               "0.4 V-driven pull-down; it dominates the energy per transition at 100 kHz, and delays are "
+               "hundreds of ns. The paper's 60 pW / 93 fJ / 32 ns (180 nm, measured) are not reached.")
     return out

@@ -448,13 +448,12 @@ class Sizing:
             raise ValueError(f"pull-up L {self.pu_l} not in {PULLUP_L}")
 
 
-# Result of ``python -m udvolt.characterise.shifter sweep`` (see the report):
-# the only core of 18 converting at tt/27 and sf/-25 (0.4 V) with min VDDL at
-# sf/-25 <= 0.35 V.  Apply with sized_cdl(cells/udvolt_lsdcvs_1.cdl text, ...).
+# The choice of ``make sweep`` (reports/level_shifter_sizing.md), simulated with
+# every device folded as drawn; cells/udvolt_lsdcvs_*.cdl carry these sizes.
 CHOSEN_SIZING: dict[int, Sizing] = {
-    n: Sizing(mn_w=3.0, pu_l=0.5, pu_model="pfet_01v8_hvt", pu_w=0.42, boost_w=0.42,
+    n: Sizing(mn_w=5.1, pu_l=1.0, pu_model="pfet_01v8_hvt", pu_w=0.42, boost_w=0.42,
               mp9_w=pw, mn3_w=nw, diode_model="pfet_01v8")
-    for n, (pw, nw) in {1: (0.84, 0.42), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
+    for n, (pw, nw) in {1: (1.26, 0.65), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
 }
 
 _DEV = re.compile(r"^(X\S+)(\s+.*?)sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", re.I)
