@@ -9,7 +9,7 @@ from udvolt.netlist import read_cdl
 from udvolt.place import gate_pitch, place_chains
 from udvolt.rules import gds_layer
 from udvolt.synth import synthesise_file
-from udvolt.template import ROW_H, VDDL_TRACK, track_y
+from udvolt.template import VDDL_TRACK, track_y
 from udvolt.verify.lvs import netgen_lvs
 from udvolt.write.gds import write_cell_gds
 from udvolt.write.lef import macro_lef

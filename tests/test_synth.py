@@ -1,6 +1,4 @@
 """The synthesiser's steps, the rule table and the two placement back ends."""
-import os
-
 import pytest
 
 from udvolt import rules

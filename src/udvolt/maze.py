@@ -11,10 +11,8 @@ from __future__ import annotations
 import heapq
 import math
 import itertools
-import random
-from dataclasses import dataclass, field
 
-from .template import ROW_H, SITE_W, TRACK_PITCH, TRACK_Y0, template
+from .template import SITE_W, TRACK_PITCH, TRACK_Y0, template
 
 LI, M1 = 0, 1
 STEP_X = SITE_W / 2

@@ -12,7 +12,7 @@ import itertools
 import random
 from dataclasses import dataclass, field
 
-from .place import Placement, Stage, contact_centres
+from .place import Placement, contact_centres
 from .template import ROW_H, RAIL_W, SITE_W, TRACK_PITCH, template
 
 
@@ -54,7 +54,6 @@ def route_stages(canvas, pl: Placement) -> dict[str, PinShape]:
     pins: dict[str, PinShape] = {}
     pin_set = set(cell.pins)
     # which stage's poly contact each net must reach
-    pc_of = {st.gate: st for st in pl.stages}
     ymid = t.pc_y[1]
     spine = (t.pc_y[0] - t.mcon / 2, t.pc_y[2] + t.mcon / 2)  # covers three gap tracks
 
@@ -324,7 +323,6 @@ def _net_rects(grid, net, layer):
 
 def _route_pin(grid, net, routed, maze):
     """A vertical li1 piece on a met1 track, two tracks long: two access points."""
-    hw = grid.li_h
 
     def pin_at(node):
         layer, i, j = node

@@ -10,7 +10,7 @@ from .netlist import Subckt, read_cdl
 from .place import (PlaceError, draw_taps, Placement, draw_chain_row, draw_chains, draw_devices, draw_row, place,
                     place_chains)
 from .route import PinShape, draw_rails, route_chains, route_stages
-from .template import ROW_H, SITE_W, template
+from .template import ROW_H, SITE_W
 
 
 @dataclass

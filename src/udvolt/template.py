@@ -111,7 +111,7 @@ def template() -> Template:
     pc_pdiff = r.value("licon.9")
     # The gap holds poly contacts on three horizontal tracks (4, 5, 6).
     pcs = (track_y(4), track_y(5), track_y(6))
-    li_w, li_space = r.value("li.1"), r.value("li.3")
+    li_space = r.value("li.3")
     li_end = r.value("li.5", "diffusion contact")
     c_end = r.value("licon.5c", "N-diffusion overlap")
     # a contact strip's li end must clear a gap poly contact's li pad by li.3,
