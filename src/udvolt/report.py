@@ -44,6 +44,10 @@ def cells_report(cells, drc, lvs, sim) -> str:
     out += ["", f"Abutment array ({len(CELLS)} rows): Magic DRC {a.get('magic', '-')} errors, "
             f"KLayout sky130A_mr.drc {a.get('klayout', '-')} items.", "",
             "## Beside the kit (sky130_fd_sc_hd, 2.72 um rows)", "",
+            "The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, ours with "
+            "sky130_fd_pr__pfet_01v8 (read from the kit's SPICE netlist): that, not the layout, is why our "
+            "rising edges are the faster ones at the same W. Our rows are 4.08 um against hd's 2.72 um, so "
+            "every cell is larger; the buffers also keep their two stages on separate diffusions.", "",
             "| cell | area um2 | kit cell | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | "
             "ours ss | kit ss |", "|---|---|---|---|---|---|---|---|"]
     for c in CELLS:
