@@ -469,6 +469,8 @@ def main(argv=None):
     if not argv or argv[0] not in STEPS:
         raise SystemExit(f"usage: python -m udvolt {{{'|'.join(STEPS)}}} [args]")
     step, names = argv[0], argv[1:]
+    # ngspice here is built with OpenMP; benches run side by side, one thread each
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
     t0 = time.time()
     try:
         STEPS[step](names)
