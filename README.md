@@ -32,6 +32,11 @@ declaring it, so PyYAML is listed).
 | `make sweep` | shifter sizing sweep on the schematic (several minutes; not part of `make`): reports/level_shifter_sizing.md |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 
+Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
+venv already installed): 475 s for every row cell and level shifter with both DRC decks, LVS,
+extraction and the logic and delay benches (cells 19 s, DRC 48 s, LVS 5 s, simulation 403 s).
+A clean `.ci/run` on 8 cores took 7 min 53 s.
+
 One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 `UDVOLT_BACKEND=gdstk` forces the plain gdstk placer path; `UDVOLT_JOBS=N` sets parallelism.
 
