@@ -1,13 +1,13 @@
 # Udvolt: every view and check rebuilt from source.
 #   make            venv, cells and views, DRC, LVS, extracted simulation, report
-#   make test       the same, then the test suite (what CI runs)
+#   make test       every check and the test suite (what CI runs); the shifter measurements are make's
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
 RUN    := $(PY) -m udvolt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv cells lef drc lvs sim shifter sweep report test clean
+.PHONY: all venv cells lef drc lvs sim shifter shifter-accept sweep report test clean
 all: report
 
 $(VENV)/.stamp: pyproject.toml
@@ -30,13 +30,18 @@ sim: cells
 # level shifters: 0.4 V acceptance, delay, energy, leakage, min VDDL, beside the kit's
 shifter: cells
 	$(RUN) shifter
+# the 0.4 V acceptance alone (tt/27 C, sf/-25 C, extracted), for make test
+shifter-accept: cells
+	$(RUN) shifter-accept
 # shifter sizing on the schematic (minutes); writes reports/level_shifter_sizing.md
 sweep: venv
 	$(RUN) sweep
 report: drc lvs sim shifter
 	$(RUN) report
 
-test: all
+# the checks: every cell's DRC, LVS and extracted simulation, the shifters'
+# acceptance, then the tests (the full shifter measurements are make's, not CI's)
+test: drc lvs sim shifter-accept
 	$(PY) -m pytest -q tests
 
 clean:

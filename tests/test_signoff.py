@@ -57,7 +57,7 @@ def test_report_written_from_results():
 def test_shifter_converts_0v4_after_extraction(c, corner):
     """0.4 V to 1.8 V on the extracted netlist at tt/27 C and sf/-25 C, both
     output levels within 5% of the rails."""
-    rows = [r for r in _load("shifter")["rows"] if r["cell"] == c.name and r["corner"] == corner]
+    rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
     assert len(rows) == 1
     r = rows[0]
     assert r["vddl"] == 0.4
@@ -66,6 +66,6 @@ def test_shifter_converts_0v4_after_extraction(c, corner):
 
 
 def test_shifter_load_is_20_measured_inverter_inputs():
-    s = _load("shifter")
+    s = _load("shifter_accept")
     assert 1e-15 < s["cin_f"] < 10e-15
     assert abs(s["load_f"] - 20 * s["cin_f"]) < 1e-21

@@ -320,9 +320,16 @@ def _scan_min_vddl(bench, hi_limit=0.8):
     return fine, coarse
 
 
-def run_shifter(names=()):
+def run_shifter_accept(names=()):
+    """The acceptance bench alone (what make test needs): each shifter's extracted
+    netlist at VDDL 0.4 V, tt/27 C and sf/-25 C, into 20 x C_in."""
+    return run_shifter(names, full=False)
+
+
+def run_shifter(names=(), full=True):
     """Acceptance and measurements of the level shifters on their Magic-extracted
-    netlists (with parasitic C), beside the kit's lpflow_lsbuf_lh_isowell_tap cells."""
+    netlists (with parasitic C), beside the kit's lpflow_lsbuf_lh_isowell_tap cells.
+    full=False: the 0.4 V acceptance of our cells only (no scan, no kit)."""
     from .characterise import shifter as sh
     from .verify.pex import extract_pex
 
@@ -338,7 +345,7 @@ def run_shifter(names=()):
         net = extract_pex(CELL_DIR / f"{c.name}.gds", c.name, wd / "pex",
                           ports=["A", "X", "VDDL", "VDDH", "VSS"])
         targets.append((c.name, net, c.name, False, cells_area(c.name)))
-    for d in (1, 2, 4):
+    for d in ((1, 2, 4) if full else ()):
         kname = f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}"
         from .characterise.sim import kit_area
         targets.append((kname, None, f"lpflow_lsbuf_lh_isowell_tap_{d}", True,
@@ -358,7 +365,7 @@ def run_shifter(names=()):
             return done[v]
 
         nominal = bench(VDDL_NOMINAL)
-        mv, coarse = _scan_min_vddl(bench, hi_limit=VDDL_SCAN_TOP[kit])
+        mv, coarse = _scan_min_vddl(bench, hi_limit=VDDL_SCAN_TOP[kit]) if full else (None, {})
         at_min = bench(mv) if mv is not None else None
         row = {"cell": label, "corner": corner, "kit": kit, "area_um2": round(area, 2),
                "vddl": VDDL_NOMINAL, **_shifter_fields(nominal), "min_vddl": mv,
@@ -367,12 +374,13 @@ def run_shifter(names=()):
         rows.append(row)
         say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, "
             f"rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
-            f"{nominal.energy_fj:.0f} fJ, min VDDL {mv} ({time.time() - t0:.0f} s)")
+            f"{nominal.energy_fj:.0f} fJ" + (f", min VDDL {mv}" if full else "") + f" ({time.time() - t0:.0f} s)")
 
     _parallel(one, [t + (corner,) for t in targets for corner in SHIFTER_CORNERS])
     rows.sort(key=lambda r: (r["kit"], r["cell"], r["corner"]))
     if not names:
-        save("shifter", {"cin_f": cin, "load_f": load, "rows": rows, "step_ps": SHIFTER_STEP_PS})
+        save("shifter" if full else "shifter_accept",
+             {"cin_f": cin, "load_f": load, "rows": rows, "step_ps": SHIFTER_STEP_PS})
     return rows
 
 
@@ -461,7 +469,7 @@ def synth_one(args):
 
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "shifter": run_shifter, "sweep": run_sweep, "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

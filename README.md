@@ -13,7 +13,7 @@ the hand-written CDL, and ngspice on the Magic-extracted netlist at tt and ss.
 ## On a fresh machine
 
     make            # installs into .venv, builds every cell and view, runs every check, writes reports/
-    make test       # the above, then the test suite (this is what CI runs: .ci/run)
+    make test       # every check (DRC, LVS, extracted simulation, shifter acceptance), then the tests: what CI runs (.ci/run)
 
 Needs the tools this machine kind has where they lie: Magic, Netgen, KLayout,
 ngspice and the sky130A kit at `$PDK_ROOT` (default `/opt/pdk`). Python 3.11;
