@@ -35,7 +35,7 @@ declaring it, so PyYAML is listed).
 Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
 venv already installed): 475 s for every row cell and level shifter with both DRC decks, LVS,
 extraction and the logic and delay benches (cells 19 s, DRC 48 s, LVS 5 s, simulation 403 s).
-A clean `.ci/run` (`make test`) on 8 cores took 265 s; `make shifter` (the full shifter measurements) took 3 to 4 min on 8 cores and did not finish in 14 min on 2, which is why `make test` runs only the shifter acceptance.
+A clean `.ci/run` (`make test`, venv install included) took 265 s on 8 cores and 965 s pinned to 2 cores (`taskset -c 0,1 bash .ci/run`); `make shifter` (the full shifter measurements) took 3 to 4 min on 8 cores and did not finish in 14 min on 2, which is why `make test` runs only the shifter acceptance.
 
 One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 `UDVOLT_BACKEND=gdstk` forces the plain gdstk placer path; `UDVOLT_JOBS=N` sets parallelism.
