@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from udvolt.corners import kit_dir
+
 
 class RuleFileError(Exception):
     """A rule or layer file of the kit is missing or unreadable."""
@@ -28,10 +30,10 @@ class Rule:
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
+    """The kit's folder (sky130A), from udvolt.corners."""
+    if not os.environ.get("PDK_ROOT"):
         raise RuleFileError("PDK_ROOT is not set: the kit's rule files cannot be found")
-    return Path(root) / os.environ.get("PDK", "sky130A")
+    return kit_dir()
 
 
 def magic_tech_path() -> Path:

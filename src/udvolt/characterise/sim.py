@@ -20,6 +20,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
+# the kit's location lives in udvolt.corners (one source of truth)
+from udvolt.corners import kit_lef, kit_spice, model_lib, pdk_root  # noqa: F401
+
 # corner name -> (model section, temperature in C, VDDH in V)
 CORNERS: dict[str, tuple[str, float, float]] = {
     "tt": ("tt", 25, 1.8),
@@ -57,22 +60,6 @@ LOGIC_TMAX_PS = 50.0
 
 class SimError(RuntimeError):
     """ngspice failed or produced no result; the message names the log."""
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def model_lib() -> Path:
-    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def kit_spice() -> Path:
-    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_lef() -> Path:
-    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
 # --------------------------------------------------------------------------

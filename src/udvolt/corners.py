@@ -1,0 +1,119 @@
+"""One source of truth for the process corners and the kit's location.
+
+Every bench, sweep, report, characteriser and test asks this module for a
+corner's kit model section, temperature, supplies and Liberty name, and for
+where the kit lies.  Nothing else types a corner or a kit path.
+
+Corner names in this kit's model parameters
+(libs.tech/combined/continuous/parameters_fet_*.spice): ``fs`` is the
+slow-nfet, fast-pfet corner and ``sf`` the fast-nfet, slow-pfet corner
+(../shared/notes/sky130-thresholds.md).  The paper's weak-nfet corner (slow
+n-MOS, fast p-MOS, -25 C) is therefore ``fs`` at -25 C here.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str          # key used by benches and reports, e.g. "fs_m25"
+    section: str       # kit model section in sky130.lib.spice
+    temp_c: float
+    vddh: float        # V
+    vddl: float        # V, the low supply the shifters are specified at
+    liberty: str       # Liberty library suffix (the kit's naming)
+    why: str           # what the corner stands for
+
+    @property
+    def label(self) -> str:
+        return f"{self.section}/{self.temp_c:g}C"
+
+
+def _lib(section: str, temp: float, vddh: float) -> str:
+    t = f"n{-temp:g}" if temp < 0 else f"{temp:g}".rjust(3, "0")
+    return f"{section}_{t}C_{str(f'{vddh:.2f}').replace('.', 'v')}"
+
+
+def _c(name, section, temp, vddh, vddl, why) -> Corner:
+    return Corner(name, section, float(temp), vddh, vddl, _lib(section, temp, vddh), why)
+
+
+# The shifter corners of issue 6 (VDDH 1.8 V, VDDL 0.4 V) and the row cells'
+# characterisation corners (supplies as the kit's Liberty names them).
+CORNERS: dict[str, Corner] = {c.name: c for c in (
+    _c("tt", "tt", 27, 1.8, 0.4, "typical"),
+    _c("sf_m25", "sf", -25, 1.8, 0.4, "fast nfet, slow pfet, cold: the acceptance as first written"),
+    _c("fs_m25", "fs", -25, 1.8, 0.4, "slow nfet, fast pfet, cold: the paper's weak-nfet corner"),
+    _c("sf_125", "sf", 125, 1.8, 0.4, "fast nfet, slow pfet, hot: the paper's opposite corner"),
+    _c("ss_100", "ss", 100, 1.8, 0.4, "slow, hot"),
+    _c("ff_m40", "ff", -40, 1.8, 0.4, "fast, cold"),
+    _c("fs_125", "fs", 125, 1.8, 0.4, "slow nfet, fast pfet, hot: the leakiest pull-ups"),
+    # row-cell logic, delay and Liberty corners
+    _c("tt_025C_1v80", "tt", 25, 1.8, 1.8, "row cells: typical"),
+    _c("ss_100C_1v60", "ss", 100, 1.6, 1.6, "row cells: slow"),
+    _c("ff_n40C_1v95", "ff", -40, 1.95, 1.95, "row cells: fast"),
+)}
+
+# Where each corner set is required (issue 6): the shifter must convert and
+# settle at these; the others are reported with the goal that they convert.
+SHIFTER_REQUIRED = ("tt", "sf_m25", "fs_m25", "sf_125")
+SHIFTER_REPORTED = ("ss_100", "ff_m40", "fs_125")
+SHIFTER_ALL = SHIFTER_REQUIRED + SHIFTER_REPORTED
+# the row cells' logic check and delay bench: a typical and a slow corner
+ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
+LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+TNOM = 25
+
+
+def corner(name: str) -> Corner:
+    """The corner ``name``; ``"section@temp"`` gives an ad-hoc one at 1.8 V."""
+    if name in CORNERS:
+        return CORNERS[name]
+    if "@" in name:
+        sec, temp = name.split("@", 1)
+        return _c(name, sec, float(temp), 1.8, 0.4, "ad hoc")
+    raise KeyError(f"unknown corner {name!r}; known: {', '.join(CORNERS)} or 'section@temp'")
+
+
+# --------------------------------------------------------------------------
+# the kit's location
+
+def pdk_root() -> Path:
+    """$PDK_ROOT (the folder holding sky130A)."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir() -> Path:
+    return pdk_root() / os.environ.get("PDK", "sky130A")
+
+
+def model_lib() -> Path:
+    return kit_dir() / "libs.tech/combined/sky130.lib.spice"
+
+
+def kit_lib_dir(lib: str = "sky130_fd_sc_hd") -> Path:
+    return kit_dir() / "libs.ref" / lib
+
+
+def kit_spice(lib: str = "sky130_fd_sc_hd") -> Path:
+    return kit_lib_dir(lib) / "spice" / f"{lib}.spice"
+
+
+def kit_lef(lib: str = "sky130_fd_sc_hd") -> Path:
+    return kit_lib_dir(lib) / "lef" / f"{lib}.lef"
+
+
+def spice_header(c: Corner | str, include: Path, title: str) -> list[str]:
+    """The ngspice plumbing every bench shares: models, netlist, scale, temperature."""
+    c = corner(c) if isinstance(c, str) else c
+    return [
+        f"* {title} ({c.label})",
+        f'.lib "{model_lib()}" {c.section}',
+        f'.include "{include}"',
+        ".option scale=1e-6",
+        f".temp {c.temp_c:g}",
+        f".options tnom={TNOM}",
+    ]
