@@ -36,6 +36,10 @@ CELLS: list[CellSpec] = (
               kit_peer=f"sky130_fd_sc_hd__inv_{d}") for d in (1, 2, 4)]
     + [CellSpec(f"udvolt_buf_{d}", inputs=("A",), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__buf_{d}") for d in (1, 2, 4)]
+    + [CellSpec(f"udvolt_{g}_{d}", inputs=("A", "B"), outputs=("Y",),
+                kit_peer=f"sky130_fd_sc_hd__{g}_{d}") for g in ("nand2", "nor2") for d in (1, 2)]
+    + [CellSpec(f"udvolt_mux2_{d}", inputs=("A0", "A1", "S"), outputs=("X",),
+                kit_peer=f"sky130_fd_sc_hd__mux2_{d}") for d in (1, 2)]
     + [CellSpec("udvolt_tiehi", outputs=("HI",)),
        CellSpec("udvolt_tielo", outputs=("LO",)),
        CellSpec("udvolt_tap", role="tap", sites=2)]
