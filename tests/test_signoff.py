@@ -5,6 +5,7 @@ import json
 
 import pytest
 
+from udvolt.corners import ROW_SIM
 from udvolt.flow import ARRAY_TOP, RESULTS
 from udvolt.library import CELLS
 
@@ -38,7 +39,7 @@ def test_extracted_simulation(c):
     r = _load("sim")["cells"][c.name]
     assert r["pass"], r
     if c.role == "logic":
-        assert set(r["logic"]) == {"tt", "ss"}
+        assert set(r["logic"]) == set(ROW_SIM)
         assert all(v["pass"] for v in r["logic"].values())
     else:
         assert r["dc"]["devices"] == 0 and abs(r["dc"]["supply_current_a"]) < 1e-12

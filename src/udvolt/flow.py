@@ -15,6 +15,7 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .corners import ROW_SIM
 from .library import CELLS, ROOT, CellSpec, spec
 from .netlist import NetlistError
 from .place import PlaceError
@@ -224,7 +225,7 @@ def run_sim(names=()):
         ports = sim.subckt_ports(net, c.name)
         r = {"ports": ports}
         if c.role in ("tap", "fill"):
-            dc = sim.shorts_and_devices(net, c.name, ports, "tt", wd)
+            dc = sim.shorts_and_devices(net, c.name, ports, ROW_SIM[0], wd)
             r["dc"] = {"supply_current_a": dc.supply_current_a, "devices": dc.device_count}
             r["pass"] = dc.device_count == 0 and abs(dc.supply_current_a) < 1e-12
         else:
@@ -232,7 +233,7 @@ def run_sim(names=()):
             ok = True
             # expected outputs from the cell's Verilog model, simulated in iverilog
             model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
-            for corner in sim.CORNERS:
+            for corner in ROW_SIM:
                 lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
                                      corner, wd, load_ff=LOAD_FF)
                 if not c.inputs:  # tie cells: within 5% of the rail
@@ -248,11 +249,18 @@ def run_sim(names=()):
                                       "level": level}
                 ok &= good
             if c.inputs:
+                # every arc, the other inputs at a value that lets it through
                 r["delay"] = {}
-                for corner in sim.CORNERS:
-                    d = sim.delay(net, c.name, ports, c.inputs[0], c.outputs[0], corner, wd, LOAD_FF,
-                                  inverting=model({c.inputs[0]: 0})[c.outputs[0]] == 1)
-                    r["delay"][corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
+                r["arcs"] = {}
+                for arc in sim.arcs(model, list(c.inputs), list(c.outputs)):
+                    per = {}
+                    for corner in ROW_SIM:
+                        d = sim.delay(net, c.name, ports, arc.input, arc.output, corner, wd, LOAD_FF,
+                                      inverting=arc.inverting, side_inputs=arc.side)
+                        per[corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
+                    r["arcs"][arc.label] = per
+                    if not r["delay"]:  # the first arc is the cell's headline delay
+                        r["delay"] = per
             r["pass"] = ok
         record[c.name] = r
         say(f"[sim]   {c.name:16s} {'pass' if r['pass'] else 'FAIL'} "
@@ -277,7 +285,7 @@ def run_kit():
         path, sub, ports = sim.kit_netlist(kname)
         out_pin = "Y" if kname.startswith("inv") else "X"
         r = {"area": sim.kit_area(kname), "delay": {}}
-        for corner in sim.CORNERS:
+        for corner in ROW_SIM:
             d = sim.delay(path, sub, ports, "A", out_pin, corner, WORK / "kit", LOAD_FF,
                           inverting=out_pin == "Y")
             r["delay"][corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}

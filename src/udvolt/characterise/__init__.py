@@ -1,6 +1,5 @@
 """Simulation and characterisation of udvolt cells (ngspice, sky130A)."""
 from .sim import (
-    CORNERS,
     DEFAULT_PORT_MAP,
     DcResult,
     DelayResult,
@@ -18,7 +17,7 @@ from .sim import (
 )
 
 __all__ = [
-    "CORNERS", "DEFAULT_PORT_MAP", "DcResult", "DelayResult", "LogicResult", "SimError",
+    "DEFAULT_PORT_MAP", "DcResult", "DelayResult", "LogicResult", "SimError",
     "VectorResult", "count_devices", "delay", "digitise", "kit_area", "kit_netlist",
     "logic_check", "shorts_and_devices", "subckt_ports",
 ]

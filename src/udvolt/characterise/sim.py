@@ -11,39 +11,29 @@ working directory before ngspice reads the netlist.
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
-import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import Callable, Mapping
 
-# the kit's location lives in udvolt.corners (one source of truth)
-from udvolt.corners import kit_lef, kit_spice, model_lib, pdk_root  # noqa: F401
+# corners and the kit's location live in udvolt.corners, the ngspice plumbing
+# in .spice (one source of truth each); re-exported for the benches that import them here
+from udvolt.corners import ROW_SIM, kit_lef, kit_spice, model_lib, pdk_root  # noqa: F401
 
-# corner name -> (model section, temperature in C, VDDH in V)
-CORNERS: dict[str, tuple[str, float, float]] = {
-    "tt": ("tt", 25, 1.8),
-    "ss": ("ss", 100, 1.6),
-}
-
-VDDL_DEFAULT = 1.8
-
-# Port name -> bench net.  "vddh" is the VDDH supply, "vddl" the VDDL
-# supply, "0" ground.  Names not listed connect to a net of their own name
-# (lower-cased), which is where the stimulus and loads attach.
-DEFAULT_PORT_MAP: dict[str, str] = {
-    "VDDH": "vddh",
-    "VSS": "0",
-    "VDDL": "vddl",
-    # kit names
-    "VPWR": "vddh",
-    "VPB": "vddh",
-    "VGND": "0",
-    "VNB": "0",
-}
+from .spice import (  # noqa: F401
+    DEFAULT_PORT_MAP,
+    SimError,
+    count_devices,
+    header as _header,
+    instance as _instance,
+    merged_map as _merged_map,
+    net as _net,
+    prepare_netlist as _prepare_netlist,
+    pwl as _pwl,
+    run as _run,
+    subckt_body,
+    subckt_ports,
+    supplies as _supplies,
+)
 
 # Logic thresholds as fractions of VDDH.
 HIGH_FRAC = 0.9
@@ -56,77 +46,6 @@ EDGE_PS = 100.0
 # well under 1 %).
 DELAY_TMAX_PS = 5.0
 LOGIC_TMAX_PS = 50.0
-
-
-class SimError(RuntimeError):
-    """ngspice failed or produced no result; the message names the log."""
-
-
-# --------------------------------------------------------------------------
-# netlist helpers
-
-
-def _logical_lines(text: str) -> list[str]:
-    """Join SPICE '+' continuation lines."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def subckt_ports(netlist: Path, name: str) -> list[str]:
-    """Port order of ``.subckt name`` in ``netlist`` (case-insensitive name)."""
-    text = Path(netlist).read_text()
-    for line in _logical_lines(text):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-            return [t for t in tok[2:] if "=" not in t]
-    raise KeyError(f"no .subckt {name} in {netlist}")
-
-
-def subckt_body(netlist: Path, name: str) -> list[str]:
-    """Logical lines between ``.subckt name`` and its ``.ends``."""
-    inside = False
-    body: list[str] = []
-    for line in _logical_lines(Path(netlist).read_text()):
-        tok = line.split()
-        if not inside:
-            if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-                inside = True
-            continue
-        if tok and tok[0].lower() == ".ends":
-            return body
-        body.append(line)
-    if not inside:
-        raise KeyError(f"no .subckt {name} in {netlist}")
-    raise ValueError(f".subckt {name} in {netlist} has no .ends")
-
-
-def count_devices(netlist: Path, name: str) -> int:
-    """Number of X instances of sky130_fd_pr__* devices in the subckt."""
-    n = 0
-    for line in subckt_body(netlist, name):
-        tok = line.split()
-        if tok and tok[0][0] in "xX" and any(t.startswith("sky130_fd_pr__") for t in tok[1:]):
-            n += 1
-    return n
-
-
-def _prepare_netlist(netlist: Path, workdir: Path) -> Path:
-    """Path for ngspice to include: the netlist in place, or a copy in the
-    working directory with Magic's ``**FLOATING`` markers stripped."""
-    netlist = Path(netlist).resolve()
-    text = netlist.read_text()
-    if "**FLOATING" not in text:
-        return netlist
-    clean = re.sub(r"\s*\*\*FLOATING", "", text)
-    out = workdir / ("clean_" + netlist.name)
-    out.write_text(clean)
-    return out
 
 
 # --------------------------------------------------------------------------
@@ -155,87 +74,6 @@ def kit_area(cell: str) -> float:
             elif inside and tok[0] == "SIZE":
                 return float(tok[1]) * float(tok[3])
     raise KeyError(f"no MACRO {name} with SIZE in {kit_lef()}")
-
-
-# --------------------------------------------------------------------------
-# deck and run
-
-
-def _net(port: str, port_map: Mapping[str, str]) -> str:
-    return port_map.get(port, port_map.get(port.upper(), port.lower()))
-
-
-def _merged_map(port_map: Mapping[str, str] | None) -> dict[str, str]:
-    m = dict(DEFAULT_PORT_MAP)
-    if port_map:
-        m.update(port_map)
-    return m
-
-
-def _header(corner: str, include: Path, title: str) -> tuple[list[str], float]:
-    if corner not in CORNERS:
-        raise KeyError(f"unknown corner {corner!r}; known: {sorted(CORNERS)}")
-    section, temp, vddh = CORNERS[corner]
-    lines = [
-        f"* {title}",
-        f'.lib "{model_lib()}" {section}',
-        f'.include "{include}"',
-        ".option scale=1e-6",
-        f".temp {temp}",
-        f".options tnom=25",
-    ]
-    return lines, vddh
-
-
-def _supplies(ports: Sequence[str], pmap: Mapping[str, str], vddh: float, vddl: float) -> list[str]:
-    nets = {_net(p, pmap) for p in ports}
-    lines = [f"Vvddh vddh 0 {vddh}"]
-    if "vddl" in nets:
-        lines.append(f"Vvddl vddl 0 {vddl}")
-    return lines
-
-
-def _instance(subckt: str, ports: Sequence[str], pmap: Mapping[str, str]) -> str:
-    return "Xdut " + " ".join(_net(p, pmap) for p in ports) + f" {subckt}"
-
-
-_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$", re.M)
-
-
-def _run(workdir: Path, deck: list[str], expect: Sequence[str], what: str) -> dict[str, float]:
-    """Write deck.cir/.spiceinit in workdir, run ngspice, return the
-    ``@@ name value`` results.  Raises SimError naming the log."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck_path = workdir / "deck.cir"
-    deck_path.write_text("\n".join(deck) + "\n")
-    log = workdir / "run.log"
-    t0 = time.monotonic()
-    with open(log, "w") as fh:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh, stderr=subprocess.STDOUT
-        )
-    dt = time.monotonic() - t0
-    print(f"[udvolt.sim] {what}: {dt:.1f} s ({workdir})", file=sys.stderr, flush=True)
-    text = log.read_text(errors="replace")
-    res: dict[str, float] = {}
-    for name, val in _RESULT.findall(text):
-        try:
-            res[name] = float(val)
-        except ValueError:
-            pass  # e.g. a failed .meas echoes "$&name"
-    missing = [e for e in expect if e not in res]
-    if proc.returncode != 0 or missing:
-        raise SimError(
-            f"ngspice {what} failed (rc={proc.returncode}, missing {missing[:5]}"
-            f"{'...' if len(missing) > 5 else ''}); log: {log}"
-        )
-    res["_seconds"] = dt
-    return res
-
-
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
 # --------------------------------------------------------------------------
@@ -291,7 +129,7 @@ def logic_check(
     load_ff: float = 5.0,
     *,
     port_map: Mapping[str, str] | None = None,
-    vddl: float = VDDL_DEFAULT,
+    vddl: float | None = None,
     input_high: Mapping[str, float] | None = None,
     vector_ns: float = VECTOR_NS,
     edge_ps: float = EDGE_PS,
@@ -308,7 +146,8 @@ def logic_check(
     workdir = Path(workdir) / f"{subckt}-{corner}-logic"
     workdir.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, workdir)
-    deck, vddh = _header(corner, include, f"logic check {subckt} {corner}")
+    deck, cn = _header(corner, include, f"logic check {subckt} {corner}")
+    vddh, vddl = cn.vddh, (cn.vddl if vddl is None else vddl)
     deck += _supplies(ports, pmap, vddh, vddl)
 
     n = len(inputs)
@@ -383,7 +222,7 @@ def delay(
     *,
     port_map: Mapping[str, str] | None = None,
     side_inputs: Mapping[str, int] | None = None,
-    vddl: float = VDDL_DEFAULT,
+    vddl: float | None = None,
     input_high: float | None = None,
     tmax_ps: float = DELAY_TMAX_PS,
 ) -> DelayResult:
@@ -401,7 +240,8 @@ def delay(
     workdir = Path(workdir) / f"{subckt}-{corner}-delay-{input}-{output}-{load_ff:g}fF"
     workdir.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, workdir)
-    deck, vddh = _header(corner, include, f"delay {subckt} {input}->{output} {corner}")
+    deck, cn = _header(corner, include, f"delay {subckt} {input}->{output} {corner}")
+    vddh, vddl = cn.vddh, (cn.vddl if vddl is None else vddl)
     deck += _supplies(ports, pmap, vddh, vddl)
     hi = vddh if input_high is None else input_high
     s = slew_ps * 1e-12
@@ -456,7 +296,7 @@ def shorts_and_devices(
     workdir: Path,
     *,
     port_map: Mapping[str, str] | None = None,
-    vddl: float = VDDL_DEFAULT,
+    vddl: float | None = None,
 ) -> DcResult:
     """DC operating point with the supplies at their rails: current drawn
     from each supply (a tap or fill cell should draw pA at most) and the
@@ -466,7 +306,8 @@ def shorts_and_devices(
     workdir = Path(workdir) / f"{subckt}-{corner}-dc"
     workdir.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, workdir)
-    deck, vddh = _header(corner, include, f"dc {subckt} {corner}")
+    deck, cn = _header(corner, include, f"dc {subckt} {corner}")
+    vddh, vddl = cn.vddh, (cn.vddl if vddl is None else vddl)
     deck += _supplies(ports, pmap, vddh, vddl)
     nets = {_net(p, pmap) for p in ports}
     for net in sorted(nets - {"vddh", "vddl", "0"}):
@@ -485,3 +326,41 @@ def shorts_and_devices(
         currents["VDDH"], currents, count_devices(netlist, subckt), subckt, corner, workdir,
         res["_seconds"],
     )
+
+
+# --------------------------------------------------------------------------
+# timing arcs
+
+
+@dataclass(frozen=True)
+class Arc:
+    input: str
+    output: str
+    side: dict            # the other inputs, held at these values (0/1)
+    inverting: bool       # output falls when the input rises
+
+    @property
+    def label(self) -> str:
+        side = ",".join(f"{k}={v}" for k, v in sorted(self.side.items()))
+        return f"{self.input}->{self.output}" + (f" ({side})" if side else "")
+
+
+def arcs(function: Callable[[dict[str, int]], dict[str, int]], inputs: list[str],
+         outputs: list[str]) -> list[Arc]:
+    """One arc per (input, output) pair the function lets through: the other
+    inputs at the first assignment (binary count, all zeros first) under which
+    the output follows the input, i.e. at their non-controlling values.  A
+    pair that no assignment sensitises (the output does not depend on the
+    input) has no arc."""
+    out: list[Arc] = []
+    for o in outputs:
+        for i in inputs:
+            others = [x for x in inputs if x != i]
+            for k in range(2 ** len(others)):
+                side = {x: (k >> (len(others) - 1 - n)) & 1 for n, x in enumerate(others)}
+                lo = function({**side, i: 0})[o]
+                hi = function({**side, i: 1})[o]
+                if lo != hi:
+                    out.append(Arc(i, o, side, inverting=hi == 0))
+                    break
+    return out

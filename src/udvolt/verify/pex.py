@@ -11,6 +11,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from udvolt.characterise.spice import strip_floating, subckt_ports  # noqa: F401 (re-exported)
 from udvolt.verify._run import ToolFailedError, check_input, prepare_workdir, run_magic
 
 _SCALE = re.compile(r"(?i)^\s*\.options?\s+.*\bscale\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
@@ -43,8 +44,7 @@ def fix_netlist(text: str) -> str:
         if m:
             scale_um = _number(m.group(1), m.group(2))
             continue
-        line = re.sub(r"\s*(\$\s*)?\*\*FLOATING.*$", "", line)
-        out.append(line)
+        out.append(strip_floating(line))
     if scale_um is not None:
         factor = {"w": scale_um, "l": scale_um, "pd": 1e6 * scale_um, "ps": 1e6 * scale_um,
                   "ad": 1e12 * scale_um ** 2, "as": 1e12 * scale_um ** 2}
@@ -55,21 +55,6 @@ def fix_netlist(text: str) -> str:
 
         out = [_PARAM.sub(conv, ln) if ln[:1].upper() == "X" else ln for ln in out]
     return "\n".join(out) + "\n"
-
-
-def subckt_ports(netlist: Path, top: str) -> list[str]:
-    """Port names of ``.subckt top`` in order (continuation lines followed)."""
-    lines = netlist.read_text().splitlines()
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == top:
-            ports = tok[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                ports += cont[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise KeyError(f"no .subckt {top} in {netlist}")
 
 
 def reorder_ports(text: str, top: str, ports: list[str]) -> str:

@@ -1,0 +1,193 @@
+"""The ngspice plumbing every bench shares: netlist reading (subckt ports and
+body, device count), Magic's ``**FLOATING`` strip, the bench header (from
+udvolt.corners), supplies and the run itself.
+
+Every run writes its own working directory holding ``deck.cir``, a
+``.spiceinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``: needed for the kit
+netlists) and ``run.log``; results are echoed as ``@@ name value`` lines.
+Models come from the kit where it lies; nothing of the kit is copied.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+from typing import Mapping, Sequence
+
+from udvolt.corners import Corner, corner as _corner, spice_header
+
+
+class SimError(RuntimeError):
+    """ngspice failed or produced no result; the message names the log."""
+
+
+# Port name -> bench net.  "vddh" is the VDDH supply, "vddl" the VDDL
+# supply, "0" ground.  Names not listed connect to a net of their own name
+# (lower-cased), which is where the stimulus and loads attach.
+DEFAULT_PORT_MAP: dict[str, str] = {
+    "VDDH": "vddh",
+    "VSS": "0",
+    "VDDL": "vddl",
+    # kit names
+    "VPWR": "vddh",
+    "VPB": "vddh",
+    "VGND": "0",
+    "VNB": "0",
+}
+
+
+# --------------------------------------------------------------------------
+# netlists
+
+
+def logical_lines(text: str) -> list[str]:
+    """Join SPICE '+' continuation lines."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _is_head(tok: list[str], name: str) -> bool:
+    return len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower()
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Port order of ``.subckt name`` in ``netlist`` (case-insensitive name,
+    continuation lines followed, ``key=value`` parameters dropped)."""
+    for line in logical_lines(Path(netlist).read_text()):
+        tok = line.split()
+        if _is_head(tok, name):
+            return [t for t in tok[2:] if "=" not in t]
+    raise KeyError(f"no .subckt {name} in {netlist}")
+
+
+def subckt_body(netlist: Path, name: str) -> list[str]:
+    """Logical lines between ``.subckt name`` and its ``.ends``."""
+    inside = False
+    body: list[str] = []
+    for line in logical_lines(Path(netlist).read_text()):
+        tok = line.split()
+        if not inside:
+            inside = _is_head(tok, name)
+            continue
+        if tok and tok[0].lower() == ".ends":
+            return body
+        body.append(line)
+    if not inside:
+        raise KeyError(f"no .subckt {name} in {netlist}")
+    raise ValueError(f".subckt {name} in {netlist} has no .ends")
+
+
+def count_devices(netlist: Path, name: str) -> int:
+    """Number of X instances of sky130_fd_pr__* devices in the subckt."""
+    n = 0
+    for line in subckt_body(netlist, name):
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and any(t.startswith("sky130_fd_pr__") for t in tok[1:]):
+            n += 1
+    return n
+
+
+def strip_floating(text: str) -> str:
+    """Magic's ``**FLOATING`` remarks (ngspice parses them as tokens) removed."""
+    return re.sub(r"[ \t]*(\$[ \t]*)?\*\*FLOATING[^\n]*", "", text)
+
+
+def prepare_netlist(netlist: Path, workdir: Path) -> Path:
+    """Path for ngspice to include: the netlist in place, or a copy in the
+    working directory with Magic's ``**FLOATING`` markers stripped."""
+    netlist = Path(netlist).resolve()
+    text = netlist.read_text()
+    if "**FLOATING" not in text:
+        return netlist
+    out = Path(workdir) / ("clean_" + netlist.name)
+    out.write_text(strip_floating(text))
+    return out
+
+
+# --------------------------------------------------------------------------
+# decks
+
+
+def net(port: str, port_map: Mapping[str, str]) -> str:
+    return port_map.get(port, port_map.get(port.upper(), port.lower()))
+
+
+def merged_map(port_map: Mapping[str, str] | None) -> dict[str, str]:
+    m = dict(DEFAULT_PORT_MAP)
+    if port_map:
+        m.update(port_map)
+    return m
+
+
+def header(corner: Corner | str, include: Path, title: str) -> tuple[list[str], Corner]:
+    """Bench header lines (udvolt.corners.spice_header) and the corner."""
+    c = _corner(corner) if isinstance(corner, str) else corner
+    return spice_header(c, include, title), c
+
+
+def supplies(ports: Sequence[str], pmap: Mapping[str, str], vddh: float, vddl: float) -> list[str]:
+    nets = {net(p, pmap) for p in ports}
+    lines = [f"Vvddh vddh 0 {vddh}"]
+    if "vddl" in nets:
+        lines.append(f"Vvddl vddl 0 {vddl}")
+    return lines
+
+
+def instance(subckt: str, ports: Sequence[str], pmap: Mapping[str, str], name: str = "Xdut") -> str:
+    return f"{name} " + " ".join(net(p, pmap) for p in ports) + f" {subckt}"
+
+
+def pwl(points: Sequence[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+# --------------------------------------------------------------------------
+# running
+
+_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
+        quiet: bool = False) -> dict[str, float]:
+    """Write deck.cir/.spiceinit in workdir, run ngspice (one OpenMP thread
+    unless the caller set OMP_NUM_THREADS), return the ``@@ name value``
+    results plus ``_seconds``.  Raises SimError naming the log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck_path = workdir / "deck.cir"
+    deck_path.write_text("\n".join(deck) + "\n")
+    log = workdir / "run.log"
+    env = dict(os.environ)
+    env.setdefault("OMP_NUM_THREADS", "1")
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh,
+                              stderr=subprocess.STDOUT, env=env)
+    dt = time.monotonic() - t0
+    if not quiet:
+        print(f"[udvolt.sim] {what}: {dt:.1f} s ({workdir})", file=sys.stderr, flush=True)
+    text = log.read_text(errors="replace")
+    res: dict[str, float] = {}
+    for name, val in _RESULT.findall(text):
+        try:
+            res[name] = float(val)
+        except ValueError:
+            pass  # e.g. a failed .meas echoes "$&name"
+    missing = [e for e in expect if e not in res]
+    if proc.returncode != 0 or missing:
+        raise SimError(
+            f"ngspice {what} failed (rc={proc.returncode}, missing {missing[:5]}"
+            f"{'...' if len(missing) > 5 else ''}); log: {log}"
+        )
+    res["_seconds"] = dt
+    return res
