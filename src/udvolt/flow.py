@@ -18,8 +18,11 @@ from pathlib import Path
 from .corners import ROW_SIM
 from .library import CELLS, ROOT, CellSpec, spec
 from .netlist import NetlistError
+from .kit import KitError
+from .maze import RouteError
 from .place import PlaceError
 from .rules import RuleFileError
+from .staging import OutputError, staged, writable_dir
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
 CELL_DIR = BUILD / "cells"
@@ -84,7 +87,7 @@ def array_rows(names: list[str], tap: str = "udvolt_tap") -> list[list[tuple[str
 
 def build_cells(names=()):
     from .route import access_points
-    from .write.gds import write_array_gds, write_cell_gds
+    from .write.gds import write_array_gds
     from .write.lef import write_lef
     from .write.mag import write_mag
     from .write.png import write_png
@@ -97,15 +100,15 @@ def build_cells(names=()):
     def one(c: CellSpec):
         t0 = time.time()
         lay = all_layouts[c.name]
-        gds = CELL_DIR / f"{c.name}.gds"
-        write_cell_gds(lay, gds)
-        write_lef([lay], CELL_DIR / f"{c.name}.lef")
-        write_generated_netlist(lay, CELL_DIR / f"{c.name}.gen.spice")
-        write_mag(gds, c.name, CELL_DIR)
-        write_png(gds, BUILD / "png" / f"{c.name}.png")
-        members = [all_layouts["udvolt_tap"]] + ([lay] if c.name != "udvolt_tap" else [])
-        write_array_gds(CHECK_DIR / f"{c.name}_tapped.gds", f"{c.name}_tapped", members,
-                        [[("udvolt_tap", False), (c.name, False), ("udvolt_tap", False)]])
+        # every view of the cell is written aside and renamed into place together
+        with staged() as st:
+            gds = st.file(CELL_DIR / f"{c.name}.gds")
+            write_cell_views(lay, st.dir(CELL_DIR))
+            write_mag(gds, c.name, st.dir(CELL_DIR))
+            write_png(gds, st.file(BUILD / "png" / f"{c.name}.png"))
+            members = [all_layouts["udvolt_tap"]] + ([lay] if c.name != "udvolt_tap" else [])
+            write_array_gds(st.file(CHECK_DIR / f"{c.name}_tapped.gds"), f"{c.name}_tapped", members,
+                            [[("udvolt_tap", False), (c.name, False), ("udvolt_tap", False)]])
         pins = {n: len(access_points(p.rects, lay.width)) for n, p in lay.pins.items() if p.use == "SIGNAL"}
         devices = len(list(lay.placement.drawn_fingers())) if lay.placement else 0
         record[c.name] = {"sites": lay.sites, "width": lay.width, "height": lay.height,
@@ -116,13 +119,23 @@ def build_cells(names=()):
             f"pins {pins}  ({time.time() - t0:.1f} s)")
 
     _parallel(one, cells)
-    write_lef([all_layouts[c.name] for c in CELLS], LEF_OUT)
-    write_array_gds(CHECK_DIR / f"{ARRAY_TOP}.gds", ARRAY_TOP, list(all_layouts.values()),
-                    array_rows([c.name for c in CELLS]))
+    with staged() as st:
+        write_lef([all_layouts[c.name] for c in CELLS], st.file(LEF_OUT))
+        write_array_gds(st.file(CHECK_DIR / f"{ARRAY_TOP}.gds"), ARRAY_TOP, list(all_layouts.values()),
+                        array_rows([c.name for c in CELLS]))
     say(f"[cells] library LEF {LEF_OUT.relative_to(ROOT)}, abutment array {ARRAY_TOP} "
         f"({len(CELLS)} rows)")
     if not names:
         save("cells", record)
+
+
+def write_cell_views(lay, out: Path):
+    """GDS, LEF and the generator netlist of one cell into ``out``."""
+    from .write.gds import write_cell_gds
+    from .write.lef import write_lef
+    write_cell_gds(lay, out / f"{lay.name}.gds")
+    write_lef([lay], out / f"{lay.name}.lef")
+    write_generated_netlist(lay, out / f"{lay.name}.gen.spice")
 
 
 def write_generated_netlist(lay, path: Path):
@@ -461,18 +474,17 @@ def write_report():
 
 def synth_one(args):
     """python -m udvolt synth CDL CELL OUTDIR: one cell from any CDL file to GDS, LEF and
-    generator netlist. Everything is built in memory first, so bad input leaves nothing."""
+    generator netlist. The cell is built in memory, its views written to a temporary
+    directory beside OUTDIR and renamed into OUTDIR only when all are written, so bad
+    input leaves nothing."""
     from .synth import synthesise_file
-    from .write.gds import write_cell_gds
-    from .write.lef import write_lef
     if len(args) != 3:
         raise SystemExit("usage: python -m udvolt synth CDL CELL OUTDIR")
     cdl, name, out = Path(args[0]), args[1], Path(args[2])
+    writable_dir(out)   # fail on an unwritable OUTDIR before any work
     lay = synthesise_file(cdl, name)
-    out.mkdir(parents=True, exist_ok=True)
-    write_cell_gds(lay, out / f"{name}.gds")
-    write_lef([lay], out / f"{name}.lef")
-    write_generated_netlist(lay, out / f"{name}.gen.spice")
+    with staged() as st:
+        write_cell_views(lay, st.dir(out))
     say(f"[synth] {name}: {lay.sites} sites -> {out}")
 
 
@@ -490,7 +502,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         STEPS[step](names)
-    except (NetlistError, RuleFileError, PlaceError) as exc:  # bad input: one clear line
+    except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError) as exc:  # bad input: one clear line
         raise SystemExit(f"udvolt {step}: {exc}")
     except Exception as exc:
         traceback.print_exc(file=sys.stderr)

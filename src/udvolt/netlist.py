@@ -138,6 +138,8 @@ def read_cdl(path: Path | str) -> dict[str, Subckt]:
             pins = words[2:]
             if len(set(pins)) != len(pins):
                 raise NetlistError(path, no, f"repeated pin in .subckt {words[1]}")
+            if words[1] in cells:
+                raise NetlistError(path, no, f".subckt {words[1]} again (first at line {cells[words[1]].line})")
             cur = Subckt(words[1], pins, path=str(path), line=no)
         elif key == ".ends":
             if cur is None:
@@ -151,7 +153,11 @@ def read_cdl(path: Path | str) -> dict[str, Subckt]:
         elif key[0] in "xm":
             if cur is None:
                 raise NetlistError(path, no, f"device {words[0]} outside .subckt")
-            cur.devices.append(_device(words, comment, path, no))
+            dev = _device(words, comment, path, no)
+            same = [d for d in cur.devices if d.name.lower() == dev.name.lower()]
+            if same:
+                raise NetlistError(path, no, f"device {dev.name} again in {cur.name} (first at line {same[0].line})")
+            cur.devices.append(dev)
         else:
             raise NetlistError(path, no, f"unknown element '{words[0]}' (only MOS devices X/M are allowed)")
     if cur is not None:
@@ -159,6 +165,16 @@ def read_cdl(path: Path | str) -> dict[str, Subckt]:
     if not cells:
         raise NetlistError(path, 0, "no .subckt found")
     return cells
+
+
+def read_cell(path: Path | str, name: str) -> Subckt:
+    """The .subckt ``name`` from ``path``; a missing name fails with the file's cells."""
+    cells = read_cdl(path)
+    if name not in cells:
+        first = min(c.line for c in cells.values())
+        raise NetlistError(path, first, f"no .subckt {name}; the file defines "
+                           + ", ".join(f"{c.name} (line {c.line})" for c in cells.values()))
+    return cells[name]
 
 
 def _device(words, comment, path, no) -> Device:
@@ -198,11 +214,20 @@ def _device(words, comment, path, no) -> Device:
 
 def _check_nets(cell: Subckt, path):
     """Each net must reach a pin or at least two device terminals: a net used
-    once is a typo in a pin list."""
+    once is a typo in a pin list. In a cell with devices each pin must reach a
+    device: the layout has nothing to draw an unused pin on (cells without
+    devices, taps and fills, carry their supply pins on the rails)."""
     count: dict[str, int] = {}
     for dv in cell.devices:
         for n in {dv.drain, dv.gate, dv.source, dv.body}:
             count[n] = count.get(n, 0) + 1
+    unused = [p for p in cell.pins if p not in count]
+    if cell.devices and unused:
+        used = [p for p in cell.pins if p in count]
+        raise NetlistError(path, cell.line, f".subckt {cell.name}: pin{'s' if len(unused) > 1 else ''} "
+                           f"{', '.join(repr(p) for p in unused)} reach{'' if len(unused) > 1 else 'es'} no device "
+                           f"terminal (the layout would have no shape for it); the pins that fit: "
+                           f"{' '.join(used)}")
     for dv in cell.devices:
         for n in (dv.drain, dv.gate, dv.source, dv.body):
             if n not in cell.pins and count[n] < 2:

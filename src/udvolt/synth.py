@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .canvas import new_canvas
 from .maze import RouteError
-from .netlist import Subckt, read_cdl
+from .netlist import NetlistError, Subckt, read_cell
 from .place import (PlaceError, draw_taps, Placement, draw_chain_row, draw_chains, draw_devices, draw_row, place,
                     place_chains)
 from .route import PinShape, draw_rails, route_chains, route_stages
@@ -76,7 +76,19 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
 
 
 def synthesise_file(path: Path | str, name: str, role: str = "logic", sites: int | None = None) -> CellLayout:
-    cells = read_cdl(path)
-    if name not in cells:
-        raise KeyError(f"{path}: no .subckt {name}")
-    return synthesise(cells[name], role, sites)
+    """Bad input (the netlist, or a cell the placer or router cannot build) fails
+    with a NetlistError naming the file and line."""
+    cell = read_cell(path, name)
+    if role == "logic" and not cell.devices:
+        raise NetlistError(path, cell.line, f".subckt {name} has no devices; a logic cell needs at least "
+                           "one (taps and fills are built by the library with their role)")
+    try:
+        return synthesise(cell, role, sites)
+    except (PlaceError, RouteError) as exc:
+        msg = str(exc)
+        if msg.startswith(f"{path}:"):
+            line, _, rest = msg[len(f"{path}:"):].partition(":")
+            if line.strip().isdigit():
+                raise NetlistError(path, int(line), rest.strip()) from None
+            msg = msg[len(f"{path}:"):].strip()
+        raise NetlistError(path, cell.line, f"{name}: {msg}") from None

@@ -1,0 +1,6 @@
+* A plain inverter, good input; asking this file for another cell name is refused
+* with the first .subckt's line (3) and the cells the file defines.
+.subckt good_inv A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH
+.ends
