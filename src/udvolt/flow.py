@@ -290,17 +290,25 @@ def run_sim(names=()):
 def run_kit():
     """The same delay bench on the kit's hd cells of the same drive, read where they lie."""
     from .characterise import sim
+    from .characterise.verilog_truth import model_function
+    from .kit import KitError, macro
     peers = [c for c in CELLS if c.kit_peer and not c.shifter]
     out = {}
 
     def one(c: CellSpec):
         kname = c.kit_peer.split("__")[1]
         path, sub, ports = sim.kit_netlist(kname)
-        out_pin = "Y" if kname.startswith("inv") else "X"
-        r = {"area": sim.kit_area(kname), "delay": {}}
+        # our cell's headline arc; the kit's output pin as its own LEF names it
+        model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
+        arc = sim.arcs(model, list(c.inputs), list(c.outputs))[0]
+        km = macro(kname)
+        if len(km.outputs) != 1 or set(c.inputs) != set(km.inputs):
+            raise KitError(f"{c.kit_peer}: kit pins in {km.inputs} out {km.outputs} do not pair with "
+                           f"{c.name}'s in {list(c.inputs)} out {list(c.outputs)}")
+        r = {"area": sim.kit_area(kname), "delay": {}, "arc": f"{arc.input}->{km.outputs[0]}"}
         for corner in ROW_SIM:
-            d = sim.delay(path, sub, ports, "A", out_pin, corner, WORK / "kit", LOAD_FF,
-                          inverting=out_pin == "Y")
+            d = sim.delay(path, sub, ports, arc.input, km.outputs[0], corner, WORK / "kit", LOAD_FF,
+                          inverting=arc.inverting, side_inputs=arc.side)
             r["delay"][corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
         out[c.kit_peer] = r
         say(f"[sim]   {c.kit_peer:26s} kit reference {json.dumps(r['delay'])}")

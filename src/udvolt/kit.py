@@ -46,7 +46,7 @@ class KitMacro:
 
 
 def full_name(cell: str) -> str:
-    return cell if cell.startswith(f"{LIB}__") else f"{LIB}__{cell}"
+    return cell if "__" in cell else f"{LIB}__{cell}"
 
 
 def techlef(lib: str = LIB) -> Path:
