@@ -38,6 +38,10 @@ extraction and the logic and delay benches (cells 19 s, DRC 48 s, LVS 5 s, simul
 A clean `.ci/run` (`make test`, venv install included) took 265 s on 8 cores and 965 s pinned to 2 cores (`taskset -c 0,1 bash .ci/run`); `make shifter` (the full shifter measurements) took 3 to 4 min on 8 cores and did not finish in 14 min on 2, which is why `make test` runs only the shifter acceptance.
 
 One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
+Bad input (CDL, a cell the placer or router cannot build, an OUTDIR that cannot be written) stops with one line
+naming the file and line (or the path) and the limit; the views are written to a temporary directory beside
+their destination and renamed in only when every view is written, in `synth` and in `make cells` alike
+(tests/test_badinput.py). Every .subckt pin must reach a device terminal, except in device-less cells (tap, fill).
 `UDVOLT_BACKEND=gdstk` forces the plain gdstk placer path; `UDVOLT_JOBS=N` sets parallelism.
 
 ## Layout
@@ -53,6 +57,8 @@ One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 | cell | what |
 |---|---|
 | udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers, complementary-stage placer, li1-only routing |
+| udvolt_nand2_1/2, udvolt_nor2_1/2 | two-input NAND and NOR, sized as the kit's hd cells of the same drive (n 0.65/1.3, p 1.0/2.0 um per input) |
+| udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two clocked inverters onto an internal node, output inverter (stacks n 0.42 / p 0.64 um; output n 0.65/1.3, p 1.0/2.0 um) |
 | udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
 | udvolt_tap | n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
