@@ -23,6 +23,10 @@ class CellSpec:
         return "shifter" in self.tags
 
     @property
+    def isolation(self) -> bool:
+        return "isolation" in self.tags
+
+    @property
     def cdl(self) -> Path:
         return CELLS_DIR / f"{self.name}.cdl"
 
@@ -40,6 +44,10 @@ CELLS: list[CellSpec] = (
                 kit_peer=f"sky130_fd_sc_hd__{g}_{d}") for g in ("nand2", "nor2") for d in (1, 2)]
     + [CellSpec(f"udvolt_mux2_{d}", inputs=("A0", "A1", "S"), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__mux2_{d}") for d in (1, 2)]
+    # isolation clamps: X held low (isolo) or high (isohi) while SLEEP is high
+    + [CellSpec(f"udvolt_iso{k}_{d}", inputs=("A", "SLEEP"), outputs=("X",),
+                kit_peer=f"sky130_fd_sc_hd__lpflow_inputiso{p}p_1" if d == 1 else None,
+                tags=("isolation",)) for k, p in (("lo", 0), ("hi", 1)) for d in (1, 2)]
     + [CellSpec("udvolt_tiehi", outputs=("HI",)),
        CellSpec("udvolt_tielo", outputs=("LO",)),
        CellSpec("udvolt_tap", role="tap", sites=2)]

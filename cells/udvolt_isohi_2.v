@@ -1,0 +1,14 @@
+// udvolt_isohi_2: isolation clamp-high, X = A | SLEEP (X held high while SLEEP is high).
+// Functional model; power pins under USE_POWER_PINS, as the kit does.
+`timescale 1ns / 1ps
+module udvolt_isohi_2 (
+`ifdef USE_POWER_PINS
+    inout VDDH,
+    inout VSS,
+`endif
+    input  A,
+    input  SLEEP,
+    output X
+);
+    assign X = A | SLEEP;
+endmodule

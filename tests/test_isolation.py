@@ -1,0 +1,94 @@
+"""Isolation clamps: no wider than the kit's counterparts, and a clamp-low with A
+and SLEEP swapped (a copy written here) is caught both by LVS and by the
+comparison of its extracted netlist with the cell's Verilog model."""
+import json
+import re
+
+import pytest
+
+from udvolt import kit
+from udvolt.characterise import sim
+from udvolt.characterise.verilog_truth import model_function
+from udvolt.corners import ROW_SIM
+from udvolt.flow import RESULTS
+from udvolt.library import CELLS, spec
+from udvolt.synth import synthesise_file
+from udvolt.verify.lvs import extract_lvs, netgen_lvs
+from udvolt.verify.pex import extract_pex
+from udvolt.write.gds import write_cell_gds
+
+ISO = [c for c in CELLS if c.isolation]
+KIT = {"isolo": "lpflow_inputiso0p_1", "isohi": "lpflow_inputiso1p_1"}
+
+
+def _kit_counterpart(name):
+    return KIT[name.split("_")[1]]
+
+
+def test_isolation_cells_in_library():
+    assert {c.name for c in ISO} >= {"udvolt_isolo_1", "udvolt_isolo_2", "udvolt_isohi_1", "udvolt_isohi_2"}
+    for c in ISO:
+        assert c.inputs == ("A", "SLEEP") and c.outputs == ("X",)
+        assert "VDDH" in c.verilog.read_text() and "USE_POWER_PINS" in c.verilog.read_text()
+
+
+@pytest.mark.parametrize("c", ISO, ids=lambda c: c.name)
+def test_models_clamp(c):
+    f = model_function(c.verilog, c.name, ["A", "SLEEP"], ["X"])
+    clamp = 0 if "isolo" in c.name else 1
+    assert f({"A": 0, "SLEEP": 1})["X"] == clamp and f({"A": 1, "SLEEP": 1})["X"] == clamp
+    assert f({"A": 0, "SLEEP": 0})["X"] == 0 and f({"A": 1, "SLEEP": 0})["X"] == 1
+
+
+@pytest.mark.parametrize("c", ISO, ids=lambda c: c.name)
+def test_no_wider_than_kit(c):
+    """Our sites (0.46 um, as the kit's unithd) against the kit cell's width read from its LEF."""
+    path = RESULTS / "cells.json"
+    assert path.exists(), f"{path} missing: run make cells"
+    ours = json.loads(path.read_text())[c.name]["sites"]
+    k = kit.macro(_kit_counterpart(c.name))
+    assert ours <= k.sites, f"{c.name}: {ours} sites, kit {k.name} {k.sites}"
+
+
+def _swapped(tmp_path, name="udvolt_isolo_1"):
+    """A copy of the clamp-low with A and SLEEP swapped at every device (same ports)."""
+    text = spec(name).cdl.read_text()
+    swap = {"A": "SLEEP", "SLEEP": "A"}
+    out = []
+    for line in text.splitlines():
+        if line[:1] in "xX":
+            tok = line.split()
+            tok[1:5] = [swap.get(t, t) for t in tok[1:5]]
+            line = " ".join(tok)
+        out.append(line)
+    p = tmp_path / f"{name}.cdl"
+    p.write_text("\n".join(out) + "\n")
+    assert p.read_text() != text
+    return p
+
+
+def test_swap_caught_by_lvs(tmp_path):
+    name = "udvolt_isolo_1"
+    lay = synthesise_file(spec(name).cdl, name)
+    gds = tmp_path / f"{name}.gds"
+    write_cell_gds(lay, gds)
+    sp = extract_lvs(gds, name, tmp_path / "ext", join_same_labels=True)
+    good = netgen_lvs(sp, name, spec(name).cdl, name, tmp_path / "good")
+    bad = netgen_lvs(sp, name, _swapped(tmp_path), name, tmp_path / "bad")
+    assert good.match
+    assert not bad.match, bad.summary
+
+
+def test_swap_caught_by_verilog_comparison(tmp_path):
+    name = "udvolt_isolo_1"
+    c = spec(name)
+    model = model_function(c.verilog, name, list(c.inputs), list(c.outputs))
+    lay = synthesise_file(_swapped(tmp_path), name)
+    gds = tmp_path / f"{name}.gds"
+    write_cell_gds(lay, gds)
+    net = extract_pex(gds, name, tmp_path / "pex")
+    ports = sim.subckt_ports(net, name)
+    r = sim.logic_check(net, name, ports, list(c.inputs), list(c.outputs), model, ROW_SIM[0], tmp_path)
+    assert not r.passed
+    # the swapped cell gives X = SLEEP & !A: wrong at A=1,SLEEP=0 and A=0,SLEEP=1
+    assert sorted(tuple(v.inputs.values()) for v in r.failures) == [(0, 1), (1, 0)]
