@@ -16,6 +16,8 @@ CASES = {
     "repeated_subckt.cdl": ("bad_inv", 6, ".subckt bad_inv again (first at line 2)"),
     "repeated_device.cdl": ("bad_inv", 5, "device XMN again in bad_inv (first at line 3)"),
     "no_devices.cdl": ("bad_inv", 2, "has no devices"),
+    "off_grid.cdl": ("bad_inv", 3, "W=0.653 is off the 0.005 um manufacturing grid; the nearest that fit: 0.65 or 0.655"),
+    "not_text.cdl": ("bad_inv", 2, "byte 0xb5 is not UTF-8 text"),
     # the cases test_netlist checks in-process, here through the command
     "no_domain.cdl": ("bad_inv", 4, "no domain tag"),
     "unknown_net.cdl": ("bad_inv", 3, "net 'AA'"),

@@ -11,11 +11,13 @@ Every error names the file and line.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import rules
+from .template import GRID
 
 DOMAINS = ("VDDH", "VDDL")
 
@@ -117,6 +119,10 @@ def read_cdl(path: Path | str) -> dict[str, Subckt]:
         text = path.read_text()
     except OSError as exc:
         raise NetlistError(path, 0, f"cannot read ({exc.strerror})") from None
+    except UnicodeDecodeError as exc:
+        line = path.read_bytes()[:exc.start].count(b"\n") + 1
+        raise NetlistError(path, line, f"byte 0x{exc.object[exc.start]:02x} is not UTF-8 text; "
+                           "a CDL netlist is plain text") from None
     cells: dict[str, Subckt] = {}
     cur: Subckt | None = None
     try:
@@ -197,6 +203,11 @@ def _device(words, comment, path, no) -> Device:
         if p not in params:
             raise NetlistError(path, no, f"device {name}: missing {p.upper()}=")
     w, l = _number(params["w"], path, no), _number(params["l"], path, no)
+    for p, v in (("W", w), ("L", l)):
+        if abs(v / GRID - round(v / GRID)) > 1e-6:
+            lo = math.floor(v / GRID + 1e-9) * GRID
+            raise NetlistError(path, no, f"device {name}: {p}={v} is off the {GRID} um manufacturing grid; "
+                               f"the nearest that fit: {lo:.4g} or {lo + GRID:.4g}")
     if w + 1e-9 < min_width():
         raise NetlistError(path, no, f"device {name}: W={w} below the kit minimum {min_width()} (difftap.2)")
     if l + 1e-9 < min_length(model):
