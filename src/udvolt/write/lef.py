@@ -24,15 +24,30 @@ def macro_lef(layout) -> str:
            "  SYMMETRY X Y ;",
            f"  SITE {SITE_NAME} ;"]
     pin_rects = set()
+    # a signal pin's own net drawn in li1/met1/met2 belongs to its PORT, not to OBS:
+    # as OBS it would block the router from the pin it connects to
+    signal = {n for n, p in layout.pins.items() if p.use == "SIGNAL"}
+    net_shapes = {}
+    for s in layout.canvas.shapes():
+        if s.purpose == "drawing" and s.layer in ("li1", "met1", "met2") and s.net in signal:
+            net_shapes.setdefault(s.net, {}).setdefault(s.layer, set()).add((s.x0, s.y0, s.x1, s.y1))
     for name in sorted(layout.pins, key=lambda n: (layout.pins[n].use != "SIGNAL", n)):
         p = layout.pins[name]
         out += [f"  PIN {name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
         if p.use in ("POWER", "GROUND"):
             out.append("    SHAPE ABUTMENT ;")
-        out += ["    PORT", f"      LAYER {p.layer} ;"]
-        for r in p.rects:
-            out.append("        " + _rect(r))
-            pin_rects.add((p.layer, tuple(round(v, 4) for v in r)))
+        out += ["    PORT"]
+        layers = {p.layer: list(p.rects)}
+        for layer, rects in net_shapes.get(name, {}).items():
+            have = {tuple(round(v, 4) for v in r) for r in layers.get(layer, [])}
+            layers.setdefault(layer, []).extend(sorted(r for r in rects if r not in have))
+        for layer in ("li1", "met1", "met2"):
+            if layer not in layers:
+                continue
+            out.append(f"      LAYER {layer} ;")
+            for r in layers[layer]:
+                out.append("        " + _rect(r))
+                pin_rects.add((layer, tuple(round(v, 4) for v in r)))
         out += ["    END", f"  END {name}"]
     obs = {}
     for s in layout.canvas.shapes():
