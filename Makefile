@@ -38,6 +38,12 @@ sweep: venv
 	$(RUN) sweep
 report: drc lvs sim shifter
 	$(RUN) report
+# the two-domain block: OpenROAD places and routes a design using every cell at 70 %,
+# Magic and KLayout DRC and netgen LVS of the merged GDS, OpenSTA when lib/ holds Liberty;
+# writes reports/block.md and build/png/mvtop.png
+.PHONY: block
+block: cells
+	$(PY) -m udvolt.block
 
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)

@@ -1,13 +1,18 @@
-"""LEF versus layout for every library cell, and a LEF pin moved off its shape
-in a copy is caught."""
+"""LEF versus layout for every library cell (a LEF pin moved off its shape in a
+copy is caught), and the two-domain block: every cell instanced, placed and
+routed at 70 % with zero violations, DRC- and LVS-clean (a supply swap is caught)."""
 import re
+import time
 from pathlib import Path
 
 import pytest
 
+from udvolt.block import design, run
+from udvolt.block.signoff import _ports
 from udvolt.flow import CELL_DIR
 from udvolt.library import CELLS
 from udvolt.verify.lef_layout import check_cell, check_lef, read_lef
+from udvolt.verify.lvs import netgen_lvs
 
 
 def _built(name: str) -> tuple[Path, Path]:
@@ -60,3 +65,73 @@ def test_wrong_size_is_caught(tmp_path):
     bad.write_text(text.replace(f"SIZE {w:.3f} BY", f"SIZE {w + 0.46:.3f} BY"))
     faults = check_cell(read_lef(bad)[c.name], gds)
     assert any("LEF SIZE" in f for f in faults), faults
+
+
+# ---------------------------------------------------------------- the block
+
+INST = re.compile(r"^\s*(udvolt_\w+)\s+\w+\s*\(", re.M)
+
+
+def test_design_instances_every_library_cell():
+    v = design.verilog(design.plan(run.CHAINS))
+    taps = {c.name for c in CELLS if c.role == "tap"}      # tapcell places these
+    missing = {c.name for c in CELLS} - taps - set(INST.findall(v))
+    assert not missing, f"not instanced in the block: {sorted(missing)}"
+
+
+def test_committed_design_is_the_generated_one(cases):
+    """tests/cases/block holds what `make block` generates from library.py."""
+    p = design.plan(run.CHAINS)
+    assert (cases / "block" / f"{design.TOP}.v").read_text() == design.verilog(p), "run 'make block'"
+    assert (cases / "block" / f"{design.TOP}.upf").read_text() == design.upf()
+
+
+def test_too_few_chains_refused():
+    with pytest.raises(ValueError, match="chains cannot use every cell"):
+        design.plan(1)
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The whole block step into a scratch directory (the design regenerated there)."""
+    tmp = tmp_path_factory.mktemp("block")
+    t0 = time.time()
+    rec = run.run_block(wd=tmp / "block", cases=tmp / "cases", report=tmp / "block.md",
+                        results=tmp / "results")
+    rec["test_seconds"] = time.time() - t0
+    rec["wd"] = tmp / "block"
+    return rec
+
+
+def test_block_routes_and_signs_off(block):
+    assert block["drt_violations"] == 0
+    assert abs(block["utilisation"] - run.TARGET_UTIL) <= run.UTIL_TOL
+    assert block["unused_cells"] == []
+    assert block["power_grid"] == {"VDDH": "PASS", "VDDL": "PASS", "VSS": "PASS"}
+    assert block["magic_drc"] == 0, block["magic_rules"]
+    assert block["klayout_drc"] == 0, block["klayout_rules"]
+    assert block["lvs_match"], block["lvs_summary"]
+    assert block["pass"]
+    # the CI budget: the whole block, sign-off included, in a few minutes on 2 cores
+    assert block["test_seconds"] < 600
+
+
+def test_lvs_catches_a_shifter_on_the_wrong_supply(block):
+    """Damage made from the routed netlist: the first VDDL cell's VDDL pin on VDDH."""
+    wd = block["wd"]
+    schem = wd / f"{design.TOP}.schematic.spice"
+    lines = schem.read_text().splitlines()
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if tok and tok[0].startswith("X") and tok[-1] in {c.name for c in CELLS}:
+            ports = _ports(next(c.cdl for c in CELLS if c.name == tok[-1]), tok[-1])
+            if "VDDL" in ports and "VDDH" in ports:
+                tok[1 + ports.index("VDDL")] = tok[1 + ports.index("VDDH")]
+                lines[k] = " ".join(tok)
+                break
+    else:
+        pytest.fail("no instance with a VDDL pin in the block")
+    bad = wd / "damaged.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    r = netgen_lvs(wd / "lvs" / f"{design.TOP}.lvs.spice", design.TOP, bad, design.TOP, wd / "lvs_damaged")
+    assert not r.match, r.summary

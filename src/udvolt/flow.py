@@ -496,8 +496,14 @@ def synth_one(args):
     say(f"[synth] {name}: {lay.sites} sites -> {out}")
 
 
+def run_block_step(names=()):
+    """The two-domain block (udvolt.block.run): P&R, sign-off, STA, reports/block.md."""
+    from .block.run import run_block
+    return run_block(names)
+
+
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "block": run_block_step, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

@@ -1,0 +1,150 @@
+"""The test block, generated from the library so every cell is instanced.
+
+mvtop holds a low-voltage domain (instance u_low of module lowcore, on VDDL)
+and the 1.8 V top domain.  Chain i:
+
+    in_i -> [lowcore: single-input logic cells] -> lo_i
+         -> shifter (VDDL cell, in the slot column) -> iso clamp (SLEEP = sleep)
+         -> top logic cell (side inputs from the neighbouring chain) -> out_i
+
+Tie cells sit in both domains: in lowcore they replace the ports of chains 0
+and 1; in the top they drive the side inputs of the first top logic cells.
+Every fill master is instanced once; taps come from tapcell.  Which cell goes
+where is read from library.py (role, tags, pins), so a new cell is picked up.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..library import CELLS, CellSpec
+
+TOP, LOW, LOW_INST = "mvtop", "lowcore", "u_low"
+
+
+@dataclass
+class Plan:
+    chains: int
+    low: list = field(default_factory=list)        # [CellSpec]: single-input logic, VDDL domain
+    shifters: list = field(default_factory=list)   # level shifters (their LEF has VDDL)
+    isolation: list = field(default_factory=list)
+    top: list = field(default_factory=list)        # top-domain logic
+    ties: list = field(default_factory=list)
+    fills: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+
+    def every_cell(self) -> set[str]:
+        return {c.name for c in self.low + self.shifters + self.isolation + self.top
+                + self.ties + self.fills + self.taps}
+
+
+def plan(chains: int) -> Plan:
+    p = Plan(chains)
+    for c in CELLS:
+        if c.role == "tap":
+            p.taps.append(c)
+        elif c.role == "fill":
+            p.fills.append(c)
+        elif c.shifter:
+            p.shifters.append(c)
+        elif c.isolation:
+            p.isolation.append(c)
+        elif not c.inputs:
+            p.ties.append(c)
+        elif len(c.inputs) == 1:
+            p.low.append(c)
+        else:
+            p.top.append(c)
+    if not p.top:
+        p.top = list(p.low)
+    need = max(len(p.low), len(p.shifters), len(p.isolation), len(p.top))
+    if chains < need:
+        raise ValueError(f"{chains} chains cannot use every cell: at least {need} needed")
+    return p
+
+
+def _inst(cell: CellSpec, name: str, conns: dict) -> str:
+    return f"  {cell.name} {name} ({', '.join(f'.{k}({v})' for k, v in conns.items())});"
+
+
+def _out(cell: CellSpec) -> str:
+    return cell.outputs[0]
+
+
+def _module(name: str, inputs: list[str], outputs: list[str], body: list[str]) -> list[str]:
+    """A module with every net its instances use declared (no implicit wires)."""
+    ports = inputs + outputs
+    nets = sorted({n for line in body for n in re.findall(r"\.\w+\((\w+)\)", line)} - set(ports))
+    return ([f"module {name} ({', '.join(ports)});"] + [f"  input {x};" for x in inputs]
+            + [f"  output {x};" for x in outputs] + [f"  wire {x};" for x in nets] + body + ["endmodule"])
+
+
+def verilog(p: Plan) -> str:
+    n = p.chains
+    ties = {c.outputs[0]: c for c in p.ties}
+    if not {"HI", "LO"} <= set(ties):
+        raise ValueError("the block needs a tie-high (HI) and a tie-low (LO) cell")
+    hi, lo_tie = ties["HI"], ties["LO"]
+    # lowcore: chains 0 and 1 start at a tie, the others at a port; 3 or 2 cells
+    # per chain taken round-robin, so every low cell is used
+    body, k = [_inst(lo_tie, "ltie0", {"LO": "lsrc0"}), _inst(hi, "ltie1", {"HI": "lsrc1"})], 0
+    for i in range(n):
+        src = f"lsrc{i}" if i < 2 else f"lin{i}"
+        depth = 3 if i % 2 == 0 else 2
+        for d in range(depth):
+            c = p.low[k % len(p.low)]
+            k += 1
+            dst = f"lo{i}" if d == depth - 1 else f"l{i}_{d}"
+            body.append(_inst(c, f"lc{i}_{d}", {c.inputs[0]: src, _out(c): dst}))
+            src = dst
+    low = _module(LOW, [f"lin{i}" for i in range(2, n)], [f"lo{i}" for i in range(n)], body)
+    # top: the domain crossing, the clamps and the top logic
+    conns = [f".lin{i}(in{i})" for i in range(2, n)] + [f".lo{i}(lo{i})" for i in range(n)]
+    body = [f"  {LOW} {LOW_INST} ({', '.join(conns)});",
+            _inst(lo_tie, "ttie0", {"LO": "tlo"}), _inst(hi, "ttie1", {"HI": "thi"})]
+    for i in range(n):
+        s = p.shifters[i % len(p.shifters)]
+        c = {s.inputs[0]: f"lo{i}", _out(s): f"ls{i}"}
+        c.update({x: "sleep" for x in s.inputs[1:]})     # an enable comes from the top domain
+        if not p.isolation:   # a library without clamps: the shifter drives the top logic
+            c[_out(s)] = f"iso{i}"
+            body.append(_inst(s, f"ls{i}", c))
+            continue
+        body.append(_inst(s, f"ls{i}", c))
+        iso = p.isolation[i % len(p.isolation)]
+        data = [x for x in iso.inputs if x != "SLEEP"][0]
+        # chain 0's clamp never sleeps: its SLEEP is the top tie-low
+        body.append(_inst(iso, f"iso{i}", {data: f"ls{i}", "SLEEP": "tlo" if i == 0 else "sleep",
+                                           _out(iso): f"iso{i}"}))
+    for i in range(n):
+        c = p.top[i % len(p.top)]
+        conns = {c.inputs[0]: f"iso{i}", _out(c): f"out{i}"}
+        for m, x in enumerate(c.inputs[1:], 1):
+            conns[x] = "sel" if x == "S" else f"iso{(i + m) % n}"
+        if i == 1 and len(c.inputs) > 1:
+            conns[c.inputs[-1]] = "thi"                   # the top tie-high feeds a side input
+        body.append(_inst(c, f"tc{i}", conns))
+    body += [f"  {f.name} fill{j} ();" for j, f in enumerate(p.fills)]
+    top = _module(TOP, [f"in{i}" for i in range(2, n)] + ["sleep", "sel"], [f"out{i}" for i in range(n)], body)
+    head = [f"// {TOP}: generated by udvolt.block.design from library.py; every library cell is instanced.",
+            "// Chains: in -> lowcore (VDDL) -> shifter -> isolation clamp -> top logic -> out."]
+    return "\n".join(head + low + [""] + top) + "\n"
+
+
+def upf() -> str:
+    return "\n".join([
+        f"# {TOP}: two power domains; generated by udvolt.block.design",
+        "# level shifters and isolation clamps are instanced in the netlist (OpenROAD does not insert them)",
+        "create_power_domain PD_TOP -elements {.}",
+        f"create_power_domain PD_LOW -elements {{{LOW_INST}}}",
+        ""])
+
+
+def write(out_dir: Path, chains: int) -> tuple[Path, Path, Plan]:
+    p = plan(chains)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    v, u = out_dir / f"{TOP}.v", out_dir / f"{TOP}.upf"
+    v.write_text(verilog(p))
+    u.write_text(upf())
+    return v, u, p

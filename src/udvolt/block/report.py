@@ -1,0 +1,55 @@
+"""reports/block.md from build/results/block.json (written by `make block`)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+
+def _rules(d: dict) -> str:
+    return ", ".join(f"{k} x{v}" for k, v in sorted(d.items())) or "-"
+
+
+def write_block_report(r: dict, out: Path) -> Path:
+    fp = r["floorplan"]
+    c = r["core_um"]
+    lines = [
+        "# Two-domain block: placed, routed and signed off",
+        "",
+        "Written by `make block` (`python -m udvolt block`); every figure below comes from that run.",
+        "The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: "
+        f"{r['chains']} chains from the low domain (VDDL) through a level shifter and an isolation clamp "
+        "into the 1.8 V domain, with tie, tap and fill cells. Flow: src/udvolt/block/flow.tcl (plain OpenROAD).",
+        "",
+        f"**Result: {'PASS' if r['pass'] else 'FAIL'}**",
+        "",
+        "| what | value |",
+        "|---|---|",
+        f"| core | {c[2] - c[0]:.2f} x {c[3] - c[1]:.2f} um, {fp['rows']} rows; low domain {fp['low_sites']} sites, "
+        f"gap {fp['gap_sites']} sites, top {fp['top_sites']} sites |",
+        f"| utilisation (cells incl. taps / core area, fillers excluded) | {100 * r['utilisation']:.2f} % |",
+        f"| detailed-route violations | {r['drt_violations']} |",
+        f"| wire length | {r['wire_length_um']:.0f} um |",
+        f"| check_power_grid | {', '.join(f'{k} {v}' for k, v in sorted(r['power_grid'].items()))} |",
+        f"| Magic drc(full) on the merged GDS | {r['magic_drc']} ({_rules(r['magic_rules'])}) |",
+        f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {r['klayout_drc']} ({_rules(r['klayout_rules'])}) |",
+        f"| netgen LVS (VDDH, VDDL, VSS as pins) | {'match' if r['lvs_match'] else 'MISMATCH'}: "
+        f"{r['lvs_summary'].splitlines()[0]} |",
+    ]
+    st = r["sta"]
+    if st["liberty"]:
+        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, no parasitics, 10 ns clock on I/O) "
+                     f"| {st['worst_slack_ns']} ns |")
+    else:
+        lines.append(f"| worst slack at tt | not timed: {st['problems'][0]} |")
+    lines.append(f"| library cells not used | {', '.join(r['unused_cells']) or 'none'} |")
+    if r["pin_access_faults"]:
+        lines.append(f"| pins with fewer than 2 on-grid access points | {'; '.join(r['pin_access_faults'])} |")
+    lines += ["", "## Cells", "", "| cell | count |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in r["cells"].items()]
+    lines += ["", "## Run time", "", "| step | s |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in r["seconds"].items()]
+    lines += ["", "OpenROAD steps inside place_route: "
+              + ", ".join(f"{k} {v} s" for k, v in r["openroad_steps_s"].items()), "",
+              f"PNG of the routed block: {Path(r['png']).name} in build/png/ (not committed).", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

@@ -1,0 +1,363 @@
+"""`make block`: generate the views, size the floorplan to the target
+utilisation (taps counted), place and route with flow.tcl, sign off.
+
+    python -m udvolt block          (through udvolt.flow)
+
+Every length here comes from template.py, rules.py or the cells' LEF.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from ..library import CELLS, ROOT
+from ..rules import rule_table
+from ..template import GRID, RAIL_W, ROW_H, SITE_NAME, SITE_W
+from ..verify._run import find_tool, run_tool
+from ..verify.lef_layout import read_lef
+from . import BLOCK_DIR, BUILD, CELL_DIR, TCL, BlockError, tracks_tcl, write_cells_lef, write_tech_lef
+from . import design
+
+CASES = ROOT / "tests" / "cases" / "block"
+RESULTS = BUILD / "results"
+TARGET_UTIL = 0.70
+UTIL_TOL = 0.005
+CHAINS = int(os.environ.get("UDVOLT_BLOCK_CHAINS", "12"))
+TAP_DISTANCE = 14.0          # um between taps in a row, as the kit's hd flow uses
+MARGIN_SITES, MARGIN_ROWS = 10, 1
+DENSITY = 0.80
+
+
+def say(msg: str):
+    print(msg, flush=True)
+
+
+def sites(v: float) -> int:
+    return math.ceil(v / SITE_W - 1e-6)
+
+
+def um(n_sites: int) -> float:
+    return round(n_sites * SITE_W, 4)
+
+
+# Shifter slots: SLOTS abutted per row (their met2 VDDL bars join), in rows r
+# with r % 4 in (0, 1) only.  Rows 1-2, 3-4, ... share a VSS rail, and two
+# shifters facing each other across it put their lvt implants closer than the
+# kit's lvtn.2 (KLayout); rows 0-1 share VDDH, where the shifters' n-wells are.
+SLOTS = 2
+SLOT_ROWS = (0, 1)
+
+
+def slot_rows(n_rows_needed: int) -> list[int]:
+    out, r = [], 0
+    while len(out) < n_rows_needed:
+        if r % 4 in SLOT_ROWS:
+            out.append(r)
+        r += 1
+    return out
+
+
+@dataclass
+class Floorplan:
+    rows: int
+    low_sites: int
+    gap_sites: int
+    top_sites: int
+    x0: float = um(MARGIN_SITES)
+    y0: float = MARGIN_ROWS * ROW_H
+
+    @property
+    def width(self) -> float:
+        return um(self.low_sites + self.gap_sites + self.top_sites)
+
+    @property
+    def height(self) -> float:
+        return round(self.rows * ROW_H, 4)
+
+    @property
+    def core(self):
+        return (self.x0, self.y0, round(self.x0 + self.width, 4), round(self.y0 + self.height, 4))
+
+    @property
+    def die(self):
+        x1, y1 = self.core[2:]
+        return (0, 0, round(x1 + self.x0, 4), round(y1 + self.y0, 4))
+
+    @property
+    def low_area(self):
+        return (self.x0, self.y0, round(self.x0 + um(self.low_sites), 4), self.core[3])
+
+    @property
+    def ls_x(self) -> float:
+        """The top domain's first site: the slot column starts here."""
+        return round(self.x0 + um(self.low_sites + self.gap_sites), 4)
+
+
+def gap_sites() -> int:
+    """Domain gap: the low domain's n-well (VDDL) and the top's (VDDH) keep nwell.2a apart."""
+    return sites(rule_table().value("nwell.2a"))
+
+
+def areas(plan: design.Plan, lef: dict, cases: Path = CASES) -> dict:
+    """Cell area (um2) of lowcore and of the top domain, from the LEF."""
+    v = (cases / f"{design.TOP}.v").read_text()
+    split = v.index("module " + design.TOP)
+    out = {"low": 0.0, "top": 0.0}
+    for m in re.finditer(r"^\s*(udvolt_\w+)\s+\w+\s*\(", v, re.M):
+        w, h = lef[m.group(1)].size
+        out["low" if m.start() < split else "top"] += w * h
+    return out
+
+
+def shifter_places(plan: design.Plan, lef: dict, fp: Floorplan) -> list[tuple[str, float, float]]:
+    """(instance, x, y) of every shifter: SLOTS abutted per slot row from the slot column's left."""
+    names = [(f"ls{i}", plan.shifters[i % len(plan.shifters)].name) for i in range(plan.chains)]
+    rows = slot_rows(math.ceil(len(names) / SLOTS))
+    out = []
+    for k, (inst, cell) in enumerate(names):
+        r = rows[k // SLOTS]
+        x = fp.ls_x if k % SLOTS == 0 else round(out[-1][1] + lef[names[k - 1][1]].size[0], 4)
+        out.append((inst, x, round(fp.y0 + r * ROW_H, 4)))
+    return out
+
+
+def first_floorplan(plan: design.Plan, lef: dict, cases: Path = CASES) -> Floorplan:
+    ar = areas(plan, lef, cases)
+    need = slot_rows(math.ceil(plan.chains / SLOTS))[-1] + 1
+    total = (ar["low"] + ar["top"]) / TARGET_UTIL
+    rows = max(need, round(math.sqrt(total) / ROW_H))
+    h = rows * ROW_H
+    slot = SLOTS * max(sites(lef[c.name].size[0]) for c in plan.shifters)
+    low = max(sites(ar["low"] / TARGET_UTIL / h), 1)
+    top = max(sites(total / h) - low - gap_sites(), slot)
+    return Floorplan(rows, low, gap_sites(), top)
+
+
+def pdn_params(fp: Floorplan) -> dict:
+    """Stripe geometry.  pdngen lays each pattern from the core origin (-offset
+    is a stripe's centre), repeats it at the pitch and clips it to the grid's
+    domain.  The VDDL strap (met2, drawn by flow.tcl) lies over the first
+    shifter slot on a met2 track, under a VDDL stripe of the top grid's met4
+    pattern (VDDL, VDDH, VSS a third of a pitch apart).  met5 keeps one
+    pattern in both grids (VSS, VDDL, VDDH) so the straps line up across the
+    domain gap and bridge_met5 can join them."""
+    rules = rule_table()
+    w4 = 1.2
+    p4 = um(15)
+    strap_x = round(fp.ls_x + um(2) + SITE_W / 2, 4)
+    w5 = rules.value("met5.1")
+    p5 = 3 * ROW_H
+    return {
+        "m4": {"width": w4, "pitch": p4, "spacing": round(p4 / 3 - w4, 4),
+               "top_offset": round((strap_x - fp.x0) % p4, 4), "low_offset": um(2)},
+        "m5": {"width": w5, "pitch": p5, "spacing": round(p5 / 3 - w5, 4), "offset": round(ROW_H / 2, 4)},
+        # two via2 + via3 stacks side by side on a met3 pad: the strap's width,
+        # tall enough for met3's minimum area
+        "strap": {"width": w4, "x": strap_x, "cut_pitch": um(1),
+                  "pad": max(round(math.ceil(rules.value("met3.6") / w4 / GRID) * GRID, 4),
+                             rules.value("met3.1"))},
+    }
+
+
+def _tcl_value(v) -> str:
+    if isinstance(v, dict):
+        return "[dict create " + " ".join(f"{k} {_tcl_value(x)}" for k, x in v.items()) + "]"
+    if isinstance(v, (list, tuple)):
+        return "{" + " ".join(str(x) for x in v) + "}"
+    return "{" + str(v) + "}"
+
+
+def write_params(wd: Path, fp: Floorplan, plan: design.Plan, lef: dict, stop_after: str = "",
+                 cases: Path = CASES) -> Path:
+    p = {
+        "tech_lef": wd / "tech.lef", "cells_lef": wd / "cells.lef",
+        "verilog": cases / f"{design.TOP}.v", "upf": cases / f"{design.TOP}.upf",
+        "top": design.TOP, "tracks": wd / "tracks.tcl", "site": SITE_NAME, "row_h": ROW_H,
+        "die": fp.die, "core": fp.core, "low_area": fp.low_area, "gap": um(fp.gap_sites),
+        "ls_places": [x for t in shifter_places(plan, lef, fp) for x in t], "ls_x": fp.ls_x,
+        "tap_master": plan.taps[0].name, "tap_distance": TAP_DISTANCE,
+        "fill_masters": [c.name for c in plan.fills], "rail_w": RAIL_W, "density": DENSITY,
+        "stop_after": stop_after or "none",
+        "threads": int(os.environ.get("UDVOLT_JOBS", os.cpu_count() or 2)),
+    }
+    lines = [f"set {k} {_tcl_value(v)}" for k, v in p.items()]
+    lines += [f"set {k} {_tcl_value(v)}" for k, v in pdn_params(fp).items()]
+    out = wd / "params.tcl"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def openroad(wd: Path, log: str):
+    return run_tool([find_tool("openroad"), "-no_init", "-exit", str(TCL)], wd, log, check_rc=False)
+
+
+def size_floorplan(wd: Path, plan: design.Plan, lef: dict, cases: Path = CASES) -> tuple[Floorplan, float]:
+    """Widen or narrow the top domain until the core is at the target with taps counted."""
+    fp = first_floorplan(plan, lef, cases)
+    for it in range(6):
+        write_params(wd, fp, plan, lef, "tapcell", cases)
+        run = openroad(wd, f"size{it}.log")
+        m = re.search(r"UDVOLT_UTIL (\S+)", run.output)
+        if not m:
+            raise BlockError(f"floorplan probe failed: see {run.log}")
+        util = float(m.group(1))
+        say(f"[block] floorplan {fp.width:.2f} x {fp.height:.2f} um: utilisation {util:.4f}")
+        if abs(util - TARGET_UTIL) <= UTIL_TOL:
+            return fp, util
+        cells_a = util * fp.width * fp.height
+        want = sites(cells_a / TARGET_UTIL / fp.height) - fp.gap_sites - fp.low_sites
+        if want == fp.top_sites:
+            return fp, util
+        fp.top_sites = want
+    return fp, util
+
+
+# ---------------------------------------------------------------- the whole step
+def _last(pattern: str, text: str, cast=float):
+    found = re.findall(pattern, text)
+    return cast(found[-1]) if found else None
+
+
+def parse_flow_log(text: str) -> dict:
+    stamps = [(name, int(ms)) for name, ms in re.findall(r"UDVOLT_STEP (\w+) (\d+)", text)]
+    steps = {b[0]: round((b[1] - a[1]) / 1000, 2) for a, b in zip(stamps, stamps[1:])}
+    return {
+        "done": "UDVOLT_FLOW_DONE" in text,
+        "utilisation": _last(r"UDVOLT_UTIL (\S+)", text),
+        "drt_violations": _last(r"Number of violations = (\d+)", text, int),
+        "wire_length_um": _last(r"Total wire length = ([\d.]+) um", text),
+        "power_grid": dict(re.findall(r"UDVOLT_PG (\w+) (PASS|FAIL)", text)),
+        "steps_s": steps,
+    }
+
+
+def cell_counts(def_file: Path) -> dict[str, int]:
+    """Instances per master in the routed DEF (taps and fillers included)."""
+    text = def_file.read_text()
+    comp = text[text.index("\nCOMPONENTS"):text.index("END COMPONENTS")]
+    counts: dict[str, int] = {}
+    for master in re.findall(r"^\s*-\s+\S+\s+(\S+)", comp, re.M):
+        counts[master] = counts.get(master, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def liberty_files() -> list[Path]:
+    return sorted((ROOT / "lib").glob("*.lib"))
+
+
+def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
+    """OpenSTA on the routed netlist (no parasitics) with the project's Liberty at tt."""
+    from ..corners import CORNERS, LIBERTY
+    tt = CORNERS[LIBERTY[0]].liberty
+    use = [p for p in libs if tt in p.name] or libs
+    tcl = wd / "sta.tcl"
+    lines = [f"read_liberty {p}" for p in use]
+    lines += [f"read_verilog {flat_v}", f"link_design {top}",
+              "create_clock -name vclk -period 10",
+              "set_input_delay 0 -clock vclk [all_inputs]",
+              "set_output_delay 0 -clock vclk [all_outputs]",
+              "report_checks -path_delay max -digits 4",
+              "puts \"UDVOLT_WNS [sta::worst_slack_cmd max]\""]
+    tcl.write_text("\n".join(lines) + "\n")
+    run = run_tool([find_tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, "sta.log",
+                   check_rc=False)
+    bad = [l for l in run.output.splitlines() if l.startswith(("Error", "Warning"))]
+    wns = _last(r"UDVOLT_WNS (\S+)", run.output)
+    return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
+            "log": str(run.log)}
+
+
+def png(gds: Path, out: Path) -> Path:
+    from ..write.png import write_png
+    return write_png(gds, out)
+
+
+def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
+              report: Path = ROOT / "reports" / "block.md", results: Path = RESULTS) -> dict:
+    """make block: views, floorplan at the target utilisation, P&R, sign-off, STA, report.
+
+    ``wd`` holds every generated view and tool run; ``cases`` receives the
+    generated Verilog and UPF (the committed copies in tests/cases/block)."""
+    from ..verify.pin_access import check_lef as pin_check
+    from .signoff import flat_verilog, signoff
+    t_all = time.time()
+    secs: dict[str, float] = {}
+    wd.mkdir(parents=True, exist_ok=True)
+    t = time.time()
+    tech = write_tech_lef(wd / "tech.lef")
+    cells_lef = write_cells_lef(wd / "cells.lef")
+    (wd / "tracks.tcl").write_text(tracks_tcl())
+    _, _, plan = design.write(cases, CHAINS)
+    lef = read_lef(cells_lef)
+    access = pin_check(cells_lef)
+    short = [f for r in access.values() for f in r["faults"]]
+    secs["views"] = round(time.time() - t, 1)
+    say(f"[block] views: tech LEF, {len(lef)} cells, {plan.chains} chains; pin access "
+        f"{'ok' if not short else 'short on ' + str(len(short)) + ' pins'}")
+    t = time.time()
+    fp, util = size_floorplan(wd, plan, lef, cases)
+    secs["floorplan"] = round(time.time() - t, 1)
+    write_params(wd, fp, plan, lef, cases=cases)
+    t = time.time()
+    run = openroad(wd, "flow.log")
+    secs["place_route"] = round(time.time() - t, 1)
+    res = parse_flow_log(run.output)
+    if not res["done"]:
+        tail = [l for l in run.output.splitlines() if "ERROR" in l or l.startswith("Error")][-5:]
+        raise BlockError(f"place and route stopped: {'; '.join(tail)} (log {run.log})")
+    say(f"[block] P&R: utilisation {res['utilisation']:.4f}, DRT violations {res['drt_violations']}, "
+        f"wire {res['wire_length_um']} um, power grid {res['power_grid']} ({secs['place_route']} s)")
+    def_file = wd / f"{design.TOP}.def"
+    counts = cell_counts(def_file)
+    unused = sorted({c.name for c in CELLS} - set(counts))
+    so = signoff(wd, CELL_DIR, tech, cells_lef, def_file, design.TOP, say=say)
+    secs.update(so.seconds)
+    libs = liberty_files()
+    if libs:
+        t = time.time()
+        flat = flat_verilog(wd, tech, cells_lef, def_file, design.TOP, power=False)
+        st = sta(wd, flat, libs, design.TOP)
+        secs["sta"] = round(time.time() - t, 1)
+        say(f"[block] STA at tt: worst slack {st['worst_slack_ns']} ns ({', '.join(st['liberty'])})")
+    else:
+        st = {"liberty": [], "worst_slack_ns": None,
+              "problems": [f"no Liberty in {ROOT / 'lib'}: the block is not timed"], "log": None}
+        say(f"[block] STA: {st['problems'][0]}")
+    t = time.time()
+    png_file = png(so.gds, (BUILD if wd == BLOCK_DIR else wd) / "png" / f"{design.TOP}.png")
+    secs["png"] = round(time.time() - t, 1)
+    secs["total"] = round(time.time() - t_all, 1)
+    record = {
+        "chains": plan.chains, "floorplan": asdict(fp), "core_um": fp.core, "die_um": fp.die,
+        "utilisation": res["utilisation"], "drt_violations": res["drt_violations"],
+        "wire_length_um": res["wire_length_um"], "power_grid": res["power_grid"],
+        "cells": counts, "unused_cells": unused, "pin_access_faults": short,
+        "magic_drc": so.magic_drc, "magic_rules": so.magic_rules,
+        "klayout_drc": so.klayout_drc, "klayout_rules": so.klayout_rules,
+        "lvs_match": so.lvs_match, "lvs_summary": so.lvs_summary, "sta": st,
+        "openroad_steps_s": res["steps_s"], "seconds": secs, "png": str(png_file),
+    }
+    record["pass"] = block_pass(record)
+    results.mkdir(parents=True, exist_ok=True)
+    (results / "block.json").write_text(json.dumps(record, indent=1, sort_keys=True))
+    from .report import write_block_report
+    write_block_report(record, report)
+    say(f"[block] {'PASS' if record['pass'] else 'FAIL'}: {report}, {png_file} ({secs['total']} s)")
+    if not record["pass"]:
+        raise SystemExit("udvolt block: the block fails sign-off (see reports/block.md)")
+    return record
+
+
+def block_pass(r: dict) -> bool:
+    return (r["drt_violations"] == 0 and abs(r["utilisation"] - TARGET_UTIL) <= UTIL_TOL
+            and not r["unused_cells"] and all(v == "PASS" for v in r["power_grid"].values())
+            and set(r["power_grid"]) == {"VDDH", "VDDL", "VSS"}
+            and r["magic_drc"] == 0 and r["klayout_drc"] == 0 and r["lvs_match"]
+            # timed when the project has Liberty: a slack, and no error from OpenSTA
+            and (not r["sta"]["liberty"] or (r["sta"]["worst_slack_ns"] is not None
+                                             and not any(x.startswith("Error") for x in r["sta"]["problems"]))))
