@@ -53,3 +53,18 @@ def write_block_report(r: dict, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+def write_failure_report(out: Path, what: str, errors: list[str], pin_faults: list[str], secs: dict) -> Path:
+    """reports/block.md when the flow stops before sign-off: what stopped it."""
+    lines = ["# Two-domain block: placed, routed and signed off", "",
+             "Written by `make block` (`python -m udvolt block`).", "",
+             f"**Result: FAIL ({what})**", "", "The tools said:", ""]
+    lines += [f"    {e}" for e in errors]
+    if pin_faults:
+        lines += ["", "Pins with fewer than 2 on-grid met1 access points (udvolt.verify.pin_access):", ""]
+        lines += [f"- {f}" for f in pin_faults]
+    lines += ["", "Run time: " + ", ".join(f"{k} {v} s" for k, v in secs.items()), ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

@@ -38,10 +38,13 @@ def flat_verilog(wd: Path, tech_lef: Path, cells_lef: Path, def_file: Path, top:
     """The routed netlist, flat, with VDDH/VDDL/VSS pins: a fresh session reads the
     DEF (the -hier session's own netlist gives lowcore undeclared local supplies)."""
     tag = "" if power else ".nopwr"
+    # for timing: no supplies, and no cells without logic (taps, fillers) to link
+    spacers = " ".join(c.name for c in CELLS if c.role in ("tap", "fill"))
+    opts = "-include_pwr_gnd " if power else f"-remove_cells {{{spacers}}} "
     out = wd / f"{top}.flat{tag}.v"
     tcl = wd / f"flat{tag}.tcl"
     tcl.write_text(f"read_lef {tech_lef}\nread_lef {cells_lef}\nread_def {def_file}\n"
-                   f"write_verilog {'-include_pwr_gnd ' if power else ''}{out}\nputs UDVOLT_FLAT_DONE\n")
+                   f"write_verilog {opts}{out}\nputs UDVOLT_FLAT_DONE\n")
     run = run_tool([find_tool("openroad"), "-no_init", "-exit", str(tcl)], wd, f"flat{tag}.log")
     if "UDVOLT_FLAT_DONE" not in run.output or not out.is_file():
         raise ToolFailedError("openroad wrote no flat netlist", run.log)
