@@ -43,7 +43,18 @@ def write_block_report(r: dict, out: Path) -> Path:
     lines.append(f"| library cells not used | {', '.join(r['unused_cells']) or 'none'} |")
     if r["pin_access_faults"]:
         lines.append(f"| pins with fewer than 2 on-grid access points | {'; '.join(r['pin_access_faults'])} |")
-    lines += ["", "## Cells", "", "| cell | count |", "|---|---|"]
+    lines += ["", "## What the floorplan does about the real cells' FEOL", "",
+              "- The domains sit side by side (low on the left), with a gap of nwell.2a rounded up to sites, "
+              "so the VDDL and VDDH n-wells never meet; nothing is placed in the gap.",
+              "- tapcell leaves the PD_LOW rows empty (26Q2), which Magic reported as nwell.4 and LU.3: "
+              "flow.tcl taps those rows itself (row start, then every tap distance).",
+              "- Two shifters facing each other across a shared VSS rail put their lvt implants closer than "
+              "lvtn.2 (KLayout lvtn.1a/lvtn.2): the slots are in rows r with r % 4 in {0, 1} only "
+              "(pairs share VDDH), two abutted per row so their VDDL bars join.",
+              "- pdngen does not draw a met2 stripe across the shifters' met2 VDDL pins; flow.tcl draws the "
+              "strap and its via2/via3 stacks (met3 pad sized for met3.6) where the met4 VDDL stripe lies above.",
+              ""]
+    lines += ["## Cells", "", "| cell | count |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in r["cells"].items()]
     lines += ["", "## Run time", "", "| step | s |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in r["seconds"].items()]

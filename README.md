@@ -31,6 +31,7 @@ declaring it, so PyYAML is listed).
 | `make shifter` | level shifters on their extracted netlists: 0.4 V to 1.8 V at tt/27 C and sf/-25 C into 20 x C_in of udvolt_inv_1, delay, energy, leakage, min VDDL, and the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
 | `make sweep` | shifter sizing sweep on the schematic (several minutes; not part of `make`): reports/level_shifter_sizing.md |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
+| `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
 
 Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
 venv already installed): 475 s for every row cell and level shifter with both DRC decks, LVS,
@@ -63,6 +64,20 @@ their destination and renamed in only when every view is written, in `synth` and
 | udvolt_tap | n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
 | udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own tap, VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell, built-in VDDH/VSS taps |
+
+## The two-domain block
+
+`make block` (`.venv/bin/python -m udvolt.block`) proves the library in a routed block:
+lowcore (inverters and buffers) runs on VDDL in a fenced region on the left, a gap of
+nwell.2a keeps its n-wells off the 1.8 V domain's, and each chain crosses through a level
+shifter and an isolation clamp into the top domain's logic. Checks on the cells' LEF come first:
+`python -m udvolt.verify.pin_access LEF` (every signal pin needs two on-grid met1 access points;
+OpenROAD's pin_access agrees, tests/test_pin_access.py) and `python -m udvolt.verify.lef_layout
+LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). The tech LEF is the
+kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
+
+Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
+tests/test_pin_access.py`, cells built): 48 s, of which the block (P&R, both DRC decks, LVS, PNG) 31 s.
 
 ## Notes for users
 
