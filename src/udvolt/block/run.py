@@ -262,12 +262,12 @@ def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
               "set_input_delay 0 -clock vclk [all_inputs]",
               "set_output_delay 0 -clock vclk [all_outputs]",
               "report_checks -path_delay max -digits 4",
-              "puts \"UDVOLT_WNS [sta::worst_slack_cmd max]\""]
+              "report_worst_slack -max -digits 4"]
     tcl.write_text("\n".join(lines) + "\n")
     run = run_tool([find_tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, "sta.log",
                    check_rc=False)
     bad = [l for l in run.output.splitlines() if l.startswith(("Error", "Warning"))]
-    wns = _last(r"UDVOLT_WNS (\S+)", run.output)
+    wns = _last(r"worst slack max (\S+)", run.output)   # in the Liberty's time unit (ns)
     return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
             "log": str(run.log)}
 
