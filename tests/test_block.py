@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from udvolt.block import design, run
-from udvolt.block.signoff import _ports
 from udvolt.flow import CELL_DIR
 from udvolt.library import CELLS
 from udvolt.verify.lef_layout import check_cell, check_lef, read_lef
@@ -124,7 +123,7 @@ def test_lvs_catches_a_shifter_on_the_wrong_supply(block):
     for k, line in enumerate(lines):
         tok = line.split()
         if tok and tok[0].startswith("X") and tok[-1] in {c.name for c in CELLS}:
-            ports = _ports(next(c.cdl for c in CELLS if c.name == tok[-1]), tok[-1])
+            ports = design.cdl_ports(next(c.cdl for c in CELLS if c.name == tok[-1]), tok[-1])
             if "VDDL" in ports and "VDDH" in ports:
                 tok[1 + ports.index("VDDL")] = tok[1 + ports.index("VDDH")]
                 lines[k] = " ".join(tok)

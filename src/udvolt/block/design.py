@@ -39,6 +39,15 @@ class Plan:
                 + self.ties + self.fills + self.taps}
 
 
+def cdl_ports(cdl: Path, cell: str) -> list[str]:
+    """The .subckt port order of ``cell`` in its hand-written CDL."""
+    for line in cdl.read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return tok[2:]
+    raise ValueError(f"{cdl}: no .subckt {cell}")
+
+
 def plan(chains: int) -> Plan:
     p = Plan(chains)
     for c in CELLS:
@@ -46,8 +55,8 @@ def plan(chains: int) -> Plan:
             p.taps.append(c)
         elif c.role == "fill":
             p.fills.append(c)
-        elif c.shifter:
-            p.shifters.append(c)
+        elif c.shifter or "VDDL" in cdl_ports(c.cdl, c.name):
+            p.shifters.append(c)          # every VDDL cell goes to the slots under the VDDL strap
         elif c.isolation:
             p.isolation.append(c)
         elif not c.inputs:

@@ -18,6 +18,7 @@ from pathlib import Path
 from ..library import CELLS
 from ..verify._run import ToolFailedError, find_tool, run_magic, run_tool
 from . import BlockError
+from .design import cdl_ports
 
 MERGE_TCL = Path(__file__).with_name("merge.tcl")
 
@@ -59,14 +60,6 @@ def _name(s: str) -> str:
     return s[1:].strip() if s.startswith("\\") else s
 
 
-def _ports(cdl: Path, cell: str) -> list[str]:
-    for line in cdl.read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            return tok[2:]
-    raise BlockError(f"{cdl}: no .subckt {cell}")
-
-
 def verilog_to_spice(flat_v: Path, top: str, out: Path) -> Path:
     """The flat netlist as a SPICE .subckt over the cells' CDL (instance pins by the
     CDL's port order); every cell's CDL is included, so netgen sees one file."""
@@ -87,7 +80,7 @@ def verilog_to_spice(flat_v: Path, top: str, out: Path) -> Path:
         if cell not in cdl:
             raise BlockError(f"{flat_v}: instance {inst} of {cell}, which is not a library cell")
         conns = {pin: _name(net) for pin, net in re.findall(rf"\.(\w+)\s*\(\s*{_ID}\s*\)", body)}
-        order = _ports(cdl[cell], cell)
+        order = cdl_ports(cdl[cell], cell)
         nets = []
         for k, pin in enumerate(order):
             # a pin left open in the netlist becomes a net of its own
