@@ -44,6 +44,17 @@ stamp floorplan
 tapcell -distance $tap_distance -tapcell_master $tap_master
 # tapcell leaves the region's rows (PD_LOW) empty: tap them the same way, at the
 # row's start and then every tap_distance (alternate rows offset by half of it)
+proc region_row_taps {row} {
+  global block tap_master
+  set bb [$row getBBox]
+  set out {}
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne $tap_master} continue
+    set l [$inst getLocation]
+    if {[lindex $l 1] == [$bb yMin] && [lindex $l 0] >= [$bb xMin] && [lindex $l 0] < [$bb xMax]} { lappend out $inst }
+  }
+  return $out
+}
 proc region_taps {} {
   global block tap_master tap_distance
   set m [[ord::get_db] findMaster $tap_master]
@@ -51,6 +62,8 @@ proc region_taps {} {
   set n 0
   foreach row [$block getRows] {
     if {![string match "*PD_LOW*" [$row getName]]} continue
+    # a row that already holds a tap (should tapcell learn regions) is left alone
+    if {[llength [region_row_taps $row]] > 0} continue
     set site [[$row getSite] getWidth]
     set bb [$row getBBox]
     set k [regexp -inline {ROW_(\d+)_} [$row getName]]
