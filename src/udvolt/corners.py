@@ -117,3 +117,12 @@ def spice_header(c: Corner | str, include: Path, title: str) -> list[str]:
         f".temp {c.temp_c:g}",
         f".options tnom={TNOM}",
     ]
+
+
+def kit_gds(lib: str) -> Path:
+    """The kit library's GDS: under sky130A/libs.ref, or beside sky130A in
+    $PDK_ROOT where an install keeps a library apart (sky130_fd_sc_hdll here)."""
+    for p in (kit_lib_dir(lib) / "gds" / f"{lib}.gds", pdk_root() / lib / "gds" / f"{lib}.gds"):
+        if p.is_file():
+            return p
+    raise FileNotFoundError(f"no GDS of {lib} under {kit_dir() / 'libs.ref'} or {pdk_root()}")
