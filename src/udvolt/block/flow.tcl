@@ -271,6 +271,15 @@ foreach n {VDDH VDDL VSS} {
     puts "UDVOLT_PG $n PASS"
   }
 }
+# one pin shape per supply in the sign-off DEF: pdngen pins every met5 strap, and
+# Magic would join same-named labels, hiding a supply split in two; with one
+# label, a piece not connected by metal becomes a net of its own and LVS sees it
+foreach n {VDDH VDDL VSS} {
+  foreach bt [[$block findNet $n] getBTerms] {
+    set pins [$bt getBPins]
+    foreach bp [lrange $pins 1 end] { odb::dbBPin_destroy $bp }
+  }
+}
 write_def $top.def
 write_db $top.odb
 stamp done
