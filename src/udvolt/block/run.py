@@ -310,7 +310,8 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
     if not res["done"]:
         tail = [l for l in run.output.splitlines() if "ERROR" in l or l.startswith("Error")][-8:]
         from .report import write_failure_report
-        write_failure_report(report, "place and route stopped", tail, short, secs)
+        write_failure_report(report, f"place and route stopped; floorplan at {100 * util:.2f} % utilisation",
+                             tail, short, secs)
         raise BlockError(f"place and route stopped: {'; '.join(tail)} (log {run.log}; {report})")
     say(f"[block] P&R: utilisation {res['utilisation']:.4f}, DRT violations {res['drt_violations']}, "
         f"wire {res['wire_length_um']} um, power grid {res['power_grid']} ({secs['place_route']} s)")
