@@ -54,9 +54,10 @@ def test_library_sources_read_with_domains():
     for c in CELLS:
         cell = read_cdl(c.cdl)[c.name]
         assert {"VDDH", "VSS"} <= set(cell.pins)
+        vddl = {d.name for d in cell.devices if d.domain == "VDDL"}
+        # VDDL devices exactly in the cells with a VDDL pin
+        assert bool(vddl) == ("VDDL" in cell.pins), c.name
         if c.shifter:
             # the input inverter in VDDL, all else in VDDH
-            assert {d.name for d in cell.devices if d.domain == "VDDL"} == {"XMPI", "XMNI"}
-        else:
-            assert all(d.domain == "VDDH" for d in cell.devices)
+            assert vddl == {"XMPI", "XMNI"}
         assert c.verilog.exists()
