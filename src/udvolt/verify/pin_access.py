@@ -51,36 +51,46 @@ def crossings(width: float):
         kx += 1
 
 
-def access_points(mac: LefMacro) -> dict[str, list[tuple[float, float]]]:
-    """{signal pin: [(x, y) on-grid met1 access points]} counted from the LEF."""
+def _pin_crossings(mac: LefMacro):
+    """Per signal pin: [(x, y, blocker)] for every track crossing whose contact fits
+    in the pin's li1; blocker is None for an access point, else what stops it
+    (the other met1 RECT closest to the pad, or "row edge")."""
     r = rule_table()
     c = r.value("mcon.1") / 2
     enc, enc_end = r.value("met1.4"), r.value("met1.5")
     space = r.value("met1.2")
     # landing pads: (half width, half height) with met1.5 along x or along y
     pads = ((c + enc_end, c + enc), (c + enc, c + enc_end))
-    width = mac.size[0]
     out = {}
     for pin in mac.signal_pins:
         li = [rc for lay, rc in pin.rects if lay == PIN_LAYER]
+        own = [rc for lay, rc in pin.rects if lay == "met1"]
         # every met1 shape that is not this pin's: other pins (rails too) and OBS
         m1 = [rc for p in mac.pins.values() if p is not pin for lay, rc in p.rects if lay == "met1"]
-        m1 += [rc for lay, rc in mac.obs if lay == "met1"]
-        own = [rc for lay, rc in pin.rects if lay == "met1"]
-        pts = []
-        for x, y in crossings(width):
+        m1 = [o for o in m1 + [rc for lay, rc in mac.obs if lay == "met1"] if o not in own]
+        found = []
+        for x, y in crossings(mac.size[0]):
             if not _inside((x - c, y - c, x + c, y + c), li):
                 continue
+            blocker = "row edge"
             for hx, hy in pads:
                 pad = (x - hx, y - hy, x + hx, y + hy)
                 # the pad must not stick out of the cell's rows onto a neighbour's rail
                 if pad[1] < -EPS or pad[3] > ROW_H + EPS:
                     continue
-                if all(_gap(pad, o) >= space - EPS for o in m1 if o not in own):
-                    pts.append((x, y))
+                near = [o for o in m1 if _gap(pad, o) < space - EPS]
+                if not near:
+                    blocker = None
                     break
-        out[pin.name] = pts
+                blocker = min(near, key=lambda o: _gap(pad, o))
+            found.append((x, y, blocker))
+        out[pin.name] = found
     return out
+
+
+def access_points(mac: LefMacro) -> dict[str, list[tuple[float, float]]]:
+    """{signal pin: [(x, y) on-grid met1 access points]} counted from the LEF."""
+    return {p: [(x, y) for x, y, b in v if b is None] for p, v in _pin_crossings(mac).items()}
 
 
 def check_lef(lef: Path, names=None, minimum: int = MIN_ACCESS) -> dict[str, dict]:
@@ -92,9 +102,14 @@ def check_lef(lef: Path, names=None, minimum: int = MIN_ACCESS) -> dict[str, dic
         if mac is None:
             res[name] = {"points": {}, "faults": [f"{lef}: no MACRO {name}"]}
             continue
-        pts = access_points(mac)
-        faults = [f"{name}.{p}: {len(v)} on-grid met1 access point(s), need {minimum}"
-                  for p, v in pts.items() if len(v) < minimum]
+        cross = _pin_crossings(mac)
+        pts = {p: [(x, y) for x, y, b in v if b is None] for p, v in cross.items()}
+        faults = []
+        for p, v in pts.items():
+            if len(v) < minimum:
+                why = sorted({f"met1 {b}" if isinstance(b, tuple) else b for _, _, b in cross[p] if b})
+                faults.append(f"{name}.{p}: {len(v)} on-grid met1 access point(s), need {minimum}"
+                              + (f" (blocked by {'; '.join(why[:2])})" if why else " (no track crossing fits the pin)"))
         res[name] = {"points": {p: len(v) for p, v in pts.items()}, "faults": faults}
     return res
 
