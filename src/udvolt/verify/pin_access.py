@@ -2,9 +2,10 @@
 
 An access point is a met1 track crossing (x on the vertical tracks, y on the
 horizontal tracks of the template) where an li1-to-met1 contact lies wholly
-inside the pin's li1 and its met1 landing pad (the contact with the kit's
-met1.4 overlap, and met1.5 in one direction, either way round) clears every
-other met1 shape of the cell, rails included, by met1.2.  Counted from the LEF
+inside the pin's li1, or that lies on the pin's own met1, and where a met1
+landing pad (the contact with the kit's met1.4 overlap, and met1.5 in one
+direction, either way round) clears every other met1 shape of the cell, rails
+included, by met1.2.  Counted from the LEF
 alone; OpenROAD's own pin access is the cross-check (udvolt.block.pin_access_openroad).
 
     python -m udvolt.verify.pin_access LEF        # one line per cell, rc 1 below the minimum
@@ -70,7 +71,9 @@ def _pin_crossings(mac: LefMacro):
         m1 = [o for o in m1 + [rc for lay, rc in mac.obs if lay == "met1"] if o not in own]
         found = []
         for x, y in crossings(mac.size[0]):
-            if not _inside((x - c, y - c, x + c, y + c), li):
+            # an li1-to-met1 contact inside the pin's li1, or the pin's own met1 under the crossing
+            on_met1 = any(o[0] - EPS <= x <= o[2] + EPS and o[1] - EPS <= y <= o[3] + EPS for o in own)
+            if not on_met1 and not _inside((x - c, y - c, x + c, y + c), li):
                 continue
             blocker = "row edge"
             for hx, hy in pads:
