@@ -1,5 +1,6 @@
 # Udvolt: every view and check rebuilt from source.
 #   make            venv, cells and views, DRC, LVS, extracted simulation, report
+#   make lib        Liberty for every row cell (lib/*.lib) and its checks
 #   make test       every check and the test suite (what CI runs); the shifter measurements are make's
 PYTHON ?= python3.11
 VENV   := .venv
@@ -7,7 +8,7 @@ PY     := $(VENV)/bin/python
 RUN    := $(PY) -m udvolt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv cells lef drc lvs sim shifter shifter-accept sweep report test clean
+.PHONY: all venv cells lef drc lvs sim lib shifter shifter-accept sweep report test clean
 all: report
 
 $(VENV)/.stamp: pyproject.toml
@@ -36,6 +37,12 @@ shifter-accept: cells
 # shifter sizing on the schematic (minutes); writes reports/level_shifter_sizing.md
 sweep: venv
 	$(RUN) sweep
+# Liberty (NLDM) for every row cell at corners.LIBERTY from ngspice on the extracted netlists
+# into lib/ (committed; unchanged cells come from the cache in build/work/lib), then lint,
+# OpenSTA and the one-arc re-simulation check
+lib: cells
+	$(RUN) lib
+	$(RUN) libcheck
 report: drc lvs sim shifter
 	$(RUN) report
 # the two-domain block: OpenROAD places and routes a design using every cell at 70 %,
@@ -47,7 +54,7 @@ block: cells
 
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)
-test: drc lvs sim shifter-accept
+test: drc lvs sim shifter-accept lib
 	$(PY) -m pytest -q tests
 
 clean:

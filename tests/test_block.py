@@ -159,3 +159,24 @@ def test_lvs_catches_the_vddl_strap_removed(block, tmp_path):
     lay = extract_for_lvs(gds, design.TOP, tmp_path / "lvs")
     r = netgen_lvs(lay, design.TOP, wd / f"{design.TOP}.schematic.spice", design.TOP, tmp_path / "lvs")
     assert not r.match, r.summary
+
+
+def test_tech_lef_is_the_kits_with_our_site(tmp_path):
+    from udvolt.block import write_tech_lef
+    from udvolt.kit import techlef
+    from udvolt.template import ROW_H, SITE_NAME, SITE_W
+    out = write_tech_lef(tmp_path / "tech.lef").read_text()
+    kit = techlef().read_text()
+    assert re.search(rf"SITE {SITE_NAME}\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE {SITE_W:.3f} BY {ROW_H:.3f} ;", out)
+    # every kit layer and via is there, unchanged
+    assert re.findall(r"^(?:LAYER|VIA) \S+", out, re.M) == re.findall(r"^(?:LAYER|VIA) \S+", kit, re.M)
+    a, b = out.index("\n\n# udvolt:"), out.index(f"END {SITE_NAME}\n") + len(f"END {SITE_NAME}\n")
+    assert out[:a] + out[b:] == kit
+
+
+def test_met1_tracks_are_the_templates():
+    from udvolt.block import tracks_tcl
+    from udvolt.template import SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0
+    line = next(l for l in tracks_tcl().splitlines() if l.startswith("make_tracks met1 "))
+    assert line.split()[2:] == ["-x_offset", str(TRACK_X0), "-x_pitch", str(SITE_W),
+                                "-y_offset", str(TRACK_Y0), "-y_pitch", str(TRACK_PITCH)]

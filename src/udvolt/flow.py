@@ -248,7 +248,7 @@ def run_sim(names=()):
             model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
             for corner in ROW_SIM:
                 lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
-                                     corner, wd, load_ff=LOAD_FF)
+                                     corner, wd, load_ff=LOAD_FF, **_vddl_bench(c))
                 if not c.inputs:  # tie cells: within 5% of the rail
                     vddh = lr.vddh
                     out = c.outputs[0]
@@ -261,7 +261,7 @@ def run_sim(names=()):
                 r["logic"][corner] = {"pass": good, "failures": len(lr.failures) if lr.failures else 0,
                                       "level": level}
                 ok &= good
-            if c.inputs:
+            if c.inputs and c.vddl is None:
                 # every arc, the other inputs at a value that lets it through
                 r["delay"] = {}
                 r["arcs"] = {}
@@ -285,6 +285,18 @@ def run_sim(names=()):
         kit = run_kit()
         save("sim", {"cells": record, "kit": kit, "load_ff": LOAD_FF})
     return record
+
+
+VDDL_VECTOR_NS = 3000.0   # a shifter at 0.4 V takes hundreds of ns to convert
+
+
+def _vddl_bench(c: CellSpec) -> dict:
+    """Logic-check settings for a cell specified at a low VDDL: its VDDL-domain
+    inputs swing to that VDDL, vectors long enough for the shifter to convert."""
+    if c.vddl is None:
+        return {}
+    return {"vddl": c.vddl, "input_high": {x: c.vddl for x in c.vddl_inputs},
+            "vector_ns": VDDL_VECTOR_NS, "edge_ps": 1000.0, "tmax_ps": 1000.0}
 
 
 def run_kit():
@@ -480,6 +492,63 @@ def write_report():
     say("[report] reports/level_shifter.md, .csv, _vs_vddl.png")
 
 
+# ---------------------------------------------------------------- lib
+LIB_DIR = ROOT / "lib"
+
+
+def lib_cells(names=()) -> list[CellSpec]:
+    """The cells in the Liberty files: all but the level shifters, whose edges at
+    their low VDDL outlast the characteriser's timing window (README)."""
+    return [c for c in _select(names) if not c.shifter and c.vddl is None]
+
+
+def run_lib(names=()):
+    """Liberty for every cell at every corners.LIBERTY corner from ngspice on the
+    extracted netlists (udvolt.characterise.liberty): lib/*.lib for the whole
+    library, build/lib/ for a selection. Unchanged cells come from the cache."""
+    from .characterise.liberty import build_libraries
+    from .corners import LIBERTY
+    out = LIB_DIR if not names else BUILD / "lib"
+    build_libraries(lib_cells(names), CELL_DIR, WORK / "lib", out, LIBERTY, jobs=jobs(), say=say)
+
+
+def run_libcheck(names=()):
+    """Each Liberty file: our lint, then OpenSTA (read, link a netlist with every
+    cell, report_checks; any warning, error or non-zero exit fails), and for one
+    arc of every cell the plain delay bench at one table point against the table
+    (within 10 %)."""
+    from .characterise.liberty import lib_name, resim_check
+    from .characterise.verilog_truth import model_function
+    from .corners import LIBERTY, corner
+    from .verify.sta import check
+    out = LIB_DIR if not names else BUILD / "lib"
+    cells = [c for c in lib_cells(names) if c.inputs]
+    nets = {c.name: WORK / "lib" / c.name / "pex" / f"{c.name}.pex.spice" for c in cells}
+    funcs = {c.name: (model_function(c.verilog, c.name, list(c.inputs), list(c.outputs)),
+                      list(c.inputs), list(c.outputs)) for c in cells}
+    record, bad = {}, []
+    for cn in LIBERTY:
+        lib = out / f"{lib_name(corner(cn))}.lib"
+        r = check(lib, WORK / "sta" / cn)
+        say(f"[libcheck] {lib.name}: lint {'clean' if not r.lint else f'{len(r.lint)} problems'}, OpenSTA "
+            f"{'ok' if r.ok else 'FAILED'} ({r.cells} cells, worst arrival {r.arrival_ns} ns, log {r.log})")
+        for ln in (r.lint + r.problems)[:10]:
+            say(f"[libcheck]   {ln}")
+        rows = resim_check(lib, nets, funcs, cn, WORK / "resim", jobs=jobs())
+        for x in rows:
+            say(f"[libcheck] {cn} {x['cell']:16s} {x['arc']:22s} rise lib {x['lib_rise_ps']:.1f} sim "
+                f"{x['sim_rise_ps']:.1f} ps, fall lib {x['lib_fall_ps']:.1f} sim {x['sim_fall_ps']:.1f} ps: "
+                f"{x['error'] * 100:.1f} % {'ok' if x['ok'] else 'FAIL'}")
+        record[cn] = {"lib": str(lib), "lint": r.lint, "sta_ok": r.ok, "sta_problems": r.problems,
+                      "cells": r.cells, "arrival_ns": r.arrival_ns, "resim": rows}
+        if not r.ok or not all(x["ok"] for x in rows):
+            bad.append(cn)
+    if not names:
+        save("lib", record)
+    if bad:
+        raise SystemExit(f"udvolt libcheck: failed at {', '.join(bad)}")
+
+
 def synth_one(args):
     """python -m udvolt synth CDL CELL OUTDIR: one cell from any CDL file to GDS, LEF and
     generator netlist. The cell is built in memory, its views written to a temporary
@@ -503,7 +572,7 @@ def run_block_step(names=()):
 
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "block": run_block_step, "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "block": run_block_step, "lib": run_lib, "libcheck": run_libcheck, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

@@ -17,6 +17,8 @@ class CellSpec:
     outputs: tuple = ()
     kit_peer: str | None = None        # sky130_fd_sc_hd cell of the same drive
     tags: tuple = field(default_factory=tuple)
+    vddl: float | None = None          # the VDDL a VDDL-domain cell is specified (and checked) at
+    vddl_inputs: tuple = ()            # inputs that swing 0..VDDL
 
     @property
     def shifter(self) -> bool:

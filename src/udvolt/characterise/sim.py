@@ -133,6 +133,7 @@ def logic_check(
     input_high: Mapping[str, float] | None = None,
     vector_ns: float = VECTOR_NS,
     edge_ps: float = EDGE_PS,
+    tmax_ps: float = LOGIC_TMAX_PS,
 ) -> LogicResult:
     """Apply every input vector (binary count over ``inputs``) in one
     transient, each held ``vector_ns``, and compare the outputs sampled at
@@ -169,7 +170,7 @@ def logic_check(
 
     tstop = len(vectors) * T
     names: list[str] = []
-    ctrl = [".control", f"tran {edge_ps / 10:.3g}p {tstop:.6g} 0 {LOGIC_TMAX_PS}p"]
+    ctrl = [".control", f"tran {edge_ps / 10:.3g}p {tstop:.6g} 0 {tmax_ps}p"]
     for k in range(len(vectors)):
         t = (k + 1) * T - 1e-9
         for o in outputs:

@@ -1,0 +1,277 @@
+"""Our own Liberty lint, run before OpenSTA sees a file: OpenSTA crashes on a
+function naming a missing pin and passes a misspelled attribute in silence.
+
+Checks: every group and attribute name is one this project's writer may use
+in that place; every table's values match its indices (its own, or its
+template's) and names a declared template; every function, ``when`` and
+``related_pin`` names a pin of the cell; every related power/ground pin is a
+pg_pin of the cell and every pg_pin's voltage_name is in a voltage_map.
+
+    python -m udvolt.verify.liberty_lint FILE.lib ...
+"""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+@dataclass
+class Node:
+    kind: str                 # "group", "simple", "complex"
+    name: str
+    args: list
+    line: int
+    value: str = ""
+    children: list = field(default_factory=list)
+
+    def groups(self, name: str) -> list["Node"]:
+        return [c for c in self.children if c.kind == "group" and c.name == name]
+
+    def attr(self, name: str) -> "Node | None":
+        return next((c for c in self.children if c.kind != "group" and c.name == name), None)
+
+
+class LibertySyntaxError(ValueError):
+    pass
+
+
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def _tokens(text: str):
+    pos, line = 0, 1
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                return
+            raise LibertySyntaxError(f"line {line}: cannot read {text[pos:pos + 20]!r}")
+        line += text[pos:m.start(m.lastindex)].count("\n")
+        tok = m.group(m.lastindex)
+        if m.lastindex in (2, 4, 5):
+            yield tok, line
+        line += tok.count("\n")
+        pos = m.end()
+
+
+def parse(text: str) -> Node:
+    """The library group (the file's one top-level group)."""
+    toks = list(_tokens(text))
+    i = 0
+
+    def unq(t: str) -> str:
+        return t[1:-1] if t.startswith('"') else t
+
+    def group_body(node: Node):
+        nonlocal i
+        while i < len(toks):
+            t, ln = toks[i]
+            if t == "}":
+                i += 1
+                return
+            name = t
+            i += 1
+            if i >= len(toks):
+                break
+            t2 = toks[i][0]
+            if t2 == ":":
+                i += 1
+                vals = []
+                while i < len(toks) and toks[i][0] != ";":
+                    if toks[i][0] == "}":
+                        raise LibertySyntaxError(f"line {ln}: attribute {name} has no ';'")
+                    vals.append(unq(toks[i][0]))
+                    i += 1
+                i += 1
+                node.children.append(Node("simple", name, [], ln, " ".join(vals)))
+            elif t2 == "(":
+                i += 1
+                args = []
+                while i < len(toks) and toks[i][0] != ")":
+                    if toks[i][0] != ",":
+                        args.append(unq(toks[i][0]))
+                    i += 1
+                i += 1
+                nxt = toks[i][0] if i < len(toks) else ";"
+                if nxt == "{":
+                    i += 1
+                    child = Node("group", name, args, ln)
+                    node.children.append(child)
+                    group_body(child)
+                else:
+                    if nxt == ";":
+                        i += 1
+                    node.children.append(Node("complex", name, args, ln))
+            else:
+                raise LibertySyntaxError(f"line {ln}: unexpected {t2!r} after {name}")
+        raise LibertySyntaxError("unbalanced braces: end of file inside a group")
+
+    root = Node("group", "<file>", [], 0)
+    group_body_top = root
+    while i < len(toks):
+        t, ln = toks[i]
+        if i + 1 < len(toks) and toks[i + 1][0] == "(":
+            i += 2
+            args = []
+            while toks[i][0] != ")":
+                if toks[i][0] != ",":
+                    args.append(unq(toks[i][0]))
+                i += 1
+            i += 1
+            if toks[i][0] != "{":
+                raise LibertySyntaxError(f"line {ln}: top-level {t} is not a group")
+            i += 1
+            g = Node("group", t, args, ln)
+            group_body_top.children.append(g)
+            group_body(g)
+        else:
+            raise LibertySyntaxError(f"line {ln}: unexpected {t!r} at top level")
+    libs = root.groups("library")
+    if len(libs) != 1:
+        raise LibertySyntaxError(f"expected one library group, found {len(libs)}")
+    return libs[0]
+
+
+# Where each name may appear: group context -> allowed names (attributes and groups).
+_TABLE = {"index_1", "index_2", "values"}
+ALLOWED: dict[str, set[str]] = {
+    "library": {"technology", "delay_model", "time_unit", "voltage_unit", "current_unit",
+                "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit",
+                "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                "default_max_transition", "nom_process", "nom_temperature", "nom_voltage",
+                "operating_conditions", "default_operating_conditions", "voltage_map", "lu_table_template",
+                "power_lut_template", "cell"},
+    "operating_conditions": {"process", "temperature", "voltage"},
+    "lu_table_template": {"variable_1", "variable_2", "index_1", "index_2"},
+    "power_lut_template": {"variable_1", "variable_2", "index_1", "index_2"},
+    "cell": {"area", "dont_touch", "dont_use", "is_physical_only", "cell_leakage_power", "leakage_power",
+             "is_isolation_cell", "is_level_shifter", "level_shifter_type", "input_voltage_range",
+             "output_voltage_range", "pg_pin", "pin"},
+    "leakage_power": {"when", "value", "related_pg_pin"},
+    "pg_pin": {"voltage_name", "pg_type", "std_cell_main_rail"},
+    "pin": {"direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
+            "max_capacitance", "related_power_pin", "related_ground_pin", "function", "timing",
+            "internal_power", "isolation_cell_data_pin", "isolation_cell_enable_pin",
+            "level_shifter_data_pin", "input_signal_level"},
+    "timing": {"related_pin", "timing_sense", "timing_type", "cell_rise", "cell_fall", "rise_transition",
+               "fall_transition"},
+    "internal_power": {"related_pin", "related_pg_pin", "rise_power", "fall_power"},
+}
+TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+for _t in TABLES:
+    ALLOWED[_t] = set(_TABLE)
+
+_IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+
+
+def _numbers(s: str, where: str, errs: list) -> list[float]:
+    try:
+        return [float(x) for x in s.replace('"', "").split(",") if x.strip()]
+    except ValueError:
+        errs.append(f"{where}: not a list of numbers: {s[:40]!r}")
+        return []
+
+
+def _names(expr: str) -> set[str]:
+    return set(_IDENT.findall(expr))
+
+
+def lint(path: Path) -> list[str]:
+    """Every problem in the file as 'file:line: message'; empty when clean."""
+    path = Path(path)
+    try:
+        lib = parse(path.read_text())
+    except LibertySyntaxError as exc:
+        return [f"{path}: {exc}"]
+    errs: list[str] = []
+
+    def at(n: Node) -> str:
+        return f"{path}:{n.line}"
+
+    def names(node: Node, ctx: str):
+        allowed = ALLOWED.get(ctx)
+        for ch in node.children:
+            if allowed is not None and ch.name not in allowed:
+                errs.append(f"{at(ch)}: '{ch.name}' is not a known attribute or group in {ctx}")
+            if ch.kind == "group":
+                names(ch, ch.name)
+
+    names(lib, "library")
+    templates = {}
+    for t in lib.groups("lu_table_template") + lib.groups("power_lut_template"):
+        ix = [a for a in t.children if a.name in ("index_1", "index_2")]
+        templates[t.args[0]] = [len(_numbers(" ".join(a.args), at(a), errs)) for a in ix]
+    voltages = {v.args[0] for v in lib.children if v.name == "voltage_map" and v.args}
+    for cell in lib.groups("cell"):
+        cname = cell.args[0] if cell.args else "?"
+        pins = {p.args[0]: p for p in cell.groups("pin")}
+        pg = {p.args[0]: p for p in cell.groups("pg_pin")}
+        inputs = {n for n, p in pins.items() if (p.attr("direction") or Node("", "", [], 0)).value == "input"}
+        for n, p in pg.items():
+            vn = p.attr("voltage_name")
+            if vn is None or vn.value not in voltages:
+                errs.append(f"{at(p)}: cell {cname} pg_pin {n}: voltage_name "
+                            f"{vn.value if vn else '(none)'} is not in a voltage_map")
+        for lp in cell.groups("leakage_power"):
+            w = lp.attr("when")
+            if w and _names(w.value) - set(pins):
+                errs.append(f"{at(w)}: cell {cname}: when names missing pin(s) {sorted(_names(w.value) - set(pins))}")
+        for n, p in pins.items():
+            if p.attr("direction") is None:
+                errs.append(f"{at(p)}: cell {cname} pin {n} has no direction")
+            f = p.attr("function")
+            if f is not None:
+                missing = _names(f.value) - set(pins)
+                if missing:
+                    errs.append(f"{at(f)}: cell {cname} pin {n}: function \"{f.value}\" names missing "
+                                f"pin(s) {sorted(missing)}")
+            for a in ("related_power_pin", "related_ground_pin"):
+                r = p.attr(a)
+                if r is not None and r.value not in pg:
+                    errs.append(f"{at(r)}: cell {cname} pin {n}: {a} {r.value} is not a pg_pin of the cell")
+            for g in p.groups("timing") + p.groups("internal_power"):
+                rp = g.attr("related_pin")
+                if rp is None or rp.value not in inputs:
+                    errs.append(f"{at(g)}: cell {cname} pin {n}: related_pin "
+                                f"{rp.value if rp else '(none)'} is not an input pin")
+                for tab in g.children:
+                    if tab.kind != "group" or tab.name not in TABLES:
+                        continue
+                    tmpl = tab.args[0] if tab.args else None
+                    if tmpl not in templates:
+                        errs.append(f"{at(tab)}: {tab.name} uses undeclared template {tmpl}")
+                        continue
+                    dims = list(templates[tmpl])
+                    for k, key in enumerate(("index_1", "index_2")):
+                        ia = tab.attr(key)
+                        if ia is not None and k < len(dims):
+                            dims[k] = len(_numbers(" ".join(ia.args), at(ia), errs))
+                    va = tab.attr("values")
+                    rows = [_numbers(r, at(tab), errs) for r in (va.args if va else [])]
+                    want_rows = dims[0] if len(dims) == 2 else 1
+                    want_cols = dims[-1] if dims else 0
+                    if len(rows) != want_rows or any(len(r) != want_cols for r in rows):
+                        errs.append(f"{at(tab)}: cell {cname} pin {n} {tab.name}: values are "
+                                    f"{len(rows)} x {sorted({len(r) for r in rows})}, template {tmpl} "
+                                    f"and indices give {want_rows} x {want_cols}")
+    return errs
+
+
+def main(argv=None) -> int:
+    files = list(sys.argv[1:] if argv is None else argv)
+    bad = 0
+    for f in files:
+        errs = lint(Path(f))
+        for e in errs:
+            print(e)
+        bad += len(errs)
+        print(f"[lint] {f}: {'clean' if not errs else f'{len(errs)} problem(s)'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

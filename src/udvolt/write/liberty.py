@@ -1,0 +1,160 @@
+"""Liberty (NLDM) text from characterised cells (udvolt.characterise.liberty).
+
+Units: ns, V, pF, mA, kohm, nW; internal energy in pJ (pF x V^2).  Every
+table uses the 7 x 7 templates below and carries its own indices.
+"""
+from __future__ import annotations
+
+from udvolt.corners import Corner
+
+DELAY_TEMPLATE = "udvolt_delay_7x7"
+POWER_TEMPLATE = "udvolt_power_7x7"
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+MAX_TRANSITION_NS = 1.5
+
+
+def num(v: float) -> str:
+    s = f"{v:.5g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _list(vals) -> str:
+    return '"' + ", ".join(num(v) for v in vals) + '"'
+
+
+def _table(kind: str, template: str, slews, loads, grid, ind: str) -> list[str]:
+    rows = [_list(r) for r in grid]
+    out = [f"{ind}{kind} ({template}) {{",
+           f"{ind}  index_1 ({_list(slews)});",
+           f"{ind}  index_2 ({_list(loads)});"]
+    out.append(f"{ind}  values ({rows[0]}" + ("" if len(rows) == 1 else ", \\"))
+    for k, r in enumerate(rows[1:], 1):
+        out.append(f"{ind}    {r}" + (");" if k == len(rows) - 1 else ", \\"))
+    if len(rows) == 1:
+        out[-1] += ");"
+    out.append(f"{ind}}}")
+    return out
+
+
+def header(lib: str, c: Corner, vddl: float, slews, loads) -> list[str]:
+    return [
+        f"library ({lib}) {{",
+        "  technology (cmos);",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        "  capacitive_load_unit (1, pf);",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  default_max_transition : " + num(MAX_TRANSITION_NS) + ";",
+        "  nom_process : 1;",
+        f"  nom_temperature : {num(c.temp_c)};",
+        f"  nom_voltage : {num(c.vddh)};",
+        f"  operating_conditions ({c.liberty}) {{",
+        "    process : 1;",
+        f"    temperature : {num(c.temp_c)};",
+        f"    voltage : {num(c.vddh)};",
+        "  }",
+        f"  default_operating_conditions : {c.liberty};",
+        f"  voltage_map (VDDH, {num(c.vddh)});",
+        f"  voltage_map (VDDL, {num(vddl)});",
+        "  voltage_map (VSS, 0);",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_list(slews)});",
+        f"    index_2 ({_list(loads)});",
+        "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_list(slews)});",
+        f"    index_2 ({_list(loads)});",
+        "  }",
+    ]
+
+
+def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float = 1.8) -> list[str]:
+    """One cell group.  ``kind``: logic, tie, tap, fill, isolation, shifter."""
+    i2 = "    "
+    out = [f"  cell ({ch.name}) {{", f"{i2}area : {num(area)};"]
+    if kind in ("tap", "fill"):
+        out += [f"{i2}dont_touch : true;", f"{i2}dont_use : true;", f"{i2}is_physical_only : true;"]
+    if ch.leakage:
+        out.append(f"{i2}cell_leakage_power : {num(sum(v for _, v in ch.leakage) / len(ch.leakage))};")
+        for w, v in ch.leakage:
+            if w:
+                out += [f"{i2}leakage_power () {{", f'{i2}  when : "{w}";', f"{i2}  value : {num(v)};",
+                        f"{i2}}}"]
+    if kind == "isolation":
+        out.append(f"{i2}is_isolation_cell : true;")
+    if kind == "shifter":
+        out += [f"{i2}is_level_shifter : true;", f"{i2}level_shifter_type : LH;",
+                f"{i2}input_voltage_range ({num(vddl)}, {num(vddl)});",
+                f"{i2}output_voltage_range ({num(vddh)}, {num(vddh)});"]
+    for p in ch.ports:
+        if p == "VSS":
+            out += [f"{i2}pg_pin (VSS) {{", f"{i2}  voltage_name : VSS;", f"{i2}  pg_type : primary_ground;",
+                    f"{i2}}}"]
+        elif p in ("VDDH", "VDDL"):
+            out += [f"{i2}pg_pin ({p}) {{", f"{i2}  voltage_name : {p};", f"{i2}  pg_type : primary_power;"]
+            if kind == "shifter" and p == "VDDH":
+                out.append(f"{i2}  std_cell_main_rail : true;")
+            out.append(f"{i2}}}")
+    shifter_in = kind == "shifter"
+    for x in ch.inputs:
+        rc, fc = ch.caps[x]
+        rel = "VDDL" if shifter_in else "VDDH"
+        out += [f"{i2}pin ({x}) {{", f"{i2}  direction : input;",
+                f"{i2}  capacitance : {num((rc + fc) / 2)};",
+                f"{i2}  rise_capacitance : {num(rc)};", f"{i2}  fall_capacitance : {num(fc)};",
+                f"{i2}  max_transition : {num(MAX_TRANSITION_NS)};",
+                f"{i2}  related_power_pin : {rel};", f"{i2}  related_ground_pin : VSS;"]
+        if kind == "isolation":
+            out.append(f"{i2}  isolation_cell_{'enable' if x == 'SLEEP' else 'data'}_pin : true;")
+        if shifter_in:
+            out += [f"{i2}  level_shifter_data_pin : true;", f"{i2}  input_signal_level : VDDL;"]
+        out.append(f"{i2}}}")
+    for o in ch.outputs:
+        out += [f"{i2}pin ({o}) {{", f"{i2}  direction : output;", f'{i2}  function : "{ch.function[o]}";',
+                f"{i2}  related_power_pin : VDDH;", f"{i2}  related_ground_pin : VSS;"]
+        if ch.loads and ch.inputs:
+            out.append(f"{i2}  max_capacitance : {num(ch.loads[-1])};")
+        for a in ch.arcs:
+            if a.output != o:
+                continue
+            out += [f"{i2}  timing () {{", f'{i2}    related_pin : "{a.input}";',
+                    f"{i2}    timing_sense : {a.sense};", f"{i2}    timing_type : combinational;"]
+            for t in TIMING_TABLES:
+                out += _table(t, DELAY_TEMPLATE, ch.slews, ch.loads, a.tables[t], i2 + "    ")
+            out.append(f"{i2}  }}")
+            out += [f"{i2}  internal_power () {{", f'{i2}    related_pin : "{a.input}";',
+                    f"{i2}    related_pg_pin : VDDH;"]
+            for t in POWER_TABLES:
+                out += _table(t, POWER_TEMPLATE, ch.slews, ch.loads, a.tables[t], i2 + "    ")
+            out.append(f"{i2}  }}")
+        out.append(f"{i2}}}")
+    out.append("  }")
+    return out
+
+
+def library(lib: str, c: Corner, vddl: float, cells: list[tuple], slews, loads) -> str:
+    """``cells``: (CellChar, area, kind) in library order."""
+    out = [f"/* {lib}: written by udvolt (make lib) from ngspice runs on the Magic-extracted "
+           f"netlists, {c.label} VDDH {num(c.vddh)} V, VDDL {num(vddl)} V */"]
+    out += header(lib, c, vddl, slews, loads)
+    for ch, area, kind in cells:
+        out += cell(ch, area, kind, vddl=vddl, vddh=c.vddh)
+    out.append("}")
+    return "\n".join(out) + "\n"

@@ -1,0 +1,197 @@
+"""Liberty: the committed lib/*.lib pass our lint and OpenSTA, hold every cell with
+the attributes issue 8 lists, equal what `make lib` regenerates, and the checks
+catch a halved delay (re-simulation) and a function naming a missing pin (lint,
+before OpenSTA)."""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from udvolt.characterise import liberty as L
+from udvolt.characterise.verilog_truth import model_function
+from udvolt.corners import LIBERTY, ROW_SIM, corner
+from udvolt.flow import LIB_DIR, RESULTS, WORK
+from udvolt.library import CELLS, ROOT, spec
+from udvolt.verify.liberty_lint import lint, parse
+from udvolt.verify.sta import check
+
+LIBS = {cn: LIB_DIR / f"{L.lib_name(corner(cn))}.lib" for cn in LIBERTY}
+CHARACTERISED = [c for c in CELLS if not c.shifter and c.vddl is None]
+
+
+def _lib(cn):
+    p = LIBS[cn]
+    assert p.exists(), f"{p} missing: run make lib"
+    return p
+
+
+@pytest.mark.parametrize("cn", LIBERTY)
+def test_lint_clean(cn):
+    assert lint(_lib(cn)) == []
+
+
+@pytest.mark.parametrize("cn", LIBERTY)
+def test_opensta_reads_links_and_times(cn, tmp_path):
+    r = check(_lib(cn), tmp_path)
+    assert r.ok, (r.lint, r.problems, r.returncode, r.log.read_text()[-2000:])
+    assert r.cells == len(CHARACTERISED)
+    assert r.arrival_ns and r.arrival_ns > 0
+
+
+@pytest.mark.parametrize("cn", LIBERTY)
+def test_every_cell_and_attribute(cn):
+    c = corner(cn)
+    lib = parse(_lib(cn).read_text())
+    vm = {v.args[0]: float(v.args[1]) for v in lib.children if v.name == "voltage_map"}
+    assert vm == {"VDDH": c.vddh, "VDDL": c.vddl, "VSS": 0.0}
+    cells = {x.args[0]: x for x in lib.groups("cell")}
+    assert set(cells) == {s.name for s in CHARACTERISED}
+    for s in CHARACTERISED:
+        x = cells[s.name]
+        assert {p.args[0] for p in x.groups("pg_pin")} == {"VDDH", "VSS"}
+        assert float(x.attr("area").value) > 0
+        pins = {p.args[0]: p for p in x.groups("pin")}
+        assert set(pins) == set(s.inputs) | set(s.outputs)
+        for p in pins.values():
+            assert p.attr("related_power_pin").value == "VDDH"
+            assert p.attr("related_ground_pin").value == "VSS"
+        if s.role in ("tap", "fill"):
+            assert x.attr("dont_touch").value == "true" and x.attr("is_physical_only").value == "true"
+            continue
+        if s.isolation:
+            assert x.attr("is_isolation_cell").value == "true"
+            assert pins["SLEEP"].attr("isolation_cell_enable_pin").value == "true"
+            assert pins["A"].attr("isolation_cell_data_pin").value == "true"
+        for i in s.inputs:
+            assert 0.0005 < float(pins[i].attr("capacitance").value) < 0.02
+        leaks = x.groups("leakage_power")
+        assert len(leaks) == (2 ** len(s.inputs) if s.inputs else 0)
+        for o in s.outputs:
+            timing = pins[o].groups("timing")
+            assert {t.attr("related_pin").value for t in timing} == set(s.inputs)
+            for t in timing:
+                names = {g.name for g in t.children if g.kind == "group"}
+                assert names == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+                for g in t.children:
+                    if g.kind == "group":
+                        vals = g.attr("values").args
+                        assert len(vals) == 7 and all(len(r.split(",")) == 7 for r in vals)
+            assert len(pins[o].groups("internal_power")) == len(s.inputs)
+
+
+def test_functions_from_models():
+    for name, want in (("udvolt_isolo_1", "(A&!SLEEP)"), ("udvolt_isohi_1", None), ("udvolt_inv_1", "(!A)")):
+        s = spec(name)
+        f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
+        got = L.liberty_function(f, list(s.inputs), s.outputs[0])
+        if want:
+            assert got == want
+        else:
+            assert set(got.replace("(", "").replace(")", "").split("|")) == {"A", "SLEEP"}
+    mux = lambda v: {"X": v["A1"] if v["S"] else v["A0"]}  # noqa: E731
+    assert L.liberty_function(mux, ["A0", "A1", "S"], "X") in ("(A1&S)|(A0&!S)", "(A0&!S)|(A1&S)")
+
+
+def test_committed_equals_regenerated():
+    """make lib (which make test runs first) rewrote lib/: nothing may differ from the commit."""
+    r = subprocess.run(["git", "diff", "--stat", "--exit-code", "--", "lib"], cwd=ROOT, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stdout
+    tracked = subprocess.run(["git", "ls-files", "lib"], cwd=ROOT, capture_output=True, text=True).stdout.split()
+    assert sorted(tracked) == sorted(f"lib/{p.name}" for p in LIBS.values())
+
+
+def test_libcheck_results():
+    """The libcheck step: OpenSTA clean and every cell's re-simulated arc within 10 % at every corner."""
+    p = RESULTS / "lib.json"
+    assert p.exists(), f"{p} missing: run make lib"
+    rec = json.loads(p.read_text())
+    assert set(rec) == set(LIBERTY)
+    for cn, r in rec.items():
+        assert r["sta_ok"] and not r["lint"] and not r["sta_problems"], (cn, r)
+        assert {x["cell"] for x in r["resim"]} == {c.name for c in CHARACTERISED if c.inputs}
+        assert all(x["ok"] and x["error"] <= L.RESIM_TOL for x in r["resim"]), r["resim"]
+
+
+# ---- damage: each check catches what it is for ------------------------------
+
+
+def _halve_first_cell_rise(text: str, cell: str, point=L.RESIM_POINT) -> str:
+    """The cell's first cell_rise table with the value at ``point`` halved."""
+    start = text.index(f"cell ({cell})")
+    t = text.index("cell_rise (", start)
+    v = text.index("values (", t)
+    end = text.index(");", v)
+    rows = re.findall(r'"([^"]*)"', text[v:end])
+    i, j = point
+    vals = rows[i].split(", ")
+    vals[j] = f"{float(vals[j]) / 2:.5g}"
+    rows[i] = ", ".join(vals)
+    old = text[v:end]
+    new = old
+    for k, r in enumerate(re.findall(r'"([^"]*)"', old)):
+        if k == i:
+            new = new.replace(f'"{r}"', f'"{rows[i]}"', 1)
+    return text[:v] + new + text[end:]
+
+
+def test_halved_delay_caught_by_resim(tmp_path):
+    cn, name = ROW_SIM[0], "udvolt_inv_1"
+    s = spec(name)
+    net = WORK / "lib" / name / "pex" / f"{name}.pex.spice"
+    assert net.exists(), f"{net} missing: run make lib"
+    funcs = {name: (model_function(s.verilog, name, list(s.inputs), list(s.outputs)), list(s.inputs),
+                    list(s.outputs))}
+    good = L.resim_check(_lib(cn), {name: net}, funcs, cn, tmp_path / "good")
+    assert good[0]["ok"], good
+    bad_lib = tmp_path / "halved.lib"
+    bad_lib.write_text(_halve_first_cell_rise(_lib(cn).read_text(), name))
+    assert lint(bad_lib) == []
+    bad = L.resim_check(bad_lib, {name: net}, funcs, cn, tmp_path / "bad")
+    assert not bad[0]["ok"]
+    assert bad[0]["lib_rise_ps"] == pytest.approx(good[0]["lib_rise_ps"] / 2, rel=1e-3)
+
+
+def test_missing_pin_function_caught_by_lint_before_opensta(tmp_path):
+    text = _lib(ROW_SIM[0]).read_text()
+    bad = tmp_path / "missing_pin.lib"
+    bad.write_text(text.replace('function : "(A&!SLEEP)"', 'function : "(A&!SLEPE)"', 1))
+    assert bad.read_text() != text
+    errs = lint(bad)
+    assert len(errs) == 1 and "SLEPE" in errs[0] and "udvolt_isolo_1" in errs[0]
+    assert re.match(rf"{re.escape(str(bad))}:\d+: ", errs[0])
+    r = check(bad, tmp_path / "sta")
+    assert not r.ok and r.lint == errs and r.returncode == -1   # OpenSTA never ran
+    assert not (tmp_path / "sta" / "sta.tcl").exists()
+
+
+def test_misspelled_attribute_caught_by_lint(tmp_path):
+    bad = tmp_path / "typo.lib"
+    bad.write_text(_lib(ROW_SIM[0]).read_text().replace("timing_sense", "timing_sence", 1))
+    errs = lint(bad)
+    assert len(errs) == 1 and "timing_sence" in errs[0]
+
+
+def test_table_size_checked_against_template(tmp_path):
+    text = _lib(ROW_SIM[0]).read_text()
+    v = text.index("values (", text.index("cell_fall ("))
+    cut = text.index(", ", v)       # drop the first value of the first row
+    bad = tmp_path / "short.lib"
+    bad.write_text(text[:v] + 'values ("' + text[cut + 2:])
+    errs = lint(bad)
+    assert len(errs) == 1 and "cell_fall" in errs[0] and "7 x 7" in errs[0]
+
+
+def test_cache_skips_unchanged(tmp_path):
+    """A second characterisation of an unchanged netlist and bench reads the cache."""
+    name = "udvolt_inv_1"
+    s = spec(name)
+    net = WORK / "lib" / name / "pex" / f"{name}.pex.spice"
+    f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
+    a = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c")
+    b = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c")
+    assert not a.cached and b.cached
+    assert a.arcs[0].tables == b.arcs[0].tables
+    assert not (tmp_path / "b" / ROW_SIM[0] / "run.log").exists()
