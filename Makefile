@@ -28,13 +28,16 @@ lvs: cells
 	$(RUN) lvs
 sim: cells
 	$(RUN) sim
-# level shifters: 0.4 V acceptance, delay, energy, leakage, min VDDL, beside the kit's
+# level shifters at the seven corners of udvolt.corners: 0.4 V acceptance with the held step
+# (settling, standby), delay, energy, 16 fF too, min VDDL, VDDL curves, beside the kit's
 shifter: cells
 	$(RUN) shifter
-# the 0.4 V acceptance alone (tt/27 C, sf/-25 C, extracted), for make test
+# the 0.4 V acceptance alone (required corners tt/27, sf/-25, fs/-25, sf/125; extracted;
+# converts and settles within the half period), for make test
 shifter-accept: cells
 	$(RUN) shifter-accept
-# shifter sizing on the schematic (minutes); writes reports/level_shifter_sizing.md
+# corner-aware shifter sizing search on the schematic (tens of minutes); writes
+# reports/level_shifter_sizing.md
 sweep: venv
 	$(RUN) sweep
 # Liberty (NLDM) for every row cell at corners.LIBERTY from ngspice on the extracted netlists

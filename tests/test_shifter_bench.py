@@ -1,53 +1,99 @@
-"""Tests of udvolt.characterise.shifter: the level-shifter bench (ngspice 45 +
-sky130A at $PDK_ROOT).  Slow: each bench is one 15.5 us transient (~10 s)."""
+"""Tests of udvolt.characterise.shifter: the level-shifter bench (ngspice +
+sky130A at $PDK_ROOT; missing tools fail, they do not skip).  Each bench is
+one transient: ~5 s without the held step, ~8 s with it."""
+import math
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from udvolt import corners
 from udvolt.characterise import shifter as S
-from udvolt.characterise import sim
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "udvolt_lsdcvs_1.cdl"
+CASES = ROOT / "tests" / "cases"
 VDDL = 0.4
-# 20 x C_in of udvolt_inv_1 (extracted, tt 27 C: 2.69 fF, see the report of
-# inverter_input_cap); fixed here so the tests need no GDS/Magic.
-LOAD_F = 20 * 2.69e-15
+LOAD_F = S.LOADS_F[0]
 
-needs_sim = pytest.mark.skipif(
-    shutil.which("ngspice") is None or not sim.model_lib().exists(),
-    reason="ngspice or sky130A models not available",
-)
+
+def test_tools_are_there():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert corners.model_lib().exists(), f"no kit models at {corners.model_lib()}"
 
 
 # ---- no simulation ------------------------------------------------------
 
 
-def test_corners():
-    assert S.corner_spec("tt") == ("tt", 27.0)
-    assert S.corner_spec("sf") == ("sf", -25.0)
-    assert S.corner_spec("ss@100") == ("ss", 100.0)
+def test_bench_corners_come_from_the_table():
+    assert not hasattr(S, "SHIFTER_CORNERS") and not hasattr(S, "corner_spec")
+    assert S.SHIFTER_REQUIRED == corners.SHIFTER_REQUIRED
     with pytest.raises(KeyError):
-        S.corner_spec("xx")
+        S.shifter_bench(CELL, "udvolt_lsdcvs_1", "xx", VDDL, LOAD_F, CASES / "never")
 
 
 def test_sized_cdl_rewrites_devices():
-    s = S.Sizing(mn_w=2.0, pu_l=0.5, pu_model="pfet_01v8", boost_w=0.84, mp9_w=1.26,
-                 mn3_w=0.65, diode_model="pfet_01v8")
+    s = S.Sizing(mn_w=3.4, pu_l=0.5, pu_model="pfet_01v8", boost_w=0.84, mp9_w=1.26,
+                 mn3_w=0.65, diode_model="pfet_01v8_hvt", mni_model="nfet_01v8_lvt", mni_w=0.85,
+                 mpi_w=1.7, sw_model="pfet_01v8", sw_gate="nn")
     text = S.sized_cdl(CELL.read_text(), s, "lsv")
     assert ".subckt lsv A X VDDL VDDH VSS" in text
-    assert re.search(r"^XMN1 NH A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 \$domain", text, re.M)
+    assert re.search(r"^XMN1 NH A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3.4 L=0.15 \$domain", text, re.M)
     assert re.search(r"^XMP3 \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ", text, re.M)
-    assert re.search(r"^XMP1 \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ", text, re.M)
-    assert re.search(r"^XMP6 \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8_hvt W=0.84 ", text, re.M)
-    assert re.search(r"^XMP9 \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8 W=1.26 ", text, re.M)
-    assert "XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15" in text  # untouched
-    with pytest.raises(ValueError):
-        S.sized_cdl(CELL.read_text(), S.Sizing(pu_l=0.2), "x")
+    assert re.search(r"^XMP1 NH NH NHH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ", text, re.M)
+    assert re.search(r"^XMP6 BL NLL VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 ", text, re.M)
+    assert re.search(r"^XMP8 BR NHH VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 ", text, re.M)
+    assert re.search(r"^XMNI AN A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.85 L=0.15", text, re.M)
+    assert re.search(r"^XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.7 L=0.15", text, re.M)
+    with pytest.raises(ValueError):  # not whole 0.85 um fingers
+        S.sized_cdl(CELL.read_text(), S.Sizing(mn_w=3.0), "x")
+    with pytest.raises(ValueError):  # lvt pull-ups are not allowed
+        S.sized_cdl(CELL.read_text(), S.Sizing(pu_model="pfet_01v8_lvt"), "x")
     with pytest.raises(ValueError):
         S.sized_cdl(CELL.read_text(), S.Sizing(mn_w=1.003), "x")
+
+
+def _hold_file(path: Path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("time v(x) i(vvddh) i(vvddl)\n" + "\n".join(" ".join(f"{v:.9g}" for v in r)
+                                                              for r in rows) + "\n")
+    return path
+
+
+def test_settling_reads_the_last_excursion(tmp_path):
+    """X reaches its rail at 1 us, the VDDH current falls below 2x its final
+    10 pA at 3 us: settled at 3 us; X alone at 1 us."""
+    rows = []
+    for k in range(0, 501):
+        t = k * 0.1e-6
+        x = 1.8 if t >= 1e-6 else 0.5
+        i = -(10e-12 + (1e-9 if t < 3e-6 else 0.0))
+        rows.append((t, x, i, -1e-13))
+    st, fh, fl, sx = S._settling(_hold_file(tmp_path / "h.txt", rows), 0.0, 50e-6, 1.8)
+    assert abs(st - 3.0e-6) < 0.11e-6 and abs(sx - 1.0e-6) < 0.11e-6
+    assert abs(fh - 10e-12) < 1e-15 and abs(fl - 1e-13) < 1e-16
+    # never settles: the current is still high at the end
+    rows = [(t, x, -1e-9 if t > 49.5e-6 else i, il) for t, x, i, il in rows]
+    st, *_ = S._settling(_hold_file(tmp_path / "h2.txt", rows), 0.0, 50e-6, 1.8)
+    assert math.isinf(st)
+
+
+# ---- simulation ---------------------------------------------------------
+
+
+def test_schematic_bench_with_the_hold(tmp_path):
+    r = S.shifter_bench(CELL, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path)
+    print(r.summary())
+    assert r.corner == "tt" and r.hold
+    assert r.converts, r.summary()
+    assert 0 < r.rise_ps < S.HALF_S * 1e12 and 0 < r.fall_ps < S.HALF_S * 1e12
+    assert r.energy_fj > 0.5 * LOAD_F * S.VDDH ** 2 * 1e15  # at least the load's own
+    assert 0 < r.settle_x_rise_s <= r.settle_rise_s and 0 < r.settle_x_fall_s <= r.settle_fall_s
+    assert r.standby_high_w > 0 and r.standby_low_w > 0
+    assert r.ok == (r.settle_s < S.SETTLE_MAX_S)
+    assert (r.workdir / "deck.cir").exists() and (r.workdir / "hold.txt").exists()
+    assert "method=gear" in (r.workdir / "deck.cir").read_text()
 
 
 def cut_mp1(text: str) -> str:
@@ -59,29 +105,13 @@ def cut_mp1(text: str) -> str:
     return out.replace("\n.ends", "\nRCUT G1 NH 1e12\n.ends")
 
 
-# ---- simulation ---------------------------------------------------------
-
-
-@needs_sim
-@pytest.mark.parametrize("corner", ["tt", "sf"])
-def test_schematic_converts(tmp_path, corner):
-    r = S.shifter_bench(CELL, "udvolt_lsdcvs_1", corner, VDDL, LOAD_F, tmp_path)
-    print(r.summary())
-    assert r.converts, r.summary()
-    assert r.v_high > 0.95 * S.VDDH and r.v_low < 0.05 * S.VDDH
-    assert 0 < r.rise_ps < S.HALF_S * 1e12 and 0 < r.fall_ps < S.HALF_S * 1e12
-    assert r.energy_fj > 0 and r.leak_high_w > 0 and r.leak_low_w > 0
-    assert (r.workdir / "deck.cir").exists() and (r.workdir / "run.log").exists()
-
-
-@needs_sim
 def test_mp1_open_is_detected(tmp_path):
     cut = tmp_path / "cut" / "udvolt_lsdcvs_1_cut.cdl"
     cut.parent.mkdir()
     cut.write_text(cut_mp1(CELL.read_text()))
     assert "RCUT G1 NH" in cut.read_text()
-    good = S.shifter_bench(CELL, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path / "good")
-    bad = S.shifter_bench(cut, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path / "bad")
+    good = S.shifter_bench(CELL, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path / "good", hold=False)
+    bad = S.shifter_bench(cut, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path / "bad", hold=False)
     print("good", good.summary())
     print("bad", bad.summary())
     assert good.converts
@@ -89,36 +119,36 @@ def test_mp1_open_is_detected(tmp_path):
         not bad.converts
         or abs(bad.delay_ps / good.delay_ps - 1) > 0.2
         or abs(bad.energy_fj / good.energy_fj - 1) > 0.2
-        or abs(bad.leak_nw / good.leak_nw - 1) > 0.5
     )
     assert changed, (good.summary(), bad.summary())
 
 
-@needs_sim
+def test_ideal_input_variant_replaces_the_inverter(tmp_path):
+    src = tmp_path / "c.cdl"
+    src.write_text(S.sized_cdl(CELL.read_text(), S.Sizing(ideal_input=True), "lsi"))
+    text = S.folded_netlist(src, "lsi", tmp_path / "f.spice", ideal_input=True).read_text()
+    assert "EAN AN VSS VDDL A 1" in text
+    assert not re.search(r"^XMPI|^XMNI", text, re.M | re.I)
+
+
 def test_kit_lsbuf_tap_1(tmp_path):
-    r = S.shifter_bench(None, "lpflow_lsbuf_lh_isowell_tap_1", "tt", KIT_VDDL, LOAD_F, tmp_path,
-                        kit=True)
+    r = S.shifter_bench(None, "lpflow_lsbuf_lh_isowell_tap_1", "tt", 1.2, LOAD_F, tmp_path,
+                        kit=True, hold=False)
     print(r.summary())
     assert r.cell == "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
     assert r.converts
     assert 10 < r.rise_ps < 5000 and 10 < r.fall_ps < 5000
     assert 1 < r.energy_fj < 1000
-    assert 0 < r.leak_nw < 1000
 
 
-KIT_VDDL = 1.2
-
-
-@needs_sim
-@pytest.mark.parametrize("corner", ["tt", "sf"])
-def test_folded_as_drawn_converts(tmp_path, corner):
+def test_folded_as_drawn_converts(tmp_path):
     """The kit's models are binned by finger width: the schematic with every
-    device split into the fingers the layout draws (the generator's own
-    netlist, build/cells/*.gen.spice) must convert too."""
-    gen = CELL.parents[1] / "build" / "cells" / "udvolt_lsdcvs_1.gen.spice"
-    assert gen.exists(), "run make"
-    assert gen.read_text().count("XXMN1_f") == 6
-    r = S.shifter_bench(gen, "udvolt_lsdcvs_1", corner, VDDL, LOAD_F, tmp_path)
+    device split into the fingers the layout draws must convert too."""
+    net = S.folded_netlist(CELL, "udvolt_lsdcvs_1", tmp_path / "f.spice")
+    mn1 = [d for d in net.read_text().splitlines() if d.startswith("XMN1_f")]
+    assert len(mn1) == math.ceil(S.CHOSEN_SIZING[1].mn_w / S.NFIN_W - 1e-9)
+    assert all(float(re.search(r"W=(\S+)", d).group(1)) <= S.NFIN_W + 1e-9 for d in mn1)
+    r = S.shifter_bench(net, "udvolt_lsdcvs_1", "tt", VDDL, LOAD_F, tmp_path, hold=False)
     print(r.summary())
     assert r.converts, r.summary()
 
@@ -130,6 +160,6 @@ def test_cells_carry_the_sweeps_choice(tmp_path, d):
     src = ROOT / "cells" / f"udvolt_lsdcvs_{d}.cdl"
     want = tmp_path / "want.cdl"
     want.write_text(S.sized_cdl(src.read_text(), S.CHOSEN_SIZING[d], f"udvolt_lsdcvs_{d}"))
-    a = {x.name: (x.model, x.w, x.l) for x in read_cdl(src)[f"udvolt_lsdcvs_{d}"].devices}
-    b = {x.name: (x.model, x.w, x.l) for x in read_cdl(want)[f"udvolt_lsdcvs_{d}"].devices}
+    a = {x.name: (x.model, x.w, x.l, x.gate) for x in read_cdl(src)[f"udvolt_lsdcvs_{d}"].devices}
+    b = {x.name: (x.model, x.w, x.l, x.gate) for x in read_cdl(want)[f"udvolt_lsdcvs_{d}"].devices}
     assert a == b

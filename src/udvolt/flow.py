@@ -330,48 +330,31 @@ def run_kit():
 
 
 # ---------------------------------------------------------------- shifter
-SHIFTER_CORNERS = ("tt", "sf")   # tt at 27 C, sf at -25 C (the paper's weak-nfet corner)
 VDDL_NOMINAL = 0.4
 SHIFTER_STEP_PS = 20   # max time step around the input edges (ps); stated in the report
-VDDL_GRID_ALL = [round(0.10 + 0.10 * k, 2) for k in range(18)]   # 0.1 .. 1.8 V
-VDDL_SCAN_TOP = {False: 0.8, True: 1.8}   # ours from 0.8 V; the kit's cells up to VDDH
-
-
-def _scan_min_vddl(bench, hi_limit=0.8):
-    """Lowest VDDL at which the cell converts: 100 mV steps from hi_limit down
-    while it converts (the first failure below a success ends the scan), then
-    10 mV steps below the last good point. Returns (min or None, the coarse
-    results by VDDL)."""
-    coarse = {}
-    lowest = None
-    for v in sorted((v for v in VDDL_GRID_ALL if v <= hi_limit + 1e-9), reverse=True):
-        coarse[v] = bench(v)
-        if coarse[v].converts:
-            lowest = v
-        elif lowest is not None:
-            break
-    if lowest is None:
-        return None, coarse
-    fine = lowest
-    for k in range(1, 10):
-        v = round(lowest - 0.01 * k, 2)
-        if v <= 0 or not bench(v).converts:
-            break
-        fine = v
-    return fine, coarse
+VDDL_CURVE = [round(0.20 + 0.10 * k, 2) for k in range(7)]   # 0.2 .. 0.8 V: the plots
+VDDL_SCAN_TOP = {False: 0.8, True: 1.8}   # min-VDDL bisection: ours up to 0.8 V, the kit's to VDDH
+VDDL_SCAN_LO = 0.05
+VDDL_SCAN_RES = 0.01
 
 
 def run_shifter_accept(names=()):
-    """The acceptance bench alone (what make test needs): each shifter's extracted
-    netlist at VDDL 0.4 V, tt/27 C and sf/-25 C, into 20 x C_in."""
+    """The acceptance alone (what make test needs): each shifter's extracted
+    netlist at VDDL 0.4 V into 20 x C_in at the required corners
+    (udvolt.corners.SHIFTER_REQUIRED), with the held step; fails unless every
+    drive converts and settles within the half period at every one."""
     return run_shifter(names, full=False)
 
 
 def run_shifter(names=(), full=True):
     """Acceptance and measurements of the level shifters on their Magic-extracted
     netlists (with parasitic C), beside the kit's lpflow_lsbuf_lh_isowell_tap cells.
-    full=False: the 0.4 V acceptance of our cells only (no scan, no kit)."""
+    full=True: every corner of SHIFTER_ALL, the 16 fF load too, the min-VDDL
+    bisection (10 mV) and, for X1 and the kit's tap_1, the VDDL curves.
+    full=False: the required corners and our cells only."""
     from .characterise import shifter as sh
+    from .characterise.sim import kit_area
+    from .corners import SHIFTER_ALL, SHIFTER_REQUIRED
     from .verify.pex import extract_pex
 
     cells = [c for c in _select(names) if c.shifter]
@@ -388,77 +371,73 @@ def run_shifter(names=(), full=True):
         targets.append((c.name, net, c.name, False, cells_area(c.name)))
     for d in ((1, 2, 4) if full else ()):
         kname = f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}"
-        from .characterise.sim import kit_area
         targets.append((kname, None, f"lpflow_lsbuf_lh_isowell_tap_{d}", True,
                         kit_area(f"lpflow_lsbuf_lh_isowell_tap_{d}")))
+    corners = SHIFTER_ALL if full else SHIFTER_REQUIRED
+    small = sh.LOADS_F[1]
     rows = []
+
+    def bench(net, sub, kit, corner, v, cl, hold=True):
+        return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
+                                fine_ps=SHIFTER_STEP_PS)
 
     def one(args):
         label, net, sub, kit, area, corner = args
         t0 = time.time()
-
-        done = {}
-
-        def bench(v):
-            if v not in done:
-                done[v] = sh.shifter_bench(net, sub, corner, v, load, wd / "bench", kit=kit,
-                                           fine_ps=SHIFTER_STEP_PS)
-            return done[v]
-
-        nominal = bench(VDDL_NOMINAL)
-        mv, coarse = _scan_min_vddl(bench, hi_limit=VDDL_SCAN_TOP[kit]) if full else (None, {})
-        at_min = bench(mv) if mv is not None else None
+        nominal = bench(net, sub, kit, corner, VDDL_NOMINAL, load)
         row = {"cell": label, "corner": corner, "kit": kit, "area_um2": round(area, 2),
-               "vddl": VDDL_NOMINAL, **_shifter_fields(nominal), "min_vddl": mv,
-               "at_min": _shifter_fields(at_min) if at_min else None,
-               "curve": {str(v): _shifter_fields(r) for v, r in sorted(coarse.items())}}
+               "required": corner in SHIFTER_REQUIRED, "vddl": VDDL_NOMINAL,
+               "load_f": load, **_shifter_fields(nominal)}
+        if full:
+            row["load16"] = _shifter_fields(bench(net, sub, kit, corner, VDDL_NOMINAL, small))
+            row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
+                                                  lo=VDDL_SCAN_LO, hi=VDDL_SCAN_TOP[kit],
+                                                  resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS))
+            curve = label.endswith("_1")
+            row["curve"] = {str(v): _shifter_fields(bench(net, sub, kit, corner, v, load))
+                            for v in (VDDL_CURVE if curve else ())}
         rows.append(row)
-        say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, "
-            f"rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
-            f"{nominal.energy_fj:.0f} fJ" + (f", min VDDL {mv}" if full else "") + f" ({time.time() - t0:.0f} s)")
+        say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, settles "
+            f"{_us(nominal.settle_s)}, rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
+            f"{nominal.energy_fj:.0f} fJ, standby {nominal.standby_nw:.3g} nW"
+            + (f", min VDDL {row['min_vddl']}" if full else "") + f" ({time.time() - t0:.0f} s)")
 
-    _parallel(one, [t + (corner,) for t in targets for corner in SHIFTER_CORNERS])
-    rows.sort(key=lambda r: (r["kit"], r["cell"], r["corner"]))
+    _parallel(one, [t + (corner,) for t in targets for corner in corners])
+    rows.sort(key=lambda r: (r["kit"], r["cell"], SHIFTER_ALL.index(r["corner"])))
     if not names:
         save("shifter" if full else "shifter_accept",
-             {"cin_f": cin, "load_f": load, "rows": rows, "step_ps": SHIFTER_STEP_PS})
+             {"cin_f": cin, "load_f": load, "load16_f": small, "rows": rows,
+              "step_ps": SHIFTER_STEP_PS, "required": list(SHIFTER_REQUIRED),
+              "settle_max_s": sh.SETTLE_MAX_S})
+    bad = [f"{r['cell']} {r['corner']}" for r in rows if not r["kit"] and r["required"] and not r["ok"]]
+    if bad:
+        raise SystemExit(f"shifter acceptance: {len(bad)} required drive/corner points do not convert "
+                         f"0.4 V and settle within {sh.SETTLE_MAX_S * 1e6:g} us: {', '.join(bad)}")
     return rows
 
 
+def _finite(v):
+    return None if v is None or v == float("inf") else v
+
+
 def run_sweep(names=()):
-    """Size the shifter on its schematic (ngspice sweep) and write the table and
+    """Corner-aware sizing and topology search on the schematic (devices folded
+    as drawn), every candidate at every required corner; writes the table and
     the choice to reports/level_shifter_sizing.md (read by the shifter report)."""
-    from dataclasses import asdict
     from .characterise import shifter as sh
+    from .corners import SHIFTER_REQUIRED
     r = sh.sweep_sizes(WORK / "sweep", jobs=jobs())
-    hdr = ["label", "tt_converts", "tt_delay_ps", "tt_energy_fj", "tt_leak_nw",
-           "sf_converts", "sf_delay_ps", "sf_energy_fj", "sf_leak_nw", "sf_min_vddl"]
-
-    def table(rows, first=()):
-        out = ["| " + " | ".join(list(first) + hdr) + " |", "|" + "---|" * (len(hdr) + len(first))]
-        for row in rows:
-            pre = [f"X{row['drive']}"] if first else []
-            out.append("| " + " | ".join(pre + [_cell(row.get(h)) for h in hdr]) + " |")
-        return out
-
-    lines = [f"Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`), on the "
-             f"hand-written schematic, VDDL 0.4 V, load {r['load_f'] * 1e15:.2f} fF, tt at 27 C and sf at "
-             "-25 C. Labels: mn<W of MN1/MN2> pu<flavour><L of MP3/MP4> b<boost W> o<MP9>-<MN3> "
-             "(_dsvt: plain-Vt diodes MP1/MP2/MP5/MP7).", "", "Core, with the X1 buffer:", ""]
-    lines += table(r["table"])
-    lines += ["", "Output buffer per drive (load n x):", ""] + table(r["buffer_table"], ("drive",))
-    lines += ["", f"Choice: {r['reason']}", ""]
-    for n, sz in r["chosen"].items():
-        lines.append(f"- X{n}: " + ", ".join(f"{k}={v}" for k, v in asdict(sz).items()))
+    probes = sh.probe_input_stage(WORK / "sweep" / "probe", sh.Sizing(**r["best"]["sizing"]))
+    save("sweep", {**{k: v for k, v in r.items() if k != "chosen"},
+                   "chosen": {n: sh.asdict(s) for n, s in r["chosen"].items()}, "probe": probes})
+    from .report import sweep_report
     (ROOT / "reports").mkdir(exist_ok=True)
-    (ROOT / "reports" / "level_shifter_sizing.md").write_text("\n".join(lines) + "\n")
+    (ROOT / "reports" / "level_shifter_sizing.md").write_text(sweep_report(load("sweep"), SHIFTER_REQUIRED))
     say("[sweep] reports/level_shifter_sizing.md")
 
 
-def _cell(v):
-    if isinstance(v, float):
-        return f"{v:.3g}"
-    return "-" if v is None else str(v)
+def _us(s):
+    return "-" if s is None else ("never" if s == float("inf") else f"{s * 1e6:.2f} us")
 
 
 def _ns(ps):
@@ -466,10 +445,11 @@ def _ns(ps):
 
 
 def _shifter_fields(r):
-    return {"converts": r.converts, "rise_ps": r.rise_ps, "fall_ps": r.fall_ps,
-            "v_high": r.v_high, "v_low": r.v_low, "energy_fj": r.energy_fj,
-            "energy_vddh_fj": r.energy_vddh_fj, "energy_vddl_fj": r.energy_vddl_fj,
-            "leak_high_w": r.leak_high_w, "leak_low_w": r.leak_low_w}
+    keep = ("converts", "ok", "settles", "rise_ps", "fall_ps", "delay_ps", "v_high", "v_low",
+            "energy_fj", "energy_vddh_fj", "energy_vddl_fj", "settle_rise_s", "settle_fall_s",
+            "settle_s", "standby_high_w", "standby_low_w", "standby_nw", "vddl", "load_f")
+    d = r.summary()   # settling times may be inf (never settled): JSON Infinity
+    return {k: d[k] for k in keep}
 
 
 def cells_area(name):

@@ -80,83 +80,109 @@ def _f(v, fmt="{:.3g}", none="-"):
     return none if v is None else fmt.format(v)
 
 
+SHIFTER_COLS = ["cell", "corner", "required", "area_um2", "vddl", "load_f", "converts", "settle_rise_s",
+                "settle_fall_s", "ok", "rise_ps", "fall_ps", "delay_ps", "v_high", "v_low", "energy_fj",
+                "energy_vddh_fj", "energy_vddl_fj", "standby_high_w", "standby_low_w", "min_vddl"]
+
+
 def shifter_csv(shifter) -> str:
-    cols = ["cell", "corner", "area_um2", "vddl", "converts", "rise_ps", "fall_ps", "v_high", "v_low",
-            "energy_fj", "energy_vddh_fj", "energy_vddl_fj", "leak_high_w", "leak_low_w", "min_vddl"]
-    out = [",".join(cols)]
+    out = [",".join(SHIFTER_COLS + ["load16_converts", "load16_delay_ps", "load16_energy_fj"])]
     for r in shifter["rows"]:
-        out.append(",".join("" if r.get(c) is None else str(r.get(c)) for c in cols))
+        l16 = r.get("load16") or {}
+        out.append(",".join("" if v is None else str(v) for v in
+                            [r.get(c) for c in SHIFTER_COLS]
+                            + [l16.get("converts"), l16.get("delay_ps"), l16.get("energy_fj")]))
     return "\n".join(out) + "\n"
 
 
 def shifter_plot(shifter, png):
-    """Delay and energy against VDDL, ours and the kit's, at both corners."""
+    """Standby power, delay and energy per transition against VDDL, one panel
+    row per corner, ours (X1) and the kit's tap_1 (points where the cell converts)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4.2))
+    corners = []
     for r in shifter["rows"]:
-        pts = sorted((float(v), c) for v, c in r["curve"].items() if c["converts"] and c["rise_ps"] and c["fall_ps"])
-        if not pts:
-            continue
-        label = f"{r['cell'].replace('sky130_fd_sc_hd__', 'kit ')} {r['corner']}"
-        ls = "--" if r["kit"] else "-"
-        ax1.plot([v for v, _ in pts], [(c["rise_ps"] + c["fall_ps"]) / 2e3 for _, c in pts], ls, marker="o",
-                 ms=3, label=label)
-        ax2.plot([v for v, _ in pts], [c["energy_fj"] for _, c in pts], ls, marker="o", ms=3, label=label)
-    ax1.set_yscale("log")
-    ax1.set_xlabel("VDDL (V)")
-    ax1.set_ylabel("delay, mean of rise and fall (ns)")
-    ax2.set_yscale("log")
-    ax2.set_xlabel("VDDL (V)")
-    ax2.set_ylabel("energy per transition (fJ)")
-    for ax in (ax1, ax2):
-        ax.grid(True, which="both", alpha=0.3)
-    ax2.legend(fontsize=7)
-    fig.suptitle("Level shifters on extracted netlists: VDDH 1.8 V, 100 kHz, 20 x C_in load "
-                 "(points where the cell converts)")
+        if r.get("curve") and r["corner"] not in corners:
+            corners.append(r["corner"])
+    fig, axes = plt.subplots(len(corners), 3, figsize=(13, 2.6 * len(corners)), squeeze=False)
+    for i, cn in enumerate(corners):
+        ax1, ax2, ax3 = axes[i]
+        for r in shifter["rows"]:
+            if r["corner"] != cn or not r.get("curve"):
+                continue
+            pts = sorted((float(v), c) for v, c in r["curve"].items())
+            label = r["cell"].replace("sky130_fd_sc_hd__", "kit ")
+            ls = "--" if r["kit"] else "-"
+            sb = [(v, c["standby_nw"]) for v, c in pts if c.get("standby_nw")]
+            ax1.plot([v for v, _ in sb], [p for _, p in sb], ls, marker="o", ms=3, label=label)
+            ok = [(v, c) for v, c in pts if c["converts"] and c["delay_ps"]]
+            ax2.plot([v for v, _ in ok], [c["delay_ps"] / 1e3 for _, c in ok], ls, marker="o", ms=3, label=label)
+            ax3.plot([v for v, _ in ok], [c["energy_fj"] for _, c in ok], ls, marker="o", ms=3, label=label)
+        ax1.set_ylabel(f"{_corner(cn).label}\nstandby nW (worse state)")
+        ax2.set_ylabel("delay ns (mean rise/fall)")
+        ax3.set_ylabel("energy / transition fJ")
+        for ax in (ax1, ax2, ax3):
+            ax.set_yscale("log")
+            ax.grid(True, which="both", alpha=0.3)
+            ax.set_xlabel("VDDL (V)")
+        ax3.legend(fontsize=7)
+    fig.suptitle(f"Level shifters on extracted netlists: VDDH 1.8 V, 100 kHz, {shifter['load_f'] * 1e15:.1f} fF "
+                 "(delay and energy where the cell converts)")
     fig.tight_layout()
-    fig.savefig(png, dpi=110)
+    fig.savefig(png, dpi=100)
     plt.close(fig)
+
+
+def _us(v):
+    if v is None:
+        return "-"
+    return "never" if v == float("inf") else f"{v * 1e6:.2f}"
+
+
+def _ns(ps):
+    return "-" if ps is None else f"{ps / 1e3:.1f}"
 
 
 def shifter_report(cells, shifter, sweep=None) -> str:
     load = shifter["load_f"] * 1e15
+    req = shifter.get("required", [])
+    tmax = shifter.get("settle_max_s", 5e-6) * 1e6
     out = ["# Level shifters: udvolt_lsdcvs beside the kit's lpflow_lsbuf_lh_isowell_tap", "",
-           "Written by `make shifter report` (src/udvolt/flow.py `run_shifter`, benches in "
-           "src/udvolt/characterise/shifter.py); the same rows are in level_shifter.csv, the plot in "
-           "level_shifter_vs_vddl.png.", "",
+           "Written by `make shifter report` (src/udvolt/flow.py `run_shifter`, bench "
+           "src/udvolt/characterise/shifter.py `shifter_bench`, corners src/udvolt/corners.py); the same "
+           "rows are in level_shifter.csv, the plots in level_shifter_vs_vddl.png.", "",
            "Topology: ref. 000_639164b2297a667c Sec. II.A (input inverter in VDDL, pull-downs MN1/MN2, "
            "diode limiters MP1/MP2, cross pull-ups MP3/MP4, boosts MP5..MP8, split-input buffer MP9/MN3); "
            "every device's connection and the sentence that fixes it are in cells/udvolt_lsdcvs_*.cdl.", "",
            f"Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlist where it lies "
-           f"(kit), VDDH 1.8 V, 100 kHz square input 0..VDDL with 1 ns edges, load 20 x C_in of udvolt_inv_1 "
-           f"= {load:.2f} fF (C_in = {shifter['cin_f'] * 1e15:.3f} fF, measured by charge on the extracted "
-           "inverter at tt 27 C). Corners: tt at 27 C, sf at -25 C. Delay: 50% of VDDL at A to 50% of VDDH "
-           "at X. Energy: per transition, both supplies, mean of the rising and falling half periods "
-           "(static current included). Leakage: end of each 5 us held half period. 'converts': X within 5% "
-           "of both rails within half a period. Min VDDL: 100 mV scan down from 0.8 V (ours) or 1.8 V (kit) "
-           "while the cell converts, then 10 mV steps. Time step: at most "
-           f"{shifter.get('step_ps', 20)} ps around the input edges.", "",
-           "| cell | corner | area um2 | converts 0.4 V | rise ns | fall ns | energy fJ (VDDH/VDDL) | "
-           "leak A high / low nW | V(X) high / low | min VDDL V |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+           f"(kit), VDDH 1.8 V, VDDL 0.4 V, load 20 x C_in of udvolt_inv_1 = {load:.2f} fF (C_in = "
+           f"{shifter['cin_f'] * 1e15:.3f} fF by charge on the extracted inverter at tt 27 C). One transient: "
+           "a 100 kHz part (1 ns edges; delay 50% VDDL at A to 50% VDDH at X; energy per transition = "
+           "both supplies over the half period after each edge, mean of rise and fall; 'converts' = X "
+           "within 5% of its rail at the end of every half period), then the rise held 50 us and the fall "
+           "held 50 us: settling = from the edge until X stays within 5% of its rail and the VDDH current "
+           "within 2x its final value; standby = the final currents (mean of the last 1 us) x their "
+           f"supplies, the worse input state. 'ok' = converts and settles within {tmax:g} us. Required "
+           f"corners: {', '.join(_corner(c).label for c in req)}; the others are reported. Min VDDL: "
+           "bisection at 10 mV on 'converts' (100 kHz part). Time step: at most "
+           f"{shifter.get('step_ps', 20)} ps around the input edges, Gear integration.", "",
+           "| cell | corner | ok | converts | settle rise / fall us | delay ns (rise/fall) | energy fJ | "
+           "standby nW (A high / low) | V(X) high / low | min VDDL V | 16 fF: delay ns, energy fJ |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in shifter["rows"]:
-        e = f"{r['energy_fj']:.0f} ({r['energy_vddh_fj']:.0f}/{r['energy_vddl_fj']:.1f})"
-        mv = _f(r["min_vddl"], "{:.2f}", "none")
-        out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['area_um2']:.2f} | "
-                   f"{'yes' if r['converts'] else 'NO'} | {_f(r['rise_ps'] and r['rise_ps'] / 1e3)} | "
-                   f"{_f(r['fall_ps'] and r['fall_ps'] / 1e3)} | {e} | "
-                   f"{r['leak_high_w'] * 1e9:.3g} / {r['leak_low_w'] * 1e9:.3g} | "
-                   f"{r['v_high']:.3f} / {r['v_low']:.3f} | {mv} |")
-    out += ["", "At each cell's own minimum VDDL:", "",
-            "| cell | corner | min VDDL V | rise ns | fall ns | energy fJ |", "|---|---|---|---|---|---|"]
-    for r in shifter["rows"]:
-        m = r["at_min"]
-        if m:
-            out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['corner']} | {r['min_vddl']:.2f} | "
-                       f"{_f(m['rise_ps'] and m['rise_ps'] / 1e3)} | {_f(m['fall_ps'] and m['fall_ps'] / 1e3)} | "
-                       f"{m['energy_fj']:.0f} |")
+        l16 = r.get("load16") or {}
+        sb = (f"{r['standby_high_w'] * 1e9:.3g} / {r['standby_low_w'] * 1e9:.3g}"
+              if r.get("standby_high_w") is not None else "-")
+        c16 = (f"{_ns(l16.get('delay_ps'))}, {l16['energy_fj']:.0f}" if l16.get("converts") else
+               ("no" if l16 else "-"))
+        corner = _corner(r["corner"]).label + (" (req.)" if r["corner"] in req else "")
+        out.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {corner} | "
+                   f"{'yes' if r['ok'] else 'NO'} | {'yes' if r['converts'] else 'no'} | "
+                   f"{_us(r['settle_rise_s'])} / {_us(r['settle_fall_s'])} | "
+                   f"{_ns(r['delay_ps'])} ({_ns(r['rise_ps'])}/{_ns(r['fall_ps'])}) | {r['energy_fj']:.0f} | "
+                   f"{sb} | {r['v_high']:.3f} / {r['v_low']:.3f} | {_f(r.get('min_vddl'), '{:.2f}', 'none')} | "
+                   f"{c16} |")
     out += ["", "## Reading the table", ""] + _shifter_findings(shifter)
     if sweep:
         out += ["", "## Sizing (make sweep, on the schematic)", "", sweep.strip()]
@@ -165,33 +191,146 @@ def shifter_report(cells, shifter, sweep=None) -> str:
 
 
 def _shifter_findings(shifter) -> list[str]:
-    """Plain statements drawn from the rows: where ours works, where the kit's
-    cells fail and where they are better."""
+    """Plain statements drawn from the rows."""
     rows = shifter["rows"]
+    req = set(shifter.get("required", []))
     ours = [r for r in rows if not r["kit"]]
     kit = [r for r in rows if r["kit"]]
     out = []
-    ok = all(r["converts"] for r in ours)
-    out.append(f"- Ours, extracted: {'every drive converts' if ok else 'NOT every drive converts'} 0.4 V to "
-               "1.8 V at tt/27 C and sf/-25 C. Worst high level "
-               f"{min(r['v_high'] for r in ours):.3f} V, worst low level {max(r['v_low'] for r in ours):.4f} V. "
-               f"Min VDDL {min(r['min_vddl'] for r in ours if r['min_vddl']):.2f}..."
-               f"{max(r['min_vddl'] for r in ours if r['min_vddl']):.2f} V.")
-    kc = [r for r in kit if r["converts"]]
-    out.append(f"- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at {len(kc)} of {len(kit)} "
-               "corner/drive points; their lowest converting VDDL is "
-               + ", ".join(f"{r['cell'][-5:]} {r['corner']} {_f(r['min_vddl'], '{:.2f} V', 'above 1.8 V')}"
-                           for r in kit) + ".")
-    ka = min(r["area_um2"] for r in kit)
-    oa = min(r["area_um2"] for r in ours)
-    out.append(f"- Where the kit is better: area ({ka:.2f} um2 against our {oa:.2f} um2, though double height), "
-               f"leakage with A held low ({min(r['leak_low_w'] for r in kit) * 1e9:.3g} nW against our "
-               f"{min(r['leak_low_w'] for r in ours) * 1e9:.3g} nW at best), and speed where it does convert "
-               "(see the min-VDDL table).")
-    worst = max(ours, key=lambda r: r["leak_high_w"])
-    out.append(f"- Where ours is weak: with A held high at 0.4 V a static current flows from VDDH "
-               f"({worst['leak_high_w'] * 1e9:.0f} nW at worst, {worst['cell']} {worst['corner']}; the held-high "
-               "output stays a few per cent below VDDH at tt), most likely the cross pull-up fighting the "
-               "0.4 V-driven pull-down; it dominates the energy per transition at 100 kHz, and delays are "
-               "hundreds of ns. The paper's 60 pW / 93 fJ / 32 ns (180 nm, measured) are not reached.")
+    fails = [f"{r['cell']} {_corner(r['corner']).label}" for r in ours if r["corner"] in req and not r["ok"]]
+    out.append("- Ours, extracted, required corners: " + (
+        "every drive converts 0.4 V and settles." if not fails else
+        f"{len(fails)} drive/corner points fail (do not convert or settle within the bound): "
+        + ", ".join(fails) + "."))
+    tt1 = next((r for r in ours if r["cell"].endswith("_1") and r["corner"] == "tt"), None)
+    if tt1:
+        out.append(f"- X1 at tt/27: standby {tt1['standby_nw'] or 0:.3g} nW (bound 1 nW), energy "
+                   f"{tt1['energy_fj']:.0f} fJ (bound 400 fJ), delay {_ns(tt1['delay_ps'])} ns, min VDDL "
+                   f"{_f(tt1.get('min_vddl'), '{:.2f} V', 'none')} (bound 0.33 V).")
+    if kit:
+        kc = [r for r in kit if r["converts"]]
+        out.append(f"- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at {len(kc)} of {len(kit)} "
+                   "corner/drive points; their lowest converting VDDL: "
+                   + ", ".join(f"{r['cell'][-5:]} {r['corner']} {_f(r.get('min_vddl'), '{:.2f} V', 'above 1.8 V')}"
+                               for r in kit) + ".")
+    return out
+
+
+def _max(a, b):
+    return None if a is None or b is None else max(a, b)
+
+
+def sweep_report(sweep, required) -> str:
+    """reports/level_shifter_sizing.md from build/results/sweep.json."""
+    def row(r, pre=()):
+        cells = list(pre) + [r["label"]]
+        for c in required:
+            x = r["results"].get(c)
+            cells.append("-" if not x else
+                         f"{'ok' if x['ok'] else 'NO'} {_us(x['settle_s'])} "
+                         f"({_us(_max(x['settle_x_rise_s'], x['settle_x_fall_s']))}) / {x['energy_fj']:.0f}")
+        tt = r["results"].get("tt") or {}
+        cells.append(_f(tt.get("standby_nw"), "{:.3g}"))
+        return "| " + " | ".join(cells) + " |"
+
+    hdr = (["candidate"] + [f"{_corner(c).label}: ok, settle (X alone) us / fJ" for c in required]
+           + ["tt standby nW"])
+    out = [f"Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`, "
+           "`probe_input_stage`): the hand-written schematic with every device folded as the layout "
+           f"draws it (binned models), VDDL 0.4 V, {sweep['load_f'] * 1e15:.0f} fF, the shifter bench with "
+           "the held step at every required corner at once. Ranking: required corners failing, worst "
+           "settling time, then tt settling time and energy.", "",
+           "Labels: mn<MN1/MN2 W, lvt, 0.85 um fingers>_i<MNI flavour><MNI W>-<MPI W>_d<MP1/MP2 flavour><L>"
+           "_pu<MP3/MP4 flavour><L>_b<MP5/MP7 flavour><MP6/MP8 flavour><W><switch gates: n = NL/NH, "
+           "nn = NLL/NHH>_o<MP9>-<MN3>; flavours s = plain, h = hvt, l = lvt.", "",
+           "| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
+    out += [row(r) for r in sweep["table"]]
+    out += ["", "Variants of the best three, reported apart and never chosen (issue 6): pfet_01v8_lvt "
+            "limiter and boost diodes (_dl/_bl), and an ideal VDDL inverter (_idealin: AN = VDDL - A, "
+            "which tells the core's limits from the inverter's):", "", "| " + " | ".join(hdr) + " |",
+            "|" + "---|" * len(hdr)]
+    out += [row(r) for r in sweep.get("variant_table", [])]
+    out += ["", "Output buffer per drive (load n x):", "", "| drive | " + " | ".join(hdr) + " |",
+            "|" + "---|" * (len(hdr) + 1)]
+    out += [row(r, (f"X{r['drive']}",)) for r in sweep["buffer_table"]]
+    out += ["", f"Result: {sweep['reason']}.", ""]
+    p = sweep.get("probe")
+    if p:
+        out += [f"Input stage of the best candidate ({p['label']}), per corner: the VDDL inverter's "
+                "currents (MPI charging AN, MNI discharging it, at |Vgs| = VDDL, |Vds| = VDDL/2), the charge "
+                "AN takes (C(AN)), the time the inverter needs to move AN by VDDL/2, MN1 at Vgs = VDDL, "
+                "Vds = 0.9 V, and AN 5 us after the held rise / fall (A high: AN should be 0; A low: VDDL).",
+                "", "| corner | I(MPI) A | I(MNI) A | C(AN) fF | AN rise needs us | AN fall needs us | "
+                "I(MN1) A | AN 5 us after rise / fall V | NH, NHH, NL, NLL 5 us after rise V |",
+                "|---|---|---|---|---|---|---|---|---|"]
+        for cn, v in p["corners"].items():
+            pr = v["probes"]
+            out.append(f"| {_corner(cn).label} | {v['i_mpi_a']:.3g} | {v['i_mni_a']:.3g} | "
+                       f"{v['c_an_f'] * 1e15:.2f} | {v['t_an_rise_s'] * 1e6:.3g} | {v['t_an_fall_s'] * 1e6:.3g} | "
+                       f"{v['i_mn1_a']:.3g} | {pr.get('an_hi', 0):.3f} / {pr.get('an_lo', 0):.3f} | "
+                       + ", ".join(f"{pr.get(k + '_hi', 0):.2f}" for k in ("nh", "nhh", "nl", "nll")) + " |")
+    out += ["", "## The physics the levers follow", "",
+            "- A rising: MN1 (nfet_01v8_lvt, Vgs = VDDL) sinks current from NH; the left pull-up is MP3 "
+            "(gate NLL, held a diode drop of MP2 above NL) and the left boost MP6 + diode MP5 (MP6 gated "
+            "by NL). NH can only fall by MP1's diode drop while MP3 holds NHH; that drop is what turns "
+            "the right boost MP8 on (MP1 and MP8 form a mirror: an hvt MP8 against a plain MP1 passes "
+            "a small fraction of MN1's current, a plain one about as much). The right side then rises, NLL "
+            "cuts MP3 and NL cuts MP6; NL rises through MP2 as a diode, so its last part is a "
+            "logarithmic tail and the left boost's current with it.",
+            "- Settling includes the supply current falling within 2x of its final (picoampere) value: "
+            "a node charged through a diode approaches its end with a current of about C x n kT/q / t, "
+            "so the tail lasts C x n kT/q / I_final, longest at the cold corners.",
+            "- The VDDL inverter (MPI/MNI at 0.4 V) drives AN, MN2's gate: at sf/-25 its pfet, at "
+            "fs/-25 its nfet, sit deep in subthreshold; AN's charge comes mostly from MN2's gate, so a "
+            "wide input pair slows AN while a narrow one cannot discharge NH in time at fs/-25.",
+            "- Levers searched: input pair W (whole 0.85 um fingers), the inverter's nfet flavour and "
+            "both its widths, the limiter diodes' flavour and L, the boost switches' flavour and L, the "
+            "keepers' L, the boost diodes' flavour, the boost switches' gate node (NL/NH as the text "
+            "says 'As NH discharges ... the pull-up boost of right branch turns ON', or NLL/NHH, which "
+            "Fig. 1 would also allow)."]
+    out += ["", "## What the search shows", ""] + _sweep_findings(sweep, required)
+    out += ["", "## Chosen (cells/udvolt_lsdcvs_*.cdl)", ""]
+    for n, sz in sweep["chosen"].items():
+        out.append(f"- X{n}: " + ", ".join(f"{k}={v}" for k, v in sz.items()))
+    return "\n".join(out) + "\n"
+
+
+def _sweep_findings(sweep, required) -> list[str]:
+    """Statements drawn from the sweep's rows: which lever moves which corner,
+    and where the required corners are lost."""
+    rows = [r for r in sweep["table"] if r.get("results")]
+    out = []
+
+    def n_ok(rs, c):
+        return sum(1 for r in rs if r["results"][c]["ok"])
+
+    out.append("- Candidates meeting each required corner (of %d): " % len(rows)
+               + ", ".join(f"{_corner(c).label} {n_ok(rows, c)}" for c in required) + ".")
+    for key, name, vals in (("diode_model", "limiter diodes MP1/MP2", ("pfet_01v8", "pfet_01v8_hvt")),
+                            ("sw_model", "boost switches MP6/MP8", ("pfet_01v8", "pfet_01v8_hvt")),
+                            ("mni_model", "input inverter nfet MNI", ("nfet_01v8", "nfet_01v8_lvt"))):
+        parts = []
+        for v in vals:
+            g = [r for r in rows if r["sizing"][key] == v]
+            if g:
+                parts.append(f"{v}: " + ", ".join(f"{_corner(c).label} {n_ok(g, c)}/{len(g)}" for c in required))
+        out.append(f"- By {name}: " + "; ".join(parts) + ".")
+    for c in required:
+        fin = [r["results"][c]["settle_s"] for r in rows if r["results"][c]["settle_s"] is not None]
+        best = min(fin) if fin else None
+        out.append(f"- {_corner(c).label}: shortest settling over all candidates {_us(best)} us.")
+    ideal = [r for r in sweep.get("variant_table", []) if r["sizing"].get("ideal_input") and r.get("results")]
+    for r in ideal:
+        out.append(f"- With an ideal VDDL inverter ({r['label']}): "
+                   + ", ".join(f"{_corner(c).label} {'ok' if r['results'][c]['ok'] else 'NO'} "
+                               f"{_us(r['results'][c]['settle_s'])} us" for c in required)
+                   + ": what the core alone reaches.")
+    p = sweep.get("probe")
+    if p:
+        for c, v in p["corners"].items():
+            out.append(f"- {_corner(c).label}, the best candidate's VDDL inverter: MPI {v['i_mpi_a']:.3g} A, "
+                       f"MNI {v['i_mni_a']:.3g} A into C(AN) {v['c_an_f'] * 1e15:.2f} fF: AN needs "
+                       f"{v['t_an_rise_s'] * 1e6:.3g} us to rise and {v['t_an_fall_s'] * 1e6:.3g} us to fall by "
+                       f"VDDL/2 (the bound is {sweep.get('settle_max_s', 5e-6) * 1e6:g} us for the whole cell); "
+                       f"MN1 sinks {v['i_mn1_a']:.3g} A.")
     return out

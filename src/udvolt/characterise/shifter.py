@@ -1,28 +1,35 @@
 """Level-shifter benches (VDDL -> VDDH up-conversion) for udvolt_lsdcvs_* and the
 kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{1,2,4}.
 
-Bench (after ref. 000_639164b2297a667c, Sec. II.B): VDDH = 1.8 V, A a 100 kHz
-square wave 0..VDDL with 1 ns edges and 50 % duty, X loaded with a capacitor
-(20 input capacitances of udvolt_inv_1, see ``inverter_input_cap``).  Corners
-are kit model sections with a temperature: ``tt`` at 27 C, ``sf`` at -25 C
-(``SHIFTER_CORNERS``; ``"sf@85"`` style names give another temperature).
+One bench (``shifter_bench``), reused by the acceptance, the min-VDDL scan,
+the VDDL curves and the sizing search.  VDDH = 1.8 V, A a square wave
+0..VDDL with 1 ns edges, X loaded with a capacitor.  Corners come from
+udvolt.corners (kit section and temperature; ``"fs@-25"`` style names give an
+ad-hoc one).  One transient::
 
-One transient per bench, 15.5 us long::
+    A: low | rise e0 = 0.5 us (warm-up) | fall e1 = 5.5 us | rise e2 = 10.5 us
+       | held high HOLD_S (50 us) | fall e3 | held low HOLD_S | stop
 
-    A: low | rise 0.5 us (warm-up) | fall 5.5 us | rise 10.5 us | stop 15.5 us
+(a) the 100 kHz part: e0..e2+5 us is a 100 kHz wave.  Delays at e1 (fall)
+    and e2 (rise); energy per transition from the half-period windows after
+    e1 and e2 (both supplies, static current included); ``converts``: X within
+    5 % of its rail at the end of every half period (e1, e2, e2+5 us and, with
+    the hold, e3+5 us) and both delays found.
+(b) the held step: the rise at e2 held 50 us, the fall at e3 held 50 us.
+    Settling time: from the edge to the last instant at which X is more than
+    5 % of VDDH from its rail or the VDDH current is above twice its final
+    value (mean over the last STANDBY_AVG_S of the hold).  Standby power:
+    the final currents of each held state times their supplies.
 
-The fall (5.5 us) follows a full held-high half period, the rise (10.5 us) a
-full held-low one.  Levels and leakage come from the end of the held half
-periods (the note ngspice-sky130.md: ``.op`` can land in the wrong latch
-state).  The time step is kept fine around the edges by a dummy PWL source
-whose corners are ngspice breakpoints (``fine_ps`` near each edge, growing by
-10x per decade of time after it) and coarse (``coarse_ns``) in between.
+``hold=False`` stops at e2+5 us (the 100 kHz part only: the min-VDDL scan).
+The time step is fine around the edges (a dummy PWL whose corners are ngspice
+breakpoints) and coarse between them; Gear integration (trapezoidal ringing
+otherwise shows as nA of spurious supply current during the holds).
 
-Everything is read in place: models from $PDK_ROOT, kit netlists from
-libs.ref; ``.option scale=1e-6`` as in ``sim.py``.  ngspice treats a ``$``
-preceded by white space as an end-of-line comment, so the ``$domain=...``
-trailers of the hand-written CDL need no stripping (checked with ``listing
-expand``: W/L parse, no unknown parameter).
+Everything is read in place: models from the kit, kit netlists from libs.ref;
+``.option scale=1e-6``.  ngspice treats a ``$`` preceded by white space as an
+end-of-line comment, so the ``$domain=...`` trailers of the CDL need no
+stripping.
 """
 from __future__ import annotations
 
@@ -32,9 +39,11 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
-from typing import Iterable, Mapping, Sequence
+from typing import Mapping, Sequence
+
+from udvolt.corners import SHIFTER_REQUIRED, corner as get_corner, spice_header
 
 from .sim import (
     DEFAULT_PORT_MAP,
@@ -43,7 +52,6 @@ from .sim import (
     _pwl,
     _run,
     kit_netlist,
-    model_lib,
     subckt_ports,
 )
 
@@ -52,16 +60,10 @@ FREQ_HZ = 100e3
 EDGE_S = 1e-9
 HALF_S = 0.5 / FREQ_HZ  # 5 us
 T_WARM = 0.5e-6  # first (warm-up) rising edge
-TNOM = 25
-
-# name -> (model section, temperature C)
-SHIFTER_CORNERS: dict[str, tuple[str, float]] = {
-    "tt": ("tt", 27.0),
-    "sf": ("sf", -25.0),
-    "fs": ("fs", 125.0),
-    "ff": ("ff", 125.0),
-    "ss": ("ss", -25.0),
-}
+HOLD_S = 50e-6  # the held step
+SETTLE_MAX_S = HALF_S  # settling bound of the acceptance (issue 6): within the half period
+STANDBY_AVG_S = 1e-6  # final current: mean over the last microsecond of a hold
+LOADS_F = (54e-15, 16e-15)  # 20 x C_in(udvolt_inv_1); the paper's 16 fF
 
 KIT_SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{}"
 KIT_PORT_MAP: dict[str, str] = {"LOWLVPWR": "vddl", "VPB": "vddh", "VPWR": "vddh", "VGND": "0"}
@@ -72,8 +74,8 @@ CELLS = Path(__file__).resolve().parents[3] / "cells"
 RAIL_FRAC = 0.05
 # transition window for the energy starts PRE_S before the edge
 PRE_S = 10e-9
-# leakage: average of the supply current over the last LEAK_AVG_S of a held half period
-LEAK_AVG_S = 200e-9
+# settling: the VDDH current may be at most this times its final value
+SETTLE_I_FACTOR = 2.0
 
 
 def _one_thread_per_ngspice() -> None:
@@ -81,29 +83,6 @@ def _one_thread_per_ngspice() -> None:
     over all cores ran ~4x slower than with OMP_NUM_THREADS=1 (measured: 40 s
     against ~10 s per bench).  Set it for the children unless the caller did."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-
-
-def corner_spec(corner: str) -> tuple[str, float]:
-    """(model section, temperature) of ``corner``: a SHIFTER_CORNERS name or
-    ``"section@temp"``."""
-    if "@" in corner:
-        sec, temp = corner.split("@", 1)
-        return sec, float(temp)
-    if corner not in SHIFTER_CORNERS:
-        raise KeyError(f"unknown corner {corner!r}; known: {sorted(SHIFTER_CORNERS)} or 'sec@temp'")
-    return SHIFTER_CORNERS[corner]
-
-
-def _header(corner: str, include: Path, title: str) -> list[str]:
-    sec, temp = corner_spec(corner)
-    return [
-        f"* {title}",
-        f'.lib "{model_lib()}" {sec}',
-        f'.include "{include}"',
-        ".option scale=1e-6",
-        f".temp {temp:g}",
-        f".options tnom={TNOM}",
-    ]
 
 
 def _bp_source(edges: Sequence[float], tstop: float, fine: float, coarse: float) -> str:
@@ -132,32 +111,29 @@ class ShifterResult:
     corner: str
     vddl: float
     load_f: float
-    rise_ps: float | None  # A rising 50 % VDDL -> X rising 50 % VDDH
+    rise_ps: float | None  # A rising 50 % VDDL -> X rising 50 % VDDH (100 kHz part)
     fall_ps: float | None
-    v_high: float  # X at the end of the held-high half period (V)
-    v_low: float  # X at the end of the held-low half period
-    converts: bool
-    # energy per transition, J, per supply: supply energy over the half period
-    # after the edge ([edge-10ns, next edge-10ns]) less the static power of the
-    # state it settles in times that window (the e_*_raw tuples: not corrected)
-    e_rise_vddh: float
-    e_rise_vddl: float
-    e_fall_vddh: float
-    e_fall_vddl: float
-    e_rise_in: float  # delivered by the A source (drives gates in the VDDL domain)
+    v_high: float  # lowest X at the end of a held-high half period (V)
+    v_low: float  # highest X at the end of a held-low half period
+    converts: bool  # the 100 kHz part: every half period ends within 5 % of the rail
+    e_rise_raw: tuple[float, float]  # (VDDH, VDDL) energy of the half period after the rise, J
+    e_fall_raw: tuple[float, float]
+    e_rise_in: float  # delivered by the A source
     e_fall_in: float
-    leak_high_w: float  # VDDH + VDDL static power, A held high
-    leak_low_w: float  # A held low
-    leak_high_vddh_w: float = 0.0
-    leak_high_vddl_w: float = 0.0
-    leak_low_vddh_w: float = 0.0
-    leak_low_vddl_w: float = 0.0
-    e_rise_raw: tuple[float, float] = (0.0, 0.0)  # (VDDH, VDDL), J
-    e_fall_raw: tuple[float, float] = (0.0, 0.0)
-    e_period_vddh: float = 0.0  # whole period (fall + held low + rise + held high)
-    e_period_vddl: float = 0.0
+    hold: bool = True
+    # the held step (hold=True): settling after the rise / fall, s (inf: never)
+    settle_rise_s: float | None = None
+    settle_fall_s: float | None = None
+    settle_x_rise_s: float | None = None  # X alone within 5 % of its rail (current not asked)
+    settle_x_fall_s: float | None = None
+    # final (standby) power of each held state per supply, W
+    standby_high_vddh_w: float | None = None
+    standby_high_vddl_w: float | None = None
+    standby_low_vddh_w: float | None = None
+    standby_low_vddl_w: float | None = None
     workdir: Path | None = None
     seconds: float = 0.0
+    probes: dict = field(default_factory=dict)  # node voltages asked for with probe=
 
     @property
     def delay_ps(self) -> float | None:
@@ -169,8 +145,7 @@ class ShifterResult:
     def energy_fj(self) -> float:
         """Energy per transition at 100 kHz, fJ: mean of the rise and fall
         half-period energies (edge-10 ns to the next edge-10 ns), both
-        supplies, static current of the half period included (the
-        per-period/2 figure; it cannot go negative)."""
+        supplies, static current of the half period included."""
         return 0.5e15 * (sum(self.e_rise_raw) + sum(self.e_fall_raw))
 
     @property
@@ -182,25 +157,80 @@ class ShifterResult:
         return 0.5e15 * (self.e_rise_raw[1] + self.e_fall_raw[1])
 
     @property
-    def energy_dyn_fj(self) -> float:
-        """As energy_fj less the end-of-half-period static power times the
-        window: the switching part only.  Can come out near zero or negative
-        where the "static" current is still decaying at the end of the half
-        period (seen at sf/-25)."""
-        return 0.5e15 * (self.e_rise_vddh + self.e_rise_vddl + self.e_fall_vddh + self.e_fall_vddl)
+    def standby_high_w(self) -> float | None:
+        if self.standby_high_vddh_w is None:
+            return None
+        return self.standby_high_vddh_w + self.standby_high_vddl_w
 
     @property
-    def leak_nw(self) -> float:
-        """Mean of held-high and held-low static power, nW."""
-        return 0.5e9 * (self.leak_high_w + self.leak_low_w)
+    def standby_low_w(self) -> float | None:
+        if self.standby_low_vddh_w is None:
+            return None
+        return self.standby_low_vddh_w + self.standby_low_vddl_w
+
+    @property
+    def standby_nw(self) -> float | None:
+        """The worse of the two held states, nW (both supplies)."""
+        if self.standby_high_w is None:
+            return None
+        return 1e9 * max(self.standby_high_w, self.standby_low_w)
+
+    @property
+    def settle_s(self) -> float | None:
+        if self.settle_rise_s is None:
+            return None
+        return max(self.settle_rise_s, self.settle_fall_s)
+
+    @property
+    def settles(self) -> bool:
+        return self.settle_s is not None and self.settle_s < SETTLE_MAX_S
+
+    @property
+    def ok(self) -> bool:
+        """Converts at 100 kHz and (with the hold) settles within the half period."""
+        return self.converts and (not self.hold or self.settles)
 
     def summary(self) -> dict:
         d = {k: v for k, v in asdict(self).items() if k not in ("workdir",)}
         d.update(delay_ps=self.delay_ps, energy_fj=self.energy_fj,
                  energy_vddh_fj=self.energy_vddh_fj, energy_vddl_fj=self.energy_vddl_fj,
-                 energy_dyn_fj=self.energy_dyn_fj,
-                 leak_nw=self.leak_nw)
+                 standby_high_w=self.standby_high_w, standby_low_w=self.standby_low_w,
+                 standby_nw=self.standby_nw, settle_s=self.settle_s, settles=self.settles,
+                 ok=self.ok)
         return d
+
+
+_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def _sha(path: Path) -> str:
+    import hashlib
+    return hashlib.sha1(Path(path).read_bytes()).hexdigest()
+
+
+def _cached_run(wd: Path, deck: list[str], must: Sequence[str], what: str, include: Path,
+                outputs: Sequence[str]) -> dict:
+    """udvolt's ngspice run, skipped when ``wd`` holds a finished run of the
+    very same deck on a netlist of the same content (sha1 in netlist.sha1):
+    make sweep and make shifter re-use what they measured before."""
+    text = "\n".join(deck) + "\n"
+    sha = _sha(include)
+    d, log, tag = wd / "deck.cir", wd / "run.log", wd / "netlist.sha1"
+    if (d.exists() and log.exists() and tag.exists() and d.read_text() == text
+            and tag.read_text().strip() == sha and all((wd / o).exists() for o in outputs)):
+        res = {}
+        for name, val in _RESULT.findall(log.read_text(errors="replace")):
+            try:
+                res[name] = float(val)
+            except ValueError:
+                pass
+        if all(k in res for k in must):
+            res["_seconds"] = 0.0
+            return res
+    tag.unlink(missing_ok=True)
+    res = _run(wd, deck, must, what)
+    tag.write_text(sha + "\n")
+    return res
 
 
 def _resolve(netlist, subckt, ports, port_map, kit):
@@ -225,6 +255,57 @@ def _net(p: str, pm: Mapping[str, str]) -> str:
     return pm.get(p, pm.get(p.upper(), p.lower()))
 
 
+def _settling(path: Path, t_edge: float, t_end: float, rail: float) -> tuple[float, float, float, float]:
+    """(settling time s, final VDDH current A, final VDDL current A, time X
+    alone takes to stay within 5 % of its rail s) of the hold [t_edge, t_end]
+    from ``wrdata`` columns t, v(x), i(vvddh), i(vvddl)."""
+    t, vx, ih, il = [], [], [], []
+    for line in path.read_text().splitlines():
+        tok = line.split()
+        if len(tok) < 4:
+            continue
+        try:
+            row = [float(v) for v in tok[:4]]
+        except ValueError:
+            continue
+        if t_edge <= row[0] <= t_end:
+            t.append(row[0])
+            vx.append(row[1])
+            ih.append(-row[2])
+            il.append(-row[3])
+    if len(t) < 3:
+        raise SimError(f"too few points between {t_edge:g} and {t_end:g} s in {path}")
+    t0 = t_end - STANDBY_AVG_S
+
+    def mean_tail(y):
+        num = den = 0.0
+        for k in range(1, len(t)):
+            if t[k] > t0:
+                a = max(t[k - 1], t0)
+                num += 0.5 * (y[k] + y[k - 1]) * (t[k] - a)
+                den += t[k] - a
+        return num / den
+
+    fh, fl = mean_tail(ih), mean_tail(il)
+
+    def settle(bad) -> float:
+        last = None
+        for k in range(len(t)):
+            if bad(k):
+                last = k
+        if last is None:
+            return 0.0
+        if t[last] >= t0:  # still off at the end of the hold
+            return math.inf
+        return t[min(last + 1, len(t) - 1)] - t_edge
+
+    def x_off(k):
+        return abs(vx[k] - rail) > RAIL_FRAC * VDDH
+
+    st = settle(lambda k: x_off(k) or abs(ih[k]) > SETTLE_I_FACTOR * abs(fh))
+    return st, fh, fl, settle(x_off)
+
+
 def shifter_bench(
     netlist: Path | None,
     subckt: str,
@@ -233,92 +314,107 @@ def shifter_bench(
     load_f: float,
     workdir: Path,
     *,
+    hold: bool = True,
     ports: Sequence[str] | None = None,
     port_map: Mapping[str, str] | None = None,
     kit: bool = False,
     input: str = "A",
     output: str = "X",
-    fine_ps: float = 5.0,
+    fine_ps: float = 20.0,
     coarse_ns: float = 25.0,
     tag: str = "",
+    probe: Sequence[str] = (),
 ) -> ShifterResult:
-    """Run the 100 kHz level-shifter bench; see the module docstring.
+    """Run the level-shifter bench; see the module docstring.
 
     ``kit=True``: ``subckt`` is a kit cell (``"lpflow_lsbuf_lh_isowell_tap_1"``
     or its full name, or just ``"1"``) and ``netlist`` may be None (the kit's
     sky130_fd_sc_hd.spice is read in place); LOWLVPWR -> VDDL, VPB/VPWR -> VDDH,
     VGND -> 0.  Our cells: ports ``A X VDDL VDDH VSS`` by name.
     """
+    c = get_corner(corner)
     netlist, subckt, ports, pm = _resolve(netlist, subckt, ports, port_map, kit)
-    wd = Path(workdir) / f"{subckt}-{corner.replace('@', '_')}-{vddl * 1000:.0f}mV-{load_f * 1e15:.2f}fF{tag}"
+    wd = Path(workdir) / (f"{subckt}-{c.name.replace('@', '_')}-{vddl * 1000:.0f}mV-"
+                          f"{load_f * 1e15:.2f}fF{'' if hold else '-nohold'}{tag}")
     wd.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, wd)
-    deck = _header(corner, include, f"shifter bench {subckt} {corner} VDDL={vddl}")
+    deck = spice_header(c, include, f"shifter bench {subckt} VDDL={vddl}")
+    deck.append(".options method=gear")
     e0, e1, e2 = T_WARM, T_WARM + HALF_S, T_WARM + 2 * HALF_S
-    tstop = T_WARM + 3 * HALF_S
+    e3 = e2 + HOLD_S
+    tstop = e3 + HOLD_S if hold else e2 + HALF_S
     a, x = _net(input, pm), _net(output, pm)
     deck += [f"Vvddh vddh 0 {VDDH}", f"Vvddl vddl 0 {vddl}"]
     pts = [(0, 0), (e0, 0), (e0 + EDGE_S, vddl), (e1, vddl), (e1 + EDGE_S, 0),
            (e2, 0), (e2 + EDGE_S, vddl)]
+    edges = [e0, e1, e2]
+    if hold:
+        pts += [(e3, vddl), (e3 + EDGE_S, 0)]
+        edges.append(e3)
     deck.append(f"Vin {a} 0 {_pwl(pts)}")
-    deck.append(_bp_source([e0, e1, e2], tstop, fine_ps * 1e-12, coarse_ns * 1e-9))
+    deck.append(_bp_source(edges, tstop, fine_ps * 1e-12, coarse_ns * 1e-9))
     deck.append("Rbp bp 0 1k")
     deck.append("Xdut " + " ".join(_net(p, pm) for p in ports) + f" {subckt}")
     deck.append(f"Cload {x} 0 {load_f:.6g}")
 
     h = vddl / 2
+    # the ends of the 100 kHz half periods: (time, expected high?)
+    checks = [(e1, True), (e2, False), (e2 + HALF_S, True)]
+    if hold:
+        checks.append((e3 + HALF_S, False))
     meas = {
         "tpf": f"TRIG v({a}) VAL={h} FALL=1 TD={e1 - 5e-9:.9g} TARG v({x}) VAL={VDDH / 2} FALL=1 TD={e1 - 5e-9:.9g}",
         "tpr": f"TRIG v({a}) VAL={h} RISE=1 TD={e2 - 5e-9:.9g} TARG v({x}) VAL={VDDH / 2} RISE=1 TD={e2 - 5e-9:.9g}",
-        "vhi": f"FIND v({x}) AT={e1 - 1e-9:.9g}",
-        "vlo": f"FIND v({x}) AT={e2 - 1e-9:.9g}",
-        "vhi2": f"FIND v({x}) AT={tstop - 1e-9:.9g}",
     }
-    for tag_, (t0, t1) in {"f": (e1 - PRE_S, e2 - PRE_S), "r": (e2 - PRE_S, tstop - 1e-9),
-                           "p": (e1 - PRE_S, e1 - PRE_S + 2 * HALF_S)}.items():
+    for k, (t, _) in enumerate(checks):
+        meas[f"v{k}"] = f"FIND v({x}) AT={t - 1e-9:.9g}"
+    # internal nodes (xdut.<node>) at the end of the first half period of each held state
+    for nd in probe:
+        meas[f"p_{nd}_hi"] = f"FIND v(xdut.{nd}) AT={e2 + HALF_S - 1e-9:.9g}"
+        if hold:
+            meas[f"p_{nd}_lo"] = f"FIND v(xdut.{nd}) AT={e3 + HALF_S - 1e-9:.9g}"
+    for tag_, (t0, t1) in {"f": (e1 - PRE_S, e2 - PRE_S), "r": (e2 - PRE_S, e2 + HALF_S - PRE_S)}.items():
         meas[f"qh{tag_}"] = f"INTEG i(vvddh) FROM={t0:.9g} TO={t1:.9g}"
         meas[f"ql{tag_}"] = f"INTEG i(vvddl) FROM={t0:.9g} TO={t1:.9g}"
-        if tag_ != "p":  # energy delivered by the input source
-            meas[f"ein{tag_}"] = f"INTEG pin FROM={t0:.9g} TO={t1:.9g}"
-    for tag_, te in {"hi": e1, "lo": e2}.items():
-        meas[f"ih{tag_}"] = f"AVG i(vvddh) FROM={te - LEAK_AVG_S - 1e-9:.9g} TO={te - 1e-9:.9g}"
-        meas[f"il{tag_}"] = f"AVG i(vvddl) FROM={te - LEAK_AVG_S - 1e-9:.9g} TO={te - 1e-9:.9g}"
-    ctrl = [".control", f"tran {fine_ps:g}p {tstop:.9g} 0 {coarse_ns:g}n",
+        meas[f"ein{tag_}"] = f"INTEG pin FROM={t0:.9g} TO={t1:.9g}"
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {fine_ps:g}p {tstop:.9g} 0 {coarse_ns:g}n",
             f"let pin = -v({a})*i(vin)"]
     for k, v in meas.items():
         ctrl.append(f"meas tran {k} {v}")
     for k in meas:
         ctrl.append(f'echo "@@ {k} $&{k}"')
+    if hold:
+        ctrl.append(f"wrdata hold.txt v({x}) i(vvddh) i(vvddl)")
     deck += ctrl + [".endc", ".end"]
     must = [k for k in meas if k not in ("tpf", "tpr")]
-    res = _run(wd, deck, must, f"{subckt} {corner} VDDL={vddl:g} shifter bench")
+    res = _cached_run(wd, deck, must, f"{subckt} {c.name} VDDL={vddl:g} shifter bench", include,
+                      ["hold.txt"] if hold else [])
 
-    tpr = res.get("tpr")
-    tpf = res.get("tpf")
-    vhi, vlo, vhi2 = res["vhi"], res["vlo"], res["vhi2"]
+    tpr, tpf = res.get("tpr"), res.get("tpf")
     # a delay above half a period cannot be (the TARG would be a later edge)
     tpr = tpr * 1e12 if tpr is not None and 0 < tpr < HALF_S else None
     tpf = tpf * 1e12 if tpf is not None and 0 < tpf < HALF_S else None
-    conv = (
-        min(vhi, vhi2) >= (1 - RAIL_FRAC) * VDDH and vlo <= RAIL_FRAC * VDDH
-        and tpr is not None and tpf is not None
-    )
-    lhh, llh = -res["ihhi"] * VDDH, -res["ilhi"] * vddl
-    lhl, lll = -res["ihlo"] * VDDH, -res["illo"] * vddl
-    wf, wr = HALF_S, tstop - 1e-9 - (e2 - PRE_S)  # window lengths
-    return ShifterResult(
-        cell=subckt, corner=corner, vddl=vddl, load_f=load_f,
-        rise_ps=tpr, fall_ps=tpf, v_high=min(vhi, vhi2), v_low=vlo, converts=conv,
-        e_rise_vddh=-res["qhr"] * VDDH - lhh * wr, e_rise_vddl=-res["qlr"] * vddl - llh * wr,
-        e_fall_vddh=-res["qhf"] * VDDH - lhl * wf, e_fall_vddl=-res["qlf"] * vddl - lll * wf,
+    highs = [res[f"v{k}"] for k, (_, hi) in enumerate(checks) if hi]
+    lows = [res[f"v{k}"] for k, (_, hi) in enumerate(checks) if not hi]
+    conv = (min(highs) >= (1 - RAIL_FRAC) * VDDH and max(lows) <= RAIL_FRAC * VDDH
+            and tpr is not None and tpf is not None)
+    r = ShifterResult(
+        cell=subckt, corner=c.name, vddl=vddl, load_f=load_f,
+        rise_ps=tpr, fall_ps=tpf, v_high=min(highs), v_low=max(lows), converts=conv,
         e_rise_raw=(-res["qhr"] * VDDH, -res["qlr"] * vddl),
         e_fall_raw=(-res["qhf"] * VDDH, -res["qlf"] * vddl),
-        e_rise_in=res["einr"], e_fall_in=res["einf"],
-        leak_high_w=lhh + llh, leak_low_w=lhl + lll,
-        leak_high_vddh_w=lhh, leak_high_vddl_w=llh, leak_low_vddh_w=lhl, leak_low_vddl_w=lll,
-        e_period_vddh=-res["qhp"] * VDDH, e_period_vddl=-res["qlp"] * vddl,
+        e_rise_in=res["einr"], e_fall_in=res["einf"], hold=hold,
         workdir=wd, seconds=res["_seconds"],
     )
+    r.probes = {k[2:]: v for k, v in res.items() if k.startswith("p_")}
+    if hold:
+        data = wd / "hold.txt"
+        r.settle_rise_s, ihh, ilh, r.settle_x_rise_s = _settling(data, e2, e3, VDDH)
+        r.settle_fall_s, ihl, ill, r.settle_x_fall_s = _settling(data, e3, tstop, 0.0)
+        r.standby_high_vddh_w, r.standby_high_vddl_w = ihh * VDDH, ilh * vddl
+        r.standby_low_vddh_w, r.standby_low_vddl_w = ihl * VDDH, ill * vddl
+    return r
 
 
 # --------------------------------------------------------------------------
@@ -348,7 +444,7 @@ def inverter_input_cap(
     wd = Path(workdir) / f"{subckt}-{corner.replace('@', '_')}-cin-fo{fanout}{'-f' if falling else ''}"
     wd.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, wd)
-    deck = _header(corner, include, f"input cap {subckt} {corner}")
+    deck = spice_header(corner, include, f"input cap {subckt} {corner}")
     deck.append(f"Vvddh vddh 0 {VDDH}")
     t0, r = 1e-9, ramp_ps * 1e-12
     v0, v1 = (VDDH, 0.0) if falling else (0.0, VDDH)
@@ -397,6 +493,7 @@ def min_vddl(
     which the bench still converts, found by bisection (assumes conversion is
     monotonic in VDDL).  Returns ``math.inf`` if it does not convert at
     ``hi``, ``lo`` if it converts there.  Other keywords go to shifter_bench."""
+    kw.setdefault("hold", False)
     wd = Path(workdir) / "minvddl"
     n_lo, n_hi = round(lo / resolution), round(hi / resolution)
 
@@ -416,66 +513,108 @@ def min_vddl(
     return round(n_hi * resolution, 6)
 
 
+
+
 # --------------------------------------------------------------------------
-# sizing sweep
+# corner-aware sizing and topology search (make sweep)
 
-
-PULLUP_L = (0.15, 0.35, 0.5, 0.75, 1.0)
+LVT_MIN_L = 0.35  # pfet_01v8_lvt minimum L in this kit
+NFIN_W = 0.85  # finger width of the input pair: the n row's diffusion height (layout helper)
+SVT, HVT = "pfet_01v8", "pfet_01v8_hvt"
 
 
 @dataclass
 class Sizing:
-    mn_w: float = 1.0  # MN1/MN2 (nfet_01v8_lvt)
-    pu_l: float = 0.15  # MP3/MP4
-    pu_model: str = "pfet_01v8_hvt"
+    """One candidate of the DCVS shifter (cells/udvolt_lsdcvs_1.cdl as template).
+
+    mn_w: MN1/MN2 (nfet_01v8_lvt), whole NFIN_W fingers; mni/mpi: the VDDL
+    input inverter; diode: the limiters MP1/MP2; pu: the cross pull-ups MP3/MP4;
+    bdiode/sw: the boost diodes MP5/MP7 and switches MP6/MP8; sw_gate "n": the
+    boost switches gated by NL/NH (the paper's "As NH discharges ... the
+    pull-up boost of right branch turns ON"), "nn": by NLL/NHH (the other
+    reading of Fig. 1 the text leaves open); mp9/mn3: the output buffer."""
+    mn_w: float = 5.1
+    mni_model: str = "nfet_01v8"
+    mni_w: float = 0.42
+    mpi_w: float = 0.42
+    diode_model: str = SVT
+    diode_l: float = 0.15
+    pu_model: str = HVT
+    pu_l: float = 1.0
     pu_w: float = 0.42
-    boost_w: float = 0.42  # MP5..MP8
-    mp9_w: float = 0.84  # output buffer pull-up
-    mn3_w: float = 0.42  # output buffer pull-down
-    diode_model: str = "pfet_01v8_hvt"  # MP1/MP2 (current limiters), MP5/MP7 (boost diodes)
+    bdiode_model: str = SVT
+    sw_model: str = HVT
+    boost_w: float = 0.42
+    sw_l: float = 0.15
+    sw_gate: str = "n"
+    mp9_w: float = 1.26
+    mn3_w: float = 0.65
+    # evidence only, never a cell: the VDDL inverter replaced by an ideal one
+    # (AN = VDDL - A), to tell the core's limits from the inverter's
+    ideal_input: bool = False
 
     def label(self) -> str:
-        f = "hvt" if self.pu_model.endswith("hvt") else "svt"
-        d = "" if self.diode_model.endswith("hvt") else "_dsvt"
-        return (f"mn{self.mn_w:g}_pu{f}{self.pu_l:g}_b{self.boost_w:g}"
-                f"_o{self.mp9_w:g}-{self.mn3_w:g}{d}")
+        def f(m):
+            return {"pfet_01v8": "s", "pfet_01v8_hvt": "h", "pfet_01v8_lvt": "l",
+                    "nfet_01v8": "s", "nfet_01v8_lvt": "l"}[m]
+        return (f"mn{self.mn_w:g}_i{f(self.mni_model)}{self.mni_w:g}-{self.mpi_w:g}"
+                f"_d{f(self.diode_model)}{self.diode_l:g}_pu{f(self.pu_model)}{self.pu_l:g}"
+                f"_b{f(self.bdiode_model)}{f(self.sw_model)}{self.boost_w:g}"
+                + (f"L{self.sw_l:g}" if self.sw_l != 0.15 else "") + f"{self.sw_gate}"
+                + f"_o{self.mp9_w:g}-{self.mn3_w:g}" + ("_idealin" if self.ideal_input else ""))
 
     def check(self) -> None:
-        for w in (self.mn_w, self.pu_w, self.boost_w, self.mp9_w, self.mn3_w):
+        for w in (self.mn_w, self.mni_w, self.mpi_w, self.pu_w, self.boost_w, self.mp9_w, self.mn3_w,
+                  self.diode_l, self.pu_l, self.sw_l):
             if abs(w / 0.005 - round(w / 0.005)) > 1e-6:
-                raise ValueError(f"W {w} not on the 0.005 um grid")
-        if self.pu_l not in PULLUP_L:
-            raise ValueError(f"pull-up L {self.pu_l} not in {PULLUP_L}")
+                raise ValueError(f"size {w} not on the 0.005 um grid")
+        if abs(self.mn_w / NFIN_W - round(self.mn_w / NFIN_W)) > 1e-6:
+            raise ValueError(f"input pair W {self.mn_w} is not whole {NFIN_W} um fingers")
+        if self.sw_gate not in ("n", "nn"):
+            raise ValueError(f"sw_gate {self.sw_gate!r} not 'n' or 'nn'")
+        allowed_p = {SVT, HVT}
+        for m in (self.pu_model, self.sw_model):
+            if m not in allowed_p:
+                raise ValueError(f"{m} is not an allowed device for a switch or pull-up")
+        for m in (self.diode_model, self.bdiode_model):
+            if m not in allowed_p | {"pfet_01v8_lvt"}:
+                raise ValueError(f"{m} is not an allowed diode")
+        if self.mni_model not in ("nfet_01v8", "nfet_01v8_lvt"):
+            raise ValueError(f"{self.mni_model} is not an allowed nfet")
 
 
-# The choice of ``make sweep`` (reports/level_shifter_sizing.md), simulated with
-# every device folded as drawn; cells/udvolt_lsdcvs_*.cdl carry these sizes.
+# The choice of ``make sweep`` (reports/level_shifter_sizing.md);
+# cells/udvolt_lsdcvs_*.cdl carry these sizes (tests/test_shifter_bench.py).
 CHOSEN_SIZING: dict[int, Sizing] = {
-    n: Sizing(mn_w=5.1, pu_l=1.0, pu_model="pfet_01v8_hvt", pu_w=0.42, boost_w=0.42,
-              mp9_w=pw, mn3_w=nw, diode_model="pfet_01v8")
-    for n, (pw, nw) in {1: (1.26, 0.65), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
+    n: Sizing(mn_w=5.1, mni_model="nfet_01v8_lvt", mni_w=1.7, mpi_w=3.4, diode_model=SVT, sw_model=SVT,
+              mp9_w=pw, mn3_w=nw)
+    for n, (pw, nw) in {1: (0.84, 0.42), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
 }
 
-_DEV = re.compile(r"^(X\S+)(\s+.*?)sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", re.I)
+_DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", re.I)
 
 
 def sized_cdl(template: str, s: Sizing, name: str) -> str:
     """The CDL ``template`` (udvolt_lsdcvs_*.cdl text) with the devices resized
     per ``s`` and the subckt renamed ``name``."""
     s.check()
+    bl = LVT_MIN_L if s.bdiode_model.endswith("lvt") else None  # the kit's pfet_01v8_lvt minimum L
+    # device: (model, W, L, gate) -- None keeps the template's
     new = {
-        "XMN1": ("nfet_01v8_lvt", s.mn_w, 0.15),
-        "XMN2": ("nfet_01v8_lvt", s.mn_w, 0.15),
-        "XMP3": (s.pu_model, s.pu_w, s.pu_l),
-        "XMP4": (s.pu_model, s.pu_w, s.pu_l),
-        "XMP1": (s.diode_model, None, None),
-        "XMP2": (s.diode_model, None, None),
-        "XMP5": (s.diode_model, s.boost_w, None),
-        "XMP6": (None, s.boost_w, None),
-        "XMP7": (s.diode_model, s.boost_w, None),
-        "XMP8": (None, s.boost_w, None),
-        "XMP9": (None, s.mp9_w, None),
-        "XMN3": (None, s.mn3_w, None),
+        "XMPI": (None, s.mpi_w, None, None),
+        "XMNI": (s.mni_model, s.mni_w, None, None),
+        "XMN1": ("nfet_01v8_lvt", s.mn_w, 0.15, None),
+        "XMN2": ("nfet_01v8_lvt", s.mn_w, 0.15, None),
+        "XMP1": (s.diode_model, None, s.diode_l, None),
+        "XMP2": (s.diode_model, None, s.diode_l, None),
+        "XMP3": (s.pu_model, s.pu_w, s.pu_l, None),
+        "XMP4": (s.pu_model, s.pu_w, s.pu_l, None),
+        "XMP5": (s.bdiode_model, s.boost_w, bl, None),
+        "XMP6": (s.sw_model, s.boost_w, s.sw_l, "NL" if s.sw_gate == "n" else "NLL"),
+        "XMP7": (s.bdiode_model, s.boost_w, bl, None),
+        "XMP8": (s.sw_model, s.boost_w, s.sw_l, "NH" if s.sw_gate == "n" else "NHH"),
+        "XMP9": (None, s.mp9_w, None, None),
+        "XMN3": (None, s.mn3_w, None, None),
     }
     out = []
     for line in template.splitlines():
@@ -485,323 +624,234 @@ def sized_cdl(template: str, s: Sizing, name: str) -> str:
             line = " ".join(tok)
         m = _DEV.match(line)
         if m and m.group(1).upper() in new:
-            model, w, l = new[m.group(1).upper()]
-            model = model or m.group(3)
-            w = w if w is not None else float(m.group(4))
-            l = l if l is not None else float(m.group(5))
-            line = f"{m.group(1)}{m.group(2)}sky130_fd_pr__{model} W={w:g} L={l:g}{m.group(6)}"
+            model, w, l, g = new[m.group(1).upper()]
+            d, g0, src, b = m.group(2, 3, 4, 5)
+            model = model or m.group(6)
+            w = w if w is not None else float(m.group(7))
+            l = l if l is not None else float(m.group(8))
+            line = f"{m.group(1)} {d} {g or g0} {src} {b} sky130_fd_pr__{model} W={w:g} L={l:g}{m.group(9)}"
         out.append(line)
     return "\n".join(out) + "\n"
 
 
+def folded_netlist(cdl: Path, name: str, out: Path, *, ideal_input: bool = False) -> Path:
+    """The cell with its devices folded as the layout draws them (binned
+    models).  ``ideal_input``: the VDDL inverter MPI/MNI replaced by a
+    controlled source AN = VDDL - A (an evidence bench, not a cell)."""
+    from udvolt.netlist import read_cdl
+    from udvolt.place import folded_spice
+    text = folded_spice(read_cdl(cdl)[name])
+    if ideal_input:
+        keep = [ln for ln in text.splitlines() if not ln.upper().startswith(("XMPI_", "XMNI_"))]
+        text = "\n".join(keep).replace(".ends", "EAN AN VSS VDDL A 1\n.ends") + "\n"
+    out.write_text(text)
+    return out
+
+
+def judge(rows: Mapping[str, ShifterResult], required: Sequence[str] = SHIFTER_REQUIRED) -> tuple:
+    """Sort key of a candidate judged at every required corner at once (lower
+    is better): corners failing, worst settling time at a required corner,
+    then the objective at tt: settling time and energy."""
+    bad = sum(1 for c in required if not rows[c].ok)
+    worst = max((rows[c].settle_s if rows[c].settle_s is not None else math.inf) for c in required)
+    tt = rows.get("tt")
+    tts = tt.settle_s if tt and tt.settle_s is not None else math.inf
+    tte = tt.energy_fj if tt else math.inf
+    return (bad, min(worst, 1.0), tts, tte)
+
+
 def _point(args) -> dict:
-    s, template, wd, load_f, vddl, corners, minv_corners, minv_kw, idx, n = args
+    s, template, wd, load_f, vddl, corners, idx, n = args
     t0 = time.monotonic()
-    name = f"lsdcvs_{s.label().replace('.', 'p').replace('-', '_')}"
+    name = "lsdcvs_" + re.sub(r"[^A-Za-z0-9_]", "_", s.label())
     pd = Path(wd) / name
     pd.mkdir(parents=True, exist_ok=True)
     src = pd / f"{name}.cdl"
     src.write_text(sized_cdl(template, s, name))
-    # simulate the devices folded as the layout draws them (binned models)
-    from udvolt.netlist import read_cdl
-    from udvolt.place import folded_spice
-    cdl = pd / f"{name}.folded.spice"
-    cdl.write_text(folded_spice(read_cdl(src)[name]))
-    row: dict = {"label": s.label(), **asdict(s)}
+    net = folded_netlist(src, name, pd / f"{name}.folded.spice", ideal_input=s.ideal_input)
+    row: dict = {"label": s.label(), "sizing": asdict(s), "results": {}}
     try:
-        for c in corners:
-            r = shifter_bench(cdl, name, c, vddl, load_f, pd)
-            row.update({f"{c}_converts": r.converts, f"{c}_delay_ps": r.delay_ps,
-                        f"{c}_rise_ps": r.rise_ps, f"{c}_fall_ps": r.fall_ps,
-                        f"{c}_energy_fj": r.energy_fj, f"{c}_energy_dyn_fj": r.energy_dyn_fj,
-                        f"{c}_leak_nw": r.leak_nw,
-                        f"{c}_vhigh": r.v_high, f"{c}_vlow": r.v_low})
-        for c in minv_corners:
-            row[f"{c}_min_vddl"] = (min_vddl(cdl, name, c, load_f, pd, **{"hi": vddl, **minv_kw})
-                                    if row.get(f"{c}_converts") else math.inf)
+        res = {c: shifter_bench(net, name, c, vddl, load_f, pd) for c in corners}
+        row["results"] = {c: r.summary() for c, r in res.items()}
+        row["key"] = list(judge(res, [c for c in SHIFTER_REQUIRED if c in res]))
     except SimError as exc:
         row["error"] = str(exc)
+        row["key"] = [99, 1.0, math.inf, math.inf]
     row["seconds"] = time.monotonic() - t0
-    msg = " ".join(
-        f"{c}: d={row.get(f'{c}_delay_ps') or float('nan'):.0f}ps "
-        f"E={row.get(f'{c}_energy_fj', float('nan')):.1f}fJ L={row.get(f'{c}_leak_nw', float('nan')):.2f}nW"
-        + (f" minV={row[f'{c}_min_vddl']:.2f}" if f"{c}_min_vddl" in row else "")
-        for c in corners)
+    msg = " ".join(f"{c}:{'ok' if r['ok'] else 'NO'} {_us(r['settle_s'])}us {r['energy_fj']:.0f}fJ"
+                   for c, r in row["results"].items())
     print(f"[sweep {idx + 1}/{n}] {s.label()} {msg} ({row['seconds']:.0f} s)"
           + (" ERROR" if "error" in row else ""), file=sys.stderr, flush=True)
     return row
 
 
+def _us(s):
+    return "inf" if s is None or math.isinf(s) else f"{s * 1e6:.2f}"
+
+
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
-               corners: Sequence[str] = ("tt", "sf"), minv_corners: Sequence[str] = ("sf",),
-               template: str | None = None, jobs: int = 8,
-               minv_kw: Mapping | None = None) -> list[dict]:
+               corners: Sequence[str] = SHIFTER_REQUIRED, template: str | None = None,
+               jobs: int = 3) -> list[dict]:
     _one_thread_per_ngspice()
     template = template or (CELLS / "udvolt_lsdcvs_1.cdl").read_text()
     n = len(sizings)
-    args = [(s, template, workdir, load_f, vddl, tuple(corners), tuple(minv_corners),
-             dict(minv_kw or {}), i, n)
-            for i, s in enumerate(sizings)]
+    args = [(s, template, workdir, load_f, vddl, tuple(corners), i, n) for i, s in enumerate(sizings)]
     with ThreadPoolExecutor(jobs) as ex:
         return list(ex.map(_point, args))
 
 
-def _edp(row: dict, c: str) -> float:
-    d, e = row.get(f"{c}_delay_ps"), row.get(f"{c}_energy_fj")
-    if not row.get(f"{c}_converts") or d is None or e is None:
-        return math.inf
-    return d * e
+def search_space() -> list[Sizing]:
+    """The candidates of stage 1 (X1 buffer), on the levers the physics names
+    (reports/level_shifter_sizing.md): the input pair W in whole fingers; the
+    VDDL inverter (its nfet lvt, both devices wider); the limiter diodes'
+    flavour; the boost switches' flavour (MP8 mirrors MP1's drop); and, on the
+    first grid point, the cross pull-ups' L, the boost diodes' flavour and the
+    other boost-switch gate connection."""
+    lvt = "nfet_01v8_lvt"
+    out: list[Sizing] = [Sizing()]  # the cells as they stood before this search
+    for mn in (1.7, 3.4, 5.1, 6.8):
+        for mniw, mpiw in ((0.85, 1.7), (1.7, 3.4), (0.85, 6.8)):
+            for dm in (SVT, HVT):
+                for sw in (SVT, HVT):
+                    out.append(Sizing(mn_w=mn, mni_model=lvt, mni_w=mniw, mpi_w=mpiw, diode_model=dm,
+                                      sw_model=sw))
+    ref = dict(mn_w=3.4, mni_model=lvt, mni_w=0.85, mpi_w=6.8, sw_model=SVT)
+    out += [Sizing(**ref, pu_l=2.0), Sizing(**ref, pu_l=0.5), Sizing(**ref, bdiode_model=HVT),
+            Sizing(**ref, sw_gate="nn"), Sizing(**ref, diode_l=0.5)]
+    # refinement around the grid's best (hvt limiters pass sf/-25, plain ones tt): the limiter's
+    # drop (flavour, L), the boost switches' strength and leakage (flavour, L), the keepers' L
+    near = dict(mn_w=5.1, mni_model=lvt, mni_w=0.85, mpi_w=1.7)
+    for dm, dl in ((HVT, 0.15), (SVT, 0.5), (SVT, 0.15)):
+        for sw, swl in ((HVT, 0.5), (SVT, 0.5), (SVT, 1.0)):
+            for pul in (1.0, 2.0):
+                out.append(Sizing(**near, diode_model=dm, diode_l=dl, sw_model=sw, sw_l=swl, pu_l=pul))
+    for dm in (HVT, SVT):
+        out.append(Sizing(**near, diode_model=dm, sw_model=HVT, pu_l=2.0))
+        out.append(Sizing(**near, diode_model=dm, sw_model=SVT, pu_l=2.0))
+        out.append(Sizing(**near, diode_model=dm, sw_model=HVT, boost_w=0.84))
+    return out
 
 
-def sweep_sizes(workdir: Path, *, load_f: float | None = None, jobs: int = 8,
-                vddl: float = 0.4, margin_v: float = 0.35, minv_res: float = 0.02) -> dict:
-    """Sizing sweep of udvolt_lsdcvs_* on the schematic (variants of the
-    udvolt_lsdcvs_1.cdl text written under ``workdir``).
+def variants(s: Sizing) -> list[Sizing]:
+    """Evidence variants of a candidate, reported apart and never chosen:
+    pfet_01v8_lvt limiter and boost diodes; the ideal VDDL inverter."""
+    lv = "pfet_01v8_lvt"
+    return [Sizing(**{**asdict(s), "diode_model": lv, "diode_l": LVT_MIN_L, "bdiode_model": lv}),
+            Sizing(**{**asdict(s), "ideal_input": True})]
 
-    Stage 1 (core, X1 buffer MP9/MN3 0.84/0.42): MN1/MN2 W (nfet_01v8_lvt)
-    x pull-up MP3/MP4 L and flavour x diode flavour (MP1/MP2/MP5/MP7) x boost
-    W (MP5..MP8), at tt/27 and sf/-25, VDDL 0.4 V; min VDDL at sf/-25
-    (bisection to ``minv_res`` between 0.1 V and 0.4 V).  Chosen core:
-    lowest tt/27 energy*delay among points converting at both corners with
-    min VDDL(sf/-25) <= ``margin_v``, falling back to all points converting
-    at both corners; ties go to the lower min VDDL.
-    Stage 2 (output buffer MP9/MN3 on the chosen core) for X1/X2/X4, benched
-    with n x the load, tt and sf: lowest tt energy*delay converting at both.
 
-    Returns {"table": [rows], "buffer_table": [rows], "chosen": {1: Sizing,
-    2: ..., 4: ...}, "reason": str, "load_f": F, "best_core": row}.
-    """
+def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vddl: float = 0.4,
+                space: Sequence[Sizing] | None = None, n_variants: int = 3) -> dict:
+    """Corner-aware search on the schematic, devices folded as drawn: every
+    candidate benched (with the held step) at every required corner at once.
+    Stage 1 (core, X1 buffer): ``search_space()``, ranked by ``judge``; the
+    ``variants`` of the best ``n_variants`` (reported apart, never chosen).
+    Stage 2: output buffers of X1/X2/X4 on the best core, judged the same way
+    with n x the load.  Returns {"table", "variant_table", "buffer_table",
+    "chosen", "best", "reason", "load_f"}."""
     workdir = Path(workdir)
-    if load_f is None:
-        load_f = 20 * default_inv_cap(workdir / "cin")
     t0 = time.monotonic()
-    H, S = "pfet_01v8_hvt", "pfet_01v8"
-    core: list[Sizing] = []
-    # input pair W in whole fingers of the n row (0.85 um), pull-up L and flavour, diode flavour
-    for mn in (1.7, 3.4, 5.1):
-        for pl in (0.5, 0.75, 1.0):
-            for dm in (H, S):
-                core.append(Sizing(mn_w=mn, pu_l=pl, pu_model=H, diode_model=dm))
-    core += [
-        Sizing(mn_w=3.4, pu_l=0.15, pu_model=H, diode_model=S),
-        Sizing(mn_w=3.4, pu_l=0.5, pu_model=S, diode_model=S),
-        Sizing(mn_w=5.1, pu_l=0.75, pu_model=H, diode_model=S, boost_w=0.84),
-    ]
-    print(f"[sweep] stage 1: {len(core)} core points, load {load_f * 1e15:.2f} fF",
-          file=sys.stderr, flush=True)
-    table = run_points(core, workdir / "core", load_f=load_f, vddl=vddl, jobs=jobs,
-                       minv_kw={"lo": 0.1, "hi": vddl, "resolution": minv_res})
-
-    def conv(r):
-        return bool(r.get("tt_converts") and r.get("sf_converts"))
-
-    good = [r for r in table if conv(r) and r.get("sf_min_vddl", math.inf) <= margin_v + 1e-9]
-    pool = good or [r for r in table if conv(r)]
-    if not pool:
-        raise RuntimeError("no sweep point converts at both corners")
-    best = min(pool, key=lambda r: (_edp(r, "tt"), r.get("sf_min_vddl", math.inf)))
-    base = Sizing(**{k: best[k] for k in Sizing.__dataclass_fields__})
-
+    core = list(space or search_space())
+    print(f"[sweep] stage 1: {len(core)} candidates x {len(SHIFTER_REQUIRED)} corners, "
+          f"load {load_f * 1e15:.1f} fF", file=sys.stderr, flush=True)
+    table = run_points(core, workdir / "core", load_f=load_f, vddl=vddl, jobs=jobs)
+    table.sort(key=lambda r: r["key"])
+    best = table[0]
+    var = [v for r in table[:n_variants] for v in variants(Sizing(**r["sizing"]))]
+    print(f"[sweep] variants: {len(var)}", file=sys.stderr, flush=True)
+    vtable = run_points(var, workdir / "variants", load_f=load_f, vddl=vddl, jobs=jobs)
+    base = Sizing(**best["sizing"])
     bufs: list[tuple[int, Sizing]] = []
-    for n, opts in ((1, ((0.84, 0.42), (1.26, 0.65))),
-                    (2, ((1.68, 0.84), (2.52, 1.3))),
-                    (4, ((3.36, 1.68), (5.04, 2.6), (2.52, 1.3)))):
+    for n, opts in ((1, ((0.84, 0.42), (1.26, 0.65))), (2, ((1.68, 0.84), (2.52, 1.3))),
+                    (4, ((2.52, 1.3), (3.36, 1.68)))):
         for pw, nw in opts:
-            s = Sizing(**asdict(base))
-            s.mp9_w, s.mn3_w = pw, nw
-            bufs.append((n, s))
+            bufs.append((n, Sizing(**{**asdict(base), "mp9_w": pw, "mn3_w": nw})))
     print(f"[sweep] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)
     rows: list[dict] = []
     with ThreadPoolExecutor(jobs) as ex:
-        futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl,
-                          jobs=1, minv_corners=()) for n, s in bufs]
-        for (n, s), f in zip(bufs, futs):
+        futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl, jobs=1)
+                for n, s in bufs]
+        for (n, _), f in zip(bufs, futs):
             row = f.result()[0]
             row["drive"] = n
-            row["load_f"] = n * load_f
             rows.append(row)
-    chosen: dict[int, Sizing] = {}
-    for n in (1, 2, 4):
-        cand = [r for r in rows if r["drive"] == n and conv(r)] or [r for r in rows if r["drive"] == n]
-        b = min(cand, key=lambda r: _edp(r, "tt"))
-        chosen[n] = Sizing(**{k: b[k] for k in Sizing.__dataclass_fields__})
-    reason = (
-        f"core {base.label()}: lowest tt/27 energy*delay ({_edp(best, 'tt'):.3g} ps*fJ) of the "
-        f"{len(pool)} of {len(table)} points converting at tt/27 and sf/-25"
-        + (f" with min VDDL(sf/-25) <= {margin_v} V" if good else " (none met the min-VDDL margin)")
-        + f" (this one {best.get('sf_min_vddl', math.inf):.2f} V); buffers: lowest tt energy*delay"
-        f" at n x {load_f * 1e15:.1f} fF converting at both corners"
-    )
+    chosen = {n: Sizing(**min((r for r in rows if r["drive"] == n), key=lambda r: r["key"])["sizing"])
+              for n in (1, 2, 4)}
+    nok = sum(1 for r in table if r["key"][0] == 0)
+    reason = (f"none of the {len(table)} candidates converted and settled at every required corner "
+              f"({', '.join(SHIFTER_REQUIRED)}); the best ({best['label']}) fails at "
+              f"{best['key'][0]} of them, worst settling {_us(best['key'][1])} us"
+              if nok == 0 else
+              f"lowest tt settling time, then tt energy, of the {nok} of {len(table)} candidates "
+              f"that converted and settled at every required corner: {best['label']}")
     print(f"[sweep] done in {time.monotonic() - t0:.0f} s: {reason}", file=sys.stderr, flush=True)
-    return {"table": table, "buffer_table": rows, "chosen": chosen, "reason": reason,
-            "load_f": load_f, "best_core": best}
-
-
-def default_inv_cap(workdir: Path, corner: str = "tt") -> float:
-    """Input capacitance of udvolt_inv_1 from its extracted netlist (Magic PEX
-    of build/cells/udvolt_inv_1.gds, which ``python -m udvolt cells`` writes)."""
-    from udvolt.verify.pex import extract_pex
-
-    gds = CELLS.parent / "build/cells/udvolt_inv_1.gds"
-    pex = extract_pex(gds, "udvolt_inv_1", Path(workdir) / "pex")
-    return inverter_input_cap(pex, "udvolt_inv_1", corner, Path(workdir))
+    return {"table": table, "variant_table": vtable, "buffer_table": rows, "chosen": chosen,
+            "best": best, "reason": reason, "load_f": load_f}
 
 
 # --------------------------------------------------------------------------
-# VDDL sweep and plot
+# evidence: what the VDDL input inverter can and must deliver
 
 
-def vddl_sweep(netlist, subckt, corner, vddls: Iterable[float], load_f, workdir, *, jobs=8,
-               **kw) -> list[ShifterResult]:
-    vddls = list(vddls)
-    _one_thread_per_ngspice()
-    with ThreadPoolExecutor(jobs) as ex:
-        return list(ex.map(lambda v: shifter_bench(netlist, subckt, corner, v, load_f, workdir, **kw),
-                           vddls))
+PROBE_NODES = ("an", "nh", "nhh", "nl", "nll")
 
 
-def plot_vs_vddl(results: Mapping[str, Sequence[ShifterResult]], png: Path) -> Path:
-    """Delay and energy per transition against VDDL, one line per label
-    (e.g. ``{"udvolt_lsdcvs_1 tt": [...], "kit tap_1 tt": [...]}``);
-    points that do not convert are left out."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4.2))
-    for label, rs in results.items():
-        rs = sorted((r for r in rs if r.converts and r.delay_ps), key=lambda r: r.vddl)
-        ls = "--" if "kit" in label.lower() or "sky130" in label.lower() else "-"
-        ax1.plot([r.vddl for r in rs], [r.delay_ps / 1e3 for r in rs], ls, marker="o", ms=3, label=label)
-        ax2.plot([r.vddl for r in rs], [r.energy_fj for r in rs], ls, marker="o", ms=3, label=label)
-    ax1.set_yscale("log")
-    ax1.set_xlabel("VDDL (V)")
-    ax1.set_ylabel("delay, mean of rise/fall (ns)")
-    ax2.set_xlabel("VDDL (V)")
-    ax2.set_ylabel("energy per transition (fJ)")
-    for ax in (ax1, ax2):
-        ax.grid(True, which="both", alpha=0.3)
-    ax2.legend(fontsize=7)
-    fig.suptitle("level shifters, VDDH 1.8 V, 100 kHz")
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=120)
-    plt.close(fig)
-    return png
+def _flat(folded: str, keep) -> list[str]:
+    """Device lines of a folded .subckt for which ``keep(name)`` holds."""
+    return [ln for ln in folded.splitlines() if ln[:1] in "Xx" and keep(ln.split()[0].upper())]
 
 
-# --------------------------------------------------------------------------
-# command line: python -m udvolt.characterise.shifter {sweep,report} OUTDIR
+def probe_input_stage(workdir: Path, s: Sizing, *, corners: Sequence[str] = SHIFTER_REQUIRED,
+                      vddl: float = 0.4, load_f: float = LOADS_F[0]) -> dict:
+    """For candidate ``s`` at each corner: the internal nodes 5 us after the
+    held rise and fall (the bench with probes), the input inverter's currents
+    (MPI charging AN at |Vgs| = VDDL, |Vds| = VDDL/2; MNI discharging it),
+    the charge AN takes (0 -> VDDL in 1 ns with A held high: MN2's gate with
+    its Miller charge, the inverter's drains) and so the time the inverter
+    needs to move AN by VDDL/2; and MN1's current at Vgs = VDDL, Vds = VDDH/2."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    name = "lsdcvs_probe"
+    src = workdir / f"{name}.cdl"
+    src.write_text(sized_cdl((CELLS / "udvolt_lsdcvs_1.cdl").read_text(), s, name))
+    net = folded_netlist(src, name, workdir / f"{name}.folded.spice")
+    folded = net.read_text()
+    out: dict = {"label": s.label(), "corners": {}}
 
+    def one(cn: str) -> dict:
+        r = shifter_bench(net, name, cn, vddl, load_f, workdir, probe=PROBE_NODES)
+        wd = workdir / f"dev-{cn}"
+        wd.mkdir(exist_ok=True)
+        deck = spice_header(cn, net, f"input stage currents {s.label()}")
+        deck += [f"Vvl vddl 0 {vddl}", f"Vdp dp 0 {vddl / 2}", f"Vdn dn 0 {vddl / 2}",
+                 f"Vgn gn 0 {vddl}", f"Vd1 d1 0 {VDDH / 2}"]
+        for ln in _flat(folded, lambda n: n.startswith(("XMPI_", "XMNI_", "XMN1_"))):
+            tok = ln.split()
+            nodes = {"XMPI": "dp 0 vddl vddl", "XMNI": "dn gn 0 0", "XMN1": "d1 gn 0 0"}[tok[0][:4].upper()]
+            deck.append(f"{tok[0]} {nodes} " + " ".join(tok[5:]))
+        # AN's charge: the cell flattened, A held high, AN driven 0 -> VDDL in 1 ns
+        nets = {"A": "a", "X": "x", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+        deck += [f"Vvh vddh 0 {VDDH}", f"Va a 0 {vddl}", "Van an 0 PWL(0 0 1n 0 2n " + f"{vddl})",
+                 f"Cl x 0 {load_f:.6g}"]
+        for ln in _flat(folded, lambda n: not n.startswith(("XMPI_", "XMNI_"))):
+            tok = ln.split()
+            deck.append(f"{tok[0]}c " + " ".join(nets.get(t, t.lower()) for t in tok[1:5]) + " "
+                        + " ".join(tok[5:]))
+        deck += [".control", "op", 'echo "@@ ip $&i(vdp)"', 'echo "@@ in $&i(vdn)"',
+                 'echo "@@ i1 $&i(vd1)"', "tran 1p 3n", "meas tran q INTEG i(van) FROM=0.9n TO=3n",
+                 'echo "@@ q $&q"', ".endc", ".end"]
+        d = _run(wd, deck, ["ip", "in", "i1", "q"], f"{cn} input stage currents")
+        c_an = -d["q"] / vddl
+        i_p, i_n = abs(d["ip"]), abs(d["in"])
+        return {"probes": r.probes, "ok": r.ok, "settle_rise_s": r.settle_rise_s,
+                "settle_fall_s": r.settle_fall_s, "i_mpi_a": i_p, "i_mni_a": i_n,
+                "i_mn1_a": abs(d["i1"]), "c_an_f": c_an,
+                "t_an_rise_s": c_an * vddl / 2 / i_p, "t_an_fall_s": c_an * vddl / 2 / i_n}
 
-def _fmt(v, f="{:.3g}"):
-    if v is None:
-        return "-"
-    if isinstance(v, float) and math.isinf(v):
-        return "inf"
-    return f.format(v) if isinstance(v, (int, float)) and not isinstance(v, bool) else str(v)
-
-
-def report(out: Path, *, load_f: float | None = None, jobs: int = 8,
-           extra: Mapping[str, Path] | None = None) -> list[dict]:
-    """Bench udvolt_lsdcvs_{1,2,4} (cells/), the kit's lsbuf_lh_isowell_tap_{1,2,4}
-    and any ``extra`` {name: cdl} (subckt = name) at tt/27 and sf/-25, VDDL 0.4 V,
-    with min VDDL (10 mV), a VDDL sweep 0.2..0.8 V of X1 and kit tap_1, and the
-    plot ``out/shifter_vs_vddl.png``.  Prints a table; returns the rows."""
-    out = Path(out)
-    _one_thread_per_ngspice()
-    t0 = time.monotonic()
-    if load_f is None:
-        cin = default_inv_cap(out / "cin")
-        print(f"C_in(udvolt_inv_1, PEX, tt/27, 100 ps ramp, FO4) = {cin * 1e15:.3f} fF", flush=True)
-        load_f = 20 * cin
-    cells: list[tuple[str, Path | None, str, bool]] = []
-    for n in (1, 2, 4):
-        cells.append((f"udvolt_lsdcvs_{n}", CELLS / f"udvolt_lsdcvs_{n}.cdl", f"udvolt_lsdcvs_{n}", False))
-    for name, p in (extra or {}).items():
-        cells.append((name, Path(p), name, False))
-    for n in (1, 2, 4):
-        cells.append((f"kit_tap_{n}", None, KIT_SHIFTER.format(n), True))
-
-    def one(args):
-        label, nl, sub, kit, corner = args
-        r = shifter_bench(nl, sub, corner, 0.4, load_f, out / "bench", kit=kit)
-        mv = min_vddl(nl, sub, corner, load_f, out / "bench", kit=kit, lo=0.05,
-                      hi=1.8 if kit else 0.8)
-        row = {"cell": label, "corner": corner, **r.summary(), "min_vddl": mv}
-        print(f"[report] {label} {corner} done", file=sys.stderr, flush=True)
-        return row
-
-    work = [(c[0], c[1], c[2], c[3], corner) for c in cells for corner in ("tt", "sf")]
-    vd = [round(0.2 + 0.1 * k, 2) for k in range(7)]
-    sweeps = [(lab, nl, sub, kit, corner, v)
-              for lab, nl, sub, kit in (cells[0], cells[-3])
-              for corner in ("tt", "sf") for v in vd]
-    with ThreadPoolExecutor(jobs) as ex:
-        fut_rows = [ex.submit(one, w) for w in work]
-        fut_sw = [ex.submit(shifter_bench, nl, sub, corner, v, load_f, out / "vsweep", kit=kit)
-                  for lab, nl, sub, kit, corner, v in sweeps]
-        rows = [f.result() for f in fut_rows]
-        sw = [f.result() for f in fut_sw]
-    curves: dict[str, list[ShifterResult]] = {}
-    for (lab, _, _, _, corner, _), r in zip(sweeps, sw):
-        curves.setdefault(f"{lab} {corner}", []).append(r)
-    plot_vs_vddl(curves, out / "shifter_vs_vddl.png")
-    print(f"load {load_f * 1e15:.2f} fF, VDDH 1.8 V, 100 kHz, 1 ns edges; VDDL 0.4 V except min VDDL")
-    hdr = ("cell", "corner", "converts", "rise_ps", "fall_ps", "energy_fj", "energy_vddh_fj",
-           "energy_vddl_fj", "energy_dyn_fj", "leak_high_w", "leak_low_w", "v_high", "v_low", "min_vddl")
-    print(" | ".join(hdr))
-    for r in rows:
-        print(" | ".join(_fmt(r.get(h)) for h in hdr))
-    print("VDDL sweep (delay ps / energy fJ):")
-    for lab, rs in curves.items():
-        print(lab, "; ".join(f"{r.vddl:.1f}V: {_fmt(r.delay_ps)}/{r.energy_fj:.1f}"
-                             + ("" if r.converts else " (no)") for r in rs))
-    print(f"report took {time.monotonic() - t0:.0f} s")
-    return rows
-
-
-def _main(argv: Sequence[str]) -> int:
-    import argparse
-    import json
-
-    ap = argparse.ArgumentParser(prog="python -m udvolt.characterise.shifter")
-    ap.add_argument("what", choices=("sweep", "report"))
-    ap.add_argument("out", type=Path)
-    ap.add_argument("--load-ff", type=float, default=None)
-    ap.add_argument("--jobs", type=int, default=8)
-    ap.add_argument("--extra", action="append", default=[], help="name=cdl (report only)")
-    a = ap.parse_args(argv)
-    load = a.load_ff * 1e-15 if a.load_ff else None
-    a.out.mkdir(parents=True, exist_ok=True)
-    if a.what == "sweep":
-        t0 = time.monotonic()
-        r = sweep_sizes(a.out, load_f=load, jobs=a.jobs)
-        hdr = ("label", "tt_converts", "tt_delay_ps", "tt_energy_fj", "tt_leak_nw",
-               "sf_converts", "sf_delay_ps", "sf_energy_fj", "sf_leak_nw", "sf_min_vddl")
-        print(f"load {r['load_f'] * 1e15:.2f} fF; core sweep (X1 buffer):")
-        print(" | ".join(hdr))
-        for row in r["table"]:
-            print(" | ".join(_fmt(row.get(h)) for h in hdr))
-        print("buffer sweep (load n x):")
-        for row in r["buffer_table"]:
-            print(f"X{row['drive']} " + " | ".join(_fmt(row.get(h)) for h in hdr))
-        print("reason:", r["reason"])
-        for n, s in r["chosen"].items():
-            print(f"chosen X{n}: {asdict(s)}")
-            (a.out / f"chosen_lsdcvs_{n}.cdl").write_text(
-                sized_cdl((CELLS / "udvolt_lsdcvs_1.cdl").read_text(), s, f"udvolt_lsdcvs_{n}"))
-        print(f"sweep took {time.monotonic() - t0:.0f} s")
-        (a.out / "sweep.json").write_text(json.dumps(
-            {"table": r["table"], "buffer_table": r["buffer_table"], "reason": r["reason"],
-             "chosen": {n: asdict(s) for n, s in r["chosen"].items()}}, indent=1, default=str))
-    else:
-        extra = dict(e.split("=", 1) for e in a.extra)
-        report(a.out, load_f=load, jobs=a.jobs, extra={k: Path(v) for k, v in extra.items()})
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(_main(sys.argv[1:]))
+    with ThreadPoolExecutor(min(3, len(corners))) as ex:
+        for cn, v in zip(corners, ex.map(one, corners)):
+            out["corners"][cn] = v
+            print(f"[probe] {cn}: MPI {v['i_mpi_a']:.3g} A, MNI {v['i_mni_a']:.3g} A, C(AN) "
+                  f"{v['c_an_f'] * 1e15:.2f} fF, AN rise {v['t_an_rise_s'] * 1e6:.3g} us, fall "
+                  f"{v['t_an_fall_s'] * 1e6:.3g} us; nodes {v['probes']}", file=sys.stderr, flush=True)
+    return out
