@@ -52,7 +52,7 @@ CELLS: list[CellSpec] = (
                 tags=("isolation",)) for k, p in (("lo", 0), ("hi", 1)) for d in (1, 2)]
     + [CellSpec("udvolt_tiehi", outputs=("HI",)),
        CellSpec("udvolt_tielo", outputs=("LO",)),
-       CellSpec("udvolt_tap", role="tap", sites=2)]
+       CellSpec("udvolt_tap", role="tap", sites=1)]
     + [CellSpec(f"udvolt_fill_{n}", role="fill", sites=n) for n in (1, 2, 4)]
     + [CellSpec(f"udvolt_lsdcvs_{d}", inputs=("A",), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}", tags=("shifter",))

@@ -1,18 +1,20 @@
 """A grid maze router for li1 and met1 inside one cell.
 
-Nodes sit every 0.23 um in x (site boundaries and met1 tracks) and on the
-horizontal met1 tracks in y. A node or segment is legal for a net when its
+Nodes sit every half site in x (site boundaries and met1 tracks), plus the
+contact and gate columns of a placement whose contacts lie off that grid, and
+on the horizontal met1 tracks in y. A node or segment is legal for a net when its
 rectangle keeps the kit's spacing (li.3, met1.2, ct.2) from every shape of
 another net, checked on the real rectangles. Nets are routed one by one with
 A*, each growing a tree from its first terminal; a failed order is retried.
 """
 from __future__ import annotations
 
+import bisect
 import heapq
 import math
 import itertools
 
-from .template import SITE_W, TRACK_PITCH, TRACK_Y0, template
+from .template import SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0, TRACKS, template
 
 LI, M1 = 0, 1
 STEP_X = SITE_W / 2
@@ -32,24 +34,36 @@ def _gap(a, b):
     return max(dx, dy)
 
 
-BIN = 0.5
+BIN = 0.5   # bin size of the spatial index (um): a few wire widths
+
+
+def _reach() -> float:
+    """How far a spacing query looks: the largest spacing it checks."""
+    from .rules import rule_table
+    r = rule_table()
+    return max(r.value("li.3"), r.value("met1.2"), r.value("mcon.2"))
 
 
 class Shapes:
-    """Rectangles per layer with their nets (li1, met1, mcon, via), binned in x
-    so that a spacing query looks only at near shapes."""
+    """Rectangles per layer with their nets (li1, met1, mcon, via), binned
+    so that a spacing query looks only at near shapes. Queries are cached
+    until the next shape is added."""
 
     def __init__(self):
         self.layers = {"li1": [], "met1": [], "mcon": [], "via": []}
         self._bins = {k: {} for k in self.layers}
+        self._reach = _reach()
+        self._cache: dict = {}
 
     def add(self, layer, rect, net):
         rect = tuple(round(v, 4) for v in rect)
         item = (rect, net)
         self.layers[layer].append(item)
-        for bx in range(int((rect[0] - 0.3) // BIN), int((rect[2] + 0.3) // BIN) + 1):
-            for by in range(int((rect[1] - 0.3) // BIN), int((rect[3] + 0.3) // BIN) + 1):
+        m = self._reach
+        for bx in range(int((rect[0] - m) // BIN), int((rect[2] + m) // BIN) + 1):
+            for by in range(int((rect[1] - m) // BIN), int((rect[3] + m) // BIN) + 1):
                 self._bins[layer].setdefault((bx, by), []).append(item)
+        self._cache.clear()
 
     def near(self, layer, rect):
         bins = self._bins[layer]
@@ -65,24 +79,65 @@ class Shapes:
         return out.values()
 
     def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
+        key = (layer, rect, net, space, same_net_too)
+        hit = self._cache.get(key)
+        if hit is not None:
+            return hit
+        ok = True
+        lim = space - EPS
+        x0, y0, x1, y1 = rect
         for r, n in self.near(layer, rect):
-            if (n != net or same_net_too) and 0 <= _gap(rect, r) < space - EPS:
-                if n == net and _gap(rect, r) == 0.0:
-                    continue
-                return False
-        return True
+            if n == net and not same_net_too:
+                continue
+            dx = max(r[0] - x1, x0 - r[2])
+            dy = max(r[1] - y1, y0 - r[3])
+            g = 0.0 if dx <= EPS and dy <= EPS else max(dx, dy)
+            if 0 <= g < lim and not (n == net and g == 0.0):
+                ok = False
+                break
+        self._cache[key] = ok
+        return ok
+
+
+class Overlay:
+    """Routed shapes over fixed ones: the fixed set (and its query cache) is
+    built once per cell and kept across the router's attempts."""
+
+    def __init__(self, base: Shapes):
+        self.base = base
+        self.top = Shapes()
+
+    def add(self, layer, rect, net):
+        self.top.add(layer, rect, net)
+
+    @property
+    def layers(self):
+        return {k: self.base.layers[k] + self.top.layers[k] for k in self.base.layers}
+
+    def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
+        return (self.base.clear(layer, rect, net, space, same_net_too)
+                and self.top.clear(layer, rect, net, space, same_net_too))
 
 
 class Grid:
-    def __init__(self, width: float, shapes: Shapes):
+    """Nodes at xs (default: every half site inside the cell) by the horizontal
+    tracks between the rails; a node is named (layer, index into xs, track)."""
+
+    def __init__(self, width: float, shapes: Shapes, xs=None):
         t = template()
         self.t = t
         self.w = width
         self.shapes = shapes
-        self.imax = int(round(width / STEP_X)) - 1
-        self.jmin, self.jmax = 1, 10
+        if xs is None:
+            xs = [round(k * STEP_X, 4) for k in range(1, int(round(width / STEP_X)))]
+        # a wire keeps half the li1 spacing from the cell edge, so cells abut
+        lo, hi = t.li_w / 2 + t.li_space / 2, width - t.li_w / 2 - t.li_space / 2
+        self.xs = sorted({round(x, 4) for x in xs if lo - EPS <= x <= hi + EPS})
+        self.imax = len(self.xs) - 1
+        self.jmin, self.jmax = 1, TRACKS - 2   # the tracks between the rails
+        self._rects: dict = {}
         self.li_h = t.li_w / 2
-        self.m1_h = 0.07
+        self.m1_h = template_m1_width() / 2
         self.mc_h = t.mcon / 2
         self.pad = (t.mcon / 2 + t.m1_mcon_end, t.mcon / 2 + t.m1_mcon)   # met1 over mcon: x, y half sizes
         self.li_sp = t.li_space
@@ -90,16 +145,33 @@ class Grid:
         self.mc_sp = template_mcon_space()
 
     def xy(self, i, j):
-        return round(i * STEP_X, 4), round(TRACK_Y0 + j * TRACK_PITCH, 4)
+        return self.xs[i], round(TRACK_Y0 + j * TRACK_PITCH, 4)
+
+    def on_track(self, i) -> bool:
+        """Whether node column i lies on a vertical met1 track."""
+        k = (self.xs[i] - TRACK_X0) / SITE_W
+        return abs(k - round(k)) < EPS
+
+    def columns(self, x0, x1) -> range:
+        """Node columns with x0 <= x <= x1."""
+        return range(bisect.bisect_left(self.xs, x0 - EPS), bisect.bisect_right(self.xs, x1 + EPS))
 
     def node_rect(self, layer, i, j):
-        x, y = self.xy(i, j)
-        h = self.li_h if layer == LI else self.m1_h
-        return (x - h, y - h, x + h, y + h)
+        key = (layer, i, j)
+        r = self._rects.get(key)
+        if r is None:
+            x, y = self.xy(i, j)
+            h = self.li_h if layer == LI else self.m1_h
+            r = self._rects[key] = (x - h, y - h, x + h, y + h)
+        return r
 
     def seg_rect(self, layer, a, b):
-        ra, rb = self.node_rect(layer, *a), self.node_rect(layer, *b)
-        return (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+        key = (layer, a, b)
+        r = self._rects.get(key)
+        if r is None:
+            ra, rb = self.node_rect(layer, *a), self.node_rect(layer, *b)
+            r = self._rects[key] = (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+        return r
 
     def via_rects(self, i, j):
         x, y = self.xy(i, j)
@@ -116,6 +188,11 @@ class Grid:
         m, p = self.via_rects(i, j)
         return (self.shapes.clear("mcon", m, net, self.mc_sp, same_net_too=True)
                 and self.legal(M1, p, net) and self.legal(LI, self.node_rect(LI, i, j), net))
+
+
+def template_m1_width():
+    from .rules import rule_table
+    return rule_table().value("met1.1")
 
 
 def template_m1_space():
@@ -154,7 +231,7 @@ def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=20
         steps = [(layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1)]
         for nxt in steps:
             L, ni, nj = nxt
-            if not (1 <= ni <= grid.imax and grid.jmin <= nj <= grid.jmax) or nxt in seen:
+            if not (0 <= ni <= grid.imax and grid.jmin <= nj <= grid.jmax) or nxt in seen:
                 continue
             seg = grid.seg_rect(L, (i, j), (ni, nj))
             if not grid.legal(L, seg, net):
@@ -188,10 +265,9 @@ def net_nodes(grid: Grid, net, layer_name, rects):
     layer = LI if layer_name == "li1" else M1
     nodes = set()
     for r in rects:
-        i0, i1 = max(1, math.ceil((r[0] - EPS) / STEP_X)), min(grid.imax, math.floor((r[2] + EPS) / STEP_X))
         j0 = max(grid.jmin, math.ceil((r[1] - TRACK_Y0 - EPS) / TRACK_PITCH))
         j1 = min(grid.jmax, math.floor((r[3] - TRACK_Y0 + EPS) / TRACK_PITCH))
-        for i in range(i0, i1 + 1):
+        for i in grid.columns(r[0], r[2]):
             for j in range(j0, j1 + 1):
                 if (layer, i, j) not in nodes and grid.legal(layer, grid.node_rect(layer, i, j), net):
                     nodes.add((layer, i, j))

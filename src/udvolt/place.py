@@ -7,12 +7,13 @@ stage's diffusion graph; contacts sit on site boundaries, gates on met1 tracks.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import euler
-from .fold import finger_count, fold_device
+from .fold import _on_grid as on_grid, finger_count, fold_device
 from .netlist import Device, Subckt, min_width
-from .template import ROW_H, SITE_W, TRACK_PITCH, snap, snap_up, template
+from .rules import rule_table
+from .template import SITE_W, TAP_TRACKS, TRACK_PITCH, TRACKS, snap, snap_up, template
 
 
 class PlaceError(Exception):
@@ -72,6 +73,8 @@ class Placement:
 
 
 def cmos_stages(cell: Subckt) -> list[Stage]:
+    if any(d.domain != "VDDH" for d in cell.devices):
+        raise PlaceError(f"{cell.path}: VDDL devices need the chain placer's island")
     by_gate: dict[str, list[Device]] = {}
     for d in cell.devices:
         by_gate.setdefault(d.gate, []).append(d)
@@ -91,9 +94,10 @@ def cmos_stages(cell: Subckt) -> list[Stage]:
             if rail not in (d.source, d.drain):
                 raise PlaceError(f"{cell.path}:{d.line}: {d.name} has no terminal on {rail}; "
                                  "series stacks are not placed yet")
-            if d.drain == rail:  # CDL may name the rail terminal as drain
-                object.__setattr__(d, "drain", d.source)
-                object.__setattr__(d, "source", rail)
+        # CDL may name the rail terminal as drain: the stage keeps a copy with
+        # source and drain swapped (the netlist's device is left as read)
+        n, p = (replace(d, drain=d.source, source=d.drain) if d.drain == rail else d
+                for d, rail in ((n, "VSS"), (p, n.domain)))
         stages.append(Stage(gate, n, p))
     return _signal_order(cell, stages)
 
@@ -142,98 +146,6 @@ def place(cell: Subckt) -> Placement:
     return Placement(cell, stages, width)
 
 
-def draw_devices(canvas, pl: Placement):
-    """Diffusion, gates, contacts and poly contacts of every stage."""
-    t = template()
-    half = t.licon / 2
-    for st in pl.stages:
-        cols = st.columns
-        nb, pt = round(t.ndiff_top - st.wn, 4), round(t.pdiff_bot + st.wp, 4)
-        xl, xr = cols[0] - half - t.diff_licon, cols[-1] + half + t.diff_licon
-        canvas.rect("diff", "drawing", xl, nb, xr, t.ndiff_top)
-        canvas.rect("diff", "drawing", xl, t.pdiff_bot, xr, pt)
-        for x in cols:
-            for y0, y1 in ((nb, t.ndiff_top), (t.pdiff_bot, pt)):
-                for yc in contact_centres(y0, y1):
-                    canvas.rect("licon1", "drawing", x - half, yc - half, x + half, yc + half)
-        L = st.n.l
-        for gx in st.gates_x:
-            canvas.rect("poly", "drawing", gx - L / 2, nb - t.poly_ext, gx + L / 2, pt + t.poly_ext)
-        # poly contact at the stage's left, a strap joins every finger
-        px, py = st.pc
-        ph, pv = half + t.poly_licon, half + t.poly_licon_end
-        canvas.rect("poly", "drawing", px - ph, py - pv, st.gates_x[-1] + L / 2, py + pv)
-        canvas.rect("licon1", "drawing", px - half, py - half, px + half, py + half)
-        for vt, flavour in (("lvtn", "_lvt"), ("hvtp", "_hvt")):
-            for dev, (y0, y1) in ((st.n, (nb, t.ndiff_top)), (st.p, (t.pdiff_bot, pt))):
-                if dev.model.endswith(flavour):
-                    m = t.vt_gate
-                    canvas.rect(vt, "drawing", xl - m + 0.1, y0 - m + 0.1, xr + m - 0.1, y1 + m - 0.1)
-
-
-def contact_centres(y0: float, y1: float) -> list[float]:
-    """Contacts along a column, centred in [y0, y1] with the end enclosure."""
-    t = template()
-    pitch = t.licon + t.licon_space
-    span = y1 - y0 - 2 * t.diff_licon_end - t.licon
-    n = int(math.floor(span / pitch + 1e-9)) + 1
-    first = (y0 + y1) / 2 - (n - 1) * pitch / 2
-    return [snap(first + i * pitch) for i in range(n)]
-
-
-OVER = 0.19  # wells and implants run past the row edge, where the flipped row continues
-
-
-def _subtract(r, cut):
-    """r minus cut, as up to four rectangles."""
-    x0, y0, x1, y1 = r
-    cx0, cy0, cx1, cy1 = cut
-    if cx0 >= x1 or cx1 <= x0 or cy0 >= y1 or cy1 <= y0:
-        return [r]
-    out = []
-    if cy0 > y0:
-        out.append((x0, y0, x1, cy0))
-    if cy1 < y1:
-        out.append((x0, cy1, x1, y1))
-    my0, my1 = max(y0, cy0), min(y1, cy1)
-    if cx0 > x0:
-        out.append((x0, my0, cx0, my1))
-    if cx1 < x1:
-        out.append((cx1, my0, x1, my1))
-    return out
-
-
-def paint_implants(canvas, x0: float, x1: float, islands=()):
-    """n+ below the well edge, p+ above it, edge to edge and past the row edge,
-    so that every cell meets every neighbour (and the rows beyond the rails)
-    with the same implant; taps and other odd diffusions get islands of the
-    other implant cut into it, never reaching a cell or row edge."""
-    t = template()
-    rects = {"nsdm": [(x0, -OVER, x1, t.nwell_bot)], "psdm": [(x0, t.nwell_bot, x1, ROW_H + OVER)]}
-    for layer, cut in islands:
-        other = "psdm" if layer == "nsdm" else "nsdm"
-        rects[other] = [p for r in rects[other] for p in _subtract(r, cut)]
-        rects[layer].append(cut)
-    for layer, rs in rects.items():
-        for r in rs:
-            canvas.rect(layer, "drawing", *r)
-
-
-def draw_row(canvas, width: float, *, islands=(), npc: bool = True):
-    """Wells, implants, poly-contact implant band and the row marker: the same
-    on every cell, edge to edge, so that any two cells abut."""
-    t = template()
-    canvas.rect("nwell", "drawing", 0, t.nwell_bot, width, ROW_H + OVER)
-    paint_implants(canvas, 0, width, islands)
-    if npc:
-        canvas.rect("npc", "drawing", 0, t.npc_bot, width, t.npc_top)
-    canvas.rect("areaid", "standardc", 0, 0, width, ROW_H)
-    # body labels: the n-well is VDDH's, the substrate VSS's, so LVS of a lone
-    # cell sees the bodies the schematic names
-    canvas.label("nwell", "VDDH", width / 2, ROW_H - 0.1)
-    canvas.label("pwell", "VSS", width / 2, 0.1)
-
-
 # ------------------------------------------------------------------ chains
 # The general placer: any mix of devices, each folded on its own (ratios kept),
 # fingers chained by Euler paths per region (n, VDDH p well, VDDL p well), every
@@ -260,6 +172,13 @@ class Gate:
     model: str
     pc: tuple | None = None     # poly contact centre, one per run of same-net gates
     tie_x: float | None = None  # diode: the contact column its gate is tied to
+    pcy: float | None = None    # poly contact height when not the region's own
+    pad_across: bool = False    # the contact's li1 pad runs along x (li.5 overlap left and right)
+    pc_run: tuple | None = None  # x of the run's first and last gate, pc height
+
+    @property
+    def pc_y(self) -> float:
+        return self.pcy if self.pcy is not None else region_rows(self.region)[2]
 
 
 @dataclass
@@ -279,13 +198,13 @@ class ChainPlacement:
     diffs: list[tuple]     # (x0, y0, x1, y1, region, model)
     island: Island | None = None
     fingers: list = field(default_factory=list)
+    widened: int = 0       # sites added for the router
+    lift: float = 0.0      # the raised VDDH well's extra height for a taller VDDL island
 
     def drawn_fingers(self):
         return iter(self.fingers)
 
 
-TAP_W = 2 * SITE_W  # the built-in tap block of a chain-placed cell
-TAP_TRACKS = (2, 9)  # tracks of the p+ and n+ taps
 
 
 def region_of(dev: Device, island: bool = False) -> str:
@@ -297,22 +216,24 @@ def region_of(dev: Device, island: bool = False) -> str:
     return "h" if island else "p"
 
 
-def island_rows() -> tuple[float, float, float]:
+def island_rows(lift: float = 0.0) -> tuple[float, float, float]:
     """The VDDL island sits in the lower half beside the n diffusions, half a
     well spacing from the row edge (the row beyond the VSS rail may hold an
     island right there). Above it, a well spacing up, the VDDH well runs the
     whole cell width from the height where the tap block's n+ tap needs it, so
     the cell meets any neighbour and any row with the row's own well.
+    ``lift`` raises that well further where the island's pfets need a taller
+    island (the well legs at the cell ends keep the row's height).
     Returns (island diffusion bottom, island top limit, VDDH well bottom)."""
     from .template import track_y
     t = template()
     bot = snap_up(t.nwell_space / 2 + t.nwell_pdiff)
-    tap_bot = track_y(TAP_TRACKS[1]) - t.licon / 2 - t.tap_licon_end
-    well_bot = snap(tap_bot - t.nwell_pdiff)
+    tap_bot = tap_span(track_y(TAP_TRACKS[1]))[0]
+    well_bot = round(tap_bot - t.nwell_pdiff + lift, 4)
     return bot, round(well_bot - t.nwell_space, 4), well_bot
 
 
-def region_rows(region: str) -> tuple[float, float, float]:
+def region_rows(region: str, lift: float = 0.0) -> tuple[float, float, float]:
     """(anchor y, max finger width, pc track y) of a region: n diffusions hang
     from ndiff_top, VDDH p diffusions stand on pdiff_bot (on the raised well in
     an island cell), VDDL p diffusions stand in the island (see island_rows)."""
@@ -321,7 +242,7 @@ def region_rows(region: str) -> tuple[float, float, float]:
         return t.ndiff_top, t.wn_max, t.pc_y[0]
     if region == "p":
         return t.pdiff_bot, t.wp_max, t.pc_y[2]
-    bot, top_limit, well_bot = island_rows()
+    bot, top_limit, well_bot = island_rows(lift)
     if region == "h":
         # raised diffusions take their poly contacts a track higher, clear of
         # the island's poly contacts below
@@ -332,8 +253,52 @@ def region_rows(region: str) -> tuple[float, float, float]:
     return bot, round(top - bot, 4), pc
 
 
-def _span(region, w):
-    anchor, _, _ = region_rows(region)
+def island_top_max() -> float:
+    """The highest an island diffusion may reach: its pfets' poly contacts sit
+    above it in the gap (licon.9), whatever the VDDH well's lift."""
+    t = template()
+    return snap(t.pc_y[1] - t.licon / 2 - t.pc_pdiff)
+
+
+def island_lift(cell: Subckt) -> float:
+    """How far the cell's VDDH well rises above its usual height so that the
+    VDDL island grows: at least enough for every VDDL pfet to fold into
+    fingers no narrower than the minimum width, and further where a taller
+    island saves more island fingers than the lower VDDH diffusions cost.
+    A pfet that no island can hold fails with the widths that fit."""
+    bot, _, _ = island_rows()
+    room = round(island_top_max() - bot, 4)
+    _, wmax, _ = region_rows("l")
+    need, options = 0.0, {0.0}
+    vddl = [d for d in cell.devices if d.domain == "VDDL" and d.polarity == "p"]
+    for d in vddl:
+        fits = [round(d.w / n, 4) for n in range(1, 17)
+                if d.w / n + 1e-9 >= min_width() and on_grid(d.w / n) and d.w / n <= room + 1e-9]
+        if not fits:
+            raise PlaceError(f"{cell.path}:{d.line}: {d.name} W={d.w} L={d.l}: a VDDL island finger is "
+                             f"{min_width()} to {room} um (pfet under its poly contacts, half a well spacing "
+                             f"above the row edge): W must split into fingers in that range, e.g. W <= {room} "
+                             f"or W = n x {min_width()}..{room}")
+        need = max(need, round(min(fits) - wmax, 4))
+        options |= {snap_up(max(0.0, w - wmax)) for w in fits}
+
+    def fingers(lift):
+        total = 0
+        for d in cell.devices:
+            reg = region_of(d, True)
+            if reg in ("l", "h"):
+                try:
+                    total += finger_count([(d.w, region_rows(reg, lift)[1])], min_width())
+                except ValueError:      # no finger count fits at this height
+                    return math.inf
+        return total
+
+    need = snap_up(need) if need > 0 else 0.0
+    return min((lift for lift in options if lift >= need - 1e-9), key=lambda lift: (fingers(lift), lift))
+
+
+def _span(region, w, lift: float = 0.0):
+    anchor, _, _ = region_rows(region, lift)
     return (round(anchor - w, 4), anchor) if region == "n" else (anchor, round(anchor + w, 4))
 
 
@@ -348,10 +313,11 @@ def fold_cell(cell: Subckt) -> list[tuple[str, Device, int]]:
     """(region, device, finger count) as the chain placer folds each device:
     each on its own, to its region's height (ratios kept)."""
     has_island = any(d.domain == "VDDL" and d.polarity == "p" for d in cell.devices)
+    lift = island_lift(cell) if has_island else 0.0
     out = []
     for d in cell.devices:
         reg = region_of(d, has_island)
-        _, wmax, _ = region_rows(reg)
+        _, wmax, _ = region_rows(reg, lift)
         out.append((reg, d, finger_count([(d.w, wmax)], min_width())))
     return out
 
@@ -378,9 +344,13 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
     gates: list[Gate] = []
     diffs: list[tuple] = []
     drawn: list[tuple] = []
-    # a cell with a well of its own carries its VDDH/VSS taps at its left end:
-    # abutted shifters leave each other's VDDH well no other tap
-    ends = {"n": SITE_W + TAP_W, "p": SITE_W + TAP_W, "h": SITE_W + TAP_W}
+    # no taps here: the row's wells and substrate are tied by udvolt_tap cells
+    ends = {"n": SITE_W, "p": SITE_W, "h": SITE_W}
+    leg = well_leg() if any(reg == "l" for reg, _, _ in fold_cell(cell)) else 0.0
+    lift = island_lift(cell) if leg else 0.0
+    if leg:
+        # n diffusions keep their well spacing from the well legs at the cell ends
+        ends["n"] = round(math.ceil((leg + t.nwell_ndiff + t.licon / 2 + t.diff_licon) / SITE_W - 1e-9) * SITE_W, 4)
 
     def lay_chain(reg, trail, x):
         nets, fingers = trail[0::2], trail[1::2]
@@ -388,13 +358,13 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
         for k, f in enumerate(fingers):
             dev = f.device
             left, right = nets[k], nets[k + 1]
-            y0, y1 = _span(reg, f.w)
+            y0, y1 = _span(reg, f.w, lift)
             if k == 0:
                 contacts.append(Contact(x, left, y0, y1, reg))
             elif prev is not None and (prev.device.gate != dev.gate or prev.device.diode or dev.diode):
                 # a second contact column keeps two poly contacts of different
                 # nets (or a diode tie) a site apart
-                py0, py1 = _span(reg, min(prev.w, f.w))
+                py0, py1 = _span(reg, min(prev.w, f.w), lift)
                 diffs.append((x, py0, x + SITE_W, py1, reg, dev.model))
                 x = round(x + SITE_W, 4)
                 contacts.append(Contact(x, left, py0, py1, reg))
@@ -419,14 +389,17 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
             rail = "VSS" if reg == "n" else dom
             trails = euler.euler_paths([(f.device.source, f.device.drain, f) for f in fingers], start=rail)
             if reg == "l" and island is None:
-                island = _open_island(ends)
+                island = _open_island(max(c.x for c in contacts if c.region == "n"))
                 ends["l"] = island.tap_x + 2 * SITE_W
             for trail in trails:
                 x = lay_chain(reg, trail, ends[reg])
-                ends[reg] = round(x + (2 + spread) * SITE_W, 4)
+                ends[reg] = round(x + chain_gap() + spread * SITE_W, 4)
     _assign_poly_contacts(gates)
     last = max(c.x for c in contacts)
     edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
+    if leg:
+        last_n = max(c.x for c in contacts if c.region == "n")
+        edge = max(edge, last_n + t.licon / 2 + t.diff_licon + t.nwell_ndiff + leg)
     if island:
         lx = [c.x for c in contacts if c.region == "l"]
         x0, y0, _, _ = island.well
@@ -434,19 +407,29 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
         top = max([c.y1 for c in contacts if c.region == "l"] + [island.tap_y[1]]) + t.nwell_pdiff
         island.well = (x0, y0, x1, snap_up(max(top, y0 + t.nwell_w)))
         # the neighbour's well starts at the row's usual height at the cell edge
-        edge = max(edge, x1 + t.nwell_space)
+        edge = max(edge, x1 + t.nwell_space + leg)
     width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
-    return ChainPlacement(cell, width, contacts, gates, diffs, island, drawn)
+    return ChainPlacement(cell, width, contacts, gates, diffs, island, drawn, lift=lift)
 
 
-def _open_island(ends) -> Island:
+def well_leg() -> float:
+    """A raised VDDH well (island cells) comes down to the row's well height
+    this far from each cell end: two abutted island cells, or an island cell
+    and a one-site tap or filler between two of them, still leave the row's
+    well at least its minimum width (nwell.1) there."""
+    t = template()
+    return snap_up(t.nwell_w / 2)
+
+
+def _open_island(last_n: float) -> Island:
     """Start the VDDL well past the n diffusions (n-diffusion to well spacing)
     and a well spacing from the left neighbour's well."""
     t = template()
     bot, _, _ = region_rows("l")
     edge = t.licon / 2 + t.diff_licon
-    n_x1 = ends["n"] - 2 * SITE_W + edge
-    well_x0 = max(n_x1 + t.nwell_ndiff, TAP_W + t.nwell_space)
+    n_x1 = last_n + edge
+    # the neighbour's well reaches the cell edge: a well spacing from it
+    well_x0 = max(n_x1 + t.nwell_ndiff, well_leg() + t.nwell_space)
     tap_x = math.ceil((well_x0 + t.nwell_pdiff + edge) / SITE_W - 1e-9) * SITE_W
     tap_h = t.licon + 2 * t.tap_licon_end
     well = (snap(tap_x - edge - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0, 0.0)
@@ -475,130 +458,320 @@ def _assign_poly_contacts(gates: list[Gate]):
                 run.append(g)
 
 
-def draw_chains(canvas, pl: ChainPlacement):
-    """Diffusion, gates, poly contacts, threshold implants, the VDDL island."""
-    t = template()
-    half = t.licon / 2
-    for x0, y0, x1, y1, reg, model in pl.diffs:
-        canvas.rect("diff", "drawing", x0 - half - t.diff_licon, y0, x1 + half + t.diff_licon, y1)
-    for c in pl.contacts:
-        for yc in contact_centres(c.y0, c.y1):
-            canvas.rect("licon1", "drawing", c.x - half, yc - half, c.x + half, yc + half)
-    ph, pv = half + t.poly_licon, half + t.poly_licon_end
-    for g in pl.gates:
-        _, _, pcy = region_rows(g.region)
-        lo, hi = g.y0 - t.poly_ext, g.y1 + t.poly_ext
-        lo, hi = min(lo, pcy - pv), max(hi, pcy + pv)
-        canvas.rect("poly", "drawing", g.x - g.l / 2, lo, g.x + g.l / 2, hi)
-        r0, r1, _ = g.pc_run
-        canvas.rect("poly", "drawing", r0 - ph, pcy - pv, r1 + ph, pcy + pv)
-        if g.pc:
-            canvas.rect("licon1", "drawing", g.x - half, pcy - half, g.x + half, pcy + half)
-    for layer, r in vt_implants(pl):
-        canvas.rect(layer, "drawing", *r)
-    isl = pl.island
-    if isl:
-        x0, y0, x1, y1 = isl.well
-        canvas.rect("nwell", "drawing", x0, y0, x1, y1)
-        ty0, ty1 = isl.tap_y
-        tx = isl.tap_x
-        canvas.rect("tap", "drawing", tx - half - t.diff_licon, ty0, tx + half + t.diff_licon, ty1)
-        canvas.rect("licon1", "drawing", tx - half, (ty0 + ty1) / 2 - half, tx + half, (ty0 + ty1) / 2 + half)
-        # no body label here: the island's tap ties it to VDDL inside the cell,
-        # so LVS must find that connection in the geometry
-
-
-def draw_chain_row(canvas, pl: ChainPlacement):
-    """Wells, implants and npc for a chain placement: the row's own, plus the
-    built-in taps, the VDDL island's p+ island and the VDDH well's band over it."""
-    t = template()
-    w = pl.width
-    isl = pl.island
-    well_bot = island_rows()[2] if isl else t.nwell_bot
-    canvas.rect("nwell", "drawing", 0, well_bot, w, ROW_H + OVER)
-    islands = draw_taps(canvas, TAP_W)
-    canvas.rect("npc", "drawing", TAP_W, t.npc_bot, w, t.npc_top)
-    if isl:
-        # the island's n+ tap sits in the row's n+ half; its pfets get a p+ island
-        lc = [c for c in pl.contacts if c.region == "l"]
-        e = t.licon / 2 + t.diff_licon + t.implant_diff
-        islands.append(("psdm", (snap(min(c.x for c in lc) - e), snap(min(c.y0 for c in lc) - t.implant_diff),
-                                 snap_up(max(c.x for c in lc) + e), snap_up(max(c.y1 for c in lc) + t.implant_diff))))
-    paint_implants(canvas, 0, w, islands)
-    if isl:
-        # npc around the VDDL gates' poly contacts
-        _, _, pcy = region_rows("l")
-        xs = [g.x for g in pl.gates if g.region == "l"]
-        if xs:
-            m = t.npc_pc + 0.06
-            canvas.rect("npc", "drawing", min(xs) - t.licon / 2 - m, pcy - t.licon / 2 - m,
-                        max(xs) + t.licon / 2 + m, pcy + t.licon / 2 + m)
-    canvas.rect("areaid", "standardc", 0, 0, w, ROW_H)
-    canvas.label("nwell", "VDDH", w / 2, ROW_H - 0.1)
-    canvas.label("pwell", "VSS", w / 2, 0.1)
-
-
-def vt_implants(pl: ChainPlacement) -> list[tuple[str, tuple]]:
-    """lvtn over low-Vt and hvtp over high-Vt diffusions, enclosing each by the
-    kit's gate spacing (lvtn.3a / hvtp.4); pieces closer than the implant
-    spacing (lvtn.2 / hvtp.2) are joined when no other diffusion lies between."""
+def tap_span(y: float) -> tuple[float, float]:
+    """Bottom and top of a row tap centred on y: tall enough for its contact's
+    overlap (licon.7) and for the tap's minimum area (nsd.10b, psd.10b)."""
     from .rules import rule_table
-    r = rule_table()
     t = template()
-    half = t.licon / 2 + t.diff_licon
-    out = []
-    for layer, flavour, enc, space in (("lvtn", "_lvt", r.value("lvtn.3a"), r.value("lvtn.2")),
-                                       ("hvtp", "_hvt", r.value("hvtp.4", "pFET"), r.value("hvtp.2"))):
-        for reg in ("n", "p", "h", "l"):
-            mine = sorted((d for d in pl.diffs if d[4] == reg and d[5].endswith(flavour)), key=lambda d: d[0])
-            others = [d for d in pl.diffs if d[4] == reg and not d[5].endswith(flavour)]
-            rects = [[d[0] - half - enc, d[1] - enc, d[2] + half + enc, d[3] + enc] for d in mine]
-            merged: list[list] = []
-            for q in rects:
-                if merged and q[0] - merged[-1][2] < space and not any(
-                        o[0] - half < q[0] and o[2] + half > merged[-1][2] for o in others):
-                    m = merged[-1]
-                    merged[-1] = [m[0], min(m[1], q[1]), max(m[2], q[2]), max(m[3], q[3])]
-                else:
-                    merged.append(q)
-            # half the implant spacing inside the cell and row edges, so that
-            # flipped and abutted neighbours never come closer than the rule
-            lo_x, lo_y, hi_x, hi_y = space / 2, space / 2, pl.width - space / 2, ROW_H - space / 2
-            out += [(layer, (round(max(m[0], lo_x), 4), round(max(m[1], lo_y), 4),
-                             round(min(m[2], hi_x), 4), round(min(m[3], hi_y), 4))) for m in merged]
+    tw = t.licon + 2 * t.tap_licon
+    th = max(t.licon + 2 * t.tap_licon_end, snap_up(rule_table().value("nsd.10b") / tw),
+             snap_up(rule_table().value("psd.10b") / tw))
+    y0 = snap(y - th / 2)
+    return y0, round(y0 + th, 4)
+
+
+# ------------------------------------------------------------ compact stages
+# Chains of complementary stages (inverters, buffers) on one n and one p
+# diffusion for the whole cell: contacts at the gate pitch the rules allow
+# (not on site boundaries), stages joined at a shared rail column, every gate
+# run with its poly contact on the gate, in the gap between the diffusions.
+
+def contact_pitch(l: float) -> float:
+    """Contact-to-contact distance across one gate of length l."""
+    t = template()
+    return snap_up(l + 2 * t.gate_licon + t.licon)
+
+
+def step_reach(l: float, pitch: float) -> float:
+    """How far past a shared contact a wider finger's diffusion reaches: its
+    gate's overhang (poly.7), from a gate pitch/2 away."""
+    from .rules import rule_table
+    return snap_up(rule_table().value("poly.7") - (pitch / 2 - l / 2))
+
+
+def step_gate_distance(l: float, pitch: float) -> float:
+    """Shared contact to the narrower finger's gate where two widths meet: the
+    wider diffusion's reach, poly.4 to the narrower gate's endcap, half a gate."""
+    from .rules import rule_table
+    return snap_up(step_reach(l, pitch) + rule_table().value("poly.4") + l / 2)
+
+
+def chain_gap() -> float:
+    """Contact to contact between two chains of the chain placer: a diffusion
+    break, in whole sites (its contacts stay on site boundaries)."""
+    return round(math.ceil(diffusion_break() / SITE_W - 1e-9) * SITE_W, 4)
+
+
+def diffusion_break() -> float:
+    """Contact-to-contact distance across a break between two diffusions."""
+    t = template()
+    return snap_up(t.licon + 2 * t.diff_licon + t.diff_space)
+
+
+def edge_contact() -> float:
+    """Cell edge to the first contact: half the diffusion spacing, so cells abut."""
+    t = template()
+    return snap_up(t.diff_space / 2 + t.diff_licon + t.licon / 2)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """One gate column of a compact cell: an n finger and a p finger on one
+    gate net, with the diffusion nets on their left and right."""
+    gate: str
+    n: Device
+    p: Device
+    nl: str
+    nr: str
+    pl: str
+    pr: str
+    wn: float
+    wp: float
+
+    @property
+    def l(self) -> float:
+        return self.n.l
+
+
+@dataclass(frozen=True)
+class CompactPlan:
+    """The placer's choices, tried in turn by the router: the order of the
+    gate columns (an Euler path through both diffusions), the gap track of
+    each gate run's poly contact, and the sites added for the router (spread)."""
+    order: tuple
+    pc_tracks: tuple | None = None
+    spread: int = 0
+    pads_across: bool = False   # li1 pads of the poly contacts along x, not y
+
+
+def compact_fingers(cell: Subckt) -> dict[str, tuple[list, list]]:
+    """Per gate net: its n and p fingers as (device, finger W), each device
+    folded to the row's height (ratios kept). Only single-supply cells whose
+    every gate net drives as many n as p fingers, of one gate length, fit."""
+    t = template()
+    if any(d.domain != "VDDH" for d in cell.devices):
+        raise PlaceError(f"{cell.path}: compact placement is single-supply")
+    if any(d.diode for d in cell.devices) or len({d.l for d in cell.devices}) != 1:
+        raise PlaceError(f"{cell.path}: diodes or mixed gate lengths: chain placer")
+    out: dict[str, tuple[list, list]] = {}
+    for d in cell.devices:
+        lim = t.wn_max if d.polarity == "n" else t.wp_max
+        nf = finger_count([(d.w, lim)], min_width())
+        out.setdefault(d.gate, ([], []))[0 if d.polarity == "n" else 1].extend(
+            [(d, round(d.w / nf, 4))] * nf)
+    for g, (ns, ps) in out.items():
+        if len(ns) != len(ps):
+            raise PlaceError(f"{cell.path}: gate {g} has {len(ns)} n and {len(ps)} p fingers")
     return out
 
 
-def tap_shapes(width: float, x0: float = 0.0) -> list[tuple[str, tuple, str | None]]:
-    """One p+ tap to VSS and one n+ tap to VDDH, centred in [x0, x0+width],
-    each in its own implant island: (layer, rect, net)."""
+def compact_orders(cell: Subckt, limit: int = 64) -> list[tuple]:
+    """Orders of the gate columns with the fewest diffusion breaks: an Euler
+    path found over both diffusions and the whole cell at once (a column
+    shares its left contact with the previous column when both its n and its p
+    nets meet there). Returns up to ``limit`` orders."""
+    from functools import lru_cache
+    fingers = compact_fingers(cell)
+    kinds: list[tuple] = []          # (gate, n device, n W, p device, p W)
+    for g in sorted(fingers):
+        ns, ps = fingers[g]
+        for (nd, wn) in dict.fromkeys(ns):
+            for (pd, wp) in dict.fromkeys(ps):
+                kinds.append((g, nd, wn, pd, wp))
+    n_keys = sorted({(g, nd.name) for g, nd, _, _, _ in kinds})
+    p_keys = sorted({(g, pd.name) for g, _, _, pd, _ in kinds})
+    start = tuple(sum(1 for d, _ in fingers[g][0] if d.name == n) for g, n in n_keys) + \
+        tuple(sum(1 for d, _ in fingers[g][1] if d.name == n) for g, n in p_keys)
+
+    def moves(state, last):
+        for g, nd, wn, pd, wp in kinds:
+            i, j = n_keys.index((g, nd.name)), len(n_keys) + p_keys.index((g, pd.name))
+            if state[i] == 0 or state[j] == 0:
+                continue
+            nxt = list(state)
+            nxt[i] -= 1
+            nxt[j] -= 1
+            for nl, nr in ((nd.source, nd.drain), (nd.drain, nd.source)):
+                for pl, pr in ((pd.source, pd.drain), (pd.drain, pd.source)):
+                    cost = 0 if last is None or last == (nl, pl) else 1
+                    yield cost, tuple(nxt), Pair(g, nd, pd, nl, nr, pl, pr, wn, wp)
+
+    @lru_cache(maxsize=None)
+    def best(state, last):
+        if not any(state):
+            return 0
+        return min(c + best(nxt, (p.nr, p.pr)) for c, nxt, p in moves(state, last))
+
+    target = best(start, None)
+    found: list[tuple] = []
+
+    def walk(state, last, cost, seq):
+        if len(found) >= limit:
+            return
+        if not any(state):
+            found.append(tuple(seq))
+            return
+        for c, nxt, p in moves(state, last):
+            if cost + c + best(nxt, (p.nr, p.pr)) == target:
+                walk(nxt, (p.nr, p.pr), cost + c, seq + [p])
+
+    walk(start, None, 0, [])
+    return found
+
+
+def compact_columns(cell: Subckt, plan: CompactPlan):
+    """Columns [x, n net, p net, n W, p W, pair on the left (None: a
+    diffusion starts here)] and gates (x, pair)."""
+    cols: list[list] = []
+    gates: list[tuple] = []
+    n = len(plan.order)
+    wide_after = {n * (j + 1) // (plan.spread + 1) - 1 for j in range(plan.spread)}
+    x = edge_contact()
+    for k, pr in enumerate(plan.order):
+        pitch = contact_pitch(pr.l)
+        lead = pitch / 2
+        if cols and (cols[-1][1], cols[-1][2]) == (pr.nl, pr.pl):
+            (wl_n, wl_p), (wr_n, wr_p) = cols[-1][3:5], (pr.wn, pr.wp)
+            near = step_gate_distance(pr.l, pitch)
+            if wl_n < wr_n - 1e-9 or wl_p < wr_p - 1e-9:
+                # the left finger is narrower: the shared contact moves away from its gate
+                cols[-1][0] = x = round(x + max(0.0, near - pitch / 2), 4)
+            if wl_n > wr_n + 1e-9 or wl_p > wr_p + 1e-9:
+                lead = max(lead, near)
+            # the shared contact lies where both fingers' diffusions are
+            cols[-1][3], cols[-1][4] = min(wl_n, wr_n), min(wl_p, wr_p)
+        elif cols:
+            x = round(x + diffusion_break(), 4)
+            cols.append([x, pr.nl, pr.pl, pr.wn, pr.wp, None])
+        else:
+            cols.append([x, pr.nl, pr.pl, pr.wn, pr.wp, None])
+        gates.append((round(x + lead, 4), pr))
+        x = round(x + lead + pitch / 2 + (SITE_W if k in wide_after else 0.0), 4)
+        cols.append([x, pr.nr, pr.pr, pr.wn, pr.wp, pr])
+    return cols, gates
+
+
+def gate_runs(gates) -> list[list]:
+    """Adjacent gates of one net (one pitch apart) share a poly strap."""
+    runs: list[list] = []
+    for g in gates:
+        if runs and runs[-1][-1][1].gate == g[1].gate and g[0] - runs[-1][-1][0] < contact_pitch(g[1].l) + 1e-6:
+            runs[-1].append(g)
+        else:
+            runs.append([g])
+    return runs
+
+
+def pc_track_choices(runs, limit: int = 12) -> list[tuple]:
+    """Gap tracks for the runs' poly contacts, the middle track first where it
+    fits (the shortest way to either diffusion): a contact sits on its gate,
+    so two runs a pitch apart take tracks a poly pad apart."""
     from .template import track_y
     t = template()
-    x = x0 + width / 2
-    half = t.licon / 2
-    hw = t.li_w / 2
-    out = []
-    for y, rail, implant, net in ((track_y(TAP_TRACKS[0]), 0.0, "psdm", "VSS"),
-                                  (track_y(TAP_TRACKS[1]), ROW_H, "nsdm", "VDDH")):
-        tx0, tx1 = x - half - t.diff_licon, x + half + t.diff_licon
-        ty0, ty1 = y - half - t.tap_licon_end, y + half + t.tap_licon_end
-        e = t.implant_diff
-        out += [("tap", (tx0, ty0, tx1, ty1), None),
-                # the island spans the tap block's width: a sliver of the row
-                # implant beside it would be too narrow at a row's end
-                (implant, (x0, ty0 - e, x0 + width, ty1 + e), None),
-                ("licon1", (x - half, y - half, x + half, y + half), None),
-                ("li1", (x - hw, min(y - half - t.li_licon_end, rail), x + hw,
-                         max(y + half + t.li_licon_end, rail)), net)]
+    gap = [k for k in range(TRACKS) if t.pc_y[0] - 1e-6 <= track_y(k) <= t.pc_y[-1] + 1e-6]
+    prefer = sorted(gap, key=lambda k: abs(k - gap[len(gap) // 2]))
+    ph, pv = t.licon / 2 + t.poly_licon, t.licon / 2 + t.poly_licon_end
+    out: list[tuple] = []
+
+    def pad(run, tr):
+        # the run's poly strap with its contact pad, as draw_chains draws it
+        y = track_y(tr)
+        return (run[0][0] - ph, y - pv, run[-1][0] + ph, y + pv)
+
+    def clash(a, b):
+        dx = max(b[0] - a[2], a[0] - b[2])
+        dy = max(b[1] - a[3], a[1] - b[3])
+        return max(dx, dy) < t.poly_space - 1e-6
+
+    def walk(chosen):
+        if len(out) >= limit:
+            return
+        k = len(chosen)
+        if k == len(runs):
+            out.append(tuple(chosen))
+            return
+        for tr in prefer:
+            if any(clash(pad(runs[k], tr), pad(runs[j], chosen[j])) for j in range(k)):
+                continue
+            walk(chosen + [tr])
+
+    walk([])
     return out
 
 
-def draw_taps(canvas, width: float, x0: float = 0.0) -> list:
-    """Draw the taps; return their implant islands for paint_implants."""
-    islands = []
-    for layer, r, net in tap_shapes(width, x0):
-        if layer in ("nsdm", "psdm"):
-            islands.append((layer, r))
-        else:
-            canvas.rect(layer, "drawing", *r, net)
-    return islands
+def compact_plans(cell: Subckt) -> list[CompactPlan]:
+    """Every column order and poly contact track the router may try, in order."""
+    plans = []
+    for k, order in enumerate(compact_orders(cell)):
+        cols, gates = compact_columns(cell, CompactPlan(order))
+        sites = math.ceil((cols[-1][0] + edge_contact()) / SITE_W - 1e-9)
+        plans += [((sites, rank, 1 - across, k), CompactPlan(order, tracks, 0, bool(across)))
+                  for rank, tracks in enumerate(pc_track_choices(gate_runs(gates))) for across in (1, 0)]
+    # the narrowest first; then every order with its best tracks before any
+    # order's second choice
+    return [p for _, p in sorted(plans, key=lambda sp: sp[0])]
+
+
+def place_compact(cell: Subckt, plan: CompactPlan) -> ChainPlacement:
+    """Positions only: contacts, gates and diffusions as the drawing needs them."""
+    from .template import track_y
+    t = template()
+    cols, gate_xs = compact_columns(cell, plan)
+    contacts, gates, diffs, drawn = [], [], [], []
+    ext = t.licon / 2 + t.diff_licon
+    for x, nn, pn, wn, wp, _ in cols:
+        contacts.append(Contact(x, nn, round(t.ndiff_top - wn, 4), t.ndiff_top, "n"))
+        contacts.append(Contact(x, pn, t.pdiff_bot, round(t.pdiff_bot + wp, 4), "p"))
+    # gate k lies between column ck - 1 and column ck
+    col_of = [k for k in range(1, len(cols)) if cols[k][5] is not None]
+    for k, ((gx, pr), ck) in enumerate(zip(gate_xs, col_of)):
+        xl, xr = cols[ck - 1][0], cols[ck][0]
+        left = gate_xs[k - 1][1] if cols[ck - 1][5] is not None else None
+        right = gate_xs[k + 1][1] if ck + 1 < len(cols) and cols[ck + 1][5] is not None else None
+        for reg, dev, w in (("n", pr.n, pr.wn), ("p", pr.p, pr.wp)):
+            def reach(side_x, nb):
+                # a wider finger than its neighbour reaches only its overhang past the contact
+                if nb is not None and w > (nb.wn if reg == "n" else nb.wp) + 1e-9:
+                    return step_reach(pr.l, 2 * abs(side_x - gx))
+                return ext
+            x0 = round(xl - reach(xl, left) + ext, 4)   # draw_chains adds ext
+            x1 = round(xr + reach(xr, right) - ext, 4)
+            y0, y1 = (round(t.ndiff_top - w, 4), t.ndiff_top) if reg == "n" else (t.pdiff_bot, round(t.pdiff_bot + w, 4))
+            diffs.append((x0, y0, x1, y1, reg, dev.model))
+            drawn.append((dev, *((pr.nl, pr.nr) if reg == "n" else (pr.pl, pr.pr)), w))
+    for run, track in zip(gate_runs(gate_xs), plan.pc_tracks):
+        gs = [Gate(gx, pr.gate, pr.l, round(t.ndiff_top - pr.wn, 4), round(t.pdiff_bot + pr.wp, 4),
+                   "c", pr.n.model, pcy=track_y(track), pad_across=plan.pads_across) for gx, pr in run]
+        mid = gs[len(gs) // 2]
+        mid.pc = (mid.x, mid.pcy)
+        for g in gs:
+            g.pc_run = (gs[0].x, gs[-1].x, g.pcy)
+        gates += gs
+    width = round(math.ceil((cols[-1][0] + edge_contact()) / SITE_W - 1e-9) * SITE_W, 4)
+    return ChainPlacement(cell, width, contacts, gates, diffs, None, drawn, widened=plan.spread)
+
+
+# ------------------------------------------------------------ tap distance
+def tap_pitch_rows(cells: dict[str, int], fills: dict[str, int], tap: str, tap_sites: int,
+                   pitch: int | None = None) -> list[list[tuple[str, bool]]]:
+    """Rows of (cell, mirrored): each cell of ``cells`` (name: sites) midway
+    between two taps ``pitch`` sites apart, contact to contact (default: the
+    most the latch-up rules allow, template.max_tap_pitch_sites), fillers
+    (name: sites) around it."""
+    from .template import max_tap_pitch_sites
+    span = (pitch or max_tap_pitch_sites()) - tap_sites     # sites between the two taps
+    order = sorted(((w, n) for n, w in fills.items()), reverse=True)
+
+    def fill(n):
+        out = []
+        for w, name in order:
+            while n >= w:
+                out.append((name, False))
+                n -= w
+        return out
+
+    rows = []
+    for name, w in cells.items():
+        left = (span - w) // 2
+        rows.append([(tap, False)] + fill(left) + [(name, False)] + fill(span - w - left) + [(tap, False)])
+    return rows

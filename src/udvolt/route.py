@@ -9,11 +9,13 @@ crossings (access points).
 from __future__ import annotations
 
 import itertools
+import os
 import random
 from dataclasses import dataclass, field
 
-from .place import Placement, contact_centres
-from .template import ROW_H, RAIL_W, SITE_W, TRACK_PITCH, template
+from .draw import contact_centres
+from .place import Placement
+from .template import ROW_H, RAIL_W, SITE_W, TRACKS, template, track_x, track_y
 
 
 @dataclass
@@ -33,7 +35,7 @@ def draw_rails(canvas, width: float, pins: dict[str, PinShape], top_net: str = "
         canvas.rect("met1", "drawing", 0, y - hw, width, y + hw, net)
         canvas.rect("li1", "drawing", 0, y - li_h, width, y + li_h, net)
         k = 0
-        while canvas.track_x(k) + t.mcon / 2 <= width - 0.05:
+        while canvas.track_x(k) + t.mcon / 2 <= width - mcon_edge():
             x = canvas.track_x(k)
             canvas.rect("mcon", "drawing", x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2, net)
             k += 1
@@ -41,6 +43,12 @@ def draw_rails(canvas, width: float, pins: dict[str, PinShape], top_net: str = "
         canvas.label("met1", net, width / 2, y)
         pins[net] = PinShape(net, "met1", [(0, round(y - hw, 4), width, round(y + hw, 4))],
                              "INOUT", "GROUND" if net == "VSS" else "POWER")
+
+
+def mcon_edge() -> float:
+    """A rail mcon keeps half the mcon spacing from the cell edge."""
+    from .rules import rule_table
+    return rule_table().value("mcon.2") / 2
 
 
 def _li(canvas, x0, y0, x1, y1, net=None):
@@ -145,9 +153,9 @@ def access_points(rects, width: float) -> list[tuple[float, float]]:
     pts = set()
     for x0, y0, x1, y1 in rects:
         kx = 0
-        while (x := round(0.23 + kx * SITE_W, 4)) < width:
+        while (x := track_x(kx)) < width:
             ky = 0
-            while (y := round(0.17 + ky * TRACK_PITCH, 4)) < ROW_H:
+            while (y := track_y(ky)) < ROW_H:
                 if x0 - 1e-6 <= x - half and x + half <= x1 + 1e-6 and y0 - 1e-6 <= y - half and y + half <= y1 + 1e-6:
                     pts.add((x, y))
                 ky += 1
@@ -159,7 +167,6 @@ def access_points(rects, width: float) -> list[tuple[float, float]]:
 def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
     """li1 that belongs to the devices: contact strips (to the rail for rail
     sources), poly-contact pads, diode ties at the device, the VDDL tap strip."""
-    from .place import region_rows
     t = template()
     hw = t.li_w / 2
     out = []
@@ -174,9 +181,10 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
         lo, hi = _reach_track(lo, hi, hw)
         strips[c.x, c.region] = [c.x - hw, lo, c.x + hw, hi]
     for g in pl.gates:
-        _, _, pcy = region_rows(g.region)
+        pcy = g.pc_y
         if g.pc:
-            out.append(("li1", (g.x - hw, pcy - hw - t.li_licon_end, g.x + hw, pcy + hw + t.li_licon_end), g.net))
+            ex, ey = (t.li_licon_end, 0.0) if g.pad_across else (0.0, t.li_licon_end)
+            out.append(("li1", (g.x - hw - ex, pcy - hw - ey, g.x + hw + ex, pcy + hw + ey), g.net))
         if g.tie_x is not None:
             # the diode's gate meets its drain beside the device
             s = strips[g.tie_x, g.region]
@@ -188,8 +196,6 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
     for (x, reg), r in strips.items():
         net = next(c.net for c in pl.contacts if c.x == x and c.region == reg)
         out.append(("li1", tuple(r), net))
-    from .place import TAP_W, tap_shapes
-    out += [(layer, r, net) for layer, r, net in tap_shapes(TAP_W) if layer == "li1"]
     isl = pl.island
     if isl:
         y0, y1 = isl.tap_y
@@ -201,8 +207,7 @@ def chain_fixed_shapes(pl) -> list[tuple[str, tuple, str]]:
 
 def _reach_track(lo, hi, hw):
     """Stretch a contact strip so that a router node (a track centre) lies on it."""
-    from .template import track_y
-    ys = [track_y(j) for j in range(1, 11)]
+    ys = [track_y(j) for j in range(1, TRACKS - 1)]   # the tracks between the rails
     if any(lo - 1e-6 <= y - hw and y + hw <= hi + 1e-6 for y in ys):
         return lo, hi
     y = min(ys, key=lambda y: abs(y - (lo + hi) / 2))
@@ -211,7 +216,6 @@ def _reach_track(lo, hi, hw):
 
 def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
     from . import maze
-    from .place import TAP_W
     from .template import VDDL_BAR_W, VDDL_TRACK
     t = template()
     cell = pl.cell
@@ -221,7 +225,7 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
         rails.append(("li1", (0, y - t.li_w / 2, pl.width, y + t.li_w / 2), net))
         rails.append(("met1", (0, y - RAIL_W / 2, pl.width, y + RAIL_W / 2), net))
         k = 0
-        while canvas.track_x(k) + t.mcon / 2 <= pl.width - 0.05:
+        while canvas.track_x(k) + t.mcon / 2 <= pl.width - mcon_edge():
             x = canvas.track_x(k)
             rails.append(("mcon", (x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2), net))
             k += 1
@@ -232,13 +236,20 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
     nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
     pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
     errors = []
-    order = sorted(nets, key=lambda n: _span_of(by_net[n]))
+    # the first order: the shortest nets first in a compact cell; the nets with
+    # the most pieces first in a chain-placed one (they need the most room)
+    compact = all(g.region == "c" for g in pl.gates)
+    order = sorted(nets, key=lambda n: _span_of(by_net[n]) if compact else -len(by_net[n]))
     rng = random.Random(1)
+    base = maze.Shapes()
+    for layer, r, net in fixed + rails:
+        base.add(layer, r, net)
+    columns = node_columns(pl)
     for attempt in range(seed_orders):
-        shapes = maze.Shapes()
-        for layer, r, net in fixed + rails:
-            shapes.add(layer, r, net)
-        grid = maze.Grid(pl.width, shapes)
+        if attempt == seed_orders // 2 and not compact:
+            # half the attempts from the other first order: shortest nets first
+            order = sorted(nets, key=lambda n: _span_of(by_net[n]))
+        grid = maze.Grid(pl.width, maze.Overlay(base), columns)
         routed: list = []
         try:
             for net in order:
@@ -254,18 +265,26 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
                         order[1:] = tail
                     raise
             for p in pins:
-                _route_pin(grid, p, routed, maze)
+                try:
+                    _route_pin(grid, p, routed, maze)
+                except maze.RouteError:
+                    # the pin's net goes first next time, while the cell is still open
+                    if p in order:
+                        order.remove(p)
+                        order.insert(0, p)
+                    else:
+                        rng.shuffle(order)
+                    raise
             if "VDDL" in cell.pins:
                 _route_bar_via(grid, "VDDL", VDDL_TRACK, routed, maze)
             break
         except maze.RouteError as exc:
             errors.append(str(exc))
+            if os.environ.get("UDVOLT_ROUTE_DEBUG"):
+                print(attempt, exc, flush=True)
     else:
         raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: {errors[-1]}")
-    tap_li = {r for layer, r, net in fixed if net in ("VSS", "VDDH") and r[0] < TAP_W}
     for layer, r, net in fixed + routed + _notch_fill(fixed + routed):  # rails: draw_rails
-        if layer == "li1" and r in tap_li:
-            continue  # drawn with the taps
         if layer != "pinmark":
             canvas.rect(layer, "drawing", *r, net)
     pin_shapes = {}
@@ -283,6 +302,16 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
         canvas.label("met2", "VDDL", pl.width / 2, y)
         pin_shapes["VDDL"] = PinShape("VDDL", "met2", [bar], "INOUT", "POWER")
     return pin_shapes
+
+
+def node_columns(pl) -> list[float] | None:
+    """Router node columns: every half site, plus the contact columns and gates
+    of a placement whose contacts sit off the site grid."""
+    from .maze import STEP_X
+    xs = {c.x for c in pl.contacts} | {g.x for g in pl.gates}
+    if all(abs(x / STEP_X - round(x / STEP_X)) < 1e-6 for x in xs):
+        return None
+    return sorted(xs | {round(k * STEP_X, 4) for k in range(1, int(round(pl.width / STEP_X)))})
 
 
 def _drives(cell, net):
@@ -324,11 +353,24 @@ def _net_rects(grid, net, layer):
 def _route_pin(grid, net, routed, maze):
     """A vertical li1 piece on a met1 track, two tracks long: two access points."""
 
+    px, py = grid.pad   # met1 over an mcon, either way round
+
+    def landing(i, j):
+        """A met1 landing pad at a track crossing that clears every other net's
+        met1 (rails included) and stays in the row: an access point."""
+        x, y = grid.xy(i, j)
+        for hx, hy in ((px, py), (py, px)):
+            pad = (x - hx, y - hy, x + hx, y + hy)
+            if pad[1] >= -maze.EPS and pad[3] <= ROW_H + maze.EPS and grid.legal(maze.M1, pad, net):
+                return pad
+        return None
+
     def pin_at(node):
         layer, i, j = node
-        if layer != maze.LI or i % 2 == 0 or j + 1 > grid.jmax:
+        if layer != maze.LI or not grid.on_track(i) or j + 1 > grid.jmax:
             return False
-        return grid.legal(maze.LI, grid.seg_rect(maze.LI, (i, j), (i, j + 1)), net)
+        return (grid.legal(maze.LI, grid.seg_rect(maze.LI, (i, j), (i, j + 1)), net)
+                and landing(i, j) is not None and landing(i, j + 1) is not None)
 
     sources = maze.net_nodes(grid, net, "li1", _net_rects(grid, net, "li1")) | \
         maze.net_nodes(grid, net, "met1", _net_rects(grid, net, "met1"))
@@ -336,13 +378,16 @@ def _route_pin(grid, net, routed, maze):
     if done:
         path = [done[0]]
     else:
-        path = maze.astar(grid, net, sources, pin_at)
+        path = maze.astar(grid, net, sources, pin_at, limit=PIN_SEARCH)
         if path is None:
             raise maze.RouteError(f"pin {net}: no track with two access points")
         maze.commit_path(grid, net, path, routed)
     _, i, j = path[-1]
     r = grid.seg_rect(maze.LI, (i, j), (i, j + 1))
     grid.shapes.add("li1", r, net)
+    # the landing pads stay free: later routes keep their met1 clear of them
+    for k in (j, j + 1):
+        grid.shapes.add("met1", landing(i, k), net)
     routed.append(("li1", r, net))
     routed.append(("pinmark", r, net))
 
@@ -381,7 +426,10 @@ def _notch_fill(shapes):
     notch is a DRC error even inside one net."""
     from .maze import _gap
     t = template()
-    space = {"li1": t.li_space, "met1": 0.14}
+    from .maze import template_m1_space
+    from .maze import template_m1_width
+    space = {"li1": t.li_space, "met1": template_m1_space()}
+    width = {"li1": t.li_w, "met1": template_m1_width()}
     out = []
     for layer in space:
         rs = [(r, n) for l, r, n in shapes if l == layer]
@@ -396,4 +444,72 @@ def _notch_fill(shapes):
                     out.append((layer, (max(a[0], b[0]), min(a[3], b[3]), min(a[2], b[2]), max(a[1], b[1])), na))
                 elif oy > 0:
                     out.append((layer, (min(a[2], b[2]), max(a[1], b[1]), max(a[0], b[0]), min(a[3], b[3])), na))
+            elif g == 0:
+                out += [(layer, r, na) for r in _jog_fill(a, b, width[layer])]
     return out
+
+
+def _jog_fill(a, b, w):
+    """Two overlapping pieces of one net, one shifted sideways by less than a
+    wire width against the other, leave two short steps that face each other
+    across the overlap; the overlap is thickened to a wire width along the
+    pieces so the steps lie a width apart."""
+    out = []
+    for ax, ay in ((0, 1), (1, 0)):          # offset across x (vertical pieces), then across y
+        d0, d1 = a[ax] - b[ax], a[ax + 2] - b[ax + 2]
+        if not (abs(d0) > 1e-6 and abs(d1) > 1e-6 and d0 * d1 > 0 and abs(d0) < w):
+            continue
+        lo, hi = max(a[ay], b[ay]), min(a[ay + 2], b[ay + 2])
+        if hi - lo <= 1e-6 or hi - lo >= w - 1e-6:
+            continue
+        top = max(a[ay + 2], b[ay + 2])
+        span = (lo, lo + w) if lo + w <= top + 1e-6 else (hi - w, hi)
+        across = (min(a[ax], b[ax]), max(a[ax + 2], b[ax + 2]))
+        r = [0.0] * 4
+        r[ax], r[ax + 2] = across
+        r[ay], r[ay + 2] = span
+        out.append(tuple(round(v, 4) for v in r))
+    return out
+
+
+MAX_WIDEN = 3     # sites the router may add before it gives up
+PIN_SEARCH = 5000  # nodes a pin's search may visit: a pin is near its net or nowhere
+PLAN_ORDERS = 1    # net orders per compact plan before the next plan
+
+
+def place_and_route(cell, new_canvas):
+    """Placement and routing of a logic cell, densest first. Static CMOS on
+    one supply goes to the compact placer: every column order (Euler path
+    over both diffusions) and poly-contact track is tried before the cell
+    widens, one site at a time. Anything else (diodes, a VDDL island) goes to
+    the chain placer, widened the same way. Returns (placement, canvas,
+    pins); the placement records the sites it was widened by."""
+    from . import maze
+    from .place import CompactPlan, PlaceError, compact_plans, place_chains, place_compact
+    try:
+        plans = compact_plans(cell)
+    except PlaceError:
+        plans = None
+    last = None
+    if plans:
+        for spread in range(MAX_WIDEN + 1):
+            tried = plans if spread == 0 else [CompactPlan(p.order, p.pc_tracks, spread, p.pads_across)
+                                               for p in plans[:4]]
+            for plan in tried:
+                canvas = new_canvas()
+                pl = place_compact(cell, plan)
+                try:
+                    return pl, canvas, route_chains(canvas, pl, seed_orders=PLAN_ORDERS)
+                except maze.RouteError as exc:
+                    last = exc
+    # any other cell: the chain placer, widened the same way
+    for spread in range(MAX_WIDEN + 1):
+        canvas = new_canvas()
+        pl = place_chains(cell, spread)
+        try:
+            pins = route_chains(canvas, pl)
+            pl.widened = spread
+            return pl, canvas, pins
+        except maze.RouteError as exc:
+            last = exc
+    raise last

@@ -7,9 +7,9 @@ from pathlib import Path
 from .canvas import new_canvas
 from .maze import RouteError
 from .netlist import NetlistError, Subckt, read_cell
-from .place import (PlaceError, draw_taps, Placement, draw_chain_row, draw_chains, draw_devices, draw_row, place,
-                    place_chains)
-from .route import PinShape, draw_rails, route_chains, route_stages
+from .draw import draw_chain_row, draw_chains, draw_devices, draw_row, draw_taps
+from .place import PlaceError, Placement, compact_fingers, place
+from .route import PinShape, draw_rails, place_and_route, route_stages
 from .template import ROW_H, SITE_W
 
 
@@ -36,26 +36,21 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
     pl = None
     if role == "logic":
         try:
-            pl = place(cell)
-        except PlaceError:
+            compact_fingers(cell)    # static CMOS on one supply: the compact placer
             pl = None
+        except PlaceError:
+            try:
+                pl = place(cell)     # tie cells: the complementary-stage placer
+            except PlaceError:
+                pl = None
         if pl is not None:
             width = pl.width
             draw_row(canvas, width)
             draw_devices(canvas, pl)
             pins.update(route_stages(canvas, pl))
         else:
-            # anything that is not a chain of complementary stages; where the
-            # router finds no way, the chains move apart a site and it tries again
-            for spread in range(4):
-                pl = place_chains(cell, spread)
-                try:
-                    routed = route_chains(canvas, pl)
-                    break
-                except RouteError:
-                    if spread == 3:
-                        raise
-                    canvas = new_canvas(cell.name)
+            # densest placement that routes; widened one site at a time when none does
+            pl, canvas, routed = place_and_route(cell, lambda: new_canvas(cell.name))
             width = pl.width
             draw_chain_row(canvas, pl)
             draw_chains(canvas, pl)

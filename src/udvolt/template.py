@@ -24,6 +24,11 @@ RAIL_W = 0.48
 GRID = 0.005                          # manufacturing grid
 SITE_NAME = "udvolt12t"
 
+# Wells and implants run this far past the row edge, where the flipped row continues.
+WELL_OVER = 0.19
+# Tracks of a tap cell's p+ (VSS) and n+ (VDDH) taps.
+TAP_TRACKS = (2, 9)
+
 # Horizontal met1 tracks (y) and vertical met1 tracks (x offset).
 TRACK_Y0 = TRACK_PITCH / 2            # 0.17
 TRACK_X0 = SITE_W / 2                 # 0.23
@@ -53,6 +58,7 @@ class Template:
     diff_licon: float     # diff enclosure of licon (all sides)
     diff_licon_end: float # diff enclosure of licon in one direction
     tap_licon_end: float
+    tap_licon: float      # tap enclosure of licon across licon.7's direction
     gate_licon: float     # licon to gate
     poly_ext: float       # poly endcap past diffusion
     poly_licon: float     # poly enclosure of licon
@@ -73,6 +79,8 @@ class Template:
     pc_ndiff: float       # poly contact to n diffusion
     pc_pdiff: float       # poly contact to p diffusion
     npc_pc: float
+    npc_licon: float      # npc around a lone poly contact's licon
+    vt_diff: float        # lvtn/hvtp past the diffusion of a stage-placed device
     vt_gate: float        # lvtn/hvtp spacing from an unrelated gate
     via: float
     m1_via: float
@@ -129,6 +137,9 @@ def template() -> Template:
         diff_licon=r.value("licon.5a", "N-diffusion overlap"),
         diff_licon_end=r.value("licon.5c", "N-diffusion overlap"),
         tap_licon_end=r.value("licon.7", "N-tap overlap"),
+        # the kit asks a tap's contact for an overlap in one direction only
+        # (licon.7); licon.5a's all-round overlap is for diffusion contacts
+        tap_licon=0.0,
         gate_licon=r.value("licon.11", "Diffusion contact to gate"),
         poly_ext=r.value("poly.8", "poly overhang of transistor"),
         poly_licon=r.value("licon.8"),
@@ -149,6 +160,8 @@ def template() -> Template:
         pc_ndiff=pc_ndiff,
         pc_pdiff=pc_pdiff,
         npc_pc=r.value("licon.6"),
+        npc_licon=snap(r.value("licon.6") + r.value("licon.5c", "N-diffusion overlap")),
+        vt_diff=round(r.value("lvtn.3a") - r.value("licon.5c", "N-diffusion overlap") - r.value("licon.5a", "N-diffusion overlap"), 4),
         vt_gate=r.value("lvtn.3a"),
         via=r.value("via.1a_a"),
         m1_via=r.value("via.4a"),
@@ -171,3 +184,22 @@ def template() -> Template:
 # cells join their bars; it never touches the rails.
 VDDL_TRACK = 5            # horizontal track index: y = 1.87
 VDDL_BAR_W = 0.30
+
+
+@lru_cache(maxsize=None)
+def latchup_reach() -> float:
+    """The kit's latch-up limit: every diffusion lies closer than this to a
+    tap of its well or substrate (Magic drc(full) LU.2, LU.3), in um."""
+    import re
+    from .rules import _read, magic_tech_path
+    found = [float(m.group(1)) for line in _read(magic_tech_path())
+             for m in [re.search(r"must be < ([0-9.]+)um \(LU\.[23]\)", line)] if m]
+    if not found:
+        raise KeyError(f"latch-up rules LU.2/LU.3 not in {magic_tech_path()}")
+    return min(found)
+
+
+def max_tap_pitch_sites() -> int:
+    """Most sites from one tap cell's contact to the next's (centre to centre)
+    such that a diffusion midway stays within the latch-up reach of one."""
+    return math.floor(2 * latchup_reach() / SITE_W + 1e-9)

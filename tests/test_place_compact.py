@@ -1,0 +1,182 @@
+"""Dense row cells: one n and one p diffusion shared across stages, Euler
+orders over the whole cell, the kit's widths, taps left to the tap cells, and a
+router that tries orders and tracks before it widens a cell."""
+import pytest
+
+from udvolt import kit
+from udvolt.library import CELLS, spec
+from udvolt.netlist import read_cdl
+from udvolt.place import (CompactPlan, compact_columns, compact_orders, compact_plans, contact_pitch,
+                          place_compact)
+from udvolt.synth import synthesise_file
+from udvolt.template import SITE_W, latchup_reach, max_tap_pitch_sites
+
+# the cells of this library that the kit's hd library has at the same drive
+KIT_FAMILIES = ("inv", "buf", "nand2", "nor2")
+
+
+def _cell(name):
+    return read_cdl(spec(name).cdl)[name]
+
+
+@pytest.mark.parametrize("c", [c for c in CELLS if c.kit_peer and c.name.split("_")[1] in KIT_FAMILIES],
+                         ids=lambda c: c.name)
+def test_no_wider_than_the_kit(c):
+    """The kit's width read from its own LEF, in sites of the same width."""
+    lay = synthesise_file(c.cdl, c.name)
+    peer = kit.macro(c.kit_peer)
+    assert peer.site_width == pytest.approx(SITE_W)
+    assert lay.sites <= peer.sites, (lay.sites, peer.sites)
+
+
+@pytest.mark.parametrize("name", ["udvolt_buf_1", "udvolt_buf_2", "udvolt_buf_4"])
+def test_buffer_is_one_n_and_one_p_diffusion(name):
+    """Both stages on one diffusion each, joined at a shared rail contact."""
+    plan = compact_plans(_cell(name))[0]
+    cols, gates = compact_columns(_cell(name), plan)
+    starts = [c for c in cols if c[5] is None]
+    assert len(starts) == 1                     # no diffusion break anywhere
+    rails = {(c[1], c[2]) for c in cols}
+    assert ("VSS", "VDDH") in rails
+    assert len(gates) == len(cols) - 1
+
+
+def test_euler_order_spans_the_whole_cell():
+    """nand2: the series n pair and the parallel p pair meet in one order of
+    two gates and three shared columns; every device is drawn once."""
+    cell = _cell("udvolt_nand2_1")
+    orders = compact_orders(cell)
+    assert orders and all(len(o) == 2 for o in orders)
+    cols, _ = compact_columns(cell, CompactPlan(orders[0]))
+    assert len(cols) == 3
+    pl = place_compact(cell, compact_plans(cell)[0])
+    assert sorted(d.name for d, *_ in pl.drawn_fingers()) == sorted(d.name for d in cell.devices)
+
+
+def test_mismatched_widths_keep_the_overhang():
+    """Where fingers of two widths share a contact, the narrower finger's gate
+    moves away from it: a plain pitch would put the wider diffusion's corner
+    under the narrower gate's end cap."""
+    from udvolt.netlist import Subckt
+    cell = _cell("udvolt_inv_1")
+    n, p = cell.devices if cell.devices[0].polarity == "n" else cell.devices[::-1]
+    from dataclasses import replace
+    n2 = replace(n, name="XMN2", gate="Y", drain="Z", w=0.42)
+    p2 = replace(p, name="XMP2", gate="Y", drain="Z", w=0.64)
+    two = Subckt(cell.name, cell.pins + ["Z"], [n, p, n2, p2], cell.path)
+    order = compact_orders(two)[0]
+    cols, gates = compact_columns(two, CompactPlan(order))
+    shared = [c for c in cols[1:-1] if c[5] is not None]
+    assert shared
+    pitches = [round(b[0] - a[0], 4) for a, b in zip(gates, gates[1:])]
+    assert max(pitches) > contact_pitch(n.l)
+
+
+def test_no_tap_in_logic_cells():
+    """Taps belong to udvolt_tap: no logic cell draws tap diffusion, except a
+    VDDL island's own n+ tap."""
+    for c in CELLS:
+        if c.role != "logic":
+            continue
+        lay = synthesise_file(c.cdl, c.name)
+        taps = [s for s in lay.canvas.shapes() if s.layer == "tap"]
+        island = getattr(lay.placement, "island", None)
+        assert len(taps) == (1 if island else 0), c.name
+
+
+def test_tap_cell_is_one_site():
+    c = spec("udvolt_tap")
+    assert synthesise_file(c.cdl, c.name, c.role, c.sites).sites == 1
+
+
+def test_router_widens_one_site_at_a_time(monkeypatch):
+    """When no order or track routes, the cell grows by one site and says so."""
+    from udvolt import route
+    from udvolt.maze import RouteError
+    real = route.route_chains
+
+    def refuse_dense(canvas, pl, **kw):
+        if pl.widened == 0:
+            raise RouteError("refused for the test")
+        return real(canvas, pl, **kw)
+
+    monkeypatch.setattr(route, "route_chains", refuse_dense)
+    c = spec("udvolt_inv_2")
+    dense = synthesise_file(c.cdl, c.name)
+    assert dense.placement.widened == 1
+    monkeypatch.undo()
+    plain = synthesise_file(c.cdl, c.name)
+    assert plain.placement.widened == 0
+    assert plain.sites < dense.sites <= plain.sites + 1
+
+
+def test_tap_pitch_comes_from_the_latchup_rule():
+    assert latchup_reach() == pytest.approx(15.0)
+    assert max_tap_pitch_sites() == int(2 * latchup_reach() / SITE_W)
+
+
+def _tap_row(tmp_path, span_sites, top):
+    """udvolt_inv_1 midway between two taps span_sites apart (contact to contact)."""
+    from udvolt.place import tap_pitch_rows
+    from udvolt.write.gds import write_array_gds
+    fills = {c.name: c.sites for c in CELLS if c.role == "fill"}
+    names = ["udvolt_tap", "udvolt_inv_1", *fills]
+    lays = [synthesise_file(spec(n).cdl, n, spec(n).role, spec(n).sites) for n in names]
+    rows = tap_pitch_rows({"udvolt_inv_1": 3}, fills, "udvolt_tap", spec("udvolt_tap").sites, span_sites)
+    gds = tmp_path / f"{top}.gds"
+    write_array_gds(gds, top, lays, rows)
+    return gds
+
+
+def test_tap_pitch_check_passes_at_the_limit_and_fails_past_it(tmp_path):
+    """Magic drc(full) on a cell midway between tap cells at the README's
+    distance: no latch-up error; a few sites further apart: LU.2/LU.3 errors."""
+    from udvolt.verify.drc import magic_drc
+    ok = magic_drc(_tap_row(tmp_path, max_tap_pitch_sites(), "at_limit"), "at_limit", tmp_path / "a")
+    assert not any(k.startswith("LU") for k in ok.by_rule), ok.by_rule
+    assert ok.count == 0, ok.by_rule
+    far = max_tap_pitch_sites() + 8
+    bad = magic_drc(_tap_row(tmp_path, far, "past_limit"), "past_limit", tmp_path / "b")
+    assert any(k.startswith("LU") for k in bad.by_rule), bad.by_rule
+
+
+ISLAND_CASES = "cdl/vddl_island.cdl"
+
+
+@pytest.mark.parametrize("name", ["udvolt_t_vddl_inv", "udvolt_t_vddl_wide"])
+def test_vddl_pfet_too_tall_for_the_island_grows_it(cases, tmp_path, name):
+    """The common 0.64 um pfet in the VDDL domain: the island grows (the VDDH
+    well rises) rather than fold it below the minimum width; the cell passes
+    both DRC decks between taps and LVS."""
+    from udvolt.flow import extract_for_lvs
+    from udvolt.place import island_rows
+    from udvolt.verify.drc import magic_drc
+    from udvolt.verify.klayout_drc import klayout_drc
+    from udvolt.verify.lvs import netgen_lvs
+    from udvolt.write.gds import write_array_gds, write_cell_gds
+    cdl = cases / ISLAND_CASES
+    lay = synthesise_file(cdl, name)
+    pl = lay.placement
+    assert pl.lift > 0 and pl.island is not None
+    assert island_rows(pl.lift)[2] > island_rows()[2]
+    widths = {w for d, _, _, w in pl.drawn_fingers() if d.name == "XMP"}
+    assert widths == {0.64}
+    tap = spec("udvolt_tap")
+    tl = synthesise_file(tap.cdl, tap.name, tap.role, tap.sites)
+    gds = tmp_path / "t.gds"
+    write_array_gds(gds, "t", [tl, lay], [[(tap.name, False), (name, False), (tap.name, False)]])
+    m, k = magic_drc(gds, "t", tmp_path / "m"), klayout_drc(gds, "t", tmp_path / "k")
+    assert m.count == 0 and k.count == 0, (m.by_rule, k.by_rule)
+    write_cell_gds(lay, tmp_path / "c.gds")
+    sp = extract_for_lvs(tmp_path / "c.gds", name, tmp_path / "l")
+    r = netgen_lvs(sp, name, cdl, name, tmp_path / "l")
+    assert r.match, r.summary
+
+
+def test_vddl_pfet_no_island_holds_names_the_widths_that_fit(cases):
+    from udvolt.netlist import NetlistError
+    with pytest.raises((NetlistError,)) as err:
+        synthesise_file(cases / ISLAND_CASES, "udvolt_t_vddl_odd")
+    msg = str(err.value)
+    assert "vddl_island.cdl:" in msg and "XMP" in msg and "W=0.8" in msg and "0.42 to 0.735" in msg
+    assert "\n" not in msg
