@@ -1,7 +1,7 @@
 # udvolt block: two voltage domains placed and routed with plain OpenROAD.
 #   openroad -exit flow.tcl      (in a work dir holding params.tcl, written by udvolt.block.run)
 # params.tcl sets: tech_lef cells_lef verilog upf top tracks die core low_area gap
-#   ls_places ls_x tap_master tap_distance fill_masters rail_w density m4 m5 strap stop_after threads
+#   ls_places slot_taps ls_x tap_master tap_distance fill_masters rail_w density m4 m5 strap stop_after threads
 # Facts this script leans on: ../shared/notes/openroad-two-domains.md (OpenROAD 26Q2).
 source params.tcl
 set_thread_count $threads
@@ -41,7 +41,29 @@ foreach {inst x y} $ls_places {
 }
 stamp floorplan
 
-tapcell -distance $tap_distance -tapcell_master $tap_master
+# end caps (taps) at both ends of every row: at a domain edge no cell has a neighbour
+tapcell -distance $tap_distance -tapcell_master $tap_master -endcap_master $tap_master
+# the taps beside the shifters (after tapcell, which removes taps it finds);
+# where tapcell already put a tap on that spot, it serves
+set m_tap [[ord::get_db] findMaster $tap_master]
+set k 0
+foreach {x y} $slot_taps {
+  set row [row_at [um $y]]
+  set taken 0
+  foreach inst [$block getInsts] {
+    set bb [$inst getBBox]
+    if {[$inst getPlacementStatus] ne "UNPLACED" && [$inst getPlacementStatus] ne "NONE"
+        && [$bb yMin] == [um $y] && [$bb xMin] < [um $x] + [$m_tap getWidth] && [$bb xMax] > [um $x]} {
+      set taken 1
+    }
+  }
+  if {$taken} continue
+  set i [odb::dbInst_create $block $m_tap "TAP_SLOT_[incr k]"]
+  $i setOrient [$row getOrient]
+  $i setLocation [um $x] [um $y]
+  $i setPlacementStatus FIRM
+}
+puts "UDVOLT_SLOT_TAPS $k"
 # tapcell leaves the region's rows (PD_LOW) empty: tap them the same way, at the
 # row's start and then every tap_distance (alternate rows offset by half of it)
 proc region_row_taps {row} {
@@ -69,9 +91,10 @@ proc region_taps {} {
     set k [regexp -inline {ROW_(\d+)_} [$row getName]]
     set odd [expr {[lindex $k 1] % 2}]
     set step [expr {round($tap_distance * 1000 / $site) * $site}]
-    set xs [list [$bb xMin]]
+    # the row's two ends (end caps) and taps in between
+    set xs [list [$bb xMin] [expr {[$bb xMax] - $w}]]
     set x [expr {[$bb xMin] + ($odd ? ($step / 2 / $site) * $site : $step)}]
-    for {} {$x + $w <= [$bb xMax]} {incr x $step} { lappend xs $x }
+    for {} {$x + 2 * $w <= [$bb xMax]} {incr x $step} { lappend xs $x }
     foreach x [lsort -unique -integer $xs] {
       set i [odb::dbInst_create $block $m "TAP_LOW_[incr n]"]
       $i setOrient [$row getOrient]
@@ -197,10 +220,15 @@ puts "UDVOLT_BRIDGES [bridge_met5]"
 # shifter's VDDL bar, joined to the top grid's met4 VDDL stripe above it by
 # via2 + via3 stacks (kit vias M2M3_PR, M3M4_PR) on a met3 pad, one per row
 proc vddl_strap {} {
+  global strap
+  set n 0
+  foreach x [dict get $strap xs] { incr n [vddl_strap_at [um $x]] }
+  return $n
+}
+proc vddl_strap_at {xc} {
   global block tech strap ls_places row_h
   set net [$block findNet VDDL]
   set sw [lindex [$net getSWires] 0]
-  set xc [um [dict get $strap x]]
   set hw [expr {[um [dict get $strap width]] / 2}]
   set ys {}
   foreach {inst x y} $ls_places { lappend ys [um $y] }

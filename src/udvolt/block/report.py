@@ -46,13 +46,17 @@ def write_block_report(r: dict, out: Path) -> Path:
     lines += ["", "## What the floorplan does about the real cells' FEOL", "",
               "- The domains sit side by side (low on the left), with a gap of nwell.2a rounded up to sites, "
               "so the VDDL and VDDH n-wells never meet; nothing is placed in the gap.",
-              "- tapcell leaves the PD_LOW rows empty (26Q2), which Magic reported as nwell.4 and LU.3: "
-              "flow.tcl taps those rows itself (row start, then every tap distance).",
+              "- Every row ends in an end cap tap on both sides (tapcell -endcap_master; flow.tcl for any "
+              "PD_LOW row tapcell leaves empty): cells whose diffusion or narrow n-well reach their edge had "
+              "no neighbour at a domain edge (Magic diff/tap.8, nwell.1, nwell.4, LU.2/LU.3).",
+              "- Every shifter has a tap abutting it on both sides: a shifter beside a filler or another "
+              "shifter had diffusions beyond a tap's latch-up reach (Magic LU.2/LU.3). Each slot column has "
+              "its own VDDL strap.",
               "- Two shifters facing each other across a shared VSS rail put their lvt implants closer than "
               "lvtn.2 (KLayout lvtn.1a/lvtn.2): the slots are in rows r with r % 4 in {0, 1} only "
-              "(pairs share VDDH), two abutted per row so their VDDL bars join.",
+              "(pairs share VDDH), two slots per row.",
               "- pdngen does not draw a met2 stripe across the shifters' met2 VDDL pins; flow.tcl draws the "
-              "strap and its via2/via3 stacks (met3 pad sized for met3.6) where the met4 VDDL stripe lies above.",
+              "straps and their via2/via3 stacks (met3 pad sized for met3.6) where a met4 VDDL stripe lies above.",
               ""]
     lines += ["## Cells", "", "| cell | count |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in r["cells"].items()]

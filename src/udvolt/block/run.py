@@ -29,6 +29,14 @@ TARGET_UTIL = 0.70
 UTIL_TOL = 0.005
 CHAINS = int(os.environ.get("UDVOLT_BLOCK_CHAINS", "12"))
 TAP_DISTANCE = 14.0          # um between taps in a row, as the kit's hd flow uses
+
+
+def tap_distance() -> float:
+    """Taps this far apart in a row: the template's latch-up tap pitch where it
+    states one (template.max_tap_pitch_sites), else the kit's hd flow's 14 um."""
+    from .. import template
+    pitch = getattr(template, "max_tap_pitch_sites", None)
+    return min(TAP_DISTANCE, um(pitch())) if pitch else TAP_DISTANCE
 MARGIN_SITES, MARGIN_ROWS = 10, 1
 DENSITY = 0.80
 
@@ -114,31 +122,66 @@ def areas(plan: design.Plan, lef: dict, cases: Path = CASES) -> dict:
     return out
 
 
-def shifter_places(plan: design.Plan, lef: dict, fp: Floorplan) -> list[tuple[str, float, float]]:
-    """(instance, x, y) of every shifter: SLOTS abutted per slot row from the slot column's left."""
+def slot_pitch(plan: design.Plan, lef: dict) -> tuple[float, float]:
+    """(tap width, slot pitch): a slot holds the widest shifter and a tap on either side."""
+    tap_w = lef[plan.taps[0].name].size[0]
+    return tap_w, round(max(lef[c.name].size[0] for c in plan.shifters) + 2 * tap_w, 4)
+
+
+def shifter_places(plan: design.Plan, lef: dict, fp: Floorplan):
+    """(instance, x, y) of every shifter, and (x, y) of the taps beside them: each
+    slot row starts with an end cap tap (tapcell's, at the top domain's first
+    site), and every shifter has a tap abutting it on both sides (Magic LU.2/LU.3
+    found a shifter's diffusions out of a tap's reach across a filler), so none
+    relies on a neighbour for its well or its latch-up taps.  Slots align across rows."""
+    tap_w, pitch = slot_pitch(plan, lef)
     names = [(f"ls{i}", plan.shifters[i % len(plan.shifters)].name) for i in range(plan.chains)]
     rows = slot_rows(math.ceil(len(names) / SLOTS))
-    out = []
+    out, taps = [], []
     for k, (inst, cell) in enumerate(names):
-        r = rows[k // SLOTS]
-        x = fp.ls_x if k % SLOTS == 0 else round(out[-1][1] + lef[names[k - 1][1]].size[0], 4)
-        out.append((inst, x, round(fp.y0 + r * ROW_H, 4)))
+        y = round(fp.y0 + rows[k // SLOTS] * ROW_H, 4)
+        x = round(fp.ls_x + tap_w + (k % SLOTS) * pitch, 4)
+        out.append((inst, x, y))
+        if k % SLOTS:
+            taps.append((round(x - tap_w, 4), y))
+        taps.append((round(x + lef[cell].size[0], 4), y))
+    return out, taps
+
+
+def strap_xs(plan: design.Plan, lef: dict, fp: Floorplan, offset: float, p4: float) -> list[float]:
+    """One VDDL strap per slot column, each under a VDDL stripe of the top grid's
+    met4 pattern (centres x0 + offset + k p4) that lies over every shifter of it."""
+    tap_w, pitch = slot_pitch(plan, lef)
+    narrow = min(lef[c.name].size[0] for c in plan.shifters)
+    out = []
+    for j in range(SLOTS):
+        lo = fp.ls_x + tap_w + j * pitch + um(2)
+        k = math.ceil((lo - fp.x0 - offset) / p4 - 1e-9)
+        x = round(fp.x0 + offset + k * p4, 4)
+        if x > fp.ls_x + tap_w + j * pitch + narrow - um(2):
+            raise BlockError(f"no met4 VDDL stripe over slot {j} (pitch {p4} um, shifter {narrow} um)")
+        out.append(x)
     return out
 
 
-def first_floorplan(plan: design.Plan, lef: dict, cases: Path = CASES) -> Floorplan:
+def slot_sites(plan: design.Plan, lef: dict) -> int:
+    """The top domain's narrowest width: end cap, the slots, end cap."""
+    tap_w, pitch = slot_pitch(plan, lef)
+    return sites(SLOTS * pitch + 2 * tap_w)
+
+
+def first_floorplan(plan: design.Plan, lef: dict, cases: Path = CASES, rows: int | None = None) -> Floorplan:
     ar = areas(plan, lef, cases)
     need = slot_rows(math.ceil(plan.chains / SLOTS))[-1] + 1
     total = (ar["low"] + ar["top"]) / TARGET_UTIL
-    rows = max(need, round(math.sqrt(total) / ROW_H))
+    rows = rows or max(need, round(math.sqrt(total) / ROW_H))
     h = rows * ROW_H
-    slot = SLOTS * max(sites(lef[c.name].size[0]) for c in plan.shifters)
     low = max(sites(ar["low"] / TARGET_UTIL / h), 1)
-    top = max(sites(total / h) - low - gap_sites(), slot)
+    top = max(sites(total / h) - low - gap_sites(), slot_sites(plan, lef))
     return Floorplan(rows, low, gap_sites(), top)
 
 
-def pdn_params(fp: Floorplan) -> dict:
+def pdn_params(fp: Floorplan, plan: design.Plan, lef: dict) -> dict:
     """Stripe geometry.  pdngen lays each pattern from the core origin (-offset
     is a stripe's centre), repeats it at the pitch and clips it to the grid's
     domain.  The VDDL strap (met2, drawn by flow.tcl) lies over the first
@@ -147,18 +190,21 @@ def pdn_params(fp: Floorplan) -> dict:
     pattern in both grids (VSS, VDDL, VDDH) so the straps line up across the
     domain gap and bridge_met5 can join them."""
     rules = rule_table()
+    tap_w = slot_pitch(plan, lef)[0]
     w4 = 1.2
     p4 = um(15)
-    strap_x = round(fp.ls_x + um(2) + SITE_W / 2, 4)
+    # slot 0's strap two sites into its first shifter, on a met2 track; it fixes the met4 pattern
+    strap_x = round(fp.ls_x + tap_w + um(2) + SITE_W / 2, 4)
+    top_offset = round((strap_x - fp.x0) % p4, 4)
     w5 = rules.value("met5.1")
     p5 = 3 * ROW_H
     return {
         "m4": {"width": w4, "pitch": p4, "spacing": round(p4 / 3 - w4, 4),
-               "top_offset": round((strap_x - fp.x0) % p4, 4), "low_offset": um(2)},
+               "top_offset": top_offset, "low_offset": um(2)},
         "m5": {"width": w5, "pitch": p5, "spacing": round(p5 / 3 - w5, 4), "offset": round(ROW_H / 2, 4)},
         # two via2 + via3 stacks side by side on a met3 pad: the strap's width,
         # tall enough for met3's minimum area
-        "strap": {"width": w4, "x": strap_x, "cut_pitch": um(1),
+        "strap": {"width": w4, "xs": strap_xs(plan, lef, fp, top_offset, p4), "cut_pitch": um(1),
                   "pad": max(round(math.ceil(rules.value("met3.6") / w4 / GRID) * GRID, 4),
                              rules.value("met3.1"))},
     }
@@ -179,14 +225,15 @@ def write_params(wd: Path, fp: Floorplan, plan: design.Plan, lef: dict, stop_aft
         "verilog": cases / f"{design.TOP}.v", "upf": cases / f"{design.TOP}.upf",
         "top": design.TOP, "tracks": wd / "tracks.tcl", "site": SITE_NAME, "row_h": ROW_H,
         "die": fp.die, "core": fp.core, "low_area": fp.low_area, "gap": um(fp.gap_sites),
-        "ls_places": [x for t in shifter_places(plan, lef, fp) for x in t], "ls_x": fp.ls_x,
-        "tap_master": plan.taps[0].name, "tap_distance": TAP_DISTANCE,
+        "ls_places": [x for t in shifter_places(plan, lef, fp)[0] for x in t], "ls_x": fp.ls_x,
+        "slot_taps": [x for t in shifter_places(plan, lef, fp)[1] for x in t],
+        "tap_master": plan.taps[0].name, "tap_distance": tap_distance(),
         "fill_masters": [c.name for c in plan.fills], "rail_w": RAIL_W, "density": DENSITY,
         "stop_after": stop_after or "none",
         "threads": int(os.environ.get("UDVOLT_JOBS", os.cpu_count() or 2)),
     }
     lines = [f"set {k} {_tcl_value(v)}" for k, v in p.items()]
-    lines += [f"set {k} {_tcl_value(v)}" for k, v in pdn_params(fp).items()]
+    lines += [f"set {k} {_tcl_value(v)}" for k, v in pdn_params(fp, plan, lef).items()]
     out = wd / "params.tcl"
     out.write_text("\n".join(lines) + "\n")
     return out
@@ -197,24 +244,50 @@ def openroad(wd: Path, log: str):
 
 
 def size_floorplan(wd: Path, plan: design.Plan, lef: dict, cases: Path = CASES) -> tuple[Floorplan, float]:
-    """Widen or narrow the top domain until the core is at the target with taps counted."""
+    """Widen or narrow the top domain (then the low one) until the core is at the
+    target utilisation with the taps counted; fewer rows when the shifter slots
+    would not fit."""
+    probes: dict[tuple, float] = {}
+
+    def probe(f: Floorplan) -> float:
+        key = (f.rows, f.low_sites, f.top_sites)
+        if key not in probes:
+            write_params(wd, f, plan, lef, "tapcell", cases)
+            run = openroad(wd, f"size{len(probes)}.log")
+            m = re.search(r"UDVOLT_UTIL (\S+)", run.output)
+            if not m:
+                raise BlockError(f"floorplan probe failed: see {run.log}")
+            probes[key] = float(m.group(1))
+            say(f"[block] floorplan {f.width:.2f} x {f.height:.2f} um (low {f.low_sites}, top {f.top_sites} "
+                f"sites): utilisation {probes[key]:.4f}")
+        return probes[key]
+
+    need = slot_sites(plan, lef)
     fp = first_floorplan(plan, lef, cases)
-    for it in range(6):
-        write_params(wd, fp, plan, lef, "tapcell", cases)
-        run = openroad(wd, f"size{it}.log")
-        m = re.search(r"UDVOLT_UTIL (\S+)", run.output)
-        if not m:
-            raise BlockError(f"floorplan probe failed: see {run.log}")
-        util = float(m.group(1))
-        say(f"[block] floorplan {fp.width:.2f} x {fp.height:.2f} um: utilisation {util:.4f}")
+    for _ in range(8):
+        util = probe(fp)
         if abs(util - TARGET_UTIL) <= UTIL_TOL:
             return fp, util
-        cells_a = util * fp.width * fp.height
-        want = sites(cells_a / TARGET_UTIL / fp.height) - fp.gap_sites - fp.low_sites
-        if want == fp.top_sites:
-            return fp, util
-        fp.top_sites = want
-    return fp, util
+        ideal = util * fp.width / TARGET_UTIL / SITE_W - fp.gap_sites - fp.low_sites
+        if ideal < need and fp.rows > slot_rows(math.ceil(plan.chains / SLOTS))[-1] + 1:
+            fp = first_floorplan(plan, lef, cases, fp.rows - 1)
+            continue
+        tried = []
+        for top in sorted({max(math.floor(ideal), need), max(math.ceil(ideal), need)}):
+            f = Floorplan(fp.rows, fp.low_sites, fp.gap_sites, top)
+            tried.append((abs(probe(f) - TARGET_UTIL), f))
+        err, best = min(tried, key=lambda t: t[0])
+        if err <= UTIL_TOL:
+            return best, probe(best)
+        # one site between the domains moves the total by less than a top site does
+        for d in (-1, 1):
+            f = Floorplan(best.rows, max(1, best.low_sites + d), best.gap_sites, best.top_sites)
+            tried.append((abs(probe(f) - TARGET_UTIL), f))
+        err, best = min(tried, key=lambda t: t[0])
+        if err <= UTIL_TOL or (best.rows, best.low_sites, best.top_sites) == (fp.rows, fp.low_sites, fp.top_sites):
+            return best, probe(best)
+        fp = best
+    return fp, probe(fp)
 
 
 # ---------------------------------------------------------------- the whole step
