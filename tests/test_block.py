@@ -137,8 +137,8 @@ def test_lvs_catches_a_shifter_on_the_wrong_supply(block):
 
 
 def test_lvs_catches_the_vddl_strap_removed(block, tmp_path):
-    """Damage made from the routed DEF: the met2 VDDL strap over the shifter slots
-    deleted, so their VDDL bars reach no VDDL; the merged GDS no longer matches."""
+    """Damage made from the routed DEF: the met2 VDDL straps over the shifter slots
+    deleted, so the shifters' VDDL bars lose their feed; the merged GDS no longer matches."""
     from udvolt.block.signoff import merge_gds
     from udvolt.flow import extract_for_lvs
     wd = block["wd"]
@@ -148,11 +148,11 @@ def test_lvs_catches_the_vddl_strap_removed(block, tmp_path):
     end = next(i for i in range(start + 1, len(lines)) if lines[i].strip().startswith("- "))
     strap = [i for i in range(start, end)
              if re.match(r"\s*(\+ ROUTED|NEW) met2 \d+ \+ SHAPE STRIPE \( \d+ \d+ \) \( \d+ \d+ \)\s*$", lines[i])]
-    assert len(strap) == 1, [lines[i] for i in strap]
-    i = strap[0]
-    if lines[i].strip().startswith("+ ROUTED"):
-        lines[i + 1] = lines[i + 1].replace("NEW", "+ ROUTED", 1)
-    del lines[i]
+    assert len(strap) == run.SLOTS, [lines[i] for i in strap]   # one strap per slot column
+    for i in reversed(strap):
+        if lines[i].strip().startswith("+ ROUTED"):
+            lines[i + 1] = lines[i + 1].replace("NEW", "+ ROUTED", 1)
+        del lines[i]
     bad = tmp_path / f"{design.TOP}.def"
     bad.write_text("\n".join(lines) + "\n")
     gds = merge_gds(tmp_path, CELL_DIR, wd / "tech.lef", bad, design.TOP)

@@ -1,26 +1,76 @@
 # Two-domain block: placed, routed and signed off
 
-Written by `make block` (`python -m udvolt block`).
+Written by `make block` (`python -m udvolt block`); every figure below comes from that run.
+The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 chains from the low domain (VDDL) through a level shifter and an isolation clamp into the 1.8 V domain, with tie, tap and fill cells. Flow: src/udvolt/block/flow.tcl (plain OpenROAD).
 
-**Result: FAIL (place and route stopped)**
+**Result: PASS**
 
-The tools said:
+| what | value |
+|---|---|
+| core | 46.00 x 44.88 um, 11 rows; low domain 17 sites, gap 3 sites, top 80 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.27 % |
+| detailed-route violations | 0 |
+| wire length | 1713 um |
+| check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
+| Magic drc(full) on the merged GDS | 0 (-) |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
+| netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, no parasitics, 10 ns clock on I/O) | 9.5472 ns |
+| library cells not used | none |
 
-    [ERROR DRT-0073] No access point for iso0/A (udvolt_isolo_1).
-    [ERROR DRT-0073] No access point for iso1/A (udvolt_isolo_2).
-    [ERROR DRT-0073] No access point for iso4/A (udvolt_isolo_1).
-    [ERROR DRT-0073] No access point for iso5/A (udvolt_isolo_2).
-    [ERROR DRT-0073] No access point for tc11/A0 (udvolt_mux2_2).
-    Error: flow.tcl, 264 DRT-0073
+## What the floorplan does about the real cells' FEOL
 
-Pins with fewer than 2 on-grid met1 access points (udvolt.verify.pin_access):
+- The domains sit side by side (low on the left), with a gap of nwell.2a rounded up to sites, so the VDDL and VDDH n-wells never meet; nothing is placed in the gap.
+- Every row ends in an end cap tap on both sides (tapcell -endcap_master; flow.tcl for any PD_LOW row tapcell leaves empty): cells whose diffusion or narrow n-well reach their edge had no neighbour at a domain edge (Magic diff/tap.8, nwell.1, nwell.4, LU.2/LU.3).
+- Every shifter has a tap abutting it on both sides: a shifter beside a filler or another shifter had diffusions beyond a tap's latch-up reach (Magic LU.2/LU.3). Each slot column has its own VDDL strap.
+- Two shifters facing each other across a shared VSS rail put their lvt implants closer than lvtn.2 (KLayout lvtn.1a/lvtn.2): the slots are in rows r with r % 4 in {0, 1} only (pairs share VDDH), two slots per row.
+- pdngen does not draw a met2 stripe across the shifters' met2 VDDL pins; flow.tcl draws the straps and their via2/via3 stacks (met3 pad sized for met3.6) where a met4 VDDL stripe lies above.
 
-- udvolt_isohi_1.SLEEP: 1 on-grid met1 access point(s), need 2
-- udvolt_isolo_1.A: 0 on-grid met1 access point(s), need 2
-- udvolt_isolo_1.SLEEP: 1 on-grid met1 access point(s), need 2
-- udvolt_isolo_2.A: 0 on-grid met1 access point(s), need 2
-- udvolt_mux2_2.A0: 0 on-grid met1 access point(s), need 2
-- udvolt_nand2_2.A: 1 on-grid met1 access point(s), need 2
-- udvolt_nor2_2.A: 1 on-grid met1 access point(s), need 2
+## Cells
 
-Run time: views 0.9 s, floorplan 0.5 s, place_route 8.2 s
+| cell | count |
+|---|---|
+| udvolt_buf_1 | 5 |
+| udvolt_buf_2 | 5 |
+| udvolt_buf_4 | 5 |
+| udvolt_fill_1 | 24 |
+| udvolt_fill_2 | 21 |
+| udvolt_fill_4 | 57 |
+| udvolt_inv_1 | 5 |
+| udvolt_inv_2 | 5 |
+| udvolt_inv_4 | 5 |
+| udvolt_isohi_1 | 3 |
+| udvolt_isohi_2 | 3 |
+| udvolt_isolo_1 | 3 |
+| udvolt_isolo_2 | 3 |
+| udvolt_lsdcvs_1 | 4 |
+| udvolt_lsdcvs_2 | 4 |
+| udvolt_lsdcvs_4 | 4 |
+| udvolt_mux2_1 | 2 |
+| udvolt_mux2_2 | 2 |
+| udvolt_nand2_1 | 2 |
+| udvolt_nand2_2 | 2 |
+| udvolt_nor2_1 | 2 |
+| udvolt_nor2_2 | 2 |
+| udvolt_tap | 68 |
+| udvolt_tiehi | 2 |
+| udvolt_tielo | 2 |
+
+## Run time
+
+| step | s |
+|---|---|
+| views | 0.7 |
+| floorplan | 0.3 |
+| place_route | 22.7 |
+| merge | 1.0 |
+| magic_drc | 3.6 |
+| klayout_drc | 8.3 |
+| lvs | 2.6 |
+| sta | 0.3 |
+| png | 3.2 |
+| total | 42.6 |
+
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.03 s, pdn 0.03 s, place 0.28 s, route 22.02 s, done 0.01 s
+
+PNG of the routed block: mvtop.png in build/png/ (not committed).
