@@ -38,6 +38,9 @@ def write_block_report(r: dict, out: Path) -> Path:
     if st["liberty"]:
         lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, no parasitics, 10 ns clock on I/O) "
                      f"| {st['worst_slack_ns']} ns |")
+        if st.get("untimed_cells"):
+            lines.append(f"| cells not in that Liberty (black boxes: paths through them are not timed) "
+                         f"| {', '.join(st['untimed_cells'])} |")
     else:
         lines.append(f"| worst slack at tt | not timed: {st['problems'][0]} |")
     lines.append(f"| library cells not used | {', '.join(r['unused_cells']) or 'none'} |")

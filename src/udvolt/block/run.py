@@ -341,8 +341,10 @@ def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
                    check_rc=False)
     bad = [l for l in run.output.splitlines() if l.startswith(("Error", "Warning"))]
     wns = _last(r"worst slack max (\S+)", run.output)   # in the Liberty's time unit (ns)
+    # a cell the Liberty lacks is a black box: paths through it are not timed
+    untimed = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", run.output)))
     return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
-            "log": str(run.log)}
+            "untimed_cells": untimed, "log": str(run.log)}
 
 
 def png(gds: Path, out: Path) -> Path:
