@@ -36,7 +36,8 @@ def write_block_report(r: dict, out: Path) -> Path:
     ]
     st = r["sta"]
     if st["liberty"]:
-        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, no parasitics, 10 ns clock on I/O) "
+        par = (f"parasitics from OpenRCX ({st['parasitics']})" if st.get("parasitics") else "no parasitics")
+        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, {par}, 10 ns clock on I/O) "
                      f"| {st['worst_slack_ns']} ns |")
         if st.get("untimed_cells"):
             lines.append(f"| cells not in that Liberty (black boxes: paths through them are not timed) "

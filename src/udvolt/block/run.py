@@ -324,14 +324,17 @@ def liberty_files() -> list[Path]:
 
 
 def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
-    """OpenSTA on the routed netlist (no parasitics) with the project's Liberty at tt."""
+    """OpenSTA on the routed netlist with the project's Liberty at tt, with the
+    OpenRCX parasitics flat_verilog wrote beside it when it could."""
     from ..corners import CORNERS, LIBERTY
     tt = CORNERS[LIBERTY[0]].liberty
     use = [p for p in libs if tt in p.name] or libs
     tcl = wd / "sta.tcl"
     lines = [f"read_liberty {p}" for p in use]
-    lines += [f"read_verilog {flat_v}", f"link_design {top}",
-              "create_clock -name vclk -period 10",
+    spef = flat_v.parent / f"{top}.spef"
+    lines += [f"read_verilog {flat_v}", f"link_design {top}"]
+    lines += [f"read_spef {spef}"] if spef.is_file() else []
+    lines += ["create_clock -name vclk -period 10",
               "set_input_delay 0 -clock vclk [all_inputs]",
               "set_output_delay 0 -clock vclk [all_outputs]",
               "report_checks -path_delay max -digits 4",
@@ -344,7 +347,8 @@ def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
     # a cell the Liberty lacks is a black box: paths through it are not timed
     untimed = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", run.output)))
     return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
-            "untimed_cells": untimed, "log": str(run.log)}
+            "untimed_cells": untimed, "parasitics": spef.name if spef.is_file() else None,
+            "log": str(run.log)}
 
 
 def png(gds: Path, out: Path) -> Path:

@@ -15,7 +15,7 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, no parasitics, 10 ns clock on I/O) | 9.5472 ns |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5115 ns |
 | cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 |
 | library cells not used | none |
 
@@ -61,17 +61,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 0.6 |
+| views | 0.7 |
 | floorplan | 0.2 |
-| place_route | 23.2 |
-| merge | 1.2 |
+| place_route | 26.3 |
+| merge | 1.1 |
 | magic_drc | 3.7 |
-| klayout_drc | 11.2 |
-| lvs | 3.1 |
-| sta | 0.3 |
-| png | 3.5 |
-| total | 47.1 |
+| klayout_drc | 10.4 |
+| lvs | 2.8 |
+| sta | 0.4 |
+| png | 3.3 |
+| total | 49.1 |
 
-OpenROAD steps inside place_route: floorplan 0.04 s, tapcell 0.04 s, pdn 0.03 s, place 0.31 s, route 22.5 s, done 0.03 s
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.03 s, pdn 0.03 s, place 0.6 s, route 25.28 s, done 0.03 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
