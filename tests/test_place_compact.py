@@ -180,3 +180,17 @@ def test_vddl_pfet_no_island_holds_names_the_widths_that_fit(cases):
     msg = str(err.value)
     assert "vddl_island.cdl:" in msg and "XMP" in msg and "W=0.8" in msg and "0.42 to 0.735" in msg
     assert "\n" not in msg
+
+
+def test_abutment_array_keeps_the_tap_distance():
+    """The abutment array puts a tap wherever the cells since the last one
+    would pass the library's tap distance, so its latch-up check holds."""
+    from udvolt.flow import array_rows
+    room = max_tap_pitch_sites() - spec("udvolt_tap").sites
+    sites = {"udvolt_tap": 1, "big": 40, "small": 3}
+    for row in array_rows(["big", "small"], sites=sites):
+        run = 0
+        for name, _ in row:
+            run = 0 if name == "udvolt_tap" else run + sites[name]
+            assert run <= room
+        assert ("big", False) in row and ("small", True) in row

@@ -31,6 +31,7 @@ RESULTS = BUILD / "results"
 WORK = BUILD / "work"
 LEF_OUT = ROOT / "lef" / "udvolt.lef"
 ARRAY_TOP = "udvolt_abut_array"
+TAP_PITCH_TOP = "udvolt_tap_pitch_array"
 LOAD_FF = 10.0
 
 
@@ -66,23 +67,49 @@ def _parallel(fn, items):
 
 
 # ---------------------------------------------------------------- cells
-def layouts(cells: list[CellSpec] | None = None):
+def layouts(cells: list[CellSpec] | None = None, seconds: dict | None = None):
+    """Every cell's layout; ``seconds`` receives each cell's synthesis time."""
     from .synth import synthesise_file
-    return {c.name: synthesise_file(c.cdl, c.name, c.role, c.sites) for c in (cells or CELLS)}
+    out = {}
+    for c in cells or CELLS:
+        t0 = time.perf_counter()
+        out[c.name] = synthesise_file(c.cdl, c.name, c.role, c.sites)
+        if seconds is not None:
+            seconds[c.name] = round(time.perf_counter() - t0, 3)
+    return out
 
 
-def array_rows(names: list[str], tap: str = "udvolt_tap") -> list[list[tuple[str, bool]]]:
+def array_rows(names: list[str], tap: str = "udvolt_tap", sites: dict[str, int] | None = None
+               ) -> list[list[tuple[str, bool]]]:
     """Every cell beside every other in both orientations: row i holds cell i
-    against each cell j as (i j iMY jMY), with a tap between groups so no
-    diffusion is far from a tap. Rows alternate in orientation."""
+    against each cell j as (i j iMY jMY), with a tap after each group, and one
+    more wherever the cells since the last tap would pass the library's tap
+    distance (README 'Taps'; a pair of cells too long for it gets a tap
+    between them). Rows alternate in orientation."""
+    from .template import max_tap_pitch_sites
+    room = max_tap_pitch_sites() - spec(tap).sites     # sites between two taps
     rows = []
     for a in names:
-        row = [(tap, False)]
+        row, run = [(tap, False)], 0
         for b in names:
-            # a tap after each pair keeps every diffusion within reach of a tap
-            row += [(a, False), (b, False), (tap, False), (a, True), (b, True), (tap, False)]
+            for name, mirror in ((a, False), (b, False), (tap, False), (a, True), (b, True), (tap, False)):
+                w = (sites or {}).get(name, 0)
+                if name != tap and run + w > room:
+                    row.append((tap, False))
+                    run = 0
+                row.append((name, mirror))
+                run = 0 if name == tap else run + w
         rows.append(row)
     return rows
+
+
+def tap_pitch_rows(sites: dict[str, int], tap: str = "udvolt_tap") -> list[list[tuple[str, bool]]]:
+    """Each logic cell midway between two tap cells as far apart as the
+    library allows: the latch-up check (Magic LU.2, LU.3) of the README's tap distance."""
+    from .place import tap_pitch_rows as rows
+    fills = {c.name: c.sites for c in CELLS if c.role == "fill"}
+    logic = {n: w for n, w in sites.items() if spec(n).role == "logic"}
+    return rows(logic, fills, tap, spec(tap).sites)
 
 
 def build_cells(names=()):
@@ -93,7 +120,8 @@ def build_cells(names=()):
     from .write.png import write_png
 
     cells = _select(names)
-    all_layouts = layouts()
+    seconds: dict[str, float] = {}
+    all_layouts = layouts(seconds=seconds)
     record = {}
     CELL_DIR.mkdir(parents=True, exist_ok=True)
 
@@ -114,7 +142,8 @@ def build_cells(names=()):
         record[c.name] = {"sites": lay.sites, "width": lay.width, "height": lay.height,
                           "area": round(lay.width * lay.height, 4), "access_points": pins,
                           "devices": len(lay.netlist.devices), "fingers": devices,
-                          "backend": lay.canvas.backend}
+                          "backend": lay.canvas.backend, "synth_s": seconds[c.name],
+                          "widened": getattr(lay.placement, "widened", 0) or 0}
         say(f"[cells] {c.name:16s} {lay.sites:2d} sites  {lay.width * lay.height:6.2f} um2  "
             f"pins {pins}  ({time.time() - t0:.1f} s)")
 
@@ -122,7 +151,9 @@ def build_cells(names=()):
     with staged() as st:
         write_lef([all_layouts[c.name] for c in CELLS], st.file(LEF_OUT))
         write_array_gds(st.file(CHECK_DIR / f"{ARRAY_TOP}.gds"), ARRAY_TOP, list(all_layouts.values()),
-                        array_rows([c.name for c in CELLS]))
+                        array_rows([c.name for c in CELLS], sites={n: l.sites for n, l in all_layouts.items()}))
+        write_array_gds(st.file(CHECK_DIR / f"{TAP_PITCH_TOP}.gds"), TAP_PITCH_TOP, list(all_layouts.values()),
+                        tap_pitch_rows({n: l.sites for n, l in all_layouts.items()}))
     say(f"[cells] library LEF {LEF_OUT.relative_to(ROOT)}, abutment array {ARRAY_TOP} "
         f"({len(CELLS)} rows)")
     if not names:
@@ -159,6 +190,7 @@ def run_drc(names=()):
     targets = [(f"{c.name}_tapped", CHECK_DIR / f"{c.name}_tapped.gds") for c in cells]
     if not names:
         targets.append((ARRAY_TOP, CHECK_DIR / f"{ARRAY_TOP}.gds"))
+        targets.append((TAP_PITCH_TOP, CHECK_DIR / f"{TAP_PITCH_TOP}.gds"))
     record = {}
 
     def one(t):
@@ -497,13 +529,13 @@ def run_libcheck(names=()):
     cell, report_checks; any warning, error or non-zero exit fails), and for one
     arc of every cell the plain delay bench at one table point against the table
     (within 10 %)."""
-    from .characterise.liberty import lib_name, resim_check
+    from .characterise.liberty import lib_name, lib_netlist, resim_check
     from .characterise.verilog_truth import model_function
     from .corners import LIBERTY, corner
     from .verify.sta import check
     out = LIB_DIR if not names else BUILD / "lib"
     cells = [c for c in lib_cells(names) if c.inputs]
-    nets = {c.name: WORK / "lib" / c.name / "pex" / f"{c.name}.pex.spice" for c in cells}
+    nets = {c.name: lib_netlist(WORK / "lib", c.name) for c in cells}
     funcs = {c.name: (model_function(c.verilog, c.name, list(c.inputs), list(c.outputs)),
                       list(c.inputs), list(c.outputs)) for c in cells}
     record, bad = {}, []
@@ -552,7 +584,7 @@ def run_block_step(names=()):
 
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "block": run_block_step, "lib": run_lib, "libcheck": run_libcheck, "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

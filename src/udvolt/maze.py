@@ -205,17 +205,27 @@ def template_mcon_space():
     return rule_table().value("mcon.2")
 
 
-def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=200000):
-    """Cheapest path from any source node (layer, i, j) to a goal node."""
+def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=200000, goal_box=None):
+    """Cheapest path from any source node (layer, i, j) to a goal node.
+    goal_box (i0, i1, j0, j1), when the goals lie in it, steers the search
+    (A* with the node-step distance to the box: never more than the cost)."""
     li_c, m1_c, via_c = cost
+    least = min(li_c, m1_c)
+
+    def h(i, j):
+        if goal_box is None:
+            return 0.0
+        i0, i1, j0, j1 = goal_box
+        return least * (max(0, i0 - i, i - i1) + max(0, j0 - j, j - j1))
+
     frontier = []
     seen = {}
     tie = itertools.count()
     for s in sources:
-        heapq.heappush(frontier, (0.0, next(tie), s, None))
+        heapq.heappush(frontier, (h(s[1], s[2]), next(tie), 0.0, s, None))
     came = {}
     while frontier:
-        c, _, node, prev = heapq.heappop(frontier)
+        _, _, c, node, prev = heapq.heappop(frontier)
         if node in seen:
             continue
         seen[node] = c
@@ -236,11 +246,11 @@ def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=20
             seg = grid.seg_rect(L, (i, j), (ni, nj))
             if not grid.legal(L, seg, net):
                 continue
-            step_c = (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
-            heapq.heappush(frontier, (c + step_c, next(tie), nxt, node))
+            g = c + (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
+            heapq.heappush(frontier, (g + h(ni, nj), next(tie), g, nxt, node))
         other = (M1 if layer == LI else LI, i, j)
         if other not in seen and grid.via_legal(i, j, net):
-            heapq.heappush(frontier, (c + via_c, next(tie), other, node))
+            heapq.heappush(frontier, (c + via_c + h(i, j), next(tie), c + via_c, other, node))
     return None
 
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 from .corners import ROW_SIM, corner as _corner
 from . import kit as kitlef
 from .library import CELLS
-from .template import ROW_H, SITE_W
+from .template import ROW_H, SITE_W, max_tap_pitch_sites
 
 TT, SS = ROW_SIM
 
@@ -31,9 +31,9 @@ def cells_report(cells, drc, lvs, sim) -> str:
            "Magic-extracted netlist with parasitic capacitance for our cells and on the kit's "
            "SPICE netlist (no parasitics) for sky130_fd_sc_hd. Corners: "
            + ", ".join(f"{_corner(k).label} {_corner(k).vddh:g} V" for k in ROW_SIM) + ".", "",
-           "| cell | sites | kit sites | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | "
-           "delay tt rise/fall ps | delay ss rise/fall ps |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | "
+           "logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in CELLS:
         if c.shifter:
             continue
@@ -49,17 +49,24 @@ def cells_report(cells, drc, lvs, sim) -> str:
             logic = f"{s['dc']['devices']} devices, {s['dc']['supply_current_a']:.1e} A"
         else:
             logic = "-"
-        out.append(f"| {c.name} | {k['sites']} | {_kit_sites(c)} | {k['area']:.2f} | {k['devices']} ({k['fingers']}) | "
+        out.append(f"| {c.name} | {k['sites']} | {_kit_sites(c)} | {k.get('widened', '-')} | {k.get('synth_s', '-')} | "
+                   f"{k['area']:.2f} | {k['devices']} ({k['fingers']}) | "
                    f"{d.get('magic', '-')} | {d.get('klayout', '-')} | "
                    f"{'match' if lv.get('match') else 'MISMATCH'} | {logic} | {_d(s, TT)} | {_d(s, SS)} |")
     a = drc.get("udvolt_abut_array", {})
+    tp = drc.get("udvolt_tap_pitch_array", {})
+    widened = sum(1 for c in CELLS if cells[c.name].get("widened"))
     out += ["", f"Abutment array ({len(CELLS)} rows): Magic DRC {a.get('magic', '-')} errors, "
-            f"KLayout sky130A_mr.drc {a.get('klayout', '-')} items.", "",
+            f"KLayout sky130A_mr.drc {a.get('klayout', '-')} items. Tap-pitch array (each logic cell "
+            f"midway between tap cells {max_tap_pitch_sites()} sites apart, README 'Taps'): Magic DRC "
+            f"{tp.get('magic', '-')} errors (latch-up LU.2/LU.3 included), KLayout {tp.get('klayout', '-')} items.",
+            "", f"Cells the router had to widen: {widened} of {len(CELLS)} ('widened': sites added; "
+            "'synth s': synthesis time in `make cells`).", "",
             "## Beside the kit (sky130_fd_sc_hd, 2.72 um rows)", "",
             "The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, ours with "
             "sky130_fd_pr__pfet_01v8 (read from the kit's SPICE netlist): that, not the layout, is why our "
             "rising edges are the faster ones at the same W. Our rows are 4.08 um against hd's 2.72 um, so "
-            "every cell is larger; the buffers also keep their two stages on separate diffusions.", "",
+            "every cell is larger in area, though no wider in sites.", "",
             "| cell | area um2 | kit cell (output pin) | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | "
             "ours ss | kit ss |", "|---|---|---|---|---|---|---|---|"]
     for c in CELLS:

@@ -334,7 +334,8 @@ def _route_net(grid, net, rects, routed, maze):
         goals = maze.net_nodes(grid, net, "li1", g)
         if not sources or not goals:
             raise maze.RouteError(f"net {net}: no legal access node")
-        path = maze.astar(grid, net, sources, lambda n: n in goals)
+        box = (min(n[1] for n in goals), max(n[1] for n in goals), min(n[2] for n in goals), max(n[2] for n in goals))
+        path = maze.astar(grid, net, sources, lambda n: n in goals, goal_box=box)
         if path is None:
             raise maze.RouteError(f"net {net}: no path")
         new = []

@@ -25,7 +25,7 @@ declaring it, so PyYAML is listed).
 | target | what it rebuilds |
 |---|---|
 | `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist; lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, and the abutment array |
-| `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell and the array |
+| `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists: 0.4 V to 1.8 V at tt/27 C and sf/-25 C into 20 x C_in of udvolt_inv_1, delay, energy, leakage, min VDDL, and the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
@@ -57,13 +57,13 @@ their destination and renamed in only when every view is written, in `synth` and
 
 | cell | what |
 |---|---|
-| udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers, complementary-stage placer, li1-only routing |
+| udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers (a buffer's input stage has its output stage's finger width, as in the kit's buf cells), compact placer |
 | udvolt_nand2_1/2, udvolt_nor2_1/2 | two-input NAND and NOR, sized as the kit's hd cells of the same drive (n 0.65/1.3, p 1.0/2.0 um per input) |
 | udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two clocked inverters onto an internal node, output inverter (stacks n 0.42 / p 0.64 um; output n 0.65/1.3, p 1.0/2.0 um) |
 | udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
-| udvolt_tap | n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP) |
+| udvolt_tap | one site: n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP); the only taps of the row (see Taps) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
-| udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own tap, VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell, built-in VDDH/VSS taps |
+| udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own n+ tap (the only tap a logic cell carries), VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell |
 
 ## The two-domain block
 
@@ -79,12 +79,51 @@ kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothin
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
 tests/test_pin_access.py`, cells built, at 587bb77): 60 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 46 s.
 
+## Placement
+
+- Static CMOS on one supply (inverters, buffers, nand2, nor2, mux2, isolation clamps) goes to the compact
+  placer: each gate net's n and p fingers form gate columns, and an Euler path over both diffusions and
+  the whole cell (fewest diffusion breaks) orders them, so stages share a contact column (a buffer is one n
+  and one p diffusion). Contacts sit at the rules' gate pitch (0.43 um for L = 0.15), not on site
+  boundaries; each run of same-net gates has its poly contact on a gate, on a gap track that keeps it a
+  poly space from its neighbours'. Where fingers of two widths share a contact, the narrower gate moves
+  out of the wider diffusion's way (poly.7 overhang, then poly.4). Devices fold to the row's height first
+  (n 0.875 um, p 1.215 um per finger) and only then into more fingers.
+- The router (li1 and met1 maze) tries every column order and poly-contact track before it widens a
+  cell; it widens one site at a time (at most three) and the cell results (build/results/cells.json)
+  record `widened` and the synthesis time `synth_s` per cell.
+- Cells with diodes or a VDDL island (tie cells, level shifters) keep the stage and chain placers. A VDDL
+  pfet taller than the usual island finger (0.58 um) and too narrow to fold (the common 0.64 um inverter
+  pfet) grows the island: the cell's VDDH well rises (`place.island_lift`, up to a 0.735 um island
+  finger); a VDDL pfet that no island height can fold fails with one line naming the widths that fit.
+- `place.py` holds positions only; `draw.py` turns them into shapes.
+- Synthesis time: every library cell in under 1 s after imports on one core (the slowest, udvolt_mux2_2,
+  0.97 s in `make cells`, `synth_s` in build/results/cells.json; `UDVOLT_BACKEND=gdstk`: 1.4 s for the
+  slowest); a cold `python -m udvolt synth` of the slowest cells took 1.2 s (gdstk) and 3.1 s (laygo2, of
+  which about 1.7 s is importing laygo2) pinned to one core of this 8-core machine under a load
+  average of 13.
+
+## Taps
+
+Logic cells carry no VDDH/VSS taps: the block places udvolt_tap cells, as the kit's tapvpwrvgnd cells.
+The kit's latch-up rules (Magic `drc(full)` LU.2 and LU.3, read from the tech file by
+`template.latchup_reach()`) require every n diffusion to lie within 15.0 um of a p+ tap and every p
+diffusion within 15.0 um of an n+ tap. A diffusion midway between two taps is half their distance
+from each, so the library needs **tap cells at most 29.9 um apart, contact to contact (65 sites of
+0.46 um, `template.max_tap_pitch_sites()`)**, i.e. at most 64 sites of logic between two one-site tap
+cells. `make drc` checks this on `udvolt_tap_pitch_array` (every logic cell midway between two taps
+that far apart), and tests/test_place_compact.py shows the same check failing 8 sites further apart.
+The abutment array (`flow.array_rows`) likewise puts a tap wherever the cells since the last one
+would pass that distance (two level shifters side by side get a tap between them).
+
 ## Notes for users
 
 - LVS of a lone cell: the VDDH n-well and the substrate carry body labels (VDDH, VSS) and are tied by
   the tap cells beside the cell; the tapped DRC checks every well is tapped (Magic nwell.4). Only those
   two labels may name unconnected pieces; the VDDL island carries no label, so its tie is checked by LVS.
-- A cell with a VDDL island raises its VDDH well (bottom at 2.845 um) over the whole cell and keeps the
+- A cell with a VDDL island raises its VDDH well (bottom at 2.84 um, where the tap cell's n+ tap needs
+  its well) over the whole cell except 0.42 um (half the minimum well width) at each end, where the well
+  keeps the row's height so that a one-site tap or filler between two such cells leaves a legal well; it keeps the
   island half a well spacing from the VSS row edge, so it abuts any neighbour in any row orientation
   (the abutment array checks this).
 - ngspice here is built with OpenMP; benches set OMP_NUM_THREADS=1 and run side by side instead.
