@@ -249,9 +249,27 @@ def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=20
             g = c + (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
             heapq.heappush(frontier, (g + h(ni, nj), next(tie), g, nxt, node))
         other = (M1 if layer == LI else LI, i, j)
-        if other not in seen and grid.via_legal(i, j, net):
+        if other not in seen and grid.via_legal(i, j, net) and _clear_of_own_vias(grid, came, node):
             heapq.heappush(frontier, (c + via_c + h(i, j), next(tie), c + via_c, other, node))
     return None
+
+
+def _clear_of_own_vias(grid: Grid, came: dict, node) -> bool:
+    """A via at node keeps the mcon spacing from the vias earlier on its own
+    path: those are not among the committed shapes yet."""
+    m = grid.via_rects(node[1], node[2])[0]
+    lim = grid.mc_sp - EPS
+    a = node
+    while came.get(a) is not None:
+        b = came[a]
+        if a[0] != b[0] and (a[1], a[2]) != (node[1], node[2]):
+            r = grid.via_rects(a[1], a[2])[0]
+            dx = max(r[0] - m[2], m[0] - r[2])
+            dy = max(r[1] - m[3], m[1] - r[3])
+            if max(dx, dy) < lim:
+                return False
+        a = b
+    return True
 
 
 def commit_path(grid: Grid, net, path, out: list):
