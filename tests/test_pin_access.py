@@ -33,8 +33,8 @@ def test_openroad_agrees(tmp_path: Path):
     for name, r in res.items():
         # a pin OpenROAD cannot reach has no point in our count, and the converse
         assert set(r["blocked"]) == {p for p, v in ours[name].items() if not v}, name
-        # where it reaches, its preferred point is one we counted
-        assert not [f for f in r["faults"] if "not an on-grid point" in f], r["faults"]
+        # where it reaches, its preferred point is on the met1 track grid
+        assert not [f for f in r["faults"] if "track crossing" in f], r["faults"]
         # a cell DRT reached whole has a preferred point on every pin
         if not r["blocked"]:
             assert set(r["preferred"]) == set(ours[name]), name

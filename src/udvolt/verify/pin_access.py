@@ -193,9 +193,11 @@ def openroad_check(tech_lef: Path, cells_lef: Path, tracks_tcl: str, workdir: Pa
                    minimum: int = MIN_ACCESS) -> dict[str, dict]:
     """OpenROAD's pin access on one unflipped instance of every cell with signal pins.
 
-    {cell: {"preferred": {pin: (x, y)}, "faults": [...]}}: a fault is a pin
-    OpenROAD finds no access for, or whose preferred access point is not one of
-    the on-grid points counted from the LEF.  When DRT stops at unreachable pins
+    {cell: {"preferred": {pin: (x, y)}, "beyond_pin": {...}, "faults": [...]}}:
+    a fault is a pin OpenROAD finds no access for, or whose preferred access
+    point is not on a met1 track crossing; "beyond_pin" lists preferred points
+    on the grid that the LEF count leaves out because the contact would reach
+    past the pin's li1.  When DRT stops at unreachable pins
     the run is repeated without those cells, so every cell gets an answer."""
     from ._run import prepare_workdir
     wd = prepare_workdir(workdir)
@@ -215,9 +217,15 @@ def openroad_check(tech_lef: Path, cells_lef: Path, tracks_tcl: str, workdir: Pa
     res = {}
     for name, pts in ours.items():
         faults = [f"{name}.{p}: OpenROAD finds no access point" for p in blocked.get(name, [])]
+        grid = set(crossings(macros[name].size[0]))
+        beyond = {}
         for p, ap in pref.get(name, {}).items():
-            if not any(abs(ap[0] - x) < EPS and abs(ap[1] - y) < EPS for x, y in pts[p]):
-                faults.append(f"{name}.{p}: OpenROAD's access point {ap} is not an on-grid point "
-                              f"counted from the LEF {pts[p]}")
-        res[name] = {"preferred": pref.get(name, {}), "blocked": blocked.get(name, []), "faults": faults}
+            if not any(abs(ap[0] - x) < EPS and abs(ap[1] - y) < EPS for x, y in grid):
+                faults.append(f"{name}.{p}: OpenROAD's access point {ap} is not on a met1 track crossing")
+            elif not any(abs(ap[0] - x) < EPS and abs(ap[1] - y) < EPS for x, y in pts[p]):
+                # on the grid, but its via's li1 reaches past the pin: OpenROAD
+                # allows that, the LEF count does not (it is the stricter one)
+                beyond[p] = ap
+        res[name] = {"preferred": pref.get(name, {}), "blocked": blocked.get(name, []),
+                     "beyond_pin": beyond, "faults": faults}
     return res

@@ -6,6 +6,11 @@ from pathlib import Path
 from ..template import ROW_H, SITE_NAME, SITE_W
 
 
+# what a router must see: the routing layers and the cuts between them (a
+# router's via must keep the cut spacing to the cell's own contacts: mcon.2)
+LEF_LAYERS = ("li1", "mcon", "met1", "via", "met2")
+
+
 def site_lef() -> str:
     return (f"SITE {SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {SITE_W:.3f} BY {ROW_H:.3f} ;\nEND {SITE_NAME}\n")
@@ -29,7 +34,7 @@ def macro_lef(layout) -> str:
     signal = {n for n, p in layout.pins.items() if p.use == "SIGNAL"}
     net_shapes = {}
     for s in layout.canvas.shapes():
-        if s.purpose == "drawing" and s.layer in ("li1", "met1", "met2") and s.net in signal:
+        if s.purpose == "drawing" and s.layer in LEF_LAYERS and s.net in signal:
             net_shapes.setdefault(s.net, {}).setdefault(s.layer, set()).add((s.x0, s.y0, s.x1, s.y1))
     for name in sorted(layout.pins, key=lambda n: (layout.pins[n].use != "SIGNAL", n)):
         p = layout.pins[name]
@@ -41,7 +46,7 @@ def macro_lef(layout) -> str:
         for layer, rects in net_shapes.get(name, {}).items():
             have = {tuple(round(v, 4) for v in r) for r in layers.get(layer, [])}
             layers.setdefault(layer, []).extend(sorted(r for r in rects if r not in have))
-        for layer in ("li1", "met1", "met2"):
+        for layer in LEF_LAYERS:
             if layer not in layers:
                 continue
             out.append(f"      LAYER {layer} ;")
@@ -51,13 +56,13 @@ def macro_lef(layout) -> str:
         out += ["    END", f"  END {name}"]
     obs = {}
     for s in layout.canvas.shapes():
-        if s.purpose == "drawing" and s.layer in ("li1", "met1", "met2"):
+        if s.purpose == "drawing" and s.layer in LEF_LAYERS:
             key = (s.layer, (s.x0, s.y0, s.x1, s.y1))
             if key not in pin_rects:
                 obs.setdefault(s.layer, []).append(key[1])
     if obs:
         out.append("  OBS")
-        for layer in ("li1", "met1", "met2"):
+        for layer in LEF_LAYERS:
             if layer in obs:
                 out.append(f"    LAYER {layer} ;")
                 out += ["      " + _rect(r) for r in sorted(set(obs[layer]))]

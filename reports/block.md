@@ -10,12 +10,12 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | core | 46.00 x 44.88 um, 11 rows; low domain 17 sites, gap 3 sites, top 80 sites |
 | utilisation (cells incl. taps / core area, fillers excluded) | 70.27 % |
 | detailed-route violations | 0 |
-| wire length | 1713 um |
+| wire length | 1722 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5115 ns |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.511 ns |
 | cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 |
 | library cells not used | none |
 
@@ -34,8 +34,8 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 24 |
-| udvolt_fill_2 | 21 |
+| udvolt_fill_1 | 26 |
+| udvolt_fill_2 | 20 |
 | udvolt_fill_4 | 57 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
@@ -61,17 +61,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 0.7 |
-| floorplan | 0.2 |
-| place_route | 26.3 |
-| merge | 1.1 |
-| magic_drc | 3.7 |
-| klayout_drc | 10.4 |
-| lvs | 2.8 |
+| views | 0.6 |
+| floorplan | 0.3 |
+| place_route | 34.4 |
+| merge | 1.0 |
+| magic_drc | 3.4 |
+| klayout_drc | 8.6 |
+| lvs | 2.7 |
 | sta | 0.4 |
-| png | 3.3 |
-| total | 49.1 |
+| png | 2.7 |
+| total | 54.2 |
 
-OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.03 s, pdn 0.03 s, place 0.6 s, route 25.28 s, done 0.03 s
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.03 s, pdn 0.04 s, place 0.23 s, route 33.72 s, done 0.01 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
