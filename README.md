@@ -77,7 +77,7 @@ LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). T
 kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
 
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
-tests/test_pin_access.py`, cells built, at 587bb77): 60 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 46 s.
+tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
 
 ## Placement
 
