@@ -92,3 +92,46 @@ def test_swap_caught_by_verilog_comparison(tmp_path):
     assert not r.passed
     # the swapped cell gives X = SLEEP & !A: wrong at A=1,SLEEP=0 and A=0,SLEEP=1
     assert sorted(tuple(v.inputs.values()) for v in r.failures) == [(0, 1), (1, 0)]
+
+
+# ---- level shifters with an enable ------------------------------------------
+
+EN_SHIFTERS = ["udvolt_lsdcvs_en_1", "udvolt_lsdcvs_en_2"]
+
+
+def _off_domain_op(cdl, name, a_volts, en_volts, vddl, tmp_path):
+    """DC point of the schematic with VDDH 1.8 V, VDDL at ``vddl`` (0: switched off),
+    A held at ``a_volts`` (what a dead domain's wire may sit at) and EN at ``en_volts``."""
+    from udvolt.characterise import spice
+    ports = spice.subckt_ports(cdl, name)
+    deck, c = spice.header(ROW_SIM[0], cdl, f"off-domain {name}")
+    nets = {"A": "a", "EN": "en", "X": "x", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    deck += ["Vvddh vddh 0 1.8", f"Vvddl vddl 0 {vddl}", f"Va a 0 {a_volts}", f"Ven en 0 {en_volts}",
+             "X1 " + " ".join(nets[p] for p in ports) + f" {name}",
+             ".control", "op", "let ih = -i(vvddh)", 'echo "@@ ih $&ih"', 'echo "@@ vx $&v(x)"',
+             ".endc", ".end"]
+    return spice.run(tmp_path, deck, ["ih", "vx"], f"{name} off-domain op", quiet=True)
+
+
+@pytest.mark.parametrize("name", EN_SHIFTERS)
+@pytest.mark.parametrize("a", [0.0, 0.2, 0.9, 1.8])
+def test_enable_low_clamps_and_cuts(name, a, tmp_path):
+    """EN low, VDDL switched off, A anywhere: X is held low and VDDH draws leakage only."""
+    cdl = spec(name).cdl
+    r = _off_domain_op(cdl, name, a, 0.0, 0.0, tmp_path)
+    assert r["vx"] < 0.05 * 1.8, r
+    assert abs(r["ih"]) < 5e-9, r
+
+
+def test_without_enable_a_dead_domain_drives_x(tmp_path):
+    """The same conditions with the enable tied on (a copy): a dead domain's A at
+    mid-rail drives X high, where the enabled cell holds it low."""
+    cdl = spec("udvolt_lsdcvs_en_1").cdl
+    base = cdl.read_text().replace("XMNE NS EN VSS VSS", "XMNE NS VDDH VSS VSS") \
+        .replace("XMPE1 NH EN VDDH VDDH", "XMPE1 NH VDDH VDDH VDDH").replace("XMPE2 NHH EN VDDH VDDH",
+                                                                          "XMPE2 NHH VDDH VDDH VDDH")
+    p = tmp_path / "always_enabled.cdl"
+    p.write_text(base)
+    on = _off_domain_op(p, "udvolt_lsdcvs_en_1", 0.9, 0.0, 0.0, tmp_path / "on")
+    off = _off_domain_op(cdl, "udvolt_lsdcvs_en_1", 0.9, 0.0, 0.0, tmp_path / "off")
+    assert on["vx"] > 0.9 * 1.8 and off["vx"] < 0.05 * 1.8, (on, off)

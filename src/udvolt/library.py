@@ -50,6 +50,9 @@ CELLS: list[CellSpec] = (
     + [CellSpec(f"udvolt_iso{k}_{d}", inputs=("A", "SLEEP"), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_inputiso{p}p_1" if d == 1 else None,
                 tags=("isolation",)) for k, p in (("lo", 0), ("hi", 1)) for d in (1, 2)]
+    # level shifters with an enable: X = A & EN, clamped low while EN is low
+    + [CellSpec(f"udvolt_lsdcvs_en_{d}", inputs=("A", "EN"), outputs=("X",), tags=("enabled_shifter",),
+                vddl=0.4, vddl_inputs=("A",)) for d in (1, 2)]
     + [CellSpec("udvolt_tiehi", outputs=("HI",)),
        CellSpec("udvolt_tielo", outputs=("LO",)),
        CellSpec("udvolt_tap", role="tap", sites=1)]
