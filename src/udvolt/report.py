@@ -172,7 +172,8 @@ def shifter_report(cells, shifter, sweep=None) -> str:
            "within 2x its final value; standby = the final currents (mean of the last 1 us) x their "
            f"supplies, the worse input state. 'ok' = converts and settles within {tmax:g} us. Required "
            f"corners: {', '.join(_corner(c).label for c in req)}; the others are reported. Min VDDL: "
-           "bisection at 10 mV on 'converts' (100 kHz part). Time step: at most "
+           "bisection at 10 mV on 'converts' of the 100 kHz part alone (no held step: so it can lie below "
+           "a 0.4 V point whose level after the 50 us hold fails). Time step: at most "
            f"{shifter.get('step_ps', 20)} ps around the input edges, Gear integration.", "",
            "| cell | corner | ok | converts | settle rise / fall us | delay ns (rise/fall) | energy fJ | "
            "standby nW (A high / low) | V(X) high / low | min VDDL V | 16 fF: delay ns, energy fJ |",

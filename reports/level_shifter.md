@@ -1,94 +1,209 @@
 # Level shifters: udvolt_lsdcvs beside the kit's lpflow_lsbuf_lh_isowell_tap
 
-Written by `make shifter report` (src/udvolt/flow.py `run_shifter`, benches in src/udvolt/characterise/shifter.py); the same rows are in level_shifter.csv, the plot in level_shifter_vs_vddl.png.
+Written by `make shifter report` (src/udvolt/flow.py `run_shifter`, bench src/udvolt/characterise/shifter.py `shifter_bench`, corners src/udvolt/corners.py); the same rows are in level_shifter.csv, the plots in level_shifter_vs_vddl.png.
 
 Topology: ref. 000_639164b2297a667c Sec. II.A (input inverter in VDDL, pull-downs MN1/MN2, diode limiters MP1/MP2, cross pull-ups MP3/MP4, boosts MP5..MP8, split-input buffer MP9/MN3); every device's connection and the sentence that fixes it are in cells/udvolt_lsdcvs_*.cdl.
 
-Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlist where it lies (kit), VDDH 1.8 V, 100 kHz square input 0..VDDL with 1 ns edges, load 20 x C_in of udvolt_inv_1 = 53.92 fF (C_in = 2.696 fF, measured by charge on the extracted inverter at tt 27 C). Corners: tt at 27 C, sf at -25 C. Delay: 50% of VDDL at A to 50% of VDDH at X. Energy: per transition, both supplies, mean of the rising and falling half periods (static current included). Leakage: end of each 5 us held half period. 'converts': X within 5% of both rails within half a period. Min VDDL: 100 mV scan down from 0.8 V (ours) or 1.8 V (kit) while the cell converts, then 10 mV steps. Time step: at most 20 ps around the input edges.
+Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlist where it lies (kit), VDDH 1.8 V, VDDL 0.4 V, load 20 x C_in of udvolt_inv_1 = 51.84 fF (C_in = 2.592 fF by charge on the extracted inverter at tt 27 C). One transient: a 100 kHz part (1 ns edges; delay 50% VDDL at A to 50% VDDH at X; energy per transition = both supplies over the half period after each edge, mean of rise and fall; 'converts' = X within 5% of its rail at the end of every half period), then the rise held 50 us and the fall held 50 us: settling = from the edge until X stays within 5% of its rail and the VDDH current within 2x its final value; standby = the final currents (mean of the last 1 us) x their supplies, the worse input state. 'ok' = converts and settles within 5 us. Required corners: tt/27C, sf/-25C, fs/-25C, sf/125C; the others are reported. Min VDDL: bisection at 10 mV on 'converts' of the 100 kHz part alone (no held step: so it can lie below a 0.4 V point whose level after the 50 us hold fails). Time step: at most 20 ps around the input edges, Gear integration.
 
-| cell | corner | area um2 | converts 0.4 V | rise ns | fall ns | energy fJ (VDDH/VDDL) | leak A high / low nW | V(X) high / low | min VDDL V |
-|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_1 | sf | 58.18 | yes | 187 | 1.97e+03 | 289 (289/0.0) | 60.9 / 22.7 | 1.800 / 0.001 | 0.33 |
-| udvolt_lsdcvs_1 | tt | 58.18 | yes | 454 | 58.7 | 1293 (1293/0.4) | 335 / 0.82 | 1.760 / 0.000 | 0.40 |
-| udvolt_lsdcvs_2 | sf | 58.18 | yes | 195 | 2.07e+03 | 291 (291/0.0) | 60.9 / 23.8 | 1.800 / 0.002 | 0.32 |
-| udvolt_lsdcvs_2 | tt | 58.18 | yes | 454 | 56.1 | 1438 (1438/0.4) | 391 / 0.814 | 1.765 / 0.000 | 0.40 |
-| udvolt_lsdcvs_4 | sf | 60.06 | yes | 163 | 2.07e+03 | 362 (362/0.0) | 61.2 / 61 | 1.800 / 0.004 | 0.32 |
-| udvolt_lsdcvs_4 | tt | 60.06 | yes | 863 | 53.1 | 2125 (2125/0.4) | 585 / 1.35 | 1.746 / 0.000 | 0.40 |
-| lpflow_lsbuf_lh_isowell_tap_1 | sf | 35.03 | NO | - | - | 86 (86/0.0) | 34.3 / 0.0244 | 0.000 / 0.000 | 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_1 | tt | 35.03 | NO | - | - | 70 (70/0.1) | 27.8 / 0.0298 | 0.000 / 0.000 | 0.83 |
-| lpflow_lsbuf_lh_isowell_tap_2 | sf | 35.03 | NO | - | - | 86 (86/0.0) | 34.3 / 0.0304 | 0.000 / 0.000 | 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_2 | tt | 35.03 | NO | - | - | 70 (70/0.1) | 27.8 / 0.0358 | 0.000 / 0.000 | 0.83 |
-| lpflow_lsbuf_lh_isowell_tap_4 | sf | 40.04 | NO | - | - | 86 (86/0.0) | 34.3 / 0.0423 | 0.000 / 0.000 | 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_4 | tt | 40.04 | NO | - | - | 70 (70/0.1) | 27.8 / 0.0478 | 0.000 / 0.000 | 0.83 |
-
-At each cell's own minimum VDDL:
-
-| cell | corner | min VDDL V | rise ns | fall ns | energy fJ |
-|---|---|---|---|---|---|
-| udvolt_lsdcvs_1 | sf | 0.33 | 914 | 1.93e+03 | 196 |
-| udvolt_lsdcvs_1 | tt | 0.40 | 454 | 58.7 | 1293 |
-| udvolt_lsdcvs_2 | sf | 0.32 | 1.16e+03 | 1.98e+03 | 193 |
-| udvolt_lsdcvs_2 | tt | 0.40 | 454 | 56.1 | 1438 |
-| udvolt_lsdcvs_4 | sf | 0.32 | 918 | 1.98e+03 | 296 |
-| udvolt_lsdcvs_4 | tt | 0.40 | 863 | 53.1 | 2125 |
-| lpflow_lsbuf_lh_isowell_tap_1 | sf | 0.80 | 746 | 2.06e+03 | 147075 |
-| lpflow_lsbuf_lh_isowell_tap_1 | tt | 0.83 | 2.85e+03 | 2.9e+03 | 296045 |
-| lpflow_lsbuf_lh_isowell_tap_2 | sf | 0.80 | 754 | 2.05e+03 | 147007 |
-| lpflow_lsbuf_lh_isowell_tap_2 | tt | 0.83 | 2.85e+03 | 2.91e+03 | 296112 |
-| lpflow_lsbuf_lh_isowell_tap_4 | sf | 0.80 | 754 | 2.05e+03 | 147026 |
-| lpflow_lsbuf_lh_isowell_tap_4 | tt | 0.83 | 2.85e+03 | 2.9e+03 | 296065 |
+| cell | corner | ok | converts | settle rise / fall us | delay ns (rise/fall) | energy fJ | standby nW (A high / low) | V(X) high / low | min VDDL V | 16 fF: delay ns, energy fJ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 10.02 / 8.61 | 295.4 (324.4/266.5) | 442 | 0.209 / 0.253 | 1.800 / 0.000 | 0.33 | 217.4, 394 |
+| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 30.19 / 31.67 | 1084.1 (533.2/1635.0) | 249 | 0.0877 / 5.26 | 1.800 / 1.800 | 0.35 | no |
+| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.52 / 38.85 | - (-/-) | 81 | 2.53 / 0.543 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.16 / 0.20 | 29.2 (14.4/44.1) | 461 | 24.1 / 24.7 | 1.800 / 0.000 | 0.23 | 23.9, 402 |
+| udvolt_lsdcvs_1 | ss/100C | yes | yes | 2.42 / 1.89 | 150.6 (200.1/101.0) | 327 | 1.07 / 1.37 | 1.800 / 0.000 | 0.26 | 106.0, 281 |
+| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 25.14 / 26.25 | 320.8 (472.3/169.2) | 400 | 0.122 / 0.131 | 1.796 / 0.000 | 0.39 | 183.7, 346 |
+| udvolt_lsdcvs_1 | fs/125C | NO | no | never / 0.14 | - (-/-) | 9852 | 3.84e+03 / 99.5 | 0.016 / 0.000 | 0.42 | no |
+| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 10.82 / 6.18 | 227.2 (192.8/261.7) | 664 | 0.21 / 0.605 | 1.800 / 0.000 | 0.33 | 200.2, 629 |
+| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 30.59 / 34.50 | 1029.7 (182.8/1876.7) | 292 | 0.0926 / 12 | 1.800 / 1.800 | 0.31 | no |
+| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 47.64 / 43.33 | - (-/-) | 166 | 1.04 / 0.921 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.18 / 0.21 | 27.5 (8.5/46.5) | 560 | 24.2 / 31.3 | 1.800 / 0.000 | 0.23 | 24.5, 508 |
+| udvolt_lsdcvs_2 | ss/100C | yes | yes | 2.59 / 1.22 | 113.8 (131.0/96.7) | 578 | 1.08 / 4.99 | 1.800 / 0.000 | 0.26 | 98.0, 553 |
+| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 26.84 / 27.42 | 197.9 (237.4/158.5) | 590 | 0.129 / 0.174 | 1.794 / 0.000 | 0.39 | 146.3, 542 |
+| udvolt_lsdcvs_2 | fs/125C | NO | no | never / 0.11 | - (-/-) | 23946 | 9.37e+03 / 234 | 0.019 / 0.000 | 0.42 | no |
+| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 11.09 / 5.42 | 222.6 (178.2/267.0) | 926 | 0.214 / 1.05 | 1.800 / 0.000 | 0.34 | 205.5, 889 |
+| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 32.14 / 37.25 | 1051.7 (149.0/1954.4) | 356 | 0.102 / 19.1 | 1.800 / 1.800 | 0.30 | no |
+| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.29 / 44.62 | - (-/-) | 247 | 359 / 1.2 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.18 / 0.22 | 27.0 (7.6/46.3) | 702 | 24.4 / 40.8 | 1.800 / 0.000 | 0.23 | 24.8, 652 |
+| udvolt_lsdcvs_4 | ss/100C | yes | yes | 2.70 / 1.15 | 109.8 (120.5/99.2) | 881 | 1.09 / 8.58 | 1.800 / 0.000 | 0.27 | 100.4, 852 |
+| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 26.67 / 28.32 | 189.8 (212.7/166.8) | 869 | 0.134 / 0.235 | 1.792 / 0.000 | 0.39 | 153.3, 826 |
+| udvolt_lsdcvs_4 | fs/125C | NO | no | never / 0.11 | - (-/-) | 38389 | 1.5e+04 / 377 | 0.022 / 0.000 | 0.42 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | tt/27C (req.) | NO | no | never / 9.72 | - (-/-) | 70 | 27.8 / 0.0294 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0247 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.251 / 0.028 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.14 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | ss/100C | NO | no | 2.81 / never | - (-/-) | 257 | 0.0599 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.3 / 0.0252 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/125C | NO | no | 26.14 / 13.82 | - (-/-) | 223 | 1.82 / 1.77 | 0.000 / 1.800 | 0.67 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | tt/27C (req.) | NO | no | never / 9.60 | - (-/-) | 70 | 27.8 / 0.0355 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0307 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.257 / 0.034 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.15 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | ss/100C | NO | no | 2.75 / never | - (-/-) | 257 | 0.0692 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.31 / 0.0323 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/125C | NO | no | 26.14 / 13.82 | - (-/-) | 226 | 1.83 / 2.35 | 0.000 / 1.800 | 0.67 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | tt/27C (req.) | NO | no | never / 9.37 | - (-/-) | 70 | 27.8 / 0.0474 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0426 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.269 / 0.046 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4248 | 1.7e+03 / 1.18 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | ss/100C | NO | no | 2.65 / never | - (-/-) | 257 | 0.0879 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.32 / 0.0457 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/125C | NO | no | 26.12 / 13.80 | - (-/-) | 233 | 1.85 / 3.79 | 0.000 / 1.800 | 0.67 | no |
 
 ## Reading the table
 
-- Ours, extracted: every drive converts 0.4 V to 1.8 V at tt/27 C and sf/-25 C. Worst high level 1.746 V, worst low level 0.0045 V. Min VDDL 0.32...0.40 V.
-- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 6 corner/drive points; their lowest converting VDDL is tap_1 sf 0.80 V, tap_1 tt 0.83 V, tap_2 sf 0.80 V, tap_2 tt 0.83 V, tap_4 sf 0.80 V, tap_4 tt 0.83 V.
-- Where the kit is better: area (35.03 um2 against our 58.18 um2, though double height), leakage with A held low (0.0244 nW against our 0.814 nW at best), and speed where it does convert (see the min-VDDL table).
-- Where ours is weak: with A held high at 0.4 V a static current flows from VDDH (585 nW at worst, udvolt_lsdcvs_4 tt; the held-high output stays a few per cent below VDDH at tt), most likely the cross pull-up fighting the 0.4 V-driven pull-down; it dominates the energy per transition at 100 kHz, and delays are hundreds of ns. The paper's 60 pW / 93 fJ / 32 ns (180 nm, measured) are not reached.
+- Ours, extracted, required corners: 9 drive/corner points fail (do not convert or settle within the bound): udvolt_lsdcvs_1 tt/27C, udvolt_lsdcvs_1 sf/-25C, udvolt_lsdcvs_1 fs/-25C, udvolt_lsdcvs_2 tt/27C, udvolt_lsdcvs_2 sf/-25C, udvolt_lsdcvs_2 fs/-25C, udvolt_lsdcvs_4 tt/27C, udvolt_lsdcvs_4 sf/-25C, udvolt_lsdcvs_4 fs/-25C.
+- X1 at tt/27: standby 0.253 nW (bound 1 nW), energy 442 fJ (bound 400 fJ), delay 295.4 ns, min VDDL 0.33 V (bound 0.33 V).
+- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
 
 ## Sizing (make sweep, on the schematic)
 
-Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`), on the hand-written schematic, VDDL 0.4 V, load 53.92 fF, tt at 27 C and sf at -25 C. Labels: mn<W of MN1/MN2> pu<flavour><L of MP3/MP4> b<boost W> o<MP9>-<MN3> (_dsvt: plain-Vt diodes MP1/MP2/MP5/MP7).
+Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`, `probe_input_stage`): the hand-written schematic with every device folded as the layout draws it (binned models), VDDL 0.4 V, 54 fF, the shifter bench with the held step at every required corner at once. Ranking: required corners failing, worst settling time, then tt settling time and energy.
 
-Core, with the X1 buffer:
+Labels: mn<MN1/MN2 W, lvt, 0.85 um fingers>_i<MNI flavour><MNI W>-<MPI W>_d<MP1/MP2 flavour><L>_pu<MP3/MP4 flavour><L>_b<MP5/MP7 flavour><MP6/MP8 flavour><W><switch gates: n = NL/NH, nn = NLL/NHH>_o<MP9>-<MN3>; flavours s = plain, h = hvt, l = lvt.
 
-| label | tt_converts | tt_delay_ps | tt_energy_fj | tt_leak_nw | sf_converts | sf_delay_ps | sf_energy_fj | sf_leak_nw | sf_min_vddl |
-|---|---|---|---|---|---|---|---|---|---|
-| mn1.7_puhvt0.5_b0.42_o0.84-0.42 | True | 3.1e+05 | 352 | 1.03 | False | - | 25.2 | 4.99 | inf |
-| mn1.7_puhvt0.5_b0.42_o0.84-0.42_dsvt | True | 1.48e+06 | 394 | 0.178 | True | 5.57e+05 | 97.3 | 10.8 | 0.38 |
-| mn1.7_puhvt0.75_b0.42_o0.84-0.42 | True | 1.72e+05 | 401 | 41.7 | False | - | 27.8 | 4.98 | inf |
-| mn1.7_puhvt0.75_b0.42_o0.84-0.42_dsvt | True | 1.49e+06 | 402 | 0.204 | True | 4.41e+05 | 97.6 | 13.7 | 0.38 |
-| mn1.7_puhvt1_b0.42_o0.84-0.42 | True | 1.71e+05 | 417 | 46.2 | False | - | 27.4 | 4.98 | inf |
-| mn1.7_puhvt1_b0.42_o0.84-0.42_dsvt | True | 1.49e+06 | 409 | 0.231 | True | 4.52e+05 | 98.9 | 13.9 | 0.38 |
-| mn3.4_puhvt0.5_b0.42_o0.84-0.42 | True | 1.74e+05 | 452 | 31.8 | False | - | 25.2 | 5.12 | inf |
-| mn3.4_puhvt0.5_b0.42_o0.84-0.42_dsvt | True | 9.41e+05 | 722 | 2.49 | False | - | 5.57 | 15.6 | inf |
-| mn3.4_puhvt0.75_b0.42_o0.84-0.42 | True | 1.73e+05 | 544 | 32.2 | False | - | 25.1 | 5.09 | inf |
-| mn3.4_puhvt0.75_b0.42_o0.84-0.42_dsvt | True | 8.53e+05 | 747 | 2.51 | True | 4.8e+05 | 101 | 22.8 | 0.36 |
-| mn3.4_puhvt1_b0.42_o0.84-0.42 | True | 1.63e+05 | 553 | 66.7 | False | - | 24.9 | 5.09 | inf |
-| mn3.4_puhvt1_b0.42_o0.84-0.42_dsvt | True | 7.86e+05 | 769 | 2.55 | True | 4.92e+05 | 104 | 23.2 | 0.36 |
-| mn5.1_puhvt0.5_b0.42_o0.84-0.42 | True | 1.74e+05 | 567 | 45.6 | False | - | 24 | 5.01 | inf |
-| mn5.1_puhvt0.5_b0.42_o0.84-0.42_dsvt | True | 5.56e+05 | 879 | 109 | True | 5.23e+05 | 100 | 28 | 0.36 |
-| mn5.1_puhvt0.75_b0.42_o0.84-0.42 | True | 1.75e+05 | 659 | 45.6 | False | - | 23.8 | 4.97 | inf |
-| mn5.1_puhvt0.75_b0.42_o0.84-0.42_dsvt | True | 3.79e+05 | 933 | 108 | True | 5.54e+05 | 110 | 29.8 | 0.36 |
-| mn5.1_puhvt1_b0.42_o0.84-0.42 | True | 1.77e+05 | 737 | 46.5 | False | - | 23.6 | 4.94 | inf |
-| mn5.1_puhvt1_b0.42_o0.84-0.42_dsvt | True | 2.24e+05 | 1e+03 | 107 | True | 5.69e+05 | 120 | 30.1 | 0.36 |
-| mn3.4_puhvt0.15_b0.42_o0.84-0.42_dsvt | True | 1.32e+06 | 593 | 2.29 | False | - | -0.209 | 0.0719 | inf |
-| mn3.4_pusvt0.5_b0.42_o0.84-0.42_dsvt | True | 1.12e+06 | 673 | 2.43 | False | - | -0.134 | 0.0921 | inf |
-| mn5.1_puhvt0.75_b0.84_o0.84-0.42_dsvt | False | 6.51e+05 | 1.25e+03 | 164 | True | 5.75e+05 | 142 | 35.2 | 0.38 |
+| candidate | tt/27C: ok, settle (X alone) us / fJ | sf/-25C: ok, settle (X alone) us / fJ | fs/-25C: ok, settle (X alone) us / fJ | sf/125C: ok, settle (X alone) us / fJ | tt standby nW |
+|---|---|---|---|---|---|
+| mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.54 (0.42) / 314 | NO 19.05 (19.05) / 240 | NO 37.42 (21.34) / 162 | ok 0.11 (0.03) / 366 | 0.621 |
+| mn6.8_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.32 (0.27) / 342 | NO 21.57 (21.57) / 268 | NO 37.67 (23.34) / 204 | ok 0.11 (0.04) / 416 | 0.669 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.69 (0.46) / 341 | NO 31.82 (27.57) / 241 | NO 41.27 (25.72) / 162 | ok 0.12 (0.04) / 367 | 0.62 |
+| mn3.4_il0.85-6.8_ds0.15_puh0.5_bss0.42n_o1.26-0.65 | ok 4.52 (0.73) / 337 | NO 30.65 (10.30) / 171 | NO 41.52 (26.29) / 120 | ok 0.08 (0.02) / 288 | 0.57 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bsh0.84n_o1.26-0.65 | NO 5.47 (0.66) / 336 | ok 3.77 (3.77) / 185 | NO 42.32 (34.54) / 85 | ok 0.20 (0.05) / 478 | 0.593 |
+| mn6.8_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.52 (0.28) / 373 | NO 37.32 (31.72) / 269 | NO 42.57 (29.89) / 205 | ok 0.12 (0.05) / 421 | 0.668 |
+| mn5.1_il1.7-3.4_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.32 (0.36) / 303 | ok 4.92 (4.92) / 159 | NO 42.87 (27.24) / 136 | ok 0.17 (0.05) / 363 | 0.533 |
+| mn6.8_il0.85-6.8_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.57 (0.28) / 392 | NO 42.37 (13.57) / 283 | NO 43.34 (38.09) / 209 | ok 0.10 (0.03) / 437 | 0.668 |
+| mn5.1_il0.85-6.8_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.52 (0.36) / 322 | ok 4.92 (4.92) / 159 | NO 44.82 (38.29) / 140 | ok 0.16 (0.04) / 373 | 0.533 |
+| mn5.1_il0.85-6.8_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.74 (0.48) / 358 | NO 38.75 (12.05) / 265 | NO 44.84 (32.37) / 166 | ok 0.10 (0.03) / 381 | 0.62 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.44 (0.36) / 312 | ok 4.95 (4.95) / 159 | NO 46.29 (33.29) / 136 | ok 0.18 (0.05) / 361 | 0.533 |
+| mn5.1_il0.85-6.8_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 7.15 (0.35) / 648 | ok 4.87 (4.87) / 159 | NO never (never) / 140 | ok 0.22 (0.04) / 1042 | 5.09 |
+| mn5.1_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 7.20 (0.35) / 632 | ok 4.87 (4.87) / 159 | NO never (never) / 136 | ok 0.23 (0.04) / 1033 | 5.09 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 7.27 (0.35) / 634 | ok 4.87 (4.87) / 159 | NO never (never) / 136 | ok 0.23 (0.05) / 1028 | 5.09 |
+| mn3.4_il0.85-6.8_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 8.12 (0.52) / 529 | ok 4.50 (4.50) / 158 | NO never (never) / 101 | ok 0.21 (0.03) / 865 | 4.31 |
+| mn3.4_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 8.15 (0.51) / 519 | ok 4.50 (4.50) / 158 | NO never (never) / 98 | ok 0.22 (0.04) / 860 | 4.31 |
+| mn3.4_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 8.20 (0.51) / 520 | ok 4.50 (4.50) / 158 | NO never (never) / 98 | ok 0.22 (0.04) / 856 | 4.31 |
+| mn1.7_il0.85-6.8_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 11.02 (2.54) / 541 | ok 4.10 (4.10) / 149 | NO never (never) / 58 | ok 0.25 (0.03) / 667 | 3.27 |
+| mn1.7_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 11.05 (2.46) / 533 | ok 4.10 (4.10) / 149 | NO never (never) / 57 | ok 0.25 (0.03) / 663 | 3.27 |
+| mn1.7_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 11.07 (2.48) / 534 | ok 4.10 (4.10) / 149 | NO never (never) / 56 | ok 0.26 (0.04) / 662 | 3.27 |
+| mn6.8_il1.7-3.4_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 6.39 (0.31) / 248 | NO 30.62 (30.62) / 151 | NO 37.57 (21.64) / 21 | ok 0.10 (0.04) / 282 | 0.504 |
+| mn1.7_il0.85-6.8_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.67 (0.79) / 417 | NO 38.37 (8.70) / 193 | NO 33.89 (24.77) / 68 | ok 0.13 (0.02) / 265 | 0.516 |
+| mn3.4_il0.85-6.8_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 6.12 (0.52) / 271 | NO 33.07 (4.75) / 158 | NO 41.22 (32.77) / 101 | ok 0.15 (0.04) / 318 | 0.504 |
+| mn3.4_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 5.17 (0.68) / 335 | NO 23.27 (22.82) / 216 | NO 41.69 (22.47) / 116 | ok 0.12 (0.04) / 315 | 0.57 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bsh0.84n_o1.26-0.65 | NO 7.09 (0.54) / 260 | NO 41.00 (38.85) / 155 | NO 42.12 (27.09) / 17 | ok 0.12 (0.04) / 277 | 0.496 |
+| mn5.1_il0.85-1.7_ds0.5_puh1_bsh0.42L0.5n_o1.26-0.65 | NO 7.77 (0.50) / 248 | NO 7.65 (7.65) / 87 | NO 42.14 (27.87) / 11 | ok 0.25 (0.08) / 304 | 0.476 |
+| mn3.4_il0.85-6.8_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 8.24 (0.49) / 238 | NO 30.92 (13.35) / 163 | NO 42.39 (34.29) / 11 | ok 0.12 (0.03) / 234 | 0.475 |
+| mn5.1_il0.85-1.7_ds0.5_puh2_bss0.42L0.5n_o1.26-0.65 | NO 9.59 (0.48) / 369 | NO 7.82 (7.82) / 84 | NO 42.82 (33.97) / 108 | ok 0.48 (0.08) / 489 | 0.509 |
+| mn1.7_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.59 (0.72) / 384 | NO 42.85 (13.17) / 189 | NO 31.12 (19.54) / 68 | ok 0.13 (0.03) / 263 | 0.516 |
+| mn3.4_il0.85-6.8_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 5.22 (0.74) / 354 | NO 36.20 (10.42) / 239 | NO 43.19 (27.34) / 120 | ok 0.10 (0.02) / 325 | 0.57 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.17 (0.43) / 247 | NO 43.57 (41.30) / 140 | NO 42.69 (29.07) / 16 | ok 0.11 (0.05) / 259 | 0.489 |
+| mn5.1_il0.85-1.7_ds0.15_puh2_bss0.42n_o1.26-0.65 | NO 5.72 (0.48) / 366 | NO 32.95 (28.60) / 270 | NO 43.92 (26.69) / 162 | ok 0.15 (0.04) / 414 | 0.62 |
+| mn5.1_il0.85-1.7_ds0.5_puh2_bsh0.42L0.5n_o1.26-0.65 | NO 9.97 (0.51) / 266 | NO 7.82 (7.82) / 84 | NO 44.12 (28.49) / 11 | ok 0.34 (0.08) / 341 | 0.478 |
+| mn5.1_il0.85-1.7_dh0.15_puh2_bsh0.42n_o1.26-0.65 | NO 6.77 (0.38) / 344 | NO 5.05 (5.05) / 157 | NO 44.19 (34.87) / 136 | ok 0.24 (0.06) / 421 | 0.533 |
+| mn5.1_il0.85-1.7_ds0.5_puh1_bss0.42L0.5n_o1.26-0.65 | NO 7.74 (0.46) / 338 | NO 7.65 (7.65) / 86 | NO 44.22 (32.74) / 108 | ok 0.34 (0.07) / 416 | 0.508 |
+| mn6.8_il1.7-3.4_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.02 (0.29) / 353 | NO 5.27 (5.27) / 156 | NO 44.72 (30.87) / 172 | ok 0.18 (0.05) / 413 | 0.561 |
+| mn6.8_il0.85-6.8_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 6.62 (0.34) / 285 | NO 38.65 (18.12) / 173 | NO 44.72 (41.54) / 21 | ok 0.09 (0.03) / 297 | 0.503 |
+| mn3.4_il0.85-6.8_ds0.15_puh2_bss0.42n_o1.26-0.65 | NO 6.59 (0.78) / 379 | NO 44.90 (10.75) / 243 | NO 36.92 (28.52) / 120 | ok 0.14 (0.03) / 364 | 0.57 |
+| mn3.4_il0.85-1.7_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 8.22 (0.46) / 231 | NO 33.30 (32.65) / 133 | NO 45.07 (35.29) / 11 | ok 0.12 (0.04) / 229 | 0.475 |
+| mn5.1_il0.85-1.7_ds0.5_puh1_bss0.42L1n_o1.26-0.65 | NO 8.22 (0.55) / 294 | NO 9.00 (9.00) / 68 | NO 45.07 (29.07) / 12 | ok 0.30 (0.09) / 348 | 0.481 |
+| mn3.4_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 5.09 (0.61) / 313 | NO 45.30 (16.27) / 217 | NO 39.17 (19.54) / 117 | ok 0.11 (0.03) / 316 | 0.57 |
+| mn3.4_il1.7-3.4_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 8.19 (0.44) / 224 | NO 41.40 (21.75) / 133 | NO 45.39 (35.39) / 11 | ok 0.12 (0.03) / 228 | 0.475 |
+| mn5.1_il0.85-1.7_ds0.15_puh2_bsh0.42n_o1.26-0.65 | NO 9.52 (0.44) / 259 | NO 44.22 (42.12) / 176 | NO 45.39 (31.32) / 16 | ok 0.14 (0.05) / 285 | 0.493 |
+| mn6.8_il0.85-1.7_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.19 (0.34) / 368 | NO 8.87 (5.27) / 156 | NO 45.64 (37.84) / 173 | ok 0.19 (0.06) / 412 | 0.561 |
+| mn1.7_il0.85-1.7_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.79 (0.97) / 248 | NO 46.12 (18.42) / 148 | NO 34.52 (25.59) / 54 | ok 0.17 (0.04) / 256 | 0.475 |
+| mn1.7_il1.7-3.4_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.77 (0.95) / 246 | NO 46.19 (14.95) / 148 | NO 34.67 (23.27) / 56 | ok 0.17 (0.04) / 258 | 0.475 |
+| mn5.1_il0.85-1.7_ds0.5_puh2_bss0.42L1n_o1.26-0.65 | NO 10.37 (0.56) / 313 | NO 9.17 (9.17) / 66 | NO 46.24 (29.62) / 12 | ok 0.40 (0.09) / 393 | 0.483 |
+| mn5.1_il0.85-6.8_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.22 (0.45) / 257 | NO 34.62 (15.80) / 162 | NO 46.44 (35.62) / 16 | ok 0.10 (0.03) / 266 | 0.489 |
+| mn3.4_il1.7-3.4_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.99 (0.50) / 259 | NO 47.12 (8.00) / 157 | NO 42.77 (24.12) / 98 | ok 0.16 (0.04) / 312 | 0.505 |
+| mn3.4_il0.85-1.7_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 6.07 (0.52) / 265 | NO 47.14 (10.02) / 157 | NO 45.67 (28.92) / 98 | ok 0.17 (0.05) / 310 | 0.504 |
+| mn5.1_il1.7-3.4_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.07 (0.37) / 230 | NO 47.72 (26.32) / 140 | NO 38.79 (23.98) / 16 | ok 0.10 (0.04) / 254 | 0.49 |
+| mn1.7_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.62 (0.74) / 395 | NO 48.02 (17.22) / 189 | NO 31.62 (21.47) / 67 | ok 0.14 (0.03) / 262 | 0.516 |
+| mn6.8_il0.85-6.8_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 5.27 (0.29) / 381 | NO 5.27 (5.27) / 156 | NO 48.37 (44.54) / 176 | ok 0.17 (0.04) / 428 | 0.561 |
+| mn1.7_il0.85-6.8_dh0.15_puh1_bsh0.42n_o1.26-0.65 | NO 7.82 (1.02) / 254 | NO 48.84 (10.67) / 149 | NO 37.57 (29.49) / 56 | ok 0.17 (0.03) / 259 | 0.475 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bsh0.42L0.5n_o1.26-0.65 | NO 6.34 (0.70) / 240 | NO 44.84 (39.37) / 146 | NO never (never) / 13 | ok 0.14 (0.06) / 259 | 0.478 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bss0.42L0.5n_o1.26-0.65 | NO 6.42 (0.39) / 246 | NO 5.62 (5.62) / 147 | NO never (never) / 13 | ok 0.17 (0.06) / 317 | 0.482 |
+| mn5.1_il0.85-1.7_dh0.15_puh1_bss0.42L1n_o1.26-0.65 | NO 6.52 (0.62) / 250 | NO 6.67 (6.67) / 129 | NO never (never) / 13 | ok 0.16 (0.07) / 280 | 0.479 |
+| mn6.8_il0.85-1.7_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 6.57 (0.40) / 271 | NO never (never) / 152 | NO 45.04 (34.19) / 21 | ok 0.12 (0.05) / 290 | 0.503 |
+| mn6.8_il0.85-6.8_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.70 (0.28) / 780 | NO 5.25 (5.25) / 156 | NO never (never) / 176 | ok 0.24 (0.04) / 1213 | 5.74 |
+| mn6.8_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.75 (0.28) / 755 | NO 5.25 (5.25) / 156 | NO never (never) / 172 | ok 0.25 (0.05) / 1197 | 5.74 |
+| mn6.8_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65 | NO 6.85 (0.30) / 758 | NO 8.75 (5.25) / 156 | NO never (never) / 172 | ok 0.26 (0.05) / 1192 | 5.74 |
+| mn3.4_il0.85-6.8_ds0.15_puh1_bhs0.42n_o1.26-0.65 | NO 7.07 (0.23) / 909 | NO 31.00 (15.90) / 3 | NO never (never) / 1000 | ok 0.11 (0.03) / 320 | 0.551 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bss0.42L0.5n_o1.26-0.65 | NO 7.69 (1.47) / 428 | NO 45.40 (43.87) / 145 | NO never (never) / 15 | ok 0.11 (0.05) / 254 | 0.489 |
+| mn5.1_il0.85-1.7_dh0.15_puh2_bsh0.42L0.5n_o1.26-0.65 | NO 8.27 (0.64) / 237 | NO 5.77 (5.77) / 144 | NO never (never) / 13 | ok 0.19 (0.07) / 287 | 0.48 |
+| mn5.1_il0.85-1.7_dh0.15_puh2_bss0.42L0.5n_o1.26-0.65 | NO 8.34 (0.40) / 263 | NO 5.72 (5.72) / 144 | NO never (never) / 13 | ok 0.23 (0.06) / 362 | 0.484 |
+| mn5.1_il0.85-1.7_dh0.15_puh2_bss0.42L1n_o1.26-0.65 | NO 8.44 (0.59) / 257 | NO 6.70 (6.70) / 126 | NO never (never) / 13 | ok 0.22 (0.07) / 313 | 0.481 |
+| mn5.1_il0.85-1.7_dh0.15_puh2_bss0.42n_o1.26-0.65 | NO 8.62 (0.36) / 674 | NO 5.02 (5.02) / 157 | NO never (never) / 136 | ok 0.36 (0.05) / 1180 | 5.09 |
+| mn5.1_il0.85-1.7_ds0.15_puh2_bss0.42L0.5n_o1.26-0.65 | NO 9.98 (1.42) / 410 | NO 45.95 (44.70) / 180 | NO never (never) / 15 | ok 0.15 (0.06) / 276 | 0.493 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bss0.42L1n_o1.26-0.65 | NO 10.24 (5.88) / 1199 | NO never (never) / 144 | NO never (never) / 15 | ok 0.11 (0.06) / 249 | 0.49 |
+| mn1.7_il0.85-6.8_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 10.34 (0.70) / 255 | NO 29.07 (10.80) / 173 | NO never (never) / 6 | ok 0.19 (0.02) / 203 | 0.461 |
+| mn1.7_il0.85-1.7_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 10.36 (0.74) / 255 | NO 42.65 (23.10) / 129 | NO never (never) / 6 | ok 0.19 (0.03) / 202 | 0.461 |
+| mn1.7_il1.7-3.4_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 10.37 (0.72) / 255 | NO 35.15 (16.82) / 129 | NO never (never) / 6 | ok 0.19 (0.03) / 203 | 0.461 |
+| mn5.1_il0.85-1.7_ds0.15_puh2_bss0.42L1n_o1.26-0.65 | NO 12.26 (5.34) / 1006 | NO never (never) / 164 | NO never (never) / 15 | ok 0.15 (0.06) / 266 | 0.494 |
+| mn5.1_is0.42-0.42_ds0.15_puh1_bsh0.42n_o1.26-0.65 | NO 15.09 (0.83) / 1283 | NO never (never) / 153 | NO never (never) / 16 | ok 0.20 (0.11) / 316 | 0.489 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bsh0.42L0.5n_o1.26-0.65 | NO 17.00 (15.14) / 701 | NO never (never) / 3 | NO never (never) / 15 | ok 0.11 (0.06) / 241 | 0.491 |
+| mn5.1_il0.85-1.7_ds0.15_puh2_bsh0.42L0.5n_o1.26-0.65 | NO 17.51 (12.78) / 690 | NO never (never) / 140 | NO never (never) / 15 | ok 0.14 (0.06) / 254 | 0.496 |
+| mn3.4_il0.85-6.8_ds0.5_puh1_bss0.42n_o1.26-0.65 | NO 20.25 (0.56) / 471 | NO 6.10 (6.10) / 111 | NO never (never) / 81 | ok 0.55 (0.05) / 1218 | 9.23 |
+| mn3.4_il0.85-6.8_ds0.15_puh1_bss0.42nn_o1.26-0.65 | NO never (never) / 485 | NO never (never) / 487 | NO never (never) / 11 | ok 0.43 (0.39) / 1500 | 193 |
+
+Variants of the best three, reported apart and never chosen (issue 6): pfet_01v8_lvt limiter and boost diodes (_dl/_bl), and an ideal VDDL inverter (_idealin: AN = VDDL - A, which tells the core's limits from the inverter's):
+
+| candidate | tt/27C: ok, settle (X alone) us / fJ | sf/-25C: ok, settle (X alone) us / fJ | fs/-25C: ok, settle (X alone) us / fJ | sf/125C: ok, settle (X alone) us / fJ | tt standby nW |
+|---|---|---|---|---|---|
+| mn5.1_il1.7-3.4_dl0.35_puh1_bls0.42n_o1.26-0.65 | ok 3.82 (1.54) / 676 | NO 42.20 (31.03) / 1 | NO never (never) / 24 | ok 0.06 (0.02) / 222 | 0.513 |
+| mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin | ok 4.42 (0.36) / 290 | NO 24.10 (1.55) / 427 | NO 27.02 (10.82) / 203 | ok 0.09 (0.02) / 368 | 0.62 |
+| mn6.8_il1.7-3.4_dl0.35_puh1_bls0.42n_o1.26-0.65 | ok 3.20 (1.18) / 626 | NO 45.89 (36.36) / 1 | NO never (never) / 31 | ok 0.06 (0.03) / 252 | 0.53 |
+| mn6.8_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin | ok 4.14 (0.26) / 311 | NO 23.95 (1.66) / 470 | NO 24.62 (10.67) / 260 | ok 0.09 (0.02) / 418 | 0.668 |
+| mn5.1_il0.85-1.7_dl0.35_puh1_bls0.42n_o1.26-0.65 | ok 3.84 (1.61) / 685 | NO never (never) / 1 | NO never (never) / 24 | ok 0.07 (0.04) / 233 | 0.513 |
+| mn5.1_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin | ok 4.42 (0.36) / 290 | NO 24.10 (1.55) / 427 | NO 27.02 (10.82) / 203 | ok 0.09 (0.02) / 368 | 0.62 |
 
 Output buffer per drive (load n x):
 
-| drive | label | tt_converts | tt_delay_ps | tt_energy_fj | tt_leak_nw | sf_converts | sf_delay_ps | sf_energy_fj | sf_leak_nw | sf_min_vddl |
-|---|---|---|---|---|---|---|---|---|---|---|
-| X1 | mn5.1_puhvt1_b0.42_o0.84-0.42_dsvt | True | 2.24e+05 | 1e+03 | 107 | True | 5.69e+05 | 120 | 30.1 | - |
-| X1 | mn5.1_puhvt1_b0.42_o1.26-0.65_dsvt | True | 1.54e+05 | 1.28e+03 | 149 | True | 5.56e+05 | 152 | 34.2 | - |
-| X2 | mn5.1_puhvt1_b0.42_o1.68-0.84_dsvt | True | 1.87e+05 | 1.52e+03 | 176 | True | 7.12e+05 | 239 | 34.6 | - |
-| X2 | mn5.1_puhvt1_b0.42_o2.52-1.3_dsvt | True | 1.68e+05 | 1.93e+03 | 231 | True | 7.08e+05 | 292 | 42.6 | - |
-| X4 | mn5.1_puhvt1_b0.42_o3.36-1.68_dsvt | True | 2.06e+05 | 2.42e+03 | 285 | True | 9.36e+05 | 465 | 45.1 | - |
-| X4 | mn5.1_puhvt1_b0.42_o5.04-2.6_dsvt | True | 1.91e+05 | 3.36e+03 | 397 | True | 9.96e+05 | 635 | 90.5 | - |
-| X4 | mn5.1_puhvt1_b0.42_o2.52-1.3_dsvt | True | 2.07e+05 | 2.07e+03 | 234 | True | 8.33e+05 | 459 | 43.2 | - |
+| drive | candidate | tt/27C: ok, settle (X alone) us / fJ | sf/-25C: ok, settle (X alone) us / fJ | fs/-25C: ok, settle (X alone) us / fJ | sf/125C: ok, settle (X alone) us / fJ | tt standby nW |
+|---|---|---|---|---|---|---|
+| X1 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 | ok 4.39 (0.58) / 244 | NO 18.55 (18.55) / 209 | NO 35.99 (19.89) / 83 | ok 0.10 (0.03) / 318 | 0.252 |
+| X1 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65 | ok 4.54 (0.42) / 314 | NO 19.05 (19.05) / 240 | NO 37.42 (21.34) / 162 | ok 0.11 (0.03) / 366 | 0.621 |
+| X2 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.68-0.84 | ok 4.72 (0.52) / 424 | NO 19.67 (19.67) / 327 | NO 38.72 (21.87) / 191 | ok 0.12 (0.04) / 461 | 0.602 |
+| X2 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o2.52-1.3 | NO 5.02 (0.43) / 549 | NO 20.17 (20.17) / 380 | NO 40.89 (22.54) / 302 | ok 0.13 (0.04) / 549 | 1.05 |
+| X4 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o2.52-1.3 | NO 5.02 (0.60) / 704 | NO 20.50 (20.50) / 547 | NO 40.89 (22.59) / 302 | ok 0.13 (0.04) / 718 | 1.05 |
+| X4 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o3.36-1.68 | NO 5.34 (0.54) / 782 | NO 21.15 (21.15) / 552 | NO 42.64 (23.42) / 361 | ok 0.14 (0.04) / 744 | 1.01 |
 
-Choice: core mn5.1_puhvt1_b0.42_o0.84-0.42_dsvt: lowest tt/27 energy*delay (2.24e+08 ps*fJ) of the 8 of 21 points converting at tt/27 and sf/-25 (none met the min-VDDL margin) (this one 0.36 V); buffers: lowest tt energy*delay at n x 53.9 fF converting at both corners
+Result: none of the 78 candidates converted and settled at every required corner (tt, sf_m25, fs_m25, sf_125); the best (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65) fails at 2 of them, worst settling 37.42 us.
 
-- X1: mn_w=5.1, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, boost_w=0.42, mp9_w=1.26, mn3_w=0.65, diode_model=pfet_01v8
-- X2: mn_w=5.1, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, boost_w=0.42, mp9_w=1.68, mn3_w=0.84, diode_model=pfet_01v8
-- X4: mn_w=5.1, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, boost_w=0.42, mp9_w=2.52, mn3_w=1.3, diode_model=pfet_01v8
+Input stage of the best candidate (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65), per corner: the VDDL inverter's currents (MPI charging AN, MNI discharging it, at |Vgs| = VDDL, |Vds| = VDDL/2), the charge AN takes (C(AN)), the time the inverter needs to move AN by VDDL/2, MN1 at Vgs = VDDL, Vds = 0.9 V, and AN 5 us after the held rise / fall (A high: AN should be 0; A low: VDDL).
+
+| corner | I(MPI) A | I(MNI) A | C(AN) fF | AN rise needs us | AN fall needs us | I(MN1) A | AN 5 us after rise / fall V | NH, NHH, NL, NLL 5 us after rise V |
+|---|---|---|---|---|---|---|---|---|
+| fs/-25C | 2.74e-08 | 1.49e-10 | 3.31 | 0.0242 | 4.43 | 1.44e-09 | 0.322 / 0.400 | 1.04, 1.45, 1.23, 1.54 |
+| sf/125C | 1.76e-07 | 6.33e-07 | 7.63 | 0.00866 | 0.00241 | 3.83e-06 | 0.000 / 0.400 | 0.00, 0.53, 1.52, 1.80 |
+| sf/-25C | 9.13e-11 | 1.79e-08 | 4.04 | 8.85 | 0.045 | 1.64e-07 | 0.001 / 0.061 | 0.00, 0.80, 1.18, 1.79 |
+| tt/27C | 3.36e-08 | 1.45e-08 | 3.99 | 0.0237 | 0.055 | 1.14e-07 | 0.000 / 0.400 | 0.00, 0.40, 1.67, 1.80 |
+
+## The physics the levers follow
+
+- A rising: MN1 (nfet_01v8_lvt, Vgs = VDDL) sinks current from NH; the left pull-up is MP3 (gate NLL, held a diode drop of MP2 above NL) and the left boost MP6 + diode MP5 (MP6 gated by NL). NH can only fall by MP1's diode drop while MP3 holds NHH; that drop is what turns the right boost MP8 on (MP1 and MP8 form a mirror: an hvt MP8 against a plain MP1 passes a small fraction of MN1's current, a plain one about as much). The right side then rises, NLL cuts MP3 and NL cuts MP6; NL rises through MP2 as a diode, so its last part is a logarithmic tail and the left boost's current with it.
+- Settling includes the supply current falling within 2x of its final (picoampere) value: a node charged through a diode approaches its end with a current of about C x n kT/q / t, so the tail lasts C x n kT/q / I_final, longest at the cold corners.
+- The VDDL inverter (MPI/MNI at 0.4 V) drives AN, MN2's gate: at sf/-25 its pfet, at fs/-25 its nfet, sit deep in subthreshold; AN's charge comes mostly from MN2's gate, so a wide input pair slows AN while a narrow one cannot discharge NH in time at fs/-25.
+- Levers searched: input pair W (whole 0.85 um fingers), the inverter's nfet flavour and both its widths, the limiter diodes' flavour and L, the boost switches' flavour and L, the keepers' L, the boost diodes' flavour, the boost switches' gate node (NL/NH as the text says 'As NH discharges ... the pull-up boost of right branch turns ON', or NLL/NHH, which Fig. 1 would also allow).
+
+## What the search shows
+
+- Candidates meeting each required corner (of 78): tt/27C 7, sf/-25C 13, fs/-25C 0, sf/125C 78.
+- By limiter diodes MP1/MP2: pfet_01v8: tt/27C 7/45, sf/-25C 0/45, fs/-25C 0/45, sf/125C 45/45; pfet_01v8_hvt: tt/27C 0/33, sf/-25C 13/33, fs/-25C 0/33, sf/125C 33/33.
+- By boost switches MP6/MP8: pfet_01v8: tt/27C 7/43, sf/-25C 9/43, fs/-25C 0/43, sf/125C 43/43; pfet_01v8_hvt: tt/27C 0/35, sf/-25C 4/35, fs/-25C 0/35, sf/125C 35/35.
+- By input inverter nfet MNI: nfet_01v8: tt/27C 0/1, sf/-25C 0/1, fs/-25C 0/1, sf/125C 1/1; nfet_01v8_lvt: tt/27C 7/77, sf/-25C 13/77, fs/-25C 0/77, sf/125C 77/77.
+- tt/27C: shortest settling over all candidates 4.32 us.
+- sf/-25C: shortest settling over all candidates 3.77 us.
+- fs/-25C: shortest settling over all candidates 31.12 us.
+- sf/125C: shortest settling over all candidates 0.08 us.
+- With an ideal VDDL inverter (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin): tt/27C ok 4.42 us, sf/-25C NO 24.10 us, fs/-25C NO 27.02 us, sf/125C ok 0.09 us: what the core alone reaches.
+- With an ideal VDDL inverter (mn6.8_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin): tt/27C ok 4.14 us, sf/-25C NO 23.95 us, fs/-25C NO 24.62 us, sf/125C ok 0.09 us: what the core alone reaches.
+- With an ideal VDDL inverter (mn5.1_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65_idealin): tt/27C ok 4.42 us, sf/-25C NO 24.10 us, fs/-25C NO 27.02 us, sf/125C ok 0.09 us: what the core alone reaches.
+- fs/-25C, the best candidate's VDDL inverter: MPI 2.74e-08 A, MNI 1.49e-10 A into C(AN) 3.31 fF: AN needs 0.0242 us to rise and 4.43 us to fall by VDDL/2 (the bound is 5 us for the whole cell); MN1 sinks 1.44e-09 A.
+- sf/125C, the best candidate's VDDL inverter: MPI 1.76e-07 A, MNI 6.33e-07 A into C(AN) 7.63 fF: AN needs 0.00866 us to rise and 0.00241 us to fall by VDDL/2 (the bound is 5 us for the whole cell); MN1 sinks 3.83e-06 A.
+- sf/-25C, the best candidate's VDDL inverter: MPI 9.13e-11 A, MNI 1.79e-08 A into C(AN) 4.04 fF: AN needs 8.85 us to rise and 0.045 us to fall by VDDL/2 (the bound is 5 us for the whole cell); MN1 sinks 1.64e-07 A.
+- tt/27C, the best candidate's VDDL inverter: MPI 3.36e-08 A, MNI 1.45e-08 A into C(AN) 3.99 fF: AN needs 0.0237 us to rise and 0.055 us to fall by VDDL/2 (the bound is 5 us for the whole cell); MN1 sinks 1.14e-07 A.
+
+## Chosen (cells/udvolt_lsdcvs_*.cdl)
+
+- X1: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=0.42, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=0.84, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
+- X2: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=0.84, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=1.68, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
+- X4: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=1.3, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=2.52, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
