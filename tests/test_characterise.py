@@ -171,3 +171,16 @@ def test_arcs_non_controlling_side_inputs():
     m = {x.input: x for x in sim.arcs(mux, ["A0", "A1", "S"], ["X"])}
     assert m["A0"].side["S"] == 0 and m["A1"].side["S"] == 1 and not m["A0"].inverting
     assert m["S"].side == {"A0": 0, "A1": 1}
+
+
+def test_canonical_netlist_ignores_magic_order():
+    """Magic writes the same extraction with its capacitors in another order from run
+    to run; the canonical text (what the Liberty runs and their cache see) is the same."""
+    from udvolt.characterise.spice import canonical
+    a = (".subckt c A Y VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+         "C0 A Y 0.1f\nC1 Y VSS 0.2f **FLOATING\n.ends\n")
+    b = (".subckt c A Y VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+         "C0 VSS Y 0.2f\nC1 A Y 0.1f\n.ends\n")
+    assert canonical(a) == canonical(b)
+    assert "FLOATING" not in canonical(a)
+    assert canonical(a) != canonical(b.replace("0.2f", "0.3f"))

@@ -140,7 +140,7 @@ def _halve_first_cell_rise(text: str, cell: str, point=L.RESIM_POINT) -> str:
 def test_halved_delay_caught_by_resim(tmp_path):
     cn, name = ROW_SIM[0], "udvolt_inv_1"
     s = spec(name)
-    net = WORK / "lib" / name / "pex" / f"{name}.pex.spice"
+    net = L.lib_netlist(WORK / "lib", name)
     assert net.exists(), f"{net} missing: run make lib"
     funcs = {name: (model_function(s.verilog, name, list(s.inputs), list(s.outputs)), list(s.inputs),
                     list(s.outputs))}
@@ -188,7 +188,7 @@ def test_cache_skips_unchanged(tmp_path):
     """A second characterisation of an unchanged netlist and bench reads the cache."""
     name = "udvolt_inv_1"
     s = spec(name)
-    net = WORK / "lib" / name / "pex" / f"{name}.pex.spice"
+    net = L.lib_netlist(WORK / "lib", name)
     f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
     a = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c")
     b = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c")

@@ -432,6 +432,12 @@ def kind_of(spec) -> str:
     return "logic" if spec.inputs else "tie"
 
 
+def lib_netlist(work: Path, name: str) -> Path:
+    """The extracted netlist the Liberty is simulated on, in canonical order
+    (spice.canonical), under the lib step's work directory."""
+    return Path(work) / name / "pex" / f"{name}.canon.spice"
+
+
 def lib_name(c: Corner) -> str:
     return f"udvolt__{c.liberty}"
 
@@ -455,7 +461,10 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     info = {s.name: {"kind": kind_of(s), "area": lef_area(cell_dir / f"{s.name}.lef", s.name)} for s in specs}
 
     def extract(s):
-        return extract_pex(cell_dir / f"{s.name}.gds", s.name, Path(work) / s.name / "pex")
+        net = extract_pex(cell_dir / f"{s.name}.gds", s.name, Path(work) / s.name / "pex")
+        out = lib_netlist(work, s.name)
+        out.write_text(spice.canonical(net.read_text()))
+        return out
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         nets = dict(zip([s.name for s in specs], ex.map(extract, specs)))

@@ -113,6 +113,39 @@ def prepare_netlist(netlist: Path, workdir: Path) -> Path:
     return out
 
 
+def canonical(text: str) -> str:
+    """The netlist with the elements of every subckt in a fixed order (sorted by
+    kind, nodes and values) and renamed in that order.  Magic writes the same
+    extraction with its capacitors in a different order from run to run; the
+    simulator's result then differs in the last digits, and a cache keyed by
+    the text would miss."""
+    out: list[str] = []
+    body: list[list[str]] | None = None
+    for line in logical_lines(strip_floating(text)):
+        tok = line.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            out.append(line)
+            body = []
+        elif head == ".ends" and body is not None:
+            count: dict[str, int] = {}
+            for t in sorted(body, key=lambda t: (t[0][0].upper(), t[1:])):
+                k = t[0][0].upper()
+                out.append(" ".join([f"{k}{count.get(k, 0)}"] + t[1:]))
+                count[k] = count.get(k, 0) + 1
+            out.append(line)
+            body = None
+        elif body is not None and not line.startswith("*"):
+            if tok[0][0] in "cCrR" and len(tok) >= 4:   # two-terminal: node order is arbitrary
+                tok = [tok[0]] + sorted(tok[1:3]) + tok[3:]
+            body.append(tok)
+        elif not line.startswith("*"):
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
 # --------------------------------------------------------------------------
 # decks
 

@@ -28,9 +28,11 @@ declaring it, so PyYAML is listed).
 | `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
-| `make shifter` | level shifters on their extracted netlists: 0.4 V to 1.8 V at tt/27 C and sf/-25 C into 20 x C_in of udvolt_inv_1, delay, energy, leakage, min VDDL, and the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
-| `make sweep` | shifter sizing sweep on the schematic (several minutes; not part of `make`): reports/level_shifter_sizing.md |
+| `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
+| `make shifter-accept` | the acceptance alone (part of `make test`): every drive converts and settles within 5 us at the four required corners, or the step fails |
+| `make sweep` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners (tens of minutes; not part of `make`): reports/level_shifter_sizing.md |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
+| `make lib` | Liberty (NLDM) for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
 
 Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
@@ -50,7 +52,7 @@ their destination and renamed in only when every view is written, in `synth` and
 - `src/udvolt/rules.py` reads the kit's rule table (Magic tech DRC section, KLayout deck) and layer map at run time;
   `template.py` holds the fixed 12-track template (4.08 um rows, 0.46 um site, 0.48 um met1 rails).
 - Synthesiser, one module per step: `netlist.py` (CDL), `fold.py`, `euler.py`, `place.py`, `route.py`, `synth.py`;
-  writers in `write/` (gds, lef, mag, png); checks in `verify/` (drc, klayout_drc, lvs, pex); benches in `characterise/sim.py`.
+  writers in `write/` (gds, lef, mag, png); checks in `verify/` (drc, klayout_drc, lvs, pex); benches in `characterise/sim.py` (ngspice plumbing shared by every bench in `characterise/spice.py`, corners in `corners.py`); Liberty: `characterise/liberty.py`, `write/liberty.py`, `verify/liberty_lint.py`, `verify/sta.py`.
 - `cells/`: hand-written CDL sources and Verilog models. `tests/cases/`: inputs the tests write themselves.
 
 ## Cells
@@ -60,24 +62,12 @@ their destination and renamed in only when every view is written, in `synth` and
 | udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers (a buffer's input stage has its output stage's finger width, as in the kit's buf cells), compact placer |
 | udvolt_nand2_1/2, udvolt_nor2_1/2 | two-input NAND and NOR, sized as the kit's hd cells of the same drive (n 0.65/1.3, p 1.0/2.0 um per input) |
 | udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two clocked inverters onto an internal node, output inverter (stacks n 0.42 / p 0.64 um; output n 0.65/1.3, p 1.0/2.0 um) |
+| udvolt_isolo_1/2, udvolt_isohi_1/2 | isolation clamps: clamp-low X = A & !SLEEP (A inverter into a NOR with SLEEP), clamp-high X = A \| SLEEP (NOR into an inverter); output n 0.65/1.3, p 1.0/2.0 um; Liberty `is_isolation_cell`, SLEEP the enable pin |
 | udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
 | udvolt_tap | one site: n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP); the only taps of the row (see Taps) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
 | udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own n+ tap (the only tap a logic cell carries), VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell |
-
-## The two-domain block
-
-`make block` (`.venv/bin/python -m udvolt.block`) proves the library in a routed block:
-lowcore (inverters and buffers) runs on VDDL in a fenced region on the left, a gap of
-nwell.2a keeps its n-wells off the 1.8 V domain's, and each chain crosses through a level
-shifter and an isolation clamp into the top domain's logic. Checks on the cells' LEF come first:
-`python -m udvolt.verify.pin_access LEF` (every signal pin needs two on-grid met1 access points;
-OpenROAD's pin_access agrees, tests/test_pin_access.py) and `python -m udvolt.verify.lef_layout
-LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). The tech LEF is the
-kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
-
-Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
-tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
+| udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and two pfets hold NH and NHH high, so X is clamped low and a switched-off VDDL domain neither makes it leak nor float; checked at VDDL 0.4 V at tt and ss (the sim step) |
 
 ## Placement
 
@@ -115,6 +105,46 @@ cells. `make drc` checks this on `udvolt_tap_pitch_array` (every logic cell midw
 that far apart), and tests/test_place_compact.py shows the same check failing 8 sites further apart.
 The abutment array (`flow.array_rows`) likewise puts a tap wherever the cells since the last one
 would pass that distance (two level shifters side by side get a tap between them).
+
+## The two-domain block
+
+`make block` (`.venv/bin/python -m udvolt.block`) proves the library in a routed block:
+lowcore (inverters and buffers) runs on VDDL in a fenced region on the left, a gap of
+nwell.2a keeps its n-wells off the 1.8 V domain's, and each chain crosses through a level
+shifter and an isolation clamp into the top domain's logic. Checks on the cells' LEF come first:
+`python -m udvolt.verify.pin_access LEF` (every signal pin needs two on-grid met1 access points;
+OpenROAD's pin_access agrees, tests/test_pin_access.py) and `python -m udvolt.verify.lef_layout
+LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). The tech LEF is the
+kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
+
+Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
+tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
+
+## Liberty (make lib)
+
+lib/udvolt__<corner>.lib, one per `corners.LIBERTY` corner, written by `python -m udvolt lib` and
+checked by `python -m udvolt libcheck` (both are `make lib`; `make test` runs it, and
+tests/test_liberty.py fails if lib/ differs from what it regenerated). Per cell and corner: one ngspice
+deck per arc (each input to each output, the other inputs at a value that lets it through) holding
+7 x 7 instances of the extracted cell, one per (input slew 0.01..1.5 ns, load 0.5..169 fF times the
+drive), each with its own input ramp and supply sense source: cell_rise/fall (50 %-50 %),
+rise/fall_transition (20-80 %), internal energy (supply charge x VDDH per edge, less C_load x VDDH^2 on
+the rising output); and one deck for leakage (every input state, DC) and pin capacitance (charge into
+the pin over each edge). Units ns, pF, V, nW, pJ. pg_pins VDDH/VSS with voltage_map VDDH, VDDL, VSS;
+isolation cells `is_isolation_cell` with their enable and data pins; tap and fill `dont_touch`,
+`dont_use`, `is_physical_only`. Every deck's results are cached in build/work/lib/cache under the
+SHA-256 of the extracted netlist (its elements in a canonical order: Magic writes its capacitors in
+a different order on every run) and the deck, so an unchanged cell is not re-simulated.
+The level shifters are not in the Liberty yet: at their 0.4 V VDDL their edges take hundreds of ns,
+beyond the characteriser's 10 ns window (see the report of `make shifter` for their timing).
+
+Measured (`UDVOLT_JOBS=2 python -m udvolt lib`, then `libcheck`, cells built, on this 8-core machine
+while other jobs held its load near 14): 1363 s wall (2479 s CPU) for 22 cells x 3 corners (138 ngspice
+decks); `libcheck` 186 s; a second `lib` with nothing changed reads every deck from the cache: 10 s, and
+writes byte-identical files. OpenSTA 3.1.0 reads all three files with no warning, links a netlist holding
+every cell and times it (worst arrival of the chain through every logic cell: tt 2.08 ns, ss 3.07 ns, ff
+1.52 ns); the re-simulated arc of every cell (slew 0.12 ns, load 9.2 fF x drive) is within 1.5 % of the
+table at every corner.
 
 ## Notes for users
 
