@@ -142,9 +142,10 @@ Measured (`UDVOLT_JOBS=2 python -m udvolt lib`, then `libcheck`, cells built, on
 while other jobs held its load near 14): 1363 s wall (2479 s CPU) for 22 cells x 3 corners (138 ngspice
 decks); `libcheck` 186 s; a second `lib` with nothing changed reads every deck from the cache: 10 s, and
 writes byte-identical files. OpenSTA 3.1.0 reads all three files with no warning, links a netlist holding
-every cell and times it (worst arrival of the chain through every logic cell: tt 2.08 ns, ss 3.07 ns, ff
-1.52 ns); the re-simulated arc of every cell (slew 0.12 ns, load 9.2 fF x drive) is within 1.5 % of the
-table at every corner.
+every cell and times it (worst arrival of the chain through every logic cell: tt 1.93 ns, ss 2.84 ns, ff
+1.42 ns); the re-simulated arc of every cell (slew 0.12 ns, load 9.2 fF x drive) is within 1.5 % of the
+table at every corner. After the router changed two cells (mux2_1/2), `lib` re-simulated those two
+only: 143 s with UDVOLT_JOBS=3.
 
 ## Notes for users
 
