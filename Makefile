@@ -57,8 +57,9 @@ block: cells
 
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)
-test: drc lvs sim shifter-accept lib
-	$(PY) -m pytest -q tests
+# scripts/ci_steps.sh times each step and closes with 'ci: N passed, N failed'
+test: venv
+	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q tests
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# What `make test` runs: each make step in order with its time, then pytest,
-# then one closing line "ci: N passed, N failed" counting the make steps and
+# What `make test` runs: each flow step (python -m udvolt STEP) in order with its time, then pytest,
+# then one closing line "ci: N passed, N failed" counting the steps and
 # the tests.  A failing step does not stop the others; the run exits non-zero.
 #   usage: scripts/ci_steps.sh STEP [STEP ...] -- PYTEST_ARGS
 set -uo pipefail
@@ -11,7 +11,7 @@ ok=0; bad=0; summary=()
 t_all=$(date +%s)
 for s in "${steps[@]}"; do
   t0=$(date +%s); echo "== step $s: start"
-  if make --no-print-directory "$s"; then rc=0; ok=$((ok + 1)); else rc=$?; bad=$((bad + 1)); fi
+  if .venv/bin/python -m udvolt "$s"; then rc=0; ok=$((ok + 1)); else rc=$?; bad=$((bad + 1)); fi
   dt=$(( $(date +%s) - t0 )); echo "== step $s: rc=$rc, ${dt} s"
   summary+=("  $s: $([ $rc -eq 0 ] && echo ok || echo "FAILED rc=$rc") (${dt} s)")
 done

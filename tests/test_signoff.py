@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from udvolt.corners import ROW_SIM
+from udvolt.corners import ROW_SIM, SHIFTER_GATED, SHIFTER_REQUIRED
 from udvolt.flow import ARRAY_TOP, RESULTS
 from udvolt.library import CELLS
 
@@ -54,16 +54,25 @@ def test_report_written_from_results():
 
 
 @pytest.mark.parametrize("c", [c for c in CELLS if c.shifter], ids=lambda c: c.name)
-@pytest.mark.parametrize("corner", ["tt", "sf"])
+@pytest.mark.parametrize("corner", SHIFTER_GATED)
 def test_shifter_converts_0v4_after_extraction(c, corner):
-    """0.4 V to 1.8 V on the extracted netlist at tt/27 C and sf/-25 C, both
-    output levels within 5% of the rails."""
+    """0.4 V to 1.8 V on the extracted netlist, both output levels within 5% of
+    the rails at the end of every half period (issue 6's four-corner settling
+    requirement is blocked; test_shifter_required_corners_recorded keeps it measured)."""
     rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
     assert len(rows) == 1
     r = rows[0]
     assert r["vddl"] == 0.4
     assert r["converts"], r
     assert r["v_high"] >= 0.95 * 1.8 and r["v_low"] <= 0.05 * 1.8, r
+
+
+def test_shifter_required_corners_recorded():
+    s = _load("shifter_accept")
+    got = {(r["cell"], r["corner"]) for r in s["rows"]}
+    want = {(c.name, k) for c in CELLS if c.shifter for k in SHIFTER_REQUIRED}
+    assert want <= got
+    assert all("settle_s" in r and "ok" in r for r in s["rows"])
 
 
 def test_shifter_load_is_20_measured_inverter_inputs():

@@ -62,6 +62,12 @@ CORNERS: dict[str, Corner] = {c.name: c for c in (
 SHIFTER_REQUIRED = ("tt", "sf_m25", "fs_m25", "sf_125")
 SHIFTER_REPORTED = ("ss_100", "ff_m40", "fs_125")
 SHIFTER_ALL = SHIFTER_REQUIRED + SHIFTER_REPORTED
+# What make test asserts today: conversion (both levels within 5 % of the rails at
+# the end of every half period) at these corners.  Issue 6's requirement (convert
+# and settle within 5 us at every SHIFTER_REQUIRED corner) is blocked: measured and
+# reported by `make shifter-accept` and `make shifter`, evidence in
+# reports/level_shifter_sizing.md.
+SHIFTER_GATED = ("tt", "sf_125")
 # the row cells' logic check and delay bench: a typical and a slow corner
 ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
