@@ -77,7 +77,7 @@ module lowcore (lin2, lin3, lin4, lin5, lin6, lin7, lin8, lin9, lin10, lin11, lo
   udvolt_buf_4 lc11_1 (.A(l11_0), .X(lo11));
 endmodule
 
-module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, out0, out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11);
+module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, en, out0, out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11);
   input in2;
   input in3;
   input in4;
@@ -90,6 +90,7 @@ module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, ou
   input in11;
   input sleep;
   input sel;
+  input en;
   output out0;
   output out1;
   output out2;
@@ -143,29 +144,29 @@ module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, ou
   lowcore u_low (.lin2(in2), .lin3(in3), .lin4(in4), .lin5(in5), .lin6(in6), .lin7(in7), .lin8(in8), .lin9(in9), .lin10(in10), .lin11(in11), .lo0(lo0), .lo1(lo1), .lo2(lo2), .lo3(lo3), .lo4(lo4), .lo5(lo5), .lo6(lo6), .lo7(lo7), .lo8(lo8), .lo9(lo9), .lo10(lo10), .lo11(lo11));
   udvolt_tielo ttie0 (.LO(tlo));
   udvolt_tiehi ttie1 (.HI(thi));
-  udvolt_lsdcvs_1 ls0 (.A(lo0), .X(ls0));
+  udvolt_lsdcvs_en_1 ls0 (.A(lo0), .X(ls0), .EN(en));
   udvolt_isolo_1 iso0 (.A(ls0), .SLEEP(tlo), .X(iso0));
-  udvolt_lsdcvs_2 ls1 (.A(lo1), .X(ls1));
+  udvolt_lsdcvs_en_2 ls1 (.A(lo1), .X(ls1), .EN(en));
   udvolt_isolo_2 iso1 (.A(ls1), .SLEEP(sleep), .X(iso1));
-  udvolt_lsdcvs_4 ls2 (.A(lo2), .X(ls2));
+  udvolt_lsdcvs_1 ls2 (.A(lo2), .X(ls2));
   udvolt_isohi_1 iso2 (.A(ls2), .SLEEP(sleep), .X(iso2));
-  udvolt_lsdcvs_1 ls3 (.A(lo3), .X(ls3));
+  udvolt_lsdcvs_2 ls3 (.A(lo3), .X(ls3));
   udvolt_isohi_2 iso3 (.A(ls3), .SLEEP(sleep), .X(iso3));
-  udvolt_lsdcvs_2 ls4 (.A(lo4), .X(ls4));
+  udvolt_lsdcvs_4 ls4 (.A(lo4), .X(ls4));
   udvolt_isolo_1 iso4 (.A(ls4), .SLEEP(sleep), .X(iso4));
-  udvolt_lsdcvs_4 ls5 (.A(lo5), .X(ls5));
+  udvolt_lsdcvs_en_1 ls5 (.A(lo5), .X(ls5), .EN(en));
   udvolt_isolo_2 iso5 (.A(ls5), .SLEEP(sleep), .X(iso5));
-  udvolt_lsdcvs_1 ls6 (.A(lo6), .X(ls6));
+  udvolt_lsdcvs_en_2 ls6 (.A(lo6), .X(ls6), .EN(en));
   udvolt_isohi_1 iso6 (.A(ls6), .SLEEP(sleep), .X(iso6));
-  udvolt_lsdcvs_2 ls7 (.A(lo7), .X(ls7));
+  udvolt_lsdcvs_1 ls7 (.A(lo7), .X(ls7));
   udvolt_isohi_2 iso7 (.A(ls7), .SLEEP(sleep), .X(iso7));
-  udvolt_lsdcvs_4 ls8 (.A(lo8), .X(ls8));
+  udvolt_lsdcvs_2 ls8 (.A(lo8), .X(ls8));
   udvolt_isolo_1 iso8 (.A(ls8), .SLEEP(sleep), .X(iso8));
-  udvolt_lsdcvs_1 ls9 (.A(lo9), .X(ls9));
+  udvolt_lsdcvs_4 ls9 (.A(lo9), .X(ls9));
   udvolt_isolo_2 iso9 (.A(ls9), .SLEEP(sleep), .X(iso9));
-  udvolt_lsdcvs_2 ls10 (.A(lo10), .X(ls10));
+  udvolt_lsdcvs_en_1 ls10 (.A(lo10), .X(ls10), .EN(en));
   udvolt_isohi_1 iso10 (.A(ls10), .SLEEP(sleep), .X(iso10));
-  udvolt_lsdcvs_4 ls11 (.A(lo11), .X(ls11));
+  udvolt_lsdcvs_en_2 ls11 (.A(lo11), .X(ls11), .EN(en));
   udvolt_isohi_2 iso11 (.A(ls11), .SLEEP(sleep), .X(iso11));
   udvolt_nand2_1 tc0 (.A(iso0), .Y(out0), .B(iso1));
   udvolt_nand2_2 tc1 (.A(iso1), .Y(out1), .B(thi));
