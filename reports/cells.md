@@ -1,37 +1,59 @@
 # Udvolt row cells
 
-Written by `make report` from `make cells drc lvs sim` (build/results/*.json). Each cell is checked between two tap cells; the abutment array puts every cell beside every other in both orientations, in rows alternately flipped.
+Written by `make report` from `make cells drc lvs sim` (build/results/*.json). Each cell is checked between two tap cells; the abutment array puts every cell beside every other in both orientations, in rows alternately flipped. 'kit sites': the sky130_fd_sc_hd peer's SIZE width over the width of its SITE, read from the kit's LEF and tech LEF (src/udvolt/kit.py); our site is 0.46 um, our row 4.08 um.
 
-Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extracted netlist with parasitic capacitance for our cells and on the kit's SPICE netlist (no parasitics) for sky130_fd_sc_hd. Corners: tt 25 C 1.8 V, ss 100 C 1.6 V.
+Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extracted netlist with parasitic capacitance for our cells and on the kit's SPICE netlist (no parasitics) for sky130_fd_sc_hd. Corners: tt/25C 1.8 V, ss/100C 1.6 V.
 
-| cell | sites | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
-|---|---|---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 3 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 113 / 89 |
-| udvolt_inv_2 | 4 | 7.51 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
-| udvolt_inv_4 | 6 | 11.26 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
-| udvolt_buf_1 | 6 | 11.26 | 4 (4) | 0 | 0 | match | pass/pass | 124 / 122 | 172 / 170 |
-| udvolt_buf_2 | 7 | 13.14 | 4 (6) | 0 | 0 | match | pass/pass | 112 / 130 | 162 / 179 |
-| udvolt_buf_4 | 9 | 16.89 | 4 (10) | 0 | 0 | match | pass/pass | 103 / 130 | 144 / 174 |
-| udvolt_tiehi | 3 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
-| udvolt_tielo | 3 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
-| udvolt_tap | 2 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_1 | 1 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_2 | 2 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_4 | 4 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| udvolt_inv_1 | 3 | 3 | 0 | 0.881 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | 3 | 3 | 0 | 0.022 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | 5 | 5 | 0 | 0.039 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | 3 | 3 | 0 | 0.028 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | 4 | 4 | 0 | 0.029 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | 6 | 6 | 0 | 0.043 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | 3 | 3 | 0 | 0.019 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
+| udvolt_nand2_2 | 5 | 5 | 0 | 0.054 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
+| udvolt_nor2_1 | 3 | 3 | 0 | 0.028 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
+| udvolt_nor2_2 | 5 | 5 | 0 | 0.052 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
+| udvolt_mux2_1 | 9 | 9 | 0 | 0.189 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
+| udvolt_mux2_2 | 9 | 9 | 0 | 0.353 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
+| udvolt_isolo_1 | 5 | 6 | 0 | 0.072 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
+| udvolt_isolo_2 | 6 | - | 0 | 0.139 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
+| udvolt_isohi_1 | 5 | 5 | 0 | 0.052 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
+| udvolt_isohi_2 | 5 | - | 0 | 0.057 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
+| udvolt_lsdcvs_en_1 | 41 | - | 0 | 2.687 | 76.95 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_lsdcvs_en_2 | 41 | - | 0 | 1.076 | 76.95 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_tiehi | 3 | - | 0 | 0.008 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
+| udvolt_tielo | 3 | - | 0 | 0.008 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
+| udvolt_tap | 1 | - | 0 | 0.005 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_1 | 1 | - | 0 | 0.004 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_2 | 2 | - | 0 | 0.004 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_4 | 4 | - | 0 | 0.005 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
-Abutment array (15 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items.
+Abutment array (27 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
+
+Cells the router had to widen: 0 of 27 ('widened': sites added; 'synth s': synthesis time in `make cells`).
 
 ## Beside the kit (sky130_fd_sc_hd, 2.72 um rows)
 
-The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, ours with sky130_fd_pr__pfet_01v8 (read from the kit's SPICE netlist): that, not the layout, is why our rising edges are the faster ones at the same W. Our rows are 4.08 um against hd's 2.72 um, so every cell is larger; the buffers also keep their two stages on separate diffusions.
+The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, ours with sky130_fd_pr__pfet_01v8 (read from the kit's SPICE netlist): that, not the layout, is why our rising edges are the faster ones at the same W. Our rows are 4.08 um against hd's 2.72 um, so every cell is larger in area, though no wider in sites.
 
-| cell | area um2 | kit cell | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | ours ss | kit ss |
+| cell | area um2 | kit cell (output pin) | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | ours ss | kit ss |
 |---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 5.63 | sky130_fd_sc_hd__inv_1 | 3.75 | 92 / 64 | 112 / 61 | 113 / 89 | 147 / 83 |
-| udvolt_inv_2 | 7.51 | sky130_fd_sc_hd__inv_2 | 3.75 | 62 / 46 | 74 / 44 | 74 / 61 | 95 / 58 |
-| udvolt_inv_4 | 11.26 | sky130_fd_sc_hd__inv_4 | 6.26 | 47 / 35 | 56 / 32 | 56 / 48 | 69 / 45 |
-| udvolt_buf_1 | 11.26 | sky130_fd_sc_hd__buf_1 | 3.75 | 124 / 122 | 142 / 112 | 172 / 170 | 201 / 158 |
-| udvolt_buf_2 | 13.14 | sky130_fd_sc_hd__buf_2 | 5.00 | 112 / 130 | 109 / 130 | 162 / 179 | 159 / 184 |
-| udvolt_buf_4 | 16.89 | sky130_fd_sc_hd__buf_4 | 7.51 | 103 / 130 | 97 / 134 | 144 / 174 | 138 / 185 |
+| udvolt_inv_1 | 5.63 | sky130_fd_sc_hd__inv_1 (Y) | 3.75 | 92 / 64 | 112 / 61 | 114 / 89 | 147 / 83 |
+| udvolt_inv_2 | 5.63 | sky130_fd_sc_hd__inv_2 (Y) | 3.75 | 62 / 46 | 74 / 44 | 74 / 61 | 95 / 58 |
+| udvolt_inv_4 | 9.38 | sky130_fd_sc_hd__inv_4 (Y) | 6.26 | 47 / 35 | 56 / 32 | 56 / 48 | 69 / 45 |
+| udvolt_buf_1 | 5.63 | sky130_fd_sc_hd__buf_1 (X) | 3.75 | 117 / 110 | 142 / 112 | 156 / 151 | 201 / 158 |
+| udvolt_buf_2 | 7.51 | sky130_fd_sc_hd__buf_2 (X) | 5.00 | 99 / 111 | 109 / 130 | 135 / 149 | 159 / 184 |
+| udvolt_buf_4 | 11.26 | sky130_fd_sc_hd__buf_4 (X) | 7.51 | 105 / 133 | 97 / 134 | 147 / 178 | 138 / 185 |
+| udvolt_nand2_1 | 5.63 | sky130_fd_sc_hd__nand2_1 (Y) | 3.75 | 95 / 91 | 115 / 85 | 117 / 140 | 151 / 130 |
+| udvolt_nand2_2 | 9.38 | sky130_fd_sc_hd__nand2_2 (Y) | 6.26 | 65 / 62 | 77 / 58 | 78 / 92 | 99 / 85 |
+| udvolt_nor2_1 | 5.63 | sky130_fd_sc_hd__nor2_1 (Y) | 3.75 | 166 / 66 | 212 / 66 | 215 / 92 | 301 / 91 |
+| udvolt_nor2_2 | 9.38 | sky130_fd_sc_hd__nor2_2 (Y) | 6.26 | 103 / 48 | 136 / 49 | 132 / 65 | 189 / 66 |
+| udvolt_mux2_1 | 16.89 | sky130_fd_sc_hd__mux2_1 (X) | 11.26 | 157 / 140 | 157 / 228 | 225 / 203 | 235 / 372 |
+| udvolt_mux2_2 | 16.89 | sky130_fd_sc_hd__mux2_2 (X) | 11.26 | 159 / 164 | 152 / 217 | 236 / 235 | 243 / 328 |
+| udvolt_isolo_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso0p_1 (X) | 7.51 | 203 / 157 | 150 / 155 | 278 / 225 | 229 / 234 |
+| udvolt_isohi_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso1p_1 (X) | 6.26 | 128 / 236 | 131 / 212 | 177 / 352 | 186 / 343 |
 
-Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 3, 'Y': 3}, udvolt_inv_2 {'A': 3, 'Y': 3}, udvolt_inv_4 {'A': 3, 'Y': 2}, udvolt_buf_1 {'A': 3, 'X': 3}, udvolt_buf_2 {'A': 3, 'X': 3}, udvolt_buf_4 {'A': 3, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}
+Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 2, 'Y': 2}, udvolt_inv_2 {'A': 2, 'Y': 2}, udvolt_inv_4 {'A': 2, 'Y': 2}, udvolt_buf_1 {'A': 2, 'X': 2}, udvolt_buf_2 {'A': 2, 'X': 2}, udvolt_buf_4 {'A': 2, 'X': 2}, udvolt_nand2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nand2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_mux2_1 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_mux2_2 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_isolo_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isolo_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_lsdcvs_en_1 {'A': 2, 'EN': 2, 'X': 2}, udvolt_lsdcvs_en_2 {'A': 2, 'EN': 2, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}
