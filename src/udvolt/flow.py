@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .corners import ROW_SIM
-from .library import CELLS, ROOT, CellSpec, spec
+from .library import CELLS, ROOT, CellSpec, jobs, spec
 from .netlist import NetlistError
 from .kit import KitError
 from .maze import RouteError
@@ -33,10 +33,6 @@ LEF_OUT = ROOT / "lef" / "udvolt.lef"
 ARRAY_TOP = "udvolt_abut_array"
 TAP_PITCH_TOP = "udvolt_tap_pitch_array"
 LOAD_FF = 10.0
-
-
-def jobs() -> int:
-    return int(os.environ.get("UDVOLT_JOBS", os.cpu_count() or 2))
 
 
 def say(msg: str):

@@ -1,5 +1,6 @@
 """The cells Udvolt builds: source, role, pins; the logic is the cell's Verilog model."""
 from __future__ import annotations
+import os
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -70,3 +71,8 @@ def spec(name: str) -> CellSpec:
         return BY_NAME[name]
     except KeyError:
         raise KeyError(f"no cell {name}; known: {', '.join(BY_NAME)}") from None
+
+
+def jobs() -> int:
+    """Parallel jobs: UDVOLT_JOBS, else the cores this process may run on (taskset counts)."""
+    return int(os.environ.get("UDVOLT_JOBS", len(os.sched_getaffinity(0)) or 2))

@@ -15,7 +15,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..library import CELLS, ROOT
+from ..library import CELLS, ROOT, jobs
 from ..rules import rule_table
 from ..template import GRID, RAIL_W, ROW_H, SITE_NAME, SITE_W
 from ..verify._run import find_tool, run_tool
@@ -230,7 +230,7 @@ def write_params(wd: Path, fp: Floorplan, plan: design.Plan, lef: dict, stop_aft
         "tap_master": plan.taps[0].name, "tap_distance": tap_distance(),
         "fill_masters": [c.name for c in plan.fills], "rail_w": RAIL_W, "density": DENSITY,
         "stop_after": stop_after or "none",
-        "threads": int(os.environ.get("UDVOLT_JOBS", os.cpu_count() or 2)),
+        "threads": jobs(),
     }
     lines = [f"set {k} {_tcl_value(v)}" for k, v in p.items()]
     lines += [f"set {k} {_tcl_value(v)}" for k, v in pdn_params(fp, plan, lef).items()]
