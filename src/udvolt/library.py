@@ -1,7 +1,7 @@
 """The cells Udvolt builds: source, role, pins; the logic is the cell's Verilog model."""
 from __future__ import annotations
-import os
 
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
