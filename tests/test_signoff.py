@@ -75,6 +75,20 @@ def test_shifter_required_corners_recorded():
     assert all("settle_s" in r and "ok" in r for r in s["rows"])
 
 
+@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter], ids=lambda c: c.name)
+@pytest.mark.parametrize("corner", SHIFTER_REQUIRED)
+def test_shifter_settles_within_hold(c, corner):
+    """At every required corner X ends on the right rail, the supply current settled,
+    within the held step after each edge (the slow corners do convert, late):
+    a finite settling time, and the held levels at the rails."""
+    import math
+    rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
+    assert len(rows) == 1
+    r = rows[0]
+    assert r["settle_rise_s"] is not None and math.isfinite(r["settle_rise_s"]), r
+    assert r["settle_fall_s"] is not None and math.isfinite(r["settle_fall_s"]), r
+
+
 def test_shifter_load_is_20_measured_inverter_inputs():
     s = _load("shifter_accept")
     assert 1e-15 < s["cin_f"] < 10e-15

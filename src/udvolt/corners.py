@@ -68,6 +68,9 @@ SHIFTER_ALL = SHIFTER_REQUIRED + SHIFTER_REPORTED
 # reported by `make shifter-accept` and `make shifter`, evidence in
 # reports/level_shifter_sizing.md.
 SHIFTER_GATED = ("tt", "sf_125")
+# and, at every SHIFTER_REQUIRED corner, that X settles on the right rail (with the
+# supply current) within the held step after each edge: the slow corners convert,
+# only too late for the half period
 # the row cells' logic check and delay bench: a typical and a slow corner
 ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")

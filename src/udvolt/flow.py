@@ -444,9 +444,13 @@ def run_shifter(names=(), full=True):
             f"0.4 V and settle within {sh.SETTLE_MAX_S * 1e6:g} us: {', '.join(unmet)}")
     bad = [f"{r['cell']} {r['corner']}" for r in rows
            if not r["kit"] and r["corner"] in SHIFTER_GATED and not r["converts"]]
-    if bad:
+    late = [f"{r['cell']} {r['corner']}" for r in rows
+            if not r["kit"] and r["required"] and not _finite(r["settle_s"])]
+    if bad or late:
         raise SystemExit(f"shifter acceptance: {len(bad)} drive/corner points do not convert 0.4 V "
-                         f"(levels within 5 % of the rails every half period): {', '.join(bad)}")
+                         f"(levels within 5 % of the rails every half period): {', '.join(bad)}; "
+                         f"{len(late)} do not settle within the {sh.HOLD_S * 1e6:g} us held step: "
+                         f"{', '.join(late)}")
     return rows
 
 

@@ -29,7 +29,7 @@ declaring it, so PyYAML is listed).
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
-| `make shifter-accept` | the acceptance alone (part of `make test`) at the four required corners: fails unless every drive converts (both levels within 5 % of the rails at the end of every half period) at tt/27 and sf/125 (`corners.SHIFTER_GATED`); the settling requirement of issue 6 (convert and settle within 5 us at tt/27, sf/-25, fs/-25, sf/125) is not met today and is printed, point by point, as blocked (see Level shifter status) |
+| `make shifter-accept` | the acceptance alone (part of `make test`) at the four required corners: fails unless every drive converts (both levels within 5 % of the rails at the end of every half period) at tt/27 and sf/125 (`corners.SHIFTER_GATED`), and unless X settles on its rail (supply current settled too) within the 50 us held step after each edge at all four required corners; the settling requirement of issue 6 (convert and settle within 5 us at tt/27, sf/-25, fs/-25, sf/125) is not met today and is printed, point by point, as blocked (see Level shifter status) |
 | `make sweep` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners (tens of minutes; not part of `make`): reports/level_shifter_sizing.md |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
