@@ -29,23 +29,23 @@ class Rule:
     source: str    # file:line
 
 
-def pdk_root() -> Path:
-    """The kit's folder (sky130A), from udvolt.corners."""
+def rule_kit_dir() -> Path:
+    """The kit's folder (sky130A, udvolt.corners.kit_dir), or a one-line error without $PDK_ROOT."""
     if not os.environ.get("PDK_ROOT"):
         raise RuleFileError("PDK_ROOT is not set: the kit's rule files cannot be found")
     return kit_dir()
 
 
 def magic_tech_path() -> Path:
-    return Path(os.environ.get("UDVOLT_MAGIC_TECH", pdk_root() / "libs.tech/magic/sky130A.tech"))
+    return Path(os.environ.get("UDVOLT_MAGIC_TECH", rule_kit_dir() / "libs.tech/magic/sky130A.tech"))
 
 
 def klayout_deck_path() -> Path:
-    return Path(os.environ.get("UDVOLT_KLAYOUT_DRC", pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"))
+    return Path(os.environ.get("UDVOLT_KLAYOUT_DRC", rule_kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"))
 
 
 def layer_props_path() -> Path:
-    return Path(os.environ.get("UDVOLT_LAYER_PROPS", pdk_root() / "libs.tech/klayout/tech/sky130A.lyp"))
+    return Path(os.environ.get("UDVOLT_LAYER_PROPS", rule_kit_dir() / "libs.tech/klayout/tech/sky130A.lyp"))
 
 
 def _read(path: Path) -> list[str]:

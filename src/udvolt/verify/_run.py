@@ -14,7 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from udvolt.rules import pdk_root
+from udvolt.rules import rule_kit_dir
 
 TCL_DIR = Path(__file__).with_name("tcl")
 
@@ -58,7 +58,7 @@ def find_tool(name: str) -> str:
 
 
 def kit_file(rel: str) -> Path:
-    path = pdk_root() / rel
+    path = rule_kit_dir() / rel
     if not path.is_file():
         raise ToolMissingError(f"kit file {path} is missing (PDK_ROOT={os.environ.get('PDK_ROOT')})")
     return path
