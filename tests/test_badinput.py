@@ -23,6 +23,21 @@ CASES = {
     "unknown_net.cdl": ("bad_inv", 3, "net 'AA'"),
     "swapped_wells.cdl": ("bad_pair", 5, "is not its domain's supply 'VDDL'"),
     "narrow.cdl": ("bad_inv", 4, "below the kit minimum"),
+    "zero_w.cdl": ("bad_inv", 3, "W=0.0 below the kit minimum"),
+    "negative_w.cdl": ("bad_inv", 4, "'-1.0' is not a number"),
+    "negative_l.cdl": ("bad_inv", 3, "'-0.15' is not a number"),
+    "short_l.cdl": ("bad_inv", 3, "L=0.1 below the kit minimum 0.15"),
+    "unknown_model.cdl": ("bad_inv", 3, "unknown device model 'sky130_fd_pr__nfet_03v3'"),
+    # a width no equal-finger fold makes: the limit and the nearest widths that fold
+    # a width that fits no fold: the limit and the nearest widths that fold
+    "no_fold.cdl": ("bad_ls", 9, "device XMP2 (sky130_fd_pr__pfet_01v8, VDDH): W=0.8 does not split into "
+                    "fingers of 0.42 to 0.76 um (the row's diffusion height) on the 0.005 um grid; "
+                    "widths that fold: 0.76 (1 x 0.76) or 0.84 (2 x 0.42)"),
+    # supply names used as signals
+    "vddl_as_signal.cdl": ("bad_inv", 5, "pin 'VDDL' is the low supply but no VDDL-domain pfet takes its "
+                           "supply from it (device XMN uses it as a signal)"),
+    "supply_like_signal.cdl": ("bad_buf", 3, "drain net 'VPWR' is named like a supply"),
+    "supply_not_pin.cdl": ("bad_ls", 4, "source net 'VDDL' is a supply but not a pin of bad_ls"),
 }
 
 
@@ -122,3 +137,55 @@ def test_library_build_bad_cell_writes_nothing(cases, tmp_path, monkeypatch, cap
     assert "Traceback" not in capsys.readouterr().err
     assert not (build / "cells").exists() and not (build / "checks").exists()
     assert not (tmp_path / "lef").exists()
+
+
+@pytest.mark.parametrize("case, cell, dev, folds", [
+    # 50/58 is off the grid: more fingers (80 x 0.625 um)
+    ("wide_fold.cdl", "big_inv", "XMN", [0.625] * 80),
+    # 3.335 um has no equal on-grid fold: fingers one grid step apart
+    ("uneven_fold.cdl", "odd_inv", "XMN", [0.835, 0.835, 0.835, 0.83]),
+])
+def test_awkward_width_folds(cases, tmp_path, case, cell, dev, folds):
+    """A width with no equal on-grid fold at the row height's finger count is
+    folded anyway (more fingers, or fingers one grid step apart, which LVS
+    adds up), and the cell is built."""
+    from udvolt.fold import fold_device
+    from udvolt.netlist import read_cell
+    from udvolt.place import fold_cell
+    path = cases / "cdl" / case
+    got = {d.name: [f.w for f in fold_device(d, nf)] for _, d, nf in fold_cell(read_cell(path, cell))}
+    assert got[dev] == folds, got
+    res = synth(path, cell, tmp_path / "out")
+    assert res.returncode == 0, res.stderr
+    assert "Traceback" not in res.stderr
+    assert (tmp_path / "out" / f"{cell}.gds").exists()
+
+
+@pytest.mark.parametrize("region", ["n", "p", "h"])
+def test_every_width_folds_or_names_what_fits(region):
+    """For every W from the minimum to 20 um (each grid step) and each
+    region's height (n, p, and the raised VDDH pfets of an island cell),
+    folding gives on-grid fingers within the height that sum to W, or fails
+    with a FoldError naming widths that do fold (never another exception)."""
+    from udvolt.fold import FoldError, finger_count, finger_widths, foldable
+    from udvolt.netlist import min_width
+    from udvolt.place import region_rows
+    from udvolt.template import GRID
+    lim, wmin = region_rows(region)[1], min_width()
+    failed = 0
+    for k in range(round(wmin / GRID), round(20 / GRID) + 1):
+        w = round(k * GRID, 4)
+        try:
+            n = finger_count([(w, lim)], wmin)
+        except FoldError as exc:
+            failed += 1
+            near = str(exc).split("widths that fold: ")[1]
+            for part in near.split(" or "):
+                assert foldable(float(part.split(" (")[0]), lim, wmin), part
+            continue
+        ws = finger_widths(w, n)
+        assert round(sum(ws), 4) == w and len(ws) == n
+        for f in ws:
+            assert wmin - 1e-9 <= f <= lim + 1e-9 and abs(f / GRID - round(f / GRID)) < 1e-6, (w, n, ws)
+    # only widths between one finger's height and two minimum fingers fail
+    assert failed == max(0, round((2 * wmin - lim) / GRID) - 1), failed

@@ -194,3 +194,19 @@ def test_abutment_array_keeps_the_tap_distance():
             run = 0 if name == "udvolt_tap" else run + sites[name]
             assert run <= room
         assert ("big", False) in row and ("small", True) in row
+
+
+def test_parallel_devices_give_distinct_orders(cases):
+    """Parallel devices on one gate draw alike: orders that differ only in which
+    of them takes a column are one order (the limit is not filled with copies),
+    and each order still draws every device once."""
+    from udvolt.netlist import read_cell
+    cell = read_cell(cases / "cdl" / "parallel_inv.cdl", "par_buf")
+    orders = compact_orders(cell)
+    sig = [tuple((p.gate, p.nl, p.nr, p.pl, p.pr, p.wn, p.wp) for p in o) for o in orders]
+    assert len(orders) > 1
+    assert len(set(sig)) == len(sig)
+    for o in orders:
+        assert sorted(d.name for p in o for d in (p.n, p.p)) == sorted(d.name for d in cell.devices)
+    # at most: 2 orientations of each stage, in either order (both stages end on the rail)
+    assert len(orders) <= 8

@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from . import euler
-from .fold import _on_grid as on_grid, finger_count, fold_device
+from .fold import FoldError, _on_grid as on_grid, finger_count, finger_widths, fold_device
 from .netlist import Device, Subckt, min_width
 from .rules import rule_table
 from .template import SITE_W, TAP_TRACKS, TRACK_PITCH, TRACKS, snap, snap_up, template
@@ -18,6 +18,15 @@ from .template import SITE_W, TAP_TRACKS, TRACK_PITCH, TRACKS, snap, snap_up, te
 
 class PlaceError(Exception):
     pass
+
+
+def device_fingers(cell: Subckt, d: Device, w_max: float) -> int:
+    """The finger count of one device folded to w_max, or a PlaceError naming
+    the file, line and device, the limit and the widths that fold."""
+    try:
+        return finger_count([(d.w, w_max)], min_width())
+    except FoldError as exc:
+        raise PlaceError(f"{cell.path}:{d.line}: device {d.name} ({d.model}, {d.domain}): {exc}") from None
 
 
 @dataclass
@@ -121,7 +130,10 @@ def place(cell: Subckt) -> Placement:
     stages = cmos_stages(cell)
     x = SITE_W  # the first contact column keeps its diffusion clear of the cell edge
     for st in stages:
-        st.nf = finger_count([(st.n.w, t.wn_max), (st.p.w, t.wp_max)], min_width())
+        try:
+            st.nf = finger_count([(st.n.w, t.wn_max), (st.p.w, t.wp_max)], min_width(), equal=True)
+        except FoldError as exc:
+            raise PlaceError(f"{cell.path}:{st.n.line}: stage {st.n.name}/{st.p.name}: {exc}") from None
         # Euler path of the stage's fingers: source and drain alternate.
         for side, dev in (("n", st.n), ("p", st.p)):
             fingers = fold_device(dev, st.nf)
@@ -318,7 +330,7 @@ def fold_cell(cell: Subckt) -> list[tuple[str, Device, int]]:
     for d in cell.devices:
         reg = region_of(d, has_island)
         _, wmax, _ = region_rows(reg, lift)
-        out.append((reg, d, finger_count([(d.w, wmax)], min_width())))
+        out.append((reg, d, device_fingers(cell, d, wmax)))
     return out
 
 
@@ -327,9 +339,9 @@ def folded_spice(cell: Subckt) -> str:
     kit's models are binned by finger width, so sizing is simulated on this."""
     lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
     for _, d, nf in fold_cell(cell):
-        for k in range(nf):
+        for k, w in enumerate(finger_widths(d.w, nf)):
             lines.append(f"{d.name}_f{k} {d.drain} {d.gate} {d.source} {d.body} {d.model} "
-                         f"W={round(d.w / nf, 4)} L={d.l}")
+                         f"W={w} L={d.l}")
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -361,9 +373,11 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
             y0, y1 = _span(reg, f.w, lift)
             if k == 0:
                 contacts.append(Contact(x, left, y0, y1, reg))
-            elif prev is not None and (prev.device.gate != dev.gate or prev.device.diode or dev.diode):
+            elif prev is not None and (prev.device.gate != dev.gate or prev.device.diode or dev.diode
+                                       or abs(prev.w - f.w) > 1e-9):
                 # a second contact column keeps two poly contacts of different
-                # nets (or a diode tie) a site apart
+                # nets (or a diode tie) a site apart, and a finger of another
+                # width (a fold one grid step uneven) clear of the step
                 py0, py1 = _span(reg, min(prev.w, f.w), lift)
                 diffs.append((x, py0, x + SITE_W, py1, reg, dev.model))
                 x = round(x + SITE_W, 4)
@@ -556,9 +570,9 @@ def compact_fingers(cell: Subckt) -> dict[str, tuple[list, list]]:
     out: dict[str, tuple[list, list]] = {}
     for d in cell.devices:
         lim = t.wn_max if d.polarity == "n" else t.wp_max
-        nf = finger_count([(d.w, lim)], min_width())
+        nf = device_fingers(cell, d, lim)
         out.setdefault(d.gate, ([], []))[0 if d.polarity == "n" else 1].extend(
-            [(d, round(d.w / nf, 4))] * nf)
+            [(d, w) for w in finger_widths(d.w, nf)])
     for g, (ns, ps) in out.items():
         if len(ns) != len(ps):
             raise PlaceError(f"{cell.path}: gate {g} has {len(ns)} n and {len(ps)} p fingers")
@@ -569,38 +583,43 @@ def compact_orders(cell: Subckt, limit: int = 64) -> list[tuple]:
     """Orders of the gate columns with the fewest diffusion breaks: an Euler
     path found over both diffusions and the whole cell at once (a column
     shares its left contact with the previous column when both its n and its p
-    nets meet there). Returns up to ``limit`` orders."""
+    nets meet there). Fingers of one gate net that draw alike (the same
+    diffusion nets, width and model: parallel devices, or one device's
+    fingers) are one class, so no two orders draw the same column sequence.
+    Returns up to ``limit`` distinct orders."""
     from functools import lru_cache
     fingers = compact_fingers(cell)
-    kinds: list[tuple] = []          # (gate, n device, n W, p device, p W)
+    classes: list[dict] = [{}, {}]           # n, p: (gate, net, net, W, model) -> devices, one per finger
     for g in sorted(fingers):
-        ns, ps = fingers[g]
-        for (nd, wn) in dict.fromkeys(ns):
-            for (pd, wp) in dict.fromkeys(ps):
-                kinds.append((g, nd, wn, pd, wp))
-    n_keys = sorted({(g, nd.name) for g, nd, _, _, _ in kinds})
-    p_keys = sorted({(g, pd.name) for g, _, _, pd, _ in kinds})
-    start = tuple(sum(1 for d, _ in fingers[g][0] if d.name == n) for g, n in n_keys) + \
-        tuple(sum(1 for d, _ in fingers[g][1] if d.name == n) for g, n in p_keys)
+        for side, fs in zip(classes, fingers[g]):
+            for d, w in fs:
+                side.setdefault((g, *sorted((d.source, d.drain)), w, d.model), []).append(d)
+    n_keys, p_keys = list(classes[0]), list(classes[1])      # gate by gate, in netlist order
+    kinds = [(i, len(n_keys) + j) for i, nk in enumerate(n_keys) for j, pk in enumerate(p_keys) if nk[0] == pk[0]]
+    start = tuple(len(classes[0][k]) for k in n_keys) + tuple(len(classes[1][k]) for k in p_keys)
+    keys = n_keys + p_keys
+
+    def sides(k):
+        d = (classes[0] if k < len(n_keys) else classes[1])[keys[k]][0]
+        return ((d.source, d.drain),) if d.source == d.drain else ((d.source, d.drain), (d.drain, d.source))
 
     def moves(state, last):
-        for g, nd, wn, pd, wp in kinds:
-            i, j = n_keys.index((g, nd.name)), len(n_keys) + p_keys.index((g, pd.name))
+        for i, j in kinds:
             if state[i] == 0 or state[j] == 0:
                 continue
             nxt = list(state)
             nxt[i] -= 1
             nxt[j] -= 1
-            for nl, nr in ((nd.source, nd.drain), (nd.drain, nd.source)):
-                for pl, pr in ((pd.source, pd.drain), (pd.drain, pd.source)):
+            for nl, nr in sides(i):
+                for pl, pr in sides(j):
                     cost = 0 if last is None or last == (nl, pl) else 1
-                    yield cost, tuple(nxt), Pair(g, nd, pd, nl, nr, pl, pr, wn, wp)
+                    yield cost, tuple(nxt), (i, j, nl, nr, pl, pr)
 
     @lru_cache(maxsize=None)
     def best(state, last):
         if not any(state):
             return 0
-        return min(c + best(nxt, (p.nr, p.pr)) for c, nxt, p in moves(state, last))
+        return min(c + best(nxt, (m[3], m[5])) for c, nxt, m in moves(state, last))
 
     target = best(start, None)
     found: list[tuple] = []
@@ -609,11 +628,22 @@ def compact_orders(cell: Subckt, limit: int = 64) -> list[tuple]:
         if len(found) >= limit:
             return
         if not any(state):
-            found.append(tuple(seq))
+            found.append(_pairs(seq))
             return
-        for c, nxt, p in moves(state, last):
-            if cost + c + best(nxt, (p.nr, p.pr)) == target:
-                walk(nxt, (p.nr, p.pr), cost + c, seq + [p])
+        for c, nxt, m in moves(state, last):
+            if cost + c + best(nxt, (m[3], m[5])) == target:
+                walk(nxt, (m[3], m[5]), cost + c, seq + [m])
+
+    def _pairs(seq):
+        # each class hands out its devices in netlist order, a finger per column
+        used = [0] * len(keys)
+        out = []
+        for i, j, nl, nr, pl, pr in seq:
+            nd, pd = classes[0][keys[i]][used[i]], classes[1][keys[j]][used[j]]
+            used[i] += 1
+            used[j] += 1
+            out.append(Pair(keys[i][0], nd, pd, nl, nr, pl, pr, keys[i][3], keys[j][3]))
+        return tuple(out)
 
     walk(start, None, 0, [])
     return found

@@ -70,6 +70,37 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
     return CellLayout(cell.name, width, ROW_H, canvas, pins, cell, cls, pl)
 
 
+SUPPLIES = ("VDDH", "VDDL", "VSS")
+# the names other libraries give their supplies and wells: a signal so named is a
+# supply connected by mistake (or a netlist written for another library)
+SUPPLY_LIKE = ("VPWR", "VGND", "VPB", "VNB", "VDD", "VCC", "GND", "VSSL", "VDDIO", "KAPWR", "LOWLVPWR")
+
+
+def check_supplies(cell: Subckt):
+    """The supply nets are pins and are used as supplies: VDDL feeds a VDDL-domain
+    pfet (the layout gives it the met2 supply bar and the LEF a POWER pin), and no
+    signal carries the name of a supply or of another library's supply."""
+    path = cell.path
+    for d in cell.devices:
+        for term, net in (("drain", d.drain), ("gate", d.gate), ("source", d.source), ("body", d.body)):
+            if net.upper() in SUPPLY_LIKE or (net.upper() in SUPPLIES and net != net.upper()):
+                raise NetlistError(path, d.line, f"device {d.name}: {term} net '{net}' is named like a supply; "
+                                   f"this library's supplies are {', '.join(SUPPLIES)} (rename the signal, "
+                                   "or connect the supply by its name)")
+            if net in SUPPLIES and net not in cell.pins:
+                raise NetlistError(path, d.line, f"device {d.name}: {term} net '{net}' is a supply but not a "
+                                   f"pin of {cell.name}; add it to the .subckt line or rename the signal")
+    if "VDDL" in cell.pins:
+        fed = [d for d in cell.devices if d.domain == "VDDL" and d.polarity == "p" and "VDDL" in (d.source, d.drain)]
+        if cell.devices and not fed:
+            user = next((d for d in cell.devices if "VDDL" in (d.drain, d.gate, d.source)), None)
+            where = f"device {user.name} uses it as a signal" if user else "no device uses it"
+            raise NetlistError(path, user.line if user else cell.line,
+                               f"pin 'VDDL' is the low supply but no VDDL-domain pfet takes its supply from it "
+                               f"({where}); the layout would put a signal on the VDDL supply bar: rename the "
+                               "signal, or tag the VDDL input stage $domain=VDDL")
+
+
 def synthesise_file(path: Path | str, name: str, role: str = "logic", sites: int | None = None) -> CellLayout:
     """Bad input (the netlist, or a cell the placer or router cannot build) fails
     with a NetlistError naming the file and line."""
@@ -77,6 +108,8 @@ def synthesise_file(path: Path | str, name: str, role: str = "logic", sites: int
     if role == "logic" and not cell.devices:
         raise NetlistError(path, cell.line, f".subckt {name} has no devices; a logic cell needs at least "
                            "one (taps and fills are built by the library with their role)")
+    if role == "logic":
+        check_supplies(cell)
     try:
         return synthesise(cell, role, sites)
     except (PlaceError, RouteError) as exc:
