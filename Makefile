@@ -59,7 +59,7 @@ block: cells
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)
 # scripts/ci_steps.sh times each step and closes with 'ci: N passed, N failed'
 test: venv
-	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 tests
+	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 -n $$(nproc) --dist loadscope tests
 
 clean:
 	rm -rf build
