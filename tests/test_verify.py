@@ -16,7 +16,7 @@ import gdstk
 import pytest
 
 from udvolt.rules import gds_layer, rule_table
-from udvolt.corners import model_lib
+from udvolt.corners import model_section
 from udvolt.verify import ToolFailedError, ToolMissingError, VerifyError
 from udvolt.verify._run import run_magic
 from udvolt.verify.drc import magic_drc
@@ -453,10 +453,9 @@ def test_pex_netlist_simulates_with_kit_models(nfet_gds, tmp_path):
     assert re.search(r"(?m)^C\d+ ", text), "no parasitic capacitors"
     devs = [l for l in text.splitlines() if l.startswith("X")]
     assert len(devs) == 2 and all("w=0.65" in d and "l=0.15" in d for d in devs)
-    lib = model_lib()
     deck = tmp_path / "op.sp"
     deck.write_text(f"""* drain current of the extracted nfet
-.lib {lib} tt
+.include {model_section("tt")}
 .include {pex}
 X1 d g 0 vt_nfet2
 VD d 0 1.8

@@ -68,6 +68,12 @@ SHIFTER_ALL = SHIFTER_REQUIRED + SHIFTER_REPORTED
 # reported by `make shifter-accept` and `make shifter`, evidence in
 # reports/level_shifter_sizing.md.
 SHIFTER_GATED = ("tt", "sf_125")
+# issue 9: the VDDL sweep of every shifter topology (make sweep): the paper's three
+# process-temperature corners (tt/27, fs/-25, sf/125) and sf/-25 as the acceptance names it
+SWEEP = ("tt", "fs_m25", "sf_125", "sf_m25")
+# issue 9: the mismatch Monte Carlo (make mc) runs at this corner, with its kit section's
+# mismatch twin (``<section>_mm``: MC_MM_SWITCH=1 in sky130.lib.spice)
+MC = "tt"
 # and, at every SHIFTER_REQUIRED corner, that X settles on the right rail (with the
 # supply current) within the held step after each edge: the slow corners convert,
 # only too late for the half period
@@ -115,12 +121,62 @@ def kit_lef(lib: str = "sky130_fd_sc_hd") -> Path:
     return kit_lib_dir(lib) / "lef" / f"{lib}.lef"
 
 
-def spice_header(c: Corner | str, include: Path, title: str) -> list[str]:
-    """The ngspice plumbing every bench shares: models, netlist, scale, temperature."""
+# The combined library's sections end with the legacy discrete models (RF, vpp caps,
+# SONOS, SRAM: corners/*, rescap/*), which no udvolt or kit logic cell instances and
+# which take ngspice ~25 s of CPU to parse against ~0.2 s for the rest (measured).
+LEGACY_MODEL_DIRS = ("corners/", "rescap/")
+
+
+def model_section(section: str) -> Path:
+    """A file that includes the kit's own model files of one section of
+    sky130.lib.spice (its .param lines and its continuous/ includes, read from
+    the kit at run time, absolute paths), without the legacy discrete models.
+    Written once per kit and section into a cache outside the repo
+    ($UDVOLT_MODEL_CACHE or the temp dir)."""
+    import hashlib
+    import tempfile
+    lib = model_lib()
+    text = lib.read_text()
+    body, inside = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:2] == [".lib", section]:
+            inside = True
+            continue
+        if inside and tok[:1] == [".endl"]:
+            break
+        if not inside or not tok or line.startswith("*"):
+            continue
+        if tok[0].lower() == ".include":
+            rel = tok[1].strip('"')
+            if rel.startswith(LEGACY_MODEL_DIRS):
+                continue
+            line = f'.include "{lib.parent / rel}"'
+        body.append(line)
+    if not inside or not any(b.startswith(".include") for b in body):
+        raise KeyError(f"{lib}: no section .lib {section} with model includes")
+    out_text = "\n".join([f"* section {section} of {lib} without {', '.join(LEGACY_MODEL_DIRS)}"]
+                         + body) + "\n"
+    key = hashlib.sha256(out_text.encode()).hexdigest()[:12]
+    cache = Path(os.environ.get("UDVOLT_MODEL_CACHE", Path(tempfile.gettempdir()) / f"udvolt-models-{os.getuid()}"))
+    out = cache / f"sky130_{section}_{key}.spice"
+    if not out.exists():
+        cache.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(out_text)
+        tmp.replace(out)
+    return out
+
+
+def spice_header(c: Corner | str, include: Path, title: str, *, mismatch: bool = False) -> list[str]:
+    """The ngspice plumbing every bench shares: models, netlist, scale, temperature.
+    ``mismatch``: the kit's mismatch section of the corner (``tt_mm`` etc.: the
+    library sets MC_MM_SWITCH=1, and every device instance draws its own AGAUSS
+    threshold offset, scaled by 1/sqrt(W L mult), when ngspice parses it)."""
     c = corner(c) if isinstance(c, str) else c
     return [
-        f"* {title} ({c.label})",
-        f'.lib "{model_lib()}" {c.section}',
+        f"* {title} ({c.label}{', mismatch' if mismatch else ''})",
+        f'.include "{model_section(c.section + ("_mm" if mismatch else ""))}"',
         f'.include "{include}"',
         ".option scale=1e-6",
         f".temp {c.temp_c:g}",
