@@ -537,3 +537,19 @@ def test_generated_cell_narrowed_spacing(tmp_path, layer):
     src = tmp_path / gds.name
     shutil.copy(gds, src)
     assert_narrowing_flagged(src, "udvolt_inv_1", tmp_path, layer)
+
+
+def test_klayout_batch_clean_and_catches_a_narrowed_cell(tmp_path):
+    """The DRC step's one-run KLayout batch: clean cells give every top 0; one
+    narrowed copy among them makes the batch report markers (None), so the step
+    checks each target alone."""
+    from udvolt.verify.klayout_drc import klayout_drc_batch
+    clean = [(n, _need(n)) for n in ("udvolt_inv_1", "udvolt_nand2_1")]
+    got = klayout_drc_batch(clean, tmp_path / "clean")
+    assert got is not None and set(got) == {n for n, _ in clean} and all(r.count == 0 for r in got.values())
+    magic_rule, _ = SPACING_RULES["met1"]
+    bad = tmp_path / "udvolt_buf_1_narrow.gds"
+    box = narrow_one_spacing(_need("udvolt_buf_1"), "udvolt_buf_1", bad, "met1",
+                             round(rule_table().value(magic_rule) - 0.04, 3))
+    assert box is not None
+    assert klayout_drc_batch(clean + [("udvolt_buf_1", bad)], tmp_path / "bad") is None

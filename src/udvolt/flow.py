@@ -180,7 +180,7 @@ def write_generated_netlist(lay, path: Path):
 # ---------------------------------------------------------------- drc
 def run_drc(names=()):
     from .verify.drc import magic_drc
-    from .verify.klayout_drc import klayout_drc
+    from .verify.klayout_drc import klayout_drc, klayout_drc_batch
 
     cells = _select(names)
     targets = [(f"{c.name}_tapped", CHECK_DIR / f"{c.name}_tapped.gds") for c in cells]
@@ -188,11 +188,17 @@ def run_drc(names=()):
         targets.append((ARRAY_TOP, CHECK_DIR / f"{ARRAY_TOP}.gds"))
         targets.append((TAP_PITCH_TOP, CHECK_DIR / f"{TAP_PITCH_TOP}.gds"))
     record = {}
+    # KLayout: one run over every target side by side; only if it finds a marker
+    # is each target run alone (attribution)
+    t0 = time.time()
+    batch = klayout_drc_batch([(t, g) for t, g in targets], WORK / "drc" / "klayout_batch")
+    say(f"[drc]   KLayout, every target in one run: "
+        f"{'clean' if batch else 'markers: each target alone'} ({time.time() - t0:.1f} s)")
 
     def one(t):
         top, gds = t
         m = magic_drc(gds, top, WORK / "drc" / top / "magic")
-        k = klayout_drc(gds, top, WORK / "drc" / top / "klayout")
+        k = batch[top] if batch else klayout_drc(gds, top, WORK / "drc" / top / "klayout")
         record[top] = {"magic": m.count, "magic_rules": m.by_rule, "klayout": k.count,
                        "klayout_rules": k.by_rule, "seconds": round(m.seconds + k.seconds, 1)}
         say(f"[drc]   {top:24s} magic {m.summary():12s} klayout {k.summary():12s} "

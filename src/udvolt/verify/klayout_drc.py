@@ -68,3 +68,37 @@ def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
                               run.log)
     errors = parse_lyrdb(report, run.log)
     return DrcResult(len(errors), dict(Counter(e.rule for e in errors)), run.log, errors, run.seconds)
+
+
+BATCH_TOP = "udvolt_drc_batch"
+BATCH_GAP_UM = 20.0   # far beyond every FEOL/BEOL interaction distance of the deck
+
+
+def klayout_drc_batch(targets: list[tuple[str, Path]], workdir: Path) -> dict[str, DrcResult] | None:
+    """One deck run over every (top, gds) placed side by side BATCH_GAP_UM apart
+    (the deck's start-up and rule compilation paid once).  Clean: every top's
+    result, count 0.  Any marker: None, and the caller checks each top alone,
+    so errors are always attributed by a run of that top."""
+    import gdstk
+    workdir = prepare_workdir(workdir)
+    lib = gdstk.Library("udvolt_drc_batch", unit=1e-6, precision=1e-9)
+    have: dict[str, gdstk.Cell] = {}
+    top_cell = gdstk.Cell(BATCH_TOP)
+    x = 0.0
+    for top, gds in targets:
+        src = gdstk.read_gds(str(check_input(gds, "GDS")))
+        for cell in src.cells:
+            if cell.name not in have:    # the same cell from the same build in several files
+                have[cell.name] = cell
+                lib.add(cell)
+        t = have[top]
+        (x0, _), (x1, _) = t.bounding_box()
+        top_cell.add(gdstk.Reference(t, (x - x0, 0.0)))
+        x += (x1 - x0) + BATCH_GAP_UM
+    lib.add(top_cell)
+    gds = workdir / f"{BATCH_TOP}.gds"
+    lib.write_gds(str(gds))
+    r = klayout_drc(gds, BATCH_TOP, workdir / "run")
+    if r.count:
+        return None
+    return {top: DrcResult(0, {}, r.log, [], r.seconds / len(targets)) for top, _ in targets}
