@@ -10,9 +10,12 @@
 *    load is the only way a sub-threshold nfet can beat it;
 *  - the output inverter has lsdcvs_1's output devices (p 0.84, n 0.42), so the same load sees
 *    the same drive.
-* What it lacks against lsdcvs_1 is the diode current limiters: the nfet fights the full-|Vgs|
-* pfet latch, so where the pull-down is weakest (slow nfet, cold) it may not convert at 0.4 V;
-* the conversion check measures and reports it (README, Level shifter status), it does not gate.
+* What it lacks against lsdcvs_1 is the diode current limiters: the nfet at Vgs = VDDL fights the
+* full-|Vgs| pfet latch. Measured (make shifter-accept, extracted, 51.84 fF): it converts 0.4 V at
+* NO required corner (tt: NH stays high, 579 nW of contention; sf/-25 982 nW; fs/-25 9.6 nW;
+* sf/125 10.7 uW), nor on the schematic at tt (tests/test_rivals.py); it converts 0.8 V at
+* all four (tt 0.81/3.3 ns, 140 fJ). So the acceptance reports it at 0.4 V and gates it at
+* flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
 .subckt udvolt_lscc_1 A X VDDL VDDH VSS
 * "An inverted output of MN1 is provided to MN2": AN = !A in the VDDL domain (lsdcvs_1's inverter)
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL

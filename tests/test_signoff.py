@@ -53,7 +53,7 @@ def test_report_written_from_results():
             assert f"| {c.name} |" in text
 
 
-@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter], ids=lambda c: c.name)
+@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter and not c.rival], ids=lambda c: c.name)
 @pytest.mark.parametrize("corner", SHIFTER_GATED)
 def test_shifter_converts_0v4_after_extraction(c, corner):
     """0.4 V to 1.8 V on the extracted netlist, both output levels within 5% of
@@ -75,7 +75,7 @@ def test_shifter_required_corners_recorded():
     assert all("settle_s" in r and "ok" in r for r in s["rows"])
 
 
-@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter], ids=lambda c: c.name)
+@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter and not c.rival], ids=lambda c: c.name)
 @pytest.mark.parametrize("corner", SHIFTER_REQUIRED)
 def test_shifter_settles_within_hold(c, corner):
     """At every required corner X ends on the right rail, the supply current settled,

@@ -370,6 +370,7 @@ VDDL_CURVE = [round(0.20 + 0.10 * k, 2) for k in range(7)]   # 0.2 .. 0.8 V: the
 VDDL_SCAN_TOP = {False: 0.8, True: 1.8}   # min-VDDL bisection: ours up to 0.8 V, the kit's to VDDH
 VDDL_SCAN_LO = 0.05
 VDDL_SCAN_RES = 0.01
+RIVAL_VDDL = 0.8   # rivals (issue 9) cannot convert 0.4 V (README, Level shifter status): gated here
 
 
 def run_shifter_accept(names=()):
@@ -419,9 +420,12 @@ def run_shifter(names=(), full=True):
         label, net, sub, kit, area, corner = args
         t0 = time.time()
         nominal = bench(net, sub, kit, corner, VDDL_NOMINAL, load)
-        row = {"cell": label, "corner": corner, "kit": kit, "area_um2": round(area, 2),
+        row = {"cell": label, "corner": corner, "kit": kit, "rival": not kit and spec(label).rival,
+               "area_um2": round(area, 2),
                "required": corner in SHIFTER_REQUIRED, "vddl": VDDL_NOMINAL,
                "load_f": load, **_shifter_fields(nominal)}
+        if row["rival"]:
+            row["rival_check"] = _shifter_fields(bench(net, sub, kit, corner, RIVAL_VDDL, load, hold=False))
         if full:
             row["load16"] = _shifter_fields(bench(net, sub, kit, corner, VDDL_NOMINAL, small))
             row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
@@ -434,7 +438,11 @@ def run_shifter(names=(), full=True):
         say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, settles "
             f"{_us(nominal.settle_s)}, rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
             f"{nominal.energy_fj:.0f} fJ, standby {nominal.standby_nw:.3g} nW"
-            + (f", min VDDL {row['min_vddl']}" if full else "") + f" ({time.time() - t0:.0f} s)")
+            + (f", min VDDL {row['min_vddl']}" if full else "")
+            + (f"; at {RIVAL_VDDL:g} V converts {row['rival_check']['converts']}, rise "
+               f"{_ns(row['rival_check']['rise_ps'])} fall {_ns(row['rival_check']['fall_ps'])}, "
+               f"{row['rival_check']['energy_fj']:.0f} fJ" if row["rival"] else "")
+            + f" ({time.time() - t0:.0f} s)")
 
     _parallel(one, [t + (corner,) for t in targets for corner in corners])
     rows.sort(key=lambda r: (r["kit"], r["cell"], SHIFTER_ALL.index(r["corner"])))
@@ -443,21 +451,40 @@ def run_shifter(names=(), full=True):
              {"cin_f": cin, "load_f": load, "load16_f": small, "rows": rows,
               "step_ps": SHIFTER_STEP_PS, "required": list(SHIFTER_REQUIRED),
               "settle_max_s": sh.SETTLE_MAX_S})
-    from .corners import SHIFTER_GATED
-    unmet = [f"{r['cell']} {r['corner']}" for r in rows if not r["kit"] and r["required"] and not r["ok"]]
-    if unmet:
-        say(f"[shifter] issue 6 (blocked): {len(unmet)} required drive/corner points do not convert "
-            f"0.4 V and settle within {sh.SETTLE_MAX_S * 1e6:g} us: {', '.join(unmet)}")
-    bad = [f"{r['cell']} {r['corner']}" for r in rows
-           if not r["kit"] and r["corner"] in SHIFTER_GATED and not r["converts"]]
-    late = [f"{r['cell']} {r['corner']}" for r in rows
-            if not r["kit"] and r["required"] and not _finite(r["settle_s"])]
-    if bad or late:
+    g = shifter_gate(rows)
+    if g["rival_miss"]:
+        say(f"[shifter] rivals (reported, not gated): {len(g['rival_miss'])} required corners where "
+            f"{VDDL_NOMINAL:g} V does not convert: {', '.join(g['rival_miss'])}")
+    if g["unmet"]:
+        say(f"[shifter] issue 6 (blocked): {len(g['unmet'])} required drive/corner points do not convert "
+            f"0.4 V and settle within {sh.SETTLE_MAX_S * 1e6:g} us: {', '.join(g['unmet'])}")
+    bad, late, rival_bad = g["bad"], g["late"], g["rival_bad"]
+    if bad or late or rival_bad:
         raise SystemExit(f"shifter acceptance: {len(bad)} drive/corner points do not convert 0.4 V "
                          f"(levels within 5 % of the rails every half period): {', '.join(bad)}; "
                          f"{len(late)} do not settle within the {sh.HOLD_S * 1e6:g} us held step: "
-                         f"{', '.join(late)}")
+                         f"{', '.join(late)}; {len(rival_bad)} rival/corner points do not convert "
+                         f"{RIVAL_VDDL:g} V: {', '.join(rival_bad)}")
     return rows
+
+
+def shifter_gate(rows) -> dict[str, list[str]]:
+    """The acceptance's verdict on run_shifter's rows, as 'cell corner' lists. The gate holds the
+    product cells: 'bad' (no conversion of 0.4 V at SHIFTER_GATED), 'late' (no settling in the held
+    step at a required corner); 'unmet' (issue 6, blocked) is printed only. Rivals (issue 9) are
+    measured at 0.4 V and reported ('rival_miss'), and gated where their topology converts:
+    'rival_bad' (no conversion of RIVAL_VDDL at a required corner). Kit rows are never gated."""
+    from .corners import SHIFTER_GATED
+    product = [r for r in rows if not r["kit"] and not r["rival"]]
+    rivals = [r for r in rows if r["rival"] and r["required"]]
+
+    def names(rs):
+        return [f"{r['cell']} {r['corner']}" for r in rs]
+    return {"unmet": names(r for r in product if r["required"] and not r["ok"]),
+            "bad": names(r for r in product if r["corner"] in SHIFTER_GATED and not r["converts"]),
+            "late": names(r for r in product if r["required"] and not _finite(r["settle_s"])),
+            "rival_miss": names(r for r in rivals if not r["converts"]),
+            "rival_bad": names(r for r in rivals if not r["rival_check"]["converts"])}
 
 
 def _finite(v):

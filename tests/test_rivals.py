@@ -1,0 +1,117 @@
+"""The rival shifter topologies of issue 9 (udvolt_lscc_1, udvolt_lsdiode_1): sized as
+udvolt_lsdcvs_1 wherever they share a device, gated by the acceptance where their topology
+converts (RIVAL_VDDL) and only reported at 0.4 V. DRC, LVS and the tapped/array checks are
+test_signoff's, which runs them for every library cell."""
+import json
+from pathlib import Path
+
+import pytest
+
+from udvolt.characterise import shifter as S
+from udvolt.corners import SHIFTER_REQUIRED
+from udvolt.flow import RESULTS, RIVAL_VDDL, shifter_gate
+from udvolt.library import CELLS, spec
+from udvolt.netlist import read_cell
+
+RIVALS = ["udvolt_lscc_1", "udvolt_lsdiode_1"]
+LOAD_F = S.LOADS_F[0]
+
+
+def _devices(name):
+    return {d.name: d for d in read_cell(spec(name).cdl, name).devices}
+
+
+def _shape(d):
+    return d.model, d.w, d.l, d.domain
+
+
+def test_rivals_are_library_shifters_never_product():
+    assert [c.name for c in CELLS if c.rival] == RIVALS
+    for n in RIVALS:
+        c = spec(n)
+        assert c.shifter and c.inputs == ("A",) and c.outputs == ("X",)
+        assert read_cell(c.cdl, n).pins == ["A", "X", "VDDL", "VDDH", "VSS"]
+        assert c.verilog.exists() and "`ifdef USE_POWER_PINS" in c.verilog.read_text()
+    assert not any(spec(f"udvolt_lsdcvs_{d}").rival for d in (1, 2, 4))
+
+
+@pytest.mark.parametrize("name", RIVALS)
+def test_same_input_pair_inverter_and_output_stage_as_lsdcvs_1(name):
+    ref, got = _devices("udvolt_lsdcvs_1"), _devices(name)
+    for d in ("XMPI", "XMNI", "XMN1", "XMN2", "XMP9", "XMN3"):
+        assert _shape(got[d]) == _shape(ref[d]), d
+    # the latch pfets are lsdcvs_1's MP3/MP4 (the cross-coupled one calls them MP1/MP2)
+    latch = ("XMP1", "XMP2") if name == "udvolt_lscc_1" else ("XMP3", "XMP4")
+    for d in latch:
+        assert _shape(got[d]) == _shape(ref["XMP3"]), d
+
+
+def test_lsdiode_is_lsdcvs_without_boost_and_with_a_plain_inverter():
+    ref, got = _devices("udvolt_lsdcvs_1"), _devices("udvolt_lsdiode_1")
+    assert set(ref) - set(got) == {"XMP5", "XMP6", "XMP7", "XMP8"} and set(got) <= set(ref)
+    for n, d in got.items():
+        assert _shape(d) == _shape(ref[n]), n
+    assert got["XMP9"].gate == got["XMN3"].gate == "NH"          # plain inverter on NH
+    assert ref["XMP9"].gate == "NHH" and ref["XMN3"].gate == "NH"  # lsdcvs: split buffer
+
+
+def test_lscc_is_cross_coupled_without_diodes():
+    got = _devices("udvolt_lscc_1")
+    assert (got["XMP1"].drain, got["XMP1"].gate) == ("NH", "NL")
+    assert (got["XMP2"].drain, got["XMP2"].gate) == ("NL", "NH")
+    assert not any(d.gate == d.drain for d in got.values())   # no diode-connected device
+
+
+# ---- the gate ----------------------------------------------------------------
+
+
+def _row(cell, corner, converts, *, rival=False, kit=False, check=True, settle=1e-6):
+    return {"cell": cell, "corner": corner, "kit": kit, "rival": rival, "required": corner in SHIFTER_REQUIRED,
+            "converts": converts, "ok": converts, "settle_s": settle,
+            **({"rival_check": {"converts": check}} if rival else {})}
+
+
+def test_gate_reports_rivals_at_0v4_and_holds_them_where_they_convert():
+    rows = [_row("udvolt_lsdcvs_1", "tt", True), _row("udvolt_lscc_1", "tt", False, rival=True, settle=float("inf")),
+            _row("udvolt_lsdiode_1", "fs_m25", False, rival=True, settle=float("inf"))]
+    g = shifter_gate(rows)
+    assert g["bad"] == g["late"] == g["rival_bad"] == []
+    assert g["rival_miss"] == ["udvolt_lscc_1 tt", "udvolt_lsdiode_1 fs_m25"]
+    g = shifter_gate(rows + [_row("udvolt_lscc_1", "sf_125", True, rival=True, check=False)])
+    assert g["rival_bad"] == ["udvolt_lscc_1 sf_125"]
+
+
+def test_gate_still_holds_the_product_cell():
+    g = shifter_gate([_row("udvolt_lsdcvs_1", "tt", False, settle=float("inf"))])
+    assert g["bad"] == ["udvolt_lsdcvs_1 tt"] and g["late"] == ["udvolt_lsdcvs_1 tt"]
+
+
+# ---- what make shifter-accept measured on the extracted rivals ---------------
+
+
+@pytest.mark.parametrize("name", RIVALS)
+@pytest.mark.parametrize("corner", SHIFTER_REQUIRED)
+def test_rival_extracted_converts_rival_vddl_and_is_recorded_at_0v4(name, corner):
+    path = RESULTS / "shifter_accept.json"
+    assert path.exists(), f"{path} missing: run make shifter-accept"
+    rows = [r for r in json.loads(path.read_text())["rows"] if r["cell"] == name and r["corner"] == corner]
+    assert len(rows) == 1
+    r = rows[0]
+    assert r["rival"] and r["vddl"] == 0.4 and isinstance(r["converts"], bool)
+    c = r["rival_check"]
+    assert c["vddl"] == RIVAL_VDDL and c["converts"], c
+    assert c["v_high"] >= 0.95 * 1.8 and c["v_low"] <= 0.05 * 1.8, c
+
+
+# ---- the schematic: why the rivals are not gated at 0.4 V ---------------------
+
+
+@pytest.mark.parametrize("name", RIVALS)
+def test_rival_schematic_fails_0v4_converts_rival_vddl_at_tt(name, tmp_path: Path):
+    """The claim of the CDL comments and the README, on the schematic (devices folded as
+    drawn): at tt/27 the input pair at 0.4 V cannot beat the latch; at RIVAL_VDDL it converts."""
+    net = S.folded_netlist(spec(name).cdl, name, tmp_path / "f.spice")
+    low = S.shifter_bench(net, name, "tt", 0.4, LOAD_F, tmp_path, hold=False)
+    high = S.shifter_bench(net, name, "tt", RIVAL_VDDL, LOAD_F, tmp_path, hold=False)
+    assert not low.converts, low
+    assert high.converts and high.rise_ps and high.fall_ps, high

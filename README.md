@@ -30,7 +30,9 @@ declaring it, so PyYAML is listed).
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
 | `make shifter-accept` | the acceptance alone (part of `make test`) at the four required corners: fails unless every drive converts (both levels within 5 % of the rails at the end of every half period) at tt/27 and sf/125 (`corners.SHIFTER_GATED`), and unless X settles on its rail (supply current settled too) within the 50 us held step after each edge at all four required corners; the settling requirement of issue 6 (convert and settle within 5 us at tt/27, sf/-25, fs/-25, sf/125) is not met today and is printed, point by point, as blocked (see Level shifter status) |
-| `make sweep` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners (tens of minutes; not part of `make`): reports/level_shifter_sizing.md |
+| `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners (tens of minutes; not part of `make`): reports/level_shifter_sizing.md |
+| `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
+| `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
@@ -60,9 +62,26 @@ machine), so the 60-minute bound on 2 cores is not yet shown.
 
 The self-adapting shifter converts 0.4 V to 1.8 V on its extracted netlist at tt/27, sf/125 and ss/100, and
 idles at 0.2-0.25 nW at tt (X1), but does not settle within 5 us at tt (10 us) and does not convert at
-sf/-25 and fs/-25 with the allowed devices: the search of `make sweep` (78 candidates, every required
+sf/-25 and fs/-25 with the allowed devices: the search of `make sizing` (78 candidates, every required
 corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
 the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
+
+The rivals (issue 9) cannot convert 0.4 V at any required corner, on the extracted netlist into
+51.84 fF (`python -m udvolt shifter-accept`): with the input pair at Vgs = 0.4 V the nfet
+cannot overcome a fully-on latch pfet. udvolt_lscc_1 holds NH high while
+A is high and burns 579 nW (tt), 982 nW (sf/-25), 10.7 uW (sf/125), 9.6 nW (fs/-25) in
+the contention; udvolt_lsdiode_1 (no boost to raise NLL) likewise: X stays at one level
+(high at sf/125, low elsewhere), 1.66 uW (tt), 2.0 uW (sf/-25), 42.5 nW (fs/-25), 5.6 uW (sf/125);
+tests/test_rivals.py shows the same on the schematic at tt. So `make shifter-accept` measures and
+prints them at 0.4 V but gates them at `flow.RIVAL_VDDL` = 0.8 V, where both convert
+at all four required corners (extracted, rise/fall 50 %-50 %): lscc_1 0.81/3.3 ns, 140 fJ (tt);
+0.91/34.2 ns, 272 fJ (sf/-25); 1.01/3.8 ns, 151 fJ (fs/-25); 0.71/2.7 ns, 208 fJ (sf/125);
+lsdiode_1 0.79/1129 ns, 8.5 pJ (tt); 0.88/9.4 ns, 7.9 pJ (sf/-25); 0.93/843 ns, 9.5 pJ (fs/-25);
+0.68/295 ns, 2.8 pJ (sf/125): its plain inverter on NH, which the diode leaves about |Vtp| below
+VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is what avoids it).
+The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as before
+(conversion at `corners.SHIFTER_GATED`, settling within the held step) and the rivals at 0.8 V only.
+`make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
 
 ## Layout
 
@@ -84,6 +103,7 @@ the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level
 | udvolt_tap | one site: n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP); the only taps of the row (see Taps) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
 | udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own n+ tap (the only tap a logic cell carries), VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell |
+| udvolt_lscc_1, udvolt_lsdiode_1 | rival shifters of issue 9 (library tags `shifter`, `rival`): the conventional cross-coupled shifter (ref. 001_59185a1aaae274da) and the DCVS shifter with the diode current limiters only (udvolt_lsdcvs_1 without MP5-MP8, plain output inverter on NH); every device they share with udvolt_lsdcvs_1 has its size (input inverter, lvt input pair, hvt latch pfets, output stage), so only the topology differs. Measured and reported at 0.4 V, gated only where they convert (see Level shifter status) |
 | udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and two pfets hold NH and NHH high, so X is clamped low and a switched-off VDDL domain neither makes it leak nor float; checked at VDDL 0.4 V at tt and ss (the sim step) |
 
 ## Placement

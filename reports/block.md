@@ -7,16 +7,16 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | what | value |
 |---|---|
-| core | 51.98 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 92 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 70.35 % |
+| core | 51.06 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 90 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.18 % |
 | detailed-route violations | 0 |
-| wire length | 1949 um |
+| wire length | 1901 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5253 ns |
-| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2 |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5186 ns |
+| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2, udvolt_lsdiode_1 |
 | library cells not used | none |
 
 ## What the floorplan does about the real cells' FEOL
@@ -34,9 +34,9 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 21 |
-| udvolt_fill_2 | 18 |
-| udvolt_fill_4 | 62 |
+| udvolt_fill_1 | 27 |
+| udvolt_fill_2 | 15 |
+| udvolt_fill_4 | 61 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
 | udvolt_inv_4 | 5 |
@@ -44,18 +44,20 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_isohi_2 | 3 |
 | udvolt_isolo_1 | 3 |
 | udvolt_isolo_2 | 3 |
+| udvolt_lscc_1 | 1 |
 | udvolt_lsdcvs_1 | 2 |
 | udvolt_lsdcvs_2 | 2 |
 | udvolt_lsdcvs_4 | 2 |
-| udvolt_lsdcvs_en_1 | 3 |
-| udvolt_lsdcvs_en_2 | 3 |
+| udvolt_lsdcvs_en_1 | 2 |
+| udvolt_lsdcvs_en_2 | 2 |
+| udvolt_lsdiode_1 | 1 |
 | udvolt_mux2_1 | 2 |
 | udvolt_mux2_2 | 2 |
 | udvolt_nand2_1 | 2 |
 | udvolt_nand2_2 | 2 |
 | udvolt_nor2_1 | 2 |
 | udvolt_nor2_2 | 2 |
-| udvolt_tap | 68 |
+| udvolt_tap | 62 |
 | udvolt_tiehi | 2 |
 | udvolt_tielo | 2 |
 
@@ -63,17 +65,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 1.3 |
-| floorplan | 1.8 |
-| place_route | 52.2 |
-| merge | 1.2 |
-| magic_drc | 3.7 |
-| klayout_drc | 8.3 |
-| lvs | 3.1 |
+| views | 0.7 |
+| floorplan | 1.5 |
+| place_route | 44.0 |
+| merge | 1.9 |
+| magic_drc | 11.2 |
+| klayout_drc | 33.0 |
+| lvs | 4.1 |
 | sta | 0.5 |
-| png | 3.4 |
-| total | 75.5 |
+| png | 5.5 |
+| total | 102.6 |
 
-OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.02 s, pdn 0.04 s, place 21.36 s, route 30.33 s, done 0.04 s
+OpenROAD steps inside place_route: floorplan 0.04 s, tapcell 0.04 s, pdn 0.06 s, place 0.48 s, route 42.79 s, done 0.03 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
