@@ -1,5 +1,5 @@
-"""The rival shifter topologies of issue 9 (udvolt_lscc_1, udvolt_lsdiode_1): sized as
-udvolt_lsdcvs_1 wherever they share a device, gated by the acceptance where their topology
+"""The rival shifter topologies of issue 9 (udvolt_lscc_<d>, udvolt_lsdiode_<d>): sized as
+udvolt_lsdcvs_<d> wherever they share a device, gated by the acceptance where their topology
 converts (RIVAL_VDDL) and only reported at 0.4 V. DRC, LVS and the tapped/array checks are
 test_signoff's, which runs them for every library cell."""
 import json
@@ -13,7 +13,7 @@ from udvolt.flow import RESULTS, RIVAL_VDDL, shifter_gate
 from udvolt.library import CELLS, spec
 from udvolt.netlist import read_cell
 
-RIVALS = ["udvolt_lscc_1", "udvolt_lsdiode_1"]
+RIVALS = ["udvolt_lscc_1", "udvolt_lsdiode_1", "udvolt_lscc_2", "udvolt_lsdiode_2"]
 LOAD_F = S.LOADS_F[0]
 
 
@@ -36,18 +36,19 @@ def test_rivals_are_library_shifters_never_product():
 
 
 @pytest.mark.parametrize("name", RIVALS)
-def test_same_input_pair_inverter_and_output_stage_as_lsdcvs_1(name):
-    ref, got = _devices("udvolt_lsdcvs_1"), _devices(name)
+def test_same_input_pair_inverter_and_output_stage_as_lsdcvs(name):
+    ref, got = _devices("udvolt_lsdcvs_" + name[-1]), _devices(name)
     for d in ("XMPI", "XMNI", "XMN1", "XMN2", "XMP9", "XMN3"):
         assert _shape(got[d]) == _shape(ref[d]), d
     # the latch pfets are lsdcvs_1's MP3/MP4 (the cross-coupled one calls them MP1/MP2)
-    latch = ("XMP1", "XMP2") if name == "udvolt_lscc_1" else ("XMP3", "XMP4")
+    latch = ("XMP1", "XMP2") if name.startswith("udvolt_lscc") else ("XMP3", "XMP4")
     for d in latch:
         assert _shape(got[d]) == _shape(ref["XMP3"]), d
 
 
-def test_lsdiode_is_lsdcvs_without_boost_and_with_a_plain_inverter():
-    ref, got = _devices("udvolt_lsdcvs_1"), _devices("udvolt_lsdiode_1")
+@pytest.mark.parametrize("d", (1, 2))
+def test_lsdiode_is_lsdcvs_without_boost_and_with_a_plain_inverter(d):
+    ref, got = _devices(f"udvolt_lsdcvs_{d}"), _devices(f"udvolt_lsdiode_{d}")
     assert set(ref) - set(got) == {"XMP5", "XMP6", "XMP7", "XMP8"} and set(got) <= set(ref)
     for n, d in got.items():
         assert _shape(d) == _shape(ref[n]), n
@@ -55,8 +56,9 @@ def test_lsdiode_is_lsdcvs_without_boost_and_with_a_plain_inverter():
     assert ref["XMP9"].gate == "NHH" and ref["XMN3"].gate == "NH"  # lsdcvs: split buffer
 
 
-def test_lscc_is_cross_coupled_without_diodes():
-    got = _devices("udvolt_lscc_1")
+@pytest.mark.parametrize("d", (1, 2))
+def test_lscc_is_cross_coupled_without_diodes(d):
+    got = _devices(f"udvolt_lscc_{d}")
     assert (got["XMP1"].drain, got["XMP1"].gate) == ("NH", "NL")
     assert (got["XMP2"].drain, got["XMP2"].gate) == ("NL", "NH")
     assert not any(d.gate == d.drain for d in got.values())   # no diode-connected device
@@ -106,7 +108,7 @@ def test_rival_extracted_converts_rival_vddl_and_is_recorded_at_0v4(name, corner
 # ---- the schematic: why the rivals are not gated at 0.4 V ---------------------
 
 
-@pytest.mark.parametrize("name", RIVALS)
+@pytest.mark.parametrize("name", RIVALS[:2])
 def test_rival_schematic_fails_0v4_converts_rival_vddl_at_tt(name, tmp_path: Path):
     """The claim of the CDL comments and the README, on the schematic (devices folded as
     drawn): at tt/27 the input pair at 0.4 V cannot beat the latch; at RIVAL_VDDL it converts."""

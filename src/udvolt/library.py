@@ -66,11 +66,11 @@ CELLS: list[CellSpec] = (
     + [CellSpec(f"udvolt_lsdcvs_{d}", inputs=("A",), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}", tags=("shifter",))
        for d in (1, 2, 4)]
-    # rival shifter topologies (issue 9), sized as udvolt_lsdcvs_1: conventional cross-coupled,
+    # rival shifter topologies (issue 9), sized as udvolt_lsdcvs_<d>: conventional cross-coupled,
     # and DCVS with the diode limiters only
-    + [CellSpec(f"udvolt_{t}_1", inputs=("A",), outputs=("X",),
-                kit_peer="sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", tags=("shifter", "rival"))
-       for t in ("lscc", "lsdiode")]
+    + [CellSpec(f"udvolt_{t}_{d}", inputs=("A",), outputs=("X",),
+                kit_peer=f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}", tags=("shifter", "rival"))
+       for d in (1, 2) for t in ("lscc", "lsdiode")]
 )
 
 BY_NAME = {c.name: c for c in CELLS}

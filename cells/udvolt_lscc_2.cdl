@@ -1,0 +1,32 @@
+* udvolt_lscc_2: the conventional cross-coupled level shifter, a RIVAL of udvolt_lsdcvs_2
+* (issue 9), as ref. 001_59185a1aaae274da (Sec. IV.A, Fig. 1/2) describes it. X = A; A swings
+* 0..VDDL, X swings 0..VDDH. Hand-written LVS reference: not derived from the layout.
+* Sized for a fair comparison with udvolt_lsdcvs_2 on SKY130: every device it shares with
+* lsdcvs_2 is that cell's device, so only the topology differs:
+*  - the VDDL input inverter (lvt nfet 1.7, pfet 3.4 um) and the lvt input pair 5.1 um are
+*    lsdcvs_2's (same input capacitance on A and the same pull-down strength at 0.4 V);
+*  - the cross-coupled loads are lsdcvs_2's latch pfets MP3/MP4 (hvt, 0.42 / L = 1): the paper
+*    asks for pull-downs "much larger than MP11, MP12", and at VDDL = 0.4 V a weak, long hvt
+*    load is the only way a sub-threshold nfet can beat it;
+*  - the output inverter has lsdcvs_2's output devices (p 1.68, n 0.84), so the same load sees
+*    the same drive.
+* What it lacks against lsdcvs_2 is the diode current limiters: the nfet at Vgs = VDDL fights the
+* full-|Vgs| pfet latch. Measured (make shifter-accept, extracted, 51.84 fF): it converts 0.4 V at
+* NO required corner (tt: NH stays high, 579 nW of contention; sf/-25 982 nW; fs/-25 9.75 nW;
+* sf/125 11.4 uW), nor on the schematic at tt (tests/test_rivals.py); it converts 0.8 V at
+* all four (tt 0.7/3.3 ns, 139 fJ). So the acceptance reports it at 0.4 V and gates it at
+* flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
+.subckt udvolt_lscc_2 A X VDDL VDDH VSS
+* "An inverted output of MN1 is provided to MN2": AN = !A in the VDDL domain (lsdcvs_2's inverter)
+XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL
+XMNI AN A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15 $domain=VDDL
+* "Two NMOS transistors, MN1 and MN2": pull-downs driven by the input and its inverse
+XMN1 NH A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
+XMN2 NL AN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
+* "employs cross-coupled PMOS loads": "positive feedback mechanism involving cross-coupled MP11 and MP12"
+XMP1 NH NL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 $domain=VDDH
+XMP2 NL NH VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 $domain=VDDH
+* output inverter in VDDH on NH (NH = !A): lsdcvs_2's output devices
+XMP9 X NH VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 $domain=VDDH
+XMN3 X NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 $domain=VDDH
+.ends

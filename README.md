@@ -81,6 +81,8 @@ lsdiode_1 0.79/1129 ns, 8.5 pJ (tt); 0.88/9.4 ns, 7.9 pJ (sf/-25); 0.93/843 ns, 
 VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is what avoids it).
 The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as before
 (conversion at `corners.SHIFTER_GATED`, settling within the held step) and the rivals at 0.8 V only.
+The X2 rivals (udvolt_lscc_2, udvolt_lsdiode_2: the X1 core, lsdcvs_2's output stage) behave alike
+(figures in their CDL comments and the acceptance's output).
 `make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
 
 ## Layout
@@ -103,7 +105,7 @@ The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as 
 | udvolt_tap | one site: n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP); the only taps of the row (see Taps) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
 | udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input buffer (ref. 000_639164b2297a667c), general chain placer and maze router; the VDDL input pfet in its own n-well with its own n+ tap (the only tap a logic cell carries), VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell |
-| udvolt_lscc_1, udvolt_lsdiode_1 | rival shifters of issue 9 (library tags `shifter`, `rival`): the conventional cross-coupled shifter (ref. 001_59185a1aaae274da) and the DCVS shifter with the diode current limiters only (udvolt_lsdcvs_1 without MP5-MP8, plain output inverter on NH); every device they share with udvolt_lsdcvs_1 has its size (input inverter, lvt input pair, hvt latch pfets, output stage), so only the topology differs. Measured and reported at 0.4 V, gated only where they convert (see Level shifter status) |
+| udvolt_lscc_1/2, udvolt_lsdiode_1/2 | rival shifters of issue 9 (library tags `shifter`, `rival`): the conventional cross-coupled shifter (ref. 001_59185a1aaae274da) and the DCVS shifter with the diode current limiters only (udvolt_lsdcvs_<d> without MP5-MP8, plain output inverter on NH); every device they share with udvolt_lsdcvs_<d> has its size (input inverter, lvt input pair, hvt latch pfets, output stage), so only the topology differs. Measured and reported at 0.4 V, gated only where they convert (see Level shifter status) |
 | udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and two pfets hold NH and NHH high, so X is clamped low and a switched-off VDDL domain neither makes it leak nor float; checked at VDDL 0.4 V at tt and ss (the sim step) |
 
 ## Placement

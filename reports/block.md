@@ -8,15 +8,15 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | what | value |
 |---|---|
 | core | 51.06 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 90 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 70.18 % |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.09 % |
 | detailed-route violations | 0 |
-| wire length | 1901 um |
+| wire length | 1847 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5186 ns |
-| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2, udvolt_lsdiode_1 |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5171 ns |
+| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
 | library cells not used | none |
 
 ## What the floorplan does about the real cells' FEOL
@@ -34,8 +34,8 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 27 |
-| udvolt_fill_2 | 15 |
+| udvolt_fill_1 | 26 |
+| udvolt_fill_2 | 16 |
 | udvolt_fill_4 | 61 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
@@ -45,12 +45,14 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_isolo_1 | 3 |
 | udvolt_isolo_2 | 3 |
 | udvolt_lscc_1 | 1 |
+| udvolt_lscc_2 | 1 |
 | udvolt_lsdcvs_1 | 2 |
-| udvolt_lsdcvs_2 | 2 |
-| udvolt_lsdcvs_4 | 2 |
+| udvolt_lsdcvs_2 | 1 |
+| udvolt_lsdcvs_4 | 1 |
 | udvolt_lsdcvs_en_1 | 2 |
 | udvolt_lsdcvs_en_2 | 2 |
 | udvolt_lsdiode_1 | 1 |
+| udvolt_lsdiode_2 | 1 |
 | udvolt_mux2_1 | 2 |
 | udvolt_mux2_2 | 2 |
 | udvolt_nand2_1 | 2 |
@@ -65,17 +67,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 0.7 |
-| floorplan | 1.5 |
-| place_route | 44.0 |
-| merge | 1.9 |
-| magic_drc | 11.2 |
-| klayout_drc | 33.0 |
-| lvs | 4.1 |
-| sta | 0.5 |
-| png | 5.5 |
-| total | 102.6 |
+| views | 0.6 |
+| floorplan | 0.8 |
+| place_route | 24.6 |
+| merge | 0.7 |
+| magic_drc | 2.6 |
+| klayout_drc | 5.6 |
+| lvs | 2.0 |
+| sta | 0.2 |
+| png | 2.2 |
+| total | 39.4 |
 
-OpenROAD steps inside place_route: floorplan 0.04 s, tapcell 0.04 s, pdn 0.06 s, place 0.48 s, route 42.79 s, done 0.03 s
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.31 s, route 24.02 s, done 0.01 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
