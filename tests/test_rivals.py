@@ -117,3 +117,14 @@ def test_rival_schematic_fails_0v4_converts_rival_vddl_at_tt(name, tmp_path: Pat
     high = S.shifter_bench(net, name, "tt", RIVAL_VDDL, LOAD_F, tmp_path, hold=False)
     assert not low.converts, low
     assert high.converts and high.rise_ps and high.fall_ps, high
+
+
+def test_shifter_report_findings_keep_rivals_apart():
+    """The X1 headline is the product cell's even though udvolt_lscc_1 sorts first."""
+    from udvolt.report import _shifter_findings
+    cc = {**_row("udvolt_lscc_1", "tt", False, rival=True), "standby_nw": 579.0, "energy_fj": 1449.0,
+          "delay_ps": None, "rival_check": {"converts": True, "vddl": RIVAL_VDDL}}
+    ds = {**_row("udvolt_lsdcvs_1", "tt", True), "standby_nw": 0.25, "energy_fj": 441.0, "delay_ps": 298e3}
+    text = "\n".join(_shifter_findings({"rows": [cc, ds], "required": list(SHIFTER_REQUIRED)}))
+    assert "standby 0.25 nW" in text and "energy 441 fJ" in text and "1449" not in text
+    assert "convert 0.4 V at 0 of 1" in text and f"{RIVAL_VDDL:g} V (the acceptance's gate for them) at 1 of 1" in text

@@ -202,7 +202,8 @@ def _shifter_findings(shifter) -> list[str]:
     """Plain statements drawn from the rows."""
     rows = shifter["rows"]
     req = set(shifter.get("required", []))
-    ours = [r for r in rows if not r["kit"]]
+    ours = [r for r in rows if not r["kit"] and not r.get("rival")]
+    rivals = [r for r in rows if r.get("rival")]
     kit = [r for r in rows if r["kit"]]
     out = []
     fails = [f"{r['cell']} {_corner(r['corner']).label}" for r in ours if r["corner"] in req and not r["ok"]]
@@ -215,6 +216,14 @@ def _shifter_findings(shifter) -> list[str]:
         out.append(f"- X1 at tt/27: standby {tt1['standby_nw'] or 0:.3g} nW (bound 1 nW), energy "
                    f"{tt1['energy_fj']:.0f} fJ (bound 400 fJ), delay {_ns(tt1['delay_ps'])} ns, min VDDL "
                    f"{_f(tt1.get('min_vddl'), '{:.2f} V', 'none')} (bound 0.33 V).")
+    if rivals:
+        rc = [r for r in rivals if r["converts"]]
+        chk = [r for r in rivals if (r.get("rival_check") or {}).get("converts")]
+        v = next((r["rival_check"]["vddl"] for r in rivals if r.get("rival_check")), None)
+        out.append(f"- Rivals (issue 9: {', '.join(sorted({r['cell'] for r in rivals}))}; reported, not gated at "
+                   f"0.4 V): convert 0.4 V at {len(rc)} of {len(rivals)} cell/corner points"
+                   + (f"; {_f(v, '{:g} V', '-')} (the acceptance's gate for them) at {len(chk)} of {len(rivals)}"
+                      if v is not None else "") + ".")
     if kit:
         kc = [r for r in kit if r["converts"]]
         out.append(f"- The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at {len(kc)} of {len(kit)} "
