@@ -210,3 +210,56 @@ def test_parallel_devices_give_distinct_orders(cases):
         assert sorted(d.name for p in o for d in (p.n, p.p)) == sorted(d.name for d in cell.devices)
     # at most: 2 orientations of each stage, in either order (both stages end on the rail)
     assert len(orders) <= 8
+
+
+def _chain_cell(name):
+    from udvolt.netlist import read_cell
+    return read_cell(spec(name).cdl, name)
+
+
+def test_runs_of_three_share_a_contact_across_a_gate_net_change():
+    """The lvt chain of udvolt_lsdcvs_1 changes gate net once (A to AN) between
+    runs of three or more fingers: their poly contacts sit mid-run, so the
+    change costs no second contact column (the n contacts stay one gate pitch
+    apart along the whole chain)."""
+    from udvolt.place import gate_pitch, place_chains
+    pl = place_chains(_chain_cell("udvolt_lsdcvs_1"), 0, (1,))
+    lvt = sorted(c.x for c in pl.contacts if c.region == "n" and c.x > pl.island.well[2])
+    gaps = {round(b - a, 4) for a, b in zip(lvt, lvt[1:])}
+    assert gaps == {gate_pitch(0.15)}, gaps
+    gates = [g for g in pl.gates if g.region == "n" and g.x > pl.island.well[2]]
+    assert {g.net for g in gates} == {"A", "AN"}
+    # one poly contact per run, none on a run's end gate
+    pcs = [g for g in gates if g.pc]
+    assert len(pcs) == 2
+    for g in pcs:
+        same = [o for o in gates if o.net == g.net]
+        assert min(o.x for o in same) < g.x < max(o.x for o in same)
+
+
+def test_island_may_sit_between_n_chains():
+    """An n chain laid right of the VDDL island fills the well spacing the
+    island keeps from the cell's end: narrower than every n chain left of it,
+    and the placer tries the narrowest variant first."""
+    from udvolt.place import chain_variants, place_chains
+    cell = _chain_cell("udvolt_lsdcvs_1")
+    variants = chain_variants(cell)
+    widths = [w for _, w in variants]
+    assert widths == sorted(widths)
+    assert variants[0][0] != ()
+    assert widths[0] < place_chains(cell, 0, ()).width
+    pl = place_chains(cell, 0, variants[0][0])
+    x0, _, x1, _ = pl.island.well
+    nx = [c.x for c in pl.contacts if c.region == "n"]
+    assert min(nx) < x0 and max(nx) > x1
+
+
+@pytest.mark.parametrize("name", ["udvolt_lsdcvs_1", "udvolt_lsdcvs_2", "udvolt_lsdcvs_4",
+                                  "udvolt_lsdcvs_en_1", "udvolt_lsdcvs_en_2"])
+def test_shifter_sites(name):
+    """The shifters' widths (issue 7 asks for at most 20 sites; reports/cells.md
+    gives the figure beside the kit's lpflow_lsbuf cells): no wider than this
+    placer reached, and no cell widened by the router."""
+    lay = synthesise_file(spec(name).cdl, name)
+    assert lay.sites <= (32 if "_en_" in name else 30), lay.sites
+    assert lay.placement.widened == 0

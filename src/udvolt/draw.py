@@ -117,8 +117,13 @@ def draw_chains(canvas, pl: ChainPlacement):
         lo, hi = g.y0 - t.poly_ext, g.y1 + t.poly_ext
         lo, hi = min(lo, pcy - pv), max(hi, pcy + pv)
         canvas.rect("poly", "drawing", g.x - g.l / 2, lo, g.x + g.l / 2, hi)
-        r0, r1, _ = g.pc_run
-        canvas.rect("poly", "drawing", r0 - ph, pcy - pv, r1 + ph, pcy + pv)
+        r0, r1 = g.pc_run[:2]
+        # the strap reaches a contact's width past the gate that carries the
+        # contact, a gate's edge past any other (a neighbour's contact may be near)
+        at = g.pc_run[3] if len(g.pc_run) > 3 else None
+        e0 = ph if at is None or abs(at - r0) < 1e-6 else g.l / 2
+        e1 = ph if at is None or abs(at - r1) < 1e-6 else g.l / 2
+        canvas.rect("poly", "drawing", r0 - e0, pcy - pv, r1 + e1, pcy + pv)
         if g.pc:
             canvas.rect("licon1", "drawing", g.x - half, pcy - half, g.x + half, pcy + half)
     for layer, r in vt_implants(pl):

@@ -14,7 +14,7 @@ import heapq
 import math
 import itertools
 
-from .template import SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0, TRACKS, template
+from .template import ROW_H, SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0, TRACKS, template
 
 LI, M1 = 0, 1
 STEP_X = SITE_W / 2
@@ -34,7 +34,7 @@ def _gap(a, b):
     return max(dx, dy)
 
 
-BIN = 0.5   # bin size of the spatial index (um): a few wire widths
+BIN = ROW_H / 8   # bin size of the spatial index (um): a few wire widths
 
 
 def _reach() -> float:

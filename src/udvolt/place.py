@@ -151,7 +151,7 @@ def place(cell: Subckt) -> Placement:
         pad_half = t.licon / 2 + t.poly_licon
         pc_x = max(st.x0 - SITE_W / 2, snap(t.poly_space / 2 + pad_half))
         st.pc = (round(pc_x, 4), pc_y)
-        x = st.columns[-1] + 2 * SITE_W
+        x = st.columns[-1] + chain_gap()
     last = stages[-1].columns[-1] if stages else 0.0
     edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
     width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
@@ -186,7 +186,8 @@ class Gate:
     tie_x: float | None = None  # diode: the contact column its gate is tied to
     pcy: float | None = None    # poly contact height when not the region's own
     pad_across: bool = False    # the contact's li1 pad runs along x (li.5 overlap left and right)
-    pc_run: tuple | None = None  # x of the run's first and last gate, pc height
+    pc_run: tuple | None = None  # x of the run's first and last gate, pc height (, the contact's gate x)
+    pad: bool = False           # the chain placer wants its run's poly contact on this gate
 
     @property
     def pc_y(self) -> float:
@@ -212,6 +213,7 @@ class ChainPlacement:
     fingers: list = field(default_factory=list)
     widened: int = 0       # sites added for the router
     lift: float = 0.0      # the raised VDDH well's extra height for a taller VDDL island
+    n_chains: int = 0      # n diffusion chains (Euler trails)
 
     def drawn_fingers(self):
         return iter(self.fingers)
@@ -284,7 +286,7 @@ def island_lift(cell: Subckt) -> float:
     need, options = 0.0, {0.0}
     vddl = [d for d in cell.devices if d.domain == "VDDL" and d.polarity == "p"]
     for d in vddl:
-        fits = [round(d.w / n, 4) for n in range(1, 17)
+        fits = [round(d.w / n, 4) for n in range(1, math.floor(d.w / min_width() + 1e-9) + 1)
                 if d.w / n + 1e-9 >= min_width() and on_grid(d.w / n) and d.w / n <= room + 1e-9]
         if not fits:
             raise PlaceError(f"{cell.path}:{d.line}: {d.name} W={d.w} L={d.l}: a VDDL island finger is "
@@ -345,13 +347,17 @@ def folded_spice(cell: Subckt) -> str:
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
-    """spread: extra empty sites between chains, room for the router when it needs it."""
+def place_chains(cell: Subckt, spread: int = 0, after: tuple = ()) -> ChainPlacement:
+    """spread: extra empty sites between chains, room for the router when it
+    needs it; after: the n chains (indices into the cell's n Euler trails) laid
+    right of a VDDL island instead of left of it, where they fill the well
+    spacing the island keeps from the cell's end."""
     t = template()
     groups: dict[tuple, list] = {}
     for reg, d, nf in fold_cell(cell):
-        # diffusion is shared only inside one well, one supply and one Vt flavour
-        groups.setdefault((reg, d.domain, d.model), []).extend(fold_device(d, nf))
+        # diffusion is shared only inside one well, one supply and one Vt flavour;
+        # every nfet sits in the substrate on VSS, whatever its domain
+        groups.setdefault((reg, "" if reg == "n" else d.domain, d.model), []).extend(fold_device(d, nf))
     contacts: list[Contact] = []
     gates: list[Gate] = []
     diffs: list[tuple] = []
@@ -366,64 +372,182 @@ def place_chains(cell: Subckt, spread: int = 0) -> ChainPlacement:
 
     def lay_chain(reg, trail, x):
         nets, fingers = trail[0::2], trail[1::2]
-        prev = None
+        pads = pad_fingers(fingers)
+        prev = prev_gate = None
+        shifted = 0.0          # how far the previous gate moved off its pitch centre
+        ext = t.licon / 2 + t.diff_licon
         for k, f in enumerate(fingers):
             dev = f.device
             left, right = nets[k], nets[k + 1]
             y0, y1 = _span(reg, f.w, lift)
+            pitch = gate_pitch(dev.l)
+            shift = 0.0
+            step = prev is not None and abs(prev.w - f.w) > 1e-9
+            if step and prev.device.gate == dev.gate and not (prev.device.diode or dev.diode):
+                # two widths meet at a shared contact, as in the compact placer:
+                # the wider diffusion reaches only its overhang (poly.7) past the
+                # contact, the narrower gate moves that much further away
+                # (poly.4), if its own other contact still keeps licon.11
+                move = max(0.0, round(step_gate_distance(dev.l, pitch) - pitch / 2, 4))
+                room = round(pitch / 2 - (t.gate_licon + t.licon / 2 + dev.l / 2), 4)
+                if f.w < prev.w and move <= room + 1e-9:
+                    shift, step = move, False
+                elif prev.w < f.w and shifted <= 1e-9 and move <= room + 1e-9:
+                    prev_gate.x = round(prev_gate.x - move, 4)
+                    step = False
+                if not step:
+                    wide = diffs[-1] if prev.w > f.w else None
+                    trim = round(ext - step_reach(dev.l, pitch), 4)
+                    if wide is not None:
+                        diffs[-1] = (wide[0], wide[1], round(wide[2] - trim, 4), *wide[3:])
+                    c = contacts[-1]
+                    n0, n1 = _span(reg, min(prev.w, f.w), lift)
+                    contacts[-1] = Contact(c.x, c.net, n0, n1, reg)
             if k == 0:
                 contacts.append(Contact(x, left, y0, y1, reg))
-            elif prev is not None and (prev.device.gate != dev.gate or prev.device.diode or dev.diode
-                                       or abs(prev.w - f.w) > 1e-9):
+            elif prev is not None and (prev.device.diode or dev.diode or step
+                                       or (prev.device.gate != dev.gate and k - 1 in pads and k in pads)):
                 # a second contact column keeps two poly contacts of different
-                # nets (or a diode tie) a site apart, and a finger of another
-                # width (a fold one grid step uneven) clear of the step
+                # nets on neighbouring gates (or a diode tie) a site apart, and
+                # a finger of another width clear of the step where no gate can move
                 py0, py1 = _span(reg, min(prev.w, f.w), lift)
                 diffs.append((x, py0, x + SITE_W, py1, reg, dev.model))
                 x = round(x + SITE_W, 4)
                 contacts.append(Contact(x, left, py0, py1, reg))
-            pitch = gate_pitch(dev.l)
-            gx = round(x + pitch / 2, 4)
-            diffs.append((x, y0, x + pitch, y1, reg, dev.model))
-            g = Gate(gx, dev.gate, dev.l, y0, y1, reg, dev.model)
+            gx = round(x + pitch / 2 + shift, 4)
+            x0d = x
+            if prev is not None and not step and prev.w < f.w and abs(prev.w - f.w) > 1e-9 \
+                    and prev.device.gate == dev.gate and contacts[-1].x == x:
+                x0d = round(x + ext - step_reach(dev.l, pitch), 4)
+            diffs.append((x0d, y0, x + pitch, y1, reg, dev.model))
+            g = Gate(gx, dev.gate, dev.l, y0, y1, reg, dev.model, pad=k in pads)
             if dev.diode:
                 g.tie_x = x if left == dev.gate else round(x + pitch, 4)
             gates.append(g)
             drawn.append((dev, left, right, f.w))
             x = round(x + pitch, 4)
             contacts.append(Contact(x, right, y0, y1, reg))
-            prev = f
+            prev, prev_gate, shifted = f, g, shift
         return x
 
+    def _lay_n(trails, skip):
+        for k, trail in enumerate(trails):
+            if k not in skip:
+                x = lay_chain("n", trail, ends["n"])
+                ends["n"] = round(x + chain_gap() + spread * SITE_W, 4)
+
     island = None
+    n_trails = []
+    n_laid = False
     for reg in ("n", "p", "h", "l"):
         for (r, dom, _), fingers in sorted(groups.items(), key=lambda kv: kv[0]):
             if r != reg:
                 continue
             rail = "VSS" if reg == "n" else dom
             trails = euler.euler_paths([(f.device.source, f.device.drain, f) for f in fingers], start=rail)
+            if reg == "n":
+                n_trails += trails
+                continue
+            if n_trails and not n_laid:
+                _lay_n(n_trails, after)
+                n_laid = True
             if reg == "l" and island is None:
-                island = _open_island(max(c.x for c in contacts if c.region == "n"))
-                ends["l"] = island.tap_x + 2 * SITE_W
+                island = _open_island(max((c.x for c in contacts if c.region == "n"), default=None))
+                ends["l"] = round(math.ceil((island.tap_x + diffusion_break()) / SITE_W - 1e-9) * SITE_W, 4)
             for trail in trails:
                 x = lay_chain(reg, trail, ends[reg])
                 ends[reg] = round(x + chain_gap() + spread * SITE_W, 4)
-    _assign_poly_contacts(gates)
+    if n_trails and not n_laid:
+        _lay_n(n_trails, after)
+    if island and after:
+        # n chains after the island: n-diffusion to well spacing from its well
+        x1 = island_x1(island, contacts)
+        x = round(math.ceil((x1 + t.nwell_ndiff + t.licon / 2 + t.diff_licon) / SITE_W - 1e-9) * SITE_W, 4)
+        for k in sorted(after):
+            x = round(lay_chain("n", n_trails[k], x) + chain_gap() + spread * SITE_W, 4)
     last = max(c.x for c in contacts)
     edge = last + t.licon / 2 + t.diff_licon + t.diff_space / 2
     if leg:
         last_n = max(c.x for c in contacts if c.region == "n")
         edge = max(edge, last_n + t.licon / 2 + t.diff_licon + t.nwell_ndiff + leg)
     if island:
-        lx = [c.x for c in contacts if c.region == "l"]
         x0, y0, _, _ = island.well
-        x1 = snap_up(max(lx) + t.licon / 2 + t.diff_licon + t.nwell_pdiff)
+        x1 = island_x1(island, contacts)
         top = max([c.y1 for c in contacts if c.region == "l"] + [island.tap_y[1]]) + t.nwell_pdiff
         island.well = (x0, y0, x1, snap_up(max(top, y0 + t.nwell_w)))
         # the neighbour's well starts at the row's usual height at the cell edge
         edge = max(edge, x1 + t.nwell_space + leg)
     width = round(math.ceil(edge / SITE_W - 1e-9) * SITE_W, 4)
-    return ChainPlacement(cell, width, contacts, gates, diffs, island, drawn, lift=lift)
+    pl = ChainPlacement(cell, width, contacts, gates, diffs, island, drawn, lift=lift, n_chains=len(n_trails))
+    if island:
+        _slide_upper(pl)
+    _assign_poly_contacts(gates)
+    return pl
+
+
+def _slide_upper(pl: ChainPlacement):
+    """Where the lower half sets the width, the VDDH pfets above slide right by
+    whole sites, as laid or mirrored, to the position of shortest wiring (each
+    net's span), so that they sit over the n devices they connect to rather
+    than over the island."""
+    t = template()
+    up = [c for c in pl.contacts if c.region == "h"]
+    if not up:
+        return
+    lo, hi = min(c.x for c in up), max(c.x for c in up)
+    room = pl.width - (hi + t.licon / 2 + t.diff_licon + t.diff_space / 2)
+    steps = max(0, int(math.floor(room / SITE_W + 1e-9)))
+
+    def at(x, dx, flip):
+        return round((lo + hi - x if flip else x) + dx, 4)
+
+    def moved(dx, flip):
+        cs = [replace(c, x=at(c.x, dx, flip)) if c.region == "h" else c for c in pl.contacts]
+        gs = [replace(g, x=at(g.x, dx, flip), tie_x=None if g.tie_x is None else at(g.tie_x, dx, flip))
+              if g.region == "h" else g for g in pl.gates]
+        return cs, gs
+
+    choices = [(k * SITE_W, flip) for flip in (False, True) for k in range(steps + 1)]
+    dx, flip = min(choices, key=lambda c: (wire_length(ChainPlacement(pl.cell, pl.width, *moved(*c), pl.diffs)),
+                                           c[1], c[0]))
+    if dx or flip:
+        pl.contacts[:], pl.gates[:] = moved(dx, flip)
+        ds = []
+        for d in pl.diffs:
+            if d[4] == "h":
+                a0, a1 = sorted((at(d[0], dx, flip), at(d[2], dx, flip)))
+                d = (a0, d[1], a1, *d[3:])
+            ds.append(d)
+        pl.diffs[:] = ds
+
+
+def chain_variants(cell: Subckt) -> list[tuple]:
+    """(after, width): the n chains a VDDL-island cell may lay right of its
+    island (any subset of them), narrowest placement first, then the shortest
+    wiring."""
+    pl = place_chains(cell)
+    if pl.island is None:
+        return [((), pl.width)]
+    from itertools import combinations
+    options = [a for r in range(pl.n_chains + 1) for a in combinations(range(pl.n_chains), r)]
+    placed = {a: place_chains(cell, 0, a) for a in options}
+    # equally narrow ones: the shortest wiring first (half-perimeter per net)
+    return [(a, placed[a].width)
+            for a in sorted(options, key=lambda a: (placed[a].width, wire_length(placed[a]), len(a)))]
+
+
+def wire_length(pl: ChainPlacement) -> float:
+    """Half-perimeter (in x) of every signal net's contacts and gates."""
+    xs: dict[str, list] = {}
+    for x, net in [(c.x, c.net) for c in pl.contacts] + [(g.x, g.net) for g in pl.gates]:
+        xs.setdefault(net, []).append(x)
+    return round(sum(max(v) - min(v) for n, v in xs.items() if n not in ("VSS", "VDDH", "VDDL")), 4)
+
+
+def island_x1(island: Island, contacts: list[Contact]) -> float:
+    """The VDDL well's right edge: its last pfet contact enclosed (difftap.8)."""
+    t = template()
+    return snap_up(max(c.x for c in contacts if c.region == "l") + t.licon / 2 + t.diff_licon + t.nwell_pdiff)
 
 
 def well_leg() -> float:
@@ -435,19 +559,43 @@ def well_leg() -> float:
     return snap_up(t.nwell_w / 2)
 
 
-def _open_island(last_n: float) -> Island:
+def _open_island(last_n: float | None) -> Island:
     """Start the VDDL well past the n diffusions (n-diffusion to well spacing)
     and a well spacing from the left neighbour's well."""
     t = template()
     bot, _, _ = region_rows("l")
     edge = t.licon / 2 + t.diff_licon
-    n_x1 = last_n + edge
     # the neighbour's well reaches the cell edge: a well spacing from it
-    well_x0 = max(n_x1 + t.nwell_ndiff, well_leg() + t.nwell_space)
-    tap_x = math.ceil((well_x0 + t.nwell_pdiff + edge) / SITE_W - 1e-9) * SITE_W
+    well_x0 = well_leg() + t.nwell_space
+    if last_n is not None:
+        well_x0 = max(well_x0, last_n + edge + t.nwell_ndiff)
+    # the tap need not sit on a site boundary (the router gets a node column on
+    # it): the island's first contact, on one, follows a diffusion break later
+    tap_x = snap_up(well_x0 + t.nwell_pdiff + edge)
     tap_h = t.licon + 2 * t.tap_licon_end
     well = (snap(tap_x - edge - t.nwell_pdiff), snap(bot - t.nwell_pdiff), 0.0, 0.0)
     return Island(well, round(tap_x, 4), (bot, round(bot + tap_h, 4)))
+
+
+def pad_fingers(fingers) -> set[int]:
+    """Which fingers of a chain carry their run's poly contact (a run: fingers
+    side by side on one gate net, a diode alone): the middle of a run of three
+    or more, so that the runs beside it need no second contact column; of a run
+    of two, the finger away from the previous run's contact."""
+    runs: list[list[int]] = []
+    for k, f in enumerate(fingers):
+        if runs and not f.device.diode and not fingers[k - 1].device.diode \
+                and fingers[k - 1].device.gate == f.device.gate:
+            runs[-1].append(k)
+        else:
+            runs.append([k])
+    pads: set[int] = set()
+    for run in runs:
+        if len(run) == 2:
+            pads.add(run[1] if run[0] - 1 in pads else run[0])
+        else:
+            pads.add(run[len(run) // 2])
+    return pads
 
 
 def _assign_poly_contacts(gates: list[Gate]):
@@ -458,15 +606,15 @@ def _assign_poly_contacts(gates: list[Gate]):
         by_region.setdefault(g.region, []).append(g)
     for reg, gs in by_region.items():
         gs.sort(key=lambda g: g.x)
-        _, _, pcy = region_rows(reg)
+        pcy = gs[0].pc_y
         run: list[Gate] = []
         for g in gs + [None]:
             if run and (g is None or g.net != run[-1].net or g.tie_x is not None or run[-1].tie_x is not None
-                        or g.x - run[-1].x > SITE_W + 1e-6):
-                mid = run[len(run) // 2]
+                        or g.x - run[-1].x > gate_pitch(g.l) + SITE_W / 2):
+                mid = next((o for o in run if o.pad), run[len(run) // 2])
                 mid.pc = (mid.x, pcy)
                 for o in run:
-                    o.pc_run = (run[0].x, run[-1].x, pcy)
+                    o.pc_run = (run[0].x, run[-1].x, pcy, mid.x)
                 run = []
             if g is not None:
                 run.append(g)

@@ -239,16 +239,18 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
     # the first order: the shortest nets first in a compact cell; the nets with
     # the most pieces first in a chain-placed one (they need the most room)
     compact = all(g.region == "c" for g in pl.gates)
-    order = sorted(nets, key=lambda n: _span_of(by_net[n]) if compact else -len(by_net[n]))
-    rng = random.Random(1)
+    shortest = sorted(nets, key=lambda n: _span_of(by_net[n]))
+    # a chain-placed cell alternates between two orders, each learning from
+    # its own failures: the most pieces first, and the shortest nets first
+    families = [shortest] if compact else [sorted(nets, key=lambda n: -len(by_net[n])), shortest]
+    rngs = [random.Random(1 + k) for k in range(len(families))]
     base = maze.Shapes()
     for layer, r, net in fixed + rails:
         base.add(layer, r, net)
     columns = node_columns(pl)
     for attempt in range(seed_orders):
-        if attempt == seed_orders // 2 and not compact:
-            # half the attempts from the other first order: shortest nets first
-            order = sorted(nets, key=lambda n: _span_of(by_net[n]))
+        order, rng = families[attempt % len(families)], rngs[attempt % len(families)]
+        tries = attempt // len(families)
         grid = maze.Grid(pl.width, maze.Overlay(base), columns)
         routed: list = []
         try:
@@ -259,7 +261,7 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
                     # the failed net goes first next time (rip up all, reroute)
                     order.remove(net)
                     order.insert(0, net)
-                    if attempt % 3 == 2:
+                    if tries % 3 == 2:
                         tail = order[1:]
                         rng.shuffle(tail)
                         order[1:] = tail
@@ -309,6 +311,8 @@ def node_columns(pl) -> list[float] | None:
     of a placement whose contacts sit off the site grid."""
     from .maze import STEP_X
     xs = {c.x for c in pl.contacts} | {g.x for g in pl.gates}
+    if getattr(pl, "island", None):
+        xs.add(pl.island.tap_x)
     if all(abs(x / STEP_X - round(x / STEP_X)) < 1e-6 for x in xs):
         return None
     return sorted(xs | {round(k * STEP_X, 4) for k in range(1, int(round(pl.width / STEP_X)))})
@@ -476,6 +480,8 @@ def _jog_fill(a, b, w):
 MAX_WIDEN = 3     # sites the router may add before it gives up
 PIN_SEARCH = 5000  # nodes a pin's search may visit: a pin is near its net or nowhere
 PLAN_ORDERS = 1    # net orders per compact plan before the next plan
+VARIANT_ORDERS = 16  # net orders per chain placement variant in the first round
+CHAIN_ORDERS = 60    # net orders per chain placement in the last round
 
 
 def place_and_route(cell, new_canvas):
@@ -486,7 +492,7 @@ def place_and_route(cell, new_canvas):
     the chain placer, widened the same way. Returns (placement, canvas,
     pins); the placement records the sites it was widened by."""
     from . import maze
-    from .place import CompactPlan, PlaceError, compact_plans, place_chains, place_compact
+    from .place import CompactPlan, PlaceError, chain_variants, compact_plans, place_chains, place_compact
     try:
         plans = compact_plans(cell)
     except PlaceError:
@@ -503,14 +509,24 @@ def place_and_route(cell, new_canvas):
                     return pl, canvas, route_chains(canvas, pl, seed_orders=PLAN_ORDERS)
                 except maze.RouteError as exc:
                     last = exc
-    # any other cell: the chain placer, widened the same way
+    # any other cell: the chain placer (its variants, narrowest first, each
+    # with a few net orders), widened the same way
+    variants = chain_variants(cell)
     for spread in range(MAX_WIDEN + 1):
-        canvas = new_canvas()
-        pl = place_chains(cell, spread)
-        try:
-            pins = route_chains(canvas, pl)
-            pl.widened = spread
-            return pl, canvas, pins
-        except maze.RouteError as exc:
-            last = exc
+        # the variants of one width together: a few net orders on each, then
+        # the full count, before a wider variant (or a wider cell) is tried
+        groups: dict[float, list] = {}
+        for after, w in (variants if spread == 0 else variants[:1]):
+            groups.setdefault(w, []).append(after)
+        for tried in groups.values():
+            for orders in ((VARIANT_ORDERS, CHAIN_ORDERS) if len(tried) > 1 else (CHAIN_ORDERS,)):
+                for after in tried:
+                    canvas = new_canvas()
+                    pl = place_chains(cell, spread, after)
+                    try:
+                        pins = route_chains(canvas, pl, seed_orders=orders)
+                        pl.widened = spread
+                        return pl, canvas, pins
+                    except maze.RouteError as exc:
+                        last = exc
     raise last
