@@ -4,7 +4,7 @@ udvolt.corners), supplies and the run itself.
 
 Every run writes its own working directory holding ``deck.cir``, a
 ``.spiceinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``: needed for the kit
-netlists) and ``run.log``; results are echoed as ``@@ name value`` lines.
+netlists; ``num_threads`` = OMP_NUM_THREADS, default 1) and ``run.log``; results are echoed as ``@@ name value`` lines.
 Models come from the kit where it lies; nothing of the kit is copied.
 """
 from __future__ import annotations
@@ -196,7 +196,11 @@ def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
     results plus ``_seconds``.  Raises SimError naming the log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # ngspice takes its OpenMP thread count from its own variable num_threads, not from
+    # OMP_NUM_THREADS: left alone, a run allowed two or more cores spins two threads in
+    # libgomp (measured: the 0.4 V shifter bench 147 s against 6 s with one thread, on 2 cores)
+    threads = os.environ.get("OMP_NUM_THREADS", "1")
+    (workdir / ".spiceinit").write_text(f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads={threads}\n")
     deck_path = workdir / "deck.cir"
     deck_path.write_text("\n".join(deck) + "\n")
     log = workdir / "run.log"
