@@ -131,6 +131,9 @@ class ShifterResult:
     standby_high_vddl_w: float | None = None
     standby_low_vddh_w: float | None = None
     standby_low_vddl_w: float | None = None
+    # X at the end of each held state (V)
+    x_end_high: float | None = None
+    x_end_low: float | None = None
     workdir: Path | None = None
     seconds: float = 0.0
     probes: dict = field(default_factory=dict)  # node voltages asked for with probe=
@@ -182,6 +185,15 @@ class ShifterResult:
         return max(self.settle_rise_s, self.settle_fall_s)
 
     @property
+    def converts_held(self) -> bool | None:
+        """X on its correct rail (within RAIL_FRAC of VDDH) at the end of both
+        held states (50 us high, 50 us low): the shifter converts at all,
+        however slowly.  None without the hold."""
+        if self.x_end_high is None:
+            return None
+        return self.x_end_high >= (1 - RAIL_FRAC) * VDDH and self.x_end_low <= RAIL_FRAC * VDDH
+
+    @property
     def settles(self) -> bool:
         return self.settle_s is not None and self.settle_s < SETTLE_MAX_S
 
@@ -196,7 +208,7 @@ class ShifterResult:
                  energy_vddh_fj=self.energy_vddh_fj, energy_vddl_fj=self.energy_vddl_fj,
                  standby_high_w=self.standby_high_w, standby_low_w=self.standby_low_w,
                  standby_nw=self.standby_nw, settle_s=self.settle_s, settles=self.settles,
-                 ok=self.ok)
+                 ok=self.ok, converts_held=self.converts_held)
         return d
 
 
@@ -212,7 +224,7 @@ def _cached_run(wd: Path, deck: list[str], must: Sequence[str], what: str, inclu
                 outputs: Sequence[str]) -> dict:
     """udvolt's ngspice run, skipped when ``wd`` holds a finished run of the
     very same deck on a netlist of the same content (sha1 in netlist.sha1):
-    make sweep and make shifter re-use what they measured before."""
+    make sweep, make sizing and make shifter re-use what they measured before."""
     text = "\n".join(deck) + "\n"
     sha = _sha(include)
     d, log, tag = wd / "deck.cir", wd / "run.log", wd / "netlist.sha1"
@@ -332,13 +344,44 @@ def shifter_bench(
     sky130_fd_sc_hd.spice is read in place); LOWLVPWR -> VDDL, VPB/VPWR -> VDDH,
     VGND -> 0.  Our cells: ports ``A X VDDL VDDH VSS`` by name.
     """
+    return _bench(netlist, subckt, corner, vddl, load_f, workdir, hold=hold, ports=ports,
+                  port_map=port_map, kit=kit, input=input, output=output, fine_ps=fine_ps,
+                  coarse_ns=coarse_ns, tag=tag, probe=probe)[0]
+
+
+def shifter_bench_mc(netlist: Path | None, subckt: str, corner: str, vddl: float, load_f: float,
+                     workdir: Path, *, seeds: Sequence[int], **kw) -> list[ShifterResult]:
+    """Mismatch Monte Carlo with the same bench (same deck builder, stimulus,
+    load and measurements) on the kit's mismatch models (``<section>_mm``,
+    MC_MM_SWITCH=1): one ngspice run loops in ``.control`` over ``seeds``;
+    for each it calls ``setseed`` and ``mc_source`` (ngspice re-expands the
+    stored netlist, so every device instance draws new AGAUSS offsets) and
+    runs the transient.  One sample per seed, the same figures for the same
+    seed.  Without the held step (``hold=False``): the 100 kHz part only
+    (delay, energy, conversion at the end of every half period)."""
+    if not seeds:
+        raise ValueError("no seeds")
+    return _bench(netlist, subckt, corner, vddl, load_f, workdir, hold=False, seeds=list(seeds), **kw)
+
+
+def _bench(netlist, subckt, corner, vddl, load_f, workdir, *, hold=True, ports=None, port_map=None,
+           kit=False, input="A", output="X", fine_ps=20.0, coarse_ns=25.0, tag="", probe=(),
+           seeds: Sequence[int] | None = None) -> list[ShifterResult]:
+    """The one deck builder and reader behind shifter_bench and shifter_bench_mc.
+    ``seeds`` None: the plain bench, one run.  A list: the mismatch models, and
+    the analysis and measurements repeated in a ``.control`` loop, once per
+    seed, each result named with the suffix ``_<seed>``."""
     c = get_corner(corner)
     netlist, subckt, ports, pm = _resolve(netlist, subckt, ports, port_map, kit)
+    mc = seeds is not None
+    if mc and hold:
+        raise ValueError("the Monte Carlo loop runs the 100 kHz part only (hold=False)")
+    mc_tag = f"-mm{seeds[0]}+{len(seeds)}" if mc else ""
     wd = Path(workdir) / (f"{subckt}-{c.name.replace('@', '_')}-{vddl * 1000:.0f}mV-"
-                          f"{load_f * 1e15:.2f}fF{'' if hold else '-nohold'}{tag}")
+                          f"{load_f * 1e15:.2f}fF{'' if hold else '-nohold'}{mc_tag}{tag}")
     wd.mkdir(parents=True, exist_ok=True)
     include = _prepare_netlist(netlist, wd)
-    deck = spice_header(c, include, f"shifter bench {subckt} VDDL={vddl}")
+    deck = spice_header(c, include, f"shifter bench {subckt} VDDL={vddl}", mismatch=mc)
     deck.append(".options method=gear")
     e0, e1, e2 = T_WARM, T_WARM + HALF_S, T_WARM + 2 * HALF_S
     e3 = e2 + HOLD_S
@@ -373,48 +416,62 @@ def shifter_bench(
         meas[f"p_{nd}_hi"] = f"FIND v(xdut.{nd}) AT={e2 + HALF_S - 1e-9:.9g}"
         if hold:
             meas[f"p_{nd}_lo"] = f"FIND v(xdut.{nd}) AT={e3 + HALF_S - 1e-9:.9g}"
+    if hold:  # X at the end of each held state
+        meas["xeh"] = f"FIND v({x}) AT={e3 - 1e-9:.9g}"
+        meas["xel"] = f"FIND v({x}) AT={tstop - 1e-9:.9g}"
     for tag_, (t0, t1) in {"f": (e1 - PRE_S, e2 - PRE_S), "r": (e2 - PRE_S, e2 + HALF_S - PRE_S)}.items():
         meas[f"qh{tag_}"] = f"INTEG i(vvddh) FROM={t0:.9g} TO={t1:.9g}"
         meas[f"ql{tag_}"] = f"INTEG i(vvddl) FROM={t0:.9g} TO={t1:.9g}"
         meas[f"ein{tag_}"] = f"INTEG pin FROM={t0:.9g} TO={t1:.9g}"
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran {fine_ps:g}p {tstop:.9g} 0 {coarse_ns:g}n",
-            f"let pin = -v({a})*i(vin)"]
+    body = [f"tran {fine_ps:g}p {tstop:.9g} 0 {coarse_ns:g}n", f"let pin = -v({a})*i(vin)"]
     for k, v in meas.items():
-        ctrl.append(f"meas tran {k} {v}")
+        body.append(f"meas tran {k} {v}")
+    sfx = "_$seed" if mc else ""
     for k in meas:
-        ctrl.append(f'echo "@@ {k} $&{k}"')
+        body.append(f'echo "@@ {k}{sfx} $&{k}"')
     if hold:
-        ctrl.append(f"wrdata hold.txt v({x}) i(vvddh) i(vvddl)")
+        body.append(f"wrdata hold.txt v({x}) i(vvddh) i(vvddl)")
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
+    if mc:  # each sample: new seed, netlist re-expanded (new mismatch), analysis; plots dropped
+        ctrl += ["foreach seed " + " ".join(str(int(sd)) for sd in seeds), "setseed $seed", "mc_source"]
+        ctrl += ["  " + ln for ln in body] + ["  destroy all", "end"]
+    else:
+        ctrl += body
     deck += ctrl + [".endc", ".end"]
-    must = [k for k in meas if k not in ("tpf", "tpr")]
-    res = _cached_run(wd, deck, must, f"{subckt} {c.name} VDDL={vddl:g} shifter bench", include,
+    names = [""] if not mc else [f"_{int(sd)}" for sd in seeds]
+    must = [k + s for s in names for k in meas if k not in ("tpf", "tpr")]
+    res = _cached_run(wd, deck, must, f"{subckt} {c.name} VDDL={vddl:g} shifter bench"
+                      + (f" {len(seeds)} mismatch samples" if mc else ""), include,
                       ["hold.txt"] if hold else [])
 
-    tpr, tpf = res.get("tpr"), res.get("tpf")
-    # a delay above half a period cannot be (the TARG would be a later edge)
-    tpr = tpr * 1e12 if tpr is not None and 0 < tpr < HALF_S else None
-    tpf = tpf * 1e12 if tpf is not None and 0 < tpf < HALF_S else None
-    highs = [res[f"v{k}"] for k, (_, hi) in enumerate(checks) if hi]
-    lows = [res[f"v{k}"] for k, (_, hi) in enumerate(checks) if not hi]
-    conv = (min(highs) >= (1 - RAIL_FRAC) * VDDH and max(lows) <= RAIL_FRAC * VDDH
-            and tpr is not None and tpf is not None)
-    r = ShifterResult(
-        cell=subckt, corner=c.name, vddl=vddl, load_f=load_f,
-        rise_ps=tpr, fall_ps=tpf, v_high=min(highs), v_low=max(lows), converts=conv,
-        e_rise_raw=(-res["qhr"] * VDDH, -res["qlr"] * vddl),
-        e_fall_raw=(-res["qhf"] * VDDH, -res["qlf"] * vddl),
-        e_rise_in=res["einr"], e_fall_in=res["einf"], hold=hold,
-        workdir=wd, seconds=res["_seconds"],
-    )
-    r.probes = {k[2:]: v for k, v in res.items() if k.startswith("p_")}
-    if hold:
-        data = wd / "hold.txt"
-        r.settle_rise_s, ihh, ilh, r.settle_x_rise_s = _settling(data, e2, e3, VDDH)
-        r.settle_fall_s, ihl, ill, r.settle_x_fall_s = _settling(data, e3, tstop, 0.0)
-        r.standby_high_vddh_w, r.standby_high_vddl_w = ihh * VDDH, ilh * vddl
-        r.standby_low_vddh_w, r.standby_low_vddl_w = ihl * VDDH, ill * vddl
-    return r
+    out = []
+    for s in names:
+        tpr, tpf = res.get(f"tpr{s}"), res.get(f"tpf{s}")
+        # a delay above half a period cannot be (the TARG would be a later edge)
+        tpr = tpr * 1e12 if tpr is not None and 0 < tpr < HALF_S else None
+        tpf = tpf * 1e12 if tpf is not None and 0 < tpf < HALF_S else None
+        highs = [res[f"v{k}{s}"] for k, (_, hi) in enumerate(checks) if hi]
+        lows = [res[f"v{k}{s}"] for k, (_, hi) in enumerate(checks) if not hi]
+        conv = (min(highs) >= (1 - RAIL_FRAC) * VDDH and max(lows) <= RAIL_FRAC * VDDH
+                and tpr is not None and tpf is not None)
+        r = ShifterResult(
+            cell=subckt, corner=c.name, vddl=vddl, load_f=load_f,
+            rise_ps=tpr, fall_ps=tpf, v_high=min(highs), v_low=max(lows), converts=conv,
+            e_rise_raw=(-res[f"qhr{s}"] * VDDH, -res[f"qlr{s}"] * vddl),
+            e_fall_raw=(-res[f"qhf{s}"] * VDDH, -res[f"qlf{s}"] * vddl),
+            e_rise_in=res[f"einr{s}"], e_fall_in=res[f"einf{s}"], hold=hold,
+            workdir=wd, seconds=res["_seconds"],
+        )
+        r.probes = {k[2:]: v for k, v in res.items() if k.startswith("p_")}
+        if hold:
+            data = wd / "hold.txt"
+            r.x_end_high, r.x_end_low = res["xeh"], res["xel"]
+            r.settle_rise_s, ihh, ilh, r.settle_x_rise_s = _settling(data, e2, e3, VDDH)
+            r.settle_fall_s, ihl, ill, r.settle_x_fall_s = _settling(data, e3, tstop, 0.0)
+            r.standby_high_vddh_w, r.standby_high_vddl_w = ihh * VDDH, ilh * vddl
+            r.standby_low_vddh_w, r.standby_low_vddl_w = ihl * VDDH, ill * vddl
+        out.append(r)
+    return out
 
 
 # --------------------------------------------------------------------------
@@ -516,7 +573,7 @@ def min_vddl(
 
 
 # --------------------------------------------------------------------------
-# corner-aware sizing and topology search (make sweep)
+# corner-aware sizing and topology search (make sizing)
 
 LVT_MIN_L = 0.35  # pfet_01v8_lvt minimum L in this kit
 NFIN_W = 0.85  # finger width of the input pair: the n row's diffusion height (layout helper)
@@ -583,7 +640,7 @@ class Sizing:
             raise ValueError(f"{self.mni_model} is not an allowed nfet")
 
 
-# The choice of ``make sweep`` (reports/level_shifter_sizing.md);
+# The choice of ``make sizing`` (reports/level_shifter_sizing.md);
 # cells/udvolt_lsdcvs_*.cdl carry these sizes (tests/test_shifter_bench.py).
 CHOSEN_SIZING: dict[int, Sizing] = {
     n: Sizing(mn_w=5.1, mni_model="nfet_01v8_lvt", mni_w=1.7, mpi_w=3.4, diode_model=SVT, sw_model=SVT,
@@ -680,7 +737,7 @@ def _point(args) -> dict:
     row["seconds"] = time.monotonic() - t0
     msg = " ".join(f"{c}:{'ok' if r['ok'] else 'NO'} {_us(r['settle_s'])}us {r['energy_fj']:.0f}fJ"
                    for c, r in row["results"].items())
-    print(f"[sweep {idx + 1}/{n}] {s.label()} {msg} ({row['seconds']:.0f} s)"
+    print(f"[sizing {idx + 1}/{n}] {s.label()} {msg} ({row['seconds']:.0f} s)"
           + (" ERROR" if "error" in row else ""), file=sys.stderr, flush=True)
     return row
 
@@ -752,13 +809,13 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
     workdir = Path(workdir)
     t0 = time.monotonic()
     core = list(space or search_space())
-    print(f"[sweep] stage 1: {len(core)} candidates x {len(SHIFTER_REQUIRED)} corners, "
+    print(f"[sizing] stage 1: {len(core)} candidates x {len(SHIFTER_REQUIRED)} corners, "
           f"load {load_f * 1e15:.1f} fF", file=sys.stderr, flush=True)
     table = run_points(core, workdir / "core", load_f=load_f, vddl=vddl, jobs=jobs)
     table.sort(key=lambda r: r["key"])
     best = table[0]
     var = [v for r in table[:n_variants] for v in variants(Sizing(**r["sizing"]))]
-    print(f"[sweep] variants: {len(var)}", file=sys.stderr, flush=True)
+    print(f"[sizing] variants: {len(var)}", file=sys.stderr, flush=True)
     vtable = run_points(var, workdir / "variants", load_f=load_f, vddl=vddl, jobs=jobs)
     base = Sizing(**best["sizing"])
     bufs: list[tuple[int, Sizing]] = []
@@ -766,7 +823,7 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
                     (4, ((2.52, 1.3), (3.36, 1.68)))):
         for pw, nw in opts:
             bufs.append((n, Sizing(**{**asdict(base), "mp9_w": pw, "mn3_w": nw})))
-    print(f"[sweep] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)
+    print(f"[sizing] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)
     rows: list[dict] = []
     with ThreadPoolExecutor(jobs) as ex:
         futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl, jobs=1)
@@ -784,7 +841,7 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
               if nok == 0 else
               f"lowest tt settling time, then tt energy, of the {nok} of {len(table)} candidates "
               f"that converted and settled at every required corner: {best['label']}")
-    print(f"[sweep] done in {time.monotonic() - t0:.0f} s: {reason}", file=sys.stderr, flush=True)
+    print(f"[sizing] done in {time.monotonic() - t0:.0f} s: {reason}", file=sys.stderr, flush=True)
     return {"table": table, "variant_table": vtable, "buffer_table": rows, "chosen": chosen,
             "best": best, "reason": reason, "load_f": load_f}
 
