@@ -155,7 +155,7 @@ def test_folded_as_drawn_converts(tmp_path):
 
 @pytest.mark.parametrize("d", [1, 2, 4])
 def test_cells_carry_the_sweeps_choice(tmp_path, d):
-    """cells/udvolt_lsdcvs_<d>.cdl holds the sizes make sweep chose."""
+    """cells/udvolt_lsdcvs_<d>.cdl holds the sizes make sizing chose."""
     from udvolt.netlist import read_cdl
     src = ROOT / "cells" / f"udvolt_lsdcvs_{d}.cdl"
     want = tmp_path / "want.cdl"
