@@ -16,6 +16,8 @@
 * sf/125 11.4 uW), nor on the schematic at tt (tests/test_rivals.py); it converts 0.8 V at
 * all four (tt 0.7/3.3 ns, 139 fJ). So the acceptance reports it at 0.4 V and gates it at
 * flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
+* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.60 V tt/27, 0.56 V
+* sf/-25, 0.73 V fs/-25, 0.43 V sf/125.
 .subckt udvolt_lscc_2 A X VDDL VDDH VSS
 * "An inverted output of MN1 is provided to MN2": AN = !A in the VDDL domain (lsdcvs_2's inverter)
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL

@@ -16,6 +16,8 @@
 * sf/-25 10.8 uW, fs/-25 110 nW, sf/125 5.59 uW drawn in the contention); 0.8 V converts at all four
 * (tt rise 0.6 ns, fall 1531 ns, 10.3 pJ). The acceptance reports it at 0.4 V and gates it at
 * flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
+* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.55 V tt/27, 0.46 V
+* sf/-25, 0.67 V fs/-25, 0.44 V sf/125.
 .subckt udvolt_lsdiode_2 A X VDDL VDDH VSS
 * "an input inverter to provide differential low-voltage signals": AN = !A in VDDL
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL
