@@ -263,3 +263,35 @@ def test_shifter_sites(name):
     lay = synthesise_file(spec(name).cdl, name)
     assert lay.sites <= (32 if "_en_" in name else 30), lay.sites
     assert lay.placement.widened == 0
+
+
+def test_no_literal_dimensions_in_placement_and_routing():
+    """place.py, route.py and maze.py take every dimension from rules.py and
+    template.py: the only float literals left are zero, halves and unit factors,
+    the router's step costs and the float tolerances."""
+    import ast
+    from pathlib import Path
+    import udvolt
+    allowed = {0.0, 0.5, 1.0, 1.5, 2.0, 4.0}
+    for name in ("place.py", "route.py", "maze.py"):
+        tree = ast.parse((Path(udvolt.__file__).parent / name).read_text())
+        found = [(n.lineno, n.value) for n in ast.walk(tree) if isinstance(n, ast.Constant)
+                 and isinstance(n.value, float) and n.value not in allowed and abs(n.value) > 1e-3]
+        assert not found, (name, found)
+
+
+@pytest.mark.parametrize("name", [c.name for c in CELLS if "VDDL" in c.name or c.shifter
+                                  or "enabled_shifter" in c.tags])
+def test_vddl_cell_pins_reachable_past_the_bar(name):
+    """A block router lands on a VDDL cell's pin from met2 with a via1: its
+    met2 pad must clear the cell's VDDL met2 bar, so every signal pin offers two
+    access points outside that band (the two-domain block's detailed router
+    shorted pins boxed in under the bar)."""
+    from udvolt.route import access_points, vddl_bar_band
+    lay = synthesise_file(spec(name).cdl, name)
+    lo, hi = vddl_bar_band()
+    for p in lay.pins.values():
+        if p.use != "SIGNAL":
+            continue
+        pts = [(x, y) for x, y in access_points(p.rects, lay.width) if not lo < y < hi]
+        assert len(pts) >= 2, (p.name, p.rects)

@@ -268,7 +268,7 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
                     raise
             for p in pins:
                 try:
-                    _route_pin(grid, p, routed, maze)
+                    _route_pin(grid, p, routed, maze, vddl_bar_band() if "VDDL" in cell.pins else None)
                 except maze.RouteError:
                     # the pin's net goes first next time, while the cell is still open
                     if p in order:
@@ -355,8 +355,21 @@ def _net_rects(grid, net, layer):
     return [r for r, n in grid.shapes.layers[layer] if n == net]
 
 
-def _route_pin(grid, net, routed, maze):
-    """A vertical li1 piece on a met1 track, two tracks long: two access points."""
+def vddl_bar_band() -> tuple[float, float]:
+    """The heights where a block router's via1 cannot land on a pin of a VDDL
+    cell: its met2 pad (via.1a, m2.4/met2.5 enclosure, either way round) would
+    come closer than met2.2 to the cell's VDDL met2 bar."""
+    from .rules import rule_table
+    from .template import VDDL_BAR_W, VDDL_TRACK, track_y
+    t = template()
+    reach = rule_table().value("met2.2") + t.via / 2 + max(t.m2_via, t.m2_via_end)
+    y = track_y(VDDL_TRACK)
+    return round(y - VDDL_BAR_W / 2 - reach, 4), round(y + VDDL_BAR_W / 2 + reach, 4)
+
+
+def _route_pin(grid, net, routed, maze, keep_out=None):
+    """A vertical li1 piece on a met1 track, two tracks long: two access points,
+    each outside ``keep_out`` (a y band where the block cannot drop a via onto it)."""
 
     px, py = grid.pad   # met1 over an mcon, either way round
 
@@ -373,6 +386,8 @@ def _route_pin(grid, net, routed, maze):
     def pin_at(node):
         layer, i, j = node
         if layer != maze.LI or not grid.on_track(i) or j + 1 > grid.jmax:
+            return False
+        if keep_out and any(keep_out[0] < grid.xy(i, k)[1] < keep_out[1] for k in (j, j + 1)):
             return False
         return (grid.legal(maze.LI, grid.seg_rect(maze.LI, (i, j), (i, j + 1)), net)
                 and landing(i, j) is not None and landing(i, j + 1) is not None)
