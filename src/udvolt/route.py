@@ -214,41 +214,21 @@ def _reach_track(lo, hi, hw):
     return round(min(lo, y - hw), 4), round(max(hi, y + hw), 4)
 
 
-def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
+def route_chains(canvas, pl, seed_orders: int = 60, state: dict | None = None) -> dict[str, PinShape]:
+    """Route a placement, trying up to ``seed_orders`` net orders. ``state``
+    (a dict kept by the caller) lets a later call go on from the order where
+    an earlier one for the same placement stopped."""
     from . import maze
-    from .template import VDDL_BAR_W, VDDL_TRACK
-    t = template()
+    from .template import VDDL_TRACK
     cell = pl.cell
-    fixed = chain_fixed_shapes(pl)
-    rails = []
-    for y, net in ((0.0, "VSS"), (ROW_H, "VDDH")):
-        rails.append(("li1", (0, y - t.li_w / 2, pl.width, y + t.li_w / 2), net))
-        rails.append(("met1", (0, y - RAIL_W / 2, pl.width, y + RAIL_W / 2), net))
-        k = 0
-        while canvas.track_x(k) + t.mcon / 2 <= pl.width - mcon_edge():
-            x = canvas.track_x(k)
-            rails.append(("mcon", (x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2), net))
-            k += 1
-    by_net: dict[str, list] = {}
-    for layer, r, net in fixed:
-        if layer == "li1":
-            by_net.setdefault(net, []).append(r)
-    nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
-    pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
-    errors = []
-    # the first order: the shortest nets first in a compact cell; the nets with
-    # the most pieces first in a chain-placed one (they need the most room)
-    compact = all(g.region == "c" for g in pl.gates)
-    shortest = sorted(nets, key=lambda n: _span_of(by_net[n]))
-    # a chain-placed cell alternates between two orders, each learning from
-    # its own failures: the most pieces first, and the shortest nets first
-    families = [shortest] if compact else [sorted(nets, key=lambda n: -len(by_net[n])), shortest]
-    rngs = [random.Random(1 + k) for k in range(len(families))]
-    base = maze.Shapes()
-    for layer, r, net in fixed + rails:
-        base.add(layer, r, net)
-    columns = node_columns(pl)
-    for attempt in range(seed_orders):
+    st = state if state is not None else {}
+    if "base" not in st:
+        st.update(_route_setup(canvas, pl))
+    fixed, by_net, pins, families, rngs, base, columns, errors = (
+        st[k] for k in ("fixed", "by_net", "pins", "families", "rngs", "base", "columns", "errors"))
+    while st["attempt"] < seed_orders:
+        attempt = st["attempt"]
+        st["attempt"] += 1
         order, rng = families[attempt % len(families)], rngs[attempt % len(families)]
         tries = attempt // len(families)
         grid = maze.Grid(pl.width, maze.Overlay(base), columns)
@@ -285,7 +265,53 @@ def route_chains(canvas, pl, seed_orders: int = 60) -> dict[str, PinShape]:
             if os.environ.get("UDVOLT_ROUTE_DEBUG"):
                 print(attempt, exc, flush=True)
     else:
-        raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: {errors[-1]}")
+        raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: "
+                              f"{errors[-1] if errors else 'no order tried'}")
+    return _draw_routed(canvas, pl, fixed, routed, grid)
+
+
+def _route_setup(canvas, pl) -> dict:
+    """What every net order of one placement shares: the fixed shapes (and
+    their spatial index), the nets, the order families."""
+    from . import maze
+    t = template()
+    cell = pl.cell
+    fixed = chain_fixed_shapes(pl)
+    rails = []
+    for y, net in ((0.0, "VSS"), (ROW_H, "VDDH")):
+        rails.append(("li1", (0, y - t.li_w / 2, pl.width, y + t.li_w / 2), net))
+        rails.append(("met1", (0, y - RAIL_W / 2, pl.width, y + RAIL_W / 2), net))
+        k = 0
+        while canvas.track_x(k) + t.mcon / 2 <= pl.width - mcon_edge():
+            x = canvas.track_x(k)
+            rails.append(("mcon", (x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2), net))
+            k += 1
+    by_net: dict[str, list] = {}
+    for layer, r, net in fixed:
+        if layer == "li1":
+            by_net.setdefault(net, []).append(r)
+    nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
+    pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
+    errors = []
+    # the first order: the shortest nets first in a compact cell; the nets with
+    # the most pieces first in a chain-placed one (they need the most room)
+    compact = all(g.region == "c" for g in pl.gates)
+    shortest = sorted(nets, key=lambda n: _span_of(by_net[n]))
+    # a chain-placed cell alternates between two orders, each learning from
+    # its own failures: the most pieces first, and the shortest nets first
+    families = [shortest] if compact else [sorted(nets, key=lambda n: -len(by_net[n])), shortest]
+    rngs = [random.Random(1 + k) for k in range(len(families))]
+    base = maze.Shapes()
+    for layer, r, net in fixed + rails:
+        base.add(layer, r, net)
+    columns = node_columns(pl)
+    return {"fixed": fixed, "by_net": by_net, "pins": pins, "families": families, "rngs": rngs, "base": base,
+            "columns": columns, "errors": errors, "attempt": 0}
+
+
+def _draw_routed(canvas, pl, fixed, routed, grid) -> dict[str, PinShape]:
+    from .template import VDDL_BAR_W, VDDL_TRACK
+    cell = pl.cell
     for layer, r, net in fixed + routed + _notch_fill(fixed + routed):  # rails: draw_rails
         if layer != "pinmark":
             canvas.rect(layer, "drawing", *r, net)
@@ -495,8 +521,8 @@ def _jog_fill(a, b, w):
 MAX_WIDEN = 3     # sites the router may add before it gives up
 PIN_SEARCH = 5000  # nodes a pin's search may visit: a pin is near its net or nowhere
 PLAN_ORDERS = 1    # net orders per compact plan before the next plan
-VARIANT_ORDERS = 16  # net orders per chain placement variant in the first round
-CHAIN_ORDERS = 60    # net orders per chain placement in the last round
+VARIANT_ORDERS = 2   # net orders a chain placement variant tries before the next takes its turn
+CHAIN_ORDERS = 60    # net orders per chain placement in all
 
 
 def place_and_route(cell, new_canvas):
@@ -528,18 +554,22 @@ def place_and_route(cell, new_canvas):
     # with a few net orders), widened the same way
     variants = chain_variants(cell)
     for spread in range(MAX_WIDEN + 1):
-        # the variants of one width together: a few net orders on each, then
-        # the full count, before a wider variant (or a wider cell) is tried
+        # the variants of one width together, taking turns a few net orders at
+        # a time (each goes on where it stopped), before a wider variant or a
+        # wider cell is tried
         groups: dict[float, list] = {}
         for after, w in (variants if spread == 0 else variants[:1]):
             groups.setdefault(w, []).append(after)
         for tried in groups.values():
-            for orders in ((VARIANT_ORDERS, CHAIN_ORDERS) if len(tried) > 1 else (CHAIN_ORDERS,)):
+            placed = {after: place_chains(cell, spread, after) for after in tried}
+            states: dict = {after: {} for after in tried}
+            for budget in range(VARIANT_ORDERS, CHAIN_ORDERS + VARIANT_ORDERS, VARIANT_ORDERS):
                 for after in tried:
+                    pl = placed[after]
                     canvas = new_canvas()
-                    pl = place_chains(cell, spread, after)
                     try:
-                        pins = route_chains(canvas, pl, seed_orders=orders)
+                        pins = route_chains(canvas, pl, seed_orders=min(budget, CHAIN_ORDERS),
+                                            state=states[after])
                         pl.widened = spread
                         return pl, canvas, pins
                     except maze.RouteError as exc:
