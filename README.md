@@ -47,6 +47,11 @@ Bad input (CDL, a cell the placer or router cannot build, an OUTDIR that cannot 
 naming the file and line (or the path) and the limit; the views are written to a temporary directory beside
 their destination and renamed in only when every view is written, in `synth` and in `make cells` alike
 (tests/test_badinput.py). Every .subckt pin must reach a device terminal, except in device-less cells (tap, fill).
+Any W folds: equal on-grid fingers no taller than the row allows where such a count exists (W = 50 um: 80 x 0.625),
+otherwise the fewest fingers one grid step apart (3.335 um: 3 x 0.835 + 0.83; LVS adds parallel widths); only a
+W between one finger's height and two minimum-width fingers fails, naming the nearest widths that fold. Supply names
+are supplies: VDDL must feed a VDDL-domain pfet, VDDH/VDDL/VSS must be pins, and a signal named like another
+library's supply (VPWR, VGND, VDD, GND, ...) is refused.
 `UDVOLT_BACKEND=gdstk` forces the plain gdstk placer path; `UDVOLT_JOBS=N` sets parallelism.
 
 ## make test and CI
@@ -128,12 +133,43 @@ The X2 rivals (udvolt_lscc_2, udvolt_lsdiode_2: the X1 core, lsdcvs_2's output s
   pfet taller than the usual island finger (0.58 um) and too narrow to fold (the common 0.64 um inverter
   pfet) grows the island: the cell's VDDH well rises (`place.island_lift`, up to a 0.735 um island
   finger); a VDDL pfet that no island height can fold fails with one line naming the widths that fit.
+- Chain placer (level shifters): every nfet shares the substrate chains whatever its domain (the VDDL
+  inverter's nfet sits in the input pair's lvt chain); a run of same-net gates carries its poly contact
+  mid-run, so a gate-net change between runs of three or more needs no second contact column (poly straps
+  end at the gate edge); where two finger widths meet at a shared contact the narrower gate moves 15 nm
+  (poly.4) instead. The VDDL island may sit between n chains (`place.chain_variants`: every subset of n
+  chains right of the island, narrowest first, then the shortest wiring), its n+ tap off the site grid,
+  and the VDDH pfets slide over the n devices they wire to. Each variant gets a few net orders before any
+  gets the full count; the router alternates two net-order families (most pieces first, shortest first).
 - `place.py` holds positions only; `draw.py` turns them into shapes.
-- Synthesis time: every library cell in under 1 s after imports on one core (the slowest, udvolt_mux2_2,
-  0.97 s in `make cells`, `synth_s` in build/results/cells.json; `UDVOLT_BACKEND=gdstk`: 1.4 s for the
-  slowest); a cold `python -m udvolt synth` of the slowest cells took 1.2 s (gdstk) and 3.1 s (laygo2, of
-  which about 1.7 s is importing laygo2) pinned to one core of this 8-core machine under a load
-  average of 13.
+- Synthesis time, one core (`taskset -c 7`, load average 8.5, best of three, CPU s after imports): all 31
+  library cells in 7.1 s (laygo2) / 6.1 s (`UDVOLT_BACKEND=gdstk`); the slowest, udvolt_lsdcvs_en_1, 1.8 / 1.7 s
+  (the chain router tries up to 18 net orders there), every other cell under 1.6 s; a cold `python -m udvolt
+  synth` of udvolt_lsdcvs_en_1 took 2.8 s wall (laygo2, about 1.7 s of it importing laygo2) and 2.6 s (gdstk).
+
+## Level shifter layout
+
+udvolt_lsdcvs_1/2/4: 29/29/30 sites (54.4/54.4/56.3 um2; they were 36/36/37), udvolt_lsdcvs_en_1/2: 32/32 (were 41),
+DRC/LVS clean, acceptance passes; reports/cells.md sets them beside the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4
+(14/14/16 sites of the double-height hd row, 35.0/35.0/40.0 um2, read from the kit LEF): 1.55/1.55/1.41 x their
+area. Issue 7's 20 sites are not reached. What sets the width (X1, one 4.08 um row): the lower half holds
+12.3 um of nfet W at 0.875 um per finger (15 fingers, 14 of them in one lvt chain, 6.4 um) and the VDDL island
+(MPI 3.4 um in 5 fingers of 0.68 um, 3.5 um of well, kept 1.27 um (nwell.2a) from the VDDH well legs at the
+cell ends): 13.3 um. The VDDH pfets above (10 devices, 4 diode ties, two L = 1 um hvt gates) take 10.6 um
+(23 sites) on their own. Tried and not kept: n fingers grown up to the island's poly-contact track (1.215 um,
+MN1/MN2 5 x 1.02 instead of the sized 6 x 0.85) gave 27 sites, but the binned finger width is not the one the
+sizing search chose and the extracted X1 got worse (tt settling 10.07 -> 11.72 us, 441 -> 517 fJ, sf/-25
+settling 30.8 -> 36.8 us); contacts at the rules' gate pitch (0.43 um) in the chain placer gave 28 but left
+lsdcvs_en_1 unroutable. Cost of the denser placement, on the extracted netlists (`python -m udvolt
+shifter-accept udvolt_lsdcvs_1 udvolt_lsdcvs_2 udvolt_lsdcvs_4`, the cells of 1ff5071 against these), settling
+us / energy fJ, before -> now: X1 tt 10.07/441 -> 10.31/460, sf/-25 30.8/250 -> 29.6/251, fs/-25 48.4/80 ->
+48.4/80; X2 tt 10.74/648 -> 9.99/672, sf/-25 29.8/291 -> 31.3/292, fs/-25 45.8/165 -> 48.6/176; X4 tt 11.14/938
+-> 10.62/946, sf/-25 32.6/355 -> 30.4/351, fs/-25 48.4/240 -> 48.4/240; tt and sf/125 convert at every drive,
+fs/-25 and sf/-25 at none, before and after. NH and NL now run from the n chain right of the island up to the
+pfets; another routing of the same placement gave X1 tt 11.17/477 (the slow nodes move ~10 % with their wiring). The
+placement with the island at the cell's right end (32/32/33 sites, `chain_variants` entry `()`) measured X1 tt
+10.07/450, sf/-25 31.1/250; X2 tt 10.09/663, sf/-25 30.8/294; X4 tt 11.22/917, sf/-25 31.8/354: the placer
+takes the narrower one.
 
 ## Taps
 
