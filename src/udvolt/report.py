@@ -76,6 +76,7 @@ def cells_report(cells, drc, lvs, sim) -> str:
         s = sim["cells"][c.name]
         out.append(f"| {c.name} | {cells[c.name]['area']:.2f} | {c.kit_peer} ({kitlef.output_pin(c.kit_peer)}) | {kit['area']:.2f} | "
                    f"{_d(s, TT)} | {_d(kit, TT)} | {_d(s, SS)} | {_d(kit, SS)} |")
+    out += [""] + shifter_area_table(cells, drc, lvs)
     out += ["", "Pin access: every signal pin is li1 centred on met1 tracks; access points "
             "(track crossings where an mcon fits inside the pin) per pin: " +
             ", ".join(f"{c.name} {cells[c.name]['access_points']}" for c in CELLS if cells[c.name]['access_points']),
@@ -90,6 +91,36 @@ def _f(v, fmt="{:.3g}", none="-"):
 SHIFTER_COLS = ["cell", "corner", "required", "area_um2", "vddl", "load_f", "converts", "settle_rise_s",
                 "settle_fall_s", "ok", "rise_ps", "fall_ps", "delay_ps", "v_high", "v_low", "energy_fj",
                 "energy_vddh_fj", "energy_vddl_fj", "standby_high_w", "standby_low_w", "min_vddl"]
+
+
+SHIFTER_SITES_ASKED = 20    # issue 7: each udvolt_lsdcvs drive at most this many sites wide
+
+
+def shifter_area_table(cells, drc, lvs) -> list[str]:
+    """The level shifters' size beside the kit's lpflow_lsbuf cells, the kit's
+    width, height and site read from its LEF and tech LEF (src/udvolt/kit.py)."""
+    rows = [c for c in CELLS if c.shifter or "enabled_shifter" in c.tags]
+    out = ["## Level shifters beside the kit's lpflow_lsbuf cells", "",
+           f"Issue 7 asks for at most {SHIFTER_SITES_ASKED} sites per udvolt_lsdcvs drive. Ours are one "
+           f"{ROW_H:g} um row high; the kit's lpflow_lsbuf_lh_isowell_tap cells are double-height sky130_fd_sc_hd "
+           "cells (their SIZE and SITE from the kit's LEF). 'ratio': our area over the kit's.", "",
+           "| cell | sites | widened | synth s | area um2 | Magic DRC | KLayout DRC | LVS | kit cell | kit sites x height um "
+           "| kit area um2 | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in rows:
+        k = cells[c.name]
+        d = drc.get(f"{c.name}_tapped", {})
+        lv = lvs.get(c.name, {})
+        kit = kitlef.macro(c.kit_peer) if c.kit_peer else None
+        kcols = (f"{kit.name} | {kit.sites} x {kit.height:g} | {kit.area:.2f} | {k['area'] / kit.area:.2f}"
+                 if kit else "- | - | - | -")
+        out.append(f"| {c.name} | {k['sites']} | {k.get('widened', '-')} | {k.get('synth_s', '-')} | {k['area']:.2f} | "
+                   f"{d.get('magic', '-')} | {d.get('klayout', '-')} | {'match' if lv.get('match') else 'MISMATCH'} | "
+                   f"{kcols} |")
+    over = [c.name for c in rows if c.name.startswith("udvolt_lsdcvs_") and "_en_" not in c.name
+            and cells[c.name]["sites"] > SHIFTER_SITES_ASKED]
+    if over:
+        out += ["", f"Not met: {', '.join(over)} wider than {SHIFTER_SITES_ASKED} sites (README 'Level shifter layout')."]
+    return out
 
 
 def shifter_csv(shifter) -> str:

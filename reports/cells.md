@@ -6,30 +6,30 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 
 | cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 3 | 3 | 0 | 0.909 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
-| udvolt_inv_2 | 3 | 3 | 0 | 0.014 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
-| udvolt_inv_4 | 5 | 5 | 0 | 0.028 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
-| udvolt_buf_1 | 3 | 3 | 0 | 0.032 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
-| udvolt_buf_2 | 4 | 4 | 0 | 0.032 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
-| udvolt_buf_4 | 6 | 6 | 0 | 0.048 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
-| udvolt_nand2_1 | 3 | 3 | 0 | 0.02 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
-| udvolt_nand2_2 | 5 | 5 | 0 | 0.032 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
-| udvolt_nor2_1 | 3 | 3 | 0 | 0.035 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
-| udvolt_nor2_2 | 5 | 5 | 0 | 0.067 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
-| udvolt_mux2_1 | 9 | 9 | 0 | 0.221 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
-| udvolt_mux2_2 | 9 | 9 | 0 | 0.248 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
-| udvolt_isolo_1 | 5 | 6 | 0 | 0.043 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
-| udvolt_isolo_2 | 6 | - | 0 | 0.083 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
-| udvolt_isohi_1 | 5 | 5 | 0 | 0.033 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
-| udvolt_isohi_2 | 5 | - | 0 | 0.036 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
-| udvolt_lsdcvs_en_1 | 41 | - | 0 | 3.203 | 76.95 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_lsdcvs_en_2 | 41 | - | 0 | 1.335 | 76.95 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_tiehi | 3 | - | 0 | 0.011 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
-| udvolt_tielo | 3 | - | 0 | 0.011 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
-| udvolt_tap | 1 | - | 0 | 0.007 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_1 | 1 | - | 0 | 0.005 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_2 | 2 | - | 0 | 0.005 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_4 | 4 | - | 0 | 0.006 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_inv_1 | 3 | 3 | 0 | 0.595 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | 3 | 3 | 0 | 0.013 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | 5 | 5 | 0 | 0.025 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | 3 | 3 | 0 | 0.028 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | 4 | 4 | 0 | 0.027 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | 6 | 6 | 0 | 0.042 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | 3 | 3 | 0 | 0.017 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
+| udvolt_nand2_2 | 5 | 5 | 0 | 0.029 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
+| udvolt_nor2_1 | 3 | 3 | 0 | 0.016 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
+| udvolt_nor2_2 | 5 | 5 | 0 | 0.029 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
+| udvolt_mux2_1 | 9 | 9 | 0 | 0.094 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
+| udvolt_mux2_2 | 9 | 9 | 0 | 0.172 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
+| udvolt_isolo_1 | 5 | 6 | 0 | 0.04 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
+| udvolt_isolo_2 | 6 | - | 0 | 0.075 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
+| udvolt_isohi_1 | 5 | 5 | 0 | 0.027 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
+| udvolt_isohi_2 | 5 | - | 0 | 0.032 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
+| udvolt_lsdcvs_en_1 | 32 | - | 0 | 2.282 | 60.06 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_lsdcvs_en_2 | 32 | - | 0 | 2.26 | 60.06 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_tiehi | 3 | - | 0 | 0.005 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
+| udvolt_tielo | 3 | - | 0 | 0.005 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
+| udvolt_tap | 1 | - | 0 | 0.003 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_1 | 1 | - | 0 | 0.002 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_2 | 2 | - | 0 | 0.002 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_4 | 4 | - | 0 | 0.004 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
 Abutment array (31 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
 
@@ -55,5 +55,23 @@ The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, our
 | udvolt_mux2_2 | 16.89 | sky130_fd_sc_hd__mux2_2 (X) | 11.26 | 159 / 164 | 152 / 217 | 236 / 235 | 243 / 328 |
 | udvolt_isolo_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso0p_1 (X) | 7.51 | 203 / 157 | 150 / 155 | 278 / 225 | 229 / 234 |
 | udvolt_isohi_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso1p_1 (X) | 6.26 | 128 / 236 | 131 / 212 | 177 / 352 | 186 / 343 |
+
+## Level shifters beside the kit's lpflow_lsbuf cells
+
+Issue 7 asks for at most 20 sites per udvolt_lsdcvs drive. Ours are one 4.08 um row high; the kit's lpflow_lsbuf_lh_isowell_tap cells are double-height sky130_fd_sc_hd cells (their SIZE and SITE from the kit's LEF). 'ratio': our area over the kit's.
+
+| cell | sites | widened | synth s | area um2 | Magic DRC | KLayout DRC | LVS | kit cell | kit sites x height um | kit area um2 | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| udvolt_lsdcvs_en_1 | 32 | 0 | 2.282 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_en_2 | 32 | 0 | 2.26 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_1 | 29 | 0 | 0.938 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_2 | 29 | 0 | 0.42 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_4 | 30 | 0 | 0.739 | 56.30 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.41 |
+| udvolt_lscc_1 | 29 | 0 | 0.232 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_1 | 29 | 0 | 0.857 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lscc_2 | 29 | 0 | 0.228 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_2 | 29 | 0 | 0.805 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+
+Not met: udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 wider than 20 sites (README 'Level shifter layout').
 
 Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 2, 'Y': 2}, udvolt_inv_2 {'A': 2, 'Y': 2}, udvolt_inv_4 {'A': 2, 'Y': 2}, udvolt_buf_1 {'A': 2, 'X': 2}, udvolt_buf_2 {'A': 2, 'X': 2}, udvolt_buf_4 {'A': 2, 'X': 2}, udvolt_nand2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nand2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_mux2_1 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_mux2_2 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_isolo_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isolo_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_lsdcvs_en_1 {'A': 2, 'EN': 2, 'X': 2}, udvolt_lsdcvs_en_2 {'A': 2, 'EN': 2, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}, udvolt_lscc_1 {'A': 2, 'X': 2}, udvolt_lsdiode_1 {'A': 2, 'X': 2}, udvolt_lscc_2 {'A': 2, 'X': 2}, udvolt_lsdiode_2 {'A': 2, 'X': 2}
