@@ -521,6 +521,9 @@ def _slide_upper(pl: ChainPlacement):
         pl.diffs[:] = ds
 
 
+MAX_SUBSET_CHAINS = 4   # n chains up to which every subset is a placement variant
+
+
 def chain_variants(cell: Subckt) -> list[tuple]:
     """(after, width): the n chains a VDDL-island cell may lay right of its
     island (any subset of them), narrowest placement first, then the shortest
@@ -529,7 +532,10 @@ def chain_variants(cell: Subckt) -> list[tuple]:
     if pl.island is None:
         return [((), pl.width)]
     from itertools import combinations
-    options = [a for r in range(pl.n_chains + 1) for a in combinations(range(pl.n_chains), r)]
+    k = pl.n_chains
+    # every subset while there are few chains, else none or one of them
+    options = ([a for r in range(k + 1) for a in combinations(range(k), r)] if k <= MAX_SUBSET_CHAINS
+               else [()] + [(j,) for j in range(k)])
     placed = {a: place_chains(cell, 0, a) for a in options}
     # equally narrow ones: the shortest wiring first (half-perimeter per net)
     return [(a, placed[a].width)
