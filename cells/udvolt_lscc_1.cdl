@@ -11,10 +11,10 @@
 *  - the output inverter has lsdcvs_1's output devices (p 0.84, n 0.42), so the same load sees
 *    the same drive.
 * What it lacks against lsdcvs_1 is the diode current limiters: the nfet at Vgs = VDDL fights the
-* full-|Vgs| pfet latch. Measured (make shifter-accept, extracted, 51.84 fF): it converts 0.4 V at
-* NO required corner (tt: NH stays high, 579 nW of contention; sf/-25 982 nW; fs/-25 9.6 nW;
-* sf/125 10.7 uW), nor on the schematic at tt (tests/test_rivals.py); it converts 0.8 V at
-* all four (tt 0.81/3.3 ns, 140 fJ). So the acceptance reports it at 0.4 V and gates it at
+* full-|Vgs| pfet latch. Measured at 4ec9e93 (make shifter-accept, extracted, 51.84 fF): 0.4 V
+* converts at NO required corner (NH stays high: tt 579 nW of contention, sf/-25 982 nW, fs/-25
+* 9.6 nW, sf/125 10.7 uW), nor on the schematic at tt (tests/test_rivals.py); 0.8 V converts at
+* all four (tt 0.8/3.5 ns, 145 fJ). So the acceptance reports it at 0.4 V and gates it at
 * flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
 * Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.60 V tt/27, 0.57 V
 * sf/-25, 0.73 V fs/-25, 0.43 V sf/125.

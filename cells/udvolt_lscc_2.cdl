@@ -11,12 +11,12 @@
 *  - the output inverter has lsdcvs_2's output devices (p 1.68, n 0.84), so the same load sees
 *    the same drive.
 * What it lacks against lsdcvs_2 is the diode current limiters: the nfet at Vgs = VDDL fights the
-* full-|Vgs| pfet latch. Measured (make shifter-accept, extracted, 51.84 fF): it converts 0.4 V at
-* NO required corner (tt: NH stays high, 579 nW of contention; sf/-25 982 nW; fs/-25 9.75 nW;
-* sf/125 11.4 uW), nor on the schematic at tt (tests/test_rivals.py); it converts 0.8 V at
-* all four (tt 0.7/3.3 ns, 139 fJ). So the acceptance reports it at 0.4 V and gates it at
-* flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
-* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.60 V tt/27, 0.56 V
+* full-|Vgs| pfet latch. Measured at 4ec9e93 (make shifter-accept, extracted, 51.84 fF): 0.4 V
+* converts at NO required corner (NH stays high: tt 579 nW of contention, sf/-25 982 nW, fs/-25
+* 9.75 nW, sf/125 11.4 uW); 0.8 V converts at all four (tt 0.7/3.4 ns, 151 fJ). So the
+* acceptance reports it at 0.4 V and gates it at flow.RIVAL_VDDL = 0.8 V (README, Level shifter
+* status).
+* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.60 V tt/27, 0.57 V
 * sf/-25, 0.73 V fs/-25, 0.43 V sf/125.
 .subckt udvolt_lscc_2 A X VDDL VDDH VSS
 * "An inverted output of MN1 is provided to MN2": AN = !A in the VDDL domain (lsdcvs_2's inverter)

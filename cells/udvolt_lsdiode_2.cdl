@@ -11,13 +11,13 @@
 * inverter sees nearly full swing; NHH only falls to NH + |Vt,MP1| and would leave the
 * output pfet partly on (static current) while X is high. NH high is still about |Vtp| below
 * VDDH, so the inverter draws static current while X is low.
-* Measured (make shifter-accept, extracted, 51.84 fF): without the boost nothing raises NLL as NH
-* falls, MN1 at Vgs = 0.4 V cannot beat MP3, and 0.4 V converts at NO required corner (tt 5.96 uW,
-* sf/-25 10.8 uW, fs/-25 110 nW, sf/125 5.59 uW drawn in the contention); 0.8 V converts at all four
-* (tt rise 0.6 ns, fall 1531 ns, 10.3 pJ). The acceptance reports it at 0.4 V and gates it at
-* flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
-* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.55 V tt/27, 0.46 V
-* sf/-25, 0.67 V fs/-25, 0.44 V sf/125.
+* Measured at 4ec9e93 (make shifter-accept, extracted, 51.84 fF): without the boost nothing
+* raises NLL as NH falls, and 0.4 V converts only at sf/125 (fast nfet, hot: 3.7/1.9 ns, but
+* 24.8 uW standby), at no other required corner (tt 280 nW, sf/-25 10.6 uW, fs/-25 5.6 nW drawn);
+* 0.8 V converts at all four (tt rise 0.6 ns, fall 1015 ns, 6.0 pJ). The acceptance reports it at
+* 0.4 V and gates it at flow.RIVAL_VDDL = 0.8 V (README, Level shifter status).
+* Lowest VDDL that converts (python -m udvolt shifter, extracted, 10 mV): 0.54 V tt/27, 0.46 V
+* sf/-25, 0.67 V fs/-25, 0.40 V sf/125.
 .subckt udvolt_lsdiode_2 A X VDDL VDDH VSS
 * "an input inverter to provide differential low-voltage signals": AN = !A in VDDL
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL

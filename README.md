@@ -71,26 +71,25 @@ sf/-25 and fs/-25 with the allowed devices: the search of `make sizing` (78 cand
 corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
 the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
 
-The rivals (issue 9) cannot convert 0.4 V at any required corner, on the extracted netlist into
-51.84 fF (`python -m udvolt shifter-accept`): with the input pair at Vgs = 0.4 V the nfet
-cannot overcome a fully-on latch pfet. udvolt_lscc_1 holds NH high while
-A is high and burns 579 nW (tt), 982 nW (sf/-25), 10.7 uW (sf/125), 9.6 nW (fs/-25) in
-the contention; udvolt_lsdiode_1 (no boost to raise NLL) likewise: X stays at one level
-(high at sf/125, low elsewhere), 1.66 uW (tt), 2.0 uW (sf/-25), 42.5 nW (fs/-25), 5.6 uW (sf/125);
+The rivals (issue 9), on the extracted netlist into 51.84 fF (`python -m udvolt shifter-accept` and, for
+the lowest VDDL, `python -m udvolt shifter udvolt_lscc_1 udvolt_lsdiode_1 udvolt_lscc_2 udvolt_lsdiode_2`,
+both at 4ec9e93): with the input pair at Vgs = 0.4 V the nfet cannot overcome a fully-on latch pfet,
+so 0.4 V converts at no required corner except udvolt_lsdiode_2 at sf/125 (fast nfet, hot; 24.8 uW
+standby), with udvolt_lsdiode_1 just short there (lowest VDDL 0.41 V). udvolt_lscc_1 holds NH high
+while A is high and burns 579 nW (tt), 982 nW (sf/-25), 9.6 nW (fs/-25), 10.7 uW (sf/125) in the
+contention; udvolt_lsdiode_1 (no boost to raise NLL) 280 nW, 1.99 uW, 5.6 nW, 21.3 uW.
 tests/test_rivals.py shows the same on the schematic at tt. So `make shifter-accept` measures and
-prints them at 0.4 V but gates them at `flow.RIVAL_VDDL` = 0.8 V, where both convert
-at all four required corners (extracted, rise/fall 50 %-50 %): lscc_1 0.81/3.3 ns, 140 fJ (tt);
-0.91/34.2 ns, 272 fJ (sf/-25); 1.01/3.8 ns, 151 fJ (fs/-25); 0.71/2.7 ns, 208 fJ (sf/125);
-lsdiode_1 0.79/1129 ns, 8.5 pJ (tt); 0.88/9.4 ns, 7.9 pJ (sf/-25); 0.93/843 ns, 9.5 pJ (fs/-25);
-0.68/295 ns, 2.8 pJ (sf/125): its plain inverter on NH, which the diode leaves about |Vtp| below
+prints them at 0.4 V but gates them at `flow.RIVAL_VDDL` = 0.8 V, where all four convert at all
+four required corners (X1, rise/fall 50 %-50 %, energy per transition): lscc_1 0.8/3.5 ns, 145 fJ
+(tt); 0.9/35.5 ns, 286 fJ (sf/-25); 1.0/4.0 ns, 158 fJ (fs/-25); 0.7/2.8 ns, 212 fJ (sf/125);
+lsdiode_1 0.8/851 ns, 4.7 pJ (tt); 0.9/13.9 ns, 5.3 pJ (sf/-25); 1.0/686 ns, 5.1 pJ (fs/-25);
+0.7/225 ns, 1.8 pJ (sf/125): its plain inverter on NH, which the diode leaves about |Vtp| below
 VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is what avoids it).
+Lowest VDDL that converts (100 kHz part, 10 mV bisection): lscc_1 0.60 V (tt), 0.57 V (sf/-25),
+0.73 V (fs/-25), 0.43 V (sf/125); lsdiode_1 0.54, 0.47, 0.66, 0.41 V; the X2 rivals (the X1 core,
+lsdcvs_2's output stage) within 10 mV of X1 (lsdiode_2 0.40 V at sf/125); figures in the CDL comments.
 The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as before
 (conversion at `corners.SHIFTER_GATED`, settling within the held step) and the rivals at 0.8 V only.
-Lowest VDDL that converts (100 kHz part, 10 mV bisection, extracted; `python -m udvolt shifter
-udvolt_lscc_1 udvolt_lsdiode_1`): lscc_1 0.60 V (tt), 0.57 V (sf/-25), 0.73 V (fs/-25), 0.43 V (sf/125);
-lsdiode_1 0.54 V (tt), 0.47 V (sf/-25), 0.66 V (fs/-25), 0.44 V (sf/125).
-The X2 rivals (udvolt_lscc_2, udvolt_lsdiode_2: the X1 core, lsdcvs_2's output stage) behave alike
-(figures in their CDL comments and the acceptance's output).
 `make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
 
 ## Layout
