@@ -8,27 +8,55 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 
 | cell | corner | ok | converts | settle rise / fall us | delay ns (rise/fall) | energy fJ | standby nW (A high / low) | V(X) high / low | min VDDL V | 16 fF: delay ns, energy fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 10.02 / 8.61 | 295.4 (324.4/266.5) | 442 | 0.209 / 0.253 | 1.800 / 0.000 | 0.33 | 217.4, 394 |
-| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 30.19 / 31.67 | 1084.1 (533.2/1635.0) | 249 | 0.0877 / 5.26 | 1.800 / 1.800 | 0.35 | no |
-| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.52 / 38.85 | - (-/-) | 81 | 2.53 / 0.543 | 0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.16 / 0.20 | 29.2 (14.4/44.1) | 461 | 24.1 / 24.7 | 1.800 / 0.000 | 0.23 | 23.9, 402 |
-| udvolt_lsdcvs_1 | ss/100C | yes | yes | 2.42 / 1.89 | 150.6 (200.1/101.0) | 327 | 1.07 / 1.37 | 1.800 / 0.000 | 0.26 | 106.0, 281 |
-| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 25.14 / 26.25 | 320.8 (472.3/169.2) | 400 | 0.122 / 0.131 | 1.796 / 0.000 | 0.39 | 183.7, 346 |
-| udvolt_lsdcvs_1 | fs/125C | NO | no | never / 0.14 | - (-/-) | 9852 | 3.84e+03 / 99.5 | 0.016 / 0.000 | 0.42 | no |
-| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 10.82 / 6.18 | 227.2 (192.8/261.7) | 664 | 0.21 / 0.605 | 1.800 / 0.000 | 0.33 | 200.2, 629 |
-| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 30.59 / 34.50 | 1029.7 (182.8/1876.7) | 292 | 0.0926 / 12 | 1.800 / 1.800 | 0.31 | no |
-| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 47.64 / 43.33 | - (-/-) | 166 | 1.04 / 0.921 | 0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.18 / 0.21 | 27.5 (8.5/46.5) | 560 | 24.2 / 31.3 | 1.800 / 0.000 | 0.23 | 24.5, 508 |
-| udvolt_lsdcvs_2 | ss/100C | yes | yes | 2.59 / 1.22 | 113.8 (131.0/96.7) | 578 | 1.08 / 4.99 | 1.800 / 0.000 | 0.26 | 98.0, 553 |
-| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 26.84 / 27.42 | 197.9 (237.4/158.5) | 590 | 0.129 / 0.174 | 1.794 / 0.000 | 0.39 | 146.3, 542 |
-| udvolt_lsdcvs_2 | fs/125C | NO | no | never / 0.11 | - (-/-) | 23946 | 9.37e+03 / 234 | 0.019 / 0.000 | 0.42 | no |
-| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 11.09 / 5.42 | 222.6 (178.2/267.0) | 926 | 0.214 / 1.05 | 1.800 / 0.000 | 0.34 | 205.5, 889 |
-| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 32.14 / 37.25 | 1051.7 (149.0/1954.4) | 356 | 0.102 / 19.1 | 1.800 / 1.800 | 0.30 | no |
-| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.29 / 44.62 | - (-/-) | 247 | 359 / 1.2 | 0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.18 / 0.22 | 27.0 (7.6/46.3) | 702 | 24.4 / 40.8 | 1.800 / 0.000 | 0.23 | 24.8, 652 |
-| udvolt_lsdcvs_4 | ss/100C | yes | yes | 2.70 / 1.15 | 109.8 (120.5/99.2) | 881 | 1.09 / 8.58 | 1.800 / 0.000 | 0.27 | 100.4, 852 |
-| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 26.67 / 28.32 | 189.8 (212.7/166.8) | 869 | 0.134 / 0.235 | 1.792 / 0.000 | 0.39 | 153.3, 826 |
-| udvolt_lsdcvs_4 | fs/125C | NO | no | never / 0.11 | - (-/-) | 38389 | 1.5e+04 / 377 | 0.022 / 0.000 | 0.42 | no |
+| udvolt_lscc_1 | tt/27C (req.) | NO | no | never / 0.20 | - (-/-) | 1449 | 579 / 0.112 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 2456 | 982 / 0.0413 | 0.000 / 0.000 | 0.57 | no |
+| udvolt_lscc_1 | fs/-25C (req.) | NO | no | never / 1.01 | - (-/-) | 24 | 9.63 / 0.073 | 0.000 / 0.000 | 0.73 | no |
+| udvolt_lscc_1 | sf/125C (req.) | NO | no | never / 0.02 | - (-/-) | 26845 | 1.07e+04 / 13.1 | 0.000 / 0.000 | 0.43 | no |
+| udvolt_lscc_1 | ss/100C | NO | no | never / 0.05 | - (-/-) | 1845 | 737 / 0.782 | 0.000 / 0.000 | 0.59 | no |
+| udvolt_lscc_1 | ff/-40C | NO | no | never / 1.82 | - (-/-) | 1270 | 508 / 0.037 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_1 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2760 | 60.2 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lscc_2 | tt/27C (req.) | NO | no | never / 0.18 | - (-/-) | 1451 | 579 / 0.462 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_2 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 2456 | 982 / 0.0471 | 0.000 / 0.000 | 0.57 | no |
+| udvolt_lscc_2 | fs/-25C (req.) | NO | no | never / 0.33 | - (-/-) | 25 | 9.75 / 0.196 | 0.000 / 0.000 | 0.73 | no |
+| udvolt_lscc_2 | sf/125C (req.) | NO | no | never / 0.02 | - (-/-) | 28513 | 1.14e+04 / 19.6 | 0.001 / 0.000 | 0.43 | no |
+| udvolt_lscc_2 | ss/100C | NO | no | never / 0.04 | - (-/-) | 1867 | 742 / 4.4 | 0.000 / 0.000 | 0.59 | no |
+| udvolt_lscc_2 | ff/-40C | NO | no | never / 1.76 | - (-/-) | 1271 | 508 / 0.0687 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_2 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2760 | 60.2 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 9.62 / 10.31 | 320.2 (333.1/307.3) | 460 | 0.212 / 0.257 | 1.800 / 0.000 | 0.34 | 242.9, 411 |
+| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 29.59 / 20.75 | 1297.3 (544.3/2050.3) | 251 | 0.0846 / 56.1 | 1.800 / 1.800 | 0.35 | no |
+| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.39 / 41.00 | - (-/-) | 80 | 9.38 / 0.659 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.16 / 0.22 | 26.8 (14.8/38.9) | 489 | 24.6 / 24.7 | 1.800 / 0.000 | 0.23 | 21.4, 429 |
+| udvolt_lsdcvs_1 | ss/100C | yes | yes | 2.31 / 2.25 | 153.3 (205.3/101.4) | 342 | 1.3 / 1.37 | 1.800 / 0.000 | 0.27 | 109.5, 296 |
+| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 24.19 / 29.65 | 347.0 (486.3/207.7) | 367 | 0.119 / 0.152 | 1.796 / 0.000 | 0.39 | 208.0, 313 |
+| udvolt_lsdcvs_1 | fs/125C | yes | yes | 0.42 / 0.18 | 165.4 (304.5/26.4) | 1632 | 135 / 99.5 | 1.800 / 0.000 | 0.40 | 162.6, 1607 |
+| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 9.99 / 6.91 | 241.0 (198.6/283.4) | 672 | 0.213 / 0.608 | 1.800 / 0.000 | 0.33 | 214.2, 631 |
+| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 31.32 / 19.87 | 1175.6 (189.6/2161.5) | 292 | 0.0901 / 57.8 | 1.800 / 1.800 | 0.31 | no |
+| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 48.64 / 44.00 | - (-/-) | 176 | 34.9 / 1.04 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.16 / 0.22 | 23.9 (8.7/39.0) | 579 | 24.7 / 31.3 | 1.800 / 0.000 | 0.23 | 20.8, 525 |
+| udvolt_lsdcvs_2 | ss/100C | yes | yes | 2.40 / 1.34 | 113.3 (134.3/92.2) | 599 | 1.3 / 4.99 | 1.800 / 0.000 | 0.27 | 97.9, 566 |
+| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 25.17 / 29.87 | 218.3 (249.0/187.7) | 571 | 0.121 / 0.19 | 1.794 / 0.000 | 0.39 | 165.3, 524 |
+| udvolt_lsdcvs_2 | fs/125C | yes | yes | 0.40 / 0.15 | 160.7 (294.5/26.8) | 3294 | 135 / 234 | 1.800 / 0.000 | 0.40 | 159.2, 3270 |
+| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 10.62 / 5.83 | 241.3 (192.4/290.1) | 946 | 0.217 / 1.06 | 1.800 / 0.000 | 0.34 | 224.5, 911 |
+| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 30.42 / 21.17 | 1220.1 (158.1/2282.0) | 351 | 0.0966 / 62 | 1.800 / 1.800 | 0.30 | no |
+| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.37 / 45.85 | - (-/-) | 240 | 247 / 1.37 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.17 / 0.24 | 23.6 (8.2/39.1) | 747 | 24.9 / 40.8 | 1.800 / 0.000 | 0.23 | 21.4, 696 |
+| udvolt_lsdcvs_4 | ss/100C | yes | yes | 2.58 / 1.22 | 112.2 (129.0/95.3) | 890 | 1.31 / 8.58 | 1.800 / 0.000 | 0.27 | 103.1, 859 |
+| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 25.17 / 30.60 | 210.8 (230.8/190.8) | 856 | 0.127 / 0.25 | 1.793 / 0.000 | 0.39 | 173.7, 813 |
+| udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.43 / 0.15 | 160.2 (292.5/27.9) | 5120 | 135 / 377 | 1.800 / 0.000 | 0.40 | 159.3, 5102 |
+| udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 4.99 / never | - (-/-) | 688 | 0.0737 / 280 | 1.800 / 1.800 | 0.54 | no |
+| udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | never / 12.92 | - (-/-) | 4994 | 1.99e+03 / 0.23 | 0.007 / 0.000 | 0.47 | no |
+| udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | 26.54 / never | - (-/-) | 28 | 0.0462 / 5.57 | 1.800 / 1.800 | 0.66 | no |
+| udvolt_lsdiode_1 | sf/125C (req.) | NO | no | never / 0.07 | 3.4 (5.0/1.7) | 59247 | 2.13e+04 / 63.2 | 1.673 / 0.000 | 0.41 | no |
+| udvolt_lsdiode_1 | ss/100C | NO | no | 1.12 / never | - (-/-) | 1134 | 0.689 / 451 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdiode_1 | ff/-40C | NO | no | never / 13.62 | - (-/-) | 3638 | 1.45e+03 / 0.448 | 0.002 / 0.000 | 0.54 | no |
+| udvolt_lsdiode_1 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2071 | 56.3 / 765 | 1.800 / 1.800 | 0.58 | no |
+| udvolt_lsdiode_2 | tt/27C (req.) | NO | no | never / 8.10 | - (-/-) | 14929 | 5.95e+03 / 2.99 | 0.006 / 0.000 | 0.54 | no |
+| udvolt_lsdiode_2 | sf/-25C (req.) | NO | no | never / 12.92 | - (-/-) | 26614 | 1.07e+04 / 1.81 | 0.026 / 0.000 | 0.45 | no |
+| udvolt_lsdiode_2 | fs/-25C (req.) | NO | no | never / 14.82 | - (-/-) | 289 | 110 / 0.997 | 0.000 / 0.000 | 0.67 | no |
+| udvolt_lsdiode_2 | sf/125C (req.) | NO | no | 0.04 / never | - (-/-) | 14159 | 10.4 / 5.58e+03 | 1.800 / 1.800 | 0.44 | no |
+| udvolt_lsdiode_2 | ss/100C | NO | no | never / 1.78 | - (-/-) | 18765 | 7.51e+03 / 12.2 | 0.010 / 0.000 | 0.62 | no |
+| udvolt_lsdiode_2 | ff/-40C | NO | no | never / 14.52 | - (-/-) | 16637 | 6.61e+03 / 2.03 | 0.005 / 0.000 | 0.54 | no |
+| udvolt_lsdiode_2 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2072 | 56.3 / 765 | 1.800 / 1.800 | 0.60 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | tt/27C (req.) | NO | no | never / 9.72 | - (-/-) | 70 | 27.8 / 0.0294 | 0.000 / 0.000 | 0.83 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0247 | 0.000 / 0.000 | 0.80 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.251 / 0.028 | 0.000 / 0.000 | 0.95 | no |
@@ -54,7 +82,8 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 ## Reading the table
 
 - Ours, extracted, required corners: 9 drive/corner points fail (do not convert or settle within the bound): udvolt_lsdcvs_1 tt/27C, udvolt_lsdcvs_1 sf/-25C, udvolt_lsdcvs_1 fs/-25C, udvolt_lsdcvs_2 tt/27C, udvolt_lsdcvs_2 sf/-25C, udvolt_lsdcvs_2 fs/-25C, udvolt_lsdcvs_4 tt/27C, udvolt_lsdcvs_4 sf/-25C, udvolt_lsdcvs_4 fs/-25C.
-- X1 at tt/27: standby 0.253 nW (bound 1 nW), energy 442 fJ (bound 400 fJ), delay 295.4 ns, min VDDL 0.33 V (bound 0.33 V).
+- X1 at tt/27: standby 0.257 nW (bound 1 nW), energy 460 fJ (bound 400 fJ), delay 320.2 ns, min VDDL 0.34 V (bound 0.33 V).
+- Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 0 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
 
 ## Sizing (make sweep, on the schematic)
