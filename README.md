@@ -74,8 +74,8 @@ the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level
 The rivals (issue 9), on the extracted netlist into 51.84 fF (`python -m udvolt shifter-accept` and, for
 the lowest VDDL, `python -m udvolt shifter udvolt_lscc_1 udvolt_lsdiode_1 udvolt_lscc_2 udvolt_lsdiode_2`,
 both at 4ec9e93): with the input pair at Vgs = 0.4 V the nfet cannot overcome a fully-on latch pfet,
-so 0.4 V converts at no required corner except udvolt_lsdiode_2 at sf/125 (fast nfet, hot; 24.8 uW
-standby), with udvolt_lsdiode_1 just short there (lowest VDDL 0.41 V). udvolt_lscc_1 holds NH high
+so 0.4 V converts at no required corner (at 4ec9e93 udvolt_lsdiode_2 just did at sf/125; re-routed at
+67cb1a3 it needs 0.44 V there, reports/level_shifter.md), udvolt_lsdiode_1 just short at sf/125 (0.41 V). udvolt_lscc_1 holds NH high
 while A is high and burns 579 nW (tt), 982 nW (sf/-25), 9.6 nW (fs/-25), 10.7 uW (sf/125) in the
 contention; udvolt_lsdiode_1 (no boost to raise NLL) 280 nW, 1.99 uW, 5.6 nW, 21.3 uW.
 tests/test_rivals.py shows the same on the schematic at tt. So `make shifter-accept` measures and
@@ -87,10 +87,49 @@ lsdiode_1 0.8/851 ns, 4.7 pJ (tt); 0.9/13.9 ns, 5.3 pJ (sf/-25); 1.0/686 ns, 5.1
 VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is what avoids it).
 Lowest VDDL that converts (100 kHz part, 10 mV bisection): lscc_1 0.60 V (tt), 0.57 V (sf/-25),
 0.73 V (fs/-25), 0.43 V (sf/125); lsdiode_1 0.54, 0.47, 0.66, 0.41 V; the X2 rivals (the X1 core,
-lsdcvs_2's output stage) within 10 mV of X1 (lsdiode_2 0.40 V at sf/125); figures in the CDL comments.
+lsdcvs_2's output stage) within 10 mV of X1 (lsdiode_2 0.44 V at sf/125 at 67cb1a3); figures in the CDL comments.
 The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as before
 (conversion at `corners.SHIFTER_GATED`, settling within the held step) and the rivals at 0.8 V only.
 `make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
+
+## Sweep and Monte Carlo (issue 9)
+
+`make sweep` (`python -m udvolt sweep`, src/udvolt/characterise/sweep.py) runs the acceptance bench
+(characterise/shifter.py `shifter_bench`: 100 kHz input, 50 us held step, 20 x C_in(udvolt_inv_1) =
+51.84 fF, 20 ps step at the edges) on the extracted netlist of every shifter topology (the X1 cell of each:
+udvolt_lsdcvs_1 and every cell tagged `rival`), VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP`
+(tt/27, fs/-25, sf/125, sf/-25): 108 points, one progress line each, in parallel over `UDVOLT_JOBS`;
+a point whose deck and netlist are unchanged comes from the bench's cache. It writes reports/sweep.csv,
+reports/sweep.md (per corner and VDDL: converts, delay at the 100 kHz edges, settling within the half
+period, energy per transition, leakage, and the winner) and reports/sweep_<corner>.png (delay-energy).
+"Converts" is physical: X ends each held state (50 us high, 50 us low) within 5 % of VDDH of its correct
+rail. The 100 kHz figures (delay 50 % VDDL to 50 % VDDH, X on its rail at the end of every 5 us half
+period) are reported apart. Winner: the lowest energy x delay among the topologies that convert at
+100 kHz, else the lowest energy among those that convert at all.
+Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built): 108 points in 162 s.
+Result: udvolt_lsdcvs_1 wins 21 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 4 (sf/-25 at
+0.45 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
+product shifter converts at all four corners (within the half period at tt and sf/125; at fs/-25 and
+sf/-25 only by the end of the hold), the rivals at none.
+
+`make mc` (`MC_N=1000 python -m udvolt mc`, src/udvolt/characterise/mc.py) is the mismatch Monte Carlo
+at VDDL 0.4 V, tt/27 C, of every topology, on the kit's mismatch models: the bench header reads the
+`tt_mm` section of sky130.lib.spice (MC_MM_SWITCH=1: each device instance of the extracted netlist draws
+its own AGAUSS threshold offset, scaled by 1/sqrt(W L mult)). The same deck builder as the acceptance
+(`shifter_bench_mc`) runs the 100 kHz part (no held step) in a `.control` loop, one sample per seed:
+`setseed 20260916 + i` then `mc_source`, 50 samples per ngspice run, at a 100 ps step at the edges
+(the nominal sample moves by under 0.1 % in delay and about 1 % in energy against 20 ps). reports/mc.md
+gives mean, sigma and sigma/mu of delay (converting samples) and energy (every sample) and the fraction
+that fails to convert beside the paper's 0.21 and 0.26 (180 nm); reports/mc_hist.png the histograms.
+MC_FIGURES
+
+CI (tests/test_sweep_mc.py, 49 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
+sf/125: udvolt_lsdcvs_1 must convert, numbers in range) and one at 0.2 V that must not, and 24 Monte
+Carlo samples (spread and fail fraction in range, a sample depends on its seed alone).
+
+ngspice takes its OpenMP thread count from its own `num_threads`, not from OMP_NUM_THREADS; every
+bench's .spiceinit now sets it (characterise/spice.py). Before, a run allowed two or more cores spun
+two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 
 ## Layout
 
