@@ -153,7 +153,8 @@ def test_one_corner_table():
 def test_header_from_corners(tmp_path):
     from udvolt.characterise.spice import header
     lines, c = header("ss_100C_1v60", HW, "t")
-    assert ".temp 100" in lines and any(" ss" in ln and ".lib" in ln for ln in lines)
+    from udvolt.corners import model_section
+    assert ".temp 100" in lines and f'.include "{model_section("ss")}"' in lines
     assert c.vddh == 1.6
 
 

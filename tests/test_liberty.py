@@ -18,7 +18,7 @@ from udvolt.verify.liberty_lint import lint, parse
 from udvolt.verify.sta import check
 
 LIBS = {cn: LIB_DIR / f"{L.lib_name(corner(cn))}.lib" for cn in LIBERTY}
-CHARACTERISED = [c for c in CELLS if not c.shifter and c.vddl is None]
+CHARACTERISED = [c for c in CELLS if not c.rival]     # flow.lib_cells
 
 
 def _lib(cn):
@@ -50,13 +50,21 @@ def test_every_cell_and_attribute(cn):
     assert set(cells) == {s.name for s in CHARACTERISED}
     for s in CHARACTERISED:
         x = cells[s.name]
-        assert {p.args[0] for p in x.groups("pg_pin")} == {"VDDH", "VSS"}
+        shifter = L.kind_of(s) == "shifter"
+        low = L.low_inputs_of(s)
+        pg = {p.args[0]: p for p in x.groups("pg_pin")}
+        assert set(pg) == ({"VDDH", "VDDL", "VSS"} if shifter else {"VDDH", "VSS"})
         assert float(x.attr("area").value) > 0
         pins = {p.args[0]: p for p in x.groups("pin")}
         assert set(pins) == set(s.inputs) | set(s.outputs)
-        for p in pins.values():
-            assert p.attr("related_power_pin").value == "VDDH"
+        for n, p in pins.items():
+            assert p.attr("related_power_pin").value == ("VDDL" if n in low else "VDDH")
             assert p.attr("related_ground_pin").value == "VSS"
+        if shifter:
+            assert x.attr("is_level_shifter").value == "true" and x.attr("level_shifter_type").value == "LH"
+            assert [float(v) for v in x.attr("input_voltage_range").args] == [c.vddl, c.vddl]
+            assert pg["VDDH"].attr("std_cell_main_rail").value == "true"
+            assert all(pins[a].attr("level_shifter_data_pin").value == "true" for a in low)
         if s.role in ("tap", "fill"):
             assert x.attr("dont_touch").value == "true" and x.attr("is_physical_only").value == "true"
             continue
@@ -64,8 +72,18 @@ def test_every_cell_and_attribute(cn):
             assert x.attr("is_isolation_cell").value == "true"
             assert pins["SLEEP"].attr("isolation_cell_enable_pin").value == "true"
             assert pins["A"].attr("isolation_cell_data_pin").value == "true"
+        f = model_function(s.verilog, s.name, list(s.inputs), list(s.outputs))
         for i in s.inputs:
             assert 0.0005 < float(pins[i].attr("capacitance").value) < 0.02
+            # input-pin internal power where a state holds the outputs (kit convention)
+            held = L.blocking_side(f, list(s.inputs), list(s.outputs), i)
+            ip = pins[i].groups("internal_power")
+            assert len(ip) == (held is not None), (s.name, i)
+            for g in ip:
+                assert g.attr("when").value == L.when(held)
+                for t in ("rise_power", "fall_power"):
+                    vals = g.groups(t)[0].attr("values").args
+                    assert len(vals) == 1 and len(vals[0].split(",")) == 7
         leaks = x.groups("leakage_power")
         assert len(leaks) == (2 ** len(s.inputs) if s.inputs else 0)
         for o in s.outputs:
@@ -113,6 +131,25 @@ def test_libcheck_results():
         assert r["sta_ok"] and not r["lint"] and not r["sta_problems"], (cn, r)
         assert {x["cell"] for x in r["resim"]} == {c.name for c in CHARACTERISED if c.inputs}
         assert all(x["ok"] and x["error"] <= L.RESIM_TOL for x in r["resim"]), r["resim"]
+        # the level shifters are re-simulated too, at the library's VDDL
+        for x in r["resim"]:
+            if L.kind_of(spec(x["cell"])) == "shifter":
+                assert x["vddl"] == corner(cn).vddl and x["window_ns"] > 10, x
+
+
+def test_window_probe_refuses_a_shifter_that_does_not_convert():
+    """No table from a run whose output missed its rail: the probe's levels decide."""
+    cn = LIBERTY[0]
+    vdd = corner(cn).vddh
+    good = {"lh_a0_0_0": vdd, "ll_a0_0_0": 0.0, "cr_a0_0_0": 300e-9, "cf_a0_0_0": 100e-9,
+            "tr_a0_0_0": 60e-9, "tf_a0_0_0": 30e-9}
+    pr = L.probe_window("udvolt_lsdcvs_1", cn, 0.4, good)
+    assert pr.edge_ns == pytest.approx(400.0)
+    assert pr.window.window_ns == 800.0 and pr.window.tmax_ps == pytest.approx(800.0)
+    with pytest.raises(L.NotConverted, match="does not convert"):
+        L.probe_window("udvolt_lsdcvs_1", cn, 0.4, {**good, "lh_a0_0_0": 0.55 * vdd})
+    with pytest.raises(L.NotConverted, match="does not complete"):
+        L.probe_window("udvolt_lsdcvs_1", cn, 0.4, {k: v for k, v in good.items() if k != "tr_a0_0_0"})
 
 
 # ---- damage: each check catches what it is for ------------------------------
@@ -137,8 +174,9 @@ def _halve_first_cell_rise(text: str, cell: str, point=L.RESIM_POINT) -> str:
     return text[:v] + new + text[end:]
 
 
-def test_halved_delay_caught_by_resim(tmp_path):
-    cn, name = ROW_SIM[0], "udvolt_inv_1"
+@pytest.mark.parametrize("name", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
+def test_halved_delay_caught_by_resim(tmp_path, name):
+    cn = ROW_SIM[0]
     s = spec(name)
     net = L.lib_netlist(WORK / "lib", name)
     assert net.exists(), f"{net} missing: run make lib"
@@ -195,3 +233,24 @@ def test_cache_skips_unchanged(tmp_path):
     assert not a.cached and b.cached
     assert a.arcs[0].tables == b.arcs[0].tables
     assert not (tmp_path / "b" / ROW_SIM[0] / "run.log").exists()
+
+
+def test_blocking_state_for_input_power():
+    """Input-pin internal power is measured where a state of the other inputs holds the output."""
+    nand = lambda v: {"Y": 1 - (v["A"] & v["B"])}  # noqa: E731
+    assert L.blocking_side(nand, ["A", "B"], ["Y"], "A") == {"B": 0}
+    assert L.blocking_side(lambda v: {"Y": 1 - v["A"]}, ["A"], ["Y"], "A") is None
+    s = spec("udvolt_lsdcvs_en_1")
+    f = model_function(s.verilog, s.name, list(s.inputs), list(s.outputs))
+    assert L.blocking_side(f, list(s.inputs), list(s.outputs), "A") == {"EN": 0}
+    assert L.blocking_side(f, list(s.inputs), list(s.outputs), "EN") == {"A": 0}
+
+
+def test_input_power_when_naming_a_missing_pin_caught_by_lint(tmp_path):
+    text = _lib(ROW_SIM[0]).read_text()
+    start = text.index("cell (udvolt_nand2_1)")
+    k = text.index('when : "!B";', text.index("internal_power", start))
+    bad = tmp_path / "when.lib"
+    bad.write_text(text[:k] + 'when : "!C";' + text[k + len('when : "!B";'):])
+    errs = lint(bad)
+    assert len(errs) == 1 and "missing pin" in errs[0] and "'C'" in errs[0]

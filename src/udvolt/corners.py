@@ -51,10 +51,13 @@ CORNERS: dict[str, Corner] = {c.name: c for c in (
     _c("ss_100", "ss", 100, 1.8, 0.4, "slow, hot"),
     _c("ff_m40", "ff", -40, 1.8, 0.4, "fast, cold"),
     _c("fs_125", "fs", 125, 1.8, 0.4, "slow nfet, fast pfet, hot: the leakiest pull-ups"),
-    # row-cell logic, delay and Liberty corners
-    _c("tt_025C_1v80", "tt", 25, 1.8, 1.8, "row cells: typical"),
-    _c("ss_100C_1v60", "ss", 100, 1.6, 1.6, "row cells: slow"),
-    _c("ff_n40C_1v95", "ff", -40, 1.95, 1.95, "row cells: fast"),
+    # row-cell logic, delay and Liberty corners; VDDL: the level shifters' input
+    # swing in the Liberty (voltage_map VDDL): 0.4 V, except at ff/-40 with VDDH
+    # 1.95 V, where 0.4 V does not convert within 4 us at the largest table load
+    # (X reaches 0.98 V) and 0.45 V, the lowest 50 mV step that does, is stated
+    _c("tt_025C_1v80", "tt", 25, 1.8, 0.4, "row cells: typical"),
+    _c("ss_100C_1v60", "ss", 100, 1.6, 0.4, "row cells: slow"),
+    _c("ff_n40C_1v95", "ff", -40, 1.95, 0.45, "row cells: fast"),
 )}
 
 # Where each corner set is required (issue 6): the shifter must convert and

@@ -541,6 +541,13 @@ def write_report():
     (rep / "level_shifter.csv").write_text(shifter_csv(sh))
     shifter_plot(sh, rep / "level_shifter_vs_vddl.png")
     say("[report] reports/level_shifter.md, .csv, _vs_vddl.png")
+    if (RESULTS / "lib.json").exists():
+        from .characterise.liberty import RESIM_POINT, lib_name
+        from .corners import LIBERTY, corner
+        from .report import liberty_report
+        libs = {cn: LIB_DIR / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
+        (rep / "liberty.md").write_text(liberty_report(load("lib"), libs, RESIM_POINT))
+        say("[report] reports/liberty.md")
 
 
 # ---------------------------------------------------------------- lib
@@ -548,9 +555,10 @@ LIB_DIR = ROOT / "lib"
 
 
 def lib_cells(names=()) -> list[CellSpec]:
-    """The cells in the Liberty files: all but the level shifters, whose edges at
-    their low VDDL outlast the characteriser's timing window (README)."""
-    return [c for c in _select(names) if not c.shifter and c.vddl is None]
+    """The cells in the Liberty files: every cell, the level shifters at each
+    corner's VDDL with a window from their own edges, but not the rival shifter
+    topologies (issue 9), which do not convert at that VDDL (README)."""
+    return [c for c in _select(names) if not c.rival]
 
 
 def run_lib(names=()):

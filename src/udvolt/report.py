@@ -77,6 +77,13 @@ def cells_report(cells, drc, lvs, sim) -> str:
         out.append(f"| {c.name} | {cells[c.name]['area']:.2f} | {c.kit_peer} ({kitlef.output_pin(c.kit_peer)}) | {kit['area']:.2f} | "
                    f"{_d(s, TT)} | {_d(kit, TT)} | {_d(s, SS)} | {_d(kit, SS)} |")
     out += [""] + shifter_area_table(cells, drc, lvs)
+    out += ["", "## Every arc (delay bench)", "",
+            f"Each input to each output, the other inputs at the first values that let it through, "
+            f"{load:g} fF, rise / fall ps (the table above shows the first arc).", "",
+            f"| cell | arc | {_corner(TT).label} | {_corner(SS).label} |", "|---|---|---|---|"]
+    for c in CELLS:
+        for label, per in sim["cells"].get(c.name, {}).get("arcs", {}).items():
+            out.append(f"| {c.name} | {label} | {_d({'delay': per}, TT)} | {_d({'delay': per}, SS)} |")
     out += ["", "Pin access: every signal pin is li1 centred on met1 tracks; access points "
             "(track crossings where an mcon fits inside the pin) per pin: " +
             ", ".join(f"{c.name} {cells[c.name]['access_points']}" for c in CELLS if cells[c.name]['access_points']),
@@ -382,3 +389,44 @@ def _sweep_findings(sweep, required) -> list[str]:
                        f"VDDL/2 (the bound is {sweep.get('settle_max_s', 5e-6) * 1e6:g} us for the whole cell); "
                        f"MN1 sinks {v['i_mn1_a']:.3g} A.")
     return out
+
+def liberty_report(record, libs, point) -> str:
+    """reports/liberty.md: every arc of every cell in the Liberty files at one table
+    point per corner, and the libcheck results (lint, OpenSTA, re-simulation).
+    ``record``: build/results/lib.json; ``libs``: corner -> Liberty path;
+    ``point``: the (slew, load) indices shown (the re-simulated point)."""
+    from .characterise.liberty import liberty_delays
+    i, j = point
+    tables = {cn: liberty_delays(p) for cn, p in libs.items()}
+    cns = list(libs)
+    out = ["# Liberty (make lib)", "",
+           "Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: "
+           "src/udvolt/characterise/liberty.py, checked by `libcheck`). Every arc of every cell: "
+           f"cell_rise / cell_fall ns at input slew index {i} and load index {j} of each table (the "
+           "re-simulated point; the load scales with the drive). Level shifters: their data input swings "
+           "0..VDDL, the library's voltage_map VDDL at that corner.", "",
+           "| corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |", "|---|---|---|---|---|---|---|"]
+    for cn in cns:
+        r = record.get(cn, {})
+        c = _corner(cn)
+        out.append(f"| {c.liberty} | {c.vddh:g} | {c.vddl:g} | {'clean' if not r.get('lint') else len(r['lint'])} | "
+                   f"{'ok' if r.get('sta_ok') else 'FAIL'} | {r.get('cells', '-')} | {r.get('arrival_ns', '-')} |")
+    out += ["", "| cell | arc | slew ns | load pF | " + " | ".join(f"{_corner(cn).liberty} rise / fall ns" for cn in cns)
+            + " |", "|---|---|---|---|" + "---|" * len(cns)]
+    for (cell, pin, o), d in sorted(tables[cns[0]].items()):
+        vals = []
+        for cn in cns:
+            e = tables[cn].get((cell, pin, o))
+            vals.append(f"{e['cell_rise'][i][j]:.4g} / {e['cell_fall'][i][j]:.4g}" if e else "-")
+        out.append(f"| {cell} | {pin}->{o} | {d['slews'][i]:g} | {d['loads'][j]:g} | " + " | ".join(vals) + " |")
+    out += ["", "## Re-simulation (one arc per cell, within 10 %)", "",
+            "| corner | cell | arc | Liberty rise / fall ps | re-simulated rise / fall ps | error | ok |",
+            "|---|---|---|---|---|---|---|"]
+    for cn in cns:
+        for x in record.get(cn, {}).get("resim", []):
+            extra = f" (VDDL {x['vddl']:g} V, window {x['window_ns']:.0f} ns)" if "vddl" in x else ""
+            out.append(f"| {_corner(cn).liberty} | {x['cell']} | {x['arc']}{extra} | {x['lib_rise_ps']:.1f} / "
+                       f"{x['lib_fall_ps']:.1f} | {x['sim_rise_ps']:.1f} / {x['sim_fall_ps']:.1f} | "
+                       f"{x['error'] * 100:.1f} % | {'yes' if x['ok'] else 'NO'} |")
+    out.append("")
+    return "\n".join(out)

@@ -45,6 +45,64 @@ TMAX_PS = 25.0          # ngspice max step in the timing runs
 PIN_CAP_SLEW_NS = 0.1
 SUPPLIES = ("VDDH", "VDDL")
 GROUND = "VSS"
+LEVEL_TOL = 0.05        # an output must end each half within this fraction of its rail
+
+
+@dataclass(frozen=True)
+class Timing:
+    """How a cell's windows are chosen.  A probe (one instance per arc at the
+    slowest table point: largest input slew and load) runs ``probe_ns`` per edge
+    with max step ``probe_tmax_ps``; the tables then run ``factor`` x the slowest
+    edge (delay plus 0-100 % output transition) per half, rounded up to ``step_ns``
+    and kept within [``min_ns``, ``max_ns``], with max step ``tmax_ps`` or, when
+    that is None, ``tmax_fraction`` of the window."""
+    probe_ns: float
+    probe_tmax_ps: float
+    factor: float
+    step_ns: float
+    min_ns: float
+    max_ns: float
+    tmax_ps: float | None = None
+    tmax_fraction: float = 0.0
+    sweep: bool = False      # add_arc_swept: each edge from its DC state, loads stepped in one session
+
+
+# logic cells: windows of at most the 10 ns they had before the probe, 25 ps steps
+# (a 50 ps step moves the transition tables by over 10 %)
+LOGIC_TIMING = Timing(WINDOW_NS, TMAX_PS, 1.5, 0.5, 2.0, WINDOW_NS, tmax_ps=TMAX_PS)
+# level shifters at 0.4-0.45 V: edges of hundreds of ns to a few us; the loads are
+# stepped in one session (add_arc_swept) and the max step is 1/1000 of the window
+SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 1000, sweep=True)
+
+
+@dataclass(frozen=True)
+class Window:
+    """Times of a transient: the input rises at t0 and falls at t1, run to tend."""
+    window_ns: float = WINDOW_NS
+    tmax_ps: float = TMAX_PS
+    t0_ns: float = T0_NS
+
+    @property
+    def t0(self) -> float:
+        return self.t0_ns * 1e-9
+
+    @property
+    def t1(self) -> float:
+        return (self.t0_ns + self.window_ns) * 1e-9
+
+    @property
+    def tend(self) -> float:
+        return self.t1 + self.window_ns * 1e-9
+
+    def tran(self) -> str:
+        return f"tran 1p {self.tend:.6g} 0 {self.tmax_ps}p"
+
+
+LOGIC_WINDOW = Window()
+
+
+class NotConverted(RuntimeError):
+    """A shifter's output did not reach its rail within the window: no table from that run."""
 
 
 def drive(name: str) -> int:
@@ -80,6 +138,9 @@ class CellChar:
     loads: tuple = ()
     vddl: float | None = None
     cached: bool = False
+    input_power: dict = field(default_factory=dict)   # input -> (when, rise pJ, fall pJ) per slew
+    low_inputs: tuple = ()           # inputs that swing 0..VDDL
+    window_ns: float = WINDOW_NS     # each edge's half of the timing runs
 
 
 # --------------------------------------------------------------------------
@@ -205,58 +266,158 @@ def _ramp(t0: float, t1: float, full: float, hi: float) -> str:
     return spice.pwl([(0, 0), (t0, 0), (t0 + full, hi), (t1, hi), (t1 + full, 0)])
 
 
-T0 = T0_NS * 1e-9
-T1 = (T0_NS + WINDOW_NS) * 1e-9
-TEND = T1 + WINDOW_NS * 1e-9
-
-
-def add_arc(b: _Bench, k: int, arc: Arc, slews, loads, input_high: float) -> list[str]:
-    """7 x 7 instances for one arc; returns the measure lines (names ``<q>_a<k>_<i>_<j>``)."""
+def _arc_meas(b: _Bench, arc: Arc, inp: str, inst: str, name: str, input_high: float, w: Window,
+              levels: bool) -> list[str]:
+    """The measure lines of one table point: instance ``inst`` (input net ``inp``),
+    results named ``<q>_<name>``."""
     vdd = b.c.vddh
-    for name, v in arc.side.items():
-        b.deck.append(f"Vside_a{k}_{name} side_a{k}_{name.lower()} 0 {v * vdd}")
-    meas = []
     e_r, e_f = ("FALL", "RISE") if arc.inverting else ("RISE", "FALL")
-    (tr_from, tr_to), (tf_from, tf_to) = ((T1, TEND), (T0, T1)) if arc.inverting else ((T0, T1), (T1, TEND))
+    (tr_from, tr_to), (tf_from, tf_to) = ((w.t1, w.tend), (w.t0, w.t1)) if arc.inverting \
+        else ((w.t0, w.t1), (w.t1, w.tend))
+    out = f"v(out_{inst})"
+    m = {
+        "cr": f"TRIG v({inp}) VAL={input_high / 2} {e_r}=1 TARG {out} VAL={vdd / 2} RISE=1",
+        "cf": f"TRIG v({inp}) VAL={input_high / 2} {e_f}=1 TARG {out} VAL={vdd / 2} FALL=1",
+        "tr": f"TRIG {out} VAL={SLEW_LO * vdd} RISE=1 TARG {out} VAL={SLEW_HI * vdd} RISE=1",
+        "tf": f"TRIG {out} VAL={SLEW_HI * vdd} FALL=1 TARG {out} VAL={SLEW_LO * vdd} FALL=1",
+    }
+    meas = [f"meas tran {q}_{name} {spec}" for q, spec in m.items()]
+    if levels:
+        meas += [f"meas tran lh_{name} FIND {out} AT={tr_to * (1 - 1e-6):.9g}",
+                 f"meas tran ll_{name} FIND {out} AT={tf_to * (1 - 1e-6):.9g}"]
+    return meas + b.energy(inst, f"er_{name}", tr_from, tr_to) + b.energy(inst, f"ef_{name}", tf_from, tf_to)
+
+
+def _arc_inputs(b: _Bench, k: int, arc: Arc, highs: dict) -> None:
+    for name, v in arc.side.items():
+        b.deck.append(f"Vside_a{k}_{name} side_a{k}_{name.lower()} 0 {v * highs[name]}")
+
+
+def _arc_inst(b: _Bench, k: int, arc: Arc, i: int, inp: str, tag: str, cl: float) -> None:
+    nets = {arc.input: inp, arc.output: f"out_{tag}"}
+    nets.update({x: f"side_a{k}_{x.lower()}" for x in arc.side})
+    b.inst(tag, nets)
+    b.deck.append(f"Cl_{tag} out_{tag} 0 {cl}p")
+
+
+def add_arc(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Window = LOGIC_WINDOW,
+            levels: bool = False) -> list[str]:
+    """7 x 7 instances for one arc; returns the measure lines (names ``<q>_a<k>_<i>_<j>``).
+    ``highs``: each input's high level; ``levels``: also the output at the end of
+    each half (``lh_``/``ll_``: after the edge that drives it high / low)."""
+    _arc_inputs(b, k, arc, highs)
+    meas = []
     for i, s in enumerate(slews):
-        full = s * 1e-9 / (SLEW_HI - SLEW_LO)
         inp = f"in_a{k}_{i}"
-        b.deck.append(f"Vin_a{k}_{i} {inp} 0 {_ramp(T0, T1, full, input_high)}")
+        b.deck.append(f"Vin_a{k}_{i} {inp} 0 {_ramp(w.t0, w.t1, s * 1e-9 / (SLEW_HI - SLEW_LO), highs[arc.input])}")
         for j, cl in enumerate(loads):
             tag = f"a{k}_{i}_{j}"
-            nets = {arc.input: inp, arc.output: f"out_{tag}"}
-            nets.update({x: f"side_a{k}_{x.lower()}" for x in arc.side})
-            b.inst(tag, nets)
-            b.deck.append(f"Cl_{tag} out_{tag} 0 {cl}p")
-            out = f"v(out_{tag})"
-            m = {
-                "cr": f"TRIG v({inp}) VAL={input_high / 2} {e_r}=1 TARG {out} VAL={vdd / 2} RISE=1",
-                "cf": f"TRIG v({inp}) VAL={input_high / 2} {e_f}=1 TARG {out} VAL={vdd / 2} FALL=1",
-                "tr": f"TRIG {out} VAL={SLEW_LO * vdd} RISE=1 TARG {out} VAL={SLEW_HI * vdd} RISE=1",
-                "tf": f"TRIG {out} VAL={SLEW_HI * vdd} FALL=1 TARG {out} VAL={SLEW_LO * vdd} FALL=1",
-            }
-            meas += [f"meas tran {q}_{tag} {spec}" for q, spec in m.items()]
-            meas += b.energy(tag, f"er_{tag}", tr_from, tr_to)
-            meas += b.energy(tag, f"ef_{tag}", tf_from, tf_to)
+            _arc_inst(b, k, arc, i, inp, tag, cl)
+            meas += _arc_meas(b, arc, inp, tag, tag, highs[arc.input], w, levels)
     return meas
 
 
-def add_pin_caps(b: _Bench, pins: dict[str, dict], highs: dict[str, float]) -> list[str]:
+def _edge_meas(b: _Bench, arc: Arc, inp: str, inst: str, name: str, input_high: float, w: Window,
+               input_rises: bool) -> list[str]:
+    """The measures of one input edge at t0 (instance ``inst``, its input from its
+    DC level), results ``<q>_<name>``: the output's delay, transition, level at
+    t1 and the supplies' energy over [t0, t1]."""
+    vdd = b.c.vddh
+    out_rises = input_rises != arc.inverting
+    edge, oedge = ("RISE" if input_rises else "FALL"), ("RISE" if out_rises else "FALL")
+    o = f"v(out_{inst})"
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    d, t, lv, e = ("cr", "tr", "lh", "er") if out_rises else ("cf", "tf", "ll", "ef")
+    return [f"meas tran {d}_{name} TRIG v({inp}) VAL={input_high / 2} {edge}=1 TARG {o} VAL={vdd / 2} {oedge}=1",
+            f"meas tran {t}_{name} TRIG {o} VAL={lo if out_rises else hi} {oedge}=1 "
+            f"TARG {o} VAL={hi if out_rises else lo} {oedge}=1",
+            f"meas tran {lv}_{name} FIND {o} AT={w.t1 * (1 - 1e-6):.9g}"] + b.energy(inst, f"{e}_{name}", w.t0, w.t1)
+
+
+def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Window,
+                  levels: bool = True) -> tuple[list[str], list[str]]:
+    """A level shifter's arc: per input slew two instances, one whose input rises
+    at t0 and one whose input falls at t0, each from the DC state of the level
+    before (its self-adapting pull-ups settled: the slowest case; an edge that
+    follows the previous one within the settling time is faster), run to t1.
+    The load is stepped by ``alter`` between transients of one ngspice session:
+    the instances' edges fall together and share the time points.  Returns
+    (control lines, result names ``<q>_a<k>_<i>_<j>``), each echoed after its
+    own transient."""
+    _arc_inputs(b, k, arc, highs)
+    hi = highs[arc.input]
+    insts = []
+    for i, s in enumerate(slews):
+        full = s * 1e-9 / (SLEW_HI - SLEW_LO)
+        for tag, (v0, v1) in (("u", (0, hi)), ("d", (hi, 0))):
+            inp, inst = f"in_a{k}_{i}{tag}", f"a{k}_{i}{tag}"
+            b.deck.append(f"Vin_{inst} {inp} 0 {spice.pwl([(0, v0), (w.t0, v0), (w.t0 + full, v1)])}")
+            _arc_inst(b, k, arc, i, inp, inst, loads[0])
+            insts.append((i, inp, inst, tag == "u"))
+    ctrl, names = [], []
+    for j, cl in enumerate(loads):
+        if j:
+            ctrl += [f"alter Cl_{inst} = {cl}p" for _, _, inst, _ in insts]
+        meas = []
+        for i, inp, inst, up in insts:
+            meas += _edge_meas(b, arc, inp, inst, f"a{k}_{i}_{j}", hi, w, up)
+        ctrl += [f"tran 1p {w.t1:.6g} 0 {w.tmax_ps}p"] + meas + _echo(meas)
+        names += _names(meas)
+    if not levels:
+        names = [n for n in names if not n.startswith(("lh_", "ll_"))]
+    return ctrl, names
+
+
+def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float, w: Window) -> None:
+    """Instance ``tag`` with ``pin`` ramped (0-100 % in ``full`` s) up at t0 and down
+    at t1 by ``Vin_<tag>``, the other inputs held at ``side``."""
+    nets = {pin: f"in_{tag}"}
+    b.deck.append(f"Vin_{tag} in_{tag} 0 {_ramp(w.t0, w.t1, full, highs[pin])}")
+    for s, v in side.items():
+        nets[s] = f"side_{s.lower()}_{tag}"
+        b.deck.append(f"Vside_{s}_{tag} side_{s.lower()}_{tag} 0 {v * highs[s]}")
+    b.inst(tag, nets)
+
+
+def add_pin_caps(b: _Bench, pins: dict[str, dict], highs: dict[str, float],
+                 w: Window = LOGIC_WINDOW) -> list[str]:
     """One instance per input pin (``pins``: input -> the others' values while
     it is ramped); measures ``qr_p<k>``/``qf_p<k>``, the charge through its source."""
     full = PIN_CAP_SLEW_NS * 1e-9
+    T0, T1, TEND = w.t0, w.t1, w.tend
     meas = []
     for k, (pin, side) in enumerate(pins.items()):
         tag = f"p{k}"
-        nets = {pin: f"in_{tag}"}
-        b.deck.append(f"Vin_{tag} in_{tag} 0 {_ramp(T0, T1, full, highs[pin])}")
-        for s, v in side.items():
-            nets[s] = f"side_{s.lower()}_{tag}"
-            b.deck.append(f"Vside_{s}_{tag} side_{s.lower()}_{tag} 0 {v * highs[s]}")
-        b.inst(tag, nets)
+        _driven(b, tag, pin, side, highs, full, w)
         # ngspice: i(V) flows + to - through the source, so the charge into the pin is -integ
         meas += [f"meas tran qr_{tag} INTEG i(Vin_{tag}) FROM={T0:.6g} TO={T1:.6g}",
                  f"meas tran qf_{tag} INTEG i(Vin_{tag}) FROM={T1:.6g} TO={TEND:.6g}"]
+    return meas
+
+
+def blocking_side(function: Callable, inputs: list[str], outputs: list[str], pin: str) -> dict | None:
+    """The first state of the other inputs (binary count) under which no output
+    follows ``pin``: where its toggling draws internal energy with the outputs
+    still.  None when every state lets it through (an inverter's input)."""
+    others = [x for x in inputs if x != pin]
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        if function({**side, pin: 0}) == function({**side, pin: 1}):
+            return side
+    return None
+
+
+def add_input_power(b: _Bench, pins: dict[str, dict], highs: dict[str, float], slews,
+                    w: Window = LOGIC_WINDOW) -> list[str]:
+    """Input-pin internal energy (outputs not switching): per input with a blocking
+    state (``pins``: input -> that state) one instance per input slew, its supply
+    energy over each half of the run: ``eir_i<k>_<i>`` (pin rising), ``eif_i<k>_<i>``."""
+    meas = []
+    for k, (pin, side) in enumerate(pins.items()):
+        for i, sl in enumerate(slews):
+            tag = f"i{k}_{i}"
+            _driven(b, tag, pin, side, highs, sl * 1e-9 / (SLEW_HI - SLEW_LO), w)
+            meas += b.energy(tag, f"eir_{tag}", w.t0, w.t1) + b.energy(tag, f"eif_{tag}", w.t1, w.tend)
     return meas
 
 
@@ -324,13 +485,24 @@ class Plan:
     highs: dict
     loads: tuple
     vddl: float | None
-    parts: list          # Part: [static (leakage, pin caps), one per arc]
+    parts: list          # Part: [static (leakage, pin caps, input power), one per arc]
+    window: Window = LOGIC_WINDOW
+    levels: bool = False
+    power_pins: dict = field(default_factory=dict)   # input -> its blocking state
+
+
+def _echo(lines: list[str]) -> list[str]:
+    return [f'echo "@@ {n} $&{n}"' for n in _names(lines)]
 
 
 def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
-         corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = ()) -> Plan:
-    """The decks that give every table of a cell at a corner: one for leakage
-    and pin capacitance (DC then a short transient), one per arc."""
+         corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = (),
+         window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False) -> Plan:
+    """The decks that give every table of a cell at a corner: one for leakage,
+    pin capacitance and input-pin power (DC then a transient), one per arc.
+    ``window``: the transients' times; ``levels``: measure every instance's
+    output at the end of each half (assemble refuses a run that did not
+    convert); ``sweep``: the loads stepped in one session (add_arc_swept)."""
     c = get_corner(corner)
     wd = Path(workdir) / c.name
     ports = spice.subckt_ports(netlist, subckt)
@@ -344,20 +516,25 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     highs = {x: (b.vsup["VDDL"] if x in low_inputs else c.vddh) for x in inputs}
     loads = loads_pf(subckt)
     lets, states = add_leakage(b, inputs, highs)
-    meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs) if inputs else []
-    ctrl = [".control", "op"] + lets + [f'echo "@@ {n} $&{n}"' for n in _names(lets)]
+    meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, window) if inputs else []
+    power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
+    meas += add_input_power(b, power_pins, highs, SLEWS_NS, window)
+    ctrl = [".control", "op"] + lets + _echo(lets)
     if meas:
-        ctrl += [f"tran 1p {TEND:.6g} 0 {TMAX_PS}p"] + meas + [f'echo "@@ {n} $&{n}"' for n in _names(meas)]
+        ctrl += [window.tran()] + meas + _echo(meas)
     b.deck += ctrl + [".endc", ".end"]
     parts = [Part(b.deck, _names(lets) + _names(meas), wd / "static", f"{subckt} {c.name} static")]
     for k, a in enumerate(arc_list):
         b = bench(f"arc{k}", a.label)
-        meas = add_arc(b, k, a, SLEWS_NS, loads, highs[a.input])
-        b.deck += [".control", f"tran 1p {TEND:.6g} 0 {TMAX_PS}p"] + meas
-        b.deck += [f'echo "@@ {n} $&{n}"' for n in _names(meas)] + [".endc", ".end"]
-        parts.append(Part(b.deck, _names(meas), wd / f"arc{k}", f"{subckt} {c.name} {a.label}"))
+        if sweep:
+            ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, loads, highs, window, levels)
+        else:
+            meas = add_arc(b, k, a, SLEWS_NS, loads, highs, window, levels)
+            ctrl, names = [window.tran()] + meas + _echo(meas), _names(meas)
+        b.deck += [".control"] + ctrl + [".endc", ".end"]
+        parts.append(Part(b.deck, names, wd / f"arc{k}", f"{subckt} {c.name} {a.label}"))
     return Plan(Path(netlist), subckt, list(inputs), list(outputs), function, c, ports, arc_list, states,
-                highs, loads, vddl, parts)
+                highs, loads, vddl, parts, window, levels, power_pins)
 
 
 def run_part(p: Plan, part: Part, cache_dir: Path | None) -> dict:
@@ -383,22 +560,118 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
             t.tables[key] = grid(pre, 1e9)
         t.tables["rise_power"] = grid("er", 1e12, [cl * 1e-12 * vdd ** 2 for cl in p.loads])
         t.tables["fall_power"] = grid("ef", 1e12)
+        if p.levels:
+            _check_levels(p, r, k, a)
         out_arcs.append(t)
     caps = {x: (-r[f"qr_p{k}"] / p.highs[x] * 1e12, r[f"qf_p{k}"] / p.highs[x] * 1e12)
             for k, x in enumerate(p.inputs)}
     leak = [(when(st), r[f"p_s{k}"] * 1e9) for k, st in enumerate(p.states)]
     funcs = {o: liberty_function(p.function, p.inputs, o) for o in p.outputs}
     return CellChar(p.subckt, p.corner.name, p.inputs, p.outputs, p.ports, funcs, caps, out_arcs, leak,
-                    SLEWS_NS, p.loads, p.vddl, cached=all("_cached" in x for x in results))
+                    SLEWS_NS, p.loads, p.vddl, cached=all("_cached" in x for x in results),
+                    input_power=_input_power(p, r),
+                    low_inputs=tuple(x for x in p.inputs if p.highs[x] != p.corner.vddh),
+                    window_ns=p.window.window_ns)
+
+
+def _input_power(p: Plan, r: dict) -> dict:
+    """input -> (when, rise pJ per slew, fall pJ per slew): the supply energy of each
+    input edge with the outputs held (the blocking state), less the leakage of the
+    state after the edge over that half of the run."""
+    half = p.window.window_ns * 1e-9
+    idx = {tuple(sorted(st.items())): k for k, st in enumerate(p.states)}
+    out = {}
+    for k, (pin, side) in enumerate(p.power_pins.items()):
+        leak = {v: r[f"p_s{idx[tuple(sorted({**side, pin: v}.items()))]}"] * half for v in (0, 1)}
+        rise = [(r[f"eir_i{k}_{i}"] - leak[1]) * 1e12 for i in range(len(SLEWS_NS))]
+        fall = [(r[f"eif_i{k}_{i}"] - leak[0]) * 1e12 for i in range(len(SLEWS_NS))]
+        out[pin] = (when(side), rise, fall)
+    return out
+
+
+def _check_levels(p: Plan, r: dict, k: int, a: Arc) -> None:
+    """Every instance of arc ``k`` ended each half within LEVEL_TOL of its rail."""
+    vdd = p.corner.vddh
+    bad = [(i, j, r[f"lh_a{k}_{i}_{j}"], r[f"ll_a{k}_{i}_{j}"])
+           for i in range(len(SLEWS_NS)) for j in range(len(p.loads))
+           if r[f"lh_a{k}_{i}_{j}"] < (1 - LEVEL_TOL) * vdd or r[f"ll_a{k}_{i}_{j}"] > LEVEL_TOL * vdd]
+    if bad:
+        i, j, hi, lo = bad[0]
+        raise NotConverted(
+            f"{p.subckt} {p.corner.name} {a.label} at VDDL {p.vddl} V: {len(bad)} of "
+            f"{len(SLEWS_NS) * len(p.loads)} table points do not convert within {p.window.window_ns:g} ns "
+            f"(first: slew {SLEWS_NS[i]} ns, load {p.loads[j]} pF: X high {hi:.3f} V, low {lo:.3f} V); "
+            f"no table written")
 
 
 def characterise(netlist: Path, subckt: str, inputs: list[str], outputs: list[str],
                  function: Callable, corner: str, workdir: Path, *, cache_dir: Path | None = None,
-                 vddl: float | None = None, low_inputs: tuple = ()) -> CellChar:
+                 vddl: float | None = None, low_inputs: tuple = (), window: Window = LOGIC_WINDOW,
+                 levels: bool = False) -> CellChar:
     """Every table of one cell at one corner, its decks run one after another.
     ``low_inputs`` swing 0..VDDL (a shifter's A); the others 0..VDDH."""
-    p = plan(netlist, subckt, inputs, outputs, function, corner, workdir, vddl=vddl, low_inputs=low_inputs)
+    p = plan(netlist, subckt, inputs, outputs, function, corner, workdir, vddl=vddl, low_inputs=low_inputs,
+             window=window, levels=levels)
     return assemble(p, [run_part(p, part, cache_dir) for part in p.parts])
+
+
+@dataclass
+class Probe:
+    """A shifter's slowest edges at one corner and the window they give."""
+    edge_ns: float                   # slowest delay plus 0-100 % output transition over its arcs
+    window: Window
+
+
+def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
+               corner: str, workdir: Path, *, vddl: float | None, low_inputs: tuple,
+               timing: Timing = SHIFTER_TIMING) -> Part:
+    """One deck: per arc one instance at the slowest table point (largest input
+    slew and load) over ``timing.probe_ns`` per edge, its output levels measured."""
+    c = get_corner(corner)
+    wd = Path(workdir) / c.name / "probe"
+    wd.mkdir(parents=True, exist_ok=True)
+    ports = spice.subckt_ports(netlist, subckt)
+    b = _Bench(netlist, subckt, ports, c, wd, f"liberty window probe {subckt} {c.name}", vddl)
+    highs = {x: (b.vsup["VDDL"] if x in low_inputs else c.vddh) for x in inputs}
+    w = Window(timing.probe_ns, timing.probe_tmax_ps)
+    ctrl = []
+    for k, a in enumerate(arcs(function, inputs, outputs)):
+        if timing.sweep:
+            ctrl += add_arc_swept(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w)[0]
+        else:
+            meas = add_arc(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w, levels=True)
+            ctrl += [w.tran()] + meas + _echo(meas)
+    b.deck += [".control"] + ctrl + [".endc", ".end"]
+    meas = [ln for ln in ctrl if ln.startswith(("meas", "let"))]
+    # only the levels are required: a shifter that does not convert fails its edge
+    # measures, and probe_window says so in one line
+    return Part(b.deck, [n for n in _names(meas) if n.startswith(("lh_", "ll_"))], wd,
+                f"{subckt} {c.name} window probe")
+
+
+def probe_window(subckt: str, corner: str, vddl: float | None, res: dict,
+                 timing: Timing = SHIFTER_TIMING) -> Probe:
+    """The tables' window from a probe's results (see Timing)."""
+    import math
+    vdd = get_corner(corner).vddh
+    ks = sorted({int(n.split("_")[1][1:]) for n in res if n.startswith("lh_a")})
+    for k in ks:
+        hi, lo = res[f"lh_a{k}_0_0"], res[f"ll_a{k}_0_0"]
+        if hi < (1 - LEVEL_TOL) * vdd or lo > LEVEL_TOL * vdd:
+            raise NotConverted(f"{subckt} {corner} arc {k} at VDDL {vddl} V does not convert within "
+                               f"{timing.probe_ns:g} ns (X high {hi:.3f} V, low {lo:.3f} V); no table written")
+    need = [f"{q}_a{k}_0_0" for k in ks for q in ("cr", "cf", "tr", "tf")]
+    if any(n not in res for n in need):
+        raise NotConverted(f"{subckt} {corner} at VDDL {vddl} V: an edge does not complete within "
+                           f"{timing.probe_ns:g} ns (missing {[n for n in need if n not in res]}); "
+                           f"no table written")
+    full = 1 / (SLEW_HI - SLEW_LO)
+    edge = max(max(res[f"cr_a{k}_0_0"] + full * res[f"tr_a{k}_0_0"],
+                   res[f"cf_a{k}_0_0"] + full * res[f"tf_a{k}_0_0"]) for k in ks) * 1e9
+    win = math.ceil(round(timing.factor * edge / timing.step_ns, 6)) * timing.step_ns
+    win = min(max(win, timing.min_ns), timing.max_ns)
+    tmax = timing.tmax_ps if timing.tmax_ps is not None else round(win * 1e3 * timing.tmax_fraction, 3)
+    return Probe(edge, Window(win, tmax))
 
 
 def physical(subckt: str, ports: list[str], corner: str) -> CellChar:
@@ -425,7 +698,7 @@ def lef_area(lef: Path, name: str) -> float:
 def kind_of(spec) -> str:
     if spec.role in ("tap", "fill"):
         return spec.role
-    if spec.shifter:
+    if spec.shifter or spec.vddl_inputs:
         return "shifter"
     if spec.isolation:
         return "isolation"
@@ -442,12 +715,19 @@ def lib_name(c: Corner) -> str:
     return f"udvolt__{c.liberty}"
 
 
+def low_inputs_of(spec) -> tuple:
+    """The inputs that swing 0..VDDL: a shifter's data input."""
+    return tuple(spec.vddl_inputs) or (("A",) if kind_of(spec) == "shifter" else ())
+
+
 def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *, jobs: int = 2,
-                    say=print, shifter_vddl: float | None = None) -> dict[str, Path]:
-    """Characterise every cell at every corner (extraction, then every deck of
-    every cell and corner in one pool of ``jobs`` ngspice runs; one progress
-    line per cell when its last deck is done) and write ``out_dir/<lib>.lib``
-    per corner.  Simulation results are cached under ``work/cache``."""
+                    say=print) -> dict[str, Path]:
+    """Characterise every cell at every corner (extraction; for each level shifter
+    and corner a window probe; then every deck of every cell and corner in one pool
+    of ``jobs`` ngspice runs, one progress line per cell when its last deck is
+    done) and write ``out_dir/<lib>.lib`` per corner.  Shifters run at the
+    corner's VDDL (corners.CORNERS) and must convert at every table point.
+    Simulation results are cached under ``work/cache``."""
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -466,8 +746,41 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         out.write_text(spice.canonical(net.read_text()))
         return out
 
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        nets = dict(zip([s.name for s in specs], ex.map(extract, specs)))
+    def pool(fn, items):
+        with ThreadPoolExecutor(max_workers=jobs) as ex:
+            return list(ex.map(fn, items))
+
+    nets = dict(zip([s.name for s in specs], pool(extract, specs)))
+    funcs = {s.name: model_function(s.verilog, s.name, list(s.inputs), list(s.outputs)) for s in specs
+             if info[s.name]["kind"] not in ("tap", "fill")}
+
+    # every cell's window: one probe deck per cell with arcs and corner
+    probe_jobs = [(s, cn) for s in specs for cn in corners if s.name in funcs and s.inputs]
+
+    def probe(job):
+        s, cn = job
+        sh = info[s.name]["kind"] == "shifter"
+        vddl, timing = (get_corner(cn).vddl, SHIFTER_TIMING) if sh else (None, LOGIC_TIMING)
+        part = probe_plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                          Path(work) / s.name, vddl=vddl, low_inputs=low_inputs_of(s), timing=timing)
+        res = cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache)
+        try:
+            pr = probe_window(s.name, cn, vddl, res, timing)
+        except NotConverted as exc:
+            say(f"[lib]   {s.name:16s} {cn}: {exc}")
+            return exc
+        if sh:
+            say(f"[lib]   {s.name:16s} {cn} VDDL {vddl:g} V: slowest edge {pr.edge_ns:.0f} ns -> window "
+                f"{pr.window.window_ns:g} ns, max step {pr.window.tmax_ps:g} ps ({time.time() - t0:.0f} s)")
+        return pr
+
+    probes = dict(zip([(s.name, cn) for s, cn in probe_jobs], pool(probe, probe_jobs)))
+    failed = [str(v) for v in probes.values() if isinstance(v, Exception)]
+    if failed:
+        raise NotConverted(f"{len(failed)} cell/corner points do not convert (a shifter at the corner's "
+                           f"VDDL, src/udvolt/corners.py): {failed[0]}")
+    say(f"[lib]   windows probed: {len(probe_jobs)} cell/corner points ({time.time() - t0:.0f} s)")
+
     plans: dict[str, dict[str, Plan | CellChar]] = {}
     for s in specs:
         kind, net = info[s.name]["kind"], nets[s.name]
@@ -476,10 +789,12 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
             if kind in ("tap", "fill"):
                 plans[s.name][cn] = physical(s.name, spice.subckt_ports(net, s.name), cn)
                 continue
-            f = model_function(s.verilog, s.name, list(s.inputs), list(s.outputs))
-            plans[s.name][cn] = plan(net, s.name, list(s.inputs), list(s.outputs), f, cn, Path(work) / s.name,
-                                     vddl=shifter_vddl if kind == "shifter" else None,
-                                     low_inputs=("A",) if kind == "shifter" else ())
+            sh = kind == "shifter"
+            plans[s.name][cn] = plan(net, s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                                     Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
+                                     low_inputs=low_inputs_of(s),
+                                     window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
+                                     levels=True, sweep=sh)
     jobs_list = [(n, cn, k) for n, per in plans.items() for cn, p in per.items() if isinstance(p, Plan)
                  for k in range(len(p.parts))]
     left = {n: sum(1 for j in jobs_list if j[0] == n) for n in plans}
@@ -513,24 +828,28 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     for n in plans:
         if left[n] == 0:
             done(n)
-    # the longest decks (most instances) first keeps the pool busy to the end
-    jobs_list.sort(key=lambda j: -len(plans[j[0]][j[1]].parts[j[2]].deck))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        list(ex.map(one, jobs_list))
+    # the costliest decks first keeps the pool busy to the end
+    jobs_list.sort(key=lambda j: -_cost(plans[j[0]][j[1]], plans[j[0]][j[1]].parts[j[2]]))
+    pool(one, jobs_list)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = {}
     for cn in corners:
         c = get_corner(cn)
         lib = lib_name(c)
-        vddl = shifter_vddl if shifter_vddl is not None else c.vddl
         cells = [(info[s.name]["per"][cn], info[s.name]["area"], info[s.name]["kind"]) for s in specs]
         path = out_dir / f"{lib}.lib"
         tmp = path.with_suffix(".lib.tmp")
-        tmp.write_text(W.library(lib, c, vddl, cells, SLEWS_NS, LOADS_PF))
+        tmp.write_text(W.library(lib, c, c.vddl, cells, SLEWS_NS, LOADS_PF))
         tmp.replace(path)
         written[cn] = path
         say(f"[lib]   {path}")
     return written
+
+
+def _cost(p: Plan, part: Part) -> float:
+    """A deck's expected run time: instances x time points (window / max step)."""
+    inst = sum(1 for ln in part.deck if ln.startswith("X"))
+    return inst * max(p.window.window_ns * 1e3 / p.window.tmax_ps, 1)
 
 
 # --------------------------------------------------------------------------
@@ -541,19 +860,32 @@ RESIM_POINT = (3, 3)      # (slew index, load index) of the re-simulated table p
 RESIM_TOL = 0.10
 
 
+RESIM_WINDOW_FACTOR = 4.0   # shifters: the re-simulation's window over the table's edge there
+RESIM_STEPS = 10000         # shifters: time points per window (max step = window / this)
+
+
 def liberty_delays(lib: Path) -> dict[tuple[str, str, str], dict]:
-    """(cell, related input, output) -> {"slews", "loads", "cell_rise", "cell_fall"} from a Liberty file."""
+    """(cell, related input, output) -> {"slews", "loads", "cell_rise", "cell_fall",
+    "rise_transition", "fall_transition", "vddl", "low_inputs"} from a Liberty file;
+    ``low_inputs``: the cell's inputs whose related_power_pin is VDDL, ``vddl``: the
+    library's voltage_map VDDL."""
     from udvolt.verify.liberty_lint import parse
 
     def nums(s):
         return [float(x) for x in s.split(",")]
     out = {}
-    for c in parse(Path(lib).read_text()).groups("cell"):
-        for p in c.groups("pin"):
+    root = parse(Path(lib).read_text())
+    vm = {v.args[0]: float(v.args[1]) for v in root.children if v.name == "voltage_map"}
+    for c in root.groups("cell"):
+        pins = c.groups("pin")
+        low = tuple(p.args[0] for p in pins if p.attr("related_power_pin") is not None
+                    and p.attr("related_power_pin").value == "VDDL")
+        for p in pins:
             for t in p.groups("timing"):
-                d = {}
+                d = {"vddl": vm.get("VDDL"), "low_inputs": low}
                 for tab in t.children:
-                    if tab.kind == "group" and tab.name in ("cell_rise", "cell_fall"):
+                    if tab.kind == "group" and tab.name in ("cell_rise", "cell_fall", "rise_transition",
+                                                            "fall_transition"):
                         d["slews"] = nums(tab.attr("index_1").args[0])
                         d["loads"] = nums(tab.attr("index_2").args[0])
                         d[tab.name] = [nums(r) for r in tab.attr("values").args]
@@ -561,12 +893,34 @@ def liberty_delays(lib: Path) -> dict[tuple[str, str, str], dict]:
     return out
 
 
+def resim_shifter(net: Path, name: str, function: Callable, inputs: list[str], outputs: list[str], a: Arc,
+                  d: dict, i: int, j: int, corner: str, workdir: Path) -> tuple[float, float, float]:
+    """A level shifter's arc ``a`` at table point (i, j) alone: one instance at the
+    Liberty's VDDL, a window of RESIM_WINDOW_FACTOR x the table's edge there (delay
+    plus 0-100 % transition), RESIM_STEPS points per window; (rise s, fall s, window ns)."""
+    c = get_corner(corner)
+    full = 1 / (SLEW_HI - SLEW_LO)
+    edge = max(d["cell_rise"][i][j] + full * d["rise_transition"][i][j],
+               d["cell_fall"][i][j] + full * d["fall_transition"][i][j])
+    win = max(WINDOW_NS, RESIM_WINDOW_FACTOR * edge)
+    w = Window(win, win * 1e3 / RESIM_STEPS)
+    wd = Path(workdir) / f"{name}-{c.name}-resim"
+    wd.mkdir(parents=True, exist_ok=True)
+    ports = spice.subckt_ports(net, name)
+    b = _Bench(net, name, ports, c, wd, f"liberty re-simulation {name} {c.name}", d["vddl"])
+    highs = {x: (b.vsup["VDDL"] if x in d["low_inputs"] else c.vddh) for x in inputs}
+    ctrl, _ = add_arc_swept(b, 0, a, (d["slews"][i],), (d["loads"][j],), highs, w)
+    b.deck += [".control"] + ctrl + [".endc", ".end"]
+    r = spice.run(wd, b.deck, ["cr_a0_0_0", "cf_a0_0_0"], f"{name} {c.name} re-simulation", quiet=True)
+    return r["cr_a0_0_0"], r["cf_a0_0_0"], win
+
+
 def resim_check(lib: Path, netlists: dict[str, Path], functions: dict[str, tuple], corner: str,
                 workdir: Path, *, jobs: int = 2, point=RESIM_POINT, tol: float = RESIM_TOL) -> list[dict]:
     """For the first arc of every cell with one: rerun the plain delay bench
-    (sim.delay, one instance, 5 ps steps) at one table point and compare with
-    the Liberty cell_rise and cell_fall there.  ``functions``: cell ->
-    (function, inputs, outputs)."""
+    (sim.delay, one instance, 5 ps steps; a level shifter, whose edges outlast
+    that bench: resim_shifter) at one table point and compare with the Liberty
+    cell_rise and cell_fall there.  ``functions``: cell -> (function, inputs, outputs)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from . import sim
@@ -579,14 +933,21 @@ def resim_check(lib: Path, netlists: dict[str, Path], functions: dict[str, tuple
         d = table[(name, a.input, a.output)]
         slew, load = d["slews"][i], d["loads"][j]
         net = netlists[name]
-        r = sim.delay(net, name, spice.subckt_ports(net, name), a.input, a.output, corner, workdir,
-                      load * 1e3, a.inverting, slew_ps=slew * 1e3 / (SLEW_HI - SLEW_LO),
-                      side_inputs=a.side)
+        extra = {}
+        if d["low_inputs"]:
+            rise_s, fall_s, win = resim_shifter(net, name, f, ins, outs, a, d, i, j, corner, workdir)
+            rise_ps, fall_ps = rise_s * 1e12, fall_s * 1e12
+            extra = {"vddl": d["vddl"], "window_ns": win}
+        else:
+            r = sim.delay(net, name, spice.subckt_ports(net, name), a.input, a.output, corner, workdir,
+                          load * 1e3, a.inverting, slew_ps=slew * 1e3 / (SLEW_HI - SLEW_LO),
+                          side_inputs=a.side)
+            rise_ps, fall_ps = r.rise_ps, r.fall_ps
         lib_r, lib_f = d["cell_rise"][i][j] * 1e3, d["cell_fall"][i][j] * 1e3
-        err = max(abs(lib_r - r.rise_ps) / r.rise_ps, abs(lib_f - r.fall_ps) / r.fall_ps)
+        err = max(abs(lib_r - rise_ps) / rise_ps, abs(lib_f - fall_ps) / fall_ps)
         return {"cell": name, "arc": a.label, "slew_ns": slew, "load_pf": load,
-                "lib_rise_ps": lib_r, "sim_rise_ps": r.rise_ps, "lib_fall_ps": lib_f,
-                "sim_fall_ps": r.fall_ps, "error": err, "ok": err <= tol}
+                "lib_rise_ps": lib_r, "sim_rise_ps": rise_ps, "lib_fall_ps": lib_f,
+                "sim_fall_ps": fall_ps, "error": err, "ok": err <= tol, **extra}
 
     names = [n for n in netlists if n in functions and arcs(*functions[n])]
     with ThreadPoolExecutor(max_workers=jobs) as ex:

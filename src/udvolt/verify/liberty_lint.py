@@ -159,7 +159,7 @@ ALLOWED: dict[str, set[str]] = {
             "level_shifter_data_pin", "input_signal_level"},
     "timing": {"related_pin", "timing_sense", "timing_type", "cell_rise", "cell_fall", "rise_transition",
                "fall_transition"},
-    "internal_power": {"related_pin", "related_pg_pin", "rise_power", "fall_power"},
+    "internal_power": {"related_pin", "related_pg_pin", "when", "rise_power", "fall_power"},
 }
 TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
 for _t in TABLES:
@@ -235,9 +235,19 @@ def lint(path: Path) -> list[str]:
                     errs.append(f"{at(r)}: cell {cname} pin {n}: {a} {r.value} is not a pg_pin of the cell")
             for g in p.groups("timing") + p.groups("internal_power"):
                 rp = g.attr("related_pin")
-                if rp is None or rp.value not in inputs:
+                # an input pin's own internal power names no related pin
+                if (rp is not None or n not in inputs or g.name == "timing") and \
+                        (rp is None or rp.value not in inputs):
                     errs.append(f"{at(g)}: cell {cname} pin {n}: related_pin "
                                 f"{rp.value if rp else '(none)'} is not an input pin")
+                w = g.attr("when")
+                if w is not None and _names(w.value) - set(pins):
+                    errs.append(f"{at(w)}: cell {cname} pin {n}: when names missing pin(s) "
+                                f"{sorted(_names(w.value) - set(pins))}")
+                rpg = g.attr("related_pg_pin")
+                if rpg is not None and rpg.value not in pg:
+                    errs.append(f"{at(rpg)}: cell {cname} pin {n}: related_pg_pin {rpg.value} is not a "
+                                f"pg_pin of the cell")
                 for tab in g.children:
                     if tab.kind != "group" or tab.name not in TABLES:
                         continue

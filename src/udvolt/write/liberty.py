@@ -9,6 +9,7 @@ from udvolt.corners import Corner
 
 DELAY_TEMPLATE = "udvolt_delay_7x7"
 POWER_TEMPLATE = "udvolt_power_7x7"
+INPUT_POWER_TEMPLATE = "udvolt_power_in_7"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 MAX_TRANSITION_NS = 1.5
@@ -24,10 +25,11 @@ def _list(vals) -> str:
 
 
 def _table(kind: str, template: str, slews, loads, grid, ind: str) -> list[str]:
+    """A table over (slews, loads); ``loads`` None: one row over the slews alone."""
     rows = [_list(r) for r in grid]
-    out = [f"{ind}{kind} ({template}) {{",
-           f"{ind}  index_1 ({_list(slews)});",
-           f"{ind}  index_2 ({_list(loads)});"]
+    out = [f"{ind}{kind} ({template}) {{", f"{ind}  index_1 ({_list(slews)});"]
+    if loads is not None:
+        out.append(f"{ind}  index_2 ({_list(loads)});")
     out.append(f"{ind}  values ({rows[0]}" + ("" if len(rows) == 1 else ", \\"))
     for k, r in enumerate(rows[1:], 1):
         out.append(f"{ind}    {r}" + (");" if k == len(rows) - 1 else ", \\"))
@@ -82,6 +84,10 @@ def header(lib: str, c: Corner, vddl: float, slews, loads) -> list[str]:
         f"    index_1 ({_list(slews)});",
         f"    index_2 ({_list(loads)});",
         "  }",
+        f"  power_lut_template ({INPUT_POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({_list(slews)});",
+        "  }",
     ]
 
 
@@ -112,9 +118,9 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
             if kind == "shifter" and p == "VDDH":
                 out.append(f"{i2}  std_cell_main_rail : true;")
             out.append(f"{i2}}}")
-    shifter_in = kind == "shifter"
     for x in ch.inputs:
         rc, fc = ch.caps[x]
+        shifter_in = kind == "shifter" and x in ch.low_inputs
         rel = "VDDL" if shifter_in else "VDDH"
         out += [f"{i2}pin ({x}) {{", f"{i2}  direction : input;",
                 f"{i2}  capacitance : {num((rc + fc) / 2)};",
@@ -125,6 +131,13 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
             out.append(f"{i2}  isolation_cell_{'enable' if x == 'SLEEP' else 'data'}_pin : true;")
         if shifter_in:
             out += [f"{i2}  level_shifter_data_pin : true;", f"{i2}  input_signal_level : VDDL;"]
+        if x in ch.input_power:
+            w, rise, fall = ch.input_power[x]
+            out += [f"{i2}  internal_power () {{"] + ([f'{i2}    when : "{w}";'] if w else [])
+            out.append(f"{i2}    related_pg_pin : VDDH;")
+            for t, vals in (("rise_power", rise), ("fall_power", fall)):
+                out += _table(t, INPUT_POWER_TEMPLATE, ch.slews, None, [vals], i2 + "    ")
+            out.append(f"{i2}  }}")
         out.append(f"{i2}}}")
     for o in ch.outputs:
         out += [f"{i2}pin ({o}) {{", f"{i2}  direction : output;", f'{i2}  function : "{ch.function[o]}";',

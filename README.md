@@ -34,7 +34,7 @@ declaring it, so PyYAML is listed).
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
-| `make lib` | Liberty (NLDM) for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
+| `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
 
 Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
@@ -240,28 +240,68 @@ tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P
 
 lib/udvolt__<corner>.lib, one per `corners.LIBERTY` corner, written by `python -m udvolt lib` and
 checked by `python -m udvolt libcheck` (both are `make lib`; `make test` runs it, and
-tests/test_liberty.py fails if lib/ differs from what it regenerated). Per cell and corner: one ngspice
-deck per arc (each input to each output, the other inputs at a value that lets it through) holding
-7 x 7 instances of the extracted cell, one per (input slew 0.01..1.5 ns, load 0.5..169 fF times the
-drive), each with its own input ramp and supply sense source: cell_rise/fall (50 %-50 %),
-rise/fall_transition (20-80 %), internal energy (supply charge x VDDH per edge, less C_load x VDDH^2 on
-the rising output); and one deck for leakage (every input state, DC) and pin capacitance (charge into
-the pin over each edge). Units ns, pF, V, nW, pJ. pg_pins VDDH/VSS with voltage_map VDDH, VDDL, VSS;
+tests/test_liberty.py fails if lib/ differs from what it regenerated). Every cell of the library is in
+it, the level shifters included; the rival shifter topologies (issue 9, `rival` in library.py) are not:
+they do not convert 0.4 V at the Liberty corners (udvolt_lscc_1 and udvolt_lsdiode_1 probed at tt and
+ss: X stays low at the largest table load; both convert at 0.6 V at tt and ff), and one VDDL per
+library cannot describe both them and the product shifters.
+
+Per cell and corner, a probe first: one instance per arc at the slowest table point (input slew 1.5 ns,
+largest load) gives the slowest edge (delay plus 0-100 % transition, 20-80 % / 0.6); the tables' window
+per edge is 1.5 x that for logic cells (rounded up to 0.5 ns, at most the 10 ns used before) and 2 x for
+the shifters (rounded up to 50 ns). Then one ngspice deck per arc (each input to each output, the other
+inputs at a value that lets it through): logic cells hold 7 x 7 instances, one per (input slew
+0.01..1.5 ns, load 0.5..169 fF times the drive), each with its own input ramp and supply sense source,
+25 ps max step (50 ps moves transitions by over 10 %); cell_rise/fall (50 %-50 %), rise/fall_transition
+(20-80 %), internal energy (supply charge x supply voltage per edge, less C_load x VDDH^2 on the rising
+output). Every instance's output must end each half within 5 % of its rail, or no table is written.
+One deck per cell and corner for leakage (every input state, DC), pin capacitance (charge into the pin
+over each edge) and input-pin internal power: the kit's convention, energy drawn from the supplies when
+the input toggles with the output held (the first state of the other inputs that blocks it, written as
+`when`; 7 input slews, `udvolt_power_in_7`), less the leakage over the half; an input that no state
+blocks (inverter, buffer, a plain shifter's A) has none, its energy being in the output arc's tables.
+Units ns, pF, V, nW, pJ. pg_pins VDDH/VSS (and VDDL on the shifters) with voltage_map VDDH, VDDL, VSS;
 isolation cells `is_isolation_cell` with their enable and data pins; tap and fill `dont_touch`,
 `dont_use`, `is_physical_only`. Every deck's results are cached in build/work/lib/cache under the
 SHA-256 of the extracted netlist (its elements in a canonical order: Magic writes its capacitors in
 a different order on every run) and the deck, so an unchanged cell is not re-simulated.
-The level shifters are not in the Liberty yet: at their 0.4 V VDDL their edges take hundreds of ns,
-beyond the characteriser's 10 ns window (see the report of `make shifter` for their timing).
 
-Measured (`UDVOLT_JOBS=2 python -m udvolt lib`, then `libcheck`, cells built, on this 8-core machine
-while other jobs held its load near 14): 1363 s wall (2479 s CPU) for 22 cells x 3 corners (138 ngspice
-decks); `libcheck` 186 s; a second `lib` with nothing changed reads every deck from the cache: 10 s, and
-writes byte-identical files. OpenSTA 3.1.0 reads all three files with no warning, links a netlist holding
-every cell and times it (worst arrival of the chain through every logic cell: tt 1.93 ns, ss 2.84 ns, ff
-1.42 ns); the re-simulated arc of every cell (slew 0.12 ns, load 9.2 fF x drive) is within 1.5 % of the
-table at every corner. After the router changed two cells (mux2_1/2), `lib` re-simulated those two
-only: 143 s with UDVOLT_JOBS=3.
+Level shifters (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2): `is_level_shifter`, `level_shifter_type LH`,
+`input_voltage_range` and `output_voltage_range` at the corner's VDDL and VDDH, `std_cell_main_rail` on
+the VDDH pg_pin, A with `related_power_pin VDDL` and `level_shifter_data_pin` (EN of the enabled
+shifters is a VDDH pin). **The stated VDDL (voltage_map VDDL, `corners.CORNERS[...].vddl`) is 0.4 V at
+tt_025C_1v80 and ss_100C_1v60 and 0.45 V at ff_n40C_1v95**: at ff/-40 with VDDH 1.95 V, 0.4 V does not
+convert within 4 us at the largest load (X reaches 0.98 V); 0.45 V, the lowest 50 mV step that does, is
+stated there. Their edges take up to 2.5 us (tt, 169 fF); each edge is simulated from the DC state of
+the level before it (the self-adapting pull-ups settled), which is the slow case: the same falling edge
+1.3 us after the rising one took 60 ns instead of 278 ns at tt. In each arc deck the two edges of each
+input slew run side by side and the load is stepped by `alter` between transients of one session, so
+the 14 instances switch together and share time points (measured with both edges in one run: a deck of
+49 instances took 846 s, the swept one 100 s under the same load, tables equal within 0.02 %); max step 1/1000 of the window (1/500 gave the same run time: the
+step control, not the cap, sets the points). Internal power of a shifter is both supplies' energy
+(written under related_pg_pin VDDH).
+
+`libcheck`: our Liberty lint, then OpenSTA (read, link a netlist instancing every cell in one chain,
+report_checks; any warning or error fails) and for one arc of every cell a re-simulation at one table
+point (slew 0.12 ns, load 9.2 fF x drive) within 10 %: logic cells on the plain delay bench
+(`sim.delay`, 5 ps steps), shifters on a single instance at the library's VDDL with a window of 4 x the
+table's edge there and 10000 steps per window. Reported in reports/liberty.md (`make report`): every arc
+of every cell at that point at every corner, and every re-simulated arc.
+
+Measured from an empty cache (`UDVOLT_BUILD=/tmp/helperL_build2 taskset -c 2,3 UDVOLT_JOBS=2
+.venv/bin/python -m udvolt lib`, cells built, the tree at a24ae53 plus this change, while other
+sessions' jobs shared those cores: load average 20 at the start, 5 at the end): **5196 s wall, 5914 s
+CPU** (113 % of one core) for 27 cells x 3 corners, 63 window probes and 174 decks; before the shifters
+the same step was 1363 s wall, 2479 s CPU (22 cells, 138 decks, load near 14). The shifter decks take
+150 to 370 s each on that shared machine, so `make lib` alone now exceeds the 60-minute 2-core CI
+bound: not met. Savings in this figure: logic windows from the probe (1.5 x the slowest edge, most
+cells 4 to 7 ns instead of 10 ns; delays within 0.05 %, energies by the leakage of the dropped time),
+the swept shifter decks (8x cheaper than 49 instances per deck); a coarser step was tried and refused
+(logic: 50 ps moves transitions by 13 %; shifters: 1/500 of the window saves nothing). `libcheck`:
+38 s. OpenSTA reads all three files with no warning and times the chain through every cell (five
+shifters in it: worst arrival tt 1550 ns, ss 696 ns, ff 4864 ns); the re-simulated arc of every logic
+cell is within 1.4 % and of every shifter within 0.1 % at every corner. A second `lib` with nothing
+changed reads every deck from the cache and writes the same files.
 
 ## Notes for users
 
