@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 RUN    := $(PY) -m udvolt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv cells lef drc lvs sim lib shifter shifter-accept sweep report test clean
+.PHONY: all venv cells lef drc lvs sim lib shifter shifter-accept sizing sweep mc report test clean
 all: report
 
 $(VENV)/.stamp: pyproject.toml
@@ -38,8 +38,18 @@ shifter-accept: cells
 	$(RUN) shifter-accept
 # corner-aware shifter sizing search on the schematic (tens of minutes); writes
 # reports/level_shifter_sizing.md
-sweep: venv
+sizing: venv
+	$(RUN) sizing
+# issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist,
+# VDDL 0.20..0.60 V at corners.SWEEP with the acceptance bench, in parallel, resumable;
+# writes reports/sweep.csv, sweep.md, sweep_<corner>.png
+sweep: cells
 	$(RUN) sweep
+# issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C (kit's tt_mm models),
+# MC_N samples each (default 1000), fixed seed; writes reports/mc.md, mc_hist.png
+MC_N ?= 1000
+mc: cells
+	MC_N=$(MC_N) $(RUN) mc
 # Liberty (NLDM) for every row cell at corners.LIBERTY from ngspice on the extracted netlists
 # into lib/ (committed; unchanged cells come from the cache in build/work/lib), then lint,
 # OpenSTA and the one-arc re-simulation check

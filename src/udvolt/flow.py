@@ -373,6 +373,35 @@ VDDL_SCAN_RES = 0.01
 RIVAL_VDDL = 0.8   # rivals (issue 9) cannot convert 0.4 V (README, Level shifter status): gated here
 
 
+SHIFTER_WORK = WORK / "shifter"   # the shifter bench's netlists and cache (make shifter, sweep, mc)
+
+
+def shifter_netlist(name: str) -> Path:
+    """A shifter's Magic-extracted netlist (parasitic C), ports A X VDDL VDDH VSS, in
+    canonical element order (Magic orders its capacitors differently from run to run;
+    the bench cache keys on the netlist's content, so sweep and mc resume)."""
+    from .characterise.spice import canonical
+    from .verify.pex import extract_pex
+    net = extract_pex(CELL_DIR / f"{name}.gds", name, SHIFTER_WORK / "pex",
+                      ports=["A", "X", "VDDL", "VDDH", "VSS"])
+    out = net.with_name(f"{name}.canonical.spice")
+    text = canonical(net.read_text())
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def shifter_load(step: str) -> tuple[float, float]:
+    """(C_in of the extracted udvolt_inv_1 at tt, the shifter benches' load 20 x C_in), F."""
+    from .characterise import shifter as sh
+    from .verify.pex import extract_pex
+    inv = extract_pex(CELL_DIR / "udvolt_inv_1.gds", "udvolt_inv_1", SHIFTER_WORK / "pex")
+    cin = sh.inverter_input_cap(inv, "udvolt_inv_1", "tt", SHIFTER_WORK / "cin")
+    say(f"[{step}] C_in(udvolt_inv_1, extracted, tt 27 C) = {cin * 1e15:.3f} fF; "
+        f"load 20 x = {20 * cin * 1e15:.2f} fF")
+    return cin, 20 * cin
+
+
 def run_shifter_accept(names=()):
     """The acceptance alone (what make test needs): each shifter's extracted
     netlist at VDDL 0.4 V into 20 x C_in at the required corners
@@ -390,20 +419,14 @@ def run_shifter(names=(), full=True):
     from .characterise import shifter as sh
     from .characterise.sim import kit_area
     from .corners import SHIFTER_ALL, SHIFTER_REQUIRED
-    from .verify.pex import extract_pex
 
     cells = [c for c in _select(names) if c.shifter]
-    wd = WORK / "shifter"
+    wd = SHIFTER_WORK
     sh._one_thread_per_ngspice()
-    inv = extract_pex(CELL_DIR / "udvolt_inv_1.gds", "udvolt_inv_1", wd / "pex")
-    cin = sh.inverter_input_cap(inv, "udvolt_inv_1", "tt", wd / "cin")
-    load = 20 * cin
-    say(f"[shifter] C_in(udvolt_inv_1, extracted, tt 27 C) = {cin * 1e15:.3f} fF; load 20 x = {load * 1e15:.2f} fF")
+    cin, load = shifter_load("shifter")
     targets = []
     for c in cells:
-        net = extract_pex(CELL_DIR / f"{c.name}.gds", c.name, wd / "pex",
-                          ports=["A", "X", "VDDL", "VDDH", "VSS"])
-        targets.append((c.name, net, c.name, False, cells_area(c.name)))
+        targets.append((c.name, shifter_netlist(c.name), c.name, False, cells_area(c.name)))
     for d in ((1, 2, 4) if full else ()):
         kname = f"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_{d}"
         targets.append((kname, None, f"lpflow_lsbuf_lh_isowell_tap_{d}", True,
@@ -491,7 +514,7 @@ def _finite(v):
     return None if v is None or v == float("inf") else v
 
 
-def run_sweep(names=()):
+def run_sizing(names=()):
     """Corner-aware sizing and topology search on the schematic (devices folded
     as drawn), every candidate at every required corner; writes the table and
     the choice to reports/level_shifter_sizing.md (read by the shifter report)."""
@@ -499,12 +522,22 @@ def run_sweep(names=()):
     from .corners import SHIFTER_REQUIRED
     r = sh.sweep_sizes(WORK / "sweep", jobs=jobs())
     probes = sh.probe_input_stage(WORK / "sweep" / "probe", sh.Sizing(**r["best"]["sizing"]))
-    save("sweep", {**{k: v for k, v in r.items() if k != "chosen"},
+    save("sizing", {**{k: v for k, v in r.items() if k != "chosen"},
                    "chosen": {n: sh.asdict(s) for n, s in r["chosen"].items()}, "probe": probes})
     from .report import sweep_report
     (ROOT / "reports").mkdir(exist_ok=True)
-    (ROOT / "reports" / "level_shifter_sizing.md").write_text(sweep_report(load("sweep"), SHIFTER_REQUIRED))
-    say("[sweep] reports/level_shifter_sizing.md")
+    (ROOT / "reports" / "level_shifter_sizing.md").write_text(sweep_report(load("sizing"), SHIFTER_REQUIRED))
+    say("[sizing] reports/level_shifter_sizing.md")
+
+
+def _issue9(step, names):
+    """make sweep (VDDL sweep of every shifter topology) and make mc (mismatch
+    Monte Carlo): udvolt.characterise.sweep and .mc."""
+    if step == "sweep":
+        from .characterise.sweep import run
+    else:
+        from .characterise.mc import run
+    return run(names)
 
 
 def _us(s):
@@ -631,7 +664,8 @@ def run_block_step(names=()):
 
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
-         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sweep": run_sweep, "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report()}
+         "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
+         "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report()}
 
 
 def main(argv=None):

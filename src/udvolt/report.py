@@ -231,7 +231,7 @@ def shifter_report(cells, shifter, sweep=None) -> str:
                    f"{c16} |")
     out += ["", "## Reading the table", ""] + _shifter_findings(shifter)
     if sweep:
-        out += ["", "## Sizing (make sweep, on the schematic)", "", sweep.strip()]
+        out += ["", "## Sizing (make sizing, on the schematic)", "", sweep.strip()]
     out.append("")
     return "\n".join(out)
 
@@ -290,7 +290,7 @@ def sweep_report(sweep, required) -> str:
 
     hdr = (["candidate"] + [f"{_corner(c).label}: ok, settle (X alone) us / fJ" for c in required]
            + ["tt standby nW"])
-    out = [f"Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`, "
+    out = [f"Written by `make sizing` (src/udvolt/characterise/shifter.py `sweep_sizes`, "
            "`probe_input_stage`): the hand-written schematic with every device folded as the layout "
            f"draws it (binned models), VDDL 0.4 V, {sweep['load_f'] * 1e15:.0f} fF, the shifter bench with "
            "the held step at every required corner at once. Ranking: required corners failing, worst "
@@ -389,6 +389,7 @@ def _sweep_findings(sweep, required) -> list[str]:
                        f"VDDL/2 (the bound is {sweep.get('settle_max_s', 5e-6) * 1e6:g} us for the whole cell); "
                        f"MN1 sinks {v['i_mn1_a']:.3g} A.")
     return out
+
 
 def liberty_report(record, libs, point) -> str:
     """reports/liberty.md: every arc of every cell in the Liberty files at one table

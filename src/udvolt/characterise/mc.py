@@ -128,7 +128,9 @@ def plot(res: dict[str, Sequence[sh.ShifterResult]], path: Path) -> None:
         e = [r.energy_fj for r in rs]
         if d:
             a1.hist(d, bins=40, histtype="step", color=f"C{k}", label=f"{cell} ({len(d)})")
-        a2.hist(e, bins=40, histtype="step", color=f"C{k}", label=cell)
+        lo, hi = min(e), max(e)
+        bins = [lo * (hi / lo) ** (j / 40) for j in range(41)] if 0 < lo < hi else 40
+        a2.hist(e, bins=bins, histtype="step", color=f"C{k}", label=cell)
     a1.set_xlabel("delay, converting samples (ns)")
     a2.set_xlabel("energy per transition (fJ)")
     a2.set_xscale("log")

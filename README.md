@@ -106,7 +106,7 @@ period, energy per transition, leakage, and the winner) and reports/sweep_<corne
 rail. The 100 kHz figures (delay 50 % VDDL to 50 % VDDH, X on its rail at the end of every 5 us half
 period) are reported apart. Winner: the lowest energy x delay among the topologies that convert at
 100 kHz, else the lowest energy among those that convert at all.
-Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built): 108 points in 162 s.
+Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built, load average about 20 on 8 cores): 108 points in 153 s; rerun with nothing changed, every point from the cache (36 points of one topology in 4 s).
 Result: udvolt_lsdcvs_1 wins 21 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 4 (sf/-25 at
 0.45 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
 product shifter converts at all four corners (within the half period at tt and sf/125; at fs/-25 and
@@ -121,9 +121,15 @@ its own AGAUSS threshold offset, scaled by 1/sqrt(W L mult)). The same deck buil
 (the nominal sample moves by under 0.1 % in delay and about 1 % in energy against 20 ps). reports/mc.md
 gives mean, sigma and sigma/mu of delay (converting samples) and energy (every sample) and the fraction
 that fails to convert beside the paper's 0.21 and 0.26 (180 nm); reports/mc_hist.png the histograms.
-MC_FIGURES
+Measured (`UDVOLT_JOBS=2 taskset -c 2,3 python -m udvolt mc`, 3 x 1000 samples, cache empty): 831 s
+(13.9 min) with a load average of about 5 on 8 cores; 1739 s at a load of about 25. Both runs gave the
+same figures. At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all 1000 samples, delay 345 ns
+(sigma 135 ns, sigma/mu 0.39; rise alone 0.70, fall 0.12), energy 498 fJ (sigma/mu 0.20), beside the
+paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all of it in the rising edge
+(about 0.33 us at 0.4 V). udvolt_lscc_1 and udvolt_lsdiode_1 fail in every
+sample (as at nominal): energy 1519 fJ (sigma/mu 0.14) and 4453 fJ (0.35), mostly contention current.
 
-CI (tests/test_sweep_mc.py, 49 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
+CI (tests/test_sweep_mc.py, 30 to 50 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
 sf/125: udvolt_lsdcvs_1 must convert, numbers in range) and one at 0.2 V that must not, and 24 Monte
 Carlo samples (spread and fail fraction in range, a sample depends on its seed alone).
 
