@@ -305,9 +305,10 @@ cells 4 to 7 ns instead of 10 ns; delays within 0.05 %, energies by the leakage 
 the swept shifter decks (8x cheaper than 49 instances per deck); a coarser step was tried and refused
 (logic: 50 ps moves transitions by 13 %; shifters: 1/500 of the window saves nothing). `libcheck`:
 38 s. OpenSTA reads all three files with no warning and times the chain through every cell (five
-shifters in it: worst arrival tt 1550 ns, ss 696 ns, ff 4864 ns); the re-simulated arc of every logic
+shifters in it: worst arrival tt 1678 ns, ss 752 ns, ff 5253 ns); the re-simulated arc of every logic
 cell is within 1.4 % and of every shifter within 0.1 % at every corner. A second `lib` with nothing
-changed reads every deck from the cache and writes the same files.
+changed reads every deck from the cache and writes the same files; after the shifters' re-placement
+(dbf78cd..b2c77d6) `lib` re-simulated the five shifters only: 976 s (UDVOLT_JOBS=2, cores 2-7, load 4-5).
 
 ## Notes for users
 
