@@ -74,7 +74,8 @@ def test_every_cell_and_attribute(cn):
             assert pins["A"].attr("isolation_cell_data_pin").value == "true"
         f = model_function(s.verilog, s.name, list(s.inputs), list(s.outputs))
         for i in s.inputs:
-            assert 0.0005 < float(pins[i].attr("capacitance").value) < 0.02
+            # a shifter's A drives its lvt input pair (MN1 5.1 um) and VDDL inverter: about 20 fF
+            assert 0.0005 < float(pins[i].attr("capacitance").value) < (0.05 if i in low else 0.02)
             # input-pin internal power where a state holds the outputs (kit convention)
             held = L.blocking_side(f, list(s.inputs), list(s.outputs), i)
             ip = pins[i].groups("internal_power")
