@@ -7,16 +7,16 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | what | value |
 |---|---|
-| core | 51.06 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 90 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 70.09 % |
+| core | 45.08 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 77 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.00 % |
 | detailed-route violations | 0 |
-| wire length | 1847 um |
+| wire length | 1812 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | 9.5171 ns |
-| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | -324.5479 ns |
+| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
 | library cells not used | none |
 
 ## What the floorplan does about the real cells' FEOL
@@ -34,9 +34,9 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 26 |
-| udvolt_fill_2 | 16 |
-| udvolt_fill_4 | 61 |
+| udvolt_fill_1 | 24 |
+| udvolt_fill_2 | 24 |
+| udvolt_fill_4 | 48 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
 | udvolt_inv_4 | 5 |
@@ -67,17 +67,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 0.6 |
-| floorplan | 0.8 |
-| place_route | 24.6 |
-| merge | 0.7 |
-| magic_drc | 2.6 |
-| klayout_drc | 5.6 |
-| lvs | 2.0 |
-| sta | 0.2 |
-| png | 2.2 |
-| total | 39.4 |
+| views | 1.1 |
+| floorplan | 0.9 |
+| place_route | 42.4 |
+| merge | 1.2 |
+| magic_drc | 3.9 |
+| klayout_drc | 7.4 |
+| lvs | 2.8 |
+| sta | 0.4 |
+| png | 3.0 |
+| total | 63.3 |
 
-OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.31 s, route 24.02 s, done 0.01 s
+OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.03 s, pdn 0.04 s, place 0.05 s, route 41.97 s, done 0.01 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
