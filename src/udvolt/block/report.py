@@ -37,7 +37,9 @@ def write_block_report(r: dict, out: Path) -> Path:
     st = r["sta"]
     if st["liberty"]:
         par = (f"parasitics from OpenRCX ({st['parasitics']})" if st.get("parasitics") else "no parasitics")
-        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, {par}, 10 ns clock on I/O) "
+        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, {par}, 10 ns clock on I/O; "
+                     f"paths from the low domain's inputs and the shifters' enable at most {st.get('low_max_ns', 0):g} ns, half the "
+                     f"shifter bench's 100 kHz period) "
                      f"| {st['worst_slack_ns']} ns |")
         if st.get("untimed_cells"):
             lines.append(f"| cells not in that Liberty (black boxes: paths through them are not timed) "

@@ -323,12 +323,28 @@ def liberty_files() -> list[Path]:
     return sorted((ROOT / "lib").glob("*.lib"))
 
 
-def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
+def low_domain_inputs(verilog: Path, top: str) -> list[str]:
+    """The top's input ports that feed the low-voltage domain instance, and those
+    that enable a shifter."""
+    from .design import LOW_INST
+    text = verilog.read_text()
+    body = text[text.index(f"module {top} "):]
+    inst = re.search(rf"\b{LOW_INST}\s*\((.*?)\);", body, re.S).group(1)
+    ins = set(re.findall(r"^\s*input\s+(\S+?);", body, re.M))
+    # and the enabled shifters' EN: it releases a shifter core that then converts at VDDL
+    enables = set(re.findall(r"\.EN\(\s*(\w+)\s*\)", body))
+    return sorted({n for n in re.findall(r"\(\s*(\w+)\s*\)", inst) if n in ins} | (enables & ins))
+
+
+def sta(wd: Path, flat_v: Path, libs: list[Path], top: str, design_v: Path) -> dict:
     """OpenSTA on the routed netlist with the project's Liberty at tt, with the
     OpenRCX parasitics flat_verilog wrote beside it when it could."""
     from ..corners import CORNERS, LIBERTY
     tt = CORNERS[LIBERTY[0]].liberty
     use = [p for p in libs if tt in p.name] or libs
+    from ..characterise.shifter import HALF_S
+    LOW_DOMAIN_MAX_NS = HALF_S * 1e9
+    low_inputs = low_domain_inputs(design_v, top)
     tcl = wd / "sta.tcl"
     lines = [f"read_liberty {p}" for p in use]
     spef = flat_v.parent / f"{top}.spef"
@@ -337,6 +353,9 @@ def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
     lines += ["create_clock -name vclk -period 10",
               "set_input_delay 0 -clock vclk [all_inputs]",
               "set_output_delay 0 -clock vclk [all_outputs]",
+              # the low domain's inputs change at the shifter bench's rate (100 kHz): a shifter at
+              # VDDL takes hundreds of ns, so their paths get half that period, the rest 10 ns
+              f"set_max_delay {LOW_DOMAIN_MAX_NS:g} -from [get_ports {{{' '.join(low_inputs)}}}]",
               "report_checks -path_delay max -digits 4",
               "report_worst_slack -max -digits 4"]
     tcl.write_text("\n".join(lines) + "\n")
@@ -347,6 +366,7 @@ def sta(wd: Path, flat_v: Path, libs: list[Path], top: str) -> dict:
     # a cell the Liberty lacks is a black box: paths through it are not timed
     untimed = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", run.output)))
     return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
+            "low_inputs": low_inputs, "low_max_ns": LOW_DOMAIN_MAX_NS,
             "untimed_cells": untimed, "parasitics": spef.name if spef.is_file() else None,
             "log": str(run.log)}
 
@@ -403,7 +423,7 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
     if libs:
         t = time.time()
         flat = flat_verilog(wd, tech, cells_lef, def_file, design.TOP, power=False)
-        st = sta(wd, flat, libs, design.TOP)
+        st = sta(wd, flat, libs, design.TOP, cases / f"{design.TOP}.v")
         secs["sta"] = round(time.time() - t, 1)
         say(f"[block] STA at tt: worst slack {st['worst_slack_ns']} ns ({', '.join(st['liberty'])})")
     else:

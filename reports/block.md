@@ -15,7 +15,7 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O) | -324.5479 ns |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.2661 ns |
 | cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
 | library cells not used | none |
 
@@ -69,15 +69,15 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 |---|---|
 | views | 1.1 |
 | floorplan | 0.9 |
-| place_route | 42.4 |
-| merge | 1.2 |
-| magic_drc | 3.9 |
-| klayout_drc | 7.4 |
+| place_route | 27.2 |
+| merge | 1.3 |
+| magic_drc | 4.1 |
+| klayout_drc | 8.0 |
 | lvs | 2.8 |
-| sta | 0.4 |
-| png | 3.0 |
-| total | 63.3 |
+| sta | 0.3 |
+| png | 2.9 |
+| total | 48.6 |
 
-OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.03 s, pdn 0.04 s, place 0.05 s, route 41.97 s, done 0.01 s
+OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.01 s, pdn 0.02 s, place 0.03 s, route 26.79 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
