@@ -255,3 +255,23 @@ def test_input_power_when_naming_a_missing_pin_caught_by_lint(tmp_path):
     bad.write_text(text[:k] + 'when : "!C";' + text[k + len('when : "!B";'):])
     errs = lint(bad)
     assert len(errs) == 1 and "missing pin" in errs[0] and "'C'" in errs[0]
+
+
+def test_cache_key_holds_across_clones(tmp_path):
+    """The same netlist read from another build directory (a clean clone) hits the cache;
+    a changed netlist does not."""
+    import shutil
+    name = "udvolt_inv_1"
+    s = spec(name)
+    f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
+    src = L.lib_netlist(WORK / "lib", name)
+    one, two = tmp_path / "clone1" / src.name, tmp_path / "clone2" / src.name
+    for p in (one, two):
+        p.parent.mkdir()
+        shutil.copy(src, p)
+    a = L.characterise(one, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c")
+    b = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c")
+    assert not a.cached and b.cached
+    two.write_text(two.read_text().replace("udvolt_inv_1", "udvolt_inv_1", 1) + "* changed\n")
+    c = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "d", cache_dir=tmp_path / "c")
+    assert not c.cached

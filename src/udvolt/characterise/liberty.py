@@ -201,6 +201,12 @@ def timing_sense(function: Callable, inputs: list[str], pin: str, output: str) -
 # running with a cache
 
 
+def cache_root() -> Path:
+    """$UDVOLT_CACHE, else ~/.cache/udvolt: simulation results that outlive a build."""
+    import os
+    return Path(os.environ.get("UDVOLT_CACHE", Path.home() / ".cache" / "udvolt"))
+
+
 def cached_run(netlist: Path, workdir: Path, deck: list[str], expect: list[str], what: str,
                cache_dir: Path | None) -> dict[str, float]:
     """spice.run, but the results of an identical (netlist, deck) pair are
@@ -208,7 +214,10 @@ def cached_run(netlist: Path, workdir: Path, deck: list[str], expect: list[str],
     key = None
     if cache_dir is not None:
         h = hashlib.sha256(Path(netlist).read_bytes())
-        h.update("\n".join(ln for ln in deck if not ln.startswith(".include")).encode())
+        # an .include counts by its file name only (the netlist's is the cell's; a model
+        # section's carries its content hash), so the key holds across clones and build dirs
+        h.update("\n".join(Path(ln.split(None, 1)[1].strip('"')).name if ln.startswith(".include") else ln
+                           for ln in deck).encode())
         key = Path(cache_dir) / f"{h.hexdigest()}.json"
         if key.exists():
             return {**json.loads(key.read_text()), "_cached": 1.0}
@@ -727,7 +736,9 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     of ``jobs`` ngspice runs, one progress line per cell when its last deck is
     done) and write ``out_dir/<lib>.lib`` per corner.  Shifters run at the
     corner's VDDL (corners.CORNERS) and must convert at every table point.
-    Simulation results are cached under ``work/cache``."""
+    Simulation results are cached outside the repo and the build (cache_root()),
+    keyed by the netlist's content and the deck: a clean clone re-simulates only
+    the cells whose extracted netlist or deck changed."""
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -736,7 +747,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     from udvolt.verify.pex import extract_pex
     from udvolt.write import liberty as W
 
-    cache = Path(work) / "cache"
+    cache = cache_root() / "lib"
     t0 = time.time()
     info = {s.name: {"kind": kind_of(s), "area": lef_area(cell_dir / f"{s.name}.lef", s.name)} for s in specs}
 
