@@ -6,30 +6,30 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 
 | cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 3 | 3 | 0 | 0.595 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
-| udvolt_inv_2 | 3 | 3 | 0 | 0.013 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
-| udvolt_inv_4 | 5 | 5 | 0 | 0.025 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
-| udvolt_buf_1 | 3 | 3 | 0 | 0.028 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
-| udvolt_buf_2 | 4 | 4 | 0 | 0.027 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
-| udvolt_buf_4 | 6 | 6 | 0 | 0.042 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
-| udvolt_nand2_1 | 3 | 3 | 0 | 0.017 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
-| udvolt_nand2_2 | 5 | 5 | 0 | 0.029 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
-| udvolt_nor2_1 | 3 | 3 | 0 | 0.016 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
-| udvolt_nor2_2 | 5 | 5 | 0 | 0.029 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
-| udvolt_mux2_1 | 9 | 9 | 0 | 0.094 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
-| udvolt_mux2_2 | 9 | 9 | 0 | 0.172 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
+| udvolt_inv_1 | 3 | 3 | 0 | 0.49 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | 3 | 3 | 0 | 0.017 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | 5 | 5 | 0 | 0.032 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | 3 | 3 | 0 | 0.03 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | 4 | 4 | 0 | 0.03 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | 6 | 6 | 0 | 0.044 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | 3 | 3 | 0 | 0.016 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
+| udvolt_nand2_2 | 5 | 5 | 0 | 0.031 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
+| udvolt_nor2_1 | 3 | 3 | 0 | 0.017 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
+| udvolt_nor2_2 | 5 | 5 | 0 | 0.031 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
+| udvolt_mux2_1 | 9 | 9 | 0 | 0.112 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
+| udvolt_mux2_2 | 9 | 9 | 0 | 0.193 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
 | udvolt_isolo_1 | 5 | 6 | 0 | 0.04 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
-| udvolt_isolo_2 | 6 | - | 0 | 0.075 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
-| udvolt_isohi_1 | 5 | 5 | 0 | 0.027 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
-| udvolt_isohi_2 | 5 | - | 0 | 0.032 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
-| udvolt_lsdcvs_en_1 | 32 | - | 0 | 2.282 | 60.06 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_lsdcvs_en_2 | 32 | - | 0 | 2.26 | 60.06 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_tiehi | 3 | - | 0 | 0.005 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
-| udvolt_tielo | 3 | - | 0 | 0.005 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
+| udvolt_isolo_2 | 6 | - | 0 | 0.08 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
+| udvolt_isohi_1 | 5 | 5 | 0 | 0.029 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
+| udvolt_isohi_2 | 5 | - | 0 | 0.034 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
+| udvolt_lsdcvs_en_1 | 32 | - | 0 | 2.198 | 60.06 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_lsdcvs_en_2 | 32 | - | 0 | 2.155 | 60.06 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_tiehi | 3 | - | 0 | 0.006 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
+| udvolt_tielo | 3 | - | 0 | 0.006 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
 | udvolt_tap | 1 | - | 0 | 0.003 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 | udvolt_fill_1 | 1 | - | 0 | 0.002 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_2 | 2 | - | 0 | 0.002 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_4 | 4 | - | 0 | 0.004 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_2 | 2 | - | 0 | 0.003 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_4 | 4 | - | 0 | 0.003 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
 Abutment array (31 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
 
@@ -62,16 +62,51 @@ Issue 7 asks for at most 20 sites per udvolt_lsdcvs drive. Ours are one 4.08 um 
 
 | cell | sites | widened | synth s | area um2 | Magic DRC | KLayout DRC | LVS | kit cell | kit sites x height um | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_en_1 | 32 | 0 | 2.282 | 60.06 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_en_2 | 32 | 0 | 2.26 | 60.06 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_1 | 29 | 0 | 0.938 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdcvs_2 | 29 | 0 | 0.42 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdcvs_4 | 30 | 0 | 0.739 | 56.30 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.41 |
-| udvolt_lscc_1 | 29 | 0 | 0.232 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_1 | 29 | 0 | 0.857 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lscc_2 | 29 | 0 | 0.228 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_2 | 29 | 0 | 0.805 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_en_1 | 32 | 0 | 2.198 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_en_2 | 32 | 0 | 2.155 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_1 | 29 | 0 | 0.671 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_2 | 29 | 0 | 0.299 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_4 | 30 | 0 | 0.653 | 56.30 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.41 |
+| udvolt_lscc_1 | 29 | 0 | 0.192 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_1 | 29 | 0 | 0.964 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lscc_2 | 29 | 0 | 0.238 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_2 | 29 | 0 | 0.796 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
 
 Not met: udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 wider than 20 sites (README 'Level shifter layout').
+
+## Every arc (delay bench)
+
+Each input to each output, the other inputs at the first values that let it through, 10 fF, rise / fall ps (the table above shows the first arc).
+
+| cell | arc | tt/25C | ss/100C |
+|---|---|---|---|
+| udvolt_inv_1 | A->Y | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | A->Y | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | A->Y | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | A->X | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | A->X | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | A->X | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | A->Y (B=1) | 95 / 91 | 117 / 140 |
+| udvolt_nand2_1 | B->Y (A=1) | 101 / 94 | 125 / 147 |
+| udvolt_nand2_2 | A->Y (B=1) | 65 / 62 | 78 / 92 |
+| udvolt_nand2_2 | B->Y (A=1) | 73 / 66 | 88 / 102 |
+| udvolt_nor2_1 | A->Y (B=0) | 166 / 66 | 215 / 92 |
+| udvolt_nor2_1 | B->Y (A=0) | 178 / 70 | 232 / 99 |
+| udvolt_nor2_2 | A->Y (B=0) | 103 / 48 | 132 / 65 |
+| udvolt_nor2_2 | B->Y (A=0) | 118 / 53 | 152 / 72 |
+| udvolt_mux2_1 | A0->X (A1=0,S=0) | 157 / 140 | 225 / 203 |
+| udvolt_mux2_1 | A1->X (A0=0,S=1) | 162 / 135 | 233 / 194 |
+| udvolt_mux2_1 | S->X (A0=0,A1=1) | 200 / 195 | 296 / 281 |
+| udvolt_mux2_2 | A0->X (A1=0,S=0) | 159 / 164 | 236 / 235 |
+| udvolt_mux2_2 | A1->X (A0=0,S=1) | 160 / 160 | 238 / 229 |
+| udvolt_mux2_2 | S->X (A0=0,A1=1) | 197 / 218 | 301 / 312 |
+| udvolt_isolo_1 | A->X (SLEEP=0) | 203 / 157 | 278 / 225 |
+| udvolt_isolo_1 | SLEEP->X (A=1) | 183 / 71 | 240 / 101 |
+| udvolt_isolo_2 | A->X (SLEEP=0) | 157 / 137 | 223 / 191 |
+| udvolt_isolo_2 | SLEEP->X (A=1) | 119 / 52 | 156 / 71 |
+| udvolt_isohi_1 | A->X (SLEEP=0) | 128 / 236 | 177 / 352 |
+| udvolt_isohi_1 | SLEEP->X (A=0) | 132 / 251 | 185 / 375 |
+| udvolt_isohi_2 | A->X (SLEEP=0) | 115 / 285 | 166 / 426 |
+| udvolt_isohi_2 | SLEEP->X (A=0) | 120 / 304 | 175 / 455 |
 
 Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 2, 'Y': 2}, udvolt_inv_2 {'A': 2, 'Y': 2}, udvolt_inv_4 {'A': 2, 'Y': 2}, udvolt_buf_1 {'A': 2, 'X': 2}, udvolt_buf_2 {'A': 2, 'X': 2}, udvolt_buf_4 {'A': 2, 'X': 2}, udvolt_nand2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nand2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_mux2_1 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_mux2_2 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_isolo_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isolo_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_lsdcvs_en_1 {'A': 2, 'EN': 2, 'X': 2}, udvolt_lsdcvs_en_2 {'A': 2, 'EN': 2, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}, udvolt_lscc_1 {'A': 2, 'X': 2}, udvolt_lsdiode_1 {'A': 2, 'X': 2}, udvolt_lscc_2 {'A': 2, 'X': 2}, udvolt_lsdiode_2 {'A': 2, 'X': 2}

@@ -86,9 +86,9 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 - Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 0 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
 
-## Sizing (make sweep, on the schematic)
+## Sizing (make sizing, on the schematic)
 
-Written by `make sweep` (src/udvolt/characterise/shifter.py `sweep_sizes`, `probe_input_stage`): the hand-written schematic with every device folded as the layout draws it (binned models), VDDL 0.4 V, 54 fF, the shifter bench with the held step at every required corner at once. Ranking: required corners failing, worst settling time, then tt settling time and energy.
+Written by `make sizing` (then named `make sweep`; src/udvolt/characterise/shifter.py `sweep_sizes`, `probe_input_stage`): the hand-written schematic with every device folded as the layout draws it (binned models), VDDL 0.4 V, 54 fF, the shifter bench with the held step at every required corner at once. Ranking: required corners failing, worst settling time, then tt settling time and energy.
 
 Labels: mn<MN1/MN2 W, lvt, 0.85 um fingers>_i<MNI flavour><MNI W>-<MPI W>_d<MP1/MP2 flavour><L>_pu<MP3/MP4 flavour><L>_b<MP5/MP7 flavour><MP6/MP8 flavour><W><switch gates: n = NL/NH, nn = NLL/NHH>_o<MP9>-<MN3>; flavours s = plain, h = hvt, l = lvt.
 
