@@ -45,15 +45,11 @@ from typing import Mapping, Sequence
 
 from udvolt.corners import SHIFTER_REQUIRED, corner as get_corner, spice_header
 
-from .sim import (
-    DEFAULT_PORT_MAP,
-    SimError,
-    _prepare_netlist,
-    _pwl,
-    _run,
-    kit_netlist,
-    subckt_ports,
-)
+from .sim import kit_netlist
+from .spice import DEFAULT_PORT_MAP, SimError, subckt_ports
+from .spice import prepare_netlist as _prepare_netlist
+from .spice import pwl as _pwl
+from .spice import run as _run
 
 VDDH = 1.8
 FREQ_HZ = 100e3
