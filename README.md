@@ -37,10 +37,9 @@ declaring it, so PyYAML is listed).
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
 
-Measured on this machine kind pinned to 2 cores (`UDVOLT_JOBS=2 taskset -c 0,1 make cells drc lvs sim`,
-venv already installed): 475 s for every row cell and level shifter with both DRC decks, LVS,
-extraction and the logic and delay benches (cells 19 s, DRC 48 s, LVS 5 s, simulation 403 s).
-A clean `.ci/run` (`make test`, venv install included) took 265 s on 8 cores and 965 s pinned to 2 cores (`taskset -c 0,1 bash .ci/run`); `make shifter` (the full shifter measurements) took 3 to 4 min on 8 cores and did not finish in 14 min on 2, which is why `make test` runs only the shifter acceptance.
+Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
+corners with the minimum-VDDL bisections, the kit's lsbuf cells and the rivals) took 13.6 min on 3 cores,
+which is why `make test` runs only the shifter acceptance.
 
 One cell from any CDL: `.venv/bin/python -m udvolt synth FILE.cdl CELL OUTDIR`.
 Bad input (CDL, a cell the placer or router cannot build, an OUTDIR that cannot be written) stops with one line
@@ -57,17 +56,44 @@ library's supply (VPWR, VGND, VDD, GND, ...) is refused.
 ## make test and CI
 
 `make test` runs `scripts/ci_steps.sh`: the flow steps cells, drc, lvs, sim, shifter-accept, lib, libcheck
-(each `python -m udvolt STEP`, printed with its time), then pytest (which also runs the two-domain block),
-and closes with `ci: N passed, N failed` (steps plus tests). A failing step does not hide the others; the
-run exits non-zero. Time of a clean-clone `.ci/run` on this 8-core machine: see the last session note
-(`issues stops`); `make lib` from an empty cache is the longest step (1363 s with UDVOLT_JOBS=2 on a loaded
-machine), so the 60-minute bound on 2 cores is not yet shown.
+(each `python -m udvolt STEP`, printed with its time), then pytest on every core the run may use
+(pytest-xdist, one worker per test module; the two-domain block included), and closes with
+`ci: N passed, N failed` (steps plus tests). A failing step does not hide the others; the run exits
+non-zero. The pytest log ends with the damage catalogue (tests/conftest.py `DAMAGE`): every damaged copy,
+the check that must catch it and "caught" or "NOT CAUGHT"; a catalogue entry whose test is missing stops
+the suite.
+
+Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/run`, venv install included):
+
+| machine | Liberty cache | steps | cells | drc | lvs | sim | shifter-accept | lib | libcheck | pytest | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 6 cores (`taskset -c 2-7`), 0f4b280 | empty | 932 s | 32 | 164 | 8 | 13 | 24 | 509 | 22 | 160 | 15 min 58 s |
+| 2 cores (`taskset -c 0,1`), adf6caf | empty | 1939 s | 76 | 180 | 22 | 29 | 47 | 1291 | 49 | 244 | 32 min 46 s |
+| 2 cores (`taskset -c 0,1`), 0f4b280 | warm | 687 s | 86 | 209 | 21 | 33 | 47 | 11 | 42 | 238 | 11 min 56 s |
+
+So the whole run ends within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
+0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
+Three things made it so (this session; before, lib alone took 87 min on 2 shared cores):
+- ngspice reads each corner's models through `corners.model_section`: the kit's own section of
+  sky130.lib.spice (its .param lines and continuous/ model files, read from the kit at run time) without
+  the legacy discrete models (corners/*, rescap/*: RF, vpp caps, SONOS, SRAM) that no cell here instances.
+  Parsing those took ngspice 16-26 s of CPU per run against 0.2 s for the rest; currents of every device
+  flavour agree with the whole `.lib` section to 1e-9 (tests/test_models.py).
+- every bench's .spiceinit sets ngspice's own `num_threads` (1): ngspice ignores OMP_NUM_THREADS and spun
+  two busy threads per run.
+- the DRC step runs the kit's KLayout deck once over every tapped cell and both arrays side by side
+  (20 um apart), and each target alone only when that run finds a marker (tests/test_verify.py shows a
+  narrowed cell among clean ones failing it).
+The Liberty simulations are cached in ~/.cache/udvolt/lib (see Liberty), outside the repo: a landing
+that changes no cell re-simulates nothing.
 
 ## Level shifter status
 
 The self-adapting shifter converts 0.4 V to 1.8 V on its extracted netlist at tt/27, sf/125 and ss/100, and
-idles at 0.2-0.25 nW at tt (X1), but does not settle within 5 us at tt (10 us) and does not convert at
-sf/-25 and fs/-25 with the allowed devices: the search of `make sizing` (78 candidates, every required
+idles at 0.2-0.25 nW at tt (X1), but does not settle within 5 us at tt (10 us), and at sf/-25 and fs/-25
+it converts only by the end of the 50 us held step (settled after 30 us and 48.4 us at X1, so not at
+100 kHz; `make shifter-accept` gates that it does settle within the hold at all four required corners):
+the search of `make sizing` (78 candidates, every required
 corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
 the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
 
@@ -107,8 +133,9 @@ rail. The 100 kHz figures (delay 50 % VDDL to 50 % VDDH, X on its rail at the en
 period) are reported apart. Winner: the lowest energy x delay among the topologies that convert at
 100 kHz, else the lowest energy among those that convert at all.
 Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built, load average about 20 on 8 cores): 108 points in 153 s; rerun with nothing changed, every point from the cache (36 points of one topology in 4 s).
-Result: udvolt_lsdcvs_1 wins 21 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 4 (sf/-25 at
-0.45 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
+The committed reports/sweep.* come from a clean clone at 0f4b280 (`UDVOLT_JOBS=6 taskset -c 2-7 python -m udvolt sweep`, 54 s).
+Result: udvolt_lsdcvs_1 wins 22 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 3 (sf/-25 at
+0.5 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
 product shifter converts at all four corners (within the half period at tt and sf/125; at fs/-25 and
 sf/-25 only by the end of the hold), the rivals at none.
 
@@ -122,12 +149,14 @@ its own AGAUSS threshold offset, scaled by 1/sqrt(W L mult)). The same deck buil
 gives mean, sigma and sigma/mu of delay (converting samples) and energy (every sample) and the fraction
 that fails to convert beside the paper's 0.21 and 0.26 (180 nm); reports/mc_hist.png the histograms.
 Measured (`UDVOLT_JOBS=2 taskset -c 2,3 python -m udvolt mc`, 3 x 1000 samples, cache empty): 831 s
-(13.9 min) with a load average of about 5 on 8 cores; 1739 s at a load of about 25. Both runs gave the
-same figures. At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all 1000 samples, delay 345 ns
-(sigma 135 ns, sigma/mu 0.39; rise alone 0.70, fall 0.12), energy 498 fJ (sigma/mu 0.20), beside the
+(13.9 min) with a load average of about 5 on 8 cores; 1739 s at a load of about 25. The committed
+reports/mc.* come from a clean clone at 0f4b280 (`MC_N=1000 UDVOLT_JOBS=6 taskset -c 2-7 python -m
+udvolt mc`, 338 s). At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all 1000 samples, delay 363 ns
+(sigma 141 ns, sigma/mu 0.39; rise alone 0.72, fall 0.12), energy 505 fJ (sigma/mu 0.20), beside the
 paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all of it in the rising edge
-(about 0.33 us at 0.4 V). udvolt_lscc_1 and udvolt_lsdiode_1 fail in every
-sample (as at nominal): energy 1519 fJ (sigma/mu 0.14) and 4453 fJ (0.35), mostly contention current.
+(about 0.33 us at 0.4 V). udvolt_lscc_1 and udvolt_lsdiode_1 fail in every sample (as at nominal):
+energy 1534 fJ (sigma/mu 0.14) and 1358 fJ (sigma/mu 1.12: bimodal in reports/mc_hist.png, most
+samples near 0.7 pJ and a tail at 2-8 pJ), mostly contention current.
 
 CI (tests/test_sweep_mc.py, 30 to 50 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
 sf/125: udvolt_lsdcvs_1 must convert, numbers in range) and one at 0.2 V that must not, and 24 Monte
@@ -239,6 +268,12 @@ OpenROAD's pin_access agrees, tests/test_pin_access.py) and `python -m udvolt.ve
 LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). The tech LEF is the
 kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
 
+STA (OpenSTA, lib/ at tt, OpenRCX parasitics): the I/O on a 10 ns clock, except the paths from the low
+domain's inputs and from the shifters' enable, which are limited to 5000 ns (`set_max_delay`: half the
+100 kHz period of the shifter bench), since a shifter converting 0.4 V takes hundreds of ns (on the 10 ns
+clock they were -324 ns). In reports/block.md (`python -m udvolt.block`): worst slack 9.27 ns (the SLEEP path); every shifter path meets its
+5 us; the four rival shifters are black boxes (not in the Liberty). reports/block.md.
+
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
 tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
 
@@ -268,9 +303,11 @@ the input toggles with the output held (the first state of the other inputs that
 blocks (inverter, buffer, a plain shifter's A) has none, its energy being in the output arc's tables.
 Units ns, pF, V, nW, pJ. pg_pins VDDH/VSS (and VDDL on the shifters) with voltage_map VDDH, VDDL, VSS;
 isolation cells `is_isolation_cell` with their enable and data pins; tap and fill `dont_touch`,
-`dont_use`, `is_physical_only`. Every deck's results are cached in build/work/lib/cache under the
-SHA-256 of the extracted netlist (its elements in a canonical order: Magic writes its capacitors in
-a different order on every run) and the deck, so an unchanged cell is not re-simulated.
+`dont_use`, `is_physical_only`. Every deck's results are cached outside the repo and the build, in
+~/.cache/udvolt/lib (or $UDVOLT_CACHE/lib), under the SHA-256 of the extracted netlist (its elements in
+a canonical order: Magic writes its capacitors in a different order on every run) and the deck (an
+`.include` counted by its file name, so the key holds in any clone or build directory), so an unchanged
+cell is not re-simulated, in this clone or the next.
 
 Level shifters (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2): `is_level_shifter`, `level_shifter_type LH`,
 `input_voltage_range` and `output_voltage_range` at the corner's VDDL and VDDH, `std_cell_main_rail` on
