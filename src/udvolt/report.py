@@ -175,7 +175,7 @@ def shifter_plot(shifter, png):
     fig.suptitle(f"Level shifters on extracted netlists: VDDH 1.8 V, 100 kHz, {shifter['load_f'] * 1e15:.1f} fF "
                  "(delay and energy where the cell converts)")
     fig.tight_layout()
-    fig.savefig(png, dpi=100)
+    fig.savefig(png, dpi=60)
     plt.close(fig)
 
 
