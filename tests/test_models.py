@@ -59,3 +59,22 @@ def test_model_section_is_the_kit_section():
     assert not any("/corners/" in x or "/rescap/" in x for x in includes)
     with pytest.raises(KeyError, match="no section"):
         corners.model_section("xx")
+
+
+def test_model_section_written_by_many_threads_at_once(tmp_path, monkeypatch):
+    """The Liberty step probes cells on a thread pool: on a fresh machine every
+    thread finds the section missing and writes it at the same moment."""
+    import pathlib
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setenv("UDVOLT_MODEL_CACHE", str(tmp_path / "models"))
+    replace = pathlib.Path.replace
+
+    def slow_replace(self, target):     # widen the window between writing and renaming
+        time.sleep(0.05)
+        return replace(self, target)
+    monkeypatch.setattr(pathlib.Path, "replace", slow_replace)
+    with ThreadPoolExecutor(16) as ex:
+        outs = list(ex.map(lambda _: corners.model_section("ff"), range(64)))
+    assert len(set(outs)) == 1 and outs[0].read_text().startswith("* section ff")
+    assert [p.name for p in (tmp_path / "models").iterdir()] == [outs[0].name]   # no temporary left

@@ -165,9 +165,11 @@ def model_section(section: str) -> Path:
     out = cache / f"sky130_{section}_{key}.spice"
     if not out.exists():
         cache.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(out_text)
-        tmp.replace(out)
+        # a private temporary name: threads of one process write it at once
+        fd, tmp = tempfile.mkstemp(dir=cache, prefix=out.stem, suffix=".tmp")
+        with os.fdopen(fd, "w") as f:
+            f.write(out_text)
+        Path(tmp).replace(out)
     return out
 
 
