@@ -67,7 +67,7 @@ def test_model_section_written_by_many_threads_at_once(tmp_path, monkeypatch):
     import pathlib
     import time
     from concurrent.futures import ThreadPoolExecutor
-    monkeypatch.setenv("UDVOLT_MODEL_CACHE", str(tmp_path / "models"))
+    monkeypatch.setenv("UDVOLT_CACHE", str(tmp_path))
     replace = pathlib.Path.replace
 
     def slow_replace(self, target):     # widen the window between writing and renaming

@@ -134,10 +134,9 @@ def model_section(section: str) -> Path:
     """A file that includes the kit's own model files of one section of
     sky130.lib.spice (its .param lines and its continuous/ includes, read from
     the kit at run time, absolute paths), without the legacy discrete models.
-    Written once per kit and section into a cache outside the repo
-    ($UDVOLT_MODEL_CACHE or the temp dir)."""
+    Written once per kit and section into cache_root()/models, outside the repo."""
     import hashlib
-    import tempfile
+    from .staging import write_text_atomic
     lib = model_lib()
     text = lib.read_text()
     body, inside = [], False
@@ -161,16 +160,16 @@ def model_section(section: str) -> Path:
     out_text = "\n".join([f"* section {section} of {lib} without {', '.join(LEGACY_MODEL_DIRS)}"]
                          + body) + "\n"
     key = hashlib.sha256(out_text.encode()).hexdigest()[:12]
-    cache = Path(os.environ.get("UDVOLT_MODEL_CACHE", Path(tempfile.gettempdir()) / f"udvolt-models-{os.getuid()}"))
-    out = cache / f"sky130_{section}_{key}.spice"
+    out = cache_root() / "models" / f"sky130_{section}_{key}.spice"
     if not out.exists():
-        cache.mkdir(parents=True, exist_ok=True)
-        # a private temporary name: threads of one process write it at once
-        fd, tmp = tempfile.mkstemp(dir=cache, prefix=out.stem, suffix=".tmp")
-        with os.fdopen(fd, "w") as f:
-            f.write(out_text)
-        Path(tmp).replace(out)
+        write_text_atomic(out, out_text)
     return out
+
+
+def cache_root() -> Path:
+    """$UDVOLT_CACHE, else ~/.cache/udvolt: what outlives a build and a clone
+    (the model sections, the Liberty simulations), each in its own folder."""
+    return Path(os.environ.get("UDVOLT_CACHE", Path.home() / ".cache" / "udvolt"))
 
 
 def spice_header(c: Corner | str, include: Path, title: str, *, mismatch: bool = False) -> list[str]:

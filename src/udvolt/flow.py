@@ -22,7 +22,7 @@ from .kit import KitError
 from .maze import RouteError
 from .place import PlaceError
 from .rules import RuleFileError
-from .staging import OutputError, staged, writable_dir
+from .staging import OutputError, staged, writable_dir, write_text_atomic
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
 CELL_DIR = BUILD / "cells"
@@ -40,10 +40,7 @@ def say(msg: str):
 
 
 def save(name: str, data):
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    tmp = RESULTS / f".{name}.json.tmp"
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
-    tmp.replace(RESULTS / f"{name}.json")
+    write_text_atomic(RESULTS / f"{name}.json", json.dumps(data, indent=1, sort_keys=True))
 
 
 def load(name: str):

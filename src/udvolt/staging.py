@@ -18,6 +18,23 @@ from contextlib import contextmanager
 from pathlib import Path
 
 
+def write_text_atomic(path: Path, text: str) -> Path:
+    """Write ``path`` through a private temporary file beside it and a rename:
+    a reader never sees half a file, and writers running at once (threads of
+    one process included) never share a temporary."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        Path(tmp).replace(path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
 class OutputError(Exception):
     """An output path that cannot be written; the message names it."""
 

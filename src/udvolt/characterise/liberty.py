@@ -30,7 +30,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from udvolt.corners import Corner, corner as get_corner
+from udvolt.corners import Corner, cache_root, corner as get_corner
+from udvolt.staging import write_text_atomic
 
 from . import spice
 from .sim import Arc, arcs
@@ -201,12 +202,6 @@ def timing_sense(function: Callable, inputs: list[str], pin: str, output: str) -
 # running with a cache
 
 
-def cache_root() -> Path:
-    """$UDVOLT_CACHE, else ~/.cache/udvolt: simulation results that outlive a build."""
-    import os
-    return Path(os.environ.get("UDVOLT_CACHE", Path.home() / ".cache" / "udvolt"))
-
-
 def cached_run(netlist: Path, workdir: Path, deck: list[str], expect: list[str], what: str,
                cache_dir: Path | None) -> dict[str, float]:
     """spice.run, but the results of an identical (netlist, deck) pair are
@@ -223,10 +218,7 @@ def cached_run(netlist: Path, workdir: Path, deck: list[str], expect: list[str],
             return {**json.loads(key.read_text()), "_cached": 1.0}
     res = spice.run(workdir, deck, expect, what, quiet=True)
     if key is not None:
-        key.parent.mkdir(parents=True, exist_ok=True)
-        tmp = key.with_suffix(".tmp")
-        tmp.write_text(json.dumps(res, sort_keys=True))
-        tmp.replace(key)
+        write_text_atomic(key, json.dumps(res, sort_keys=True))
     return res
 
 
@@ -849,9 +841,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         lib = lib_name(c)
         cells = [(info[s.name]["per"][cn], info[s.name]["area"], info[s.name]["kind"]) for s in specs]
         path = out_dir / f"{lib}.lib"
-        tmp = path.with_suffix(".lib.tmp")
-        tmp.write_text(W.library(lib, c, c.vddl, cells, SLEWS_NS, LOADS_PF))
-        tmp.replace(path)
+        write_text_atomic(path, W.library(lib, c, c.vddl, cells, SLEWS_NS, LOADS_PF))
         written[cn] = path
         say(f"[lib]   {path}")
     return written

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..staging import write_text_atomic
 from ..template import ROW_H, SITE_NAME, SITE_W
 
 
@@ -77,9 +78,4 @@ def write_lef(layouts, path: Path, *, with_site: bool = True) -> Path:
         text += [site_lef()]
     text += [macro_lef(l) for l in layouts]
     text.append("END LIBRARY\n")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text("\n".join(text))
-    tmp.replace(path)
-    return path
+    return write_text_atomic(Path(path), "\n".join(text))

@@ -85,7 +85,10 @@ Three things made it so (this session; before, lib alone took 87 min on 2 shared
   (20 um apart), and each target alone only when that run finds a marker (tests/test_verify.py shows a
   narrowed cell among clean ones failing it).
 The Liberty simulations are cached in ~/.cache/udvolt/lib (see Liberty), outside the repo: a landing
-that changes no cell re-simulates nothing.
+that changes no cell re-simulates nothing. The model sections sit beside them in ~/.cache/udvolt/models;
+`$UDVOLT_CACHE` moves both (`corners.cache_root`). Every cache and result file is written through a private
+temporary and a rename (`staging.write_text_atomic`): the Liberty step's thread pool once wrote one model
+section from several threads under one temporary name and failed on a fresh machine (tests/test_models.py).
 
 ## Level shifter status
 
