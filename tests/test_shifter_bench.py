@@ -163,3 +163,30 @@ def test_cells_carry_the_sweeps_choice(tmp_path, d):
     a = {x.name: (x.model, x.w, x.l, x.gate) for x in read_cdl(src)[f"udvolt_lsdcvs_{d}"].devices}
     b = {x.name: (x.model, x.w, x.l, x.gate) for x in read_cdl(want)[f"udvolt_lsdcvs_{d}"].devices}
     assert a == b
+
+
+def test_sizing_counts_area_and_the_gate(tmp_path):
+    """make sizing weighs each candidate's synthesised width beside the corners: the
+    chosen X1 sizing places and routes as the library cell does, a smaller input pair
+    is narrower, and the gate is make shifter-accept's (conversion at SHIFTER_GATED,
+    settling within the hold at every required corner)."""
+    from udvolt.report import _area_findings
+    from udvolt.synth import synthesise_file
+    lib = synthesise_file(CELL, "udvolt_lsdcvs_1").sites
+    src = tmp_path / "a.cdl"
+    src.write_text(S.sized_cdl(CELL.read_text(), S.CHOSEN_SIZING[1], "lsa"))
+    assert S.candidate_sites(src, "lsa") == lib
+    small = tmp_path / "b.cdl"
+    small.write_text(S.sized_cdl(CELL.read_text(), S.Sizing(**{**S.asdict(S.CHOSEN_SIZING[1]), "mn_w": 1.7}),
+                                 "lsb"))
+    assert S.candidate_sites(small, "lsb") < lib
+    good = {c: {"converts": True, "settle_s": 40e-6, "ok": False} for c in S.SHIFTER_REQUIRED}
+    assert S.meets_gate(good)
+    late = {**good, "fs_m25": {"converts": False, "settle_s": math.inf, "ok": False}}
+    assert not S.meets_gate(late)
+    dead = {**good, "tt": {"converts": False, "settle_s": 40e-6, "ok": False}}
+    assert not S.meets_gate(dead)
+    rows = [{"label": "a", "sites": lib, "results": good, "key": [0]},
+            {"label": "b", "sites": 18, "results": late, "key": [1]}]
+    text = "\n".join(_area_findings({"table": rows}, S.SHIFTER_REQUIRED))
+    assert "1 fit within 20" in text and f"narrowest of them is {lib} sites" in text

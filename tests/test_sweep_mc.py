@@ -107,3 +107,15 @@ def test_reduced_mc(bench, tmp_path):
         assert (r0.delay_ps is None) == (r1.delay_ps is None)
         if r0.delay_ps is not None:
             assert r0.delay_ps == pytest.approx(r1.delay_ps, rel=1e-6)
+
+
+@pytest.mark.parametrize("vddl", [1.2, 1.8])
+def test_converts_up_to_vddh(bench, tmp_path, vddl):
+    """A low domain need not be at 0.4 V: the product shifter converts a 1.2 V and a
+    1.8 V (= VDDH) input too, at every required corner, at 100 kHz and held (its
+    delay is set by the self-adapting pull-ups, not by the input: tens of ns at tt)."""
+    nets, load = bench
+    for c in corners.SHIFTER_REQUIRED:
+        r = S.shifter_bench(nets[DUT], DUT, c, vddl, load, tmp_path / c)
+        assert r.converts and r.converts_held, (c, vddl, r.summary())
+        assert r.settle_s is not None and math.isfinite(r.settle_s), (c, vddl)

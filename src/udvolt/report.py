@@ -278,7 +278,7 @@ def _max(a, b):
 def sweep_report(sweep, required) -> str:
     """reports/level_shifter_sizing.md from build/results/sweep.json."""
     def row(r, pre=()):
-        cells = list(pre) + [r["label"]]
+        cells = list(pre) + [r["label"], _f(r.get("sites"), "{}", "no route")]
         for c in required:
             x = r["results"].get(c)
             cells.append("-" if not x else
@@ -288,13 +288,14 @@ def sweep_report(sweep, required) -> str:
         cells.append(_f(tt.get("standby_nw"), "{:.3g}"))
         return "| " + " | ".join(cells) + " |"
 
-    hdr = (["candidate"] + [f"{_corner(c).label}: ok, settle (X alone) us / fJ" for c in required]
+    hdr = (["candidate", "sites"] + [f"{_corner(c).label}: ok, settle (X alone) us / fJ" for c in required]
            + ["tt standby nW"])
     out = [f"Written by `make sizing` (src/udvolt/characterise/shifter.py `sweep_sizes`, "
            "`probe_input_stage`): the hand-written schematic with every device folded as the layout "
            f"draws it (binned models), VDDL 0.4 V, {sweep['load_f'] * 1e15:.0f} fF, the shifter bench with "
            "the held step at every required corner at once. Ranking: required corners failing, worst "
-           "settling time, then tt settling time and energy.", "",
+           "settling time, then tt settling time and energy. Sites: the candidate's X1 cell as the "
+           "synthesiser places and routes it (one 4.08 um row, 0.46 um sites).", "",
            "Labels: mn<MN1/MN2 W, lvt, 0.85 um fingers>_i<MNI flavour><MNI W>-<MPI W>_d<MP1/MP2 flavour><L>"
            "_pu<MP3/MP4 flavour><L>_b<MP5/MP7 flavour><MP6/MP8 flavour><W><switch gates: n = NL/NH, "
            "nn = NLL/NHH>_o<MP9>-<MN3>; flavours s = plain, h = hvt, l = lvt.", "",
@@ -308,6 +309,7 @@ def sweep_report(sweep, required) -> str:
     out += ["", "Output buffer per drive (load n x):", "", "| drive | " + " | ".join(hdr) + " |",
             "|" + "---|" * (len(hdr) + 1)]
     out += [row(r, (f"X{r['drive']}",)) for r in sweep["buffer_table"]]
+    out += ["", "## Area against the corners (issue 7: at most 20 sites)", ""] + _area_findings(sweep, required)
     out += ["", f"Result: {sweep['reason']}.", ""]
     p = sweep.get("probe")
     if p:
@@ -348,6 +350,30 @@ def sweep_report(sweep, required) -> str:
     for n, sz in sweep["chosen"].items():
         out.append(f"- X{n}: " + ", ".join(f"{k}={v}" for k, v in sz.items()))
     return "\n".join(out) + "\n"
+
+
+def _area_findings(sweep, required, target: int = 20) -> list[str]:
+    """Which candidates fit ``target`` sites, and what the narrowest ones do at
+    the corners: the area/performance trade the sizing leaves."""
+    from .characterise.shifter import meets_gate
+    rows = [r for r in sweep["table"] if r.get("results") and r.get("sites")]
+    if not rows:
+        return ["- No candidate carries a synthesised width."]
+    fit = [r for r in rows if r["sites"] <= target]
+    gated = [r for r in rows if meets_gate(r["results"])]
+    out = [f"- Widths over the {len(rows)} candidates: {min(r['sites'] for r in rows)} to "
+           f"{max(r['sites'] for r in rows)} sites; {len(fit)} fit within {target}.",
+           f"- {len(gated)} candidates meet what make shifter-accept gates (conversion at tt/27 and sf/125, "
+           f"settling within the held step at every required corner) on the schematic, which is "
+           f"optimistic (the extracted cells settle later); the narrowest of them is "
+           + (f"{min(r['sites'] for r in gated)} sites." if gated else "none.")]
+    for r in sorted(rows, key=lambda r: (r["sites"], r["key"]))[:5]:
+        res = r["results"]
+        out.append(f"- {r['label']}: {r['sites']} sites, "
+                   + ", ".join(f"{_corner(c).label} {'converts' if res[c]['converts'] else 'no'} "
+                               f"{_us(res[c]['settle_s'])} us" for c in required)
+                   + ("; meets the gate" if meets_gate(res) else "; fails the gate") + ".")
+    return out
 
 
 def _sweep_findings(sweep, required) -> list[str]:

@@ -722,7 +722,7 @@ def _point(args) -> dict:
     src = pd / f"{name}.cdl"
     src.write_text(sized_cdl(template, s, name))
     net = folded_netlist(src, name, pd / f"{name}.folded.spice", ideal_input=s.ideal_input)
-    row: dict = {"label": s.label(), "sizing": asdict(s), "results": {}}
+    row: dict = {"label": s.label(), "sizing": asdict(s), "results": {}, "sites": candidate_sites(src, name)}
     try:
         res = {c: shifter_bench(net, name, c, vddl, load_f, pd) for c in corners}
         row["results"] = {c: r.summary() for c, r in res.items()}
@@ -733,13 +733,34 @@ def _point(args) -> dict:
     row["seconds"] = time.monotonic() - t0
     msg = " ".join(f"{c}:{'ok' if r['ok'] else 'NO'} {_us(r['settle_s'])}us {r['energy_fj']:.0f}fJ"
                    for c, r in row["results"].items())
-    print(f"[sizing {idx + 1}/{n}] {s.label()} {msg} ({row['seconds']:.0f} s)"
+    print(f"[sizing {idx + 1}/{n}] {s.label()} {row['sites']} sites {msg} ({row['seconds']:.0f} s)"
           + (" ERROR" if "error" in row else ""), file=sys.stderr, flush=True)
     return row
 
 
 def _us(s):
     return "inf" if s is None or math.isinf(s) else f"{s * 1e6:.2f}"
+
+
+def candidate_sites(cdl: Path, name: str) -> int | None:
+    """The candidate's width in sites as the synthesiser places and routes it
+    (the area side of the sizing); None where it does not place or route."""
+    from udvolt.maze import RouteError
+    from udvolt.place import PlaceError
+    from udvolt.synth import synthesise_file
+    try:
+        return synthesise_file(cdl, name).sites
+    except (PlaceError, RouteError):
+        return None
+
+
+def meets_gate(results: Mapping[str, dict]) -> bool:
+    """What make shifter-accept gates, on one candidate's rows: conversion at
+    SHIFTER_GATED and settling within the held step at every required corner."""
+    from udvolt.corners import SHIFTER_GATED
+    return (all(results[c]["converts"] for c in SHIFTER_GATED if c in results)
+            and all(results[c]["settle_s"] is not None and not math.isinf(results[c]["settle_s"])
+                    for c in SHIFTER_REQUIRED if c in results))
 
 
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
@@ -759,10 +780,12 @@ def search_space() -> list[Sizing]:
     VDDL inverter (its nfet lvt, both devices wider); the limiter diodes'
     flavour; the boost switches' flavour (MP8 mirrors MP1's drop); and, on the
     first grid point, the cross pull-ups' L, the boost diodes' flavour and the
-    other boost-switch gate connection."""
+    other boost-switch gate connection. The input pair runs from 2 to 8 fingers:
+    it is most of the cell's nfet width, so the narrow end is where issue 7's
+    20 sites could be met (each candidate's synthesised width is in the table)."""
     lvt = "nfet_01v8_lvt"
     out: list[Sizing] = [Sizing()]  # the cells as they stood before this search
-    for mn in (1.7, 3.4, 5.1, 6.8):
+    for mn in (1.7, 2.55, 3.4, 5.1, 6.8):
         for mniw, mpiw in ((0.85, 1.7), (1.7, 3.4), (0.85, 6.8)):
             for dm in (SVT, HVT):
                 for sw in (SVT, HVT):
