@@ -123,7 +123,10 @@ def netgen_lvs(layout_spice: Path, layout_top: str, schematic: Path, schem_top: 
         raise VerifyError(f"schematic {schematic} has no .subckt {schem_top}")
     if layout_top not in _subckt_names(layout_spice.read_text(errors="replace")):
         raise VerifyError(f"layout netlist {layout_spice} has no .subckt {layout_top}")
-    clean = workdir / f"{schematic.stem}.netgen.cdl"
+    # netgen takes a file's format from its extension and knows no ".cdl": it
+    # then reads a netlist only if the first line is a comment (a CDL that
+    # starts with its .subckt line failed with "don't know type of file")
+    clean = workdir / f"{schematic.stem}.netgen.spice"
     clean.write_text(clean_cdl(schem_text))
     for p in (layout_spice, clean, setup):
         if any(c in str(p) for c in " {}\"\\"):

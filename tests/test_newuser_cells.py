@@ -1,0 +1,96 @@
+"""Cells that are not in the library, written as a new user would write them
+(tests/cases/cdl/newuser/), through the synthesiser and the flow's sign-off:
+between two udvolt_tap cells clean in Magic drc(full) and the KLayout deck,
+and netgen LVS-matched against the hand-written CDL. Each cell is synthesised
+once (module fixture); the DRC decks each run once over every tapped cell side
+by side (as the drc step's KLayout batch does), LVS per cell."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from udvolt.library import ROOT, spec
+
+NEWUSER = ROOT / "tests" / "cases" / "cdl" / "newuser"
+NAMES = sorted(p.stem for p in NEWUSER.glob("udvolt_trial_*.cdl"))
+GAP_UM = 20.0   # far beyond every interaction distance of either deck
+
+
+def test_newuser_cases_present():
+    assert {"udvolt_trial_nand3_1", "udvolt_trial_nor3_1", "udvolt_trial_aoi21_1", "udvolt_trial_oai21_1",
+            "udvolt_trial_xor2_1", "udvolt_trial_dlxtp_1", "udvolt_trial_and2_1",
+            "udvolt_trial_or2_1"} <= set(NAMES)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every trial cell synthesised, its own GDS written, and one GDS holding
+    each cell between two taps, the tapped cells GAP_UM apart."""
+    import gdstk
+
+    from udvolt.synth import synthesise_file
+    from udvolt.write.gds import cell_to_gds, new_library, write_cell_gds
+    wd = tmp_path_factory.mktemp("newuser")
+    t = spec("udvolt_tap")
+    tap = synthesise_file(t.cdl, t.name, t.role, t.sites)
+    lays = {n: synthesise_file(NEWUSER / f"{n}.cdl", n) for n in NAMES}
+    lib = new_library()
+    tap_cell = cell_to_gds(tap, lib)
+    top = gdstk.Cell("newuser_tapped")
+    x = 0.0
+    for n, lay in lays.items():
+        write_cell_gds(lay, wd / f"{n}.gds")
+        cell = cell_to_gds(lay, lib)
+        row = gdstk.Cell(f"{n}_tapped")
+        row.add(gdstk.Reference(tap_cell, (0.0, 0.0)), gdstk.Reference(cell, (tap.width, 0.0)),
+                gdstk.Reference(tap_cell, (tap.width + lay.width, 0.0)))
+        lib.add(row)
+        top.add(gdstk.Reference(row, (x, 0.0)))
+        x += 2 * tap.width + lay.width + GAP_UM
+    lib.add(top)
+    lib.write_gds(str(wd / "newuser_tapped.gds"))
+    return wd, lays
+
+
+def test_drc_clean_between_taps_both_decks(built):
+    from udvolt.verify.drc import magic_drc
+    from udvolt.verify.klayout_drc import klayout_drc
+    wd, _ = built
+    gds = wd / "newuser_tapped.gds"
+    with ThreadPoolExecutor(2) as ex:
+        m = ex.submit(magic_drc, gds, "newuser_tapped", wd / "magic")
+        k = ex.submit(klayout_drc, gds, "newuser_tapped", wd / "klayout")
+        m, k = m.result(), k.result()
+    assert m.count == 0, [(e.rule, e.where) for e in m.errors]
+    assert k.count == 0, [(e.rule, e.where) for e in k.errors]
+
+
+def test_lvs_matches_the_handwritten_cdl(built):
+    from udvolt.flow import extract_for_lvs
+    from udvolt.verify.lvs import netgen_lvs
+    wd, _ = built
+
+    def one(n):
+        sp = extract_for_lvs(wd / f"{n}.gds", n, wd / "lvs" / n)
+        return n, netgen_lvs(sp, n, NEWUSER / f"{n}.cdl", n, wd / "lvs" / n)
+
+    with ThreadPoolExecutor(2) as ex:
+        results = dict(ex.map(one, NAMES))
+    bad = {n: r.summary for n, r in results.items() if not (r.match and r.unique)}
+    assert not bad, bad
+
+
+def test_lvs_reads_a_cdl_without_a_leading_comment(built, tmp_path):
+    """netgen takes the format from the file name and, for an unknown
+    extension, reads the file only if its first line is a comment: a CDL that
+    starts with its .subckt line must compare all the same."""
+    from udvolt.flow import extract_for_lvs
+    from udvolt.verify.lvs import netgen_lvs
+    wd, _ = built
+    n = "udvolt_trial_nand3_1"
+    text = (NEWUSER / f"{n}.cdl").read_text().splitlines()
+    bare = tmp_path / f"{n}.cdl"
+    bare.write_text("\n".join(ln for ln in text if not ln.startswith("*")) + "\n")
+    assert bare.read_text().startswith(".subckt")
+    sp = extract_for_lvs(wd / f"{n}.gds", n, tmp_path / "lvs")
+    r = netgen_lvs(sp, n, bare, n, tmp_path / "lvs")
+    assert r.match and r.unique, r.summary
