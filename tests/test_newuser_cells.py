@@ -79,18 +79,39 @@ def test_lvs_matches_the_handwritten_cdl(built):
     assert not bad, bad
 
 
-def test_lvs_reads_a_cdl_without_a_leading_comment(built, tmp_path):
-    """netgen takes the format from the file name and, for an unknown
-    extension, reads the file only if its first line is a comment: a CDL that
-    starts with its .subckt line must compare all the same."""
+def _spelled(text: str, how: str) -> str:
+    """The trial nand3's CDL as another user might spell it (the reader takes each alike)."""
+    import re
+    lines = text.splitlines()
+    if how in ("bare", "mos_units", "mos_units_wrong_w"):
+        # no leading comment: netgen, given a file whose extension it does not
+        # know, reads it only if the first line is a comment
+        lines = [ln for ln in lines if not ln.startswith("*")]
+    if how in ("mos_units", "mos_units_wrong_w"):
+        # M device cards, W and L with SPICE unit suffixes
+        lines = [re.sub(r"^X", "M", ln) for ln in lines]
+        lines = [re.sub(r"W=1\.0 L=0\.15", "W=1u L=150n", re.sub(r"W=0\.65 L=0\.15", "W=0.65u L=0.15u", ln))
+                 for ln in lines]
+    if how == "mos_units_wrong_w":
+        lines = [ln.replace("W=0.65u", "W=0.55u", 1) if ln.startswith("MMNB") else ln for ln in lines]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("how,match", [("bare", True), ("mos_units", True), ("mos_units_wrong_w", False)])
+def test_lvs_reads_the_reference_as_the_synthesiser_does(built, tmp_path, how, match):
+    """A reference that starts with its .subckt line, uses M cards or unit
+    suffixes compares as the reader took it; a wrong W in that spelling still fails."""
     from udvolt.flow import extract_for_lvs
+    from udvolt.netlist import read_cell
     from udvolt.verify.lvs import netgen_lvs
     wd, _ = built
     n = "udvolt_trial_nand3_1"
-    text = (NEWUSER / f"{n}.cdl").read_text().splitlines()
-    bare = tmp_path / f"{n}.cdl"
-    bare.write_text("\n".join(ln for ln in text if not ln.startswith("*")) + "\n")
-    assert bare.read_text().startswith(".subckt")
+    ref = tmp_path / f"{n}.cdl"
+    ref.write_text(_spelled((NEWUSER / f"{n}.cdl").read_text(), how))
+    assert ref.read_text().startswith(".subckt")
+    orig = read_cell(NEWUSER / f"{n}.cdl", n)
+    got = read_cell(ref, n)
+    assert ([(d.w, d.l) for d in got.devices] == [(d.w, d.l) for d in orig.devices]) == match
     sp = extract_for_lvs(wd / f"{n}.gds", n, tmp_path / "lvs")
-    r = netgen_lvs(sp, n, bare, n, tmp_path / "lvs")
-    assert r.match and r.unique, r.summary
+    r = netgen_lvs(sp, n, ref, n, tmp_path / "lvs")
+    assert (r.match and r.unique) == match, r.summary

@@ -68,17 +68,33 @@ def extract_lvs(gds: Path, top: str, workdir: Path, *, join_same_labels: bool = 
 
 
 _CDL_COMMENT = re.compile(r"(?<=\s)\$.*$")
+_WL_SUFFIX = re.compile(r"(?i)(?<!\S)([wl])=([0-9]*\.?[0-9]+(?:e[-+]?\d+)?[unmp])(?!\S)")
 
 
 def clean_cdl(text: str) -> str:
     """Drop CDL in-line comments: everything from a ``$`` that starts a word.
 
     Netgen would otherwise read ``$domain=VDDH`` as a device property and report
-    a property mismatch.  A ``$`` inside a name (``net$1``) is kept."""
-    out = []
+    a property mismatch.  A ``$`` inside a name (``net$1``) is kept.
+
+    What the synthesiser's reader (udvolt.netlist) accepts is written as the
+    extraction writes it, so a cell is compared with the netlist it was built
+    from: an ``M`` device line becomes the subcircuit call the kit's models are
+    (``X``; netgen would compare a MOSFET primitive with pins drain/gate/...
+    against the extraction's ``X`` devices and fail pin matching), and a W or L
+    with a unit suffix (``W=0.65u``) becomes plain micrometres as the reader
+    takes it (netgen reads 0.65u as 6.5e-7 against the extraction's 0.65)."""
+    from udvolt.netlist import _number
+    out, device = [], False
     for line in text.splitlines():
         if not line.lstrip().startswith("*"):
             line = _CDL_COMMENT.sub("", line).rstrip()
+            if line[:1] != "+":      # a device line and its continuations
+                device = line[:1] in ("x", "X", "m", "M")
+            if line[:1] in ("m", "M"):
+                line = "X_" + line
+            if device:
+                line = _WL_SUFFIX.sub(lambda m: f"{m.group(1)}={_number(m.group(2), '', 0):.6g}", line)
         out.append(line)
     return "\n".join(out) + "\n"
 
