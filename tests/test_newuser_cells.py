@@ -115,3 +115,23 @@ def test_lvs_reads_the_reference_as_the_synthesiser_does(built, tmp_path, how, m
     sp = extract_for_lvs(wd / f"{n}.gds", n, tmp_path / "lvs")
     r = netgen_lvs(sp, n, ref, n, tmp_path / "lvs")
     assert (r.match and r.unique) == match, r.summary
+
+
+# the kit's hd cell of the same function (its width read from the kit's LEF), and how
+# many sites more a trial cell may take: none where the compact placer's one gate net per
+# column fits the function; the 12-device xor2 wants different gate orders on its n and
+# p sides and pays a diffusion break
+KIT_PEER = {"udvolt_trial_nand3_1": ("nand3_1", 0), "udvolt_trial_nor3_1": ("nor3_1", 0),
+            "udvolt_trial_aoi21_1": ("a21oi_1", 0), "udvolt_trial_oai21_1": ("o21ai_1", 0),
+            "udvolt_trial_and2_1": ("and2_1", 0), "udvolt_trial_or2_1": ("or2_1", 0),
+            "udvolt_trial_dlxtp_1": ("dlxtp_1", 0), "udvolt_trial_xor2_1": ("xor2_1", 2)}
+
+
+def test_sites_beside_the_kit(built):
+    from udvolt import kit
+    _, lays = built
+    assert set(KIT_PEER) == set(NAMES)
+    rows = {n: (lays[n].sites, kit.macro(peer).sites, extra) for n, (peer, extra) in KIT_PEER.items()}
+    print("\n" + "\n".join(f"{n}: {ours} sites, kit {KIT_PEER[n][0]} {theirs}" for n, (ours, theirs, _) in rows.items()))
+    wide = {n: r for n, r in rows.items() if r[0] > r[1] + r[2]}
+    assert not wide, wide

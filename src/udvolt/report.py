@@ -310,6 +310,19 @@ def sweep_report(sweep, required) -> str:
             "|" + "---|" * (len(hdr) + 1)]
     out += [row(r, (f"X{r['drive']}",)) for r in sweep["buffer_table"]]
     out += ["", "## Area against the corners (issue 7: at most 20 sites)", ""] + _area_findings(sweep, required)
+    ext = sweep.get("extracted")
+    if ext:
+        out += ["", f"Extracted (Magic, parasitic C; {sweep['extracted_load_f'] * 1e15:.2f} fF, the acceptance's "
+                "load): the chosen core first, then the best-ranked narrower core of each width that meets the gate "
+                "on the schematic, each with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling "
+                "us, delay ns, energy fJ, standby nW.", "",
+                "| X1 cell | sites | " + " | ".join(_corner(c).label for c in required) + " |",
+                "|---|---|" + "---|" * len(required)]
+        for r in ext:
+            out.append(f"| {r['label']} | {r['sites']} | " + " | ".join(
+                f"{'yes' if x['converts'] else 'no'}, {_us(x['settle_s'])}, {_f(x['delay_ps'] and x['delay_ps'] / 1e3, '{:.0f}')}, "
+                f"{x['energy_fj']:.0f}, {_f(x['standby_nw'], '{:.3g}')}" for x in (r["results"][c] for c in required))
+                + " |")
     out += ["", f"Result: {sweep['reason']}.", ""]
     p = sweep.get("probe")
     if p:
@@ -367,12 +380,11 @@ def _area_findings(sweep, required, target: int = 20) -> list[str]:
            f"settling within the held step at every required corner) on the schematic, which is "
            f"optimistic (the extracted cells settle later); the narrowest of them is "
            + (f"{min(r['sites'] for r in gated)} sites." if gated else "none.")]
-    for r in sorted(rows, key=lambda r: (r["sites"], r["key"]))[:5]:
+    for r in sorted(gated, key=lambda r: (r["sites"], r["key"]))[:5]:
         res = r["results"]
         out.append(f"- {r['label']}: {r['sites']} sites, "
                    + ", ".join(f"{_corner(c).label} {'converts' if res[c]['converts'] else 'no'} "
-                               f"{_us(res[c]['settle_s'])} us" for c in required)
-                   + ("; meets the gate" if meets_gate(res) else "; fails the gate") + ".")
+                               f"{_us(res[c]['settle_s'])} us" for c in required) + ".")
     return out
 
 

@@ -865,6 +865,57 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
             "best": best, "reason": reason, "load_f": load_f}
 
 
+def area_candidates(table: Sequence[dict], chosen_label: str, n: int = 4) -> list[dict]:
+    """The rows whose extracted cells show the area trade: the chosen one, and
+    the best-ranked candidate of each width narrower than it among those that
+    meet the gate on the schematic (at most ``n`` widths, narrowest first)."""
+    rows = [r for r in table if r.get("results") and r.get("sites")]
+    chosen = next(r for r in rows if r["label"] == chosen_label)
+    by_width: dict[int, dict] = {}
+    for r in sorted(rows, key=lambda r: r["key"]):
+        if r["sites"] < chosen["sites"] and meets_gate(r["results"]):
+            by_width.setdefault(r["sites"], r)
+    return [chosen] + [by_width[w] for w in sorted(by_width)[:n]]
+
+
+def extracted_candidates(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
+                         jobs: int = 3) -> list[dict]:
+    """Each sizing's cell synthesised, Magic-extracted with parasitic C and
+    benched at every required corner with the acceptance's load: the schematic
+    is optimistic, and the narrower cells differ in their wiring too."""
+    from udvolt.synth import synthesise_file
+    from udvolt.verify.pex import extract_pex
+    from udvolt.write.gds import write_cell_gds
+    _one_thread_per_ngspice()
+    template = (CELLS / "udvolt_lsdcvs_1.cdl").read_text()
+    nets = {}
+    for s in sizings:
+        name = "lsdcvs_" + re.sub(r"[^A-Za-z0-9_]", "_", s.label())
+        wd = Path(workdir) / name
+        wd.mkdir(parents=True, exist_ok=True)
+        cdl = wd / f"{name}.cdl"
+        cdl.write_text(sized_cdl(template, s, name))
+        lay = synthesise_file(cdl, name)
+        write_cell_gds(lay, wd / f"{name}.gds")
+        nets[s.label()] = (name, lay.sites, extract_pex(wd / f"{name}.gds", name, wd / "pex",
+                                                          ports=["A", "X", "VDDL", "VDDH", "VSS"]))
+    points = [(label, c) for label in nets for c in SHIFTER_REQUIRED]
+
+    def one(p):
+        label, c = p
+        name, _, net = nets[label]
+        return shifter_bench(net, name, c, vddl, load_f, Path(workdir) / name / "bench").summary()
+
+    with ThreadPoolExecutor(jobs) as ex:
+        res = dict(zip(points, ex.map(one, points)))
+    out = []
+    for label, (name, sites, _) in nets.items():
+        out.append({"label": label, "sites": sites, "results": {c: res[label, c] for c in SHIFTER_REQUIRED}})
+        print(f"[sizing] extracted {label}: {sites} sites " + " ".join(
+            f"{c}:{_us(res[label, c]['settle_s'])}us" for c in SHIFTER_REQUIRED), file=sys.stderr, flush=True)
+    return out
+
+
 # --------------------------------------------------------------------------
 # evidence: what the VDDL input inverter can and must deliver
 

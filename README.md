@@ -56,12 +56,11 @@ library's supply (VPWR, VGND, VDD, GND, ...) is refused.
 Cells that are not in the library, written as a new user would (tests/cases/cdl/newuser/: nand3, nor3, aoi21,
 oai21, xor2 of 12 devices, a transmission-gate D latch, and2, or2), go through `synth` and the flow's sign-off in
 CI (tests/test_newuser_cells.py: between two taps, Magic drc(full) and the KLayout deck 0, netgen LVS match
-against the hand-written CDL). Sites against the kit's hd cell of the same function (read from the kit LEF):
-nand3 4/4, nor3 4/4, aoi21 4/4 (a21oi), oai21 4/4 (o21ai), and2 5/5, or2 5/5, dlxtp 10/12, xor2 9/7. The
-compact placer puts an n and a p finger of one gate net in every column, so a cell whose n and p sides want
-different gate orders (the 12-device xor2, a mux2i: 9 against 8) pays a diffusion break; the same xor2 written
-as NOR2 + AOI21 is 7 sites. A 22-device master-slave flip-flop does not route (the two-layer router runs out
-of room for its clock and internal nets, even widened by three sites). The LVS reference takes what the reader
+against the hand-written CDL; `test_sites_beside_the_kit` prints and bounds the widths). Sites against the kit's
+hd cell of the same function (read from the kit LEF): nand3 4/4, nor3 4/4, aoi21 4/4 (a21oi), oai21 4/4
+(o21ai), and2 5/5, or2 5/5, dlxtp 10/12, xor2 9/7. The compact placer puts an n and a p finger of one gate net
+in every column, so a cell whose n and p sides want different gate orders (the 12-device xor2) pays a
+diffusion break. The LVS reference takes what the reader
 takes: `M` device cards and W/L with unit suffixes (`W=0.65u`) are compared as the reader reads them, and a CDL
 whose first line is its .subckt is handed to netgen as .spice (netgen knows no .cdl extension).
 
