@@ -190,3 +190,14 @@ def test_sizing_counts_area_and_the_gate(tmp_path):
             {"label": "b", "sites": 18, "results": late, "key": [1]}]
     text = "\n".join(_area_findings({"table": rows}, S.SHIFTER_REQUIRED))
     assert "1 fit within 20" in text and f"narrowest of them is {lib} sites" in text
+
+
+def test_area_candidates_are_the_narrowest_that_meet_the_gate():
+    ok = {c: {"converts": True, "settle_s": 40e-6} for c in S.SHIFTER_REQUIRED}
+    no = {**ok, "tt": {"converts": False, "settle_s": 40e-6}}
+    table = [{"label": "chosen", "sites": 29, "results": ok, "key": [2]},
+             {"label": "a", "sites": 25, "results": ok, "key": [3]},
+             {"label": "b", "sites": 25, "results": ok, "key": [2]},
+             {"label": "c", "sites": 24, "results": no, "key": [1]},
+             {"label": "d", "sites": 30, "results": ok, "key": [0]}]
+    assert [r["label"] for r in S.area_candidates(table, "chosen", n=2)] == ["chosen", "b", "a"]

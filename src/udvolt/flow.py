@@ -521,15 +521,15 @@ def run_sizing(names=()):
     probes = sh.probe_input_stage(WORK / "sweep" / "probe", sh.Sizing(**r["best"]["sizing"]))
     # the area trade on extracted cells: the chosen X1 beside the best narrower cores
     # that meet the gate on the schematic, each with the chosen X1 output buffer
-    _, load = shifter_load("sizing")
+    _, load_f = shifter_load("sizing")
     x1 = r["chosen"][1]
     cores = sh.area_candidates(r["table"], r["best"]["label"])
     extracted = sh.extracted_candidates(
         [sh.Sizing(**{**row["sizing"], "mp9_w": x1.mp9_w, "mn3_w": x1.mn3_w}) for row in cores],
-        WORK / "sweep" / "extracted", load_f=load, jobs=jobs())
+        WORK / "sweep" / "extracted", load_f=load_f, jobs=jobs())
     save("sizing", {**{k: v for k, v in r.items() if k != "chosen"},
                    "chosen": {n: sh.asdict(s) for n, s in r["chosen"].items()}, "probe": probes,
-                   "extracted": extracted, "extracted_load_f": load})
+                   "extracted": extracted, "extracted_load_f": load_f})
     from .report import sweep_report
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "level_shifter_sizing.md").write_text(sweep_report(load("sizing"), SHIFTER_REQUIRED))

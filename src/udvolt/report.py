@@ -313,8 +313,8 @@ def sweep_report(sweep, required) -> str:
     ext = sweep.get("extracted")
     if ext:
         out += ["", f"Extracted (Magic, parasitic C; {sweep['extracted_load_f'] * 1e15:.2f} fF, the acceptance's "
-                "load): the chosen core first, then the best-ranked narrower core of each width that meets the gate "
-                "on the schematic, each with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling "
+                "load): the chosen core first, then the narrowest cores that meet the gate on the schematic, each "
+                "with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling "
                 "us, delay ns, energy fJ, standby nW.", "",
                 "| X1 cell | sites | " + " | ".join(_corner(c).label for c in required) + " |",
                 "|---|---|" + "---|" * len(required)]
@@ -323,6 +323,12 @@ def sweep_report(sweep, required) -> str:
                 f"{'yes' if x['converts'] else 'no'}, {_us(x['settle_s'])}, {_f(x['delay_ps'] and x['delay_ps'] / 1e3, '{:.0f}')}, "
                 f"{x['energy_fj']:.0f}, {_f(x['standby_nw'], '{:.3g}')}" for x in (r["results"][c] for c in required))
                 + " |")
+        from .characterise.shifter import meets_gate
+        keep = [r for r in ext[1:] if meets_gate(r["results"])]
+        out += ["", f"- Extracted, the chosen X1 is {ext[0]['sites']} sites; of the {len(ext) - 1} narrower cells, "
+                + (", ".join(f"{r['label']} ({r['sites']} sites)" for r in keep) if keep else "none")
+                + " still meet(s) the gate; the narrowest extracted cell is "
+                f"{min(r['sites'] for r in ext)} sites, against issue 7's 20."]
     out += ["", f"Result: {sweep['reason']}.", ""]
     p = sweep.get("probe")
     if p:

@@ -865,17 +865,15 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
             "best": best, "reason": reason, "load_f": load_f}
 
 
-def area_candidates(table: Sequence[dict], chosen_label: str, n: int = 4) -> list[dict]:
+def area_candidates(table: Sequence[dict], chosen_label: str, n: int = 6) -> list[dict]:
     """The rows whose extracted cells show the area trade: the chosen one, and
-    the best-ranked candidate of each width narrower than it among those that
-    meet the gate on the schematic (at most ``n`` widths, narrowest first)."""
+    the ``n`` narrowest of those narrower than it that meet the gate on the
+    schematic (narrowest first, then by rank: the schematic's rank does not
+    survive extraction, so several of one width are taken)."""
     rows = [r for r in table if r.get("results") and r.get("sites")]
     chosen = next(r for r in rows if r["label"] == chosen_label)
-    by_width: dict[int, dict] = {}
-    for r in sorted(rows, key=lambda r: r["key"]):
-        if r["sites"] < chosen["sites"] and meets_gate(r["results"]):
-            by_width.setdefault(r["sites"], r)
-    return [chosen] + [by_width[w] for w in sorted(by_width)[:n]]
+    narrower = [r for r in rows if r["sites"] < chosen["sites"] and meets_gate(r["results"])]
+    return [chosen] + sorted(narrower, key=lambda r: (r["sites"], r["key"]))[:n]
 
 
 def extracted_candidates(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,

@@ -30,7 +30,7 @@ declaring it, so PyYAML is listed).
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
 | `make shifter-accept` | the acceptance alone (part of `make test`) at the four required corners: fails unless every drive converts (both levels within 5 % of the rails at the end of every half period) at tt/27 and sf/125 (`corners.SHIFTER_GATED`), and unless X settles on its rail (supply current settled too) within the 50 us held step after each edge at all four required corners; the settling requirement of issue 6 (convert and settle within 5 us at tt/27, sf/-25, fs/-25, sf/125) is not met today and is printed, point by point, as blocked (see Level shifter status) |
-| `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners (tens of minutes; not part of `make`): reports/level_shifter_sizing.md |
+| `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners and synthesised (its width in sites); the chosen X1 and the narrowest candidates that meet the gate then extracted and benched again (5 min on 6 jobs; not part of `make`): reports/level_shifter_sizing.md |
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
@@ -107,7 +107,7 @@ The self-adapting shifter converts 0.4 V to 1.8 V on its extracted netlist at tt
 idles at 0.2-0.25 nW at tt (X1), but does not settle within 5 us at tt (10 us), and at sf/-25 and fs/-25
 it converts only by the end of the 50 us held step (settled after 30 us and 48.4 us at X1, so not at
 100 kHz; `make shifter-accept` gates that it does settle within the hold at all four required corners):
-the search of `make sizing` (78 candidates, every required
+the search of `make sizing` (90 candidates, every required
 corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
 the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
 
@@ -239,7 +239,14 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 udvolt_lsdcvs_1/2/4: 29/29/30 sites (54.4/54.4/56.3 um2; they were 36/36/37), udvolt_lsdcvs_en_1/2: 32/32 (were 41),
 DRC/LVS clean, acceptance passes; reports/cells.md sets them beside the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4
 (14/14/16 sites of the double-height hd row, 35.0/35.0/40.0 um2, read from the kit LEF): 1.55/1.55/1.41 x their
-area. Issue 7's 20 sites are not reached. What sets the width (X1, one 4.08 um row): the lower half holds
+area. Issue 7's 20 sites are not reached, and not by a sizing either: `make sizing` (reports/level_shifter_sizing.md,
+"Area against the corners", `UDVOLT_JOBS=6 python -m udvolt sizing`, 313 s with its bench cache warm) synthesises
+every one of its 90 candidates; the narrowest is 25 sites (24 with the X1 output buffer), even with a 2-finger input
+pair, where the VDDH pfets set the width. Extracted at the acceptance's load, the chosen X1 (29 sites) settles
+in 10.3/29.6/48.4/0.22 us at tt, sf/-25, fs/-25, sf/125 with 320 ns delay and 460 fJ at tt; the narrowest that
+still meet the gate are the 4-finger pair (25 sites: 11.8/33.3/48.1/0.25 us, 458 ns, 464 fJ, but 118 nW held at
+fs/-25 against 9.4) and the 3-finger pair (24 sites: 13.6/36.5/48.8/0.28 us, 746 ns); the 2-finger pair no longer
+settles at fs/-25. So 4 to 5 sites cost 40 to 130 % of the tt delay; the cells keep the search's best. What sets the width (X1, one 4.08 um row): the lower half holds
 12.3 um of nfet W at 0.875 um per finger (15 fingers, 14 of them in one lvt chain, 6.4 um) and the VDDL island
 (MPI 3.4 um in 5 fingers of 0.68 um, 3.5 um of well, kept 1.27 um (nwell.2a) from the VDDH well legs at the
 cell ends): 13.3 um. The VDDH pfets above (10 devices, 4 diode ties, two L = 1 um hvt gates) take 10.6 um
