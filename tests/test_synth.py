@@ -96,3 +96,27 @@ def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
     write_cell_gds(lay, tmp_path / "c.gds")
     sp = extract_for_lvs(tmp_path / "c.gds", c.name, tmp_path / "l")
     assert netgen_lvs(sp, c.name, c.cdl, c.name, tmp_path / "l").match
+
+
+SYNTH_CPU_LIMIT_S = 3.0   # issue 7: any library cell, one core, either back end
+
+
+@pytest.mark.parametrize("backend", ["laygo2", "gdstk"])
+def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
+    """CPU time of this thread (so other work on the machine does not count) to
+    place, route and draw each library cell, imports and rule tables warm."""
+    import time
+    from udvolt.synth import synthesise_file
+    monkeypatch.setenv("UDVOLT_BACKEND", backend)
+    c0 = CELLS[0]
+    synthesise_file(c0.cdl, c0.name, c0.role, c0.sites)   # imports, rule table
+    took = {}
+    for c in CELLS:
+        t0 = time.thread_time()
+        lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+        took[c.name] = time.thread_time() - t0
+        assert lay.canvas.backend == backend
+    print(f"\n{backend}: {len(took)} cells in {sum(took.values()):.1f} s CPU; slowest "
+          + ", ".join(f"{n} {s:.2f} s" for n, s in sorted(took.items(), key=lambda kv: -kv[1])[:3]))
+    slow = {n: round(s, 2) for n, s in took.items() if s >= SYNTH_CPU_LIMIT_S}
+    assert not slow, slow

@@ -68,9 +68,12 @@ class Timing:
     sweep: bool = False      # add_arc_swept: each edge from its DC state, loads stepped in one session
 
 
-# logic cells: windows of at most the 10 ns they had before the probe, 25 ps steps
-# (a 50 ps step moves the transition tables by over 10 %)
-LOGIC_TIMING = Timing(WINDOW_NS, TMAX_PS, 1.5, 0.5, 2.0, WINDOW_NS, tmax_ps=TMAX_PS)
+# logic cells: 25 ps steps (a 50 ps step moves the transition tables by over 10 %); the
+# probe runs 4 x the 10 ns the windows had before it, so a weak cell's slowest edge
+# (udvolt_nor3_1, three series pfets, into the largest load: 1.709 of 1.8 V after 10 ns)
+# completes and sets its own window; a cell whose edge fits 10 ns keeps the window it had
+LOGIC_PROBE_NS = 4 * WINDOW_NS
+LOGIC_TIMING = Timing(LOGIC_PROBE_NS, TMAX_PS, 1.5, 0.5, 2.0, LOGIC_PROBE_NS, tmax_ps=TMAX_PS)
 # level shifters at 0.4-0.45 V: edges of hundreds of ns to a few us; the loads are
 # stepped in one session (add_arc_swept) and the max step is 1/1000 of the window
 SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 1000, sweep=True)

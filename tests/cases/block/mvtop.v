@@ -174,12 +174,12 @@ module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, en
   udvolt_nor2_2 tc3 (.A(iso3), .Y(out3), .B(iso4));
   udvolt_mux2_1 tc4 (.A0(iso4), .X(out4), .A1(iso5), .S(sel));
   udvolt_mux2_2 tc5 (.A0(iso5), .X(out5), .A1(iso6), .S(sel));
-  udvolt_nand2_1 tc6 (.A(iso6), .Y(out6), .B(iso7));
-  udvolt_nand2_2 tc7 (.A(iso7), .Y(out7), .B(iso8));
-  udvolt_nor2_1 tc8 (.A(iso8), .Y(out8), .B(iso9));
-  udvolt_nor2_2 tc9 (.A(iso9), .Y(out9), .B(iso10));
-  udvolt_mux2_1 tc10 (.A0(iso10), .X(out10), .A1(iso11), .S(sel));
-  udvolt_mux2_2 tc11 (.A0(iso11), .X(out11), .A1(iso0), .S(sel));
+  udvolt_nand3_1 tc6 (.A(iso6), .Y(out6), .B(iso7), .C(iso8));
+  udvolt_nor3_1 tc7 (.A(iso7), .Y(out7), .B(iso8), .C(iso9));
+  udvolt_a21oi_1 tc8 (.A1(iso8), .Y(out8), .A2(iso9), .B1(iso10));
+  udvolt_o21ai_1 tc9 (.A1(iso9), .Y(out9), .A2(iso10), .B1(iso11));
+  udvolt_and2_1 tc10 (.A(iso10), .X(out10), .B(iso11));
+  udvolt_or2_1 tc11 (.A(iso11), .X(out11), .B(iso0));
   udvolt_fill_1 fill0 ();
   udvolt_fill_2 fill1 ();
   udvolt_fill_4 fill2 ();

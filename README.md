@@ -194,6 +194,8 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 |---|---|
 | udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers (a buffer's input stage has its output stage's finger width, as in the kit's buf cells), compact placer |
 | udvolt_nand2_1/2, udvolt_nor2_1/2 | two-input NAND and NOR, sized as the kit's hd cells of the same drive (n 0.65/1.3, p 1.0/2.0 um per input) |
+| udvolt_nand3_1, udvolt_nor3_1, udvolt_a21oi_1, udvolt_o21ai_1 | three-input NAND and NOR, Y = !((A1 & A2) \| B1), Y = !((A1 \| A2) & B1): n 0.65 / p 1.0 um per device, 4 sites each as the kit's hd cells |
+| udvolt_and2_1, udvolt_or2_1 | NAND2 / NOR2 into an inverter, n 0.65 / p 1.0 um: 5 sites as the kit's |
 | udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two transmission gates onto an internal node, two inverters restoring it (every gate net with as many n as p fingers, one diffusion break: 9 sites as the kit's) |
 | udvolt_isolo_1/2, udvolt_isohi_1/2 | isolation clamps: clamp-low X = A & !SLEEP (A inverter into a NOR with SLEEP), clamp-high X = A \| SLEEP (NOR into an inverter); output n 0.65/1.3, p 1.0/2.0 um; Liberty `is_isolation_cell`, SLEEP the enable pin |
 | udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
@@ -229,10 +231,13 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   and the VDDH pfets slide over the n devices they wire to. Each variant gets a few net orders before any
   gets the full count; the router alternates two net-order families (most pieces first, shortest first).
 - `place.py` holds positions only; `draw.py` turns them into shapes.
-- Synthesis time, one core (`taskset -c 7`, load average 8.5, best of three, CPU s after imports): all 31
-  library cells in 7.1 s (laygo2) / 6.1 s (`UDVOLT_BACKEND=gdstk`); the slowest, udvolt_lsdcvs_en_1, 1.8 / 1.7 s
-  (the chain router tries up to 18 net orders there), every other cell under 1.6 s; a cold `python -m udvolt
-  synth` of udvolt_lsdcvs_en_1 took 2.8 s wall (laygo2, about 1.7 s of it importing laygo2) and 2.6 s (gdstk).
+- Synthesis time, one core, CPU time of the synthesising thread after imports (tests/test_synth.py
+  `test_every_cell_synthesises_within_the_limit` asserts under 3 s for every cell with either back end;
+  `taskset -c 7 .venv/bin/python -m pytest -s tests/test_synth.py -k within_the_limit`, while other jobs ran
+  on the other cores): all 37 library cells in 6.7 s (laygo2) / 5.7 s (`UDVOLT_BACKEND=gdstk`); the slowest,
+  udvolt_lsdcvs_en_2 and _en_1, 1.5 / 1.4 s with either (the chain router tries up to 18 net orders there),
+  every other cell under 0.6 s. A cold `python -m udvolt synth` of udvolt_lsdcvs_en_1 took 2.8 s wall
+  (laygo2, about 1.7 s of it importing laygo2) and 2.6 s (gdstk) in an earlier session.
 
 ## Level shifter layout
 
@@ -310,7 +315,9 @@ library cannot describe both them and the product shifters.
 
 Per cell and corner, a probe first: one instance per arc at the slowest table point (input slew 1.5 ns,
 largest load) gives the slowest edge (delay plus 0-100 % transition, 20-80 % / 0.6); the tables' window
-per edge is 1.5 x that for logic cells (rounded up to 0.5 ns, at most the 10 ns used before) and 2 x for
+per edge is 1.5 x that for logic cells (rounded up to 0.5 ns; the logic probe runs 40 ns per edge: with the
+10 ns it had before, udvolt_nor3_1's rise into 169 fF ended at 1.709 of 1.8 V, and the windows of nor2_1/2 and
+isolo_1/2, then capped at 10 ns, cut the largest load's energy short, 0.0081 against 0.0087 pJ for nor2_1 at tt) and 2 x for
 the shifters (rounded up to 50 ns). Then one ngspice deck per arc (each input to each output, the other
 inputs at a value that lets it through): logic cells hold 7 x 7 instances, one per (input slew
 0.01..1.5 ns, load 0.5..169 fF times the drive), each with its own input ramp and supply sense source,
