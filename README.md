@@ -109,7 +109,9 @@ it converts only by the end of the 50 us held step (settled after 30 us and 48.4
 100 kHz; `make shifter-accept` gates that it does settle within the hold at all four required corners):
 the search of `make sizing` (90 candidates, every required
 corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
-the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
+the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md. A low domain
+need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_vddh` checks that the extracted X1
+converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every required corner.
 
 The rivals (issue 9), on the extracted netlist into 51.84 fF (`python -m udvolt shifter-accept` and, for
 the lowest VDDL, `python -m udvolt shifter udvolt_lscc_1 udvolt_lsdiode_1 udvolt_lscc_2 udvolt_lsdiode_2`,
