@@ -53,10 +53,10 @@ CELLS: list[CellSpec] = (
     + [CellSpec(f"udvolt_mux2_{d}", inputs=("A0", "A1", "S"), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__mux2_{d}") for d in (1, 2)]
     # three-input and complex gates, and the non-inverting two-input gates
-    + [CellSpec(f"udvolt_{g}_1", inputs=ins, outputs=(out,), kit_peer=f"sky130_fd_sc_hd__{g}_1")
+    + [CellSpec(f"udvolt_{g}_{d}", inputs=ins, outputs=(out,), kit_peer=f"sky130_fd_sc_hd__{g}_{d}")
        for g, ins, out in (("nand3", ("A", "B", "C"), "Y"), ("nor3", ("A", "B", "C"), "Y"),
                            ("a21oi", ("A1", "A2", "B1"), "Y"), ("o21ai", ("A1", "A2", "B1"), "Y"),
-                           ("and2", ("A", "B"), "X"), ("or2", ("A", "B"), "X"))]
+                           ("and2", ("A", "B"), "X"), ("or2", ("A", "B"), "X")) for d in (1, 2)]
     # isolation clamps: X held low (isolo) or high (isohi) while SLEEP is high
     + [CellSpec(f"udvolt_iso{k}_{d}", inputs=("A", "SLEEP"), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_inputiso{p}p_1" if d == 1 else None,

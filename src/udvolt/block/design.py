@@ -67,7 +67,8 @@ def plan(chains: int) -> Plan:
             p.top.append(c)
     if not p.top:
         p.top = list(p.low)
-    need = max(len(p.low), len(p.shifters), len(p.isolation), len(p.top))
+    # the top logic may run several cells deep per chain; the rest needs a chain each
+    need = max(len(p.low), len(p.shifters), len(p.isolation))
     if chains < need:
         raise ValueError(f"{chains} chains cannot use every cell: at least {need} needed")
     return p
@@ -126,14 +127,21 @@ def verilog(p: Plan) -> str:
         # chain 0's clamp never sleeps: its SLEEP is the top tie-low
         body.append(_inst(iso, f"iso{i}", {data: f"ls{i}", "SLEEP": "tlo" if i == 0 else "sleep",
                                            _out(iso): f"iso{i}"}))
+    # top logic: cell k on chain k % n (as many per chain as it takes to use every top
+    # cell), each fed by the one before it on its chain, side inputs from other chains
+    cells = [p.top[k % len(p.top)] for k in range(max(n, len(p.top)))]
     for i in range(n):
-        c = p.top[i % len(p.top)]
-        conns = {c.inputs[0]: f"iso{i}", _out(c): f"out{i}"}
-        for m, x in enumerate(c.inputs[1:], 1):
-            conns[x] = "sel" if x == "S" else f"iso{(i + m) % n}"
-        if i == 1 and len(c.inputs) > 1:
-            conns[c.inputs[-1]] = "thi"                   # the top tie-high feeds a side input
-        body.append(_inst(c, f"tc{i}", conns))
+        mine = cells[i::n]
+        src = f"iso{i}"
+        for d, c in enumerate(mine):
+            dst = f"out{i}" if d == len(mine) - 1 else f"t{i}_{d}"
+            conns = {c.inputs[0]: src, _out(c): dst}
+            for m, x in enumerate(c.inputs[1:], 1):
+                conns[x] = "sel" if x == "S" else f"iso{(i + m) % n}"
+            if i == 1 and d == 0 and len(c.inputs) > 1:
+                conns[c.inputs[-1]] = "thi"               # the top tie-high feeds a side input
+            body.append(_inst(c, f"tc{i}" if d == 0 else f"tc{i}_{d}", conns))
+            src = dst
     body += [f"  {f.name} fill{j} ();" for j, f in enumerate(p.fills)]
     enable = ["en"] if any(len(s.inputs) > 1 for s in p.shifters) else []
     top = _module(TOP, [f"in{i}" for i in range(2, n)] + ["sleep", "sel"] + enable,

@@ -1,0 +1,9 @@
+* X = A & B, drive 2: NAND2 (n 0.65 / p 1.0 um) into an inverter (n 1.3 / p 2.0 um). Hand-written LVS reference.
+.subckt udvolt_and2_2 A B X VDDH VSS
+XMNA nx A n1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
+XMNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
+XMPA nx A VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH
+XMPB nx B VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH
+XMNO X nx VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH
+XMPO X nx VDDH VDDH sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 $domain=VDDH
+.ends

@@ -1,0 +1,10 @@
+* three-input NOR, drive 2. Parallel n pull-down, series p pull-up
+* (A at the output); n 1.3 / p 2.0 um per input. Hand-written LVS reference.
+.subckt udvolt_nor3_2 A B C Y VDDH VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH
+XMPA Y A p1 VDDH sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 $domain=VDDH
+XMPB p1 B p2 VDDH sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 $domain=VDDH
+XMPC p2 C VDDH VDDH sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 $domain=VDDH
+.ends

@@ -7,15 +7,15 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | what | value |
 |---|---|
-| core | 44.62 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 76 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 69.90 % |
+| core | 46.92 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 81 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.20 % |
 | detailed-route violations | 0 |
-| wire length | 1678 um |
+| wire length | 1973 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.327 ns |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.2668 ns |
 | cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
 | library cells not used | none |
 
@@ -32,12 +32,14 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | cell | count |
 |---|---|
 | udvolt_a21oi_1 | 1 |
+| udvolt_a21oi_2 | 1 |
 | udvolt_and2_1 | 1 |
+| udvolt_and2_2 | 1 |
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 22 |
-| udvolt_fill_2 | 26 |
+| udvolt_fill_1 | 32 |
+| udvolt_fill_2 | 27 |
 | udvolt_fill_4 | 47 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
@@ -60,11 +62,15 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_nand2_1 | 1 |
 | udvolt_nand2_2 | 1 |
 | udvolt_nand3_1 | 1 |
+| udvolt_nand3_2 | 1 |
 | udvolt_nor2_1 | 1 |
 | udvolt_nor2_2 | 1 |
 | udvolt_nor3_1 | 1 |
+| udvolt_nor3_2 | 1 |
 | udvolt_o21ai_1 | 1 |
+| udvolt_o21ai_2 | 1 |
 | udvolt_or2_1 | 1 |
+| udvolt_or2_2 | 1 |
 | udvolt_tap | 62 |
 | udvolt_tiehi | 2 |
 | udvolt_tielo | 2 |
@@ -73,17 +79,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 1.8 |
-| floorplan | 1.3 |
-| place_route | 63.1 |
-| merge | 0.7 |
-| magic_drc | 2.0 |
-| klayout_drc | 4.5 |
-| lvs | 1.9 |
-| sta | 0.3 |
-| png | 1.9 |
-| total | 77.5 |
+| views | 0.7 |
+| floorplan | 0.9 |
+| place_route | 14.7 |
+| merge | 0.8 |
+| magic_drc | 3.1 |
+| klayout_drc | 6.2 |
+| lvs | 2.8 |
+| sta | 0.4 |
+| png | 2.6 |
+| total | 32.3 |
 
-OpenROAD steps inside place_route: floorplan 0.05 s, tapcell 0.04 s, pdn 0.05 s, place 47.27 s, route 15.31 s, done 0.01 s
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.04 s, route 14.35 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
