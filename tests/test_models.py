@@ -78,3 +78,10 @@ def test_model_section_written_by_many_threads_at_once(tmp_path, monkeypatch):
         outs = list(ex.map(lambda _: corners.model_section("ff"), range(64)))
     assert len(set(outs)) == 1 and outs[0].read_text().startswith("* section ff")
     assert [p.name for p in (tmp_path / "models").iterdir()] == [outs[0].name]   # no temporary left
+
+
+def test_atomic_writes_are_readable_by_all(tmp_path):
+    from udvolt.staging import write_text_atomic
+    p = write_text_atomic(tmp_path / "a" / "x.lib", "library (x) {}\n")
+    assert p.read_text() == "library (x) {}\n" and (p.stat().st_mode & 0o777) == 0o644
+    assert [q.name for q in p.parent.iterdir()] == ["x.lib"]

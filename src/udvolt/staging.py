@@ -26,6 +26,7 @@ def write_text_atomic(path: Path, text: str) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
+        os.fchmod(fd, 0o644)     # mkstemp's 0600 would make the LEF and Liberty private
         with os.fdopen(fd, "w") as f:
             f.write(text)
         Path(tmp).replace(path)
