@@ -57,6 +57,8 @@ CELLS: list[CellSpec] = (
        for g, ins, out in (("nand3", ("A", "B", "C"), "Y"), ("nor3", ("A", "B", "C"), "Y"),
                            ("a21oi", ("A1", "A2", "B1"), "Y"), ("o21ai", ("A1", "A2", "B1"), "Y"),
                            ("and2", ("A", "B"), "X"), ("or2", ("A", "B"), "X")) for d in (1, 2)]
+    + [CellSpec(f"udvolt_{g}_1", inputs=("A", "B"), outputs=(out,), kit_peer=f"sky130_fd_sc_hd__{g}_1")
+       for g, out in (("xor2", "X"), ("xnor2", "Y"))]
     # isolation clamps: X held low (isolo) or high (isohi) while SLEEP is high
     + [CellSpec(f"udvolt_iso{k}_{d}", inputs=("A", "SLEEP"), outputs=("X",),
                 kit_peer=f"sky130_fd_sc_hd__lpflow_inputiso{p}p_1" if d == 1 else None,

@@ -145,6 +145,8 @@ module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, en
   wire t3_0;
   wire t4_0;
   wire t5_0;
+  wire t6_0;
+  wire t7_0;
   wire thi;
   wire tlo;
   lowcore u_low (.lin2(in2), .lin3(in3), .lin4(in4), .lin5(in5), .lin6(in6), .lin7(in7), .lin8(in8), .lin9(in9), .lin10(in10), .lin11(in11), .lo0(lo0), .lo1(lo1), .lo2(lo2), .lo3(lo3), .lo4(lo4), .lo5(lo5), .lo6(lo6), .lo7(lo7), .lo8(lo8), .lo9(lo9), .lo10(lo10), .lo11(lo11));
@@ -186,8 +188,10 @@ module mvtop (in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, sleep, sel, en
   udvolt_or2_1 tc4_1 (.A(t4_0), .X(out4), .B(iso5));
   udvolt_mux2_2 tc5 (.A0(iso5), .X(t5_0), .A1(iso6), .S(sel));
   udvolt_or2_2 tc5_1 (.A(t5_0), .X(out5), .B(iso6));
-  udvolt_nand3_1 tc6 (.A(iso6), .Y(out6), .B(iso7), .C(iso8));
-  udvolt_nand3_2 tc7 (.A(iso7), .Y(out7), .B(iso8), .C(iso9));
+  udvolt_nand3_1 tc6 (.A(iso6), .Y(t6_0), .B(iso7), .C(iso8));
+  udvolt_xor2_1 tc6_1 (.A(t6_0), .X(out6), .B(iso7));
+  udvolt_nand3_2 tc7 (.A(iso7), .Y(t7_0), .B(iso8), .C(iso9));
+  udvolt_xnor2_1 tc7_1 (.A(t7_0), .Y(out7), .B(iso8));
   udvolt_nor3_1 tc8 (.A(iso8), .Y(out8), .B(iso9), .C(iso10));
   udvolt_nor3_2 tc9 (.A(iso9), .Y(out9), .B(iso10), .C(iso11));
   udvolt_a21oi_1 tc10 (.A1(iso10), .Y(out10), .A2(iso11), .B1(iso0));

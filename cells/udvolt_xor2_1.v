@@ -1,0 +1,13 @@
+// udvolt_xor2_1: X = A ^ B. Functional model; power pins under USE_POWER_PINS.
+`timescale 1ns / 1ps
+module udvolt_xor2_1 (
+`ifdef USE_POWER_PINS
+    inout VDDH,
+    inout VSS,
+`endif
+    input  A,
+    input  B,
+    output X
+);
+    assign X = A ^ B;
+endmodule

@@ -60,7 +60,7 @@ against the hand-written CDL; `test_sites_beside_the_kit` prints and bounds the 
 hd cell of the same function (read from the kit LEF): nand3 4/4, nor3 4/4, aoi21 4/4 (a21oi), oai21 4/4
 (o21ai), and2 5/5, or2 5/5, dlxtp 10/12, xor2 9/7. The compact placer puts an n and a p finger of one gate net
 in every column, so a cell whose n and p sides want different gate orders (the 12-device xor2) pays a
-diffusion break. The LVS reference takes what the reader
+diffusion break; the library's udvolt_xor2_1, a NOR2 into an AOI21 (10 devices), is the kit's 7. The LVS reference takes what the reader
 takes: `M` device cards and W/L with unit suffixes (`W=0.65u`) are compared as the reader reads them, and a CDL
 whose first line is its .subckt is handed to netgen as .spice (netgen knows no .cdl extension).
 
@@ -197,6 +197,7 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 | udvolt_inv_1/2/4, udvolt_buf_1/2/4 | inverters and buffers (a buffer's input stage has its output stage's finger width, as in the kit's buf cells), compact placer |
 | udvolt_nand2_1/2, udvolt_nor2_1/2 | two-input NAND and NOR, sized as the kit's hd cells of the same drive (n 0.65/1.3, p 1.0/2.0 um per input) |
 | udvolt_nand3_1/2, udvolt_nor3_1/2, udvolt_a21oi_1/2, udvolt_o21ai_1/2 | three-input NAND and NOR, Y = !((A1 & A2) \| B1), Y = !((A1 \| A2) & B1): n 0.65 / p 1.0 um per device (X2: 1.3 / 2.0); X1 4 sites each as the kit's hd cells, X2 7/7/7/7 against the kit's 8/8/7/7 |
+| udvolt_xor2_1, udvolt_xnor2_1 | XOR as a NOR2 into an AOI21's side input, XNOR as a NAND2 into an OAI21's (10 devices, n 0.65 / p 1.0 um): 7 sites each as the kit's |
 | udvolt_and2_1/2, udvolt_or2_1/2 | NAND2 / NOR2 (n 0.65 / p 1.0 um) into an inverter (X1 0.65 / 1.0, X2 1.3 / 2.0): 5 sites each, the kit's and2 5/6, or2 5/5 |
 | udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two transmission gates onto an internal node, two inverters restoring it (every gate net with as many n as p fingers, one diffusion break: 9 sites as the kit's) |
 | udvolt_isolo_1/2, udvolt_isohi_1/2 | isolation clamps: clamp-low X = A & !SLEEP (A inverter into a NOR with SLEEP), clamp-high X = A \| SLEEP (NOR into an inverter); output n 0.65/1.3, p 1.0/2.0 um; Liberty `is_isolation_cell`, SLEEP the enable pin |

@@ -7,15 +7,15 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | what | value |
 |---|---|
-| core | 46.92 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 81 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 70.20 % |
+| core | 47.84 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 83 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.19 % |
 | detailed-route violations | 0 |
-| wire length | 1973 um |
+| wire length | 1735 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.2668 ns |
+| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.2264 ns |
 | cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
 | library cells not used | none |
 
@@ -38,9 +38,9 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 32 |
-| udvolt_fill_2 | 27 |
-| udvolt_fill_4 | 47 |
+| udvolt_fill_1 | 28 |
+| udvolt_fill_2 | 30 |
+| udvolt_fill_4 | 48 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
 | udvolt_inv_4 | 5 |
@@ -74,22 +74,24 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | udvolt_tap | 62 |
 | udvolt_tiehi | 2 |
 | udvolt_tielo | 2 |
+| udvolt_xnor2_1 | 1 |
+| udvolt_xor2_1 | 1 |
 
 ## Run time
 
 | step | s |
 |---|---|
-| views | 0.7 |
-| floorplan | 0.9 |
-| place_route | 14.7 |
-| merge | 0.8 |
-| magic_drc | 3.1 |
-| klayout_drc | 6.2 |
-| lvs | 2.8 |
-| sta | 0.4 |
-| png | 2.6 |
-| total | 32.3 |
+| views | 0.5 |
+| floorplan | 0.6 |
+| place_route | 13.7 |
+| merge | 0.6 |
+| magic_drc | 2.3 |
+| klayout_drc | 4.1 |
+| lvs | 1.7 |
+| sta | 0.3 |
+| png | 1.6 |
+| total | 25.4 |
 
-OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.04 s, route 14.35 s, done 0.02 s
+OpenROAD steps inside place_route: floorplan 0.01 s, tapcell 0.01 s, pdn 0.02 s, place 0.17 s, route 13.27 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).

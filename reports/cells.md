@@ -6,46 +6,48 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 
 | cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 3 | 3 | 0 | 0.647 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
-| udvolt_inv_2 | 3 | 3 | 0 | 0.016 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
-| udvolt_inv_4 | 5 | 5 | 0 | 0.032 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
-| udvolt_buf_1 | 3 | 3 | 0 | 0.037 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
-| udvolt_buf_2 | 4 | 4 | 0 | 0.038 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
-| udvolt_buf_4 | 6 | 6 | 0 | 0.058 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
-| udvolt_nand2_1 | 3 | 3 | 0 | 0.022 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
-| udvolt_nand2_2 | 5 | 5 | 0 | 0.043 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
-| udvolt_nor2_1 | 3 | 3 | 0 | 0.023 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
-| udvolt_nor2_2 | 5 | 5 | 0 | 0.038 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
-| udvolt_mux2_1 | 9 | 9 | 0 | 0.113 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
-| udvolt_mux2_2 | 9 | 9 | 0 | 0.229 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
+| udvolt_inv_1 | 3 | 3 | 0 | 0.551 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | 3 | 3 | 0 | 0.015 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | 5 | 5 | 0 | 0.031 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | 3 | 3 | 0 | 0.033 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | 4 | 4 | 0 | 0.031 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | 6 | 6 | 0 | 0.04 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | 3 | 3 | 0 | 0.013 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
+| udvolt_nand2_2 | 5 | 5 | 0 | 0.026 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
+| udvolt_nor2_1 | 3 | 3 | 0 | 0.013 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
+| udvolt_nor2_2 | 5 | 5 | 0 | 0.023 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
+| udvolt_mux2_1 | 9 | 9 | 0 | 0.097 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
+| udvolt_mux2_2 | 9 | 9 | 0 | 0.196 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
 | udvolt_nand3_1 | 4 | 4 | 0 | 0.031 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 99 / 123 | 122 / 201 |
-| udvolt_nand3_2 | 7 | 8 | 0 | 0.077 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 68 / 80 | 82 / 126 |
-| udvolt_nor3_1 | 4 | 4 | 0 | 0.03 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 248 / 68 | 329 / 95 |
-| udvolt_nor3_2 | 7 | 8 | 0 | 0.069 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 146 / 50 | 193 / 67 |
-| udvolt_a21oi_1 | 4 | 4 | 0 | 0.026 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 185 / 103 | 241 / 162 |
-| udvolt_a21oi_2 | 7 | 7 | 0 | 0.048 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 122 / 73 | 158 / 111 |
-| udvolt_o21ai_1 | 4 | 4 | 0 | 0.027 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 188 / 98 | 244 / 155 |
-| udvolt_o21ai_2 | 7 | 7 | 0 | 0.054 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 125 / 69 | 160 / 106 |
-| udvolt_and2_1 | 5 | 5 | 1 | 0.139 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 140 / 117 | 198 / 161 |
-| udvolt_and2_2 | 5 | 6 | 0 | 0.038 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 124 / 113 | 181 / 152 |
-| udvolt_or2_1 | 5 | 5 | 1 | 0.116 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 122 / 163 | 164 / 232 |
-| udvolt_or2_2 | 5 | 5 | 0 | 0.028 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 101 / 168 | 138 / 235 |
-| udvolt_isolo_1 | 5 | 6 | 0 | 0.03 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
-| udvolt_isolo_2 | 6 | - | 0 | 0.083 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
-| udvolt_isohi_1 | 5 | 5 | 0 | 0.025 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
-| udvolt_isohi_2 | 5 | - | 0 | 0.04 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
-| udvolt_lsdcvs_en_1 | 32 | - | 0 | 2.243 | 60.06 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_lsdcvs_en_2 | 32 | - | 0 | 1.686 | 60.06 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_tiehi | 3 | - | 0 | 0.004 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
-| udvolt_tielo | 3 | - | 0 | 0.005 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
-| udvolt_tap | 1 | - | 0 | 0.003 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_nand3_2 | 7 | 8 | 0 | 0.065 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 68 / 80 | 82 / 126 |
+| udvolt_nor3_1 | 4 | 4 | 0 | 0.027 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 248 / 68 | 329 / 95 |
+| udvolt_nor3_2 | 7 | 8 | 0 | 0.05 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 146 / 50 | 193 / 67 |
+| udvolt_a21oi_1 | 4 | 4 | 0 | 0.025 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 185 / 103 | 241 / 162 |
+| udvolt_a21oi_2 | 7 | 7 | 0 | 0.07 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 122 / 73 | 158 / 111 |
+| udvolt_o21ai_1 | 4 | 4 | 0 | 0.031 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 188 / 98 | 244 / 155 |
+| udvolt_o21ai_2 | 7 | 7 | 0 | 0.053 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 125 / 69 | 160 / 106 |
+| udvolt_and2_1 | 5 | 5 | 1 | 0.168 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 140 / 117 | 198 / 161 |
+| udvolt_and2_2 | 5 | 6 | 0 | 0.046 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 124 / 113 | 181 / 152 |
+| udvolt_or2_1 | 5 | 5 | 1 | 0.131 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 122 / 163 | 164 / 232 |
+| udvolt_or2_2 | 5 | 5 | 0 | 0.055 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 101 / 168 | 138 / 235 |
+| udvolt_xor2_1 | 7 | 7 | 0 | 0.304 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 207 / 162 | 278 / 230 |
+| udvolt_xnor2_1 | 7 | 7 | 0 | 0.267 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 193 / 103 | 251 / 162 |
+| udvolt_isolo_1 | 5 | 6 | 0 | 0.04 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
+| udvolt_isolo_2 | 6 | - | 0 | 0.08 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
+| udvolt_isohi_1 | 5 | 5 | 0 | 0.036 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
+| udvolt_isohi_2 | 5 | - | 0 | 0.038 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
+| udvolt_lsdcvs_en_1 | 32 | - | 0 | 2.051 | 60.06 | 17 (35) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_lsdcvs_en_2 | 32 | - | 0 | 1.931 | 60.06 | 17 (36) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_tiehi | 3 | - | 0 | 0.006 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
+| udvolt_tielo | 3 | - | 0 | 0.006 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
+| udvolt_tap | 1 | - | 0 | 0.004 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 | udvolt_fill_1 | 1 | - | 0 | 0.002 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_2 | 2 | - | 0 | 0.004 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_4 | 4 | - | 0 | 0.003 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_2 | 2 | - | 0 | 0.003 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_4 | 4 | - | 0 | 0.004 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
-Abutment array (43 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
+Abutment array (45 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
 
-Cells the router had to widen: 2 of 43 ('widened': sites added; 'synth s': synthesis time in `make cells`).
+Cells the router had to widen: 2 of 45 ('widened': sites added; 'synth s': synthesis time in `make cells`).
 
 ## Beside the kit (sky130_fd_sc_hd, 2.72 um rows)
 
@@ -77,6 +79,8 @@ The kit's hd inverters and buffers pull up with sky130_fd_pr__pfet_01v8_hvt, our
 | udvolt_and2_2 | 9.38 | sky130_fd_sc_hd__and2_2 (X) | 7.51 | 124 / 113 | 136 / 169 | 181 / 152 | 213 / 261 |
 | udvolt_or2_1 | 9.38 | sky130_fd_sc_hd__or2_1 (X) | 6.26 | 122 / 163 | 134 / 224 | 164 / 232 | 191 / 363 |
 | udvolt_or2_2 | 9.38 | sky130_fd_sc_hd__or2_2 (X) | 6.26 | 101 / 168 | 113 / 289 | 138 / 235 | 165 / 479 |
+| udvolt_xor2_1 | 13.14 | sky130_fd_sc_hd__xor2_1 (X) | 8.76 | 207 / 162 | 220 / 156 | 278 / 230 | 319 / 225 |
+| udvolt_xnor2_1 | 13.14 | sky130_fd_sc_hd__xnor2_1 (Y) | 8.76 | 193 / 103 | 234 / 97 | 251 / 162 | 331 / 151 |
 | udvolt_isolo_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso0p_1 (X) | 7.51 | 203 / 157 | 150 / 155 | 278 / 225 | 229 / 234 |
 | udvolt_isohi_1 | 9.38 | sky130_fd_sc_hd__lpflow_inputiso1p_1 (X) | 6.26 | 128 / 236 | 131 / 212 | 177 / 352 | 186 / 343 |
 
@@ -86,15 +90,15 @@ Issue 7 asks for at most 20 sites per udvolt_lsdcvs drive. Ours are one 4.08 um 
 
 | cell | sites | widened | synth s | area um2 | Magic DRC | KLayout DRC | LVS | kit cell | kit sites x height um | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_en_1 | 32 | 0 | 2.243 | 60.06 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_en_2 | 32 | 0 | 1.686 | 60.06 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_1 | 29 | 0 | 0.82 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdcvs_2 | 29 | 0 | 0.386 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdcvs_4 | 30 | 0 | 0.814 | 56.30 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.41 |
-| udvolt_lscc_1 | 29 | 0 | 0.236 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_1 | 29 | 0 | 0.922 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lscc_2 | 29 | 0 | 0.253 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_2 | 29 | 0 | 0.982 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_en_1 | 32 | 0 | 2.051 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_en_2 | 32 | 0 | 1.931 | 60.06 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_1 | 29 | 0 | 0.763 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_2 | 29 | 0 | 0.367 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_4 | 30 | 0 | 0.722 | 56.30 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.41 |
+| udvolt_lscc_1 | 29 | 0 | 0.165 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_1 | 29 | 0 | 0.66 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lscc_2 | 29 | 0 | 0.184 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_2 | 29 | 0 | 0.764 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
 
 Not met: udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 wider than 20 sites (README 'Level shifter layout').
 
@@ -156,6 +160,10 @@ Each input to each output, the other inputs at the first values that let it thro
 | udvolt_or2_1 | B->X (A=0) | 131 / 183 | 177 / 261 |
 | udvolt_or2_2 | A->X (B=0) | 101 / 168 | 138 / 235 |
 | udvolt_or2_2 | B->X (A=0) | 107 / 183 | 147 / 256 |
+| udvolt_xor2_1 | A->X (B=0) | 207 / 162 | 278 / 230 |
+| udvolt_xor2_1 | B->X (A=0) | 203 / 174 | 273 / 246 |
+| udvolt_xnor2_1 | A->Y (B=0) | 193 / 103 | 251 / 162 |
+| udvolt_xnor2_1 | B->Y (A=0) | 204 / 110 | 266 / 174 |
 | udvolt_isolo_1 | A->X (SLEEP=0) | 203 / 157 | 278 / 225 |
 | udvolt_isolo_1 | SLEEP->X (A=1) | 183 / 71 | 240 / 101 |
 | udvolt_isolo_2 | A->X (SLEEP=0) | 157 / 137 | 223 / 191 |
@@ -165,4 +173,4 @@ Each input to each output, the other inputs at the first values that let it thro
 | udvolt_isohi_2 | A->X (SLEEP=0) | 115 / 285 | 166 / 426 |
 | udvolt_isohi_2 | SLEEP->X (A=0) | 120 / 304 | 175 / 455 |
 
-Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 2, 'Y': 2}, udvolt_inv_2 {'A': 2, 'Y': 2}, udvolt_inv_4 {'A': 2, 'Y': 2}, udvolt_buf_1 {'A': 2, 'X': 2}, udvolt_buf_2 {'A': 2, 'X': 2}, udvolt_buf_4 {'A': 2, 'X': 2}, udvolt_nand2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nand2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_mux2_1 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_mux2_2 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_nand3_1 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nand3_2 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nor3_1 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nor3_2 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_a21oi_1 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_a21oi_2 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_o21ai_1 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_o21ai_2 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_and2_1 {'A': 2, 'B': 2, 'X': 2}, udvolt_and2_2 {'A': 2, 'B': 2, 'X': 2}, udvolt_or2_1 {'A': 2, 'B': 2, 'X': 2}, udvolt_or2_2 {'A': 2, 'B': 2, 'X': 2}, udvolt_isolo_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isolo_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_lsdcvs_en_1 {'A': 2, 'EN': 2, 'X': 2}, udvolt_lsdcvs_en_2 {'A': 2, 'EN': 2, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}, udvolt_lscc_1 {'A': 2, 'X': 2}, udvolt_lsdiode_1 {'A': 2, 'X': 2}, udvolt_lscc_2 {'A': 2, 'X': 2}, udvolt_lsdiode_2 {'A': 2, 'X': 2}
+Pin access: every signal pin is li1 centred on met1 tracks; access points (track crossings where an mcon fits inside the pin) per pin: udvolt_inv_1 {'A': 2, 'Y': 2}, udvolt_inv_2 {'A': 2, 'Y': 2}, udvolt_inv_4 {'A': 2, 'Y': 2}, udvolt_buf_1 {'A': 2, 'X': 2}, udvolt_buf_2 {'A': 2, 'X': 2}, udvolt_buf_4 {'A': 2, 'X': 2}, udvolt_nand2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nand2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_nor2_2 {'A': 2, 'B': 2, 'Y': 2}, udvolt_mux2_1 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_mux2_2 {'A0': 2, 'A1': 2, 'S': 2, 'X': 2}, udvolt_nand3_1 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nand3_2 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nor3_1 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_nor3_2 {'A': 2, 'B': 2, 'C': 2, 'Y': 2}, udvolt_a21oi_1 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_a21oi_2 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_o21ai_1 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_o21ai_2 {'A1': 2, 'A2': 2, 'B1': 2, 'Y': 2}, udvolt_and2_1 {'A': 2, 'B': 2, 'X': 2}, udvolt_and2_2 {'A': 2, 'B': 2, 'X': 2}, udvolt_or2_1 {'A': 2, 'B': 2, 'X': 2}, udvolt_or2_2 {'A': 2, 'B': 2, 'X': 2}, udvolt_xor2_1 {'A': 2, 'B': 2, 'X': 2}, udvolt_xnor2_1 {'A': 2, 'B': 2, 'Y': 2}, udvolt_isolo_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isolo_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_1 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_isohi_2 {'A': 2, 'SLEEP': 2, 'X': 2}, udvolt_lsdcvs_en_1 {'A': 2, 'EN': 2, 'X': 2}, udvolt_lsdcvs_en_2 {'A': 2, 'EN': 2, 'X': 2}, udvolt_tiehi {'HI': 2}, udvolt_tielo {'LO': 2}, udvolt_lsdcvs_1 {'A': 2, 'X': 2}, udvolt_lsdcvs_2 {'A': 2, 'X': 2}, udvolt_lsdcvs_4 {'A': 2, 'X': 2}, udvolt_lscc_1 {'A': 2, 'X': 2}, udvolt_lsdiode_1 {'A': 2, 'X': 2}, udvolt_lscc_2 {'A': 2, 'X': 2}, udvolt_lsdiode_2 {'A': 2, 'X': 2}

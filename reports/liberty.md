@@ -4,9 +4,9 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 
 | corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 39 | 1680.0089 |
-| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 39 | 753.9386 |
-| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 39 | 5254.3486 |
+| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1680.3698 |
+| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 754.8795 |
+| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5254.6191 |
 
 | cell | arc | slew ns | load pF | tt_025C_1v80 rise / fall ns | ss_100C_1v60 rise / fall ns | ff_n40C_1v95 rise / fall ns |
 |---|---|---|---|---|---|---|
@@ -77,6 +77,10 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | udvolt_or2_1 | B->X | 0.1225 | 0.0092 | 0.148 / 0.2007 | 0.1973 / 0.2772 | 0.1167 / 0.1583 |
 | udvolt_or2_2 | A->X | 0.1225 | 0.0184 | 0.1454 / 0.2105 | 0.1939 / 0.2866 | 0.1158 / 0.1686 |
 | udvolt_or2_2 | B->X | 0.1225 | 0.0184 | 0.1533 / 0.2233 | 0.205 / 0.3066 | 0.1225 / 0.1785 |
+| udvolt_xnor2_1 | A->Y | 0.1225 | 0.0092 | 0.204 / 0.1164 | 0.2588 / 0.1764 | 0.1759 / 0.0831 |
+| udvolt_xnor2_1 | B->Y | 0.1225 | 0.0092 | 0.2147 / 0.1238 | 0.2745 / 0.1888 | 0.1851 / 0.08802 |
+| udvolt_xor2_1 | A->X | 0.1225 | 0.0092 | 0.2126 / 0.1813 | 0.2886 / 0.2465 | 0.1678 / 0.1448 |
+| udvolt_xor2_1 | B->X | 0.1225 | 0.0092 | 0.2119 / 0.1913 | 0.2849 / 0.262 | 0.1687 / 0.1512 |
 
 ## Re-simulation (one arc per cell, within 10 %)
 
@@ -106,6 +110,8 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | tt_025C_1v80 | udvolt_and2_2 | A->X (B=1) | 170.6 / 153.6 | 170.2 / 153.8 | 0.2 % | yes |
 | tt_025C_1v80 | udvolt_or2_1 | A->X (B=0) | 135.6 / 181.1 | 134.9 / 181.1 | 0.5 % | yes |
 | tt_025C_1v80 | udvolt_or2_2 | A->X (B=0) | 145.4 / 210.5 | 145.0 / 210.2 | 0.3 % | yes |
+| tt_025C_1v80 | udvolt_xor2_1 | A->X (B=0) | 212.6 / 181.3 | 212.1 / 181.2 | 0.2 % | yes |
+| tt_025C_1v80 | udvolt_xnor2_1 | A->Y (B=0) | 204.0 / 116.4 | 204.1 / 116.0 | 0.3 % | yes |
 | tt_025C_1v80 | udvolt_isolo_1 | A->X (SLEEP=0) | 211.7 / 180.4 | 211.4 / 180.2 | 0.2 % | yes |
 | tt_025C_1v80 | udvolt_isolo_2 | A->X (SLEEP=0) | 227.7 / 180.7 | 227.8 / 180.5 | 0.1 % | yes |
 | tt_025C_1v80 | udvolt_isohi_1 | A->X (SLEEP=0) | 143.9 / 255.2 | 142.8 / 255.4 | 0.7 % | yes |
@@ -139,6 +145,8 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | ss_100C_1v60 | udvolt_and2_2 | A->X (B=1) | 238.5 / 202.2 | 237.9 / 201.8 | 0.2 % | yes |
 | ss_100C_1v60 | udvolt_or2_1 | A->X (B=0) | 183.0 / 248.0 | 182.8 / 247.8 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_or2_2 | A->X (B=0) | 193.9 / 286.6 | 194.0 / 286.6 | 0.1 % | yes |
+| ss_100C_1v60 | udvolt_xor2_1 | A->X (B=0) | 288.6 / 246.5 | 288.6 / 246.2 | 0.1 % | yes |
+| ss_100C_1v60 | udvolt_xnor2_1 | A->Y (B=0) | 258.8 / 176.4 | 258.9 / 175.7 | 0.4 % | yes |
 | ss_100C_1v60 | udvolt_isolo_1 | A->X (SLEEP=0) | 290.7 / 247.1 | 291.4 / 247.0 | 0.3 % | yes |
 | ss_100C_1v60 | udvolt_isolo_2 | A->X (SLEEP=0) | 314.6 / 242.9 | 314.2 / 242.7 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_isohi_1 | A->X (SLEEP=0) | 198.0 / 367.4 | 198.1 / 367.5 | 0.1 % | yes |
@@ -172,6 +180,8 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | ff_n40C_1v95 | udvolt_and2_2 | A->X (B=1) | 133.4 / 126.7 | 131.9 / 126.8 | 1.2 % | yes |
 | ff_n40C_1v95 | udvolt_or2_1 | A->X (B=0) | 107.4 / 143.8 | 105.3 / 143.9 | 2.0 % | yes |
 | ff_n40C_1v95 | udvolt_or2_2 | A->X (B=0) | 115.8 / 168.7 | 114.6 / 168.3 | 1.1 % | yes |
+| ff_n40C_1v95 | udvolt_xor2_1 | A->X (B=0) | 167.8 / 144.8 | 165.9 / 145.0 | 1.2 % | yes |
+| ff_n40C_1v95 | udvolt_xnor2_1 | A->Y (B=0) | 175.9 / 83.1 | 175.9 / 82.8 | 0.3 % | yes |
 | ff_n40C_1v95 | udvolt_isolo_1 | A->X (SLEEP=0) | 167.8 / 140.1 | 166.1 / 140.0 | 1.0 % | yes |
 | ff_n40C_1v95 | udvolt_isolo_2 | A->X (SLEEP=0) | 181.3 / 141.6 | 180.2 / 141.6 | 0.6 % | yes |
 | ff_n40C_1v95 | udvolt_isohi_1 | A->X (SLEEP=0) | 113.0 / 191.1 | 111.4 / 190.6 | 1.4 % | yes |
