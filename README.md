@@ -301,7 +301,7 @@ kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothin
 STA (OpenSTA, lib/ at tt, OpenRCX parasitics): the I/O on a 10 ns clock, except the paths from the low
 domain's inputs and from the shifters' enable, which are limited to 5000 ns (`set_max_delay`: half the
 100 kHz period of the shifter bench), since a shifter converting 0.4 V takes hundreds of ns (on the 10 ns
-clock they were -324 ns). In reports/block.md (`python -m udvolt.block`): worst slack 9.23 ns (49 library cells; 9.27 ns with the 31 of the session before); every shifter path meets its
+clock they were -324 ns). In reports/block.md (`python -m udvolt.block`): worst slack 9.23 ns (45 library cells; 9.27 ns with the 31 of the session before); every shifter path meets its
 5 us; the four rival shifters are black boxes (not in the Liberty). reports/block.md.
 
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
