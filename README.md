@@ -237,10 +237,11 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 - Synthesis time, one core, CPU time of the synthesising thread after imports (tests/test_synth.py
   `test_every_cell_synthesises_within_the_limit` asserts under 3 s for every cell with either back end, a
   cell over 1.5 s counted as the best of three runs; `taskset -c 7 .venv/bin/python -m pytest -s
-  tests/test_synth.py -k within_the_limit`, while a 2-core CI run used cores 0 and 1): all 43 library cells
-  in 9.0 s (laygo2) / 7.2 s (`UDVOLT_BACKEND=gdstk`); the slowest, udvolt_lsdcvs_en_1, 1.95 / 2.01 s, then
-  udvolt_lsdcvs_en_2 1.60 / 1.44 s (the chain router tries up to 18 net orders there), every other cell
-  under 0.8 s (the same test on 37 cells with the machine quiet: en_2 1.5 s). A cold `python -m udvolt synth` of udvolt_lsdcvs_en_1 took 2.8 s wall
+  tests/test_synth.py -k within_the_limit`, while a 2-core CI run used cores 0 and 1): all 45 library cells
+  in 8.1 s (laygo2) / 6.7 s (`UDVOLT_BACKEND=gdstk`); the slowest, udvolt_lsdcvs_en_1, 1.81 / 1.67 s, then
+  udvolt_lsdcvs_en_2 1.34 / 1.26 s (the chain router tries up to 18 net orders there), every other cell
+  under 0.8 s (the same test on 43 cells an hour earlier: en_1 1.95 / 2.01 s; the figure moves with the
+  machine's load even in CPU time). A cold `python -m udvolt synth` of udvolt_lsdcvs_en_1 took 2.8 s wall
   (laygo2, about 1.7 s of it importing laygo2) and 2.6 s (gdstk) in an earlier session.
 
 ## Level shifter layout
