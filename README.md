@@ -81,7 +81,11 @@ Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/ru
 | 6 cores (`taskset -c 2-7`), 0f4b280 | empty | 932 s | 32 | 164 | 8 | 13 | 24 | 509 | 22 | 160 | 15 min 58 s |
 | 2 cores (`taskset -c 0,1`), adf6caf | empty | 1939 s | 76 | 180 | 22 | 29 | 47 | 1291 | 49 | 244 | 32 min 46 s |
 | 2 cores (`taskset -c 0,1`), 0f4b280 | warm | 687 s | 86 | 209 | 21 | 33 | 47 | 11 | 42 | 238 | 11 min 56 s |
+| 2 cores (`taskset -c 0,1`, `UDVOLT_CACHE` empty), a38e045 (43 cells) | empty | 1490 s | 71 | 339 | 17 | 35 | 30 | 764 | 36 | 198 | 25 min 13 s |
+| 6 cores (`taskset -c 2-7`), f2b64c2 (45 cells) | warm | 491 s | 25 | 312 | 9 | 15 | 16 | 5 | 12 | 97 | 8 min 30 s |
 
+With 45 cells the DRC step is the longest of a warm run: Magic drc(full) over the abutment array (one row
+per cell, 45 rows) takes about 300 s on one core (160 s at 37 rows); everything else runs beside it.
 So the whole run ends within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
 0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
 Three things made it so (this session; before, lib alone took 87 min on 2 shared cores):
