@@ -713,10 +713,15 @@ def judge(rows: Mapping[str, ShifterResult], required: Sequence[str] = SHIFTER_R
     return (bad, min(worst, 1.0), tts, tte)
 
 
+def candidate_name(s: Sizing) -> str:
+    """The subckt and folder name of a sizing candidate."""
+    return "lsdcvs_" + re.sub(r"[^A-Za-z0-9_]", "_", s.label())
+
+
 def _point(args) -> dict:
     s, template, wd, load_f, vddl, corners, idx, n = args
     t0 = time.monotonic()
-    name = "lsdcvs_" + re.sub(r"[^A-Za-z0-9_]", "_", s.label())
+    name = candidate_name(s)
     pd = Path(wd) / name
     pd.mkdir(parents=True, exist_ok=True)
     src = pd / f"{name}.cdl"
@@ -888,7 +893,7 @@ def extracted_candidates(sizings: Sequence[Sizing], workdir: Path, *, load_f: fl
     template = (CELLS / "udvolt_lsdcvs_1.cdl").read_text()
     nets = {}
     for s in sizings:
-        name = "lsdcvs_" + re.sub(r"[^A-Za-z0-9_]", "_", s.label())
+        name = candidate_name(s)
         wd = Path(workdir) / name
         wd.mkdir(parents=True, exist_ok=True)
         cdl = wd / f"{name}.cdl"
