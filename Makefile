@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 RUN    := $(PY) -m udvolt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv cells lef drc lvs sim lib shifter shifter-accept sizing sweep mc report test clean
+.PHONY: all venv cells lef drc lvs sim lib shifter shifter-accept sizing sweep mc report test release clean
 all: report
 
 $(VENV)/.stamp: pyproject.toml
@@ -70,6 +70,10 @@ block: cells
 # scripts/ci_steps.sh times each step and closes with 'ci: N passed, N failed'
 test: venv
 	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 -n $$(nproc) --dist loadscope tests
+
+# tag VERSION (git tag -a vVERSION); refused while UNMET.md holds a row
+release: venv
+	$(RUN) release $(VERSION)
 
 clean:
 	rm -rf build

@@ -26,5 +26,7 @@ tp=$(num passed); tf=$(( $(num failed) + $(num error) ))
 [ $rc -ne 0 ] && [ $tf -eq 0 ] && tf=1    # pytest failed without a count (collection, no tests)
 echo "== steps (total $(( $(date +%s) - t_all )) s):"
 printf '%s\n' "${summary[@]}"
+echo "== UNMET.md (figures not yet met):"
+cat UNMET.md 2>/dev/null || echo "(no UNMET.md)"
 echo "ci: $(( tp + ok )) passed, $(( tf + bad )) failed"
 [ $bad -eq 0 ] && [ $rc -eq 0 ]

@@ -40,16 +40,40 @@ DAMAGE = {
 }
 
 
+def gate_table_faults(collected: set[str]) -> list[str]:
+    """What is wrong with tests/gates.py against the registered gates and the collected tests."""
+    from gates import GATES
+    from udvolt.gates import all_gates
+    registered = all_gates()
+    faults = [f"gate {g!r} ({registered[g]['where']}) has no row in tests/gates.py"
+              for g in sorted(set(registered) - set(GATES))]
+    faults += [f"tests/gates.py row {g!r} names no gate registered in the code" for g in sorted(set(GATES) - set(registered))]
+    for g, row in GATES.items():
+        verdicts = {v for _, v in row["cases"].values()}
+        if verdicts != {"pass", "fail"}:
+            faults.append(f"tests/gates.py row {g!r}: needs cases that pass and cases that fail, has {sorted(verdicts)}")
+        for what, (nodeid, verdict) in row["cases"].items():
+            if verdict not in ("pass", "fail"):
+                faults.append(f"tests/gates.py {g!r} case {what!r}: verdict {verdict!r} is not pass or fail")
+            if nodeid not in collected:
+                faults.append(f"tests/gates.py {g!r} case {what!r}: no test {nodeid}")
+    return faults
+
+
 def pytest_collection_modifyitems(config, items):
     ids = {i.nodeid.split("[")[0] for i in items}
     if config.getoption("keyword") or config.getoption("markexpr") or config.args != ["tests"]:
-        return   # a partial run: the catalogue is checked only on the whole suite
+        return   # a partial run: the catalogues are checked only on the whole suite
     missing = [k for k in DAMAGE if k not in ids]
     if missing:
         raise pytest.UsageError(f"tests/conftest.py DAMAGE names tests that do not exist: {missing}")
+    faults = gate_table_faults({i.nodeid for i in items})
+    if faults:
+        raise pytest.UsageError("tests/gates.py: " + "; ".join(faults))
 
 
 def pytest_terminal_summary(terminalreporter):
+    _gate_summary(terminalreporter)
     seen = {}
     for outcome in ("passed", "failed", "error", "skipped"):
         for rep in terminalreporter.stats.get(outcome, []):
@@ -65,3 +89,22 @@ def pytest_terminal_summary(terminalreporter):
         for nodeid, outcome in seen.get(key, [(key, "not run")]):
             verdict = {"passed": "caught", "not run": "not run"}.get(outcome, f"NOT CAUGHT ({outcome})")
             terminalreporter.write_line(f"{verdict:22s} {what}  <-  {check}   [{nodeid}]")
+
+
+def _gate_summary(terminalreporter):
+    from gates import GATES
+    outcome = {}
+    for kind in ("passed", "failed", "error", "skipped"):
+        for rep in terminalreporter.stats.get(kind, []):
+            if getattr(rep, "when", "call") in ("call", "setup"):
+                if outcome.get(rep.nodeid) in (None, "passed"):
+                    outcome[rep.nodeid] = kind
+    if not any(nodeid in outcome for row in GATES.values() for nodeid, _ in row["cases"].values()):
+        return
+    terminalreporter.section("gates and their boundary cases (tests/gates.py)")
+    for g, row in GATES.items():
+        terminalreporter.write_line(f"{g}: {row['limit']}")
+        for what, (nodeid, verdict) in row["cases"].items():
+            got = outcome.get(nodeid, "not run")
+            mark = "held" if got == "passed" else ("not run" if got == "not run" else f"NOT HELD ({got})")
+            terminalreporter.write_line(f"   {mark:18s} must {verdict:4s}: {what}   [{nodeid}]")

@@ -23,6 +23,7 @@ from .maze import RouteError
 from .place import PlaceError
 from .rules import RuleFileError
 from .staging import OutputError, staged, writable_dir, write_text_atomic
+from .unmet import UnmetError
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
 CELL_DIR = BUILD / "cells"
@@ -671,7 +672,16 @@ def run_block_step(names=()):
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
          "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
-         "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report()}
+         "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report(),
+         "release": lambda names=(): run_release(names)}
+
+
+def run_release(names=()):
+    """make release VERSION=x.y.z: tag the version, refused while UNMET.md holds a row."""
+    from .unmet import release
+    if len(names) != 1:
+        raise UnmetError("release: give one version, e.g. 'make release VERSION=0.2.0'")
+    say(f"[release] tagged {release(names[0])}")
 
 
 def main(argv=None):
@@ -684,7 +694,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         STEPS[step](names)
-    except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError) as exc:  # bad input: one clear line
+    except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError, UnmetError) as exc:  # bad input: one clear line
         raise SystemExit(f"udvolt {step}: {exc}")
     except Exception as exc:
         traceback.print_exc(file=sys.stderr)
