@@ -36,5 +36,10 @@ def all_gates() -> dict[str, dict]:
     for m in pkgutil.walk_packages(udvolt.__path__, "udvolt."):
         if m.name.endswith("__main__"):
             continue
-        importlib.import_module(m.name)
+        try:
+            importlib.import_module(m.name)
+        except ModuleNotFoundError as exc:
+            # scripts that KLayout runs with its own pya module are not imported here
+            if exc.name != "pya":
+                raise
     return dict(REGISTRY)
