@@ -72,7 +72,7 @@ test: venv
 	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 -n $$(nproc) --dist loadscope tests
 
 # tag VERSION (git tag -a vVERSION); refused while UNMET.md holds a row
-release: venv
+release:
 	$(RUN) release $(VERSION)
 
 clean:

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from .corners import ROW_SIM, corner as _corner
 from . import kit as kitlef
+from .gates import gate
 from .library import CELLS
 from .template import ROW_H, SITE_W, max_tap_pitch_sites
 
@@ -103,6 +104,16 @@ SHIFTER_COLS = ["cell", "corner", "required", "area_um2", "vddl", "load_f", "con
 SHIFTER_SITES_ASKED = 20    # issue 7: each udvolt_lsdcvs drive at most this many sites wide
 
 
+@gate("shifter-sites", f"each udvolt_lsdcvs drive at most {SHIFTER_SITES_ASKED} sites wide (issue 7)")
+def shifter_sites_within_ask(sites: int) -> bool:
+    return sites <= SHIFTER_SITES_ASKED
+
+
+def sized_shifters() -> list[str]:
+    """The cells issue 7's width applies to: every drive of udvolt_lsdcvs (not the enabled ones)."""
+    return [c.name for c in CELLS if c.name.startswith("udvolt_lsdcvs_") and "_en_" not in c.name]
+
+
 def shifter_area_table(cells, drc, lvs) -> list[str]:
     """The level shifters' size beside the kit's lpflow_lsbuf cells, the kit's
     width, height and site read from its LEF and tech LEF (src/udvolt/kit.py)."""
@@ -123,10 +134,7 @@ def shifter_area_table(cells, drc, lvs) -> list[str]:
         out.append(f"| {c.name} | {k['sites']} | {k.get('widened', '-')} | {k.get('synth_s', '-')} | {k['area']:.2f} | "
                    f"{d.get('magic', '-')} | {d.get('klayout', '-')} | {'match' if lv.get('match') else 'MISMATCH'} | "
                    f"{kcols} |")
-    over = [c.name for c in rows if c.name.startswith("udvolt_lsdcvs_") and "_en_" not in c.name
-            and cells[c.name]["sites"] > SHIFTER_SITES_ASKED]
-    if over:
-        out += ["", f"Not met: {', '.join(over)} wider than {SHIFTER_SITES_ASKED} sites (README 'Level shifter layout')."]
+    out += ["", "Figures not yet met are in UNMET.md."]
     return out
 
 

@@ -1,0 +1,102 @@
+"""UNMET.md: the one list of figures not yet met.  Every row is re-measured here or
+by the test of its kind (which compares the measured unmet set with the rows both
+ways); a row of an unknown kind fails; `make release` refuses while a row exists."""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from udvolt import unmet
+from udvolt.library import ROOT
+from udvolt.report import SHIFTER_SITES_ASKED, shifter_sites_within_ask, sized_shifters
+from udvolt.template import SITE_W
+from udvolt.verify.lef_layout import read_lef
+
+# each kind of row and the test that re-measures it against UNMET.md, both ways
+KINDS = {
+    "sites": "tests/test_unmet.py::test_sites_rows_are_the_cells_over_the_ask",
+}
+
+
+def test_unmet_parses_and_every_row_has_a_kind_that_is_measured():
+    rows = unmet.rows()
+    for r in rows:
+        kind = r.id.split(" ")[0]
+        assert kind in KINDS, f"UNMET.md:{r.line}: row {r.id!r} is of no kind a test re-measures"
+
+
+def _sites(name: str) -> int:
+    w = read_lef(ROOT / "lef" / "udvolt.lef")[name].size[0]
+    return round(w / SITE_W)
+
+
+def test_sites_rows_are_the_cells_over_the_ask():
+    """Issue 7: each udvolt_lsdcvs drive at most 20 sites; lef/udvolt.lef is what make cells wrote
+    (tests/test_committed_views.py holds it equal to the build)."""
+    measured = {f"sites {n}" for n in sized_shifters() if not shifter_sites_within_ask(_sites(n))}
+    assert measured == unmet.ids("sites "), "UNMET.md's sites rows differ from the cells' widths"
+
+
+@pytest.mark.parametrize("sites,verdict", [(SHIFTER_SITES_ASKED, True), (SHIFTER_SITES_ASKED + 1, False)],
+                         ids=["at-ask", "one-over"])
+def test_shifter_sites_gate(sites, verdict):
+    assert shifter_sites_within_ask(sites) is verdict
+
+
+HEAD = "| id | figure | target (asked in) | measured | command |\n|---|---|---|---|---|\n"
+
+
+@pytest.mark.parametrize("body,msg", [
+    ("| a | b | c | d |\n", "has 4 cells"),
+    ("| a | b | c | d | |\n", "an empty cell"),
+    ("| a | b | c | d | e |\n| a | x | y | z | w |\n", "also on line 5"),
+], ids=["short", "empty", "twice"])
+def test_bad_unmet_names_file_and_line(tmp_path, body, msg):
+    p = tmp_path / "UNMET.md"
+    p.write_text("# x\n\n" + HEAD + body)
+    with pytest.raises(unmet.UnmetError, match=msg) as e:
+        unmet.rows(p)
+    assert str(p) in str(e.value) and ":" in str(e.value)
+
+
+def _clone(tmp_path: Path, body: str) -> Path:
+    """A clone of the committed tree whose UNMET.md holds ``body`` as its rows."""
+    dst = tmp_path / "clone"
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(dst)], check=True)
+    subprocess.run(["git", "-C", str(dst), "config", "user.email", "ci@udvolt"], check=True)
+    subprocess.run(["git", "-C", str(dst), "config", "user.name", "ci"], check=True)
+    (dst / "UNMET.md").write_text("# Figures not yet met\n\n" + HEAD + body)
+    return dst
+
+
+def _make_release(dst: Path, version: str):
+    import os
+    import sys
+    env = dict(os.environ, PYTHONPATH=str(dst / "src"))   # the clone's udvolt, so its UNMET.md
+    return subprocess.run(["make", "-s", "-C", str(dst), "release", f"VERSION={version}",
+                           f"PY={sys.executable}"], capture_output=True, text=True, env=env)
+
+
+def _tags(dst: Path) -> list[str]:
+    return subprocess.run(["git", "-C", str(dst), "tag"], capture_output=True, text=True).stdout.split()
+
+
+def test_make_release_refused_while_a_row_exists(tmp_path):
+    dst = _clone(tmp_path, "| `sites udvolt_lsdcvs_1` | width | at most 20 sites | 29 sites | make cells |\n")
+    p = _make_release(dst, "9.9.9")
+    assert p.returncode != 0
+    assert "release refused" in p.stderr and "1 figure(s) not met" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr
+    assert _tags(dst) == []
+
+
+def test_make_release_tags_when_nothing_is_unmet(tmp_path):
+    dst = _clone(tmp_path, "")
+    p = _make_release(dst, "9.9.9")
+    assert p.returncode == 0, p.stderr
+    assert _tags(dst) == ["v9.9.9"]
+
+
+def test_the_committed_unmet_blocks_a_release():
+    """Today's UNMET.md holds rows, so no release can be cut from this tree."""
+    assert unmet.rows(), "UNMET.md is empty: a release may be cut (and this test must change)"

@@ -253,7 +253,7 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 udvolt_lsdcvs_1/2/4: 29/29/30 sites (54.4/54.4/56.3 um2; they were 36/36/37), udvolt_lsdcvs_en_1/2: 32/32 (were 41),
 DRC/LVS clean, acceptance passes; reports/cells.md sets them beside the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4
 (14/14/16 sites of the double-height hd row, 35.0/35.0/40.0 um2, read from the kit LEF): 1.55/1.55/1.41 x their
-area. Issue 7's 20 sites are not reached, and not by a sizing either: `make sizing` (reports/level_shifter_sizing.md,
+area. Issue 7 asks for at most 20 sites (UNMET.md); a sizing does not reach it either: `make sizing` (reports/level_shifter_sizing.md,
 "Area against the corners", `UDVOLT_JOBS=6 python -m udvolt sizing`, 313 s with its bench cache warm) synthesises
 every one of its 90 candidates; the narrowest is 25 sites (24 with the X1 output buffer), even with a 2-finger input
 pair, where the VDDH pfets set the width. Extracted at the acceptance's load, the chosen X1 (29 sites) settles
@@ -373,8 +373,8 @@ Measured from an empty cache (`UDVOLT_BUILD=/tmp/helperL_build2 taskset -c 2,3 U
 sessions' jobs shared those cores: load average 20 at the start, 5 at the end): **5196 s wall, 5914 s
 CPU** (113 % of one core) for 27 cells x 3 corners, 63 window probes and 174 decks; before the shifters
 the same step was 1363 s wall, 2479 s CPU (22 cells, 138 decks, load near 14). The shifter decks take
-150 to 370 s each on that shared machine, so `make lib` alone now exceeds the 60-minute 2-core CI
-bound: not met. Savings in this figure: logic windows from the probe (1.5 x the slowest edge, most
+150 to 370 s each on that shared machine; the clean-clone CI times in "make test and CI" (25 min on 2 cores
+from an empty cache) supersede this figure. Savings in this figure: logic windows from the probe (1.5 x the slowest edge, most
 cells 4 to 7 ns instead of 10 ns; delays within 0.05 %, energies by the leakage of the dropped time),
 the swept shifter decks (8x cheaper than 49 instances per deck); a coarser step was tried and refused
 (logic: 50 ps moves transitions by 13 %; shifters: 1/500 of the window saves nothing). `libcheck`:
