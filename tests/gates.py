@@ -12,4 +12,8 @@ outcome at the end of the run.
 
 # gate name -> {"limit": text, "cases": {what: (pytest node id, "pass" | "fail")}}
 GATES: dict[str, dict] = {
+    "shifter-sites": {
+        "limit": "each udvolt_lsdcvs drive at most 20 sites wide (issue 7)",
+        "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),
+                  "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
 }
