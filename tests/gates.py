@@ -12,6 +12,10 @@ outcome at the end of the run.
 
 # gate name -> {"limit": text, "cases": {what: (pytest node id, "pass" | "fail")}}
 GATES: dict[str, dict] = {
+    "kit-width": {
+        "limit": "a library cell at most as many sites as the kit's hd cell of the same function",
+        "cases": {"as wide as the kit's inv_1": ("tests/test_place_compact.py::test_kit_width_gate[as-wide]", "pass"),
+                  "one site wider": ("tests/test_place_compact.py::test_kit_width_gate[one-site-wider]", "fail")}},
     "shifter-sites": {
         "limit": "each udvolt_lsdcvs drive at most 20 sites wide (issue 7)",
         "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),

@@ -47,7 +47,7 @@ def test_no_wider_than_kit(c):
     assert path.exists(), f"{path} missing: run make cells"
     ours = json.loads(path.read_text())[c.name]["sites"]
     k = kit.macro(_kit_counterpart(c.name))
-    assert ours <= k.sites, f"{c.name}: {ours} sites, kit {k.name} {k.sites}"
+    assert kit.within_kit_width(ours, k), f"{c.name}: {ours} sites, kit {k.name} {k.sites}"
 
 
 def _swapped(tmp_path, name="udvolt_isolo_1"):

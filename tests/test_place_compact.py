@@ -26,7 +26,14 @@ def test_no_wider_than_the_kit(c):
     lay = synthesise_file(c.cdl, c.name)
     peer = kit.macro(c.kit_peer)
     assert peer.site_width == pytest.approx(SITE_W)
-    assert lay.sites <= peer.sites, (lay.sites, peer.sites)
+    assert kit.within_kit_width(lay.sites, peer), (lay.sites, peer.sites)
+
+
+@pytest.mark.parametrize("extra,verdict", [(0, True), (1, False)], ids=["as-wide", "one-site-wider"])
+def test_kit_width_gate(extra, verdict):
+    """The gate on the kit's own inv_1 width: as wide passes, one site wider fails."""
+    peer = kit.macro("inv_1")
+    assert kit.within_kit_width(peer.sites + extra, peer) is verdict
 
 
 @pytest.mark.parametrize("name", ["udvolt_buf_1", "udvolt_buf_2", "udvolt_buf_4"])

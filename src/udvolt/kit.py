@@ -8,6 +8,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .corners import kit_lef, kit_lib_dir
+from .gates import gate
 
 LIB = "sky130_fd_sc_hd"
 
@@ -123,3 +124,8 @@ def output_pin(cell: str) -> str:
     if len(outs) != 1:
         raise KitError(f"{kit_lef()}: {full_name(cell)} has {len(outs)} signal outputs ({outs}), expected one")
     return outs[0]
+
+
+@gate("kit-width", "a library cell at most as many sites as the kit's hd cell of the same function")
+def within_kit_width(our_sites: int, peer: KitMacro) -> bool:
+    return our_sites <= peer.sites
