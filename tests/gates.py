@@ -20,4 +20,200 @@ GATES: dict[str, dict] = {
         "limit": "each udvolt_lsdcvs drive at most 20 sites wide (issue 7)",
         "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),
                   "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
+    "liberty-resim": {
+        "limit": "the Liberty's cell_rise and cell_fall at the re-simulated table point each within 10 % (RESIM_TOL) of the re-simulated delay, above or below",
+        "cases": {
+            "udvolt_inv_1 cell_rise 9.9 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_above-9.9pct]", "pass"),
+            "udvolt_inv_1 cell_rise 10.1 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_above-10.1pct]", "fail"),
+            "udvolt_inv_1 cell_rise 9.9 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_below-9.9pct]", "pass"),
+            "udvolt_inv_1 cell_rise 10.1 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_below-10.1pct]", "fail"),
+            "udvolt_inv_1 cell_fall 9.9 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_above-9.9pct]", "pass"),
+            "udvolt_inv_1 cell_fall 10.1 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_above-10.1pct]", "fail"),
+            "udvolt_inv_1 cell_fall 9.9 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_below-9.9pct]", "pass"),
+            "udvolt_inv_1 cell_fall 10.1 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_below-10.1pct]", "fail"),
+            "udvolt_lsdcvs_1 cell_rise 9.9 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_above-9.9pct]", "pass"),
+            "udvolt_lsdcvs_1 cell_rise 10.1 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_above-10.1pct]", "fail"),
+            "udvolt_lsdcvs_1 cell_rise 9.9 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_below-9.9pct]", "pass"),
+            "udvolt_lsdcvs_1 cell_rise 10.1 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_below-10.1pct]", "fail"),
+            "udvolt_lsdcvs_1 cell_fall 9.9 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_above-9.9pct]", "pass"),
+            "udvolt_lsdcvs_1 cell_fall 10.1 % above its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_above-10.1pct]", "fail"),
+            "udvolt_lsdcvs_1 cell_fall 9.9 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_below-9.9pct]", "pass"),
+            "udvolt_lsdcvs_1 cell_fall 10.1 % below its re-simulation":
+                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_below-10.1pct]", "fail"),
+        }},
+    "liberty-output-on-rails": {
+        "limit": "every table instance's output ends its high half at or above 95 % of VDDH and its low half at or below 5 % of VDDH (LEVEL_TOL)",
+        "cases": {
+            "udvolt_inv_1 table instance, high level 4.9 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_table_levels_boundary[high-4.9pct]", "pass"),
+            "udvolt_inv_1 table instance, high level 5.1 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_table_levels_boundary[high-5.1pct]", "fail"),
+            "udvolt_inv_1 table instance, low level 4.9 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_table_levels_boundary[low-4.9pct]", "pass"),
+            "udvolt_inv_1 table instance, low level 5.1 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_table_levels_boundary[low-5.1pct]", "fail"),
+            "udvolt_lsdcvs_1 window probe at 0.4 V, X high 4.9 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_probe_levels_boundary[high-4.9pct]", "pass"),
+            "udvolt_lsdcvs_1 window probe at 0.4 V, X high 5.1 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_probe_levels_boundary[high-5.1pct]", "fail"),
+            "udvolt_lsdcvs_1 window probe at 0.4 V, X low 4.9 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_probe_levels_boundary[low-4.9pct]", "pass"),
+            "udvolt_lsdcvs_1 window probe at 0.4 V, X low 5.1 % of VDDH off its rail":
+                ("tests/test_liberty_gates.py::test_probe_levels_boundary[low-5.1pct]", "fail"),
+        }},
+    "pin-capacitance": {
+        "limit": "an input pin's capacitance (and its rise and fall values) above 0.5 fF, and under 20 fF (a VDDH-domain input) or 50 fF (a VDDL-domain data input: a shifter's A)",
+        "cases": {
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance 0.505 fF (1 % above the lower bound)":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-lower_inside]", "pass"),
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance 0.495 fF (1 % under the lower bound)":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-lower_past]", "fail"),
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance 0 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-zero]", "fail"),
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance -0.5 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-negative]", "fail"),
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance 1 % under the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-upper_inside]", "pass"),
+            "udvolt_inv_1 A (logic pin, 20 fF) capacitance 1 % over the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-upper_past]", "fail"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance 0.505 fF (1 % above the lower bound)":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-lower_inside]", "pass"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance 0.495 fF (1 % under the lower bound)":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-lower_past]", "fail"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance 0 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-zero]", "fail"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance -0.5 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-negative]", "fail"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance 1 % under the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-upper_inside]", "pass"),
+            "udvolt_lsdcvs_1 A (shifter's VDDL A, 50 fF) capacitance 1 % over the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_1-A-upper_past]", "fail"),
+            "udvolt_lsdcvs_en_1 EN (shifter's VDDH EN, 20 fF) capacitance 1 % under the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_en_1-EN-upper_inside]", "pass"),
+            "udvolt_lsdcvs_en_1 EN (shifter's VDDH EN, 20 fF) capacitance 1 % over the upper bound":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_lsdcvs_en_1-EN-upper_past]", "fail"),
+            "udvolt_inv_1 A rise_capacitance 1 % over 20 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-rise_capacitance-upper_past]", "fail"),
+            "udvolt_inv_1 A fall_capacitance 1 % over 20 fF":
+                ("tests/test_liberty_gates.py::test_pin_capacitance_boundary[udvolt_inv_1-A-fall_capacitance-upper_past]", "fail"),
+        }},
+    "liberty-table-size": {
+        "limit": "a table's values exactly as many rows and columns as its indices (its own or its template's) give: one value short or over fails",
+        "cases": {
+            "cell_fall 7 x 7 as written":
+                ("tests/test_liberty_gates.py::test_table_size_boundary[as_written]", "pass"),
+            "one value short":
+                ("tests/test_liberty_gates.py::test_table_size_boundary[value_short]", "fail"),
+            "one value over":
+                ("tests/test_liberty_gates.py::test_table_size_boundary[value_over]", "fail"),
+            "one row short":
+                ("tests/test_liberty_gates.py::test_table_size_boundary[row_short]", "fail"),
+            "one row over":
+                ("tests/test_liberty_gates.py::test_table_size_boundary[row_over]", "fail"),
+        }},
+    "opensta-clean": {
+        "limit": "OpenSTA exits 0, prints no line naming a warning or an error (not one) and reports a timed path",
+        "cases": {
+            "committed tt Liberty: no warning, no error":
+                ("tests/test_liberty_gates.py::test_opensta_liberty_warning[committed]", "pass"),
+            "timing_sense misspelled (lint clean): one OpenSTA warning":
+                ("tests/test_liberty_gates.py::test_opensta_liberty_warning[timing_sense_misspelled]", "fail"),
+            "index_1 not increasing (lint clean): one OpenSTA warning":
+                ("tests/test_liberty_gates.py::test_opensta_liberty_warning[index_not_increasing]", "fail"),
+            "the clean run's output as run":
+                ("tests/test_liberty_gates.py::test_opensta_verdict[as_run]", "pass"),
+            "the clean run's output with one Error line":
+                ("tests/test_liberty_gates.py::test_opensta_verdict[one_error_line]", "fail"),
+            "the clean run's output, exit status 1":
+                ("tests/test_liberty_gates.py::test_opensta_verdict[exit_status_1]", "fail"),
+            "the clean run's output without a timed path":
+                ("tests/test_liberty_gates.py::test_opensta_verdict[no_path_reported]", "fail"),
+        }},
+    "tie-output-level": {
+        "limit": "a tie cell's DC output within 5 % of VDDH (TIE_RAIL_FRAC) of the rail its model gives",
+        "cases": {
+            "udvolt_tiehi tt_025C_1v80 level 4.9 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-tt_025C_1v80-inside_rails-4.9pct]", "pass"),
+            "udvolt_tiehi tt_025C_1v80 level 5.1 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-tt_025C_1v80-inside_rails-5.1pct]", "fail"),
+            "udvolt_tiehi tt_025C_1v80 level 4.9 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-tt_025C_1v80-beyond_rail-4.9pct]", "pass"),
+            "udvolt_tiehi tt_025C_1v80 level 5.1 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-tt_025C_1v80-beyond_rail-5.1pct]", "fail"),
+            "udvolt_tiehi ss_100C_1v60 level 4.9 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-ss_100C_1v60-inside_rails-4.9pct]", "pass"),
+            "udvolt_tiehi ss_100C_1v60 level 5.1 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-ss_100C_1v60-inside_rails-5.1pct]", "fail"),
+            "udvolt_tiehi ss_100C_1v60 level 4.9 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-ss_100C_1v60-beyond_rail-4.9pct]", "pass"),
+            "udvolt_tiehi ss_100C_1v60 level 5.1 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tiehi-ss_100C_1v60-beyond_rail-5.1pct]", "fail"),
+            "udvolt_tielo tt_025C_1v80 level 4.9 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-tt_025C_1v80-inside_rails-4.9pct]", "pass"),
+            "udvolt_tielo tt_025C_1v80 level 5.1 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-tt_025C_1v80-inside_rails-5.1pct]", "fail"),
+            "udvolt_tielo tt_025C_1v80 level 4.9 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-tt_025C_1v80-beyond_rail-4.9pct]", "pass"),
+            "udvolt_tielo tt_025C_1v80 level 5.1 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-tt_025C_1v80-beyond_rail-5.1pct]", "fail"),
+            "udvolt_tielo ss_100C_1v60 level 4.9 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-ss_100C_1v60-inside_rails-4.9pct]", "pass"),
+            "udvolt_tielo ss_100C_1v60 level 5.1 % of VDDH toward the other rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-ss_100C_1v60-inside_rails-5.1pct]", "fail"),
+            "udvolt_tielo ss_100C_1v60 level 4.9 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-ss_100C_1v60-beyond_rail-4.9pct]", "pass"),
+            "udvolt_tielo ss_100C_1v60 level 5.1 % of VDDH beyond its rail":
+                ("tests/test_liberty_gates.py::test_tie_level_boundary[udvolt_tielo-ss_100C_1v60-beyond_rail-5.1pct]", "fail"),
+        }},
+    "logic-level": {
+        "limit": "an output expected 1 ends its vector above 90 % of VDDH, one expected 0 below 10 % (HIGH_FRAC, LOW_FRAC; between them it reads X and fails)",
+        "cases": {
+            "inverter tt_025C_1v80 high output at 90.1 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[tt_025C_1v80-high-inside]", "pass"),
+            "inverter tt_025C_1v80 high output at 89.9 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[tt_025C_1v80-high-past]", "fail"),
+            "inverter tt_025C_1v80 low output at 9.9 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[tt_025C_1v80-low-inside]", "pass"),
+            "inverter tt_025C_1v80 low output at 10.1 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[tt_025C_1v80-low-past]", "fail"),
+            "inverter ss_100C_1v60 high output at 90.1 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[ss_100C_1v60-high-inside]", "pass"),
+            "inverter ss_100C_1v60 high output at 89.9 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[ss_100C_1v60-high-past]", "fail"),
+            "inverter ss_100C_1v60 low output at 9.9 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[ss_100C_1v60-low-inside]", "pass"),
+            "inverter ss_100C_1v60 low output at 10.1 % of VDDH":
+                ("tests/test_liberty_gates.py::test_logic_level_boundary[ss_100C_1v60-low-past]", "fail"),
+        }},
+    "tap-fill-no-short": {
+        "limit": "a tap or fill cell holds no device and draws under 1 pA from VDDH at DC (TAP_FILL_MAX_CURRENT_A), either direction",
+        "cases": {
+            "tap as simulated (0 devices, 0 A)":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[as_simulated]", "pass"),
+            "tap current +0.99 pA":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[plus_0.99pA]", "pass"),
+            "tap current +1.01 pA":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[plus_1.01pA]", "fail"),
+            "tap current -0.99 pA":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[minus_0.99pA]", "pass"),
+            "tap current -1.01 pA":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[minus_1.01pA]", "fail"),
+            "tap with one device":
+                ("tests/test_liberty_gates.py::test_tap_fill_boundary[one_device]", "fail"),
+        }},
 }

@@ -14,7 +14,7 @@ from udvolt.characterise.verilog_truth import model_function
 from udvolt.corners import LIBERTY, ROW_SIM, corner
 from udvolt.flow import LIB_DIR, RESULTS, WORK
 from udvolt.library import CELLS, ROOT, spec
-from udvolt.verify.liberty_lint import lint, parse
+from udvolt.verify.liberty_lint import CAPACITANCES, lint, parse, pin_capacitance_ok
 from udvolt.verify.sta import check
 
 LIBS = {cn: LIB_DIR / f"{L.lib_name(corner(cn))}.lib" for cn in LIBERTY}
@@ -75,7 +75,8 @@ def test_every_cell_and_attribute(cn):
         f = model_function(s.verilog, s.name, list(s.inputs), list(s.outputs))
         for i in s.inputs:
             # a shifter's A drives its lvt input pair (MN1 5.1 um) and VDDL inverter: about 20 fF
-            assert 0.0005 < float(pins[i].attr("capacitance").value) < (0.05 if i in low else 0.02)
+            for a in CAPACITANCES:
+                assert pin_capacitance_ok(float(pins[i].attr(a).value), i in low), (s.name, i, a)
             # input-pin internal power where a state holds the outputs (kit convention)
             held = L.blocking_side(f, list(s.inputs), list(s.outputs), i)
             ip = pins[i].groups("internal_power")

@@ -31,6 +31,7 @@ from pathlib import Path
 from typing import Callable
 
 from udvolt.corners import Corner, cache_root, corner as get_corner
+from udvolt.gates import gate
 from udvolt.staging import write_text_atomic
 
 from . import spice
@@ -107,6 +108,14 @@ LOGIC_WINDOW = Window()
 
 class NotConverted(RuntimeError):
     """A shifter's output did not reach its rail within the window: no table from that run."""
+
+
+@gate("liberty-output-on-rails", "every table instance's output ends its high half at or above 95 % of VDDH "
+      "and its low half at or below 5 % of VDDH (LEVEL_TOL)")
+def ends_on_rails(high_v: float, low_v: float, vddh: float) -> bool:
+    """An output that ended its high half at ``high_v`` and its low half at ``low_v``
+    (V) reached both rails: a table from a run that did not is no timing of the cell."""
+    return high_v >= (1 - LEVEL_TOL) * vddh and low_v <= LEVEL_TOL * vddh
 
 
 def drive(name: str) -> int:
@@ -598,7 +607,7 @@ def _check_levels(p: Plan, r: dict, k: int, a: Arc) -> None:
     vdd = p.corner.vddh
     bad = [(i, j, r[f"lh_a{k}_{i}_{j}"], r[f"ll_a{k}_{i}_{j}"])
            for i in range(len(SLEWS_NS)) for j in range(len(p.loads))
-           if r[f"lh_a{k}_{i}_{j}"] < (1 - LEVEL_TOL) * vdd or r[f"ll_a{k}_{i}_{j}"] > LEVEL_TOL * vdd]
+           if not ends_on_rails(r[f"lh_a{k}_{i}_{j}"], r[f"ll_a{k}_{i}_{j}"], vdd)]
     if bad:
         i, j, hi, lo = bad[0]
         raise NotConverted(
@@ -661,7 +670,7 @@ def probe_window(subckt: str, corner: str, vddl: float | None, res: dict,
     ks = sorted({int(n.split("_")[1][1:]) for n in res if n.startswith("lh_a")})
     for k in ks:
         hi, lo = res[f"lh_a{k}_0_0"], res[f"ll_a{k}_0_0"]
-        if hi < (1 - LEVEL_TOL) * vdd or lo > LEVEL_TOL * vdd:
+        if not ends_on_rails(hi, lo, vdd):
             raise NotConverted(f"{subckt} {corner} arc {k} at VDDL {vddl} V does not convert within "
                                f"{timing.probe_ns:g} ns (X high {hi:.3f} V, low {lo:.3f} V); no table written")
     need = [f"{q}_a{k}_0_0" for k in ks for q in ("cr", "cf", "tr", "tf")]
@@ -864,6 +873,19 @@ RESIM_POINT = (3, 3)      # (slew index, load index) of the re-simulated table p
 RESIM_TOL = 0.10
 
 
+def resim_error(lib_ps: float, sim_ps: float) -> float:
+    """How far the Liberty's delay is from the re-simulated one, as a fraction of the latter."""
+    return abs(lib_ps - sim_ps) / sim_ps
+
+
+@gate("liberty-resim", "the Liberty's cell_rise and cell_fall at the re-simulated table point each within "
+      "10 % (RESIM_TOL) of the re-simulated delay, above or below")
+def resim_agrees(lib_rise_ps: float, sim_rise_ps: float, lib_fall_ps: float, sim_fall_ps: float,
+                 tol: float = RESIM_TOL) -> bool:
+    """Both delays of the arc agree with their re-simulation within ``tol``."""
+    return max(resim_error(lib_rise_ps, sim_rise_ps), resim_error(lib_fall_ps, sim_fall_ps)) <= tol
+
+
 RESIM_WINDOW_FACTOR = 4.0   # shifters: the re-simulation's window over the table's edge there
 RESIM_STEPS = 10000         # shifters: time points per window (max step = window / this)
 
@@ -947,12 +969,21 @@ def resim_check(lib: Path, netlists: dict[str, Path], functions: dict[str, tuple
                           load * 1e3, a.inverting, slew_ps=slew * 1e3 / (SLEW_HI - SLEW_LO),
                           side_inputs=a.side)
             rise_ps, fall_ps = r.rise_ps, r.fall_ps
-        lib_r, lib_f = d["cell_rise"][i][j] * 1e3, d["cell_fall"][i][j] * 1e3
-        err = max(abs(lib_r - rise_ps) / rise_ps, abs(lib_f - fall_ps) / fall_ps)
-        return {"cell": name, "arc": a.label, "slew_ns": slew, "load_pf": load,
-                "lib_rise_ps": lib_r, "sim_rise_ps": rise_ps, "lib_fall_ps": lib_f,
-                "sim_fall_ps": fall_ps, "error": err, "ok": err <= tol, **extra}
+        return resim_row(name, a.label, d, point, rise_ps, fall_ps, tol) | extra
 
     names = [n for n in netlists if n in functions and arcs(*functions[n])]
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(one, names))
+
+
+def resim_row(name: str, arc_label: str, d: dict, point, sim_rise_ps: float, sim_fall_ps: float,
+              tol: float = RESIM_TOL) -> dict:
+    """resim_check's record of one arc: the Liberty's delays at ``point`` of ``d`` (an
+    entry of liberty_delays) against the re-simulated ones, and the gate's verdict."""
+    i, j = point
+    lib_r, lib_f = d["cell_rise"][i][j] * 1e3, d["cell_fall"][i][j] * 1e3
+    err = max(resim_error(lib_r, sim_rise_ps), resim_error(lib_f, sim_fall_ps))
+    return {"cell": name, "arc": arc_label, "slew_ns": d["slews"][i], "load_pf": d["loads"][j],
+            "lib_rise_ps": lib_r, "sim_rise_ps": sim_rise_ps, "lib_fall_ps": lib_f,
+            "sim_fall_ps": sim_fall_ps, "error": err,
+            "ok": resim_agrees(lib_r, sim_rise_ps, lib_f, sim_fall_ps, tol)}

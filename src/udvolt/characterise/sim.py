@@ -18,6 +18,7 @@ from typing import Callable, Mapping
 # corners and the kit's location live in udvolt.corners, the ngspice plumbing
 # in .spice (one source of truth each); re-exported for the benches that import them here
 from udvolt.corners import ROW_SIM, kit_lef, kit_spice, model_lib, pdk_root  # noqa: F401
+from udvolt.gates import gate
 
 from .spice import (  # noqa: F401
     DEFAULT_PORT_MAP,
@@ -38,6 +39,10 @@ from .spice import (  # noqa: F401
 # Logic thresholds as fractions of VDDH.
 HIGH_FRAC = 0.9
 LOW_FRAC = 0.1
+# A tie cell's output (DC, nothing to switch) must sit within this fraction of VDDH of its rail.
+TIE_RAIL_FRAC = 0.05
+# A tap or fill cell holds no device; what it draws from VDDH at DC is leakage of nothing: under this.
+TAP_FILL_MAX_CURRENT_A = 1e-12
 
 # Logic bench timing.
 VECTOR_NS = 20.0
@@ -117,6 +122,20 @@ def digitise(v: float, vddh: float) -> int | str:
     return "X"
 
 
+@gate("logic-level", "an output expected 1 ends its vector above 90 % of VDDH, one expected 0 below 10 % "
+      "(HIGH_FRAC, LOW_FRAC; between them it reads X and fails)")
+def reads_as(v: float, vddh: float, want: int | None) -> bool:
+    """The output level ``v`` (V) reads as the expected bit ``want``."""
+    return digitise(v, vddh) == want
+
+
+@gate("tie-output-level", "a tie cell's DC output within 5 % of VDDH (TIE_RAIL_FRAC) of the rail its "
+      "model gives")
+def tie_on_rail(level: float, want: int, vddh: float) -> bool:
+    """A tie cell's output ``level`` (V) sits on the rail of bit ``want``."""
+    return abs(level - want * vddh) <= TIE_RAIL_FRAC * vddh
+
+
 def logic_check(
     netlist: Path,
     subckt: str,
@@ -187,7 +206,7 @@ def logic_check(
         exp = function(dict(vec))
         lv = {o: res[f"v{k}_{o.lower()}"] for o in outputs}
         dg = {o: digitise(v, vddh) for o, v in lv.items()}
-        ok = all(dg[o] == exp.get(o) for o in outputs)
+        ok = all(reads_as(lv[o], vddh, exp.get(o)) for o in outputs)
         vres.append(VectorResult(dict(vec), dict(exp), lv, dg, ok))
     return LogicResult(
         subckt, corner, vddh, vres, all(v.ok for v in vres), workdir, res["_seconds"]
@@ -287,6 +306,13 @@ class DcResult:
     corner: str = ""
     workdir: Path | None = None
     seconds: float = 0.0
+
+
+@gate("tap-fill-no-short", "a tap or fill cell holds no device and draws under 1 pA from VDDH at DC "
+      "(TAP_FILL_MAX_CURRENT_A), either direction")
+def tap_fill_clean(device_count: int, supply_current_a: float) -> bool:
+    """A device-less cell's DC result: no device, no current between its supplies."""
+    return device_count == 0 and abs(supply_current_a) < TAP_FILL_MAX_CURRENT_A
 
 
 def shorts_and_devices(

@@ -5,7 +5,9 @@ Checks: every group and attribute name is one this project's writer may use
 in that place; every table's values match its indices (its own, or its
 template's) and names a declared template; every function, ``when`` and
 ``related_pin`` names a pin of the cell; every related power/ground pin is a
-pg_pin of the cell and every pg_pin's voltage_name is in a voltage_map.
+pg_pin of the cell and every pg_pin's voltage_name is in a voltage_map;
+every input pin's capacitance, rise_capacitance and fall_capacitance lies
+within the bounds of pin_capacitance_ok.
 
     python -m udvolt.verify.liberty_lint FILE.lib ...
 """
@@ -15,6 +17,36 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from udvolt.gates import gate
+
+# Input pin capacitance bounds (pF, the writer's capacitive_load_unit).  The lower one is
+# physical: the kit's smallest gate (0.42 x 0.15 um, Cox = eps_ox / 4.15 nm = 8.3 fF/um2)
+# is 0.52 fF, and every input drives at least one such nfet and one pfet (the library's
+# smallest pin, udvolt_isohi_1's A, is 1.5 fF); a pin at or under 0.5 fF reaches no whole
+# gate (a lost contact) or its charge was not measured, and zero or negative is no
+# capacitance at all.  The upper ones hold each pin under what a drive-1 cell should load
+# its driver with: 20 fF for a VDDH-domain input (udvolt_inv_4's A is 10 fF), 50 fF for a
+# VDDL-domain data input (a shifter's A drives its lvt input pair and a VDDL inverter: 21 fF).
+PIN_CAP_MIN_PF = 0.0005
+PIN_CAP_MAX_PF = 0.02
+PIN_CAP_MAX_LOW_PF = 0.05
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+@gate("pin-capacitance", "an input pin's capacitance (and its rise and fall values) above 0.5 fF, and under "
+      "20 fF (a VDDH-domain input) or 50 fF (a VDDL-domain data input: a shifter's A)")
+def pin_capacitance_ok(cap_pf: float, low_domain: bool) -> bool:
+    """``cap_pf`` is a plausible input pin capacitance; ``low_domain``: the pin's
+    related_power_pin is VDDL."""
+    return PIN_CAP_MIN_PF < cap_pf < (PIN_CAP_MAX_LOW_PF if low_domain else PIN_CAP_MAX_PF)
+
+
+@gate("liberty-table-size", "a table's values exactly as many rows and columns as its indices (its own or its "
+      "template's) give: one value short or over fails")
+def table_size_ok(rows: list[list[float]], want_rows: int, want_cols: int) -> bool:
+    """``rows`` (a table's values) is ``want_rows`` x ``want_cols``."""
+    return len(rows) == want_rows and all(len(r) == want_cols for r in rows)
 
 
 @dataclass
@@ -233,6 +265,17 @@ def lint(path: Path) -> list[str]:
                 r = p.attr(a)
                 if r is not None and r.value not in pg:
                     errs.append(f"{at(r)}: cell {cname} pin {n}: {a} {r.value} is not a pg_pin of the cell")
+            if n in inputs:
+                rpp = p.attr("related_power_pin")
+                low = rpp is not None and rpp.value == "VDDL"
+                for a in CAPACITANCES:
+                    ca = p.attr(a)
+                    vals = _numbers(ca.value, at(ca), errs) if ca is not None else []
+                    if len(vals) == 1 and not pin_capacitance_ok(vals[0], low):
+                        top = PIN_CAP_MAX_LOW_PF if low else PIN_CAP_MAX_PF
+                        errs.append(f"{at(ca)}: cell {cname} pin {n}: {a} {vals[0]:g} pF is outside "
+                                    f"{PIN_CAP_MIN_PF:g} .. {top:g} pF (a {'VDDL' if low else 'VDDH'}-domain "
+                                    f"input)")
             for g in p.groups("timing") + p.groups("internal_power"):
                 rp = g.attr("related_pin")
                 # an input pin's own internal power names no related pin
@@ -264,7 +307,7 @@ def lint(path: Path) -> list[str]:
                     rows = [_numbers(r, at(tab), errs) for r in (va.args if va else [])]
                     want_rows = dims[0] if len(dims) == 2 else 1
                     want_cols = dims[-1] if dims else 0
-                    if len(rows) != want_rows or any(len(r) != want_cols for r in rows):
+                    if not table_size_ok(rows, want_rows, want_cols):
                         errs.append(f"{at(tab)}: cell {cname} pin {n} {tab.name}: values are "
                                     f"{len(rows)} x {sorted({len(r) for r in rows})}, template {tmpl} "
                                     f"and indices give {want_rows} x {want_cols}")

@@ -10,6 +10,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from udvolt.gates import gate
+
 from .liberty_lint import lint, parse
 
 TOP = "udvolt_sta_top"
@@ -69,6 +71,24 @@ def netlist(cells: list[tuple[str, list[str], list[str]]]) -> str:
 
 
 _ARRIVAL = re.compile(r"^\s*(-?[0-9.]+)\s+data arrival time", re.M)
+_PROBLEM = re.compile(r"(?i)\b(warning|error)\b")
+
+
+def problems_of(log_text: str) -> list[str]:
+    """The lines of an OpenSTA log that name a warning or an error."""
+    return [ln for ln in log_text.splitlines() if _PROBLEM.search(ln)]
+
+
+def arrivals_of(stdout: str) -> list[float]:
+    """Every data arrival time (ns) report_checks printed."""
+    return [float(x) for x in _ARRIVAL.findall(stdout)]
+
+
+@gate("opensta-clean", "OpenSTA exits 0, prints no line naming a warning or an error (not one) and "
+      "reports a timed path")
+def sta_clean(returncode: int, stdout: str, stderr: str) -> bool:
+    """OpenSTA's verdict on a Liberty from its exit status and output."""
+    return returncode == 0 and not problems_of(stdout + stderr) and bool(arrivals_of(stdout))
 
 
 def check(lib: Path, workdir: Path) -> StaResult:
@@ -105,7 +125,7 @@ def check(lib: Path, workdir: Path) -> StaResult:
                        timeout=300)
     text = p.stdout + p.stderr
     log.write_text(text)
-    problems = [ln for ln in text.splitlines() if re.search(r"(?i)\b(warning|error)\b", ln)]
-    arr = [float(x) for x in _ARRIVAL.findall(p.stdout)]
-    ok = p.returncode == 0 and not problems and bool(arr)
+    problems = problems_of(text)
+    arr = arrivals_of(p.stdout)
+    ok = sta_clean(p.returncode, p.stdout, p.stderr)
     return StaResult(ok, [], problems, p.returncode, log, len(cells), max(arr) if arr else None)
