@@ -272,7 +272,7 @@ def run_sim(names=()):
         if c.role in ("tap", "fill"):
             dc = sim.shorts_and_devices(net, c.name, ports, ROW_SIM[0], wd)
             r["dc"] = {"supply_current_a": dc.supply_current_a, "devices": dc.device_count}
-            r["pass"] = dc.device_count == 0 and abs(dc.supply_current_a) < 1e-12
+            r["pass"] = sim.tap_fill_clean(dc.device_count, dc.supply_current_a)
         else:
             r["logic"] = {}
             ok = True
@@ -282,11 +282,9 @@ def run_sim(names=()):
                 lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
                                      corner, wd, load_ff=LOAD_FF, **_vddl_bench(c))
                 if not c.inputs:  # tie cells: within 5% of the rail
-                    vddh = lr.vddh
                     out = c.outputs[0]
                     level = lr.levels[out]
-                    want = model({})[out] * vddh
-                    good = abs(level - want) <= 0.05 * vddh
+                    good = sim.tie_on_rail(level, model({})[out], lr.vddh)
                 else:
                     good = lr.passed
                     level = None
