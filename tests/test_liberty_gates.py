@@ -326,3 +326,25 @@ def test_tap_fill_boundary(tap_dc, case):
     devices = tap_dc.device_count + (case == "one_device")
     ok = sim.tap_fill_clean(devices, tap_dc.supply_current_a + shift)
     assert ok is (case in ("as_simulated", "plus_0.99pA", "minus_0.99pA"))
+
+
+# ---- what OpenSTA passes in silence, the lint catches -----------------------------------
+
+@pytest.mark.parametrize("what", ["cell", "pin"])
+def test_duplicate_caught_by_lint(tmp_path, what):
+    """A cell defined twice (OpenSTA reads, links and times it without a word: the
+    last definition wins), or an input pin defined twice within a cell."""
+    text = _lib_text()
+    start, stop = _cell_span(text, "udvolt_inv_1")
+    if what == "cell":
+        text = text[:stop] + text[start - 2:stop] + text[stop:]
+    else:
+        p = text.index("pin (A)", start)
+        end = text.index("\n    pin (", p + 1)
+        text = text[:end] + text[p - 5:end] + text[end:]
+    bad = tmp_path / "dup.lib"
+    bad.write_text(text)
+    errs = LL.lint(bad)
+    assert len(errs) == 1 and "defined again" in errs[0] and "udvolt_inv_1" in errs[0], errs
+    if what == "cell":
+        assert S.check(bad, tmp_path / "sta").problems == []     # why the lint must

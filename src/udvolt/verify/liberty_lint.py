@@ -4,7 +4,8 @@ function naming a missing pin and passes a misspelled attribute in silence.
 Checks: every group and attribute name is one this project's writer may use
 in that place; every table's values match its indices (its own, or its
 template's) and names a declared template; every function, ``when`` and
-``related_pin`` names a pin of the cell; every related power/ground pin is a
+``related_pin`` names a pin of the cell; no cell, and no pin within a cell,
+is defined twice; every related power/ground pin is a
 pg_pin of the cell and every pg_pin's voltage_name is in a voltage_map;
 every input pin's capacitance, rise_capacitance and fall_capacitance lies
 within the bounds of pin_capacitance_ok.
@@ -238,8 +239,19 @@ def lint(path: Path) -> list[str]:
         ix = [a for a in t.children if a.name in ("index_1", "index_2")]
         templates[t.args[0]] = [len(_numbers(" ".join(a.args), at(a), errs)) for a in ix]
     voltages = {v.args[0] for v in lib.children if v.name == "voltage_map" and v.args}
+    # OpenSTA takes a second cell or pin of one name in silence (the last one wins)
+    seen_cells: dict[str, int] = {}
     for cell in lib.groups("cell"):
         cname = cell.args[0] if cell.args else "?"
+        if cname in seen_cells:
+            errs.append(f"{at(cell)}: cell {cname} defined again (first on line {seen_cells[cname]})")
+        seen_cells.setdefault(cname, cell.line)
+        seen_pins: dict[str, int] = {}
+        for p in cell.groups("pin") + cell.groups("pg_pin"):
+            pn = p.args[0] if p.args else "?"
+            if pn in seen_pins:
+                errs.append(f"{at(p)}: cell {cname} {p.name} {pn} defined again (first on line {seen_pins[pn]})")
+            seen_pins.setdefault(pn, p.line)
         pins = {p.args[0]: p for p in cell.groups("pin")}
         pg = {p.args[0]: p for p in cell.groups("pg_pin")}
         inputs = {n for n, p in pins.items() if (p.attr("direction") or Node("", "", [], 0)).value == "input"}
