@@ -361,7 +361,10 @@ the 14 instances switch together and share time points (measured with both edges
 step control, not the cap, sets the points). Internal power of a shifter is both supplies' energy
 (written under related_pg_pin VDDH).
 
-`libcheck`: our Liberty lint, then OpenSTA (read, link a netlist instancing every cell in one chain,
+`libcheck`: our Liberty lint (besides names, table sizes and pins: no cell or pin defined twice, which
+OpenSTA passes in silence, and every input pin's capacitance, rise and fall, above 0.5 fF, the kit's
+smallest gate, and under 20 fF, or 50 fF for a VDDL data input: a shifter's A is 21 fF), then OpenSTA
+(read, link a netlist instancing every cell in one chain,
 report_checks; any warning or error fails) and for one arc of every cell a re-simulation at one table
 point (slew 0.12 ns, load 9.2 fF x drive) within 10 %: logic cells on the plain delay bench
 (`sim.delay`, 5 ps steps), shifters on a single instance at the library's VDDL with a window of 4 x the
