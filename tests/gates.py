@@ -12,6 +12,54 @@ outcome at the end of the run.
 
 # gate name -> {"limit": text, "cases": {what: (pytest node id, "pass" | "fail")}}
 GATES: dict[str, dict] = {
+    "shifter-rail": {
+        "limit": "X within RAIL_FRAC = 5 % of VDDH of its rail: high at or above 1.71 V, low at or below 0.09 V",
+        "cases": {
+            "held-high X of the extracted udvolt_lsdcvs_1 (tt) lowered to 4.9 % off VDDH":
+                ("tests/test_shifter_gates.py::test_rail_level[high-0.049]", "pass"),
+            "held-high X lowered to 5.1 % off VDDH":
+                ("tests/test_shifter_gates.py::test_rail_level[high-0.051]", "fail"),
+            "held-low X raised to 4.9 % of VDDH above 0":
+                ("tests/test_shifter_gates.py::test_rail_level[low-0.049]", "pass"),
+            "held-low X raised to 5.1 % of VDDH above 0":
+                ("tests/test_shifter_gates.py::test_rail_level[low-0.051]", "fail"),
+        }},
+    "shifter-settle-time": {
+        "limit": "settling after an edge (X on its rail, VDDH current within 2x final) under SETTLE_MAX_S = 5 us",
+        "cases": {
+            "rising edge, the real hold time-scaled to settle at 4.95 us":
+                ("tests/test_shifter_gates.py::test_settling_time[rise-4.95us]", "pass"),
+            "rising edge, settling at 5.05 us":
+                ("tests/test_shifter_gates.py::test_settling_time[rise-5.05us]", "fail"),
+            "falling edge, settling at 4.95 us":
+                ("tests/test_shifter_gates.py::test_settling_time[fall-4.95us]", "pass"),
+            "falling edge, settling at 5.05 us":
+                ("tests/test_shifter_gates.py::test_settling_time[fall-5.05us]", "fail"),
+        }},
+    "shifter-settle-current": {
+        "limit": "VDDH current at most SETTLE_I_FACTOR = 2 x its final value (mean of the hold's last 1 us)",
+        "cases": {
+            "held high, the settled current scaled to 1.9x final 20-22 us after the rise":
+                ("tests/test_shifter_gates.py::test_settling_current[rise-1.9x]", "pass"),
+            "held high, scaled to 2.1x final":
+                ("tests/test_shifter_gates.py::test_settling_current[rise-2.1x]", "fail"),
+            "held low, scaled to 1.9x final 20-22 us after the fall":
+                ("tests/test_shifter_gates.py::test_settling_current[fall-1.9x]", "pass"),
+            "held low, scaled to 2.1x final":
+                ("tests/test_shifter_gates.py::test_settling_current[fall-2.1x]", "fail"),
+        }},
+    "shifter-settle-hold": {
+        "limit": "settled before the last microsecond of the 50 us held step (a finite settling time)",
+        "cases": {
+            "held high, X off its rail until 0.3 us before the final microsecond":
+                ("tests/test_shifter_gates.py::test_settling_within_hold[rise-before]", "pass"),
+            "held high, X off its rail until 0.3 us into the final microsecond":
+                ("tests/test_shifter_gates.py::test_settling_within_hold[rise-inside]", "fail"),
+            "held low, X off its rail until 0.3 us before the final microsecond":
+                ("tests/test_shifter_gates.py::test_settling_within_hold[fall-before]", "pass"),
+            "held low, X off its rail until 0.3 us into the final microsecond":
+                ("tests/test_shifter_gates.py::test_settling_within_hold[fall-inside]", "fail"),
+        }},
     "kit-width": {
         "limit": "a library cell at most as many sites as the kit's hd cell of the same function",
         "cases": {"as wide as the kit's inv_1": ("tests/test_place_compact.py::test_kit_width_gate[as-wide]", "pass"),

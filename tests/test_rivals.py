@@ -69,23 +69,42 @@ def test_lscc_is_cross_coupled_without_diodes(d):
 
 def _row(cell, corner, converts, *, rival=False, kit=False, check=True, settle=1e-6):
     return {"cell": cell, "corner": corner, "kit": kit, "rival": rival, "required": corner in SHIFTER_REQUIRED,
-            "converts": converts, "ok": converts, "settle_s": settle,
+            "converts": converts, "ok": converts, "settle_s": settle, "settle_rise_s": settle,
+            "settle_fall_s": settle, "v_high": 1.8 if converts else 0.0, "v_low": 0.0,
+            "rise_ps": 300e3 if converts else None, "fall_ps": 300e3 if converts else None,
             **({"rival_check": {"converts": check}} if rival else {})}
 
 
 def test_gate_reports_rivals_at_0v4_and_holds_them_where_they_convert():
     rows = [_row("udvolt_lsdcvs_1", "tt", True), _row("udvolt_lscc_1", "tt", False, rival=True, settle=float("inf")),
             _row("udvolt_lsdiode_1", "fs_m25", False, rival=True, settle=float("inf"))]
-    g = shifter_gate(rows)
-    assert g["bad"] == g["late"] == g["rival_bad"] == []
+    g = shifter_gate(rows, listed=set())
+    assert g["new"] == g["stale"] == g["late"] == g["rival_bad"] == [] and g["unmet"] == {}
     assert g["rival_miss"] == ["udvolt_lscc_1 tt", "udvolt_lsdiode_1 fs_m25"]
-    g = shifter_gate(rows + [_row("udvolt_lscc_1", "sf_125", True, rival=True, check=False)])
+    g = shifter_gate(rows + [_row("udvolt_lscc_1", "sf_125", True, rival=True, check=False)], listed=set())
     assert g["rival_bad"] == ["udvolt_lscc_1 sf_125"]
 
 
 def test_gate_still_holds_the_product_cell():
-    g = shifter_gate([_row("udvolt_lsdcvs_1", "tt", False, settle=float("inf"))])
-    assert g["bad"] == ["udvolt_lsdcvs_1 tt"] and g["late"] == ["udvolt_lsdcvs_1 tt"]
+    """A product point that misses issue 6 fails the step unless UNMET.md lists it; one that
+    does not settle within the held step fails it regardless; a listed point that passes
+    (or, on the whole set, names no measured point) fails it too."""
+    dead = [_row("udvolt_lsdcvs_1", "tt", False, settle=float("inf"))]
+    ids = ["shifter-convert udvolt_lsdcvs_1 tt", "shifter-settle udvolt_lsdcvs_1 tt"]
+    g = shifter_gate(dead, listed=set())
+    assert g["new"] == ids and sorted(g["unmet"]) == ids and g["late"] == ["udvolt_lsdcvs_1 tt"]
+    g = shifter_gate(dead, listed=set(ids))
+    assert g["new"] == g["stale"] == [] and g["late"] == ["udvolt_lsdcvs_1 tt"]
+    slow = [_row("udvolt_lsdcvs_1", "tt", True, settle=10e-6)]   # converts, settles late
+    g = shifter_gate(slow, listed=set(ids))
+    assert g["new"] == g["late"] == [] and g["stale"] == ["shifter-convert udvolt_lsdcvs_1 tt"]
+    g = shifter_gate([_row("udvolt_lsdcvs_1", "tt", True)], listed={"shifter-settle udvolt_lsdcvs_2 tt"})
+    assert g["stale"] == ["shifter-settle udvolt_lsdcvs_2 tt"]   # a row naming no measured point
+    g = shifter_gate([_row("udvolt_lsdcvs_1", "tt", True)], listed={"shifter-settle udvolt_lsdcvs_2 tt"},
+                     whole=False)
+    assert g["stale"] == []   # a run of some cells judges only the rows of what it measured
+    g = shifter_gate([_row("udvolt_lsdcvs_1", "tt", True)], listed={"shifter-sites udvolt_lsdcvs_1"})
+    assert g["stale"] == []   # rows of other kinds are not this gate's
 
 
 # ---- what make shifter-accept measured on the extracted rivals ---------------

@@ -168,8 +168,8 @@ def test_cells_carry_the_sweeps_choice(tmp_path, d):
 def test_sizing_counts_area_and_the_gate(tmp_path):
     """make sizing weighs each candidate's synthesised width beside the corners: the
     chosen X1 sizing places and routes as the library cell does, a smaller input pair
-    is narrower, and the gate is make shifter-accept's (conversion at SHIFTER_GATED,
-    settling within the hold at every required corner)."""
+    is narrower, and the gate is issue 6's, which make shifter-accept holds a product cell to
+    (conversion within every half period and settling within 5 us at every required corner)."""
     from udvolt.report import _area_findings
     from udvolt.synth import synthesise_file
     lib = synthesise_file(CELL, "udvolt_lsdcvs_1").sites
@@ -180,12 +180,14 @@ def test_sizing_counts_area_and_the_gate(tmp_path):
     small.write_text(S.sized_cdl(CELL.read_text(), S.Sizing(**{**S.asdict(S.CHOSEN_SIZING[1]), "mn_w": 1.7}),
                                  "lsb"))
     assert S.candidate_sites(small, "lsb") < lib
-    good = {c: {"converts": True, "settle_s": 40e-6, "ok": False} for c in S.SHIFTER_REQUIRED}
+    good = {c: {"converts": True, "settle_s": 4e-6, "ok": True} for c in S.SHIFTER_REQUIRED}
     assert S.meets_gate(good)
     late = {**good, "fs_m25": {"converts": False, "settle_s": math.inf, "ok": False}}
     assert not S.meets_gate(late)
-    dead = {**good, "tt": {"converts": False, "settle_s": 40e-6, "ok": False}}
+    dead = {**good, "tt": {"converts": False, "settle_s": 4e-6, "ok": False}}
     assert not S.meets_gate(dead)
+    slow = {**good, "sf_m25": {"converts": True, "settle_s": 6e-6, "ok": False}}
+    assert not S.meets_gate(slow)
     rows = [{"label": "a", "sites": lib, "results": good, "key": [0]},
             {"label": "b", "sites": 18, "results": late, "key": [1]}]
     text = "\n".join(_area_findings({"table": rows}, S.SHIFTER_REQUIRED))
@@ -193,8 +195,8 @@ def test_sizing_counts_area_and_the_gate(tmp_path):
 
 
 def test_area_candidates_are_the_narrowest_that_meet_the_gate():
-    ok = {c: {"converts": True, "settle_s": 40e-6} for c in S.SHIFTER_REQUIRED}
-    no = {**ok, "tt": {"converts": False, "settle_s": 40e-6}}
+    ok = {c: {"converts": True, "settle_s": 4e-6} for c in S.SHIFTER_REQUIRED}
+    no = {**ok, "tt": {"converts": True, "settle_s": 40e-6}}
     table = [{"label": "chosen", "sites": 29, "results": ok, "key": [2]},
              {"label": "a", "sites": 25, "results": ok, "key": [3]},
              {"label": "b", "sites": 25, "results": ok, "key": [2]},

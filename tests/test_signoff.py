@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from udvolt.corners import ROW_SIM, SHIFTER_GATED, SHIFTER_REQUIRED
+from udvolt.corners import ROW_SIM, SHIFTER_REQUIRED
 from udvolt.flow import ARRAY_TOP, RESULTS
 from udvolt.library import CELLS
 
@@ -53,40 +53,68 @@ def test_report_written_from_results():
             assert f"| {c.name} |" in text
 
 
-@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter and not c.rival], ids=lambda c: c.name)
-@pytest.mark.parametrize("corner", SHIFTER_GATED)
-def test_shifter_converts_0v4_after_extraction(c, corner):
-    """0.4 V to 1.8 V on the extracted netlist, both output levels within 5% of
-    the rails at the end of every half period (issue 6's four-corner settling
-    requirement is blocked; test_shifter_required_corners_recorded keeps it measured)."""
+# the product drives issue 6 holds (rivals have their own gate at RIVAL_VDDL, test_rivals.py)
+PRODUCT_SHIFTERS = [c for c in CELLS if (c.shifter or "enabled_shifter" in c.tags) and not c.rival]
+
+
+def _shifter_row(c, corner):
     rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
-    assert len(rows) == 1
-    r = rows[0]
+    assert len(rows) == 1, f"{c.name} {corner}: {len(rows)} rows in shifter_accept.json"
+    return rows[0]
+
+
+@pytest.mark.parametrize("c", PRODUCT_SHIFTERS, ids=lambda c: c.name)
+@pytest.mark.parametrize("corner", SHIFTER_REQUIRED)
+def test_shifter_issue6_point_or_unmet_row(c, corner):
+    """Issue 6 at each required corner, on the extracted netlist at 0.4 V: X converts
+    within every half period (both levels within 5 % of the rails at the end of each) and
+    settles within 5 us after each edge, or the point is a row of UNMET.md; a point that
+    passes has no row. The verdicts are the bench's own gate functions."""
+    from udvolt.characterise import shifter as sh
+    from udvolt.unmet import ids
+    r = _shifter_row(c, corner)
     assert r["vddl"] == 0.4
-    assert r["converts"], r
-    assert r["v_high"] >= 0.95 * 1.8 and r["v_low"] <= 0.05 * 1.8, r
+    listed = ids(f"shifter-convert {c.name} {corner}") | ids(f"shifter-settle {c.name} {corner}")
+    converts = (r["converts"] and sh.on_rail(r["v_high"], sh.VDDH) and sh.on_rail(r["v_low"], 0.0)
+                and r["rise_ps"] is not None and r["fall_ps"] is not None)
+    for kind, met in (("shifter-convert", converts), ("shifter-settle", sh.settles_in_time(r["settle_s"]))):
+        rid = f"{kind} {c.name} {corner}"
+        if met:
+            assert rid not in listed, f"{rid} is met (remove its row from UNMET.md): {r}"
+        else:
+            assert rid in listed, f"{rid} is not met and has no UNMET.md row: {r}"
+
+
+def test_shifter_unmet_rows_equal_the_measured_misses():
+    """The shifter-convert/shifter-settle rows of UNMET.md are exactly the points
+    make shifter-accept measured as missing issue 6 (flow.shifter_unmet): none more
+    (a row naming a point that passes or is not measured), none fewer."""
+    from udvolt.flow import SHIFTER_UNMET_KINDS, shifter_unmet
+    from udvolt.unmet import ids
+    measured = set(shifter_unmet(_load("shifter_accept")["rows"]))
+    listed = set().union(*(ids(k + " ") for k in SHIFTER_UNMET_KINDS))
+    assert not measured - listed, f"not met and without an UNMET.md row: {sorted(measured - listed)}"
+    assert not listed - measured, f"UNMET.md rows of points that pass or were not measured: {sorted(listed - measured)}"
 
 
 def test_shifter_required_corners_recorded():
     s = _load("shifter_accept")
     got = {(r["cell"], r["corner"]) for r in s["rows"]}
-    want = {(c.name, k) for c in CELLS if c.shifter for k in SHIFTER_REQUIRED}
+    want = {(c.name, k) for c in CELLS if c.shifter or "enabled_shifter" in c.tags for k in SHIFTER_REQUIRED}
     assert want <= got
     assert all("settle_s" in r and "ok" in r for r in s["rows"])
 
 
-@pytest.mark.parametrize("c", [c for c in CELLS if c.shifter and not c.rival], ids=lambda c: c.name)
+@pytest.mark.parametrize("c", PRODUCT_SHIFTERS, ids=lambda c: c.name)
 @pytest.mark.parametrize("corner", SHIFTER_REQUIRED)
 def test_shifter_settles_within_hold(c, corner):
     """At every required corner X ends on the right rail, the supply current settled,
     within the held step after each edge (the slow corners do convert, late):
     a finite settling time, and the held levels at the rails."""
-    import math
-    rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
-    assert len(rows) == 1
-    r = rows[0]
-    assert r["settle_rise_s"] is not None and math.isfinite(r["settle_rise_s"]), r
-    assert r["settle_fall_s"] is not None and math.isfinite(r["settle_fall_s"]), r
+    from udvolt.characterise.shifter import settles_in_hold
+    r = _shifter_row(c, corner)
+    assert settles_in_hold(r["settle_rise_s"]), r
+    assert settles_in_hold(r["settle_fall_s"]), r
 
 
 def test_shifter_load_is_20_measured_inverter_inputs():

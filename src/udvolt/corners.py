@@ -60,26 +60,19 @@ CORNERS: dict[str, Corner] = {c.name: c for c in (
     _c("ff_n40C_1v95", "ff", -40, 1.95, 0.45, "row cells: fast"),
 )}
 
-# Where each corner set is required (issue 6): the shifter must convert and
-# settle at these; the others are reported with the goal that they convert.
+# Where each corner set is required (issue 6): at each of these `make shifter-accept`
+# holds every product drive to converting within every half period (both levels within
+# 5 % of the rails) and settling within 5 us after each edge (a point that fails is an
+# UNMET.md row), and to settling within the 50 us held step; the others are reported.
 SHIFTER_REQUIRED = ("tt", "sf_m25", "fs_m25", "sf_125")
 SHIFTER_REPORTED = ("ss_100", "ff_m40", "fs_125")
 SHIFTER_ALL = SHIFTER_REQUIRED + SHIFTER_REPORTED
-# What make test asserts today: conversion (both levels within 5 % of the rails at
-# the end of every half period) at these corners.  Issue 6's requirement (convert
-# and settle within 5 us at every SHIFTER_REQUIRED corner) is blocked: measured and
-# reported by `make shifter-accept` and `make shifter`, evidence in
-# reports/level_shifter_sizing.md.
-SHIFTER_GATED = ("tt", "sf_125")
 # issue 9: the VDDL sweep of every shifter topology (make sweep): the paper's three
 # process-temperature corners (tt/27, fs/-25, sf/125) and sf/-25 as the acceptance names it
 SWEEP = ("tt", "fs_m25", "sf_125", "sf_m25")
 # issue 9: the mismatch Monte Carlo (make mc) runs at this corner, with its kit section's
 # mismatch twin (``<section>_mm``: MC_MM_SWITCH=1 in sky130.lib.spice)
 MC = "tt"
-# and, at every SHIFTER_REQUIRED corner, that X settles on the right rail (with the
-# supply current) within the held step after each edge: the slow corners convert,
-# only too late for the half period
 # the row cells' logic check and delay bench: a typical and a slow corner
 ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")

@@ -416,7 +416,8 @@ def run_shifter(names=(), full=True):
     from .characterise.sim import kit_area
     from .corners import SHIFTER_ALL, SHIFTER_REQUIRED
 
-    cells = [c for c in _select(names) if c.shifter]
+    # the product drives with an enable are benched enabled (EN tied to VDDH): X = A
+    cells = [c for c in _select(names) if c.shifter or "enabled_shifter" in c.tags]
     wd = SHIFTER_WORK
     sh._one_thread_per_ngspice()
     cin, load = shifter_load("shifter")
@@ -433,7 +434,7 @@ def run_shifter(names=(), full=True):
 
     def bench(net, sub, kit, corner, v, cl, hold=True):
         return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
-                                fine_ps=SHIFTER_STEP_PS)
+                                fine_ps=SHIFTER_STEP_PS, port_map=None if kit else {"EN": "vddh"})
 
     def one(args):
         label, net, sub, kit, area, corner = args
@@ -450,7 +451,7 @@ def run_shifter(names=(), full=True):
             row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
                                                   lo=VDDL_SCAN_LO, hi=VDDL_SCAN_TOP[kit],
                                                   resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS))
-            curve = label.endswith("_1")
+            curve = label.endswith("_1") and (kit or spec(label).shifter)   # X1 and the kit's tap_1
             row["curve"] = {str(v): _shifter_fields(bench(net, sub, kit, corner, v, load))
                             for v in (VDDL_CURVE if curve else ())}
         rows.append(row)
@@ -470,38 +471,100 @@ def run_shifter(names=(), full=True):
              {"cin_f": cin, "load_f": load, "load16_f": small, "rows": rows,
               "step_ps": SHIFTER_STEP_PS, "required": list(SHIFTER_REQUIRED),
               "settle_max_s": sh.SETTLE_MAX_S})
-    g = shifter_gate(rows)
+    g = shifter_gate(rows, whole=not names)
     if g["rival_miss"]:
         say(f"[shifter] rivals (reported, not gated): {len(g['rival_miss'])} required corners where "
             f"{VDDL_NOMINAL:g} V does not convert: {', '.join(g['rival_miss'])}")
-    if g["unmet"]:
-        say(f"[shifter] issue 6 (blocked): {len(g['unmet'])} required drive/corner points do not convert "
-            f"0.4 V and settle within {sh.SETTLE_MAX_S * 1e6:g} us: {', '.join(g['unmet'])}")
-    bad, late, rival_bad = g["bad"], g["late"], g["rival_bad"]
-    if bad or late or rival_bad:
-        raise SystemExit(f"shifter acceptance: {len(bad)} drive/corner points do not convert 0.4 V "
-                         f"(levels within 5 % of the rails every half period): {', '.join(bad)}; "
-                         f"{len(late)} do not settle within the {sh.HOLD_S * 1e6:g} us held step: "
-                         f"{', '.join(late)}; {len(rival_bad)} rival/corner points do not convert "
-                         f"{RIVAL_VDDL:g} V: {', '.join(rival_bad)}")
+    held = sorted(set(g["unmet"]) - set(g["new"]))
+    if held:
+        say(f"[shifter] {len(held)} points of issue 6 not met, each a row of UNMET.md: {', '.join(held)}")
+    new, stale, late, rival_bad = g["new"], g["stale"], g["late"], g["rival_bad"]
+    if new or stale or late or rival_bad:
+        raise SystemExit(
+            "shifter acceptance: "
+            + "; ".join(p for p in (
+                new and (f"{len(new)} points fail issue 6 without an UNMET.md row (fix the cell, or add "
+                         "the row):\n" + "\n".join(shifter_unmet_row(i, g["unmet"][i]) for i in new) + "\n"),
+                stale and (f"{len(stale)} UNMET.md rows name a point that now passes or was not "
+                           f"measured (remove the row): {', '.join(stale)}"),
+                late and (f"{len(late)} drive/corner points do not settle within the "
+                          f"{sh.HOLD_S * 1e6:g} us held step: {', '.join(late)}"),
+                rival_bad and (f"{len(rival_bad)} rival/corner points do not convert {RIVAL_VDDL:g} V: "
+                               f"{', '.join(rival_bad)}")) if p))
     return rows
 
 
-def shifter_gate(rows) -> dict[str, list[str]]:
-    """The acceptance's verdict on run_shifter's rows, as 'cell corner' lists. The gate holds the
-    product cells: 'bad' (no conversion of 0.4 V at SHIFTER_GATED), 'late' (no settling in the held
-    step at a required corner); 'unmet' (issue 6, blocked) is printed only. Rivals (issue 9) are
-    measured at 0.4 V and reported ('rival_miss'), and gated where their topology converts:
-    'rival_bad' (no conversion of RIVAL_VDDL at a required corner). Kit rows are never gated."""
-    from .corners import SHIFTER_GATED
-    product = [r for r in rows if not r["kit"] and not r["rival"]]
+# UNMET.md ids of the product shifters' issue-6 points: "<kind> <cell> <corner>"
+SHIFTER_UNMET_KINDS = ("shifter-convert", "shifter-settle")
+SHIFTER_UNMET_TARGET = ("converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us "
+                        "(issue 6)")
+
+
+def shifter_unmet(rows) -> dict[str, str]:
+    """The product drives' issue-6 points that fail, at the required corners: UNMET.md id
+    -> what was measured. 'shifter-convert CELL CORNER': X not within 5 % of its rail at
+    the end of every 100 kHz half period (or a delay not found within it); 'shifter-settle
+    CELL CORNER': settling after an edge (X on its rail, VDDH current within 2x its final
+    value) not under SETTLE_MAX_S. The verdicts are the bench's gate functions."""
+    from .characterise import shifter as sh
+    out = {}
+    for r in rows:
+        if r["kit"] or r["rival"] or not r["required"]:
+            continue
+        if not r["converts"]:
+            why = []
+            if not sh.on_rail(r["v_high"], sh.VDDH):   # the lowest X at the end of a high half period
+                why.append(f"X at {r['v_high']:.3f} V at the end of a high half period "
+                           f"(at least {(1 - sh.RAIL_FRAC) * sh.VDDH:.2f} V)")
+            if not sh.on_rail(r["v_low"], 0.0):   # the highest X at the end of a low one
+                why.append(f"X at {r['v_low']:.3f} V at the end of a low half period "
+                           f"(at most {sh.RAIL_FRAC * sh.VDDH:.2f} V)")
+            miss = [e for e, k in (("rising", "rise_ps"), ("falling", "fall_ps")) if r[k] is None]
+            if miss:
+                why.append(f"no {' or '.join(miss)} X within the half period")
+            out[f"shifter-convert {r['cell']} {r['corner']}"] = "; ".join(why)
+        if not sh.settles_in_time(r["settle_s"]):
+            out[f"shifter-settle {r['cell']} {r['corner']}"] = (
+                f"settles {_us(r['settle_rise_s'])} after the rise, {_us(r['settle_fall_s'])} after the fall")
+    return out
+
+
+def shifter_unmet_row(rid: str, measured: str) -> str:
+    """The UNMET.md row of a failing point (printed for a point that has none)."""
+    from .corners import corner
+    kind, cell, cn = rid.split(" ")
+    figure = {"shifter-convert": "X on its rail at the end of every 100 kHz half period",
+              "shifter-settle": "settling time after each edge of the held step"}[kind]
+    return (f"| `{rid}` | {cell} at {corner(cn).label}: {figure} | {SHIFTER_UNMET_TARGET} | {measured} "
+            "| `make shifter-accept` |")
+
+
+def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> dict:
+    """The acceptance's verdict on run_shifter's rows ('cell corner' lists unless said). Product
+    cells: 'unmet' (id -> measured, shifter_unmet: issue 6's points that fail at a required
+    corner), 'new' (unmet ids without an UNMET.md row), 'stale' (UNMET.md rows of
+    SHIFTER_UNMET_KINDS whose point passes; with ``whole``, also those naming no measured
+    point), 'late' (no settling within the held step at a required corner). ``listed``: the
+    UNMET.md ids (read from the file when None). Rivals (issue 9) are measured at 0.4 V and
+    reported ('rival_miss'), and gated where their topology converts: 'rival_bad' (no
+    conversion of RIVAL_VDDL at a required corner). Kit rows are never gated. The step
+    fails on any of new, stale, late, rival_bad."""
+    from .characterise import shifter as sh
+    from .unmet import ids
+    product = [r for r in rows if not r["kit"] and not r["rival"] and r["required"]]
     rivals = [r for r in rows if r["rival"] and r["required"]]
+    if listed is None:
+        listed = set().union(*(ids(k + " ") for k in SHIFTER_UNMET_KINDS))
+    listed = {i for i in listed if i.split(" ")[0] in SHIFTER_UNMET_KINDS}
+    unmet = shifter_unmet(rows)
+    measured = {f"{k} {r['cell']} {r['corner']}" for r in product for k in SHIFTER_UNMET_KINDS}
 
     def names(rs):
         return [f"{r['cell']} {r['corner']}" for r in rs]
-    return {"unmet": names(r for r in product if r["required"] and not r["ok"]),
-            "bad": names(r for r in product if r["corner"] in SHIFTER_GATED and not r["converts"]),
-            "late": names(r for r in product if r["required"] and not _finite(r["settle_s"])),
+    return {"unmet": unmet,
+            "new": sorted(set(unmet) - listed),
+            "stale": sorted(i for i in listed - set(unmet) if whole or i in measured),
+            "late": names(r for r in product if not sh.settles_in_hold(r["settle_s"])),
             "rival_miss": names(r for r in rivals if not r["converts"]),
             "rival_bad": names(r for r in rivals if not r["rival_check"]["converts"])}
 

@@ -252,11 +252,12 @@ def _shifter_findings(shifter) -> list[str]:
     rivals = [r for r in rows if r.get("rival")]
     kit = [r for r in rows if r["kit"]]
     out = []
-    fails = [f"{r['cell']} {_corner(r['corner']).label}" for r in ours if r["corner"] in req and not r["ok"]]
+    fails = [r for r in ours if r["corner"] in req and not r["ok"]]
     out.append("- Ours, extracted, required corners: " + (
         "every drive converts 0.4 V and settles." if not fails else
-        f"{len(fails)} drive/corner points fail (do not convert or settle within the bound): "
-        + ", ".join(fails) + "."))
+        f"{len(fails)} of {len([r for r in ours if r['corner'] in req])} drive/corner points miss issue 6; "
+        "each is a row of UNMET.md (shifter-convert / shifter-settle), which make shifter-accept keeps equal "
+        "to what it measures."))
     tt1 = next((r for r in ours if r["cell"].endswith("_1") and r["corner"] == "tt"), None)
     if tt1:
         out.append(f"- X1 at tt/27: standby {tt1['standby_nw'] or 0:.3g} nW (bound 1 nW), energy "
@@ -390,8 +391,8 @@ def _area_findings(sweep, required, target: int = 20) -> list[str]:
     gated = [r for r in rows if meets_gate(r["results"])]
     out = [f"- Widths over the {len(rows)} candidates: {min(r['sites'] for r in rows)} to "
            f"{max(r['sites'] for r in rows)} sites; {len(fit)} fit within {target}.",
-           f"- {len(gated)} candidates meet what make shifter-accept gates (conversion at tt/27 and sf/125, "
-           f"settling within the held step at every required corner) on the schematic, which is "
+           f"- {len(gated)} candidates meet issue 6's gate (conversion within every half period and "
+           f"settling within 5 us at every required corner: `shifter.meets_gate`) on the schematic, which is "
            f"optimistic (the extracted cells settle later); the narrowest of them is "
            + (f"{min(r['sites'] for r in gated)} sites." if gated else "none.")]
     for r in sorted(gated, key=lambda r: (r["sites"], r["key"]))[:5]:

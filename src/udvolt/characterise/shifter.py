@@ -44,6 +44,7 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 from udvolt.corners import SHIFTER_REQUIRED, corner as get_corner, spice_header
+from udvolt.gates import gate
 
 from .sim import kit_netlist
 from .spice import DEFAULT_PORT_MAP, SimError, subckt_ports
@@ -72,6 +73,37 @@ RAIL_FRAC = 0.05
 PRE_S = 10e-9
 # settling: the VDDH current may be at most this times its final value
 SETTLE_I_FACTOR = 2.0
+
+
+# ---- the gates: each verdict of the bench is one of these functions ------------
+
+
+@gate("shifter-rail", "X within RAIL_FRAC = 5 % of VDDH of its rail: high at or above 1.71 V, "
+      "low at or below 0.09 V (VDDH 1.8 V)")
+def on_rail(v: float, rail: float) -> bool:
+    """X at ``v`` counts as at ``rail`` (VDDH or 0): within RAIL_FRAC of VDDH of it."""
+    return abs(v - rail) <= RAIL_FRAC * VDDH
+
+
+@gate("shifter-settle-current", "VDDH supply current at most SETTLE_I_FACTOR = 2 x its final value "
+      "(mean over the hold's last microsecond)")
+def current_settled(i: float, i_final: float) -> bool:
+    """The VDDH current ``i`` counts as settled against the hold's final ``i_final``."""
+    return abs(i) <= SETTLE_I_FACTOR * abs(i_final)
+
+
+@gate("shifter-settle-time", "settling after an edge (X on its rail and the VDDH current settled) "
+      "shorter than SETTLE_MAX_S = 5 us, the 100 kHz half period (issue 6)")
+def settles_in_time(settle_s: float | None) -> bool:
+    """A settling time meets issue 6's bound."""
+    return settle_s is not None and settle_s < SETTLE_MAX_S
+
+
+@gate("shifter-settle-hold", "settled before the last microsecond of the 50 us held step "
+      "(a finite settling time): the shifter converts at all")
+def settles_in_hold(settle_s: float | None) -> bool:
+    """A settling time is finite: X and the current settled within the held step."""
+    return settle_s is not None and math.isfinite(settle_s)
 
 
 def _one_thread_per_ngspice() -> None:
@@ -187,11 +219,12 @@ class ShifterResult:
         however slowly.  None without the hold."""
         if self.x_end_high is None:
             return None
-        return self.x_end_high >= (1 - RAIL_FRAC) * VDDH and self.x_end_low <= RAIL_FRAC * VDDH
+        return on_rail(self.x_end_high, VDDH) and on_rail(self.x_end_low, 0.0)
 
     @property
     def settles(self) -> bool:
-        return self.settle_s is not None and self.settle_s < SETTLE_MAX_S
+        """Settles within SETTLE_MAX_S after both edges of the hold (issue 6)."""
+        return settles_in_time(self.settle_s)
 
     @property
     def ok(self) -> bool:
@@ -308,9 +341,9 @@ def _settling(path: Path, t_edge: float, t_end: float, rail: float) -> tuple[flo
         return t[min(last + 1, len(t) - 1)] - t_edge
 
     def x_off(k):
-        return abs(vx[k] - rail) > RAIL_FRAC * VDDH
+        return not on_rail(vx[k], rail)
 
-    st = settle(lambda k: x_off(k) or abs(ih[k]) > SETTLE_I_FACTOR * abs(fh))
+    st = settle(lambda k: x_off(k) or not current_settled(ih[k], fh))
     return st, fh, fl, settle(x_off)
 
 
@@ -448,7 +481,7 @@ def _bench(netlist, subckt, corner, vddl, load_f, workdir, *, hold=True, ports=N
         tpf = tpf * 1e12 if tpf is not None and 0 < tpf < HALF_S else None
         highs = [res[f"v{k}{s}"] for k, (_, hi) in enumerate(checks) if hi]
         lows = [res[f"v{k}{s}"] for k, (_, hi) in enumerate(checks) if not hi]
-        conv = (min(highs) >= (1 - RAIL_FRAC) * VDDH and max(lows) <= RAIL_FRAC * VDDH
+        conv = (all(on_rail(v, VDDH) for v in highs) and all(on_rail(v, 0.0) for v in lows)
                 and tpr is not None and tpf is not None)
         r = ShifterResult(
             cell=subckt, corner=c.name, vddl=vddl, load_f=load_f,
@@ -760,12 +793,11 @@ def candidate_sites(cdl: Path, name: str) -> int | None:
 
 
 def meets_gate(results: Mapping[str, dict]) -> bool:
-    """What make shifter-accept gates, on one candidate's rows: conversion at
-    SHIFTER_GATED and settling within the held step at every required corner."""
-    from udvolt.corners import SHIFTER_GATED
-    return (all(results[c]["converts"] for c in SHIFTER_GATED if c in results)
-            and all(results[c]["settle_s"] is not None and not math.isinf(results[c]["settle_s"])
-                    for c in SHIFTER_REQUIRED if c in results))
+    """Issue 6's gate (what make shifter-accept holds a product cell to), on one
+    candidate's rows (ShifterResult.summary() per corner): at every required
+    corner it converts within every half period and settles within SETTLE_MAX_S."""
+    return all(results[c]["converts"] and settles_in_time(results[c]["settle_s"])
+               and settles_in_hold(results[c]["settle_s"]) for c in SHIFTER_REQUIRED if c in results)
 
 
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
