@@ -28,12 +28,17 @@ lvs: cells
 	$(RUN) lvs
 sim: cells
 	$(RUN) sim
-# level shifters at the seven corners of udvolt.corners: 0.4 V acceptance with the held step
-# (settling, standby), delay, energy, 16 fF too, min VDDL, VDDL curves, beside the kit's
+# level shifters at the seven corners of udvolt.corners: 0.4 V with the held step
+# (settling, standby), delay, energy, 16 fF too, min VDDL, VDDL curves, beside the kit's (never gated);
+# judged at the four required corners as shifter-accept judges them
 shifter: cells
 	$(RUN) shifter
-# the 0.4 V acceptance alone (required corners tt/27, sf/-25, fs/-25, sf/125; extracted;
-# converts and settles within the half period), for make test
+# the 0.4 V acceptance alone, for make test: every product drive (udvolt_lsdcvs_1/2/4,
+# udvolt_lsdcvs_en_1/2) extracted at tt/27, sf/-25, fs/-25, sf/125 must convert within every
+# 5 us half period (both levels within 5 % of the rails) and settle within 5 us after each
+# edge, or the point is a row of UNMET.md (fails on a failing point without a row and on a
+# row whose point passes); settling within the 50 us hold is required everywhere; the rivals
+# must convert at RIVAL_VDDL (0.8 V)
 shifter-accept: cells
 	$(RUN) shifter-accept
 # corner-aware shifter sizing search on the schematic (tens of minutes); writes

@@ -29,7 +29,7 @@ declaring it, so PyYAML is listed).
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
-| `make shifter-accept` | the acceptance alone (part of `make test`) at the four required corners: fails unless every drive converts (both levels within 5 % of the rails at the end of every half period) at tt/27 and sf/125 (`corners.SHIFTER_GATED`), and unless X settles on its rail (supply current settled too) within the 50 us held step after each edge at all four required corners; the settling requirement of issue 6 (convert and settle within 5 us at tt/27, sf/-25, fs/-25, sf/125) is not met today and is printed, point by point, as blocked (see Level shifter status) |
+| `make shifter-accept` | the acceptance alone (part of `make test`): every product drive (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2 enabled) on its extracted netlist at the four required corners (tt/27, sf/-25, fs/-25, sf/125) must convert within every 5 us half period (both levels within 5 % of the rails at the end of each) and settle within 5 us after each edge (X within 5 % of its rail, VDDH current within 2x its final value), or the point is a row of UNMET.md; it fails on a failing point without a row, on a row whose point passes, on a product drive that does not settle within the 50 us held step at a required corner, and on a rival that does not convert `flow.RIVAL_VDDL` (see Level shifter status) |
 | `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners and synthesised (its width in sites); the chosen X1 and the narrowest candidates that meet the gate then extracted and benched again (5 min on 6 jobs; not part of `make`): reports/level_shifter_sizing.md |
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
@@ -107,15 +107,23 @@ section from several threads under one temporary name and failed on a fresh mach
 
 ## Level shifter status
 
-The self-adapting shifter converts 0.4 V to 1.8 V on its extracted netlist at tt/27, sf/125 and ss/100, and
-idles at 0.2-0.25 nW at tt (X1), but does not settle within 5 us at tt (10 us), and at sf/-25 and fs/-25
-it converts only by the end of the 50 us held step (settled after 30 us and 48.4 us at X1, so not at
-100 kHz; `make shifter-accept` gates that it does settle within the hold at all four required corners):
-the search of `make sizing` (90 candidates, every required
-corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell figures beside
-the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md. A low domain
-need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_vddh` checks that the extracted X1
-converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every required corner.
+What `make shifter-accept` checks (`flow.shifter_gate`; the verdicts are the bench's gate functions in
+src/udvolt/characterise/shifter.py, `on_rail`, `current_settled`, `settles_in_time`, `settles_in_hold`,
+each with its boundary cases in tests/gates.py, run on a real extracted waveform by tests/test_shifter_gates.py):
+every product drive, udvolt_lsdcvs_1/2/4 and udvolt_lsdcvs_en_1/2 (EN tied to VDDH), on its extracted
+netlist at VDDL 0.4 V into 51.84 fF, at tt/27, sf/-25, fs/-25 and sf/125. Conversion: X within 5 % of VDDH
+of its rail at the end of every 5 us half period of the 100 kHz part, both delays found. Settling: after
+each edge of the 50 us held step, X within 5 % of its rail and the VDDH current within 2x its final value
+within 5 us. Each (drive, corner, figure) that fails is a row of UNMET.md (`shifter-convert CELL CORNER`,
+`shifter-settle CELL CORNER`) with what was measured: the step fails on a failing point without a row and on
+a row whose point passes, and tests/test_signoff.py compares build/results/shifter_accept.json with UNMET.md
+the same way. Settling within the 50 us hold (a finite settling time) is required at every required corner
+without exception. The figures not met today are in UNMET.md; the search of `make sizing` (90 candidates,
+every required corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell
+figures beside the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
+A low domain need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_vddh` checks that the
+extracted X1 converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every
+required corner.
 
 The rivals (issue 9), on the extracted netlist into 51.84 fF (`python -m udvolt shifter-accept` and, for
 the lowest VDDL, `python -m udvolt shifter udvolt_lscc_1 udvolt_lsdiode_1 udvolt_lscc_2 udvolt_lsdiode_2`,
@@ -134,8 +142,8 @@ VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is 
 Lowest VDDL that converts (100 kHz part, 10 mV bisection): lscc_1 0.60 V (tt), 0.57 V (sf/-25),
 0.73 V (fs/-25), 0.43 V (sf/125); lsdiode_1 0.54, 0.47, 0.66, 0.41 V; the X2 rivals (the X1 core,
 lsdcvs_2's output stage) within 10 mV of X1 (lsdiode_2 0.44 V at sf/125 at 67cb1a3); figures in the CDL comments.
-The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells as before
-(conversion at `corners.SHIFTER_GATED`, settling within the held step) and the rivals at 0.8 V only.
+The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells to issue 6 as above and
+the rivals at 0.8 V only.
 `make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
 
 ## Sweep and Monte Carlo (issue 9)
