@@ -264,4 +264,113 @@ GATES: dict[str, dict] = {
             "tap with one device":
                 ("tests/test_liberty_gates.py::test_tap_fill_boundary[one_device]", "fail"),
         }},
+    "block-setup-slack": {
+        "limit": "worst setup slack >= the spec's slack.setup_min (0 ns) at each corner whose checks hold setup (tt_025C_1v80, ss_100C_1v60), compared at OpenSTA's 0.1 ps",
+        "cases": {
+            "tt_025C_1v80 STA log, worst setup slack set to 0.0000 ns":
+                ("tests/test_block.py::test_setup_slack_boundary[tt_025C_1v80-at-minimum]", "pass"),
+            "tt_025C_1v80 STA log, worst setup slack set to -0.0010 ns":
+                ("tests/test_block.py::test_setup_slack_boundary[tt_025C_1v80-1ps-under]", "fail"),
+            "ss_100C_1v60 STA log, worst setup slack set to 0.0000 ns":
+                ("tests/test_block.py::test_setup_slack_boundary[ss_100C_1v60-at-minimum]", "pass"),
+            "ss_100C_1v60 STA log, worst setup slack set to -0.0010 ns":
+                ("tests/test_block.py::test_setup_slack_boundary[ss_100C_1v60-1ps-under]", "fail"),
+        }},
+    "block-hold-slack": {
+        "limit": "worst hold slack >= the spec's slack.hold_min (0 ns) at each corner whose checks hold hold (tt_025C_1v80, ff_n40C_1v95), compared at OpenSTA's 0.1 ps",
+        "cases": {
+            "tt_025C_1v80 STA log, worst hold slack set to 0.0000 ns":
+                ("tests/test_block.py::test_hold_slack_boundary[tt_025C_1v80-at-minimum]", "pass"),
+            "tt_025C_1v80 STA log, worst hold slack set to -0.0010 ns":
+                ("tests/test_block.py::test_hold_slack_boundary[tt_025C_1v80-1ps-under]", "fail"),
+            "ff_n40C_1v95 STA log, worst hold slack set to 0.0000 ns":
+                ("tests/test_block.py::test_hold_slack_boundary[ff_n40C_1v95-at-minimum]", "pass"),
+            "ff_n40C_1v95 STA log, worst hold slack set to -0.0010 ns":
+                ("tests/test_block.py::test_hold_slack_boundary[ff_n40C_1v95-1ps-under]", "fail"),
+        }},
+    "block-sta-clean": {
+        "limit": "no Warning or Error line from OpenSTA or OpenRCX at any corner, and every driver annotated with the corner's parasitics",
+        "cases": {
+            "every corner's STA log with its Warning/Error lines taken out":
+                ("tests/test_block.py::test_sta_warning_boundary[none]", "pass"),
+            "the same with one Warning line (the run's own) back in one corner's log":
+                ("tests/test_block.py::test_sta_warning_boundary[one-warning]", "fail"),
+            "the same with one Error line in one corner's log":
+                ("tests/test_block.py::test_sta_warning_boundary[one-error]", "fail"),
+            "the same with one driver partially unannotated (report_parasitic_annotation)":
+                ("tests/test_block.py::test_sta_warning_boundary[driver-without-parasitics]", "fail"),
+        }},
+    "block-design-limits": {
+        "limit": "no max_transition / max_capacitance / max_fanout violation at any corner other than the ones UNMET.md lists (its block- rows)",
+        "cases": {
+            "every corner's STA log as run (its violations are UNMET.md's block- rows)":
+                ("tests/test_block.py::test_design_limits_boundary[as-run]", "pass"),
+            "plus a logic cell's output 0.1 ps over max_transition":
+                ("tests/test_block.py::test_design_limits_boundary[logic-output-max-transition]", "fail"),
+            "plus a shifter output over its Liberty max_capacitance":
+                ("tests/test_block.py::test_design_limits_boundary[shifter-max-capacitance]", "fail"),
+            "plus a shifter's max_transition at a corner UNMET.md does not list for it":
+                ("tests/test_block.py::test_design_limits_boundary[shifter-another-corner]", "fail"),
+        }},
+    "block-utilisation": {
+        "limit": "cells incl. taps / core area within 70 % +- 0.5 % inclusive (69.50 % .. 70.50 %), compared at the flow log's 0.01 %",
+        "cases": {
+            "flow log's utilisation set to 69.49 %":
+                ("tests/test_block.py::test_utilisation_boundary[69.49]", "fail"),
+            "set to 69.50 %":
+                ("tests/test_block.py::test_utilisation_boundary[69.50]", "pass"),
+            "set to 69.51 %":
+                ("tests/test_block.py::test_utilisation_boundary[69.51]", "pass"),
+            "set to 70.49 %":
+                ("tests/test_block.py::test_utilisation_boundary[70.49]", "pass"),
+            "set to 70.50 %":
+                ("tests/test_block.py::test_utilisation_boundary[70.50]", "pass"),
+            "set to 70.51 %":
+                ("tests/test_block.py::test_utilisation_boundary[70.51]", "fail"),
+        }},
+    "block-drt": {
+        "limit": "detailed route: 0 violations after its last iteration",
+        "cases": {
+            "flow log's last DRT count as run, 0":
+                ("tests/test_block.py::test_drt_boundary[0-violations]", "pass"),
+            "flow log's last DRT count set to 1":
+                ("tests/test_block.py::test_drt_boundary[1-violation]", "fail"),
+        }},
+    "block-drc": {
+        "limit": "Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid): 0 each on the merged GDS",
+        "cases": {
+            "the routed block's record, 0 and 0":
+                ("tests/test_block.py::test_drc_boundary[clean]", "pass"),
+            "one Magic error":
+                ("tests/test_block.py::test_drc_boundary[magic-1]", "fail"),
+            "one KLayout error":
+                ("tests/test_block.py::test_drc_boundary[klayout-1]", "fail"),
+        }},
+    "block-lvs": {
+        "limit": "netgen LVS of the merged GDS against the routed netlist: circuits match uniquely",
+        "cases": {
+            "the routed block":
+                ("tests/test_block.py::test_lvs_gate_on_the_routed_block", "pass"),
+            "the routed netlist with a shifter's VDDL pin on VDDH":
+                ("tests/test_block.py::test_lvs_catches_a_shifter_on_the_wrong_supply", "fail"),
+        }},
+    "block-power-grid": {
+        "limit": "check_power_grid PASS on each of VDDH, VDDL and VSS (all three checked)",
+        "cases": {
+            "flow log as run":
+                ("tests/test_block.py::test_power_grid_boundary[as-run]", "pass"),
+            "VDDL's check_power_grid line set to FAIL":
+                ("tests/test_block.py::test_power_grid_boundary[VDDL-fails]", "fail"),
+            "VSS's line taken out (not checked)":
+                ("tests/test_block.py::test_power_grid_boundary[VSS-not-checked]", "fail"),
+        }},
+    "block-every-cell": {
+        "limit": "every library cell instanced in the routed block (none unused)",
+        "cases": {
+            "the routed DEF as run":
+                ("tests/test_block.py::test_every_cell_boundary[as-routed]", "pass"),
+            "the routed DEF with every instance of one logic cell taken out":
+                ("tests/test_block.py::test_every_cell_boundary[one-cell-left-out]", "fail"),
+        }},
+
 }

@@ -3,6 +3,7 @@ import sys
 import time
 import traceback
 
+from ..spec import SpecError
 from ..verify._run import VerifyError
 from ..verify.lef_layout import LefError
 from . import BlockError
@@ -13,7 +14,7 @@ def main():
     t0 = time.time()
     try:
         run_block(sys.argv[1:])
-    except (BlockError, LefError, VerifyError, ValueError) as exc:
+    except (BlockError, LefError, VerifyError, SpecError, ValueError) as exc:
         raise SystemExit(f"udvolt block: {exc}")
     except SystemExit:
         raise

@@ -82,6 +82,16 @@ def _out(cell: CellSpec) -> str:
     return cell.outputs[0]
 
 
+# a net never takes an instance's name: OpenSTA reads a SPEF node "iso1:15" of net
+# iso1 as pin 15 of instance iso1 and drops it (Warning 1652)
+def _shifted(i: int) -> str:
+    return f"ls{i}_x"
+
+
+def _clamped(i: int) -> str:
+    return f"iso{i}_x"
+
+
 def _module(name: str, inputs: list[str], outputs: list[str], body: list[str]) -> list[str]:
     """A module with every net its instances use declared (no implicit wires)."""
     ports = inputs + outputs
@@ -115,29 +125,29 @@ def verilog(p: Plan) -> str:
             _inst(lo_tie, "ttie0", {"LO": "tlo"}), _inst(hi, "ttie1", {"HI": "thi"})]
     for i in range(n):
         s = p.shifters[i % len(p.shifters)]
-        c = {s.inputs[0]: f"lo{i}", _out(s): f"ls{i}"}
+        c = {s.inputs[0]: f"lo{i}", _out(s): _shifted(i)}
         c.update({x: "en" for x in s.inputs[1:]})        # an enable: a top-domain port
         if not p.isolation:   # a library without clamps: the shifter drives the top logic
-            c[_out(s)] = f"iso{i}"
+            c[_out(s)] = _clamped(i)
             body.append(_inst(s, f"ls{i}", c))
             continue
         body.append(_inst(s, f"ls{i}", c))
         iso = p.isolation[i % len(p.isolation)]
         data = [x for x in iso.inputs if x != "SLEEP"][0]
         # chain 0's clamp never sleeps: its SLEEP is the top tie-low
-        body.append(_inst(iso, f"iso{i}", {data: f"ls{i}", "SLEEP": "tlo" if i == 0 else "sleep",
-                                           _out(iso): f"iso{i}"}))
+        body.append(_inst(iso, f"iso{i}", {data: _shifted(i), "SLEEP": "tlo" if i == 0 else "sleep",
+                                           _out(iso): _clamped(i)}))
     # top logic: cell k on chain k % n (as many per chain as it takes to use every top
     # cell), each fed by the one before it on its chain, side inputs from other chains
     cells = [p.top[k % len(p.top)] for k in range(max(n, len(p.top)))]
     for i in range(n):
         mine = cells[i::n]
-        src = f"iso{i}"
+        src = _clamped(i)
         for d, c in enumerate(mine):
             dst = f"out{i}" if d == len(mine) - 1 else f"t{i}_{d}"
             conns = {c.inputs[0]: src, _out(c): dst}
             for m, x in enumerate(c.inputs[1:], 1):
-                conns[x] = "sel" if x == "S" else f"iso{(i + m) % n}"
+                conns[x] = "sel" if x == "S" else _clamped((i + m) % n)
             if i == 1 and d == 0 and len(c.inputs) > 1:
                 conns[c.inputs[-1]] = "thi"               # the top tie-high feeds a side input
             body.append(_inst(c, f"tc{i}" if d == 0 else f"tc{i}_{d}", conns))

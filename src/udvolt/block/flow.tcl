@@ -2,6 +2,7 @@
 #   openroad -exit flow.tcl      (in a work dir holding params.tcl, written by udvolt.block.run)
 # params.tcl sets: tech_lef cells_lef verilog upf top tracks die core low_area gap
 #   ls_places slot_taps ls_x tap_master tap_distance fill_masters rail_w density m4 m5 strap stop_after threads
+#   drt_end_iter gpl_initial_iter (the counts that bound routing and placement: run.DRT_END_ITER, GPL_INITIAL_ITER)
 # Facts this script leans on: ../shared/notes/openroad-two-domains.md (OpenROAD 26Q2).
 source params.tcl
 set_thread_count $threads
@@ -277,7 +278,7 @@ stamp pdn
 
 # ---- placement
 place_pins -hor_layers met3 -ver_layers met2
-global_placement -skip_io -density $density
+global_placement -skip_io -density $density -initial_place_max_iter $gpl_initial_iter
 detailed_placement
 check_placement -verbose
 filler_placement $fill_masters
@@ -289,7 +290,7 @@ stamp place
 # ---- routing
 set_routing_layers -signal met1-met5
 global_route
-detailed_route -output_drc drc.rpt
+detailed_route -output_drc drc.rpt -droute_end_iter $drt_end_iter
 stamp route
 
 foreach n {VDDH VDDL VSS} {

@@ -19,7 +19,8 @@ def write_block_report(r: dict, out: Path) -> Path:
         f"{r['chains']} chains from the low domain (VDDL) through a level shifter and an isolation clamp "
         "into the 1.8 V domain, with tie, tap and fill cells. Flow: src/udvolt/block/flow.tcl (plain OpenROAD).",
         "",
-        f"**Result: {'PASS' if r['pass'] else 'FAIL'}**",
+        f"**Result: {'PASS' if r['pass'] else 'FAIL'}**"
+        + ("" if r["pass"] else f" (gates failed: {', '.join(g for g, ok in r['verdicts'].items() if not ok)})"),
         "",
         "| what | value |",
         "|---|---|",
@@ -34,18 +35,11 @@ def write_block_report(r: dict, out: Path) -> Path:
         f"| netgen LVS (VDDH, VDDL, VSS as pins) | {'match' if r['lvs_match'] else 'MISMATCH'}: "
         f"{r['lvs_summary'].splitlines()[0]} |",
     ]
-    st = r["sta"]
-    if st["liberty"]:
-        par = (f"parasitics from OpenRCX ({st['parasitics']})" if st.get("parasitics") else "no parasitics")
-        lines.append(f"| worst slack at tt (OpenSTA, {', '.join(st['liberty'])}, {par}, 10 ns clock on I/O; "
-                     f"paths from the low domain's inputs and the shifters' enable at most {st.get('low_max_ns', 0):g} ns, half the "
-                     f"shifter bench's 100 kHz period) "
-                     f"| {st['worst_slack_ns']} ns |")
-        if st.get("untimed_cells"):
-            lines.append(f"| cells not in that Liberty (black boxes: paths through them are not timed) "
-                         f"| {', '.join(st['untimed_cells'])} |")
-    else:
-        lines.append(f"| worst slack at tt | not timed: {st['problems'][0]} |")
+    lines.append(f"| detailed-route iterations (-droute_end_iter {r['limits']['drt_end_iter']}) "
+                 f"| {r['drt_iterations']} |")
+    lines.append(f"| global placement: Nesterov iterations (initial place capped at "
+                 f"{r['limits']['gpl_initial_iter']}) | {r['gpl_iterations']} |")
+    lines.append(f"| floorplan probes (at most {r['limits']['max_floorplan_probes']}) | {r['floorplan_probes']} |")
     lines.append(f"| library cells not used | {', '.join(r['unused_cells']) or 'none'} |")
     if r["pin_access_faults"]:
         lines.append(f"| pins with fewer than 2 on-grid access points | {'; '.join(r['pin_access_faults'])} |")
@@ -64,6 +58,7 @@ def write_block_report(r: dict, out: Path) -> Path:
               "- pdngen does not draw a met2 stripe across the shifters' met2 VDDL pins; flow.tcl draws the "
               "straps and their via2/via3 stacks (met3 pad sized for met3.6) where a met4 VDDL stripe lies above.",
               ""]
+    lines += timing_section(r)
     lines += ["## Cells", "", "| cell | count |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in r["cells"].items()]
     lines += ["", "## Run time", "", "| step | s |", "|---|---|"]
@@ -73,6 +68,37 @@ def write_block_report(r: dict, out: Path) -> Path:
               f"PNG of the routed block: {Path(r['png']).name} in build/png/ (not committed).", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
+    return out
+
+
+def timing_section(r: dict) -> list[str]:
+    """Per spec corner: setup/hold WNS, the RC rules, the limits violated; the gates' verdicts."""
+    st = r["sta"]
+    ok = lambda g: "pass" if r["verdicts"].get(g) else "FAIL"  # noqa: E731
+    out = ["## Timing against the spec", "",
+           f"Spec: {st['spec']} (read by udvolt.spec); SDC written from it: {Path(st['sdc']).name} "
+           f"(virtual clock; paths from {', '.join(st['crossing_from'])} at most the spec's crossing max_delay). "
+           "OpenRCX with each corner's rules from the kit, one SPEF per corner; OpenSTA with the corner's "
+           "Liberty, that SPEF and the SDC. Setup is signed off where the corner's checks hold setup, hold "
+           f"where they hold hold (minimum slack {st['setup_min_ns']:g} / {st['hold_min_ns']:g} ns).", "",
+           "| corner | Liberty | RC rules ($PDK_ROOT/...) | setup WNS (ns) | hold WNS (ns) | limits violated | "
+           "OpenSTA/OpenRCX warnings, errors |", "|---|---|---|---|---|---|---|"]
+    for name, c in st["corners"].items():
+        mine = [v for v in st["violations"].values() if v["corner"] == name]
+        lim = "; ".join(f"{v['kind']} {v['driver']} {v['value']:g} > {v['limit']:g}" for v in mine) or "none"
+        wns = lambda k, chk: (f"{c[k]:.4f}" if c[k] is not None else "-") if chk in c["checks"] \
+            else "not signed off here"  # noqa: E731
+        out.append(f"| {name} | {c['liberty']} | {c['rc']} | {wns('setup_wns_ns', 'setup')} | "
+                   f"{wns('hold_wns_ns', 'hold')} | {lim} | {len(c['problems'])} |")
+    out += ["", "Gates: " + ", ".join(f"{g} {ok(g)}" for g in r["verdicts"]), ""]
+    expected = set(r["expected_violations"])
+    found = set(st["violations"])
+    if found - expected:
+        out += ["Limit violations not in UNMET.md: " + "; ".join(sorted(found - expected)), ""]
+    if expected - found:
+        out += ["UNMET.md block- rows not violated in this run: " + "; ".join(sorted(expected - found)), ""]
+    if st["problems"]:
+        out += ["OpenSTA/OpenRCX said (first 12):", ""] + [f"    {p}" for p in st["problems"][:12]] + [""]
     return out
 
 

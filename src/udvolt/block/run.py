@@ -15,6 +15,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from ..gates import gate
 from ..library import CELLS, ROOT, jobs
 from ..rules import rule_table
 from ..template import GRID, RAIL_W, ROW_H, SITE_NAME, SITE_W
@@ -27,6 +28,12 @@ CASES = ROOT / "tests" / "cases" / "block"
 RESULTS = BUILD / "results"
 TARGET_UTIL = 0.70
 UTIL_TOL = 0.005
+UTIL_DIGITS = 4              # flow.tcl prints UDVOLT_UTIL with 4 decimals (0.01 %)
+# the flow is bounded by counts, never by a clock (run_tool's time-out only guards a hang)
+FLOORPLAN_ROUNDS = 8         # size_floorplan's rounds; each probes at most 5 floorplans
+MAX_FLOORPLAN_PROBES = 5 * FLOORPLAN_ROUNDS
+DRT_END_ITER = 20            # detailed_route -droute_end_iter: its optimisation iterations
+GPL_INITIAL_ITER = 20        # global_placement -initial_place_max_iter (conjugate-gradient iterations)
 CHAINS = int(os.environ.get("UDVOLT_BLOCK_CHAINS", "12"))
 TAP_DISTANCE = 14.0          # um between taps in a row, as the kit's hd flow uses
 
@@ -230,7 +237,7 @@ def write_params(wd: Path, fp: Floorplan, plan: design.Plan, lef: dict, stop_aft
         "tap_master": plan.taps[0].name, "tap_distance": tap_distance(),
         "fill_masters": [c.name for c in plan.fills], "rail_w": RAIL_W, "density": DENSITY,
         "stop_after": stop_after or "none",
-        "threads": jobs(),
+        "threads": jobs(), "drt_end_iter": DRT_END_ITER, "gpl_initial_iter": GPL_INITIAL_ITER,
     }
     lines = [f"set {k} {_tcl_value(v)}" for k, v in p.items()]
     lines += [f"set {k} {_tcl_value(v)}" for k, v in pdn_params(fp, plan, lef).items()]
@@ -248,10 +255,15 @@ def size_floorplan(wd: Path, plan: design.Plan, lef: dict, cases: Path = CASES) 
     target utilisation with the taps counted; fewer rows when the shifter slots
     would not fit."""
     probes: dict[tuple, float] = {}
+    for old in wd.glob("size*.log"):     # the probes of this run are counted from their logs
+        old.unlink()
 
     def probe(f: Floorplan) -> float:
         key = (f.rows, f.low_sites, f.top_sites)
         if key not in probes:
+            if len(probes) >= MAX_FLOORPLAN_PROBES:
+                raise BlockError(f"size_floorplan: {MAX_FLOORPLAN_PROBES} floorplan probes (run.MAX_FLOORPLAN_PROBES) "
+                                 f"and none at {100 * TARGET_UTIL:g} % +- {100 * UTIL_TOL:g} %: see {wd}/size*.log")
             write_params(wd, f, plan, lef, "tapcell", cases)
             run = openroad(wd, f"size{len(probes)}.log")
             m = re.search(r"UDVOLT_UTIL (\S+)", run.output)
@@ -264,9 +276,9 @@ def size_floorplan(wd: Path, plan: design.Plan, lef: dict, cases: Path = CASES) 
 
     need = slot_sites(plan, lef)
     fp = first_floorplan(plan, lef, cases)
-    for _ in range(8):
+    for _ in range(FLOORPLAN_ROUNDS):
         util = probe(fp)
-        if abs(util - TARGET_UTIL) <= UTIL_TOL:
+        if utilisation_met(util):
             return fp, util
         ideal = util * fp.width / TARGET_UTIL / SITE_W - fp.gap_sites - fp.low_sites
         if ideal < need and fp.rows > slot_rows(math.ceil(plan.chains / SLOTS))[-1] + 1:
@@ -277,14 +289,14 @@ def size_floorplan(wd: Path, plan: design.Plan, lef: dict, cases: Path = CASES) 
             f = Floorplan(fp.rows, fp.low_sites, fp.gap_sites, top)
             tried.append((abs(probe(f) - TARGET_UTIL), f))
         err, best = min(tried, key=lambda t: t[0])
-        if err <= UTIL_TOL:
+        if utilisation_met(probe(best)):
             return best, probe(best)
         # one site between the domains moves the total by less than a top site does
         for d in (-1, 1):
             f = Floorplan(best.rows, max(1, best.low_sites + d), best.gap_sites, best.top_sites)
             tried.append((abs(probe(f) - TARGET_UTIL), f))
         err, best = min(tried, key=lambda t: t[0])
-        if err <= UTIL_TOL or (best.rows, best.low_sites, best.top_sites) == (fp.rows, fp.low_sites, fp.top_sites):
+        if utilisation_met(probe(best)) or (best.rows, best.low_sites, best.top_sites) == (fp.rows, fp.low_sites, fp.top_sites):
             return best, probe(best)
         fp = best
     return fp, probe(fp)
@@ -303,6 +315,9 @@ def parse_flow_log(text: str) -> dict:
         "done": "UDVOLT_FLOW_DONE" in text,
         "utilisation": _last(r"UDVOLT_UTIL (\S+)", text),
         "drt_violations": _last(r"Number of violations = (\d+)", text, int),
+        # what ran, counted from the log: detailed_route's iterations, global placement's
+        "drt_iterations": len(re.findall(r"DRT-0195\] Start \d+\w* .*iteration", text)),
+        "gpl_iterations": _last(r"GPL-1001\] Global placement finished at iteration (\d+)", text, int),
         "wire_length_um": _last(r"Total wire length = ([\d.]+) um", text),
         "power_grid": dict(re.findall(r"UDVOLT_PG (\w+) (PASS|FAIL)", text)),
         "steps_s": steps,
@@ -319,10 +334,6 @@ def cell_counts(def_file: Path) -> dict[str, int]:
     return dict(sorted(counts.items()))
 
 
-def liberty_files() -> list[Path]:
-    return sorted((ROOT / "lib").glob("*.lib"))
-
-
 def low_domain_inputs(verilog: Path, top: str) -> list[str]:
     """The top's input ports that feed the low-voltage domain instance, and those
     that enable a shifter."""
@@ -336,54 +347,26 @@ def low_domain_inputs(verilog: Path, top: str) -> list[str]:
     return sorted({n for n in re.findall(r"\(\s*(\w+)\s*\)", inst) if n in ins} | (enables & ins))
 
 
-def sta(wd: Path, flat_v: Path, libs: list[Path], top: str, design_v: Path) -> dict:
-    """OpenSTA on the routed netlist with the project's Liberty at tt, with the
-    OpenRCX parasitics flat_verilog wrote beside it when it could."""
-    from ..corners import CORNERS, LIBERTY
-    tt = CORNERS[LIBERTY[0]].liberty
-    use = [p for p in libs if tt in p.name] or libs
-    from ..characterise.shifter import HALF_S
-    LOW_DOMAIN_MAX_NS = HALF_S * 1e9
-    low_inputs = low_domain_inputs(design_v, top)
-    tcl = wd / "sta.tcl"
-    lines = [f"read_liberty {p}" for p in use]
-    spef = flat_v.parent / f"{top}.spef"
-    lines += [f"read_verilog {flat_v}", f"link_design {top}"]
-    lines += [f"read_spef {spef}"] if spef.is_file() else []
-    lines += ["create_clock -name vclk -period 10",
-              "set_input_delay 0 -clock vclk [all_inputs]",
-              "set_output_delay 0 -clock vclk [all_outputs]",
-              # the low domain's inputs change at the shifter bench's rate (100 kHz): a shifter at
-              # VDDL takes hundreds of ns, so their paths get half that period, the rest 10 ns
-              f"set_max_delay {LOW_DOMAIN_MAX_NS:g} -from [get_ports {{{' '.join(low_inputs)}}}]",
-              "report_checks -path_delay max -digits 4",
-              "report_worst_slack -max -digits 4"]
-    tcl.write_text("\n".join(lines) + "\n")
-    run = run_tool([find_tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, "sta.log",
-                   check_rc=False)
-    bad = [l for l in run.output.splitlines() if l.startswith(("Error", "Warning"))]
-    wns = _last(r"worst slack max (\S+)", run.output)   # in the Liberty's time unit (ns)
-    # a cell the Liberty lacks is a black box: paths through it are not timed
-    untimed = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", run.output)))
-    return {"liberty": [p.name for p in use], "worst_slack_ns": wns, "problems": bad[:10],
-            "low_inputs": low_inputs, "low_max_ns": LOW_DOMAIN_MAX_NS,
-            "untimed_cells": untimed, "parasitics": spef.name if spef.is_file() else None,
-            "log": str(run.log)}
-
-
 def png(gds: Path, out: Path) -> Path:
     from ..write.png import write_png
     return write_png(gds, out)
 
 
 def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
-              report: Path = ROOT / "reports" / "block.md", results: Path = RESULTS) -> dict:
+              report: Path = ROOT / "reports" / "block.md", results: Path = RESULTS,
+              spec_file: Path | None = None, strict: bool = True) -> dict:
     """make block: views, floorplan at the target utilisation, P&R, sign-off, STA, report.
 
     ``wd`` holds every generated view and tool run; ``cases`` receives the
-    generated Verilog and UPF (the committed copies in tests/cases/block)."""
+    generated Verilog and UPF (the committed copies in tests/cases/block).
+    ``strict``: a block that fails sign-off stops with SystemExit (the command);
+    otherwise the record, with its verdicts, is returned (the tests)."""
+    from .. import spec as specmod
+    from .. import unmet
     from ..verify.pin_access import check_lef as pin_check
     from .signoff import flat_verilog, signoff
+    from .sta import timing
+    spec = specmod.load(spec_file)       # before any tool runs: a missing spec is one line
     t_all = time.time()
     secs: dict[str, float] = {}
     wd.mkdir(parents=True, exist_ok=True)
@@ -400,6 +383,7 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
         f"{'ok' if not short else 'short on ' + str(len(short)) + ' pins'}")
     t = time.time()
     fp, util = size_floorplan(wd, plan, lef, cases)
+    probes = len(list(wd.glob("size*.log")))
     secs["floorplan"] = round(time.time() - t, 1)
     write_params(wd, fp, plan, lef, cases=cases)
     t = time.time()
@@ -412,24 +396,19 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
         write_failure_report(report, f"place and route stopped; floorplan at {100 * util:.2f} % utilisation",
                              tail, short, secs)
         raise BlockError(f"place and route stopped: {'; '.join(tail)} (log {run.log}; {report})")
-    say(f"[block] P&R: utilisation {res['utilisation']:.4f}, DRT violations {res['drt_violations']}, "
-        f"wire {res['wire_length_um']} um, power grid {res['power_grid']} ({secs['place_route']} s)")
+    say(f"[block] P&R: utilisation {res['utilisation']:.4f}, DRT violations {res['drt_violations']} after "
+        f"{res['drt_iterations']} iterations, wire {res['wire_length_um']} um, power grid {res['power_grid']} "
+        f"({secs['place_route']} s)")
     def_file = wd / f"{design.TOP}.def"
     counts = cell_counts(def_file)
     unused = sorted({c.name for c in CELLS} - set(counts))
     so = signoff(wd, CELL_DIR, tech, cells_lef, def_file, design.TOP, say=say)
     secs.update(so.seconds)
-    libs = liberty_files()
-    if libs:
-        t = time.time()
-        flat = flat_verilog(wd, tech, cells_lef, def_file, design.TOP, power=False)
-        st = sta(wd, flat, libs, design.TOP, cases / f"{design.TOP}.v")
-        secs["sta"] = round(time.time() - t, 1)
-        say(f"[block] STA at tt: worst slack {st['worst_slack_ns']} ns ({', '.join(st['liberty'])})")
-    else:
-        st = {"liberty": [], "worst_slack_ns": None,
-              "problems": [f"no Liberty in {ROOT / 'lib'}: the block is not timed"], "log": None}
-        say(f"[block] STA: {st['problems'][0]}")
+    t = time.time()
+    flat = flat_verilog(wd, tech, cells_lef, def_file, design.TOP, power=False)
+    st = timing(wd, tech, cells_lef, def_file, design.TOP, flat,
+                low_domain_inputs(cases / f"{design.TOP}.v", design.TOP), spec, say=say)
+    secs["sta"] = round(time.time() - t, 1)
     t = time.time()
     png_file = png(so.gds, (BUILD if wd == BLOCK_DIR else wd) / "png" / f"{design.TOP}.png")
     secs["png"] = round(time.time() - t, 1)
@@ -437,29 +416,82 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
     record = {
         "chains": plan.chains, "floorplan": asdict(fp), "core_um": fp.core, "die_um": fp.die,
         "utilisation": res["utilisation"], "drt_violations": res["drt_violations"],
+        "drt_iterations": res["drt_iterations"], "gpl_iterations": res["gpl_iterations"],
+        "floorplan_probes": probes,
+        "limits": {"drt_end_iter": DRT_END_ITER, "gpl_initial_iter": GPL_INITIAL_ITER,
+                   "max_floorplan_probes": MAX_FLOORPLAN_PROBES},
         "wire_length_um": res["wire_length_um"], "power_grid": res["power_grid"],
         "cells": counts, "unused_cells": unused, "pin_access_faults": short,
         "magic_drc": so.magic_drc, "magic_rules": so.magic_rules,
         "klayout_drc": so.klayout_drc, "klayout_rules": so.klayout_rules,
         "lvs_match": so.lvs_match, "lvs_summary": so.lvs_summary, "sta": st,
-        "openroad_steps_s": res["steps_s"], "seconds": secs, "png": str(png_file),
+        "flow_log": str(run.log), "openroad_steps_s": res["steps_s"], "seconds": secs, "png": str(png_file),
     }
-    record["pass"] = block_pass(record)
+    record["expected_violations"] = sorted(unmet.ids("block-"))
+    record["verdicts"] = block_verdicts(record, record["expected_violations"])
+    record["pass"] = all(record["verdicts"].values())
     results.mkdir(parents=True, exist_ok=True)
     (results / "block.json").write_text(json.dumps(record, indent=1, sort_keys=True))
     from .report import write_block_report
     write_block_report(record, report)
-    say(f"[block] {'PASS' if record['pass'] else 'FAIL'}: {report}, {png_file} ({secs['total']} s)")
-    if not record["pass"]:
-        raise SystemExit("udvolt block: the block fails sign-off (see reports/block.md)")
+    failed = [g for g, ok in record["verdicts"].items() if not ok]
+    say(f"[block] {'PASS' if record['pass'] else 'FAIL (' + ', '.join(failed) + ')'}: {report}, {png_file} "
+        f"({secs['total']} s)")
+    if strict and not record["pass"]:
+        raise SystemExit(f"udvolt block: the block fails sign-off: {', '.join(failed)} (see {report})")
     return record
 
 
-def block_pass(r: dict) -> bool:
-    return (r["drt_violations"] == 0 and abs(r["utilisation"] - TARGET_UTIL) <= UTIL_TOL
-            and not r["unused_cells"] and all(v == "PASS" for v in r["power_grid"].values())
-            and set(r["power_grid"]) == {"VDDH", "VDDL", "VSS"}
-            and r["magic_drc"] == 0 and r["klayout_drc"] == 0 and r["lvs_match"]
-            # timed when the project has Liberty: a slack, and no error from OpenSTA
-            and (not r["sta"]["liberty"] or (r["sta"]["worst_slack_ns"] is not None
-                                             and not any(x.startswith("Error") for x in r["sta"]["problems"]))))
+# ---------------------------------------------------------------- the gates
+@gate("block-utilisation", "cells incl. taps / core area within 70 % +- 0.5 % inclusive (69.50 % .. 70.50 %), "
+      "compared at the flow log's 0.01 %")
+def utilisation_met(util: float | None) -> bool:
+    if util is None:
+        return False
+    step = 10 ** UTIL_DIGITS      # in units of the log's last digit: 0.6950 is 6950, exactly
+    return abs(round(util * step) - round(TARGET_UTIL * step)) <= round(UTIL_TOL * step)
+
+
+@gate("block-drt", "detailed route: 0 violations after its last iteration")
+def drt_clean(violations: int | None) -> bool:
+    return violations == 0
+
+
+@gate("block-drc", "Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid): 0 each on the merged GDS")
+def drc_clean(magic: int | None, klayout: int | None) -> bool:
+    return magic == 0 and klayout == 0
+
+
+@gate("block-lvs", "netgen LVS of the merged GDS against the routed netlist: circuits match uniquely")
+def lvs_clean(match: bool) -> bool:
+    return bool(match)
+
+
+@gate("block-power-grid", "check_power_grid PASS on each of VDDH, VDDL and VSS (all three checked)")
+def power_grid_met(results: dict) -> bool:
+    return set(results) == {"VDDH", "VDDL", "VSS"} and all(v == "PASS" for v in results.values())
+
+
+@gate("block-every-cell", "every library cell instanced in the routed block (none unused)")
+def every_cell_used(unused: list) -> bool:
+    return not unused
+
+
+def block_verdicts(r: dict, expected_violations) -> dict[str, bool]:
+    """Each gate's verdict on the block's record."""
+    from .sta import timing_verdicts
+    return {
+        "block-utilisation": utilisation_met(r["utilisation"]),
+        "block-drt": drt_clean(r["drt_violations"]),
+        "block-drc": drc_clean(r["magic_drc"], r["klayout_drc"]),
+        "block-lvs": lvs_clean(r["lvs_match"]),
+        "block-power-grid": power_grid_met(r["power_grid"]),
+        "block-every-cell": every_cell_used(r["unused_cells"]),
+        **timing_verdicts(r["sta"], expected_violations),
+    }
+
+
+def block_pass(r: dict, expected_violations=None) -> bool:
+    from .. import unmet
+    exp = unmet.ids("block-") if expected_violations is None else expected_violations
+    return all(block_verdicts(r, exp).values())

@@ -37,33 +37,20 @@ def merge_gds(wd: Path, cell_dir: Path, tech_lef: Path, def_file: Path, top: str
 def flat_verilog(wd: Path, tech_lef: Path, cells_lef: Path, def_file: Path, top: str,
                  power: bool = True) -> Path:
     """The routed netlist, flat, with VDDH/VDDL/VSS pins: a fresh session reads the
-    DEF (the -hier session's own netlist gives lowcore undeclared local supplies)."""
+    DEF (the -hier session's own netlist gives lowcore undeclared local supplies).
+    ``power=False``: the netlist OpenSTA times (its parasitics: udvolt.block.sta)."""
     tag = "" if power else ".nopwr"
     # for timing: no supplies, and no cells without logic (taps, fillers) to link
     spacers = " ".join(c.name for c in CELLS if c.role in ("tap", "fill"))
     opts = "-include_pwr_gnd " if power else f"-remove_cells {{{spacers}}} "
     out = wd / f"{top}.flat{tag}.v"
-    if not power:
-        (wd / f"{top}.spef").unlink(missing_ok=True)
     tcl = wd / f"flat{tag}.tcl"
-    rcx = "" if power or rcx_rules() is None else (
-        # OpenRCX with the sky130hd pattern rules of OpenROAD-flow-scripts, read where they lie
-        f"define_process_corner -ext_model_index 0 X\n"
-        f"extract_parasitics -ext_model_file {rcx_rules()}\nwrite_spef {wd / f'{top}.spef'}\n")
     tcl.write_text(f"read_lef {tech_lef}\nread_lef {cells_lef}\nread_def {def_file}\n"
-                   f"write_verilog {opts}{out}\n{rcx}puts UDVOLT_FLAT_DONE\n")
+                   f"write_verilog {opts}{out}\nputs UDVOLT_FLAT_DONE\n")
     run = run_tool([find_tool("openroad"), "-no_init", "-exit", str(tcl)], wd, f"flat{tag}.log")
     if "UDVOLT_FLAT_DONE" not in run.output or not out.is_file():
         raise ToolFailedError("openroad wrote no flat netlist", run.log)
     return out
-
-
-def rcx_rules() -> Path | None:
-    """OpenRCX rules for sky130 from OpenROAD-flow-scripts ($FLOW_HOME), if installed."""
-    import os
-    home = os.environ.get("FLOW_HOME")
-    p = Path(home) / "platforms" / "sky130hd" / "rcx_patterns.rules" if home else None
-    return p if p and p.is_file() else None
 
 
 _ID = r"(\\\S+ |[A-Za-z_][\w$]*)"

@@ -41,6 +41,11 @@ class ToolFailedError(VerifyError):
         self.log = log
 
 
+class ToolTimeoutError(ToolFailedError):
+    """A tool ran past run_tool's time-out: a guard against a hang, reported as a
+    time-out (never as a check that failed: no check is decided by a clock)."""
+
+
 @dataclass
 class ToolRun:
     log: Path
@@ -89,8 +94,8 @@ def run_tool(cmd: list[str], workdir: Path, log_name: str, *, timeout: float | N
             proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
                                   stderr=subprocess.STDOUT, timeout=timeout or DEFAULT_TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise ToolFailedError(f"{Path(cmd[0]).name} timed out after {timeout or DEFAULT_TIMEOUT:.0f} s",
-                                  log) from None
+            raise ToolTimeoutError(f"time-out (a hang guard, not a check): {Path(cmd[0]).name} still running "
+                                   f"after {timeout or DEFAULT_TIMEOUT:g} s", log) from None
         except OSError as exc:
             raise ToolMissingError(f"cannot start {cmd[0]}: {exc}") from None
     seconds = time.monotonic() - start
