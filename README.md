@@ -35,7 +35,7 @@ declaring it, so PyYAML is listed).
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
-| `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenSTA at tt when lib/ holds Liberty: reports/block.md, build/png/mvtop.png |
+| `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
 
 Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
 corners with the minimum-VDDL bisections, the kit's lsbuf cells and the rivals) took 13.6 min on 3 cores,
@@ -311,11 +311,27 @@ OpenROAD's pin_access agrees, tests/test_pin_access.py) and `python -m udvolt.ve
 LEF GDSDIR` (each pin on a same-named label and drawn shape, SIZE = boundary). The tech LEF is the
 kit's sky130_fd_sc_hd tech LEF plus our SITE, generated into build/block; nothing routed is committed.
 
-STA (OpenSTA, lib/ at tt, OpenRCX parasitics): the I/O on a 10 ns clock, except the paths from the low
-domain's inputs and from the shifters' enable, which are limited to 5000 ns (`set_max_delay`: half the
-100 kHz period of the shifter bench), since a shifter converting 0.4 V takes hundreds of ns (on the 10 ns
-clock they were -324 ns). In reports/block.md (`python -m udvolt.block`): worst slack 9.23 ns (45 library cells; 9.27 ns with the 31 of the session before); every shifter path meets its
-5 us; the four rival shifters are black boxes (not in the Liberty). reports/block.md.
+STA against the spec (`udvolt.spec`, the one reader of ../shared/spec/signoff.toml, or `$UDVOLT_SPEC`;
+src/udvolt/block/sta.py): build/block/mvtop.sdc is written from it (a virtual clock at the spec's period with
+its setup and hold uncertainty; input and output delay, input transition and load on every port;
+`set_max_delay` crossing.max_delay from the low domain's inputs and the shifters' enable; cell and net
+early/late derates; max_transition and max_fanout on the design; max_capacitance is each output pin's
+Liberty value). At each spec corner OpenRCX with the corner's rules from the kit ($PDK_ROOT/`rc`) writes one
+SPEF, and OpenSTA with lib/udvolt__<corner>.lib, that SPEF and the SDC reports the worst setup slack where the
+corner's checks hold setup (tt, ss), the worst hold slack where they hold hold (tt, ff) and the max
+slew/capacitance/fanout violators. A missing spec key, Liberty or rules file stops with one line. The block
+passes only when every gate holds (block-setup-slack, block-hold-slack, block-sta-clean: no OpenSTA or OpenRCX
+Warning/Error and every driver annotated, block-design-limits: no violation but UNMET.md's block- rows,
+block-utilisation, block-drt, block-drc, block-lvs, block-power-grid, block-every-cell; boundary cases in
+tests/gates.py); `python -m udvolt.block` exits non-zero otherwise. tests/test_block.py compares every spec
+value with the SDC, the RCX/STA scripts and what the tools held and logged. The flow is bounded by counts, not
+time: `detailed_route -droute_end_iter 20`, `global_placement -initial_place_max_iter 20`, at most 40 floorplan
+probes (read back from the logs by the tests); run_tool's time-out only guards a hang and says "time-out".
+In reports/block.md (at 7db259b): setup WNS 4.83 ns (tt), 4.56 ns (ss); hold WNS 4.13 ns (tt), 4.09 ns (ff);
+the shifters' outputs switch in 30-108 ns against max_transition 1.5 ns at every corner, and three clamps they
+drive pass 1.5 ns at tt or ff (30 UNMET.md rows, one per net and corner). **The block fails block-sta-clean**:
+the four rival shifters (udvolt_lscc_1/2, udvolt_lsdiode_1/2) have no Liberty, so OpenSTA makes them black
+boxes (Warning 198) and the paths through them are not timed.
 
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
 tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.

@@ -3,7 +3,7 @@
 Written by `make block` (`python -m udvolt block`); every figure below comes from that run.
 The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 chains from the low domain (VDDL) through a level shifter and an isolation clamp into the 1.8 V domain, with tie, tap and fill cells. Flow: src/udvolt/block/flow.tcl (plain OpenROAD).
 
-**Result: PASS**
+**Result: FAIL** (gates failed: block-sta-clean)
 
 | what | value |
 |---|---|
@@ -15,8 +15,9 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| worst slack at tt (OpenSTA, udvolt__tt_025C_1v80.lib, parasitics from OpenRCX (mvtop.spef), 10 ns clock on I/O; paths from the low domain's inputs and the shifters' enable at most 5000 ns, half the shifter bench's 100 kHz period) | 9.2264 ns |
-| cells not in that Liberty (black boxes: paths through them are not timed) | udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2 |
+| detailed-route iterations (-droute_end_iter 20) | 7 |
+| global placement: Nesterov iterations (initial place capped at 20) | 309 |
+| floorplan probes (at most 40) | 3 |
 | library cells not used | none |
 
 ## What the floorplan does about the real cells' FEOL
@@ -26,6 +27,33 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 - Every shifter has a tap abutting it on both sides: a shifter beside a filler or another shifter had diffusions beyond a tap's latch-up reach (Magic LU.2/LU.3). Each slot column has its own VDDL strap.
 - Two shifters facing each other across a shared VSS rail put their lvt implants closer than lvtn.2 (KLayout lvtn.1a/lvtn.2): the slots are in rows r with r % 4 in {0, 1} only (pairs share VDDH), two slots per row.
 - pdngen does not draw a met2 stripe across the shifters' met2 VDDL pins; flow.tcl draws the straps and their via2/via3 stacks (met3 pad sized for met3.6) where a met4 VDDL stripe lies above.
+
+## Timing against the spec
+
+Spec: /work/shared/spec/signoff.toml (read by udvolt.spec); SDC written from it: mvtop.sdc (virtual clock; paths from en, in10, in11, in2, in3, in4, in5, in6, in7, in8, in9 at most the spec's crossing max_delay). OpenRCX with each corner's rules from the kit, one SPEF per corner; OpenSTA with the corner's Liberty, that SPEF and the SDC. Setup is signed off where the corner's checks hold setup, hold where they hold hold (minimum slack 0 / 0 ns).
+
+| corner | Liberty | RC rules ($PDK_ROOT/...) | setup WNS (ns) | hold WNS (ns) | limits violated | OpenSTA/OpenRCX warnings, errors |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | udvolt__tt_025C_1v80.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre | 4.8275 | 4.1334 | max-transition iso10/X 1.5031 > 1.5; max-transition iso11/X 1.9438 > 1.5; max-transition iso3/X 1.632 > 1.5; max-transition ls0/X 89.932 > 1.5; max-transition ls1/X 108.487 > 1.5; max-transition ls10/X 104.649 > 1.5; max-transition ls11/X 82.3138 > 1.5; max-transition ls2/X 81.4852 > 1.5; max-transition ls3/X 72.3693 > 1.5; max-transition ls4/X 93.1422 > 1.5; max-transition ls9/X 86.7668 > 1.5 | 4 |
+| ss_100C_1v60 | udvolt__ss_100C_1v60.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre | 4.5574 | not signed off here | max-transition ls0/X 34.6893 > 1.5; max-transition ls1/X 40.1652 > 1.5; max-transition ls10/X 39.7817 > 1.5; max-transition ls11/X 32.9689 > 1.5; max-transition ls2/X 32.8192 > 1.5; max-transition ls3/X 29.6862 > 1.5; max-transition ls4/X 41.4902 > 1.5; max-transition ls9/X 33.3568 > 1.5 | 4 |
+| ff_n40C_1v95 | udvolt__ff_n40C_1v95.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre | not signed off here | 4.0920 | max-transition iso1/X 1.6659 > 1.5; max-transition iso10/X 1.5046 > 1.5; max-transition iso3/X 1.5354 > 1.5; max-transition ls0/X 39.2562 > 1.5; max-transition ls1/X 77.241 > 1.5; max-transition ls10/X 77.2733 > 1.5; max-transition ls11/X 45.6484 > 1.5; max-transition ls2/X 45.5528 > 1.5; max-transition ls3/X 58.7697 > 1.5; max-transition ls4/X 79.9137 > 1.5; max-transition ls9/X 39.0509 > 1.5 | 4 |
+
+Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, block-power-grid pass, block-every-cell pass, block-setup-slack pass, block-hold-slack pass, block-sta-clean FAIL, block-design-limits pass
+
+OpenSTA/OpenRCX said (first 12):
+
+    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
+    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
+    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
+    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
+    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
+    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
+    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
+    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
+    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
+    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
+    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
+    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
 
 ## Cells
 
@@ -81,17 +109,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | step | s |
 |---|---|
-| views | 0.5 |
-| floorplan | 0.6 |
-| place_route | 13.7 |
-| merge | 0.6 |
-| magic_drc | 2.3 |
-| klayout_drc | 4.1 |
-| lvs | 1.7 |
-| sta | 0.3 |
-| png | 1.6 |
-| total | 25.4 |
+| views | 0.9 |
+| floorplan | 0.7 |
+| place_route | 39.2 |
+| merge | 0.9 |
+| magic_drc | 3.0 |
+| klayout_drc | 6.1 |
+| lvs | 2.6 |
+| sta | 1.2 |
+| png | 2.5 |
+| total | 57.1 |
 
-OpenROAD steps inside place_route: floorplan 0.01 s, tapcell 0.01 s, pdn 0.02 s, place 0.17 s, route 13.27 s, done 0.02 s
+OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.03 s, pdn 0.03 s, place 0.03 s, route 38.85 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
