@@ -15,6 +15,10 @@ from udvolt.verify.lef_layout import read_lef
 # each kind of row and the test that re-measures it against UNMET.md, both ways
 KINDS = {
     "sites": "tests/test_unmet.py::test_sites_rows_are_the_cells_over_the_ask",
+    # the routed block's design-limit violations, per net (its driver) and spec corner
+    "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
+    "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
+    "block-max-fanout": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
 }
 
 
