@@ -265,27 +265,27 @@ GATES: dict[str, dict] = {
                 ("tests/test_liberty_gates.py::test_tap_fill_boundary[one_device]", "fail"),
         }},
     "block-setup-slack": {
-        "limit": "worst setup slack >= the spec's slack.setup_min (0 ns) at each corner whose checks hold setup (tt_025C_1v80, ss_100C_1v60), compared at OpenSTA's 0.1 ps",
+        "limit": "worst setup slack >= the spec's slack.setup_min at each spec corner whose checks hold setup, compared at OpenSTA's 0.1 ps",
         "cases": {
-            "tt_025C_1v80 STA log, worst setup slack set to 0.0000 ns":
+            "tt_025C_1v80 STA log, worst setup slack set to the spec's minimum":
                 ("tests/test_block.py::test_setup_slack_boundary[tt_025C_1v80-at-minimum]", "pass"),
-            "tt_025C_1v80 STA log, worst setup slack set to -0.0010 ns":
+            "tt_025C_1v80 STA log, worst setup slack 1 ps under the spec's minimum":
                 ("tests/test_block.py::test_setup_slack_boundary[tt_025C_1v80-1ps-under]", "fail"),
-            "ss_100C_1v60 STA log, worst setup slack set to 0.0000 ns":
+            "ss_100C_1v60 STA log, worst setup slack set to the spec's minimum":
                 ("tests/test_block.py::test_setup_slack_boundary[ss_100C_1v60-at-minimum]", "pass"),
-            "ss_100C_1v60 STA log, worst setup slack set to -0.0010 ns":
+            "ss_100C_1v60 STA log, worst setup slack 1 ps under the spec's minimum":
                 ("tests/test_block.py::test_setup_slack_boundary[ss_100C_1v60-1ps-under]", "fail"),
         }},
     "block-hold-slack": {
-        "limit": "worst hold slack >= the spec's slack.hold_min (0 ns) at each corner whose checks hold hold (tt_025C_1v80, ff_n40C_1v95), compared at OpenSTA's 0.1 ps",
+        "limit": "worst hold slack >= the spec's slack.hold_min at each spec corner whose checks hold hold, compared at OpenSTA's 0.1 ps",
         "cases": {
-            "tt_025C_1v80 STA log, worst hold slack set to 0.0000 ns":
+            "tt_025C_1v80 STA log, worst hold slack set to the spec's minimum":
                 ("tests/test_block.py::test_hold_slack_boundary[tt_025C_1v80-at-minimum]", "pass"),
-            "tt_025C_1v80 STA log, worst hold slack set to -0.0010 ns":
+            "tt_025C_1v80 STA log, worst hold slack 1 ps under the spec's minimum":
                 ("tests/test_block.py::test_hold_slack_boundary[tt_025C_1v80-1ps-under]", "fail"),
-            "ff_n40C_1v95 STA log, worst hold slack set to 0.0000 ns":
+            "ff_n40C_1v95 STA log, worst hold slack set to the spec's minimum":
                 ("tests/test_block.py::test_hold_slack_boundary[ff_n40C_1v95-at-minimum]", "pass"),
-            "ff_n40C_1v95 STA log, worst hold slack set to -0.0010 ns":
+            "ff_n40C_1v95 STA log, worst hold slack 1 ps under the spec's minimum":
                 ("tests/test_block.py::test_hold_slack_boundary[ff_n40C_1v95-1ps-under]", "fail"),
         }},
     "block-sta-clean": {

@@ -88,3 +88,12 @@ def test_tool_time_out_is_reported_as_a_time_out(tmp_path):
     """run_tool's time-out guards a hang; it says so, and is no failed check."""
     with pytest.raises(ToolTimeoutError, match=r"^time-out \(a hang guard, not a check\): sleep still running"):
         run_tool(["sleep", "30"], tmp_path, "sleep.log", timeout=0.2)
+
+
+def test_missing_liberty_is_one_line(tmp_path):
+    """A spec corner with no lib/udvolt__<corner>.lib stops the block's STA in one line."""
+    from udvolt.block import BlockError
+    from udvolt.block.sta import liberty_file
+    with pytest.raises(BlockError) as e:
+        liberty_file("tt_025C_1v80", tmp_path)
+    assert _one_line(e) == f"{tmp_path / 'udvolt__tt_025C_1v80.lib'}: no Liberty for spec corner tt_025C_1v80 (run 'make lib')"

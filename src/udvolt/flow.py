@@ -23,6 +23,7 @@ from .maze import RouteError
 from .place import PlaceError
 from .rules import RuleFileError
 from .staging import OutputError, staged, writable_dir, write_text_atomic
+from .spec import SpecError
 from .unmet import UnmetError
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
@@ -755,7 +756,8 @@ def main(argv=None):
     t0 = time.time()
     try:
         STEPS[step](names)
-    except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError, UnmetError) as exc:  # bad input: one clear line
+    except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError, UnmetError,
+            SpecError) as exc:  # bad input: one clear line
         raise SystemExit(f"udvolt {step}: {exc}")
     except Exception as exc:
         traceback.print_exc(file=sys.stderr)

@@ -184,14 +184,14 @@ def _at_resolution(v: float) -> int:
     return round(v * 10 ** DIGITS)
 
 
-@gate("block-setup-slack", "worst setup slack >= the spec's slack.setup_min (0 ns) at each corner whose "
-      "checks hold setup (tt_025C_1v80, ss_100C_1v60), compared at OpenSTA's 0.1 ps")
+@gate("block-setup-slack", "worst setup slack >= the spec's slack.setup_min at each spec corner whose "
+      "checks hold setup, compared at OpenSTA's 0.1 ps")
 def setup_slack_met(slack_ns: float | None, minimum_ns: float) -> bool:
     return slack_ns is not None and _at_resolution(slack_ns) >= _at_resolution(minimum_ns)
 
 
-@gate("block-hold-slack", "worst hold slack >= the spec's slack.hold_min (0 ns) at each corner whose "
-      "checks hold hold (tt_025C_1v80, ff_n40C_1v95), compared at OpenSTA's 0.1 ps")
+@gate("block-hold-slack", "worst hold slack >= the spec's slack.hold_min at each spec corner whose "
+      "checks hold hold, compared at OpenSTA's 0.1 ps")
 def hold_slack_met(slack_ns: float | None, minimum_ns: float) -> bool:
     return slack_ns is not None and _at_resolution(slack_ns) >= _at_resolution(minimum_ns)
 
@@ -233,9 +233,9 @@ def timing(wd: Path, tech_lef: Path, cells_lef: Path, def_file: Path, top: str, 
                          "violations": r["violations"], "problems": rcx_problems + r["problems"],
                          "log": str(run.log), "rcx_log": str(wd / f"rcx.{name}.log")}
         problems += [f"{name}: {p}" for p in rcx_problems + r["problems"]]
-        say(f"[block] STA {name} ({libs[name].name}, {Path(corner.rc).name}): setup WNS {r['setup_wns_ns']} ns, "
-            f"hold WNS {r['hold_wns_ns']} ns, {len(r['violations'])} limit violations, "
-            f"{len(r['problems']) + len(rcx_problems)} warnings/errors")
+        wns = ", ".join(f"{k} WNS {r[k + '_wns_ns']} ns" for k in corner.checks)
+        say(f"[block] STA {name} ({libs[name].name}, {Path(corner.rc).name}): {wns}, "
+            f"{len(r['violations'])} limit-violating pins, {len(r['problems']) + len(rcx_problems)} warnings/errors")
     violations = group_violations({c: v["violations"] for c, v in corners.items()}, drivers)
     return {"spec": str(spec.path), "sdc": str(sdc), "setup_min_ns": spec.setup_min, "hold_min_ns": spec.hold_min,
             "crossing_from": crossing_from, "corners": corners, "violations": violations, "problems": problems}
