@@ -81,8 +81,10 @@ INST = re.compile(r"^\s*(udvolt_\w+)\s+\w+\s*\(", re.M)
 def test_design_instances_every_library_cell():
     v = design.verilog(design.plan(run.CHAINS))
     taps = {c.name for c in CELLS if c.role == "tap"}      # tapcell places these
-    missing = {c.name for c in CELLS} - taps - set(INST.findall(v))
+    missing = {c.name for c in CELLS if not c.rival} - taps - set(INST.findall(v))
     assert not missing, f"not instanced in the block: {sorted(missing)}"
+    # the rivals (no Liberty, no conversion at the block's VDDL) stay out of it
+    assert not {c.name for c in CELLS if c.rival} & set(INST.findall(v))
 
 
 def test_committed_design_is_the_generated_one(cases):

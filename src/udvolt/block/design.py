@@ -11,6 +11,10 @@ Tie cells sit in both domains: in lowcore they replace the ports of chains 0
 and 1; in the top they drive the side inputs of the first top logic cells.
 Every fill master is instanced once; taps come from tapcell.  Which cell goes
 where is read from library.py (role, tags, pins), so a new cell is picked up.
+The rival shifters (issue 9's comparison cells, tag ``rival``) are not in the
+block: they do not convert at the block's VDDL and have no Liberty, so STA
+could only black-box them; their DRC, LVS and abutment are checked as every
+cell's are.
 """
 from __future__ import annotations
 
@@ -48,9 +52,14 @@ def cdl_ports(cdl: Path, cell: str) -> list[str]:
     raise ValueError(f"{cdl}: no .subckt {cell}")
 
 
+def block_cells() -> list[CellSpec]:
+    """The library cells the block instances: all but the rival shifters."""
+    return [c for c in CELLS if not c.rival]
+
+
 def plan(chains: int) -> Plan:
     p = Plan(chains)
-    for c in CELLS:
+    for c in block_cells():
         if c.role == "tap":
             p.taps.append(c)
         elif c.role == "fill":

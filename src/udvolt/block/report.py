@@ -115,3 +115,18 @@ def write_failure_report(out: Path, what: str, errors: list[str], pin_faults: li
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+def unmet_rows(violations: dict, cell_of: dict[str, str]) -> list[str]:
+    """UNMET.md rows (markdown) for the block's limit violations: what `make block`
+    found, to paste into UNMET.md when the set of violations changes for a reason."""
+    units = {"max-transition": "ns", "max-capacitance": "pF", "max-fanout": ""}
+    out = []
+    for vid, v in sorted(violations.items()):
+        inst = v["driver"].split("/")[0]
+        what = v["kind"].replace("max-", "")
+        u = units.get(v["kind"], "")
+        out.append(f"| `{vid}` | {what} of {v['driver']} ({cell_of.get(inst, 'port')}) on its net in the routed "
+                   f"block ({', '.join(v['pins'])}) | <= {v['limit']:g} {u} at {v['corner']}, limits of "
+                   f"signoff.toml (issue 16) | {v['value']:g} {u} | `.venv/bin/python -m udvolt.block` |")
+    return out

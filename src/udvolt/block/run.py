@@ -401,7 +401,7 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
         f"({secs['place_route']} s)")
     def_file = wd / f"{design.TOP}.def"
     counts = cell_counts(def_file)
-    unused = sorted({c.name for c in CELLS} - set(counts))
+    unused = sorted({c.name for c in design.block_cells()} - set(counts))
     so = signoff(wd, CELL_DIR, tech, cells_lef, def_file, design.TOP, say=say)
     secs.update(so.seconds)
     t = time.time()
@@ -432,14 +432,22 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
     record["pass"] = all(record["verdicts"].values())
     results.mkdir(parents=True, exist_ok=True)
     (results / "block.json").write_text(json.dumps(record, indent=1, sort_keys=True))
-    from .report import write_block_report
+    from .report import unmet_rows, write_block_report
     write_block_report(record, report)
+    # the rows UNMET.md needs for what this run found (compare with its block- rows)
+    (wd / "unmet_rows.md").write_text("\n".join(unmet_rows(st["violations"], instance_cells(cases))) + "\n")
     failed = [g for g, ok in record["verdicts"].items() if not ok]
     say(f"[block] {'PASS' if record['pass'] else 'FAIL (' + ', '.join(failed) + ')'}: {report}, {png_file} "
         f"({secs['total']} s)")
     if strict and not record["pass"]:
         raise SystemExit(f"udvolt block: the block fails sign-off: {', '.join(failed)} (see {report})")
     return record
+
+
+def instance_cells(cases: Path = CASES) -> dict[str, str]:
+    """Instance name -> library cell in the block's Verilog."""
+    v = (cases / f"{design.TOP}.v").read_text()
+    return {inst: cell for cell, inst in re.findall(r"^\s*(udvolt_\w+)\s+(\w+)\s*\(", v, re.M)}
 
 
 # ---------------------------------------------------------------- the gates
@@ -472,7 +480,7 @@ def power_grid_met(results: dict) -> bool:
     return set(results) == {"VDDH", "VDDL", "VSS"} and all(v == "PASS" for v in results.values())
 
 
-@gate("block-every-cell", "every library cell instanced in the routed block (none unused)")
+@gate("block-every-cell", "every library cell but the rival shifters instanced in the routed block (none unused)")
 def every_cell_used(unused: list) -> bool:
     return not unused
 

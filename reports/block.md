@@ -3,20 +3,20 @@
 Written by `make block` (`python -m udvolt block`); every figure below comes from that run.
 The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 chains from the low domain (VDDL) through a level shifter and an isolation clamp into the 1.8 V domain, with tie, tap and fill cells. Flow: src/udvolt/block/flow.tcl (plain OpenROAD).
 
-**Result: FAIL** (gates failed: block-sta-clean)
+**Result: PASS**
 
 | what | value |
 |---|---|
-| core | 47.84 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 83 sites |
+| core | 48.30 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 84 sites |
 | utilisation (cells incl. taps / core area, fillers excluded) | 70.19 % |
 | detailed-route violations | 0 |
-| wire length | 1735 um |
+| wire length | 1985 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
-| detailed-route iterations (-droute_end_iter 20) | 7 |
-| global placement: Nesterov iterations (initial place capped at 20) | 309 |
+| detailed-route iterations (-droute_end_iter 20) | 4 |
+| global placement: Nesterov iterations (initial place capped at 20) | 323 |
 | floorplan probes (at most 40) | 3 |
 | library cells not used | none |
 
@@ -34,26 +34,11 @@ Spec: /work/shared/spec/signoff.toml (read by udvolt.spec); SDC written from it:
 
 | corner | Liberty | RC rules ($PDK_ROOT/...) | setup WNS (ns) | hold WNS (ns) | limits violated | OpenSTA/OpenRCX warnings, errors |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | udvolt__tt_025C_1v80.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre | 4.8275 | 4.1334 | max-transition iso10/X 1.5031 > 1.5; max-transition iso11/X 1.9438 > 1.5; max-transition iso3/X 1.632 > 1.5; max-transition ls0/X 89.932 > 1.5; max-transition ls1/X 108.487 > 1.5; max-transition ls10/X 104.649 > 1.5; max-transition ls11/X 82.3138 > 1.5; max-transition ls2/X 81.4852 > 1.5; max-transition ls3/X 72.3693 > 1.5; max-transition ls4/X 93.1422 > 1.5; max-transition ls9/X 86.7668 > 1.5 | 4 |
-| ss_100C_1v60 | udvolt__ss_100C_1v60.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre | 4.5574 | not signed off here | max-transition ls0/X 34.6893 > 1.5; max-transition ls1/X 40.1652 > 1.5; max-transition ls10/X 39.7817 > 1.5; max-transition ls11/X 32.9689 > 1.5; max-transition ls2/X 32.8192 > 1.5; max-transition ls3/X 29.6862 > 1.5; max-transition ls4/X 41.4902 > 1.5; max-transition ls9/X 33.3568 > 1.5 | 4 |
-| ff_n40C_1v95 | udvolt__ff_n40C_1v95.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre | not signed off here | 4.0920 | max-transition iso1/X 1.6659 > 1.5; max-transition iso10/X 1.5046 > 1.5; max-transition iso3/X 1.5354 > 1.5; max-transition ls0/X 39.2562 > 1.5; max-transition ls1/X 77.241 > 1.5; max-transition ls10/X 77.2733 > 1.5; max-transition ls11/X 45.6484 > 1.5; max-transition ls2/X 45.5528 > 1.5; max-transition ls3/X 58.7697 > 1.5; max-transition ls4/X 79.9137 > 1.5; max-transition ls9/X 39.0509 > 1.5 | 4 |
+| tt_025C_1v80 | udvolt__tt_025C_1v80.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre | 4.5934 | 4.1382 | max-transition iso11/X 2.369 > 1.5; max-transition iso3/X 1.672 > 1.5; max-transition iso6/X 1.7177 > 1.5; max-transition iso7/X 1.858 > 1.5; max-transition ls0/X 81.7499 > 1.5; max-transition ls1/X 107.009 > 1.5; max-transition ls10/X 84.2691 > 1.5; max-transition ls11/X 104.6 > 1.5; max-transition ls2/X 79.7986 > 1.5; max-transition ls3/X 72.2361 > 1.5; max-transition ls4/X 92.9993 > 1.5; max-transition ls5/X 82.5525 > 1.5; max-transition ls6/X 105.412 > 1.5; max-transition ls7/X 79.7718 > 1.5; max-transition ls8/X 75.477 > 1.5; max-transition ls9/X 92.6354 > 1.5 | 0 |
+| ss_100C_1v60 | udvolt__ss_100C_1v60.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre | 4.3672 | not signed off here | max-transition ls0/X 30.6947 > 1.5; max-transition ls1/X 40.0156 > 1.5; max-transition ls10/X 32.2047 > 1.5; max-transition ls11/X 39.7842 > 1.5; max-transition ls2/X 32.5361 > 1.5; max-transition ls3/X 29.6728 > 1.5; max-transition ls4/X 41.48 > 1.5; max-transition ls5/X 31.1909 > 1.5; max-transition ls6/X 39.8609 > 1.5; max-transition ls7/X 32.5199 > 1.5; max-transition ls8/X 30.0438 > 1.5; max-transition ls9/X 41.4427 > 1.5 | 0 |
+| ff_n40C_1v95 | udvolt__ff_n40C_1v95.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre | not signed off here | 4.0954 | max-transition iso1/X 1.6614 > 1.5; max-transition iso11/X 1.9675 > 1.5; max-transition iso3/X 1.5358 > 1.5; max-transition iso6/X 1.502 > 1.5; max-transition iso9/X 1.7127 > 1.5; max-transition ls0/X 38.5909 > 1.5; max-transition ls1/X 77.2513 > 1.5; max-transition ls10/X 38.8055 > 1.5; max-transition ls11/X 77.2739 > 1.5; max-transition ls2/X 45.3454 > 1.5; max-transition ls3/X 58.7723 > 1.5; max-transition ls4/X 79.9199 > 1.5; max-transition ls5/X 38.6885 > 1.5; max-transition ls6/X 77.2627 > 1.5; max-transition ls7/X 45.3669 > 1.5; max-transition ls8/X 58.8023 > 1.5; max-transition ls9/X 79.9292 > 1.5 | 0 |
 
-Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, block-power-grid pass, block-every-cell pass, block-setup-slack pass, block-hold-slack pass, block-sta-clean FAIL, block-design-limits pass
-
-OpenSTA/OpenRCX said (first 12):
-
-    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
-    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
-    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
-    tt_025C_1v80: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
-    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
-    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
-    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
-    ss_100C_1v60: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
-    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 172, module udvolt_lscc_1 not found. Creating black box for ls5.
-    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 174, module udvolt_lsdiode_1 not found. Creating black box for ls6.
-    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 176, module udvolt_lscc_2 not found. Creating black box for ls7.
-    ff_n40C_1v95: Warning 198: /tmp/sta_build/block/mvtop.flat.nopwr.v line 178, module udvolt_lsdiode_2 not found. Creating black box for ls8.
+Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, block-power-grid pass, block-every-cell pass, block-setup-slack pass, block-hold-slack pass, block-sta-clean pass, block-design-limits pass
 
 ## Cells
 
@@ -66,9 +51,9 @@ OpenSTA/OpenRCX said (first 12):
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 28 |
-| udvolt_fill_2 | 30 |
-| udvolt_fill_4 | 48 |
+| udvolt_fill_1 | 31 |
+| udvolt_fill_2 | 22 |
+| udvolt_fill_4 | 52 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
 | udvolt_inv_4 | 5 |
@@ -76,15 +61,11 @@ OpenSTA/OpenRCX said (first 12):
 | udvolt_isohi_2 | 3 |
 | udvolt_isolo_1 | 3 |
 | udvolt_isolo_2 | 3 |
-| udvolt_lscc_1 | 1 |
-| udvolt_lscc_2 | 1 |
 | udvolt_lsdcvs_1 | 2 |
-| udvolt_lsdcvs_2 | 1 |
-| udvolt_lsdcvs_4 | 1 |
-| udvolt_lsdcvs_en_1 | 2 |
-| udvolt_lsdcvs_en_2 | 2 |
-| udvolt_lsdiode_1 | 1 |
-| udvolt_lsdiode_2 | 1 |
+| udvolt_lsdcvs_2 | 2 |
+| udvolt_lsdcvs_4 | 2 |
+| udvolt_lsdcvs_en_1 | 3 |
+| udvolt_lsdcvs_en_2 | 3 |
 | udvolt_mux2_1 | 1 |
 | udvolt_mux2_2 | 1 |
 | udvolt_nand2_1 | 1 |
@@ -109,17 +90,17 @@ OpenSTA/OpenRCX said (first 12):
 
 | step | s |
 |---|---|
-| views | 0.9 |
-| floorplan | 0.7 |
-| place_route | 39.2 |
-| merge | 0.9 |
-| magic_drc | 3.0 |
-| klayout_drc | 6.1 |
-| lvs | 2.6 |
-| sta | 1.2 |
-| png | 2.5 |
-| total | 57.1 |
+| views | 0.8 |
+| floorplan | 0.6 |
+| place_route | 26.0 |
+| merge | 1.0 |
+| magic_drc | 4.0 |
+| klayout_drc | 7.3 |
+| lvs | 3.0 |
+| sta | 1.4 |
+| png | 3.2 |
+| total | 47.2 |
 
-OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.03 s, pdn 0.03 s, place 0.03 s, route 38.85 s, done 0.02 s
+OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.04 s, route 25.69 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
