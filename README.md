@@ -327,11 +327,10 @@ tests/gates.py); `python -m udvolt.block` exits non-zero otherwise. tests/test_b
 value with the SDC, the RCX/STA scripts and what the tools held and logged. The flow is bounded by counts, not
 time: `detailed_route -droute_end_iter 20`, `global_placement -initial_place_max_iter 20`, at most 40 floorplan
 probes (read back from the logs by the tests); run_tool's time-out only guards a hang and says "time-out".
-In reports/block.md (at 7db259b): setup WNS 4.83 ns (tt), 4.56 ns (ss); hold WNS 4.13 ns (tt), 4.09 ns (ff);
-the shifters' outputs switch in 30-108 ns against max_transition 1.5 ns at every corner, and three clamps they
-drive pass 1.5 ns at tt or ff (30 UNMET.md rows, one per net and corner). **The block fails block-sta-clean**:
-the four rival shifters (udvolt_lscc_1/2, udvolt_lsdiode_1/2) have no Liberty, so OpenSTA makes them black
-boxes (Warning 198) and the paths through them are not timed.
+In reports/block.md (`python -m udvolt.block`): PASS; setup WNS 4.59 ns (tt), 4.37 ns (ss); hold WNS 4.14 ns (tt),
+4.10 ns (ff). The shifters' outputs and some clamps they drive pass max_transition: those are UNMET.md's block- rows
+(build/block/unmet_rows.md holds the rows a run found). The block instances every cell but the rival shifters
+(issue 9's comparison cells: no Liberty, no conversion at the block's VDDL; STA could only black-box them).
 
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
 tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
