@@ -98,30 +98,51 @@ def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
     assert netgen_lvs(sp, c.name, c.cdl, c.name, tmp_path / "l").match
 
 
-SYNTH_CPU_LIMIT_S = 3.0   # issue 7: any library cell, one core, either back end
-
-
 @pytest.mark.parametrize("backend", ["laygo2", "gdstk"])
 def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
-    """CPU time of this thread (so other work on the machine does not count) to
-    place, route and draw each library cell, imports and rule tables warm; a
-    cell over half the limit is timed twice more and its best run counts (the
-    usual best-of-three: another job's cache and clock effects only add)."""
-    import time
+    """Every library cell within the counted limits of udvolt.limits (placements
+    tried, routing attempts, maze nodes expanded), either back end: a cell past
+    one stops with NetlistError, and the counts it used come with its layout."""
+    from udvolt.limits import COUNTS, limit_of, within_limit
     from udvolt.synth import synthesise_file
     monkeypatch.setenv("UDVOLT_BACKEND", backend)
-    c0 = CELLS[0]
-    synthesise_file(c0.cdl, c0.name, c0.role, c0.sites)   # imports, rule table
-    took = {}
+    used = {}
     for c in CELLS:
-        for _ in range(3):
-            t0 = time.thread_time()
-            lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
-            took[c.name] = min(took.get(c.name, float("inf")), time.thread_time() - t0)
-            assert lay.canvas.backend == backend
-            if took[c.name] < SYNTH_CPU_LIMIT_S / 2:
-                break
-    print(f"\n{backend}: {len(took)} cells in {sum(took.values()):.1f} s CPU; slowest "
-          + ", ".join(f"{n} {s:.2f} s" for n, s in sorted(took.items(), key=lambda kv: -kv[1])[:3]))
-    slow = {n: round(s, 2) for n, s in took.items() if s >= SYNTH_CPU_LIMIT_S}
-    assert not slow, slow
+        lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+        assert lay.canvas.backend == backend
+        used[c.name] = lay.work.counts()
+    for count in COUNTS:
+        top = max(used, key=lambda n: used[n][count])
+        print(f"\n{backend}: {count} at most {used[top][count]} ({top}) of {limit_of(count)}", end="")
+        over = {n: u[count] for n, u in used.items() if not within_limit(u[count], limit_of(count))}
+        assert not over, (count, limit_of(count), over)
+    # the chain router's cells do the most work; a compact cell tries several plans
+    assert used["udvolt_lsdcvs_en_1"]["route_attempts"] > 1 and used["udvolt_xor2_1"]["placements"] > 1
+
+
+@pytest.mark.parametrize("cell,count", [("udvolt_xor2_1", "placements"), ("udvolt_lsdcvs_en_1", "placements"),
+                                        ("udvolt_lsdcvs_en_1", "route_attempts"),
+                                        ("udvolt_lsdcvs_en_1", "maze_nodes")])
+@pytest.mark.parametrize("side", ["at_need", "one_below"])
+def test_limit_at_a_cells_need(monkeypatch, side, cell, count):
+    """A limit set to exactly what a cell needs lets it through with the same
+    layout; one below stops it with one line naming the file, line, cell and
+    the count (udvolt.limits.within_limit is the verdict)."""
+    from udvolt import limits
+    from udvolt.netlist import NetlistError
+    from udvolt.synth import synthesise_file
+    c = spec(cell)
+    free = synthesise_file(c.cdl, c.name)
+    need = free.work.counts()[count]
+    name, what = limits.COUNTS[count]
+    monkeypatch.setattr(limits, name, need if side == "at_need" else need - 1)
+    if side == "at_need":
+        lay = synthesise_file(c.cdl, c.name)
+        assert lay.work.counts() == free.work.counts() and lay.sites == free.sites
+        return
+    with pytest.raises(NetlistError) as e:
+        synthesise_file(c.cdl, c.name)
+    msg = str(e.value)
+    assert "\n" not in msg
+    assert msg.startswith(f"{c.cdl}:") and f"{cell}: synthesis stopped at its limit of {need - 1} {what} " \
+        f"(udvolt.limits.{name})" in msg, msg

@@ -14,6 +14,7 @@ import heapq
 import math
 import itertools
 
+from .limits import NET_SEARCH
 from .template import ROW_H, SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0, TRACKS, template
 
 LI, M1 = 0, 1
@@ -123,9 +124,10 @@ class Grid:
     """Nodes at xs (default: every half site inside the cell) by the horizontal
     tracks between the rails; a node is named (layer, index into xs, track)."""
 
-    def __init__(self, width: float, shapes: Shapes, xs=None):
+    def __init__(self, width: float, shapes: Shapes, xs=None, work=None):
         t = template()
         self.t = t
+        self.work = work      # the cell's counted work (udvolt.limits.SynthWork): nodes expanded
         self.w = width
         self.shapes = shapes
         if xs is None:
@@ -205,10 +207,23 @@ def template_mcon_space():
     return rule_table().value("mcon.2")
 
 
-def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=200000, goal_box=None):
-    """Cheapest path from any source node (layer, i, j) to a goal node.
-    goal_box (i0, i1, j0, j1), when the goals lie in it, steers the search
-    (A* with the node-step distance to the box: never more than the cost)."""
+def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=NET_SEARCH, goal_box=None):
+    """Cheapest path from any source node (layer, i, j) to a goal node, or
+    None past ``limit`` nodes. goal_box (i0, i1, j0, j1), when the goals lie
+    in it, steers the search (A* with the node-step distance to the box:
+    never more than the cost). The nodes expanded count against the cell's
+    MAX_MAZE_NODES (grid.work): the search stops the cell where it would pass it."""
+    work = grid.work
+    room = work.left("maze_nodes") if work is not None else None
+    seen: dict = {}
+    try:
+        return _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room)
+    finally:
+        if work is not None:
+            work.spend("maze_nodes", len(seen))
+
+
+def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room):
     li_c, m1_c, via_c = cost
     least = min(li_c, m1_c)
 
@@ -219,7 +234,6 @@ def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=20
         return least * (max(0, i0 - i, i - i1) + max(0, j0 - j, j - j1))
 
     frontier = []
-    seen = {}
     tie = itertools.count()
     for s in sources:
         heapq.heappush(frontier, (h(s[1], s[2]), next(tie), 0.0, s, None))
@@ -237,6 +251,8 @@ def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=20
             return path[::-1]
         if len(seen) > limit:
             break
+        if room is not None and len(seen) > room:
+            return None       # the finally of astar counts it: past the cell's limit
         layer, i, j = node
         steps = [(layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1)]
         for nxt in steps:

@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from . import euler
+from .limits import COMPACT_ORDERS, MAX_SUBSET_CHAINS, PC_TRACK_CHOICES
 from .fold import FoldError, _on_grid as on_grid, finger_count, finger_widths, fold_device
 from .netlist import Device, Subckt, min_width
 from .rules import rule_table
@@ -521,9 +522,6 @@ def _slide_upper(pl: ChainPlacement):
         pl.diffs[:] = ds
 
 
-MAX_SUBSET_CHAINS = 4   # n chains up to which every subset is a placement variant
-
-
 def chain_variants(cell: Subckt) -> list[tuple]:
     """(after, width): the n chains a VDDL-island cell may lay right of its
     island (any subset of them), narrowest placement first, then the shortest
@@ -733,7 +731,7 @@ def compact_fingers(cell: Subckt) -> dict[str, tuple[list, list]]:
     return out
 
 
-def compact_orders(cell: Subckt, limit: int = 64) -> list[tuple]:
+def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
     """Orders of the gate columns with the fewest diffusion breaks: an Euler
     path found over both diffusions and the whole cell at once (a column
     shares its left contact with the previous column when both its n and its p
@@ -846,7 +844,7 @@ def gate_runs(gates) -> list[list]:
     return runs
 
 
-def pc_track_choices(runs, limit: int = 12) -> list[tuple]:
+def pc_track_choices(runs, limit: int = PC_TRACK_CHOICES) -> list[tuple]:
     """Gap tracks for the runs' poly contacts, the middle track first where it
     fits (the shortest way to either diffusion): a contact sits on its gate,
     so two runs a pitch apart take tracks a poly pad apart."""

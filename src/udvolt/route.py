@@ -14,6 +14,7 @@ import random
 from dataclasses import dataclass, field
 
 from .draw import contact_centres
+from .limits import CHAIN_ORDERS, MAX_WIDEN, PIN_SEARCH, PLAN_ORDERS, VARIANT_ORDERS, WIDEN_PLANS
 from .place import Placement
 from .template import ROW_H, RAIL_W, SITE_W, TRACKS, template, track_x, track_y
 
@@ -214,10 +215,12 @@ def _reach_track(lo, hi, hw):
     return round(min(lo, y - hw), 4), round(max(hi, y + hw), 4)
 
 
-def route_chains(canvas, pl, seed_orders: int = 60, state: dict | None = None) -> dict[str, PinShape]:
+def route_chains(canvas, pl, seed_orders: int = CHAIN_ORDERS, state: dict | None = None,
+                 work=None) -> dict[str, PinShape]:
     """Route a placement, trying up to ``seed_orders`` net orders. ``state``
     (a dict kept by the caller) lets a later call go on from the order where
-    an earlier one for the same placement stopped."""
+    an earlier one for the same placement stopped. ``work`` (udvolt.limits.SynthWork)
+    counts each net order and the maze nodes against the cell's limits."""
     from . import maze
     from .template import VDDL_TRACK
     cell = pl.cell
@@ -229,9 +232,11 @@ def route_chains(canvas, pl, seed_orders: int = 60, state: dict | None = None) -
     while st["attempt"] < seed_orders:
         attempt = st["attempt"]
         st["attempt"] += 1
+        if work is not None:
+            work.spend("route_attempts")
         order, rng = families[attempt % len(families)], rngs[attempt % len(families)]
         tries = attempt // len(families)
-        grid = maze.Grid(pl.width, maze.Overlay(base), columns)
+        grid = maze.Grid(pl.width, maze.Overlay(base), columns, work)
         routed: list = []
         try:
             for net in order:
@@ -518,21 +523,18 @@ def _jog_fill(a, b, w):
     return out
 
 
-MAX_WIDEN = 3     # sites the router may add before it gives up
-PIN_SEARCH = 5000  # nodes a pin's search may visit: a pin is near its net or nowhere
-PLAN_ORDERS = 1    # net orders per compact plan before the next plan
-VARIANT_ORDERS = 2   # net orders a chain placement variant tries before the next takes its turn
-CHAIN_ORDERS = 60    # net orders per chain placement in all
-
-
-def place_and_route(cell, new_canvas):
+def place_and_route(cell, new_canvas, work=None):
     """Placement and routing of a logic cell, densest first. Static CMOS on
     one supply goes to the compact placer: every column order (Euler path
     over both diffusions) and poly-contact track is tried before the cell
     widens, one site at a time. Anything else (diodes, a VDDL island) goes to
     the chain placer, widened the same way. Returns (placement, canvas,
-    pins); the placement records the sites it was widened by."""
+    pins); the placement records the sites it was widened by. ``work``
+    (udvolt.limits.SynthWork) counts the placements tried, net orders and
+    maze nodes against the cell's limits."""
     from . import maze
+    from .limits import work_for
+    work = work if work is not None else work_for(cell)
     from .place import CompactPlan, PlaceError, chain_variants, compact_plans, place_chains, place_compact
     try:
         plans = compact_plans(cell)
@@ -542,12 +544,13 @@ def place_and_route(cell, new_canvas):
     if plans:
         for spread in range(MAX_WIDEN + 1):
             tried = plans if spread == 0 else [CompactPlan(p.order, p.pc_tracks, spread, p.pads_across)
-                                               for p in plans[:4]]
+                                               for p in plans[:WIDEN_PLANS]]
             for plan in tried:
                 canvas = new_canvas()
+                work.spend("placements")
                 pl = place_compact(cell, plan)
                 try:
-                    return pl, canvas, route_chains(canvas, pl, seed_orders=PLAN_ORDERS)
+                    return pl, canvas, route_chains(canvas, pl, seed_orders=PLAN_ORDERS, work=work)
                 except maze.RouteError as exc:
                     last = exc
     # any other cell: the chain placer (its variants, narrowest first, each
@@ -561,15 +564,18 @@ def place_and_route(cell, new_canvas):
         for after, w in (variants if spread == 0 else variants[:1]):
             groups.setdefault(w, []).append(after)
         for tried in groups.values():
-            placed = {after: place_chains(cell, spread, after) for after in tried}
+            placed: dict = {}
             states: dict = {after: {} for after in tried}
             for budget in range(VARIANT_ORDERS, CHAIN_ORDERS + VARIANT_ORDERS, VARIANT_ORDERS):
                 for after in tried:
+                    if after not in placed:      # placed when first routed
+                        work.spend("placements")
+                        placed[after] = place_chains(cell, spread, after)
                     pl = placed[after]
                     canvas = new_canvas()
                     try:
                         pins = route_chains(canvas, pl, seed_orders=min(budget, CHAIN_ORDERS),
-                                            state=states[after])
+                                            state=states[after], work=work)
                         pl.widened = spread
                         return pl, canvas, pins
                     except maze.RouteError as exc:

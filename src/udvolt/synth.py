@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .canvas import new_canvas
+from .limits import SynthWork, WorkLimitError, work_for
 from .maze import RouteError
 from .netlist import NetlistError, Subckt, read_cell
 from .draw import draw_chain_row, draw_chains, draw_devices, draw_row, draw_taps
@@ -23,6 +24,7 @@ class CellLayout:
     netlist: Subckt
     lef_class: str = "CORE"
     placement: Placement | None = None
+    work: SynthWork | None = None      # placements tried, routing attempts, maze nodes expanded
 
     @property
     def sites(self) -> int:
@@ -30,8 +32,11 @@ class CellLayout:
 
 
 def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> CellLayout:
-    """role: logic (devices from the netlist), tap, or fill."""
+    """role: logic (devices from the netlist), tap, or fill. The work is
+    counted against udvolt.limits; a cell that reaches a limit raises
+    WorkLimitError."""
     canvas = new_canvas(cell.name)
+    work = work_for(cell)
     pins: dict[str, PinShape] = {}
     pl = None
     if role == "logic":
@@ -44,13 +49,15 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
             except PlaceError:
                 pl = None
         if pl is not None:
+            work.spend("placements")
+            work.spend("route_attempts")     # the stage router's one pass
             width = pl.width
             draw_row(canvas, width)
             draw_devices(canvas, pl)
             pins.update(route_stages(canvas, pl))
         else:
             # densest placement that routes; widened one site at a time when none does
-            pl, canvas, routed = place_and_route(cell, lambda: new_canvas(cell.name))
+            pl, canvas, routed = place_and_route(cell, lambda: new_canvas(cell.name), work)
             width = pl.width
             draw_chain_row(canvas, pl)
             draw_chains(canvas, pl)
@@ -67,7 +74,7 @@ def synthesise(cell: Subckt, role: str = "logic", sites: int | None = None) -> C
     else:
         raise ValueError(f"unknown cell role {role}")
     draw_rails(canvas, width, pins)
-    return CellLayout(cell.name, width, ROW_H, canvas, pins, cell, cls, pl)
+    return CellLayout(cell.name, width, ROW_H, canvas, pins, cell, cls, pl, work)
 
 
 SUPPLIES = ("VDDH", "VDDL", "VSS")
@@ -103,7 +110,8 @@ def check_supplies(cell: Subckt):
 
 def synthesise_file(path: Path | str, name: str, role: str = "logic", sites: int | None = None) -> CellLayout:
     """Bad input (the netlist, or a cell the placer or router cannot build) fails
-    with a NetlistError naming the file and line."""
+    with a NetlistError naming the file and line, as does a cell that reaches
+    one of its counted limits (udvolt.limits)."""
     cell = read_cell(path, name)
     if role == "logic" and not cell.devices:
         raise NetlistError(path, cell.line, f".subckt {name} has no devices; a logic cell needs at least "
@@ -112,7 +120,7 @@ def synthesise_file(path: Path | str, name: str, role: str = "logic", sites: int
         check_supplies(cell)
     try:
         return synthesise(cell, role, sites)
-    except (PlaceError, RouteError) as exc:
+    except (PlaceError, RouteError, WorkLimitError) as exc:
         msg = str(exc)
         if msg.startswith(f"{path}:"):
             line, _, rest = msg[len(f"{path}:"):].partition(":")
