@@ -372,5 +372,26 @@ GATES: dict[str, dict] = {
             "the routed DEF with every instance of one logic cell taken out":
                 ("tests/test_block.py::test_every_cell_boundary[one-cell-left-out]", "fail"),
         }},
+    "synthesis-work": {
+        "limit": "per cell at most MAX_PLACEMENTS placements tried, MAX_ROUTE_ATTEMPTS routing attempts and "
+                 "MAX_MAZE_NODES maze nodes expanded (udvolt.limits)",
+        "cases": {
+            "udvolt_xor2_1 (compact placer) with MAX_PLACEMENTS at exactly the placements it needs":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_xor2_1-placements]", "pass"),
+            "udvolt_xor2_1 with MAX_PLACEMENTS one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_xor2_1-placements]", "fail"),
+            "udvolt_lsdcvs_en_1 (chain placer) with MAX_PLACEMENTS at its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements]", "pass"),
+            "udvolt_lsdcvs_en_1 with MAX_PLACEMENTS one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-placements]", "fail"),
+            "udvolt_lsdcvs_en_1 with MAX_ROUTE_ATTEMPTS at its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-route_attempts]", "pass"),
+            "udvolt_lsdcvs_en_1 with MAX_ROUTE_ATTEMPTS one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-route_attempts]", "fail"),
+            "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES at its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-maze_nodes]", "pass"),
+            "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-maze_nodes]", "fail"),
+        }},
 
 }
