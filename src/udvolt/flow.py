@@ -378,9 +378,10 @@ def shifter_netlist(name: str) -> Path:
     canonical element order (Magic orders its capacitors differently from run to run;
     the bench cache keys on the netlist's content, so sweep and mc resume)."""
     from .characterise.spice import canonical
+    from .netlist import read_cell
     from .verify.pex import extract_pex
     net = extract_pex(CELL_DIR / f"{name}.gds", name, SHIFTER_WORK / "pex",
-                      ports=["A", "X", "VDDL", "VDDH", "VSS"])
+                      ports=read_cell(spec(name).cdl, name).pins)
     out = net.with_name(f"{name}.canonical.spice")
     text = canonical(net.read_text())
     if not out.exists() or out.read_text() != text:
@@ -401,9 +402,12 @@ def shifter_load(step: str) -> tuple[float, float]:
 
 def run_shifter_accept(names=()):
     """The acceptance alone (what make test needs): each shifter's extracted
-    netlist at VDDL 0.4 V into 20 x C_in at the required corners
-    (udvolt.corners.SHIFTER_REQUIRED), with the held step; fails unless every
-    drive converts and settles within the half period at every one."""
+    netlist at VDDL 0.4 V into 20 x C_in at the four required corners
+    (udvolt.corners.SHIFTER_REQUIRED), with the held step, judged by
+    shifter_gate: every product drive (udvolt_lsdcvs_*) must convert within every
+    half period and settle within 5 us after each edge at every one, or hold an
+    UNMET.md row for that point (and no row for a point that passes); it must
+    settle within the 50 us held step everywhere; rivals at RIVAL_VDDL."""
     return run_shifter(names, full=False)
 
 
@@ -433,9 +437,12 @@ def run_shifter(names=(), full=True):
     small = sh.LOADS_F[1]
     rows = []
 
+    def ports(kit):   # the enabled product drives' EN tied to VDDH
+        return None if kit else {"EN": "vddh"}
+
     def bench(net, sub, kit, corner, v, cl, hold=True):
         return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
-                                fine_ps=SHIFTER_STEP_PS, port_map=None if kit else {"EN": "vddh"})
+                                fine_ps=SHIFTER_STEP_PS, port_map=ports(kit))
 
     def one(args):
         label, net, sub, kit, area, corner = args
@@ -451,7 +458,8 @@ def run_shifter(names=(), full=True):
             row["load16"] = _shifter_fields(bench(net, sub, kit, corner, VDDL_NOMINAL, small))
             row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
                                                   lo=VDDL_SCAN_LO, hi=VDDL_SCAN_TOP[kit],
-                                                  resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS))
+                                                  resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS,
+                                                  port_map=ports(kit)))
             curve = label.endswith("_1") and (kit or spec(label).shifter)   # X1 and the kit's tap_1
             row["curve"] = {str(v): _shifter_fields(bench(net, sub, kit, corner, v, load))
                             for v in (VDDL_CURVE if curve else ())}
