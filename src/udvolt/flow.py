@@ -138,7 +138,8 @@ def build_cells(names=()):
                           "area": round(lay.width * lay.height, 4), "access_points": pins,
                           "devices": len(lay.netlist.devices), "fingers": devices,
                           "backend": lay.canvas.backend, "synth_s": seconds[c.name],
-                          "widened": getattr(lay.placement, "widened", 0) or 0}
+                          "widened": getattr(lay.placement, "widened", 0) or 0,
+                          **lay.work.counts()}    # placements, route_attempts, maze_nodes (udvolt.limits)
         say(f"[cells] {c.name:16s} {lay.sites:2d} sites  {lay.width * lay.height:6.2f} um2  "
             f"pins {pins}  ({time.time() - t0:.1f} s)")
 
