@@ -69,6 +69,12 @@ report: drc lvs sim shifter
 .PHONY: block
 block: cells
 	$(PY) -m udvolt.block
+# seconds per cell for synthesis on both back ends (laygo2, UDVOLT_BACKEND=gdstk) beside the
+# counted work that bounds it (udvolt.limits), and the block's wall time (run into
+# build/bench/block); writes reports/bench.md
+.PHONY: bench
+bench: cells
+	$(RUN) bench
 
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)

@@ -741,9 +741,16 @@ def run_block_step(names=()):
     return run_block(names)
 
 
+def run_bench_step(names=()):
+    """make bench (udvolt.bench): synthesis seconds per cell on both back ends beside
+    the counted work, and the block's wall time: reports/bench.md."""
+    from .bench import run_bench
+    return run_bench(names)
+
+
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
          "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
-         "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "report": lambda names=(): write_report(),
+         "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "bench": run_bench_step, "report": lambda names=(): write_report(),
          "release": lambda names=(): run_release(names)}
 
 
