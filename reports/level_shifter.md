@@ -43,6 +43,20 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 | udvolt_lsdcvs_4 | ss/100C | yes | yes | 2.58 / 1.22 | 112.2 (129.0/95.3) | 890 | 1.31 / 8.58 | 1.800 / 0.000 | 0.27 | 103.1, 859 |
 | udvolt_lsdcvs_4 | ff/-40C | NO | yes | 25.17 / 30.60 | 210.8 (230.8/190.8) | 856 | 0.127 / 0.25 | 1.793 / 0.000 | 0.39 | 173.7, 813 |
 | udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.43 / 0.15 | 160.2 (292.5/27.9) | 5120 | 135 / 377 | 1.800 / 0.000 | 0.40 | 159.3, 5102 |
+| udvolt_lsdcvs_en_1 | tt/27C (req.) | NO | yes | 9.47 / 11.50 | 321.4 (349.8/293.0) | 483 | 0.262 / 0.252 | 1.800 / 0.000 | 0.33 | 244.2, 444 |
+| udvolt_lsdcvs_en_1 | sf/-25C (req.) | NO | no | 27.74 / 19.00 | 1293.4 (573.9/2013.0) | 251 | 0.0954 / 56.5 | 1.800 / 1.800 | 0.35 | no |
+| udvolt_lsdcvs_en_1 | fs/-25C (req.) | NO | no | 45.99 / 44.32 | - (-/-) | 77 | 0.853 / 0.911 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_en_1 | sf/125C (req.) | yes | yes | 0.17 / 0.24 | 27.0 (15.8/38.2) | 509 | 25.3 / 24.6 | 1.800 / 0.000 | 0.23 | 21.5, 455 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes | yes | 2.04 / 2.64 | 159.1 (213.3/104.8) | 346 | 1.74 / 1.27 | 1.800 / 0.000 | 0.27 | 116.2, 304 |
+| udvolt_lsdcvs_en_1 | ff/-40C | NO | yes | 25.59 / 31.45 | 357.6 (508.5/206.7) | 383 | 0.137 / 0.165 | 1.796 / 0.000 | 0.39 | 218.3, 330 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes | yes | 0.36 / 0.18 | 157.2 (286.5/27.9) | 1651 | 197 / 99.2 | 1.800 / 0.000 | 0.40 | 153.7, 1612 |
+| udvolt_lsdcvs_en_2 | tt/27C (req.) | NO | yes | 8.82 / 8.91 | 275.5 (238.7/312.3) | 770 | 0.26 / 0.614 | 1.800 / 0.000 | 0.33 | 248.6, 733 |
+| udvolt_lsdcvs_en_2 | sf/-25C (req.) | NO | no | 30.34 / 22.25 | 1476.6 (223.7/2729.6) | 300 | 0.0967 / 61.6 | 1.800 / 1.800 | 0.32 | no |
+| udvolt_lsdcvs_en_2 | fs/-25C (req.) | NO | no | 48.69 / 25.35 | - (-/-) | 146 | 97.6 / 3.13 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_en_2 | sf/125C (req.) | yes | yes | 0.17 / 0.29 | 27.7 (10.6/44.9) | 667 | 25.4 / 31.1 | 1.800 / 0.000 | 0.23 | 24.5, 614 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes | yes | 1.94 / 1.73 | 132.0 (162.6/101.3) | 658 | 1.75 / 4.88 | 1.800 / 0.000 | 0.27 | 117.2, 626 |
+| udvolt_lsdcvs_en_2 | ff/-40C | NO | yes | 24.54 / 34.95 | 264.7 (299.9/229.5) | 616 | 0.128 / 0.25 | 1.794 / 0.000 | 0.39 | 209.9, 568 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes | yes | 0.43 / 0.16 | 175.3 (323.2/27.5) | 3643 | 197 / 234 | 1.800 / 0.000 | 0.40 | 173.9, 3617 |
 | udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 4.99 / never | - (-/-) | 688 | 0.0737 / 280 | 1.800 / 1.800 | 0.54 | no |
 | udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | never / 12.92 | - (-/-) | 4994 | 1.99e+03 / 0.23 | 0.007 / 0.000 | 0.47 | no |
 | udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | 26.54 / never | - (-/-) | 28 | 0.0462 / 5.57 | 1.800 / 1.800 | 0.66 | no |
@@ -81,7 +95,7 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 
 ## Reading the table
 
-- Ours, extracted, required corners: 9 drive/corner points fail (do not convert or settle within the bound): udvolt_lsdcvs_1 tt/27C, udvolt_lsdcvs_1 sf/-25C, udvolt_lsdcvs_1 fs/-25C, udvolt_lsdcvs_2 tt/27C, udvolt_lsdcvs_2 sf/-25C, udvolt_lsdcvs_2 fs/-25C, udvolt_lsdcvs_4 tt/27C, udvolt_lsdcvs_4 sf/-25C, udvolt_lsdcvs_4 fs/-25C.
+- Ours, extracted, required corners: 15 of 20 drive/corner points miss issue 6; each is a row of UNMET.md (shifter-convert / shifter-settle), which make shifter-accept keeps equal to what it measures.
 - X1 at tt/27: standby 0.257 nW (bound 1 nW), energy 460 fJ (bound 400 fJ), delay 320.2 ns, min VDDL 0.34 V (bound 0.33 V).
 - Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 0 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
