@@ -393,5 +393,59 @@ GATES: dict[str, dict] = {
             "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES one below its need":
                 ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-maze_nodes]", "fail"),
         }},
+    "magic-drc": {
+        "limit": "Magic drc(full): 0 errors (li.3, met1.2 spacing and latch-up LU.2/LU.3 among them)",
+        "cases": {
+            "udvolt_inv_1 between taps, an li1 gap grown to exactly li.3":
+                ("tests/test_verify.py::test_spacing_at_the_rule[magic-li1-at_rule]", "pass"),
+            "the same li1 gap 5 nm under li.3":
+                ("tests/test_verify.py::test_spacing_at_the_rule[magic-li1-5nm_under]", "fail"),
+            "udvolt_inv_1 between taps, a met1 gap grown to exactly met1.2":
+                ("tests/test_verify.py::test_spacing_at_the_rule[magic-met1-at_rule]", "pass"),
+            "the same met1 gap 5 nm under met1.2":
+                ("tests/test_verify.py::test_spacing_at_the_rule[magic-met1-5nm_under]", "fail"),
+            "udvolt_inv_1 midway between taps 65 sites apart (template.max_tap_pitch_sites)":
+                ("tests/test_place_compact.py::test_tap_pitch_check[at-limit]", "pass"),
+            "udvolt_inv_1 midway between taps 66 sites apart":
+                ("tests/test_place_compact.py::test_tap_pitch_check[one-site-past]", "fail"),
+        }},
+    "klayout-drc": {
+        "limit": "the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid): 0 markers",
+        "cases": {
+            "udvolt_inv_1 between taps, an li1 gap grown to exactly the deck's li.3":
+                ("tests/test_verify.py::test_spacing_at_the_rule[klayout-li1-at_rule]", "pass"),
+            "the same li1 gap 5 nm under li.3":
+                ("tests/test_verify.py::test_spacing_at_the_rule[klayout-li1-5nm_under]", "fail"),
+            "udvolt_inv_1 between taps, a met1 gap grown to exactly the deck's m1.2":
+                ("tests/test_verify.py::test_spacing_at_the_rule[klayout-met1-at_rule]", "pass"),
+            "the same met1 gap 5 nm under m1.2":
+                ("tests/test_verify.py::test_spacing_at_the_rule[klayout-met1-5nm_under]", "fail"),
+        }},
+    "pin-access": {
+        "limit": "every signal pin at least MIN_ACCESS = 2 on-grid met1 access points, counted from the LEF",
+        "cases": {
+            "a pin reaching exactly the second crossing's mcon: 2 points":
+                ("tests/test_pin_access.py::test_access_point_boundary[two-points]", "pass"),
+            "the same pin 5 nm shorter: 1 point":
+                ("tests/test_pin_access.py::test_access_point_boundary[one-point]", "fail"),
+        }},
+    "lvs-match": {
+        "limit": "netgen: circuits match uniquely and no failure mark (property, pin, net, subcell) in the report",
+        "cases": {
+            "a two-finger nfet against W = 1.3 (2 x 0.65), L = 0.15":
+                ("tests/test_verify.py::test_lvs_merges_parallel_fingers", "pass"),
+            "the same against W = 1.2":
+                ("tests/test_verify.py::test_lvs_property_error_fails[1.2-0.15]", "fail"),
+            "the same against W = 0.65 (one finger's width)":
+                ("tests/test_verify.py::test_lvs_property_error_fails[0.65-0.15]", "fail"),
+            "the same against L = 0.18":
+                ("tests/test_verify.py::test_lvs_property_error_fails[1.3-0.18]", "fail"),
+            "a fourth pin in the schematic":
+                ("tests/test_verify.py::test_lvs_pin_mismatch_fails", "fail"),
+            "gate and source swapped in the schematic":
+                ("tests/test_verify.py::test_lvs_wrong_wiring_fails", "fail"),
+            "an lvt nfet in the schematic":
+                ("tests/test_verify.py::test_lvs_wrong_device_fails", "fail"),
+        }},
 
 }

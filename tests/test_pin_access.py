@@ -2,10 +2,12 @@
 from the LEF; OpenROAD's own pin access agrees with the count."""
 from pathlib import Path
 
+import pytest
+
 from udvolt.block import tracks_tcl, write_tech_lef
 from udvolt.flow import LEF_OUT
 from udvolt.verify.lef_layout import read_lef
-from udvolt.verify.pin_access import MIN_ACCESS, access_points, check_lef, openroad_check
+from udvolt.verify.pin_access import MIN_ACCESS, access_points, check_lef, enough_access, openroad_check
 
 
 def test_hand_written_cases(cases):
@@ -22,7 +24,20 @@ def test_library_pins_have_two_access_points():
     res = check_lef(LEF_OUT)
     faults = [f for r in res.values() for f in r["faults"]]
     assert not faults, "\n".join(faults)
-    assert all(n >= MIN_ACCESS for r in res.values() for n in r["points"].values())
+    assert all(enough_access(n) for r in res.values() for n in r["points"].values())
+
+
+@pytest.mark.parametrize("macro,points,verdict", [("TWOPOINTS", 2, True), ("ONEPOINT", 1, False)],
+                         ids=["two-points", "one-point"])
+def test_access_point_boundary(cases, macro, points, verdict):
+    """A pin reaching exactly the second crossing's contact has MIN_ACCESS points
+    and passes; 5 nm shorter it has one, and the LEF check names it."""
+    res = check_lef(cases / "lef" / "pin_access_boundary.lef", [macro])[macro]
+    assert res["points"] == {"A": points}
+    assert enough_access(points) is verdict and MIN_ACCESS == 2
+    assert bool(res["faults"]) is not verdict, res["faults"]
+    if not verdict:
+        assert res["faults"][0].startswith(f"{macro}.A: 1 on-grid met1 access point(s), need 2"), res["faults"]
 
 
 def test_openroad_agrees(tmp_path: Path):

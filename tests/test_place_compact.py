@@ -135,16 +135,18 @@ def _tap_row(tmp_path, span_sites, top):
     return gds
 
 
-def test_tap_pitch_check_passes_at_the_limit_and_fails_past_it(tmp_path):
-    """Magic drc(full) on a cell midway between tap cells at the README's
-    distance: no latch-up error; a few sites further apart: LU.2/LU.3 errors."""
-    from udvolt.verify.drc import magic_drc
-    ok = magic_drc(_tap_row(tmp_path, max_tap_pitch_sites(), "at_limit"), "at_limit", tmp_path / "a")
-    assert not any(k.startswith("LU") for k in ok.by_rule), ok.by_rule
-    assert ok.count == 0, ok.by_rule
-    far = max_tap_pitch_sites() + 8
-    bad = magic_drc(_tap_row(tmp_path, far, "past_limit"), "past_limit", tmp_path / "b")
-    assert any(k.startswith("LU") for k in bad.by_rule), bad.by_rule
+@pytest.mark.parametrize("past", [0, 1], ids=["at-limit", "one-site-past"])
+def test_tap_pitch_check(tmp_path, past):
+    """Magic drc(full) on udvolt_inv_1 midway between two tap cells as far apart
+    as the library allows (template.max_tap_pitch_sites, 65 sites): clean; one
+    site further apart: the latch-up errors LU.2/LU.3 and nothing else (the
+    verdict is udvolt.verify.drc.magic_drc_clean)."""
+    from udvolt.verify.drc import magic_drc, magic_drc_clean
+    span = max_tap_pitch_sites() + past
+    r = magic_drc(_tap_row(tmp_path, span, "row"), "row", tmp_path / "m")
+    assert magic_drc_clean(r.count) is (past == 0), r.by_rule
+    if past:
+        assert set(r.by_rule) == {"LU.2", "LU.3"}, r.by_rule
 
 
 ISLAND_CASES = "cdl/vddl_island.cdl"

@@ -6,8 +6,10 @@ import json
 import pytest
 
 from udvolt.corners import ROW_SIM, SHIFTER_REQUIRED
-from udvolt.flow import ARRAY_TOP, RESULTS
+from udvolt.flow import ARRAY_TOP, RESULTS, TAP_PITCH_TOP
 from udvolt.library import CELLS
+from udvolt.verify.drc import magic_drc_clean
+from udvolt.verify.klayout_drc import klayout_drc_clean
 
 
 def _load(name):
@@ -19,13 +21,19 @@ def _load(name):
 @pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
 def test_drc_clean_between_taps(c):
     r = _load("drc")[f"{c.name}_tapped"]
-    assert r["magic"] == 0, r["magic_rules"]
-    assert r["klayout"] == 0, r["klayout_rules"]
+    assert magic_drc_clean(r["magic"]), r["magic_rules"]
+    assert klayout_drc_clean(r["klayout"]), r["klayout_rules"]
 
 
 def test_abutment_array_clean():
     r = _load("drc")[ARRAY_TOP]
-    assert r["magic"] == 0 and r["klayout"] == 0, r
+    assert magic_drc_clean(r["magic"]) and klayout_drc_clean(r["klayout"]), r
+
+
+def test_tap_pitch_array_clean():
+    """Every logic cell midway between two taps the library's tap distance apart (README 'Taps')."""
+    r = _load("drc")[TAP_PITCH_TOP]
+    assert magic_drc_clean(r["magic"]) and klayout_drc_clean(r["klayout"]), r
 
 
 @pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)

@@ -6,6 +6,7 @@ from udvolt.euler import euler_paths
 from udvolt.fold import finger_count, min_fingers
 from udvolt.library import CELLS, spec
 from udvolt.route import access_points
+from udvolt.verify.pin_access import enough_access
 from udvolt.template import ROW_H, SITE_W, template
 
 
@@ -58,7 +59,7 @@ def test_signal_pins_offer_two_access_points(c):
     for name, pin in lay.pins.items():
         if pin.use == "SIGNAL":
             assert pin.layer == "li1"
-            assert len(access_points(pin.rects, lay.width)) >= 2, name
+            assert enough_access(len(access_points(pin.rects, lay.width))), name
 
 
 def _shapes(backend, monkeypatch, c):

@@ -553,3 +553,107 @@ def test_klayout_batch_clean_and_catches_a_narrowed_cell(tmp_path):
                              round(rule_table().value(magic_rule) - 0.04, 3))
     assert box is not None
     assert klayout_drc_batch(clean + [("udvolt_buf_1", bad)], tmp_path / "bad") is None
+
+
+# ---------------------------------------------------------------- spacing at the rule
+
+def _deck_spacing(deck: str, layer: str) -> tuple[str, float]:
+    """The spacing rule of ``layer`` in one deck: its name and value as that deck's file gives it."""
+    magic_rule, kl_rule = SPACING_RULES[layer]
+    if deck == "magic":
+        return magic_rule, rule_table().value(magic_rule)
+    return kl_rule, next(r.value for r in rule_table().klayout if r.name == kl_rule and r.kind == "space")
+
+
+def _tapped_row(path: Path, name: str) -> Path:
+    """A library cell synthesised here, between two tap cells (as the DRC step checks it); top <name>_row."""
+    from udvolt.library import spec
+    from udvolt.synth import synthesise_file
+    from udvolt.write.gds import write_array_gds
+    lays = [synthesise_file(spec(n).cdl, n, spec(n).role, spec(n).sites) for n in ("udvolt_tap", name)]
+    write_array_gds(path, f"{name}_row", lays, [[("udvolt_tap", False), (name, False), ("udvolt_tap", False)]])
+    return path
+
+
+def _cheb(a, b) -> float:
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+
+
+def grow_to_gap(src: Path, cell_name: str, dst: Path, layer: str, gap: float, room: float):
+    """Copy ``src`` to ``dst`` with one ``layer`` rectangle of ``cell_name`` grown
+    towards a facing shape of another piece until the two are ``gap`` apart.
+    Nothing moves, so every enclosure stays; the rectangle is the one with the
+    smallest gap (then the smallest) whose grown form stays ``room`` from every
+    other piece. Returns (grown rectangle, the shape it faces)."""
+    lib = gdstk.read_gds(str(src))
+    cell = next(c for c in lib.cells if c.name == cell_name)
+    keys = {gds_layer(layer, "drawing"), gds_layer(layer, "pin")}
+    rects = [tuple(round(v, 4) for xy in p.bounding_box() for v in xy) for p in cell.polygons
+             if (p.layer, p.datatype) in keys]
+    piece = list(range(len(rects)))          # touching rectangles: one piece
+
+    def find(i):
+        while piece[i] != i:
+            i = piece[i]
+        return i
+
+    for i in range(len(rects)):
+        for j in range(i + 1, len(rects)):
+            if _cheb(rects[i], rects[j]) <= 1e-9:
+                piece[find(i)] = find(j)
+    cands = []
+    for i, a in enumerate(rects):
+        for j, b in enumerate(rects):
+            for ax in (0, 1):
+                o = 1 - ax
+                if find(i) == find(j) or min(a[o + 2], b[o + 2]) - max(a[o], b[o]) <= 1e-9:
+                    continue
+                for g, up in ((b[ax] - a[ax + 2], True), (a[ax] - b[ax + 2], False)):
+                    if g > room + 1e-9:
+                        cands.append((round(g, 4), (a[2] - a[0]) * (a[3] - a[1]), i, j, ax, up))
+
+    def grown(i, j, ax, up, to):
+        r = list(rects[i])
+        if up:
+            r[ax + 2] = round(rects[j][ax] - to, 4)
+        else:
+            r[ax] = round(rects[j][ax + 2] + to, 4)
+        return tuple(r)
+
+    for _g, _area, i, j, ax, up in sorted(cands):
+        if all(_cheb(grown(i, j, ax, up, room), q) >= room - 1e-9
+               for k, q in enumerate(rects) if find(k) != find(i)):
+            r = grown(i, j, ax, up, gap)
+            gl, gd = gds_layer(layer, "drawing")
+            cell.add(gdstk.rectangle(r[:2], r[2:], layer=gl, datatype=gd))
+            lib.write_gds(str(dst))
+            return r, rects[j]
+    raise AssertionError(f"no {layer} rectangle of {cell_name} in {src} can grow to a neighbour")
+
+
+@pytest.fixture(scope="module")
+def inv_row(tmp_path_factory) -> Path:
+    return _tapped_row(tmp_path_factory.mktemp("row") / "inv_row.gds", "udvolt_inv_1")
+
+
+@pytest.mark.parametrize("side", ["at_rule", "5nm_under"])
+@pytest.mark.parametrize("layer", ["li1", "met1"])
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_spacing_at_the_rule(inv_row, tmp_path, deck, layer, side):
+    """udvolt_inv_1 between taps with one of its li1 (met1) rectangles grown
+    towards a neighbour until the gap is exactly the deck's spacing rule: the
+    deck's verdict is clean; one manufacturing grid step (5 nm) closer: not
+    clean, with errors of that rule only. The rule comes from the deck's own file."""
+    from udvolt.template import GRID
+    from udvolt.verify.drc import magic_drc_clean
+    from udvolt.verify.klayout_drc import klayout_drc_clean
+    rule, value = _deck_spacing(deck, layer)
+    gap = value if side == "at_rule" else round(value - GRID, 4)
+    dst = tmp_path / "grown.gds"
+    r, other = grow_to_gap(inv_row, "udvolt_inv_1", dst, layer, gap, value)
+    assert round(_cheb(r, other), 4) == gap, (r, other)
+    run, clean = (magic_drc, magic_drc_clean) if deck == "magic" else (klayout_drc, klayout_drc_clean)
+    res = run(dst, "udvolt_inv_1_row", tmp_path / deck)
+    assert clean(res.count) is (side == "at_rule"), res.summary()
+    if side != "at_rule":
+        assert set(res.by_rule) == {rule}, res.summary()

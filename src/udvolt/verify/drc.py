@@ -6,6 +6,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from udvolt.gates import gate
 from udvolt.verify._run import ToolFailedError, check_input, prepare_workdir, run_magic
 
 
@@ -33,6 +34,12 @@ class DrcResult:
         if not self.count:
             return "0 errors"
         return f"{self.count} errors: " + ", ".join(f"{k} x{v}" for k, v in sorted(self.by_rule.items()))
+
+
+@gate("magic-drc", "Magic drc(full) (the kit's tech file, latch-up LU.2/LU.3 included): 0 errors")
+def magic_drc_clean(count: int) -> bool:
+    """The verdict on a Magic DRC count."""
+    return count == 0
 
 
 _RULE = re.compile(r"\(([^()]+)\)\s*$")

@@ -11,6 +11,7 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
+from udvolt.gates import gate
 from udvolt.rules import klayout_deck_path
 from udvolt.verify._run import (ToolFailedError, ToolMissingError, check_input, find_tool,
                                 prepare_workdir, run_tool)
@@ -44,6 +45,12 @@ def parse_lyrdb(path: Path, log: Path | None = None) -> list[DrcError]:
         values = "; ".join((v.text or "").strip() for v in item.iter("value"))
         errors.append(DrcError(rule, descr.get(rule, rule), cell, values))
     return errors
+
+
+@gate("klayout-drc", "the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid): 0 markers")
+def klayout_drc_clean(count: int) -> bool:
+    """The verdict on a KLayout DRC marker count."""
+    return count == 0
 
 
 def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
@@ -99,6 +106,6 @@ def klayout_drc_batch(targets: list[tuple[str, Path]], workdir: Path) -> dict[st
     gds = workdir / f"{BATCH_TOP}.gds"
     lib.write_gds(str(gds))
     r = klayout_drc(gds, BATCH_TOP, workdir / "run")
-    if r.count:
+    if not klayout_drc_clean(r.count):
         return None
     return {top: DrcResult(0, {}, r.log, [], r.seconds / len(targets)) for top, _ in targets}

@@ -10,6 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from udvolt.gates import gate
 from udvolt.verify._run import (ToolFailedError, VerifyError, check_input, find_tool, kit_file,
                                 prepare_workdir, run_magic, run_tool)
 
@@ -105,6 +106,13 @@ _FAIL_MARKS = ("Netlists do not match", "Property errors were found", "failed pi
                "do not match", "Top level cell failed")
 
 
+@gate("lvs-match", "netgen: 'Circuits match uniquely' in the final result and no failure mark "
+      "(property, pin, net or subcell mismatch) anywhere in the report")
+def lvs_match(unique: bool, failures: list[str]) -> bool:
+    """The LVS verdict from netgen's report: a unique match with no failure mark."""
+    return unique and not failures
+
+
 def parse_netgen_report(report: Path, log: Path | None = None) -> tuple[bool, bool, str]:
     try:
         text = report.read_text(errors="replace")
@@ -116,7 +124,7 @@ def parse_netgen_report(report: Path, log: Path | None = None) -> tuple[bool, bo
     final = " ".join(text[at:].split())
     unique = "Circuits match uniquely" in final
     failures = [m for m in _FAIL_MARKS if m in text]
-    match = unique and not failures
+    match = lvs_match(unique, failures)
     lines = [final]
     if failures:
         lines.append("failure marks in report: " + ", ".join(failures))

@@ -16,12 +16,19 @@ import re
 import sys
 from pathlib import Path
 
+from ..gates import gate
 from ..rules import rule_table
 from ..template import ROW_H, SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0
 from .lef_layout import EPS, LefError, LefMacro, read_lef
 
 MIN_ACCESS = 2
 PIN_LAYER = "li1"
+
+
+@gate("pin-access", "every signal pin at least MIN_ACCESS = 2 on-grid met1 access points")
+def enough_access(points: int, minimum: int = MIN_ACCESS) -> bool:
+    """The verdict on one pin's count of access points."""
+    return points >= minimum
 
 
 def _inside(inner, rects) -> bool:
@@ -109,7 +116,7 @@ def check_lef(lef: Path, names=None, minimum: int = MIN_ACCESS) -> dict[str, dic
         pts = {p: [(x, y) for x, y, b in v if b is None] for p, v in cross.items()}
         faults = []
         for p, v in pts.items():
-            if len(v) < minimum:
+            if not enough_access(len(v), minimum):
                 why = sorted({f"met1 {b}" if isinstance(b, tuple) else b for _, _, b in cross[p] if b})
                 faults.append(f"{name}.{p}: {len(v)} on-grid met1 access point(s), need {minimum}"
                               + (f" (blocked by {'; '.join(why[:2])})" if why else " (no track crossing fits the pin)"))
