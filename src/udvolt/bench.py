@@ -73,7 +73,14 @@ def block_seconds(scratch: Path) -> dict:
                        results=scratch / "results", strict=False)
     wall = round(time.perf_counter() - t0, 1)
     say(f"[bench] block {wall} s wall ({'pass' if record.get('pass') else 'FAIL'} sign-off)")
-    return {"wall_s": wall, "steps_s": record.get("seconds", {}), "pass": bool(record.get("pass"))}
+    return {"wall_s": wall, "steps_s": record.get("seconds", {}), "pass": bool(record.get("pass")),
+            "dir": str(scratch)}
+
+
+def _short(p) -> str:
+    """A path inside the repository relative to it, any other as it is."""
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
 def _commit() -> str:
@@ -140,7 +147,9 @@ def write_report(synth: dict[str, dict], block: dict | None, cmd: str, path: Pat
         lines.append("Not run (`python -m udvolt bench synth`).")
     else:
         steps = ", ".join(f"{k} {v} s" for k, v in block["steps_s"].items() if k != "total")
-        lines.append(f"`udvolt.block.run.run_block` into build/bench/block (the build's cells): **{block['wall_s']} s "
+        from .block import CELL_DIR
+        lines.append(f"`udvolt.block.run.run_block` into {_short(block['dir'])} (the cells of {_short(CELL_DIR)}): "
+                     f"**{block['wall_s']} s "
                      f"wall** (the run's own total {block['steps_s'].get('total', '-')} s; sign-off "
                      f"{'passed' if block['pass'] else 'failed'}). Steps: {steps}.")
     text = "\n".join(lines) + "\n"
