@@ -36,6 +36,7 @@ declaring it, so PyYAML is listed).
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
+| `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md |
 
 Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
 corners with the minimum-VDDL bisections, the kit's lsbuf cells and the rivals) took 13.6 min on 3 cores,
@@ -232,7 +233,8 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   (n 0.875 um, p 1.215 um per finger) and only then into more fingers.
 - The router (li1 and met1 maze) tries every column order and poly-contact track before it widens a
   cell; it widens one site at a time (at most three) and the cell results (build/results/cells.json)
-  record `widened` and the synthesis time `synth_s` per cell.
+  record `widened`, the synthesis time `synth_s` and the counted work (`placements`, `route_attempts`,
+  `maze_nodes`) per cell.
 - Cells with diodes or a VDDL island (tie cells, level shifters) keep the stage and chain placers. A VDDL
   pfet taller than the usual island finger (0.58 um) and too narrow to fold (the common 0.64 um inverter
   pfet) grows the island: the cell's VDDH well rises (`place.island_lift`, up to a 0.735 um island
@@ -246,15 +248,21 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   and the VDDH pfets slide over the n devices they wire to. Each variant gets a few net orders before any
   gets the full count; the router alternates two net-order families (most pieces first, shortest first).
 - `place.py` holds positions only; `draw.py` turns them into shapes.
-- Synthesis time, one core, CPU time of the synthesising thread after imports (tests/test_synth.py
-  `test_every_cell_synthesises_within_the_limit` asserts under 3 s for every cell with either back end, a
-  cell over 1.5 s counted as the best of three runs; `taskset -c 7 .venv/bin/python -m pytest -s
-  tests/test_synth.py -k within_the_limit`, while a 2-core CI run used cores 0 and 1): all 45 library cells
-  in 8.1 s (laygo2) / 6.7 s (`UDVOLT_BACKEND=gdstk`); the slowest, udvolt_lsdcvs_en_1, 1.81 / 1.67 s, then
-  udvolt_lsdcvs_en_2 1.34 / 1.26 s (the chain router tries up to 18 net orders there), every other cell
-  under 0.8 s (the same test on 43 cells an hour earlier: en_1 1.95 / 2.01 s; the figure moves with the
-  machine's load even in CPU time). A cold `python -m udvolt synth` of udvolt_lsdcvs_en_1 took 2.8 s wall
-  (laygo2, about 1.7 s of it importing laygo2) and 2.6 s (gdstk) in an earlier session.
+- Synthesis is bounded by counts, not by time: `udvolt.limits` holds every limit in one place, per cell
+  MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 400 routing attempts (net orders) and
+  MAX_MAZE_NODES 800000 maze nodes expanded, and the search's own shape (widening, orders, tracks,
+  variants, nodes per search). A cell that reaches one stops with one line naming its file, line, the cell
+  and the count (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17
+  routing attempts (udvolt.limits.MAX_ROUTE_ATTEMPTS)`). tests/test_synth.py checks every library cell
+  within the limits on both back ends, and each count set to exactly what a cell needs (passes, the same
+  layout) and one below (fails with that line). The most any library cell needs: 9 placements (and2_1,
+  or2_1, xor2_1, xnor2_1), 18 routing attempts and 42232 maze nodes (udvolt_lsdcvs_en_1); the limits sit
+  above every cell the project synthesises (the new-user latch takes 45 placements, `make sizing`'s
+  costliest candidate 347 routing attempts and 651251 maze nodes). `make bench` (reports/bench.md,
+  `UDVOLT_BUILD=/tmp/hb_build UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at 6fc2bf4, load average
+  about 1.5 on 8 cores) gives the seconds beside the counts: all 45 cells in 10.7 s (laygo2) / 8.0 s
+  (gdstk), the slowest udvolt_lsdcvs_en_1 2.64 / 2.04 s (18 routing attempts), then udvolt_lsdcvs_en_2
+  2.24 / 1.48 s (15), every other cell under 0.8 s; the block 58.8 s wall.
 
 ## Level shifter layout
 
@@ -296,7 +304,8 @@ diffusion within 15.0 um of an n+ tap. A diffusion midway between two taps is ha
 from each, so the library needs **tap cells at most 29.9 um apart, contact to contact (65 sites of
 0.46 um, `template.max_tap_pitch_sites()`)**, i.e. at most 64 sites of logic between two one-site tap
 cells. `make drc` checks this on `udvolt_tap_pitch_array` (every logic cell midway between two taps
-that far apart), and tests/test_place_compact.py shows the same check failing 8 sites further apart.
+that far apart), and tests/test_place_compact.py shows the same check clean at 65 sites and failing
+(LU.2, LU.3) one site further apart.
 The abutment array (`flow.array_rows`) likewise puts a tap wherever the cells since the last one
 would pass that distance (two level shifters side by side get a tap between them).
 
