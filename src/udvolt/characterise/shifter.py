@@ -782,13 +782,16 @@ def _us(s):
 
 def candidate_sites(cdl: Path, name: str) -> int | None:
     """The candidate's width in sites as the synthesiser places and routes it
-    (the area side of the sizing); None where it does not place or route."""
+    (the area side of the sizing); None where it does not place or route within
+    the synthesiser's counted limits (udvolt.limits)."""
+    from udvolt.limits import WorkLimitError
     from udvolt.maze import RouteError
+    from udvolt.netlist import read_cell
     from udvolt.place import PlaceError
-    from udvolt.synth import synthesise_file
+    from udvolt.synth import synthesise
     try:
-        return synthesise_file(cdl, name).sites
-    except (PlaceError, RouteError):
+        return synthesise(read_cell(cdl, name), "logic", None).sites
+    except (PlaceError, RouteError, WorkLimitError):
         return None
 
 
