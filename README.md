@@ -165,8 +165,8 @@ Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built, lo
 The committed reports/sweep.* come from a clean clone at 0f4b280 (`UDVOLT_JOBS=6 taskset -c 2-7 python -m udvolt sweep`, 54 s).
 Result: udvolt_lsdcvs_1 wins 22 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 3 (sf/-25 at
 0.5 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
-product shifter converts at all four corners (within the half period at tt and sf/125; at fs/-25 and
-sf/-25 only by the end of the hold), the rivals at none.
+product shifter ends both held states on its rails at all four corners, the rivals at none; where it
+misses the half period, UNMET.md's shifter- rows say so.
 
 `make mc` (`MC_N=1000 python -m udvolt mc`, src/udvolt/characterise/mc.py) is the mismatch Monte Carlo
 at VDDL 0.4 V, tt/27 C, of every topology, on the kit's mismatch models: the bench header reads the
