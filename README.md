@@ -35,8 +35,9 @@ declaring it, so PyYAML is listed).
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
-| `make block` | a two-domain block using every cell (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
+| `make block` | a two-domain block using every cell but the rival shifters (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
 | `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md |
+| `make release VERSION=x.y.z` | tags vx.y.z, refused while UNMET.md holds a row (tests/test_unmet.py) |
 
 Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
 corners with the minimum-VDDL bisections, the kit's lsbuf cells and the rivals) took 13.6 min on 3 cores,
@@ -64,6 +65,23 @@ in every column, so a cell whose n and p sides want different gate orders (the 1
 diffusion break; the library's udvolt_xor2_1, a NOR2 into an AOI21 (10 devices), is the kit's 7. The LVS reference takes what the reader
 takes: `M` device cards and W/L with unit suffixes (`W=0.65u`) are compared as the reader reads them, and a CDL
 whose first line is its .subckt is handed to netgen as .spice (netgen knows no .cdl extension).
+
+## Sign-off: gates, UNMET.md, release
+
+Every pass/fail verdict of the project is one function registered with `udvolt.gates.gate` where the figure is
+judged (levels within 5 % of a rail, a re-simulated arc within 10 %, slack at the spec's minimum, a DRC count of
+zero, a cell's counted synthesis work, ...). tests/gates.py is the one table of those gates: for each, the cases
+just inside its limit that must pass and just past it that must fail, on each side and of each kind, built from
+real data (a simulated waveform shifted or scaled, a Liberty table scaled, a routed block's log edited). The
+suite stops when a registered gate has no row or a row names a test that does not exist, and prints every
+case with its outcome at the end of the run.
+
+UNMET.md is the one list of figures not yet met: its id, the figure, the target and the issue that asks for it,
+the value measured and the command that measures it. The step or test of each kind (shifter points from
+`make shifter-accept`, the block's limit violations from the routed block, the shifters' widths from the LEF)
+compares what it measures with the rows both ways: a figure that fails without a row, or a row whose figure now
+passes, fails CI. `scripts/ci_steps.sh` prints UNMET.md before its closing line, and `make release` refuses to
+tag while a row remains.
 
 ## make test and CI
 
