@@ -60,6 +60,26 @@ GATES: dict[str, dict] = {
             "held low, X off its rail until 0.3 us into the final microsecond":
                 ("tests/test_shifter_gates.py::test_settling_within_hold[fall-inside]", "fail"),
         }},
+    "shifter-energy": {
+        "limit": "energy per transition at 100 kHz (both supplies) at most ENERGY_MAX_FJ = 400 fJ (issue 6, X1 at tt)",
+        "cases": {
+            "the extracted udvolt_lsdcvs_1's tt half-period energies scaled to 399.9 fJ per transition":
+                ("tests/test_shifter_figures.py::test_energy_bound[399.9fJ]", "pass"),
+            "scaled to 400.1 fJ per transition":
+                ("tests/test_shifter_figures.py::test_energy_bound[400.1fJ]", "fail"),
+        }},
+    "shifter-standby": {
+        "limit": "standby power of each held input state (both supplies) at most STANDBY_MAX_W = 1 nW (issue 6, X1 at tt)",
+        "cases": {
+            "A held high, the real hold's supply currents scaled to 0.99 nW":
+                ("tests/test_shifter_figures.py::test_standby_bound[high-0.99nW]", "pass"),
+            "A held high, scaled to 1.01 nW":
+                ("tests/test_shifter_figures.py::test_standby_bound[high-1.01nW]", "fail"),
+            "A held low, the real hold's supply currents scaled to 0.99 nW":
+                ("tests/test_shifter_figures.py::test_standby_bound[low-0.99nW]", "pass"),
+            "A held low, scaled to 1.01 nW":
+                ("tests/test_shifter_figures.py::test_standby_bound[low-1.01nW]", "fail"),
+        }},
     "kit-width": {
         "limit": "a library cell at most as many sites as the kit's hd cell of the same function",
         "cases": {"as wide as the kit's inv_1": ("tests/test_place_compact.py::test_kit_width_gate[as-wide]", "pass"),

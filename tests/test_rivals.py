@@ -68,10 +68,14 @@ def test_lscc_is_cross_coupled_without_diodes(d):
 
 
 def _row(cell, corner, converts, *, rival=False, kit=False, check=True, settle=1e-6):
+    # issue 6's tt figures (energy, standby, conversion at 0.33 V) within their bounds: these
+    # cases are about conversion and settling
     return {"cell": cell, "corner": corner, "kit": kit, "rival": rival, "required": corner in SHIFTER_REQUIRED,
             "converts": converts, "ok": converts, "settle_s": settle, "settle_rise_s": settle,
             "settle_fall_s": settle, "v_high": 1.8 if converts else 0.0, "v_low": 0.0,
             "rise_ps": 300e3 if converts else None, "fall_ps": 300e3 if converts else None,
+            "energy_fj": 300.0, "standby_high_w": 0.2e-9, "standby_low_w": 0.2e-9,
+            "min_vddl_check": {"converts": True, "vddl": S.MIN_VDDL_ASKED},
             **({"rival_check": {"converts": check}} if rival else {})}
 
 

@@ -93,9 +93,40 @@ def test_shifter_issue6_point_or_unmet_row(c, corner):
             assert rid in listed, f"{rid} is not met and has no UNMET.md row: {r}"
 
 
+@pytest.mark.parametrize("c", PRODUCT_SHIFTERS, ids=lambda c: c.name)
+def test_shifter_issue6_tt_figures_or_unmet_row(c):
+    """Issue 6's other figures at tt/27 C, on the extracted netlist into 20 x C_in: every drive
+    converts at VDDL 0.33 V (its min VDDL is at most 0.33 V: both levels on their rails at the
+    end of every 100 kHz half period, both delays found); X1's energy per transition at 0.4 V
+    at most 400 fJ and its standby power at most 1 nW with A held high and held low. Each is
+    met with no UNMET.md row, or unmet with one; the verdicts are the bench's gate functions."""
+    from udvolt.characterise import shifter as sh
+    from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_X1
+    from udvolt.unmet import ids
+    r = _shifter_row(c, SHIFTER_FIGURES_CORNER)
+    low = r.get("min_vddl_check")
+    assert low is not None, f"{c.name}: no bench at {sh.MIN_VDDL_ASKED} V in shifter_accept.json"
+    assert low["vddl"] == sh.MIN_VDDL_ASKED and low["load_f"] == r["load_f"], low
+    figures = {"shifter-min-vddl": (low["converts"] and sh.on_rail(low["v_high"], sh.VDDH)
+                                    and sh.on_rail(low["v_low"], 0.0) and low["rise_ps"] is not None
+                                    and low["fall_ps"] is not None)}
+    if c.name == SHIFTER_X1:
+        assert r["vddl"] == 0.4 and r["standby_high_w"] is not None and r["standby_low_w"] is not None, r
+        figures["shifter-energy"] = sh.energy_within(r["energy_fj"])
+        figures["shifter-standby"] = (sh.standby_within(r["standby_high_w"])
+                                      and sh.standby_within(r["standby_low_w"]))
+    for kind, met in figures.items():
+        rid = f"{kind} {c.name} {SHIFTER_FIGURES_CORNER}"
+        listed = ids(rid) == {rid}
+        if met:
+            assert not listed, f"{rid} is met (remove its row from UNMET.md): {r}"
+        else:
+            assert listed, f"{rid} is not met and has no UNMET.md row: {r}"
+
+
 def test_shifter_unmet_rows_equal_the_measured_misses():
-    """The shifter-convert/shifter-settle rows of UNMET.md are exactly the points
-    make shifter-accept measured as missing issue 6 (flow.shifter_unmet): none more
+    """The shifter-convert/-settle/-energy/-standby/-min-vddl rows of UNMET.md are exactly
+    the points make shifter-accept measured as missing issue 6 (flow.shifter_unmet): none more
     (a row naming a point that passes or is not measured), none fewer."""
     from udvolt.flow import SHIFTER_UNMET_KINDS, shifter_unmet
     from udvolt.unmet import ids

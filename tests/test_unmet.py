@@ -15,6 +15,12 @@ from udvolt.verify.lef_layout import read_lef
 # each kind of row and the test that re-measures it against UNMET.md, both ways
 KINDS = {
     "sites": "tests/test_unmet.py::test_sites_rows_are_the_cells_over_the_ask",
+    # issue 6's points of the product shifters, from what make shifter-accept measured
+    "shifter-convert": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-settle": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-energy": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-standby": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-min-vddl": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     # the routed block's design-limit violations, per net (its driver) and spec corner
     "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",

@@ -408,7 +408,10 @@ def run_shifter_accept(names=()):
     shifter_gate: every product drive (udvolt_lsdcvs_*) must convert within every
     half period and settle within 5 us after each edge at every one, or hold an
     UNMET.md row for that point (and no row for a point that passes); it must
-    settle within the 50 us held step everywhere; rivals at RIVAL_VDDL."""
+    settle within the 50 us held step everywhere; rivals at RIVAL_VDDL. At tt also issue 6's
+    other figures, each met or an UNMET.md row the same way: every product drive converts at
+    VDDL MIN_VDDL_ASKED (one 100 kHz bench, no hold), and X1's energy per transition and
+    standby power (its 0.4 V row) are within ENERGY_MAX_FJ and STANDBY_MAX_W."""
     return run_shifter(names, full=False)
 
 
@@ -455,6 +458,11 @@ def run_shifter(names=(), full=True):
                "load_f": load, **_shifter_fields(nominal)}
         if row["rival"]:
             row["rival_check"] = _shifter_fields(bench(net, sub, kit, corner, RIVAL_VDDL, load, hold=False))
+        if not kit and not row["rival"] and corner == SHIFTER_FIGURES_CORNER:
+            # issue 6's min VDDL: converts at MIN_VDDL_ASKED (the bisection's folder: one cache)
+            row["min_vddl_check"] = _shifter_fields(sh.shifter_bench(
+                net, sub, corner, sh.MIN_VDDL_ASKED, load, wd / "bench" / "minvddl", hold=False,
+                fine_ps=SHIFTER_STEP_PS, port_map=ports(kit)))
         if full:
             row["load16"] = _shifter_fields(bench(net, sub, kit, corner, VDDL_NOMINAL, small))
             row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
@@ -469,6 +477,8 @@ def run_shifter(names=(), full=True):
             f"{_us(nominal.settle_s)}, rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
             f"{nominal.energy_fj:.0f} fJ, standby {nominal.standby_nw:.3g} nW"
             + (f", min VDDL {row['min_vddl']}" if full else "")
+            + (f"; at {sh.MIN_VDDL_ASKED:g} V converts {row['min_vddl_check']['converts']}"
+               if "min_vddl_check" in row else "")
             + (f"; at {RIVAL_VDDL:g} V converts {row['rival_check']['converts']}, rise "
                f"{_ns(row['rival_check']['rise_ps'])} fall {_ns(row['rival_check']['fall_ps'])}, "
                f"{row['rival_check']['energy_fj']:.0f} fJ" if row["rival"] else "")
@@ -505,9 +515,52 @@ def run_shifter(names=(), full=True):
 
 
 # UNMET.md ids of the product shifters' issue-6 points: "<kind> <cell> <corner>"
-SHIFTER_UNMET_KINDS = ("shifter-convert", "shifter-settle")
-SHIFTER_UNMET_TARGET = ("converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us "
-                        "(issue 6)")
+SHIFTER_UNMET_KINDS = ("shifter-convert", "shifter-settle", "shifter-energy", "shifter-standby",
+                       "shifter-min-vddl")
+SHIFTER_FIGURES_CORNER = "tt"   # issue 6 asks energy, standby and min VDDL at tt/27 C
+SHIFTER_X1 = "udvolt_lsdcvs_1"   # the drive whose energy and standby issue 6 bounds
+_CONVERTS = "converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6)"
+SHIFTER_UNMET_TARGET = {
+    "shifter-convert": _CONVERTS,
+    "shifter-settle": _CONVERTS,
+    "shifter-energy": "at most 400 fJ per transition at 0.4 V, tt/27 C, for X1 (issue 6)",
+    "shifter-standby": ("at most 1 nW (final DC current of both supplies, A held high and held low) "
+                        "at tt/27 C for X1 (issue 6)"),
+    "shifter-min-vddl": "min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6)",
+}
+SHIFTER_UNMET_FIGURE = {
+    "shifter-convert": "X on its rail at the end of every 100 kHz half period",
+    "shifter-settle": "settling time after each edge of the held step",
+    "shifter-energy": "energy per transition at 100 kHz (both supplies)",
+    "shifter-standby": "standby power in each held input state (both supplies)",
+    "shifter-min-vddl": "X on its rail at the end of every 100 kHz half period at VDDL 0.33 V",
+}
+
+
+def _not_converting(r) -> str:
+    """Why a bench row (_shifter_fields) does not convert, in words (the bench's on_rail verdicts)."""
+    from .characterise import shifter as sh
+    why = []
+    if not sh.on_rail(r["v_high"], sh.VDDH):   # the lowest X at the end of a high half period
+        why.append(f"X at {r['v_high']:.3f} V at the end of a high half period "
+                   f"(at least {(1 - sh.RAIL_FRAC) * sh.VDDH:.2f} V)")
+    if not sh.on_rail(r["v_low"], 0.0):   # the highest X at the end of a low one
+        why.append(f"X at {r['v_low']:.3f} V at the end of a low half period "
+                   f"(at most {sh.RAIL_FRAC * sh.VDDH:.2f} V)")
+    miss = [e for e, k in (("rising", "rise_ps"), ("falling", "fall_ps")) if r[k] is None]
+    if miss:
+        why.append(f"no {' or '.join(miss)} X within the half period")
+    return "; ".join(why)
+
+
+def _figures_measured(r) -> list[str]:
+    """The issue-6 kinds a product row at a required corner is judged on."""
+    kinds = ["shifter-convert", "shifter-settle"]
+    if r["corner"] == SHIFTER_FIGURES_CORNER:
+        kinds.append("shifter-min-vddl")
+        if r["cell"] == SHIFTER_X1:
+            kinds += ["shifter-energy", "shifter-standby"]
+    return kinds
 
 
 def shifter_unmet(rows) -> dict[str, str]:
@@ -515,27 +568,39 @@ def shifter_unmet(rows) -> dict[str, str]:
     -> what was measured. 'shifter-convert CELL CORNER': X not within 5 % of its rail at
     the end of every 100 kHz half period (or a delay not found within it); 'shifter-settle
     CELL CORNER': settling after an edge (X on its rail, VDDH current within 2x its final
-    value) not under SETTLE_MAX_S. The verdicts are the bench's gate functions."""
+    value) not under SETTLE_MAX_S. At SHIFTER_FIGURES_CORNER also 'shifter-min-vddl CELL tt':
+    no conversion at VDDL MIN_VDDL_ASKED (the row's min_vddl_check), and for SHIFTER_X1
+    'shifter-energy' (energy per transition above ENERGY_MAX_FJ) and 'shifter-standby'
+    (either held state's standby power above STANDBY_MAX_W). The verdicts are the bench's
+    gate functions."""
     from .characterise import shifter as sh
     out = {}
     for r in rows:
         if r["kit"] or r["rival"] or not r["required"]:
             continue
+        point = f"{r['cell']} {r['corner']}"
+        kinds = _figures_measured(r)
         if not r["converts"]:
-            why = []
-            if not sh.on_rail(r["v_high"], sh.VDDH):   # the lowest X at the end of a high half period
-                why.append(f"X at {r['v_high']:.3f} V at the end of a high half period "
-                           f"(at least {(1 - sh.RAIL_FRAC) * sh.VDDH:.2f} V)")
-            if not sh.on_rail(r["v_low"], 0.0):   # the highest X at the end of a low one
-                why.append(f"X at {r['v_low']:.3f} V at the end of a low half period "
-                           f"(at most {sh.RAIL_FRAC * sh.VDDH:.2f} V)")
-            miss = [e for e, k in (("rising", "rise_ps"), ("falling", "fall_ps")) if r[k] is None]
-            if miss:
-                why.append(f"no {' or '.join(miss)} X within the half period")
-            out[f"shifter-convert {r['cell']} {r['corner']}"] = "; ".join(why)
+            out[f"shifter-convert {point}"] = _not_converting(r)
         if not sh.settles_in_time(r["settle_s"]):
-            out[f"shifter-settle {r['cell']} {r['corner']}"] = (
+            out[f"shifter-settle {point}"] = (
                 f"settles {_us(r['settle_rise_s'])} after the rise, {_us(r['settle_fall_s'])} after the fall")
+        if "shifter-min-vddl" in kinds:
+            low = r.get("min_vddl_check")
+            if low is None:
+                raise ValueError(f"shifter row {point} has no bench at VDDL {sh.MIN_VDDL_ASKED:g} V "
+                                 "(min_vddl_check): run make shifter-accept")
+            if not low["converts"]:
+                out[f"shifter-min-vddl {point}"] = f"at VDDL {low['vddl']:g} V: {_not_converting(low)}"
+        if "shifter-energy" in kinds and not sh.energy_within(r["energy_fj"]):
+            out[f"shifter-energy {point}"] = (
+                f"{r['energy_fj']:.1f} fJ per transition ({r['energy_vddh_fj']:.1f} fJ from VDDH, "
+                f"{r['energy_vddl_fj']:.2f} fJ from VDDL)")
+        if "shifter-standby" in kinds and not (sh.standby_within(r["standby_high_w"])
+                                               and sh.standby_within(r["standby_low_w"])):
+            out[f"shifter-standby {point}"] = (
+                f"{r['standby_high_w'] * 1e9:.3g} nW with A held high, "
+                f"{r['standby_low_w'] * 1e9:.3g} nW with A held low")
     return out
 
 
@@ -543,10 +608,8 @@ def shifter_unmet_row(rid: str, measured: str) -> str:
     """The UNMET.md row of a failing point (printed for a point that has none)."""
     from .corners import corner
     kind, cell, cn = rid.split(" ")
-    figure = {"shifter-convert": "X on its rail at the end of every 100 kHz half period",
-              "shifter-settle": "settling time after each edge of the held step"}[kind]
-    return (f"| `{rid}` | {cell} at {corner(cn).label}: {figure} | {SHIFTER_UNMET_TARGET} | {measured} "
-            "| `make shifter-accept` |")
+    return (f"| `{rid}` | {cell} at {corner(cn).label}: {SHIFTER_UNMET_FIGURE[kind]} | "
+            f"{SHIFTER_UNMET_TARGET[kind]} | {measured} | `make shifter-accept` |")
 
 
 def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> dict:
@@ -567,7 +630,7 @@ def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> di
         listed = set().union(*(ids(k + " ") for k in SHIFTER_UNMET_KINDS))
     listed = {i for i in listed if i.split(" ")[0] in SHIFTER_UNMET_KINDS}
     unmet = shifter_unmet(rows)
-    measured = {f"{k} {r['cell']} {r['corner']}" for r in product for k in SHIFTER_UNMET_KINDS}
+    measured = {f"{k} {r['cell']} {r['corner']}" for r in product for k in _figures_measured(r)}
 
     def names(rs):
         return [f"{r['cell']} {r['corner']}" for r in rs]
@@ -629,7 +692,8 @@ def _ns(ps):
 def _shifter_fields(r):
     keep = ("converts", "ok", "settles", "rise_ps", "fall_ps", "delay_ps", "v_high", "v_low",
             "energy_fj", "energy_vddh_fj", "energy_vddl_fj", "settle_rise_s", "settle_fall_s",
-            "settle_s", "standby_high_w", "standby_low_w", "standby_nw", "vddl", "load_f")
+            "settle_s", "standby_high_w", "standby_low_w", "standby_nw", "standby_high_vddh_w",
+            "standby_high_vddl_w", "standby_low_vddh_w", "standby_low_vddl_w", "vddl", "load_f")
     d = r.summary()   # settling times may be inf (never settled): JSON Infinity
     return {k: d[k] for k in keep}
 

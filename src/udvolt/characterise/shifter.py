@@ -73,6 +73,10 @@ RAIL_FRAC = 0.05
 PRE_S = 10e-9
 # settling: the VDDH current may be at most this times its final value
 SETTLE_I_FACTOR = 2.0
+# issue 6's figures at tt/27 C beyond conversion and settling (VDDL 0.4 V into 20 x C_in)
+ENERGY_MAX_FJ = 400.0  # energy per transition of X1 at 100 kHz
+STANDBY_MAX_W = 1e-9  # standby power of X1 in each held input state, both supplies
+MIN_VDDL_ASKED = 0.33  # every drive converts at this VDDL (min VDDL at most 0.33 V)
 
 
 # ---- the gates: each verdict of the bench is one of these functions ------------
@@ -104,6 +108,25 @@ def settles_in_time(settle_s: float | None) -> bool:
 def settles_in_hold(settle_s: float | None) -> bool:
     """A settling time is finite: X and the current settled within the held step."""
     return settle_s is not None and math.isfinite(settle_s)
+
+
+@gate("shifter-energy", "energy per transition at 100 kHz (mean of the rise and fall half periods, both "
+      "supplies) at most ENERGY_MAX_FJ = 400 fJ (issue 6, X1 at tt/27 C, 0.4 V)")
+def energy_within(energy_fj: float) -> bool:
+    """An energy per transition (fJ) meets issue 6's bound."""
+    return energy_fj <= ENERGY_MAX_FJ
+
+
+@gate("shifter-standby", "standby power of a held input state (final current of each supply times its "
+      "voltage, summed) at most STANDBY_MAX_W = 1 nW (issue 6, X1 at tt/27 C)")
+def standby_within(standby_w: float) -> bool:
+    """The standby power (W) of one held input state meets issue 6's bound."""
+    return standby_w <= STANDBY_MAX_W
+
+
+def standby_powers(i_vddh: float, i_vddl: float, vddl: float) -> tuple[float, float]:
+    """A held state's standby power per supply (VDDH, VDDL), W, from its final currents (A)."""
+    return i_vddh * VDDH, i_vddl * vddl
 
 
 def _one_thread_per_ngspice() -> None:
@@ -497,8 +520,8 @@ def _bench(netlist, subckt, corner, vddl, load_f, workdir, *, hold=True, ports=N
             r.x_end_high, r.x_end_low = res["xeh"], res["xel"]
             r.settle_rise_s, ihh, ilh, r.settle_x_rise_s = _settling(data, e2, e3, VDDH)
             r.settle_fall_s, ihl, ill, r.settle_x_fall_s = _settling(data, e3, tstop, 0.0)
-            r.standby_high_vddh_w, r.standby_high_vddl_w = ihh * VDDH, ilh * vddl
-            r.standby_low_vddh_w, r.standby_low_vddl_w = ihl * VDDH, ill * vddl
+            r.standby_high_vddh_w, r.standby_high_vddl_w = standby_powers(ihh, ilh, vddl)
+            r.standby_low_vddh_w, r.standby_low_vddl_w = standby_powers(ihl, ill, vddl)
         out.append(r)
     return out
 

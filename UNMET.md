@@ -36,6 +36,9 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-settle udvolt_lsdcvs_en_2 fs_m25` | udvolt_lsdcvs_en_2 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.69 us after the rise, 25.35 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 30.34 us after the rise, 22.25 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 8.82 us after the rise, 8.91 us after the fall | `make shifter-accept` |
+| `shifter-energy udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: energy per transition at 100 kHz (both supplies) | at most 400 fJ per transition at 0.4 V, tt/27 C, for X1 (issue 6) | 460.1 fJ per transition (459.8 fJ from VDDH, 0.25 fJ from VDDL) | `make shifter-accept` |
+| `shifter-min-vddl udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 1.506 V at the end of a high half period (at least 1.71 V) | `make shifter-accept` |
+| `shifter-min-vddl udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 1.567 V at the end of a high half period (at least 1.71 V) | `make shifter-accept` |
 | `block-max-transition iso1/X ff_n40C_1v95` | transition of iso1/X (udvolt_isolo_2) on its net in the routed block (iso1/X, tc0/B, tc0_1/A2, tc1/A, tc11/B1) | <= 1.5 ns at ff_n40C_1v95, limits of signoff.toml (issue 16) | 1.6614 ns | `.venv/bin/python -m udvolt.block` |
 | `block-max-transition iso11/X ff_n40C_1v95` | transition of iso11/X (udvolt_isohi_2) on its net in the routed block (iso11/X, tc10/A2, tc11/A1, tc9/C) | <= 1.5 ns at ff_n40C_1v95, limits of signoff.toml (issue 16) | 1.9675 ns | `.venv/bin/python -m udvolt.block` |
 | `block-max-transition iso11/X tt_025C_1v80` | transition of iso11/X (udvolt_isohi_2) on its net in the routed block (iso11/X, tc10/A2, tc11/A1, tc9/C) | <= 1.5 ns at tt_025C_1v80, limits of signoff.toml (issue 16) | 2.369 ns | `.venv/bin/python -m udvolt.block` |
