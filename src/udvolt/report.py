@@ -255,14 +255,16 @@ def _shifter_findings(shifter) -> list[str]:
     fails = [r for r in ours if r["corner"] in req and not r["ok"]]
     out.append("- Ours, extracted, required corners: " + (
         "every drive converts 0.4 V and settles." if not fails else
-        f"{len(fails)} of {len([r for r in ours if r['corner'] in req])} drive/corner points miss issue 6; "
-        "each is a row of UNMET.md (shifter-convert / shifter-settle), which make shifter-accept keeps equal "
-        "to what it measures."))
+        f"{len(fails)} of {len([r for r in ours if r['corner'] in req])} drive/corner points do not both "
+        "convert and settle within the half period."))
     tt1 = next((r for r in ours if r["cell"].endswith("_1") and r["corner"] == "tt"), None)
     if tt1:
-        out.append(f"- X1 at tt/27: standby {tt1['standby_nw'] or 0:.3g} nW (bound 1 nW), energy "
-                   f"{tt1['energy_fj']:.0f} fJ (bound 400 fJ), delay {_ns(tt1['delay_ps'])} ns, min VDDL "
-                   f"{_f(tt1.get('min_vddl'), '{:.2f} V', 'none')} (bound 0.33 V).")
+        out.append(f"- X1 at tt/27: standby {tt1['standby_nw'] or 0:.3g} nW (the worse held state, both "
+                   f"supplies), energy {tt1['energy_fj']:.0f} fJ per transition, delay {_ns(tt1['delay_ps'])} "
+                   f"ns, min VDDL {_f(tt1.get('min_vddl'), '{:.2f} V', 'none')}.")
+    out.append("- What misses issue 6's targets (conversion and settling at the required corners; energy, "
+               "standby and min VDDL at tt) is listed in UNMET.md, which make shifter-accept keeps equal to "
+               "what it measures.")
     if rivals:
         rc = [r for r in rivals if r["converts"]]
         chk = [r for r in rivals if (r.get("rival_check") or {}).get("converts")]

@@ -95,8 +95,9 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 
 ## Reading the table
 
-- Ours, extracted, required corners: 15 of 20 drive/corner points miss issue 6; each is a row of UNMET.md (shifter-convert / shifter-settle), which make shifter-accept keeps equal to what it measures.
-- X1 at tt/27: standby 0.257 nW (bound 1 nW), energy 460 fJ (bound 400 fJ), delay 320.2 ns, min VDDL 0.34 V (bound 0.33 V).
+- Ours, extracted, required corners: 15 of 20 drive/corner points do not both convert and settle within the half period.
+- X1 at tt/27: standby 0.257 nW (the worse held state, both supplies), energy 460 fJ per transition, delay 320.2 ns, min VDDL 0.34 V.
+- What misses issue 6's targets (conversion and settling at the required corners; energy, standby and min VDDL at tt) is listed in UNMET.md, which make shifter-accept keeps equal to what it measures.
 - Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 0 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
 
