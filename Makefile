@@ -37,8 +37,9 @@ shifter: cells
 # udvolt_lsdcvs_en_1/2) extracted at tt/27, sf/-25, fs/-25, sf/125 must convert within every
 # 5 us half period (both levels within 5 % of the rails) and settle within 5 us after each
 # edge, or the point is a row of UNMET.md (fails on a failing point without a row and on a
-# row whose point passes); settling within the 50 us hold is required everywhere; the rivals
-# must convert at RIVAL_VDDL (0.8 V)
+# row whose point passes); at tt also every drive converting at VDDL 0.33 V and X1's energy
+# (400 fJ) and standby (1 nW per held state), met or a row the same way; settling within the
+# 50 us hold is required everywhere; the rivals must convert at RIVAL_VDDL (0.8 V)
 shifter-accept: cells
 	$(RUN) shifter-accept
 # corner-aware shifter sizing search on the schematic (tens of minutes); writes
