@@ -29,7 +29,7 @@ declaring it, so PyYAML is listed).
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
-| `make shifter-accept` | the acceptance alone (part of `make test`): every product drive (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2 enabled) on its extracted netlist at the four required corners (tt/27, sf/-25, fs/-25, sf/125) must convert within every 5 us half period (both levels within 5 % of the rails at the end of each) and settle within 5 us after each edge (X within 5 % of its rail, VDDH current within 2x its final value), or the point is a row of UNMET.md; it fails on a failing point without a row, on a row whose point passes, on a product drive that does not settle within the 50 us held step at a required corner, and on a rival that does not convert `flow.RIVAL_VDDL` (see Level shifter status) |
+| `make shifter-accept` | the acceptance alone (part of `make test`): every product drive (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2 enabled) on its extracted netlist at the four required corners (tt/27, sf/-25, fs/-25, sf/125) must convert within every 5 us half period (both levels within 5 % of the rails at the end of each) and settle within 5 us after each edge (X within 5 % of its rail, VDDH current within 2x its final value), and, at tt, X1 must take at most 400 fJ per transition and idle at 1 nW or less in each held state, and every drive must convert at VDDL 0.33 V (issue 6), or the point is a row of UNMET.md; it fails on a failing point without a row, on a row whose point passes, on a product drive that does not settle within the 50 us held step at a required corner, and on a rival that does not convert `flow.RIVAL_VDDL` (see Level shifter status) |
 | `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners and synthesised (its width in sites); the chosen X1 and the narrowest candidates that meet the gate then extracted and benched again (5 min on 6 jobs; not part of `make`): reports/level_shifter_sizing.md |
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
@@ -136,7 +136,10 @@ each edge of the 50 us held step, X within 5 % of its rail and the VDDH current 
 within 5 us. Each (drive, corner, figure) that fails is a row of UNMET.md (`shifter-convert CELL CORNER`,
 `shifter-settle CELL CORNER`) with what was measured: the step fails on a failing point without a row and on
 a row whose point passes, and tests/test_signoff.py compares build/results/shifter_accept.json with UNMET.md
-the same way. Settling within the 50 us hold (a finite settling time) is required at every required corner
+the same way. Issue 6's other figures are held the same way at tt/27 (`shifter-energy`, `shifter-standby`,
+`shifter-min-vddl` rows; gates `energy_within`, `standby_within`, and `on_rail` at VDDL 0.33 V: X1's energy per
+transition at most 400 fJ, its standby power in each held state at most 1 nW, every drive converting at 0.33 V).
+Settling within the 50 us hold (a finite settling time) is required at every required corner
 without exception. The figures not met today are in UNMET.md; the search of `make sizing` (90 candidates,
 every required corner at once) and the input-stage probe are in reports/level_shifter_sizing.md; the cell
 figures beside the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) in reports/level_shifter.md.
