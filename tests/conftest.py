@@ -103,6 +103,8 @@ def _gate_summary(terminalreporter):
         return
     terminalreporter.section("gates and their boundary cases (tests/gates.py)")
     for g, row in GATES.items():
+        if not any(nodeid in outcome for nodeid, _ in row["cases"].values()):
+            continue     # a partial run: only the gates it touched
         terminalreporter.write_line(f"{g}: {row['limit']}")
         for what, (nodeid, verdict) in row["cases"].items():
             got = outcome.get(nodeid, "not run")

@@ -12,6 +12,7 @@ import json
 from pathlib import Path
 
 import pytest
+from test_shifter_gates import HOLD as GATE_HOLD, _rows
 
 from udvolt.characterise import shifter as S
 from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_X1, _shifter_fields, shifter_gate, shifter_unmet
@@ -19,6 +20,7 @@ from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_X1, _shifter_fields, shi
 CASES = Path(__file__).parent / "cases" / "shifter"
 BENCH = CASES / f"{SHIFTER_X1}_{SHIFTER_FIGURES_CORNER}_bench.json"
 HOLD = CASES / f"{SHIFTER_X1}_{SHIFTER_FIGURES_CORNER}_hold.txt"
+assert HOLD == GATE_HOLD     # one real waveform serves both tables
 E2 = S.T_WARM + 2 * S.HALF_S          # A rises and is held high
 E3 = E2 + S.HOLD_S                    # A falls and is held low
 HOLDS = {"high": (E2, E3, S.VDDH), "low": (E3, E3 + S.HOLD_S, 0.0)}   # window, X's rail
@@ -82,16 +84,6 @@ def test_energy_bound(fj, verdict):
 
 STANDBY_CASES = [pytest.param(state, nw, verdict, id=f"{state}-{nw}nW")
                  for state in HOLDS for nw, verdict in ((0.99, "pass"), (1.01, "fail"))]
-
-
-def _rows() -> list[list[float]]:
-    out = []
-    for line in HOLD.read_text().splitlines():
-        try:
-            out.append([float(v) for v in line.split()[:4]])
-        except ValueError:   # the header lines
-            continue
-    return out
 
 
 @pytest.mark.parametrize("state,nw,verdict", STANDBY_CASES)
