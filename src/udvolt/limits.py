@@ -25,11 +25,12 @@ from .gates import gate
 # reports/bench.md, gives each library cell's counts): the library at most 9
 # placements (and2_1, or2_1, xor2_1, xnor2_1), 18 routing attempts and 42 232
 # maze nodes (lsdcvs_en_1); the new-user latch (tests/cases/cdl/newuser
-# dlxtp) 45 placements; make sizing's costliest candidate 347 routing attempts
-# and 651 251 maze nodes
+# dlxtp) 45 placements; make sizing's 90 candidates at most 9 placements, 520
+# routing attempts and 1 060 162 maze nodes (mn1.7_il0.85-1.7 / -6.8 with hvt
+# boost switches, both 32 sites; measured with the limits lifted)
 MAX_PLACEMENTS = 64
-MAX_ROUTE_ATTEMPTS = 400
-MAX_MAZE_NODES = 800_000
+MAX_ROUTE_ATTEMPTS = 640
+MAX_MAZE_NODES = 1_300_000
 
 # the search's shape
 MAX_WIDEN = 3            # sites the router may add before it gives up

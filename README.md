@@ -270,8 +270,8 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   gets the full count; the router alternates two net-order families (most pieces first, shortest first).
 - `place.py` holds positions only; `draw.py` turns them into shapes.
 - Synthesis is bounded by counts, not by time: `udvolt.limits` holds every limit in one place, per cell
-  MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 400 routing attempts (net orders) and
-  MAX_MAZE_NODES 800000 maze nodes expanded, and the search's own shape (widening, orders, tracks,
+  MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 640 routing attempts (net orders) and
+  MAX_MAZE_NODES 1300000 maze nodes expanded, and the search's own shape (widening, orders, tracks,
   variants, nodes per search). A cell that reaches one stops with one line naming its file, line, the cell
   and the count (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17
   routing attempts (udvolt.limits.MAX_ROUTE_ATTEMPTS)`). tests/test_synth.py checks every library cell
@@ -279,7 +279,7 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   layout) and one below (fails with that line). The most any library cell needs: 9 placements (and2_1,
   or2_1, xor2_1, xnor2_1), 18 routing attempts and 42232 maze nodes (udvolt_lsdcvs_en_1); the limits sit
   above every cell the project synthesises (the new-user latch takes 45 placements, `make sizing`'s
-  costliest candidate 347 routing attempts and 651251 maze nodes). `make bench` (reports/bench.md,
+  90 candidates at most 520 routing attempts and 1060162 maze nodes, measured with the limits lifted). `make bench` (reports/bench.md,
   `UDVOLT_BUILD=/tmp/hb_build UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at 6fc2bf4, load average
   about 1.5 on 8 cores) gives the seconds beside the counts: all 45 cells in 10.7 s (laygo2) / 8.0 s
   (gdstk), the slowest udvolt_lsdcvs_en_1 2.64 / 2.04 s (18 routing attempts), then udvolt_lsdcvs_en_2
