@@ -630,7 +630,7 @@ def test_every_cell_boundary(block, tmp_path, case, ok):
         gone = next(c.name for c in CELLS if c.role == "logic")
         text = re.sub(rf"^\s*-\s+\S+\s+{gone}\b.*?;\s*\n", "", text, flags=re.M | re.S)
     (tmp_path / "x.def").write_text(text)
-    unused = sorted({c.name for c in CELLS} - set(run.cell_counts(tmp_path / "x.def")))
+    unused = run.unused_cells(run.cell_counts(tmp_path / "x.def"))
     assert run.every_cell_used(unused) is ok
     assert run.block_verdicts(dict(block, unused_cells=unused), unmet.ids("block-"))["block-every-cell"] is ok
 

@@ -401,7 +401,7 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
         f"({secs['place_route']} s)")
     def_file = wd / f"{design.TOP}.def"
     counts = cell_counts(def_file)
-    unused = sorted({c.name for c in design.block_cells()} - set(counts))
+    unused = unused_cells(counts)
     so = signoff(wd, CELL_DIR, tech, cells_lef, def_file, design.TOP, say=say)
     secs.update(so.seconds)
     t = time.time()
@@ -442,6 +442,11 @@ def run_block(names=(), wd: Path = BLOCK_DIR, cases: Path = CASES,
     if strict and not record["pass"]:
         raise SystemExit(f"udvolt block: the block fails sign-off: {', '.join(failed)} (see {report})")
     return record
+
+
+def unused_cells(counts: dict[str, int]) -> list[str]:
+    """The cells the block should instance (design.block_cells) that the routed DEF lacks."""
+    return sorted({c.name for c in design.block_cells()} - set(counts))
 
 
 def instance_cells(cases: Path = CASES) -> dict[str, str]:
