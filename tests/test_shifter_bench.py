@@ -194,12 +194,21 @@ def test_sizing_counts_area_and_the_gate(tmp_path):
     assert "1 fit within 20" in text and f"narrowest of them is {lib} sites" in text
 
 
-def test_area_candidates_are_the_narrowest_that_meet_the_gate():
+def test_area_candidates_are_the_narrowest_that_miss_no_more_corners():
+    """key[0] is the number of required corners a candidate misses (judge): the narrower
+    candidates that miss at most as many as the chosen core, narrowest first."""
     ok = {c: {"converts": True, "settle_s": 4e-6} for c in S.SHIFTER_REQUIRED}
-    no = {**ok, "tt": {"converts": True, "settle_s": 40e-6}}
     table = [{"label": "chosen", "sites": 29, "results": ok, "key": [2]},
-             {"label": "a", "sites": 25, "results": ok, "key": [3]},
+             {"label": "a", "sites": 25, "results": ok, "key": [3]},     # misses more: not a peer
              {"label": "b", "sites": 25, "results": ok, "key": [2]},
-             {"label": "c", "sites": 24, "results": no, "key": [1]},
-             {"label": "d", "sites": 30, "results": ok, "key": [0]}]
-    assert [r["label"] for r in S.area_candidates(table, "chosen", n=2)] == ["chosen", "b", "a"]
+             {"label": "c", "sites": 24, "results": ok, "key": [1]},
+             {"label": "d", "sites": 30, "results": ok, "key": [0]}]    # wider
+    assert [r["label"] for r in S.area_candidates(table, "chosen", n=2)] == ["chosen", "c", "b"]
+
+
+def test_corners_missed_counts_issue_6s_gate():
+    ok = {c: {"converts": True, "settle_s": 4e-6} for c in S.SHIFTER_REQUIRED}
+    late = {**ok, "tt": {"converts": True, "settle_s": 6e-6}}
+    stuck = {**late, "fs_m25": {"converts": False, "settle_s": 4e-6}}
+    assert [S.corners_missed(r) for r in (ok, late, stuck)] == [0, 1, 2]
+    assert S.meets_gate(ok) and not S.meets_gate(late)

@@ -324,7 +324,8 @@ def sweep_report(sweep, required) -> str:
     ext = sweep.get("extracted")
     if ext:
         out += ["", f"Extracted (Magic, parasitic C; {sweep['extracted_load_f'] * 1e15:.2f} fF, the acceptance's "
-                "load): the chosen core first, then the narrowest cores that meet the gate on the schematic, each "
+                "load): the chosen core first, then the narrowest cores that miss issue 6's gate on the schematic at no "
+                "more required corners than it does, each "
                 "with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling "
                 "us, delay ns, energy fJ, standby nW.", "",
                 "| X1 cell | sites | " + " | ".join(_corner(c).label for c in required) + " |",
@@ -334,11 +335,13 @@ def sweep_report(sweep, required) -> str:
                 f"{'yes' if x['converts'] else 'no'}, {_us(x['settle_s'])}, {_f(x['delay_ps'] and x['delay_ps'] / 1e3, '{:.0f}')}, "
                 f"{x['energy_fj']:.0f}, {_f(x['standby_nw'], '{:.3g}')}" for x in (r["results"][c] for c in required))
                 + " |")
-        from .characterise.shifter import meets_gate
-        keep = [r for r in ext[1:] if meets_gate(r["results"])]
-        out += ["", f"- Extracted, the chosen X1 is {ext[0]['sites']} sites; of the {len(ext) - 1} narrower cells, "
+        from .characterise.shifter import corners_missed
+        ref = corners_missed(ext[0]["results"])
+        keep = [r for r in ext[1:] if corners_missed(r["results"]) <= ref]
+        out += ["", f"- Extracted, the chosen X1 is {ext[0]['sites']} sites and misses issue 6's gate at {ref} of "
+                f"{len(required)} required corners; of the {len(ext) - 1} narrower cells, "
                 + (", ".join(f"{r['label']} ({r['sites']} sites)" for r in keep) if keep else "none")
-                + " still meet(s) the gate; the narrowest extracted cell is "
+                + " miss(es) it at no more; the narrowest extracted cell is "
                 f"{min(r['sites'] for r in ext)} sites, against issue 7's 20."]
     out += ["", f"Result: {sweep['reason']}.", ""]
     p = sweep.get("probe")
@@ -397,7 +400,13 @@ def _area_findings(sweep, required, target: int = 20) -> list[str]:
            f"settling within 5 us at every required corner: `shifter.meets_gate`) on the schematic, which is "
            f"optimistic (the extracted cells settle later); the narrowest of them is "
            + (f"{min(r['sites'] for r in gated)} sites." if gated else "none.")]
-    for r in sorted(gated, key=lambda r: (r["sites"], r["key"]))[:5]:
+    best = min(r["key"][0] for r in rows)
+    peers = [r for r in rows if r["key"][0] == best]
+    if not gated:
+        out.append(f"- Closest: {len(peers)} candidates miss the gate at {best} of the {len(required)} required "
+                   f"corners (the chosen core's count, the fewest); the narrowest of them is "
+                   f"{min(r['sites'] for r in peers)} sites:")
+    for r in sorted(gated or peers, key=lambda r: (r["sites"], r["key"]))[:5]:
         res = r["results"]
         out.append(f"- {r['label']}: {r['sites']} sites, "
                    + ", ".join(f"{_corner(c).label} {'converts' if res[c]['converts'] else 'no'} "

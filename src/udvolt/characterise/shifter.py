@@ -822,8 +822,14 @@ def meets_gate(results: Mapping[str, dict]) -> bool:
     """Issue 6's gate (what make shifter-accept holds a product cell to), on one
     candidate's rows (ShifterResult.summary() per corner): at every required
     corner it converts within every half period and settles within SETTLE_MAX_S."""
-    return all(results[c]["converts"] and settles_in_time(results[c]["settle_s"])
-               and settles_in_hold(results[c]["settle_s"]) for c in SHIFTER_REQUIRED if c in results)
+    return corners_missed(results) == 0
+
+
+def corners_missed(results: Mapping[str, dict]) -> int:
+    """The required corners at which a candidate misses issue 6's gate."""
+    return sum(1 for c in SHIFTER_REQUIRED if c in results
+               and not (results[c]["converts"] and settles_in_time(results[c]["settle_s"])
+                        and settles_in_hold(results[c]["settle_s"])))
 
 
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
@@ -930,12 +936,13 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
 
 def area_candidates(table: Sequence[dict], chosen_label: str, n: int = 6) -> list[dict]:
     """The rows whose extracted cells show the area trade: the chosen one, and
-    the ``n`` narrowest of those narrower than it that meet the gate on the
-    schematic (narrowest first, then by rank: the schematic's rank does not
-    survive extraction, so several of one width are taken)."""
+    the ``n`` narrowest of those narrower than it that miss issue 6's gate on the
+    schematic at no more required corners than it does (narrowest first, then by
+    rank: the schematic's rank does not survive extraction, so several of one
+    width are taken)."""
     rows = [r for r in table if r.get("results") and r.get("sites")]
     chosen = next(r for r in rows if r["label"] == chosen_label)
-    narrower = [r for r in rows if r["sites"] < chosen["sites"] and meets_gate(r["results"])]
+    narrower = [r for r in rows if r["sites"] < chosen["sites"] and r["key"][0] <= chosen["key"][0]]
     return [chosen] + sorted(narrower, key=lambda r: (r["sites"], r["key"]))[:n]
 
 
