@@ -100,7 +100,7 @@ Issue 7 asks for at most 20 sites per udvolt_lsdcvs drive. Ours are one 4.08 um 
 | udvolt_lscc_2 | 29 | 0 | 0.184 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
 | udvolt_lsdiode_2 | 29 | 0 | 0.764 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
 
-Not met: udvolt_lsdcvs_1, udvolt_lsdcvs_2, udvolt_lsdcvs_4 wider than 20 sites (README 'Level shifter layout').
+Figures not yet met are in UNMET.md.
 
 ## Every arc (delay bench)
 
