@@ -12,6 +12,13 @@ outcome at the end of the run.
 
 # gate name -> {"limit": text, "cases": {what: (pytest node id, "pass" | "fail")}}
 GATES: dict[str, dict] = {
+    "lef-matches-layout": {
+        "limit": "every LEF pin RECT on drawn shapes of its layer with its label, SIZE = the cell boundary",
+        "cases": {"udvolt_inv_1 as built": ("tests/test_block.py::test_lef_layout_boundary[as-built-True]", "pass"),
+                  "A's RECT one grid step (5 nm) past the drawn li1":
+                      ("tests/test_block.py::test_lef_layout_boundary[pin-one-grid-past-False]", "fail"),
+                  "SIZE one grid step wider than the boundary":
+                      ("tests/test_block.py::test_lef_layout_boundary[size-one-grid-wider-False]", "fail")}},
     "shifter-rail": {
         "limit": "X within RAIL_FRAC = 5 % of VDDH of its rail: high at or above 1.71 V, low at or below 0.09 V",
         "cases": {

@@ -17,7 +17,7 @@ from udvolt import unmet
 from udvolt.block import design, run, sta
 from udvolt.flow import CELL_DIR
 from udvolt.library import CELLS, ROOT
-from udvolt.verify.lef_layout import check_cell, check_lef, read_lef
+from udvolt.verify.lef_layout import check_cell, check_lef, lef_matches_layout, read_lef
 from udvolt.verify.lvs import netgen_lvs
 
 
@@ -31,6 +31,30 @@ def _built(name: str) -> tuple[Path, Path]:
 def test_lef_matches_layout(name):
     lef, _ = _built(name)
     assert check_lef(lef, CELL_DIR, [name]) == {name: []}
+
+
+@pytest.mark.parametrize("case,ok", [("as-built", True), ("pin-one-grid-past", False),
+                                     ("size-one-grid-wider", False)])
+def test_lef_layout_boundary(tmp_path, case, ok):
+    """udvolt_inv_1's LEF as built, then its A pin's first RECT grown by one grid step (5 nm)
+    past the drawn li1, then its SIZE one grid step wider than the boundary."""
+    from udvolt.template import GRID
+    lef, gds = _built("udvolt_inv_1")
+    lines, out, inside, grown = lef.read_text().splitlines(), [], False, False
+    for line in lines:
+        s = line.strip()
+        inside = True if s == "PIN A" else (False if s == "END A" else inside)
+        if case == "pin-one-grid-past" and inside and s.startswith("RECT") and not grown:
+            x0, y0, x1, y1 = (float(v) for v in s[4:].strip(" ;").split())
+            line, grown = f"        RECT {x0:.3f} {y0:.3f} {x1 + GRID:.3f} {y1:.3f} ;", True
+        if case == "size-one-grid-wider" and s.startswith("SIZE"):
+            w, h = float(s.split()[1]), float(s.split()[3])
+            line = f"  SIZE {w + GRID:.3f} BY {h:.3f} ;"
+        out.append(line)
+    edited = tmp_path / lef.name
+    edited.write_text("\n".join(out) + "\n")
+    faults = check_cell(read_lef(edited)["udvolt_inv_1"], gds)
+    assert lef_matches_layout(faults) is ok, faults
 
 
 def _first_signal_cell():

@@ -12,6 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..gates import gate
 from ..rules import gds_layer
 
 EPS = 1e-6
@@ -155,6 +156,12 @@ def check_cell(mac: LefMacro, gds: Path) -> list[str]:
     return faults
 
 
+@gate("lef-matches-layout", "every LEF pin RECT wholly on drawn shapes of its layer (under 1e-6 um2 "
+      "uncovered) with its label on it, and SIZE equal to the areaid.standardc boundary (within 1e-6 um)")
+def lef_matches_layout(faults: list[str]) -> bool:
+    return not faults
+
+
 def check_lef(lef: Path, gds_dir: Path, names=None) -> dict[str, list[str]]:
     """{cell: faults} for every MACRO of ``lef`` (or those named), GDS from ``gds_dir/<cell>.gds``."""
     macros = read_lef(lef)
@@ -178,8 +185,9 @@ def main(argv=None):
         raise SystemExit(f"lef_layout: {exc}")
     bad = 0
     for name, faults in res.items():
-        print(f"[lef]   {name:16s} {'ok' if not faults else 'FAIL: ' + '; '.join(faults)}")
-        bad += bool(faults)
+        ok = lef_matches_layout(faults)
+        print(f"[lef]   {name:16s} {'ok' if ok else 'FAIL: ' + '; '.join(faults)}")
+        bad += not ok
     raise SystemExit(1 if bad else 0)
 
 
