@@ -12,6 +12,13 @@ outcome at the end of the run.
 
 # gate name -> {"limit": text, "cases": {what: (pytest node id, "pass" | "fail")}}
 GATES: dict[str, dict] = {
+    "shifter-enable-clamp": {
+        "limit": "EN low, VDDL off, A anywhere: X within 5 % of VDDH of VSS and I(VDDH) under 5 nA",
+        "cases": {"udvolt_lsdcvs_en_1 clamped, X at 4.9 % of VDDH":
+                      ("tests/test_isolation.py::test_enable_clamp_boundary[x-4.9pct]", "pass"),
+                  "X at 5.1 % of VDDH": ("tests/test_isolation.py::test_enable_clamp_boundary[x-5.1pct]", "fail"),
+                  "I(VDDH) 4.9 nA": ("tests/test_isolation.py::test_enable_clamp_boundary[ih-4.9nA]", "pass"),
+                  "I(VDDH) 5.1 nA": ("tests/test_isolation.py::test_enable_clamp_boundary[ih-5.1nA]", "fail")}},
     "lef-matches-layout": {
         "limit": "every LEF pin RECT on drawn shapes of its layer with its label, SIZE = the cell boundary",
         "cases": {"udvolt_inv_1 as built": ("tests/test_block.py::test_lef_layout_boundary[as-built-True]", "pass"),

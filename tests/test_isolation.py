@@ -7,7 +7,9 @@ import re
 import pytest
 
 from udvolt import kit
+from udvolt.characterise import shifter as S
 from udvolt.characterise import sim
+from udvolt.characterise.shifter import clamped_off
 from udvolt.characterise.verilog_truth import model_function
 from udvolt.corners import ROW_SIM
 from udvolt.flow import RESULTS
@@ -119,8 +121,30 @@ def test_enable_low_clamps_and_cuts(name, a, tmp_path):
     """EN low, VDDL switched off, A anywhere: X is held low and VDDH draws leakage only."""
     cdl = spec(name).cdl
     r = _off_domain_op(cdl, name, a, 0.0, 0.0, tmp_path)
-    assert r["vx"] < 0.05 * 1.8, r
-    assert abs(r["ih"]) < 5e-9, r
+    assert clamped_off(r["vx"], r["ih"]), r
+
+
+@pytest.fixture(scope="module")
+def clamped_point(tmp_path_factory):
+    """udvolt_lsdcvs_en_1 with EN low, VDDL off and A at mid-rail, simulated once."""
+    return _off_domain_op(spec("udvolt_lsdcvs_en_1").cdl, "udvolt_lsdcvs_en_1", 0.9, 0.0, 0.0,
+                          tmp_path_factory.mktemp("clamp"))
+
+
+@pytest.mark.parametrize("what,value,ok", [
+    ("x", 0.049, True), ("x", 0.051, False),              # X's level as a fraction of VDDH
+    ("ih", 4.9e-9, True), ("ih", 5.1e-9, False),          # I(VDDH), A
+], ids=["x-4.9pct", "x-5.1pct", "ih-4.9nA", "ih-5.1nA"])
+def test_enable_clamp_boundary(clamped_point, what, value, ok):
+    """The real clamped point, with X raised to 4.9 / 5.1 % of VDDH, or I(VDDH) set to 4.9 / 5.1 nA
+    (the other figure as simulated)."""
+    r = dict(clamped_point)
+    assert clamped_off(r["vx"], r["ih"])
+    if what == "x":
+        r["vx"] = value * S.VDDH
+    else:
+        r["ih"] = value
+    assert clamped_off(r["vx"], r["ih"]) is ok
 
 
 def test_without_enable_a_dead_domain_drives_x(tmp_path):
@@ -134,4 +158,4 @@ def test_without_enable_a_dead_domain_drives_x(tmp_path):
     p.write_text(base)
     on = _off_domain_op(p, "udvolt_lsdcvs_en_1", 0.9, 0.0, 0.0, tmp_path / "on")
     off = _off_domain_op(cdl, "udvolt_lsdcvs_en_1", 0.9, 0.0, 0.0, tmp_path / "off")
-    assert on["vx"] > 0.9 * 1.8 and off["vx"] < 0.05 * 1.8, (on, off)
+    assert on["vx"] > 0.9 * 1.8 and clamped_off(off["vx"], off["ih"]), (on, off)

@@ -89,6 +89,16 @@ def on_rail(v: float, rail: float) -> bool:
     return abs(v - rail) <= RAIL_FRAC * VDDH
 
 
+# an enabled shifter with EN low and its VDDL domain off: leakage only from VDDH
+CLAMP_LEAK_MAX_A = 5e-9
+
+
+@gate("shifter-enable-clamp", "EN low, VDDL off, A anywhere: X on VSS (within RAIL_FRAC of VDDH) and "
+      "I(VDDH) under CLAMP_LEAK_MAX_A = 5 nA")
+def clamped_off(vx: float, i_vddh: float) -> bool:
+    return on_rail(vx, 0.0) and abs(i_vddh) < CLAMP_LEAK_MAX_A
+
+
 @gate("shifter-settle-current", "VDDH supply current at most SETTLE_I_FACTOR = 2 x its final value "
       "(mean over the hold's last microsecond)")
 def current_settled(i: float, i_final: float) -> bool:
