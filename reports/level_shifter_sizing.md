@@ -120,26 +120,27 @@ Output buffer per drive (load n x):
 ## Area against the corners (issue 7: at most 20 sites)
 
 - Widths over the 90 candidates: 25 to 39 sites; 0 fit within 20.
-- 54 candidates meet what make shifter-accept gates (conversion at tt/27 and sf/125, settling within the held step at every required corner) on the schematic, which is optimistic (the extracted cells settle later); the narrowest of them is 25 sites.
-- mn1.7_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 6.59 us, sf/-25C no 37.55 us, fs/-25C no 31.12 us, sf/125C converts 0.13 us.
-- mn3.4_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 5.09 us, sf/-25C no 35.37 us, fs/-25C no 38.99 us, sf/125C converts 0.10 us.
-- mn2.55_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 5.62 us, sf/-25C no 35.35 us, fs/-25C no 41.12 us, sf/125C converts 0.11 us.
-- mn3.4_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 5.17 us, sf/-25C no 23.27 us, fs/-25C no 41.69 us, sf/125C converts 0.12 us.
-- mn2.55_il0.85-1.7_ds0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 5.67 us, sf/-25C no 20.15 us, fs/-25C no 42.17 us, sf/125C converts 0.12 us.
+- 0 candidates meet issue 6's gate (conversion within every half period and settling within 5 us at every required corner: `shifter.meets_gate`) on the schematic, which is optimistic (the extracted cells settle later); the narrowest of them is none.
+- Closest: 25 candidates miss the gate at 2 of the 4 required corners (the chosen core's count, the fewest); the narrowest of them is 25 sites:
+- mn3.4_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 8.15 us, sf/-25C converts 4.50 us, fs/-25C no never us, sf/125C converts 0.21 us.
+- mn3.4_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 8.20 us, sf/-25C converts 4.50 us, fs/-25C no never us, sf/125C converts 0.22 us.
+- mn2.55_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 9.15 us, sf/-25C converts 4.30 us, fs/-25C no never us, sf/125C converts 0.22 us.
+- mn2.55_il0.85-1.7_dh0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 9.17 us, sf/-25C converts 4.30 us, fs/-25C no never us, sf/125C converts 0.23 us.
+- mn1.7_il1.7-3.4_dh0.15_puh1_bss0.42n_o1.26-0.65: 25 sites, tt/27C converts 11.05 us, sf/-25C converts 4.10 us, fs/-25C no never us, sf/125C converts 0.25 us.
 
-Extracted (Magic, parasitic C; 51.84 fF, the acceptance's load): the chosen core first, then the narrowest cores that meet the gate on the schematic, each with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling us, delay ns, energy fJ, standby nW.
+Extracted (Magic, parasitic C; 51.84 fF, the acceptance's load): the chosen core first, then the narrowest cores that miss issue 6's gate on the schematic at no more required corners than it does, each with the chosen X1 output buffer. Per corner: converts at 100 kHz, settling us, delay ns, energy fJ, standby nW.
 
 | X1 cell | sites | tt/27C | sf/-25C | fs/-25C | sf/125C |
 |---|---|---|---|---|---|
 | mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 | 29 | yes, 10.31, 320, 460, 0.257 | no, 29.59, 1297, 251, 56.1 | no, 48.39, -, 80, 9.38 | yes, 0.22, 27, 489, 24.7 |
-| mn1.7_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 16.32, 1111, 508, 0.159 | no, 43.57, 1220, 167, 27.5 | no, never, -, 10, 798 | yes, 0.32, 31, 344, 10.4 |
-| mn3.4_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 | 25 | yes, 11.82, 458, 464, 0.209 | no, 33.34, 1250, 218, 44.5 | no, 48.12, -, 45, 118 | yes, 0.25, 27, 429, 17.8 |
-| mn2.55_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 13.59, 746, 483, 0.185 | no, 36.52, 1190, 194, 36.8 | no, 48.82, -, 30, 478 | yes, 0.28, 28, 387, 14.2 |
-| mn3.4_il0.85-1.7_ds0.15_puh1_bss0.42n_o0.84-0.42 | 25 | yes, 12.62, 498, 485, 0.207 | no, 44.50, 1137, 217, 1.92 | no, never, -, 40, 509 | yes, 0.26, 37, 412, 17.7 |
-| mn2.55_il0.85-1.7_ds0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 14.47, 919, 540, 0.184 | no, 44.42, 1209, 195, 1.9 | no, never, -, 22, 200 | yes, 0.29, 39, 389, 14.1 |
-| mn1.7_il0.85-1.7_ds0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 14.65, 986, 486, 0.166 | no, 37.87, 1374, 169, 18.9 | no, never, -, 9, 916 | yes, 0.39, 40, 352, 10.3 |
+| mn3.4_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 | 25 | yes, 19.25, 285, 526, 4.19 | no, 6.92, 2474, 118, 22.8 | no, never, -, 53, 16.5 | yes, 0.44, 34, 1122, 104 |
+| mn3.4_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 | 25 | yes, 19.62, 280, 525, 4.2 | no, 6.72, 2463, 121, 22.5 | no, never, -, 53, 16.2 | yes, 0.46, 43, 1112, 104 |
+| mn2.55_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 21.70, 341, 479, 3.83 | no, 6.70, 2459, 118, 21.4 | no, never, -, 42, 13.2 | yes, 0.47, 34, 1014, 89.3 |
+| mn2.55_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 | 24 | yes, 20.44, 334, 477, 3.73 | no, 6.87, 2424, 117, 21.2 | no, never, -, 44, 13 | yes, 0.45, 42, 987, 89.2 |
+| mn1.7_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 | 24 | no, 27.14, 524, 483, 3.64 | no, 6.20, 2518, 120, 18.8 | no, never, -, 29, 9.41 | yes, 0.57, 38, 902, 71.9 |
+| mn1.7_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 | 24 | no, 26.80, 520, 482, 3.61 | no, 6.30, 2517, 118, 18.6 | no, never, -, 29, 9.33 | yes, 0.57, 45, 891, 71.8 |
 
-- Extracted, the chosen X1 is 29 sites; of the 6 narrower cells, mn3.4_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 (25 sites), mn2.55_il1.7-3.4_ds0.15_puh1_bss0.42n_o0.84-0.42 (24 sites) still meet(s) the gate; the narrowest extracted cell is 24 sites, against issue 7's 20.
+- Extracted, the chosen X1 is 29 sites and misses issue 6's gate at 3 of 4 required corners; of the 6 narrower cells, mn3.4_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 (25 sites), mn3.4_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 (25 sites), mn2.55_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 (24 sites), mn2.55_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 (24 sites), mn1.7_il1.7-3.4_dh0.15_puh1_bss0.42n_o0.84-0.42 (24 sites), mn1.7_il0.85-1.7_dh0.15_puh1_bss0.42n_o0.84-0.42 (24 sites) miss(es) it at no more; the narrowest extracted cell is 24 sites, against issue 7's 20.
 
 Result: none of the 90 candidates converted and settled at every required corner (tt, sf_m25, fs_m25, sf_125); the best (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.65) fails at 2 of them, worst settling 38.10 us.
 
