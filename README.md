@@ -280,10 +280,9 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   or2_1, xor2_1, xnor2_1), 18 routing attempts and 42232 maze nodes (udvolt_lsdcvs_en_1); the limits sit
   above every cell the project synthesises (the new-user latch takes 45 placements, `make sizing`'s
   90 candidates at most 520 routing attempts and 1060162 maze nodes, measured with the limits lifted). `make bench` (reports/bench.md,
-  `UDVOLT_BUILD=/tmp/hb_build UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at 6fc2bf4, load average
-  about 1.5 on 8 cores) gives the seconds beside the counts: all 45 cells in 10.7 s (laygo2) / 8.0 s
-  (gdstk), the slowest udvolt_lsdcvs_en_1 2.64 / 2.04 s (18 routing attempts), then udvolt_lsdcvs_en_2
-  2.24 / 1.48 s (15), every other cell under 0.8 s; the block 58.8 s wall.
+  `UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at ec8c857, load average
+  0.9 on 8 cores) gives the seconds beside the counts: all 45 cells in 7.7 s (laygo2) / 5.9 s (gdstk),
+  the slowest udvolt_lsdcvs_en_1 1.83 / 1.42 s (18 routing attempts); the block 44.2 s wall.
 
 ## Level shifter layout
 
