@@ -102,6 +102,8 @@ Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/ru
 | 2 cores (`taskset -c 0,1`), 0f4b280 | warm | 687 s | 86 | 209 | 21 | 33 | 47 | 11 | 42 | 238 | 11 min 56 s |
 | 2 cores (`taskset -c 0,1`, `UDVOLT_CACHE` empty), a38e045 (43 cells) | empty | 1490 s | 71 | 339 | 17 | 35 | 30 | 764 | 36 | 198 | 25 min 13 s |
 | 6 cores (`taskset -c 2-7`), f2b64c2 (45 cells) | warm | 491 s | 25 | 312 | 9 | 15 | 16 | 5 | 12 | 97 | 8 min 30 s |
+| 8 cores, `HOME=$(mktemp -d)`, 3c73811 (issue 16: block at 3 spec corners, gate cases) | empty | 934 s | 26 | 335 | 6 | 15 | 24 | 370 | 18 | 140 | 858 passed |
+| 2 cores (`taskset -c 0,1`), `HOME=$(mktemp -d)`, 3c73811 | empty | 1773 s | 76 | 370 | 22 | 40 | 60 | 946 | 38 | 221 | 29 min 55 s |
 
 With 45 cells the DRC step is the longest of a warm run: Magic drc(full) over the abutment array (one row
 per cell, 45 rows) takes about 300 s on one core (160 s at 37 rows); everything else runs beside it.
