@@ -61,13 +61,19 @@ def _name(s: str) -> str:
     return s[1:].strip() if s.startswith("\\") else s
 
 
-def verilog_to_spice(flat_v: Path, top: str, out: Path) -> Path:
-    """The flat netlist as a SPICE .subckt over the cells' CDL (instance pins by the
-    CDL's port order); every cell's CDL is included, so netgen sees one file."""
+def flat_module(flat_v: Path, top: str) -> re.Match:
+    """The module ``top`` of a flat netlist: group 1 its port list, group 2 its body."""
     text = re.sub(r"//.*", "", flat_v.read_text())
     m = re.search(rf"module\s+{top}\s*\((.*?)\);(.*?)endmodule", text, re.S)
     if not m:
         raise BlockError(f"{flat_v}: no module {top}")
+    return m
+
+
+def verilog_to_spice(flat_v: Path, top: str, out: Path) -> Path:
+    """The flat netlist as a SPICE .subckt over the cells' CDL (instance pins by the
+    CDL's port order); every cell's CDL is included, so netgen sees one file."""
+    m = flat_module(flat_v, top)
     ports = [_name(p) for p in m.group(1).replace("\n", " ").split(",") if p.strip()]
     cdl = {c.name: c.cdl for c in CELLS}
     lines = [f"* {top}: the routed netlist of udvolt.block, flat, over the cells' CDL"]

@@ -22,6 +22,7 @@ from ..library import CELLS, ROOT
 from ..spec import Spec
 from ..verify._run import ToolFailedError, find_tool, run_tool
 from . import BlockError
+from .signoff import _ID, _name, flat_module
 
 CLOCK = "vclk"
 LIB_DIR = ROOT / "lib"
@@ -124,22 +125,10 @@ def parse_sta_log(text: str) -> dict:
             "violations": violations, "problems": problems, "done": "UDVOLT_STA_DONE" in text}
 
 
-_ID = r"(\\\S+ |[A-Za-z_][\w$]*)"
-
-
-def _name(s: str) -> str:
-    s = s.strip()
-    return s[1:].strip() if s.startswith("\\") else s
-
-
 def net_drivers(flat_v: Path, top: str) -> dict[str, str]:
     """Every pin (inst/pin, or a port) of the flat netlist -> the driver of its net
     (an output pin of a library cell, or an input port)."""
-    text = re.sub(r"//.*", "", flat_v.read_text())
-    m = re.search(rf"module\s+{top}\s*\((.*?)\);(.*?)endmodule", text, re.S)
-    if not m:
-        raise BlockError(f"{flat_v}: no module {top}")
-    body = m.group(2)
+    body = flat_module(flat_v, top).group(2)
     outputs = {c.name: set(c.outputs) for c in CELLS}
     pins: dict[str, list[str]] = {}
     driver: dict[str, str] = {}
