@@ -9,7 +9,8 @@ import pytest
 
 from udvolt.characterise import shifter as S
 from udvolt.corners import SHIFTER_REQUIRED
-from udvolt.flow import RESULTS, RIVAL_VDDL, shifter_gate
+from udvolt.characterise.acceptance import shifter_gate
+from udvolt.flow import RESULTS, RIVAL_VDDL
 from udvolt.library import CELLS, spec
 from udvolt.netlist import read_cell
 

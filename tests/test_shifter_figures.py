@@ -6,7 +6,7 @@ the results of make shifter-accept's benches (tests/cases/shifter/udvolt_lsdcvs_
 written by make_bench.py beside it; energy from its half-period integrals scaled) and the held
 steps' waveform (udvolt_lsdcvs_1_tt_hold.txt; standby from its final currents scaled, read back
 through the bench's own `_settling` and `standby_powers`). Each verdict is checked at the gate
-and where the flow turns it into an UNMET.md id (flow.shifter_unmet). Each case is a row of
+and where the flow turns it into an UNMET.md id (acceptance.shifter_unmet). Each case is a row of
 tests/gates.py."""
 import json
 from pathlib import Path
@@ -15,7 +15,8 @@ import pytest
 from test_shifter_gates import HOLD as GATE_HOLD, _rows
 
 from udvolt.characterise import shifter as S
-from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_X1, _shifter_fields, shifter_gate, shifter_unmet
+from udvolt.characterise.acceptance import SHIFTER_FIGURES_CORNER, SHIFTER_X1, shifter_gate, shifter_unmet
+from udvolt.flow import _shifter_fields
 
 CASES = Path(__file__).parent / "cases" / "shifter"
 BENCH = CASES / f"{SHIFTER_X1}_{SHIFTER_FIGURES_CORNER}_bench.json"

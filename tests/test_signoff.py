@@ -101,7 +101,7 @@ def test_shifter_issue6_tt_figures_or_unmet_row(c):
     at most 400 fJ and its standby power at most 1 nW with A held high and held low. Each is
     met with no UNMET.md row, or unmet with one; the verdicts are the bench's gate functions."""
     from udvolt.characterise import shifter as sh
-    from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_X1
+    from udvolt.characterise.acceptance import SHIFTER_FIGURES_CORNER, SHIFTER_X1
     from udvolt.unmet import ids
     r = _shifter_row(c, SHIFTER_FIGURES_CORNER)
     low = r.get("min_vddl_check")
@@ -126,9 +126,9 @@ def test_shifter_issue6_tt_figures_or_unmet_row(c):
 
 def test_shifter_unmet_rows_equal_the_measured_misses():
     """The shifter-convert/-settle/-energy/-standby/-min-vddl rows of UNMET.md are exactly
-    the points make shifter-accept measured as missing issue 6 (flow.shifter_unmet): none more
+    the points make shifter-accept measured as missing issue 6 (acceptance.shifter_unmet): none more
     (a row naming a point that passes or is not measured), none fewer."""
-    from udvolt.flow import SHIFTER_UNMET_KINDS, shifter_unmet
+    from udvolt.characterise.acceptance import SHIFTER_UNMET_KINDS, shifter_unmet
     from udvolt.unmet import ids
     measured = set(shifter_unmet(_load("shifter_accept")["rows"]))
     listed = set().union(*(ids(k + " ") for k in SHIFTER_UNMET_KINDS))

@@ -17,7 +17,8 @@ from dataclasses import asdict
 from pathlib import Path
 
 from udvolt.characterise import shifter as S
-from udvolt.flow import SHIFTER_FIGURES_CORNER, SHIFTER_STEP_PS, SHIFTER_WORK, SHIFTER_X1, VDDL_NOMINAL
+from udvolt.characterise.acceptance import SHIFTER_FIGURES_CORNER, SHIFTER_X1
+from udvolt.flow import SHIFTER_STEP_PS, SHIFTER_WORK, VDDL_NOMINAL
 from udvolt.flow import shifter_load, shifter_netlist
 
 OUT = Path(__file__).with_name(f"{SHIFTER_X1}_{SHIFTER_FIGURES_CORNER}_bench.json")

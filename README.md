@@ -128,7 +128,7 @@ section from several threads under one temporary name and failed on a fresh mach
 
 ## Level shifter status
 
-What `make shifter-accept` checks (`flow.shifter_gate`; the verdicts are the bench's gate functions in
+What `make shifter-accept` checks (`characterise/acceptance.py shifter_gate`; the verdicts are the bench's gate functions in
 src/udvolt/characterise/shifter.py, `on_rail`, `current_settled`, `settles_in_time`, `settles_in_hold`,
 each with its boundary cases in tests/gates.py, run on a real extracted waveform by tests/test_shifter_gates.py):
 every product drive, udvolt_lsdcvs_1/2/4 and udvolt_lsdcvs_en_1/2 (EN tied to VDDH), on its extracted
@@ -166,7 +166,7 @@ VDDH, draws static current while X is low (the split buffer of udvolt_lsdcvs is 
 Lowest VDDL that converts (100 kHz part, 10 mV bisection): lscc_1 0.60 V (tt), 0.57 V (sf/-25),
 0.73 V (fs/-25), 0.43 V (sf/125); lsdiode_1 0.54, 0.47, 0.66, 0.41 V; the X2 rivals (the X1 core,
 lsdcvs_2's output stage) within 10 mV of X1 (lsdiode_2 0.44 V at sf/125 at 67cb1a3); figures in the CDL comments.
-The gate (`flow.shifter_gate`, tests/test_rivals.py) holds the product cells to issue 6 as above and
+The gate (`characterise/acceptance.py shifter_gate`, tests/test_rivals.py) holds the product cells to issue 6 as above and
 the rivals at 0.8 V only.
 `make sweep` (reports/sweep.md) gives each topology's conversion from 0.2 to 0.6 V per corner.
 
