@@ -97,3 +97,12 @@ def test_missing_liberty_is_one_line(tmp_path):
     with pytest.raises(BlockError) as e:
         liberty_file("tt_025C_1v80", tmp_path)
     assert _one_line(e) == f"{tmp_path / 'udvolt__tt_025C_1v80.lib'}: no Liberty for spec corner tt_025C_1v80 (run 'make lib')"
+
+
+def test_spec_corners_are_the_liberty_corners():
+    """The spec signs off at exactly the Liberty corners make lib writes (corners.LIBERTY),
+    each with the supplies and temperature its name states."""
+    from udvolt.corners import CORNERS, LIBERTY
+    s = spec.load()
+    assert set(s.corners) == set(LIBERTY)
+    assert all(CORNERS[c].liberty == c for c in LIBERTY)
