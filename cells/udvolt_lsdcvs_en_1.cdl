@@ -1,7 +1,7 @@
 * udvolt_lsdcvs_en_1: the udvolt_lsdcvs_1 level shifter with an enable. X = A & EN; EN is in VDDH.
 * While EN is low: the footer MNE cuts both pull-down branches (no path from VDDH to VSS
 * whatever A does, so a switched-off or floating VDDL domain makes it neither leak nor float),
-* and MPE1/MPE2 pull NH and NHH to VDDH, so MP9 is off, MN3 on and X is clamped low.
+* and MPE1/MPE2 pull NH and NHH to VDDH, so MP9 is off, MN3 holds Q low and X is clamped low.
 * Devices and sizes otherwise those of cells/udvolt_lsdcvs_1.cdl (its comments say why);
 * the footer MNE is half as wide as the input pair: only one branch conducts at a time, it
 * converts 0.4 V at tt and ss, and the cell is 3 sites narrower than with a full-width footer.
@@ -23,6 +23,34 @@ XMP5 NHH NHH BL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP6 BL NL VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP7 NLL NLL BR VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP8 BR NH VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMP9 X NHH VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 $domain=VDDH
-XMN3 X NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
+* "The output buffer is driven in a split way by NH and NHH nodes": MP9 on NHH, MN3 on NH
+* Output (issue 17): the split input stage no longer drives X. Its nodes reach mid-rail within
+* tens of ns but the rails only microseconds later (NHH dwells near 1.2 V, NH near 0.55 V at
+* tt), so MP9 driving X itself made X rise in ~0.5 us and the gates X drives burned ~2 pJ each
+* between their thresholds. MP9/MN3 now drive Q, one small gate, which crosses in ~10 ns,
+* and a buffer's two stages regenerate it: MP14/MN8, a small inverter of L 0.5 um (its crowbar
+* current is what Q's slow edge costs: 140 -> 98 fJ against L 0.15 um, and X's edges are
+* sharper), then MP15/MN9, udvolt_buf_1's output stage.
+* Chosen by measurement (schematic, X into 4 udvolt_inv_1 + 42 fF, tt, sf/-25, sf/125):
+* a second DCVS stage on VDDH (cross pull-ups, weak or in series with pfets on NL/NH) made
+* X switch in ~0.7 ns but its flip's contention and its inputs' dwell at 0.55 V cost
+* 300-600 fJ (twice the core's own) and did not route in one row; a keeper on Q (a pfet on
+* XN alone) sharpened X's rise but held Q high against MN3 at sf/-25 (no conversion); a
+* Schmitt trigger for MP14/MN8 made clean edges but its feedback pair burned 90-200 fJ more and
+* took 7 sites more; a wider MP9 or first inverter gained little edge for more energy.
+XMP9 Q NHH VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 $domain=VDDH
+XMN3 Q NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMP14 XN Q VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 $domain=VDDH
+XMN8 XN Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 $domain=VDDH
+* Q's hysteresis: MN6/MN7 (on XN and NH) finish Q's fall once XN has risen, MP18/MP19 (on
+* XN and NHH) its rise once XN has fallen; each pair is off while the core drives Q the other
+* way (NH is low while Q rises, NHH high while Q falls), so neither fights MP9/MN3. Without
+* them, Q lingering at MP14/MN8's threshold while the layout couples X back into NH made X
+* switch twice (extracted udvolt_lsdcvs_en_2 at ff/-40 and sf/-25 into the fan-out).
+XMN6 Q XN KQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMN7 KQ NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMP18 Q XN PK VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMP19 PK NHH VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMP15 X XN VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH
+XMN9 X XN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 .ends

@@ -94,6 +94,30 @@ GATES: dict[str, dict] = {
             "A held low, scaled to 1.01 nW":
                 ("tests/test_shifter_figures.py::test_standby_bound[low-1.01nW]", "fail"),
         }},
+    "shifter-edge": {
+        "limit": "X's 10-90 % transition at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17)",
+        "cases": {
+            "rise at 1.29 x udvolt_buf_1's real rise into the fan-out (tt)":
+                ("tests/test_fanout.py::test_edge_gate[1.29x-rise]", "pass"),
+            "rise at 1.31 x": ("tests/test_fanout.py::test_edge_gate[1.31x-rise]", "fail"),
+            "fall at 1.29 x udvolt_buf_1's real fall": ("tests/test_fanout.py::test_edge_gate[1.29x-fall]", "pass"),
+            "fall at 1.31 x": ("tests/test_fanout.py::test_edge_gate[1.31x-fall]", "fail"),
+            "no edge within the half period": ("tests/test_fanout.py::test_edge_gate_without_an_edge", "fail"),
+        }},
+    "shifter-receivers": {
+        "limit": "the receivers' energy per conversion at most 10 % of the shifter's own (issue 17)",
+        "cases": {
+            "9.9 % of the real bench's shifter energy (tt)": ("tests/test_fanout.py::test_receivers_gate[9.9%]", "pass"),
+            "10.1 %": ("tests/test_fanout.py::test_receivers_gate[10.1%]", "fail"),
+        }},
+    "shifter-total": {
+        "limit": "shifter plus receivers at most 1.2 x the shifter's own figure before issue 17 at the corner",
+        "cases": {
+            **{f"{c}: 1.19 x the figure before": (f"tests/test_fanout.py::test_total_gate[1.19x-{c}]", "pass")
+               for c in ("tt", "sf_m25", "fs_m25", "sf_125")},
+            **{f"{c}: 1.21 x": (f"tests/test_fanout.py::test_total_gate[1.21x-{c}]", "fail")
+               for c in ("tt", "sf_m25", "fs_m25", "sf_125")},
+        }},
     "kit-width": {
         "limit": "a library cell at most as many sites as the kit's hd cell of the same function",
         "cases": {"as wide as the kit's inv_1": ("tests/test_place_compact.py::test_kit_width_gate[as-wide]", "pass"),

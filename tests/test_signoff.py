@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from udvolt.corners import ROW_SIM, SHIFTER_REQUIRED
+from udvolt.corners import ROW_SIM, SHIFTER_ALL, SHIFTER_REQUIRED
 from udvolt.flow import ARRAY_TOP, RESULTS, TAP_PITCH_TOP
 from udvolt.library import CELLS
 from udvolt.verify.drc import magic_drc_clean
@@ -124,6 +124,37 @@ def test_shifter_issue6_tt_figures_or_unmet_row(c):
             assert listed, f"{rid} is not met and has no UNMET.md row: {r}"
 
 
+@pytest.mark.parametrize("c", PRODUCT_SHIFTERS, ids=lambda c: c.name)
+@pytest.mark.parametrize("corner", SHIFTER_ALL)
+def test_shifter_issue17_points_or_unmet_rows(c, corner):
+    """Issue 17 on the extracted netlist into 4 udvolt_inv_1 + a capacitor (54 fF), where it
+    converts: X's rise and fall each within 1.3 x udvolt_buf_<drive>'s into the same load at
+    every corner; at the required corners the receivers within 10 % of the shifter's own energy
+    and the total within 1.2 x the shifter's own figure before issue 17. Each met with no
+    UNMET.md row or missed with one; the verdicts are the fan-out bench's gate functions."""
+    from udvolt.characterise import fanout as fo
+    from udvolt.unmet import ids
+    rows = [r for r in _load("shifter_accept")["rows"] if r["cell"] == c.name and r["corner"] == corner]
+    assert len(rows) == 1, f"{c.name} {corner}: {len(rows)} rows"
+    f = rows[0]["fanout"]
+    assert f["load_f"] == pytest.approx(_load("shifter_accept")["load_f"], rel=1e-9)
+    assert f["buffer"] == f"udvolt_buf_{c.name.rsplit('_', 1)[1]}"
+    figures = {}
+    if f["converts"]:
+        figures["shifter-edge"] = (fo.edge_within(f["x_rise_ps"], f["buf_rise_ps"])
+                                   and fo.edge_within(f["x_fall_ps"], f["buf_fall_ps"]))
+        if corner in SHIFTER_REQUIRED:
+            figures["shifter-receivers"] = fo.receivers_within(f["e_receivers_fj"], f["e_shifter_fj"])
+            figures["shifter-total"] = fo.total_within(f["e_total_fj"], f["before_fj"])
+    for kind in ("shifter-edge", "shifter-receivers", "shifter-total"):
+        rid = f"{kind} {c.name} {corner}"
+        listed = ids(rid) == {rid}
+        if figures.get(kind, True):
+            assert not listed, f"{rid} is met or not measured (remove its row from UNMET.md): {f}"
+        else:
+            assert listed, f"{rid} is not met and has no UNMET.md row: {f}"
+
+
 def test_shifter_unmet_rows_equal_the_measured_misses():
     """The shifter-convert/-settle/-energy/-standby/-min-vddl rows of UNMET.md are exactly
     the points make shifter-accept measured as missing issue 6 (acceptance.shifter_unmet): none more
@@ -141,7 +172,10 @@ def test_shifter_required_corners_recorded():
     got = {(r["cell"], r["corner"]) for r in s["rows"]}
     want = {(c.name, k) for c in CELLS if c.shifter or "enabled_shifter" in c.tags for k in SHIFTER_REQUIRED}
     assert want <= got
-    assert all("settle_s" in r and "ok" in r for r in s["rows"])
+    assert all("settle_s" in r and "ok" in r for r in s["rows"] if not r.get("fanout_only"))
+    # issue 17: every product drive into the fan-out at every corner
+    fan = {(r["cell"], r["corner"]) for r in s["rows"] if r.get("fanout")}
+    assert fan == {(c.name, k) for c in PRODUCT_SHIFTERS for k in SHIFTER_ALL}
 
 
 @pytest.mark.parametrize("c", PRODUCT_SHIFTERS, ids=lambda c: c.name)

@@ -21,6 +21,10 @@ KINDS = {
     "shifter-energy": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     "shifter-standby": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     "shifter-min-vddl": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    # issue 17's points, on the fan-out bench make shifter-accept runs
+    "shifter-edge": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-receivers": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-total": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     # the routed block's design-limit violations, per net (its driver) and spec corner
     "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",

@@ -422,6 +422,7 @@ def run_shifter(names=(), full=True):
     full=True: every corner of SHIFTER_ALL, the 16 fF load too, the min-VDDL
     bisection (10 mV) and, for X1 and the kit's tap_1, the VDDL curves.
     full=False: the required corners and our cells only."""
+    from .characterise import fanout as fo
     from .characterise import shifter as sh
     from .characterise.sim import kit_area
     from .corners import SHIFTER_ALL, SHIFTER_REQUIRED
@@ -441,6 +442,14 @@ def run_shifter(names=(), full=True):
     corners = SHIFTER_ALL if full else SHIFTER_REQUIRED
     small = sh.LOADS_F[1]
     rows = []
+    # issue 17: every product drive into a real fan-out at every corner (the acceptance runs
+    # only the fan-out bench where it skips the rest)
+    receiver = shifter_netlist(fo.RECEIVER)
+    products = [t for t in targets if not t[3] and not spec(t[0]).rival]
+    fanout_only = [t + (corner,) for t in products for corner in SHIFTER_ALL if corner not in corners]
+    # the drives' buffers, X's reference edges (extracted here, not in the parallel benches)
+    buffers = {t[0]: f"udvolt_buf_{t[0].rsplit('_', 1)[1]}" for t in products}
+    buffer_net = {b: shifter_netlist(b) for b in sorted(set(buffers.values()))}
 
     def ports(kit):   # the enabled product drives' EN tied to VDDH
         return None if kit else {"EN": "vddh"}
@@ -448,6 +457,31 @@ def run_shifter(names=(), full=True):
     def bench(net, sub, kit, corner, v, cl, hold=True):
         return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
                                 fine_ps=SHIFTER_STEP_PS, port_map=ports(kit))
+
+    def fanout(label, net, sub, corner):
+        buf = buffers[label]
+        r = fo.fanout_bench(net, sub, corner, receiver, wd / "fanout", load_f=load, cin_f=cin,
+                            port_map=ports(False), fine_ps=SHIFTER_STEP_PS)
+        b_rise, b_fall = fo.buffer_transitions(buffer_net[buf], buf, corner, receiver, wd / "fanout",
+                                               load_f=load, cin_f=cin)
+        return {**r.summary(), "buffer": buf, "buf_rise_ps": b_rise, "buf_fall_ps": b_fall,
+                "before_fj": fo.before_fj(label, corner)}
+
+    def fanout_line(f):
+        if not f["converts"]:
+            return "; fan-out: no conversion"
+        return (f"; fan-out: X rise {_ns(f['x_rise_ps'])} fall {_ns(f['x_fall_ps'])} ({f['buffer']}: "
+                f"{_ns(f['buf_rise_ps'])} / {_ns(f['buf_fall_ps'])}), {f['e_shifter_fj']:.0f} + "
+                f"{f['e_receivers_fj']:.1f} fJ (receivers)")
+
+    def one_fanout(args):
+        label, net, sub, kit, area, corner = args
+        t0 = time.time()
+        row = {"cell": label, "corner": corner, "kit": False, "rival": False, "area_um2": round(area, 2),
+               "required": False, "fanout_only": True, "vddl": VDDL_NOMINAL, "load_f": load,
+               "fanout": fanout(label, net, sub, corner)}
+        rows.append(row)
+        say(f"[shifter] {label:44s} {corner}{fanout_line(row['fanout'])} ({time.time() - t0:.0f} s)")
 
     def one(args):
         label, net, sub, kit, area, corner = args
@@ -457,6 +491,8 @@ def run_shifter(names=(), full=True):
                "area_um2": round(area, 2),
                "required": corner in SHIFTER_REQUIRED, "vddl": VDDL_NOMINAL,
                "load_f": load, **_shifter_fields(nominal)}
+        if not kit and not row["rival"]:
+            row["fanout"] = fanout(label, net, sub, corner)
         if row["rival"]:
             row["rival_check"] = _shifter_fields(bench(net, sub, kit, corner, RIVAL_VDDL, load, hold=False))
         if not kit and not row["rival"] and corner == SHIFTER_FIGURES_CORNER:
@@ -483,9 +519,11 @@ def run_shifter(names=(), full=True):
             + (f"; at {RIVAL_VDDL:g} V converts {row['rival_check']['converts']}, rise "
                f"{_ns(row['rival_check']['rise_ps'])} fall {_ns(row['rival_check']['fall_ps'])}, "
                f"{row['rival_check']['energy_fj']:.0f} fJ" if row["rival"] else "")
+            + (fanout_line(row["fanout"]) if "fanout" in row else "")
             + f" ({time.time() - t0:.0f} s)")
 
     _parallel(one, [t + (corner,) for t in targets for corner in corners])
+    _parallel(one_fanout, fanout_only)
     rows.sort(key=lambda r: (r["kit"], r["cell"], SHIFTER_ALL.index(r["corner"])))
     if not names:
         save("shifter" if full else "shifter_accept",
@@ -498,13 +536,13 @@ def run_shifter(names=(), full=True):
             f"{VDDL_NOMINAL:g} V does not convert: {', '.join(g['rival_miss'])}")
     held = sorted(set(g["unmet"]) - set(g["new"]))
     if held:
-        say(f"[shifter] {len(held)} points of issue 6 not met, each a row of UNMET.md: {', '.join(held)}")
+        say(f"[shifter] {len(held)} points of issues 6 and 17 not met, each a row of UNMET.md: {', '.join(held)}")
     new, stale, late, rival_bad = g["new"], g["stale"], g["late"], g["rival_bad"]
     if new or stale or late or rival_bad:
         raise SystemExit(
             "shifter acceptance: "
             + "; ".join(p for p in (
-                new and (f"{len(new)} points fail issue 6 without an UNMET.md row (fix the cell, or add "
+                new and (f"{len(new)} points fail issue 6 or 17 without an UNMET.md row (fix the cell, or add "
                          "the row):\n" + "\n".join(shifter_unmet_row(i, g["unmet"][i]) for i in new) + "\n"),
                 stale and (f"{len(stale)} UNMET.md rows name a point that now passes or was not "
                            f"measured (remove the row): {', '.join(stale)}"),

@@ -472,9 +472,26 @@ def _route_bar_via(grid, net, track, routed, maze):
         routed.append((layer, r, net))
 
 
+NOTCH_PASSES = 3   # a met1 fill can leave a notch of its own against a third piece: filled again
+
+
 def _notch_fill(shapes):
     """Same-net li1/met1 pieces closer than the spacing rule are joined: a
-    notch is a DRC error even inside one net."""
+    notch is a DRC error even inside one net. The met1 fills are looked at
+    again with the pieces, up to NOTCH_PASSES times, until none is left (a
+    via's landing pad, a wire and a contact pad of one net left one)."""
+    out = _notch_fill_once(shapes, ("li1", "met1"))
+    for _ in range(NOTCH_PASSES - 1):
+        seen = {(l, r) for l, r, _ in list(shapes) + out}
+        new = [f for f in _notch_fill_once(list(shapes) + out, ("met1",)) if (f[0], f[1]) not in seen]
+        new = list(dict.fromkeys(new))
+        if not new:
+            break
+        out += new
+    return out
+
+
+def _notch_fill_once(shapes, layers):
     from .maze import _gap
     t = template()
     from .maze import template_m1_space
@@ -482,7 +499,7 @@ def _notch_fill(shapes):
     space = {"li1": t.li_space, "met1": template_m1_space()}
     width = {"li1": t.li_w, "met1": template_m1_width()}
     out = []
-    for layer in space:
+    for layer in layers:
         rs = [(r, n) for l, r, n in shapes if l == layer]
         for (a, na), (b, nb) in itertools.combinations(rs, 2):
             if na != nb:

@@ -13,7 +13,10 @@ def _us(s):
 
 # UNMET.md ids of the product shifters' issue-6 points: "<kind> <cell> <corner>"
 SHIFTER_UNMET_KINDS = ("shifter-convert", "shifter-settle", "shifter-energy", "shifter-standby",
-                       "shifter-min-vddl")
+                       "shifter-min-vddl", "shifter-edge", "shifter-receivers", "shifter-total")
+# issue 17's kinds, measured on the fan-out bench (characterise/fanout.py) where it converts:
+# X's edges at every corner of the run, the receivers' and the total energy at the required ones
+FANOUT_KINDS = ("shifter-edge", "shifter-receivers", "shifter-total")
 SHIFTER_FIGURES_CORNER = "tt"   # issue 6 asks energy, standby and min VDDL at tt/27 C
 SHIFTER_X1 = "udvolt_lsdcvs_1"   # the drive whose energy and standby issue 6 bounds
 _CONVERTS = "converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6)"
@@ -24,6 +27,11 @@ SHIFTER_UNMET_TARGET = {
     "shifter-standby": ("at most 1 nW (final DC current of both supplies, A held high and held low) "
                         "at tt/27 C for X1 (issue 6)"),
     "shifter-min-vddl": "min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6)",
+    "shifter-edge": ("X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same "
+                     "load (issue 17)"),
+    "shifter-receivers": "the receivers' energy per conversion at most 10 % of the shifter's own (issue 17)",
+    "shifter-total": ("shifter plus receivers per conversion at most 1.2 x the shifter's own figure "
+                      "before issue 17 at the same corner (issue 17)"),
 }
 SHIFTER_UNMET_FIGURE = {
     "shifter-convert": "X on its rail at the end of every 100 kHz half period",
@@ -31,6 +39,9 @@ SHIFTER_UNMET_FIGURE = {
     "shifter-energy": "energy per transition at 100 kHz (both supplies)",
     "shifter-standby": "standby power in each held input state (both supplies)",
     "shifter-min-vddl": "X on its rail at the end of every 100 kHz half period at VDDL 0.33 V",
+    "shifter-edge": "X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all)",
+    "shifter-receivers": "the 4 receiving udvolt_inv_1's energy per conversion",
+    "shifter-total": "shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor",
 }
 
 
@@ -51,13 +62,46 @@ def _not_converting(r) -> str:
 
 
 def _figures_measured(r) -> list[str]:
-    """The issue-6 kinds a product row at a required corner is judged on."""
-    kinds = ["shifter-convert", "shifter-settle"]
-    if r["corner"] == SHIFTER_FIGURES_CORNER:
-        kinds.append("shifter-min-vddl")
-        if r["cell"] == SHIFTER_X1:
-            kinds += ["shifter-energy", "shifter-standby"]
+    """The kinds a product row is judged on: issue 6's at a required corner, issue 17's
+    where the fan-out bench converts (the energies at a required corner only)."""
+    kinds = []
+    if r["required"]:
+        kinds += ["shifter-convert", "shifter-settle"]
+        if r["corner"] == SHIFTER_FIGURES_CORNER:
+            kinds.append("shifter-min-vddl")
+            if r["cell"] == SHIFTER_X1:
+                kinds += ["shifter-energy", "shifter-standby"]
+    fan = r.get("fanout")
+    if fan is not None and fan["converts"]:
+        kinds.append("shifter-edge")
+        if r["required"]:
+            kinds += ["shifter-receivers", "shifter-total"]
     return kinds
+
+
+def _fanout_unmet(r, kinds) -> dict[str, str]:
+    """Issue 17's points of one product row that fail: id -> what was measured."""
+    from . import fanout as fo
+    fan, point, out = r.get("fanout"), f"{r['cell']} {r['corner']}", {}
+    if fan is None:
+        return out
+    if "shifter-edge" in kinds:
+        bad = [(f"{edge} {fan[f'x_{edge}_ps'] / 1e3:.3g} ns against {fan[f'buf_{edge}_ps'] / 1e3:.3g} ns "
+                f"({fan[f'x_{edge}_ps'] / fan[f'buf_{edge}_ps']:.2f} x)") if fan[f"x_{edge}_ps"] is not None
+               else f"{edge}: not one clean edge (X crosses 10-90 % more than once)"
+               for edge in ("rise", "fall") if not fo.edge_within(fan[f"x_{edge}_ps"], fan[f"buf_{edge}_ps"])]
+        if bad:
+            out[f"shifter-edge {point}"] = f"X {', '.join(bad)} ({fan['buffer']})"
+    if "shifter-receivers" in kinds and not fo.receivers_within(fan["e_receivers_fj"], fan["e_shifter_fj"]):
+        out[f"shifter-receivers {point}"] = (f"{fan['e_receivers_fj']:.1f} fJ against the shifter's "
+                                             f"{fan['e_shifter_fj']:.0f} fJ "
+                                             f"({fan['e_receivers_fj'] / fan['e_shifter_fj'] * 100:.1f} %)")
+    if "shifter-total" in kinds and fan["before_fj"] is not None \
+            and not fo.total_within(fan["e_total_fj"], fan["before_fj"]):
+        out[f"shifter-total {point}"] = (f"{fan['e_total_fj']:.0f} fJ against {fan['before_fj']:.0f} fJ before "
+                                         f"({fan['e_total_fj'] / fan['before_fj']:.2f} x; the paper: "
+                                         f"{fo.PAPER_FJ:g} fJ)")
+    return out
 
 
 def shifter_unmet(rows) -> dict[str, str]:
@@ -73,10 +117,13 @@ def shifter_unmet(rows) -> dict[str, str]:
     from . import shifter as sh
     out = {}
     for r in rows:
-        if r["kit"] or r["rival"] or not r["required"]:
+        if r["kit"] or r["rival"]:
             continue
         point = f"{r['cell']} {r['corner']}"
         kinds = _figures_measured(r)
+        out.update(_fanout_unmet(r, kinds))
+        if not r["required"]:
+            continue
         if not r["converts"]:
             out[f"shifter-convert {point}"] = _not_converting(r)
         if not sh.settles_in_time(r["settle_s"]):
@@ -121,7 +168,7 @@ def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> di
     fails on any of new, stale, late, rival_bad."""
     from . import shifter as sh
     from ..unmet import ids
-    product = [r for r in rows if not r["kit"] and not r["rival"] and r["required"]]
+    product = [r for r in rows if not r["kit"] and not r["rival"]]
     rivals = [r for r in rows if r["rival"] and r["required"]]
     if listed is None:
         listed = set().union(*(ids(k + " ") for k in SHIFTER_UNMET_KINDS))
@@ -134,6 +181,6 @@ def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> di
     return {"unmet": unmet,
             "new": sorted(set(unmet) - listed),
             "stale": sorted(i for i in listed - set(unmet) if whole or i in measured),
-            "late": names(r for r in product if not sh.settles_in_hold(r["settle_s"])),
+            "late": names(r for r in product if r["required"] and not sh.settles_in_hold(r["settle_s"])),
             "rival_miss": names(r for r in rivals if not r["converts"]),
             "rival_bad": names(r for r in rivals if not r["rival_check"]["converts"])}

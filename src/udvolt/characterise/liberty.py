@@ -75,9 +75,11 @@ class Timing:
 # completes and sets its own window; a cell whose edge fits 10 ns keeps the window it had
 LOGIC_PROBE_NS = 4 * WINDOW_NS
 LOGIC_TIMING = Timing(LOGIC_PROBE_NS, TMAX_PS, 1.5, 0.5, 2.0, LOGIC_PROBE_NS, tmax_ps=TMAX_PS)
-# level shifters at 0.4-0.45 V: edges of hundreds of ns to a few us; the loads are
-# stepped in one session (add_arc_swept) and the max step is 1/1000 of the window
-SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 1000, sweep=True)
+# level shifters at 0.4-0.45 V: delays of tens to hundreds of ns; the loads are
+# stepped in one session (add_arc_swept) and the max step is 1/4000 of the window (since
+# issue 17 X switches in about a nanosecond after a delay of ~100 ns: a window of a few
+# hundred ns, steps under 100 ps)
+SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 4000, sweep=True)
 
 
 @dataclass(frozen=True)

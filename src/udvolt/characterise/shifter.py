@@ -651,7 +651,8 @@ class Sizing:
     bdiode/sw: the boost diodes MP5/MP7 and switches MP6/MP8; sw_gate "n": the
     boost switches gated by NL/NH (the paper's "As NH discharges ... the
     pull-up boost of right branch turns ON"), "nn": by NLL/NHH (the other
-    reading of Fig. 1 the text leaves open); mp9/mn3: the output buffer."""
+    reading of Fig. 1 the text leaves open); mp9/mn3: the split input stage into Q
+    (issue 17: the same for every drive; the buffer after Q is the drive's own)."""
     mn_w: float = 5.1
     mni_model: str = "nfet_01v8"
     mni_w: float = 0.42
@@ -666,8 +667,8 @@ class Sizing:
     boost_w: float = 0.42
     sw_l: float = 0.15
     sw_gate: str = "n"
-    mp9_w: float = 1.26
-    mn3_w: float = 0.65
+    mp9_w: float = 0.84
+    mn3_w: float = 0.42
     # evidence only, never a cell: the VDDL inverter replaced by an ideal one
     # (AN = VDDL - A), to tell the core's limits from the inverter's
     ideal_input: bool = False
@@ -707,7 +708,7 @@ class Sizing:
 CHOSEN_SIZING: dict[int, Sizing] = {
     n: Sizing(mn_w=5.1, mni_model="nfet_01v8_lvt", mni_w=1.7, mpi_w=3.4, diode_model=SVT, sw_model=SVT,
               mp9_w=pw, mn3_w=nw)
-    for n, (pw, nw) in {1: (0.84, 0.42), 2: (1.68, 0.84), 4: (2.52, 1.3)}.items()
+    for n, (pw, nw) in {1: (0.84, 0.42), 2: (0.84, 0.42), 4: (0.84, 0.42)}.items()
 }
 
 _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", re.I)
@@ -917,8 +918,9 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
     vtable = run_points(var, workdir / "variants", load_f=load_f, vddl=vddl, jobs=jobs)
     base = Sizing(**best["sizing"])
     bufs: list[tuple[int, Sizing]] = []
-    for n, opts in ((1, ((0.84, 0.42), (1.26, 0.65))), (2, ((1.68, 0.84), (2.52, 1.3))),
-                    (4, ((2.52, 1.3), (3.36, 1.68)))):
+    # the split stage into Q (issue 17: it drives one small gate whatever the drive)
+    for n, opts in ((1, ((0.84, 0.42), (1.26, 0.65))), (2, ((0.84, 0.42), (1.26, 0.65))),
+                    (4, ((0.84, 0.42), (1.26, 0.65)))):
         for pw, nw in opts:
             bufs.append((n, Sizing(**{**asdict(base), "mp9_w": pw, "mn3_w": nw})))
     print(f"[sizing] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)

@@ -39,6 +39,18 @@ def _table(kind: str, template: str, slews, loads, grid, ind: str) -> list[str]:
     return out
 
 
+def max_capacitance(ch, output: str, kind: str) -> float:
+    """The largest table load an output may drive. A level shifter's (issue 17): the largest
+    load at which every one of its output transitions, at every input slew, is within
+    MAX_TRANSITION_NS, so that a net within max_capacitance is within max_transition (the
+    smallest load when none is); any other cell's: the largest table load."""
+    if kind != "shifter":
+        return ch.loads[-1]
+    tabs = [a.tables[t] for a in ch.arcs if a.output == output for t in ("rise_transition", "fall_transition")]
+    ok = [j for j in range(len(ch.loads)) if all(row[j] <= MAX_TRANSITION_NS for t in tabs for row in t)]
+    return ch.loads[max(ok)] if ok else ch.loads[0]
+
+
 def header(lib: str, c: Corner, vddl: float, slews, loads) -> list[str]:
     return [
         f"library ({lib}) {{",
@@ -143,7 +155,7 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         out += [f"{i2}pin ({o}) {{", f"{i2}  direction : output;", f'{i2}  function : "{ch.function[o]}";',
                 f"{i2}  related_power_pin : VDDH;", f"{i2}  related_ground_pin : VSS;"]
         if ch.loads and ch.inputs:
-            out.append(f"{i2}  max_capacitance : {num(ch.loads[-1])};")
+            out.append(f"{i2}  max_capacitance : {num(max_capacitance(ch, o, kind))};")
         for a in ch.arcs:
             if a.output != o:
                 continue
