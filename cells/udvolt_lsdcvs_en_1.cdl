@@ -46,7 +46,9 @@ XMN8 XN Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 $domain=VDDH
 * XN and NHH) its rise once XN has fallen; each pair is off while the core drives Q the other
 * way (NH is low while Q rises, NHH high while Q falls), so neither fights MP9/MN3. Without
 * them, Q lingering at MP14/MN8's threshold while the layout couples X back into NH made X
-* switch twice (extracted udvolt_lsdcvs_en_2 at ff/-40 and sf/-25 into the fan-out).
+* switch twice (extracted, into the fan-out: udvolt_lsdcvs_en_2 at ff/-40 and sf/-25,
+* udvolt_lsdcvs_en_1 at fs/125). Their price (extracted X1 into the fan-out at tt): 561 -> 681
+* fJ per conversion and 36 -> 38 sites; with L 0.5 um they cost as much and slow X's edges.
 XMN6 Q XN KQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMN7 KQ NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP18 Q XN PK VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH

@@ -118,6 +118,24 @@ GATES: dict[str, dict] = {
             **{f"{c}: 1.21 x": (f"tests/test_fanout.py::test_total_gate[1.21x-{c}]", "fail")
                for c in ("tt", "sf_m25", "fs_m25", "sf_125")},
         }},
+    "shifter-no-worse": {
+        "limit": "a product drive's conversion, settling, standby and min VDDL at a corner at most 10 % worse than before issue 17",
+        "cases": {
+            "settling (the slower edge) 1.09 x": ("tests/test_fanout.py::test_no_worse_gate[settle_fall_s-1.09-pass]", "pass"),
+            "settling 1.11 x": ("tests/test_fanout.py::test_no_worse_gate[settle_fall_s-1.11-fail]", "fail"),
+            "the faster edge grows to 1.045 x the slower one's old time":
+                ("tests/test_fanout.py::test_no_worse_gate[settle_rise_s-2.09-pass]", "pass"),
+            "the faster edge grows to 1.105 x": ("tests/test_fanout.py::test_no_worse_gate[settle_rise_s-2.21-fail]", "fail"),
+            "standby (the worse held state) 1.09 x": ("tests/test_fanout.py::test_no_worse_gate[standby_low_w-1.09-pass]", "pass"),
+            "standby 1.11 x": ("tests/test_fanout.py::test_no_worse_gate[standby_low_w-1.11-fail]", "fail"),
+            "the better held state grows to 1.095 x the worse one's": ("tests/test_fanout.py::test_no_worse_gate[standby_high_w-2.19-pass]", "pass"),
+            "the better held state grows to 1.105 x": ("tests/test_fanout.py::test_no_worse_gate[standby_high_w-2.21-fail]", "fail"),
+            "min VDDL 1.09 x": ("tests/test_fanout.py::test_no_worse_gate[min_vddl-1.09-pass]", "pass"),
+            "min VDDL 1.11 x": ("tests/test_fanout.py::test_no_worse_gate[min_vddl-1.11-fail]", "fail"),
+            "still converts": ("tests/test_fanout.py::test_no_worse_gate_conversion[converts]", "pass"),
+            "no longer converts": ("tests/test_fanout.py::test_no_worse_gate_conversion[lost]", "fail"),
+            "never settles after a finite time": ("tests/test_fanout.py::test_no_worse_gate_never_settles", "fail"),
+        }},
     "kit-width": {
         "limit": "a library cell at most as many sites as the kit's hd cell of the same function",
         "cases": {"as wide as the kit's inv_1": ("tests/test_place_compact.py::test_kit_width_gate[as-wide]", "pass"),

@@ -163,3 +163,65 @@ def test_shifter_liberty_transitions_within_max_transition_up_to_max_capacitance
                     for load, v in zip(d["loads"], row):
                         if load <= cap + 1e-12:
                             assert v <= MAX_TRANSITION_NS, (lib.name, cell, tab, load, v)
+
+
+# ---- no worse than before the new output stage (issue 17) ------------------------------
+
+def _csv(name):
+    import csv
+    with open(ROOT / "reports" / name) as fh:
+        return list(csv.DictReader(fh))
+
+
+def test_regressions_are_the_unmet_rows():
+    """Conversion, settling, standby and min VDDL of every product drive at the seven corners
+    (reports/level_shifter.csv, make shifter report) against the same before issue 17
+    (level_shifter_before_issue17.csv): every figure more than 10 % worse is a
+    'shifter-regress' row of UNMET.md, and every such row is such a figure."""
+    from udvolt import unmet
+    from udvolt.characterise.acceptance import REGRESS_KIND, regress_unmet_row, regressions
+    got = regressions(_csv("level_shifter_before_issue17.csv"), _csv("level_shifter.csv"))
+    listed = unmet.ids(REGRESS_KIND + " ")
+    assert set(got) == listed, "\n".join(regress_unmet_row(i, got[i]) for i in sorted(set(got) - listed)) \
+        + f"\nrows of figures no longer worse: {sorted(listed - set(got))}"
+
+
+def test_after_covers_every_drive_and_corner():
+    now = {(r["cell"], r["corner"]) for r in _csv("level_shifter.csv")}
+    before = {(r["cell"], r["corner"]) for r in _csv("level_shifter_before_issue17.csv")
+              if r["cell"].startswith("udvolt_lsdcvs")}
+    assert before and before <= now
+
+
+def _row(**kw):
+    base = {"cell": "udvolt_lsdcvs_1", "corner": "tt", "converts": "True", "settle_rise_s": "1e-06",
+            "settle_fall_s": "2e-06", "standby_high_w": "1e-10", "standby_low_w": "2e-10", "min_vddl": "0.34"}
+    return {**base, **kw}
+
+
+@pytest.mark.parametrize("field,factor,verdict", [
+    ("settle_fall_s", 1.09, "pass"), ("settle_fall_s", 1.11, "fail"),
+    ("settle_rise_s", 2.09, "pass"), ("settle_rise_s", 2.21, "fail"),     # the slower edge counts
+    ("standby_low_w", 1.09, "pass"), ("standby_low_w", 1.11, "fail"),
+    ("standby_high_w", 2.19, "pass"), ("standby_high_w", 2.21, "fail"),   # the worse held state
+    ("min_vddl", 1.09, "pass"), ("min_vddl", 1.11, "fail"),
+], ids=lambda v: str(v))
+def test_no_worse_gate(field, factor, verdict):
+    """Each figure just inside and just past 10 % worse; settling and standby judged on the
+    worse edge / held state, so the better one may grow until it becomes the worse."""
+    from udvolt.characterise.acceptance import regressions
+    b = _row()
+    a = _row(**{field: f"{float(b[field]) * factor:.6g}"})
+    assert (not regressions([b], [a])) is (verdict == "pass")
+
+
+@pytest.mark.parametrize("after,verdict", [("True", "pass"), ("False", "fail")], ids=["converts", "lost"])
+def test_no_worse_gate_conversion(after, verdict):
+    from udvolt.characterise.acceptance import regressions
+    assert (not regressions([_row()], [_row(converts=after)])) is (verdict == "pass")
+
+
+def test_no_worse_gate_never_settles():
+    """A figure that had a value and has none (never settles, no min VDDL) is worse."""
+    from udvolt.characterise.acceptance import no_worse
+    assert no_worse(None, None) and not no_worse(1.0, None)

@@ -39,8 +39,11 @@ def test_rivals_are_library_shifters_never_product():
 @pytest.mark.parametrize("name", RIVALS)
 def test_same_input_pair_inverter_and_output_stage_as_lsdcvs(name):
     ref, got = _devices("udvolt_lsdcvs_" + name[-1]), _devices(name)
-    for d in ("XMPI", "XMNI", "XMN1", "XMN2", "XMP9", "XMN3"):
+    for d in ("XMPI", "XMNI", "XMN1", "XMN2"):
         assert _shape(got[d]) == _shape(ref[d]), d
+    # the output: the rivals keep the stage that drove X before issue 17 (they are comparison
+    # cells), MP9/MN3 of the drive's size on X; lsdcvs's MP9/MN3 now drive Q
+    assert got["XMP9"].drain == got["XMN3"].drain == "X" and ref["XMP9"].drain == "Q"
     # the latch pfets are lsdcvs_1's MP3/MP4 (the cross-coupled one calls them MP1/MP2)
     latch = ("XMP1", "XMP2") if name.startswith("udvolt_lscc") else ("XMP3", "XMP4")
     for d in latch:
@@ -50,9 +53,12 @@ def test_same_input_pair_inverter_and_output_stage_as_lsdcvs(name):
 @pytest.mark.parametrize("d", (1, 2))
 def test_lsdiode_is_lsdcvs_without_boost_and_with_a_plain_inverter(d):
     ref, got = _devices(f"udvolt_lsdcvs_{d}"), _devices(f"udvolt_lsdiode_{d}")
-    assert set(ref) - set(got) == {"XMP5", "XMP6", "XMP7", "XMP8"} and set(got) <= set(ref)
+    # issue 17's output stage (Q's regeneration) is lsdcvs's alone
+    stage = {"XMP14", "XMN8", "XMP15", "XMN9", "XMN6", "XMN7", "XMP18", "XMP19"}
+    assert set(ref) - set(got) == {"XMP5", "XMP6", "XMP7", "XMP8"} | stage and set(got) <= set(ref)
     for n, d in got.items():
-        assert _shape(d) == _shape(ref[n]), n
+        if n not in ("XMP9", "XMN3"):
+            assert _shape(d) == _shape(ref[n]), n
     assert got["XMP9"].gate == got["XMN3"].gate == "NH"          # plain inverter on NH
     assert ref["XMP9"].gate == "NHH" and ref["XMN3"].gate == "NH"  # lsdcvs: split buffer
 

@@ -66,8 +66,8 @@ def test_ratioed_devices_keep_their_fingers():
     count = {}
     for dev, *_ in pl.drawn_fingers():
         count[dev.name] = count.get(dev.name, 0) + 1
-    # the output pull-down is 4x the pull-up limiter's width: more fingers, not a symmetric pair
-    assert count["XMN3"] > count["XMP1"] == 1
+    # the output pull-down is 6x the pull-up limiter's width: more fingers, not a symmetric pair
+    assert count["XMN9"] > count["XMP1"] == 1
 
 
 def test_lvs_sees_a_cut_diode_tie(layout, tmp_path):

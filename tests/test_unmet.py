@@ -25,6 +25,7 @@ KINDS = {
     "shifter-edge": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     "shifter-receivers": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
     "shifter-total": "tests/test_signoff.py::test_shifter_unmet_rows_equal_the_measured_misses",
+    "shifter-regress": "tests/test_fanout.py::test_regressions_are_the_unmet_rows",
     # the routed block's design-limit violations, per net (its driver) and spec corner
     "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",

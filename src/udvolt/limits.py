@@ -23,8 +23,8 @@ from .gates import gate
 
 # per cell, above every cell the project synthesises today (make bench,
 # reports/bench.md, gives each library cell's counts): the library at most 9
-# placements (and2_1, or2_1, xor2_1, xnor2_1), 18 routing attempts and 42 232
-# maze nodes (lsdcvs_en_1); the new-user latch (tests/cases/cdl/newuser
+# placements (and2_1, or2_1, xor2_1, xnor2_1), 145 routing attempts and 444 526
+# maze nodes (lsdcvs_en_1, with issue 17's output stage); the new-user latch (tests/cases/cdl/newuser
 # dlxtp) 45 placements; make sizing's 90 candidates at most 9 placements, 520
 # routing attempts and 1 060 162 maze nodes (mn1.7_il0.85-1.7 / -6.8 with hvt
 # boost switches, both 32 sites; measured with the limits lifted)

@@ -6,6 +6,8 @@ flow.run_shifter measures the rows; this module turns them into verdicts and UNM
 """
 from __future__ import annotations
 
+from udvolt.gates import gate
+
 
 def _us(s):
     return "-" if s is None else ("never" if s == float("inf") else f"{s * 1e6:.2f} us")
@@ -184,3 +186,62 @@ def shifter_gate(rows, listed: set[str] | None = None, whole: bool = True) -> di
             "late": names(r for r in product if r["required"] and not sh.settles_in_hold(r["settle_s"])),
             "rival_miss": names(r for r in rivals if not r["converts"]),
             "rival_bad": names(r for r in rivals if not r["rival_check"]["converts"])}
+
+
+# issue 17: the new output stage may cost the shifter's other figures at most 10 %
+REGRESSION_TOL = 0.10
+REGRESS_KIND = "shifter-regress"
+
+
+@gate("shifter-no-worse", "conversion, settling, standby power and min VDDL of each product drive at "
+      "each corner no worse than before issue 17 by more than REGRESSION_TOL (10 %)")
+def no_worse(before: float | None, after: float | None, tol: float = REGRESSION_TOL) -> bool:
+    """``after`` within (1 + tol) x ``before``; None is 'never' (no conversion, no settling)."""
+    if before is None:
+        return True
+    return after is not None and after <= (1 + tol) * before
+
+
+def _csv_float(v: str) -> float | None:
+    if v in ("", "None", "inf"):
+        return None
+    x = float(v)
+    return None if x == float("inf") else x
+
+
+def regressions(before: list[dict], after: list[dict]) -> dict[str, str]:
+    """'shifter-regress CELL CORNER' -> what got worse, over the product drives' rows of two
+    reports/level_shifter.csv tables (before issue 17 and now): conversion lost, or settling
+    (the slower edge), standby power (the worse held state) or min VDDL up by more than 10 %."""
+    now = {(r["cell"], r["corner"]): r for r in after}
+    out = {}
+    for b in before:
+        a = now.get((b["cell"], b["corner"]))
+        if a is None or not b["cell"].startswith("udvolt_lsdcvs"):
+            continue
+        worse = []
+        if b["converts"] == "True" and a["converts"] != "True":
+            worse.append("no longer converts")
+
+        def worst(r, keys):
+            vals = [_csv_float(r[k]) for k in keys]
+            return None if any(v is None for v in vals) else max(vals)
+        for what, keys, unit, k in (("settling", ("settle_rise_s", "settle_fall_s"), "us", 1e6),
+                                    ("standby", ("standby_high_w", "standby_low_w"), "nW", 1e9),
+                                    ("min VDDL", ("min_vddl",), "V", 1.0)):
+            vb, va = worst(b, keys), worst(a, keys)
+            if not no_worse(vb, va):
+                worse.append(f"{what} {vb * k:.3g} -> {'never' if va is None else f'{va * k:.3g}'} {unit}")
+        if worse:
+            out[f"{REGRESS_KIND} {b['cell']} {b['corner']}"] = "; ".join(worse)
+    return out
+
+
+def regress_unmet_row(rid: str, measured: str) -> str:
+    """The UNMET.md row of a figure the output stage of issue 17 made worse."""
+    from ..corners import corner
+    _, cell, cn = rid.split(" ")
+    return (f"| `{rid}` | {cell} at {corner(cn).label}: conversion, settling, standby and min VDDL "
+            f"(54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | "
+            f"{measured} | `make shifter report` (reports/level_shifter.csv against "
+            f"level_shifter_before_issue17.csv) |")

@@ -16,10 +16,11 @@ A's) and measures
   periods after e1 and e2, mean of the two, static current included, as the
   shifter bench counts it);
 - the receivers' energy per conversion: their supply (a source of its own)
-  from the edge until RCV_AFTER_S after X last crosses 10 % / 90 % (found by
-  the first run), less their final current (mean of the last FINAL_AVG_S of
-  the half period) over that time: what the conversion makes them draw, their
-  crowbar current above all, not their leakage;
+  from RCV_BEFORE_S before X first leaves its rail until RCV_AFTER_S after it
+  last crosses into the other (found by the first run), less their final
+  current (mean of the last FINAL_AVG_S of the half period) over that time:
+  what the conversion makes them draw, their crowbar current above all, not
+  their leakage;
 - ``converts``: X within 5 % of its rail at the end of every half period; a
   transition is only measured where X crosses 10 % and 90 % once each (an X
   that switches twice, or goes back, has none: the edge gate fails it).
@@ -46,7 +47,8 @@ RECEIVER = "udvolt_inv_1"
 FINE_PS = 10.0                 # time step around X's edges
 WINDOW_S = 30e-9               # fine window either side of X's VDDH/2 crossing
 FINAL_AVG_S = 200e-9           # receivers' final current: mean over the end of a half period
-RCV_AFTER_S = 200e-9           # receivers' energy: counted until this long after X's last crossing
+RCV_BEFORE_S = 20e-9           # receivers' energy: counted from this long before X's first crossing
+RCV_AFTER_S = 200e-9           # ... until this long after its last
 TRANSITION_RATIO_MAX = 1.3     # X's 10-90 % at most 1.3 x udvolt_buf_<drive>'s at the same load
 RECEIVER_SHARE_MAX = 0.10      # receivers' energy per conversion at most 10 % of the shifter's own
 TOTAL_RATIO_MAX = 1.2          # shifter + receivers at most 1.2 x the shifter alone before issue 17
@@ -162,7 +164,7 @@ def fanout_bench(netlist: Path, subckt: str, corner: str, receiver: Path, workdi
     a, x = sh._net("A", pm), sh._net("X", pm)
     rcv, cap = _receivers(receiver, x, cin_f, load_f)
 
-    def deck(windows, rcv_end=None):
+    def deck(windows, rcv_win=None):
         d = spice_header(c, include, f"fan-out bench {subckt} VDDL={vddl}")
         d.append(".options method=gear")
         d += [f"Vvddh vddh 0 {sh.VDDH}", f"Vvddl vddl 0 {vddl}", f"Vrcv vrcv 0 {sh.VDDH}"]
@@ -184,15 +186,18 @@ def fanout_bench(netlist: Path, subckt: str, corner: str, receiver: Path, workdi
             "tr90": f"WHEN v({x})={hi} RISE=1 TD={e2:.9g}",
             "tfl": f"WHEN v({x})={lo} FALL=LAST TD={e1:.9g}",
             "trl": f"WHEN v({x})={hi} RISE=LAST TD={e2:.9g}",
+            "tff": f"WHEN v({x})={hi} FALL=1 TD={e1:.9g}",
+            "trf": f"WHEN v({x})={lo} RISE=1 TD={e2:.9g}",
         }
         for k, t in enumerate((e1, e2, tstop)):
             meas[f"v{k}"] = f"FIND v({x}) AT={t - 1e-9:.9g}"
         for tag, (t0, t1) in {"f": (e1 - sh.PRE_S, e2 - sh.PRE_S), "r": (e2 - sh.PRE_S, tstop - sh.PRE_S)}.items():
             meas[f"qh{tag}"] = f"INTEG i(vvddh) FROM={t0:.9g} TO={t1:.9g}"
             meas[f"ql{tag}"] = f"INTEG i(vvddl) FROM={t0:.9g} TO={t1:.9g}"
-            # the receivers: from before the edge until RCV_AFTER_S after X's last crossing
-            # (the whole half period until that is known), less their final current
-            meas[f"qr{tag}"] = f"INTEG i(vrcv) FROM={t0:.9g} TO={(rcv_end or {}).get(tag, t1):.9g}"
+            # the receivers: from RCV_BEFORE_S before X's first crossing until RCV_AFTER_S after
+            # its last (the whole half period until those are known), less their final current
+            r0, r1 = (rcv_win or {}).get(tag, (t0, t1))
+            meas[f"qr{tag}"] = f"INTEG i(vrcv) FROM={r0:.9g} TO={r1:.9g}"
             meas[f"ir{tag}"] = f"AVG i(vrcv) FROM={t1 - FINAL_AVG_S:.9g} TO={t1:.9g}"
         body = [f"tran {fine_ps:g}p {tstop:.9g} 0 {coarse_ns:g}n"]
         body += [f"meas tran {k} {v}" for k, v in meas.items()]
@@ -206,10 +211,16 @@ def fanout_bench(netlist: Path, subckt: str, corner: str, receiver: Path, workdi
     first = sh._cached_run(wd / "find", first_deck, must, f"{subckt} {c.name} fan-out (edges)", include, [])
     windows = [(t - WINDOW_S, t + WINDOW_S) for t in (first.get("t50f"), first.get("t50r"))
                if t is not None and 0 < t < tstop]
-    half_end = {"f": e2 - sh.PRE_S, "r": tstop - sh.PRE_S}
-    rcv_end = {tag: min(half_end[tag], first[k] + RCV_AFTER_S) if first.get(k) else half_end[tag]
-               for tag, k in (("f", "tfl"), ("r", "trl"))}
-    second_deck, _ = deck(windows, rcv_end)
+    # the receivers' window: in each state they leak their own current (at fs/125 the two
+    # differ by ~80 nA), so it runs from just before X leaves its rail to just after it arrives
+    half = {"f": (e1 - sh.PRE_S, e2 - sh.PRE_S), "r": (e2 - sh.PRE_S, tstop - sh.PRE_S)}
+    rcv_win = {}
+    for tag, k0, k1 in (("f", "tff", "tfl"), ("r", "trf", "trl")):
+        t0, t1 = half[tag]
+        a_, b_ = first.get(k0), first.get(k1)
+        rcv_win[tag] = ((max(t0, a_ - RCV_BEFORE_S), min(t1, b_ + RCV_AFTER_S))
+                    if a_ is not None and b_ is not None and t0 < a_ <= b_ < t1 else (t0, t1))
+    second_deck, _ = deck(windows, rcv_win)
     res = sh._cached_run(wd / "fine", second_deck, must, f"{subckt} {c.name} fan-out", include, [])
 
     def span(a_, b_, lo_, hi_, diff):
@@ -219,8 +230,7 @@ def fanout_bench(netlist: Path, subckt: str, corner: str, receiver: Path, workdi
         return res[diff] * 1e12
 
     e_sh = [-(res[f"qh{t}"] * sh.VDDH + res[f"ql{t}"] * vddl) for t in "fr"]
-    start = {"f": e1 - sh.PRE_S, "r": e2 - sh.PRE_S}
-    e_rc = [-(res[f"qr{t}"] - res[f"ir{t}"] * (rcv_end[t] - start[t])) * sh.VDDH for t in "fr"]
+    e_rc = [-(res[f"qr{t}"] - res[f"ir{t}"] * (rcv_win[t][1] - rcv_win[t][0])) * sh.VDDH for t in "fr"]
     highs, lows = [res["v0"], res["v2"]], [res["v1"]]
     rise, fall = span("tr10", "tr90", e2, tstop, "xrise"), span("tf90", "tf10", e1, e2, "xfall")
     # converts: X on its rail at the end of every half period; a transition is None unless
