@@ -147,7 +147,9 @@ def test_window_probe_refuses_a_shifter_that_does_not_convert():
             "tr_a0_0_0": 60e-9, "tf_a0_0_0": 30e-9}
     pr = L.probe_window("udvolt_lsdcvs_1", cn, 0.4, good)
     assert pr.edge_ns == pytest.approx(400.0)
-    assert pr.window.window_ns == 800.0 and pr.window.tmax_ps == pytest.approx(800.0)
+    assert pr.window.window_ns == 800.0 and pr.window.tmax_ps == pytest.approx(800.0e3 / 300)
+    assert pr.delays == {}
+    assert L.coarse_delays({"cr_a0_0_0": 3e-7, "cr_a0_6_6": 3.1e-7, "cf_a0_0_0": 1e-7, "cf_a0_3_1": 0.9e-7, "cr_a1_0_0": 1.0}, 0) == ((3e-7, 3.1e-7), (0.9e-7, 1e-7))
     with pytest.raises(L.NotConverted, match="does not convert"):
         L.probe_window("udvolt_lsdcvs_1", cn, 0.4, {**good, "lh_a0_0_0": 0.55 * vdd})
     with pytest.raises(L.NotConverted, match="does not complete"):

@@ -79,15 +79,31 @@ LOGIC_TIMING = Timing(LOGIC_PROBE_NS, TMAX_PS, 1.5, 0.5, 2.0, LOGIC_PROBE_NS, tm
 # stepped in one session (add_arc_swept) and the max step is 1/4000 of the window (since
 # issue 17 X switches in about a nanosecond after a delay of ~100 ns: a window of a few
 # hundred ns, steps under 100 ps)
-SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 4000, sweep=True)
+SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_fraction=1 / 300, sweep=True)
+# ... and time points SHIFTER_FINE_PS apart around each arc's output edges, from
+# SHIFTER_FINE_BEFORE_S before the earliest delay of a first run of the same deck without them to
+# SHIFTER_FINE_AFTER_S after the latest (coarse_delays): since issue 17 X switches in ~0.4 ns after
+# ~200 ns; udvolt_lsdcvs_en_1 at tt, 20-80 % transitions at the smallest load:
+# 40 ps around the edges 0.359/0.246 ns, 100 ps everywhere 0.370/0.257 ns (4x the run time),
+# 1/1000 of the window everywhere 0.794/0.604 ns, 1/300 with trtol 1 1.64/1.20 ns
+# (80 ps: 0.360/0.247 ns, 20 ps: 0.359/0.246 ns, at 0.6 / 1.9 x the run time of 40 ps). The delays
+# come from the first run, not the probe: the coarse steps move a slow edge (36 ns of 1050 at
+# ff/-40, VDDL 0.45 V, against the probe's), and the same steps before the stretch keep it in place
+SHIFTER_FINE_PS = 80.0
+SHIFTER_FINE_BEFORE_S = 3e-9
+SHIFTER_FINE_AFTER_S = 3e-9
 
 
 @dataclass(frozen=True)
 class Window:
-    """Times of a transient: the input rises at t0 and falls at t1, run to tend."""
+    """Times of a transient: the input rises at t0 and falls at t1, run to tend.
+    ``fine``: stretches (s) where time points are ``fine_ps`` apart whatever tmax_ps
+    (a level shifter's output edges: a nanosecond after a delay of ~100 ns)."""
     window_ns: float = WINDOW_NS
     tmax_ps: float = TMAX_PS
     t0_ns: float = T0_NS
+    fine: tuple = ()
+    fine_ps: float = 0.0
 
     @property
     def t0(self) -> float:
@@ -350,7 +366,7 @@ def _edge_meas(b: _Bench, arc: Arc, inp: str, inst: str, name: str, input_high: 
 
 
 def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Window,
-                  levels: bool = True) -> tuple[list[str], list[str]]:
+                  levels: bool = True, dirs: tuple = ("u", "d")) -> tuple[list[str], list[str]]:
     """A level shifter's arc: per input slew two instances, one whose input rises
     at t0 and one whose input falls at t0, each from the DC state of the level
     before (its self-adapting pull-ups settled: the slowest case; an edge that
@@ -365,10 +381,14 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
     for i, s in enumerate(slews):
         full = s * 1e-9 / (SLEW_HI - SLEW_LO)
         for tag, (v0, v1) in (("u", (0, hi)), ("d", (hi, 0))):
+            if tag not in dirs:
+                continue
             inp, inst = f"in_a{k}_{i}{tag}", f"a{k}_{i}{tag}"
             b.deck.append(f"Vin_{inst} {inp} 0 {spice.pwl([(0, v0), (w.t0, v0), (w.t0 + full, v1)])}")
             _arc_inst(b, k, arc, i, inp, inst, loads[0])
             insts.append((i, inp, inst, tag == "u"))
+    if w.fine:
+        b.deck += [_fine_points(f"bpf_a{k}", w.fine, w.fine_ps * 1e-12), f"Rbpf_a{k} bpf_a{k} 0 1k"]
     ctrl, names = [], []
     for j, cl in enumerate(loads):
         if j:
@@ -381,6 +401,19 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
     if not levels:
         names = [n for n in names if not n.startswith(("lh_", "ll_"))]
     return ctrl, names
+
+
+def _fine_points(node: str, stretches, step: float) -> str:
+    """A dummy PWL source whose corners are ngspice time points ``step`` apart inside each
+    stretch (t_start, t_end), s."""
+    ts: set[float] = set()
+    for a, b_ in stretches:
+        t = max(a, step)
+        while t < b_:
+            ts.add(round(t, 14))
+            t += step
+    pts = [(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(sorted(ts))]
+    return f"V{node} {node} 0 {spice.pwl(pts)}"
 
 
 def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float, w: Window) -> None:
@@ -504,6 +537,7 @@ class Plan:
     window: Window = LOGIC_WINDOW
     levels: bool = False
     power_pins: dict = field(default_factory=dict)   # input -> its blocking state
+    arc_windows: dict = field(default_factory=dict)  # arc k -> Window with fine stretches (shifters)
 
 
 def _echo(lines: list[str]) -> list[str]:
@@ -512,7 +546,8 @@ def _echo(lines: list[str]) -> list[str]:
 
 def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
          corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = (),
-         window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False) -> Plan:
+         window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False,
+         probe: "Probe | None" = None) -> Plan:
     """The decks that give every table of a cell at a corner: one for leakage,
     pin capacitance and input-pin power (DC then a transient), one per arc.
     ``window``: the transients' times; ``levels``: measure every instance's
@@ -539,17 +574,29 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
         ctrl += [window.tran()] + meas + _echo(meas)
     b.deck += ctrl + [".endc", ".end"]
     parts = [Part(b.deck, _names(lets) + _names(meas), wd / "static", f"{subckt} {c.name} static")]
+    arc_windows = {}
     for k, a in enumerate(arc_list):
         b = bench(f"arc{k}", a.label)
         if sweep:
-            ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, loads, highs, window, levels)
+            # a level shifter: the input's rising and falling edges in decks of their own, so
+            # that the fine time points around one output edge leave the other's run alone
+            aw = probe.arc_window(k) if probe is not None else window
+            arc_windows[k] = aw
+            for tag in ("u", "d"):
+                stretch = aw.fine[0 if (tag == "u") != a.inverting else 1:][:1] if aw.fine else ()
+                w1 = Window(aw.window_ns, aw.tmax_ps, aw.t0_ns, stretch, aw.fine_ps)
+                b = bench(f"arc{k}{tag}", f"{a.label} input {'rising' if tag == 'u' else 'falling'}")
+                ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, loads, highs, w1, levels, dirs=(tag,))
+                b.deck += [".control"] + ctrl + [".endc", ".end"]
+                parts.append(Part(b.deck, names, wd / f"arc{k}{tag}", f"{subckt} {c.name} {a.label} {tag}"))
+            continue
         else:
             meas = add_arc(b, k, a, SLEWS_NS, loads, highs, window, levels)
             ctrl, names = [window.tran()] + meas + _echo(meas), _names(meas)
         b.deck += [".control"] + ctrl + [".endc", ".end"]
         parts.append(Part(b.deck, names, wd / f"arc{k}", f"{subckt} {c.name} {a.label}"))
     return Plan(Path(netlist), subckt, list(inputs), list(outputs), function, c, ports, arc_list, states,
-                highs, loads, vddl, parts, window, levels, power_pins)
+                highs, loads, vddl, parts, window, levels, power_pins, arc_windows)
 
 
 def run_part(p: Plan, part: Part, cache_dir: Path | None) -> dict:
@@ -577,6 +624,7 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
         t.tables["fall_power"] = grid("ef", 1e12)
         if p.levels:
             _check_levels(p, r, k, a)
+        _check_fine(p, r, k)
         out_arcs.append(t)
     caps = {x: (-r[f"qr_p{k}"] / p.highs[x] * 1e12, r[f"qf_p{k}"] / p.highs[x] * 1e12)
             for k, x in enumerate(p.inputs)}
@@ -587,6 +635,24 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
                     input_power=_input_power(p, r),
                     low_inputs=tuple(x for x in p.inputs if p.highs[x] != p.corner.vddh),
                     window_ns=p.window.window_ns)
+
+
+def _check_fine(p: Plan, r: dict, k: int) -> None:
+    """Every output edge of arc ``k`` inside the fine stretch its transition was measured
+    in (a shifter's): its 50 % crossing (t0, the input's half ramp at most, the delay)."""
+    w = p.arc_windows.get(k)
+    if w is None or not w.fine:
+        return
+    for i, slew in enumerate(SLEWS_NS):
+        half_ramp = 0.5 * slew * 1e-9 / (SLEW_HI - SLEW_LO)
+        for j in range(len(p.loads)):
+            for (a, b_), q in zip(w.fine, ("cr", "cf")):
+                t = w.t0 + half_ramp + r[f"{q}_a{k}_{i}_{j}"]
+                if not a <= t <= b_:
+                    raise NotConverted(f"{p.subckt} {p.corner.name} arc {k}: the output edge at "
+                                       f"{t * 1e9:.1f} ns lies outside its fine stretch "
+                                       f"{a * 1e9:.1f}..{b_ * 1e9:.1f} ns (slew {slew} ns, load "
+                                       f"{p.loads[j]} pF); no table written")
 
 
 def _input_power(p: Plan, r: dict) -> dict:
@@ -635,6 +701,19 @@ class Probe:
     """A shifter's slowest edges at one corner and the window they give."""
     edge_ns: float                   # slowest delay plus 0-100 % output transition over its arcs
     window: Window
+    delays: dict = field(default_factory=dict)   # arc k -> ((rise min, max), (fall min, max)) delay, s
+
+    def arc_window(self, k: int) -> Window:
+        """The window with fine time points around arc ``k``'s two output edges: from
+        SHIFTER_FINE_BEFORE_S before the earliest delay to SHIFTER_FINE_AFTER_S after the
+        latest, plus the largest input slew's half ramp (``delays``: coarse_delays)."""
+        w = self.window
+        if k not in self.delays:
+            return w
+        t0, ramp = w.t0, 0.5 * SLEWS_NS[-1] * 1e-9 / (SLEW_HI - SLEW_LO)
+        fine = tuple((max(0.0, t0 + lo - SHIFTER_FINE_BEFORE_S), min(w.t1, t0 + hi + ramp + SHIFTER_FINE_AFTER_S))
+                     for lo, hi in self.delays[k])
+        return Window(w.window_ns, w.tmax_ps, w.t0_ns, fine, SHIFTER_FINE_PS)
 
 
 def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
@@ -669,24 +748,32 @@ def probe_window(subckt: str, corner: str, vddl: float | None, res: dict,
     """The tables' window from a probe's results (see Timing)."""
     import math
     vdd = get_corner(corner).vddh
-    ks = sorted({int(n.split("_")[1][1:]) for n in res if n.startswith("lh_a")})
-    for k in ks:
-        hi, lo = res[f"lh_a{k}_0_0"], res[f"ll_a{k}_0_0"]
+    # the probed points: "<k>_<i>_<j>" (a logic cell's one, a shifter's four)
+    pts = sorted({n.split("_", 1)[1][1:] for n in res if n.startswith("lh_a")})
+    ks = sorted({int(pt.split("_")[0]) for pt in pts})
+    for pt in pts:
+        hi, lo = res[f"lh_a{pt}"], res[f"ll_a{pt}"]
         if not ends_on_rails(hi, lo, vdd):
-            raise NotConverted(f"{subckt} {corner} arc {k} at VDDL {vddl} V does not convert within "
-                               f"{timing.probe_ns:g} ns (X high {hi:.3f} V, low {lo:.3f} V); no table written")
-    need = [f"{q}_a{k}_0_0" for k in ks for q in ("cr", "cf", "tr", "tf")]
+            raise NotConverted(f"{subckt} {corner} arc {pt.split('_')[0]} at VDDL {vddl} V does not convert "
+                               f"within {timing.probe_ns:g} ns (X high {hi:.3f} V, low {lo:.3f} V); no table written")
+    need = [f"{q}_a{pt}" for pt in pts for q in ("cr", "cf", "tr", "tf")]
     if any(n not in res for n in need):
         raise NotConverted(f"{subckt} {corner} at VDDL {vddl} V: an edge does not complete within "
                            f"{timing.probe_ns:g} ns (missing {[n for n in need if n not in res]}); "
                            f"no table written")
     full = 1 / (SLEW_HI - SLEW_LO)
-    edge = max(max(res[f"cr_a{k}_0_0"] + full * res[f"tr_a{k}_0_0"],
-                   res[f"cf_a{k}_0_0"] + full * res[f"tf_a{k}_0_0"]) for k in ks) * 1e9
+    edge = max(max(res[f"cr_a{pt}"] + full * res[f"tr_a{pt}"], res[f"cf_a{pt}"] + full * res[f"tf_a{pt}"])
+               for pt in pts) * 1e9
     win = math.ceil(round(timing.factor * edge / timing.step_ns, 6)) * timing.step_ns
     win = min(max(win, timing.min_ns), timing.max_ns)
     tmax = timing.tmax_ps if timing.tmax_ps is not None else round(win * 1e3 * timing.tmax_fraction, 3)
     return Probe(edge, Window(win, tmax))
+
+
+def coarse_delays(res: dict, k: int) -> tuple[tuple[float, float], tuple[float, float]]:
+    """((rise min, max), (fall min, max)) delay of arc ``k`` over a table run's results, s."""
+    return tuple((min(v for n, v in res.items() if n.startswith(f"{q}_a{k}_")),
+                  max(v for n, v in res.items() if n.startswith(f"{q}_a{k}_"))) for q in ("cr", "cf"))
 
 
 def physical(subckt: str, ports: list[str], corner: str) -> CellChar:
@@ -787,8 +874,18 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
             say(f"[lib]   {s.name:16s} {cn}: {exc}")
             return exc
         if sh:
+            # the tables' own decks without fine stretches first: where each arc's edges fall
+            first = plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                         Path(work) / s.name / "coarse", vddl=vddl, low_inputs=low_inputs_of(s),
+                         window=pr.window, levels=True, sweep=True)
+            r = {}
+            for part in first.parts[1:]:
+                r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache))
+            for k in range(len(first.arcs)):
+                pr.delays[k] = coarse_delays(r, k)
             say(f"[lib]   {s.name:16s} {cn} VDDL {vddl:g} V: slowest edge {pr.edge_ns:.0f} ns -> window "
-                f"{pr.window.window_ns:g} ns, max step {pr.window.tmax_ps:g} ps ({time.time() - t0:.0f} s)")
+                f"{pr.window.window_ns:g} ns, max step {pr.window.tmax_ps:g} ps, "
+                f"{pr.window.tmax_ps and SHIFTER_FINE_PS:g} ps around the edges ({time.time() - t0:.0f} s)")
         return pr
 
     probes = dict(zip([(s.name, cn) for s, cn in probe_jobs], pool(probe, probe_jobs)))
@@ -811,7 +908,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                                      Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
                                      low_inputs=low_inputs_of(s),
                                      window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
-                                     levels=True, sweep=sh)
+                                     levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None)
     jobs_list = [(n, cn, k) for n, per in plans.items() for cn, p in per.items() if isinstance(p, Plan)
                  for k in range(len(p.parts))]
     left = {n: sum(1 for j in jobs_list if j[0] == n) for n in plans}

@@ -149,6 +149,20 @@ A low domain need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_
 extracted X1 converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every
 required corner.
 
+Issue 17, the shifter into a real fan-out (src/udvolt/characterise/fanout.py, `make shifter-accept` at every one of
+the seven corners; reports/level_shifter.md "Into a real fan-out"): X drives 4 extracted udvolt_inv_1 inputs plus a
+capacitor, 51.84 fF in all. Before issue 17 the split buffer MP9/MN3 drove X itself: X rose in 0.44 us at tt (schematic,
+tests/test_fanout.py) and the four receivers drew 6.4 pJ per conversion, 27 times the shifter's own. Now MP9/MN3 drive one
+small gate Q, a buffer's two stages regenerate it, and two keeper pairs give Q hysteresis (the CDL says why each device is
+there and what was tried). Extracted, X1 at tt: X rises in 1.16 ns and falls in 0.77 ns (udvolt_buf_1 into the same load
+0.65/0.34 ns), the receivers draw 24.7 fJ, 3.8 % of the shifter's 656 fJ, the total 681 fJ against the shifter's own
+460 fJ before (the paper: 93 fJ). Not met, each a row of UNMET.md: X's edges within 1.3x the buffer's (X1 reaches 1.2x on
+the rise at sf/125 only; the fall of every drive is 1.5-20x, the sf/-25 fall 10-20x), the total within 1.2x the figure
+before at tt for X1 and en_1 and at sf/-25 for every drive (X2, X4 and en_2 meet it at tt, where their larger output
+stage's energy fell with the slow edge), and the settling and conversion rows of issue 6 as before. The Liberty of the
+shifters is regenerated: their output transitions are now those of a buffer, and max_capacitance is the largest table
+load at which every one of them is within max_transition.
+
 The rivals (issue 9), on the extracted netlist into 51.84 fF (`python -m udvolt shifter-accept` and, for
 the lowest VDDL, `python -m udvolt shifter udvolt_lscc_1 udvolt_lsdiode_1 udvolt_lscc_2 udvolt_lsdiode_2`,
 both at 4ec9e93): with the input pair at Vgs = 0.4 V the nfet cannot overcome a fully-on latch pfet,
