@@ -278,3 +278,33 @@ def test_cache_key_holds_across_clones(tmp_path):
     two.write_text(two.read_text().replace("udvolt_inv_1", "udvolt_inv_1", 1) + "* changed\n")
     c = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "d", cache_dir=tmp_path / "c")
     assert not c.cached
+
+
+def test_shifter_fine_stretches_follow_the_first_run():
+    """A shifter's tables: coarse steps over the delay, SHIFTER_FINE_PS points around each
+    output edge where the first run put it; an edge outside its stretch writes no table."""
+    from types import SimpleNamespace
+    w = L.Window(700.0, 2333.0)
+    pr = L.Probe(335.0, w, {0: ((213e-9, 214e-9), (330e-9, 331e-9))})
+    aw = pr.arc_window(0)
+    ramp = 0.5 * L.SLEWS_NS[-1] * 1e-9 / (L.SLEW_HI - L.SLEW_LO)
+    assert aw.fine_ps == L.SHIFTER_FINE_PS and aw.tmax_ps == 2333.0
+    (a0, b0), (a1, b1) = aw.fine
+    assert a0 == pytest.approx(w.t0 + 213e-9 - L.SHIFTER_FINE_BEFORE_S)
+    assert b0 == pytest.approx(w.t0 + 214e-9 + ramp + L.SHIFTER_FINE_AFTER_S)
+    assert a1 == pytest.approx(w.t0 + 330e-9 - L.SHIFTER_FINE_BEFORE_S)
+    assert pr.arc_window(1) is w                         # an arc the first run did not give
+    src = L._fine_points("bp", aw.fine, L.SHIFTER_FINE_PS * 1e-12)
+    ts = [float(x) for x in src.split("PWL(")[1].rstrip(")").split()[0::2]][1:]
+    assert all(a0 <= t < b0 or a1 <= t < b1 for t in ts)
+    gaps = [q - p for p, q in zip(ts, ts[1:]) if q - p < 1e-9]
+    assert max(gaps) == pytest.approx(L.SHIFTER_FINE_PS * 1e-12, rel=1e-3)
+    p = SimpleNamespace(arc_windows={0: aw}, loads=(0.001,), subckt="x", corner=corner(LIBERTY[0]))
+    r = {f"{q}_a0_{i}_0": d for i in range(len(L.SLEWS_NS)) for q, d in (("cr", 213.5e-9), ("cf", 330.5e-9))}
+    L._check_fine(p, r, 0)                               # every edge inside: no error
+    late = dict(r, cf_a0_0_0=(b1 - w.t0) + 1e-9)        # one edge a nanosecond past its stretch
+    with pytest.raises(L.NotConverted, match="outside its fine stretch"):
+        L._check_fine(p, late, 0)
+    early = dict(r, cr_a0_0_0=(a0 - w.t0) - 1e-9)      # one a nanosecond before (smallest slew)
+    with pytest.raises(L.NotConverted, match="outside its fine stretch"):
+        L._check_fine(p, early, 0)

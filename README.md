@@ -422,13 +422,18 @@ the VDDH pg_pin, A with `related_power_pin VDDL` and `level_shifter_data_pin` (E
 shifters is a VDDH pin). **The stated VDDL (voltage_map VDDL, `corners.CORNERS[...].vddl`) is 0.4 V at
 tt_025C_1v80 and ss_100C_1v60 and 0.45 V at ff_n40C_1v95**: at ff/-40 with VDDH 1.95 V, 0.4 V does not
 convert within 4 us at the largest load (X reaches 0.98 V); 0.45 V, the lowest 50 mV step that does, is
-stated there. Their edges take up to 2.5 us (tt, 169 fF); each edge is simulated from the DC state of
-the level before it (the self-adapting pull-ups settled), which is the slow case: the same falling edge
-1.3 us after the rising one took 60 ns instead of 278 ns at tt. In each arc deck the two edges of each
-input slew run side by side and the load is stepped by `alter` between transients of one session, so
-the 14 instances switch together and share time points (measured with both edges in one run: a deck of
-49 instances took 846 s, the swept one 100 s under the same load, tables equal within 0.02 %); max step 1/1000 of the window (1/500 gave the same run time: the
-step control, not the cap, sets the points). Internal power of a shifter is both supplies' energy
+stated there. Since issue 17 X switches in about a nanosecond (0.36 ns at tt into 0.5 fF, 1.6 ns into
+169 fF) after a delay of 70-1000 ns; each edge is simulated from the DC state of the level before it
+(the self-adapting pull-ups settled), which is the slow case. Each arc runs the input's rising edges and
+its falling edges in two decks, the 7 input slews side by side and the load stepped by `alter` between
+transients of one session, so the instances switch together and share time points. Time steps: 1/300
+of the window over the delay, and points 80 ps apart around each output edge, where a first run of the
+same deck without them put it (`liberty.coarse_delays`, `Probe.arc_window`); an edge that lands outside
+its stretch writes no table (`_check_fine`). Measured on udvolt_lsdcvs_en_1 at tt, 20-80 % at the
+smallest load: 0.360/0.246 ns this way, 0.359/0.246 ns with 20 ps, 0.370/0.257 ns with 100 ps
+everywhere (4x the run time), 0.79/0.60 ns with 1/1000 of the window everywhere (what served the slow
+edges before issue 17); udvolt_lsdcvs_en_1's three corners take 6.5 CPU minutes (the
+first try, the fine stretch from the probe and both edges in one deck, 36). Internal power of a shifter is both supplies' energy
 (written under related_pg_pin VDDH).
 
 `libcheck`: our Liberty lint (besides names, table sizes and pins: no cell or pin defined twice, which
