@@ -69,9 +69,9 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-settle udvolt_lsdcvs_en_2 fs_m25` | udvolt_lsdcvs_en_2 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 44.57 us after the rise, 37.46 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 21.62 us after the rise, 18.16 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 8.04 us after the rise, 8.05 us after the fall | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_1 sf_125` | udvolt_lsdcvs_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 632 fJ against 489 fJ before (1.29 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_1 sf_125` | udvolt_lsdcvs_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 631 fJ against 489 fJ before (1.29 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 361 fJ against 251 fJ before (1.44 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 681 fJ against 460 fJ before (1.48 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 680 fJ against 460 fJ before (1.48 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_2 sf_m25` | udvolt_lsdcvs_2 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 371 fJ against 292 fJ before (1.27 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 442 fJ against 351 fJ before (1.26 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 621 fJ against 509 fJ before (1.22 x; the paper: 93 fJ) | `make shifter-accept` |
