@@ -155,11 +155,14 @@ capacitor, 51.84 fF in all. Before issue 17 the split buffer MP9/MN3 drove X its
 tests/test_fanout.py) and the four receivers drew 6.4 pJ per conversion, 27 times the shifter's own. Now MP9/MN3 drive one
 small gate Q, a buffer's two stages regenerate it, and two keeper pairs give Q hysteresis (the CDL says why each device is
 there and what was tried). Extracted, X1 at tt: X rises in 1.16 ns and falls in 0.77 ns (udvolt_buf_1 into the same load
-0.65/0.34 ns), the receivers draw 24.7 fJ, 3.8 % of the shifter's 656 fJ, the total 681 fJ against the shifter's own
-460 fJ before (the paper: 93 fJ). Not met, each a row of UNMET.md: X's edges within 1.3x the buffer's (X1 reaches 1.2x on
+0.65/0.34 ns), the receivers draw 24.6 fJ, 3.8 % of the shifter's 656 fJ (21-35 fJ at every drive and corner where it converts),
+the total 680 fJ against the shifter's own 460 fJ before (the paper: 93 fJ). Not met, each a row of UNMET.md: X's edges within 1.3x the buffer's (X1 reaches 1.2x on
 the rise at sf/125 only; the fall of every drive is 1.5-20x, the sf/-25 fall 10-20x), the total within 1.2x the figure
 before at tt for X1 and en_1 and at sf/-25 for every drive (X2, X4 and en_2 meet it at tt, where their larger output
-stage's energy fell with the slow edge), and the settling and conversion rows of issue 6 as before. The Liberty of the
+stage's energy fell with the slow edge), the settling and conversion rows of issue 6 as before, and 22 figures
+the new stage made more than 10 % worse (`shifter-regress` rows, reports/level_shifter.md "Before and after"):
+settling 15-25 % longer at tt, ss/100 and sf/-25 (the keepers' gates on NH and NHH load the slow nodes), standby
+up where the core leaves Q between the rails (X1 at fs/-25, which converts at neither: 9.4 -> 183 nW). The Liberty of the
 shifters is regenerated: their output transitions are now those of a buffer, and max_capacitance is the largest table
 load at which every one of them is within max_transition.
 

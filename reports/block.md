@@ -7,17 +7,17 @@ The design (tests/cases/block/mvtop.v, .upf) is generated from library.py: 12 ch
 
 | what | value |
 |---|---|
-| core | 48.30 x 40.80 um, 10 rows; low domain 18 sites, gap 3 sites, top 84 sites |
-| utilisation (cells incl. taps / core area, fillers excluded) | 70.19 % |
+| core | 52.44 x 44.88 um, 11 rows; low domain 17 sites, gap 3 sites, top 94 sites |
+| utilisation (cells incl. taps / core area, fillers excluded) | 70.18 % |
 | detailed-route violations | 0 |
-| wire length | 1985 um |
+| wire length | 2260 um |
 | check_power_grid | VDDH PASS, VDDL PASS, VSS PASS |
 | Magic drc(full) on the merged GDS | 0 (-) |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 (-) |
 | netgen LVS (VDDH, VDDL, VSS as pins) | match: Final result: Circuits match uniquely. . |
 | detailed-route iterations (-droute_end_iter 20) | 4 |
-| global placement: Nesterov iterations (initial place capped at 20) | 323 |
-| floorplan probes (at most 40) | 3 |
+| global placement: Nesterov iterations (initial place capped at 20) | 306 |
+| floorplan probes (at most 40) | 1 |
 | library cells not used | none |
 
 ## What the floorplan does about the real cells' FEOL
@@ -34,11 +34,13 @@ Spec: /work/shared/spec/signoff.toml (read by udvolt.spec); SDC written from it:
 
 | corner | Liberty | RC rules ($PDK_ROOT/...) | setup WNS (ns) | hold WNS (ns) | limits violated | OpenSTA/OpenRCX warnings, errors |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | udvolt__tt_025C_1v80.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre | 4.5934 | 4.1382 | max-transition iso11/X 2.369 > 1.5; max-transition iso3/X 1.672 > 1.5; max-transition iso6/X 1.7177 > 1.5; max-transition iso7/X 1.858 > 1.5; max-transition ls0/X 81.7499 > 1.5; max-transition ls1/X 107.009 > 1.5; max-transition ls10/X 84.2691 > 1.5; max-transition ls11/X 104.6 > 1.5; max-transition ls2/X 79.7986 > 1.5; max-transition ls3/X 72.2361 > 1.5; max-transition ls4/X 92.9993 > 1.5; max-transition ls5/X 82.5525 > 1.5; max-transition ls6/X 105.412 > 1.5; max-transition ls7/X 79.7718 > 1.5; max-transition ls8/X 75.477 > 1.5; max-transition ls9/X 92.6354 > 1.5 | 0 |
-| ss_100C_1v60 | udvolt__ss_100C_1v60.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre | 4.3672 | not signed off here | max-transition ls0/X 30.6947 > 1.5; max-transition ls1/X 40.0156 > 1.5; max-transition ls10/X 32.2047 > 1.5; max-transition ls11/X 39.7842 > 1.5; max-transition ls2/X 32.5361 > 1.5; max-transition ls3/X 29.6728 > 1.5; max-transition ls4/X 41.48 > 1.5; max-transition ls5/X 31.1909 > 1.5; max-transition ls6/X 39.8609 > 1.5; max-transition ls7/X 32.5199 > 1.5; max-transition ls8/X 30.0438 > 1.5; max-transition ls9/X 41.4427 > 1.5 | 0 |
-| ff_n40C_1v95 | udvolt__ff_n40C_1v95.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre | not signed off here | 4.0954 | max-transition iso1/X 1.6614 > 1.5; max-transition iso11/X 1.9675 > 1.5; max-transition iso3/X 1.5358 > 1.5; max-transition iso6/X 1.502 > 1.5; max-transition iso9/X 1.7127 > 1.5; max-transition ls0/X 38.5909 > 1.5; max-transition ls1/X 77.2513 > 1.5; max-transition ls10/X 38.8055 > 1.5; max-transition ls11/X 77.2739 > 1.5; max-transition ls2/X 45.3454 > 1.5; max-transition ls3/X 58.7723 > 1.5; max-transition ls4/X 79.9199 > 1.5; max-transition ls5/X 38.6885 > 1.5; max-transition ls6/X 77.2627 > 1.5; max-transition ls7/X 45.3669 > 1.5; max-transition ls8/X 58.8023 > 1.5; max-transition ls9/X 79.9292 > 1.5 | 0 |
+| tt_025C_1v80 | udvolt__tt_025C_1v80.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre | 4.9238 | 4.1655 | none | 0 |
+| ss_100C_1v60 | udvolt__ss_100C_1v60.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre | 4.5687 | not signed off here | none | 0 |
+| ff_n40C_1v95 | udvolt__ff_n40C_1v95.lib | sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre | not signed off here | 4.1055 | none | 0 |
 
 Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, block-power-grid pass, block-every-cell pass, block-setup-slack pass, block-hold-slack pass, block-sta-clean pass, block-design-limits pass
+
+UNMET.md block- rows not violated in this run: block-max-transition iso1/X ff_n40C_1v95; block-max-transition iso11/X ff_n40C_1v95; block-max-transition iso11/X tt_025C_1v80; block-max-transition iso3/X ff_n40C_1v95; block-max-transition iso3/X tt_025C_1v80; block-max-transition iso6/X ff_n40C_1v95; block-max-transition iso6/X tt_025C_1v80; block-max-transition iso7/X tt_025C_1v80; block-max-transition iso9/X ff_n40C_1v95; block-max-transition ls0/X ff_n40C_1v95; block-max-transition ls0/X ss_100C_1v60; block-max-transition ls0/X tt_025C_1v80; block-max-transition ls1/X ff_n40C_1v95; block-max-transition ls1/X ss_100C_1v60; block-max-transition ls1/X tt_025C_1v80; block-max-transition ls10/X ff_n40C_1v95; block-max-transition ls10/X ss_100C_1v60; block-max-transition ls10/X tt_025C_1v80; block-max-transition ls11/X ff_n40C_1v95; block-max-transition ls11/X ss_100C_1v60; block-max-transition ls11/X tt_025C_1v80; block-max-transition ls2/X ff_n40C_1v95; block-max-transition ls2/X ss_100C_1v60; block-max-transition ls2/X tt_025C_1v80; block-max-transition ls3/X ff_n40C_1v95; block-max-transition ls3/X ss_100C_1v60; block-max-transition ls3/X tt_025C_1v80; block-max-transition ls4/X ff_n40C_1v95; block-max-transition ls4/X ss_100C_1v60; block-max-transition ls4/X tt_025C_1v80; block-max-transition ls5/X ff_n40C_1v95; block-max-transition ls5/X ss_100C_1v60; block-max-transition ls5/X tt_025C_1v80; block-max-transition ls6/X ff_n40C_1v95; block-max-transition ls6/X ss_100C_1v60; block-max-transition ls6/X tt_025C_1v80; block-max-transition ls7/X ff_n40C_1v95; block-max-transition ls7/X ss_100C_1v60; block-max-transition ls7/X tt_025C_1v80; block-max-transition ls8/X ff_n40C_1v95; block-max-transition ls8/X ss_100C_1v60; block-max-transition ls8/X tt_025C_1v80; block-max-transition ls9/X ff_n40C_1v95; block-max-transition ls9/X ss_100C_1v60; block-max-transition ls9/X tt_025C_1v80
 
 ## Cells
 
@@ -51,9 +53,9 @@ Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, b
 | udvolt_buf_1 | 5 |
 | udvolt_buf_2 | 5 |
 | udvolt_buf_4 | 5 |
-| udvolt_fill_1 | 31 |
-| udvolt_fill_2 | 22 |
-| udvolt_fill_4 | 52 |
+| udvolt_fill_1 | 27 |
+| udvolt_fill_2 | 17 |
+| udvolt_fill_4 | 70 |
 | udvolt_inv_1 | 5 |
 | udvolt_inv_2 | 5 |
 | udvolt_inv_4 | 5 |
@@ -80,7 +82,7 @@ Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, b
 | udvolt_o21ai_2 | 1 |
 | udvolt_or2_1 | 1 |
 | udvolt_or2_2 | 1 |
-| udvolt_tap | 62 |
+| udvolt_tap | 72 |
 | udvolt_tiehi | 2 |
 | udvolt_tielo | 2 |
 | udvolt_xnor2_1 | 1 |
@@ -90,17 +92,17 @@ Gates: block-utilisation pass, block-drt pass, block-drc pass, block-lvs pass, b
 
 | step | s |
 |---|---|
-| views | 0.8 |
+| views | 1.0 |
 | floorplan | 0.6 |
-| place_route | 26.0 |
-| merge | 1.0 |
-| magic_drc | 4.0 |
-| klayout_drc | 7.3 |
-| lvs | 3.0 |
-| sta | 1.4 |
-| png | 3.2 |
-| total | 47.2 |
+| place_route | 36.3 |
+| merge | 1.1 |
+| magic_drc | 3.6 |
+| klayout_drc | 6.0 |
+| lvs | 2.5 |
+| sta | 1.2 |
+| png | 2.1 |
+| total | 54.7 |
 
-OpenROAD steps inside place_route: floorplan 0.02 s, tapcell 0.01 s, pdn 0.02 s, place 0.04 s, route 25.69 s, done 0.02 s
+OpenROAD steps inside place_route: floorplan 0.03 s, tapcell 0.02 s, pdn 0.05 s, place 9.73 s, route 26.24 s, done 0.02 s
 
 PNG of the routed block: mvtop.png in build/png/ (not committed).
