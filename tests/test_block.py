@@ -569,9 +569,11 @@ def test_design_limits_boundary(block, case, ok):
     elif case == "shifter-max-capacitance":
         logs[corners[0]] += _slew_row("ls3/X", 0.1694, 0.1695, "max capacitance")
     elif case == "shifter-another-corner":
-        # a shifter output whose net is in UNMET.md at some corner but not at this one
+        # a shifter output over max_transition at a corner UNMET.md does not list it at (one
+        # listed at another corner if there is one; since issue 17 none is listed)
         rows = unmet.ids("block-max-transition ")
-        pick = next((d, c) for d in sorted({r.split()[1] for r in rows}) for c in corners
+        shifters = sorted({d for d in drivers.values() if d.startswith("ls")})
+        pick = next((d, c) for d in sorted({r.split()[1] for r in rows}) + shifters for c in corners
                     if sta.violation_id("max-transition", d, c) not in rows)
         logs[pick[1]] += _slew_row(pick[0], tr, tr + 0.0001)
     st = _reparsed(block, logs)
@@ -679,13 +681,18 @@ def test_flow_is_bounded_by_counts(block):
 
 
 def test_floorplan_probes_stop_at_their_cap(block, tmp_path, monkeypatch):
-    """size_floorplan with a cap of one probe: the first floorplan misses the target, and
-    the second probe is refused in one line naming the cap."""
-    assert block["floorplan_probes"] > 1     # the block's own first floorplan missed the target too
+    """size_floorplan with a cap of one probe: a first floorplan that misses the target (the
+    block's own, widened by 20 top-domain sites so that it misses whatever the cells' widths),
+    and the second probe is refused in one line naming the cap."""
+    import dataclasses
+    assert block["floorplan_probes"] >= 1
     for f in ("tech.lef", "cells.lef", "tracks.tcl"):
         (tmp_path / f).write_text((block["wd"] / f).read_text())
     plan = design.plan(run.CHAINS)
     lef = read_lef(tmp_path / "cells.lef")
+    first = run.first_floorplan
+    monkeypatch.setattr(run, "first_floorplan",
+                        lambda *a, **k: dataclasses.replace(first(*a, **k), top_sites=first(*a, **k).top_sites + 20))
     monkeypatch.setattr(run, "MAX_FLOORPLAN_PROBES", 1)
     with pytest.raises(run.BlockError, match=r"size_floorplan: 1 floorplan probes \(run.MAX_FLOORPLAN_PROBES\)"):
         run.size_floorplan(tmp_path, plan, lef, block["cases"])
