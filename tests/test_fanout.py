@@ -225,3 +225,33 @@ def test_no_worse_gate_never_settles():
     """A figure that had a value and has none (never settles, no min VDDL) is worse."""
     from udvolt.characterise.acceptance import no_worse
     assert no_worse(None, None) and not no_worse(1.0, None)
+
+
+# ---- the fan-out bench against the Liberty, two independent simulations ---------------
+
+@pytest.mark.parametrize("cell", ["udvolt_lsdcvs_1", "udvolt_lsdcvs_2", "udvolt_lsdcvs_4",
+                                  "udvolt_lsdcvs_en_1", "udvolt_lsdcvs_en_2"])
+def test_fanout_edges_agree_with_the_liberty(cell):
+    """X's 10-90 % edges on the fan-out bench (make shifter-accept, tt/27 C, 4 receivers plus a
+    capacitor, 100 kHz) against lib/'s tt_025C_1v80 rise/fall_transition (20-80 %, from the DC
+    state, a bare load) at the same load, by the slowest input slew's row: each within 25 % of
+    the Liberty's 20-80 % x 4/3, rise against rise and fall against fall (a factor of 2, or
+    the two edges swapped where they differ by more than that, fails)."""
+    import json
+    from udvolt.characterise.liberty import liberty_delays
+    from udvolt.flow import RESULTS
+    rows = json.loads((RESULTS / "shifter_accept.json").read_text())["rows"]
+    f = next(r["fanout"] for r in rows if r["cell"] == cell and r["corner"] == "tt")
+    d = next(v for (c, _, o), v in liberty_delays(ROOT / "lib" / "udvolt__tt_025C_1v80.lib").items()
+             if c == cell and o == "X" and _ == "A")
+    load_pf = f["load_f"] * 1e12
+    loads = d["loads"]
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= load_pf)
+
+    def at(tab):
+        row = d[tab][-1]
+        a = (load_pf - loads[j]) / (loads[j + 1] - loads[j])
+        return (row[j] + a * (row[j + 1] - row[j])) * 1e3 * 4 / 3     # ps, 10-90 % of a ramp
+    for edge, tab in (("rise", "rise_transition"), ("fall", "fall_transition")):
+        lib_ps, bench_ps = at(tab), f[f"x_{edge}_ps"]
+        assert abs(bench_ps / lib_ps - 1) <= 0.25, (cell, edge, bench_ps, lib_ps)
