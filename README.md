@@ -300,9 +300,10 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
   output stage); the limits sit
   above every cell the project synthesises (the new-user latch takes 45 placements, `make sizing`'s
   90 candidates at most 520 routing attempts and 1060162 maze nodes, measured with the limits lifted). `make bench` (reports/bench.md,
-  `UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at ec8c857, load average
-  0.9 on 8 cores) gives the seconds beside the counts: all 45 cells in 7.7 s (laygo2) / 5.9 s (gdstk),
-  the slowest udvolt_lsdcvs_en_1 1.83 / 1.42 s (18 routing attempts); the block 44.2 s wall.
+  `UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at a44373b, load average
+  2.3 on 8 cores, a CI run beside it) gives the seconds beside the counts: all 45 cells in 55.9 s (laygo2) /
+  45.8 s (gdstk), the slowest udvolt_lsdcvs_en_1 22.2 / 18.4 s (145 routing attempts, issue 17's output
+  stage); the block 67.3 s wall.
 
 ## Level shifter layout
 
