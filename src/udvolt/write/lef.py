@@ -21,6 +21,14 @@ def _rect(r) -> str:
     return "RECT " + " ".join(f"{v:.3f}" for v in r) + " ;"
 
 
+def _uncovered(rects: set) -> list:
+    """The rectangles not inside another of the set, sorted: the same obstruction in
+    fewer lines (a router's fills and short segments lie inside the wires they join)."""
+    rs = sorted(rects)
+    return [a for a in rs if not any(b != a and b[0] <= a[0] and b[1] <= a[1] and b[2] >= a[2]
+                                     and b[3] >= a[3] for b in rs)]
+
+
 def macro_lef(layout) -> str:
     out = [f"MACRO {layout.name}",
            f"  CLASS {layout.lef_class} ;",
@@ -66,7 +74,7 @@ def macro_lef(layout) -> str:
         for layer in LEF_LAYERS:
             if layer in obs:
                 out.append(f"    LAYER {layer} ;")
-                out += ["      " + _rect(r) for r in sorted(set(obs[layer]))]
+                out += ["      " + _rect(r) for r in _uncovered(set(obs[layer]))]
         out.append("  END")
     out.append(f"END {layout.name}")
     return "\n".join(out) + "\n"
