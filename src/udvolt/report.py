@@ -294,7 +294,8 @@ def _before_after_section(shifter) -> list[str]:
             before[(b["cell"], b["corner"])] = b
     out = ["", "## Before and after issue 17 (the bench above, 54 fF bare capacitor)", "",
            f"Before: {fo.BEFORE_CSV.name} (make shifter at a4c9f86, the split buffer driving X). "
-           "Settling s, standby W (worse held state), min VDDL V.", "",
+           "Settling us (the slower edge), standby nW (the worse held state), min VDDL V; a figure more than 10 % "
+           "worse is a shifter-regress row of UNMET.md.", "",
            "| cell | corner | converts before / after | settle before / after us | standby before / after nW "
            "| min VDDL before / after V |", "|---|---|---|---|---|---|"]
 

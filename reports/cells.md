@@ -6,43 +6,43 @@ Delay: 50%-50%, A to output, 100 ps input ramp, 10 fF load, on the Magic-extract
 
 | cell | sites | kit sites | widened | synth s | area um2 | devices (fingers) | Magic DRC | KLayout DRC | LVS | logic tt/ss | delay tt rise/fall ps | delay ss rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_inv_1 | 3 | 3 | 0 | 0.436 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
-| udvolt_inv_2 | 3 | 3 | 0 | 0.01 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
-| udvolt_inv_4 | 5 | 5 | 0 | 0.023 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
-| udvolt_buf_1 | 3 | 3 | 0 | 0.021 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
-| udvolt_buf_2 | 4 | 4 | 0 | 0.021 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
-| udvolt_buf_4 | 6 | 6 | 0 | 0.037 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
-| udvolt_nand2_1 | 3 | 3 | 0 | 0.012 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
-| udvolt_nand2_2 | 5 | 5 | 0 | 0.026 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
-| udvolt_nor2_1 | 3 | 3 | 0 | 0.013 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
-| udvolt_nor2_2 | 5 | 5 | 0 | 0.025 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
-| udvolt_mux2_1 | 9 | 9 | 0 | 0.084 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
-| udvolt_mux2_2 | 9 | 9 | 0 | 0.165 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
-| udvolt_nand3_1 | 4 | 4 | 0 | 0.023 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 99 / 123 | 122 / 201 |
-| udvolt_nand3_2 | 7 | 8 | 0 | 0.06 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 68 / 80 | 82 / 126 |
-| udvolt_nor3_1 | 4 | 4 | 0 | 0.02 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 248 / 68 | 329 / 95 |
-| udvolt_nor3_2 | 7 | 8 | 0 | 0.058 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 146 / 50 | 193 / 67 |
-| udvolt_a21oi_1 | 4 | 4 | 0 | 0.033 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 185 / 103 | 241 / 162 |
-| udvolt_a21oi_2 | 7 | 7 | 0 | 0.098 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 122 / 73 | 158 / 111 |
-| udvolt_o21ai_1 | 4 | 4 | 0 | 0.025 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 188 / 98 | 244 / 155 |
-| udvolt_o21ai_2 | 7 | 7 | 0 | 0.069 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 125 / 69 | 160 / 106 |
-| udvolt_and2_1 | 5 | 5 | 1 | 0.096 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 140 / 117 | 198 / 161 |
-| udvolt_and2_2 | 5 | 6 | 0 | 0.04 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 124 / 113 | 181 / 152 |
-| udvolt_or2_1 | 5 | 5 | 1 | 0.11 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 122 / 163 | 164 / 232 |
-| udvolt_or2_2 | 5 | 5 | 0 | 0.039 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 101 / 168 | 138 / 235 |
-| udvolt_xor2_1 | 7 | 7 | 0 | 0.293 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 207 / 162 | 278 / 230 |
-| udvolt_xnor2_1 | 7 | 7 | 0 | 0.288 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 193 / 103 | 251 / 162 |
-| udvolt_isolo_1 | 5 | 6 | 0 | 0.032 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
-| udvolt_isolo_2 | 6 | - | 0 | 0.066 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
-| udvolt_isohi_1 | 5 | 5 | 0 | 0.024 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
-| udvolt_isohi_2 | 5 | - | 0 | 0.026 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
-| udvolt_lsdcvs_en_1 | 44 | - | 0 | 20.801 | 82.58 | 25 (44) | 0 | 0 | match | pass/pass | - | - |
-| udvolt_lsdcvs_en_2 | 43 | - | 0 | 22.708 | 80.70 | 23 (45) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_inv_1 | 3 | 3 | 0 | 0.726 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass | 92 / 64 | 114 / 89 |
+| udvolt_inv_2 | 3 | 3 | 0 | 0.019 | 5.63 | 2 (4) | 0 | 0 | match | pass/pass | 62 / 46 | 74 / 61 |
+| udvolt_inv_4 | 5 | 5 | 0 | 0.043 | 9.38 | 2 (8) | 0 | 0 | match | pass/pass | 47 / 35 | 56 / 48 |
+| udvolt_buf_1 | 3 | 3 | 0 | 0.038 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 117 / 110 | 156 / 151 |
+| udvolt_buf_2 | 4 | 4 | 0 | 0.046 | 7.51 | 4 (6) | 0 | 0 | match | pass/pass | 99 / 111 | 135 / 149 |
+| udvolt_buf_4 | 6 | 6 | 0 | 0.073 | 11.26 | 4 (10) | 0 | 0 | match | pass/pass | 105 / 133 | 147 / 178 |
+| udvolt_nand2_1 | 3 | 3 | 0 | 0.021 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 95 / 91 | 117 / 140 |
+| udvolt_nand2_2 | 5 | 5 | 0 | 0.041 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 65 / 62 | 78 / 92 |
+| udvolt_nor2_1 | 3 | 3 | 0 | 0.018 | 5.63 | 4 (4) | 0 | 0 | match | pass/pass | 166 / 66 | 215 / 92 |
+| udvolt_nor2_2 | 5 | 5 | 0 | 0.049 | 9.38 | 4 (8) | 0 | 0 | match | pass/pass | 103 / 48 | 132 / 65 |
+| udvolt_mux2_1 | 9 | 9 | 0 | 0.299 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 157 / 140 | 225 / 203 |
+| udvolt_mux2_2 | 9 | 9 | 0 | 0.253 | 16.89 | 10 (12) | 0 | 0 | match | pass/pass | 159 / 164 | 236 / 235 |
+| udvolt_nand3_1 | 4 | 4 | 0 | 0.035 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 99 / 123 | 122 / 201 |
+| udvolt_nand3_2 | 7 | 8 | 0 | 0.116 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 68 / 80 | 82 / 126 |
+| udvolt_nor3_1 | 4 | 4 | 0 | 0.059 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 248 / 68 | 329 / 95 |
+| udvolt_nor3_2 | 7 | 8 | 0 | 0.127 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 146 / 50 | 193 / 67 |
+| udvolt_a21oi_1 | 4 | 4 | 0 | 0.045 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 185 / 103 | 241 / 162 |
+| udvolt_a21oi_2 | 7 | 7 | 0 | 0.155 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 122 / 73 | 158 / 111 |
+| udvolt_o21ai_1 | 4 | 4 | 0 | 0.049 | 7.51 | 6 (6) | 0 | 0 | match | pass/pass | 188 / 98 | 244 / 155 |
+| udvolt_o21ai_2 | 7 | 7 | 0 | 0.137 | 13.14 | 6 (12) | 0 | 0 | match | pass/pass | 125 / 69 | 160 / 106 |
+| udvolt_and2_1 | 5 | 5 | 1 | 0.187 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 140 / 117 | 198 / 161 |
+| udvolt_and2_2 | 5 | 6 | 0 | 0.056 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 124 / 113 | 181 / 152 |
+| udvolt_or2_1 | 5 | 5 | 1 | 0.172 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 122 / 163 | 164 / 232 |
+| udvolt_or2_2 | 5 | 5 | 0 | 0.088 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 101 / 168 | 138 / 235 |
+| udvolt_xor2_1 | 7 | 7 | 0 | 0.572 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 207 / 162 | 278 / 230 |
+| udvolt_xnor2_1 | 7 | 7 | 0 | 0.513 | 13.14 | 10 (10) | 0 | 0 | match | pass/pass | 193 / 103 | 251 / 162 |
+| udvolt_isolo_1 | 5 | 6 | 0 | 0.052 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 203 / 157 | 278 / 225 |
+| udvolt_isolo_2 | 6 | - | 0 | 0.166 | 11.26 | 6 (10) | 0 | 0 | match | pass/pass | 157 / 137 | 223 / 191 |
+| udvolt_isohi_1 | 5 | 5 | 0 | 0.097 | 9.38 | 6 (6) | 0 | 0 | match | pass/pass | 128 / 236 | 177 / 352 |
+| udvolt_isohi_2 | 5 | - | 0 | 0.112 | 9.38 | 6 (8) | 0 | 0 | match | pass/pass | 115 / 285 | 166 / 426 |
+| udvolt_lsdcvs_en_1 | 44 | - | 0 | 32.883 | 82.58 | 25 (44) | 0 | 0 | match | pass/pass | - | - |
+| udvolt_lsdcvs_en_2 | 43 | - | 0 | 31.337 | 80.70 | 23 (45) | 0 | 0 | match | pass/pass | - | - |
 | udvolt_tiehi | 3 | - | 0 | 0.007 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (1.800 V, 1.600 V) | - | - |
-| udvolt_tielo | 3 | - | 0 | 0.007 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
-| udvolt_tap | 1 | - | 0 | 0.004 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_tielo | 3 | - | 0 | 0.006 | 5.63 | 2 (2) | 0 | 0 | match | pass/pass (0.000 V, 0.000 V) | - | - |
+| udvolt_tap | 1 | - | 0 | 0.005 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 | udvolt_fill_1 | 1 | - | 0 | 0.003 | 1.88 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
-| udvolt_fill_2 | 2 | - | 0 | 0.003 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
+| udvolt_fill_2 | 2 | - | 0 | 0.004 | 3.75 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 | udvolt_fill_4 | 4 | - | 0 | 0.004 | 7.51 | 0 (0) | 0 | 0 | match | 0 devices, 0.0e+00 A | - | - |
 
 Abutment array (45 rows): Magic DRC 0 errors, KLayout sky130A_mr.drc 0 items. Tap-pitch array (each logic cell midway between tap cells 65 sites apart, README 'Taps'): Magic DRC 0 errors (latch-up LU.2/LU.3 included), KLayout 0 items.
@@ -90,15 +90,15 @@ Issue 7 asks for at most 20 sites per udvolt_lsdcvs drive. Ours are one 4.08 um 
 
 | cell | sites | widened | synth s | area um2 | Magic DRC | KLayout DRC | LVS | kit cell | kit sites x height um | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_en_1 | 44 | 0 | 20.801 | 82.58 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_en_2 | 43 | 0 | 22.708 | 80.70 | 0 | 0 | match | - | - | - | - |
-| udvolt_lsdcvs_1 | 38 | 0 | 2.61 | 71.32 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 2.04 |
-| udvolt_lsdcvs_2 | 40 | 0 | 1.258 | 75.07 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 2.14 |
-| udvolt_lsdcvs_4 | 42 | 0 | 0.841 | 78.83 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.97 |
-| udvolt_lscc_1 | 29 | 0 | 0.272 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_1 | 29 | 0 | 0.982 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lscc_2 | 29 | 0 | 0.259 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
-| udvolt_lsdiode_2 | 29 | 0 | 1.016 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdcvs_en_1 | 44 | 0 | 32.883 | 82.58 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_en_2 | 43 | 0 | 31.337 | 80.70 | 0 | 0 | match | - | - | - | - |
+| udvolt_lsdcvs_1 | 38 | 0 | 3.124 | 71.32 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 2.04 |
+| udvolt_lsdcvs_2 | 40 | 0 | 1.416 | 75.07 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 2.14 |
+| udvolt_lsdcvs_4 | 42 | 0 | 0.896 | 78.83 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 16 x 5.44 | 40.04 | 1.97 |
+| udvolt_lscc_1 | 29 | 0 | 0.323 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_1 | 29 | 0 | 1.077 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lscc_2 | 29 | 0 | 0.276 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
+| udvolt_lsdiode_2 | 29 | 0 | 1.158 | 54.43 | 0 | 0 | match | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 14 x 5.44 | 35.03 | 1.55 |
 
 Figures not yet met are in UNMET.md.
 

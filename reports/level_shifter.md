@@ -145,7 +145,7 @@ Bench: src/udvolt/characterise/fanout.py `fanout_bench`: X into 4 extracted udvo
 
 ## Before and after issue 17 (the bench above, 54 fF bare capacitor)
 
-Before: level_shifter_before_issue17.csv (make shifter at a4c9f86, the split buffer driving X). Settling s, standby W (worse held state), min VDDL V.
+Before: level_shifter_before_issue17.csv (make shifter at a4c9f86, the split buffer driving X). Settling us (the slower edge), standby nW (the worse held state), min VDDL V; a figure more than 10 % worse is a shifter-regress row of UNMET.md.
 
 | cell | corner | converts before / after | settle before / after us | standby before / after nW | min VDDL before / after V |
 |---|---|---|---|---|---|

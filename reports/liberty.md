@@ -4,9 +4,9 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 
 | corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1680.3698 |
-| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 754.8795 |
-| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5254.6191 |
+| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1654.3643 |
+| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 771.1714 |
+| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5106.8691 |
 
 | cell | arc | slew ns | load pF | tt_025C_1v80 rise / fall ns | ss_100C_1v60 rise / fall ns | ff_n40C_1v95 rise / fall ns |
 |---|---|---|---|---|---|---|
@@ -34,13 +34,13 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | udvolt_isolo_1 | SLEEP->X | 0.1225 | 0.0092 | 0.1935 / 0.09148 | 0.2478 / 0.1231 | 0.1672 / 0.06716 |
 | udvolt_isolo_2 | A->X | 0.1225 | 0.0184 | 0.2277 / 0.1807 | 0.3145 / 0.2429 | 0.1813 / 0.1416 |
 | udvolt_isolo_2 | SLEEP->X | 0.1225 | 0.0184 | 0.1876 / 0.0891 | 0.2402 / 0.1194 | 0.1621 / 0.06527 |
-| udvolt_lsdcvs_1 | A->X | 0.1225 | 0.0092 | 188.9 / 313.8 | 101.4 / 126.9 | 67.09 / 1064 |
-| udvolt_lsdcvs_2 | A->X | 0.1225 | 0.0184 | 178.7 / 302.9 | 95.5 / 120.2 | 61.6 / 1002 |
-| udvolt_lsdcvs_4 | A->X | 0.1225 | 0.0368 | 202.3 / 319.3 | 107.1 / 132.5 | 70.89 / 1023 |
-| udvolt_lsdcvs_en_1 | A->X | 0.1225 | 0.0092 | 208.5 / 298.8 | 113.8 / 131.8 | 74.93 / 960.6 |
-| udvolt_lsdcvs_en_1 | EN->X | 0.1225 | 0.0092 | 180.3 / 0.3122 | 82.71 / 0.4682 | 69.16 / 0.2288 |
-| udvolt_lsdcvs_en_2 | A->X | 0.1225 | 0.0184 | 228.2 / 331.8 | 121.6 / 137 | 78.82 / 1076 |
-| udvolt_lsdcvs_en_2 | EN->X | 0.1225 | 0.0184 | 200.3 / 0.3449 | 92.54 / 0.4981 | 72.52 / 0.2556 |
+| udvolt_lsdcvs_1 | A->X | 0.1225 | 0.0092 | 231.2 / 341.2 | 122.2 / 159.6 | 77.56 / 1048 |
+| udvolt_lsdcvs_2 | A->X | 0.1225 | 0.0184 | 216.1 / 331.6 | 114.3 / 156.1 | 72.33 / 1009 |
+| udvolt_lsdcvs_4 | A->X | 0.1225 | 0.0368 | 224 / 332.3 | 118.4 / 160.7 | 75.04 / 990.8 |
+| udvolt_lsdcvs_en_1 | A->X | 0.1225 | 0.0092 | 213.6 / 330.8 | 114 / 146.8 | 73.07 / 1055 |
+| udvolt_lsdcvs_en_1 | EN->X | 0.1225 | 0.0092 | 187.5 / 0.7861 | 88.3 / 1.193 | 67.79 / 0.555 |
+| udvolt_lsdcvs_en_2 | A->X | 0.1225 | 0.0184 | 219.8 / 313.8 | 115.4 / 141.2 | 73.44 / 999.9 |
+| udvolt_lsdcvs_en_2 | EN->X | 0.1225 | 0.0184 | 192.8 / 0.8623 | 89.43 / 1.306 | 67.1 / 0.6119 |
 | udvolt_mux2_1 | A0->X | 0.1225 | 0.0092 | 0.1763 / 0.1615 | 0.2465 / 0.2244 | 0.1336 / 0.1227 |
 | udvolt_mux2_1 | A1->X | 0.1225 | 0.0092 | 0.18 / 0.1572 | 0.2517 / 0.2171 | 0.1364 / 0.12 |
 | udvolt_mux2_1 | S->X | 0.1225 | 0.0092 | 0.223 / 0.222 | 0.3185 / 0.3051 | 0.1708 / 0.1693 |
@@ -116,11 +116,11 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | tt_025C_1v80 | udvolt_isolo_2 | A->X (SLEEP=0) | 227.7 / 180.7 | 227.8 / 180.5 | 0.1 % | yes |
 | tt_025C_1v80 | udvolt_isohi_1 | A->X (SLEEP=0) | 143.9 / 255.2 | 142.8 / 255.4 | 0.7 % | yes |
 | tt_025C_1v80 | udvolt_isohi_2 | A->X (SLEEP=0) | 161.4 / 335.9 | 161.4 / 336.1 | 0.1 % | yes |
-| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.4 V, window 1668 ns) | 208510.0 / 298790.0 | 208602.0 / 299043.0 | 0.1 % | yes |
-| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.4 V, window 1840 ns) | 228170.0 / 331810.0 | 228220.0 / 331986.0 | 0.1 % | yes |
-| tt_025C_1v80 | udvolt_lsdcvs_1 | A->X (VDDL 0.4 V, window 1590 ns) | 188910.0 / 313750.0 | 189028.0 / 314042.0 | 0.1 % | yes |
-| tt_025C_1v80 | udvolt_lsdcvs_2 | A->X (VDDL 0.4 V, window 1510 ns) | 178710.0 / 302850.0 | 178770.0 / 303003.0 | 0.1 % | yes |
-| tt_025C_1v80 | udvolt_lsdcvs_4 | A->X (VDDL 0.4 V, window 1733 ns) | 202320.0 / 319270.0 | 202385.0 / 319535.0 | 0.1 % | yes |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.4 V, window 1325 ns) | 213640.0 / 330750.0 | 213803.0 / 330869.0 | 0.1 % | yes |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.4 V, window 1258 ns) | 219760.0 / 313800.0 | 219848.0 / 313944.0 | 0.0 % | yes |
+| tt_025C_1v80 | udvolt_lsdcvs_1 | A->X (VDDL 0.4 V, window 1367 ns) | 231210.0 / 341230.0 | 231284.0 / 341320.0 | 0.0 % | yes |
+| tt_025C_1v80 | udvolt_lsdcvs_2 | A->X (VDDL 0.4 V, window 1329 ns) | 216060.0 / 331560.0 | 216254.0 / 331681.0 | 0.1 % | yes |
+| tt_025C_1v80 | udvolt_lsdcvs_4 | A->X (VDDL 0.4 V, window 1332 ns) | 223970.0 / 332340.0 | 224105.0 / 332484.0 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_inv_1 | A->Y | 133.3 / 111.2 | 133.3 / 111.3 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_inv_2 | A->Y | 129.7 / 108.5 | 129.6 / 108.6 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_inv_4 | A->Y | 129.5 / 108.5 | 129.4 / 108.5 | 0.1 % | yes |
@@ -151,11 +151,11 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | ss_100C_1v60 | udvolt_isolo_2 | A->X (SLEEP=0) | 314.6 / 242.9 | 314.2 / 242.7 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_isohi_1 | A->X (SLEEP=0) | 198.0 / 367.4 | 198.1 / 367.5 | 0.1 % | yes |
 | ss_100C_1v60 | udvolt_isohi_2 | A->X (SLEEP=0) | 225.7 / 489.2 | 224.8 / 489.5 | 0.4 % | yes |
-| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.4 V, window 783 ns) | 113830.0 / 131760.0 | 113831.0 / 131802.0 | 0.0 % | yes |
-| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.4 V, window 835 ns) | 121630.0 / 137030.0 | 121639.0 / 137051.0 | 0.0 % | yes |
-| ss_100C_1v60 | udvolt_lsdcvs_1 | A->X (VDDL 0.4 V, window 760 ns) | 101390.0 / 126860.0 | 101390.0 / 126905.0 | 0.0 % | yes |
-| ss_100C_1v60 | udvolt_lsdcvs_2 | A->X (VDDL 0.4 V, window 706 ns) | 95502.0 / 120190.0 | 95505.2 / 120222.0 | 0.0 % | yes |
-| ss_100C_1v60 | udvolt_lsdcvs_4 | A->X (VDDL 0.4 V, window 838 ns) | 107120.0 / 132500.0 | 107118.0 / 132540.0 | 0.0 % | yes |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.4 V, window 590 ns) | 113990.0 / 146800.0 | 114001.0 / 146835.0 | 0.0 % | yes |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.4 V, window 568 ns) | 115360.0 / 141240.0 | 115376.0 / 141269.0 | 0.0 % | yes |
+| ss_100C_1v60 | udvolt_lsdcvs_1 | A->X (VDDL 0.4 V, window 641 ns) | 122250.0 / 159580.0 | 122266.0 / 159620.0 | 0.0 % | yes |
+| ss_100C_1v60 | udvolt_lsdcvs_2 | A->X (VDDL 0.4 V, window 627 ns) | 114330.0 / 156120.0 | 114353.0 / 156170.0 | 0.0 % | yes |
+| ss_100C_1v60 | udvolt_lsdcvs_4 | A->X (VDDL 0.4 V, window 646 ns) | 118360.0 / 160700.0 | 118397.0 / 160753.0 | 0.0 % | yes |
 | ff_n40C_1v95 | udvolt_inv_1 | A->Y | 102.8 / 59.6 | 102.7 / 60.2 | 0.9 % | yes |
 | ff_n40C_1v95 | udvolt_inv_2 | A->Y | 100.5 / 58.3 | 100.4 / 58.5 | 0.4 % | yes |
 | ff_n40C_1v95 | udvolt_inv_4 | A->Y | 100.4 / 58.3 | 100.3 / 58.4 | 0.2 % | yes |
@@ -186,8 +186,8 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | ff_n40C_1v95 | udvolt_isolo_2 | A->X (SLEEP=0) | 181.3 / 141.6 | 180.2 / 141.6 | 0.6 % | yes |
 | ff_n40C_1v95 | udvolt_isohi_1 | A->X (SLEEP=0) | 113.0 / 191.1 | 111.4 / 190.6 | 1.4 % | yes |
 | ff_n40C_1v95 | udvolt_isohi_2 | A->X (SLEEP=0) | 128.8 / 246.6 | 127.2 / 246.7 | 1.2 % | yes |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.45 V, window 4126 ns) | 74928.0 / 960640.0 | 74974.3 / 960760.0 | 0.1 % | yes |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.45 V, window 4826 ns) | 78823.0 / 1076400.0 | 78867.2 / 1076560.0 | 0.1 % | yes |
-| ff_n40C_1v95 | udvolt_lsdcvs_1 | A->X (VDDL 0.45 V, window 4593 ns) | 67087.0 / 1063900.0 | 67154.8 / 1064030.0 | 0.1 % | yes |
-| ff_n40C_1v95 | udvolt_lsdcvs_2 | A->X (VDDL 0.45 V, window 4414 ns) | 61601.0 / 1002000.0 | 61624.1 / 1002090.0 | 0.0 % | yes |
-| ff_n40C_1v95 | udvolt_lsdcvs_4 | A->X (VDDL 0.45 V, window 4639 ns) | 70887.0 / 1022900.0 | 70898.9 / 1023090.0 | 0.0 % | yes |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A->X (EN=1) (VDDL 0.45 V, window 4221 ns) | 73070.0 / 1054900.0 | 73308.3 / 1055590.0 | 0.3 % | yes |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A->X (EN=1) (VDDL 0.45 V, window 4002 ns) | 73435.0 / 999900.0 | 73076.0 / 1000380.0 | 0.5 % | yes |
+| ff_n40C_1v95 | udvolt_lsdcvs_1 | A->X (VDDL 0.45 V, window 4195 ns) | 77556.0 / 1048300.0 | 77156.4 / 1049120.0 | 0.5 % | yes |
+| ff_n40C_1v95 | udvolt_lsdcvs_2 | A->X (VDDL 0.45 V, window 4040 ns) | 72332.0 / 1009400.0 | 72620.1 / 1010120.0 | 0.4 % | yes |
+| ff_n40C_1v95 | udvolt_lsdcvs_4 | A->X (VDDL 0.45 V, window 3966 ns) | 75037.0 / 990840.0 | 75154.2 / 991375.0 | 0.2 % | yes |
