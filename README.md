@@ -156,10 +156,10 @@ tests/test_fanout.py) and the four receivers drew 6.4 pJ per conversion, 27 time
 small gate Q, a buffer's two stages regenerate it, and two keeper pairs give Q hysteresis (the CDL says why each device is
 there and what was tried). Extracted, X1 at tt: X rises in 1.16 ns and falls in 0.77 ns (udvolt_buf_1 into the same load
 0.65/0.34 ns), the receivers draw 24.6 fJ, 3.8 % of the shifter's 656 fJ (21-35 fJ at every drive and corner where it converts),
-the total 680 fJ against the shifter's own 460 fJ before (the paper: 93 fJ). Not met, each a row of UNMET.md: X's edges within 1.3x the buffer's (X1 reaches 1.2x on
-the rise at sf/125 only; the fall of every drive is 1.5-20x, the sf/-25 fall 10-20x), the total within 1.2x the figure
-before at tt for X1 and en_1 and at sf/-25 for every drive (X2, X4 and en_2 meet it at tt, where their larger output
-stage's energy fell with the slow edge), the settling and conversion rows of issue 6 as before, and 22 figures
+the total 680 fJ against the shifter's own 460 fJ before (the paper: 93 fJ). Not met, each a row of UNMET.md: X's edges within 1.3x the buffer's at 28 of the 30 drive/corner
+points where it converts (both edges within it only at fs/125 for X1 and en_1; the fall is mostly 1.5-5x, at sf/-25
+10-20x), the total within 1.2x the figure before at tt for X1 and en_1, at sf/-25 for every drive and at sf/125 for
+X1 and en_1 (X2, X4 and en_2 meet it at tt, where their larger output stage's energy fell with the slow edge), the settling and conversion rows of issue 6 as before, and 22 figures
 the new stage made more than 10 % worse (`shifter-regress` rows, reports/level_shifter.md "Before and after"):
 settling 15-25 % longer at tt, ss/100 and sf/-25 (the keepers' gates on NH and NHH load the slow nodes), standby
 up where the core leaves Q between the rails (X1 at fs/-25, which converts at neither: 9.4 -> 183 nW). The Liberty of the
