@@ -294,7 +294,7 @@ def test_shifter_fine_stretches_follow_the_first_run():
     assert b0 == pytest.approx(w.t0 + 214e-9 + ramp + L.SHIFTER_FINE_AFTER_S)
     assert a1 == pytest.approx(w.t0 + 330e-9 - L.SHIFTER_FINE_BEFORE_S)
     assert pr.arc_window(1) is w                         # an arc the first run did not give
-    src = L._fine_points("bp", aw.fine, L.SHIFTER_FINE_PS * 1e-12)
+    src = L.spice.fine_points("bp", aw.fine, L.SHIFTER_FINE_PS * 1e-12)
     ts = [float(x) for x in src.split("PWL(")[1].rstrip(")").split()[0::2]][1:]
     assert all(a0 <= t < b0 or a1 <= t < b1 for t in ts)
     gaps = [q - p for p, q in zip(ts, ts[1:]) if q - p < 1e-9]

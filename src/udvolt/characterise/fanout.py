@@ -34,13 +34,13 @@ from __future__ import annotations
 import csv
 from dataclasses import asdict, dataclass
 from pathlib import Path
-from typing import Mapping, Sequence
+from typing import Mapping
 
 from udvolt.corners import corner as get_corner, spice_header
 from udvolt.gates import gate
 
 from . import shifter as sh
-from .spice import prepare_netlist, pwl, subckt_ports
+from .spice import fine_points, prepare_netlist, pwl, subckt_ports
 
 FANOUT = 4                     # receivers on X
 RECEIVER = "udvolt_inv_1"
@@ -111,18 +111,6 @@ def before_fj(cell: str, corner: str) -> float | None:
 
 # ------------------------------------------------------------------ benches
 
-def _breakpoints(windows: Sequence[tuple[float, float]], tstop: float, fine: float) -> str:
-    """A dummy PWL whose corners are ngspice time points ``fine`` apart inside each window."""
-    ts: set[float] = set()
-    for a, b in windows:
-        t = max(a, fine)
-        while t < min(b, tstop):
-            ts.add(round(t, 14))
-            t += fine
-    pts = sorted(ts)
-    return "Vbpx bpx 0 " + pwl([(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(pts)])
-
-
 def _receivers(receiver: Path, x: str, cin_f: float, load_f: float) -> tuple[list[str], float]:
     ports = subckt_ports(receiver, RECEIVER)
     lines = []
@@ -173,7 +161,8 @@ def fanout_bench(netlist: Path, subckt: str, corner: str, receiver: Path, workdi
         d.append(sh._bp_source([e0, e1, e2], tstop, fine_ps * 1e-12, coarse_ns * 1e-9))
         d.append("Rbp bp 0 1k")
         if windows:
-            d += [_breakpoints(windows, tstop, FINE_PS * 1e-12), "Rbpx bpx 0 1k"]
+            d += [fine_points("bpx", [(a_, min(b_, tstop)) for a_, b_ in windows], FINE_PS * 1e-12),
+                  "Rbpx bpx 0 1k"]
         d.append("Xdut " + " ".join(sh._net(p, pm) for p in ports) + f" {subckt}")
         d += rcv
         lo, hi = 0.1 * sh.VDDH, 0.9 * sh.VDDH

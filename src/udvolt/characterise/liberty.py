@@ -388,7 +388,7 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
             _arc_inst(b, k, arc, i, inp, inst, loads[0])
             insts.append((i, inp, inst, tag == "u"))
     if w.fine:
-        b.deck += [_fine_points(f"bpf_a{k}", w.fine, w.fine_ps * 1e-12), f"Rbpf_a{k} bpf_a{k} 0 1k"]
+        b.deck += [spice.fine_points(f"bpf_a{k}", w.fine, w.fine_ps * 1e-12), f"Rbpf_a{k} bpf_a{k} 0 1k"]
     ctrl, names = [], []
     for j, cl in enumerate(loads):
         if j:
@@ -401,19 +401,6 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
     if not levels:
         names = [n for n in names if not n.startswith(("lh_", "ll_"))]
     return ctrl, names
-
-
-def _fine_points(node: str, stretches, step: float) -> str:
-    """A dummy PWL source whose corners are ngspice time points ``step`` apart inside each
-    stretch (t_start, t_end), s."""
-    ts: set[float] = set()
-    for a, b_ in stretches:
-        t = max(a, step)
-        while t < b_:
-            ts.add(round(t, 14))
-            t += step
-    pts = [(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(sorted(ts))]
-    return f"V{node} {node} 0 {spice.pwl(pts)}"
 
 
 def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float, w: Window) -> None:

@@ -183,6 +183,19 @@ def pwl(points: Sequence[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def fine_points(node: str, stretches, step: float) -> str:
+    """A dummy PWL source ``V<node>`` whose corners are ngspice time points ``step`` apart
+    inside each stretch (t_start, t_end), s: fine steps where an edge is, coarse elsewhere."""
+    ts: set[float] = set()
+    for a, b in stretches:
+        t = max(a, step)
+        while t < b:
+            ts.add(round(t, 14))
+            t += step
+    pts = [(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(sorted(ts))]
+    return f"V{node} {node} 0 {pwl(pts)}"
+
+
 # --------------------------------------------------------------------------
 # running
 
