@@ -32,6 +32,18 @@ def say(msg: str):
     print(msg, flush=True)
 
 
+def timed_synthesis(path, name: str, role: str = "logic", sites: int | None = None, runs: int = 1):
+    """(layout, wall s, CPU s): one cell synthesised ``runs`` times, the fastest of them."""
+    from .synth import synthesise_file
+    wall = cpu = float("inf")
+    for _ in range(runs):
+        w0, c0 = time.perf_counter(), time.thread_time()
+        lay = synthesise_file(path, name, role, sites)
+        cpu = min(cpu, time.thread_time() - c0)
+        wall = min(wall, time.perf_counter() - w0)
+    return lay, wall, cpu
+
+
 def synth_seconds(cells: list[CellSpec], backend: str, runs: int = RUNS) -> dict[str, dict]:
     """{cell: {"wall_s", "cpu_s", "sites", counts...}} on one back end."""
     from .synth import synthesise_file
@@ -42,12 +54,7 @@ def synth_seconds(cells: list[CellSpec], backend: str, runs: int = RUNS) -> dict
         synthesise_file(c0.cdl, c0.name, c0.role, c0.sites)   # imports, rule tables
         out = {}
         for c in cells:
-            wall = cpu = float("inf")
-            for _ in range(runs):
-                w0, c0_ = time.perf_counter(), time.thread_time()
-                lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
-                cpu = min(cpu, time.thread_time() - c0_)
-                wall = min(wall, time.perf_counter() - w0)
+            lay, wall, cpu = timed_synthesis(c.cdl, c.name, c.role, c.sites, runs)
             if lay.canvas.backend != backend:
                 raise RuntimeError(f"bench: {c.name} was drawn on {lay.canvas.backend}, not {backend}")
             out[c.name] = {"wall_s": round(wall, 3), "cpu_s": round(cpu, 3), "sites": lay.sites,
@@ -100,14 +107,21 @@ def command(names=()) -> str:
     return " ".join(x for x in (env, ".venv/bin/python -m udvolt bench", *names) if x)
 
 
+def _made_by(cmd: str, make: bool = True) -> str:
+    """The report's first sentence: the command (``make``: the one `make bench` runs), the commit,
+    the machine as it was."""
+    load = os.getloadavg()
+    return (f"Made by `{cmd}`{' (`make bench`)' if make else ''} at {_commit()}: "
+            f"{len(os.sched_getaffinity(0))} cores allowed, "
+            f"load average {load[0]:.1f} when it ended (other jobs share the machine: the seconds move with them).")
+
+
 def write_report(synth: dict[str, dict], block: dict | None, cmd: str, path: Path = REPORT) -> str:
     names = list(next(iter(synth.values())))
-    load = os.getloadavg()
     lines = [
         "# Bench: synthesis per cell and the block's wall time",
         "",
-        f"Made by `{cmd}` (`make bench`) at {_commit()}: {len(os.sched_getaffinity(0))} cores allowed, "
-        f"load average {load[0]:.1f} when it ended (other jobs share the machine: the seconds move with them).",
+        _made_by(cmd),
         "",
         f"Synthesis: wall and CPU seconds of one cell (place, route, draw; imports warm, best of {RUNS} runs), "
         "laygo2 and `UDVOLT_BACKEND=gdstk`, and the work counted against the limits of udvolt.limits "
