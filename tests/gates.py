@@ -469,6 +469,26 @@ GATES: dict[str, dict] = {
             "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES one below its need":
                 ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-maze_nodes]", "fail"),
         }},
+    "synthesis-growth": {
+        "limit": "the router's work on inverter chains (routing attempts, maze nodes expanded) no faster than "
+                 "quadratic: for consecutive sizes n < m, work(m) * n**2 <= work(n) * m**2 (10, 20, 40, 80 devices: "
+                 "at most 4x a doubling, 64x from 10 to 80)",
+        "cases": {
+            f"{what}, on the real 10-device chain's {count}": (
+                f"tests/test_synth_scaling.py::test_growth_gate[{count}-{case}]", verdict)
+            for count in ("route_attempts", "maze_nodes")
+            for case, what, verdict in (
+                ("quadratic", "exactly quadratic at 10, 20, 40, 80", "pass"),
+                ("one-under-quadratic-at-80", "quadratic, one under 64x at 80", "pass"),
+                ("one-over-quadratic-at-80", "quadratic, one over 64x at 80", "fail"),
+                ("one-over-4x-at-20-then-quadratic", "one over 4x from 10 to 20, 64x from 10 to 80", "fail"),
+                ("n^2.1", "growing as n^2.1 (rounded up)", "fail"),
+                ("constant", "constant", "pass"),
+                ("halving", "halving at each doubling", "pass"),
+                ("9x-from-10-to-30", "9x from 10 to 30 devices", "pass"),
+                ("one-over-9x-from-10-to-30", "one over 9x from 10 to 30 devices", "fail"),
+                ("from-zero", "rising from 0", "fail"),
+                ("zero-throughout", "0 at every size", "pass"))}},
     "magic-drc": {
         "limit": "Magic drc(full): 0 errors (li.3, met1.2 spacing and latch-up LU.2/LU.3 among them)",
         "cases": {
