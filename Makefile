@@ -72,7 +72,9 @@ block: cells
 	$(PY) -m udvolt.block
 # seconds per cell for synthesis on both back ends (laygo2, UDVOLT_BACKEND=gdstk) beside the
 # counted work that bounds it (udvolt.limits), and the block's wall time (run into
-# build/bench/block); writes reports/bench.md
+# build/bench/block); writes reports/bench.md; then the scaling bench (inverter chains of
+# 10..80 devices and every logic cell: devices against seconds and work, growth exponents);
+# writes reports/synth_scaling.md (python -m udvolt bench scaling [DEVICES ...] [CELL ...]: alone)
 .PHONY: bench
 bench: cells
 	$(RUN) bench

@@ -718,7 +718,8 @@ def run_block_step(names=()):
 
 def run_bench_step(names=()):
     """make bench (udvolt.bench): synthesis seconds per cell on both back ends beside
-    the counted work, and the block's wall time: reports/bench.md."""
+    the counted work, and the block's wall time: reports/bench.md; then the scaling
+    bench (inverter chains, every logic cell): reports/synth_scaling.md."""
     from .bench import run_bench
     return run_bench(names)
 

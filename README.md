@@ -36,7 +36,7 @@ declaring it, so PyYAML is listed).
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell but the rival shifters (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
-| `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md |
+| `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md; then the scaling bench (issue 18): inverter chains of 10, 20, ..., 80 devices (`bench.chain_cdl`, generated into build/bench/chains) and every logic cell, each synthesised once, devices against seconds and the work counts, each count's growth exponent over the chains (log-log least squares) and the gate `synthesis-growth` on the router's work at 10, 20, 40, 80 devices (tests/test_synth_scaling.py asserts it): reports/synth_scaling.md and its plot (reports/ under 100 KiB, else build/png). `python -m udvolt bench scaling [DEVICES ...] [CELL ...]` runs the scaling bench alone (a selection into build/bench) |
 | `make release VERSION=x.y.z` | tags vx.y.z, refused while UNMET.md holds a row (tests/test_unmet.py) |
 
 Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
