@@ -36,11 +36,11 @@ MAX_MAZE_NODES = 1_300_000
 MAX_WIDEN = 3            # sites the router may add before it gives up
 WIDEN_PLANS = 4          # compact plans retried at each wider spread (the best four)
 COMPACT_ORDERS = 64      # gate-column orders of a compact cell (fewest diffusion breaks)
+COMPACT_STATES = 20_000  # column states up to which the fewest breaks are searched exactly
+COMPACT_VISITS = 4_000   # column states the greedy order search may visit past that
 PC_TRACK_CHOICES = 12    # poly-contact track choices per compact order
 MAX_SUBSET_CHAINS = 4    # n chains up to which every subset is a chain placement variant
-PLAN_ORDERS = 1          # net orders per compact plan before the next plan
-VARIANT_ORDERS = 2       # net orders a chain placement variant tries before the next takes its turn
-CHAIN_ORDERS = 60        # net orders per chain placement in all
+NEGOTIATE_ROUNDS = 24     # negotiated-congestion rounds per placement (route.route_chains)
 NET_SEARCH = 200_000     # nodes one net's search may visit
 PIN_SEARCH = 5_000       # nodes a pin's search may visit: a pin is near its net or nowhere
 

@@ -5,11 +5,19 @@ contact and gate columns of a placement whose contacts lie off that grid, and
 on the horizontal met1 tracks in y. A node or segment is legal for a net when its
 rectangle keeps the kit's spacing (li.3, met1.2, ct.2) from every shape of
 another net, checked on the real rectangles. Nets are routed one by one with
-A*, each growing a tree from its first terminal; a failed order is retried.
+A*, each growing a tree from its first terminal.
+
+The fixed shapes (devices, rails) bind every net. The routed shapes of other
+nets are a cost instead (negotiated congestion, PathFinder): a step within
+spacing of another net's wire costs more the more nets it touches (the
+present factor) and the more often its node was fought over before (its
+history), so that route.py can rip up and re-route only the nets in conflict.
 """
 from __future__ import annotations
 
 import bisect
+import functools
+import operator
 import heapq
 import math
 import itertools
@@ -20,10 +28,18 @@ from .template import ROW_H, SITE_W, TRACK_PITCH, TRACK_X0, TRACK_Y0, TRACKS, te
 LI, M1 = 0, 1
 STEP_X = SITE_W / 2
 EPS = 1e-6
+# the present factor of the first round: any legal path costs less than one step
+# that comes too close to another net, so the first round routes as a plain
+# sequential maze router would
+STRICT = 1000.0
 
 
 class RouteError(Exception):
-    pass
+    """A net, pin or bar that does not route; ``nets`` names them."""
+
+    def __init__(self, msg: str, nets=()):
+        super().__init__(msg)
+        self.nets = list(nets)
 
 
 def _gap(a, b):
@@ -100,36 +116,79 @@ class Shapes:
         return ok
 
 
-class Overlay:
-    """Routed shapes over fixed ones: the fixed set (and its query cache) is
-    built once per cell and kept across the router's attempts."""
+class NetIndex(Shapes):
+    """Routed shapes, binned as Shapes, each with the node it was laid for;
+    a net's shapes leave together when it is ripped up. Other nets' shapes
+    are soft: a query returns the nets a rectangle would come too close to."""
 
-    def __init__(self, base: Shapes):
-        self.base = base
-        self.top = Shapes()
+    def __init__(self):
+        super().__init__()
+        self.by_net: dict[str, list] = {}
 
-    def add(self, layer, rect, net):
-        self.top.add(layer, rect, net)
+    def add(self, layer, rect, net, node=None):
+        super().add(layer, rect, net)
+        self.by_net.setdefault(net, []).append((layer, tuple(round(v, 4) for v in rect), node))
 
-    @property
-    def layers(self):
-        return {k: self.base.layers[k] + self.top.layers[k] for k in self.base.layers}
+    def remove(self, net):
+        """Rip up every shape of a net."""
+        if not self.by_net.pop(net, None):
+            return
+        for layer in self.layers:
+            self.layers[layer] = [it for it in self.layers[layer] if it[1] != net]
+            bins = self._bins[layer]
+            for key, items in bins.items():
+                if any(it[1] == net for it in items):
+                    bins[key] = [it for it in items if it[1] != net]
+        self._cache.clear()
 
-    def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
-        return (self.base.clear(layer, rect, net, space, same_net_too)
-                and self.top.clear(layer, rect, net, space, same_net_too))
+    def conflicts(self, layer, rect, net, space) -> frozenset:
+        """The other nets with a shape closer than space to rect."""
+        key = ("c", layer, rect, net, space)
+        hit = self._cache.get(key)
+        if hit is not None:
+            return hit
+        lim = space - EPS
+        x0, y0, x1, y1 = rect
+        out = set()
+        for r, n in self.near(layer, rect):
+            if n == net or n in out:
+                continue
+            dx = max(r[0] - x1, x0 - r[2])
+            dy = max(r[1] - y1, y0 - r[3])
+            g = 0.0 if dx <= EPS and dy <= EPS else max(dx, dy)
+            if g < lim:
+                out.add(n)
+        hit = self._cache[key] = frozenset(out)
+        return hit
+
+    def own_clear(self, layer, rect, net, space) -> bool:
+        """No shape of the net itself closer than space (an mcon beside its own)."""
+        lim = space - EPS
+        x0, y0, x1, y1 = rect
+        for r, n in self.near(layer, rect):
+            if n != net:
+                continue
+            dx = max(r[0] - x1, x0 - r[2])
+            dy = max(r[1] - y1, y0 - r[3])
+            g = 0.0 if dx <= EPS and dy <= EPS else max(dx, dy)
+            if 0 < g < lim:
+                return False
+        return True
 
 
 class Grid:
     """Nodes at xs (default: every half site inside the cell) by the horizontal
     tracks between the rails; a node is named (layer, index into xs, track)."""
 
-    def __init__(self, width: float, shapes: Shapes, xs=None, work=None):
+    def __init__(self, width: float, shapes: Shapes, xs=None, work=None, soft: NetIndex | None = None):
         t = template()
         self.t = t
         self.work = work      # the cell's counted work (udvolt.limits.SynthWork): nodes expanded
         self.w = width
-        self.shapes = shapes
+        self.shapes = shapes  # fixed: binds every net
+        self.soft = soft if soft is not None else NetIndex()   # routed: a cost to other nets
+        self.hist: dict = {}  # node -> how often it was fought over
+        self.pres = STRICT    # cost factor per other net a step comes too close to
         if xs is None:
             xs = [round(k * STEP_X, 4) for k in range(1, int(round(width / STEP_X)))]
         # a wire keeps half the li1 spacing from the cell edge, so cells abut
@@ -182,14 +241,32 @@ class Grid:
         return m, (x - px, y - py, x + px, y + py)
 
     def legal(self, layer, rect, net):
+        """Clear of every fixed shape of another net."""
         if layer == LI:
             return self.shapes.clear("li1", rect, net, self.li_sp)
         return self.shapes.clear("met1", rect, net, self.m1_sp)
 
+    def conflicts(self, layer, rect, net) -> frozenset:
+        """The other nets whose routed shapes rect comes too close to."""
+        if layer == LI:
+            return self.soft.conflicts("li1", rect, net, self.li_sp)
+        return self.soft.conflicts("met1", rect, net, self.m1_sp)
+
     def via_legal(self, i, j, net):
         m, p = self.via_rects(i, j)
         return (self.shapes.clear("mcon", m, net, self.mc_sp, same_net_too=True)
+                and self.soft.own_clear("mcon", m, net, self.mc_sp)
                 and self.legal(M1, p, net) and self.legal(LI, self.node_rect(LI, i, j), net))
+
+    def via_conflicts(self, i, j, net) -> frozenset:
+        m, p = self.via_rects(i, j)
+        return (self.soft.conflicts("mcon", m, net, self.mc_sp) | self.conflicts(M1, p, net)
+                | self.conflicts(LI, self.node_rect(LI, i, j), net))
+
+    def step_cost(self, base, node, conflicts) -> float:
+        """PathFinder's cost of entering a node: its base, raised by its history
+        and by the other nets it would come too close to."""
+        return base * (1.0 + self.hist.get(node, 0.0)) * (1.0 + self.pres * len(conflicts))
 
 
 def template_m1_width():
@@ -209,7 +286,10 @@ def template_mcon_space():
 
 def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=NET_SEARCH, goal_box=None):
     """Cheapest path from any source node (layer, i, j) to a goal node, or
-    None past ``limit`` nodes. goal_box (i0, i1, j0, j1), when the goals lie
+    None past ``limit`` nodes. ``is_goal(node)`` is False, True, or the extra
+    cost of ending there (a pin whose landing comes near another net): a
+    goal with a cost is taken only when nothing cheaper ends the search.
+    goal_box (i0, i1, j0, j1), when the goals lie
     in it, steers the search (A* with the node-step distance to the box:
     never more than the cost). The nodes expanded count against the cell's
     MAX_MAZE_NODES (grid.work): the search stops the cell where it would pass it."""
@@ -238,17 +318,28 @@ def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room):
     for s in sources:
         heapq.heappush(frontier, (h(s[1], s[2]), next(tie), 0.0, s, None))
     came = {}
+    best = None          # (cost, node): the cheapest goal with an extra cost so far
+
+    def path_to(node):
+        path = [node]
+        while came[path[-1]] is not None:
+            path.append(came[path[-1]])
+        return path[::-1]
+
     while frontier:
-        _, _, c, node, prev = heapq.heappop(frontier)
+        f, _, c, node, prev = heapq.heappop(frontier)
+        if best is not None and f >= best[0]:
+            return path_to(best[1])
         if node in seen:
             continue
         seen[node] = c
         came[node] = prev
-        if prev is not None and is_goal(node):
-            path = [node]
-            while came[path[-1]] is not None:
-                path.append(came[path[-1]])
-            return path[::-1]
+        if prev is not None:
+            extra = is_goal(node)
+            if extra is True or (extra is not False and extra <= 0):
+                return path_to(node)
+            if extra is not False and (best is None or c + extra < best[0]):
+                best = (c + extra, node)
         if len(seen) > limit:
             break
         if room is not None and len(seen) > room:
@@ -262,12 +353,14 @@ def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room):
             seg = grid.seg_rect(L, (i, j), (ni, nj))
             if not grid.legal(L, seg, net):
                 continue
-            g = c + (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
+            base = (li_c if L == LI else m1_c) * (1.0 if ni != i else 1.5)
+            g = c + grid.step_cost(base, nxt, grid.conflicts(L, seg, net))
             heapq.heappush(frontier, (g + h(ni, nj), next(tie), g, nxt, node))
         other = (M1 if layer == LI else LI, i, j)
         if other not in seen and grid.via_legal(i, j, net) and _clear_of_own_vias(grid, came, node):
-            heapq.heappush(frontier, (c + via_c + h(i, j), next(tie), c + via_c, other, node))
-    return None
+            g = c + grid.step_cost(via_c, other, grid.via_conflicts(i, j, net))
+            heapq.heappush(frontier, (g + h(i, j), next(tie), g, other, node))
+    return path_to(best[1]) if best is not None else None
 
 
 def _clear_of_own_vias(grid: Grid, came: dict, node) -> bool:
@@ -289,23 +382,25 @@ def _clear_of_own_vias(grid: Grid, came: dict, node) -> bool:
 
 
 def commit_path(grid: Grid, net, path, out: list):
-    """Add a path's rectangles to the shapes (so later nets see them) and to out."""
+    """Add a path's rectangles to the routed shapes (so later nets see them),
+    each with the node it was laid for, and to out."""
     for a, b in zip(path, path[1:]):
         if a[0] != b[0]:
             m, p = grid.via_rects(a[1], a[2])
             for layer, r in (("mcon", m), ("met1", p), ("li1", grid.node_rect(LI, a[1], a[2]))):
-                grid.shapes.add(layer, r, net)
+                grid.soft.add(layer, r, net, b)
                 out.append((layer, r, net))
         else:
             layer = "li1" if a[0] == LI else "met1"
             r = grid.seg_rect(a[0], a[1:], b[1:])
-            grid.shapes.add(layer, r, net)
+            grid.soft.add(layer, r, net, b)
             out.append((layer, r, net))
 
 
-def net_nodes(grid: Grid, net, layer_name, rects):
+def net_nodes(grid: Grid, net, layer_name, rects, clean: bool = False):
     """Grid nodes whose centre lies on one of the rectangles (so a wire from
-    there joins them), legal for the net."""
+    there joins them), legal for the net; with ``clean``, also clear of every
+    other net's routed shapes."""
     layer = LI if layer_name == "li1" else M1
     nodes = set()
     for r in rects:
@@ -313,9 +408,21 @@ def net_nodes(grid: Grid, net, layer_name, rects):
         j1 = min(grid.jmax, math.floor((r[3] - TRACK_Y0 + EPS) / TRACK_PITCH))
         for i in grid.columns(r[0], r[2]):
             for j in range(j0, j1 + 1):
-                if (layer, i, j) not in nodes and grid.legal(layer, grid.node_rect(layer, i, j), net):
+                rect = grid.node_rect(layer, i, j)
+                if (layer, i, j) not in nodes and grid.legal(layer, rect, net) \
+                        and not (clean and grid.conflicts(layer, rect, net)):
                     nodes.add((layer, i, j))
     return nodes
+
+
+def clean_first(grid: Grid, net, layer_rects) -> list:
+    """Start nodes on [(layer, rects)]: those clear of other nets' routed
+    shapes first (in the order a router that saw them as walls would take
+    them), then the rest."""
+    clean = functools.reduce(operator.or_, (net_nodes(grid, net, layer, rects, clean=True)
+                                            for layer, rects in layer_rects))
+    every = functools.reduce(operator.or_, (net_nodes(grid, net, layer, rects) for layer, rects in layer_rects))
+    return list(clean) + [n for n in every if n not in clean]
 
 
 def _contains_center(r, xy):

@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from . import euler
-from .limits import COMPACT_ORDERS, MAX_SUBSET_CHAINS, PC_TRACK_CHOICES
+from .limits import COMPACT_ORDERS, COMPACT_STATES, COMPACT_VISITS, MAX_SUBSET_CHAINS, PC_TRACK_CHOICES
 from .fold import FoldError, _on_grid as on_grid, finger_count, finger_widths, fold_device
 from .netlist import Device, Subckt, min_width
 from .rules import rule_table
@@ -767,25 +767,6 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
                     cost = 0 if last is None or last == (nl, pl) else 1
                     yield cost, tuple(nxt), (i, j, nl, nr, pl, pr)
 
-    @lru_cache(maxsize=None)
-    def best(state, last):
-        if not any(state):
-            return 0
-        return min(c + best(nxt, (m[3], m[5])) for c, nxt, m in moves(state, last))
-
-    target = best(start, None)
-    found: list[tuple] = []
-
-    def walk(state, last, cost, seq):
-        if len(found) >= limit:
-            return
-        if not any(state):
-            found.append(_pairs(seq))
-            return
-        for c, nxt, m in moves(state, last):
-            if cost + c + best(nxt, (m[3], m[5])) == target:
-                walk(nxt, (m[3], m[5]), cost + c, seq + [m])
-
     def _pairs(seq):
         # each class hands out its devices in netlist order, a finger per column
         used = [0] * len(keys)
@@ -797,8 +778,67 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
             out.append(Pair(keys[i][0], nd, pd, nl, nr, pl, pr, keys[i][3], keys[j][3]))
         return tuple(out)
 
-    walk(start, None, 0, [])
-    return found
+    # the exact search (fewest breaks over every order) while the cell's
+    # states are few; past COMPACT_STATES a counted greedy walk, the move that
+    # keeps the diffusion going first, so a long cell costs work in proportion
+    # to its columns instead of the exponential number of its states
+    states = math.prod(c + 1 for c in start)
+    found: list[tuple] = []
+    if states <= COMPACT_STATES:
+        @lru_cache(maxsize=None)
+        def best(state, last):
+            if not any(state):
+                return 0
+            return min(c + best(nxt, (m[3], m[5])) for c, nxt, m in moves(state, last))
+
+        target = best(start, None)
+
+        def walk(state, last, cost, seq):
+            if len(found) >= limit:
+                return
+            if not any(state):
+                found.append(_pairs(seq))
+                return
+            for c, nxt, m in moves(state, last):
+                if cost + c + best(nxt, (m[3], m[5])) == target:
+                    walk(nxt, (m[3], m[5]), cost + c, seq + [m])
+
+        walk(start, None, 0, [])
+        return found
+    visits = 0
+    complete: list[tuple[int, int, tuple]] = []
+
+    supplies = {"VSS", "VDDH", "VDDL"}
+
+    def nets_of(m):
+        return {keys[m[0]][0], *m[2:]} - supplies
+
+    def greedy(state, last, cost, seq):
+        nonlocal visits
+        if len(complete) >= limit or visits >= COMPACT_VISITS:
+            return
+        visits += 1
+        if not any(state):
+            complete.append((cost, len(complete), _pairs(seq)))
+            return
+        # the cheapest move counting the next one (a column whose right contact
+        # no remaining column can share costs a break later), then the one
+        # wired to the column before it
+        near = nets_of(seq[-1]) if seq else set()
+
+        def rank(cm):
+            c, nxt, m = cm
+            ends = not any(nxt) or any(c2 == 0 for c2, _, _ in moves(nxt, (m[3], m[5])))
+            return c + (0 if ends else 1), -len(nets_of(m) & near)
+
+        for c, nxt, m in sorted(moves(state, last), key=rank):
+            greedy(nxt, (m[3], m[5]), cost + c, seq + [m])
+            if len(complete) >= limit or visits >= COMPACT_VISITS:
+                return
+
+    greedy(start, None, 0, [])
+    return [p for _, _, p in sorted(complete)]
+
 
 
 def compact_columns(cell: Subckt, plan: CompactPlan):

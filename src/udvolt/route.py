@@ -10,11 +10,10 @@ from __future__ import annotations
 
 import itertools
 import os
-import random
 from dataclasses import dataclass, field
 
 from .draw import contact_centres
-from .limits import CHAIN_ORDERS, MAX_WIDEN, PIN_SEARCH, PLAN_ORDERS, VARIANT_ORDERS, WIDEN_PLANS
+from .limits import MAX_WIDEN, PIN_SEARCH, WIDEN_PLANS
 from .place import Placement
 from .template import ROW_H, RAIL_W, SITE_W, TRACKS, template, track_x, track_y
 
@@ -215,69 +214,100 @@ def _reach_track(lo, hi, hw):
     return round(min(lo, y - hw), 4), round(max(hi, y + hw), 4)
 
 
-def route_chains(canvas, pl, seed_orders: int = CHAIN_ORDERS, state: dict | None = None,
-                 work=None) -> dict[str, PinShape]:
-    """Route a placement, trying up to ``seed_orders`` net orders. ``state``
-    (a dict kept by the caller) lets a later call go on from the order where
-    an earlier one for the same placement stopped. ``work`` (udvolt.limits.SynthWork)
-    counts each net order and the maze nodes against the cell's limits."""
+def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, PinShape]:
+    """Route every net of a placement together by negotiated congestion
+    (PathFinder, as LibreCell's lclayout routes a cell): each round routes
+    the nets that need it, one by one with A*, where another net's wire is a
+    cost rather than a wall; the nets left in conflict are ripped up and
+    routed again in the next round, the fought-over nodes dearer each time.
+    The first round is strict (any legal path is cheaper than one step near
+    another net), so a cell that routes in one pass routes as a sequential
+    maze router would. ``work`` (udvolt.limits.SynthWork) counts each round
+    as a routing attempt and the maze nodes against the cell's limits. A
+    placement that does not route raises RouteError naming the nets left."""
     from . import maze
-    from .template import VDDL_TRACK
+    from .limits import NEGOTIATE_ROUNDS
     cell = pl.cell
-    st = state if state is not None else {}
-    if "base" not in st:
-        st.update(_route_setup(canvas, pl))
-    fixed, by_net, pins, families, rngs, base, columns, errors = (
-        st[k] for k in ("fixed", "by_net", "pins", "families", "rngs", "base", "columns", "errors"))
-    while st["attempt"] < seed_orders:
-        attempt = st["attempt"]
-        st["attempt"] += 1
+    rounds = NEGOTIATE_ROUNDS if rounds is None else rounds
+    st = _route_setup(canvas, pl)
+    fixed, by_net, pins, order = st["fixed"], st["by_net"], st["pins"], st["order"]
+    grid = maze.Grid(pl.width, st["base"], st["columns"], work)
+    drawn: dict[str, list] = {}
+    keep_out = vddl_bar_band() if "VDDL" in cell.pins else None
+    todo: list = []
+    left: set = set()
+    for rnd in range(rounds):
         if work is not None:
             work.spend("route_attempts")
-        order, rng = families[attempt % len(families)], rngs[attempt % len(families)]
-        tries = attempt // len(families)
-        grid = maze.Grid(pl.width, maze.Overlay(base), columns, work)
-        routed: list = []
-        try:
+        grid.pres = maze.STRICT if rnd == 0 else PRESENT_FIRST * PRESENT_GROWTH ** (rnd - 1)
+        if rnd == 0:
+            # the nets' own pieces first, then the pins, then the VDDL bar
             for net in order:
-                try:
-                    _route_net(grid, net, by_net[net], routed, maze)
-                except maze.RouteError:
-                    # the failed net goes first next time (rip up all, reroute)
-                    order.remove(net)
-                    order.insert(0, net)
-                    if tries % 3 == 2:
-                        tail = order[1:]
-                        rng.shuffle(tail)
-                        order[1:] = tail
-                    raise
-            for p in pins:
-                try:
-                    _route_pin(grid, p, routed, maze, vddl_bar_band() if "VDDL" in cell.pins else None)
-                except maze.RouteError:
-                    # the pin's net goes first next time, while the cell is still open
-                    if p in order:
-                        order.remove(p)
-                        order.insert(0, p)
-                    else:
-                        rng.shuffle(order)
-                    raise
+                _route_net(grid, net, by_net[net], drawn.setdefault(net, []), maze)
+            for net in pins:
+                _route_pin(grid, net, drawn.setdefault(net, []), maze, keep_out)
             if "VDDL" in cell.pins:
-                _route_bar_via(grid, "VDDL", VDDL_TRACK, routed, maze)
+                _route_bar_via(grid, "VDDL", drawn.setdefault("VDDL", []), maze)
+        else:
+            # each net ripped up just before it is routed again, so that it
+            # sees where the others lie now
+            for net in todo:
+                grid.soft.remove(net)
+                drawn[net] = []
+                if net in by_net and net in order:
+                    _route_net(grid, net, by_net[net], drawn[net], maze)
+                if net in pins:
+                    _route_pin(grid, net, drawn[net], maze, keep_out)
+                if net == "VDDL" and "VDDL" in cell.pins:
+                    _route_bar_via(grid, "VDDL", drawn[net], maze)
+        left = _conflicted(grid)
+        if os.environ.get("UDVOLT_ROUTE_DEBUG"):
+            print(f"round {rnd}: {len(left)} nets in conflict: {' '.join(sorted(left))}", flush=True)
+        if not left:
             break
-        except maze.RouteError as exc:
-            errors.append(str(exc))
-            if os.environ.get("UDVOLT_ROUTE_DEBUG"):
-                print(attempt, exc, flush=True)
+        for node in _conflict_nodes(grid):
+            grid.hist[node] = grid.hist.get(node, 0.0) + HISTORY_STEP
+        todo = [n for n in dict.fromkeys(order + pins + ["VDDL"]) if n in left]
     else:
-        raise maze.RouteError(f"{cell.path}: {cell.name} did not route in {seed_orders} net orders: "
-                              f"{errors[-1] if errors else 'no order tried'}")
+        raise maze.RouteError(f"{cell.path}: nets left unrouted after {rounds} rounds: "
+                              f"{', '.join(sorted(left))}", sorted(left))
+    routed = [shape for net in drawn for shape in drawn[net]]
     return _draw_routed(canvas, pl, fixed, routed, grid)
 
 
+# negotiated congestion: the present factor of the second round and its growth
+# per round, and what a node's history gains each round it is fought over
+PRESENT_FIRST = 0.5
+PRESENT_GROWTH = 2.0
+HISTORY_STEP = 2.0
+
+
+def _conflicted(grid) -> set:
+    """The nets whose routed shapes come closer than the spacing to another's."""
+    space = {"li1": grid.li_sp, "met1": grid.m1_sp, "mcon": grid.mc_sp}
+    out = set()
+    for net, shapes in grid.soft.by_net.items():
+        for layer, r, _ in shapes:
+            if layer in space:
+                hit = grid.soft.conflicts(layer, r, net, space[layer])
+                if hit:
+                    out.add(net)
+                    out |= hit
+    return out
+
+
+def _conflict_nodes(grid):
+    space = {"li1": grid.li_sp, "met1": grid.m1_sp, "mcon": grid.mc_sp}
+    for net, shapes in grid.soft.by_net.items():
+        for layer, r, node in shapes:
+            if node is not None and layer in space and grid.soft.conflicts(layer, r, net, space[layer]):
+                yield node
+
+
 def _route_setup(canvas, pl) -> dict:
-    """What every net order of one placement shares: the fixed shapes (and
-    their spatial index), the nets, the order families."""
+    """The fixed shapes (and their spatial index) of a placement, its nets
+    (supply nets too: a gate tied to VDDH or VSS is routed to its rail), the
+    pins and the first round's net order."""
     from . import maze
     t = template()
     cell = pl.cell
@@ -292,26 +322,23 @@ def _route_setup(canvas, pl) -> dict:
             rails.append(("mcon", (x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2), net))
             k += 1
     by_net: dict[str, list] = {}
-    for layer, r, net in fixed:
+    for layer, r, net in fixed + rails:
         if layer == "li1":
             by_net.setdefault(net, []).append(r)
-    nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH")]
+    # a supply net needs routing only where a piece of it (a tied gate) does
+    # not touch its rail
+    nets = [n for n, rs in by_net.items() if n not in ("VSS", "VDDH") or len(maze.components(rs)) > 1]
     pins = [p for p in cell.pins if p not in ("VSS", "VDDH", "VDDL")]
-    errors = []
     # the first order: the shortest nets first in a compact cell; the nets with
     # the most pieces first in a chain-placed one (they need the most room)
     compact = all(g.region == "c" for g in pl.gates)
-    shortest = sorted(nets, key=lambda n: _span_of(by_net[n]))
-    # a chain-placed cell alternates between two orders, each learning from
-    # its own failures: the most pieces first, and the shortest nets first
-    families = [shortest] if compact else [sorted(nets, key=lambda n: -len(by_net[n])), shortest]
-    rngs = [random.Random(1 + k) for k in range(len(families))]
+    order = (sorted(nets, key=lambda n: _span_of(by_net[n])) if compact
+             else sorted(nets, key=lambda n: -len(by_net[n])))
     base = maze.Shapes()
     for layer, r, net in fixed + rails:
         base.add(layer, r, net)
-    columns = node_columns(pl)
-    return {"fixed": fixed, "by_net": by_net, "pins": pins, "families": families, "rngs": rngs, "base": base,
-            "columns": columns, "errors": errors, "attempt": 0}
+    return {"fixed": fixed, "by_net": by_net, "pins": pins, "order": order, "base": base,
+            "columns": node_columns(pl)}
 
 
 def _draw_routed(canvas, pl, fixed, routed, grid) -> dict[str, PinShape]:
@@ -361,18 +388,19 @@ def _route_net(grid, net, rects, routed, maze):
     groups = maze.components(rects)
     if len(groups) < 2:
         return
-    groups.sort(key=lambda g: min(r[0] for r in g))
+    # left to right; a supply's tree starts from its rail (the widest piece)
+    groups.sort(key=lambda g: (-_span_of(g), min(r[0] for r in g)) if net in ("VSS", "VDDH")
+                else min(r[0] for r in g))
     tree_rects = {"li1": list(groups[0]), "met1": []}
     for g in groups[1:]:
-        sources = maze.net_nodes(grid, net, "li1", tree_rects["li1"]) | \
-            maze.net_nodes(grid, net, "met1", tree_rects["met1"])
+        sources = maze.clean_first(grid, net, [("li1", tree_rects["li1"]), ("met1", tree_rects["met1"])])
         goals = maze.net_nodes(grid, net, "li1", g)
         if not sources or not goals:
-            raise maze.RouteError(f"net {net}: no legal access node")
+            raise maze.RouteError(f"net {net}: no legal access node", [net])
         box = (min(n[1] for n in goals), max(n[1] for n in goals), min(n[2] for n in goals), max(n[2] for n in goals))
         path = maze.astar(grid, net, sources, lambda n: n in goals, goal_box=box)
         if path is None:
-            raise maze.RouteError(f"net {net}: no path")
+            raise maze.RouteError(f"net {net}: no path", [net])
         new = []
         maze.commit_path(grid, net, path, new)
         routed += new
@@ -383,7 +411,9 @@ def _route_net(grid, net, rects, routed, maze):
 
 
 def _net_rects(grid, net, layer):
-    return [r for r, n in grid.shapes.layers[layer] if n == net]
+    """The net's fixed and routed rectangles on a layer."""
+    return ([r for r, n in grid.shapes.layers[layer] if n == net]
+            + [r for r, n in grid.soft.layers[layer] if n == net])
 
 
 def vddl_bar_band() -> tuple[float, float]:
@@ -400,75 +430,91 @@ def vddl_bar_band() -> tuple[float, float]:
 
 def _route_pin(grid, net, routed, maze, keep_out=None):
     """A vertical li1 piece on a met1 track, two tracks long: two access points,
-    each outside ``keep_out`` (a y band where the block cannot drop a via onto it)."""
+    each outside ``keep_out`` (a y band where the block cannot drop a via onto it).
+    A piece or landing near another net's routed shapes costs as a step there would."""
 
     px, py = grid.pad   # met1 over an mcon, either way round
 
     def landing(i, j):
         """A met1 landing pad at a track crossing that clears every other net's
-        met1 (rails included) and stays in the row: an access point."""
+        fixed met1 (rails included) and stays in the row: an access point; one
+        clear of the routed met1 too where either orientation is."""
         x, y = grid.xy(i, j)
-        for hx, hy in ((px, py), (py, px)):
-            pad = (x - hx, y - hy, x + hx, y + hy)
-            if pad[1] >= -maze.EPS and pad[3] <= ROW_H + maze.EPS and grid.legal(maze.M1, pad, net):
-                return pad
-        return None
+        pads = [(x - hx, y - hy, x + hx, y + hy) for hx, hy in ((px, py), (py, px))]
+        pads = [p for p in pads if p[1] >= -maze.EPS and p[3] <= ROW_H + maze.EPS and grid.legal(maze.M1, p, net)]
+        return min(pads, key=lambda p: len(grid.conflicts(maze.M1, p, net)), default=None)
 
     def pin_at(node):
+        """False, True (free), or the extra cost of the pin's conflicts."""
         layer, i, j = node
         if layer != maze.LI or not grid.on_track(i) or j + 1 > grid.jmax:
             return False
         if keep_out and any(keep_out[0] < grid.xy(i, k)[1] < keep_out[1] for k in (j, j + 1)):
             return False
-        return (grid.legal(maze.LI, grid.seg_rect(maze.LI, (i, j), (i, j + 1)), net)
-                and landing(i, j) is not None and landing(i, j + 1) is not None)
+        seg = grid.seg_rect(maze.LI, (i, j), (i, j + 1))
+        pads = [landing(i, j), landing(i, j + 1)]
+        if not grid.legal(maze.LI, seg, net) or None in pads:
+            return False
+        hit = grid.conflicts(maze.LI, seg, net).union(*(grid.conflicts(maze.M1, p, net) for p in pads))
+        if not hit:
+            return True
+        return sum(grid.step_cost(PIN_COST, n, hit) - PIN_COST for n in (node, (maze.M1, i, j), (maze.M1, i, j + 1)))
 
-    sources = maze.net_nodes(grid, net, "li1", _net_rects(grid, net, "li1")) | \
-        maze.net_nodes(grid, net, "met1", _net_rects(grid, net, "met1"))
-    done = [n for n in sources if pin_at(n)]
+    sources = maze.clean_first(grid, net, [("li1", _net_rects(grid, net, "li1")),
+                                           ("met1", _net_rects(grid, net, "met1"))])
+    done = [n for n in sources if pin_at(n) is True]
     if done:
         path = [done[0]]
     else:
         path = maze.astar(grid, net, sources, pin_at, limit=PIN_SEARCH)
         if path is None:
-            raise maze.RouteError(f"pin {net}: no track with two access points")
+            raise maze.RouteError(f"pin {net}: no track with two access points", [net])
         maze.commit_path(grid, net, path, routed)
-    _, i, j = path[-1]
+    node = path[-1]
+    _, i, j = node
     r = grid.seg_rect(maze.LI, (i, j), (i, j + 1))
-    grid.shapes.add("li1", r, net)
-    # the landing pads stay free: later routes keep their met1 clear of them
+    grid.soft.add("li1", r, net, node)
+    # the landing pads stay free: other nets keep their met1 clear of them
     for k in (j, j + 1):
-        grid.shapes.add("met1", landing(i, k), net)
+        grid.soft.add("met1", landing(i, k), net, (maze.M1, i, k))
     routed.append(("li1", r, net))
     routed.append(("pinmark", r, net))
 
 
-def _route_bar_via(grid, net, track, routed, maze):
+PIN_COST = 2.0   # the base cost a pin's conflicts are weighed by (an li1 step)
+
+
+def _route_bar_via(grid, net, routed, maze):
     """Reach the VDDL met2 bar: a via1 on a met1 node of the bar's track."""
+    from .template import VDDL_TRACK
     t = grid.t
     vh = t.via / 2
     pad = (vh + t.m1_via_end, vh + t.m1_via)
 
+    def pad_at(i, j):
+        x, y = grid.xy(i, j)
+        return (x - pad[0], y - pad[1], x + pad[0], y + pad[1])
+
     def bar_at(node):
         layer, i, j = node
-        if layer != maze.M1 or j != track:
+        if layer != maze.M1 or j != VDDL_TRACK or not grid.legal(maze.M1, pad_at(i, j), net):
             return False
-        x, y = grid.xy(i, j)
-        p = (x - pad[0], y - pad[1], x + pad[0], y + pad[1])
-        return grid.legal(maze.M1, p, net)
+        hit = grid.conflicts(maze.M1, pad_at(i, j), net)
+        return True if not hit else grid.step_cost(PIN_COST, node, hit) - PIN_COST
 
-    sources = maze.net_nodes(grid, net, "li1", _net_rects(grid, net, "li1")) | \
-        maze.net_nodes(grid, net, "met1", _net_rects(grid, net, "met1"))
+    sources = maze.clean_first(grid, net, [("li1", _net_rects(grid, net, "li1")),
+                                           ("met1", _net_rects(grid, net, "met1"))])
     path = maze.astar(grid, net, sources, bar_at)
     if path is None:
-        raise maze.RouteError(f"{net}: cannot reach its met2 bar")
+        raise maze.RouteError(f"{net}: cannot reach its met2 bar", [net])
     maze.commit_path(grid, net, path, routed)
-    _, i, j = path[-1]
+    node = path[-1]
+    _, i, j = node
     x, y = grid.xy(i, j)
-    p = (x - pad[0], y - pad[1], x + pad[0], y + pad[1])
     m2 = (x - vh - t.m2_via_end, y - vh - t.m2_via, x + vh + t.m2_via_end, y + vh + t.m2_via)
-    for layer, r in (("via", (x - vh, y - vh, x + vh, y + vh)), ("met1", p), ("met2", m2)):
-        grid.shapes.add(layer, r, net) if layer in grid.shapes.layers else None
+    for layer, r in (("via", (x - vh, y - vh, x + vh, y + vh)), ("met1", pad_at(i, j)), ("met2", m2)):
+        if layer in grid.soft.layers:
+            grid.soft.add(layer, r, net, node)
         routed.append((layer, r, net))
 
 
@@ -545,56 +591,55 @@ def place_and_route(cell, new_canvas, work=None):
     one supply goes to the compact placer: every column order (Euler path
     over both diffusions) and poly-contact track is tried before the cell
     widens, one site at a time. Anything else (diodes, a VDDL island) goes to
-    the chain placer, widened the same way. Returns (placement, canvas,
-    pins); the placement records the sites it was widened by. ``work``
-    (udvolt.limits.SynthWork) counts the placements tried, net orders and
-    maze nodes against the cell's limits."""
+    the chain placer, widened the same way. Each placement is routed by
+    negotiated congestion (route_chains). Returns (placement, canvas, pins);
+    the placement records the sites it was widened by. ``work``
+    (udvolt.limits.SynthWork) counts the placements tried, routing rounds
+    and maze nodes against the cell's limits. A cell that does not route
+    fails with one line naming the nets left unrouted and the widest width
+    tried."""
     from . import maze
-    from .limits import work_for
+    from .limits import WorkLimitError, work_for
     work = work if work is not None else work_for(cell)
     from .place import CompactPlan, PlaceError, chain_variants, compact_plans, place_chains, place_compact
     try:
         plans = compact_plans(cell)
     except PlaceError:
         plans = None
-    last = None
-    if plans:
-        for spread in range(MAX_WIDEN + 1):
-            tried = plans if spread == 0 else [CompactPlan(p.order, p.pc_tracks, spread, p.pads_across)
-                                               for p in plans[:WIDEN_PLANS]]
-            for plan in tried:
-                canvas = new_canvas()
-                work.spend("placements")
-                pl = place_compact(cell, plan)
-                try:
-                    return pl, canvas, route_chains(canvas, pl, seed_orders=PLAN_ORDERS, work=work)
-                except maze.RouteError as exc:
-                    last = exc
-    # any other cell: the chain placer (its variants, narrowest first, each
-    # with a few net orders), widened the same way
-    variants = chain_variants(cell)
-    for spread in range(MAX_WIDEN + 1):
-        # the variants of one width together, taking turns a few net orders at
-        # a time (each goes on where it stopped), before a wider variant or a
-        # wider cell is tried
-        groups: dict[float, list] = {}
-        for after, w in (variants if spread == 0 else variants[:1]):
-            groups.setdefault(w, []).append(after)
-        for tried in groups.values():
-            placed: dict = {}
-            states: dict = {after: {} for after in tried}
-            for budget in range(VARIANT_ORDERS, CHAIN_ORDERS + VARIANT_ORDERS, VARIANT_ORDERS):
-                for after in tried:
-                    if after not in placed:      # placed when first routed
-                        work.spend("placements")
-                        placed[after] = place_chains(cell, spread, after)
-                    pl = placed[after]
-                    canvas = new_canvas()
-                    try:
-                        pins = route_chains(canvas, pl, seed_orders=min(budget, CHAIN_ORDERS),
-                                            state=states[after], work=work)
-                        pl.widened = spread
-                        return pl, canvas, pins
-                    except maze.RouteError as exc:
-                        last = exc
-    raise last
+    tried = {"nets": [], "sites": 0}
+
+    def attempt(place):
+        canvas = new_canvas()
+        work.spend("placements")
+        pl = place()
+        tried["sites"] = max(tried["sites"], round(pl.width / SITE_W))
+        try:
+            return pl, canvas, route_chains(canvas, pl, work=work)
+        except maze.RouteError as exc:
+            tried["nets"] = exc.nets or tried["nets"]
+            return None
+
+    def unrouted(why: str = "") -> str:
+        return (f"{cell.path}: nets left unrouted: {', '.join(tried['nets']) or 'none'}; "
+                f"widest width tried {tried['sites']} sites{why}")
+
+    try:
+        if plans:
+            for spread in range(MAX_WIDEN + 1):
+                for plan in (plans if spread == 0 else
+                             [CompactPlan(p.order, p.pc_tracks, spread, p.pads_across) for p in plans[:WIDEN_PLANS]]):
+                    done = attempt(lambda: place_compact(cell, plan))
+                    if done:
+                        return done
+        else:
+            # any other cell: the chain placer's variants, narrowest first, widened the same way
+            variants = chain_variants(cell)
+            for spread in range(MAX_WIDEN + 1):
+                for after, _ in (variants if spread == 0 else variants[:1]):
+                    done = attempt(lambda: place_chains(cell, spread, after))
+                    if done:
+                        done[0].widened = spread
+                        return done
+    except WorkLimitError as exc:
+        raise WorkLimitError(unrouted(f"; {str(exc).split(f'{cell.name}: ', 1)[-1]}")) from None
+    raise maze.RouteError(unrouted(), tried["nets"])
