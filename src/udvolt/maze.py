@@ -284,27 +284,46 @@ def template_mcon_space():
     return rule_table().value("mcon.2")
 
 
-def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=NET_SEARCH, goal_box=None):
+def window(grid: Grid, nodes, margin: int) -> tuple[int, int]:
+    """Node columns from ``margin`` left of the leftmost of nodes to as far right of the rightmost."""
+    return max(0, min(n[1] for n in nodes) - margin), min(grid.imax, max(n[1] for n in nodes) + margin)
+
+
+def astar_near(grid: Grid, net, sources, is_goal, near, margin: int, **kw):
+    """A* held to the columns within ``margin`` of the nodes ``near`` (a
+    blocked net then searches its own neighbourhood, not the whole cell);
+    the whole cell only where that finds no path."""
+    if near:
+        path = astar(grid, net, sources, is_goal, window=window(grid, near, margin), **kw)
+        if path is not None or window(grid, near, margin) == (0, grid.imax):
+            return path
+    return astar(grid, net, sources, is_goal, **kw)
+
+
+def astar(grid: Grid, net, sources: set, is_goal, cost=(2.0, 1.0, 4.0), limit=NET_SEARCH, goal_box=None,
+          window=None):
     """Cheapest path from any source node (layer, i, j) to a goal node, or
     None past ``limit`` nodes. ``is_goal(node)`` is False, True, or the extra
     cost of ending there (a pin whose landing comes near another net): a
     goal with a cost is taken only when nothing cheaper ends the search.
     goal_box (i0, i1, j0, j1), when the goals lie
     in it, steers the search (A* with the node-step distance to the box:
-    never more than the cost). The nodes expanded count against the cell's
+    never more than the cost). ``window`` (i0, i1) holds the search to those
+    node columns. The nodes expanded count against the cell's
     MAX_MAZE_NODES (grid.work): the search stops the cell where it would pass it."""
     work = grid.work
     room = work.left("maze_nodes") if work is not None else None
     seen: dict = {}
     try:
-        return _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room)
+        return _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room, window)
     finally:
         if work is not None:
             work.spend("maze_nodes", len(seen))
 
 
-def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room):
+def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room, window):
     li_c, m1_c, via_c = cost
+    i_lo, i_hi = window or (0, grid.imax)
     least = min(li_c, m1_c)
 
     def h(i, j):
@@ -348,7 +367,7 @@ def _astar(grid, net, sources, is_goal, cost, limit, goal_box, seen, room):
         steps = [(layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1)]
         for nxt in steps:
             L, ni, nj = nxt
-            if not (0 <= ni <= grid.imax and grid.jmin <= nj <= grid.jmax) or nxt in seen:
+            if not (i_lo <= ni <= i_hi and grid.jmin <= nj <= grid.jmax) or nxt in seen:
                 continue
             seg = grid.seg_rect(L, (i, j), (ni, nj))
             if not grid.legal(L, seg, net):

@@ -397,8 +397,13 @@ def _route_net(grid, net, rects, routed, maze):
         goals = maze.net_nodes(grid, net, "li1", g)
         if not sources or not goals:
             raise maze.RouteError(f"net {net}: no legal access node", [net])
+        if goals.intersection(sources):
+            # an earlier piece's li1 already runs over this one
+            tree_rects["li1"] += list(g)
+            continue
         box = (min(n[1] for n in goals), max(n[1] for n in goals), min(n[2] for n in goals), max(n[2] for n in goals))
-        path = maze.astar(grid, net, sources, lambda n: n in goals, goal_box=box)
+        path = maze.astar_near(grid, net, sources, lambda n: n in goals, list(goals) + sources, SEARCH_MARGIN,
+                               goal_box=box)
         if path is None:
             raise maze.RouteError(f"net {net}: no path", [net])
         new = []
@@ -466,7 +471,7 @@ def _route_pin(grid, net, routed, maze, keep_out=None):
     if done:
         path = [done[0]]
     else:
-        path = maze.astar(grid, net, sources, pin_at, limit=PIN_SEARCH)
+        path = maze.astar_near(grid, net, sources, pin_at, sources, SEARCH_MARGIN, limit=PIN_SEARCH)
         if path is None:
             raise maze.RouteError(f"pin {net}: no track with two access points", [net])
         maze.commit_path(grid, net, path, routed)
@@ -482,6 +487,8 @@ def _route_pin(grid, net, routed, maze, keep_out=None):
 
 
 PIN_COST = 2.0   # the base cost a pin's conflicts are weighed by (an li1 step)
+# node columns a search may go past its net's own nodes before it may use the whole cell
+SEARCH_MARGIN = 12
 
 
 def _route_bar_via(grid, net, routed, maze):
@@ -504,7 +511,7 @@ def _route_bar_via(grid, net, routed, maze):
 
     sources = maze.clean_first(grid, net, [("li1", _net_rects(grid, net, "li1")),
                                            ("met1", _net_rects(grid, net, "met1"))])
-    path = maze.astar(grid, net, sources, bar_at)
+    path = maze.astar_near(grid, net, sources, bar_at, sources, SEARCH_MARGIN)
     if path is None:
         raise maze.RouteError(f"{net}: cannot reach its met2 bar", [net])
     maze.commit_path(grid, net, path, routed)
