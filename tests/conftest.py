@@ -37,6 +37,12 @@ DAMAGE = {
         ("a Liberty delay halved", "re-simulation within 10 %"),
     "tests/test_liberty.py::test_missing_pin_function_caught_by_lint_before_opensta":
         ("a Liberty function naming a missing pin", "our Liberty lint, before OpenSTA"),
+    "tests/test_sequential.py::test_damaged_latch_fails":
+        ("the latch's input transmission gate clocked on the wrong phase", "the clocked bench against the Verilog model"),
+    "tests/test_sequential.py::test_falling_edge_flop_fails":
+        ("the flip-flop's clock phases swapped (a falling-edge flop)", "the clocked bench against the Verilog model"),
+    "tests/test_sequential.py::test_flop_against_a_falling_edge_model_fails":
+        ("the flip-flop's Verilog model on the falling edge", "the clocked bench against the Verilog model"),
 }
 
 

@@ -340,6 +340,51 @@ GATES: dict[str, dict] = {
             "tap with one device":
                 ("tests/test_liberty_gates.py::test_tap_fill_boundary[one_device]", "fail"),
         }},
+    # the clocked bench of the sequential cells (issue 18, characterise/sequential.py): the extracted
+    # udvolt_dlxtp_1's real waveform at tt, shifted in level or time, judged again by the bench
+    "seq-level": {
+        "limit": "Q at the end of every interval (LEVEL_BEFORE_PS before the next input edge) within 5 % of VDDH "
+                 "(LEVEL_FRAC) of the rail the Verilog model gives, on either side of it",
+        "cases": {
+            f"held {'high' if hi else 'low'}, Q ending {pct} % of VDDH {side} its rail": (
+                f"tests/test_sequential.py::test_level_boundary[{'high' if hi else 'low'}-{key}-{pct}pct]", verdict)
+            for hi in (True, False)
+            for key, side in (("toward", "toward the other rail from"), ("beyond", "beyond"))
+            for pct, verdict in (("4.9", "pass"), ("5.1", "fail"))}},
+    "seq-hold": {
+        "limit": "in every interval where the Verilog model holds Q (an input edge that does not capture), Q within "
+                 "10 % of VDDH (GLITCH_FRAC) of its rail at every time point (SAMPLE_PS apart at most): no glitch "
+                 "up or down",
+        "cases": {
+            f"held {held}, D toggling, Q's farthest point {pct} % of VDDH {way}": (
+                f"tests/test_sequential.py::test_hold_boundary[held-{held}-glitch-{glitch}-{pct}pct]", verdict)
+            for held, glitch, way in (("low", "up", "above VSS (glitch up)"), ("high", "down", "below VDDH (glitch down)"),
+                                      ("low", "down", "below VSS"), ("high", "up", "above VDDH"))
+            for pct, verdict in (("9.9", "pass"), ("10.1", "fail"))}},
+    "seq-capture": {
+        "limit": "after every input edge at which the Verilog model changes Q, Q within 5 % of VDDH of its new rail "
+                 "within CAPTURE_NS = 2 ns of the edge and from then to the end of the interval, rising and falling",
+        "cases": {
+            f"Q {edge} at a GATE rising edge, moved to settle {ns} ns after it": (
+                f"tests/test_sequential.py::test_capture_boundary[{edge}-{ns}ns]", verdict)
+            for edge in ("rise", "fall") for ns, verdict in (("1.99", "pass"), ("2.01", "fail"))}},
+    "seq-coverage": {
+        "limit": "the clocked bench's stimulus, against the cell's Verilog model: D = 0 and D = 1 at rising and at "
+                 "falling clock edges, Q captured rising and falling at clock edges, Q held at 0 and at 1 while D "
+                 "toggles, and at least 2 D toggles (MIN_TOGGLES) in every phase of the clock after its first edge",
+        "cases": {
+            **{f"the latch's real coverage, {key} set to {n}": (
+                f"tests/test_sequential.py::test_coverage_boundary[{key}-{n}]", "pass" if n else "fail")
+               for key in ("rise_d0", "rise_d1", "fall_d0", "fall_d1", "capture_up", "capture_down",
+                           "clock_capture_up", "clock_capture_down", "hold_q0_toggles", "hold_q1_toggles")
+               for n in (1, 0)},
+            "the latch's real coverage, 2 D toggles in its thinnest clock phase":
+                ("tests/test_sequential.py::test_coverage_boundary[min_phase_toggles-2]", "pass"),
+            "1 D toggle in its thinnest clock phase":
+                ("tests/test_sequential.py::test_coverage_boundary[min_phase_toggles-1]", "fail"),
+            "the stimulus without its last edge (its last phase one D toggle), through iverilog":
+                ("tests/test_sequential.py::test_a_phase_with_one_toggle_is_not_exercised", "fail"),
+        }},
     "block-setup-slack": {
         "limit": "worst setup slack >= the spec's slack.setup_min at each spec corner whose checks hold setup, compared at OpenSTA's 0.1 ps",
         "cases": {

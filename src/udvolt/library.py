@@ -20,6 +20,7 @@ class CellSpec:
     tags: tuple = field(default_factory=tuple)
     vddl: float | None = None          # the VDDL a VDDL-domain cell is specified (and checked) at
     vddl_inputs: tuple = ()            # inputs that swing 0..VDDL
+    clock: str | None = None           # a sequential cell's clock (latch: its enable) input
 
     @property
     def shifter(self) -> bool:
@@ -33,6 +34,12 @@ class CellSpec:
     @property
     def isolation(self) -> bool:
         return "isolation" in self.tags
+
+    @property
+    def sequential(self) -> bool:
+        """A latch or flip-flop (issue 18): checked by the clocked bench (characterise/sequential.py),
+        no Liberty and not in the two-domain block before issue 20."""
+        return "sequential" in self.tags
 
     @property
     def cdl(self) -> Path:
@@ -80,7 +87,21 @@ CELLS: list[CellSpec] = (
        for d in (1, 2) for t in ("lscc", "lsdiode")]
 )
 
+# Sequential cells (issue 18): hand-written CDL and a Verilog model each, checked on their extracted
+# netlist by the clocked bench in `make sim`; no Liberty and not in the two-domain block before issue 20.
+SEQUENTIAL: tuple[CellSpec, ...] = (
+    CellSpec("udvolt_dlxtp_1", inputs=("D", "GATE"), outputs=("Q",), clock="GATE",
+             kit_peer="sky130_fd_sc_hd__dlxtp_1", tags=("sequential",)),
+    CellSpec("udvolt_dfxtp_1", inputs=("CLK", "D"), outputs=("Q",), clock="CLK",
+             kit_peer="sky130_fd_sc_hd__dfxtp_1", tags=("sequential",)),
+)
+# The sequential cells in the library. udvolt_dfxtp_1 joins when the router routes it (issue 18):
+# add "udvolt_dfxtp_1" here, the one change that puts it into CELLS (every view, check and test).
+SEQUENTIAL_IN_LIBRARY: tuple[str, ...] = ()
+CELLS += [c for c in SEQUENTIAL if c.name in SEQUENTIAL_IN_LIBRARY]
+
 BY_NAME = {c.name: c for c in CELLS}
+SEQUENTIAL_BY_NAME = {c.name: c for c in SEQUENTIAL}
 
 
 def spec(name: str) -> CellSpec:
