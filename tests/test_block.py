@@ -105,10 +105,12 @@ INST = re.compile(r"^\s*(udvolt_\w+)\s+\w+\s*\(", re.M)
 def test_design_instances_every_library_cell():
     v = design.verilog(design.plan(run.CHAINS))
     taps = {c.name for c in CELLS if c.role == "tap"}      # tapcell places these
-    missing = {c.name for c in CELLS if not c.rival} - taps - set(INST.findall(v))
+    # the sequential cells wait for issue 20 (their Liberty and a clocked place in the block)
+    missing = {c.name for c in CELLS if not c.rival and not c.sequential} - taps - set(INST.findall(v))
     assert not missing, f"not instanced in the block: {sorted(missing)}"
-    # the rivals (no Liberty, no conversion at the block's VDDL) stay out of it
-    assert not {c.name for c in CELLS if c.rival} & set(INST.findall(v))
+    # the rivals (no Liberty, no conversion at the block's VDDL) stay out of it, and so do the
+    # sequential cells before issue 20
+    assert not {c.name for c in CELLS if c.rival or c.sequential} & set(INST.findall(v))
 
 
 def test_committed_design_is_the_generated_one(cases):

@@ -25,7 +25,12 @@ def test_every_kit_peer_has_one_output_and_our_inputs():
     for c in peers:
         m = kit.macro(c.kit_peer)
         assert m.sites * m.site_width == pytest.approx(m.width)
-        if not c.shifter:
+        if c.sequential:
+            # the kit's latch and flip-flop mark their clock USE CLOCK, the data input USE SIGNAL
+            assert m.pins_with("INPUT", "CLOCK") == [c.clock], c.name
+            assert set(m.inputs) | {c.clock} == set(c.inputs), c.name
+        elif not c.shifter:
             assert set(m.inputs) == set(c.inputs), c.name
+        if not c.shifter:
             assert len(m.outputs) == 1
             assert kit.output_pin(c.kit_peer) == m.outputs[0]

@@ -18,7 +18,9 @@ from udvolt.verify.liberty_lint import CAPACITANCES, lint, parse, pin_capacitanc
 from udvolt.verify.sta import check
 
 LIBS = {cn: LIB_DIR / f"{L.lib_name(corner(cn))}.lib" for cn in LIBERTY}
-CHARACTERISED = [c for c in CELLS if not c.rival]     # flow.lib_cells
+# flow.lib_cells: every cell but the rival shifters and the sequential cells, whose Liberty
+# (setup, hold, clock-to-Q) waits for issue 20
+CHARACTERISED = [c for c in CELLS if not c.rival and not c.sequential]
 
 
 def _lib(cn):

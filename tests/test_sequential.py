@@ -46,8 +46,10 @@ def _python_model(cell, events):
 # ---- the library and the models -------------------------------------------------------
 
 def test_sequential_cells_in_the_library():
-    """A sequential cell is in CELLS exactly when SEQUENTIAL_IN_LIBRARY names it. None has
-    Liberty or a place in the block before issue 20."""
+    """The latch is in CELLS; a sequential cell is in CELLS exactly when SEQUENTIAL_IN_LIBRARY
+    names it (udvolt_dfxtp_1 joins with one name there). None has Liberty or a place in the
+    block before issue 20."""
+    assert "udvolt_dlxtp_1" in SEQUENTIAL_IN_LIBRARY
     for c in SEQUENTIAL:
         assert c.sequential and c.clock in c.inputs and c.outputs == ("Q",)
         assert (c in CELLS) == (c.name in SEQUENTIAL_IN_LIBRARY)

@@ -46,7 +46,10 @@ def test_lvs(c):
 def test_extracted_simulation(c):
     r = _load("sim")["cells"][c.name]
     assert r["pass"], r
-    if c.role == "logic":
+    if c.sequential:   # the clocked bench against the Verilog model (characterise/sequential.py)
+        assert set(r["sequential"]) == set(ROW_SIM) and "logic" not in r
+        assert all(v["pass"] and v["exercised"] and not v["failures"] for v in r["sequential"].values())
+    elif c.role == "logic":
         assert set(r["logic"]) == set(ROW_SIM)
         assert all(v["pass"] for v in r["logic"].values())
     else:

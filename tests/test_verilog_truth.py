@@ -28,7 +28,9 @@ def test_an_undriven_output_is_refused(cases):
         truth_table(cases / "verilog" / "undriven.v", "undriven", ["A"], ["Y"])
 
 
-@pytest.mark.parametrize("c", [c for c in CELLS if c.role == "logic"], ids=lambda c: c.name)
+# a latch or flip-flop has no truth table (its model's Q is x until a capture): its model is run
+# on the clocked bench's stimulus instead (tests/test_sequential.py)
+@pytest.mark.parametrize("c", [c for c in CELLS if c.role == "logic" and not c.sequential], ids=lambda c: c.name)
 def test_every_logic_cell_has_a_model_with_its_pins(c):
     t = truth_table(c.verilog, c.name, list(c.inputs), list(c.outputs))
     assert len(t) == 2 ** len(c.inputs)

@@ -276,6 +276,11 @@ def run_sim(names=()):
             dc = sim.shorts_and_devices(net, c.name, ports, ROW_SIM[0], wd)
             r["dc"] = {"supply_current_a": dc.supply_current_a, "devices": dc.device_count}
             r["pass"] = sim.tap_fill_clean(dc.device_count, dc.supply_current_a)
+        elif c.sequential:
+            # a latch or flip-flop has no truth table: the clocked bench against its Verilog model
+            from .characterise.sequential import check_cell
+            r["sequential"] = check_cell(net, c, ports, ROW_SIM, wd, LOAD_FF, say=say)
+            r["pass"] = all(v["pass"] for v in r["sequential"].values())
         else:
             r["logic"] = {}
             ok = True
@@ -309,8 +314,10 @@ def run_sim(names=()):
                         r["delay"] = per
             r["pass"] = ok
         record[c.name] = r
-        say(f"[sim]   {c.name:16s} {'pass' if r['pass'] else 'FAIL'} "
-            f"{json.dumps({k: v for k, v in r.items() if k in ('logic', 'delay', 'dc')})} "
+        shown = {k: v for k, v in r.items() if k in ('logic', 'delay', 'dc')}
+        if "sequential" in r:
+            shown["sequential"] = {k: "pass" if v["pass"] else "FAIL" for k, v in r["sequential"].items()}
+        say(f"[sim]   {c.name:16s} {'pass' if r['pass'] else 'FAIL'} {json.dumps(shown)} "
             f"({time.time() - t0:.1f} s)")
 
     _parallel(one, [c for c in _select(names) if not c.shifter])
@@ -337,7 +344,8 @@ def run_kit():
     from .characterise import sim
     from .characterise.verilog_truth import model_function
     from .kit import KitError, macro
-    peers = [c for c in CELLS if c.kit_peer and not c.shifter]
+    # not the sequential cells: no combinational arc to time; their timing against the kit's is issue 20's
+    peers = [c for c in CELLS if c.kit_peer and not c.shifter and not c.sequential]
     out = {}
 
     def one(c: CellSpec):
@@ -643,8 +651,9 @@ LIB_DIR = ROOT / "lib"
 def lib_cells(names=()) -> list[CellSpec]:
     """The cells in the Liberty files: every cell, the level shifters at each
     corner's VDDL with a window from their own edges, but not the rival shifter
-    topologies (issue 9), which do not convert at that VDDL (README)."""
-    return [c for c in _select(names) if not c.rival]
+    topologies (issue 9), which do not convert at that VDDL (README), nor the
+    sequential cells: their Liberty (setup, hold, clock-to-Q) is issue 20's."""
+    return [c for c in _select(names) if not c.rival and not c.sequential]
 
 
 def run_lib(names=()):

@@ -97,7 +97,7 @@ SEQUENTIAL: tuple[CellSpec, ...] = (
 )
 # The sequential cells in the library. udvolt_dfxtp_1 joins when the router routes it (issue 18):
 # add "udvolt_dfxtp_1" here, the one change that puts it into CELLS (every view, check and test).
-SEQUENTIAL_IN_LIBRARY: tuple[str, ...] = ()
+SEQUENTIAL_IN_LIBRARY = ("udvolt_dlxtp_1",)
 CELLS += [c for c in SEQUENTIAL if c.name in SEQUENTIAL_IN_LIBRARY]
 
 BY_NAME = {c.name: c for c in CELLS}

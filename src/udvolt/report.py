@@ -46,6 +46,8 @@ def cells_report(cells, drc, lvs, sim) -> str:
             logic = "/".join("pass" if s["logic"][k2]["pass"] else "FAIL" for k2 in ROW_SIM)
             if not c.inputs:
                 logic += " (" + ", ".join(f"{s['logic'][k2]['level']:.3f} V" for k2 in ROW_SIM) + ")"
+        elif "sequential" in s:   # the clocked bench (characterise/sequential.py)
+            logic = "clocked " + "/".join("pass" if s["sequential"][k2]["pass"] else "FAIL" for k2 in ROW_SIM)
         elif "dc" in s:
             logic = f"{s['dc']['devices']} devices, {s['dc']['supply_current_a']:.1e} A"
         else:
@@ -71,7 +73,7 @@ def cells_report(cells, drc, lvs, sim) -> str:
             "| cell | area um2 | kit cell (output pin) | kit area um2 | ours tt rise/fall ps | kit tt rise/fall ps | "
             "ours ss | kit ss |", "|---|---|---|---|---|---|---|---|"]
     for c in CELLS:
-        if not c.kit_peer or c.shifter:
+        if not c.kit_peer or c.shifter or c.sequential:   # sequential timing beside the kit: issue 20
             continue
         kit = sim["kit"][c.kit_peer]
         s = sim["cells"][c.name]

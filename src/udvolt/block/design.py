@@ -14,7 +14,8 @@ where is read from library.py (role, tags, pins), so a new cell is picked up.
 The rival shifters (issue 9's comparison cells, tag ``rival``) are not in the
 block: they do not convert at the block's VDDL and have no Liberty, so STA
 could only black-box them; their DRC, LVS and abutment are checked as every
-cell's are.
+cell's are.  Nor are the sequential cells (latch, flip-flop; tag ``sequential``)
+before issue 20, which gives them Liberty and a clocked place in the block.
 """
 from __future__ import annotations
 
@@ -53,8 +54,9 @@ def cdl_ports(cdl: Path, cell: str) -> list[str]:
 
 
 def block_cells() -> list[CellSpec]:
-    """The library cells the block instances: all but the rival shifters."""
-    return [c for c in CELLS if not c.rival]
+    """The library cells the block instances: all but the rival shifters and the
+    sequential cells (no Liberty for STA before issue 20, which puts them in the block)."""
+    return [c for c in CELLS if not c.rival and not c.sequential]
 
 
 def plan(chains: int) -> Plan:

@@ -785,6 +785,8 @@ def lef_area(lef: Path, name: str) -> float:
 
 
 def kind_of(spec) -> str:
+    if spec.sequential:   # no sequential Liberty (setup, hold, clock-to-Q) before issue 20
+        raise ValueError(f"{spec.name}: a sequential cell has no Liberty before issue 20")
     if spec.role in ("tap", "fill"):
         return spec.role
     if spec.shifter or spec.vddl_inputs:
