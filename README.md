@@ -27,7 +27,7 @@ declaring it, so PyYAML is listed).
 | `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist; lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, and the abutment array |
 | `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
-| `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells |
+| `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells; the sequential cells (tag `sequential`) on the clocked bench instead (see Sequential cells) |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
 | `make shifter-accept` | the acceptance alone (part of `make test`): every product drive (udvolt_lsdcvs_1/2/4, udvolt_lsdcvs_en_1/2 enabled) on its extracted netlist at the four required corners (tt/27, sf/-25, fs/-25, sf/125) must convert within every 5 us half period (both levels within 5 % of the rails at the end of each) and settle within 5 us after each edge (X within 5 % of its rail, VDDH current within 2x its final value), and, at tt, X1 must take at most 400 fJ per transition and idle at 1 nW or less in each held state, and every drive must convert at VDDL 0.33 V (issue 6); into a real fan-out (4 extracted udvolt_inv_1 plus a capacitor, at all seven corners) X's 10-90 % edges must be within 1.3x udvolt_buf_<drive>'s, and at the required corners the receivers must draw at most 10 % of the shifter's energy and the total at most 1.2x the shifter's own figure before issue 17 (issue 17), or the point is a row of UNMET.md; it fails on a failing point without a row, on a row whose point passes, on a product drive that does not settle within the 50 us held step at a required corner, and on a rival that does not convert `flow.RIVAL_VDDL` (see Level shifter status) |
 | `make sizing` | corner-aware shifter sizing search on the schematic, devices folded as drawn, every candidate at the four required corners and synthesised (its width in sites); the chosen X1 and the narrowest candidates that meet the gate then extracted and benched again (5 min on 6 jobs; not part of `make`): reports/level_shifter_sizing.md |
@@ -261,6 +261,34 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 | udvolt_lscc_1/2, udvolt_lsdiode_1/2 | rival shifters of issue 9 (library tags `shifter`, `rival`): the conventional cross-coupled shifter (ref. 001_59185a1aaae274da) and the DCVS shifter with the diode current limiters only (udvolt_lsdcvs_<d> without MP5-MP8, plain output inverter on NH); every device they share with udvolt_lsdcvs_<d> has its size (input inverter, lvt input pair, hvt latch pfets), so only the topology differs; they keep the output stage that drove X before issue 17 (MP9/MN3 of the drive's size on X), which issue 17 left to them as comparison cells. Measured and reported at 0.4 V, gated only where they convert (see Level shifter status) |
 | udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and two pfets hold NH and NHH high, so X is clamped low and a switched-off VDDL domain neither makes it leak nor float; checked at VDDL 0.4 V at tt and ss (the sim step); the same output stage as udvolt_lsdcvs_<d> (en_2 without the pfet pair of Q's hysteresis, which the router cannot place) |
 
+## Sequential cells
+
+udvolt_dlxtp_1 (D latch, transparent while GATE is high, 12 devices) and udvolt_dfxtp_1 (rising-edge D
+flip-flop, 22 devices) have hand-written CDL and Verilog models (cells/*.v: `always @*` latch, `always @(posedge
+CLK)` flop). Both are `library.SEQUENTIAL`, tag `sequential`; the cells in CELLS are those named in
+`SEQUENTIAL_IN_LIBRARY`: the latch today, the flip-flop when the router routes it (one name to add). They have no
+Liberty and no place in the two-domain block before issue 20 (`flow.lib_cells`, `liberty.kind_of`,
+`block.design.block_cells` leave them out); their DRC, LVS, abutment and tap pitch are checked as every cell's are.
+
+`make sim` runs the clocked bench (src/udvolt/characterise/sequential.py) on each sequential cell's extracted
+netlist at tt/25 C/1.8 V and ss/100 C/1.6 V into 10 fF, one line per cell and corner, and keeps the figures
+in build/results/sim.json. One stimulus serves both cells: 30 input edges 4 ns apart (100 ps ramps) that take
+the clock through rising and falling edges with D at 0 and at 1 and toggle D two to four times in every
+phase in which the clock stands still. The expected Q of each interval is the cell's own Verilog model run in
+Icarus Verilog on the same edges. ngspice (one thread) steps at most 5 ps, and every interval is judged by a
+gate (boundary cases in tests/gates.py): Q ends it within 5 % of VDDH of the model's rail (`seq-level`);
+where the model holds Q, Q stays within 10 % of VDDH of its rail at every time point (`seq-hold`: no glitch);
+where the model changes Q, Q is on its new rail within 2 ns and stays there (`seq-capture`); and the
+stimulus, against the model, exercised all of the above (`seq-coverage`). tests/test_sequential.py shows it
+passing on the extracted latch and on the flip-flop's CDL (simulated directly) at both corners, and failing on
+a latch whose input gate is clocked on the wrong phase, on a flip-flop whose clock phases are swapped and on
+the flip-flop against a falling-edge model. Measured on the extracted latch (10 sites): Q on its rails at the
+end of every interval (within 1 uV), hold excursions at most 6.4 mV at tt and 6.1 mV at ss (0.36 % and
+0.38 % of VDDH), captures settled within 5 % in 0.37 ns (rise) and 0.27 ns (fall) at tt, 0.48 and 0.38 ns
+at ss; edge to Q (50 %) GATE 188/162 ps, D 164/154 ps at tt, 265/230 and 225/216 ps at ss (rise/fall).
+A latch whose feedback gate's clocks are swapped holds Q dynamically for the bench's 16 ns holds and passes
+it (LVS catches that one); the bench does not measure retention.
+
 ## Placement
 
 - Static CMOS on one supply (inverters, buffers, nand2, nor2, mux2, isolation clamps) goes to the compact
@@ -381,7 +409,8 @@ probes (read back from the logs by the tests); run_tool's time-out only guards a
 In reports/block.md (`python -m udvolt.block`): PASS; setup WNS 4.59 ns (tt), 4.37 ns (ss); hold WNS 4.14 ns (tt),
 4.10 ns (ff). The shifters' outputs and some clamps they drive pass max_transition: those are UNMET.md's block- rows
 (build/block/unmet_rows.md holds the rows a run found). The block instances every cell but the rival shifters
-(issue 9's comparison cells: no Liberty, no conversion at the block's VDDL; STA could only black-box them).
+(issue 9's comparison cells: no Liberty, no conversion at the block's VDDL; STA could only black-box them)
+and the sequential cells (no Liberty before issue 20, which puts them in the block).
 
 Measured pinned to 2 cores (`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_block.py
 tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P&R, both DRC decks, LVS, STA, PNG) 61 s.
@@ -391,7 +420,8 @@ tests/test_pin_access.py`, cells built, at 7579ac5): 77 s, of which the block (P
 lib/udvolt__<corner>.lib, one per `corners.LIBERTY` corner, written by `python -m udvolt lib` and
 checked by `python -m udvolt libcheck` (both are `make lib`; `make test` runs it, and
 tests/test_liberty.py fails if lib/ differs from what it regenerated). Every cell of the library is in
-it, the level shifters included; the rival shifter topologies (issue 9, `rival` in library.py) are not:
+it, the level shifters included, but not the sequential cells (setup, hold and clock-to-Q are issue 20's);
+the rival shifter topologies (issue 9, `rival` in library.py) are not there either:
 they do not convert 0.4 V at the Liberty corners (udvolt_lscc_1 and udvolt_lsdiode_1 probed at tt and
 ss: X stays low at the largest table load; both convert at 0.6 V at tt and ff), and one VDDL per
 library cannot describe both them and the product shifters.
