@@ -46,8 +46,11 @@ def contact_centres(y0: float, y1: float) -> list[float]:
     pitch = t.licon + t.licon_space
     span = y1 - y0 - 2 * t.diff_licon_end - t.licon
     n = int(math.floor(span / pitch + 1e-9)) + 1
-    first = (y0 + y1) / 2 - (n - 1) * pitch / 2
-    return [snap(first + i * pitch) for i in range(n)]
+    # the first centre snapped once, the rest a whole pitch on: a centre half a
+    # grid step off (a W of an odd number of grid steps) rounded contact by
+    # contact came out a grid step short of licon.2
+    first = snap((y0 + y1) / 2 - (n - 1) * pitch / 2)
+    return [round(first + i * pitch, 4) for i in range(n)]
 
 
 
