@@ -17,7 +17,7 @@ from udvolt.characterise import sequential as S
 from udvolt.characterise import spice
 from udvolt.corners import ROW_SIM
 from udvolt.flow import LOAD_FF, lib_cells
-from udvolt.library import CELLS, SEQUENTIAL, SEQUENTIAL_BY_NAME, SEQUENTIAL_IN_LIBRARY
+from udvolt.library import CELLS, SEQUENTIAL, SEQUENTIAL_BY_NAME
 from udvolt.synth import synthesise_file
 from udvolt.verify.pex import extract_pex
 from udvolt.write.gds import write_cell_gds
@@ -46,13 +46,12 @@ def _python_model(cell, events):
 # ---- the library and the models -------------------------------------------------------
 
 def test_sequential_cells_in_the_library():
-    """The latch is in CELLS; a sequential cell is in CELLS exactly when SEQUENTIAL_IN_LIBRARY
-    names it (udvolt_dfxtp_1 joins with one name there). None has Liberty or a place in the
+    """The latch and the flip-flop are in CELLS. None has Liberty or a place in the
     block before issue 20."""
-    assert "udvolt_dlxtp_1" in SEQUENTIAL_IN_LIBRARY
+    assert {c.name for c in SEQUENTIAL} == {"udvolt_dlxtp_1", "udvolt_dfxtp_1"}
     for c in SEQUENTIAL:
         assert c.sequential and c.clock in c.inputs and c.outputs == ("Q",)
-        assert (c in CELLS) == (c.name in SEQUENTIAL_IN_LIBRARY)
+        assert c in CELLS
         assert c.cdl.is_file() and c.verilog.is_file()
         text = c.verilog.read_text()
         assert "`ifdef USE_POWER_PINS" in text and "`timescale 1ns / 1ps" in text

@@ -46,9 +46,14 @@ def _sites(name: str) -> int:
 
 
 def test_sites_rows_are_the_cells_over_the_ask():
-    """Issue 7: each udvolt_lsdcvs drive at most 20 sites; lef/udvolt.lef is what make cells wrote
+    """Issue 7: each udvolt_lsdcvs drive at most 20 sites; issue 18: each sequential cell at most
+    its kit peer's sites (read from the kit's LEF); lef/udvolt.lef is what make cells wrote
     (tests/test_committed_views.py holds it equal to the build)."""
+    from udvolt import kit
+    from udvolt.library import SEQUENTIAL
     measured = {f"sites {n}" for n in sized_shifters() if not shifter_sites_within_ask(_sites(n))}
+    measured |= {f"sites {c.name}" for c in SEQUENTIAL
+                 if not kit.within_kit_width(_sites(c.name), kit.macro(c.kit_peer))}
     assert measured == unmet.ids("sites "), "UNMET.md's sites rows differ from the cells' widths"
 
 

@@ -95,10 +95,7 @@ SEQUENTIAL: tuple[CellSpec, ...] = (
     CellSpec("udvolt_dfxtp_1", inputs=("CLK", "D"), outputs=("Q",), clock="CLK",
              kit_peer="sky130_fd_sc_hd__dfxtp_1", tags=("sequential",)),
 )
-# The sequential cells in the library. udvolt_dfxtp_1 joins when the router routes it (issue 18):
-# add "udvolt_dfxtp_1" here, the one change that puts it into CELLS (every view, check and test).
-SEQUENTIAL_IN_LIBRARY = ("udvolt_dlxtp_1",)
-CELLS += [c for c in SEQUENTIAL if c.name in SEQUENTIAL_IN_LIBRARY]
+CELLS += list(SEQUENTIAL)
 
 BY_NAME = {c.name: c for c in CELLS}
 SEQUENTIAL_BY_NAME = {c.name: c for c in SEQUENTIAL}

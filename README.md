@@ -265,8 +265,8 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 
 udvolt_dlxtp_1 (D latch, transparent while GATE is high, 12 devices) and udvolt_dfxtp_1 (rising-edge D
 flip-flop, 22 devices) have hand-written CDL and Verilog models (cells/*.v: `always @*` latch, `always @(posedge
-CLK)` flop). Both are `library.SEQUENTIAL`, tag `sequential`; the cells in CELLS are those named in
-`SEQUENTIAL_IN_LIBRARY`: the latch today, the flip-flop when the router routes it (one name to add). They have no
+CLK)` flop). Both are `library.SEQUENTIAL`, tag `sequential`, and in CELLS: the latch is 10 sites (the kit's
+dlxtp_1 12), the flip-flop 18 (the kit's dfxtp_1 16; a row of UNMET.md). They have no
 Liberty and no place in the two-domain block before issue 20 (`flow.lib_cells`, `liberty.kind_of`,
 `block.design.block_cells` leave them out); their DRC, LVS, abutment and tap pitch are checked as every cell's are.
 

@@ -11,6 +11,7 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `sites udvolt_lsdcvs_1` | width of udvolt_lsdcvs_1 | at most 20 sites (issue 7) | 38 sites (17.48 um) | `make cells` (lef/udvolt.lef SIZE over the 0.46 um site) |
 | `sites udvolt_lsdcvs_2` | width of udvolt_lsdcvs_2 | at most 20 sites (issue 7) | 40 sites (18.40 um) | `make cells` (lef/udvolt.lef SIZE over the 0.46 um site) |
 | `sites udvolt_lsdcvs_4` | width of udvolt_lsdcvs_4 | at most 20 sites (issue 7) | 42 sites (19.32 um) | `make cells` (lef/udvolt.lef SIZE over the 0.46 um site) |
+| `sites udvolt_dfxtp_1` | width of udvolt_dfxtp_1 | at most the kit's sky130_fd_sc_hd__dfxtp_1, 16 sites (issue 18) | 18 sites (8.28 um): the compact placer pairs an n and a p finger of one gate net per column, which leaves 5 diffusion breaks; split-gate columns are not built yet | `make cells` (lef/udvolt.lef SIZE over the 0.46 um site) |
 | `shifter-convert udvolt_lsdcvs_1 fs_m25` | udvolt_lsdcvs_1 at fs/-25C: X on its rail at the end of every 100 kHz half period | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
 | `shifter-convert udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: X on its rail at the end of every 100 kHz half period | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | X at 1.800 V at the end of a low half period (at most 0.09 V) | `make shifter-accept` |
 | `shifter-convert udvolt_lsdcvs_2 fs_m25` | udvolt_lsdcvs_2 at fs/-25C: X on its rail at the end of every 100 kHz half period | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
