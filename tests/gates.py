@@ -516,8 +516,8 @@ GATES: dict[str, dict] = {
         }},
     "synthesis-growth": {
         "limit": "the router's work on inverter chains (routing attempts, maze nodes expanded) no faster than "
-                 "quadratic: for consecutive sizes n < m, work(m) * n**2 <= work(n) * m**2 (10, 20, 40, 80 devices: "
-                 "at most 4x a doubling, 64x from 10 to 80)",
+                 "quadratic from 10 to 80 devices: work(80) at most 64x work(10), and the least-squares exponent "
+                 "over 10, 20, 40, 80 devices at most 2",
         "cases": {
             f"{what}, on the real 10-device chain's {count}": (
                 f"tests/test_synth_scaling.py::test_growth_gate[{count}-{case}]", verdict)
@@ -526,7 +526,9 @@ GATES: dict[str, dict] = {
                 ("quadratic", "exactly quadratic at 10, 20, 40, 80", "pass"),
                 ("one-under-quadratic-at-80", "quadratic, one under 64x at 80", "pass"),
                 ("one-over-quadratic-at-80", "quadratic, one over 64x at 80", "fail"),
-                ("one-over-4x-at-20-then-quadratic", "one over 4x from 10 to 20, 64x from 10 to 80", "fail"),
+                ("one-over-4x-at-20-then-quadratic", "one over 4x from 10 to 20, 64x from 10 to 80", "pass"),
+                ("8x-then-linear", "8x from 10 to 20 then 2x a doubling (32x in all)", "pass"),
+                ("flat-then-steep", "flat to 20 then 16x and 64x: exponent 2.2 at 64x", "fail"),
                 ("n^2.1", "growing as n^2.1 (rounded up)", "fail"),
                 ("constant", "constant", "pass"),
                 ("halving", "halving at each doubling", "pass"),

@@ -21,6 +21,13 @@ class PlaceError(Exception):
     pass
 
 
+# the compact order search's costs: a diffusion break (a contact column and a
+# diffusion space of width) against a split-gate column (no width, one more
+# gate net to wire): up to three split columns to save one break
+BREAK_COST = 4
+SPLIT_COST = 1
+
+
 def device_fingers(cell: Subckt, d: Device, w_max: float) -> int:
     """The finger count of one device folded to w_max, or a PlaceError naming
     the file, line and device, the limit and the widths that fold."""
@@ -693,10 +700,21 @@ class Pair:
     pr: str
     wn: float
     wp: float
+    gate_p: str = ""     # the p finger's gate where it is not the n finger's: a split-gate column
 
     @property
     def l(self) -> float:
         return self.n.l
+
+    @property
+    def split(self) -> bool:
+        """The n and p gates are different nets: the poly is cut in the gap,
+        each half with its own poly contact (a transmission gate in one column)."""
+        return bool(self.gate_p) and self.gate_p != self.gate
+
+    @property
+    def pgate(self) -> str:
+        return self.gate_p or self.gate
 
 
 @dataclass(frozen=True)
@@ -731,14 +749,17 @@ def compact_fingers(cell: Subckt) -> dict[str, tuple[list, list]]:
     return out
 
 
-def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
+def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS, split: bool = False) -> list[tuple]:
     """Orders of the gate columns with the fewest diffusion breaks: an Euler
     path found over both diffusions and the whole cell at once (a column
     shares its left contact with the previous column when both its n and its p
     nets meet there). Fingers of one gate net that draw alike (the same
     diffusion nets, width and model: parallel devices, or one device's
     fingers) are one class, so no two orders draw the same column sequence.
-    Returns up to ``limit`` distinct orders."""
+    Returns up to ``limit`` distinct orders. With ``split``, a column may
+    also pair an n and a p finger of different gate nets (a split-gate
+    column), each such column costing a fraction of a break (SPLIT_COST):
+    fewer breaks first, then fewer split columns."""
     from functools import lru_cache
     fingers = compact_fingers(cell)
     classes: list[dict] = [{}, {}]           # n, p: (gate, net, net, W, model) -> devices, one per finger
@@ -747,7 +768,8 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
             for d, w in fs:
                 side.setdefault((g, *sorted((d.source, d.drain)), w, d.model), []).append(d)
     n_keys, p_keys = list(classes[0]), list(classes[1])      # gate by gate, in netlist order
-    kinds = [(i, len(n_keys) + j) for i, nk in enumerate(n_keys) for j, pk in enumerate(p_keys) if nk[0] == pk[0]]
+    kinds = [(i, len(n_keys) + j) for i, nk in enumerate(n_keys) for j, pk in enumerate(p_keys)
+             if nk[0] == pk[0] or split]
     start = tuple(len(classes[0][k]) for k in n_keys) + tuple(len(classes[1][k]) for k in p_keys)
     keys = n_keys + p_keys
 
@@ -762,9 +784,10 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
             nxt = list(state)
             nxt[i] -= 1
             nxt[j] -= 1
+            cut = SPLIT_COST if keys[i][0] != keys[j][0] else 0
             for nl, nr in sides(i):
                 for pl, pr in sides(j):
-                    cost = 0 if last is None or last == (nl, pl) else 1
+                    cost = (0 if last is None or last == (nl, pl) else BREAK_COST) + cut
                     yield cost, tuple(nxt), (i, j, nl, nr, pl, pr)
 
     def _pairs(seq):
@@ -775,7 +798,8 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
             nd, pd = classes[0][keys[i]][used[i]], classes[1][keys[j]][used[j]]
             used[i] += 1
             used[j] += 1
-            out.append(Pair(keys[i][0], nd, pd, nl, nr, pl, pr, keys[i][3], keys[j][3]))
+            out.append(Pair(keys[i][0], nd, pd, nl, nr, pl, pr, keys[i][3], keys[j][3],
+                            keys[j][0] if keys[j][0] != keys[i][0] else ""))
         return tuple(out)
 
     # the exact search (fewest breaks over every order) while the cell's
@@ -811,7 +835,7 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
     supplies = {"VSS", "VDDH", "VDDL"}
 
     def nets_of(m):
-        return {keys[m[0]][0], *m[2:]} - supplies
+        return {keys[m[0]][0], keys[m[1]][0], *m[2:]} - supplies
 
     def greedy(state, last, cost, seq):
         nonlocal visits
@@ -828,8 +852,8 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS) -> list[tuple]:
 
         def rank(cm):
             c, nxt, m = cm
-            ends = not any(nxt) or any(c2 == 0 for c2, _, _ in moves(nxt, (m[3], m[5])))
-            return c + (0 if ends else 1), -len(nets_of(m) & near)
+            ends = not any(nxt) or any(c2 < BREAK_COST for c2, _, _ in moves(nxt, (m[3], m[5])))
+            return c + (0 if ends else BREAK_COST), -len(nets_of(m) & near)
 
         for c, nxt, m in sorted(moves(state, last), key=rank):
             greedy(nxt, (m[3], m[5]), cost + c, seq + [m])
@@ -862,6 +886,8 @@ def compact_columns(cell: Subckt, plan: CompactPlan):
                 lead = max(lead, near)
             # the shared contact lies where both fingers' diffusions are
             cols[-1][3], cols[-1][4] = min(wl_n, wr_n), min(wl_p, wr_p)
+            if pr.split or gates[-1][1].split:
+                lead += split_gap(pr.l)
         elif cols:
             x = round(x + diffusion_break(), 4)
             cols.append([x, pr.nl, pr.pl, pr.wn, pr.wp, None])
@@ -873,11 +899,24 @@ def compact_columns(cell: Subckt, plan: CompactPlan):
     return cols, gates
 
 
+def split_gap(l: float) -> float:
+    """Past the contact pitch, the extra distance between a split-gate column's
+    gate and its neighbour's across a shared contact: the split column's poly
+    pads sit on the gap's outer tracks, so a pad of the neighbour on any track
+    keeps poly.2, and li1 pads laid along x keep li.3."""
+    t = template()
+    pitch = contact_pitch(l)
+    poly_pad = t.licon + 2 * t.poly_licon
+    li_pad = t.licon + 2 * t.li_licon_end
+    return snap_up(max(0.0, t.poly_space - (pitch - poly_pad), t.li_space - (pitch - li_pad)))
+
+
 def gate_runs(gates) -> list[list]:
     """Adjacent gates of one net (one pitch apart) share a poly strap."""
     runs: list[list] = []
     for g in gates:
-        if runs and runs[-1][-1][1].gate == g[1].gate and g[0] - runs[-1][-1][0] < contact_pitch(g[1].l) + 1e-6:
+        if runs and not (g[1].split or runs[-1][-1][1].split) and runs[-1][-1][1].gate == g[1].gate \
+                and g[0] - runs[-1][-1][0] < contact_pitch(g[1].l) + 1e-6:
             runs[-1].append(g)
         else:
             runs.append([g])
@@ -895,10 +934,11 @@ def pc_track_choices(runs, limit: int = PC_TRACK_CHOICES) -> list[tuple]:
     ph, pv = t.licon / 2 + t.poly_licon, t.licon / 2 + t.poly_licon_end
     out: list[tuple] = []
 
-    def pad(run, tr):
-        # the run's poly strap with its contact pad, as draw_chains draws it
-        y = track_y(tr)
-        return (run[0][0] - ph, y - pv, run[-1][0] + ph, y + pv)
+    def pads(run, tr):
+        # the run's poly strap with its contact pad, as draw_chains draws it;
+        # a split column's two pads (tr a pair of tracks: n below, p above)
+        return [(run[0][0] - ph, track_y(k) - pv, run[-1][0] + ph, track_y(k) + pv)
+                for k in (tr if isinstance(tr, tuple) else (tr,))]
 
     def clash(a, b):
         dx = max(b[0] - a[2], a[0] - b[2])
@@ -912,8 +952,10 @@ def pc_track_choices(runs, limit: int = PC_TRACK_CHOICES) -> list[tuple]:
         if k == len(runs):
             out.append(tuple(chosen))
             return
-        for tr in prefer:
-            if any(clash(pad(runs[k], tr), pad(runs[j], chosen[j])) for j in range(k)):
+        # a split column's halves take the gap's outer tracks, a poly space apart
+        for tr in ([(gap[0], gap[-1])] if runs[k][0][1].split else prefer):
+            if any(clash(a, b) for j in range(k) for a in pads(runs[k], tr)
+                   for b in pads(runs[j], chosen[j])):
                 continue
             walk(chosen + [tr])
 
@@ -921,16 +963,32 @@ def pc_track_choices(runs, limit: int = PC_TRACK_CHOICES) -> list[tuple]:
     return out
 
 
+def compact_sites(cell: Subckt, plan: CompactPlan) -> int:
+    """The width of a compact placement in sites."""
+    cols, _ = compact_columns(cell, plan)
+    return math.ceil((cols[-1][0] + edge_contact()) / SITE_W - 1e-9)
+
+
 def compact_plans(cell: Subckt) -> list[CompactPlan]:
-    """Every column order and poly contact track the router may try, in order."""
+    """Every column order and poly contact track the router may try, in order:
+    the orders of columns on one gate net each, and those with split-gate
+    columns where they make the cell narrower."""
     plans = []
-    for k, order in enumerate(compact_orders(cell)):
-        cols, gates = compact_columns(cell, CompactPlan(order))
-        sites = math.ceil((cols[-1][0] + edge_contact()) / SITE_W - 1e-9)
-        plans += [((sites, rank, 1 - across, k), CompactPlan(order, tracks, 0, bool(across)))
-                  for rank, tracks in enumerate(pc_track_choices(gate_runs(gates))) for across in (1, 0)]
-    # the narrowest first; then every order with its best tracks before any
-    # order's second choice
+    whole = compact_orders(cell)
+    narrowest = None
+    for split, orders in ((0, whole), (1, compact_orders(cell, split=True))):
+        for k, order in enumerate(orders):
+            if split and not any(p.split for p in order):
+                continue
+            cols, gates = compact_columns(cell, CompactPlan(order))
+            sites = compact_sites(cell, CompactPlan(order))
+            if split and sites >= narrowest:
+                continue
+            plans += [((sites, split, rank, 1 - across, k), CompactPlan(order, tracks, 0, bool(across)))
+                      for rank, tracks in enumerate(pc_track_choices(gate_runs(gates))) for across in (1, 0)]
+        narrowest = min(p[0][0] for p in plans)
+    # the narrowest first, at one width the columns on one gate net first;
+    # then every order with its best tracks before any order's second choice
     return [p for _, p in sorted(plans, key=lambda sp: sp[0])]
 
 
@@ -962,6 +1020,20 @@ def place_compact(cell: Subckt, plan: CompactPlan) -> ChainPlacement:
             diffs.append((x0, y0, x1, y1, reg, dev.model))
             drawn.append((dev, *((pr.nl, pr.nr) if reg == "n" else (pr.pl, pr.pr)), w))
     for run, track in zip(gate_runs(gate_xs), plan.pc_tracks):
+        if isinstance(track, tuple):
+            # a split column: the n half's poly up to its contact on the lower
+            # track, the p half's down to its own on the upper one
+            (gx, pr), = run
+            lo, hi = track
+            gs = [Gate(gx, pr.gate, pr.l, round(t.ndiff_top - pr.wn, 4), t.ndiff_top, "c", pr.n.model,
+                       pcy=track_y(lo), pad_across=plan.pads_across),
+                  Gate(gx, pr.pgate, pr.l, t.pdiff_bot, round(t.pdiff_bot + pr.wp, 4), "c", pr.p.model,
+                       pcy=track_y(hi), pad_across=plan.pads_across)]
+            for g in gs:
+                g.pc = (g.x, g.pcy)
+                g.pc_run = (g.x, g.x, g.pcy)
+            gates += gs
+            continue
         gs = [Gate(gx, pr.gate, pr.l, round(t.ndiff_top - pr.wn, 4), round(t.pdiff_bot + pr.wp, 4),
                    "c", pr.n.model, pcy=track_y(track), pad_across=plan.pads_across) for gx, pr in run]
         mid = gs[len(gs) // 2]

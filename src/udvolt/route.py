@@ -13,7 +13,7 @@ import os
 from dataclasses import dataclass, field
 
 from .draw import contact_centres
-from .limits import MAX_WIDEN, PIN_SEARCH, WIDEN_PLANS
+from .limits import MAX_WIDEN, PIN_SEARCH, PLANS_PER_WIDTH, STALL_ROUNDS, WIDEN_PLANS
 from .place import Placement
 from .template import ROW_H, RAIL_W, SITE_W, TRACKS, template, track_x, track_y
 
@@ -236,10 +236,11 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
     keep_out = vddl_bar_band() if "VDDL" in cell.pins else None
     todo: list = []
     left: set = set()
+    fewest, stall = None, 0
     for rnd in range(rounds):
         if work is not None:
             work.spend("route_attempts")
-        grid.pres = maze.STRICT if rnd == 0 else PRESENT_FIRST * PRESENT_GROWTH ** (rnd - 1)
+        grid.pres = maze.STRICT if rnd == 0 else min(PRESENT_MAX, PRESENT_FIRST * PRESENT_GROWTH ** (rnd - 1))
         if rnd == 0:
             # the nets' own pieces first, then the pins, then the VDDL bar
             for net in order:
@@ -265,6 +266,14 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
             print(f"round {rnd}: {len(left)} nets in conflict: {' '.join(sorted(left))}", flush=True)
         if not left:
             break
+        # a placement whose conflicts stop shrinking is given up early
+        if fewest is None or len(left) < fewest:
+            fewest, stall = len(left), 0
+        else:
+            stall += 1
+            if stall >= STALL_ROUNDS:
+                raise maze.RouteError(f"{cell.path}: nets left unrouted after {rnd + 1} rounds, {STALL_ROUNDS} without "
+                                      f"fewer conflicts: {', '.join(sorted(left))}", sorted(left))
         for node in _conflict_nodes(grid):
             grid.hist[node] = grid.hist.get(node, 0.0) + HISTORY_STEP
         todo = [n for n in dict.fromkeys(order + pins + ["VDDL"]) if n in left]
@@ -279,6 +288,7 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
 # per round, and what a node's history gains each round it is fought over
 PRESENT_FIRST = 0.5
 PRESENT_GROWTH = 2.0
+PRESENT_MAX = 100.0   # the present factor's ceiling (history keeps its weight under it)
 HISTORY_STEP = 2.0
 
 
@@ -608,7 +618,8 @@ def place_and_route(cell, new_canvas, work=None):
     from . import maze
     from .limits import WorkLimitError, work_for
     work = work if work is not None else work_for(cell)
-    from .place import CompactPlan, PlaceError, chain_variants, compact_plans, place_chains, place_compact
+    from .place import (CompactPlan, PlaceError, chain_variants, compact_plans, compact_sites, place_chains,
+                        place_compact)
     try:
         plans = compact_plans(cell)
     except PlaceError:
@@ -633,8 +644,14 @@ def place_and_route(cell, new_canvas, work=None):
     try:
         if plans:
             for spread in range(MAX_WIDEN + 1):
+                per_width: dict = {}
                 for plan in (plans if spread == 0 else
                              [CompactPlan(p.order, p.pc_tracks, spread, p.pads_across) for p in plans[:WIDEN_PLANS]]):
+                    # a few placements of each width, then the next width
+                    w = compact_sites(cell, plan)
+                    per_width[w] = per_width.get(w, 0) + 1
+                    if per_width[w] > PLANS_PER_WIDTH:
+                        continue
                     done = attempt(lambda: place_compact(cell, plan))
                     if done:
                         return done
