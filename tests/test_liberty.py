@@ -296,6 +296,12 @@ def test_shifter_fine_stretches_follow_the_first_run():
     assert b0 == pytest.approx(w.t0 + 214e-9 + ramp + L.SHIFTER_FINE_AFTER_S)
     assert a1 == pytest.approx(w.t0 + 330e-9 - L.SHIFTER_FINE_BEFORE_S)
     assert pr.arc_window(1) is w                         # an arc the first run did not give
+    # steps longer than the margins (ff/-40: 6.8 ns): the stretch reaches a whole step past the
+    # first run's edges, where the fine run may find them
+    wide = L.Probe(1022.0, L.Window(2050.0, 6833.0), {0: ((70e-9, 71e-9), (90e-9, 91e-9))}).arc_window(0)
+    (c0, d0), _ = wide.fine
+    assert c0 == pytest.approx(wide.t0 + 70e-9 - 6833e-12)
+    assert d0 == pytest.approx(wide.t0 + 71e-9 + ramp + 6833e-12)
     src = L.spice.fine_points("bp", aw.fine, L.SHIFTER_FINE_PS * 1e-12)
     ts = [float(x) for x in src.split("PWL(")[1].rstrip(")").split()[0::2]][1:]
     assert all(a0 <= t < b0 or a1 <= t < b1 for t in ts)

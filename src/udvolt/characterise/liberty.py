@@ -698,8 +698,12 @@ class Probe:
         if k not in self.delays:
             return w
         t0, ramp = w.t0, 0.5 * SLEWS_NS[-1] * 1e-9 / (SLEW_HI - SLEW_LO)
-        fine = tuple((max(0.0, t0 + lo - SHIFTER_FINE_BEFORE_S), min(w.t1, t0 + hi + ramp + SHIFTER_FINE_AFTER_S))
-                     for lo, hi in self.delays[k])
+        # the first run found each edge to within one of its time steps: the
+        # stretch reaches at least that far past it (an edge at ff/-40 moved
+        # 3 ns past a stretch of 3 ns margins with 6.8 ns steps)
+        step = (w.tmax_ps or 0.0) * 1e-12
+        before, after = max(SHIFTER_FINE_BEFORE_S, step), max(SHIFTER_FINE_AFTER_S, step)
+        fine = tuple((max(0.0, t0 + lo - before), min(w.t1, t0 + hi + ramp + after)) for lo, hi in self.delays[k])
         return Window(w.window_ns, w.tmax_ps, w.t0_ns, fine, SHIFTER_FINE_PS)
 
 
