@@ -124,7 +124,10 @@ def test_lvs_reads_the_reference_as_the_synthesiser_does(built, tmp_path, how, m
 KIT_PEER = {"udvolt_trial_nand3_1": ("nand3_1", 0), "udvolt_trial_nor3_1": ("nor3_1", 0),
             "udvolt_trial_aoi21_1": ("a21oi_1", 0), "udvolt_trial_oai21_1": ("o21ai_1", 0),
             "udvolt_trial_and2_1": ("and2_1", 0), "udvolt_trial_or2_1": ("or2_1", 0),
-            "udvolt_trial_dlxtp_1": ("dlxtp_1", 0), "udvolt_trial_xor2_1": ("xor2_1", 2)}
+            "udvolt_trial_dlxtp_1": ("dlxtp_1", 0), "udvolt_trial_xor2_1": ("xor2_1", 2),
+            # issue 18's router cases: an inverter with a W = 1.135 um pfet, and a starved
+            # inverter whose series devices' gates are tied to the supplies (two more devices)
+            "udvolt_trial_w1135_1": ("inv_1", 0), "udvolt_trial_tied_1": ("inv_1", 2)}
 
 
 def test_sites_beside_the_kit(built):

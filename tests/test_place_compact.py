@@ -279,11 +279,12 @@ def test_shifter_sites(name):
 def test_no_literal_dimensions_in_placement_and_routing():
     """place.py, route.py and maze.py take every dimension from rules.py and
     template.py: the only float literals left are zero, halves and unit factors,
-    the router's step costs and the float tolerances."""
+    the router's step costs and the float tolerances (100 and 1000: the negotiated router's
+    ceiling of the present factor and its strict first round, cost factors)."""
     import ast
     from pathlib import Path
     import udvolt
-    allowed = {0.0, 0.5, 1.0, 1.5, 2.0, 4.0}
+    allowed = {0.0, 0.5, 1.0, 1.5, 2.0, 4.0, 100.0, 1000.0}
     for name in ("place.py", "route.py", "maze.py"):
         tree = ast.parse((Path(udvolt.__file__).parent / name).read_text())
         found = [(n.lineno, n.value) for n in ast.walk(tree) if isinstance(n, ast.Constant)

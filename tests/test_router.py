@@ -93,29 +93,36 @@ def test_untied_supplies_are_not_routed():
     assert not {"VDDH", "VSS"} & set(_route_setup(new_canvas(cell.name), pl)["order"])
 
 
-def test_unroutable_cell_names_its_nets_and_widest_width(monkeypatch):
-    """Held to one placement and two rounds, the flip-flop does not route: one
-    line naming the file, line, the nets left and the widest width tried."""
+@pytest.mark.parametrize("placements", [1, 2])
+def test_unroutable_cell_names_its_nets_and_widest_width(monkeypatch, placements):
+    """Held to one or two placements and two rounds each, the flip-flop does not
+    route: one line naming the file, line, the limit, the nets left and the widest
+    width tried (the widest of the placements tried)."""
+    from udvolt.place import compact_plans, compact_sites
     monkeypatch.setattr(limits, "NEGOTIATE_ROUNDS", 2)
-    monkeypatch.setattr(limits, "MAX_PLACEMENTS", 1)
+    monkeypatch.setattr(limits, "MAX_PLACEMENTS", placements)
+    path = CELLS / "udvolt_dfxtp_1.cdl"
+    cell = read_cell(path, "udvolt_dfxtp_1")
+    widest = max(compact_sites(cell, p) for p in compact_plans(cell)[:placements])
     with pytest.raises(NetlistError) as exc:
-        synthesise_file(CELLS / "udvolt_dfxtp_1.cdl", "udvolt_dfxtp_1")
+        synthesise_file(path, "udvolt_dfxtp_1")
     msg = str(exc.value)
     assert "\n" not in msg
-    assert msg.startswith(f"{CELLS / 'udvolt_dfxtp_1.cdl'}:")
-    assert "nets left unrouted: " in msg and "widest width tried 18 sites" in msg
+    assert msg.startswith(f"{path}:")
+    assert f"limit of {placements} placements tried" in msg
+    assert "nets left unrouted: " in msg and msg.endswith(f"widest width tried {widest} sites")
     nets = msg.split("nets left unrouted: ")[1].split(";")[0].split(", ")
-    assert nets and set(nets) <= read_cell(CELLS / "udvolt_dfxtp_1.cdl", "udvolt_dfxtp_1").nets()
+    assert nets and set(nets) <= cell.nets()
 
 
 def test_negotiation_resolves_what_one_strict_pass_cannot():
-    """The flip-flop's narrowest placement: a strict pass (the first round)
-    leaves nets in conflict; the rounds after it route them all."""
+    """The flip-flop's narrowest placement without split columns: a strict pass
+    (the first round) leaves nets in conflict; the rounds after it route them all."""
     from udvolt.canvas import new_canvas
     from udvolt.place import compact_plans, place_compact
     from udvolt.route import route_chains
     cell = read_cell(CELLS / "udvolt_dfxtp_1.cdl", "udvolt_dfxtp_1")
-    pl = place_compact(cell, compact_plans(cell)[0])
+    pl = place_compact(cell, next(p for p in compact_plans(cell) if not any(q.split for q in p.order)))
     with pytest.raises(maze.RouteError) as exc:
         route_chains(new_canvas(cell.name), pl, rounds=1)
     assert len(exc.value.nets) > 1

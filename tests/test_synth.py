@@ -117,11 +117,11 @@ def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
         print(f"\n{backend}: {count} at most {used[top][count]} ({top}) of {limit_of(count)}", end="")
         over = {n: u[count] for n, u in used.items() if not within_limit(u[count], limit_of(count))}
         assert not over, (count, limit_of(count), over)
-    # the chain router's cells do the most work; a compact cell tries several plans
-    assert used["udvolt_lsdcvs_en_1"]["route_attempts"] > 1 and used["udvolt_xor2_1"]["placements"] > 1
+    # the chain router's cells route over several rounds; a compact cell tries several plans
+    assert used["udvolt_lsdcvs_en_1"]["route_attempts"] > 1 and used["udvolt_dlxtp_1"]["placements"] > 1
 
 
-@pytest.mark.parametrize("cell,count", [("udvolt_xor2_1", "placements"), ("udvolt_lsdcvs_en_1", "placements"),
+@pytest.mark.parametrize("cell,count", [("udvolt_dlxtp_1", "placements"), ("udvolt_lsdcvs_en_1", "placements"),
                                         ("udvolt_lsdcvs_en_1", "route_attempts"),
                                         ("udvolt_lsdcvs_en_1", "maze_nodes")])
 @pytest.mark.parametrize("side", ["at_need", "one_below"])

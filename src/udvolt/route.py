@@ -637,9 +637,9 @@ def place_and_route(cell, new_canvas, work=None):
             tried["nets"] = exc.nets or tried["nets"]
             return None
 
-    def unrouted(why: str = "") -> str:
-        return (f"{cell.path}: nets left unrouted: {', '.join(tried['nets']) or 'none'}; "
-                f"widest width tried {tried['sites']} sites{why}")
+    def unrouted() -> str:
+        return (f"nets left unrouted: {', '.join(tried['nets']) or 'none yet'}; "
+                f"widest width tried {tried['sites']} sites")
 
     try:
         if plans:
@@ -665,5 +665,5 @@ def place_and_route(cell, new_canvas, work=None):
                         done[0].widened = spread
                         return done
     except WorkLimitError as exc:
-        raise WorkLimitError(unrouted(f"; {str(exc).split(f'{cell.name}: ', 1)[-1]}")) from None
-    raise maze.RouteError(unrouted(), tried["nets"])
+        raise WorkLimitError(f"{exc}; {unrouted()}") from None
+    raise maze.RouteError(f"{cell.path}: {unrouted()}", tried["nets"])

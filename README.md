@@ -299,10 +299,36 @@ it (LVS catches that one); the bench does not measure retention.
   poly space from its neighbours'. Where fingers of two widths share a contact, the narrower gate moves
   out of the wider diffusion's way (poly.7 overhang, then poly.4). Devices fold to the row's height first
   (n 0.875 um, p 1.215 um per finger) and only then into more fingers.
-- The router (li1 and met1 maze) tries every column order and poly-contact track before it widens a
-  cell; it widens one site at a time (at most three) and the cell results (build/results/cells.json)
-  record `widened`, the synthesis time `synth_s` and the counted work (`placements`, `route_attempts`,
-  `maze_nodes`) per cell.
+- Split-gate columns (issue 18): a column may pair an n and a p finger of different gate nets, the poly
+  cut in the gap with a poly contact on each outer gap track (n below, p above), so a transmission gate
+  or a clocked inverter's switch pair is one column as in hand-drawn latches. The order search then costs
+  a break 4 and a split column 1 (`place.BREAK_COST`, `SPLIT_COST`), and such orders are offered only
+  where they make a cell narrower than every order without them. A split column keeps `place.split_gap`
+  (0.07 um, from poly.2 and li.3) more from the gate beside it, so its pads clear a neighbour's on any
+  track. The latch is 9 sites with them (10 without).
+- The order search is exact (fewest breaks over every order) while a cell has at most
+  `limits.COMPACT_STATES` column states; past that a counted greedy walk (`COMPACT_VISITS` states) takes
+  the move that keeps the diffusion going, counting the next move, then the one wired to the column
+  before it: a 200-device chain's orders take well under a second.
+- The router (li1 and met1, `route.route_chains`, `maze.py`) routes every net of a placement together by
+  negotiated congestion (PathFinder, as LibreCell's lclayout does): each round routes the nets that need
+  it one by one with A*, where the kit's spacing to the fixed shapes (contacts, poly pads, rails) binds
+  and another net's routed wire is a cost that grows with the nets it touches and round by round
+  (`PRESENT_FIRST`, `PRESENT_GROWTH`, capped at `PRESENT_MAX`), and every node fought over gains
+  history (`HISTORY_STEP`); the nets left in conflict are ripped up one by one and routed again. The
+  first round is strict (a step near another net costs more than any legal path), so a cell that routes
+  in one pass routes as a sequential maze router would. Pins (two-track li1 pieces with two met1 landing
+  pads) and the VDDL bar's via are part of their net's route. A gate tied to VDDH or VSS is routed to
+  its rail like any net. A search stays within `SEARCH_MARGIN` node columns of its net's own nodes and
+  takes the whole cell only where that finds no path, so a blocked net does not flood a long cell.
+- A placement is given up after `limits.NEGOTIATE_ROUNDS` rounds (60), or after `STALL_ROUNDS` (24)
+  without fewer nets in conflict; at most `PLANS_PER_WIDTH` (4) compact placements of one width are
+  tried before the next width, and a cell widens one site at a time (at most three). One router serves
+  every cell, the level shifters' chain placements included. A cell that does not route stops with one
+  line naming the nets left unrouted and the widest width tried
+  (`cells/udvolt_dfxtp_1.cdl:8: udvolt_dfxtp_1: nets left unrouted: CLK, CLKN, M0; widest width tried 18
+  sites`, tests/test_router.py). The cell results (build/results/cells.json) record `widened`, the
+  synthesis time `synth_s` and the counted work (`placements`, `route_attempts`, `maze_nodes`) per cell.
 - Cells with diodes or a VDDL island (tie cells, level shifters) keep the stage and chain placers. A VDDL
   pfet taller than the usual island finger (0.58 um) and too narrow to fold (the common 0.64 um inverter
   pfet) grows the island: the cell's VDDH well rises (`place.island_lift`, up to a 0.735 um island
@@ -313,8 +339,8 @@ it (LVS catches that one); the bench does not measure retention.
   end at the gate edge); where two finger widths meet at a shared contact the narrower gate moves 15 nm
   (poly.4) instead. The VDDL island may sit between n chains (`place.chain_variants`: every subset of n
   chains right of the island, narrowest first, then the shortest wiring), its n+ tap off the site grid,
-  and the VDDH pfets slide over the n devices they wire to. Each variant gets a few net orders before any
-  gets the full count; the router alternates two net-order families (most pieces first, shortest first).
+  and the VDDH pfets slide over the n devices they wire to. The variants are routed narrowest first, each
+  by the negotiated router above.
 - `place.py` holds positions only; `draw.py` turns them into shapes.
 - Synthesis is bounded by counts, not by time: `udvolt.limits` holds every limit in one place, per cell
   MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 640 routing attempts (net orders) and
