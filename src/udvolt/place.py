@@ -849,10 +849,26 @@ def compact_orders(cell: Subckt, limit: int = COMPACT_ORDERS, split: bool = Fals
         # no remaining column can share costs a break later), then the one
         # wired to the column before it
         near = nets_of(seq[-1]) if seq else set()
+        # with split columns any n finger may follow with any p finger: the
+        # next move shares the contact where some n and some p finger left
+        # start on its nets (counted once per state, not move by move)
+        starts: list[dict] = [{}, {}]
+        if split:
+            for idx, cnt in enumerate(state):
+                for left, _ in sides(idx) if cnt else ():
+                    side = starts[idx >= len(n_keys)]
+                    side[left] = side.get(left, 0) + cnt
+
+        def continues(m, nxt):
+            i, j, _, nr, _, pr = m
+            if split:
+                return all(starts[k].get(net, 0) - (net in {a for a, _ in sides(x)}) > 0
+                           for k, x, net in ((0, i, nr), (1, j, pr)))
+            return any(c2 < BREAK_COST for c2, _, _ in moves(nxt, (m[3], m[5])))
 
         def rank(cm):
             c, nxt, m = cm
-            ends = not any(nxt) or any(c2 < BREAK_COST for c2, _, _ in moves(nxt, (m[3], m[5])))
+            ends = not any(nxt) or continues(m, nxt)
             return c + (0 if ends else BREAK_COST), -len(nets_of(m) & near)
 
         for c, nxt, m in sorted(moves(state, last), key=rank):
