@@ -497,10 +497,10 @@ GATES: dict[str, dict] = {
         "limit": "per cell at most MAX_PLACEMENTS placements tried, MAX_ROUTE_ATTEMPTS routing attempts and "
                  "MAX_MAZE_NODES maze nodes expanded (udvolt.limits)",
         "cases": {
-            "udvolt_xor2_1 (compact placer) with MAX_PLACEMENTS at exactly the placements it needs":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_xor2_1-placements]", "pass"),
-            "udvolt_xor2_1 with MAX_PLACEMENTS one below its need":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_xor2_1-placements]", "fail"),
+            "udvolt_dlxtp_1 (compact placer, split-gate plans) with MAX_PLACEMENTS at exactly the placements it needs":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_dlxtp_1-placements]", "pass"),
+            "udvolt_dlxtp_1 with MAX_PLACEMENTS one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_dlxtp_1-placements]", "fail"),
             "udvolt_lsdcvs_en_1 (chain placer) with MAX_PLACEMENTS at its need":
                 ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements]", "pass"),
             "udvolt_lsdcvs_en_1 with MAX_PLACEMENTS one below its need":

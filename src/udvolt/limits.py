@@ -42,7 +42,7 @@ PC_TRACK_CHOICES = 12    # poly-contact track choices per compact order
 MAX_SUBSET_CHAINS = 4    # n chains up to which every subset is a chain placement variant
 NEGOTIATE_ROUNDS = 60     # negotiated-congestion rounds per placement (route.route_chains)
 STALL_ROUNDS = 24         # rounds without fewer nets in conflict before a placement is given up
-PLANS_PER_WIDTH = 4       # compact placements tried at one width before the next width
+PLANS_PER_WIDTH = 2       # compact placements tried at one width before the next width
 NET_SEARCH = 200_000     # nodes one net's search may visit
 PIN_SEARCH = 5_000       # nodes a pin's search may visit: a pin is near its net or nowhere
 

@@ -83,17 +83,15 @@ class Shapes:
         self._cache.clear()
 
     def near(self, layer, rect):
+        """The shapes that may lie within reach of rect; a shape in two of its
+        bins comes twice (every query here is a yes/no or a set of nets)."""
         bins = self._bins[layer]
         bx0, bx1 = int(rect[0] // BIN), int(rect[2] // BIN)
         by0, by1 = int(rect[1] // BIN), int(rect[3] // BIN)
         if bx0 == bx1 and by0 == by1:
             return bins.get((bx0, by0), ())
-        out = {}
-        for bx in range(bx0, bx1 + 1):
-            for by in range(by0, by1 + 1):
-                for item in bins.get((bx, by), ()):
-                    out[id(item)] = item
-        return out.values()
+        return itertools.chain.from_iterable(bins.get((bx, by), ()) for bx in range(bx0, bx1 + 1)
+                                             for by in range(by0, by1 + 1))
 
     def clear(self, layer, rect, net, space, same_net_too=False) -> bool:
         key = (layer, rect, net, space, same_net_too)
@@ -151,12 +149,9 @@ class NetIndex(Shapes):
         x0, y0, x1, y1 = rect
         out = set()
         for r, n in self.near(layer, rect):
-            if n == net or n in out:
-                continue
-            dx = max(r[0] - x1, x0 - r[2])
-            dy = max(r[1] - y1, y0 - r[3])
-            g = 0.0 if dx <= EPS and dy <= EPS else max(dx, dy)
-            if g < lim:
+            # closer than the spacing on both axes (touching or overlapping included)
+            if n != net and n not in out and r[0] - x1 < lim and x0 - r[2] < lim \
+                    and r[1] - y1 < lim and y0 - r[3] < lim:
                 out.add(n)
         hit = self._cache[key] = frozenset(out)
         return hit

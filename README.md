@@ -254,6 +254,8 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 | udvolt_and2_1/2, udvolt_or2_1/2 | NAND2 / NOR2 (n 0.65 / p 1.0 um) into an inverter (X1 0.65 / 1.0, X2 1.3 / 2.0): 5 sites each, the kit's and2 5/6, or2 5/5 |
 | udvolt_mux2_1/2 | 2:1 mux X = S ? A1 : A0: S inverter, two transmission gates onto an internal node, two inverters restoring it (every gate net with as many n as p fingers, one diffusion break: 9 sites as the kit's) |
 | udvolt_isolo_1/2, udvolt_isohi_1/2 | isolation clamps: clamp-low X = A & !SLEEP (A inverter into a NOR with SLEEP), clamp-high X = A \| SLEEP (NOR into an inverter); output n 0.65/1.3, p 1.0/2.0 um; Liberty `is_isolation_cell`, SLEEP the enable pin |
+| udvolt_dlxtp_1 | D latch, transparent while GATE is high (kit peer sky130_fd_sc_hd__dlxtp_1, 12 sites): transmission gates in and in the keeper loop, 12 devices, 9 sites with two split-gate columns (see Sequential cells) |
+| udvolt_dfxtp_1 | rising-edge D flip-flop (kit peer sky130_fd_sc_hd__dfxtp_1, 16 sites): transmission gates in, clocked inverters keep, D into the master gate unbuffered, 22 devices, 18 sites (a row of UNMET.md) |
 | udvolt_tiehi, udvolt_tielo | tie cells (a diode-connected device holds the driver's gate) |
 | udvolt_tap | one site: n+ tap to VDDH, p+ tap to VSS (LEF CLASS CORE WELLTAP); the only taps of the row (see Taps) |
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
@@ -265,8 +267,9 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 
 udvolt_dlxtp_1 (D latch, transparent while GATE is high, 12 devices) and udvolt_dfxtp_1 (rising-edge D
 flip-flop, 22 devices) have hand-written CDL and Verilog models (cells/*.v: `always @*` latch, `always @(posedge
-CLK)` flop). Both are `library.SEQUENTIAL`, tag `sequential`, and in CELLS: the latch is 10 sites (the kit's
-dlxtp_1 12), the flip-flop 18 (the kit's dfxtp_1 16; a row of UNMET.md). They have no
+CLK)` flop). Both are `library.SEQUENTIAL`, tag `sequential`, and in CELLS: the latch is 9 sites (the kit's
+dlxtp_1 12), the flip-flop 18 (the kit's dfxtp_1 16; a row of UNMET.md: its 16-site split-column placements
+do not route, see Placement). They have no
 Liberty and no place in the two-domain block before issue 20 (`flow.lib_cells`, `liberty.kind_of`,
 `block.design.block_cells` leave them out); their DRC, LVS, abutment and tap pitch are checked as every cell's are.
 
