@@ -505,14 +505,14 @@ GATES: dict[str, dict] = {
                 ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements]", "pass"),
             "udvolt_lsdcvs_en_1 with MAX_PLACEMENTS one below its need":
                 ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-placements]", "fail"),
-            "udvolt_lsdcvs_en_1 with MAX_ROUTE_ATTEMPTS at its need":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-route_attempts]", "pass"),
-            "udvolt_lsdcvs_en_1 with MAX_ROUTE_ATTEMPTS one below its need":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-route_attempts]", "fail"),
-            "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES at its need":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-maze_nodes]", "pass"),
-            "udvolt_lsdcvs_en_1 with MAX_MAZE_NODES one below its need":
-                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_en_1-maze_nodes]", "fail"),
+            "udvolt_lsdcvs_4 (chain placer, negotiated over several rounds) with MAX_ROUTE_ATTEMPTS at its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_4-route_attempts]", "pass"),
+            "udvolt_lsdcvs_4 with MAX_ROUTE_ATTEMPTS one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_4-route_attempts]", "fail"),
+            "udvolt_lsdcvs_4 with MAX_MAZE_NODES at its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_4-maze_nodes]", "pass"),
+            "udvolt_lsdcvs_4 with MAX_MAZE_NODES one below its need":
+                ("tests/test_synth.py::test_limit_at_a_cells_need[one_below-udvolt_lsdcvs_4-maze_nodes]", "fail"),
         }},
     "synthesis-growth": {
         "limit": "the router's work on inverter chains (routing attempts, maze nodes expanded) no faster than "

@@ -1,4 +1,6 @@
 """The synthesiser's steps, the rule table and the two placement back ends."""
+import functools
+
 import pytest
 
 from udvolt import rules
@@ -121,9 +123,20 @@ def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
     assert used["udvolt_lsdcvs_en_1"]["route_attempts"] > 1 and used["udvolt_dlxtp_1"]["placements"] > 1
 
 
+@functools.lru_cache(maxsize=None)
+def _free_counts(cell: str) -> tuple[dict, int]:
+    """A cell's counted work and sites under the limits as they stand (once per cell here)."""
+    from udvolt.synth import synthesise_file
+    c = spec(cell)
+    free = synthesise_file(c.cdl, c.name)
+    return free.work.counts(), free.sites
+
+
+# a compact cell that tries several placements (split-gate plans first), the chain-placed cell
+# that does (udvolt_lsdcvs_en_1: its island variants), and one whose net negotiation takes rounds
 @pytest.mark.parametrize("cell,count", [("udvolt_dlxtp_1", "placements"), ("udvolt_lsdcvs_en_1", "placements"),
-                                        ("udvolt_lsdcvs_en_1", "route_attempts"),
-                                        ("udvolt_lsdcvs_en_1", "maze_nodes")])
+                                        ("udvolt_lsdcvs_4", "route_attempts"),
+                                        ("udvolt_lsdcvs_4", "maze_nodes")])
 @pytest.mark.parametrize("side", ["at_need", "one_below"])
 def test_limit_at_a_cells_need(monkeypatch, side, cell, count):
     """A limit set to exactly what a cell needs lets it through with the same
@@ -133,13 +146,14 @@ def test_limit_at_a_cells_need(monkeypatch, side, cell, count):
     from udvolt.netlist import NetlistError
     from udvolt.synth import synthesise_file
     c = spec(cell)
-    free = synthesise_file(c.cdl, c.name)
-    need = free.work.counts()[count]
+    counts, sites = _free_counts(cell)
+    need = counts[count]
+    assert need > 1, (cell, count, need)      # the count is spent more than once
     name, what = limits.COUNTS[count]
     monkeypatch.setattr(limits, name, need if side == "at_need" else need - 1)
     if side == "at_need":
         lay = synthesise_file(c.cdl, c.name)
-        assert lay.work.counts() == free.work.counts() and lay.sites == free.sites
+        assert lay.work.counts() == counts and lay.sites == sites
         return
     with pytest.raises(NetlistError) as e:
         synthesise_file(c.cdl, c.name)

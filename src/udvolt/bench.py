@@ -349,13 +349,13 @@ def _growth_line(chains: dict[int, dict], count: str) -> str:
         return (f"- {COUNTS[count][1]}: not judged, no count at {', '.join(map(str, missing))} devices "
                 "(not run or failed).")
     work = {n: chains[n][count] for n in GROWTH_DEVICES}
-    steps = []
-    for n, m in zip(GROWTH_DEVICES, GROWTH_DEVICES[1:]):
-        ratio = f"x{work[m] / work[n]:.2f}" if work[n] else ("x1" if not work[m] else "from 0")
-        steps.append(f"{n} -> {m}: {ratio} (at most x{(m / n) ** 2:g})")
+    lo, hi = GROWTH_DEVICES[0], GROWTH_DEVICES[-1]
+    ratio = f"x{work[hi] / work[lo]:.2f}" if work[lo] else ("x1" if not work[hi] else "from 0")
+    slope = growth_exponent(work.items())
     verdict = "holds" if grows_at_most_quadratically(work) else "**does not hold**"
-    return (f"- {COUNTS[count][1]}: {' -> '.join(str(work[n]) for n in GROWTH_DEVICES)}; "
-            + "; ".join(steps) + f": {verdict}.")
+    return (f"- {COUNTS[count][1]}: {' -> '.join(str(work[n]) for n in GROWTH_DEVICES)}; {lo} -> {hi}: {ratio} "
+            f"(at most x{(hi / lo) ** 2:g}), exponent {'-' if slope is None else f'{slope:.2f}'} (at most 2): "
+            f"{verdict}.")
 
 
 def write_scaling_report(rows: list[dict], cmd: str, path: Path, png: Path | None, whole: bool = True) -> str:

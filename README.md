@@ -285,10 +285,12 @@ where the model changes Q, Q is on its new rail within 2 ns and stays there (`se
 stimulus, against the model, exercised all of the above (`seq-coverage`). tests/test_sequential.py shows it
 passing on the extracted latch and on the flip-flop's CDL (simulated directly) at both corners, and failing on
 a latch whose input gate is clocked on the wrong phase, on a flip-flop whose clock phases are swapped and on
-the flip-flop against a falling-edge model. Measured on the extracted latch (10 sites): Q on its rails at the
-end of every interval (within 1 uV), hold excursions at most 6.4 mV at tt and 6.1 mV at ss (0.36 % and
-0.38 % of VDDH), captures settled within 5 % in 0.37 ns (rise) and 0.27 ns (fall) at tt, 0.48 and 0.38 ns
-at ss; edge to Q (50 %) GATE 188/162 ps, D 164/154 ps at tt, 265/230 and 225/216 ps at ss (rise/fall).
+the flip-flop against a falling-edge model. Measured by `make sim` on the extracted cells (build/results/sim.json,
+tt / ss): the latch (9 sites) ends every interval on its rails (within 4 uV), its hold excursions reach 0.83 % /
+0.86 % of VDDH (15 / 14 mV), captures settle within 5 % in 0.38 / 0.50 ns (rise) and 0.27 / 0.37 ns (fall),
+edge to Q (50 %) 198 / 279 ps rising and 160 / 230 ps falling; the flip-flop (18 sites) ends every interval
+on its rails (within 6 uV), holds within 0.28 % of VDDH (5 mV) while D toggles, and CLK to Q (50 %) is
+291 / 443 ps rising and 320 / 490 ps falling, settled in 0.47 / 0.67 ns.
 A latch whose feedback gate's clocks are swapped holds Q dynamically for the bench's 16 ns holds and passes
 it (LVS catches that one); the bench does not measure retention.
 
