@@ -354,19 +354,20 @@ it (LVS catches that one); the bench does not measure retention.
   and the count (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17
   routing attempts (udvolt.limits.MAX_ROUTE_ATTEMPTS)`). tests/test_synth.py checks every library cell
   within the limits on both back ends, and each count set to exactly what a cell needs (passes, the same
-  layout) and one below (fails with that line). The most any library cell needs: 9 placements (and2_1,
-  or2_1, xor2_1, xnor2_1), 145 routing attempts and 444526 maze nodes (udvolt_lsdcvs_en_1, with issue 17's
-  output stage); the limits sit
-  above every cell the project synthesises (the new-user latch takes 45 placements, `make sizing`'s
-  90 candidates at most 520 routing attempts and 1060162 maze nodes, measured with the limits lifted). `make bench` (reports/bench.md,
-  `UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench` at a44373b, load average
-  2.3 on 8 cores, a CI run beside it) gives the seconds beside the counts: all 45 cells in 55.9 s (laygo2) /
-  45.8 s (gdstk), the slowest udvolt_lsdcvs_en_1 22.2 / 18.4 s (145 routing attempts, issue 17's output
-  stage); the block 67.3 s wall.
+  layout) and one below (fails with that line). The most any library cell needs (reports/synth_scaling.md):
+  3 placements, 121 routing rounds and 417776 maze nodes (udvolt_dfxtp_1, whose 16-site split plans fail
+  before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 80 rounds, 357430 nodes; the limits sit
+  above every library cell and the scaling bench's chains. `make sizing`'s candidates were measured before
+  issue 18's router (at most 520 net orders and 1060162 maze nodes) and have not been run through it.
+  `make bench` gives the seconds beside the counts: reports/bench.md (per-cell best of three on both back ends,
+  and the block's wall time, measured before issue 18) and reports/synth_scaling.md (issue 18: inverter chains
+  of 10 to 80 devices and every logic cell, each once, `UDVOLT_JOBS=1 .venv/bin/python -m udvolt bench scaling`
+  on 8 cores beside a CI run): an 80-device chain in 5.6 s, 3 rounds and 21961 maze nodes (10 devices: 680;
+  growth exponent of the maze nodes 1.54, of the rounds 0.42), the flip-flop 24 s, the latch 6.6 s.
 
 ## Level shifter layout
 
-udvolt_lsdcvs_1/2/4: 38/40/42 sites (71.3/75.1/78.8 um2), udvolt_lsdcvs_en_1/2: 44/43 (82.6/80.7 um2), since issue 17's
+udvolt_lsdcvs_1/2/4: 38/40/42 sites (71.3/75.1/78.8 um2), udvolt_lsdcvs_en_1/2: 41/43 (77.0/80.7 um2; en_1 44 before issue 18's router), since issue 17's
 output stage (Q, its hysteresis pairs and a buffer's two stages: 6 to 8 devices more, 9 to 12 sites; before it
 29/29/30 and 32/32 sites, 36/36/37 and 41 before issue 7's denser placement); DRC/LVS clean, acceptance as UNMET.md says; reports/cells.md sets them beside the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4
 (14/14/16 sites of the double-height hd row, 35.0/35.0/40.0 um2, read from the kit LEF): 2.04/2.14/1.97 x their
