@@ -22,55 +22,55 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 | udvolt_lscc_2 | ss/100C | NO | no | never / 0.04 | - (-/-) | 1867 | 742 / 4.4 | 0.000 / 0.000 | 0.59 | no |
 | udvolt_lscc_2 | ff/-40C | NO | no | never / 1.76 | - (-/-) | 1271 | 508 / 0.0687 | 0.000 / 0.000 | 0.60 | no |
 | udvolt_lscc_2 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2760 | 60.2 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
-| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 12.19 / 10.42 | 255.8 (208.1/303.4) | 659 | 0.229 / 0.444 | 1.800 / 0.000 | 0.34 | 255.5, 601 |
-| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 35.32 / 19.27 | 1011.9 (178.5/1845.3) | 336 | 0.128 / 59.4 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 47.80 / 12.08 | - (-/-) | 60 | 183 / 2.91 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.20 / 0.27 | 23.8 (9.3/38.3) | 593 | 25 / 27.6 | 1.800 / 0.000 | 0.23 | 23.6, 537 |
-| udvolt_lsdcvs_1 | ss/100C | yes | yes | 3.04 / 2.10 | 128.0 (146.9/109.1) | 487 | 1.32 / 3.03 | 1.800 / 0.000 | 0.27 | 127.7, 432 |
-| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 29.57 / 35.97 | 194.9 (217.5/172.3) | 435 | 0.159 / 0.25 | 1.800 / 0.000 | 0.38 | 194.5, 388 |
-| udvolt_lsdcvs_1 | fs/125C | yes | yes | 0.43 / 0.19 | 169.7 (305.1/34.4) | 2016 | 135 / 220 | 1.800 / 0.000 | 0.40 | 169.5, 1968 |
-| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 12.37 / 7.63 | 244.5 (196.4/292.6) | 609 | 0.235 / 0.6 | 1.800 / 0.000 | 0.34 | 244.3, 554 |
-| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 28.60 / 18.03 | 1029.4 (176.6/1882.1) | 356 | 0.114 / 58 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 47.90 / 22.92 | - (-/-) | 73 | 0.944 / 2.23 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.20 / 0.23 | 22.7 (8.8/36.5) | 583 | 25.2 / 30.2 | 1.800 / 0.000 | 0.23 | 22.6, 532 |
-| udvolt_lsdcvs_2 | ss/100C | yes | yes | 3.02 / 1.51 | 122.0 (137.3/106.7) | 429 | 1.33 / 4.6 | 1.800 / 0.000 | 0.27 | 121.8, 383 |
-| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 29.18 / 31.83 | 197.5 (213.2/181.7) | 456 | 0.167 / 0.223 | 1.800 / 0.000 | 0.38 | 197.2, 412 |
-| udvolt_lsdcvs_2 | fs/125C | yes | yes | 0.36 / 0.15 | 164.1 (295.2/33.1) | 2225 | 135 / 330 | 1.800 / 0.000 | 0.40 | 164.0, 2169 |
-| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 12.60 / 6.38 | 247.9 (203.5/292.3) | 691 | 0.244 / 0.928 | 1.800 / 0.000 | 0.34 | 247.7, 654 |
-| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 33.52 / 17.65 | 1067.9 (177.1/1958.7) | 418 | 0.139 / 58 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.72 / 18.42 | - (-/-) | 71 | 4.61 / 2.53 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.21 / 0.24 | 23.2 (9.2/37.2) | 665 | 25.6 / 35.5 | 1.800 / 0.000 | 0.23 | 23.1, 617 |
-| udvolt_lsdcvs_4 | ss/100C | yes | yes | 3.17 / 1.31 | 126.4 (143.6/109.2) | 534 | 1.35 / 7.73 | 1.800 / 0.000 | 0.27 | 126.3, 489 |
-| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 29.59 / 31.47 | 202.7 (218.1/187.3) | 551 | 0.179 / 0.264 | 1.800 / 0.000 | 0.38 | 202.5, 513 |
-| udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.40 / 0.13 | 168.5 (303.1/33.9) | 2913 | 135 / 550 | 1.800 / 0.000 | 0.40 | 168.5, 2872 |
-| udvolt_lsdcvs_en_1 | tt/27C (req.) | NO | yes | 10.92 / 8.96 | 244.0 (194.8/293.2) | 610 | 0.277 / 0.428 | 1.800 / 0.000 | 0.34 | 243.6, 551 |
-| udvolt_lsdcvs_en_1 | sf/-25C (req.) | NO | no | 32.27 / 18.82 | 932.6 (177.6/1687.5) | 338 | 0.128 / 58.1 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_en_1 | fs/-25C (req.) | NO | no | 48.32 / 40.77 | - (-/-) | 73 | 1.84 / 1.37 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_en_1 | sf/125C (req.) | yes | yes | 0.20 / 0.25 | 22.5 (9.1/35.9) | 584 | 25.6 / 27.4 | 1.800 / 0.000 | 0.23 | 22.4, 525 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes | yes | 2.43 / 1.81 | 119.0 (135.7/102.4) | 447 | 1.77 / 2.92 | 1.800 / 0.000 | 0.27 | 118.7, 393 |
-| udvolt_lsdcvs_en_1 | ff/-40C | NO | yes | 28.03 / 32.05 | 185.8 (212.7/158.8) | 447 | 0.165 / 0.2 | 1.800 / 0.000 | 0.38 | 185.4, 391 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes | yes | 0.48 / 0.14 | 172.6 (315.4/29.8) | 2236 | 197 / 220 | 1.800 / 0.000 | 0.40 | 173.2, 2186 |
-| udvolt_lsdcvs_en_2 | tt/27C (req.) | NO | yes | 8.04 / 8.05 | 240.6 (198.1/283.1) | 581 | 0.274 / 0.587 | 1.800 / 0.000 | 0.33 | 240.3, 531 |
-| udvolt_lsdcvs_en_2 | sf/-25C (req.) | NO | no | 21.62 / 18.16 | 1059.5 (172.1/1946.8) | 374 | 0.0981 / 57.8 | 1.800 / 1.800 | 0.28 | no |
-| udvolt_lsdcvs_en_2 | fs/-25C (req.) | NO | no | 44.57 / 37.46 | - (-/-) | 71 | 0.759 / 1.54 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_en_2 | sf/125C (req.) | yes | yes | 0.16 / 0.25 | 22.1 (8.9/35.2) | 580 | 25.8 / 30 | 1.800 / 0.000 | 0.23 | 21.9, 523 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes | yes | 1.78 / 1.59 | 117.9 (140.4/95.3) | 442 | 1.77 / 4.41 | 1.800 / 0.000 | 0.27 | 117.7, 388 |
-| udvolt_lsdcvs_en_2 | ff/-40C | NO | yes | 23.03 / 31.94 | 200.4 (212.3/188.4) | 483 | 0.139 / 0.225 | 1.800 / 0.000 | 0.38 | 200.1, 440 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes | yes | 0.37 / 0.13 | 169.9 (313.0/26.8) | 2421 | 197 / 319 | 1.800 / 0.000 | 0.40 | 169.8, 2365 |
-| udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 4.99 / never | - (-/-) | 688 | 0.0737 / 280 | 1.800 / 1.800 | 0.54 | no |
-| udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | never / 12.92 | - (-/-) | 4994 | 1.99e+03 / 0.23 | 0.007 / 0.000 | 0.47 | no |
-| udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | 26.54 / never | - (-/-) | 28 | 0.0462 / 5.57 | 1.800 / 1.800 | 0.66 | no |
-| udvolt_lsdiode_1 | sf/125C (req.) | NO | no | never / 0.07 | 3.4 (5.0/1.7) | 59247 | 2.13e+04 / 63.2 | 1.673 / 0.000 | 0.41 | no |
-| udvolt_lsdiode_1 | ss/100C | NO | no | 1.12 / never | - (-/-) | 1134 | 0.689 / 451 | 1.800 / 1.800 | 0.59 | no |
-| udvolt_lsdiode_1 | ff/-40C | NO | no | never / 13.62 | - (-/-) | 3638 | 1.45e+03 / 0.448 | 0.002 / 0.000 | 0.54 | no |
+| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 12.27 / 9.63 | 245.4 (198.8/292.0) | 640 | 0.228 / 0.44 | 1.800 / 0.000 | 0.34 | 245.1, 589 |
+| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 36.19 / 18.20 | 1052.5 (177.5/1927.5) | 362 | 0.134 / 58.4 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.15 / 20.21 | - (-/-) | 69 | 38.8 / 2.29 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.21 / 0.26 | 23.0 (9.0/37.0) | 597 | 25 / 27.6 | 1.800 / 0.000 | 0.23 | 22.8, 543 |
+| udvolt_lsdcvs_1 | ss/100C | yes | yes | 3.03 / 1.93 | 122.7 (140.6/104.8) | 484 | 1.32 / 3.03 | 1.800 / 0.000 | 0.27 | 122.3, 428 |
+| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 28.97 / 33.65 | 199.6 (216.7/182.6) | 457 | 0.157 / 0.221 | 1.800 / 0.000 | 0.38 | 199.2, 405 |
+| udvolt_lsdcvs_1 | fs/125C | yes | yes | 0.43 / 0.17 | 168.6 (305.1/32.1) | 2030 | 135 / 220 | 1.800 / 0.000 | 0.40 | 170.5, 1998 |
+| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 12.62 / 7.93 | 250.9 (206.8/295.1) | 664 | 0.234 / 0.602 | 1.800 / 0.000 | 0.34 | 250.7, 611 |
+| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 36.22 / 17.74 | 1203.8 (180.2/2227.5) | 390 | 0.143 / 58.2 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 45.93 / 24.65 | - (-/-) | 71 | 570 / 2.11 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.21 / 0.25 | 23.6 (9.1/38.0) | 626 | 25.2 / 30.2 | 1.800 / 0.000 | 0.23 | 23.4, 573 |
+| udvolt_lsdcvs_2 | ss/100C | yes | yes | 3.18 / 1.57 | 127.5 (146.8/108.2) | 512 | 1.33 / 4.6 | 1.800 / 0.000 | 0.27 | 127.3, 457 |
+| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 28.89 / 32.43 | 218.3 (225.2/211.4) | 486 | 0.166 / 0.231 | 1.800 / 0.000 | 0.38 | 218.0, 446 |
+| udvolt_lsdcvs_2 | fs/125C | yes | yes | 0.46 / 0.15 | 171.7 (310.5/32.8) | 2477 | 135 / 330 | 1.800 / 0.000 | 0.40 | 171.6, 2434 |
+| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 13.00 / 6.48 | 257.4 (220.0/294.8) | 747 | 0.244 / 0.928 | 1.800 / 0.000 | 0.34 | 257.2, 712 |
+| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 33.77 / 17.69 | 1142.7 (194.7/2090.6) | 500 | 0.145 / 58.4 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.90 / 18.82 | - (-/-) | 69 | 35.5 / 2.53 | 0.000 / 0.000 | 0.49 | no |
+| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.22 / 0.25 | 24.0 (9.9/38.1) | 689 | 25.6 / 35.5 | 1.800 / 0.000 | 0.23 | 23.9, 648 |
+| udvolt_lsdcvs_4 | ss/100C | yes | yes | 3.30 / 1.34 | 132.7 (154.4/111.0) | 578 | 1.35 / 7.73 | 1.800 / 0.000 | 0.27 | 132.6, 538 |
+| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 29.49 / 31.96 | 219.0 (240.3/197.7) | 646 | 0.181 / 0.267 | 1.800 / 0.000 | 0.38 | 218.8, 621 |
+| udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.41 / 0.14 | 169.3 (303.9/34.7) | 2993 | 135 / 550 | 1.800 / 0.000 | 0.40 | 169.1, 2955 |
+| udvolt_lsdcvs_en_1 | tt/27C (req.) | NO | yes | 11.12 / 9.55 | 253.9 (210.3/297.5) | 646 | 0.278 / 0.432 | 1.800 / 0.000 | 0.34 | 253.5, 588 |
+| udvolt_lsdcvs_en_1 | sf/-25C (req.) | NO | no | 34.98 / 18.02 | 1200.5 (189.8/2211.1) | 374 | 0.14 / 58.4 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_en_1 | fs/-25C (req.) | NO | no | 48.72 / 27.66 | - (-/-) | 71 | 14.6 / 1.92 | -0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_en_1 | sf/125C (req.) | yes | yes | 0.21 / 0.27 | 24.0 (9.8/38.3) | 615 | 25.6 / 27.4 | 1.800 / 0.000 | 0.23 | 23.8, 559 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes | yes | 2.48 / 1.94 | 128.3 (148.2/108.5) | 483 | 1.77 / 2.92 | 1.800 / 0.000 | 0.27 | 128.0, 425 |
+| udvolt_lsdcvs_en_1 | ff/-40C | NO | yes | 28.48 / 32.99 | 218.8 (230.6/206.9) | 468 | 0.169 / 0.213 | 1.800 / 0.000 | 0.38 | 218.3, 423 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes | yes | 0.41 / 0.15 | 173.5 (315.9/31.1) | 2214 | 197 / 220 | 1.800 / 0.000 | 0.40 | 173.8, 2161 |
+| udvolt_lsdcvs_en_2 | tt/27C (req.) | NO | yes | 9.04 / 8.53 | 238.6 (200.5/276.7) | 643 | 0.276 / 0.59 | 1.800 / 0.000 | 0.33 | 238.3, 588 |
+| udvolt_lsdcvs_en_2 | sf/-25C (req.) | NO | no | 31.47 / 17.26 | 996.3 (177.6/1814.9) | 401 | 0.117 / 58 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_en_2 | fs/-25C (req.) | NO | no | 48.38 / 25.48 | - (-/-) | 72 | 2.26 / 2.09 | 0.000 / 0.000 | 0.49 | no |
+| udvolt_lsdcvs_en_2 | sf/125C (req.) | yes | yes | 0.18 / 0.26 | 22.0 (9.2/34.8) | 603 | 25.8 / 30 | 1.800 / 0.000 | 0.23 | 21.8, 555 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes | yes | 2.03 / 1.68 | 119.0 (141.6/96.4) | 480 | 1.77 / 4.41 | 1.800 / 0.000 | 0.27 | 118.7, 432 |
+| udvolt_lsdcvs_en_2 | ff/-40C | NO | yes | 25.18 / 32.99 | 194.3 (217.1/171.6) | 519 | 0.148 / 0.238 | 1.800 / 0.000 | 0.38 | 194.0, 481 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes | yes | 0.39 / 0.14 | 167.1 (306.6/27.7) | 2449 | 197 / 319 | 1.800 / 0.000 | 0.40 | 166.7, 2411 |
+| udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 5.12 / never | - (-/-) | 688 | 0.0736 / 280 | 1.800 / 1.800 | 0.54 | no |
+| udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | never / 12.95 | - (-/-) | 4908 | 1.97e+03 / 0.231 | 0.007 / 0.000 | 0.46 | no |
+| udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | 27.02 / never | - (-/-) | 28 | 0.0467 / 5.57 | 1.800 / 1.800 | 0.66 | no |
+| udvolt_lsdiode_1 | sf/125C (req.) | NO | no | never / 0.07 | 3.3 (4.8/1.7) | 54545 | 2.13e+04 / 63.2 | 1.692 / 0.000 | 0.41 | no |
+| udvolt_lsdiode_1 | ss/100C | NO | no | 1.16 / never | - (-/-) | 1134 | 0.689 / 451 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdiode_1 | ff/-40C | NO | no | never / 13.55 | - (-/-) | 3634 | 1.44e+03 / 0.446 | 0.002 / 0.000 | 0.54 | no |
 | udvolt_lsdiode_1 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2071 | 56.3 / 765 | 1.800 / 1.800 | 0.58 | no |
-| udvolt_lsdiode_2 | tt/27C (req.) | NO | no | never / 8.10 | - (-/-) | 14929 | 5.95e+03 / 2.99 | 0.006 / 0.000 | 0.54 | no |
-| udvolt_lsdiode_2 | sf/-25C (req.) | NO | no | never / 12.92 | - (-/-) | 26614 | 1.07e+04 / 1.81 | 0.026 / 0.000 | 0.45 | no |
-| udvolt_lsdiode_2 | fs/-25C (req.) | NO | no | never / 14.82 | - (-/-) | 289 | 110 / 0.997 | 0.000 / 0.000 | 0.67 | no |
-| udvolt_lsdiode_2 | sf/125C (req.) | NO | no | 0.04 / never | - (-/-) | 14159 | 10.4 / 5.58e+03 | 1.800 / 1.800 | 0.44 | no |
-| udvolt_lsdiode_2 | ss/100C | NO | no | never / 1.78 | - (-/-) | 18765 | 7.51e+03 / 12.2 | 0.010 / 0.000 | 0.62 | no |
-| udvolt_lsdiode_2 | ff/-40C | NO | no | never / 14.52 | - (-/-) | 16637 | 6.61e+03 / 2.03 | 0.005 / 0.000 | 0.54 | no |
-| udvolt_lsdiode_2 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2072 | 56.3 / 765 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_2 | tt/27C (req.) | NO | no | 5.42 / never | - (-/-) | 689 | 0.0743 / 280 | 1.800 / 1.800 | 0.54 | no |
+| udvolt_lsdiode_2 | sf/-25C (req.) | NO | no | never / 12.60 | - (-/-) | 26542 | 1.06e+04 / 1.79 | 0.026 / 0.000 | 0.45 | no |
+| udvolt_lsdiode_2 | fs/-25C (req.) | NO | no | 26.92 / never | - (-/-) | 28 | 0.0472 / 5.57 | 1.800 / 1.800 | 0.67 | no |
+| udvolt_lsdiode_2 | sf/125C (req.) | yes | yes | 0.01 / 0.08 | 2.7 (3.5/1.9) | 58220 | 2.46e+04 / 284 | 1.749 / 0.000 | 0.40 | 2.2, 58190 |
+| udvolt_lsdiode_2 | ss/100C | NO | no | 1.14 / never | - (-/-) | 1135 | 0.696 / 451 | 1.800 / 1.800 | 0.63 | no |
+| udvolt_lsdiode_2 | ff/-40C | NO | no | never / 14.40 | - (-/-) | 16633 | 6.61e+03 / 2.03 | 0.005 / 0.000 | 0.54 | no |
+| udvolt_lsdiode_2 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2072 | 56.3 / 765 | 1.800 / 1.800 | 0.58 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | tt/27C (req.) | NO | no | never / 9.72 | - (-/-) | 70 | 27.8 / 0.0294 | 0.000 / 0.000 | 0.83 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0247 | 0.000 / 0.000 | 0.80 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.251 / 0.028 | 0.000 / 0.000 | 0.95 | no |
@@ -96,9 +96,9 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 ## Reading the table
 
 - Ours, extracted, required corners: 15 of 20 drive/corner points do not both convert and settle within the half period.
-- X1 at tt/27: standby 0.444 nW (the worse held state, both supplies), energy 659 fJ per transition, delay 255.8 ns, min VDDL 0.34 V.
+- X1 at tt/27: standby 0.44 nW (the worse held state, both supplies), energy 640 fJ per transition, delay 245.4 ns, min VDDL 0.34 V.
 - What misses issue 6's targets (conversion and settling at the required corners; energy, standby and min VDDL at tt) is listed in UNMET.md, which make shifter-accept keeps equal to what it measures.
-- Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 0 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
+- Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 1 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
 
 ## Into a real fan-out (issue 17)
@@ -107,41 +107,41 @@ Bench: src/udvolt/characterise/fanout.py `fanout_bench`: X into 4 extracted udvo
 
 | cell | corner | converts | X rise / fall ns | buffer rise / fall ns | shifter fJ | receivers fJ | total fJ | before fJ (shifter alone) |
 |---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_1 | tt/27C | yes | 1.16 / 0.771 | 0.65 / 0.337 (udvolt_buf_1) | 656 | 24.6 | 680 | 460 |
-| udvolt_lsdcvs_1 | sf/-25C | yes | 1.62 / 2.87 | 0.792 / 0.28 (udvolt_buf_1) | 335 | 26.6 | 361 | 251 |
-| udvolt_lsdcvs_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 60 | 0.0 | 60 | 80 |
-| udvolt_lsdcvs_1 | sf/125C | yes | 0.79 / 0.568 | 0.685 / 0.361 (udvolt_buf_1) | 596 | 35.4 | 631 | 489 |
-| udvolt_lsdcvs_1 | ss/100C | yes | 1.09 / 0.745 | 0.71 / 0.446 (udvolt_buf_1) | 486 | 26.1 | 512 | 342 |
-| udvolt_lsdcvs_1 | ff/-40C | yes | 1.4 / 1.01 | 0.639 / 0.258 (udvolt_buf_1) | 437 | 29.7 | 466 | 367 |
-| udvolt_lsdcvs_1 | fs/125C | yes | 0.63 / 0.552 | 0.569 / 0.443 (udvolt_buf_1) | 2044 | 32.7 | 2077 | 1632 |
-| udvolt_lsdcvs_2 | tt/27C | yes | 0.89 / 0.628 | 0.335 / 0.191 (udvolt_buf_2) | 603 | 21.3 | 625 | 672 |
-| udvolt_lsdcvs_2 | sf/-25C | yes | 1.24 / 2.33 | 0.404 / 0.165 (udvolt_buf_2) | 348 | 22.7 | 371 | 292 |
-| udvolt_lsdcvs_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 73 | 0.0 | 73 | 176 |
-| udvolt_lsdcvs_2 | sf/125C | yes | 0.48 / 0.437 | 0.355 / 0.205 (udvolt_buf_2) | 584 | 25.8 | 610 | 579 |
-| udvolt_lsdcvs_2 | ss/100C | yes | 0.81 / 0.578 | 0.368 / 0.245 (udvolt_buf_2) | 435 | 22.0 | 457 | 599 |
-| udvolt_lsdcvs_2 | ff/-40C | yes | 1.05 / 0.835 | 0.328 / 0.155 (udvolt_buf_2) | 458 | 24.8 | 483 | 571 |
-| udvolt_lsdcvs_2 | fs/125C | yes | 0.42 / 0.385 | 0.302 / 0.242 (udvolt_buf_2) | 2224 | 25.3 | 2250 | 3294 |
-| udvolt_lsdcvs_4 | tt/27C | yes | 0.79 / 0.678 | 0.192 / 0.135 (udvolt_buf_4) | 694 | 21.0 | 715 | 946 |
-| udvolt_lsdcvs_4 | sf/-25C | yes | 1.11 / 2.4 | 0.22 / 0.122 (udvolt_buf_4) | 420 | 22.5 | 442 | 351 |
-| udvolt_lsdcvs_4 | fs/-25C | no | - / - | 0.176 / 0.129 (udvolt_buf_4) | 71 | -0.0 | 71 | 240 |
-| udvolt_lsdcvs_4 | sf/125C | yes | 0.36 / 0.436 | 0.206 / 0.146 (udvolt_buf_4) | 662 | 22.6 | 685 | 747 |
-| udvolt_lsdcvs_4 | ss/100C | yes | 0.72 / 0.585 | 0.214 / 0.164 (udvolt_buf_4) | 533 | 21.4 | 554 | 890 |
-| udvolt_lsdcvs_4 | ff/-40C | yes | 0.92 / 0.941 | 0.184 / 0.118 (udvolt_buf_4) | 550 | 24.4 | 575 | 856 |
-| udvolt_lsdcvs_4 | fs/125C | yes | 0.35 / 0.351 | 0.187 / 0.161 (udvolt_buf_4) | 2912 | 23.3 | 2935 | 5120 |
-| udvolt_lsdcvs_en_1 | tt/27C | yes | 1.34 / 0.751 | 0.65 / 0.337 (udvolt_buf_1) | 604 | 26.6 | 630 | 483 |
-| udvolt_lsdcvs_en_1 | sf/-25C | yes | 2.02 / 2.74 | 0.792 / 0.28 (udvolt_buf_1) | 336 | 28.2 | 364 | 251 |
-| udvolt_lsdcvs_en_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 73 | 0.0 | 73 | 77 |
-| udvolt_lsdcvs_en_1 | sf/125C | yes | 0.78 / 0.55 | 0.685 / 0.361 (udvolt_buf_1) | 586 | 34.9 | 621 | 509 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes | 1.2 / 0.722 | 0.71 / 0.446 (udvolt_buf_1) | 450 | 26.9 | 477 | 346 |
-| udvolt_lsdcvs_en_1 | ff/-40C | yes | 1.73 / 1.01 | 0.639 / 0.258 (udvolt_buf_1) | 442 | 33.9 | 476 | 383 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes | 0.65 / 0.54 | 0.569 / 0.443 (udvolt_buf_1) | 2254 | 32.6 | 2287 | 1651 |
-| udvolt_lsdcvs_en_2 | tt/27C | yes | 1.19 / 0.744 | 0.335 / 0.191 (udvolt_buf_2) | 581 | 25.8 | 606 | 770 |
-| udvolt_lsdcvs_en_2 | sf/-25C | yes | 1.74 / 2.98 | 0.404 / 0.165 (udvolt_buf_2) | 371 | 28.7 | 400 | 300 |
-| udvolt_lsdcvs_en_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 71 | -0.0 | 71 | 146 |
-| udvolt_lsdcvs_en_2 | sf/125C | yes | 0.49 / 0.466 | 0.355 / 0.205 (udvolt_buf_2) | 578 | 26.3 | 605 | 667 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes | 1.04 / 0.637 | 0.368 / 0.245 (udvolt_buf_2) | 435 | 25.2 | 460 | 658 |
-| udvolt_lsdcvs_en_2 | ff/-40C | yes | 1.49 / 1.08 | 0.328 / 0.155 (udvolt_buf_2) | 480 | 32.3 | 512 | 616 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes | 0.48 / 0.379 | 0.302 / 0.242 (udvolt_buf_2) | 2419 | 25.7 | 2445 | 3643 |
+| udvolt_lsdcvs_1 | tt/27C | yes | 1.35 / 0.822 | 0.65 / 0.337 (udvolt_buf_1) | 637 | 27.4 | 665 | 460 |
+| udvolt_lsdcvs_1 | sf/-25C | yes | 2.03 / 3.47 | 0.792 / 0.28 (udvolt_buf_1) | 357 | 32.2 | 389 | 251 |
+| udvolt_lsdcvs_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 69 | 0.0 | 69 | 80 |
+| udvolt_lsdcvs_1 | sf/125C | yes | 0.8 / 0.577 | 0.685 / 0.362 (udvolt_buf_1) | 599 | 35.6 | 635 | 489 |
+| udvolt_lsdcvs_1 | ss/100C | yes | 1.2 / 0.765 | 0.71 / 0.446 (udvolt_buf_1) | 478 | 27.4 | 506 | 342 |
+| udvolt_lsdcvs_1 | ff/-40C | yes | 1.74 / 1.13 | 0.639 / 0.258 (udvolt_buf_1) | 452 | 35.3 | 487 | 367 |
+| udvolt_lsdcvs_1 | fs/125C | yes | 0.65 / 0.55 | 0.569 / 0.443 (udvolt_buf_1) | 2060 | 33.1 | 2093 | 1632 |
+| udvolt_lsdcvs_2 | tt/27C | yes | 1.02 / 0.711 | 0.335 / 0.191 (udvolt_buf_2) | 659 | 23.5 | 682 | 672 |
+| udvolt_lsdcvs_2 | sf/-25C | yes | 1.52 / 2.84 | 0.404 / 0.165 (udvolt_buf_2) | 385 | 27.1 | 412 | 292 |
+| udvolt_lsdcvs_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 71 | 0.0 | 71 | 176 |
+| udvolt_lsdcvs_2 | sf/125C | yes | 0.48 / 0.468 | 0.355 / 0.205 (udvolt_buf_2) | 625 | 26.4 | 651 | 579 |
+| udvolt_lsdcvs_2 | ss/100C | yes | 0.89 / 0.626 | 0.368 / 0.245 (udvolt_buf_2) | 508 | 23.5 | 531 | 599 |
+| udvolt_lsdcvs_2 | ff/-40C | yes | 1.3 / 0.985 | 0.328 / 0.155 (udvolt_buf_2) | 488 | 29.1 | 517 | 571 |
+| udvolt_lsdcvs_2 | fs/125C | yes | 0.45 / 0.388 | 0.302 / 0.242 (udvolt_buf_2) | 2504 | 23.3 | 2527 | 3294 |
+| udvolt_lsdcvs_4 | tt/27C | yes | 1.1 / 0.762 | 0.192 / 0.135 (udvolt_buf_4) | 741 | 25.3 | 766 | 946 |
+| udvolt_lsdcvs_4 | sf/-25C | yes | 1.82 / 3.48 | 0.22 / 0.122 (udvolt_buf_4) | 493 | 32.6 | 525 | 351 |
+| udvolt_lsdcvs_4 | fs/-25C | no | - / - | 0.176 / 0.129 (udvolt_buf_4) | 69 | -0.0 | 69 | 240 |
+| udvolt_lsdcvs_4 | sf/125C | yes | 0.38 / 0.46 | 0.206 / 0.146 (udvolt_buf_4) | 689 | 23.6 | 713 | 747 |
+| udvolt_lsdcvs_4 | ss/100C | yes | 0.92 / 0.632 | 0.214 / 0.164 (udvolt_buf_4) | 569 | 24.0 | 593 | 890 |
+| udvolt_lsdcvs_4 | ff/-40C | yes | 1.58 / 1.15 | 0.184 / 0.118 (udvolt_buf_4) | 638 | 34.3 | 673 | 856 |
+| udvolt_lsdcvs_4 | fs/125C | yes | 0.41 / 0.356 | 0.187 / 0.161 (udvolt_buf_4) | 2985 | 23.5 | 3009 | 5120 |
+| udvolt_lsdcvs_en_1 | tt/27C | yes | 1.44 / 0.87 | 0.65 / 0.337 (udvolt_buf_1) | 645 | 29.0 | 674 | 483 |
+| udvolt_lsdcvs_en_1 | sf/-25C | yes | 2.13 / 3.35 | 0.792 / 0.28 (udvolt_buf_1) | 367 | 32.1 | 399 | 251 |
+| udvolt_lsdcvs_en_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 71 | 0.0 | 71 | 77 |
+| udvolt_lsdcvs_en_1 | sf/125C | yes | 0.81 / 0.618 | 0.685 / 0.362 (udvolt_buf_1) | 618 | 36.8 | 655 | 509 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes | 1.26 / 0.814 | 0.71 / 0.446 (udvolt_buf_1) | 480 | 28.9 | 508 | 346 |
+| udvolt_lsdcvs_en_1 | ff/-40C | yes | 1.84 / 1.17 | 0.639 / 0.258 (udvolt_buf_1) | 467 | 36.9 | 504 | 383 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes | 0.68 / 0.574 | 0.569 / 0.443 (udvolt_buf_1) | 2238 | 33.8 | 2271 | 1651 |
+| udvolt_lsdcvs_en_2 | tt/27C | yes | 1.46 / 0.816 | 0.335 / 0.191 (udvolt_buf_2) | 635 | 29.1 | 664 | 770 |
+| udvolt_lsdcvs_en_2 | sf/-25C | yes | 2.24 / 2.94 | 0.404 / 0.165 (udvolt_buf_2) | 404 | 30.0 | 434 | 300 |
+| udvolt_lsdcvs_en_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 72 | -0.0 | 72 | 146 |
+| udvolt_lsdcvs_en_2 | sf/125C | yes | 0.51 / 0.489 | 0.355 / 0.205 (udvolt_buf_2) | 604 | 27.4 | 631 | 667 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes | 1.27 / 0.687 | 0.368 / 0.245 (udvolt_buf_2) | 481 | 28.3 | 510 | 658 |
+| udvolt_lsdcvs_en_2 | ff/-40C | yes | 1.83 / 1.19 | 0.328 / 0.155 (udvolt_buf_2) | 525 | 36.3 | 561 | 616 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes | 0.56 / 0.394 | 0.302 / 0.242 (udvolt_buf_2) | 2457 | 27.3 | 2484 | 3643 |
 
 ## Before and after issue 17 (the bench above, 54 fF bare capacitor)
 
@@ -163,55 +163,55 @@ Before: level_shifter_before_issue17.csv (make shifter at a4c9f86, the split buf
 | udvolt_lscc_2 | ss/100C | no / no | never / never | 742 / 742 | 0.59 / 0.59 |
 | udvolt_lscc_2 | ff/-40C | no / no | never / never | 508 / 508 | 0.60 / 0.60 |
 | udvolt_lscc_2 | fs/125C | no / no | never / never | 1.04e+03 / 1.04e+03 | 0.59 / 0.59 |
-| udvolt_lsdcvs_1 | tt/27C | yes / yes | 10.31 / 12.19 | 0.257 / 0.444 | 0.34 / 0.34 |
-| udvolt_lsdcvs_1 | sf/-25C | no / no | 29.59 / 35.32 | 56.1 / 59.4 | 0.35 / 0.29 |
-| udvolt_lsdcvs_1 | fs/-25C | no / no | 48.39 / 47.80 | 9.38 / 183 | 0.50 / 0.49 |
-| udvolt_lsdcvs_1 | sf/125C | yes / yes | 0.22 / 0.27 | 24.7 / 27.6 | 0.23 / 0.23 |
-| udvolt_lsdcvs_1 | ss/100C | yes / yes | 2.31 / 3.04 | 1.37 / 3.03 | 0.27 / 0.27 |
-| udvolt_lsdcvs_1 | ff/-40C | yes / yes | 29.65 / 35.97 | 0.152 / 0.25 | 0.39 / 0.38 |
+| udvolt_lsdcvs_1 | tt/27C | yes / yes | 10.31 / 12.27 | 0.257 / 0.44 | 0.34 / 0.34 |
+| udvolt_lsdcvs_1 | sf/-25C | no / no | 29.59 / 36.19 | 56.1 / 58.4 | 0.35 / 0.29 |
+| udvolt_lsdcvs_1 | fs/-25C | no / no | 48.39 / 48.15 | 9.38 / 38.8 | 0.50 / 0.50 |
+| udvolt_lsdcvs_1 | sf/125C | yes / yes | 0.22 / 0.26 | 24.7 / 27.6 | 0.23 / 0.23 |
+| udvolt_lsdcvs_1 | ss/100C | yes / yes | 2.31 / 3.03 | 1.37 / 3.03 | 0.27 / 0.27 |
+| udvolt_lsdcvs_1 | ff/-40C | yes / yes | 29.65 / 33.65 | 0.152 / 0.221 | 0.39 / 0.38 |
 | udvolt_lsdcvs_1 | fs/125C | yes / yes | 0.42 / 0.43 | 135 / 220 | 0.40 / 0.40 |
-| udvolt_lsdcvs_2 | tt/27C | yes / yes | 9.99 / 12.37 | 0.608 / 0.6 | 0.33 / 0.34 |
-| udvolt_lsdcvs_2 | sf/-25C | no / no | 31.32 / 28.60 | 57.8 / 58 | 0.31 / 0.29 |
-| udvolt_lsdcvs_2 | fs/-25C | no / no | 48.64 / 47.90 | 34.9 / 2.23 | 0.50 / 0.49 |
-| udvolt_lsdcvs_2 | sf/125C | yes / yes | 0.22 / 0.23 | 31.3 / 30.2 | 0.23 / 0.23 |
-| udvolt_lsdcvs_2 | ss/100C | yes / yes | 2.40 / 3.02 | 4.99 / 4.6 | 0.27 / 0.27 |
-| udvolt_lsdcvs_2 | ff/-40C | yes / yes | 29.87 / 31.83 | 0.19 / 0.223 | 0.39 / 0.38 |
-| udvolt_lsdcvs_2 | fs/125C | yes / yes | 0.40 / 0.36 | 234 / 330 | 0.40 / 0.40 |
-| udvolt_lsdcvs_4 | tt/27C | yes / yes | 10.62 / 12.60 | 1.06 / 0.928 | 0.34 / 0.34 |
-| udvolt_lsdcvs_4 | sf/-25C | no / no | 30.42 / 33.52 | 62 / 58 | 0.30 / 0.29 |
-| udvolt_lsdcvs_4 | fs/-25C | no / no | 48.37 / 48.72 | 247 / 4.61 | 0.50 / 0.49 |
-| udvolt_lsdcvs_4 | sf/125C | yes / yes | 0.24 / 0.24 | 40.8 / 35.5 | 0.23 / 0.23 |
-| udvolt_lsdcvs_4 | ss/100C | yes / yes | 2.58 / 3.17 | 8.58 / 7.73 | 0.27 / 0.27 |
-| udvolt_lsdcvs_4 | ff/-40C | yes / yes | 30.60 / 31.47 | 0.25 / 0.264 | 0.39 / 0.38 |
-| udvolt_lsdcvs_4 | fs/125C | yes / yes | 0.43 / 0.40 | 377 / 550 | 0.40 / 0.40 |
-| udvolt_lsdcvs_en_1 | tt/27C | yes / yes | 11.50 / 10.92 | 0.262 / 0.428 | 0.33 / 0.34 |
-| udvolt_lsdcvs_en_1 | sf/-25C | no / no | 27.74 / 32.27 | 56.5 / 58.1 | 0.35 / 0.29 |
-| udvolt_lsdcvs_en_1 | fs/-25C | no / no | 45.99 / 48.32 | 0.911 / 1.84 | 0.50 / 0.49 |
-| udvolt_lsdcvs_en_1 | sf/125C | yes / yes | 0.24 / 0.25 | 25.3 / 27.4 | 0.23 / 0.23 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes / yes | 2.64 / 2.43 | 1.74 / 2.92 | 0.27 / 0.27 |
-| udvolt_lsdcvs_en_1 | ff/-40C | yes / yes | 31.45 / 32.05 | 0.165 / 0.2 | 0.39 / 0.38 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes / yes | 0.36 / 0.48 | 197 / 220 | 0.40 / 0.40 |
-| udvolt_lsdcvs_en_2 | tt/27C | yes / yes | 8.91 / 8.05 | 0.614 / 0.587 | 0.33 / 0.33 |
-| udvolt_lsdcvs_en_2 | sf/-25C | no / no | 30.34 / 21.62 | 61.6 / 57.8 | 0.32 / 0.28 |
-| udvolt_lsdcvs_en_2 | fs/-25C | no / no | 48.69 / 44.57 | 97.6 / 1.54 | 0.50 / 0.49 |
-| udvolt_lsdcvs_en_2 | sf/125C | yes / yes | 0.29 / 0.25 | 31.1 / 30 | 0.23 / 0.23 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes / yes | 1.94 / 1.78 | 4.88 / 4.41 | 0.27 / 0.27 |
-| udvolt_lsdcvs_en_2 | ff/-40C | yes / yes | 34.95 / 31.94 | 0.25 / 0.225 | 0.39 / 0.38 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes / yes | 0.43 / 0.37 | 234 / 319 | 0.40 / 0.40 |
+| udvolt_lsdcvs_2 | tt/27C | yes / yes | 9.99 / 12.62 | 0.608 / 0.602 | 0.33 / 0.34 |
+| udvolt_lsdcvs_2 | sf/-25C | no / no | 31.32 / 36.22 | 57.8 / 58.2 | 0.31 / 0.29 |
+| udvolt_lsdcvs_2 | fs/-25C | no / no | 48.64 / 45.93 | 34.9 / 570 | 0.50 / 0.50 |
+| udvolt_lsdcvs_2 | sf/125C | yes / yes | 0.22 / 0.25 | 31.3 / 30.2 | 0.23 / 0.23 |
+| udvolt_lsdcvs_2 | ss/100C | yes / yes | 2.40 / 3.18 | 4.99 / 4.6 | 0.27 / 0.27 |
+| udvolt_lsdcvs_2 | ff/-40C | yes / yes | 29.87 / 32.43 | 0.19 / 0.231 | 0.39 / 0.38 |
+| udvolt_lsdcvs_2 | fs/125C | yes / yes | 0.40 / 0.46 | 234 / 330 | 0.40 / 0.40 |
+| udvolt_lsdcvs_4 | tt/27C | yes / yes | 10.62 / 13.00 | 1.06 / 0.928 | 0.34 / 0.34 |
+| udvolt_lsdcvs_4 | sf/-25C | no / no | 30.42 / 33.77 | 62 / 58.4 | 0.30 / 0.29 |
+| udvolt_lsdcvs_4 | fs/-25C | no / no | 48.37 / 48.90 | 247 / 35.5 | 0.50 / 0.49 |
+| udvolt_lsdcvs_4 | sf/125C | yes / yes | 0.24 / 0.25 | 40.8 / 35.5 | 0.23 / 0.23 |
+| udvolt_lsdcvs_4 | ss/100C | yes / yes | 2.58 / 3.30 | 8.58 / 7.73 | 0.27 / 0.27 |
+| udvolt_lsdcvs_4 | ff/-40C | yes / yes | 30.60 / 31.96 | 0.25 / 0.267 | 0.39 / 0.38 |
+| udvolt_lsdcvs_4 | fs/125C | yes / yes | 0.43 / 0.41 | 377 / 550 | 0.40 / 0.40 |
+| udvolt_lsdcvs_en_1 | tt/27C | yes / yes | 11.50 / 11.12 | 0.262 / 0.432 | 0.33 / 0.34 |
+| udvolt_lsdcvs_en_1 | sf/-25C | no / no | 27.74 / 34.98 | 56.5 / 58.4 | 0.35 / 0.29 |
+| udvolt_lsdcvs_en_1 | fs/-25C | no / no | 45.99 / 48.72 | 0.911 / 14.6 | 0.50 / 0.50 |
+| udvolt_lsdcvs_en_1 | sf/125C | yes / yes | 0.24 / 0.27 | 25.3 / 27.4 | 0.23 / 0.23 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes / yes | 2.64 / 2.48 | 1.74 / 2.92 | 0.27 / 0.27 |
+| udvolt_lsdcvs_en_1 | ff/-40C | yes / yes | 31.45 / 32.99 | 0.165 / 0.213 | 0.39 / 0.38 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes / yes | 0.36 / 0.41 | 197 / 220 | 0.40 / 0.40 |
+| udvolt_lsdcvs_en_2 | tt/27C | yes / yes | 8.91 / 9.04 | 0.614 / 0.59 | 0.33 / 0.33 |
+| udvolt_lsdcvs_en_2 | sf/-25C | no / no | 30.34 / 31.47 | 61.6 / 58 | 0.32 / 0.29 |
+| udvolt_lsdcvs_en_2 | fs/-25C | no / no | 48.69 / 48.38 | 97.6 / 2.26 | 0.50 / 0.49 |
+| udvolt_lsdcvs_en_2 | sf/125C | yes / yes | 0.29 / 0.26 | 31.1 / 30 | 0.23 / 0.23 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes / yes | 1.94 / 2.03 | 4.88 / 4.41 | 0.27 / 0.27 |
+| udvolt_lsdcvs_en_2 | ff/-40C | yes / yes | 34.95 / 32.99 | 0.25 / 0.238 | 0.39 / 0.38 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes / yes | 0.43 / 0.39 | 234 / 319 | 0.40 / 0.40 |
 | udvolt_lsdiode_1 | tt/27C | no / no | never / never | 280 / 280 | 0.54 / 0.54 |
-| udvolt_lsdiode_1 | sf/-25C | no / no | never / never | 1.99e+03 / 1.99e+03 | 0.47 / 0.47 |
+| udvolt_lsdiode_1 | sf/-25C | no / no | never / never | 1.99e+03 / 1.97e+03 | 0.47 / 0.46 |
 | udvolt_lsdiode_1 | fs/-25C | no / no | never / never | 5.57 / 5.57 | 0.66 / 0.66 |
 | udvolt_lsdiode_1 | sf/125C | no / no | never / never | 2.13e+04 / 2.13e+04 | 0.41 / 0.41 |
 | udvolt_lsdiode_1 | ss/100C | no / no | never / never | 451 / 451 | 0.59 / 0.59 |
-| udvolt_lsdiode_1 | ff/-40C | no / no | never / never | 1.45e+03 / 1.45e+03 | 0.54 / 0.54 |
+| udvolt_lsdiode_1 | ff/-40C | no / no | never / never | 1.45e+03 / 1.44e+03 | 0.54 / 0.54 |
 | udvolt_lsdiode_1 | fs/125C | no / no | never / never | 765 / 765 | 0.58 / 0.58 |
-| udvolt_lsdiode_2 | tt/27C | no / no | never / never | 5.95e+03 / 5.95e+03 | 0.54 / 0.54 |
-| udvolt_lsdiode_2 | sf/-25C | no / no | never / never | 1.07e+04 / 1.07e+04 | 0.45 / 0.45 |
-| udvolt_lsdiode_2 | fs/-25C | no / no | never / never | 110 / 110 | 0.67 / 0.67 |
-| udvolt_lsdiode_2 | sf/125C | no / no | never / never | 5.58e+03 / 5.58e+03 | 0.44 / 0.44 |
-| udvolt_lsdiode_2 | ss/100C | no / no | never / never | 7.51e+03 / 7.51e+03 | 0.62 / 0.62 |
+| udvolt_lsdiode_2 | tt/27C | no / no | never / never | 5.95e+03 / 280 | 0.54 / 0.54 |
+| udvolt_lsdiode_2 | sf/-25C | no / no | never / never | 1.07e+04 / 1.06e+04 | 0.45 / 0.45 |
+| udvolt_lsdiode_2 | fs/-25C | no / no | never / never | 110 / 5.57 | 0.67 / 0.67 |
+| udvolt_lsdiode_2 | sf/125C | no / yes | never / 0.08 | 5.58e+03 / 2.46e+04 | 0.44 / 0.40 |
+| udvolt_lsdiode_2 | ss/100C | no / no | never / never | 7.51e+03 / 451 | 0.62 / 0.63 |
 | udvolt_lsdiode_2 | ff/-40C | no / no | never / never | 6.61e+03 / 6.61e+03 | 0.54 / 0.54 |
-| udvolt_lsdiode_2 | fs/125C | no / no | never / never | 765 / 765 | 0.60 / 0.60 |
+| udvolt_lsdiode_2 | fs/125C | no / no | never / never | 765 / 765 | 0.60 / 0.58 |
 | lpflow_lsbuf_lh_isowell_tap_1 | tt/27C | no / no | never / never | 27.8 / 27.8 | 0.83 / 0.83 |
 | lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C | no / no | never / never | 34.3 / 34.3 | 0.80 / 0.80 |
 | lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C | no / no | never / never | 0.251 / 0.251 | 0.95 / 0.95 |
