@@ -6,8 +6,9 @@ layout carries them: build/results/cells.json records them per cell):
 
 - placements tried: placements handed to a router (each compact plan, each
   chain placement variant at each width, the stage placer's one);
-- routing attempts: net orders routed (each try of the maze router on a
-  placement; the stage router's one pass counts one);
+- routing attempts: rounds of the negotiated router on a placement (the
+  first routes every net, each later one the nets left in conflict); the
+  stage router's one pass counts one;
 - maze nodes expanded: nodes the A* searches took off their frontier.
 
 A cell that reaches one stops with one line naming its file, line, the cell
@@ -21,13 +22,11 @@ from dataclasses import dataclass
 
 from .gates import gate
 
-# per cell, above every cell the project synthesises today (make bench,
-# reports/bench.md, gives each library cell's counts): the library at most 9
-# placements (and2_1, or2_1, xor2_1, xnor2_1), 145 routing attempts and 444 526
-# maze nodes (lsdcvs_en_1, with issue 17's output stage); the new-user latch (tests/cases/cdl/newuser
-# dlxtp) 45 placements; make sizing's 90 candidates at most 9 placements, 520
-# routing attempts and 1 060 162 maze nodes (mn1.7_il0.85-1.7 / -6.8 with hvt
-# boost switches, both 32 sites; measured with the limits lifted)
+# per cell, above every cell the project synthesises today (make bench's scaling bench,
+# reports/synth_scaling.md, gives each library cell's counts): the library at most 3
+# placements, 121 routing rounds and 417 776 maze nodes (udvolt_dfxtp_1, issue 18), an
+# 80-device inverter chain 1, 3 and 21 961; make sizing's candidates were counted before
+# issue 18's router (at most 520 net orders and 1 060 162 maze nodes, limits lifted)
 MAX_PLACEMENTS = 64
 MAX_ROUTE_ATTEMPTS = 640
 MAX_MAZE_NODES = 1_300_000
@@ -40,9 +39,9 @@ COMPACT_STATES = 20_000  # column states up to which the fewest breaks are searc
 COMPACT_VISITS = 4_000   # column states the greedy order search may visit past that
 PC_TRACK_CHOICES = 12    # poly-contact track choices per compact order
 MAX_SUBSET_CHAINS = 4    # n chains up to which every subset is a chain placement variant
-NEGOTIATE_ROUNDS = 60     # negotiated-congestion rounds per placement (route.route_chains)
-STALL_ROUNDS = 24         # rounds without fewer nets in conflict before a placement is given up
-PLANS_PER_WIDTH = 2       # compact placements tried at one width before the next width
+NEGOTIATE_ROUNDS = 60    # negotiated-congestion rounds per placement (route.route_chains)
+STALL_ROUNDS = 24        # rounds without fewer nets in conflict before a placement is given up
+PLANS_PER_WIDTH = 2      # compact placements tried at one width before the next width
 NET_SEARCH = 200_000     # nodes one net's search may visit
 PIN_SEARCH = 5_000       # nodes a pin's search may visit: a pin is near its net or nowhere
 

@@ -261,7 +261,7 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
                     _route_pin(grid, net, drawn[net], maze, keep_out)
                 if net == "VDDL" and "VDDL" in cell.pins:
                     _route_bar_via(grid, "VDDL", drawn[net], maze)
-        left = _conflicted(grid)
+        left, fought = _conflicts(grid)
         if os.environ.get("UDVOLT_ROUTE_DEBUG"):
             print(f"round {rnd}: {len(left)} nets in conflict: {' '.join(sorted(left))}", flush=True)
         if not left:
@@ -274,7 +274,7 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
             if stall >= STALL_ROUNDS:
                 raise maze.RouteError(f"{cell.path}: nets left unrouted after {rnd + 1} rounds, {STALL_ROUNDS} without "
                                       f"fewer conflicts: {', '.join(sorted(left))}", sorted(left))
-        for node in _conflict_nodes(grid):
+        for node in fought:
             grid.hist[node] = grid.hist.get(node, 0.0) + HISTORY_STEP
         todo = [n for n in dict.fromkeys(order + pins + ["VDDL"]) if n in left]
     else:
@@ -292,26 +292,19 @@ PRESENT_MAX = 100.0   # the present factor's ceiling (history keeps its weight u
 HISTORY_STEP = 2.0
 
 
-def _conflicted(grid) -> set:
-    """The nets whose routed shapes come closer than the spacing to another's."""
+def _conflicts(grid) -> tuple[set, list]:
+    """The nets whose routed shapes come closer than the spacing to another's,
+    and the nodes those shapes were laid for."""
     space = {"li1": grid.li_sp, "met1": grid.m1_sp, "mcon": grid.mc_sp}
-    out = set()
-    for net, shapes in grid.soft.by_net.items():
-        for layer, r, _ in shapes:
-            if layer in space:
-                hit = grid.soft.conflicts(layer, r, net, space[layer])
-                if hit:
-                    out.add(net)
-                    out |= hit
-    return out
-
-
-def _conflict_nodes(grid):
-    space = {"li1": grid.li_sp, "met1": grid.m1_sp, "mcon": grid.mc_sp}
+    nets, nodes = set(), []
     for net, shapes in grid.soft.by_net.items():
         for layer, r, node in shapes:
-            if node is not None and layer in space and grid.soft.conflicts(layer, r, net, space[layer]):
-                yield node
+            hit = grid.soft.conflicts(layer, r, net, space[layer]) if layer in space else None
+            if hit:
+                nets |= {net, *hit}
+                if node is not None:
+                    nodes.append(node)
+    return nets, nodes
 
 
 def _route_setup(canvas, pl) -> dict:
