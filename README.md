@@ -348,7 +348,7 @@ it (LVS catches that one); the bench does not measure retention.
   by the negotiated router above.
 - `place.py` holds positions only; `draw.py` turns them into shapes.
 - Synthesis is bounded by counts, not by time: `udvolt.limits` holds every limit in one place, per cell
-  MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 640 routing attempts (net orders) and
+  MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 640 routing attempts (negotiation rounds) and
   MAX_MAZE_NODES 1300000 maze nodes expanded, and the search's own shape (widening, orders, tracks,
   variants, nodes per search). A cell that reaches one stops with one line naming its file, line, the cell
   and the count (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17
