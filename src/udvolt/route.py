@@ -226,7 +226,7 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
     as a routing attempt and the maze nodes against the cell's limits. A
     placement that does not route raises RouteError naming the nets left."""
     from . import maze
-    from .limits import NEGOTIATE_ROUNDS
+    from .limits import NEGOTIATE_ROUNDS, WorkLimitError
     cell = pl.cell
     rounds = NEGOTIATE_ROUNDS if rounds is None else rounds
     st = _route_setup(canvas, pl)
@@ -237,49 +237,53 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
     todo: list = []
     left: set = set()
     fewest, stall = None, 0
-    for rnd in range(rounds):
-        if work is not None:
-            work.spend("route_attempts")
-        grid.pres = maze.STRICT if rnd == 0 else min(PRESENT_MAX, PRESENT_FIRST * PRESENT_GROWTH ** (rnd - 1))
-        if rnd == 0:
-            # the nets' own pieces first, then the pins, then the VDDL bar
-            for net in order:
-                _route_net(grid, net, by_net[net], drawn.setdefault(net, []), maze)
-            for net in pins:
-                _route_pin(grid, net, drawn.setdefault(net, []), maze, keep_out)
-            if "VDDL" in cell.pins:
-                _route_bar_via(grid, "VDDL", drawn.setdefault("VDDL", []), maze)
+    try:
+        for rnd in range(rounds):
+            if work is not None:
+                work.spend("route_attempts")
+            grid.pres = maze.STRICT if rnd == 0 else min(PRESENT_MAX, PRESENT_FIRST * PRESENT_GROWTH ** (rnd - 1))
+            if rnd == 0:
+                # the nets' own pieces first, then the pins, then the VDDL bar
+                for net in order:
+                    _route_net(grid, net, by_net[net], drawn.setdefault(net, []), maze)
+                for net in pins:
+                    _route_pin(grid, net, drawn.setdefault(net, []), maze, keep_out)
+                if "VDDL" in cell.pins:
+                    _route_bar_via(grid, "VDDL", drawn.setdefault("VDDL", []), maze)
+            else:
+                # each net ripped up just before it is routed again, so that it
+                # sees where the others lie now
+                for net in todo:
+                    grid.soft.remove(net)
+                    drawn[net] = []
+                    if net in by_net and net in order:
+                        _route_net(grid, net, by_net[net], drawn[net], maze)
+                    if net in pins:
+                        _route_pin(grid, net, drawn[net], maze, keep_out)
+                    if net == "VDDL" and "VDDL" in cell.pins:
+                        _route_bar_via(grid, "VDDL", drawn[net], maze)
+            left, fought = _conflicts(grid)
+            if os.environ.get("UDVOLT_ROUTE_DEBUG"):
+                print(f"round {rnd}: {len(left)} nets in conflict: {' '.join(sorted(left))}", flush=True)
+            if not left:
+                break
+            # a placement whose conflicts stop shrinking is given up early
+            if fewest is None or len(left) < fewest:
+                fewest, stall = len(left), 0
+            else:
+                stall += 1
+                if stall >= STALL_ROUNDS:
+                    raise maze.RouteError(f"{cell.path}: nets left unrouted after {rnd + 1} rounds, {STALL_ROUNDS} without "
+                                          f"fewer conflicts: {', '.join(sorted(left))}", sorted(left))
+            for node in fought:
+                grid.hist[node] = grid.hist.get(node, 0.0) + HISTORY_STEP
+            todo = [n for n in dict.fromkeys(order + pins + ["VDDL"]) if n in left]
         else:
-            # each net ripped up just before it is routed again, so that it
-            # sees where the others lie now
-            for net in todo:
-                grid.soft.remove(net)
-                drawn[net] = []
-                if net in by_net and net in order:
-                    _route_net(grid, net, by_net[net], drawn[net], maze)
-                if net in pins:
-                    _route_pin(grid, net, drawn[net], maze, keep_out)
-                if net == "VDDL" and "VDDL" in cell.pins:
-                    _route_bar_via(grid, "VDDL", drawn[net], maze)
-        left, fought = _conflicts(grid)
-        if os.environ.get("UDVOLT_ROUTE_DEBUG"):
-            print(f"round {rnd}: {len(left)} nets in conflict: {' '.join(sorted(left))}", flush=True)
-        if not left:
-            break
-        # a placement whose conflicts stop shrinking is given up early
-        if fewest is None or len(left) < fewest:
-            fewest, stall = len(left), 0
-        else:
-            stall += 1
-            if stall >= STALL_ROUNDS:
-                raise maze.RouteError(f"{cell.path}: nets left unrouted after {rnd + 1} rounds, {STALL_ROUNDS} without "
-                                      f"fewer conflicts: {', '.join(sorted(left))}", sorted(left))
-        for node in fought:
-            grid.hist[node] = grid.hist.get(node, 0.0) + HISTORY_STEP
-        todo = [n for n in dict.fromkeys(order + pins + ["VDDL"]) if n in left]
-    else:
-        raise maze.RouteError(f"{cell.path}: nets left unrouted after {rounds} rounds: "
-                              f"{', '.join(sorted(left))}", sorted(left))
+            raise maze.RouteError(f"{cell.path}: nets left unrouted after {rounds} rounds: "
+                                  f"{', '.join(sorted(left))}", sorted(left))
+    except WorkLimitError as exc:
+        exc.nets = sorted(left)     # the cell's one line names what was still in conflict
+        raise
     routed = [shape for net in drawn for shape in drawn[net]]
     return _draw_routed(canvas, pl, fixed, routed, grid)
 
@@ -658,5 +662,6 @@ def place_and_route(cell, new_canvas, work=None):
                         done[0].widened = spread
                         return done
     except WorkLimitError as exc:
+        tried["nets"] = getattr(exc, "nets", None) or tried["nets"]
         raise WorkLimitError(f"{exc}; {unrouted()}") from None
     raise maze.RouteError(f"{cell.path}: {unrouted()}", tried["nets"])

@@ -351,8 +351,10 @@ it (LVS catches that one); the bench does not measure retention.
   MAX_PLACEMENTS 64 placements tried, MAX_ROUTE_ATTEMPTS 640 routing attempts (negotiation rounds) and
   MAX_MAZE_NODES 1300000 maze nodes expanded, and the search's own shape (widening, orders, tracks,
   variants, nodes per search). A cell that reaches one stops with one line naming its file, line, the cell
-  and the count (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17
-  routing attempts (udvolt.limits.MAX_ROUTE_ATTEMPTS)`). tests/test_synth.py checks every library cell
+  and the count, then the nets still in conflict and the widest width tried
+  (`cells/udvolt_lsdcvs_en_1.cdl:9: udvolt_lsdcvs_en_1: synthesis stopped at its limit of 17 routing attempts
+  (udvolt.limits.MAX_ROUTE_ATTEMPTS); nets left unrouted: A, AN, EN, NH, NHH, NL, Q, X, XN; widest width tried
+  41 sites`). tests/test_synth.py checks every library cell
   within the limits on both back ends, and each count set to exactly what a cell needs (passes, the same
   layout) and one below (fails with that line). The most any library cell needs (reports/synth_scaling.md):
   3 placements, 121 routing rounds and 417776 maze nodes (udvolt_dfxtp_1, whose 16-site split plans fail
