@@ -361,11 +361,12 @@ it (LVS catches that one); the bench does not measure retention.
   before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 80 rounds, 357430 nodes; the limits sit
   above every library cell and the scaling bench's chains. `make sizing`'s candidates were measured before
   issue 18's router (at most 520 net orders and 1060162 maze nodes) and have not been run through it.
-  `make bench` gives the seconds beside the counts: reports/bench.md (per-cell best of three on both back ends,
-  and the block's wall time, measured before issue 18) and reports/synth_scaling.md (issue 18: inverter chains
-  of 10 to 80 devices and every logic cell, each once, `UDVOLT_JOBS=1 .venv/bin/python -m udvolt bench scaling`
-  on 8 cores beside a CI run): an 80-device chain in 5.6 s, 3 rounds and 21961 maze nodes (10 devices: 680;
-  growth exponent of the maze nodes 1.54, of the rounds 0.42), the flip-flop 24 s, the latch 6.6 s.
+  `make bench` (`UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench`, 8 cores beside a CI run, load average 9.6)
+  gives the seconds beside the counts: reports/bench.md (per-cell best of three on both back ends: 47 cells in
+  74.3 s laygo2 / 79.2 s gdstk, the slowest udvolt_dfxtp_1 31 s; the block 112.3 s wall) and
+  reports/synth_scaling.md (issue 18: inverter chains of 10 to 80 devices and every logic cell, each once: an
+  80-device chain in 3 rounds and 21961 maze nodes against 680 at 10 devices, growth exponent of the maze
+  nodes 1.54, of the rounds 0.42).
 
 ## Level shifter layout
 
