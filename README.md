@@ -290,7 +290,10 @@ tt / ss): the latch (9 sites) ends every interval on its rails (within 4 uV), it
 0.86 % of VDDH (15 / 14 mV), captures settle within 5 % in 0.38 / 0.50 ns (rise) and 0.27 / 0.37 ns (fall),
 edge to Q (50 %) 198 / 279 ps rising and 160 / 230 ps falling; the flip-flop (18 sites) ends every interval
 on its rails (within 6 uV), holds within 0.28 % of VDDH (5 mV) while D toggles, and CLK to Q (50 %) is
-291 / 443 ps rising and 320 / 490 ps falling, settled in 0.47 / 0.67 ns.
+291 / 443 ps rising and 320 / 490 ps falling, settled in 0.47 / 0.67 ns. tests/test_sequential_resim.py
+re-simulates every reported edge-to-Q delay of both cells at both corners on a deck of its own (its own
+extraction, stimulus and ngspice .meas, sharing only the models and the corner table): within 5 % (they agree
+within 0.2 %), which a swap of rise and fall or a factor of 2 would break.
 A latch whose feedback gate's clocks are swapped holds Q dynamically for the bench's 16 ns holds and passes
 it (LVS catches that one); the bench does not measure retention.
 
