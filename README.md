@@ -104,11 +104,17 @@ Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/ru
 | 6 cores (`taskset -c 2-7`), f2b64c2 (45 cells) | warm | 491 s | 25 | 312 | 9 | 15 | 16 | 5 | 12 | 97 | 8 min 30 s |
 | 8 cores, `HOME=$(mktemp -d)`, 3c73811 (issue 16: block at 3 spec corners, gate cases) | empty | 934 s | 26 | 335 | 6 | 15 | 24 | 370 | 18 | 140 | 858 passed |
 | 2 cores (`taskset -c 0,1`), `HOME=$(mktemp -d)`, 3c73811 | empty | 1773 s | 76 | 370 | 22 | 40 | 60 | 946 | 38 | 221 | 29 min 55 s |
+| 8 cores, `HOME=$(mktemp -d)`, 6f201c4 (issue 18: 47 cells, the negotiated router) | empty | 2804 s | 105 | 625 | 10 | 26 | 151 | 1208 | 46 | 633 | 1381 passed |
+| 2 cores (`taskset -c 0,1`), 3935d4c, beside another CI run on the other 6 cores (not alone: an upper figure) | empty | 3368 s before pytest | 142 | 552 | 22 | 50 | 291 | 2251 | 60 | (stopped) | - |
 
 With 45 cells the DRC step is the longest of a warm run: Magic drc(full) over the abutment array (one row
 per cell, 45 rows) takes about 300 s on one core (160 s at 37 rows); everything else runs beside it.
-So the whole run ends within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
+Before issue 18 the whole run ended within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
 0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
+Since issue 18 this is not shown: the clean-clone run at 6f201c4 took 47 min on 8 cores, its lib step 1208 s
+against 713 s for the same Liberty work at 05:35 the same day (the machine's speed moves), and the one 2-core
+run shared the machine with another CI run; the flip-flop and latch add synthesis work to the tests (test_synth
+synthesises every cell on both back ends).
 Three things made it so (this session; before, lib alone took 87 min on 2 shared cores):
 - ngspice reads each corner's models through `corners.model_section`: the kit's own section of
   sky130.lib.spice (its .param lines and continuous/ model files, read from the kit at run time) without
