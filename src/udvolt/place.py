@@ -997,7 +997,7 @@ def compact_plans(cell: Subckt) -> list[CompactPlan]:
             if split and not any(p.split for p in order):
                 continue
             cols, gates = compact_columns(cell, CompactPlan(order))
-            sites = compact_sites(cell, CompactPlan(order))
+            sites = math.ceil((cols[-1][0] + edge_contact()) / SITE_W - 1e-9)
             if split and sites >= narrowest:
                 continue
             plans += [((sites, split, rank, 1 - across, k), CompactPlan(order, tracks, 0, bool(across)))

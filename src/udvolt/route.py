@@ -256,7 +256,7 @@ def route_chains(canvas, pl, rounds: int | None = None, work=None) -> dict[str, 
                 for net in todo:
                     grid.soft.remove(net)
                     drawn[net] = []
-                    if net in by_net and net in order:
+                    if net in order:
                         _route_net(grid, net, by_net[net], drawn[net], maze)
                     if net in pins:
                         _route_pin(grid, net, drawn[net], maze, keep_out)
