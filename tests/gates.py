@@ -144,6 +144,19 @@ GATES: dict[str, dict] = {
         "limit": "each udvolt_lsdcvs drive at most 20 sites wide (issue 7)",
         "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),
                   "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
+    "liberty-committed": {
+        "limit": "a freshly characterised entry within REPEAT_TOL (2e-4) of the committed lib/ entry, relative to "
+                 "the larger value or to 1 % of its line's largest magnitude near zero; the cell's text identical",
+        "cases": {
+            **{f"udvolt_inv_1 tt {kind} {'above' if sign > 0 else 'below'} by {frac} x REPEAT_TOL":
+               (f"tests/test_libkeys.py::test_committed_boundary[{kind}-{'above' if sign > 0 else 'below'}-{frac}x]",
+                "pass" if frac < 1 else "fail")
+               for kind in ("cell_rise", "fall_transition", "rise_power") for sign in (1, -1) for frac in (0.9, 1.1)},
+            "a value near zero moved 0.9 x REPEAT_TOL of its line's floor":
+                ("tests/test_libkeys.py::test_committed_floor_boundary[0.9]", "pass"),
+            "a value near zero moved 1.1 x REPEAT_TOL of its line's floor":
+                ("tests/test_libkeys.py::test_committed_floor_boundary[1.1]", "fail"),
+        }},
     "liberty-resim": {
         "limit": "the Liberty's cell_rise and cell_fall at the re-simulated table point each within 10 % (RESIM_TOL) of the re-simulated delay, above or below",
         "cases": {

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from udvolt.characterise import liberty as L
+from udvolt.characterise.libkeys import KEYS_FILE
 from udvolt.characterise.verilog_truth import model_function
 from udvolt.corners import LIBERTY, ROW_SIM, corner
 from udvolt.flow import LIB_DIR, RESULTS, WORK
@@ -117,12 +118,13 @@ def test_functions_from_models():
 
 
 def test_committed_equals_regenerated():
-    """make lib (which make test runs first) rewrote lib/: nothing may differ from the commit."""
+    """make lib (which make test runs first) rewrote lib/ (the Liberty and its keys): nothing may
+    differ from the commit."""
     r = subprocess.run(["git", "diff", "--stat", "--exit-code", "--", "lib"], cwd=ROOT, capture_output=True,
                        text=True)
     assert r.returncode == 0, r.stdout
     tracked = subprocess.run(["git", "ls-files", "lib"], cwd=ROOT, capture_output=True, text=True).stdout.split()
-    assert sorted(tracked) == sorted(f"lib/{p.name}" for p in LIBS.values())
+    assert sorted(tracked) == sorted([f"lib/{p.name}" for p in LIBS.values()] + [f"lib/{KEYS_FILE}"])
 
 
 def test_libcheck_results():

@@ -178,6 +178,9 @@ def spice_header(c: Corner | str, include: Path, title: str, *, mismatch: bool =
         ".option scale=1e-6",
         f".temp {c.temp_c:g}",
         f".options tnom={TNOM}",
+        # KLU: the same solution as the default sparse solver (Liberty entries within 4e-5, most
+        # identical) at 0.7-0.8x the run time on these benches (reports/ci_cost.md)
+        ".option klu",
     ]
 
 

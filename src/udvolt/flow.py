@@ -656,14 +656,41 @@ def lib_cells(names=()) -> list[CellSpec]:
     return [c for c in _select(names) if not c.rival and not c.sequential]
 
 
+LIB_KEYS_ENV = "UDVOLT_LIB_KEYS"   # "ignore": characterise every cell and corner, keys or not
+
+
 def run_lib(names=()):
     """Liberty for every cell at every corners.LIBERTY corner from ngspice on the
     extracted netlists (udvolt.characterise.liberty): lib/*.lib for the whole
-    library, build/lib/ for a selection. Unchanged cells come from the cache."""
+    library, build/lib/ for a selection.  For the whole library the keys in
+    lib/udvolt.keys.json decide: a cell and corner whose inputs are unchanged keeps
+    its committed entry, every other one and the ALWAYS_CHARACTERISED cells are
+    characterised, and the step fails when lib/ then differs from what was there
+    (the committed lib/ in CI): an entry beyond the simulator's repeatability, or
+    the keys.  UDVOLT_LIB_KEYS=ignore characterises every cell."""
     from .characterise.liberty import build_libraries
     from .corners import LIBERTY
-    out = LIB_DIR if not names else BUILD / "lib"
-    build_libraries(lib_cells(names), CELL_DIR, WORK / "lib", out, LIBERTY, jobs=jobs(), say=say)
+    whole = not names
+    mode = os.environ.get(LIB_KEYS_ENV, "use")
+    if mode not in ("use", "ignore"):
+        raise SystemExit(f"udvolt lib: {LIB_KEYS_ENV}={mode!r}: 'use' (the default) or 'ignore'")
+    out = LIB_DIR if whole else BUILD / "lib"
+    b = build_libraries(lib_cells(names), CELL_DIR, WORK / "lib", out, LIBERTY, jobs=jobs(), say=say,
+                        reuse=mode == "use", committed=whole)
+    if whole:
+        save("lib_build", {"characterised": b.characterised, "reused": b.reused, "keys": mode,
+                           "differences": [str(d) for d in b.differences], "keys_changed": b.keys_changed,
+                           "seconds": b.seconds})
+    say(f"[lib]   {len(b.characterised)} cell/corner entries characterised, {len(b.reused)} kept by their keys")
+    if b.differences or b.keys_changed:
+        shown = "\n".join(f"  {d}" for d in b.differences[:20])
+        raise SystemExit(
+            f"udvolt lib: lib/ now differs from what was there (in CI: the committed lib/): "
+            f"{len(b.differences)} entries beyond the simulator's repeatability"
+            + (f" in {len({d.cell for d in b.differences})} cell/corner groups" if b.differences else "")
+            + ("; the keys (lib/udvolt.keys.json) changed" if b.keys_changed else "")
+            + ". The new files are written: commit lib/ with the change that made them."
+            + (f"\n{shown}" if shown else ""))
 
 
 def run_libcheck(names=()):
@@ -703,6 +730,54 @@ def run_libcheck(names=()):
         raise SystemExit(f"udvolt libcheck: failed at {', '.join(bad)}")
 
 
+def _lib_texts(where: str) -> dict[str, str]:
+    """corner -> Liberty text from a folder, or from lib/ at a git revision."""
+    from .characterise.liberty import lib_name
+    from .corners import LIBERTY, corner
+    names = {cn: f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
+    if Path(where).is_dir():
+        missing = [n for n in names.values() if not (Path(where) / n).is_file()]
+        if missing:
+            raise SystemExit(f"udvolt libdiff: {where} has no {', '.join(missing)}")
+        return {cn: (Path(where) / n).read_text() for cn, n in names.items()}
+    import subprocess
+    out = {}
+    for cn, n in names.items():
+        r = subprocess.run(["git", "show", f"{where}:lib/{n}"], cwd=ROOT, capture_output=True, text=True)
+        if r.returncode:
+            raise SystemExit(f"udvolt libdiff: {where!r} is neither a folder nor a revision with lib/{n}: "
+                             f"{r.stderr.strip()}")
+        out[cn] = r.stdout
+    return out
+
+
+def run_libdiff(args):
+    """python -m udvolt libdiff OLD NEW [TOL]: every Liberty entry of NEW against OLD (each a folder
+    or a git revision's lib/), per entry kind the largest deviation; fails when an entry moves more
+    than TOL (default 0.01) or the files do not pair."""
+    from .characterise.libkeys import compare_libraries
+    if len(args) not in (2, 3):
+        raise SystemExit("usage: python -m udvolt libdiff OLD NEW [TOL]")
+    try:
+        tol = float(args[2]) if len(args) == 3 else 0.01
+    except ValueError:
+        raise SystemExit(f"udvolt libdiff: TOL {args[2]!r} is not a number") from None
+    r = compare_libraries(_lib_texts(args[0]), _lib_texts(args[1]), tol)
+    say(f"[libdiff] {args[1]} against {args[0]}, entry by entry (tolerance {tol:g})")
+    say(f"[libdiff] {'kind':24s} {'entries':>8s} {'changed':>8s} {'largest':>10s}  where")
+    for kind, k in sorted(r["kinds"].items()):
+        say(f"[libdiff] {kind:24s} {k['entries']:8d} {k['changed']:8d} {k['max'] * 100:9.4f} %  {k['where']}")
+    for ln in r["unpaired"]:
+        say(f"[libdiff] does not pair: {ln}")
+    for ln in r["past"][:50]:
+        say(f"[libdiff] past {tol:g}: {ln}")
+    total = sum(k["entries"] for k in r["kinds"].values())
+    say(f"[libdiff] {total} entries, {len(r['past'])} past {tol:g}, {len(r['unpaired'])} not paired")
+    if r["past"] or r["unpaired"] or not total:
+        raise SystemExit(f"udvolt libdiff: {len(r['past'])} entries past {tol:g}, {len(r['unpaired'])} not paired"
+                         + ("" if total else ", no entries compared"))
+
+
 def synth_one(args):
     """python -m udvolt synth CDL CELL OUTDIR: one cell from any CDL file to GDS, LEF and
     generator netlist. The cell is built in memory, its views written to a temporary
@@ -736,7 +811,7 @@ def run_bench_step(names=()):
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
          "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
          "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "bench": run_bench_step, "report": lambda names=(): write_report(),
-         "release": lambda names=(): run_release(names)}
+         "release": lambda names=(): run_release(names), "libdiff": run_libdiff}
 
 
 def run_release(names=()):

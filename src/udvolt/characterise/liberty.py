@@ -23,6 +23,7 @@ Runs are cached by the SHA-256 of the extracted netlist and the deck in
 """
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import itertools
 import json
@@ -34,7 +35,7 @@ from udvolt.corners import Corner, cache_root, corner as get_corner
 from udvolt.gates import gate
 from udvolt.staging import write_text_atomic
 
-from . import spice
+from . import libkeys, spice
 from .sim import Arc, arcs
 
 # 20-80 % input slews (ns) and output loads (pF, times the drive)
@@ -90,6 +91,12 @@ SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_frac
 # come from the first run, not the probe: the coarse steps move a slow edge (36 ns of 1050 at
 # ff/-40, VDDL 0.45 V, against the probe's), and the same steps before the stretch keep it in place
 SHIFTER_FINE_PS = 80.0
+# The first run, which only places the stretches, steps the smallest and the largest table
+# load (indices): a shifter's delay grows with its load (every cell_rise and cell_fall table of
+# lib/ at 196bcf1, earliest in the first load column and latest in the last), so these two give the
+# stretches the seven gave, at 2/7 of the run.  An edge that falls outside its stretch all the
+# same stops the table (_check_fine), never a silent entry.
+COARSE_LOADS = (0, len(LOADS_PF) - 1)
 SHIFTER_FINE_BEFORE_S = 3e-9
 SHIFTER_FINE_AFTER_S = 3e-9
 
@@ -534,12 +541,14 @@ def _echo(lines: list[str]) -> list[str]:
 def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
          corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = (),
          window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False,
-         probe: "Probe | None" = None) -> Plan:
+         probe: "Probe | None" = None, arc_loads: tuple | None = None) -> Plan:
     """The decks that give every table of a cell at a corner: one for leakage,
     pin capacitance and input-pin power (DC then a transient), one per arc.
     ``window``: the transients' times; ``levels``: measure every instance's
     output at the end of each half (assemble refuses a run that did not
-    convert); ``sweep``: the loads stepped in one session (add_arc_swept)."""
+    convert); ``sweep``: the loads stepped in one session (add_arc_swept);
+    ``arc_loads``: the arc decks at these loads instead of the table's (the
+    shifters' first run, COARSE_LOADS)."""
     c = get_corner(corner)
     wd = Path(workdir) / c.name
     ports = spice.subckt_ports(netlist, subckt)
@@ -552,6 +561,7 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     b = bench("static", "leakage and pin capacitance")
     highs = {x: (b.vsup["VDDL"] if x in low_inputs else c.vddh) for x in inputs}
     loads = loads_pf(subckt)
+    arc_loads = loads if arc_loads is None else tuple(arc_loads)
     lets, states = add_leakage(b, inputs, highs)
     meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, window) if inputs else []
     power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
@@ -573,12 +583,12 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
                 stretch = aw.fine[0 if (tag == "u") != a.inverting else 1:][:1] if aw.fine else ()
                 w1 = Window(aw.window_ns, aw.tmax_ps, aw.t0_ns, stretch, aw.fine_ps)
                 b = bench(f"arc{k}{tag}", f"{a.label} input {'rising' if tag == 'u' else 'falling'}")
-                ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, loads, highs, w1, levels, dirs=(tag,))
+                ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, arc_loads, highs, w1, levels, dirs=(tag,))
                 b.deck += [".control"] + ctrl + [".endc", ".end"]
                 parts.append(Part(b.deck, names, wd / f"arc{k}{tag}", f"{subckt} {c.name} {a.label} {tag}"))
             continue
         else:
-            meas = add_arc(b, k, a, SLEWS_NS, loads, highs, window, levels)
+            meas = add_arc(b, k, a, SLEWS_NS, arc_loads, highs, window, levels)
             ctrl, names = [window.tran()] + meas + _echo(meas), _names(meas)
         b.deck += [".control"] + ctrl + [".endc", ".end"]
         parts.append(Part(b.deck, names, wd / f"arc{k}", f"{subckt} {c.name} {a.label}"))
@@ -815,21 +825,53 @@ def low_inputs_of(spec) -> tuple:
     return tuple(spec.vddl_inputs) or (("A",) if kind_of(spec) == "shifter" else ())
 
 
+# Characterised in full on every run, keys or not, and held to the committed entries within the
+# simulator's repeatability (libkeys.within): a logic cell and a level shifter, at every corner.
+ALWAYS_CHARACTERISED = ("udvolt_inv_1", "udvolt_lsdcvs_1")
+
+
+@dataclass
+class LibraryBuild:
+    """What build_libraries did: the files, which cell/corner entries were characterised and
+    which kept their committed text, and every entry that differs from lib/ as it was."""
+    written: dict                    # corner -> path
+    characterised: list              # (cell, corner)
+    reused: list                     # (cell, corner): key unchanged, committed entry kept
+    differences: list                # libkeys.Difference: fresh entries beyond repeatability
+    keys_changed: bool               # the keys file differs from the one that was there
+    seconds: float = 0.0
+
+
+def cell_fields(spec, info: dict) -> dict:
+    """What the library says of a cell that goes into its key (libkeys 'cell')."""
+    return {"name": spec.name, "kind": info["kind"], "area": info["area"], "inputs": list(spec.inputs),
+            "outputs": list(spec.outputs), "low_inputs": list(low_inputs_of(spec)),
+            "verilog": libkeys.sha(Path(spec.verilog).read_bytes()) if spec.inputs else None}
+
+
 def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *, jobs: int = 2,
-                    say=print) -> dict[str, Path]:
+                    say=print, reuse: bool = True, committed: bool = True,
+                    always: tuple = ALWAYS_CHARACTERISED) -> LibraryBuild:
     """Characterise every cell at every corner (extraction; for each level shifter
     and corner a window probe; then every deck of every cell and corner in one pool
     of ``jobs`` ngspice runs, one progress line per cell when its last deck is
     done) and write ``out_dir/<lib>.lib`` per corner.  Shifters run at the
     corner's VDDL (corners.CORNERS) and must convert at every table point.
-    Simulation results are cached outside the repo and the build (cache_root()),
-    keyed by the netlist's content and the deck: a clean clone re-simulates only
-    the cells whose extracted netlist or deck changed."""
+
+    ``committed``: ``out_dir`` holds the library as committed (lib/): every cell and
+    corner's key (libkeys) is computed and written to out_dir/KEYS_FILE; with ``reuse``
+    an entry whose key equals the committed one keeps its committed text unsimulated,
+    except the cells in ``always``; every freshly characterised entry is compared with the
+    committed one (libkeys.compare_groups) and, where all its values are within the
+    simulator's repeatability, the committed text stays; the differences are returned.
+    Simulation results are also cached outside the repo and the build (cache_root()),
+    keyed by the netlist's content and the deck."""
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
 
     from udvolt.characterise.verilog_truth import model_function
+    from udvolt.corners import model_section
     from udvolt.verify.pex import extract_pex
     from udvolt.write import liberty as W
 
@@ -850,16 +892,56 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     nets = dict(zip([s.name for s in specs], pool(extract, specs)))
     funcs = {s.name: model_function(s.verilog, s.name, list(s.inputs), list(s.outputs)) for s in specs
              if info[s.name]["kind"] not in ("tap", "fill")}
+    say(f"[lib]   {len(specs)} cells extracted ({time.time() - t0:.0f} s)")
+
+    def timing_of(s, cn):
+        sh = info[s.name]["kind"] == "shifter"
+        return (get_corner(cn).vddl, SHIFTER_TIMING) if sh else (None, LOGIC_TIMING)
+
+    def probe_part(s, cn) -> Part:
+        vddl, timing = timing_of(s, cn)
+        return probe_plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                          Path(work) / s.name, vddl=vddl, low_inputs=low_inputs_of(s), timing=timing)
+
+    # every cell and corner's key, and what lib/ holds now
+    keys: dict[str, dict] = {}
+    old_keys = libkeys.read_keys(out_dir) if committed else {}
+    old_groups: dict[str, dict] = {}
+    if committed:
+        models = {}
+        for cn in corners:
+            try:
+                models[cn] = libkeys.models_hash(model_section(get_corner(cn).section))
+            except (OSError, KeyError) as exc:   # no key: every entry at the corner is characterised
+                say(f"[lib]   {cn}: the model files cannot be read for the keys ({exc})")
+                models[cn] = Path("/nonexistent")
+        for s in specs:
+            keys[s.name] = {}
+            for cn in corners:
+                c = get_corner(cn)
+                deck = probe_part(s, cn).deck if s.name in funcs and s.inputs else None
+                keys[s.name][cn] = libkeys.compute(nets[s.name], deck, models[cn],
+                                                   cell_fields(s, info[s.name]), c)
+        for cn in corners:
+            f = out_dir / f"{lib_name(get_corner(cn))}.lib"
+            old_groups[cn] = libkeys.cell_groups(f.read_text()) if f.is_file() else {}
+    todo = {(s.name, cn) for s in specs for cn in corners
+            if not (reuse and committed and s.name not in always and s.name in old_groups.get(cn, {})
+                    and libkeys.reusable(keys[s.name][cn], old_keys.get(s.name, {}).get(cn)))}
+    reused = sorted((s.name, cn) for s in specs for cn in corners if (s.name, cn) not in todo)
+    no_key = sorted((n, cn) for n, per in keys.items() for cn, k in per.items() if k.get("key") is None)
+    say(f"[lib]   keys: {len(reused)} cell/corner entries unchanged and kept, {len(todo)} to characterise"
+        + (f" ({len(no_key)} without a key: {', '.join(f'{n} {cn}' for n, cn in no_key[:5])})" if no_key else "")
+        + f" ({time.time() - t0:.0f} s)")
 
     # every cell's window: one probe deck per cell with arcs and corner
-    probe_jobs = [(s, cn) for s in specs for cn in corners if s.name in funcs and s.inputs]
+    probe_jobs = [(s, cn) for s in specs for cn in corners if s.name in funcs and s.inputs and (s.name, cn) in todo]
 
     def probe(job):
         s, cn = job
         sh = info[s.name]["kind"] == "shifter"
-        vddl, timing = (get_corner(cn).vddl, SHIFTER_TIMING) if sh else (None, LOGIC_TIMING)
-        part = probe_plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
-                          Path(work) / s.name, vddl=vddl, low_inputs=low_inputs_of(s), timing=timing)
+        vddl, timing = timing_of(s, cn)
+        part = probe_part(s, cn)
         res = cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache)
         try:
             pr = probe_window(s.name, cn, vddl, res, timing)
@@ -868,9 +950,11 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
             return exc
         if sh:
             # the tables' own decks without fine stretches first: where each arc's edges fall
+            loads = loads_pf(s.name)
             first = plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
                          Path(work) / s.name / "coarse", vddl=vddl, low_inputs=low_inputs_of(s),
-                         window=pr.window, levels=True, sweep=True)
+                         window=pr.window, levels=True, sweep=True,
+                         arc_loads=tuple(loads[j] for j in COARSE_LOADS))
             r = {}
             for part in first.parts[1:]:
                 r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache))
@@ -891,33 +975,36 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     plans: dict[str, dict[str, Plan | CellChar]] = {}
     for s in specs:
         kind, net = info[s.name]["kind"], nets[s.name]
-        plans[s.name] = {}
+        per = {}
         for cn in corners:
+            if (s.name, cn) not in todo:
+                continue
             if kind in ("tap", "fill"):
-                plans[s.name][cn] = physical(s.name, spice.subckt_ports(net, s.name), cn)
+                per[cn] = physical(s.name, spice.subckt_ports(net, s.name), cn)
                 continue
             sh = kind == "shifter"
-            plans[s.name][cn] = plan(net, s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
-                                     Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
-                                     low_inputs=low_inputs_of(s),
-                                     window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
-                                     levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None)
+            per[cn] = plan(net, s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                           Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
+                           low_inputs=low_inputs_of(s),
+                           window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
+                           levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None)
+        if per:
+            plans[s.name] = per
     jobs_list = [(n, cn, k) for n, per in plans.items() for cn, p in per.items() if isinstance(p, Plan)
                  for k in range(len(p.parts))]
     left = {n: sum(1 for j in jobs_list if j[0] == n) for n in plans}
     results: dict[tuple, dict] = {}
+    chars: dict[tuple, CellChar] = {}
     lock = threading.Lock()
 
     def done(n):
         per = plans[n]
-        chars = {}
         for cn, p in per.items():
-            chars[cn] = assemble(p, [results[(n, cn, k)] for k in range(len(p.parts))]) \
+            chars[(n, cn)] = assemble(p, [results[(n, cn, k)] for k in range(len(p.parts))]) \
                 if isinstance(p, Plan) else p
-        info[n]["per"] = chars
-        cached = any(isinstance(p, Plan) for p in per.values()) and all(c.cached for c in chars.values())
-        arcs_n = len(next(iter(chars.values())).arcs)
-        say(f"[lib]   {n:16s} {info[n]['kind']:9s} {arcs_n} arcs x {len(corners)} corners, "
+        got = [chars[(n, cn)] for cn in per]
+        cached = any(isinstance(p, Plan) for p in per.values()) and all(c.cached for c in got)
+        say(f"[lib]   {n:16s} {info[n]['kind']:9s} {len(got[0].arcs)} arcs x {len(per)} corners, "
             f"{sum(len(p.parts) for p in per.values() if isinstance(p, Plan))} ngspice decks"
             f"{' (all cached)' if cached else ''} ({time.time() - t0:.0f} s)")
 
@@ -938,17 +1025,34 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     # the costliest decks first keeps the pool busy to the end
     jobs_list.sort(key=lambda j: -_cost(plans[j[0]][j[1]], plans[j[0]][j[1]].parts[j[2]]))
     pool(one, jobs_list)
+
+    # the cell groups: committed text where kept or within repeatability, else the fresh one
     out_dir.mkdir(parents=True, exist_ok=True)
-    written = {}
+    written, differences = {}, []
     for cn in corners:
         c = get_corner(cn)
-        lib = lib_name(c)
-        cells = [(info[s.name]["per"][cn], info[s.name]["area"], info[s.name]["kind"]) for s in specs]
-        path = out_dir / f"{lib}.lib"
-        write_text_atomic(path, W.library(lib, c, c.vddl, cells, SLEWS_NS, LOADS_PF))
+        groups = []
+        for s in specs:
+            old = old_groups.get(cn, {}).get(s.name)
+            if (s.name, cn) not in todo:
+                groups.append(old)
+                continue
+            fresh = "\n".join(W.cell(chars[(s.name, cn)], info[s.name]["area"], info[s.name]["kind"],
+                                       vddl=c.vddl, vddh=c.vddh))
+            diff = libkeys.compare_groups(s.name, old, fresh) if committed else []
+            differences += [dataclasses.replace(d, cell=f"{d.cell} {cn}") for d in diff]
+            groups.append(old if committed and not diff else fresh)
+        path = out_dir / f"{lib_name(c)}.lib"
+        write_text_atomic(path, W.library(lib_name(c), c, c.vddl, groups, SLEWS_NS, LOADS_PF))
         written[cn] = path
         say(f"[lib]   {path}")
-    return written
+    keys_changed = False
+    if committed:
+        text = libkeys.keys_text(keys)
+        kf = out_dir / libkeys.KEYS_FILE
+        keys_changed = not kf.is_file() or kf.read_text() != text
+        write_text_atomic(kf, text)
+    return LibraryBuild(written, sorted(todo), reused, differences, keys_changed, round(time.time() - t0, 1))
 
 
 def _cost(p: Plan, part: Part) -> float:

@@ -174,12 +174,17 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
     return out
 
 
-def library(lib: str, c: Corner, vddl: float, cells: list[tuple], slews, loads) -> str:
-    """``cells``: (CellChar, area, kind) in library order."""
+def library(lib: str, c: Corner, vddl: float, cells: list, slews, loads) -> str:
+    """``cells`` in library order: (CellChar, area, kind), or a cell group's text as
+    ``cell`` wrote it (an entry kept from the committed file)."""
     out = [f"/* {lib}: written by udvolt (make lib) from ngspice runs on the Magic-extracted "
            f"netlists, {c.label} VDDH {num(c.vddh)} V, VDDL {num(vddl)} V */"]
     out += header(lib, c, vddl, slews, loads)
-    for ch, area, kind in cells:
+    for item in cells:
+        if isinstance(item, str):
+            out += item.splitlines()
+            continue
+        ch, area, kind = item
         out += cell(ch, area, kind, vddl=vddl, vddh=c.vddh)
     out.append("}")
     return "\n".join(out) + "\n"

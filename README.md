@@ -34,7 +34,7 @@ declaring it, so PyYAML is listed).
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
-| `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
+| `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), each cell and corner characterised only where its key in lib/udvolt.keys.json changed (and udvolt_inv_1 and udvolt_lsdcvs_1 always; `UDVOLT_LIB_KEYS=ignore`: every cell), failing when lib/ then differs from what was there (see Liberty keys), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell but the rival shifters (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
 | `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md; then the scaling bench (issue 18): inverter chains of 10, 20, ..., 80 devices (`bench.chain_cdl`, generated into build/bench/chains) and every logic cell, each synthesised once, devices against seconds and the work counts, each count's growth exponent over the chains (log-log least squares) and the gate `synthesis-growth` on the router's work at 10, 20, 40, 80 devices (tests/test_synth_scaling.py asserts it): reports/synth_scaling.md and its plot (reports/ under 100 KiB, else build/png). `python -m udvolt bench scaling [DEVICES ...] [CELL ...]` runs the scaling bench alone (a selection into build/bench) |
 | `make release VERSION=x.y.z` | tags vx.y.z, refused while UNMET.md holds a row (tests/test_unmet.py) |
@@ -539,6 +539,28 @@ shifters in it: worst arrival tt 1678 ns, ss 752 ns, ff 5253 ns); the re-simulat
 cell is within 1.4 % and of every shifter within 0.1 % at every corner. A second `lib` with nothing
 changed reads every deck from the cache and writes the same files; after the shifters' re-placement
 (dbf78cd..b2c77d6) `lib` re-simulated the five shifters only: 976 s (UDVOLT_JOBS=2, cores 2-7, load 4-5).
+
+### Liberty keys: only what changed is characterised
+
+lib/udvolt.keys.json holds, per cell and corner, the SHA-256 of every input that decides the cell's entries
+(`udvolt.characterise.libkeys`): the extracted netlist (canonical order), the decks that can be written
+before any simulation (the window probe's; every later deck is a function of its results, the code and these
+inputs), the kit's model files of the corner's section by content, ngspice's version line, the
+characterisation and Liberty-writer code (`libkeys.CODE_FILES`), and what the library says of the cell (kind,
+pins, the inputs that swing to VDDL, its Verilog model, its area) with the corner's section, temperature and
+supplies. `make lib` rebuilds every cell's extraction and recomputes the keys; a cell and corner whose key
+equals the committed one keeps its committed group of lib/*.lib verbatim, every other one is characterised.
+A key that cannot be computed, a keys file that is missing or garbled, or a committed group that cannot be
+found means the entry is characterised: nothing is reused on a guess. udvolt_inv_1 and udvolt_lsdcvs_1
+(`liberty.ALWAYS_CHARACTERISED`: a logic cell and a level shifter) are characterised in full at every corner
+on every run, keys or not. Every freshly characterised group is compared with the committed one entry by
+entry (gate `liberty-committed`: each value within `libkeys.REPEAT_TOL` = 2e-4 of the committed, relative to
+the larger or, near zero, to 1 % of its line's largest magnitude; the text around the values identical,
+reports/ci_cost.md 'Repeatability'): within it, the committed text stays; past it, the fresh one is written
+and the step fails, as it does when the keys file changed. In CI, whose lib/ is the commit's, this is the
+check that the committed lib/ equals what its sources give: a change to a cell lands with its regenerated
+Liberty and keys (`make lib` writes them; commit them). `python -m udvolt libdiff OLD NEW [TOL]` compares two
+sets of Liberty files (folders or git revisions) entry by entry and prints the largest move per entry kind.
 
 ## Notes for users
 
