@@ -75,9 +75,17 @@ block: cells
 # build/bench/block); writes reports/bench.md; then the scaling bench (inverter chains of
 # 10..80 devices and every logic cell: devices against seconds and work, growth exponents);
 # writes reports/synth_scaling.md (python -m udvolt bench scaling [DEVICES ...] [CELL ...]: alone)
-.PHONY: bench
+# then CI's cost: .ci/run on a clean clone of HEAD on two cores (taskset), each step's wall and CPU
+# seconds and work, the heaviest tests and ngspice decks, projected to the catalogue: reports/ci_cost.md
+# (udvolt.ci_cost; about as long as CI itself)
+.PHONY: bench ci-cost
 bench: cells
 	$(RUN) bench
+	$(RUN) bench ci
+# CI's cost alone; CI_COST='--from CLONE' writes the report from a run made before,
+# CI_COST='--env UDVOLT_LIB_KEYS=ignore' runs CI with every cell characterised
+ci-cost: venv
+	$(RUN) bench ci $(CI_COST)
 
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)

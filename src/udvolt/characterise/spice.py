@@ -17,6 +17,7 @@ import time
 from pathlib import Path
 from typing import Mapping, Sequence
 
+from udvolt import ledger
 from udvolt.corners import Corner, corner as _corner, spice_header
 
 
@@ -220,13 +221,14 @@ def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
     env = dict(os.environ)
     env.setdefault("OMP_NUM_THREADS", "1")
     t0 = time.monotonic()
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh,
-                              stderr=subprocess.STDOUT, env=env)
+    with open(log, "w") as fh:   # ledger.run: subprocess with the child's own CPU seconds
+        proc = ledger.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh,
+                          stderr=subprocess.STDOUT, env=env)
     dt = time.monotonic() - t0
     if not quiet:
         print(f"[udvolt.sim] {what}: {dt:.1f} s ({workdir})", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
+    ledger.ngspice(what, workdir, proc, text)   # the work ledger CI's cost report reads (udvolt.ledger)
     res: dict[str, float] = {}
     for name, val in _RESULT.findall(text):
         try:

@@ -14,6 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from udvolt import ledger
 from udvolt.rules import rule_kit_dir
 
 TCL_DIR = Path(__file__).with_name("tcl")
@@ -90,14 +91,15 @@ def run_tool(cmd: list[str], workdir: Path, log_name: str, *, timeout: float | N
     with open(log, "w") as fh:
         fh.write("$ " + " ".join(cmd) + "\n")
         fh.flush()
-        try:
-            proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout or DEFAULT_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ToolTimeoutError(f"time-out (a hang guard, not a check): {Path(cmd[0]).name} still running "
-                                   f"after {timeout or DEFAULT_TIMEOUT:g} s", log) from None
+        try:   # ledger.run: subprocess with the child's own CPU seconds, killed past the time-out
+            proc = ledger.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh,
+                              stderr=subprocess.STDOUT, timeout=timeout or DEFAULT_TIMEOUT)
         except OSError as exc:
             raise ToolMissingError(f"cannot start {cmd[0]}: {exc}") from None
+    ledger.tool(proc, log)   # the work ledger CI's cost report reads (udvolt.ledger)
+    if proc.timed_out:
+        raise ToolTimeoutError(f"time-out (a hang guard, not a check): {Path(cmd[0]).name} still running "
+                               f"after {timeout or DEFAULT_TIMEOUT:g} s", log)
     seconds = time.monotonic() - start
     output = log.read_text(errors="replace")
     if check_rc and proc.returncode != 0:
