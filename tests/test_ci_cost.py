@@ -71,7 +71,7 @@ def test_the_report_holds_the_figures(tmp_path):
     assert "| lib | 0 | 600 | 1000 | 1.67 | 2 |" in text
     assert "5500 time points (1 of the decks printed none: missing, not counted)" in text
     assert "3 of 6 logic cell-corners" in text and "1 of 2 shifter cell-corners" in text
-    assert "magic 2 runs, 150 s" in text and "klayout 1 runs, 30 s" in text
+    assert "magic 2 runs, 150 s" in text and "klayout 1 run, 30 s" in text
     assert "5 tests (1 failed, 4 passed)" in text
     assert "Steps together: **1434 s wall (23.9 min)**, 2280 CPU s" in text
     assert "**Absent" not in text
@@ -180,7 +180,7 @@ def test_absent_steps_are_named_not_zeroed(run_dir, tmp_path, monkeypatch):
     assert "total not known (drc, sim, shifter-accept, lib, libcheck without a figure)" in text
     assert "drc no figure" in text and "drc missing" not in text
     # ledger lines of the steps not in the run are left out and counted
-    assert "ledger lines of no recorded step left out" in text
+    assert "11 ledger lines of no recorded step left out" in text     # 3 drc, 2 sim, 5 lib, 1 of none
 
 
 # ---------------------------------------------------------------- the projection
@@ -317,3 +317,26 @@ def test_ci_steps_keeps_its_lines_and_records(tmp_path):
     assert out[-1] == "ci: 0 passed, 0 failed"
     data = json.loads((tmp_path / "ci" / "steps.json").read_text())
     assert [s["step"] for s in data["steps"]] == ["pytest"] and data["planned"] == ["pytest"]
+
+
+def test_two_runs_one_report_each_with_its_mode(run_dir, tmp_path):
+    data = json.loads((run_dir / "steps.json").read_text())
+    data["env"] = {}
+    (run_dir / "steps.json").write_text(json.dumps(data))
+    out = tmp_path / "two.md"
+    ci_cost.main(["--from", str(CASE / "run"), "--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
+    heads = [ln for ln in out.read_text().splitlines() if ln.startswith("## ")]
+    assert heads == ["## Run A: every cell characterised (UDVOLT_LIB_KEYS=ignore)",
+                     "## Run B: keys reused (UDVOLT_LIB_KEYS unset)"]
+    assert out.read_text().count("This run reused Liberty keys") == 1
+
+
+def test_a_new_run_never_empties_a_run_it_reads(tmp_path):
+    """--run into a scratch folder holding a --from run stops in one line, before any clone."""
+    scratch = tmp_path / "scratch"
+    shutil.copytree(CASE / "run", scratch / "old")
+    with pytest.raises(SystemExit) as exc:
+        ci_cost.main(["--run", "--from", str(scratch / "old"), "--dir", str(scratch), "--spec", str(SPEC),
+                      "--out", str(tmp_path / "r.md")])
+    assert "inside the scratch folder" in str(exc.value.code) and "\n" not in str(exc.value.code)
+    assert sorted(p.name for p in scratch.iterdir()) == ["old"] and not (tmp_path / "r.md").exists()

@@ -1,14 +1,18 @@
 """python -m udvolt bench ci: what CI costs, measured on a clean clone and projected to the catalogue.
 
-    python -m udvolt bench ci [--cores 0,1] [--env K=V ...] [--dir DIR] [--from CLONE ...] [--out FILE]
+    python -m udvolt bench ci [--cores 0,1] [--env K=V ...] [--dir DIR] [--out FILE]   # CI run, then the report
     python -m udvolt bench ci --from CLONE [--from CLONE ...]     # the report only, from runs made before
+    python -m udvolt bench ci --run --env UDVOLT_LIB_KEYS=ignore --from CLONE   # a new run beside an old one
 
-Without ``--from`` alone: HEAD cloned into a scratch folder (build/bench/ci/<mode>/udvolt, ../shared
-beside it a link to the real one), ``taskset -c CORES bash .ci/run`` there with an empty HOME (so
-empty caches), no UDVOLT_* variable but those given with ``--env``; then the report from the
-clone's build/ci (udvolt.ledger: steps.json, ledger/*.jsonl, pytest.xml) and from every
-``--from`` clone: reports/ci_cost.md, or build/bench/ci_cost.md when a run lacks a CI step
-(reports/ holds whole runs only).
+A run: HEAD cloned into a scratch folder (build/bench/ci/<the --env given, or 'clean'>/udvolt,
+../shared beside it a link to the real one), ``taskset -c CORES bash .ci/run`` there (CORES:
+the first two this process may use) with an empty HOME (so empty caches) and no UDVOLT_*
+variable but those given with ``--env``; its output echoed and kept in the scratch folder's
+ci.log. The report is written from the run's build/ci (udvolt.ledger: steps.json,
+ledger/*.jsonl, pytest.xml; bench.json: how the run was started) and from every ``--from``
+clone, one section each, labelled with its mode (UDVOLT_LIB_KEYS=ignore: every cell
+characterised; else keys reused): reports/ci_cost.md, or build/bench/ci_cost.md when a run
+lacks a CI step (reports/ holds whole runs only).
 
 The report per run: each step's wall and CPU seconds, cores and the work behind it (cells,
 ngspice decks and their time points, Magic/KLayout/netgen runs, tests), the 15 heaviest tests
@@ -427,6 +431,10 @@ def _min(v) -> str:
     return "missing" if v is None else f"{v / 60:.1f}"
 
 
+def _n(n: int, word: str) -> str:
+    return f"{n} {word}{'' if n == 1 else 's'}"
+
+
 def _cell(text: str) -> str:
     return str(text).replace("|", "\\|")
 
@@ -444,10 +452,10 @@ def work_text(run: Run, step: str, w: Work) -> str:
         kinds = list(lib["lib_kinds"].values())
         bits.append(f"{len(kinds)} Liberty cells x {n_corners} corners; simulated here: "
                     f"{len(sp['logic']['simulated'])} of {kinds.count('logic') * n_corners} logic cell-corners "
-                    f"({sp['logic']['decks']} decks, {sp['logic']['cpu_s']:.0f} CPU s), "
+                    f"({_n(sp['logic']['decks'], 'deck')}, {sp['logic']['cpu_s']:.0f} CPU s), "
                     f"{len(sp['shifter']['simulated'])} of {kinds.count('shifter') * n_corners} shifter "
-                    f"cell-corners ({sp['shifter']['decks']} decks, {sp['shifter']['cpu_s']:.0f} CPU s)"
-                    + (f", {sp['other']['decks']} decks of no Liberty cell" if sp["other"]["decks"] else ""))
+                    f"cell-corners ({_n(sp['shifter']['decks'], 'deck')}, {sp['shifter']['cpu_s']:.0f} CPU s)"
+                    + (f", {_n(sp['other']['decks'], 'deck')} of no Liberty cell" if sp["other"]["decks"] else ""))
     if step == "pytest" and run.tests is not None:
         oc = {}
         for t in run.tests:
@@ -456,9 +464,9 @@ def work_text(run: Run, step: str, w: Work) -> str:
     if w.decks:
         pts = f"{w.points} time points" + (f" ({w.points_missing} of the decks printed none: missing, "
                                            "not counted)" if w.points_missing else "")
-        bits.append(f"ngspice {w.decks} decks, {w.cpu_s:.0f} CPU s, {pts}")
+        bits.append(f"ngspice {_n(w.decks, 'deck')}, {w.cpu_s:.0f} CPU s, {pts}")
     for t, (n, ws, cs) in sorted(w.tools.items()):
-        bits.append(f"{t} {n} runs, {ws:.0f} s ({cs:.0f} CPU s)")
+        bits.append(f"{t} {_n(n, 'run')}, {ws:.0f} s ({cs:.0f} CPU s)")
     return "; ".join(bits) or "no ngspice or tool run"
 
 
@@ -504,7 +512,7 @@ def run_section(run: Run, cat: dict, label: str) -> list[str]:
               + (" (the steps of this run only: the CI steps absent are not in it)" if run.absent else "")
               + f"; the specification, [ci] max_minutes_on_2_cores: {cat['max_minutes']} min; the CI service's "
               f"hard limit {CI_HARD_MINUTES} min."
-              + (f" {run.outside} ledger lines of no recorded step left out." if run.outside else "")]
+              + (f" {_n(run.outside, 'ledger line')} of no recorded step left out." if run.outside else "")]
     lines += ["", f"Heaviest {TOP} tests (seconds from pytest.xml: setup, call and teardown):", ""]
     if run.tests is None:
         lines.append("No pytest step in this run.")
@@ -617,6 +625,8 @@ def run_ci(scratch: Path, cores: str, env_extra: dict[str, str], say=print) -> P
     if not shared.is_dir():
         raise CiCostError(f"{shared}: missing (CI clones the repository with ../shared beside it)")
     commit = _git("rev-parse", "HEAD")
+    if _git("status", "--porcelain", "--untracked-files=no"):
+        say(f"[bench ci] the tree has uncommitted changes: the clone holds {commit[:12]} without them")
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir(parents=True)
     (scratch / MARK).write_text("made by python -m udvolt bench ci\n")
@@ -689,7 +699,11 @@ def main(args=()) -> Path:
         runs = [load_run(f) for f in folders]       # a bad record stops here, before an hour of CI
         if not a.sources or a.run:
             env = dict(a.env)
-            scratch = Path(a.dir) if a.dir else build_dir() / "bench" / "ci" / _slug(env)
+            scratch = (Path(a.dir) if a.dir else build_dir() / "bench" / "ci" / _slug(env)).resolve()
+            inside = [f for f in folders if f.resolve().is_relative_to(scratch)]
+            if inside:
+                raise CiCostError(f"{inside[0]}: inside the scratch folder {scratch} the new run would empty "
+                                  "first: name another with --dir")
             runs.insert(0, load_run(run_ci(scratch, a.cores or default_cores(), env)))
         partial = any(r.absent for r in runs)
         out = Path(a.out) if a.out else (build_dir() / PARTIAL if partial else REPORT)
