@@ -145,17 +145,26 @@ GATES: dict[str, dict] = {
         "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),
                   "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
     "liberty-committed": {
-        "limit": "a freshly characterised entry within REPEAT_TOL (2e-4) of the committed lib/ entry, relative to "
-                 "the larger value or to 1 % of its line's largest magnitude near zero; the cell's text identical",
+        "limit": "a freshly characterised entry within its repeatability tolerance of the committed lib/ entry "
+                 "(2e-4 for logic, isolation and tie cells; 1 %, and 2.5 % for the VDDL input's capacitance, for "
+                 "level shifters), relative to the larger value, to 1 % of its line's largest magnitude near zero, "
+                 "or to 1 pA x 1.8 V for leakage; the cell's text identical",
         "cases": {
-            **{f"udvolt_inv_1 tt {kind} {'above' if sign > 0 else 'below'} by {frac} x REPEAT_TOL":
-               (f"tests/test_libkeys.py::test_committed_boundary[{kind}-{'above' if sign > 0 else 'below'}-{frac}x]",
+            **{f"{cell} tt {kind} {'above' if sign > 0 else 'below'} by {frac} x its tolerance":
+               (f"tests/test_libkeys.py::test_committed_boundary[{cell}-{kind}-{'above' if sign > 0 else 'below'}-{frac}x]",
                 "pass" if frac < 1 else "fail")
-               for kind in ("cell_rise", "fall_transition", "rise_power") for sign in (1, -1) for frac in (0.9, 1.1)},
+               for cell, kind in (("udvolt_inv_1", "cell_rise"), ("udvolt_inv_1", "fall_transition"),
+                                  ("udvolt_inv_1", "rise_power"), ("udvolt_lsdcvs_1", "cell_fall"),
+                                  ("udvolt_lsdcvs_1", "rise_capacitance"))
+               for sign in (1, -1) for frac in (0.9, 1.1)},
             "a value near zero moved 0.9 x REPEAT_TOL of its line's floor":
                 ("tests/test_libkeys.py::test_committed_floor_boundary[0.9]", "pass"),
             "a value near zero moved 1.1 x REPEAT_TOL of its line's floor":
                 ("tests/test_libkeys.py::test_committed_floor_boundary[1.1]", "fail"),
+            "a leakage near zero moved 0.9 x REPEAT_TOL of the leakage floor":
+                ("tests/test_libkeys.py::test_committed_leakage_floor_boundary[0.9]", "pass"),
+            "a leakage near zero moved 1.1 x REPEAT_TOL of the leakage floor":
+                ("tests/test_libkeys.py::test_committed_leakage_floor_boundary[1.1]", "fail"),
         }},
     "liberty-resim": {
         "limit": "the Liberty's cell_rise and cell_fall at the re-simulated table point each within 10 % (RESIM_TOL) of the re-simulated delay, above or below",

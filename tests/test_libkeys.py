@@ -71,9 +71,13 @@ def test_code_hash_covers_the_liberty_code():
 
 
 def test_key_that_cannot_be_computed_is_never_reused(tmp_path, monkeypatch):
-    missing = K.compute(tmp_path / "no.spice", [], None, {}, TT)
+    missing = K.compute(tmp_path / "no.spice", [], "0" * 64, {}, TT)
     assert missing["key"] is None and "no.spice" in missing["error"]
     assert not K.reusable(missing, missing)
+    no_models = K.compute(tmp_path / "no.spice", [], None, {}, TT)
+    assert no_models["key"] is None and "model" in no_models["error"]
+    gone = K.compute(tmp_path / "no.spice", [], tmp_path / "no_models.spice", {}, TT)
+    assert gone["key"] is None
 
     def broken():
         raise RuntimeError("ngspice -v printed no version line")
@@ -155,40 +159,71 @@ def test_identical_group_has_no_difference():
     assert K.compare_groups("udvolt_inv_1", g, g) == []
 
 
-COMMITTED_CASES = [pytest.param(kind, sign, frac, id=f"{kind}-{'above' if sign > 0 else 'below'}-{frac}x")
-                   for kind in ("cell_rise", "fall_transition", "rise_power") for sign in (1, -1)
-                   for frac in (0.9, 1.1)]
+COMMITTED_CASES = [pytest.param(cell, kind, sign, frac, id=f"{cell}-{kind}-{'above' if sign > 0 else 'below'}-{frac}x")
+                   for cell, kind in (("udvolt_inv_1", "cell_rise"), ("udvolt_inv_1", "fall_transition"),
+                                      ("udvolt_inv_1", "rise_power"), ("udvolt_lsdcvs_1", "cell_fall"),
+                                      ("udvolt_lsdcvs_1", "rise_capacitance"))
+                   for sign in (1, -1) for frac in (0.9, 1.1)]
 
 
-@pytest.mark.parametrize("kind,sign,frac", COMMITTED_CASES)
-def test_committed_boundary(kind, sign, frac):
-    """One value of udvolt_inv_1's committed tt group moved ``frac`` x REPEAT_TOL above or below
-    (a value that sets its line's scale): within passes, past fails, and only that entry."""
-    g = K.cell_groups(LIB_TT.read_text())["udvolt_inv_1"]
+def _move_largest(g: str, kind: str, factor_of) -> tuple[str, float]:
+    """``g`` with the largest value of the first line of ``kind`` (a table's first row, or the
+    attribute) moved by ``factor_of(value)``; the value it had."""
     lines = g.splitlines()
-    start = next(i for i, ln in enumerate(lines) if ln.strip().startswith(f"{kind} ("))
+    start = next(i for i, ln in enumerate(lines) if ln.strip().startswith((f"{kind} (", f"{kind} :")))
+    if lines[start].strip().startswith(f"{kind} :"):
+        old = float(lines[start].split(":")[1].strip(" ;"))
+        lines[start] = lines[start].split(":")[0] + f": {old * factor_of(old)!r};"
+        return "\n".join(lines), old
     row = next(i for i in range(start, len(lines)) if lines[i].strip().startswith("values"))
-    vals = lines[row].split('"')[1].split(", ")
+    parts = lines[row].split('"')
+    vals = parts[1].split(", ")
     k = max(range(len(vals)), key=lambda j: abs(float(vals[j])))     # the line's largest: no floor
     old = float(vals[k])
-    vals[k] = repr(old * (1 + sign * frac * K.REPEAT_TOL))
-    parts = lines[row].split('"')
+    vals[k] = repr(old * factor_of(old))
     parts[1] = ", ".join(vals)
     lines[row] = '"'.join(parts)
-    diff = K.compare_groups("udvolt_inv_1", g, "\n".join(lines))
+    return "\n".join(lines), old
+
+
+@pytest.mark.parametrize("cell,kind,sign,frac", COMMITTED_CASES)
+def test_committed_boundary(cell, kind, sign, frac):
+    """One value of the cell's committed tt group moved ``frac`` x its repeatability tolerance
+    above or below (a value that sets its line's scale): within passes, past fails, only that entry."""
+    g = K.cell_groups(LIB_TT.read_text())[cell]
+    tol = K.tolerance(L.kind_of(spec(cell)), kind)
+    moved, old = _move_largest(g, kind, lambda v: 1 + sign * frac * tol)
+    diff = K.compare_groups(cell, g, moved, L.kind_of(spec(cell)))
     assert len(diff) == (0 if frac < 1 else 1)
     if diff:
         assert diff[0].old == old and kind in diff[0].where
 
 
+def test_tolerances_by_kind():
+    assert K.tolerance("logic", "cell_rise") == K.tolerance("isolation", "capacitance") == K.REPEAT_TOL
+    assert K.tolerance("shifter", "cell_rise") == K.SHIFTER_REPEAT_TOL
+    assert K.tolerance("shifter", "capacitance") == K.SHIFTER_CAP_REPEAT_TOL
+    assert K.REPEAT_TOL < K.SHIFTER_REPEAT_TOL < K.SHIFTER_CAP_REPEAT_TOL
+
+
 @pytest.mark.parametrize("frac", [0.9, 1.1])
 def test_committed_floor_boundary(frac):
     """A value near zero is judged against 1 % of its line's largest magnitude: a move of
-    ``frac`` x REPEAT_TOL x that floor passes below 1 and fails above."""
-    scale = 2.0
-    floor = K.REPEAT_FLOOR_FRACTION * scale
-    assert K.within(0.0, frac * K.REPEAT_TOL * floor, scale) is (frac < 1)
-    assert K.within(frac * K.REPEAT_TOL * floor, 0.0, scale) is (frac < 1)
+    ``frac`` x REPEAT_TOL x that floor passes below 1 and fails above, either way."""
+    floor = K.floor_of("rise_power", 2.0)
+    assert floor == K.REPEAT_FLOOR_FRACTION * 2.0
+    assert K.within(0.0, frac * K.REPEAT_TOL * floor, floor) is (frac < 1)
+    assert K.within(frac * K.REPEAT_TOL * floor, 0.0, floor) is (frac < 1)
+
+
+@pytest.mark.parametrize("frac", [0.9, 1.1])
+def test_committed_leakage_floor_boundary(frac):
+    """A leakage near zero (a tie cell's, 1e-8 nW: below the simulator's current resolution) is
+    judged against LEAKAGE_FLOOR_NW."""
+    floor = K.floor_of("cell_leakage_power", 1e-8)
+    assert floor == K.LEAKAGE_FLOOR_NW
+    assert K.within(1e-8, 1e-8 + frac * K.REPEAT_TOL * floor, floor) is (frac < 1)
+    assert K.within(1e-8 + frac * K.REPEAT_TOL * floor, 1e-8, floor) is (frac < 1)
 
 
 def test_changed_text_and_missing_entry_are_differences():

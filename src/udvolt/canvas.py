@@ -100,6 +100,16 @@ class Laygo2Canvas(PlainCanvas):
         self.vtrack_grid = g(name="vtrack", scope=[0, int(SITE_W * NM)], elements=[int(TRACK_X0 * NM)])
         self.htrack_grid = g(name="htrack", scope=[0, int(TRACK_PITCH * NM)], elements=[int(TRACK_Y0 * NM)])
 
+    # picklable (the cells step synthesises in worker processes): the laygo2 module itself is
+    # left out and imported again on the other side
+    def __getstate__(self):
+        return {k: v for k, v in self.__dict__.items() if k != "_lo"}
+
+    def __setstate__(self, state):
+        import laygo2.object as lo
+        self.__dict__.update(state)
+        self._lo = lo
+
     def site_x(self, k):
         return _at(self.site_grid, k)
 

@@ -63,15 +63,31 @@ def _parallel(fn, items):
 
 
 # ---------------------------------------------------------------- cells
-def layouts(cells: list[CellSpec] | None = None, seconds: dict | None = None):
-    """Every cell's layout; ``seconds`` receives each cell's synthesis time."""
+def _synthesise(c: CellSpec):
     from .synth import synthesise_file
+    t0 = time.perf_counter()
+    lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+    return lay, round(time.perf_counter() - t0, 3)
+
+
+def layouts(cells: list[CellSpec] | None = None, seconds: dict | None = None):
+    """Every cell's layout, synthesised in jobs() worker processes (each cell alone, the same
+    layout as in one process: synthesis reads nothing but its CDL and the rule tables), the
+    cells with the most devices first; ``seconds`` receives each cell's synthesis time."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    cells = list(cells or CELLS)
+    order = sorted(cells, key=lambda c: -len(c.cdl.read_text().splitlines()))
+    if jobs() > 1 and len(cells) > 1:
+        with ProcessPoolExecutor(max_workers=jobs(), mp_context=multiprocessing.get_context("fork")) as ex:
+            done = dict(zip([c.name for c in order], ex.map(_synthesise, order)))
+    else:
+        done = {c.name: _synthesise(c) for c in order}
     out = {}
-    for c in cells or CELLS:
-        t0 = time.perf_counter()
-        out[c.name] = synthesise_file(c.cdl, c.name, c.role, c.sites)
+    for c in cells:
+        out[c.name] = done[c.name][0]
         if seconds is not None:
-            seconds[c.name] = round(time.perf_counter() - t0, 3)
+            seconds[c.name] = done[c.name][1]
     return out
 
 
@@ -113,7 +129,7 @@ def build_cells(names=()):
     from .write.gds import write_array_gds
     from .write.lef import write_lef
     from .write.mag import write_mag
-    from .write.png import write_png
+    from .write.png import write_pngs
 
     cells = _select(names)
     seconds: dict[str, float] = {}
@@ -129,7 +145,6 @@ def build_cells(names=()):
             gds = st.file(CELL_DIR / f"{c.name}.gds")
             write_cell_views(lay, st.dir(CELL_DIR))
             write_mag(gds, c.name, st.dir(CELL_DIR))
-            write_png(gds, st.file(BUILD / "png" / f"{c.name}.png"))
             members = [all_layouts["udvolt_tap"]] + ([lay] if c.name != "udvolt_tap" else [])
             write_array_gds(st.file(CHECK_DIR / f"{c.name}_tapped.gds"), f"{c.name}_tapped", members,
                             [[("udvolt_tap", False), (c.name, False), ("udvolt_tap", False)]])
@@ -146,6 +161,8 @@ def build_cells(names=()):
 
     _parallel(one, cells)
     with staged() as st:
+        # the pictures: one KLayout run for every cell
+        write_pngs([(CELL_DIR / f"{c.name}.gds", st.file(BUILD / "png" / f"{c.name}.png")) for c in cells])
         write_lef([all_layouts[c.name] for c in CELLS], st.file(LEF_OUT))
         write_array_gds(st.file(CHECK_DIR / f"{ARRAY_TOP}.gds"), ARRAY_TOP, list(all_layouts.values()),
                         array_rows([c.name for c in CELLS], sites={n: l.sites for n, l in all_layouts.items()}))

@@ -914,7 +914,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                 models[cn] = libkeys.models_hash(model_section(get_corner(cn).section))
             except (OSError, KeyError) as exc:   # no key: every entry at the corner is characterised
                 say(f"[lib]   {cn}: the model files cannot be read for the keys ({exc})")
-                models[cn] = Path("/nonexistent")
+                models[cn] = None
         for s in specs:
             keys[s.name] = {}
             for cn in corners:
@@ -1039,7 +1039,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                 continue
             fresh = "\n".join(W.cell(chars[(s.name, cn)], info[s.name]["area"], info[s.name]["kind"],
                                        vddl=c.vddl, vddh=c.vddh))
-            diff = libkeys.compare_groups(s.name, old, fresh) if committed else []
+            diff = libkeys.compare_groups(s.name, old, fresh, info[s.name]["kind"]) if committed else []
             differences += [dataclasses.replace(d, cell=f"{d.cell} {cn}") for d in diff]
             groups.append(old if committed and not diff else fresh)
         path = out_dir / f"{lib_name(c)}.lib"

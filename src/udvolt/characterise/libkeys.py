@@ -35,7 +35,7 @@ from udvolt.gates import gate
 KEYS_FILE = "udvolt.keys.json"
 KEYS_VERSION = 1
 # the code that decides a Liberty entry (paths below src/udvolt)
-CODE_FILES = ("characterise/liberty.py", "characterise/libkeys.py", "characterise/spice.py",
+CODE_FILES = ("characterise/liberty.py", "characterise/spice.py",
               "characterise/sim.py", "characterise/verilog_truth.py", "corners.py", "write/liberty.py")
 SRC = Path(__file__).resolve().parents[1]
 
@@ -109,12 +109,14 @@ def key_of(parts: dict) -> str:
 def compute(netlist: Path, probe_deck: list[str] | None, models: str | Path | None, cell: dict,
             c: Corner) -> dict:
     """{"key": ..., part: ...} of one cell at one corner; "key" None when a part cannot be computed
-    (the reason under "error").  ``models``: the corner's model section file, or its models_hash."""
+    (the reason under "error").  ``models``: the corner's model section file or its models_hash;
+    None: they could not be read."""
+    if models is None:
+        return {"key": None, "error": "the corner's model files could not be read"}
     try:
         parts = {"netlist": sha(Path(netlist).read_bytes()),
                  "decks": sha(deck_text(probe_deck)) if probe_deck is not None else None,
-                 "models": (models if isinstance(models, str) else models_hash(models))
-                 if models is not None else None,
+                 "models": models if isinstance(models, str) else models_hash(models),
                  "ngspice": ngspice_version(),
                  "code": code_hash(),
                  "cell": sha(json.dumps({**cell, "corner": corner_fields(c)}, sort_keys=True))}
@@ -199,7 +201,7 @@ def entries(group: str) -> tuple[str, list[tuple[str, list[float]]]]:
         else:
             frame.append(ln)
             continue
-        nums.append((f"{ctx}, line {k + 1}", kind, vals))
+        nums.append((f"{ctx}: {kind}, line {k + 1}", kind, vals))
     return "\n".join(frame), nums
 
 
@@ -214,25 +216,52 @@ class Difference:
         return f"{self.cell} {self.where}: {self.old} -> {self.new}"
 
 
-# The simulator's repeatability on a Liberty entry (REPEAT_TOL, relative to the larger of the two
-# values or, for entries near zero, to REPEAT_FLOOR_FRACTION of the largest magnitude of their line):
-# measured in reports/ci_cost.md ('Repeatability').
-REPEAT_TOL = 2e-4
+# The simulator's repeatability on a Liberty entry, measured (reports/ci_cost.md, 'Repeatability'):
+# the same decks run again on this machine kind give every entry identical; the same decks with
+# ngspice's other linear solver (a rounding-only perturbation, as another host's arithmetic may
+# give) leave every logic, isolation and tie entry identical to the written five digits, and move
+# the level shifters' entries (whose slow internal nodes the adaptive steps follow) by up to
+# SHIFTER_REPEAT_TOL, their VDDL input's capacitance (the charge over a 0.1 ns ramp, integrated at
+# steps of 1/300 of a window of hundreds of ns) by up to SHIFTER_CAP_REPEAT_TOL.  A value is
+# judged relative to the larger of the two, or near zero to REPEAT_FLOOR_FRACTION of its line's
+# largest magnitude, or for leakage to LEAKAGE_FLOOR_NW: 1 pA (ngspice's default abstol, below
+# which a current is not resolved) at 1.8 V.
+REPEAT_TOL = 2e-4                 # one unit in the fifth written digit, and more
+SHIFTER_REPEAT_TOL = 1e-2
+SHIFTER_CAP_REPEAT_TOL = 2.5e-2
 REPEAT_FLOOR_FRACTION = 1e-2
+LEAKAGE_FLOOR_NW = 1.8e-3
+LEAKAGE_KINDS = ("cell_leakage_power", "value")
+CAP_KINDS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
-@gate("liberty-committed", "every entry of a freshly characterised cell within REPEAT_TOL (relative to the "
-      "larger value, or to 1 % of its line's largest magnitude for entries near zero) of the committed lib/ "
-      "entry, and the rest of the cell's text identical")
-def within(old: float, new: float, scale: float, tol: float = REPEAT_TOL) -> bool:
-    """One entry against the committed one: |new - old| within ``tol`` of the larger
-    magnitude, or of REPEAT_FLOOR_FRACTION x ``scale`` (its line's largest magnitude)."""
-    return abs(new - old) <= tol * max(abs(old), abs(new), REPEAT_FLOOR_FRACTION * scale)
+def tolerance(cell_kind: str, entry_kind: str) -> float:
+    """The repeatability tolerance of an entry kind of a cell of ``cell_kind`` (liberty.kind_of)."""
+    if cell_kind != "shifter":
+        return REPEAT_TOL
+    return SHIFTER_CAP_REPEAT_TOL if entry_kind in CAP_KINDS else SHIFTER_REPEAT_TOL
 
 
-def compare_groups(cell: str, old: str | None, new: str, tol: float = REPEAT_TOL) -> list[Difference]:
+def floor_of(entry_kind: str, scale: float) -> float:
+    """The magnitude below which an entry is judged against this floor, not itself."""
+    return max(REPEAT_FLOOR_FRACTION * scale, LEAKAGE_FLOOR_NW if entry_kind in LEAKAGE_KINDS else 0.0)
+
+
+@gate("liberty-committed", "every entry of a freshly characterised cell within its repeatability tolerance "
+      "(libkeys.tolerance: 2e-4 for logic, isolation and tie cells; 1 %, 2.5 % for the VDDL input's capacitance, "
+      "for level shifters) of the committed lib/ entry, relative to the larger value or, near zero, to 1 % of its "
+      "line's largest magnitude (1 pA x 1.8 V for leakage); the rest of the cell's text identical")
+def within(old: float, new: float, floor: float, tol: float = REPEAT_TOL) -> bool:
+    """One entry against the committed one: |new - old| within ``tol`` of the larger magnitude,
+    or of ``floor`` (floor_of) where both are smaller."""
+    return abs(new - old) <= tol * max(abs(old), abs(new), floor)
+
+
+def compare_groups(cell: str, old: str | None, new: str, cell_kind: str = "logic",
+                   tol: float | None = None) -> list[Difference]:
     """What differs between a committed cell group and a fresh one: frame lines that differ, a
-    line whose count of numbers differs, and every number past ``within``."""
+    line whose count of numbers differs, and every number past ``within`` (``tol``, else the
+    repeatability tolerance of ``cell_kind`` and the entry's kind)."""
     if old is None:
         return [Difference(cell, "no committed entry", None, None)]
     f_old, n_old = entries(old)
@@ -248,14 +277,15 @@ def compare_groups(cell: str, old: str | None, new: str, tol: float = REPEAT_TOL
         if len(xs) != len(ys):
             diffs.append(Difference(cell, f"{where}: {len(xs)} -> {len(ys)} numbers", None, None))
             continue
-        scale = max(abs(v) for v in xs + ys)
-        diffs += [Difference(cell, where, x, y) for x, y in zip(xs, ys) if not within(x, y, scale, tol)]
+        floor = floor_of(kind, max(abs(v) for v in xs + ys))
+        t = tolerance(cell_kind, kind) if tol is None else tol
+        diffs += [Difference(cell, where, x, y) for x, y in zip(xs, ys) if not within(x, y, floor, t)]
     return diffs
 
 
-def deviation(old: float, new: float, scale: float) -> float:
-    """|new - old| relative as ``within`` judges it (the larger value, or the line's floor)."""
-    den = max(abs(old), abs(new), REPEAT_FLOOR_FRACTION * scale)
+def deviation(old: float, new: float, floor: float) -> float:
+    """|new - old| relative as ``within`` judges it (the larger value, or the floor)."""
+    den = max(abs(old), abs(new), floor)
     return abs(new - old) / den if den else 0.0
 
 
@@ -280,10 +310,10 @@ def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float) -> d
                 if len(xs) != len(ys):
                     unpaired.append(f"{cn} {c} {where}: {len(xs)} -> {len(ys)} values")
                     continue
-                scale = max(abs(v) for v in xs + ys)
+                floor = floor_of(kind, max(abs(v) for v in xs + ys))
                 k = kinds.setdefault(kind, {"entries": 0, "changed": 0, "max": 0.0, "where": ""})
                 for x, y in zip(xs, ys):
-                    d = deviation(x, y, scale)
+                    d = deviation(x, y, floor)
                     k["entries"] += 1
                     k["changed"] += x != y
                     if d > k["max"]:
