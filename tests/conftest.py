@@ -21,6 +21,9 @@ DAMAGE = {
         ("spacing cut below the rule in a built cell (li1, met1)", "Magic DRC and KLayout deck"),
     "tests/test_verify.py::test_klayout_batch_clean_and_catches_a_narrowed_cell":
         ("spacing cut below the rule among clean cells", "the DRC step's one-run KLayout batch"),
+    "tests/test_drc_pieces.py::test_planted_error_in_one_piece":
+        ("a met2 square under the width rule in one piece of an abutment array, mid-piece and where two overlap",
+         "Magic DRC of the array's pieces, merged; the KLayout deck on the whole array"),
     "tests/test_damage.py::test_removed_only_gate_contact_fails_lvs":
         ("the only contact of a node removed", "netgen LVS"),
     "tests/test_isolation.py::test_swap_caught_by_lvs":

@@ -551,6 +551,12 @@ GATES: dict[str, dict] = {
                 ("tests/test_place_compact.py::test_tap_pitch_check[at-limit]", "pass"),
             "udvolt_inv_1 midway between taps 66 sites apart":
                 ("tests/test_place_compact.py::test_tap_pitch_check[one-site-past]", "fail"),
+            "three rows of udvolt_inv_1/udvolt_nand2_1 checked in three pieces, nothing planted":
+                ("tests/test_drc_pieces.py::test_planted_error_in_one_piece[clean]", "pass"),
+            "a met2 square under met2.1 in the middle row, inside one piece only: the merged verdict":
+                ("tests/test_drc_pieces.py::test_planted_error_in_one_piece[middle]", "fail"),
+            "the same square where two pieces overlap: the merged verdict":
+                ("tests/test_drc_pieces.py::test_planted_error_in_one_piece[overlap]", "fail"),
         }},
     "klayout-drc": {
         "limit": "the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid): 0 markers",
@@ -563,6 +569,10 @@ GATES: dict[str, dict] = {
                 ("tests/test_verify.py::test_spacing_at_the_rule[klayout-met1-at_rule]", "pass"),
             "the same met1 gap 5 nm under m1.2":
                 ("tests/test_verify.py::test_spacing_at_the_rule[klayout-met1-5nm_under]", "fail"),
+            "the three rows of udvolt_inv_1/udvolt_nand2_1 whole, nothing planted":
+                ("tests/test_drc_pieces.py::test_planted_error_in_one_piece[clean]", "pass"),
+            "the same rows with a met2 square under m2.1 in the middle row":
+                ("tests/test_drc_pieces.py::test_planted_error_in_one_piece[middle]", "fail"),
         }},
     "pin-access": {
         "limit": "every signal pin at least MIN_ACCESS = 2 on-grid met1 access points, counted from the LEF",

@@ -555,6 +555,22 @@ def test_klayout_batch_clean_and_catches_a_narrowed_cell(tmp_path):
     assert klayout_drc_batch(clean + [("udvolt_buf_1", bad)], tmp_path / "bad") is None
 
 
+def test_klayout_gets_the_cores_of_the_run(tmp_path, monkeypatch):
+    """The deck's thr (its threads; the deck's own default is 4 whatever the machine):
+    jobs() unless the caller gives the cores its run has, alone or in the batch."""
+    from udvolt.verify.klayout_drc import klayout_drc_batch
+    lib = new_lib()
+    legal_wire(lib.new_cell("wire"))
+    gds = write(lib, tmp_path / "wire.gds")
+    monkeypatch.setenv("UDVOLT_JOBS", "2")
+    r = klayout_drc(gds, "wire", tmp_path / "k")
+    assert r.count == 0 and "-rd thr=2" in r.log.read_text().splitlines()[0]
+    assert klayout_drc_batch([("wire", gds)], tmp_path / "b", threads=1) is not None
+    assert "-rd thr=1" in (tmp_path / "b" / "run" / "klayout_drc.log").read_text().splitlines()[0]
+    with pytest.raises(ValueError, match="threads"):
+        klayout_drc(gds, "wire", tmp_path / "z", threads=0)
+
+
 # ---------------------------------------------------------------- spacing at the rule
 
 def _deck_spacing(deck: str, layer: str) -> tuple[str, float]:

@@ -108,7 +108,25 @@ def tap_pitch_rows(sites: dict[str, int], tap: str = "udvolt_tap") -> list[list[
     return rows(logic, fills, tap, spec(tap).sites)
 
 
+# Magic's run time grows faster than the array (one process for minutes on the whole
+# of it): the array is checked in pieces of about this much row each (rows summed,
+# before each piece's overlap of the reach and half the widest pair on either side),
+# chosen from measurement (README 'DRC in pieces')
+ARRAY_PIECE_UM = 6000.0
+
+
+def array_context_um(layouts) -> float:
+    """The context kept around every pair of an array's pieces: Magic's reach
+    (array_pieces.context_um), plus how far any cell's shapes stand past its box
+    (wells, rails) on either side of the gap."""
+    from .array_pieces import context_um
+    from .template import ROW_H
+    halo = max(max(-s.x0, -s.y0, s.x1 - l.width, s.y1 - ROW_H) for l in layouts for s in l.canvas.shapes())
+    return round(context_um() + 2 * max(halo, 0.0), 4)
+
+
 def build_cells(names=()):
+    from .array_pieces import array_pieces, manifest_path, manifest_text
     from .route import access_points
     from .write.gds import write_array_gds
     from .write.lef import write_lef
@@ -145,14 +163,23 @@ def build_cells(names=()):
             f"pins {pins}  ({time.time() - t0:.1f} s)")
 
     _parallel(one, cells)
+    rows = array_rows([c.name for c in CELLS], sites={n: l.sites for n, l in all_layouts.items()})
+    reach = array_context_um(all_layouts.values())
+    pieces = array_pieces(ARRAY_TOP, rows, {n: l.width for n, l in all_layouts.items()}, ARRAY_PIECE_UM, reach)
     with staged() as st:
         write_lef([all_layouts[c.name] for c in CELLS], st.file(LEF_OUT))
-        write_array_gds(st.file(CHECK_DIR / f"{ARRAY_TOP}.gds"), ARRAY_TOP, list(all_layouts.values()),
-                        array_rows([c.name for c in CELLS], sites={n: l.sites for n, l in all_layouts.items()}))
+        write_array_gds(st.file(CHECK_DIR / f"{ARRAY_TOP}.gds"), ARRAY_TOP, list(all_layouts.values()), rows)
+        # the same array in pieces for Magic (udvolt.array_pieces), each at the array's coordinates
+        for p in pieces:
+            write_array_gds(st.file(CHECK_DIR / f"{p.top}.gds"), p.top, list(all_layouts.values()), rows, p.spans)
+        st.file(manifest_path(CHECK_DIR, ARRAY_TOP)).write_text(
+            manifest_text(ARRAY_TOP, pieces, ARRAY_PIECE_UM, reach))
         write_array_gds(st.file(CHECK_DIR / f"{TAP_PITCH_TOP}.gds"), TAP_PITCH_TOP, list(all_layouts.values()),
                         tap_pitch_rows({n: l.sites for n, l in all_layouts.items()}))
+    for old in set(CHECK_DIR.glob(f"{ARRAY_TOP}__p*.gds")) - {CHECK_DIR / f"{p.top}.gds" for p in pieces}:
+        old.unlink()    # a piece of an earlier cut
     say(f"[cells] library LEF {LEF_OUT.relative_to(ROOT)}, abutment array {ARRAY_TOP} "
-        f"({len(CELLS)} rows)")
+        f"({len(CELLS)} rows, {len(pieces)} pieces for Magic)")
     if not names:
         save("cells", record)
 
@@ -180,32 +207,58 @@ def write_generated_netlist(lay, path: Path):
 
 # ---------------------------------------------------------------- drc
 def run_drc(names=()):
+    """Magic drc(full) and the kit's KLayout deck on every tapped cell and, for the
+    whole library, on the abutment array and the tap-pitch array. Magic checks the
+    abutment array in its pieces (udvolt.array_pieces), all of them and the cells
+    side by side on jobs() cores, and their errors are merged under the array's name."""
+    from .array_pieces import merge_pieces, read_manifest
     from .verify.drc import magic_drc
     from .verify.klayout_drc import klayout_drc, klayout_drc_batch
 
     cells = _select(names)
     targets = [(f"{c.name}_tapped", CHECK_DIR / f"{c.name}_tapped.gds") for c in cells]
+    arrays = []
     if not names:
-        targets.append((ARRAY_TOP, CHECK_DIR / f"{ARRAY_TOP}.gds"))
-        targets.append((TAP_PITCH_TOP, CHECK_DIR / f"{TAP_PITCH_TOP}.gds"))
+        arrays = [(ARRAY_TOP, CHECK_DIR / f"{ARRAY_TOP}.gds"), (TAP_PITCH_TOP, CHECK_DIR / f"{TAP_PITCH_TOP}.gds")]
+    # Magic runs: (record key, top, GDS); the array's pieces first, the longest runs
+    pieces = read_manifest(CHECK_DIR, ARRAY_TOP) if not names else []
+    runs = [(ARRAY_TOP, t, g) for t, g in pieces]
+    runs += [(t, t, g) for t, g in arrays if t != ARRAY_TOP] + [(t, t, g) for t, g in targets]
+    targets += arrays
     record = {}
-    # KLayout: one run over every target side by side; only if it finds a marker
-    # is each target run alone (attribution)
+    # KLayout: one run over every target side by side, on every core; only if it
+    # finds a marker is each target run alone (attribution)
     t0 = time.time()
-    batch = klayout_drc_batch([(t, g) for t, g in targets], WORK / "drc" / "klayout_batch")
-    say(f"[drc]   KLayout, every target in one run: "
+    batch = klayout_drc_batch([(t, g) for t, g in targets], WORK / "drc" / "klayout_batch", threads=jobs())
+    say(f"[drc]   KLayout, every target in one run ({jobs()} threads): "
         f"{'clean' if batch else 'markers: each target alone'} ({time.time() - t0:.1f} s)")
+    if batch:
+        kl = batch
+    else:   # the arrays one after the other on every core, then the cells a core each
+        kl = {t: klayout_drc(g, t, WORK / "drc" / t / "klayout", threads=jobs()) for t, g in arrays}
+        kl.update(zip([t for t, _ in targets if t not in kl], _parallel(
+            lambda t: klayout_drc(t[1], t[0], WORK / "drc" / t[0] / "klayout", threads=1),
+            [t for t in targets if t[0] not in kl])))
 
-    def one(t):
-        top, gds = t
-        m = magic_drc(gds, top, WORK / "drc" / top / "magic")
-        k = batch[top] if batch else klayout_drc(gds, top, WORK / "drc" / top / "klayout")
+    t0 = time.time()
+    magic = _parallel(lambda r: magic_drc(r[2], r[1], WORK / "drc" / r[0] / "magic" /
+                                          (r[1] if r[0] != r[1] else "")), runs)
+    by_top: dict[str, dict] = {}
+    for (key, top, _), m in zip(runs, magic):
+        by_top.setdefault(key, {})[top] = m
+    if pieces:
+        m = merge_pieces(ARRAY_TOP, by_top[ARRAY_TOP])
+        say(f"[drc]   Magic on {ARRAY_TOP} in {len(pieces)} pieces: {m.summary()} "
+            f"({m.seconds:.1f} s summed, {time.time() - t0:.1f} s wall for every Magic run)")
+        by_top[ARRAY_TOP] = {ARRAY_TOP: m}
+    for top, _ in targets:
+        m, k = by_top[top][top], kl[top]
         record[top] = {"magic": m.count, "magic_rules": m.by_rule, "klayout": k.count,
                        "klayout_rules": k.by_rule, "seconds": round(m.seconds + k.seconds, 1)}
+        if top == ARRAY_TOP:
+            record[top]["magic_pieces"] = len(pieces)
         say(f"[drc]   {top:24s} magic {m.summary():12s} klayout {k.summary():12s} "
             f"({m.seconds + k.seconds:.1f} s)")
-
-    _parallel(one, targets)
     if not names:
         save("drc", record)
     return record

@@ -59,17 +59,33 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     run = run_magic("drc.tcl", {"gds": gds, "top": top, "out": out}, workdir, "magic_drc")
     if not out.is_file():
         raise ToolFailedError("Magic DRC wrote no result file", run.log)
-    errors: list[DrcError] = []
-    total = None
-    for line in out.read_text().splitlines():
-        if line.startswith("total "):
-            total = int(line.split()[1])
-        elif "\t" in line:
-            msg, box = line.rsplit("\t", 1)
-            errors.append(DrcError(magic_rule_name(msg), msg, top, box))
-    if total is None or total != len(errors):
-        raise ToolFailedError(f"Magic DRC result file {out} is incomplete", run.log)
+    errors = read_magic_result(out, top, run.log)
     m = re.search(r"drc count total = (\d+)", run.output)
     if m and int(m.group(1)) and not errors:
         raise ToolFailedError(f"Magic counted {m.group(1)} DRC errors but listed none", run.log)
     return DrcResult(len(errors), dict(Counter(e.rule for e in errors)), run.log, errors, run.seconds)
+
+
+def read_magic_result(out: Path, top: str, log: Path | None = None) -> list[DrcError]:
+    """The errors drc.tcl listed: one line per box, then "total N"; a file that does
+    not end in a total matching its lines, or holds a line of neither kind, fails."""
+    errors: list[DrcError] = []
+    total = None
+    for n, line in enumerate(out.read_text(errors="replace").splitlines(), 1):
+        if total is not None:
+            raise ToolFailedError(f"Magic DRC result file {out} line {n}: text after the total", log)
+        if line.startswith("total "):
+            try:
+                total = int(line.split()[1])
+            except (IndexError, ValueError):
+                raise ToolFailedError(f"Magic DRC result file {out} line {n}: unreadable total", log) from None
+        elif "\t" in line:
+            msg, box = line.rsplit("\t", 1)
+            if len(box.split()) != 4:
+                raise ToolFailedError(f"Magic DRC result file {out} line {n}: no error box", log)
+            errors.append(DrcError(magic_rule_name(msg), msg, top, box))
+        elif not (line.startswith("#") or line.startswith("style ")):
+            raise ToolFailedError(f"Magic DRC result file {out} line {n}: not an error line", log)
+    if total is None or total != len(errors):
+        raise ToolFailedError(f"Magic DRC result file {out} is incomplete", log)
+    return errors

@@ -53,7 +53,13 @@ def klayout_drc_clean(count: int) -> bool:
     return count == 0
 
 
-def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+def klayout_drc(gds: Path, top: str, workdir: Path, threads: int | None = None) -> DrcResult:
+    """The deck on ``top`` with ``threads`` threads (the deck's thr; its own default
+    is 4 whatever the machine): by default jobs(), the cores this run may use."""
+    from udvolt.library import jobs
+    threads = jobs() if threads is None else threads
+    if threads < 1:
+        raise ValueError(f"KLayout DRC threads {threads}: need at least 1")
     gds = check_input(gds, "GDS")
     workdir = prepare_workdir(workdir)
     klayout = find_tool("klayout")
@@ -64,7 +70,7 @@ def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     report.unlink(missing_ok=True)
     cmd = [klayout, "-b", "-r", str(deck),
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
-           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true"]
+           "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"]
     run = run_tool(cmd, workdir, "klayout_drc.log")
     if not report.is_file():
         raise ToolFailedError("KLayout DRC wrote no report", run.log)
@@ -81,7 +87,8 @@ BATCH_TOP = "udvolt_drc_batch"
 BATCH_GAP_UM = 20.0   # far beyond every FEOL/BEOL interaction distance of the deck
 
 
-def klayout_drc_batch(targets: list[tuple[str, Path]], workdir: Path) -> dict[str, DrcResult] | None:
+def klayout_drc_batch(targets: list[tuple[str, Path]], workdir: Path,
+                      threads: int | None = None) -> dict[str, DrcResult] | None:
     """One deck run over every (top, gds) placed side by side BATCH_GAP_UM apart
     (the deck's start-up and rule compilation paid once).  Clean: every top's
     result, count 0.  Any marker: None, and the caller checks each top alone,
@@ -105,7 +112,7 @@ def klayout_drc_batch(targets: list[tuple[str, Path]], workdir: Path) -> dict[st
     lib.add(top_cell)
     gds = workdir / f"{BATCH_TOP}.gds"
     lib.write_gds(str(gds))
-    r = klayout_drc(gds, BATCH_TOP, workdir / "run")
+    r = klayout_drc(gds, BATCH_TOP, workdir / "run", threads)
     if not klayout_drc_clean(r.count):
         return None
     return {top: DrcResult(0, {}, r.log, [], r.seconds / len(targets)) for top, _ in targets}

@@ -47,19 +47,39 @@ def write_cell_gds(layout, path: Path):
     write_atomic(lib, path)
 
 
-def write_array_gds(path: Path, top: str, layouts, rows: list[list[tuple[str, bool]]]):
+def array_placements(rows: list[list[tuple[str, bool]]], widths: dict[str, float]
+                     ) -> list[list[tuple[float, float]]]:
+    """Each row's cells as (x0, x1), abutted from x = 0: where write_array_gds puts them."""
+    out = []
+    for row in rows:
+        x, xs = 0.0, []
+        for name, _ in row:
+            x1 = round(x + widths[name], 4)
+            xs.append((x, x1))
+            x = x1
+        out.append(xs)
+    return out
+
+
+def write_array_gds(path: Path, top: str, layouts, rows: list[list[tuple[str, bool]]],
+                    spans: list[tuple[int, int, int]] | None = None):
     """Rows of abutted cells; each entry is (cell name, mirrored about Y).
-    Odd rows are flipped about X, as a placer's rows are, so rails are shared."""
+    Odd rows are flipped about X, as a placer's rows are, so rails are shared.
+    ``spans`` (row, first, last) keeps only those cells of those rows, each where
+    the whole array has it: a piece of the array with the array's coordinates."""
     from ..template import ROW_H
     lib = new_library()
     cells = {l.name: cell_to_gds(l, lib) for l in layouts}
     widths = {l.name: l.width for l in layouts}
+    keep = {r: (i0, i1) for r, i0, i1 in spans} if spans is not None else None
     arr = gdstk.Cell(top)
-    for k, row in enumerate(rows):
+    for k, (row, xs) in enumerate(zip(rows, array_placements(rows, widths))):
+        if keep is not None and k not in keep:
+            continue
+        first, last = keep[k] if keep is not None else (0, len(row) - 1)
         flip_x = k % 2 == 1
         y = (k + 1) * ROW_H if flip_x else k * ROW_H
-        x = 0.0
-        for name, mirror_y in row:
+        for (name, mirror_y), (x, _) in list(zip(row, xs))[first:last + 1]:
             w = widths[name]
             # MY: reflect about X then turn 180 deg; MX: reflect about X
             if mirror_y and not flip_x:
@@ -71,6 +91,5 @@ def write_array_gds(path: Path, top: str, layouts, rows: list[list[tuple[str, bo
             else:
                 ref = gdstk.Reference(cells[name], (x, y))
             arr.add(ref)
-            x = round(x + w, 4)
     lib.add(arr)
     write_atomic(lib, path)
