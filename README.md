@@ -24,8 +24,8 @@ declaring it, so PyYAML is listed).
 
 | target | what it rebuilds |
 |---|---|
-| `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist; lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, and the abutment array |
-| `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
+| `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist; lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, the abutment array whole and in pieces |
+| `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array (Magic in overlapping pieces, see DRC in pieces) and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells; the sequential cells (tag `sequential`) on the clocked bench instead (see Sequential cells) |
 | `make shifter` | level shifters on their extracted netlists at the seven corners of `udvolt.corners` (required: tt/27, sf/-25, fs/-25, sf/125; reported: ss/100, ff/-40, fs/125): 0.4 V to 1.8 V into 20 x C_in of udvolt_inv_1 (and 16 fF), a 100 kHz part (delay, energy) and a 50 us held step (settling, standby power), min VDDL (10 mV), VDDL curves; the same bench on the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 read where they lie |
@@ -107,8 +107,43 @@ Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/ru
 | 8 cores, `HOME=$(mktemp -d)`, 6f201c4 (issue 18: 47 cells, the negotiated router) | empty | 2804 s | 105 | 625 | 10 | 26 | 151 | 1208 | 46 | 633 | 1381 passed |
 | 2 cores (`taskset -c 0,1`), 3935d4c, beside another CI run on the other 6 cores (not alone: an upper figure) | empty | 3368 s before pytest | 142 | 552 | 22 | 50 | 291 | 2251 | 60 | (stopped) | - |
 
-With 45 cells the DRC step is the longest of a warm run: Magic drc(full) over the abutment array (one row
-per cell, 45 rows) takes about 300 s on one core (160 s at 37 rows); everything else runs beside it.
+With 45 cells the DRC step was the longest of a warm run: Magic drc(full) over the abutment array (one row
+per cell, 45 rows) took about 300 s on one core (160 s at 37 rows), since 47 rows about 500 s; the step
+now checks the array in pieces on every core (DRC in pieces, below).
+
+### DRC in pieces
+
+Magic's run time grows faster than the array, and one run is one process. `make cells` therefore writes
+the abutment array a second time in pieces (`udvolt.array_pieces`, build/checks/udvolt_abut_array__pK.gds
+and the list udvolt_abut_array.pieces.json), each piece a GDS of its own with every cell where the whole
+array has it, and `make drc` runs Magic on the pieces beside the tapped cells on `jobs()` cores and merges
+their errors under `udvolt_abut_array` in build/results/drc.json (the same keys, and `magic_pieces`; an
+error two pieces both find is counted once). Every piece holds every row, cut across at points that give
+each piece as much row as the next (`flow.ARRAY_PIECE_UM`, 6000 um of row: 8 pieces); a piece reaches past
+its core by half the widest abutted pair plus 15.48 um (Magic's latch-up reach LU.2/LU.3, 15 um read from
+the kit, and the 0.24 um the cells' shapes stand past their boxes, twice), then on to the next tap in each
+row, so its rows begin and end on a tap as the array's do. So every abutted pair, side by side or in two
+rows sharing a rail, lies in one piece with every cell within that reach of it; tests/test_drc_pieces.py
+checks this from the cells' boxes alone and on the built pieces against the built array, and plants an
+error in one piece (and in an overlap) to see the array fail while the other pieces pass. The tap-pitch
+array stays whole (3 s). KLayout is given the run's cores as the deck's `thr` (its own default is 4
+threads whatever the machine).
+
+Magic alone on the abutment array at 95fc0cc (47 rows, 13431 cells, the longest row 2386 um), two cores
+(`taskset -c 5,6`) of a machine shared with other runs (load 6-7 of 8):
+
+| Magic runs | row checked / the array's | CPU s, summed | wall s on 2 cores |
+|---|---|---|---|
+| the whole array, one process | 1.00 | 460 (514 in an earlier run) | 519 |
+| 4 pieces (12000 um) | 1.21 | 334 | 190 |
+| 8 pieces (6000 um, chosen) | 1.47 | 358 | 202 |
+| 12 pieces (4000 um) | 1.73 | 402 | 240 |
+| 16 pieces (3000 um) | 1.98 | 477 | 281 |
+
+Eight pieces cost 7 % more CPU than four on two cores; four cannot finish sooner than their longest
+(a quarter of the work) however many cores the run has, eight than an eighth. The whole step (`UDVOLT_JOBS=2 taskset -c 5,6 python -m udvolt drc`):
+584 s wall (634 s user) at 196bcf1, 297 s (529 s user) at 95fc0cc, KLayout's one run 82 s then 69 s of it;
+with `UDVOLT_JOBS=3` on three cores 245 s.
 Before issue 18 the whole run ended within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
 0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
 Since issue 18 this is not shown: the clean-clone run at 6f201c4 took 47 min on 8 cores, its lib step 1208 s
