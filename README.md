@@ -143,7 +143,7 @@ Magic alone on the abutment array at 95fc0cc (47 rows, 13431 cells, the longest 
 Eight pieces cost 7 % more CPU than four on two cores; four cannot finish sooner than their longest
 (a quarter of the work) however many cores the run has, eight than an eighth. The whole step (`UDVOLT_JOBS=2 taskset -c 5,6 python -m udvolt drc`):
 584 s wall (634 s user) at 196bcf1, 297 s (529 s user) at 95fc0cc, KLayout's one run 82 s then 69 s of it;
-with `UDVOLT_JOBS=3` on three cores 245 s.
+with `UDVOLT_JOBS=3` on three cores (`taskset -c 5,6,7`) 215 s at 8982eb4.
 Before issue 18 the whole run ended within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
 0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
 Since issue 18 this is not shown: the clean-clone run at 6f201c4 took 47 min on 8 cores, its lib step 1208 s
