@@ -25,6 +25,7 @@ from .rules import RuleFileError
 from .staging import OutputError, staged, writable_dir, write_text_atomic
 from .spec import SpecError
 from .unmet import UnmetError
+from .verify._run import VerifyError
 from .characterise.acceptance import SHIFTER_FIGURES_CORNER, shifter_gate, shifter_unmet_row
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
@@ -903,7 +904,7 @@ def main(argv=None):
     try:
         STEPS[step](names)
     except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError, UnmetError,
-            SpecError) as exc:  # bad input: one clear line
+            SpecError, VerifyError) as exc:  # bad input, a missing build input or tool: one clear line
         raise SystemExit(f"udvolt {step}: {exc}")
     except Exception as exc:
         traceback.print_exc(file=sys.stderr)
