@@ -109,6 +109,7 @@ def tap_pitch_rows(sites: dict[str, int], tap: str = "udvolt_tap") -> list[list[
 
 
 def build_cells(names=()):
+    from .provenance import write_stamp
     from .route import access_points
     from .write.gds import write_array_gds
     from .write.lef import write_lef
@@ -128,6 +129,8 @@ def build_cells(names=()):
         with staged() as st:
             gds = st.file(CELL_DIR / f"{c.name}.gds")
             write_cell_views(lay, st.dir(CELL_DIR))
+            # what the views were built from: a reader takes them only while it is this source
+            write_stamp(c.name, c.cdl, st.dir(CELL_DIR))
             write_mag(gds, c.name, st.dir(CELL_DIR))
             write_png(gds, st.file(BUILD / "png" / f"{c.name}.png"))
             members = [all_layouts["udvolt_tap"]] + ([lay] if c.name != "udvolt_tap" else [])
