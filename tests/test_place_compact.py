@@ -1,7 +1,11 @@
 """Dense row cells: one n and one p diffusion shared across stages, Euler
-orders over the whole cell, the kit's widths, taps left to the tap cells, and a
-router that tries orders and tracks before it widens a cell."""
+orders over the whole cell, the kit's widths, the tap distance, and a router that
+tries orders and tracks before it widens a cell. What every library cell's layout
+must show (no tap in a logic cell, the shifters' widths, VDDL pins past the bar)
+is in test_synth.py, beside the one synthesis of each cell it shares."""
 import pytest
+
+from built import layout
 
 from udvolt import kit
 from udvolt.library import CELLS, spec
@@ -23,7 +27,7 @@ def _cell(name):
                          ids=lambda c: c.name)
 def test_no_wider_than_the_kit(c):
     """The kit's width read from its own LEF, in sites of the same width."""
-    lay = synthesise_file(c.cdl, c.name)
+    lay = layout(c.name)
     peer = kit.macro(c.kit_peer)
     assert peer.site_width == pytest.approx(SITE_W)
     assert kit.within_kit_width(lay.sites, peer), (lay.sites, peer.sites)
@@ -79,21 +83,9 @@ def test_mismatched_widths_keep_the_overhang():
     assert max(pitches) > contact_pitch(n.l)
 
 
-def test_no_tap_in_logic_cells():
-    """Taps belong to udvolt_tap: no logic cell draws tap diffusion, except a
-    VDDL island's own n+ tap."""
-    for c in CELLS:
-        if c.role != "logic":
-            continue
-        lay = synthesise_file(c.cdl, c.name)
-        taps = [s for s in lay.canvas.shapes() if s.layer == "tap"]
-        island = getattr(lay.placement, "island", None)
-        assert len(taps) == (1 if island else 0), c.name
-
-
 def test_tap_cell_is_one_site():
     c = spec("udvolt_tap")
-    assert synthesise_file(c.cdl, c.name, c.role, c.sites).sites == 1
+    assert layout(c.name).sites == 1
 
 
 def test_router_widens_one_site_at_a_time(monkeypatch):
@@ -128,7 +120,7 @@ def _tap_row(tmp_path, span_sites, top):
     from udvolt.write.gds import write_array_gds
     fills = {c.name: c.sites for c in CELLS if c.role == "fill"}
     names = ["udvolt_tap", "udvolt_inv_1", *fills]
-    lays = [synthesise_file(spec(n).cdl, n, spec(n).role, spec(n).sites) for n in names]
+    lays = [layout(n) for n in names]
     rows = tap_pitch_rows({"udvolt_inv_1": 3}, fills, "udvolt_tap", spec("udvolt_tap").sites, span_sites)
     gds = tmp_path / f"{top}.gds"
     write_array_gds(gds, top, lays, rows)
@@ -171,7 +163,7 @@ def test_vddl_pfet_too_tall_for_the_island_grows_it(cases, tmp_path, name):
     widths = {w for d, _, _, w in pl.drawn_fingers() if d.name == "XMP"}
     assert widths == {0.64}
     tap = spec("udvolt_tap")
-    tl = synthesise_file(tap.cdl, tap.name, tap.role, tap.sites)
+    tl = layout(tap.name)
     gds = tmp_path / "t.gds"
     write_array_gds(gds, "t", [tl, lay], [[(tap.name, False), (name, False), (tap.name, False)]])
     m, k = magic_drc(gds, "t", tmp_path / "m"), klayout_drc(gds, "t", tmp_path / "k")
@@ -263,19 +255,6 @@ def test_island_may_sit_between_n_chains():
     assert min(nx) < x0 and max(nx) > x1
 
 
-@pytest.mark.parametrize("name", ["udvolt_lsdcvs_1", "udvolt_lsdcvs_2", "udvolt_lsdcvs_4",
-                                  "udvolt_lsdcvs_en_1", "udvolt_lsdcvs_en_2"])
-def test_shifter_sites(name):
-    """The shifters' widths (issue 7 asks for at most 20 sites; reports/cells.md
-    gives the figure beside the kit's lpflow_lsbuf cells): no wider than this
-    placer reached with issue 17's output stage, and no cell widened by the router."""
-    lay = synthesise_file(spec(name).cdl, name)
-    reached = {"udvolt_lsdcvs_1": 38, "udvolt_lsdcvs_2": 40, "udvolt_lsdcvs_4": 42,
-               "udvolt_lsdcvs_en_1": 44, "udvolt_lsdcvs_en_2": 43}
-    assert lay.sites <= reached[name], lay.sites
-    assert lay.placement.widened == 0
-
-
 def test_no_literal_dimensions_in_placement_and_routing():
     """place.py, route.py and maze.py take every dimension from rules.py and
     template.py: the only float literals left are zero, halves and unit factors,
@@ -290,20 +269,3 @@ def test_no_literal_dimensions_in_placement_and_routing():
         found = [(n.lineno, n.value) for n in ast.walk(tree) if isinstance(n, ast.Constant)
                  and isinstance(n.value, float) and n.value not in allowed and abs(n.value) > 1e-3]
         assert not found, (name, found)
-
-
-@pytest.mark.parametrize("name", [c.name for c in CELLS if "VDDL" in c.name or c.shifter
-                                  or "enabled_shifter" in c.tags])
-def test_vddl_cell_pins_reachable_past_the_bar(name):
-    """A block router lands on a VDDL cell's pin from met2 with a via1: its
-    met2 pad must clear the cell's VDDL met2 bar, so every signal pin offers two
-    access points outside that band (the two-domain block's detailed router
-    shorted pins boxed in under the bar)."""
-    from udvolt.route import access_points, vddl_bar_band
-    lay = synthesise_file(spec(name).cdl, name)
-    lo, hi = vddl_bar_band()
-    for p in lay.pins.values():
-        if p.use != "SIGNAL":
-            continue
-        pts = [(x, y) for x, y in access_points(p.rects, lay.width) if not lo < y < hi]
-        assert len(pts) >= 2, (p.name, p.rects)

@@ -171,8 +171,8 @@ def test_sizing_counts_area_and_the_gate(tmp_path):
     is narrower, and the gate is issue 6's, which make shifter-accept holds a product cell to
     (conversion within every half period and settling within 5 us at every required corner)."""
     from udvolt.report import _area_findings
-    from udvolt.synth import synthesise_file
-    lib = synthesise_file(CELL, "udvolt_lsdcvs_1").sites
+    from built import layout
+    lib = layout("udvolt_lsdcvs_1").sites
     src = tmp_path / "a.cdl"
     src.write_text(S.sized_cdl(CELL.read_text(), S.CHOSEN_SIZING[1], "lsa"))
     assert S.candidate_sites(src, "lsa") == lib

@@ -1,5 +1,6 @@
 """The level shifter's layout: the VDDL island, the VDDL bar, diodes drawn as
 diodes, and an LVS that sees a cut diode tie."""
+import built
 import gdstk
 import pytest
 
@@ -8,7 +9,6 @@ from udvolt.library import spec
 from udvolt.netlist import read_cdl
 from udvolt.place import gate_pitch, place_chains
 from udvolt.rules import gds_layer
-from udvolt.synth import synthesise_file
 from udvolt.template import VDDL_TRACK, track_y
 from udvolt.verify.lvs import netgen_lvs
 from udvolt.write.gds import write_cell_gds
@@ -19,8 +19,7 @@ CELL = "udvolt_lsdcvs_1"
 
 @pytest.fixture(scope="module")
 def layout():
-    c = spec(CELL)
-    return synthesise_file(c.cdl, c.name)
+    return built.layout(CELL)
 
 
 def test_vddl_pfet_in_its_own_well(layout):

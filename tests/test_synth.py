@@ -1,7 +1,10 @@
-"""The synthesiser's steps, the rule table and the two placement back ends."""
-import functools
-
+"""The synthesiser's steps, the rule table, the two placement back ends, and what every library
+cell's layout must show. Each library cell is synthesised once per back end in a test process
+(tests/built.py layout) and shared by the tests here that read it; the limit tests synthesise
+under their patched limit for themselves."""
 import pytest
+
+from built import layout
 
 from udvolt import rules
 from udvolt.euler import euler_paths
@@ -56,41 +59,35 @@ def test_euler_path_covers_every_finger():
 
 @pytest.mark.parametrize("c", [c for c in CELLS if c.role == "logic"], ids=lambda c: c.name)
 def test_signal_pins_offer_two_access_points(c):
-    from udvolt.synth import synthesise_file
-    lay = synthesise_file(c.cdl, c.name)
+    lay = layout(c.name)
     for name, pin in lay.pins.items():
         if pin.use == "SIGNAL":
             assert pin.layer == "li1"
             assert enough_access(len(access_points(pin.rects, lay.width))), name
 
 
-def _shapes(backend, monkeypatch, c):
-    from udvolt.synth import synthesise_file
-    monkeypatch.setenv("UDVOLT_BACKEND", backend)
-    lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+def _shapes(backend, c):
+    lay = layout(c.name, backend)
     assert lay.canvas.backend == backend
     return sorted((s.layer, s.purpose, s.x0, s.y0, s.x1, s.y1) for s in lay.canvas.shapes()), lay
 
 
 @pytest.mark.parametrize("c", CELLS, ids=lambda c: c.name)
-def test_laygo2_and_gdstk_paths_draw_the_same(monkeypatch, c):
-    a, _ = _shapes("laygo2", monkeypatch, c)
-    b, _ = _shapes("gdstk", monkeypatch, c)
+def test_laygo2_and_gdstk_paths_draw_the_same(c):
+    a, _ = _shapes("laygo2", c)
+    b, _ = _shapes("gdstk", c)
     assert a == b and a
 
 
-def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
+def test_gdstk_path_passes_signoff(tmp_path):
     """The plain gdstk path, checked by the same decks and LVS as the laygo2 one."""
-    from udvolt.synth import synthesise_file
     from udvolt.verify.drc import magic_drc
     from udvolt.verify.klayout_drc import klayout_drc
     from udvolt.flow import extract_for_lvs
     from udvolt.verify.lvs import netgen_lvs
     from udvolt.write.gds import write_array_gds, write_cell_gds
-    monkeypatch.setenv("UDVOLT_BACKEND", "gdstk")
     c, tap = spec("udvolt_buf_2"), spec("udvolt_tap")
-    lay = synthesise_file(c.cdl, c.name)
-    tl = synthesise_file(tap.cdl, tap.name, tap.role, tap.sites)
+    lay, tl = layout(c.name, "gdstk"), layout(tap.name, "gdstk")
     assert lay.canvas.backend == "gdstk"
     gds = tmp_path / "t.gds"
     write_array_gds(gds, "t", [tl, lay], [[(tap.name, False), (c.name, False), (tap.name, False)]])
@@ -102,16 +99,14 @@ def test_gdstk_path_passes_signoff(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("backend", ["laygo2", "gdstk"])
-def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
+def test_every_cell_synthesises_within_the_limit(backend):
     """Every library cell within the counted limits of udvolt.limits (placements
     tried, routing attempts, maze nodes expanded), either back end: a cell past
     one stops with NetlistError, and the counts it used come with its layout."""
     from udvolt.limits import COUNTS, limit_of, within_limit
-    from udvolt.synth import synthesise_file
-    monkeypatch.setenv("UDVOLT_BACKEND", backend)
     used = {}
     for c in CELLS:
-        lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+        lay = layout(c.name, backend)
         assert lay.canvas.backend == backend
         used[c.name] = lay.work.counts()
     for count in COUNTS:
@@ -123,12 +118,9 @@ def test_every_cell_synthesises_within_the_limit(monkeypatch, backend):
     assert used["udvolt_lsdcvs_en_1"]["route_attempts"] > 1 and used["udvolt_dlxtp_1"]["placements"] > 1
 
 
-@functools.lru_cache(maxsize=None)
 def _free_counts(cell: str) -> tuple[dict, int]:
-    """A cell's counted work and sites under the limits as they stand (once per cell here)."""
-    from udvolt.synth import synthesise_file
-    c = spec(cell)
-    free = synthesise_file(c.cdl, c.name)
+    """A cell's counted work and sites under the limits as they stand (once per cell and process)."""
+    free = layout(cell)
     return free.work.counts(), free.sites
 
 
@@ -161,3 +153,48 @@ def test_limit_at_a_cells_need(monkeypatch, side, cell, count):
     assert "\n" not in msg
     assert msg.startswith(f"{c.cdl}:") and f"{cell}: synthesis stopped at its limit of {need - 1} {what} " \
         f"(udvolt.limits.{name})" in msg, msg
+
+
+# ---- every library cell's layout, read from the synthesis this module shares ----------------------
+# (in this module so that one worker synthesises each cell once for all of them)
+
+def test_no_tap_in_logic_cells():
+    """Taps belong to udvolt_tap: no logic cell draws tap diffusion, except a
+    VDDL island's own n+ tap."""
+    for c in CELLS:
+        if c.role != "logic":
+            continue
+        lay = layout(c.name)
+        taps = [s for s in lay.canvas.shapes() if s.layer == "tap"]
+        island = getattr(lay.placement, "island", None)
+        assert len(taps) == (1 if island else 0), c.name
+
+
+@pytest.mark.parametrize("name", ["udvolt_lsdcvs_1", "udvolt_lsdcvs_2", "udvolt_lsdcvs_4",
+                                  "udvolt_lsdcvs_en_1", "udvolt_lsdcvs_en_2"])
+def test_shifter_sites(name):
+    """The shifters' widths (issue 7 asks for at most 20 sites; reports/cells.md
+    gives the figure beside the kit's lpflow_lsbuf cells): no wider than this
+    placer reached with issue 17's output stage, and no cell widened by the router."""
+    lay = layout(name)
+    reached = {"udvolt_lsdcvs_1": 38, "udvolt_lsdcvs_2": 40, "udvolt_lsdcvs_4": 42,
+               "udvolt_lsdcvs_en_1": 44, "udvolt_lsdcvs_en_2": 43}
+    assert lay.sites <= reached[name], lay.sites
+    assert lay.placement.widened == 0
+
+
+@pytest.mark.parametrize("name", [c.name for c in CELLS if "VDDL" in c.name or c.shifter
+                                  or "enabled_shifter" in c.tags])
+def test_vddl_cell_pins_reachable_past_the_bar(name):
+    """A block router lands on a VDDL cell's pin from met2 with a via1: its
+    met2 pad must clear the cell's VDDL met2 bar, so every signal pin offers two
+    access points outside that band (the two-domain block's detailed router
+    shorted pins boxed in under the bar)."""
+    from udvolt.route import access_points, vddl_bar_band
+    lay = layout(name)
+    lo, hi = vddl_bar_band()
+    for p in lay.pins.values():
+        if p.use != "SIGNAL":
+            continue
+        pts = [(x, y) for x, y in access_points(p.rects, lay.width) if not lo < y < hi]
+        assert len(pts) >= 2, (p.name, p.rects)

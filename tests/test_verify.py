@@ -567,10 +567,9 @@ def _deck_spacing(deck: str, layer: str) -> tuple[str, float]:
 
 def _tapped_row(path: Path, name: str) -> Path:
     """A library cell synthesised here, between two tap cells (as the DRC step checks it); top <name>_row."""
-    from udvolt.library import spec
-    from udvolt.synth import synthesise_file
+    from built import layout
     from udvolt.write.gds import write_array_gds
-    lays = [synthesise_file(spec(n).cdl, n, spec(n).role, spec(n).sites) for n in ("udvolt_tap", name)]
+    lays = [layout(n) for n in ("udvolt_tap", name)]
     write_array_gds(path, f"{name}_row", lays, [[("udvolt_tap", False), (name, False), ("udvolt_tap", False)]])
     return path
 
