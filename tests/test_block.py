@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from built import stale, views
+
 from udvolt import spec as specmod
 from udvolt import unmet
 from udvolt.block import design, run, sta
@@ -22,15 +24,15 @@ from udvolt.verify.lvs import netgen_lvs
 
 
 def _built(name: str) -> tuple[Path, Path]:
-    lef, gds = CELL_DIR / f"{name}.lef", CELL_DIR / f"{name}.gds"
-    assert lef.is_file() and gds.is_file(), f"{lef} / {gds} missing: run 'make cells'"
-    return lef, gds
+    """The cell's LEF and GDS as `make cells` built them, while they are from this source."""
+    folder = views(name)
+    return folder / f"{name}.lef", folder / f"{name}.gds"
 
 
 @pytest.mark.parametrize("name", [c.name for c in CELLS])
 def test_lef_matches_layout(name):
     lef, _ = _built(name)
-    assert check_lef(lef, CELL_DIR, [name]) == {name: []}
+    assert check_lef(lef, lef.parent, [name]) == {name: []}
 
 
 @pytest.mark.parametrize("case,ok", [("as-built", True), ("pin-one-grid-past", False),
@@ -129,6 +131,9 @@ def test_too_few_chains_refused():
 def block(tmp_path_factory):
     """The whole block step into a scratch directory (the design regenerated there)."""
     tmp = tmp_path_factory.mktemp("block")
+    # the block reads build/cells itself: an old build would be what it judges
+    old = {c.name: why for c in CELLS if (why := stale(c.name))}
+    assert not old, f"build/cells is not from this source (run 'make cells'): {old}"
     # strict=False: the record comes back with its verdicts, pass or fail, so every
     # test below runs on it (python -m udvolt.block exits non-zero on a fail)
     rec = run.run_block(wd=tmp / "block", cases=tmp / "cases", report=tmp / "block.md",

@@ -5,7 +5,9 @@ import shutil
 import gdstk
 import pytest
 
-from udvolt.flow import CELL_DIR, extract_for_lvs
+from built import views
+
+from udvolt.flow import extract_for_lvs
 from udvolt.library import spec
 from udvolt.rules import gds_layer
 from udvolt.verify.lvs import netgen_lvs
@@ -25,8 +27,7 @@ def _poly_contacts(cell):
 @pytest.mark.parametrize("name", ["udvolt_inv_1", "udvolt_nand2_1"])
 def test_removed_only_gate_contact_fails_lvs(name, tmp_path):
     c = spec(name)
-    gds = CELL_DIR / f"{name}.gds"
-    assert gds.is_file(), f"{gds} not built: run make cells"
+    gds = views(name) / f"{name}.gds"      # the built cell while it is from this source
     clean = tmp_path / "clean.gds"
     shutil.copy(gds, clean)
     sp = extract_for_lvs(clean, name, tmp_path / "clean")

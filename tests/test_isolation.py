@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+from built import views
+
 from udvolt import kit
 from udvolt.characterise import shifter as S
 from udvolt.characterise import sim
@@ -71,9 +73,7 @@ def _swapped(tmp_path, name="udvolt_isolo_1"):
 
 def test_swap_caught_by_lvs(tmp_path):
     name = "udvolt_isolo_1"
-    lay = synthesise_file(spec(name).cdl, name)
-    gds = tmp_path / f"{name}.gds"
-    write_cell_gds(lay, gds)
+    gds = views(name) / f"{name}.gds"      # the built cell while it is from this source
     sp = extract_lvs(gds, name, tmp_path / "ext", join_same_labels=True)
     good = netgen_lvs(sp, name, spec(name).cdl, name, tmp_path / "good")
     bad = netgen_lvs(sp, name, _swapped(tmp_path), name, tmp_path / "bad")

@@ -3,14 +3,15 @@ every orientation against sky130_fd_sc_hd and sky130_fd_sc_hdll), and the
 comparison does find a cell equal to a moved, mirrored and rotated copy of itself."""
 import gdstk
 
-from udvolt.flow import CELL_DIR
+from built import views
+
 from udvolt.library import CELLS
 from udvolt.rules import gds_layer
 from udvolt.verify.kit_xor import compare_with_kit
 
 
 def _our_gds():
-    paths = [CELL_DIR / f"{c.name}.gds" for c in CELLS]
+    paths = [views(c.name) / f"{c.name}.gds" for c in CELLS]      # built, while from this source
     missing = [p.name for p in paths if not p.is_file()]
     assert not missing, f"cells not built (run make cells): {missing}"
     return paths
@@ -46,7 +47,7 @@ def _transformed_copy(src, dst, name, *, nudge_poly=False):
 
 
 def test_xor_finds_a_transformed_copy(tmp_path):
-    ours = CELL_DIR / "udvolt_inv_1.gds"
+    ours = views("udvolt_inv_1") / "udvolt_inv_1.gds"
     assert ours.is_file()
     fake = tmp_path / "fake_kit.gds"
     _transformed_copy(ours, fake, "copy_of_inv")

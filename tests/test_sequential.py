@@ -1,10 +1,10 @@
 """The sequential cells (issue 18) and their clocked bench (characterise/sequential.py).
 
-The bench passes on the latch's Magic-extracted netlist (synthesised and extracted here,
-as `make sim` extracts it) at tt and ss, and on the flip-flop's hand-written CDL
-simulated directly (its layout does not route yet); it fails on a latch whose input
-gate is clocked on the wrong phase, on a flip-flop whose clock phases are swapped
-(falling-edge) and on the true flip-flop judged against a falling-edge model. The
+The bench passes on the latch's Magic-extracted netlist (the built cell while it is from
+this source, else synthesised here; extracted here as `make sim` extracts it) at tt and ss,
+and on the flip-flop's hand-written CDL simulated directly (its layout does not route yet);
+it fails on a latch whose input gate is clocked on the wrong phase, on a flip-flop whose clock
+phases are swapped (falling-edge) and on the true flip-flop judged against a falling-edge model. The
 boundary cases of its gates (tests/gates.py rows seq-level, seq-hold, seq-capture,
 seq-coverage) are the latch's real extracted waveform at tt, shifted in level or in
 time just inside and just past each limit, judged again by the bench's own code."""
@@ -12,15 +12,15 @@ from pathlib import Path
 
 import pytest
 
+from built import views
+
 from udvolt.block import design
 from udvolt.characterise import sequential as S
 from udvolt.characterise import spice
 from udvolt.corners import ROW_SIM
 from udvolt.flow import LOAD_FF, lib_cells
 from udvolt.library import CELLS, SEQUENTIAL, SEQUENTIAL_BY_NAME
-from udvolt.synth import synthesise_file
 from udvolt.verify.pex import extract_pex
-from udvolt.write.gds import write_cell_gds
 
 LATCH, FLOP = SEQUENTIAL_BY_NAME["udvolt_dlxtp_1"], SEQUENTIAL_BY_NAME["udvolt_dfxtp_1"]
 TT = ROW_SIM[0]
@@ -82,11 +82,10 @@ def test_stimulus_exercises_the_cell(cell):
 
 @pytest.fixture(scope="module")
 def latch_extracted(tmp_path_factory):
-    """The latch synthesised from its CDL and extracted with parasitic C (verify.pex, as `make sim`)."""
+    """The latch's GDS (built by `make cells` while from this source, else synthesised here from
+    its CDL) extracted with parasitic C (verify.pex, as `make sim`)."""
     tmp = tmp_path_factory.mktemp("latch")
-    lay = synthesise_file(LATCH.cdl, LATCH.name, LATCH.role, LATCH.sites)
-    gds = tmp / f"{LATCH.name}.gds"
-    write_cell_gds(lay, gds)
+    gds = views(LATCH.name) / f"{LATCH.name}.gds"
     return extract_pex(gds, LATCH.name, tmp / "pex"), tmp
 
 

@@ -7,8 +7,10 @@ import subprocess
 
 import pytest
 
+from built import views
+
 from udvolt.corners import ROW_SIM, corner, spice_header
-from udvolt.flow import CELL_DIR, RESULTS
+from udvolt.flow import RESULTS
 from udvolt.library import SEQUENTIAL
 
 TOL = 0.05       # the two benches agree to ~1 %: a swap of the flop's rise and fall (~10 % apart) fails
@@ -66,7 +68,7 @@ def record():
 def test_edge_to_q_agrees_with_the_bench(tmp_path, record, cell, corner_name):
     from udvolt.verify.pex import extract_pex
     c = corner(corner_name)
-    net = extract_pex(CELL_DIR / f"{cell.name}.gds", cell.name, tmp_path / "pex")
+    net = extract_pex(views(cell.name) / f"{cell.name}.gds", cell.name, tmp_path / "pex")
     clk, d = cell.clock, next(p for p in cell.inputs if p != cell.clock)
     ns = 1e-9
     # each delay counted from one named input edge to Q's next crossing (TD: both counted from

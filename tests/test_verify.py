@@ -26,7 +26,6 @@ from udvolt.verify.pex import extract_pex, fix_netlist, subckt_ports
 from udvolt.write.mag import write_mag
 
 ROOT = Path(__file__).resolve().parents[1]
-GEN_GDS = ROOT / "build" / "cells"
 GEN_CDL = ROOT / "cells"
 
 
@@ -525,10 +524,10 @@ def test_write_mag_hierarchical(tmp_path):
 # ---------------------------------------------------------------- generated cells
 
 def _need(cell: str) -> Path:
-    gds = GEN_GDS / f"{cell}.gds"
-    # every cell's own sign-off is in test_signoff.py (tapped, from make's results)
-    assert gds.is_file(), f"{gds} not built: run make"
-    return gds
+    """The cell's GDS as `make cells` built it, while from this source (tests/built.py views);
+    every cell's own sign-off is in test_signoff.py (tapped, from make's results)."""
+    from built import views
+    return views(cell) / f"{cell}.gds"
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1"])

@@ -24,7 +24,7 @@ declaring it, so PyYAML is listed).
 
 | target | what it rebuilds |
 |---|---|
-| `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist; lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, and the abutment array |
+| `make cells` (= `lef`) | build/cells: GDS, per-cell LEF, Magic .mag, generator netlist, and `<cell>.source` (udvolt.provenance: the digest of the source the views came from and each view's SHA-256); lef/udvolt.lef (committed); build/png; build/checks: each cell between two taps, and the abutment array |
 | `make drc` | Magic `drc(full)` and KLayout sky130A_mr.drc (feol, beol, offgrid) on every tapped cell, the abutment array and the tap-pitch array (each logic cell midway between two taps at the library's tap distance) |
 | `make lvs` | Magic extraction and netgen (kit setup) against cells/*.cdl |
 | `make sim` | Magic extraction with parasitic C, ngspice logic check at tt/25 C/1.8 V and ss/100 C/1.6 V, delay at 10 fF, and the same bench on the kit's hd cells; the sequential cells (tag `sequential`) on the clocked bench instead (see Sequential cells) |
@@ -89,7 +89,12 @@ tag while a row remains.
 (each `python -m udvolt STEP`, printed with its time), then pytest on every core the run may use
 (pytest-xdist, one worker per test module; the two-domain block included), and closes with
 `ci: N passed, N failed` (steps plus tests). A failing step does not hide the others; the run exits
-non-zero. The pytest log ends with the damage catalogue (tests/conftest.py `DAMAGE`): every damaged copy,
+non-zero. The tests reuse what the steps built: a test that reads a cell's GDS, LEF or generator netlist
+takes it from build/cells only while the cell's `.source` stamp names this tree and the files' bytes, and
+otherwise synthesises the cell itself (tests/built.py `views`; tests/test_built_views.py fails on every
+stale cell); a test that needs the layout in memory shares one synthesis per cell and back end within its
+pytest worker (tests/built.py `layout`), and a test whose subject is a patched limit synthesises for
+itself. The pytest log ends with the damage catalogue (tests/conftest.py `DAMAGE`): every damaged copy,
 the check that must catch it and "caught" or "NOT CAUGHT"; a catalogue entry whose test is missing stops
 the suite.
 
