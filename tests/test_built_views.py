@@ -103,3 +103,18 @@ def test_no_shared_layout_under_a_patched_limit(monkeypatch):
     monkeypatch.setattr(limits, "MAX_PLACEMENTS", limits.MAX_PLACEMENTS - 1)
     with pytest.raises(AssertionError, match="patched limits"):
         built.layout("udvolt_fill_1")
+
+
+def test_stale_build_is_built_here(monkeypatch):
+    """Where build/cells is not this source's (here: drawn on the other back end), views gives
+    the cell's views written in this process, never the build's."""
+    name = "udvolt_inv_1"
+    other = "gdstk" if built.backend_now() == "laygo2" else "laygo2"
+    monkeypatch.setenv("UDVOLT_BACKEND", other)
+    assert built.stale(name) is not None
+    folder = built.views(name)
+    assert folder != CELL_DIR
+    assert provenance.stale(name, spec(name).cdl, folder) is not None      # no stamp: written, not built
+    assert all((folder / f"{name}{v}").is_file() for v in provenance.VIEWS)
+    assert _gds_shapes(folder / f"{name}.gds", name)[0] == \
+        _gds_shapes(CELL_DIR / f"{name}.gds", name)[0]                     # both back ends draw the same
