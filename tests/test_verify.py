@@ -26,7 +26,6 @@ from udvolt.verify.pex import extract_pex, fix_netlist, subckt_ports
 from udvolt.write.mag import write_mag
 
 ROOT = Path(__file__).resolve().parents[1]
-GEN_GDS = ROOT / "build" / "cells"
 GEN_CDL = ROOT / "cells"
 
 
@@ -525,10 +524,10 @@ def test_write_mag_hierarchical(tmp_path):
 # ---------------------------------------------------------------- generated cells
 
 def _need(cell: str) -> Path:
-    gds = GEN_GDS / f"{cell}.gds"
-    # every cell's own sign-off is in test_signoff.py (tapped, from make's results)
-    assert gds.is_file(), f"{gds} not built: run make"
-    return gds
+    """The cell's GDS as `make cells` built it, while from this source (tests/built.py views);
+    every cell's own sign-off is in test_signoff.py (tapped, from make's results)."""
+    from built import views
+    return views(cell) / f"{cell}.gds"
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1"])
@@ -583,10 +582,9 @@ def _deck_spacing(deck: str, layer: str) -> tuple[str, float]:
 
 def _tapped_row(path: Path, name: str) -> Path:
     """A library cell synthesised here, between two tap cells (as the DRC step checks it); top <name>_row."""
-    from udvolt.library import spec
-    from udvolt.synth import synthesise_file
+    from built import layout
     from udvolt.write.gds import write_array_gds
-    lays = [synthesise_file(spec(n).cdl, n, spec(n).role, spec(n).sites) for n in ("udvolt_tap", name)]
+    lays = [layout(n) for n in ("udvolt_tap", name)]
     write_array_gds(path, f"{name}_row", lays, [[("udvolt_tap", False), (name, False), ("udvolt_tap", False)]])
     return path
 

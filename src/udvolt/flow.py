@@ -144,6 +144,7 @@ def array_context_um(layouts) -> float:
 
 def build_cells(names=()):
     from .array_pieces import array_pieces, manifest_path, manifest_text
+    from .provenance import write_stamp
     from .route import access_points
     from .write.gds import write_array_gds
     from .write.lef import write_lef
@@ -163,6 +164,8 @@ def build_cells(names=()):
         with staged() as st:
             gds = st.file(CELL_DIR / f"{c.name}.gds")
             write_cell_views(lay, st.dir(CELL_DIR))
+            # what the views were built from: a reader takes them only while it is this source
+            write_stamp(c.name, c.cdl, st.dir(CELL_DIR))
             write_mag(gds, c.name, st.dir(CELL_DIR))
             members = [all_layouts["udvolt_tap"]] + ([lay] if c.name != "udvolt_tap" else [])
             write_array_gds(st.file(CHECK_DIR / f"{c.name}_tapped.gds"), f"{c.name}_tapped", members,
