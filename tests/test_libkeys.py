@@ -285,6 +285,7 @@ def test_lib_step_keeps_what_its_keys_allow_and_characterises_the_rest(small_lib
     assert b.reused == sorted(("udvolt_tap", cn) for cn in LIBERTY)
     assert b.characterised == sorted(("udvolt_inv_1", cn) for cn in LIBERTY)
     assert b.differences == [] and not b.keys_changed
+    assert not [k for k in b.from_cache if k[0] in L.ALWAYS_CHARACTERISED]   # simulated, never read back
     for f in small_lib.iterdir():
         assert (tmp_path / "out" / f.name).read_text() == f.read_text(), f.name
 

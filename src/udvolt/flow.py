@@ -65,9 +65,17 @@ def _parallel(fn, items):
 
 # ---------------------------------------------------------------- cells
 def _synthesise(c: CellSpec):
+    import pickle
     from .synth import synthesise_file
     t0 = time.perf_counter()
-    lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+    try:
+        lay = synthesise_file(c.cdl, c.name, c.role, c.sites)
+    except Exception as exc:
+        try:   # the parent gets the error itself (bad input: its one line), or its text
+            pickle.loads(pickle.dumps(exc))
+        except Exception:
+            raise RuntimeError(f"{type(exc).__name__}: {exc}") from None
+        raise
     return lay, round(time.perf_counter() - t0, 3)
 
 

@@ -34,7 +34,10 @@ MODELS = {
 class NetlistError(Exception):
     def __init__(self, path: Path | str, line: int, msg: str):
         super().__init__(f"{path}:{line}: {msg}")
-        self.path, self.line = str(path), line
+        self.path, self.line, self.msg = str(path), line, msg
+
+    def __reduce__(self):   # raised in a worker process of make cells, read in its parent
+        return (type(self), (self.path, self.line, self.msg))
 
 
 @dataclass(frozen=True)

@@ -840,6 +840,7 @@ class LibraryBuild:
     differences: list                # libkeys.Difference: fresh entries beyond repeatability
     keys_changed: bool               # the keys file differs from the one that was there
     seconds: float = 0.0
+    from_cache: list = field(default_factory=list)   # (cell, corner) whose every deck the cache gave
 
 
 def cell_fields(spec, info: dict) -> dict:
@@ -878,6 +879,9 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     cache = cache_root() / "lib"
     t0 = time.time()
     info = {s.name: {"kind": kind_of(s), "area": lef_area(cell_dir / f"{s.name}.lef", s.name)} for s in specs}
+
+    def cache_of(name):   # the cells characterised in full on every run are simulated, never read back
+        return None if committed and name in always else cache
 
     def extract(s):
         net = extract_pex(cell_dir / f"{s.name}.gds", s.name, Path(work) / s.name / "pex")
@@ -942,7 +946,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         sh = info[s.name]["kind"] == "shifter"
         vddl, timing = timing_of(s, cn)
         part = probe_part(s, cn)
-        res = cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache)
+        res = cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache_of(s.name))
         try:
             pr = probe_window(s.name, cn, vddl, res, timing)
         except NotConverted as exc:
@@ -957,7 +961,8 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                          arc_loads=tuple(loads[j] for j in COARSE_LOADS))
             r = {}
             for part in first.parts[1:]:
-                r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what, cache))
+                r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what,
+                                    cache_of(s.name)))
             for k in range(len(first.arcs)):
                 pr.delays[k] = coarse_delays(r, k)
             say(f"[lib]   {s.name:16s} {cn} VDDL {vddl:g} V: slowest edge {pr.edge_ns:.0f} ns -> window "
@@ -1011,7 +1016,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     def one(job):
         n, cn, k = job
         p = plans[n][cn]
-        res = run_part(p, p.parts[k], cache)
+        res = run_part(p, p.parts[k], cache_of(n))
         with lock:
             results[job] = res
             left[n] -= 1
@@ -1052,7 +1057,9 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         kf = out_dir / libkeys.KEYS_FILE
         keys_changed = not kf.is_file() or kf.read_text() != text
         write_text_atomic(kf, text)
-    return LibraryBuild(written, sorted(todo), reused, differences, keys_changed, round(time.time() - t0, 1))
+    from_cache = sorted(k for k, ch in chars.items() if ch.cached)
+    return LibraryBuild(written, sorted(todo), reused, differences, keys_changed, round(time.time() - t0, 1),
+                        from_cache)
 
 
 def _cost(p: Plan, part: Part) -> float:
