@@ -144,6 +144,12 @@ GATES: dict[str, dict] = {
         "limit": "each udvolt_lsdcvs drive at most 20 sites wide (issue 7)",
         "cases": {"20 sites": ("tests/test_unmet.py::test_shifter_sites_gate[at-ask]", "pass"),
                   "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
+    "ci-minutes": {
+        "limit": "a whole .ci/run on two cores within the specification, [ci] max_minutes_on_2_cores, characterising "
+                 "every cell (half of it with the Liberty keys reused)",
+        "cases": {"59.9 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[under]", "pass"),
+                  "60.0 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[at]", "pass"),
+                  "60.1 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[over]", "fail")}},
     "liberty-committed": {
         "limit": "a freshly characterised entry within its repeatability tolerance of the committed lib/ entry "
                  "(2e-4 for logic, isolation and tie cells; 1 %, and 2.5 % for the VDDL input's capacitance, for "

@@ -326,8 +326,9 @@ def test_two_runs_one_report_each_with_its_mode(run_dir, tmp_path):
     out = tmp_path / "two.md"
     ci_cost.main(["--from", str(CASE / "run"), "--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
     heads = [ln for ln in out.read_text().splitlines() if ln.startswith("## ")]
-    assert heads == ["## Run A: every cell characterised (UDVOLT_LIB_KEYS=ignore)",
-                     "## Run B: keys reused (UDVOLT_LIB_KEYS unset)"]
+    assert heads == ["## Summary", "## Run A: every cell characterised (UDVOLT_LIB_KEYS=ignore)",
+                     "## Run B: keys reused (UDVOLT_LIB_KEYS unset)",
+                     "## Liberty: repeatability, and every entry before and after"]
     assert out.read_text().count("This run reused Liberty keys") == 1
 
 
@@ -340,3 +341,44 @@ def test_a_new_run_never_empties_a_run_it_reads(tmp_path):
                       "--out", str(tmp_path / "r.md")])
     assert "inside the scratch folder" in str(exc.value.code) and "\n" not in str(exc.value.code)
     assert sorted(p.name for p in scratch.iterdir()) == ["old"] and not (tmp_path / "r.md").exists()
+
+
+# ---------------------------------------------------------------- the summary and its bound
+
+def test_summary_row_and_bounds(run_dir, tmp_path):
+    """The recorded run (every cell characterised, 1434 s of steps, no bench.json) against the
+    specification's 60 minutes; the same run with the keys reused against half of it."""
+    _, text = report(CASE / "run", tmp_path)
+    rows = ci_cost.read_summary(text)
+    assert rows == [{"mode": "every-cell", "commit": "0123456789ab", "cores": 2, "wall_s": 1434.0,
+                     "minutes": 23.9, "bound": 60.0, "within": True}]
+    data = json.loads((run_dir / "steps.json").read_text())
+    data["env"] = {}
+    (run_dir / "steps.json").write_text(json.dumps(data))
+    out = tmp_path / "keys.md"
+    ci_cost.main(["--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
+    assert ci_cost.read_summary(out.read_text())[0]["bound"] == 60.0 * ci_cost.KEYS_RUN_FRACTION
+
+
+def test_summary_takes_the_whole_run_when_bench_recorded_it(run_dir, tmp_path):
+    (run_dir / "bench.json").write_text(json.dumps({"command": "taskset -c 0,1 bash .ci/run", "cores": "0,1",
+                                                    "env": {"UDVOLT_LIB_KEYS": "ignore"}, "rc": 0,
+                                                    "wall_s": 3700.0, "commit": "0123456789ab", "clone": "x"}))
+    out = tmp_path / "b.md"
+    ci_cost.main(["--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
+    r = ci_cost.read_summary(out.read_text())[0]
+    assert r["wall_s"] == 3700.0 and r["within"] is False
+
+
+@pytest.mark.parametrize("minutes,verdict", [(59.9, True), (60.0, True), (60.1, False)],
+                         ids=["under", "at", "over"])
+def test_ci_minutes_boundary(minutes, verdict):
+    assert ci_cost.within_bound(minutes, 60.0) is verdict
+
+
+@pytest.mark.parametrize("text", ["# no summary\n", ci_cost.SUMMARY_HEAD + "\n|---|\n",
+                                  ci_cost.SUMMARY_HEAD + "\n|---|\n| A | odd | x | 2 | 1 | 1 | 60 | yes |\n"],
+                         ids=["missing", "empty", "garbled"])
+def test_summary_that_does_not_read_fails(text):
+    with pytest.raises(ci_cost.CiCostError):
+        ci_cost.read_summary(text)

@@ -30,6 +30,8 @@ KINDS = {
     "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-fanout": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
+    # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
+    "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
 }
 
 
@@ -120,3 +122,13 @@ def test_make_release_tags_when_nothing_is_unmet(tmp_path):
 def test_the_committed_unmet_blocks_a_release():
     """Today's UNMET.md holds rows, so no release can be cut from this tree."""
     assert unmet.rows(), "UNMET.md is empty: a release may be cut (and this test must change)"
+
+
+def test_ci_minutes_rows_are_the_runs_over_their_bound():
+    """reports/ci_cost.md's Summary: a run of each mode (every cell characterised, keys reused),
+    and a row `ci-minutes <mode>` exactly where that run is over its bound."""
+    from udvolt import ci_cost
+    rows = ci_cost.read_summary((ROOT / "reports" / "ci_cost.md").read_text())
+    assert {r["mode"] for r in rows} == {"every-cell", "keys"}, rows
+    over = {f"ci-minutes {r['mode']}" for r in rows if not r["within"]}
+    assert over == unmet.ids("ci-minutes "), "UNMET.md's ci-minutes rows differ from reports/ci_cost.md"

@@ -463,7 +463,8 @@ def run_bench(names=()):
     cell on both back ends, then (unless 'synth' is given) the block
     (reports/bench.md) and the scaling bench (reports/synth_scaling.md);
     'scaling' runs the scaling bench alone (run_scaling), 'ci' CI's cost on a
-    clean clone (udvolt.ci_cost: reports/ci_cost.md)."""
+    clean clone (udvolt.ci_cost: reports/ci_cost.md), 'repeat' the simulator's repeatability
+    on the Liberty entries and lib/ against an earlier revision's (udvolt.liberty_repeat)."""
     from .flow import BUILD
     names = list(names)
     if names[:1] == ["scaling"]:
@@ -471,6 +472,9 @@ def run_bench(names=()):
     if names[:1] == ["ci"]:
         from .ci_cost import main as ci_cost
         return ci_cost(names[1:])
+    if names[:1] == ["repeat"]:
+        from .liberty_repeat import run_repeat
+        return run_repeat(names[1:], say=say)
     synth = {b: synth_seconds(list(CELLS), b) for b in BACKENDS}
     block = None if "synth" in names else block_seconds(BUILD / "bench" / "block")
     text = write_report(synth, block, command(names))

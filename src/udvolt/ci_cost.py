@@ -47,6 +47,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .gates import gate
 from .library import ROOT
 from .staging import write_text_atomic
 
@@ -578,6 +579,73 @@ def projection_section(run: Run, cat: dict) -> list[str]:
     return lines
 
 
+# What a commit that changes no cell (every Liberty key reused) may take on two cores: half the
+# specification's bound, leaving the rest for the library to grow
+KEYS_RUN_FRACTION = 0.5
+SUMMARY_HEAD = "| run | mode | commit | cores | .ci/run wall s | minutes | bound, minutes | within |"
+
+
+def bound_minutes(run: Run, cat: dict) -> float:
+    """The bound a run is held to: the specification's, [ci] max_minutes_on_2_cores, for a run that
+    characterises every cell; KEYS_RUN_FRACTION of it for one that reuses the keys."""
+    every = run.head.get("env", {}).get("UDVOLT_LIB_KEYS") == "ignore"
+    return float(cat["max_minutes"]) * (1.0 if every else KEYS_RUN_FRACTION)
+
+
+def run_wall_s(run: Run) -> float:
+    """The whole .ci/run, venv install included (bench.json), else the steps together."""
+    if run.bench and _num(run.bench.get("wall_s")):
+        return float(run.bench["wall_s"])
+    return float(sum(r["wall_s"] for r in run.steps.values()))
+
+
+@gate("ci-minutes", "a whole .ci/run on two cores within its bound: the specification, [ci] "
+      "max_minutes_on_2_cores, characterising every cell; half of it with the Liberty keys reused")
+def within_bound(minutes: float, bound: float) -> bool:
+    return minutes <= bound
+
+
+def summary_section(runs: list[Run], cat: dict) -> list[str]:
+    lines = ["## Summary", "",
+             "Each run's whole `.ci/run` on its cores (venv install included) against its bound: the "
+             f"specification, [ci] max_minutes_on_2_cores ({cat['max_minutes']} min), for a run that characterises "
+             f"every cell; {KEYS_RUN_FRACTION:g} x that for a commit that changes no cell (the Liberty keys reused). "
+             "A run over its bound is a row of UNMET.md (`ci-minutes <mode>`, tests/test_unmet.py).", "",
+             SUMMARY_HEAD, "|---|---|---|---|---|---|---|---|"]
+    for i, run in enumerate(runs):
+        wall, bound = run_wall_s(run), bound_minutes(run, cat)
+        every = run.head.get("env", {}).get("UDVOLT_LIB_KEYS") == "ignore"
+        lines.append(f"| {chr(ord('A') + i)} | {'every-cell' if every else 'keys'} | "
+                     f"{(run.head.get('commit') or 'unknown')[:12]} | {run.head.get('cores_allowed')} | {wall:.0f} | "
+                     f"{wall / 60:.1f} | {bound:g} | {'yes' if within_bound(wall / 60, bound) else 'no'} |")
+    return lines + [""]
+
+
+def read_summary(text: str) -> list[dict]:
+    """The Summary table of a written report: {"mode", "commit", "cores", "wall_s", "minutes", "bound",
+    "within"} per run; a report without it, or a row that does not read, raises CiCostError."""
+    lines = text.splitlines()
+    try:
+        k = lines.index(SUMMARY_HEAD)
+    except ValueError:
+        raise CiCostError("no Summary table in the report (udvolt.ci_cost writes one)") from None
+    out = []
+    for n, ln in enumerate(lines[k + 2:], k + 3):
+        if not ln.startswith("|"):
+            break
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        try:
+            if len(c) != 8 or c[1] not in ("every-cell", "keys") or c[7] not in ("yes", "no"):
+                raise ValueError
+            out.append({"mode": c[1], "commit": c[2], "cores": int(c[3]), "wall_s": float(c[4]),
+                        "minutes": float(c[5]), "bound": float(c[6]), "within": c[7] == "yes"})
+        except ValueError:
+            raise CiCostError(f"report line {n}: not a Summary row: {ln!r}") from None
+    if not out:
+        raise CiCostError("the report's Summary table has no row")
+    return out
+
+
 def write_report(runs: list[Run], cmd: str, cat: dict, out: Path) -> str:
     lines = ["# CI cost: `.ci/run` measured and projected to the catalogue", "",
              f"Written by `{cmd}` from {len(runs)} run{'s' if len(runs) > 1 else ''} (each below names how it "
@@ -585,8 +653,11 @@ def write_report(runs: list[Run], cmd: str, cat: dict, out: Path) -> str:
              "process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: "
              "build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to "
              "(build/ci/ledger) and from pytest.xml.", ""]
+    lines += summary_section(runs, cat)
     for i, run in enumerate(runs):
         lines += run_section(run, cat, f"Run {chr(ord('A') + i)}") + [""]
+    from .liberty_repeat import section
+    lines += section()
     text = "\n".join(lines).rstrip() + "\n"
     write_text_atomic(out, text)
     return text

@@ -593,11 +593,17 @@ equals the committed one keeps its committed group of lib/*.lib verbatim, every 
 A key that cannot be computed, a keys file that is missing or garbled, or a committed group that cannot be
 found means the entry is characterised: nothing is reused on a guess. udvolt_inv_1 and udvolt_lsdcvs_1
 (`liberty.ALWAYS_CHARACTERISED`: a logic cell and a level shifter) are characterised in full at every corner
-on every run, keys or not. Every freshly characterised group is compared with the committed one entry by
-entry (gate `liberty-committed`: each value within `libkeys.REPEAT_TOL` = 2e-4 of the committed, relative to
-the larger or, near zero, to 1 % of its line's largest magnitude; the text around the values identical,
-reports/ci_cost.md 'Repeatability'): within it, the committed text stays; past it, the fresh one is written
-and the step fails, as it does when the keys file changed. In CI, whose lib/ is the commit's, this is the
+on every run, keys or not, every deck simulated (never read back from the deck cache). Every freshly
+characterised group is compared with the committed one entry by entry (gate `liberty-committed`,
+`libkeys.tolerance`): each value within the simulator's repeatability of the committed one, relative to the
+larger or, near zero, to 1 % of its line's largest magnitude (leakage: to 1 pA x 1.8 V, ngspice's abstol),
+and the text around the values identical. The repeatability is measured (reports/ci_cost.md, 'Repeatability'):
+the same decks run again give every entry identical; the same decks with ngspice's other linear solver, a
+rounding-only change such as another host's arithmetic may make, leave every logic, isolation and tie entry
+identical to the written five digits and move level-shifter entries by up to 0.68 % and their VDDL input's
+capacitance by up to 1.94 %; so 2e-4 for logic, isolation and tie cells, 1 % and 2.5 % for the shifters.
+Within it, the committed text stays; past it, the fresh one is written and the step fails, as it does when the
+keys file changed. In CI, whose lib/ is the commit's, this is the
 check that the committed lib/ equals what its sources give: a change to a cell lands with its regenerated
 Liberty and keys (`make lib` writes them; commit them). `python -m udvolt libdiff OLD NEW [TOL]` compares two
 sets of Liberty files (folders or git revisions) entry by entry and prints the largest move per entry kind.
