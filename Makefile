@@ -75,13 +75,16 @@ block: cells
 # build/bench/block); writes reports/bench.md; then the scaling bench (inverter chains of
 # 10..80 devices and every logic cell: devices against seconds and work, growth exponents);
 # writes reports/synth_scaling.md (python -m udvolt bench scaling [DEVICES ...] [CELL ...]: alone)
-# then CI's cost: .ci/run on a clean clone of HEAD on two cores (taskset), each step's wall and CPU
-# seconds and work, the heaviest tests and ngspice decks, projected to the catalogue: reports/ci_cost.md
-# (udvolt.ci_cost; about as long as CI itself)
+# then the simulator's repeatability on the Liberty entries and lib/ against 196bcf1 (bench repeat), and
+# CI's cost: .ci/run on a clean clone of HEAD on two cores (taskset), once characterising every cell and once
+# with the Liberty keys, each step's wall and CPU seconds and work, the heaviest tests and ngspice decks,
+# projected to the catalogue: reports/ci_cost.md (udvolt.ci_cost; about as long as CI itself, twice)
 .PHONY: bench ci-cost
 bench: cells
 	$(RUN) bench
-	$(RUN) bench ci
+	$(RUN) bench repeat
+	$(RUN) bench ci --env UDVOLT_LIB_KEYS=ignore --dir build/bench/ci/ignore --out build/bench/ci_ignore.md
+	$(RUN) bench ci --run --from build/bench/ci/ignore/udvolt
 # CI's cost alone; CI_COST='--from CLONE' writes the report from a run made before,
 # CI_COST='--env UDVOLT_LIB_KEYS=ignore' runs CI with every cell characterised
 ci-cost: venv
@@ -90,8 +93,10 @@ ci-cost: venv
 # the checks: every cell's DRC, LVS and extracted simulation, the shifters'
 # acceptance, then the tests (the full shifter measurements are make's, not CI's)
 # scripts/ci_steps.sh times each step and closes with 'ci: N passed, N failed'
+# the cores this run may use (taskset counts; nproc would also read OMP_NUM_THREADS)
+CORES = $$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
 test: venv
-	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 -n $$(nproc) --dist loadscope tests
+	bash scripts/ci_steps.sh cells drc lvs sim shifter-accept lib libcheck -- -q --durations=15 -n $(CORES) --dist loadscope tests
 
 # tag VERSION (git tag -a vVERSION); refused while UNMET.md holds a row
 release:

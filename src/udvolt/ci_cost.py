@@ -706,9 +706,12 @@ def run_ci(scratch: Path, cores: str, env_extra: dict[str, str], say=print) -> P
     _git("checkout", "--quiet", "--detach", commit, cwd=repo)
     (scratch / "shared").symlink_to(shared)
     home = Path(tempfile.mkdtemp(prefix="udvolt-ci-home-"))
-    # what CI's machine would not have: our own switches, a virtualenv, caches outside HOME
+    # what CI's machine would not have: our own switches, a virtualenv, caches outside HOME, and
+    # the OpenMP thread count udvolt sets for its own ngspice runs (nproc reads it: a CI given it
+    # would run one pytest worker); the machine's PYTHON_EXE (the klayout Python) stays
     env = {k: v for k, v in os.environ.items()
-           if not k.startswith(("UDVOLT_", "XDG_", "PYTHON"))
+           if not k.startswith(("UDVOLT_", "XDG_", "OMP_"))
+           and not (k.startswith("PYTHON") and k != "PYTHON_EXE")
            and k not in ("VIRTUAL_ENV", "MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     env.update(HOME=str(home), **env_extra)
     cmd = ["taskset", "-c", cores, "bash", ".ci/run"]
