@@ -70,9 +70,10 @@ def test_the_report_holds_the_figures(tmp_path):
     assert "0123456789ab" in text                                   # the run's commit
     assert "| lib | 0 | 600 | 1000 | 1.67 | 2 |" in text
     assert "5500 time points (1 of the decks printed none: missing, not counted)" in text
-    assert "3 of 6 logic cell-corners" in text and "1 of 2 shifter cell-corners" in text
+    assert "3 of 6 other cell-corners" in text and "1 of 2 shifter cell-corners" in text
     assert "magic 2 runs, 150 s" in text and "klayout 1 run, 30 s" in text
     assert "5 tests (1 failed, 4 passed)" in text
+    assert "Tests that did not pass in this run (1): " in text
     assert "Steps together: **1434 s wall (23.9 min)**, 2280 CPU s" in text
     assert "**Absent" not in text
 

@@ -452,7 +452,8 @@ def work_text(run: Run, step: str, w: Work) -> str:
         n_corners = len(lib["liberty_corners"])
         kinds = list(lib["lib_kinds"].values())
         bits.append(f"{len(kinds)} Liberty cells x {n_corners} corners; simulated here: "
-                    f"{len(sp['logic']['simulated'])} of {kinds.count('logic') * n_corners} logic cell-corners "
+                    f"{len(sp['logic']['simulated'])} of {kinds.count('logic') * n_corners} other cell-corners "
+                    "(logic, isolation, tie; tap and fill have no deck) "
                     f"({_n(sp['logic']['decks'], 'deck')}, {sp['logic']['cpu_s']:.0f} CPU s), "
                     f"{len(sp['shifter']['simulated'])} of {kinds.count('shifter') * n_corners} shifter "
                     f"cell-corners ({_n(sp['shifter']['decks'], 'deck')}, {sp['shifter']['cpu_s']:.0f} CPU s)"
@@ -514,6 +515,9 @@ def run_section(run: Run, cat: dict, label: str) -> list[str]:
               + f"; the specification, [ci] max_minutes_on_2_cores: {cat['max_minutes']} min; the CI service's "
               f"hard limit {CI_HARD_MINUTES} min."
               + (f" {_n(run.outside, 'ledger line')} of no recorded step left out." if run.outside else "")]
+    failed = [t["id"] for t in run.tests or () if t["outcome"] not in ("passed", "skipped")]
+    if failed:
+        lines += ["", f"Tests that did not pass in this run ({len(failed)}): " + ", ".join(failed) + "."]
     lines += ["", f"Heaviest {TOP} tests (seconds from pytest.xml: setup, call and teardown):", ""]
     if run.tests is None:
         lines.append("No pytest step in this run.")

@@ -103,7 +103,13 @@ def run_repeat(args=(), say=print) -> Path:
     say(f"[bench repeat] the sparse solver instead of KLU: {', '.join(perturbed)}")
     rounding = _stats(committed, _characterise(perturbed, work / "sparse", True, say), perturbed)
     before = compare_libraries(_lib_texts(rev), committed, BEFORE_AFTER_TOL)
-    record = {"base_rev": rev, "again": again, "perturbed": perturbed, "same_decks": same,
+    import subprocess
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip())
+    record = {"commit": head + (" (with uncommitted changes)" if dirty else ""),
+              "base_rev": rev, "again": again, "perturbed": perturbed, "same_decks": same,
               "rounding": rounding, "before_after": before, "seconds": round(time.time() - t0, 1),
               "command": f"python -m udvolt bench repeat {rev}"}
     out = BUILD / OUT
@@ -131,7 +137,8 @@ def section(path: Path | None = None) -> list[str]:
 
     b = r["before_after"]
     lines = head + [
-        f"From `{r['command']}` (build/bench/liberty_repeat.json, {r['seconds']:.0f} s).", "",
+        f"From `{r['command']}` at {r.get('commit', 'a commit not recorded')} (build/bench/liberty_repeat.json, "
+        f"{r['seconds']:.0f} s, on the cores `UDVOLT_JOBS` gave it).", "",
         f"**The same decks again** ({', '.join(r['again'])}, every corner, no deck cache) against the committed "
         "lib/:", ""] + table(r["same_decks"]) + [
         "", f"**A rounding-only perturbation**: {', '.join(r['perturbed'])} with ngspice's default sparse solver "

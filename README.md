@@ -36,7 +36,8 @@ declaring it, so PyYAML is listed).
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
 | `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), each cell and corner characterised only where its key in lib/udvolt.keys.json changed (and udvolt_inv_1 and udvolt_lsdcvs_1 always; `UDVOLT_LIB_KEYS=ignore`: every cell), failing when lib/ then differs from what was there (see Liberty keys), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
 | `make block` | a two-domain block using every cell but the rival shifters (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
-| `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md; then the scaling bench (issue 18): inverter chains of 10, 20, ..., 80 devices (`bench.chain_cdl`, generated into build/bench/chains) and every logic cell, each synthesised once, devices against seconds and the work counts, each count's growth exponent over the chains (log-log least squares) and the gate `synthesis-growth` on the router's work at 10, 20, 40, 80 devices (tests/test_synth_scaling.py asserts it): reports/synth_scaling.md and its plot (reports/ under 100 KiB, else build/png). `python -m udvolt bench scaling [DEVICES ...] [CELL ...]` runs the scaling bench alone (a selection into build/bench) |
+| `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md; then the scaling bench (issue 18): inverter chains of 10, 20, ..., 80 devices (`bench.chain_cdl`, generated into build/bench/chains) and every logic cell, each synthesised once, devices against seconds and the work counts, each count's growth exponent over the chains (log-log least squares) and the gate `synthesis-growth` on the router's work at 10, 20, 40, 80 devices (tests/test_synth_scaling.py asserts it): reports/synth_scaling.md and its plot (reports/ under 100 KiB, else build/png). `python -m udvolt bench scaling [DEVICES ...] [CELL ...]` runs the scaling bench alone (a selection into build/bench); then `bench repeat` (the simulator's repeatability on the Liberty entries, lib/ against 196bcf1) and CI's cost, `.ci/run` on a clean clone on two cores characterising every cell and again with the Liberty keys: reports/ci_cost.md (see make test and CI) |
+| `make ci-cost` | CI's cost alone (`CI_COST='--from CLONE'`: from a run made before; `CI_COST='--env UDVOLT_LIB_KEYS=ignore'`: characterising every cell) |
 | `make release VERSION=x.y.z` | tags vx.y.z, refused while UNMET.md holds a row (tests/test_unmet.py) |
 
 Step times are in "make test and CI" below; `make shifter` (the full shifter measurements at seven
@@ -98,23 +99,41 @@ itself. The pytest log ends with the damage catalogue (tests/conftest.py `DAMAGE
 the check that must catch it and "caught" or "NOT CAUGHT"; a catalogue entry whose test is missing stops
 the suite.
 
-Time of a clean-clone `.ci/run` (`git clone . /tmp/x && cd /tmp/x && bash .ci/run`, venv install included):
+While it runs, CI records what it costs: each step's wall and CPU seconds, cores and exit status
+(build/ci/steps.json, `udvolt.ledger`), one ledger line per ngspice, Magic, KLayout, netgen or OpenROAD run
+(its own CPU seconds and, for ngspice, the time points it kept: build/ci/ledger), and pytest's seconds per test
+(build/ci/pytest.xml). `make ci-cost` (and `make bench`, after its other benches) runs `.ci/run` on a clean
+clone of HEAD on two cores (`taskset`), with an empty HOME, once characterising every cell
+(`UDVOLT_LIB_KEYS=ignore`) and once with the Liberty keys, and writes reports/ci_cost.md from what they
+recorded: per step the seconds and the work behind them, the heaviest tests and ngspice decks, each run against
+its bound, the projection to the catalogue, and the Liberty figures of `python -m udvolt bench repeat`
+(the simulator's repeatability; lib/ against 196bcf1 entry by entry). `make ci-cost CI_COST='--from CLONE'`
+writes the report from a run made before. A run over its bound is a row of UNMET.md (`ci-minutes`).
 
-| machine | Liberty cache | steps | cells | drc | lvs | sim | shifter-accept | lib | libcheck | pytest | total |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 cores (`taskset -c 2-7`), 0f4b280 | empty | 932 s | 32 | 164 | 8 | 13 | 24 | 509 | 22 | 160 | 15 min 58 s |
-| 2 cores (`taskset -c 0,1`), adf6caf | empty | 1939 s | 76 | 180 | 22 | 29 | 47 | 1291 | 49 | 244 | 32 min 46 s |
-| 2 cores (`taskset -c 0,1`), 0f4b280 | warm | 687 s | 86 | 209 | 21 | 33 | 47 | 11 | 42 | 238 | 11 min 56 s |
-| 2 cores (`taskset -c 0,1`, `UDVOLT_CACHE` empty), a38e045 (43 cells) | empty | 1490 s | 71 | 339 | 17 | 35 | 30 | 764 | 36 | 198 | 25 min 13 s |
-| 6 cores (`taskset -c 2-7`), f2b64c2 (45 cells) | warm | 491 s | 25 | 312 | 9 | 15 | 16 | 5 | 12 | 97 | 8 min 30 s |
-| 8 cores, `HOME=$(mktemp -d)`, 3c73811 (issue 16: block at 3 spec corners, gate cases) | empty | 934 s | 26 | 335 | 6 | 15 | 24 | 370 | 18 | 140 | 858 passed |
-| 2 cores (`taskset -c 0,1`), `HOME=$(mktemp -d)`, 3c73811 | empty | 1773 s | 76 | 370 | 22 | 40 | 60 | 946 | 38 | 221 | 29 min 55 s |
-| 8 cores, `HOME=$(mktemp -d)`, 6f201c4 (issue 18: 47 cells, the negotiated router) | empty | 2804 s | 105 | 625 | 10 | 26 | 151 | 1208 | 46 | 633 | 1381 passed |
-| 2 cores (`taskset -c 0,1`), 3935d4c, beside another CI run on the other 6 cores (not alone: an upper figure) | empty | 3368 s before pytest | 142 | 552 | 22 | 50 | 291 | 2251 | 60 | (stopped) | - |
+What CI costs, from reports/ci_cost.md (its Summary; the commands and commits are there):
 
-With 45 cells the DRC step was the longest of a warm run: Magic drc(full) over the abutment array (one row
-per cell, 45 rows) took about 300 s on one core (160 s at 37 rows), since 47 rows about 500 s; the step
-now checks the array in pieces on every core (DRC in pieces, below).
+CI_COST_SUMMARY
+
+What made it so (each measured in reports/ci_cost.md or below):
+- the Liberty step keeps every entry whose inputs did not change (Liberty keys, below) and characterises the
+  rest; two cells, a logic cell and a shifter, in full on every run;
+- ngspice's KLU solver on every bench (`corners.spice_header`): on a logic arc deck (mux2_1, 49 instances,
+  3255 equations) 8.3-9.6 s became 6.4-7.9 s, on a shifter's fine deck 23.0 s became 15.8 s, every logic
+  entry identical, every other within the repeatability below;
+- the shifters' first Liberty run, which only finds where each output edge falls, steps the smallest and the
+  largest table load instead of all seven (`liberty.COARSE_LOADS`): the stretches it places are the same;
+- Magic checks the abutment array in overlapping pieces on every core (DRC in pieces, below), and KLayout
+  runs on the cores it is given;
+- `make cells` synthesises in one process per core and renders every PNG in one KLayout run (3 s a cell
+  before);
+- the tests take a cell's views from build/cells while they are this source's, and one synthesis per cell
+  and back end per pytest worker (tests/built.py); pytest runs one worker per core the run may use (the
+  Makefile reads the affinity: `nproc` also reads OMP_NUM_THREADS, which udvolt sets for ngspice).
+Tried and left: a coarser maximum step or breakpoints only around the edges in the logic decks (the 25 ps
+maximum step sets most of their 550 time points; transitions at the smallest loads depend on where the points
+fall, so moving them moves those entries by more than 1 %), shorter windows per slew row (the largest loads'
+energy would be cut shorter still), fewer parasitic capacitors (they add no node; 70 % of a logic deck's time
+is the devices' evaluation).
 
 ### DRC in pieces
 
@@ -149,25 +168,10 @@ Eight pieces cost 7 % more CPU than four on two cores; four cannot finish sooner
 (a quarter of the work) however many cores the run has, eight than an eighth. The whole step (`UDVOLT_JOBS=2 taskset -c 5,6 python -m udvolt drc`):
 584 s wall (634 s user) at 196bcf1, 297 s (529 s user) at 95fc0cc, KLayout's one run 82 s then 69 s of it;
 with `UDVOLT_JOBS=3` on three cores (`taskset -c 5,6,7`) 215 s at 8982eb4.
-Before issue 18 the whole run ended within 60 minutes on 2 cores even from an empty cache (33 min; adf6caf differs from
-0f4b280 in the block's STA constraint, the Liberty cache location and two test bounds, not in the work).
-Since issue 18 this is not shown: the clean-clone run at 6f201c4 took 47 min on 8 cores, its lib step 1208 s
-against 713 s for the same Liberty work at 05:35 the same day (the machine's speed moves), and the one 2-core
-run shared the machine with another CI run; the flip-flop and latch add synthesis work to the tests (test_synth
-synthesises every cell on both back ends).
-Three things made it so (this session; before, lib alone took 87 min on 2 shared cores):
-- ngspice reads each corner's models through `corners.model_section`: the kit's own section of
-  sky130.lib.spice (its .param lines and continuous/ model files, read from the kit at run time) without
-  the legacy discrete models (corners/*, rescap/*: RF, vpp caps, SONOS, SRAM) that no cell here instances.
-  Parsing those took ngspice 16-26 s of CPU per run against 0.2 s for the rest; currents of every device
-  flavour agree with the whole `.lib` section to 1e-9 (tests/test_models.py).
-- every bench's .spiceinit sets ngspice's own `num_threads` (1): ngspice ignores OMP_NUM_THREADS and spun
-  two busy threads per run.
-- the DRC step runs the kit's KLayout deck once over every tapped cell and both arrays side by side
-  (20 um apart), and each target alone only when that run finds a marker (tests/test_verify.py shows a
-  narrowed cell among clean ones failing it).
-The Liberty simulations are cached in ~/.cache/udvolt/lib (see Liberty), outside the repo: a landing
-that changes no cell re-simulates nothing. The model sections sit beside them in ~/.cache/udvolt/models;
+
+The Liberty decks' results are also cached in ~/.cache/udvolt/lib (see Liberty), outside the repo: on a
+machine that keeps its HOME an unchanged deck is not simulated again (CI, whose HOME is empty, relies on
+the Liberty keys instead; the cells characterised on every run never read the cache). The model sections sit beside them in ~/.cache/udvolt/models;
 `$UDVOLT_CACHE` moves both (`corners.cache_root`). Every cache and result file is written through a private
 temporary and a rename (`staging.write_text_atomic`): the Liberty step's thread pool once wrote one model
 section from several threads under one temporary name and failed on a fresh machine (tests/test_models.py).
