@@ -60,3 +60,12 @@ def test_section_from_a_record(tmp_path):
     p.write_text(json.dumps(rec))
     text = "\n".join(R.section(p))
     assert "| logic cell_rise | 147 | 0 | 0.0000 % |" in text and "0 past 1 %" in text
+
+
+@pytest.mark.parametrize("pct,word", [(1.0, "within"), (1.9, "within"), (2.1, "BEYOND")])
+def test_a_move_past_one_percent_is_set_beside_the_rounding_move(pct, word):
+    rounding = {"shifter capacitance": {"max": 0.0194}}
+    past = f"tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 41: 0.014 -> 0.0142 ({pct:.2f} %)"
+    assert R._beside(past, rounding).startswith(word)
+    assert R._beside("garbled", rounding) == "its kind not read"
+    assert R._beside(past.replace("udvolt_lsdcvs_en_2", "udvolt_inv_1"), rounding).startswith("no rounding-only")

@@ -155,5 +155,24 @@ def section(path: Path | None = None) -> list[str]:
     lines += [f"| {k} | {v['entries']} | {v['changed']} | {v['max'] * 100:.4f} % | {v['where']} |"
               for k, v in sorted(b["kinds"].items()) if not k.endswith(" index")]
     if b["past"]:
-        lines += ["", f"Past {b['tol'] * 100:g} %:", ""] + [f"- {x}" for x in b["past"]]
+        lines += ["", f"Past {b['tol'] * 100:g} %, each beside the largest move of its kind under the rounding-only "
+                  "perturbation above (a move within it is as far as the simulator's arithmetic alone moves "
+                  "that kind of entry):", ""] + [f"- {x}; {_beside(x, r['rounding'])}" for x in b["past"]]
     return lines + [""]
+
+
+def _beside(past: str, rounding: dict) -> str:
+    """'within/beyond the rounding-only move of its kind' for one entry of compare_libraries' past list."""
+    import re
+    from .characterise import libkeys as K
+    from .characterise.liberty import kind_of
+    m = re.match(r"\S+ (\S+) .*: (\w+), line \d+: .*\(([\d.]+) %\)$", past)
+    if not m:
+        return "its kind not read"
+    cell, kind, pct = m.group(1), m.group(2), float(m.group(3))
+    ck = "shifter" if kind_of(spec(cell)) == "shifter" else "logic"
+    got = rounding.get(f"{ck} {'capacitance' if kind in K.CAP_KINDS else kind}")
+    if got is None:
+        return f"no rounding-only figure for {ck} {kind}"
+    return (f"{'within' if pct <= got['max'] * 100 + 1e-9 else 'BEYOND'} the rounding-only move of "
+            f"{ck} {kind} ({got['max'] * 100:.2f} %)")

@@ -112,14 +112,29 @@ writes the report from a run made before. A run over its bound is a row of UNMET
 
 What CI costs, from reports/ci_cost.md (its Summary; the commands and commits are there):
 
-CI_COST_SUMMARY
+| `.ci/run` on 2 cores, clean clone, empty HOME | cells | drc | lvs | sim | shifter-accept | lib | libcheck | pytest | whole run |
+|---|---|---|---|---|---|---|---|---|---|
+| 196bcf1, before (measured then: `taskset -c 6,7`, the rest of the machine busy with other work) | 146 | 694 | 45 | 72 | 404 | 3746 | 158 | 1300 | 6587 s (1 h 50 min) |
+| 53889a6, every cell characterised (`UDVOLT_LIB_KEYS=ignore`, `taskset -c 0,1`) | 59 | 281 | 21 | 47 | 254 | 1034 | 41 | 339 | **2102 s (35.0 min)** |
+| 53889a6, keys reused (`taskset -c 2,3`) | 58 | 295 | 23 | 55 | 249 | 82 | 54 | 397 | **1235 s (20.6 min)** |
+
+The two 53889a6 runs ran side by side on four of the machine's eight cores, nothing else heavy beside them,
+so the before and after are not on equally loaded machines; the specification's bound, [ci]
+max_minutes_on_2_cores, is 60 minutes, and half of it for a commit that changes no cell. Each run failed one
+test, tests/test_unmet.py's ci-minutes check, which reads reports/ci_cost.md: the report those runs make. The
+report's projection to the catalogue (69 cells; linear in cells and Liberty cell-corners): 57 min at today's
+3 Liberty corners, 112 min at the catalogue's 8, where the lib step alone (85 min) passes 60 minutes and is
+the step that takes the run towards 120 minutes first; the low-voltage corners' windows are microseconds long,
+so their decks cost more than a 1.8 V corner's and the projection is low for them.
 
 What made it so (each measured in reports/ci_cost.md or below):
 - the Liberty step keeps every entry whose inputs did not change (Liberty keys, below) and characterises the
   rest; two cells, a logic cell and a shifter, in full on every run;
-- ngspice's KLU solver on every bench (`corners.spice_header`): on a logic arc deck (mux2_1, 49 instances,
-  3255 equations) 8.3-9.6 s became 6.4-7.9 s, on a shifter's fine deck 23.0 s became 15.8 s, every logic
-  entry identical, every other within the repeatability below;
+- ngspice's KLU solver on every bench (`corners.spice_header`): `ngspice -b` on a logic arc deck of 196bcf1's
+  `make lib` (build/work/lib/udvolt_mux2_1/tt_025C_1v80/arc0: 49 instances, 3255 equations, 547 time points)
+  took 8.3-9.6 s and 6.4-7.9 s with `.option klu` added (two runs each), on a shifter's fine deck
+  (udvolt_lsdcvs_1/tt_025C_1v80/arc0u) 23.0 s and 15.8 s; every logic entry identical, every other within
+  the repeatability below;
 - the shifters' first Liberty run, which only finds where each output edge falls, steps the smallest and the
   largest table load instead of all seven (`liberty.COARSE_LOADS`): the stretches it places are the same;
 - Magic checks the abutment array in overlapping pieces on every core (DRC in pieces, below), and KLayout
@@ -550,7 +565,8 @@ stated there. Since issue 17 X switches in about a nanosecond (0.36 ns at tt int
 its falling edges in two decks, the 7 input slews side by side and the load stepped by `alter` between
 transients of one session, so the instances switch together and share time points. Time steps: 1/300
 of the window over the delay, and points 80 ps apart around each output edge, where a first run of the
-same deck without them put it (`liberty.coarse_delays`, `Probe.arc_window`); an edge that lands outside
+same deck without them, at the smallest and the largest table load (`liberty.COARSE_LOADS`: a shifter's
+delay grows with its load), put it (`liberty.coarse_delays`, `Probe.arc_window`); an edge that lands outside
 its stretch writes no table (`_check_fine`). Measured on udvolt_lsdcvs_en_1 at tt, 20-80 % at the
 smallest load: 0.360/0.246 ns this way, 0.359/0.246 ns with 20 ps, 0.370/0.257 ns with 100 ps
 everywhere (4x the run time), 0.79/0.60 ns with 1/1000 of the window everywhere (what served the slow
