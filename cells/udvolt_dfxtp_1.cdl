@@ -1,4 +1,4 @@
-* Rising-edge D flip-flop (kit peer dfxtp_1), 22 devices. Hand-written LVS reference.
+* Rising-edge D flip-flop (kit peer dfxtp_1), 22 devices. LVS reference written apart from the layout.
 * CLKN = !CLK, CLKP = !CLKN. Master: transmission gate D -> M0 open while CLK is low
 * (n gate CLKN, p gate CLKP); M1 = !M0; a clocked inverter M1 -> M0 (n CLKP, p CLKN)
 * holds M0 while CLK is high. Slave: transmission gate M1 -> S0 open while CLK is high;

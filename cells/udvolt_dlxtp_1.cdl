@@ -1,4 +1,4 @@
-* D latch, transparent while GATE is high (kit peer dlxtp_1). Hand-written LVS reference.
+* D latch, transparent while GATE is high (kit peer dlxtp_1). LVS reference written apart from the layout.
 * GN = !GATE. Input transmission gate D -> M (n gate GATE, p gate GN); MB = !M; a small
 * inverter MB -> FB and the feedback transmission gate FB -> M (n gate GN, p gate GATE)
 * hold M while GATE is low; Q = !MB. The feedback gate opens as the input gate closes,

@@ -1,6 +1,6 @@
 * udvolt_isohi_2: isolation clamp-high, drive 2. X = A | SLEEP: while SLEEP is high X is held high
 * whatever A does. XN = NOR(A, SLEEP) (SLEEP's nfet pulls XN low, its series pfet cuts the pull-up),
-* then X = !XN. Hand-written LVS reference.
+* then X = !XN. LVS reference written apart from the layout.
 .subckt udvolt_isohi_2 A SLEEP X VDDH VSS
 XMNA XN A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMNS XN SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH

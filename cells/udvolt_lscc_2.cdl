@@ -1,6 +1,6 @@
 * udvolt_lscc_2: the conventional cross-coupled level shifter, a RIVAL of udvolt_lsdcvs_2
-* (issue 9), as ref. 001_59185a1aaae274da (Sec. IV.A, Fig. 1/2) describes it. X = A; A swings
-* 0..VDDL, X swings 0..VDDH. Hand-written LVS reference: not derived from the layout.
+* (issue 9), as Conventional CMOS Level Shifter (Sec. IV.A, Fig. 1/2) describes it. X = A; A swings
+* 0..VDDL, X swings 0..VDDH. LVS reference written apart from the layout.
 * Sized for a fair comparison with udvolt_lsdcvs_2 on SKY130: every device it shares with
 * lsdcvs_2 is that cell's device, so only the topology differs:
 *  - the VDDL input inverter (lvt nfet 1.7, pfet 3.4 um) and the lvt input pair 5.1 um are

@@ -5,7 +5,7 @@
 * Devices and sizes otherwise those of cells/udvolt_lsdcvs_2.cdl (its comments say why);
 * the footer MNE is half as wide as the input pair: only one branch conducts at a time, it
 * converts 0.4 V at tt and ss, and the cell is 3 sites narrower than with a full-width footer.
-* Hand-written LVS reference: not derived from the layout.
+* LVS reference written apart from the layout.
 .subckt udvolt_lsdcvs_en_2 A EN X VDDL VDDH VSS
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL
 XMNI AN A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15 $domain=VDDL

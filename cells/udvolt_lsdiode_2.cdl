@@ -1,8 +1,8 @@
 * udvolt_lsdiode_2: the DCVS level shifter with the pMOS diode current limiters only, a RIVAL
 * of udvolt_lsdcvs_2 (issue 9): cells/udvolt_lsdcvs_2.cdl without its pull-up boost circuits
 * (MP5-MP8) and with a plain output inverter instead of the split-input buffer
-* (ref. 000_639164b2297a667c, Sec. II.A, Fig. 1). X = A; A swings 0..VDDL, X swings 0..VDDH.
-* Hand-written LVS reference: not derived from the layout.
+* (An Ultra-Low Voltage Energy Efficient Level Shifter, Sec. II.A, Fig. 1). X = A; A swings 0..VDDL, X swings 0..VDDH.
+* LVS reference written apart from the layout.
 * Sized for a fair comparison: every device it keeps is lsdcvs_2's, same width, length and Vt
 * (input inverter lvt n 1.7 / p 3.4, lvt input pair 5.1, limiter diodes 0.42, hvt latch pfets
 * 0.42 / L = 1, output p 1.68 / n 0.84), so any difference in delay, energy or conversion range

@@ -16,7 +16,7 @@
 * devices multiply the placer's equivalent column orders (compact_orders' limit).
 * Pass gates n 0.5 / p 0.64 um, S inverter n 0.42 / p 0.64 um, output
 * n 0.65 / p 1.0 um as the kit's sky130_fd_sc_hd__mux2_1 output stage.
-* Hand-written LVS reference.
+* LVS reference written apart from the layout.
 .subckt udvolt_mux2_1 A0 A1 S X VDDH VSS
 XMNS SB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMPS SB S VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 $domain=VDDH

@@ -1,5 +1,5 @@
 * Two-input NAND, drive 1: series n pull-down (A at the output), parallel p pull-up.
-* Sized as the kit's sky130_fd_sc_hd__nand2_1 (n 0.65 um per input, p 1.0 um per input). Hand-written LVS reference.
+* Sized as the kit's sky130_fd_sc_hd__nand2_1 (n 0.65 um per input, p 1.0 um per input). LVS reference written apart from the layout.
 .subckt udvolt_nand2_1 A B Y VDDH VSS
 XMNA Y A nmid VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 XMNB nmid B VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH

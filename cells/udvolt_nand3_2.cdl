@@ -1,5 +1,5 @@
 * three-input NAND, drive 2. Series n pull-down (A at the output),
-* parallel p pull-up; n 1.3 / p 2.0 um per input. Hand-written LVS reference.
+* parallel p pull-up; n 1.3 / p 2.0 um per input. LVS reference written apart from the layout.
 .subckt udvolt_nand3_2 A B C Y VDDH VSS
 XMNA Y A n1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH
 XMNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 $domain=VDDH

@@ -283,7 +283,7 @@ def test_tie_level_boundary(cell, cn, side, pct):
 
 @pytest.fixture(scope="module")
 def inverter_levels(tmp_path_factory):
-    """The hand-written inverter's logic check at each ROW_SIM corner: (vddh, Y at A=0, Y at A=1)."""
+    """The written inverter netlist's logic check at each ROW_SIM corner: (vddh, Y at A=0, Y at A=1)."""
     out = {}
     for cn in ROW_SIM:
         r = sim.logic_check(HW, "udvolt_inv_hw", sim.subckt_ports(HW, "udvolt_inv_hw"), ["A"], ["Y"],
@@ -319,7 +319,7 @@ def tap_dc(tmp_path_factory):
 @pytest.mark.parametrize("case", ["as_simulated", "plus_0.99pA", "plus_1.01pA", "minus_0.99pA", "minus_1.01pA",
                                   "one_device"])
 def test_tap_fill_boundary(tap_dc, case):
-    """The hand-written tap's DC result, its supply current shifted or one device added."""
+    """The written tap netlist's DC result, its supply current shifted or one device added."""
     assert tap_dc.device_count == 0 and abs(tap_dc.supply_current_a) < 1e-15
     shift = {"plus_0.99pA": 0.99e-12, "plus_1.01pA": 1.01e-12, "minus_0.99pA": -0.99e-12,
              "minus_1.01pA": -1.01e-12}.get(case, 0.0)

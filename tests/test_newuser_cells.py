@@ -1,7 +1,7 @@
 """Cells that are not in the library, written as a new user would write them
 (tests/cases/cdl/newuser/), through the synthesiser and the flow's sign-off:
 between two udvolt_tap cells clean in Magic drc(full) and the KLayout deck,
-and netgen LVS-matched against the hand-written CDL. Each cell is synthesised
+and netgen LVS-matched against the CDL written apart from the layout. Each cell is synthesised
 once (module fixture); the DRC decks each run once over every tapped cell side
 by side (as the drc step's KLayout batch does), LVS per cell."""
 from concurrent.futures import ThreadPoolExecutor

@@ -2,7 +2,7 @@
 
 The bench passes on the latch's Magic-extracted netlist (the built cell while it is from
 this source, else synthesised here; extracted here as `make sim` extracts it) at tt and ss,
-and on the flip-flop's hand-written CDL simulated directly (its layout does not route yet);
+and on the flip-flop's CDL (written apart from the layout) simulated directly (its layout does not route yet);
 it fails on a latch whose input gate is clocked on the wrong phase, on a flip-flop whose clock
 phases are swapped (falling-edge) and on the true flip-flop judged against a falling-edge model. The
 boundary cases of its gates (tests/gates.py rows seq-level, seq-hold, seq-capture,

@@ -71,7 +71,7 @@ def test_ratioed_devices_keep_their_fingers():
 
 def test_lvs_sees_a_cut_diode_tie(layout, tmp_path):
     """Cut MP1's gate poly between its diffusion and its poly contact: the diode
-    opens, and LVS against the hand-written CDL must fail; the intact copy matches."""
+    opens, and LVS against the CDL written apart from the layout must fail; the intact copy matches."""
     c = spec(CELL)
     gds = tmp_path / "intact.gds"
     write_cell_gds(layout, gds)

@@ -87,7 +87,7 @@ CELLS: list[CellSpec] = (
        for d in (1, 2) for t in ("lscc", "lsdiode")]
 )
 
-# Sequential cells (issue 18): hand-written CDL and a Verilog model each, checked on their extracted
+# Sequential cells (issue 18): CDL written apart from the layout and a Verilog model each, checked on their extracted
 # netlist by the clocked bench in `make sim`; no Liberty and not in the two-domain block before issue 20.
 SEQUENTIAL: tuple[CellSpec, ...] = (
     CellSpec("udvolt_dlxtp_1", inputs=("D", "GATE"), outputs=("Q",), clock="GATE",

@@ -1,6 +1,6 @@
 """The kit's design rules and GDS layer map, read from $PDK_ROOT at run time.
 
-Nothing here is typed in by hand: every value comes from the Magic tech file's
+No value here is typed in: every value comes from the Magic tech file's
 DRC section (which names each rule, e.g. ``(nwell.2a)``) or, where Magic has no
 such rule, from the KLayout deck sky130A_mr.drc. Layers come from the KLayout
 layer properties file (``diff.drawing - 65/20``).

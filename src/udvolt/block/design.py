@@ -45,7 +45,7 @@ class Plan:
 
 
 def cdl_ports(cdl: Path, cell: str) -> list[str]:
-    """The .subckt port order of ``cell`` in its hand-written CDL."""
+    """The .subckt port order of ``cell`` in its CDL, written apart from the layout."""
     for line in cdl.read_text().splitlines():
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:

@@ -6,7 +6,7 @@
   offgrid) runs as every cell gets (udvolt.verify.drc / klayout_drc);
 - LVS: Magic extraction of the merged GDS against the routed netlist with
   power pins (a fresh OpenROAD session reads the DEF and writes it flat, taps
-  and fillers included), the cells' hand-written CDL below it, netgen with the
+  and fillers included), the cells' CDL, written apart from the layout, below it, netgen with the
   kit's setup (udvolt.verify.lvs).
 """
 from __future__ import annotations

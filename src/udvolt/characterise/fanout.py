@@ -52,7 +52,7 @@ RCV_AFTER_S = 200e-9           # ... until this long after its last
 TRANSITION_RATIO_MAX = 1.3     # X's 10-90 % at most 1.3 x udvolt_buf_<drive>'s at the same load
 RECEIVER_SHARE_MAX = 0.10      # receivers' energy per conversion at most 10 % of the shifter's own
 TOTAL_RATIO_MAX = 1.2          # shifter + receivers at most 1.2 x the shifter alone before issue 17
-PAPER_FJ = 93.0                # ref. 000_639164b2297a667c: energy per transition at 0.4 V, measured
+PAPER_FJ = 93.0                # An Ultra-Low Voltage Energy Efficient Level Shifter: energy per transition at 0.4 V, measured
 # the shifters' own figures before issue 17 (make shifter at a4c9f86: 54 fF bare capacitor, 0.4 V)
 BEFORE_CSV = Path(__file__).resolve().parents[3] / "reports" / "level_shifter_before_issue17.csv"
 

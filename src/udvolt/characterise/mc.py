@@ -38,7 +38,7 @@ MC_SEED = 20260916          # sample i: setseed MC_SEED + i
 MC_N = 1000                 # samples per topology (environment MC_N)
 CHUNK = 50                  # samples per ngspice run
 MC_STEP_PS = 100.0
-# the paper's (180 nm) spread, sigma/mu
+# the paper's spread, sigma/mu
 PAPER = {"delay": 0.21, "energy": 0.26}
 
 
@@ -110,7 +110,7 @@ def to_md(st: dict[str, dict], meta: dict) -> str:
         out.append(f"| {cell} | {s['n']} | {s['fail'] * 100:.1f} % | {f(d, 'mean', '.1f')} | "
                    f"{f(d, 'sigma', '.1f')} | {f(d, 'sigma_mu', '.3f')} | {f(e, 'mean', '.0f')} | "
                    f"{f(e, 'sigma', '.0f')} | {f(e, 'sigma_mu', '.3f')} |")
-    out.append(f"| paper (180 nm) | | | | | {PAPER['delay']} | | | {PAPER['energy']} |")
+    out.append(f"| paper | | | | | {PAPER['delay']} | | | {PAPER['energy']} |")
     out += ["", "Rise and fall apart (converting samples), sigma/mu: "
             + "; ".join(f"{cell} rise {f(s['rise_ns'], 'sigma_mu', '.3f')}, fall "
                         f"{f(s['fall_ns'], 'sigma_mu', '.3f')}" for cell, s in st.items()) + ".", "",

@@ -119,7 +119,7 @@ def run_magic(script: str, params: dict[str, str | Path], workdir: Path, name: s
     """Run ``tcl/<script>`` in Magic with the kit's rc file.
 
     The parameters go into a small wrapper ``workdir/<name>.tcl`` (kept, so the
-    run can be repeated by hand) as Tcl variables ``udvolt_<key>``.
+    run can be repeated from a shell) as Tcl variables ``udvolt_<key>``.
     """
     magic = find_tool("magic")
     rc = kit_file("libs.tech/magic/sky130A.magicrc")

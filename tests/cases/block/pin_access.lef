@@ -2,7 +2,7 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-# Hand-written pin-access cases on the 12-track template (tests/test_pin_access.py).
+# Pin-access cases written for the tests on the 12-track template (tests/test_pin_access.py).
 # OPEN: pin A spans two horizontal met1 tracks (y 1.53, 1.87) on the track x = 0.23.
 # BLOCKED: the same pin with an unrelated met1 wire over it (OBS), and pin B whose
 #   only crossing (y 0.17) puts its met1 pad on the VSS rail.

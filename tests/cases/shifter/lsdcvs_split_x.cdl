@@ -1,8 +1,8 @@
 * udvolt_lsdcvs_1 as it was before issue 17 (commit a4c9f86): the split buffer MP9/MN3 drives X itself.
 * A bench fixture (tests/test_fanout.py): the slow output whose fan-out burns.
-* split-input output buffer (ref. 000_639164b2297a667c, Sec. II.A, Fig. 1, Table I),
+* split-input output buffer (An Ultra-Low Voltage Energy Efficient Level Shifter, Sec. II.A, Fig. 1, Table I),
 * re-sized for SKY130. X = A; A swings 0..VDDL, X swings 0..VDDH.
-* Hand-written LVS reference: not derived from the layout. Sizes: make sweep, the
+* LVS reference written apart from the layout. Sizes: make sweep, the
 * corner-aware search (reports/level_shifter_sizing.md) on this schematic with every device
 * folded as drawn, each candidate judged at tt/27, sf/-25, fs/-25 and sf/125 at once
 * (0.4 V, 54 fF, 100 kHz and a 50 us held step). No candidate of the 78 settles within 5 us

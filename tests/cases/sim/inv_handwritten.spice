@@ -1,4 +1,4 @@
-* Hand-written inverter in the style of a Magic extraction (um, no scale),
+* An inverter netlist written in the style of a Magic extraction (um, no scale),
 * written for the udvolt characterisation tests.  Port order deliberately
 * not A Y VDDH VSS.
 .subckt udvolt_inv_hw VSS A VDDH Y

@@ -1,5 +1,5 @@
 * Trial (new-user) cell: Y = !((A1 & A2) | B1), drive 1 (kit peer a21oi_1).
-* n: A1-A2 series in parallel with B1; p: A1 || A2 in series with B1. Hand-written LVS reference.
+* n: A1-A2 series in parallel with B1; p: A1 || A2 in series with B1. LVS reference written apart from the layout.
 .subckt udvolt_trial_aoi21_1 A1 A2 B1 Y VDDH VSS
 XMNA1 Y A1 na VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 XMNA2 na A2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH

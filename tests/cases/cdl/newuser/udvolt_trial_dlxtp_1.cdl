@@ -1,7 +1,7 @@
 * Trial (new-user) cell: transparent-high D latch (kit peer dlxtp_1), Q follows D while GATE = 1.
 * GN = !GATE; input transmission gate D -> M (n gate GATE, p gate GN); M -> MB; weak keeper
 * MB -> FB and feedback transmission gate FB -> M (n gate GN, p gate GATE); Q = !MB.
-* Signal path n 0.65 / p 1.0 um, keeper and feedback gate n 0.42 / p 0.42 um. Hand-written LVS reference.
+* Signal path n 0.65 / p 1.0 um, keeper and feedback gate n 0.42 / p 0.42 um. LVS reference written apart from the layout.
 .subckt udvolt_trial_dlxtp_1 D GATE Q VDDH VSS
 XMNG GN GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 XMPG GN GATE VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH

@@ -1,5 +1,5 @@
 * Trial (new-user) cell: three-input NOR, drive 1. Parallel n pull-down, series p pull-up
-* (A at the output); n 0.65 / p 1.0 um per input. Hand-written LVS reference.
+* (A at the output); n 0.65 / p 1.0 um per input. LVS reference written apart from the layout.
 .subckt udvolt_trial_nor3_1 A B C Y VDDH VSS
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH

@@ -2,7 +2,7 @@
 * complementary stage (pfets conduct on a low gate):
 *   pull-up   X <- (AN, B) series | (A, BN) series   [X high when exactly one input is high]
 *   pull-down X -> (A, B) series  | (AN, BN) series  [X low when both inputs are equal]
-* n 0.65 / p 1.0 um. Hand-written LVS reference.
+* n 0.65 / p 1.0 um. LVS reference written apart from the layout.
 .subckt udvolt_trial_xor2_1 A B X VDDH VSS
 XMNIA AN A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 $domain=VDDH
 XMPIA AN A VDDH VDDH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 $domain=VDDH

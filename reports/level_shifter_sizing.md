@@ -1,4 +1,4 @@
-Written by `make sizing` (src/udvolt/characterise/shifter.py `sweep_sizes`, `probe_input_stage`): the hand-written schematic with every device folded as the layout draws it (binned models), VDDL 0.4 V, 54 fF, the shifter bench with the held step at every required corner at once. Ranking: required corners failing, worst settling time, then tt settling time and energy. Sites: the candidate's X1 cell as the synthesiser places and routes it (one 4.08 um row, 0.46 um sites).
+Written by `make sizing` (src/udvolt/characterise/shifter.py `sweep_sizes`, `probe_input_stage`): the schematic written apart from the layout with every device folded as the layout draws it (binned models), VDDL 0.4 V, 54 fF, the shifter bench with the held step at every required corner at once. Ranking: required corners failing, worst settling time, then tt settling time and energy. Sites: the candidate's X1 cell as the synthesiser places and routes it (one 4.08 um row, 0.46 um sites).
 
 Labels: mn<MN1/MN2 W, lvt, 0.85 um fingers>_i<MNI flavour><MNI W>-<MPI W>_d<MP1/MP2 flavour><L>_pu<MP3/MP4 flavour><L>_b<MP5/MP7 flavour><MP6/MP8 flavour><W><switch gates: n = NL/NH, nn = NLL/NHH>_o<MP9>-<MN3>; flavours s = plain, h = hvt, l = lvt.
 

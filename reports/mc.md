@@ -9,7 +9,7 @@ VDDL 0.4 V, tt/27C, the kit's mismatch models (section `tt_mm` of sky130.lib.spi
 | udvolt_lsdcvs_1 | 1000 | 0.0 % | 363.1 | 141.2 | 0.389 | 505 | 103 | 0.203 |
 | udvolt_lscc_1 | 1000 | 100.0 % | - | - | - | 1534 | 213 | 0.139 |
 | udvolt_lsdiode_1 | 1000 | 100.0 % | - | - | - | 1358 | 1524 | 1.122 |
-| paper (180 nm) | | | | | 0.21 | | | 0.26 |
+| paper | | | | | 0.21 | | | 0.26 |
 
 Rise and fall apart (converting samples), sigma/mu: udvolt_lsdcvs_1 rise 0.716, fall 0.123; udvolt_lscc_1 rise -, fall -; udvolt_lsdiode_1 rise -, fall -.
 
