@@ -29,31 +29,18 @@ OUT = "bench/liberty_repeat.json"
 
 
 def _stats(old: dict[str, str], new: dict[str, str], names: list[str]) -> dict:
-    """Per (cell kind, entry kind): entries, changed, largest deviation (libkeys.deviation) and where."""
+    """Per (cell kind, entry kind) of ``names``: entries, changed, largest deviation and where
+    (libkeys.compare_libraries); a cell or text that does not pair raises."""
     from .characterise import libkeys as K
     from .characterise.liberty import kind_of
-    out: dict[str, dict] = {}
-    for cn in sorted(new):
-        go, gn = K.cell_groups(old[cn]), K.cell_groups(new[cn])
-        for c in names:
-            if c not in go or c not in gn:
-                raise ValueError(f"{cn} {c}: not in both sets of Liberty files")
-            fo, no = K.entries(go[c])
-            fn, nn = K.entries(gn[c])
-            if fo != fn:
-                raise ValueError(f"{cn} {c}: the text around the values differs")
-            ck = "shifter" if kind_of(spec(c)) == "shifter" else "logic"
-            for (where, kind, xs), (_, _, ys) in zip(no, nn):
-                group = "capacitance" if kind in K.CAP_KINDS else kind
-                floor = K.floor_of(kind, max(abs(v) for v in xs + ys))
-                k = out.setdefault(f"{ck} {group}", {"entries": 0, "changed": 0, "max": 0.0, "where": ""})
-                for x, y in zip(xs, ys):
-                    d = K.deviation(x, y, floor)
-                    k["entries"] += 1
-                    k["changed"] += x != y
-                    if d > k["max"]:
-                        k["max"], k["where"] = d, f"{cn} {c} {where}: {x:g} -> {y:g}"
-    return out
+
+    def group(cell, kind):
+        ck = "shifter" if kind_of(spec(cell)) == "shifter" else "logic"
+        return f"{ck} {'capacitance' if kind in K.CAP_KINDS else kind}"
+    r = K.compare_libraries(old, new, float("inf"), cells=names, group=group)
+    if r["unpaired"]:
+        raise ValueError(f"not in both sets of Liberty files, or their text differs: {r['unpaired'][0]}")
+    return r["kinds"]
 
 
 def _characterise(names: list[str], folder: Path, sparse: bool, say) -> dict[str, str]:

@@ -289,9 +289,11 @@ def deviation(old: float, new: float, floor: float) -> float:
     return abs(new - old) / den if den else 0.0
 
 
-def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float) -> dict:
-    """Entry by entry, two sets of Liberty texts (corner -> text): per entry kind its count,
-    largest deviation and where; every entry past ``tol``; cells or texts that do not pair."""
+def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float, cells=None,
+                      group=lambda cell, kind: kind) -> dict:
+    """Entry by entry, two sets of Liberty texts (corner -> text): per ``group(cell, entry kind)``
+    (the entry kind unless given) its count, largest deviation and where; every entry past ``tol``;
+    cells or texts that do not pair.  ``cells``: only these (each must be in both), else all."""
     kinds: dict[str, dict] = {}
     past, unpaired = [], []
     for cn in sorted(set(old) | set(new)):
@@ -299,8 +301,10 @@ def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float) -> d
             unpaired.append(f"{cn}: only in {'the new' if cn in new else 'the old'} set")
             continue
         go, gn = cell_groups(old[cn]), cell_groups(new[cn])
-        unpaired += [f"{cn} {c}: only in {'the new' if c in gn else 'the old'} file" for c in sorted(set(go) ^ set(gn))]
-        for c in sorted(set(go) & set(gn)):
+        names = set(go) | set(gn) if cells is None else set(cells)
+        unpaired += [f"{cn} {c}: only in {'the new' if c in gn else 'the old'} file"
+                     for c in sorted(names) if (c in go) != (c in gn) or c not in go]
+        for c in sorted(names & set(go) & set(gn)):
             fo, no = entries(go[c])
             fn, nn = entries(gn[c])
             if fo != fn or len(no) != len(nn):
@@ -311,7 +315,7 @@ def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float) -> d
                     unpaired.append(f"{cn} {c} {where}: {len(xs)} -> {len(ys)} values")
                     continue
                 floor = floor_of(kind, max(abs(v) for v in xs + ys))
-                k = kinds.setdefault(kind, {"entries": 0, "changed": 0, "max": 0.0, "where": ""})
+                k = kinds.setdefault(group(c, kind), {"entries": 0, "changed": 0, "max": 0.0, "where": ""})
                 for x, y in zip(xs, ys):
                     d = deviation(x, y, floor)
                     k["entries"] += 1
