@@ -77,6 +77,10 @@ MC = "tt"
 ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TNOM = 25
+# every bench's gmin (S, ngspice's default is 1e-12); GMIN_CHECK_S: the lower value the
+# leakage check (characterise/liberty.py gmin_check) runs at, which must move no leakage
+GMIN_S = 1e-15
+GMIN_CHECK_S = 1e-17
 
 
 def corner(name: str) -> Corner:
@@ -181,6 +185,10 @@ def spice_header(c: Corner | str, include: Path, title: str, *, mismatch: bool =
         # KLU: the same solution as the default sparse solver (Liberty entries within 4e-5, most
         # identical) at 0.7-0.8x the run time on these benches (reports/ci_cost.md)
         ".option klu",
+        # ngspice's default gmin (1e-12 S from every node to ground) set the low-leakage
+        # states' leakage (1.3-160x too high) and held an undriven node at a voltage of its
+        # own; GMIN_S is small enough that lowering it further moves no leakage (GMIN_CHECK_S)
+        f".option gmin={GMIN_S:g}",
     ]
 
 
