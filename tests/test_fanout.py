@@ -124,18 +124,21 @@ def _char(rise_tr, fall_tr, kind_loads=(0.001, 0.01, 0.1)):
     return SimpleNamespace(arcs=[arc], loads=kind_loads)
 
 
-@pytest.mark.parametrize("worst,want", [(1.49, 0.1), (1.51, 0.01)], ids=["1.49ns", "1.51ns"])
+@pytest.mark.parametrize("worst,want", [(1.49, 0.1), (1.51, 0.01 + (1.5 - 0.6) / (1.51 - 0.6) * 0.09)],
+                         ids=["1.49ns", "1.51ns"])
 def test_shifter_max_capacitance_stops_at_max_transition(worst, want):
-    """A shifter's max_capacitance is the largest load whose transitions, at every input
-    slew, are within MAX_TRANSITION_NS: one table entry at the largest load just under or
-    just over 1.5 ns moves it; a logic cell keeps the largest load."""
+    """An output's max_capacitance is the load where its transitions, at every input slew,
+    reach MAX_TRANSITION_NS (linear between table loads, cut to the written digits): one
+    table entry at the largest load just under or just over 1.5 ns moves it; the same rule
+    for a logic cell (issue 19: seven logic cells passed max_transition at their largest load)."""
     from udvolt.write.liberty import max_capacitance
     rise = [[0.1, 0.5, 1.0], [0.2, 0.6, worst]]
     fall = [[0.1, 0.3, 0.7], [0.1, 0.3, 0.8]]
-    assert max_capacitance(_char(rise, fall), "X", "shifter") == want
-    assert max_capacitance(_char(rise, fall), "X", "logic") == 0.1
-    # the same on the fall side
-    assert max_capacitance(_char(fall, rise), "X", "shifter") == want
+    for kind in ("shifter", "logic"):
+        got = max_capacitance(_char(rise, fall), "X", kind)
+        assert got == pytest.approx(want, rel=1e-4) and got <= want
+        # the same on the fall side
+        assert max_capacitance(_char(fall, rise), "X", kind) == got
 
 
 def test_shifter_liberty_transitions_within_max_transition_up_to_max_capacitance():

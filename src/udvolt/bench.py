@@ -464,7 +464,8 @@ def run_bench(names=()):
     (reports/bench.md) and the scaling bench (reports/synth_scaling.md);
     'scaling' runs the scaling bench alone (run_scaling), 'ci' CI's cost on a
     clean clone (udvolt.ci_cost: reports/ci_cost.md), 'repeat' the simulator's repeatability
-    on the Liberty entries and lib/ against an earlier revision's (udvolt.liberty_repeat)."""
+    on the Liberty entries and lib/ against an earlier revision's (udvolt.liberty_repeat), 'step'
+    every Liberty table with its time steps halved (udvolt.liberty_step)."""
     from .flow import BUILD
     names = list(names)
     if names[:1] == ["scaling"]:
@@ -475,6 +476,9 @@ def run_bench(names=()):
     if names[:1] == ["repeat"]:
         from .liberty_repeat import run_repeat
         return run_repeat(names[1:], say=say)
+    if names[:1] == ["step"]:
+        from .liberty_step import run_step
+        return run_step(names[1:], say=say)
     synth = {b: synth_seconds(list(CELLS), b) for b in BACKENDS}
     block = None if "synth" in names else block_seconds(BUILD / "bench" / "block")
     text = write_report(synth, block, command(names))

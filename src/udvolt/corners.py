@@ -77,10 +77,15 @@ MC = "tt"
 ROW_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 LIBERTY = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TNOM = 25
-# every bench's gmin (S, ngspice's default is 1e-12); GMIN_CHECK_S: the lower value the
-# leakage check (characterise/liberty.py gmin_check) runs at, which must move no leakage
+# every bench's gmin (S, ngspice's default is 1e-12); GMIN_CHECK_S: a lower value a check
+# runs at to show a result rests on the devices, not on gmin
 GMIN_S = 1e-15
 GMIN_CHECK_S = 1e-17
+# the Liberty leakage operating points: at 1e-15 S each node at 1.8 V carries 3e-6 nW through
+# gmin, as much as the kit's smallest leakage entries; at LEAKAGE_GMIN_S it is 3e-9 nW, and the
+# check (characterise/liberty.py gmin_check) runs again at LEAKAGE_GMIN_CHECK_S
+LEAKAGE_GMIN_S = 1e-18
+LEAKAGE_GMIN_CHECK_S = 1e-20
 
 
 def corner(name: str) -> Corner:

@@ -31,7 +31,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from udvolt.corners import Corner, cache_root, corner as get_corner
+from udvolt.corners import LEAKAGE_GMIN_CHECK_S, LEAKAGE_GMIN_S, Corner, cache_root, corner as get_corner
 from udvolt.gates import gate
 from udvolt.staging import write_text_atomic
 
@@ -44,8 +44,34 @@ LOADS_PF = (0.0005, 0.0013, 0.0035, 0.0092, 0.0243, 0.0642, 0.1694)
 SLEW_LO, SLEW_HI = 0.2, 0.8
 WINDOW_NS = 10.0        # each edge's half of the timing run
 T0_NS = 1.0
-TMAX_PS = 25.0          # ngspice max step in the timing runs
+TMAX_PS = 100.0         # ngspice max step in the timing runs, away from the input edges
+# Time points of the logic cells' timing runs: FINE_STEP_PS apart while the input ramps (the
+# row's own ramp: one deck per input slew), then each gap FINE_RATIO x the one before up to
+# TMAX_PS, so that an edge lasting t has steps of a few % of t.  A uniform 25 ps max step made
+# udvolt_mux2_1's small-load transitions 1.6-2x too long at tt; 2.5 ps everywhere is within 1 %
+# of 1.25 ps but costs 4x.  STEP_CHECK: every step (TMAX_PS, FINE_STEP_PS, FINE_RATIO - 1,
+# the shifters' max step and fine step) halved must move no table value by more than 1 %
+# (python -m udvolt bench step; reports/liberty.md).
+FINE_STEP_PS = 2.0
+FINE_RATIO = 1.05
+# ... or, for a slow ramp, this fraction of it (the output follows the input there, its edge
+# lasting a good part of the ramp: 5 ps over the 2.5 ns ramp of the 1.5 ns slew)
+FINE_RAMP_FRACTION = 1 / 500
 PIN_CAP_SLEW_NS = 0.1
+# Energy of an edge: the supplies' charge over its half of the run less the instance's own
+# current at the end of the half times the half (its leakage in the new state), which counts
+# the energy until the output and both supply currents have settled; the half's last
+# SETTLE_TAIL_FRAC must then hold no more than SETTLE_FRAC of the edge's internal energy
+# (SETTLE_FLOOR_J at least) beyond that leakage, or the table is refused (edge_settled).
+SETTLE_TAIL_FRAC = 0.2
+SETTLE_FRAC = 0.002
+SETTLE_FLOOR_J = 1e-18
+# the probe's settling level: the output within this fraction of VDDH of its rail
+SETTLE_LEVEL = 1e-4
+# leakage: the DC operating point at corners.LEAKAGE_GMIN_S and again at LEAKAGE_GMIN_CHECK_S; each state's
+# leakage must agree within GMIN_TOL (GMIN_FLOOR_W at least): set by the devices, not by gmin
+GMIN_TOL = 0.01
+GMIN_FLOOR_W = 1e-18     # 1e-9 nW: three decades under the kit's smallest leakage entry
 SUPPLIES = ("VDDH", "VDDL")
 GROUND = "VSS"
 LEVEL_TOL = 0.05        # an output must end each half within this fraction of its rail
@@ -99,6 +125,17 @@ SHIFTER_FINE_PS = 80.0
 COARSE_LOADS = (0, len(LOADS_PF) - 1)
 SHIFTER_FINE_BEFORE_S = 3e-9
 SHIFTER_FINE_AFTER_S = 3e-9
+# the probe's window grown SHIFTER_SETTLE_GROWTH x at a time, SHIFTER_SETTLE_TRIES times at most, until
+# the energy has settled (700 ns at tt to 11 us: the steps after the edges' window grow, so a longer
+# run costs little and one try less saves a run)
+SHIFTER_SETTLE_GROWTH = 4
+SHIFTER_SETTLE_TRIES = 4
+# Gear integration in the shifters' runs: their windows reach tens of microseconds with steps of
+# 1/300 of them, and the trapezoidal rule's step-to-step ringing of the supply currents
+# (+-0.2 uA at tt, 90 us window) swamped the leakage their energy is measured against
+SHIFTER_METHOD = ".options method=gear"
+# after the edges' stretches each gap grows by this ratio up to the run's max step
+SHIFTER_RATIO = 1.05
 
 
 @dataclass(frozen=True)
@@ -111,6 +148,9 @@ class Window:
     t0_ns: float = T0_NS
     fine: tuple = ()
     fine_ps: float = 0.0
+    ratio: float = 1.0       # > 1: the gaps after each stretch grow by it (spice.graded_points)
+    base: tuple = ()         # stretches with time points base_ps apart (graded after by ratio)
+    base_ps: float = 0.0
 
     @property
     def t0(self) -> float:
@@ -126,6 +166,20 @@ class Window:
 
     def tran(self) -> str:
         return f"tran 1p {self.tend:.6g} 0 {self.tmax_ps}p"
+
+    def points(self, node: str, end: float | None = None) -> list[str]:
+        """The deck lines that force this window's fine time points (none without stretches)."""
+        end = self.tend if end is None else end
+        out = []
+        for tag, stretches, step in (("", self.fine, self.fine_ps), ("b", self.base, self.base_ps)):
+            if not stretches:
+                continue
+            if self.ratio > 1:
+                src = spice.graded_points(node + tag, stretches, step * 1e-12, self.ratio, self.tmax_ps * 1e-12, end)
+            else:
+                src = spice.fine_points(node + tag, stretches, step * 1e-12)
+            out += [src, f"R{node}{tag} {node}{tag} 0 1k"]
+        return out
 
 
 LOGIC_WINDOW = Window()
@@ -156,9 +210,10 @@ def loads_pf(name: str) -> tuple[float, ...]:
 class ArcTables:
     input: str
     output: str
-    sense: str                       # positive_unate, negative_unate, non_unate
+    sense: str                       # positive_unate or negative_unate (one state's arc)
     side: dict
     tables: dict = field(default_factory=dict)   # cell_rise, ... , rise_power, fall_power: 7x7
+    when: str = ""                   # the other inputs' state ("" for a one-input cell)
 
 
 @dataclass
@@ -288,15 +343,26 @@ class _Bench:
         self.deck.append(f"X{tag} " + " ".join(conn) + f" {self.subckt}")
 
     def energy(self, tag: str, name: str, t_from: float, t_to: float) -> list[str]:
-        """Measure lines giving ``name``: the energy (J) the supplies deliver to instance tag."""
+        """Measure lines giving ``name``: the energy (J) the supplies deliver to instance tag
+        from t_from until it has settled, less its leakage: over [t_from, t_to], each supply's
+        charge less the instance's own mean current over the span's last SETTLE_TAIL_FRAC (its
+        leakage in the state it settled in: a mean, which a step's ringing does not move) times
+        the span; and ``<name>x``: the charge beyond that current over the SETTLE_TAIL_FRAC
+        before, which is ~0 once the currents have settled (edge_settled)."""
         lines = []
-        parts = []
+        parts, tails = [], []
+        span = t_to - t_from
+        tail = SETTLE_TAIL_FRAC * span
         for s in SUPPLIES:
             if s in self.ports:
-                q = f"{name}_{s.lower()}"
-                lines += [f"meas tran {q} INTEG i(Vs_{s.lower()}_{tag}) FROM={t_from:.6g} TO={t_to:.6g}"]
-                parts.append(f"{self.vsup[s]}*{q}")
-        lines += [f"let {name} = " + " + ".join(parts)]
+                src = f"i(Vs_{s.lower()}_{tag})"
+                q, qt, qp = f"{name}_{s.lower()}", f"{name}t_{s.lower()}", f"{name}p_{s.lower()}"
+                lines += [f"meas tran {q} INTEG {src} FROM={t_from:.9g} TO={t_to:.9g}",
+                          f"meas tran {qt} INTEG {src} FROM={t_to - tail:.9g} TO={t_to:.9g}",
+                          f"meas tran {qp} INTEG {src} FROM={t_to - 2 * tail:.9g} TO={t_to - tail:.9g}"]
+                parts.append(f"{self.vsup[s]}*({q} - {qt}*{span / tail:.9g})")
+                tails.append(f"{self.vsup[s]}*({qp} - {qt})")
+        lines += [f"let {name} = " + " + ".join(parts), f"let {name}x = " + " + ".join(tails)]
         return lines
 
 
@@ -339,13 +405,15 @@ def _arc_inst(b: _Bench, k: int, arc: Arc, i: int, inp: str, tag: str, cl: float
 
 
 def add_arc(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Window = LOGIC_WINDOW,
-            levels: bool = False) -> list[str]:
-    """7 x 7 instances for one arc; returns the measure lines (names ``<q>_a<k>_<i>_<j>``).
-    ``highs``: each input's high level; ``levels``: also the output at the end of
-    each half (``lh_``/``ll_``: after the edge that drives it high / low)."""
+            levels: bool = False, rows: tuple | None = None) -> list[str]:
+    """7 x 7 instances for one arc (``rows``: only these slew indices); returns the measure
+    lines (names ``<q>_a<k>_<i>_<j>``).  ``highs``: each input's high level; ``levels``: also
+    the output at the end of each half (``lh_``/``ll_``: after the edge that drives it high / low)."""
     _arc_inputs(b, k, arc, highs)
     meas = []
     for i, s in enumerate(slews):
+        if rows is not None and i not in rows:
+            continue
         inp = f"in_a{k}_{i}"
         b.deck.append(f"Vin_a{k}_{i} {inp} 0 {_ramp(w.t0, w.t1, s * 1e-9 / (SLEW_HI - SLEW_LO), highs[arc.input])}")
         for j, cl in enumerate(loads):
@@ -394,8 +462,8 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
             b.deck.append(f"Vin_{inst} {inp} 0 {spice.pwl([(0, v0), (w.t0, v0), (w.t0 + full, v1)])}")
             _arc_inst(b, k, arc, i, inp, inst, loads[0])
             insts.append((i, inp, inst, tag == "u"))
-    if w.fine:
-        b.deck += [spice.fine_points(f"bpf_a{k}", w.fine, w.fine_ps * 1e-12), f"Rbpf_a{k} bpf_a{k} 0 1k"]
+    if w.fine or w.base:
+        b.deck += w.points(f"bpf_a{k}", end=w.t1)
     ctrl, names = [], []
     for j, cl in enumerate(loads):
         if j:
@@ -479,6 +547,32 @@ def add_leakage(b: _Bench, inputs: list[str], highs) -> tuple[list[str], list[di
     return lets, states
 
 
+def row_window(w: Window, slew_ns: float, scale: float = 1.0) -> Window:
+    """``w`` with fine time points while an input of 20-80 % slew ``slew_ns`` ramps at t0 and
+    at t1, graded after (FINE_STEP_PS, FINE_RATIO); ``scale``: the fine step and the growth
+    times it (``w`` carries its own max step)."""
+    full = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
+    fine_ps = max(FINE_STEP_PS, FINE_RAMP_FRACTION * full * 1e12)
+    return Window(w.window_ns, w.tmax_ps, w.t0_ns, ((w.t0, w.t0 + full), (w.t1, w.t1 + full)),
+                  fine_ps * scale, 1 + (FINE_RATIO - 1) * scale)
+
+
+def all_arcs(function: Callable, inputs: list[str], outputs: list[str]) -> list[Arc]:
+    """Every (input, output, state of the other inputs) under which the output follows the
+    input: one timing group each, with its ``when`` (a non-unate pin's states split into its
+    positive and negative ones, as the kit's Liberty writes them)."""
+    out = []
+    for o in outputs:
+        for x in inputs:
+            others = [y for y in inputs if y != x]
+            for vals in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, vals))
+                lo, hi = function({**side, x: 0})[o], function({**side, x: 1})[o]
+                if lo != hi:
+                    out.append(Arc(x, o, side, inverting=hi == 0))
+    return out
+
+
 def _names(lines: list[str]) -> list[str]:
     out = []
     for ln in lines:
@@ -541,18 +635,21 @@ def _echo(lines: list[str]) -> list[str]:
 def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
          corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = (),
          window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False,
-         probe: "Probe | None" = None, arc_loads: tuple | None = None) -> Plan:
+         probe: "Probe | None" = None, arc_loads: tuple | None = None, step_scale: float = 1.0) -> Plan:
     """The decks that give every table of a cell at a corner: one for leakage,
     pin capacitance and input-pin power (DC then a transient), one per arc.
     ``window``: the transients' times; ``levels``: measure every instance's
     output at the end of each half (assemble refuses a run that did not
     convert); ``sweep``: the loads stepped in one session (add_arc_swept);
     ``arc_loads``: the arc decks at these loads instead of the table's (the
-    shifters' first run, COARSE_LOADS)."""
+    shifters' first run, COARSE_LOADS); ``step_scale``: every time step times it (1/2: the
+    step check, STEP_CHECK)."""
     c = get_corner(corner)
     wd = Path(workdir) / c.name
     ports = spice.subckt_ports(netlist, subckt)
-    arc_list = arcs(function, inputs, outputs)
+    arc_list = all_arcs(function, inputs, outputs)
+    if step_scale != 1.0:
+        window = dataclasses.replace(window, tmax_ps=window.tmax_ps * step_scale)
 
     def bench(tag, title):
         (wd / tag).mkdir(parents=True, exist_ok=True)
@@ -566,32 +663,46 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, window) if inputs else []
     power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
     meas += add_input_power(b, power_pins, highs, SLEWS_NS, window)
-    ctrl = [".control", "op"] + lets + _echo(lets)
+    # the pin ramps and the slowest input-power ramp: fine points over both (graded after)
+    static_w = row_window(window, max(SLEWS_NS + (PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO),)), step_scale)
+    ctrl = [".control"]
     if meas:
+        b.deck += static_w.points("bps")
         ctrl += [window.tran()] + meas + _echo(meas)
+    # the leakage at LEAKAGE_GMIN_S, then again at LEAKAGE_GMIN_CHECK_S (gmin_check)
+    glets = [ln.replace("let p_", "let pg_", 1) for ln in lets]
+    ctrl += [f"option gmin={LEAKAGE_GMIN_S:g}", "op"] + lets + _echo(lets)
+    ctrl += [f"option gmin={LEAKAGE_GMIN_CHECK_S:g}", "op"] + glets + _echo(glets)
     b.deck += ctrl + [".endc", ".end"]
-    parts = [Part(b.deck, _names(lets) + _names(meas), wd / "static", f"{subckt} {c.name} static")]
+    parts = [Part(b.deck, _names(lets) + _names(meas) + _names(glets), wd / "static",
+                  f"{subckt} {c.name} static")]
     arc_windows = {}
     for k, a in enumerate(arc_list):
-        b = bench(f"arc{k}", a.label)
         if sweep:
             # a level shifter: the input's rising and falling edges in decks of their own, so
             # that the fine time points around one output edge leave the other's run alone
             aw = probe.arc_window(k) if probe is not None else window
+            if step_scale != 1.0:
+                aw = dataclasses.replace(aw, tmax_ps=aw.tmax_ps * step_scale, fine_ps=aw.fine_ps * step_scale,
+                                         ratio=1 + (aw.ratio - 1) * step_scale, base_ps=aw.base_ps * step_scale)
             arc_windows[k] = aw
             for tag in ("u", "d"):
                 stretch = aw.fine[0 if (tag == "u") != a.inverting else 1:][:1] if aw.fine else ()
-                w1 = Window(aw.window_ns, aw.tmax_ps, aw.t0_ns, stretch, aw.fine_ps)
+                w1 = dataclasses.replace(aw, fine=stretch)
                 b = bench(f"arc{k}{tag}", f"{a.label} input {'rising' if tag == 'u' else 'falling'}")
+                b.deck.append(SHIFTER_METHOD)
                 ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, arc_loads, highs, w1, levels, dirs=(tag,))
                 b.deck += [".control"] + ctrl + [".endc", ".end"]
                 parts.append(Part(b.deck, names, wd / f"arc{k}{tag}", f"{subckt} {c.name} {a.label} {tag}"))
             continue
-        else:
-            meas = add_arc(b, k, a, SLEWS_NS, arc_loads, highs, window, levels)
-            ctrl, names = [window.tran()] + meas + _echo(meas), _names(meas)
-        b.deck += [".control"] + ctrl + [".endc", ".end"]
-        parts.append(Part(b.deck, names, wd / f"arc{k}", f"{subckt} {c.name} {a.label}"))
+        # a logic cell: one deck per input slew (its 7 loads), fine time points while that
+        # input ramps, graded after
+        for i, slew in enumerate(SLEWS_NS):
+            b = bench(f"arc{k}_{i}", f"{a.label} slew {slew} ns")
+            w1 = row_window(window, slew, step_scale)
+            meas = add_arc(b, k, a, SLEWS_NS, arc_loads, highs, window, levels, rows=(i,))
+            b.deck += w1.points(f"bpf_a{k}") + [".control", w1.tran()] + meas + _echo(meas) + [".endc", ".end"]
+            parts.append(Part(b.deck, _names(meas), wd / f"arc{k}_{i}", f"{subckt} {c.name} {a.label} slew {i}"))
     return Plan(Path(netlist), subckt, list(inputs), list(outputs), function, c, ports, arc_list, states,
                 highs, loads, vddl, parts, window, levels, power_pins, arc_windows)
 
@@ -609,7 +720,8 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
     vdd = p.corner.vddh
     out_arcs = []
     for k, a in enumerate(p.arcs):
-        t = ArcTables(a.input, a.output, timing_sense(p.function, p.inputs, a.input, a.output), a.side)
+        t = ArcTables(a.input, a.output, "negative_unate" if a.inverting else "positive_unate", a.side,
+                      when=when(a.side))
 
         def grid(pre, scale=1.0, minus=None):
             return [[(r[f"{pre}_a{k}_{i}_{j}"] - (minus[j] if minus else 0)) * scale for j in range(n_l)]
@@ -622,9 +734,11 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
         if p.levels:
             _check_levels(p, r, k, a)
         _check_fine(p, r, k)
+        _check_settled(p, r, k, a)
         out_arcs.append(t)
     caps = {x: (-r[f"qr_p{k}"] / p.highs[x] * 1e12, r[f"qf_p{k}"] / p.highs[x] * 1e12)
             for k, x in enumerate(p.inputs)}
+    _check_gmin(p, r)
     leak = [(when(st), r[f"p_s{k}"] * 1e9) for k, st in enumerate(p.states)]
     funcs = {o: liberty_function(p.function, p.inputs, o) for o in p.outputs}
     return CellChar(p.subckt, p.corner.name, p.inputs, p.outputs, p.ports, funcs, caps, out_arcs, leak,
@@ -654,17 +768,67 @@ def _check_fine(p: Plan, r: dict, k: int) -> None:
 
 def _input_power(p: Plan, r: dict) -> dict:
     """input -> (when, rise pJ per slew, fall pJ per slew): the supply energy of each
-    input edge with the outputs held (the blocking state), less the leakage of the
-    state after the edge over that half of the run."""
-    half = p.window.window_ns * 1e-9
-    idx = {tuple(sorted(st.items())): k for k, st in enumerate(p.states)}
+    input edge with the outputs held (the blocking state), less the instance's leakage
+    in the state after the edge (_Bench.energy)."""
     out = {}
     for k, (pin, side) in enumerate(p.power_pins.items()):
-        leak = {v: r[f"p_s{idx[tuple(sorted({**side, pin: v}.items()))]}"] * half for v in (0, 1)}
-        rise = [(r[f"eir_i{k}_{i}"] - leak[1]) * 1e12 for i in range(len(SLEWS_NS))]
-        fall = [(r[f"eif_i{k}_{i}"] - leak[0]) * 1e12 for i in range(len(SLEWS_NS))]
+        for i in range(len(SLEWS_NS)):
+            for q in ("eir", "eif"):
+                n = f"{q}_i{k}_{i}"
+                if not edge_settled(r[n], r[n + "x"]):
+                    raise NotConverted(f"{p.subckt} {p.corner.name} {pin} input power, slew {SLEWS_NS[i]} ns: "
+                                       f"the supplies still draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the "
+                                       f"last {SETTLE_TAIL_FRAC:.0%} of a {p.window.window_ns:g} ns half "
+                                       f"(edge energy {r[n] * 1e15:.3g} fJ); no table written")
+        rise = [r[f"eir_i{k}_{i}"] * 1e12 for i in range(len(SLEWS_NS))]
+        fall = [r[f"eif_i{k}_{i}"] * 1e12 for i in range(len(SLEWS_NS))]
         out[pin] = (when(side), rise, fall)
     return out
+
+
+@gate("liberty-energy-settled", "every edge's energy: what the supplies deliver beyond the instance's final "
+      "current over the last 20 % of its half (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
+      "energy, or 1e-18 J (SETTLE_FLOOR_J)")
+def edge_settled(energy_j: float, tail_j: float) -> bool:
+    """An edge whose energy was integrated for ``energy_j`` and whose run still drew ``tail_j``
+    beyond its final current over the tail had settled: the energy is all there."""
+    return abs(tail_j) <= max(SETTLE_FRAC * abs(energy_j), SETTLE_FLOOR_J)
+
+
+def _check_settled(p: Plan, r: dict, k: int, a: Arc) -> None:
+    """Every instance of arc ``k`` had settled at the end of each half (edge_settled: the
+    tail against all the energy the edge drew, the load's C V^2 on a rising output included)."""
+    vdd = p.corner.vddh
+    for i in range(len(SLEWS_NS)):
+        for j, cl in enumerate(p.loads):
+            for q in ("er", "ef"):
+                n = f"{q}_a{k}_{i}_{j}"
+                if n not in r:
+                    continue
+                internal = r[n] - (cl * 1e-12 * vdd ** 2 if q == "er" else 0.0)
+                if not edge_settled(r[n], r[n + "x"]):
+                    raise NotConverted(
+                        f"{p.subckt} {p.corner.name} {a.label}, slew {SLEWS_NS[i]} ns, load {cl} pF: the supplies "
+                        f"still draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the last {SETTLE_TAIL_FRAC:.0%} of "
+                        f"the {'rising' if q == 'er' else 'falling'} output's half ({p.window.window_ns:g} ns; "
+                        f"internal energy {internal * 1e15:.3g} fJ): not settled, no table written")
+
+
+@gate("liberty-leakage-gmin", "each input state's leakage at gmin 1e-20 S (corners.LEAKAGE_GMIN_CHECK_S) within "
+      "1 % (GMIN_TOL) of that at 1e-18 S (LEAKAGE_GMIN_S), or 1e-18 W (GMIN_FLOOR_W)")
+def gmin_check(p_w: float, p_low_gmin_w: float) -> bool:
+    """A state's leakage ``p_w`` at corners.LEAKAGE_GMIN_S is the devices' when lowering gmin
+    to LEAKAGE_GMIN_CHECK_S (``p_low_gmin_w``) moves it by no more than GMIN_TOL."""
+    return abs(p_w - p_low_gmin_w) <= max(GMIN_TOL * abs(p_low_gmin_w), GMIN_FLOOR_W)
+
+
+def _check_gmin(p: Plan, r: dict) -> None:
+    for k, st in enumerate(p.states):
+        a, b_ = r[f"p_s{k}"], r[f"pg_s{k}"]
+        if not gmin_check(a, b_):
+            raise NotConverted(f"{p.subckt} {p.corner.name} leakage in state {when(st) or '(none)'}: "
+                               f"{a * 1e9:.4g} nW at gmin {LEAKAGE_GMIN_S:g} S, {b_ * 1e9:.4g} nW at {LEAKAGE_GMIN_CHECK_S:g} S: "
+                               f"set by gmin, not by the devices; no table written")
 
 
 def _check_levels(p: Plan, r: dict, k: int, a: Arc) -> None:
@@ -697,8 +861,25 @@ def characterise(netlist: Path, subckt: str, inputs: list[str], outputs: list[st
 class Probe:
     """A shifter's slowest edges at one corner and the window they give."""
     edge_ns: float                   # slowest delay plus 0-100 % output transition over its arcs
-    window: Window
+    window: Window                   # the run: as long as the supplies take to settle
     delays: dict = field(default_factory=dict)   # arc k -> ((rise min, max), (fall min, max)) delay, s
+    edges: Window | None = None      # the window the probe's edges give (its steps find the edges)
+
+    def coarse_window(self) -> Window:
+        """The first run's: the edges' window at its own steps, then steps growing by
+        SHIFTER_RATIO up to the run's (one stretch for each of the u and d decks)."""
+        w, e = self.window, self.edges
+        if e is None or e.window_ns >= w.window_ns:
+            return w
+        return Window(w.window_ns, w.tmax_ps, w.t0_ns, ratio=SHIFTER_RATIO, **self._base())
+
+    def _base(self) -> dict:
+        """The edges' window at the edges' own steps (both the first run and the tables' run
+        integrate the ~100 ns before X switches alike, so the edges fall where the first found them)."""
+        w, e = self.window, self.edges
+        if e is None or e.window_ns >= w.window_ns:
+            return {}
+        return {"base": ((w.t0, w.t0 + e.window_ns * 1e-9),), "base_ps": e.tmax_ps}
 
     def arc_window(self, k: int) -> Window:
         """The window with fine time points around arc ``k``'s two output edges: from
@@ -711,10 +892,10 @@ class Probe:
         # the first run found each edge to within one of its time steps: the
         # stretch reaches at least that far past it (an edge at ff/-40 moved
         # 3 ns past a stretch of 3 ns margins with 6.8 ns steps)
-        step = (w.tmax_ps or 0.0) * 1e-12
+        step = ((self.edges or w).tmax_ps or 0.0) * 1e-12
         before, after = max(SHIFTER_FINE_BEFORE_S, step), max(SHIFTER_FINE_AFTER_S, step)
         fine = tuple((max(0.0, t0 + lo - before), min(w.t1, t0 + hi + ramp + after)) for lo, hi in self.delays[k])
-        return Window(w.window_ns, w.tmax_ps, w.t0_ns, fine, SHIFTER_FINE_PS)
+        return Window(w.window_ns, w.tmax_ps, w.t0_ns, fine, SHIFTER_FINE_PS, SHIFTER_RATIO, **self._base())
 
 
 def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
@@ -727,14 +908,22 @@ def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str]
     wd.mkdir(parents=True, exist_ok=True)
     ports = spice.subckt_ports(netlist, subckt)
     b = _Bench(netlist, subckt, ports, c, wd, f"liberty window probe {subckt} {c.name}", vddl)
+    if timing.sweep:
+        b.deck.append(SHIFTER_METHOD)
     highs = {x: (b.vsup["VDDL"] if x in low_inputs else c.vddh) for x in inputs}
     w = Window(timing.probe_ns, timing.probe_tmax_ps)
     ctrl = []
-    for k, a in enumerate(arcs(function, inputs, outputs)):
+    for k, a in enumerate(all_arcs(function, inputs, outputs)):
         if timing.sweep:
             ctrl += add_arc_swept(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w)[0]
         else:
             meas = add_arc(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w, levels=True)
+            # when the output last enters SETTLE_LEVEL of each rail, from the input edge that drives it there
+            t_up, t_dn = (w.t1, w.t0) if a.inverting else (w.t0, w.t1)
+            out, vdd = f"v(out_a{k}_0_0)", c.vddh
+            meas += [f"meas tran sa_a{k}_0_0 WHEN {out}={(1 - SETTLE_LEVEL) * vdd:.6g} RISE=LAST",
+                     f"meas tran sb_a{k}_0_0 WHEN {out}={SETTLE_LEVEL * vdd:.6g} FALL=LAST",
+                     f"let st_a{k}_0_0 = sa_a{k}_0_0 - {t_up:.9g}", f"let su_a{k}_0_0 = sb_a{k}_0_0 - {t_dn:.9g}"]
             ctrl += [w.tran()] + meas + _echo(meas)
     b.deck += [".control"] + ctrl + [".endc", ".end"]
     meas = [ln for ln in ctrl if ln.startswith(("meas", "let"))]
@@ -765,10 +954,25 @@ def probe_window(subckt: str, corner: str, vddl: float | None, res: dict,
     full = 1 / (SLEW_HI - SLEW_LO)
     edge = max(max(res[f"cr_a{pt}"] + full * res[f"tr_a{pt}"], res[f"cf_a{pt}"] + full * res[f"tf_a{pt}"])
                for pt in pts) * 1e9
+    # a logic cell's probe also gives when its output settled within SETTLE_LEVEL of each rail
+    settle = [res[f"{q}_a{pt}"] for pt in pts for q in ("st", "su") if f"{q}_a{pt}" in res]
+    if not timing.sweep:
+        if len(settle) != 2 * len(pts):
+            raise NotConverted(f"{subckt} {corner}: the output does not settle within {SETTLE_LEVEL:.1%} of a "
+                               f"rail in {timing.probe_ns:g} ns; no table written")
+        edge = max(edge, max(settle) * 1e9)
     win = math.ceil(round(timing.factor * edge / timing.step_ns, 6)) * timing.step_ns
     win = min(max(win, timing.min_ns), timing.max_ns)
     tmax = timing.tmax_ps if timing.tmax_ps is not None else round(win * 1e3 * timing.tmax_fraction, 3)
     return Probe(edge, Window(win, tmax))
+
+
+def unsettled(res: dict) -> str | None:
+    """The first edge energy in a run's results whose supplies had not settled (edge_settled)."""
+    for n in sorted(res):
+        if n.startswith(("er_", "ef_")) and n + "x" in res and not edge_settled(res[n], res[n + "x"]):
+            return n
+    return None
 
 
 def coarse_delays(res: dict, k: int) -> tuple[tuple[float, float], tuple[float, float]]:
@@ -852,7 +1056,7 @@ def cell_fields(spec, info: dict) -> dict:
 
 def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *, jobs: int = 2,
                     say=print, reuse: bool = True, committed: bool = True,
-                    always: tuple = ALWAYS_CHARACTERISED) -> LibraryBuild:
+                    always: tuple = ALWAYS_CHARACTERISED, step_scale: float = 1.0) -> LibraryBuild:
     """Characterise every cell at every corner (extraction; for each level shifter
     and corner a window probe; then every deck of every cell and corner in one pool
     of ``jobs`` ngspice runs, one progress line per cell when its last deck is
@@ -866,7 +1070,8 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     committed one (libkeys.compare_groups) and, where all its values are within the
     simulator's repeatability, the committed text stays; the differences are returned.
     Simulation results are also cached outside the repo and the build (cache_root()),
-    keyed by the netlist's content and the deck."""
+    keyed by the netlist's content and the deck.  ``step_scale``: the tables' runs with every
+    time step times it (the step check, bench step: 0.5)."""
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -954,15 +1159,31 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
             return exc
         if sh:
             # the tables' own decks without fine stretches first: where each arc's edges fall
+            # and where their energy has settled: a shifter's self-adapting pull-ups draw current
+            # for microseconds after X has switched; the window grows until every edge's has
+            # (edge_settled), SHIFTER_SETTLE_TRIES times at most
             loads = loads_pf(s.name)
-            first = plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
-                         Path(work) / s.name / "coarse", vddl=vddl, low_inputs=low_inputs_of(s),
-                         window=pr.window, levels=True, sweep=True,
-                         arc_loads=tuple(loads[j] for j in COARSE_LOADS))
-            r = {}
-            for part in first.parts[1:]:
-                r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what,
-                                    cache_of(s.name)))
+            pr.edges = pr.window
+            for attempt in range(SHIFTER_SETTLE_TRIES + 1):
+                first = plan(nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                             Path(work) / s.name / "coarse", vddl=vddl, low_inputs=low_inputs_of(s),
+                             window=pr.coarse_window(), levels=True, sweep=True,
+                             arc_loads=tuple(loads[j] for j in COARSE_LOADS))
+                r = {}
+                for part in first.parts[1:]:
+                    r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what,
+                                        cache_of(s.name)))
+                bad = unsettled(r)
+                if bad is None:
+                    break
+                if attempt == SHIFTER_SETTLE_TRIES:
+                    exc = NotConverted(f"{s.name} {cn}: the supplies have not settled within {pr.window.window_ns:g} ns "
+                                       f"after an edge ({bad}: {r[bad + 'x'] * 1e15:.3g} fJ beyond leakage in the "
+                                       f"last {SETTLE_TAIL_FRAC:.0%}, of {r[bad] * 1e15:.3g} fJ); no table written")
+                    say(f"[lib]   {s.name:16s} {cn}: {exc}")
+                    return exc
+                g = SHIFTER_SETTLE_GROWTH
+                pr.window = Window(g * pr.window.window_ns, g * pr.window.tmax_ps)
             for k in range(len(first.arcs)):
                 pr.delays[k] = coarse_delays(r, k)
             say(f"[lib]   {s.name:16s} {cn} VDDL {vddl:g} V: slowest edge {pr.edge_ns:.0f} ns -> window "
@@ -992,7 +1213,8 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                            Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
                            low_inputs=low_inputs_of(s),
                            window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
-                           levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None)
+                           levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None,
+                           step_scale=step_scale)
         if per:
             plans[s.name] = per
     jobs_list = [(n, cn, k) for n, per in plans.items() for cn, p in per.items() if isinstance(p, Plan)

@@ -50,6 +50,36 @@ def table_size_ok(rows: list[list[float]], want_rows: int, want_cols: int) -> bo
     return len(rows) == want_rows and all(len(r) == want_cols for r in rows)
 
 
+@gate("liberty-max-capacitance", "an output pin's every rise_transition and fall_transition, at every input "
+      "slew, read (linearly, as a timer does) at every load up to its max_capacitance, at most max_transition "
+      "(the library's default_max_transition, 1.5 ns): 1.5001 ns at the max_capacitance fails")
+def max_capacitance_ok(loads: list[float], rows: list[list[float]], max_cap: float, max_tran: float) -> bool:
+    """A transition table (``rows`` over ``loads``) within ``max_tran`` wherever the load is at
+    most ``max_cap``: at each table load below it and at max_cap itself (linear between)."""
+    for row in rows:
+        for j, c in enumerate(loads):
+            if c <= max_cap and row[j] > max_tran:
+                return False
+        if max_cap > loads[-1] or max_cap < loads[0]:
+            return False    # a max_capacitance outside the table is read off no table
+        j = next(j for j in range(1, len(loads)) if loads[j] >= max_cap) if max_cap > loads[0] else 0
+        at = row[0] if j == 0 else row[j - 1] + (row[j] - row[j - 1]) * (max_cap - loads[j - 1]) / (loads[j] - loads[j - 1])
+        if at > max_tran:
+            return False
+    return True
+
+
+@gate("liberty-power-sign", "no internal_power table (rise_power or fall_power) whose every value is negative, and "
+      "for each related pin and state no point where rise_power + fall_power (the energy of a full cycle less the "
+      "load's C V^2) is negative")
+def power_tables_ok(rise: list[list[float]], fall: list[list[float]]) -> bool:
+    """One output internal_power group's two tables: neither wholly negative, and their sum,
+    what a full cycle of the output costs beyond the load's C V^2, nowhere negative."""
+    if all(v < 0 for row in rise for v in row) or all(v < 0 for row in fall for v in row):
+        return False
+    return all(r + f >= 0 for ra, fa in zip(rise, fall) for r, f in zip(ra, fa))
+
+
 @dataclass
 class Node:
     kind: str                 # "group", "simple", "complex"
@@ -239,6 +269,10 @@ def lint(path: Path) -> list[str]:
         ix = [a for a in t.children if a.name in ("index_1", "index_2")]
         templates[t.args[0]] = [len(_numbers(" ".join(a.args), at(a), errs)) for a in ix]
     voltages = {v.args[0] for v in lib.children if v.name == "voltage_map" and v.args}
+    dmt = lib.attr("default_max_transition")
+    max_tran = _numbers(dmt.value, at(dmt), errs) if dmt is not None else []
+    if len(max_tran) != 1:
+        errs.append(f"{path}: the library has no default_max_transition (one number)")
     # OpenSTA takes a second cell or pin of one name in silence (the last one wins)
     seen_cells: dict[str, int] = {}
     for cell in lib.groups("cell"):
@@ -323,6 +357,52 @@ def lint(path: Path) -> list[str]:
                         errs.append(f"{at(tab)}: cell {cname} pin {n} {tab.name}: values are "
                                     f"{len(rows)} x {sorted({len(r) for r in rows})}, template {tmpl} "
                                     f"and indices give {want_rows} x {want_cols}")
+            if n not in inputs:
+                errs += _output_checks(cname, n, p, at, max_tran[0] if len(max_tran) == 1 else None)
+    return errs
+
+
+def _table(g: Node, name: str) -> tuple[list[float], list[list[float]]] | None:
+    """(index_2 loads, values rows) of a 2-D table ``name`` in group ``g`` with its own indices."""
+    tab = next((t for t in g.groups(name)), None)
+    if tab is None or tab.attr("index_2") is None or tab.attr("values") is None:
+        return None
+    try:
+        loads = [float(x) for x in " ".join(tab.attr("index_2").args).replace('"', "").split(",")]
+        rows = [[float(x) for x in r.replace('"', "").split(",")] for r in tab.attr("values").args]
+    except ValueError:
+        return None
+    return loads, rows
+
+
+def _output_checks(cname: str, n: str, p: Node, at, max_tran: float | None) -> list[str]:
+    """An output pin's power tables' sign (power_tables_ok) and its transitions within max_transition
+    up to its max_capacitance (max_capacitance_ok)."""
+    errs = []
+    for g in p.groups("internal_power"):
+        r, f = _table(g, "rise_power"), _table(g, "fall_power")
+        if r and f and len(r[1]) == len(f[1]) and not power_tables_ok(r[1], f[1]):
+            rp, w = g.attr("related_pin"), g.attr("when")
+            errs.append(f"{at(g)}: cell {cname} pin {n} internal_power (related_pin {rp.value if rp else '?'}"
+                        f"{', when ' + w.value if w else ''}): a wholly negative table, or rise_power + fall_power "
+                        f"below zero")
+    mc = p.attr("max_capacitance")
+    if mc is None or max_tran is None:
+        if p.groups("timing"):
+            errs.append(f"{at(p)}: cell {cname} output pin {n} has no max_capacitance")
+        return errs
+    try:
+        cap = float(mc.value)
+    except ValueError:
+        return errs + [f"{at(mc)}: cell {cname} pin {n}: max_capacitance {mc.value!r} is not a number"]
+    for g in p.groups("timing"):
+        for name in ("rise_transition", "fall_transition"):
+            tab = _table(g, name)
+            if tab and not max_capacitance_ok(tab[0], tab[1], cap, max_tran):
+                rp, w = g.attr("related_pin"), g.attr("when")
+                errs.append(f"{at(g)}: cell {cname} pin {n} {name} (related_pin {rp.value if rp else '?'}"
+                            f"{', when ' + w.value if w else ''}) passes max_transition {max_tran:g} ns at or below "
+                            f"max_capacitance {cap:g} pF")
     return errs
 
 

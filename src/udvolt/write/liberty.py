@@ -39,16 +39,33 @@ def _table(kind: str, template: str, slews, loads, grid, ind: str) -> list[str]:
     return out
 
 
-def max_capacitance(ch, output: str, kind: str) -> float:
-    """The largest table load an output may drive. A level shifter's (issue 17): the largest
-    load at which every one of its output transitions, at every input slew, is within
-    MAX_TRANSITION_NS, so that a net within max_capacitance is within max_transition (the
-    smallest load when none is); any other cell's: the largest table load."""
-    if kind != "shifter":
-        return ch.loads[-1]
+def max_capacitance(ch, output: str, kind: str = "") -> float:
+    """The load at which the output's transition reaches MAX_TRANSITION_NS: the largest load
+    at which every rise_transition and fall_transition of every timing group of ``output``, at
+    every input slew, is within it, between table loads where the table crosses it (linear,
+    as a timer reads the table), the largest table load where none does; so that a net within
+    max_capacitance is within max_transition.  The smallest table load when even that one
+    is past it (the table still says so: an UNMET.md row, tests/test_liberty_gates.py)."""
     tabs = [a.tables[t] for a in ch.arcs if a.output == output for t in ("rise_transition", "fall_transition")]
-    ok = [j for j in range(len(ch.loads)) if all(row[j] <= MAX_TRANSITION_NS for t in tabs for row in t)]
-    return ch.loads[max(ok)] if ok else ch.loads[0]
+    worst = [max(row[j] for tab in tabs for row in tab) for j in range(len(ch.loads))]
+    if not tabs or worst[-1] <= MAX_TRANSITION_NS:
+        return ch.loads[-1]
+    if worst[0] > MAX_TRANSITION_NS:
+        return ch.loads[0]
+    j = next(j for j in range(1, len(worst)) if worst[j] > MAX_TRANSITION_NS)
+    # the rows' upper envelope between loads j-1 and j is not one line: the first load where any row crosses
+    c0, c1 = ch.loads[j - 1], ch.loads[j]
+    cross = min(c0 + (MAX_TRANSITION_NS - row[j - 1]) / (row[j] - row[j - 1]) * (c1 - c0)
+                for tab in tabs for row in tab if row[j] > MAX_TRANSITION_NS and row[j] != row[j - 1])
+    return _floor_digits(max(c0, cross))
+
+
+def _floor_digits(x: float, digits: int = 5) -> float:
+    """``x`` cut (not rounded) to the digits num() writes: a written max_capacitance never
+    lies past the crossing it was computed at."""
+    import math
+    e = math.floor(math.log10(x)) - (digits - 1)
+    return round(math.floor(round(x / 10 ** e, 9)) * 10 ** e, 15)
 
 
 def header(lib: str, c: Corner, vddl: float, slews, loads) -> list[str]:
@@ -159,12 +176,13 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         for a in ch.arcs:
             if a.output != o:
                 continue
+            cond = [f'{i2}    when : "{a.when}";'] if getattr(a, "when", "") else []
             out += [f"{i2}  timing () {{", f'{i2}    related_pin : "{a.input}";',
-                    f"{i2}    timing_sense : {a.sense};", f"{i2}    timing_type : combinational;"]
+                    f"{i2}    timing_sense : {a.sense};", f"{i2}    timing_type : combinational;"] + cond
             for t in TIMING_TABLES:
                 out += _table(t, DELAY_TEMPLATE, ch.slews, ch.loads, a.tables[t], i2 + "    ")
             out.append(f"{i2}  }}")
-            out += [f"{i2}  internal_power () {{", f'{i2}    related_pin : "{a.input}";',
+            out += [f"{i2}  internal_power () {{", f'{i2}    related_pin : "{a.input}";'] + cond + [
                     f"{i2}    related_pg_pin : VDDH;"]
             for t in POWER_TABLES:
                 out += _table(t, POWER_TEMPLATE, ch.slews, ch.loads, a.tables[t], i2 + "    ")

@@ -1,0 +1,74 @@
+"""The Liberty's time step check: every table with every time step halved.
+
+    python -m udvolt bench step [CELL ...] [--corners C1,C2]
+
+The cells (default: every Liberty cell) are characterised twice at the corners (default
+corners.LIBERTY) into build/bench/step/{full,half}: as `make lib` does, and with every time step
+of the tables' runs halved (characterise.liberty STEP_CHECK: the max step, the fine step, the
+growth of the gaps after it, the shifters' fine and base steps).  Each entry of the halved run
+is compared with the full one (libkeys.compare_libraries: relative to the larger value, near
+zero to 1 % of its line's largest magnitude); the check passes when none moves more than
+STEP_TOL.  Written to build/bench/liberty_step.json; reports/liberty.md quotes it.
+"""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from .library import ROOT, jobs
+from .staging import write_text_atomic
+
+STEP_TOL = 0.01          # halving every step moves no table value by more than 1 %
+OUT = "bench/liberty_step.json"
+
+
+def step_moves(cells, corners, work: Path, say=print) -> dict:
+    """Characterise ``cells`` (CellSpec) at ``corners`` at full and at half step under ``work``;
+    libkeys.compare_libraries of the two (per entry kind the largest deviation, every entry past
+    STEP_TOL) plus each run's seconds."""
+    from .characterise import libkeys as K
+    from .characterise.liberty import build_libraries, lib_name
+    from .corners import corner
+    from .flow import CELL_DIR
+    texts, seconds = {}, {}
+    for tag, scale in (("full", 1.0), ("half", 0.5)):
+        t0 = time.time()
+        b = build_libraries(cells, CELL_DIR, work / "work", work / tag, corners, jobs=jobs(), say=say,
+                            reuse=False, committed=False, step_scale=scale)
+        seconds[tag] = round(time.time() - t0, 1)
+        texts[tag] = {cn: Path(b.written[cn]).read_text() for cn in corners}
+    r = K.compare_libraries(texts["full"], texts["half"], STEP_TOL, cells=[c.name for c in cells])
+    r["seconds"] = seconds
+    r["libs"] = {cn: lib_name(corner(cn)) for cn in corners}
+    return r
+
+
+def run_step(args, say=print) -> dict:
+    from .corners import LIBERTY
+    from .flow import BUILD, lib_cells
+    corners = list(LIBERTY)
+    names = []
+    it = iter(args)
+    for a in it:
+        if a == "--corners":
+            corners = next(it, "").split(",")
+        else:
+            names.append(a)
+    cells = [c for c in lib_cells(names) if c.inputs]
+    work = BUILD / "bench" / "step"
+    r = step_moves(cells, corners, work, say=say)
+    rec = {"cells": [c.name for c in cells], "corners": corners, "tol": STEP_TOL, "kinds": r["kinds"],
+           "past": r["past"], "unpaired": r["unpaired"], "seconds": r["seconds"],
+           "command": "python -m udvolt bench step " + " ".join(args)}
+    write_text_atomic(BUILD / OUT, json.dumps(rec, indent=1, sort_keys=True))
+    for kind, k in sorted(r["kinds"].items()):
+        say(f"[step] {kind:24s} {k['entries']:7d} entries, largest move {k['max'] * 100:.3f} %  {k['where']}")
+    say(f"[step] {len(r['past'])} entries past {STEP_TOL:.0%}, {len(r['unpaired'])} not paired "
+        f"({r['seconds']['full']:.0f} s full, {r['seconds']['half']:.0f} s half) -> {(BUILD / OUT).relative_to(ROOT)}")
+    if r["past"] or r["unpaired"]:
+        for ln in (r["past"] + r["unpaired"])[:20]:
+            say(f"[step]   {ln}")
+        raise SystemExit(f"udvolt bench step: {len(r['past'])} entries move more than {STEP_TOL:.0%} with the "
+                         f"time steps halved, {len(r['unpaired'])} do not pair")
+    return rec
