@@ -208,6 +208,60 @@ GATES: dict[str, dict] = {
             "udvolt_lsdcvs_1 cell_fall 10.1 % below its re-simulation":
                 ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_below-10.1pct]", "fail"),
         }},
+    "liberty-energy-settled": {
+        "limit": "every edge's energy: what the supplies deliver beyond the instance's final current over the 20 % of its half before the last is at most 0.2 % of the edge's energy, or 3e-17 J",
+        "cases": {
+            "tail 0.99 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_0.99x_limit]", "pass"),
+            "tail 1.01 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_1.01x_limit]", "fail"),
+            "negative tail 0.99 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[negative_tail_0.99x]", "pass"),
+            "negative tail 1.01 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[negative_tail_1.01x]", "fail"),
+            "an edge of nearly no energy, tail 0.99 x the floor": ("tests/test_liberty_settle.py::test_edge_settled_floor[floor_0.99x]", "pass"),
+            "an edge of nearly no energy, tail 1.01 x the floor": ("tests/test_liberty_settle.py::test_edge_settled_floor[floor_1.01x]", "fail"),
+            "udvolt_inv_1's 49 table instances at tt as simulated": ("tests/test_liberty_settle.py::test_table_run_settled_as_simulated", "pass"),
+            "one of 49 (rising output, largest slew and load) just past, the rest as simulated":
+                ("tests/test_liberty_settle.py::test_one_unsettled_instance_fails_the_table[er]", "fail"),
+            "one of 49 (falling output) just past, the rest as simulated":
+                ("tests/test_liberty_settle.py::test_one_unsettled_instance_fails_the_table[ef]", "fail"),
+        }},
+    "liberty-leakage-gmin": {
+        "limit": "each input state's leakage at gmin 1e-20 S within 1 % of that at 1e-18 S, or 1e-18 W",
+        "cases": {
+            "0.99 % above at the lower gmin": ("tests/test_liberty_settle.py::test_gmin_check_boundary[above_0.99pct]", "pass"),
+            "1.01 % above": ("tests/test_liberty_settle.py::test_gmin_check_boundary[above_1.01pct]", "fail"),
+            "0.99 % below": ("tests/test_liberty_settle.py::test_gmin_check_boundary[below_0.99pct]", "pass"),
+            "1.01 % below": ("tests/test_liberty_settle.py::test_gmin_check_boundary[below_1.01pct]", "fail"),
+            "0.99 x the floor": ("tests/test_liberty_settle.py::test_gmin_check_floor[floor_0.99x]", "pass"),
+            "1.01 x the floor": ("tests/test_liberty_settle.py::test_gmin_check_floor[floor_1.01x]", "fail"),
+            "udvolt_inv_1's two states at tt as simulated": ("tests/test_liberty_settle.py::test_static_run_leakage_rests_on_the_devices", "pass"),
+            "state !A 1.01 % off, A as simulated": ("tests/test_liberty_settle.py::test_one_state_moved_by_gmin_fails[0]", "fail"),
+            "state A 1.01 % off, !A as simulated": ("tests/test_liberty_settle.py::test_one_state_moved_by_gmin_fails[1]", "fail"),
+        }},
+    "liberty-max-capacitance": {
+        "limit": "every rise_transition and fall_transition of an output pin, at every input slew, at most max_transition (1.5 ns) at every load up to its max_capacitance",
+        "cases": {
+            "one row of seven at 1.4999 ns at max_capacitance": ("tests/test_liberty_settle.py::test_max_capacitance_lint_boundary[1.4999ns]", "pass"),
+            "one row of seven at 1.5001 ns at max_capacitance, the others fast": ("tests/test_liberty_settle.py::test_max_capacitance_lint_boundary[1.5001ns]", "fail"),
+            "max_capacitance written where the slow group crosses, either group first":
+                ("tests/test_liberty_settle.py::test_max_capacitance_is_the_first_crossing_in_either_order[slow_first]", "pass"),
+            "between table loads: 1.4992 ns passes, 1.5008 ns fails": ("tests/test_liberty_settle.py::test_max_capacitance_lint_between_loads", "fail"),
+        }},
+    "liberty-power-sign": {
+        "limit": "no internal_power table wholly negative, and rise_power + fall_power nowhere below zero",
+        "cases": {
+            "one small negative entry, the pair positive; -0.0099 pJ against +0.01: pass; wholly negative or -0.0101: fail":
+                ("tests/test_liberty_settle.py::test_power_tables_sign", "fail"),
+            "every committed table (the lint on lib/)": ("tests/test_liberty.py::test_lint_clean[tt_025C_1v80]", "pass"),
+        }},
+    "liberty-step": {
+        "limit": "every Liberty entry with every time step halved within 1 % of the entry at full step (near zero: of 1 % of its line's largest magnitude)",
+        "cases": {
+            "0.99 % up": ("tests/test_liberty_step.py::test_step_gate_boundary[up_0.99pct]", "pass"),
+            "1.01 % up": ("tests/test_liberty_step.py::test_step_gate_boundary[up_1.01pct]", "fail"),
+            "0.99 % down": ("tests/test_liberty_step.py::test_step_gate_boundary[down_0.99pct]", "pass"),
+            "1.01 % down": ("tests/test_liberty_step.py::test_step_gate_boundary[down_1.01pct]", "fail"),
+            "near zero: within and past the line's floor": ("tests/test_liberty_step.py::test_step_gate_floor", "fail"),
+            "udvolt_inv_1 at tt, every entry, full against half step": ("tests/test_liberty_step.py::test_halved_step_moves_inv_1_by_under_1pct", "pass"),
+        }},
     "liberty-output-on-rails": {
         "limit": "every table instance's output ends its high half at or above 95 % of VDDH and its low half at or below 5 % of VDDH (LEVEL_TOL)",
         "cases": {

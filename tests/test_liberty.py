@@ -91,9 +91,21 @@ def test_every_cell_and_attribute(cn):
                     assert len(vals) == 1 and len(vals[0].split(",")) == 7
         leaks = x.groups("leakage_power")
         assert len(leaks) == (2 ** len(s.inputs) if s.inputs else 0)
+        arcs = L.all_arcs(f, list(s.inputs), list(s.outputs))
         for o in s.outputs:
             timing = pins[o].groups("timing")
             assert {t.attr("related_pin").value for t in timing} == set(s.inputs)
+            # one group per state of the other inputs that lets the pin through, with its when
+            # (none on a one-input cell) and its own sense (issue 19: non_unate split)
+
+            def key(g, sense=True):
+                w = g.attr("when")
+                return (g.attr("related_pin").value, w.value if w else "") + \
+                    ((g.attr("timing_sense").value,) if sense else ())
+            want = sorted((a.input, L.when(a.side), "negative_unate" if a.inverting else "positive_unate")
+                          for a in arcs if a.output == o)
+            assert sorted(key(g) for g in timing) == want, s.name
+            assert sorted(key(g, False) for g in pins[o].groups("internal_power")) == [w[:2] for w in want]
             for t in timing:
                 names = {g.name for g in t.children if g.kind == "group"}
                 assert names == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -101,7 +113,6 @@ def test_every_cell_and_attribute(cn):
                     if g.kind == "group":
                         vals = g.attr("values").args
                         assert len(vals) == 7 and all(len(r.split(",")) == 7 for r in vals)
-            assert len(pins[o].groups("internal_power")) == len(s.inputs)
 
 
 def test_functions_from_models():

@@ -30,7 +30,7 @@ def _plan(tmp_path):
 @pytest.mark.parametrize("frac,ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)],
                          ids=["tail_0.99x_limit", "tail_1.01x_limit", "negative_tail_0.99x", "negative_tail_1.01x"])
 def test_edge_settled_boundary(frac, ok):
-    e = 5e-15
+    e = 5e-13      # 0.2 % of it (1 fJ) above the floor
     assert L.edge_settled(e, frac * L.SETTLE_FRAC * e) is ok
     assert L.edge_settled(-e, frac * L.SETTLE_FRAC * e) is ok     # the edge's energy by its magnitude
 

@@ -718,12 +718,24 @@ def write_report():
     shifter_plot(sh, rep / "level_shifter_vs_vddl.png")
     say("[report] reports/level_shifter.md, .csv, _vs_vddl.png")
     if (RESULTS / "lib.json").exists():
-        from .characterise.liberty import RESIM_POINT, lib_name
-        from .corners import LIBERTY, corner
-        from .report import liberty_report
-        libs = {cn: LIB_DIR / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
-        (rep / "liberty.md").write_text(liberty_report(load("lib"), libs, RESIM_POINT))
-        say("[report] reports/liberty.md")
+        write_liberty_report()
+
+
+LIBERTY_REPORT_POINT = (3, 3)   # (slew, load) indices of reports/liberty.md's table: 0.1225 ns, 9.2 fF x drive
+
+
+def write_liberty_report(command: str = "make report"):
+    """reports/liberty.md from lib/, build/results/lib.json (libcheck) and, where it was run,
+    build/bench/liberty_step.json (python -m udvolt libreport: this alone)."""
+    from .characterise.liberty import lib_name
+    from .corners import LIBERTY, corner
+    from .report import liberty_report
+    libs = {cn: LIB_DIR / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
+    step = BUILD / "bench" / "liberty_step.json"
+    text = liberty_report(load("lib"), libs, LIBERTY_REPORT_POINT,
+                          step=json.loads(step.read_text()) if step.exists() else None, command=command)
+    (ROOT / "reports" / "liberty.md").write_text(text)
+    say("[report] reports/liberty.md")
 
 
 # ---------------------------------------------------------------- lib
@@ -893,7 +905,8 @@ def run_bench_step(names=()):
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
          "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
          "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "bench": run_bench_step, "report": lambda names=(): write_report(),
-         "release": lambda names=(): run_release(names), "libdiff": run_libdiff}
+         "release": lambda names=(): run_release(names), "libdiff": run_libdiff,
+         "libreport": lambda names=(): write_liberty_report("python -m udvolt libreport")}
 
 
 def run_release(names=()):

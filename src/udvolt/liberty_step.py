@@ -16,11 +16,20 @@ import json
 import time
 from pathlib import Path
 
+from .gates import gate
 from .library import ROOT, jobs
 from .staging import write_text_atomic
 
 STEP_TOL = 0.01          # halving every step moves no table value by more than 1 %
 OUT = "bench/liberty_step.json"
+
+
+@gate("liberty-step", "every Liberty entry characterised with every time step halved within 1 % (STEP_TOL) of "
+      "the entry at full step, relative to the larger value or, near zero, to 1 % of its line's largest magnitude")
+def step_within(full: float, half: float, floor: float) -> bool:
+    """One entry at full step against the same at half step (libkeys.within at STEP_TOL)."""
+    from .characterise.libkeys import within
+    return within(full, half, floor, STEP_TOL)
 
 
 def step_moves(cells, corners, work: Path, say=print) -> dict:
@@ -38,7 +47,7 @@ def step_moves(cells, corners, work: Path, say=print) -> dict:
                             reuse=False, committed=False, step_scale=scale)
         seconds[tag] = round(time.time() - t0, 1)
         texts[tag] = {cn: Path(b.written[cn]).read_text() for cn in corners}
-    r = K.compare_libraries(texts["full"], texts["half"], STEP_TOL, cells=[c.name for c in cells])
+    r = K.compare_libraries(texts["full"], texts["half"], STEP_TOL, cells=[c.name for c in cells], judge=step_within)
     r["seconds"] = seconds
     r["libs"] = {cn: lib_name(corner(cn)) for cn in corners}
     return r

@@ -527,43 +527,101 @@ def _sweep_findings(sweep, required) -> list[str]:
     return out
 
 
-def liberty_report(record, libs, point) -> str:
-    """reports/liberty.md: every arc of every cell in the Liberty files at one table
-    point per corner, and the libcheck results (lint, OpenSTA, re-simulation).
-    ``record``: build/results/lib.json; ``libs``: corner -> Liberty path;
-    ``point``: the (slew, load) indices shown (the re-simulated point)."""
-    from .characterise.liberty import liberty_delays
+def liberty_report(record, libs, point, step=None, check=None, command="make report") -> str:
+    """reports/liberty.md: the libcheck results per corner (lint, OpenSTA), the independent
+    re-simulation (``check``: its section's lines), the internal-power entries below zero, the
+    time step check (``step``: build/bench/liberty_step.json) and every timing group of every
+    cell (each state of the other inputs its own, issue 19) at one table point per corner.
+    ``record``: build/results/lib.json; ``libs``: corner -> Liberty path; ``point``: the
+    (slew, load) indices shown."""
+    from pathlib import Path
+
+    from .verify.liberty_lint import parse
     i, j = point
-    tables = {cn: liberty_delays(p) for cn, p in libs.items()}
     cns = list(libs)
+
+    def nums(s):
+        return [float(x) for x in s.replace('"', "").split(",")]
+
+    groups: dict = {}
+    negatives: dict = {}
+    for cn, path in libs.items():
+        root = parse(Path(path).read_text())
+        neg = negatives.setdefault(cn, {"entries": 0, "tables": 0, "worst": (0.0, "")})
+        for c in root.groups("cell"):
+            for p in c.groups("pin"):
+                for g in p.groups("timing"):
+                    w = g.attr("when")
+                    key = (c.args[0], g.attr("related_pin").value, p.args[0], w.value if w else "",
+                           g.attr("timing_sense").value)
+                    rise = g.groups("cell_rise")[0]
+                    d = {t.name: [nums(r) for r in t.attr("values").args] for t in g.groups("cell_rise")
+                         + g.groups("cell_fall")}
+                    d["slew"] = nums(" ".join(rise.attr("index_1").args))[i]
+                    d["load"] = nums(" ".join(rise.attr("index_2").args))[j]
+                    groups.setdefault(key, {})[cn] = d
+                for g in p.groups("internal_power"):
+                    if g.attr("related_pin") is None:
+                        continue
+                    for t in g.groups("rise_power") + g.groups("fall_power"):
+                        below = [v for r in t.attr("values").args for v in nums(r) if v < 0]
+                        neg["entries"] += len(below)
+                        neg["tables"] += bool(below)
+                        if below and min(below) < neg["worst"][0]:
+                            w = g.attr("when")
+                            neg["worst"] = (min(below), f"{c.args[0]} {g.attr('related_pin').value}->{p.args[0]}"
+                                            f"{' when ' + w.value if w else ''} {t.name}")
     out = ["# Liberty (make lib)", "",
-           "Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: "
-           "src/udvolt/characterise/liberty.py, checked by `libcheck`). Every arc of every cell: "
-           f"cell_rise / cell_fall ns at input slew index {i} and load index {j} of each table (the "
-           "re-simulated point; the load scales with the drive). Level shifters: their data input swings "
-           "0..VDDL, the library's voltage_map VDDL at that corner.", "",
+           f"Written by `{command}` from lib/*.lib, build/results/lib.json (`make lib`: "
+           "src/udvolt/characterise/liberty.py, checked by `libcheck`) and, where it was run, "
+           "build/bench/liberty_step.json (`python -m udvolt bench step`). Level shifters: their data input "
+           "swings 0..VDDL, the library's voltage_map VDDL at that corner.", "",
            "| corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |", "|---|---|---|---|---|---|---|"]
     for cn in cns:
         r = record.get(cn, {})
         c = _corner(cn)
         out.append(f"| {c.liberty} | {c.vddh:g} | {c.vddl:g} | {'clean' if not r.get('lint') else len(r['lint'])} | "
                    f"{'ok' if r.get('sta_ok') else 'FAIL'} | {r.get('cells', '-')} | {r.get('arrival_ns', '-')} |")
-    out += ["", "| cell | arc | slew ns | load pF | " + " | ".join(f"{_corner(cn).liberty} rise / fall ns" for cn in cns)
-            + " |", "|---|---|---|---|" + "---|" * len(cns)]
-    for (cell, pin, o), d in sorted(tables[cns[0]].items()):
-        vals = []
-        for cn in cns:
-            e = tables[cn].get((cell, pin, o))
-            vals.append(f"{e['cell_rise'][i][j]:.4g} / {e['cell_fall'][i][j]:.4g}" if e else "-")
-        out.append(f"| {cell} | {pin}->{o} | {d['slews'][i]:g} | {d['loads'][j]:g} | " + " | ".join(vals) + " |")
-    out += ["", "## Re-simulation (one arc per cell, within 10 %)", "",
-            "| corner | cell | arc | Liberty rise / fall ps | re-simulated rise / fall ps | error | ok |",
-            "|---|---|---|---|---|---|---|"]
+    if check:
+        out += [""] + list(check)
+    out += ["", "## Internal power below zero", "",
+            "An edge's energy holds the charge its input couples into the supply rails, which the opposite edge "
+            "returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws "
+            "besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is "
+            "below zero (gate `liberty-power-sign`).", "",
+            "| corner | output power tables with an entry below zero | entries below zero | lowest entry pJ | where |",
+            "|---|---|---|---|---|"]
     for cn in cns:
-        for x in record.get(cn, {}).get("resim", []):
-            extra = f" (VDDL {x['vddl']:g} V, window {x['window_ns']:.0f} ns)" if "vddl" in x else ""
-            out.append(f"| {_corner(cn).liberty} | {x['cell']} | {x['arc']}{extra} | {x['lib_rise_ps']:.1f} / "
-                       f"{x['lib_fall_ps']:.1f} | {x['sim_rise_ps']:.1f} / {x['sim_fall_ps']:.1f} | "
-                       f"{x['error'] * 100:.1f} % | {'yes' if x['ok'] else 'NO'} |")
+        n = negatives[cn]
+        out.append(f"| {_corner(cn).liberty} | {n['tables']} | {n['entries']} | {n['worst'][0]:.4g} | "
+                   f"{n['worst'][1] or '-'} |")
+    out += ["", "## Time step: every step halved", ""]
+    if step:
+        out += [f"`{step['command']}` over {len(step['cells'])} cells at {', '.join(step['corners'])}: every "
+                f"entry characterised again with every time step halved (the max step, the fine step and its "
+                f"growth, the shifters' fine and base steps), against the entry at full step; gate "
+                f"`liberty-step`, within {step['tol']:.0%} (relative to the larger value, near zero to 1 % of "
+                f"its line's largest). {step['seconds']['full']:.0f} s at full step, "
+                f"{step['seconds']['half']:.0f} s at half; {len(step['past'])} entries past, "
+                f"{len(step['unpaired'])} not paired.", "",
+                "| entry kind | entries | largest move | where |", "|---|---|---|---|"]
+        for kind, k in sorted(step["kinds"].items()):
+            out.append(f"| {kind} | {k['entries']} | {k['max'] * 100:.3f} % | {k['where']} |")
+        out += [""] + [f"- past: {x}" for x in step["past"][:20]]
+    else:
+        out.append("Not run for this report (`python -m udvolt bench step` writes build/bench/liberty_step.json); "
+                   "CI holds udvolt_inv_1 at tt to it (tests/test_liberty_step.py).")
+    out += ["", "## Every timing group at one table point", "",
+            f"cell_rise / cell_fall ns at input slew index {i} and load index {j} of each table (the load "
+            "scales with the drive); one row per timing group: related pin, output, `when`, sense.", "",
+            "| cell | arc | when | sense | slew ns | load pF | "
+            + " | ".join(f"{_corner(cn).liberty} rise / fall ns" for cn in cns) + " |",
+            "|---|---|---|---|---|---|" + "---|" * len(cns)]
+    for (cell, pin, o, w, sense), per in sorted(groups.items()):
+        d0 = per.get(cns[0]) or next(iter(per.values()))
+        vals = [f"{per[cn]['cell_rise'][i][j]:.4g} / {per[cn]['cell_fall'][i][j]:.4g}" if cn in per else "-"
+                for cn in cns]
+        out.append(f"| {cell} | {pin}->{o} | {w or '-'} | {sense} | {d0['slew']:g} | {d0['load']:g} | "
+                   + " | ".join(vals) + " |")
     out.append("")
     return "\n".join(out)

@@ -49,10 +49,11 @@ TMAX_PS = 100.0         # ngspice max step in the timing runs, away from the inp
 # row's own ramp: one deck per input slew), then each gap FINE_RATIO x the one before up to
 # TMAX_PS, so that an edge lasting t has steps of a few % of t.  A uniform 25 ps max step made
 # udvolt_mux2_1's small-load transitions 1.6-2x too long at tt; 2.5 ps everywhere is within 1 %
-# of 1.25 ps but costs 4x.  STEP_CHECK: every step (TMAX_PS, FINE_STEP_PS, FINE_RATIO - 1,
+# of 1.25 ps but costs 4x; 2 ps over the 10 ps slew's ramp left udvolt_inv_1's fall_power
+# (the input's coupled charge, -0.6 fJ) 1.1 % from its value at 1 ps.  STEP_CHECK: every step (TMAX_PS, FINE_STEP_PS, FINE_RATIO - 1,
 # the shifters' max step and fine step) halved must move no table value by more than 1 %
 # (python -m udvolt bench step; reports/liberty.md).
-FINE_STEP_PS = 2.0
+FINE_STEP_PS = 0.5
 FINE_RATIO = 1.05
 # ... or, for a slow ramp, this fraction of it (the output follows the input there, its edge
 # lasting a good part of the ramp: 5 ps over the 2.5 ns ramp of the 1.5 ns slew)
@@ -65,9 +66,17 @@ PIN_CAP_SLEW_NS = 0.1
 # (SETTLE_FLOOR_J at least) beyond that leakage, or the table is refused (edge_settled).
 SETTLE_TAIL_FRAC = 0.2
 SETTLE_FRAC = 0.002
-SETTLE_FLOOR_J = 1e-18
+# 30 aJ: 2 % of the smallest table load's C V^2 (0.5 fF at 1.8 V: 1.6 fJ).  A node that a pfet
+# pulls towards 0 (udvolt_xor2_1's pm through MPC once X is low) ends in subthreshold: its current
+# falls as 1/t for microseconds (64 nA at 3 ns, 1.2 nA at 100 ns, 0.45 nA at 300 ns at tt), and the
+# excess over a 1/t tail's last fifths is the same whatever the window (15 aJ there); the tables
+# count that creep up to the window's end and no further
+SETTLE_FLOOR_J = 3e-17
 # the probe's settling level: the output within this fraction of VDDH of its rail
-SETTLE_LEVEL = 1e-4
+SETTLE_LEVEL = 1e-3
+# the settling runs (a logic cell's table corners, a shifter's first run) hold each edge to this
+# fraction of SETTLE_FRAC, so that the table points between them settle within SETTLE_FRAC
+SETTLE_PROBE_MARGIN = 0.5
 # leakage: the DC operating point at corners.LEAKAGE_GMIN_S and again at LEAKAGE_GMIN_CHECK_S; each state's
 # leakage must agree within GMIN_TOL (GMIN_FLOOR_W at least): set by the devices, not by gmin
 GMIN_TOL = 0.01
@@ -102,6 +111,8 @@ class Timing:
 # completes and sets its own window; a cell whose edge fits 10 ns keeps the window it had
 LOGIC_PROBE_NS = 4 * WINDOW_NS
 LOGIC_TIMING = Timing(LOGIC_PROBE_NS, TMAX_PS, 1.5, 0.5, 2.0, LOGIC_PROBE_NS, tmax_ps=TMAX_PS)
+LOGIC_SETTLE_GROWTH = 2
+LOGIC_SETTLE_TRIES = 2
 # level shifters at 0.4-0.45 V: delays of tens to hundreds of ns; the loads are
 # stepped in one session (add_arc_swept) and the max step is 1/4000 of the window (since
 # issue 17 X switches in about a nanosecond after a delay of ~100 ns: a window of a few
@@ -788,11 +799,12 @@ def _input_power(p: Plan, r: dict) -> dict:
 
 @gate("liberty-energy-settled", "every edge's energy: what the supplies deliver beyond the instance's final "
       "current over the last 20 % of its half (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
-      "energy, or 1e-18 J (SETTLE_FLOOR_J)")
-def edge_settled(energy_j: float, tail_j: float) -> bool:
+      "energy, or 3e-17 J (SETTLE_FLOOR_J)")
+def edge_settled(energy_j: float, tail_j: float, margin: float = 1.0) -> bool:
     """An edge whose energy was integrated for ``energy_j`` and whose run still drew ``tail_j``
-    beyond its final current over the tail had settled: the energy is all there."""
-    return abs(tail_j) <= max(SETTLE_FRAC * abs(energy_j), SETTLE_FLOOR_J)
+    beyond its final current over the tail had settled: the energy is all there (``margin``:
+    the limit times it, SETTLE_PROBE_MARGIN in the settling runs)."""
+    return abs(tail_j) <= margin * max(SETTLE_FRAC * abs(energy_j), SETTLE_FLOOR_J)
 
 
 def _check_settled(p: Plan, r: dict, k: int, a: Arc) -> None:
@@ -900,36 +912,53 @@ class Probe:
 
 def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
                corner: str, workdir: Path, *, vddl: float | None, low_inputs: tuple,
-               timing: Timing = SHIFTER_TIMING) -> Part:
+               timing: Timing = SHIFTER_TIMING, window: Window | None = None) -> Part:
     """One deck: per arc one instance at the slowest table point (largest input
-    slew and load) over ``timing.probe_ns`` per edge, its output levels measured."""
+    slew and load) over ``timing.probe_ns`` per edge, its output levels measured; a
+    logic cell's at the four corners of its table (smallest and largest slew and load),
+    each with when its output settled and its energy (``window``: a settling run over
+    the tables' window, with the fine time points of the largest slew's ramp)."""
     c = get_corner(corner)
-    wd = Path(workdir) / c.name / "probe"
+    wd = Path(workdir) / c.name / ("probe" if window is None else f"settle{window.window_ns:g}")
     wd.mkdir(parents=True, exist_ok=True)
     ports = spice.subckt_ports(netlist, subckt)
     b = _Bench(netlist, subckt, ports, c, wd, f"liberty window probe {subckt} {c.name}", vddl)
     if timing.sweep:
         b.deck.append(SHIFTER_METHOD)
     highs = {x: (b.vsup["VDDL"] if x in low_inputs else c.vddh) for x in inputs}
-    w = Window(timing.probe_ns, timing.probe_tmax_ps)
+    w = window or Window(timing.probe_ns, timing.probe_tmax_ps)
+    if window is not None and not timing.sweep:
+        w = row_window(window, SLEWS_NS[-1])
+        b.deck += w.points("bpp")
     ctrl = []
+    loads = loads_pf(subckt)
     for k, a in enumerate(all_arcs(function, inputs, outputs)):
         if timing.sweep:
-            ctrl += add_arc_swept(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w)[0]
+            ctrl += add_arc_swept(b, k, a, SLEWS_NS[-1:], loads[-1:], highs, w)[0]
         else:
-            meas = add_arc(b, k, a, SLEWS_NS[-1:], loads_pf(subckt)[-1:], highs, w, levels=True)
+            corners4 = (SLEWS_NS[0], SLEWS_NS[-1])
+            meas = add_arc(b, k, a, corners4, (loads[0], loads[-1]), highs, w, levels=True)
             # when the output last enters SETTLE_LEVEL of each rail, from the input edge that drives it there
             t_up, t_dn = (w.t1, w.t0) if a.inverting else (w.t0, w.t1)
-            out, vdd = f"v(out_a{k}_0_0)", c.vddh
-            meas += [f"meas tran sa_a{k}_0_0 WHEN {out}={(1 - SETTLE_LEVEL) * vdd:.6g} RISE=LAST",
-                     f"meas tran sb_a{k}_0_0 WHEN {out}={SETTLE_LEVEL * vdd:.6g} FALL=LAST",
-                     f"let st_a{k}_0_0 = sa_a{k}_0_0 - {t_up:.9g}", f"let su_a{k}_0_0 = sb_a{k}_0_0 - {t_dn:.9g}"]
+            vdd = c.vddh
+            for i in range(2):
+                for j in range(2):
+                    pt, out = f"a{k}_{i}_{j}", f"v(out_a{k}_{i}_{j})"
+                    # within the half the edge drives (a non-inverting cell's output dips a few mV
+                    # when its input falls, and climbs back through the level at the next edge)
+                    meas += [f"meas tran sa_{pt} WHEN {out}={(1 - SETTLE_LEVEL) * vdd:.6g} RISE=LAST "
+                             f"FROM={t_up:.9g} TO={t_up + w.window_ns * 1e-9:.9g}",
+                             f"meas tran sb_{pt} WHEN {out}={SETTLE_LEVEL * vdd:.6g} FALL=LAST "
+                             f"FROM={t_dn:.9g} TO={t_dn + w.window_ns * 1e-9:.9g}",
+                             f"let st_{pt} = sa_{pt} - {t_up:.9g}", f"let su_{pt} = sb_{pt} - {t_dn:.9g}"]
             ctrl += [w.tran()] + meas + _echo(meas)
     b.deck += [".control"] + ctrl + [".endc", ".end"]
     meas = [ln for ln in ctrl if ln.startswith(("meas", "let"))]
     # only the levels are required: a shifter that does not convert fails its edge
     # measures, and probe_window says so in one line
-    return Part(b.deck, [n for n in _names(meas) if n.startswith(("lh_", "ll_"))], wd,
+    # (a settling run must give every edge's energy and its tail: unsettled() judges them)
+    need = ("lh_", "ll_") + (("er_", "ef_") if window is not None else ())
+    return Part(b.deck, [n for n in _names(meas) if n.startswith(need)], wd,
                 f"{subckt} {c.name} window probe")
 
 
@@ -967,10 +996,32 @@ def probe_window(subckt: str, corner: str, vddl: float | None, res: dict,
     return Probe(edge, Window(win, tmax))
 
 
+def settle_logic_window(pr: "Probe", netlist: Path, subckt: str, inputs: list[str], outputs: list[str],
+                        function: Callable, corner: str, workdir: Path, cache_dir: Path | None) -> "Probe":
+    """A logic cell's tables' window run at the four corners of its table: every edge's energy
+    settled within it (unsettled), else ``pr.window`` grows LOGIC_SETTLE_GROWTH x, LOGIC_SETTLE_TRIES
+    times at most; past that, NotConverted."""
+    for attempt in range(LOGIC_SETTLE_TRIES + 1):
+        part = probe_plan(netlist, subckt, inputs, outputs, function, corner, workdir, vddl=None, low_inputs=(),
+                          timing=LOGIC_TIMING, window=pr.window)
+        r = cached_run(netlist, part.workdir, part.deck, part.names, part.what, cache_dir)
+        bad = unsettled(r)
+        if bad is None:
+            return pr
+        if attempt == LOGIC_SETTLE_TRIES:
+            raise NotConverted(f"{subckt} {corner}: the supplies have not settled within {pr.window.window_ns:g} ns "
+                               f"after an edge ({bad}: {r[bad + 'x'] * 1e15:.3g} fJ beyond leakage in the "
+                               f"last {SETTLE_TAIL_FRAC:.0%}, of {r[bad] * 1e15:.3g} fJ); no table written")
+        pr.window = dataclasses.replace(pr.window, window_ns=LOGIC_SETTLE_GROWTH * pr.window.window_ns)
+    return pr
+
+
 def unsettled(res: dict) -> str | None:
-    """The first edge energy in a run's results whose supplies had not settled (edge_settled)."""
+    """The first edge energy in a settling run's results whose supplies had not settled
+    (edge_settled with SETTLE_PROBE_MARGIN)."""
     for n in sorted(res):
-        if n.startswith(("er_", "ef_")) and n + "x" in res and not edge_settled(res[n], res[n + "x"]):
+        if n.startswith(("er_", "ef_")) and n + "x" in res and \
+                not edge_settled(res[n], res[n + "x"], SETTLE_PROBE_MARGIN):
             return n
     return None
 
@@ -1157,6 +1208,13 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         except NotConverted as exc:
             say(f"[lib]   {s.name:16s} {cn}: {exc}")
             return exc
+        if not sh:
+            try:
+                settle_logic_window(pr, nets[s.name], s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
+                                    Path(work) / s.name, cache_of(s.name))
+            except NotConverted as exc:
+                say(f"[lib]   {s.name:16s} {cn}: {exc}")
+                return exc
         if sh:
             # the tables' own decks without fine stretches first: where each arc's edges fall
             # and where their energy has settled: a shifter's self-adapting pull-ups draw current

@@ -290,10 +290,11 @@ def deviation(old: float, new: float, floor: float) -> float:
 
 
 def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float, cells=None,
-                      group=lambda cell, kind: kind) -> dict:
+                      group=lambda cell, kind: kind, judge=None) -> dict:
     """Entry by entry, two sets of Liberty texts (corner -> text): per ``group(cell, entry kind)``
     (the entry kind unless given) its count, largest deviation and where; every entry past ``tol``;
-    cells or texts that do not pair.  ``cells``: only these (each must be in both), else all."""
+    cells or texts that do not pair.  ``cells``: only these (each must be in both), else all.
+    ``judge(old, new, floor)``: the verdict on one entry (a gate's), else deviation within ``tol``."""
     kinds: dict[str, dict] = {}
     past, unpaired = [], []
     for cn in sorted(set(old) | set(new)):
@@ -322,6 +323,6 @@ def compare_libraries(old: dict[str, str], new: dict[str, str], tol: float, cell
                     k["changed"] += x != y
                     if d > k["max"]:
                         k["max"], k["where"] = d, f"{cn} {c} {where}: {x:g} -> {y:g}"
-                    if d > tol:
+                    if (d > tol) if judge is None else not judge(x, y, floor):
                         past.append(f"{cn} {c} {where}: {x:g} -> {y:g} ({d * 100:.2f} %)")
     return {"kinds": kinds, "past": past, "unpaired": unpaired, "tol": tol}

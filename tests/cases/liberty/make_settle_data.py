@@ -1,5 +1,5 @@
 """Writes settle_udvolt_inv_1_tt.json: udvolt_inv_1's Liberty runs at tt (make lib's decks: the
-window probe, then the static deck and the seven table decks) on the committed extracted netlist
+window probe and its settling runs, then the static deck and the seven table decks) on the committed extracted netlist
 beside this file.  tests/test_liberty_settle.py reads it.
 
     .venv/bin/python tests/cases/liberty/make_settle_data.py
@@ -21,7 +21,8 @@ def main():
         part = L.probe_plan(NET, "udvolt_inv_1", ["A"], ["Y"], f, TT, Path(td), vddl=None, low_inputs=(),
                             timing=L.LOGIC_TIMING)
         res = L.cached_run(NET, part.workdir, part.deck, part.names, part.what, None)
-        w = L.probe_window("udvolt_inv_1", TT, None, res, L.LOGIC_TIMING).window
+        pr = L.probe_window("udvolt_inv_1", TT, None, res, L.LOGIC_TIMING)
+        w = L.settle_logic_window(pr, NET, "udvolt_inv_1", ["A"], ["Y"], f, TT, Path(td), None).window
         p = L.plan(NET, "udvolt_inv_1", ["A"], ["Y"], f, TT, Path(td), window=w, levels=True)
         runs = [L.run_part(p, x, None) for x in p.parts]
     keep = lambda r: {k: v for k, v in r.items() if not k.startswith("_")}   # noqa: E731

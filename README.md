@@ -530,21 +530,72 @@ ss: X stays low at the largest table load; both convert at 0.6 V at tt and ff), 
 library cannot describe both them and the product shifters.
 
 Per cell and corner, a probe first: one instance per arc at the slowest table point (input slew 1.5 ns,
-largest load) gives the slowest edge (delay plus 0-100 % transition, 20-80 % / 0.6); the tables' window
-per edge is 1.5 x that for logic cells (rounded up to 0.5 ns; the logic probe runs 40 ns per edge: with the
-10 ns it had before, udvolt_nor3_1's rise into 169 fF ended at 1.709 of 1.8 V, and the windows of nor2_1/2 and
-isolo_1/2, then capped at 10 ns, cut the largest load's energy short, 0.0081 against 0.0087 pJ for nor2_1 at tt) and 2 x for
-the shifters (rounded up to 50 ns). Then one ngspice deck per arc (each input to each output, the other
-inputs at a value that lets it through): logic cells hold 7 x 7 instances, one per (input slew
-0.01..1.5 ns, load 0.5..169 fF times the drive), each with its own input ramp and supply sense source,
-25 ps max step (50 ps moves transitions by over 10 %); cell_rise/fall (50 %-50 %), rise/fall_transition
-(20-80 %), internal energy (supply charge x supply voltage per edge, less C_load x VDDH^2 on the rising
-output). Every instance's output must end each half within 5 % of its rail, or no table is written.
-One deck per cell and corner for leakage (every input state, DC), pin capacitance (charge into the pin
-over each edge) and input-pin internal power: the kit's convention, energy drawn from the supplies when
-the input toggles with the output held (the first state of the other inputs that blocks it, written as
-`when`; 7 input slews, `udvolt_power_in_7`), less the leakage over the half; an input that no state
-blocks (inverter, buffer, a plain shifter's A) has none, its energy being in the output arc's tables.
+largest load) gives the slowest edge: for a logic cell the time from the input edge until the output has
+entered 0.01 % of its rail for the last time (`SETTLE_LEVEL`), or the delay plus the 0-100 % transition
+where that is longer; the tables' window per edge is 1.5 x that (rounded up to 0.5 ns, 40 ns at most) and
+2 x the slowest edge for the shifters (rounded up to 50 ns), grown until their supplies settle (below).
+
+**Arcs.** Every state of the other inputs under which the output follows an input is an arc of its own
+(`liberty.all_arcs`), written as its own `timing ()` and `internal_power ()` group with that state as
+`when` ("A1&!A2"): a non-unate pin (xor2's A, mux2's S) gets its positive_unate and its negative_unate
+groups, each with the states that give it, as the kit's Liberty splits them, and udvolt_a21oi_1's B1 three
+negative_unate groups (A1A2 = 00, 01, 10). The rule is **every state written with its `when`, no default
+arc**: a timer without case analysis takes the worst of a pin's groups; with it, the state's own. A
+one-input cell (inverter, buffer, lsdcvs_1/2/4) has one group and no `when`.
+
+**Timing decks.** A logic cell's arc is seven ngspice decks, one per input slew (0.01..1.5 ns), each
+holding seven instances, one per load (0.5..169 fF times the drive), with their own supply sense
+sources. The input rises at t0 and falls at t0 + window. Time points are forced (a dummy PWL source,
+`spice.graded_points`) every `FINE_STEP_PS` (0.5 ps), or 1/500 of the ramp where that is longer, while
+that deck's input ramps, then each gap 5 % longer than the one before (`FINE_RATIO`) up to the 100 ps
+max step (`TMAX_PS`), so an edge that comes later, and lasts longer, gets steps of a few % of it. A
+uniform 25 ps step (what the tables had before issue 19) made udvolt_mux2_1's small-load transitions
+1.6-2x too long at tt; this grid is within 1.3 % of a uniform 1.25 ps step on every mux2_1 entry at tt
+(delays within 0.01 %) at about a fifth of its cost. cell_rise/fall 50 %-50 %, rise/fall_transition
+20-80 % of VDDH; every instance's output must end each half within 5 % of its rail, or no table is
+written. `python -m udvolt bench step` characterises again with every step halved and holds every entry
+to 1 % (reports/liberty.md).
+
+**Energy.** An edge's energy is what the supplies (VDDH, and VDDL on a shifter) deliver to its instance
+over its half of the run, less the instance's own mean current over the half's last 20 % times the half:
+its leakage in the state it settled in, so the sum counts the energy until the output and both supply
+currents have settled, measured per instance. The 20 % before must then hold no more than 0.2 % of the
+edge's energy, or 30 aJ, beyond that current (`edge_settled`, gate `liberty-energy-settled`), or no
+table is written. A logic cell's window is first run at the four corners of its table (smallest and
+largest slew and load) and doubles, twice at most, until every edge there has settled. What the 30 aJ
+admits, and the tables do not count: a node that a pfet pulls towards 0 ends in subthreshold
+(udvolt_xor2_1's pm through MPC once X is low) and its current falls as 1/t for microseconds (64 nA at
+3 ns, 1.2 nA at 100 ns, 0.45 nA at 300 ns at tt); such a creep looks the same in any window's last fifths
+(15 aJ there), and the tables count it up to the window's end only. For a shifter the window grows 4x
+at a time until every edge of its first run has settled (its
+self-adapting pull-ups draw current for microseconds after X switches: 11 us windows at tt), and the
+shifters' runs use Gear integration (the trapezoidal rule's step-to-step ringing of the supply current at
+steps of tens of ns swamped the leakage). rise_power is that energy less C_load x VDDH^2 (the load's
+share, which the timer adds as switching power), fall_power the energy itself. An edge's energy holds the
+charge its input couples into the supply rails, which the opposite edge returns: a fast input into the
+smallest loads of a non-inverting cell can make a rise_power entry slightly negative (udvolt_mux2_1 A0 at
+10 ps, 0.5 fF: -1.9 fJ, against its fall's +24 fJ). The lint refuses a wholly negative table and any
+point where rise_power + fall_power, what a full output cycle costs beyond C V^2, is negative
+(`liberty-power-sign`).
+
+**Leakage.** One DC operating point per input state at gmin 1e-18 S (`corners.LEAKAGE_GMIN_S`), then
+again at 1e-20 S: every state within 1 % (gate `liberty-leakage-gmin`), so the value is the devices', not
+gmin's (at ngspice's default 1e-12 S, and even at the benches' 1e-15 S, gmin carried as much current as the
+kit's smallest leakage entries). Every other bench runs at gmin 1e-15 S (`corners.GMIN_S`, in
+`corners.spice_header`).
+
+**Static deck.** Per cell and corner one more deck: pin capacitance (charge into the pin over each edge
+of a 0.1 ns ramp, the other inputs at the pin's first arc's state) and input-pin internal power: the
+kit's convention, energy drawn from the supplies when the input toggles with the output held (the first
+state of the other inputs that blocks it, written as `when`; 7 input slews, `udvolt_power_in_7`), less
+the instance's leakage as above; an input that no state blocks (inverter, buffer, a plain shifter's A)
+has none, its energy being in the output arc's tables.
+
+**max_capacitance.** Each output pin's is the load at which one of its rise or fall transitions, at any
+input slew, reaches the library's max_transition (1.5 ns), read linearly between table loads as a timer
+reads them and cut to the written digits; the largest table load where none does. The lint checks that no
+transition table passes max_transition at or below it (`liberty-max-capacitance`).
+
 Units ns, pF, V, nW, pJ. pg_pins VDDH/VSS (and VDDL on the shifters) with voltage_map VDDH, VDDL, VSS;
 isolation cells `is_isolation_cell` with their enable and data pins; tap and fill `dont_touch`,
 `dont_use`, `is_physical_only`. Every deck's results are cached outside the repo and the build, in
