@@ -537,13 +537,17 @@ NOTCH_PASSES = 3   # a met1 fill can leave a notch of its own against a third pi
 
 def _notch_fill(shapes):
     """Same-net li1/met1 pieces closer than the spacing rule are joined: a
-    notch is a DRC error even inside one net. The met1 fills are looked at
-    again with the pieces, up to NOTCH_PASSES times, until none is left (a
-    via's landing pad, a wire and a contact pad of one net left one)."""
+    notch is a DRC error even inside one net. The fills are looked at again
+    with the pieces, up to NOTCH_PASSES times, until none is left (met1: a
+    via's landing pad, a wire and a contact pad of one net left one; li1: two
+    fills at a corner of three pieces left a 0.06 x 0.09 um hole between them,
+    in udvolt_lsdcvs_en_2 with its enable pull-ups; li1 is looked at again for
+    gaps only, not for the jogs of overlapping pieces, which are met1's)."""
     out = _notch_fill_once(shapes, ("li1", "met1"))
     for _ in range(NOTCH_PASSES - 1):
         seen = {(l, r) for l, r, _ in list(shapes) + out}
-        new = [f for f in _notch_fill_once(list(shapes) + out, ("met1",)) if (f[0], f[1]) not in seen]
+        new = [f for f in _notch_fill_once(list(shapes) + out, ("li1", "met1"), jogs=("met1",))
+               if (f[0], f[1]) not in seen]
         new = list(dict.fromkeys(new))
         if not new:
             break
@@ -551,7 +555,10 @@ def _notch_fill(shapes):
     return out
 
 
-def _notch_fill_once(shapes, layers):
+def _notch_fill_once(shapes, layers, jogs=None):
+    """Fills for same-net gaps under the spacing rule on ``layers``, and for
+    the jogs of overlapping pieces on ``jogs`` (default: the same layers)."""
+    jogs = layers if jogs is None else jogs
     from .maze import _gap
     t = template()
     from .maze import template_m1_space
@@ -572,7 +579,7 @@ def _notch_fill_once(shapes, layers):
                     out.append((layer, (max(a[0], b[0]), min(a[3], b[3]), min(a[2], b[2]), max(a[1], b[1])), na))
                 elif oy > 0:
                     out.append((layer, (min(a[2], b[2]), max(a[1], b[1]), max(a[0], b[0]), min(a[3], b[3])), na))
-            elif g == 0:
+            elif g == 0 and layer in jogs:
                 out += [(layer, r, na) for r in _jog_fill(a, b, width[layer])]
     return out
 
