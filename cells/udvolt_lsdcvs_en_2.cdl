@@ -2,6 +2,13 @@
 * While EN is low: the footer MNE cuts both pull-down branches (no path from VDDH to VSS
 * whatever A does, so a switched-off or floating VDDL domain makes it neither leak nor float),
 * and MPE1/MPE2 pull NH and NHH to VDDH, so MP9 is off, MN3 holds Q low and X is clamped low.
+* MPE3/MPE4 hold NL, NS at VDDH while EN is low: before them NL, NLL and NS
+* had no device driving them in that state (their voltage came from the simulator's gmin:
+* NL 1.72 V at gmin 1e-15, 0.63 V at 1e-12, extracted, tt, A low), so the EN-to-X delay depended on
+* gmin and on how long EN had been low. With NL high, NLL, BL and BR see only VDDH-high
+* nodes through their devices and sit at VDDH. The two cost no site (43 before and after).
+* NS at VDDH puts MNE's off leakage between VDDH and VSS (extracted, EN low, tt: 185 pA in
+* I(VDDH) against 179 pA before); MNE stays the only way to VSS, so there is still no DC path.
 * Devices and sizes otherwise those of cells/udvolt_lsdcvs_2.cdl (its comments say why);
 * the footer MNE is half as wide as the input pair: only one branch conducts at a time, it
 * converts 0.4 V at tt and ss, and the cell is 3 sites narrower than with a full-width footer.
@@ -11,10 +18,12 @@ XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 $domain=VDDL
 XMNI AN A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.7 L=0.15 $domain=VDDL
 XMN1 NH A NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
 XMN2 NL AN NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
-* the enable: footer under the input pair, pull-ups holding NH and NHH high while EN is low
+* the enable: footer under the input pair, pull-ups holding NH, NHH, NL, NS high while EN is low
 XMNE NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.55 L=0.15 $domain=VDDH
 XMPE1 NH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMPE2 NHH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMPE3 NL EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMPE4 NS EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP1 NH NH NHH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP2 NL NL NLL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP3 NHH NLL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 $domain=VDDH
