@@ -19,6 +19,20 @@ GATES: dict[str, dict] = {
                   "X at 5.1 % of VDDH": ("tests/test_isolation.py::test_enable_clamp_boundary[x-5.1pct]", "fail"),
                   "I(VDDH) 4.9 nA": ("tests/test_isolation.py::test_enable_clamp_boundary[ih-4.9nA]", "pass"),
                   "I(VDDH) 5.1 nA": ("tests/test_isolation.py::test_enable_clamp_boundary[ih-5.1nA]", "fail")}},
+    "shifter-enable-driven": {
+        "limit": "EN low, A low and at VDDL, Liberty corners: every internal node of the extracted enabled shifter "
+                 "within 10 mV of its gmin-1e-15 S voltage at gmin 1e-12 S and 1e-17 S",
+        "cases": {"udvolt_lsdcvs_en_1 at tt, the node that moved most set to 9.9 mV":
+                      ("tests/test_enable_driven.py::test_enable_driven_boundary[9.9mV]", "pass"),
+                  "the same node at 10.1 mV": ("tests/test_enable_driven.py::test_enable_driven_boundary[10.1mV]", "fail"),
+                  "the same node at -10.1 mV":
+                      ("tests/test_enable_driven.py::test_enable_driven_boundary[minus-10.1mV]", "fail"),
+                  "udvolt_lsdcvs_en_1 before its enable pull-ups on NL, NS, PK (extracted at bfb200c), tt, A low":
+                      ("tests/test_enable_driven.py::test_floating_circuit_caught[A-low]", "fail"),
+                  "the same, A at VDDL": ("tests/test_enable_driven.py::test_floating_circuit_caught[A-high]", "fail"),
+                  "udvolt_lsdcvs_en_2 as extracted, ff/-40, A at VDDL":
+                      ("tests/test_enable_driven.py::test_enable_low_nodes_driven[udvolt_lsdcvs_en_2-ff_n40C_1v95-A-high]",
+                       "pass")}},
     "lef-matches-layout": {
         "limit": "every LEF pin RECT on drawn shapes of its layer with its label, SIZE = the cell boundary",
         "cases": {"udvolt_inv_1 as built": ("tests/test_block.py::test_lef_layout_boundary[as-built-True]", "pass"),

@@ -43,7 +43,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Mapping, Sequence
 
-from udvolt.corners import SHIFTER_REQUIRED, corner as get_corner, spice_header
+from udvolt.corners import GMIN_CHECK_S, GMIN_S, SHIFTER_REQUIRED, corner as get_corner, spice_header
 from udvolt.gates import gate
 
 from .sim import kit_netlist
@@ -97,6 +97,67 @@ CLAMP_LEAK_MAX_A = 5e-9
       "I(VDDH) under CLAMP_LEAK_MAX_A = 5 nA")
 def clamped_off(vx: float, i_vddh: float) -> bool:
     return on_rail(vx, 0.0) and abs(i_vddh) < CLAMP_LEAK_MAX_A
+
+
+# an enabled shifter with EN low: every internal node held by a device, not by the simulator's
+# gmin (ngspice puts gmin across every junction; a node no device drives sits where the gmins of
+# its junctions put it). Its DC operating point at every bench's gmin (corners.GMIN_S) against
+# the same point at each of these: 1e-12 S, ngspice's default, and corners.GMIN_CHECK_S
+DRIVEN_MAX_V = 0.010
+DRIVEN_GMINS = (1e-12, GMIN_CHECK_S)
+
+
+@gate("shifter-enable-driven", "EN low, A low and A at VDDL: every internal node of the extracted enabled "
+      "shifter within DRIVEN_MAX_V = 10 mV of its voltage at corners.GMIN_S (1e-15 S) when gmin is 1e-12 S "
+      "or corners.GMIN_CHECK_S (1e-17 S): held by a device, not by gmin")
+def nodes_driven(moves: Mapping[str, float]) -> bool:
+    """``moves``: per internal node, the largest move (V) of its DC voltage from gmin GMIN_S to
+    each of DRIVEN_GMINS. Every node within DRIVEN_MAX_V, and at least one node looked at."""
+    return bool(moves) and all(abs(v) <= DRIVEN_MAX_V for v in moves.values())
+
+
+def internal_nodes(netlist: Path, subckt: str) -> list[str]:
+    """Every net of ``subckt`` that a device (X or M card) touches and that is not a port."""
+    from .spice import subckt_body
+    ports = {p.upper() for p in subckt_ports(netlist, subckt)}
+    nodes = set()
+    for line in subckt_body(netlist, subckt):
+        tok = line.split()
+        if tok and tok[0][0] in "xXmM":
+            nodes.update(tok[1:5])
+    return sorted(n for n in nodes if n.upper() not in ports)
+
+
+def enable_low_point(netlist: Path, subckt: str, corner: str, a_high: bool, workdir: Path) -> dict:
+    """DC operating points of an enabled shifter with EN low (VDDH and VDDL the corner's, A at 0
+    or at VDDL), one ngspice run: at gmin GMIN_S, then at each of DRIVEN_GMINS.
+    {"volts": {node: [V at GMIN_S, V at each of DRIVEN_GMINS]}, "moves": {node: largest |dV|},
+    "vx": X at GMIN_S, "worst": the node that moved most}."""
+    c = get_corner(corner)
+    netlist = _prepare_netlist(Path(netlist), Path(workdir))
+    ports = subckt_ports(netlist, subckt)
+    nodes = internal_nodes(netlist, subckt)
+    if not nodes:
+        raise SimError(f"{netlist}: {subckt} has no internal node")
+    nets = {"A": "a", "EN": "0", "X": "x", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    missing = [p for p in ports if p.upper() not in nets]
+    if missing:
+        raise SimError(f"{netlist}: {subckt} has ports {missing} the enable bench does not know")
+    deck = spice_header(c, netlist, f"EN low, A {'high' if a_high else 'low'}: {subckt}") + [
+        f"Vvddh vddh 0 {c.vddh}", f"Vvddl vddl 0 {c.vddl}", f"Va a 0 {c.vddl if a_high else 0.0}",
+        "Xdut " + " ".join(nets[p.upper()] for p in ports) + f" {subckt}", ".control"]
+    expect = []
+    for k, g in enumerate((GMIN_S,) + DRIVEN_GMINS):
+        deck += [f"option gmin={g:g}", "op"]
+        for i, n in enumerate(nodes):
+            deck.append(f'echo "@@ g{k}_n{i} $&v(xdut.{n})"')
+            expect.append(f"g{k}_n{i}")
+        deck.append(f'echo "@@ g{k}_x $&v(x)"')
+    deck += [".endc", ".end"]
+    r = _run(Path(workdir), deck, expect, f"EN-low gmin check {subckt} {corner}", quiet=True)
+    volts = {n: [r[f"g{k}_n{i}"] for k in range(1 + len(DRIVEN_GMINS))] for i, n in enumerate(nodes)}
+    moves = {n: max(abs(v - vs[0]) for v in vs[1:]) for n, vs in volts.items()}
+    return {"volts": volts, "moves": moves, "vx": r["g0_x"], "worst": max(moves, key=moves.get)}
 
 
 @gate("shifter-settle-current", "VDDH supply current at most SETTLE_I_FACTOR = 2 x its final value "
