@@ -647,6 +647,67 @@ def _finite(v):
     return None if v is None or v == float("inf") else v
 
 
+EN_HISTORY_SECTION = "## The EN arc after each EN-low history (udvolt_lsdcvs_en_*)"
+
+
+def run_en_history(names=()):
+    """python -m udvolt en-history [CELL ...]: each enabled shifter's EN-to-X rise (A high) after
+    every EN-low history of characterise/enable_history.py, on its extracted netlist at the
+    Liberty corners (each corner's VDDH and VDDL), X into the acceptance's load:
+    build/results/en_history.json and its section of reports/level_shifter.md."""
+    from .bench import _commit
+    from .characterise import enable_history as eh
+    from .corners import LIBERTY
+    from .report import en_history_section
+    cells = [c for c in _select(names) if "enabled_shifter" in c.tags]
+    if not cells:
+        raise UnmetError("en-history: no enabled shifter among " + ", ".join(names))
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    _, load = shifter_load("en-history")
+    nets = {c.name: shifter_netlist(c.name) for c in cells}
+    points = [(c.name, cn, h) for c in cells for cn in LIBERTY for h in eh.HISTORIES]
+    rows = []
+
+    def one(p):
+        name, cn, h = p
+        wd = SHIFTER_WORK / "en_history" / name / cn / f"{h.kind}_{h.t:g}"
+        r = {"cell": name, "corner": cn, **eh.en_rise(nets[name], name, cn, h, load, wd)}
+        rows.append(r)
+        d = "-" if r["delay_s"] is None else f"{r['delay_s'] * 1e9:.1f} ns"
+        say(f"[en-history] {name} {cn} {h.label}: {r['status']}, EN to X {d}")
+
+    _parallel(one, points)
+    order = {h.label: k for k, h in enumerate(eh.HISTORIES)}
+    rows.sort(key=lambda r: (r["cell"], LIBERTY.index(r["corner"]), order[r["history"]]))
+    rec = {"rows": rows, "load_f": load, "commit": _commit(),
+           "command": "python -m udvolt en-history" + "".join(f" {n}" for n in names)}
+    if not names:
+        save("en_history", rec)
+    rep = ROOT / "reports" / "level_shifter.md"
+    if not names and rep.exists():
+        write_text_atomic(rep, replace_section(rep.read_text(), EN_HISTORY_SECTION, en_history_section(rec)))
+        say("[en-history] reports/level_shifter.md: " + EN_HISTORY_SECTION[3:])
+    return rec
+
+
+def replace_section(text: str, heading: str, lines: list[str]) -> str:
+    """``text`` with the section under ``heading`` (to the next '## ' heading or the end)
+    replaced by ``lines`` (which start with the heading), or the section appended."""
+    out, skip, done = [], False, False
+    for ln in text.rstrip("\n").split("\n"):
+        if ln == heading:
+            out += lines
+            skip, done = True, True
+            continue
+        if skip and ln.startswith("## "):
+            skip = False
+        if not skip:
+            out.append(ln)
+    if not done:
+        out += [""] + lines
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
 def run_sizing(names=()):
     """Corner-aware sizing and topology search on the schematic (devices folded
     as drawn), every candidate at every required corner; writes the table and
@@ -712,8 +773,11 @@ def write_report():
     say("[report] reports/cells.md")
     sh = load("shifter")
     sweep = rep / "level_shifter_sizing.md"
-    (rep / "level_shifter.md").write_text(
-        shifter_report(load("cells"), sh, sweep.read_text() if sweep.exists() else None))
+    text = shifter_report(load("cells"), sh, sweep.read_text() if sweep.exists() else None)
+    if (RESULTS / "en_history.json").exists():   # python -m udvolt en-history's section, kept
+        from .report import en_history_section
+        text = replace_section(text, EN_HISTORY_SECTION, en_history_section(load("en_history")))
+    (rep / "level_shifter.md").write_text(text)
     (rep / "level_shifter.csv").write_text(shifter_csv(sh))
     shifter_plot(sh, rep / "level_shifter_vs_vddl.png")
     say("[report] reports/level_shifter.md, .csv, _vs_vddl.png")
@@ -892,6 +956,7 @@ def run_bench_step(names=()):
 
 STEPS = {"synth": synth_one, "cells": build_cells, "drc": run_drc, "lvs": run_lvs, "sim": run_sim,
          "shifter": run_shifter, "shifter-accept": run_shifter_accept, "sizing": run_sizing,
+         "en-history": run_en_history,
          "sweep": lambda names=(): _issue9("sweep", names), "mc": lambda names=(): _issue9("mc", names), "lib": run_lib, "libcheck": run_libcheck, "block": run_block_step, "bench": run_bench_step, "report": lambda names=(): write_report(),
          "release": lambda names=(): run_release(names), "libdiff": run_libdiff}
 

@@ -567,3 +567,52 @@ def liberty_report(record, libs, point) -> str:
                        f"{x['error'] * 100:.1f} % | {'yes' if x['ok'] else 'NO'} |")
     out.append("")
     return "\n".join(out)
+
+
+def en_history_section(rec) -> list[str]:
+    """reports/level_shifter.md's section from build/results/en_history.json (flow.run_en_history)."""
+    from .characterise import enable_history as eh
+    from .flow import EN_HISTORY_SECTION
+    rows = rec["rows"]
+    out = [EN_HISTORY_SECTION, "",
+           f"Written by `{rec['command']}` at {rec['commit']} (src/udvolt/characterise/enable_history.py): "
+           "each enabled shifter's extracted netlist (parasitic C) at the Liberty corners, each corner's VDDH and "
+           f"VDDL, X into {rec['load_f'] * 1e15:.2f} fF (the acceptance's load), gmin 1e-15 S. Delay: EN's 50 % "
+           "rise to X's 50 % rise with A high at the end; EN's edges "
+           f"{eh.EDGE_S * 1e12:g} ps, A's {eh.A_EDGE_S * 1e9:g} ns (0-100 %); time step at most "
+           f"{eh.MAX_STEP_S * 1e9:g} ns, {eh.FINE_S * 1e12:g} ps for {eh.FINE_WINDOW_S * 1e9:g} ns after every edge. "
+           "Histories: EN low from the DC operating point (A high); EN high from DC, low for T, high again; "
+           "EN low and A low from DC, A rising T before EN; EN low with A low for 190 ns, EN rising T after A rose.",
+           ""]
+    cells = sorted({r["cell"] for r in rows})
+    corners = list(dict.fromkeys(r["corner"] for r in rows))
+    labels = list(dict.fromkeys(r["history"] for r in rows))
+    for cell in cells:
+        out += [f"{cell}, EN to X (ns):", "", "| history | " + " | ".join(corners) + " |",
+                "|---|" + "---|" * len(corners)]
+        by = {(r["corner"], r["history"]): r for r in rows if r["cell"] == cell}
+        for lab in labels:
+            cellv = []
+            for cn in corners:
+                r = by.get((cn, lab))
+                if r is None:
+                    cellv.append("-")
+                elif r["delay_s"] is None:
+                    cellv.append(r["status"])
+                else:
+                    cellv.append(f"{r['delay_s'] * 1e9:.1f}")
+            out.append(f"| {lab} | " + " | ".join(cellv) + " |")
+        out.append("")
+        for cn in corners:
+            rs = [r for r in rows if r["cell"] == cell and r["corner"] == cn]
+            w = eh.slowest(rs)
+            timed = [r["delay_s"] for r in rs if r["delay_s"] is not None]
+            if w is None or not timed:
+                continue
+            lo, hi = min(timed), max(timed)
+            out.append(f"- {cn}: slowest after '{w['history']}' "
+                       + (f"({w['delay_s'] * 1e9:.1f} ns); all timed histories {lo * 1e9:.1f}-{hi * 1e9:.1f} ns, "
+                          f"a spread of {(hi - lo) / hi * 100:.1f} % of the slowest."
+                          if w["delay_s"] is not None else f"({w['status']})."))
+        out.append("")
+    return out
