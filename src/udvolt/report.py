@@ -610,9 +610,12 @@ def en_history_section(rec) -> list[str]:
             if w is None or not timed:
                 continue
             lo, hi = min(timed), max(timed)
+            dc = next((r for r in rs if r["kind"] == "dc"), None)
+            dc_txt = (f"; EN low from DC {dc['delay_s'] * 1e9:.1f} ns, {(hi - dc['delay_s']) / hi * 100:.1f} % "
+                      "below the slowest" if dc and dc["delay_s"] is not None and w["delay_s"] is not None else "")
             out.append(f"- {cn}: slowest after '{w['history']}' "
-                       + (f"({w['delay_s'] * 1e9:.1f} ns); all timed histories {lo * 1e9:.1f}-{hi * 1e9:.1f} ns, "
-                          f"a spread of {(hi - lo) / hi * 100:.1f} % of the slowest."
+                       + (f"({w['delay_s'] * 1e9:.1f} ns){dc_txt}; all timed histories {lo * 1e9:.1f}-"
+                          f"{hi * 1e9:.1f} ns, a spread of {(hi - lo) / hi * 100:.1f} % of the slowest."
                           if w["delay_s"] is not None else f"({w['status']})."))
         out.append("")
     return out
