@@ -618,4 +618,20 @@ def en_history_section(rec) -> list[str]:
                           f"{hi * 1e9:.1f} ns, a spread of {(hi - lo) / hi * 100:.1f} % of the slowest."
                           if w["delay_s"] is not None else f"({w['status']})."))
         out.append("")
+    gaps, spreads = [], []
+    for cell in cells:
+        for cn in corners:
+            rs = [r for r in rows if r["cell"] == cell and r["corner"] == cn]
+            w, dc = eh.slowest(rs), next((r for r in rs if r["kind"] == "dc"), None)
+            if w and dc and w["delay_s"] is not None and dc["delay_s"] is not None:
+                gaps.append((w["delay_s"] - dc["delay_s"]) / w["delay_s"])
+                fast = min(r["delay_s"] for r in rs if r["delay_s"] is not None)
+                spreads.append((w["delay_s"] - fast) / w["delay_s"])
+    if gaps:
+        out += [f"The EN-low state is the same whatever came before it once EN has been low a few ns (every "
+                "internal node but A's inverter output held by a device): the slowest history is EN low long "
+                "enough to settle, as from the DC operating point, and 'EN low from DC' is within "
+                f"{max(gaps) * 100:.1f} % of the slowest at every cell and corner. The Liberty EN arc's stimulus: "
+                "the DC operating point with EN low and A high (A at the corner's VDDL), then EN rises. Shorter "
+                f"EN-low pulses (2-20 ns) and EN rising within 20 ns of A are faster, by up to {max(spreads) * 100:.1f} %.", ""]
     return out

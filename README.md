@@ -427,7 +427,7 @@ it (LVS catches that one); the bench does not measure retention.
   within the limits on both back ends, and each count set to exactly what a cell needs (passes, the same
   layout) and one below (fails with that line). The most any library cell needs (reports/synth_scaling.md):
   3 placements, 121 routing rounds and 417776 maze nodes (udvolt_dfxtp_1, whose 16-site split plans fail
-  before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 80 rounds, 357430 nodes; the limits sit
+  before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 94 rounds, 386246 nodes with its EN pull-ups on NL, NS and PK (80 and 357430 before them; reports/synth_scaling.md is from before); the limits sit
   above every library cell and the scaling bench's chains. `make sizing`'s candidates were measured before
   issue 18's router (at most 520 net orders and 1060162 maze nodes) and have not been run through it.
   `make bench` (`UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench`, 8 cores beside a CI run, load average 9.6)
