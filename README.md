@@ -285,13 +285,16 @@ gives mean, sigma and sigma/mu of delay (converting samples) and energy (every s
 that fails to convert beside the paper's 0.21 and 0.26; reports/mc_hist.png the histograms.
 Measured (`UDVOLT_JOBS=2 taskset -c 2,3 python -m udvolt mc`, 3 x 1000 samples, cache empty): 831 s
 (13.9 min) with a load average of about 5 on 8 cores; 1739 s at a load of about 25. The committed
-reports/mc.* come from a clean clone at 0f4b280 (`MC_N=1000 UDVOLT_JOBS=6 taskset -c 2-7 python -m
-udvolt mc`, 338 s). At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all 1000 samples, delay 363 ns
-(sigma 141 ns, sigma/mu 0.39; rise alone 0.72, fall 0.12), energy 505 fJ (sigma/mu 0.20), beside the
-paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all of it in the rising edge
-(about 0.33 us at 0.4 V). udvolt_lscc_1 and udvolt_lsdiode_1 fail in every sample (as at nominal):
-energy 1534 fJ (sigma/mu 0.14) and 1358 fJ (sigma/mu 1.12: bimodal in reports/mc_hist.png, most
-samples near 0.7 pJ and a tail at 2-8 pJ), mostly contention current.
+reports/mc.* come from ee18e45 at gmin 1e-15 S (`MC_N=1000 UDVOLT_JOBS=3 python -m udvolt mc`, 738 s
+with the cache empty; the committed header's 4 s is the rerun at ee18e45 that read every run from the
+cache; before, a clean clone at 0f4b280, before issue 17's output stage, at gmin 1e-12 S: delay 363 ns,
+sigma/mu 0.39, energy 505 fJ, sigma/mu 0.20). At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all
+1000 samples, delay 329 ns (sigma 201 ns, sigma/mu 0.61; rise alone 1.13, fall 0.13), energy 732 fJ
+(sigma/mu 0.24), beside the paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all
+of it in the rising edge (a tail of samples at 0.5-1.6 us in reports/mc_hist.png). udvolt_lscc_1 and
+udvolt_lsdiode_1 fail in every sample (as at nominal): energy 1533 fJ (sigma/mu 0.14) and 1628 fJ
+(sigma/mu 1.09: bimodal in reports/mc_hist.png, most samples near 0.7 pJ and a tail at 2-8 pJ),
+mostly contention current.
 
 CI (tests/test_sweep_mc.py, 30 to 50 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
 sf/125: udvolt_lsdcvs_1 must convert, numbers in range) and one at 0.2 V that must not, and 24 Monte
