@@ -8,7 +8,10 @@
 * gmin and on how long EN had been low. With NL high, NLL, BL and BR see only VDDH-high
 * nodes through their devices and sit at VDDH; MPE5 holds PK, the node
 * between MP18 and MP19, which both are off while EN is low (at gmin 1e-12 it moved 39 mV at
-* ff/-40 without it). The three cost 5 sites (46 against 41; 42 without MPE5).
+* ff/-40 without it). The three cost 4 sites (45 against 41).
+* Every EN pull-up is hvt: while EN is high each is off and its leakage (into NL or NH while
+* the branch below holds it low, into NS and on through MNE) is what it costs; as plain pfets
+* the five added 80 nW at fs/125 (extracted, A low: 299 against 222 nW hvt, 220 before MPE3-5).
 * NS at VDDH puts MNE's off leakage between VDDH and VSS (extracted, EN low, tt: 121 pA in
 * I(VDDH) against 105 pA before); MNE stays the only way to VSS, so there is still no DC path.
 * Devices and sizes otherwise those of cells/udvolt_lsdcvs_1.cdl (its comments say why);
@@ -22,11 +25,11 @@ XMN1 NH A NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
 XMN2 NL AN NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
 * the enable: footer under the input pair, pull-ups holding NH, NHH, NL, NS, PK high while EN is low
 XMNE NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.55 L=0.15 $domain=VDDH
-XMPE1 NH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE2 NHH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE3 NL EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE4 NS EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE5 PK EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMPE1 NH EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE2 NHH EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE3 NL EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE4 NS EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE5 PK EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
 XMP1 NH NH NHH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP2 NL NL NLL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP3 NHH NLL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 $domain=VDDH

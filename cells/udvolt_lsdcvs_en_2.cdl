@@ -7,6 +7,10 @@
 * NL 1.72 V at gmin 1e-15, 0.63 V at 1e-12, extracted, tt, A low), so the EN-to-X delay depended on
 * gmin and on how long EN had been low. With NL high, NLL, BL and BR see only VDDH-high
 * nodes through their devices and sit at VDDH. The two cost no site (43 before and after).
+* Every EN pull-up is hvt: while EN is high each is off and its leakage (into NL or NH while
+* the branch below holds it low, into NS and on through MNE) is what it costs; as plain pfets
+* they added 36-80 nW at fs/125 (extracted en_1, A low and high), hvt none (en_2, A low:
+* 320 nW against 319 before MPE3/MPE4; A high 119 against 180, MPE1 hvt).
 * NS at VDDH puts MNE's off leakage between VDDH and VSS (extracted, EN low, tt: 185 pA in
 * I(VDDH) against 179 pA before); MNE stays the only way to VSS, so there is still no DC path.
 * Devices and sizes otherwise those of cells/udvolt_lsdcvs_2.cdl (its comments say why);
@@ -20,10 +24,10 @@ XMN1 NH A NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
 XMN2 NL AN NS VSS sky130_fd_pr__nfet_01v8_lvt W=5.1 L=0.15 $domain=VDDH
 * the enable: footer under the input pair, pull-ups holding NH, NHH, NL, NS high while EN is low
 XMNE NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.55 L=0.15 $domain=VDDH
-XMPE1 NH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE2 NHH EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE3 NL EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
-XMPE4 NS EN VDDH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
+XMPE1 NH EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE2 NHH EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE3 NL EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
+XMPE4 NS EN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 $domain=VDDH
 XMP1 NH NH NHH VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP2 NL NL NLL VDDH sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 $domain=VDDH
 XMP3 NHH NLL VDDH VDDH sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 $domain=VDDH

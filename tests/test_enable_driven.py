@@ -79,3 +79,49 @@ def test_floating_circuit_caught(a_high, tmp_path):
     # NL (a_895_625#), NLL (a_67_625#), NS (a_2269_65#), BR (a_1165_625#): 0.05 to 1.1 V at 1e-12 S
     assert {"a_895_625#", "a_67_625#", "a_2269_65#", "a_1165_625#"} <= moved, r["moves"]
     assert r["moves"]["a_895_625#"] > (0.5 if not a_high else 0.3), r["moves"]
+
+
+# ---- the EN arc's history bench (characterise/enable_history.py, python -m udvolt en-history) ----
+
+def test_history_stimuli_are_timed_50_to_50():
+    from udvolt.characterise import enable_history as E
+    vh, vl = 1.8, 0.4
+    for h in E.HISTORIES:
+        en, a, ten, edges = h.stimulus(vh, vl)
+        assert en[-1] == (ten + E.EDGE_S, vh) and a[-1][1] == vl        # EN rises last, A ends high
+        assert ten in edges and all(t >= 0 for t, _ in en + a)
+        mid_en = ten + E.EDGE_S / 2
+        if h.kind == "low":      # EN's fall to its rise, 50 % to 50 %
+            assert mid_en - (E.T0 + E.EDGE_S / 2) == pytest.approx(h.t, abs=1e-15)
+        if h.kind in ("a_rose", "a_pulse"):   # A's last rise to EN's, 50 % to 50 %
+            ta = a[-2][0]
+            assert mid_en - (ta + E.A_EDGE_S / 2) == pytest.approx(h.t, abs=1e-15)
+    kinds = [h.kind for h in E.HISTORIES]
+    assert kinds.count("dc") == 1 and kinds.count("low") == 5 and "a_rose" in kinds and "a_pulse" in kinds
+
+
+def test_slowest_history_ignores_pulses_too_short_to_clamp():
+    from udvolt.characterise import enable_history as E
+    rows = [{"status": "rise", "delay_s": 1e-7}, {"status": "rise", "delay_s": 2e-7},
+            {"status": "X did not fall", "delay_s": None}]
+    assert E.slowest(rows)["delay_s"] == 2e-7
+    rows.append({"status": "X did not rise", "delay_s": None})
+    assert E.slowest(rows)["status"] == "X did not rise"
+
+
+def test_en_rise_from_dc_on_the_extracted_cell(extracted, tmp_path):
+    """EN low from DC, A high, tt: X rises once (reports/level_shifter.md: about 170 ns into 51.84 fF)."""
+    from udvolt.characterise import enable_history as E
+    name = "udvolt_lsdcvs_en_1"
+    r = E.en_rise(extracted[name], name, corners.LIBERTY[0], E.HISTORIES[0], 51.84e-15, tmp_path)
+    assert r["status"] == "rise" and 50e-9 < r["delay_s"] < 500e-9, r
+    assert r["x_before_v"] < 0.09 and r["x_end_v"] > 1.71
+
+
+def test_report_section_is_replaced_or_kept():
+    from udvolt.flow import replace_section, section_of
+    text = "# T\n\nintro\n\n## A\n\nold\n\n## B\nb\n"
+    new = replace_section(text, "## A", ["## A", "", "new", ""])
+    assert new == "# T\n\nintro\n\n## A\n\nnew\n\n## B\nb\n"
+    assert section_of(new, "## A") == ["## A", "", "new", ""] and section_of(new, "## C") is None
+    assert replace_section("# T\n", "## C", ["## C", "", "c"]) == "# T\n\n## C\n\nc\n"

@@ -177,9 +177,9 @@ def test_shifter_sites(name):
     gives the figure beside the kit's lpflow_lsbuf cells): no wider than this
     placer reached with issue 17's output stage, and no cell widened by the router."""
     lay = layout(name)
-    # udvolt_lsdcvs_en_1: 46 with its three EN pull-ups on NL, NS and PK (41 before them)
+    # udvolt_lsdcvs_en_1: 45 with its three EN pull-ups on NL, NS and PK (41 before them)
     reached = {"udvolt_lsdcvs_1": 38, "udvolt_lsdcvs_2": 40, "udvolt_lsdcvs_4": 42,
-               "udvolt_lsdcvs_en_1": 46, "udvolt_lsdcvs_en_2": 43}
+               "udvolt_lsdcvs_en_1": 45, "udvolt_lsdcvs_en_2": 43}
     assert lay.sites <= reached[name], lay.sites
     assert lay.placement.widened == 0
 

@@ -690,6 +690,16 @@ def run_en_history(names=()):
     return rec
 
 
+def section_of(text: str, heading: str) -> list[str] | None:
+    """The lines of the section under ``heading`` (to the next '## ' heading or the end), or None."""
+    lines = text.rstrip("\n").split("\n")
+    if heading not in lines:
+        return None
+    k = lines.index(heading)
+    end = next((i for i in range(k + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
+    return lines[k:end]
+
+
 def replace_section(text: str, heading: str, lines: list[str]) -> str:
     """``text`` with the section under ``heading`` (to the next '## ' heading or the end)
     replaced by ``lines`` (which start with the heading), or the section appended."""
@@ -777,6 +787,10 @@ def write_report():
     if (RESULTS / "en_history.json").exists():   # python -m udvolt en-history's section, kept
         from .report import en_history_section
         text = replace_section(text, EN_HISTORY_SECTION, en_history_section(load("en_history")))
+    elif (rep / "level_shifter.md").exists():      # no run here: the committed section stays
+        old = section_of((rep / "level_shifter.md").read_text(), EN_HISTORY_SECTION)
+        if old:
+            text = replace_section(text, EN_HISTORY_SECTION, old)
     (rep / "level_shifter.md").write_text(text)
     (rep / "level_shifter.csv").write_text(shifter_csv(sh))
     shifter_plot(sh, rep / "level_shifter_vs_vddl.png")

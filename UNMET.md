@@ -39,22 +39,23 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-edge udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.83 ns against 0.22 ns (8.32 x), fall 3.48 ns against 0.122 ns (28.59 x) (udvolt_buf_4) | `make shifter-accept` |
 | `shifter-edge udvolt_lsdcvs_4 ss_100` | udvolt_lsdcvs_4 at ss/100C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.92 ns against 0.214 ns (4.30 x), fall 0.632 ns against 0.164 ns (3.86 x) (udvolt_buf_4) | `make shifter-accept` |
 | `shifter-edge udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.11 ns against 0.192 ns (5.78 x), fall 0.762 ns against 0.135 ns (5.66 x) (udvolt_buf_4) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_1 ff_m40` | udvolt_lsdcvs_en_1 at ff/-40C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.21 ns against 0.639 ns (1.89 x), fall 1.04 ns against 0.258 ns (4.05 x) (udvolt_buf_1) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X fall 0.575 ns against 0.362 ns (1.59 x) (udvolt_buf_1) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.5 ns against 0.792 ns (1.89 x), fall 2.6 ns against 0.28 ns (9.29 x) (udvolt_buf_1) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_1 ss_100` | udvolt_lsdcvs_en_1 at ss/100C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.07 ns against 0.71 ns (1.51 x), fall 0.757 ns against 0.446 ns (1.70 x) (udvolt_buf_1) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.08 ns against 0.65 ns (1.66 x), fall 0.788 ns against 0.337 ns (2.34 x) (udvolt_buf_1) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 ff_m40` | udvolt_lsdcvs_en_2 at ff/-40C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.58 ns against 0.328 ns (4.82 x), fall 1.16 ns against 0.155 ns (7.48 x) (udvolt_buf_2) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 fs_125` | udvolt_lsdcvs_en_2 at fs/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.52 ns against 0.302 ns (1.72 x), fall 0.394 ns against 0.242 ns (1.63 x) (udvolt_buf_2) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 sf_125` | udvolt_lsdcvs_en_2 at sf/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.5 ns against 0.355 ns (1.41 x), fall 0.493 ns against 0.205 ns (2.40 x) (udvolt_buf_2) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.92 ns against 0.404 ns (4.75 x), fall 2.82 ns against 0.165 ns (17.09 x) (udvolt_buf_2) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.15 ns against 0.368 ns (3.13 x), fall 0.687 ns against 0.245 ns (2.80 x) (udvolt_buf_2) | `make shifter-accept` |
-| `shifter-edge udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.29 ns against 0.335 ns (3.85 x), fall 0.81 ns against 0.191 ns (4.24 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_1 ff_m40` | udvolt_lsdcvs_en_1 at ff/-40C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.86 ns against 0.639 ns (1.35 x), fall 1.15 ns against 0.258 ns (4.45 x) (udvolt_buf_1) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X fall 0.608 ns against 0.362 ns (1.68 x) (udvolt_buf_1) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 2.04 ns against 0.792 ns (2.58 x), fall 3.11 ns against 0.28 ns (11.13 x) (udvolt_buf_1) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_1 ss_100` | udvolt_lsdcvs_en_1 at ss/100C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.98 ns against 0.71 ns (1.38 x), fall 0.801 ns against 0.446 ns (1.79 x) (udvolt_buf_1) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.9 ns against 0.65 ns (1.38 x), fall 0.852 ns against 0.337 ns (2.53 x) (udvolt_buf_1) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 ff_m40` | udvolt_lsdcvs_en_2 at ff/-40C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.68 ns against 0.328 ns (5.13 x), fall 0.957 ns against 0.155 ns (6.17 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 fs_125` | udvolt_lsdcvs_en_2 at fs/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.48 ns against 0.302 ns (1.59 x), fall 0.392 ns against 0.242 ns (1.62 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 sf_125` | udvolt_lsdcvs_en_2 at sf/125C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 0.51 ns against 0.355 ns (1.44 x), fall 0.467 ns against 0.205 ns (2.27 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 2.03 ns against 0.404 ns (5.03 x), fall 2.56 ns against 0.165 ns (15.48 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.15 ns against 0.368 ns (3.13 x), fall 0.636 ns against 0.245 ns (2.59 x) (udvolt_buf_2) | `make shifter-accept` |
+| `shifter-edge udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: X's 10-90 % transitions into 4 udvolt_inv_1 + capacitor (54 fF in all) | X's 10-90 % rise and fall each at most 1.3 x udvolt_buf_<drive>'s into the same load (issue 17) | X rise 1.33 ns against 0.335 ns (3.97 x), fall 0.717 ns against 0.191 ns (3.76 x) (udvolt_buf_2) | `make shifter-accept` |
 | `shifter-energy udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: energy per transition at 100 kHz (both supplies) | at most 400 fJ per transition at 0.4 V, tt/27 C, for X1 (issue 6) | 636.5 fJ per transition (636.4 fJ from VDDH, 0.07 fJ from VDDL) | `make shifter-accept` |
 | `shifter-min-vddl udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
 | `shifter-min-vddl udvolt_lsdcvs_2 tt` | udvolt_lsdcvs_2 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
 | `shifter-min-vddl udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
-| `shifter-min-vddl udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at -0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
+| `shifter-min-vddl udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
+| `shifter-min-vddl udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: X on its rail at the end of every 100 kHz half period at VDDL 0.33 V | min VDDL at most 0.33 V at tt/27 C for every drive: converts at 0.33 V (issue 6) | at VDDL 0.33 V: X at 0.000 V at the end of a high half period (at least 1.71 V); no rising or falling X within the half period | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_1 fs_m25` | udvolt_lsdcvs_1 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.22 us after the rise, 36.13 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 37.77 us after the rise, 18.50 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 16.95 us after the rise, 11.12 us after the fall | `make shifter-accept` |
@@ -64,21 +65,21 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-settle udvolt_lsdcvs_4 fs_m25` | udvolt_lsdcvs_4 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.41 us after the rise, 37.78 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 36.09 us after the rise, 17.97 us after the fall | `make shifter-accept` |
 | `shifter-settle udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 17.85 us after the rise, 6.92 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_1 fs_m25` | udvolt_lsdcvs_en_1 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 44.14 us after the rise, 26.90 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 30.67 us after the rise, 18.87 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 12.22 us after the rise, 11.03 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_2 fs_m25` | udvolt_lsdcvs_en_2 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.36 us after the rise, 23.98 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 36.38 us after the rise, 18.17 us after the fall | `make shifter-accept` |
-| `shifter-settle udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 13.37 us after the rise, 9.62 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_1 fs_m25` | udvolt_lsdcvs_en_1 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.30 us after the rise, 21.93 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 38.52 us after the rise, 19.10 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 17.79 us after the rise, 12.02 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_2 fs_m25` | udvolt_lsdcvs_en_2 at fs/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 48.99 us after the rise, 21.47 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 40.47 us after the rise, 18.06 us after the fall | `make shifter-accept` |
+| `shifter-settle udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: settling time after each edge of the held step | converts 0.4 V to 1.8 V within each 5 us half period / settles within 5 us (issue 6) | settles 17.53 us after the rise, 9.55 us after the fall | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_1 sf_125` | udvolt_lsdcvs_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 634 fJ against 489 fJ before (1.30 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 392 fJ against 251 fJ before (1.56 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 665 fJ against 460 fJ before (1.45 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_2 sf_m25` | udvolt_lsdcvs_2 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 409 fJ against 292 fJ before (1.40 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 525 fJ against 351 fJ before (1.49 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 646 fJ against 509 fJ before (1.27 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 350 fJ against 251 fJ before (1.39 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 638 fJ against 483 fJ before (1.32 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-total udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 433 fJ against 300 fJ before (1.44 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 686 fJ against 509 fJ before (1.35 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 398 fJ against 251 fJ before (1.59 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 724 fJ against 483 fJ before (1.50 x; the paper: 93 fJ) | `make shifter-accept` |
+| `shifter-total udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 410 fJ against 300 fJ before (1.37 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-regress udvolt_lsdcvs_1 ff_m40` | udvolt_lsdcvs_1 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.6 -> 33.6 us; standby 0.152 -> 0.221 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_1 fs_125` | udvolt_lsdcvs_1 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 135 -> 220 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_1 fs_m25` | udvolt_lsdcvs_1 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 9.38 -> 38.8 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
