@@ -80,28 +80,31 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-total udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 398 fJ against 251 fJ before (1.59 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 724 fJ against 483 fJ before (1.50 x; the paper: 93 fJ) | `make shifter-accept` |
 | `shifter-total udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: shifter plus receivers per conversion into 4 udvolt_inv_1 + capacitor | shifter plus receivers per conversion at most 1.2 x the shifter's own figure before issue 17 at the same corner (issue 17) | 410 fJ against 300 fJ before (1.37 x; the paper: 93 fJ) | `make shifter-accept` |
-| `shifter-regress udvolt_lsdcvs_1 ff_m40` | udvolt_lsdcvs_1 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.6 -> 33.6 us; standby 0.152 -> 0.221 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_1 ff_m40` | udvolt_lsdcvs_1 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.6 -> 35.2 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_1 fs_125` | udvolt_lsdcvs_1 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 135 -> 220 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_1 fs_m25` | udvolt_lsdcvs_1 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 9.38 -> 38.8 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_1 sf_125` | udvolt_lsdcvs_1 at sf/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.224 -> 0.261 us; standby 24.7 -> 27.6 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.6 -> 36.2 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_1 ss_100` | udvolt_lsdcvs_1 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.31 -> 3.03 us; standby 1.37 -> 3.03 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 10.3 -> 12.3 us; standby 0.257 -> 0.44 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_2 ff_m40` | udvolt_lsdcvs_2 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 0.19 -> 0.231 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_1 sf_125` | udvolt_lsdcvs_1 at sf/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.224 -> 0.261 us; standby 24.7 -> 27.5 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_1 sf_m25` | udvolt_lsdcvs_1 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.6 -> 37.8 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_1 ss_100` | udvolt_lsdcvs_1 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.31 -> 3.22 us; standby 1.37 -> 2.94 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_1 tt` | udvolt_lsdcvs_1 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 10.3 -> 16.9 us; standby 0.257 -> 0.356 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_2 ff_m40` | udvolt_lsdcvs_2 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 29.9 -> 34.1 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_2 fs_125` | udvolt_lsdcvs_2 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.403 -> 0.458 us; standby 234 -> 330 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_2 fs_m25` | udvolt_lsdcvs_2 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 34.9 -> 570 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_2 fs_m25` | udvolt_lsdcvs_2 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 34.9 -> 278 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_2 sf_125` | udvolt_lsdcvs_2 at sf/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.224 -> 0.253 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_2 sf_m25` | udvolt_lsdcvs_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 31.3 -> 36.2 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_2 ss_100` | udvolt_lsdcvs_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.4 -> 3.18 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_2 tt` | udvolt_lsdcvs_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 9.99 -> 12.6 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_2 sf_m25` | udvolt_lsdcvs_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 31.3 -> 37.8 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_2 ss_100` | udvolt_lsdcvs_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.4 -> 3.37 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_2 tt` | udvolt_lsdcvs_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 9.99 -> 17.3 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_4 fs_125` | udvolt_lsdcvs_4 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 377 -> 550 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.4 -> 33.8 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_4 ss_100` | udvolt_lsdcvs_4 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.58 -> 3.3 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 10.6 -> 13 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 ff_m40` | udvolt_lsdcvs_en_1 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 0.165 -> 0.213 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 fs_125` | udvolt_lsdcvs_en_1 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.36 -> 0.406 us; standby 197 -> 220 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 fs_m25` | udvolt_lsdcvs_en_1 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 0.911 -> 14.6 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 27.7 -> 35 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 ss_100` | udvolt_lsdcvs_en_1 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 1.74 -> 2.92 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 0.262 -> 0.432 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `shifter-regress udvolt_lsdcvs_en_2 fs_125` | udvolt_lsdcvs_en_2 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 234 -> 319 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_4 sf_m25` | udvolt_lsdcvs_4 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.4 -> 36.1 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_4 ss_100` | udvolt_lsdcvs_4 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.58 -> 3.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_4 tt` | udvolt_lsdcvs_4 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 10.6 -> 17.9 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 ff_m40` | udvolt_lsdcvs_en_1 at ff/-40C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 31.4 -> 36.6 us; standby 0.165 -> 0.196 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 fs_125` | udvolt_lsdcvs_en_1 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.36 -> 0.454 us; standby 197 -> 222 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 fs_m25` | udvolt_lsdcvs_en_1 at fs/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 0.911 -> 52.6 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 sf_125` | udvolt_lsdcvs_en_1 at sf/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 0.243 -> 0.292 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 sf_m25` | udvolt_lsdcvs_en_1 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 27.7 -> 38.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 ss_100` | udvolt_lsdcvs_en_1 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 2.64 -> 3.72 us; standby 1.74 -> 2.96 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_1 tt` | udvolt_lsdcvs_en_1 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 11.5 -> 17.8 us; standby 0.262 -> 0.374 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_2 fs_125` | udvolt_lsdcvs_en_2 at fs/125C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | standby 234 -> 320 nW | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
+| `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |

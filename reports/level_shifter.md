@@ -8,95 +8,95 @@ Bench: Magic-extracted netlist with parasitic C (ours) or the kit's SPICE netlis
 
 | cell | corner | ok | converts | settle rise / fall us | delay ns (rise/fall) | energy fJ | standby nW (A high / low) | V(X) high / low | min VDDL V | 16 fF: delay ns, energy fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| udvolt_lscc_1 | tt/27C (req.) | NO | no | never / 0.20 | - (-/-) | 1449 | 579 / 0.112 | 0.000 / 0.000 | 0.60 | no |
-| udvolt_lscc_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 2456 | 982 / 0.0413 | 0.000 / 0.000 | 0.57 | no |
-| udvolt_lscc_1 | fs/-25C (req.) | NO | no | never / 1.01 | - (-/-) | 24 | 9.63 / 0.073 | 0.000 / 0.000 | 0.73 | no |
-| udvolt_lscc_1 | sf/125C (req.) | NO | no | never / 0.02 | - (-/-) | 26845 | 1.07e+04 / 13.1 | 0.000 / 0.000 | 0.43 | no |
-| udvolt_lscc_1 | ss/100C | NO | no | never / 0.05 | - (-/-) | 1845 | 737 / 0.782 | 0.000 / 0.000 | 0.59 | no |
-| udvolt_lscc_1 | ff/-40C | NO | no | never / 1.82 | - (-/-) | 1270 | 508 / 0.037 | 0.000 / 0.000 | 0.60 | no |
-| udvolt_lscc_1 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2760 | 60.2 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
-| udvolt_lscc_2 | tt/27C (req.) | NO | no | never / 0.18 | - (-/-) | 1451 | 579 / 0.462 | 0.000 / 0.000 | 0.60 | no |
-| udvolt_lscc_2 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 2456 | 982 / 0.0471 | 0.000 / 0.000 | 0.57 | no |
-| udvolt_lscc_2 | fs/-25C (req.) | NO | no | never / 0.33 | - (-/-) | 25 | 9.75 / 0.196 | 0.000 / 0.000 | 0.73 | no |
+| udvolt_lscc_1 | tt/27C (req.) | NO | no | never / 0.21 | - (-/-) | 1449 | 579 / 0.0826 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_1 | sf/-25C (req.) | NO | no | never / 10.75 | - (-/-) | 2456 | 982 / 0.0118 | 0.000 / 0.000 | 0.57 | no |
+| udvolt_lscc_1 | fs/-25C (req.) | NO | no | never / 0.78 | - (-/-) | 24 | 9.6 / 0.0435 | 0.000 / 0.000 | 0.73 | no |
+| udvolt_lscc_1 | sf/125C (req.) | NO | no | never / 0.02 | - (-/-) | 26846 | 1.07e+04 / 13 | 0.000 / 0.000 | 0.43 | no |
+| udvolt_lscc_1 | ss/100C | NO | no | never / 0.05 | - (-/-) | 1845 | 737 / 0.753 | 0.000 / 0.000 | 0.59 | no |
+| udvolt_lscc_1 | ff/-40C | NO | no | never / 1.84 | - (-/-) | 1270 | 508 / 0.00753 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_1 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2759 | 60.1 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lscc_2 | tt/27C (req.) | NO | no | never / 0.18 | - (-/-) | 1451 | 579 / 0.43 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_2 | sf/-25C (req.) | NO | no | never / 10.30 | - (-/-) | 2456 | 982 / 0.0144 | 0.000 / 0.000 | 0.57 | no |
+| udvolt_lscc_2 | fs/-25C (req.) | NO | no | never / 0.34 | - (-/-) | 25 | 9.72 / 0.163 | 0.000 / 0.000 | 0.73 | no |
 | udvolt_lscc_2 | sf/125C (req.) | NO | no | never / 0.02 | - (-/-) | 28513 | 1.14e+04 / 19.6 | 0.001 / 0.000 | 0.43 | no |
-| udvolt_lscc_2 | ss/100C | NO | no | never / 0.04 | - (-/-) | 1867 | 742 / 4.4 | 0.000 / 0.000 | 0.59 | no |
-| udvolt_lscc_2 | ff/-40C | NO | no | never / 1.76 | - (-/-) | 1271 | 508 / 0.0687 | 0.000 / 0.000 | 0.60 | no |
-| udvolt_lscc_2 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2760 | 60.2 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
-| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 12.27 / 9.63 | 245.4 (198.8/292.0) | 640 | 0.228 / 0.44 | 1.800 / 0.000 | 0.34 | 245.1, 589 |
-| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 36.19 / 18.20 | 1052.5 (177.5/1927.5) | 362 | 0.134 / 58.4 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.15 / 20.21 | - (-/-) | 69 | 38.8 / 2.29 | 0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.21 / 0.26 | 23.0 (9.0/37.0) | 597 | 25 / 27.6 | 1.800 / 0.000 | 0.23 | 22.8, 543 |
-| udvolt_lsdcvs_1 | ss/100C | yes | yes | 3.03 / 1.93 | 122.7 (140.6/104.8) | 484 | 1.32 / 3.03 | 1.800 / 0.000 | 0.27 | 122.3, 428 |
-| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 28.97 / 33.65 | 199.6 (216.7/182.6) | 457 | 0.157 / 0.221 | 1.800 / 0.000 | 0.38 | 199.2, 405 |
-| udvolt_lsdcvs_1 | fs/125C | yes | yes | 0.43 / 0.17 | 168.6 (305.1/32.1) | 2030 | 135 / 220 | 1.800 / 0.000 | 0.40 | 170.5, 1998 |
-| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 12.62 / 7.93 | 250.9 (206.8/295.1) | 664 | 0.234 / 0.602 | 1.800 / 0.000 | 0.34 | 250.7, 611 |
-| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 36.22 / 17.74 | 1203.8 (180.2/2227.5) | 390 | 0.143 / 58.2 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 45.93 / 24.65 | - (-/-) | 71 | 570 / 2.11 | 0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.21 / 0.25 | 23.6 (9.1/38.0) | 626 | 25.2 / 30.2 | 1.800 / 0.000 | 0.23 | 23.4, 573 |
-| udvolt_lsdcvs_2 | ss/100C | yes | yes | 3.18 / 1.57 | 127.5 (146.8/108.2) | 512 | 1.33 / 4.6 | 1.800 / 0.000 | 0.27 | 127.3, 457 |
-| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 28.89 / 32.43 | 218.3 (225.2/211.4) | 486 | 0.166 / 0.231 | 1.800 / 0.000 | 0.38 | 218.0, 446 |
-| udvolt_lsdcvs_2 | fs/125C | yes | yes | 0.46 / 0.15 | 171.7 (310.5/32.8) | 2477 | 135 / 330 | 1.800 / 0.000 | 0.40 | 171.6, 2434 |
-| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 13.00 / 6.48 | 257.4 (220.0/294.8) | 747 | 0.244 / 0.928 | 1.800 / 0.000 | 0.34 | 257.2, 712 |
-| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 33.77 / 17.69 | 1142.7 (194.7/2090.6) | 500 | 0.145 / 58.4 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.90 / 18.82 | - (-/-) | 69 | 35.5 / 2.53 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.22 / 0.25 | 24.0 (9.9/38.1) | 689 | 25.6 / 35.5 | 1.800 / 0.000 | 0.23 | 23.9, 648 |
-| udvolt_lsdcvs_4 | ss/100C | yes | yes | 3.30 / 1.34 | 132.7 (154.4/111.0) | 578 | 1.35 / 7.73 | 1.800 / 0.000 | 0.27 | 132.6, 538 |
-| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 29.49 / 31.96 | 219.0 (240.3/197.7) | 646 | 0.181 / 0.267 | 1.800 / 0.000 | 0.38 | 218.8, 621 |
-| udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.41 / 0.14 | 169.3 (303.9/34.7) | 2993 | 135 / 550 | 1.800 / 0.000 | 0.40 | 169.1, 2955 |
-| udvolt_lsdcvs_en_1 | tt/27C (req.) | NO | yes | 11.12 / 9.55 | 253.9 (210.3/297.5) | 646 | 0.278 / 0.432 | 1.800 / 0.000 | 0.34 | 253.5, 588 |
-| udvolt_lsdcvs_en_1 | sf/-25C (req.) | NO | no | 34.98 / 18.02 | 1200.5 (189.8/2211.1) | 374 | 0.14 / 58.4 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_en_1 | fs/-25C (req.) | NO | no | 48.72 / 27.66 | - (-/-) | 71 | 14.6 / 1.92 | -0.000 / 0.000 | 0.50 | no |
-| udvolt_lsdcvs_en_1 | sf/125C (req.) | yes | yes | 0.21 / 0.27 | 24.0 (9.8/38.3) | 615 | 25.6 / 27.4 | 1.800 / 0.000 | 0.23 | 23.8, 559 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes | yes | 2.48 / 1.94 | 128.3 (148.2/108.5) | 483 | 1.77 / 2.92 | 1.800 / 0.000 | 0.27 | 128.0, 425 |
-| udvolt_lsdcvs_en_1 | ff/-40C | NO | yes | 28.48 / 32.99 | 218.8 (230.6/206.9) | 468 | 0.169 / 0.213 | 1.800 / 0.000 | 0.38 | 218.3, 423 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes | yes | 0.41 / 0.15 | 173.5 (315.9/31.1) | 2214 | 197 / 220 | 1.800 / 0.000 | 0.40 | 173.8, 2161 |
-| udvolt_lsdcvs_en_2 | tt/27C (req.) | NO | yes | 9.04 / 8.53 | 238.6 (200.5/276.7) | 643 | 0.276 / 0.59 | 1.800 / 0.000 | 0.33 | 238.3, 588 |
-| udvolt_lsdcvs_en_2 | sf/-25C (req.) | NO | no | 31.47 / 17.26 | 996.3 (177.6/1814.9) | 401 | 0.117 / 58 | 1.800 / 1.800 | 0.29 | no |
-| udvolt_lsdcvs_en_2 | fs/-25C (req.) | NO | no | 48.38 / 25.48 | - (-/-) | 72 | 2.26 / 2.09 | 0.000 / 0.000 | 0.49 | no |
-| udvolt_lsdcvs_en_2 | sf/125C (req.) | yes | yes | 0.18 / 0.26 | 22.0 (9.2/34.8) | 603 | 25.8 / 30 | 1.800 / 0.000 | 0.23 | 21.8, 555 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes | yes | 2.03 / 1.68 | 119.0 (141.6/96.4) | 480 | 1.77 / 4.41 | 1.800 / 0.000 | 0.27 | 118.7, 432 |
-| udvolt_lsdcvs_en_2 | ff/-40C | NO | yes | 25.18 / 32.99 | 194.3 (217.1/171.6) | 519 | 0.148 / 0.238 | 1.800 / 0.000 | 0.38 | 194.0, 481 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes | yes | 0.39 / 0.14 | 167.1 (306.6/27.7) | 2449 | 197 / 319 | 1.800 / 0.000 | 0.40 | 166.7, 2411 |
-| udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 5.12 / never | - (-/-) | 688 | 0.0736 / 280 | 1.800 / 1.800 | 0.54 | no |
-| udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | never / 12.95 | - (-/-) | 4908 | 1.97e+03 / 0.231 | 0.007 / 0.000 | 0.46 | no |
-| udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | 27.02 / never | - (-/-) | 28 | 0.0467 / 5.57 | 1.800 / 1.800 | 0.66 | no |
-| udvolt_lsdiode_1 | sf/125C (req.) | NO | no | never / 0.07 | 3.3 (4.8/1.7) | 54545 | 2.13e+04 / 63.2 | 1.692 / 0.000 | 0.41 | no |
-| udvolt_lsdiode_1 | ss/100C | NO | no | 1.16 / never | - (-/-) | 1134 | 0.689 / 451 | 1.800 / 1.800 | 0.59 | no |
-| udvolt_lsdiode_1 | ff/-40C | NO | no | never / 13.55 | - (-/-) | 3634 | 1.44e+03 / 0.446 | 0.002 / 0.000 | 0.54 | no |
-| udvolt_lsdiode_1 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2071 | 56.3 / 765 | 1.800 / 1.800 | 0.58 | no |
-| udvolt_lsdiode_2 | tt/27C (req.) | NO | no | 5.42 / never | - (-/-) | 689 | 0.0743 / 280 | 1.800 / 1.800 | 0.54 | no |
-| udvolt_lsdiode_2 | sf/-25C (req.) | NO | no | never / 12.60 | - (-/-) | 26542 | 1.06e+04 / 1.79 | 0.026 / 0.000 | 0.45 | no |
-| udvolt_lsdiode_2 | fs/-25C (req.) | NO | no | 26.92 / never | - (-/-) | 28 | 0.0472 / 5.57 | 1.800 / 1.800 | 0.67 | no |
-| udvolt_lsdiode_2 | sf/125C (req.) | yes | yes | 0.01 / 0.08 | 2.7 (3.5/1.9) | 58220 | 2.46e+04 / 284 | 1.749 / 0.000 | 0.40 | 2.2, 58190 |
-| udvolt_lsdiode_2 | ss/100C | NO | no | 1.14 / never | - (-/-) | 1135 | 0.696 / 451 | 1.800 / 1.800 | 0.63 | no |
-| udvolt_lsdiode_2 | ff/-40C | NO | no | never / 14.40 | - (-/-) | 16633 | 6.61e+03 / 2.03 | 0.005 / 0.000 | 0.54 | no |
-| udvolt_lsdiode_2 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2072 | 56.3 / 765 | 1.800 / 1.800 | 0.58 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | tt/27C (req.) | NO | no | never / 9.72 | - (-/-) | 70 | 27.8 / 0.0294 | 0.000 / 0.000 | 0.83 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0247 | 0.000 / 0.000 | 0.80 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.251 / 0.028 | 0.000 / 0.000 | 0.95 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.14 | 0.000 / 0.000 | 0.65 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | ss/100C | NO | no | 2.81 / never | - (-/-) | 257 | 0.0599 / 108 | 1.800 / 1.800 | 0.81 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.3 / 0.0252 | 0.000 / 0.000 | 0.82 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | fs/125C | NO | no | 26.14 / 13.82 | - (-/-) | 223 | 1.82 / 1.77 | 0.000 / 1.800 | 0.67 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | tt/27C (req.) | NO | no | never / 9.60 | - (-/-) | 70 | 27.8 / 0.0355 | 0.000 / 0.000 | 0.83 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0307 | 0.000 / 0.000 | 0.80 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.257 / 0.034 | 0.000 / 0.000 | 0.95 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.15 | 0.000 / 0.000 | 0.65 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | ss/100C | NO | no | 2.75 / never | - (-/-) | 257 | 0.0692 / 108 | 1.800 / 1.800 | 0.81 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.31 / 0.0323 | 0.000 / 0.000 | 0.82 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | fs/125C | NO | no | 26.14 / 13.82 | - (-/-) | 226 | 1.83 / 2.35 | 0.000 / 1.800 | 0.67 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | tt/27C (req.) | NO | no | never / 9.37 | - (-/-) | 70 | 27.8 / 0.0474 | 0.000 / 0.000 | 0.83 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0426 | 0.000 / 0.000 | 0.80 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.269 / 0.046 | 0.000 / 0.000 | 0.95 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4248 | 1.7e+03 / 1.18 | 0.000 / 0.000 | 0.65 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | ss/100C | NO | no | 2.65 / never | - (-/-) | 257 | 0.0879 / 108 | 1.800 / 1.800 | 0.81 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.32 / 0.0457 | 0.000 / 0.000 | 0.82 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | fs/125C | NO | no | 26.12 / 13.80 | - (-/-) | 233 | 1.85 / 3.79 | 0.000 / 1.800 | 0.67 | no |
+| udvolt_lscc_2 | ss/100C | NO | no | never / 0.04 | - (-/-) | 1867 | 742 / 4.36 | 0.000 / 0.000 | 0.59 | no |
+| udvolt_lscc_2 | ff/-40C | NO | no | never / 1.57 | - (-/-) | 1270 | 508 / 0.0361 | 0.000 / 0.000 | 0.60 | no |
+| udvolt_lscc_2 | fs/125C | NO | no | 0.13 / never | - (-/-) | 2759 | 60.1 / 1.04e+03 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdcvs_1 | tt/27C (req.) | NO | yes | 16.95 / 11.12 | 245.5 (198.9/292.2) | 637 | 0.148 / 0.356 | 1.800 / 0.000 | 0.34 | 245.2, 584 |
+| udvolt_lsdcvs_1 | sf/-25C (req.) | NO | no | 37.77 / 18.50 | 1052.6 (177.5/1927.8) | 362 | 0.0903 / 58.3 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_1 | fs/-25C (req.) | NO | no | 48.22 / 36.13 | - (-/-) | 67 | 5.38 / 1.53 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_1 | sf/125C (req.) | yes | yes | 0.21 / 0.26 | 23.0 (9.0/37.0) | 597 | 24.9 / 27.5 | 1.800 / 0.000 | 0.23 | 22.8, 543 |
+| udvolt_lsdcvs_1 | ss/100C | yes | yes | 3.22 / 1.96 | 122.7 (140.6/104.8) | 481 | 1.24 / 2.94 | 1.800 / 0.000 | 0.27 | 122.4, 426 |
+| udvolt_lsdcvs_1 | ff/-40C | NO | yes | 32.35 / 35.20 | 199.8 (216.8/182.8) | 453 | 0.0991 / 0.156 | 1.800 / 0.000 | 0.38 | 199.3, 404 |
+| udvolt_lsdcvs_1 | fs/125C | yes | yes | 0.43 / 0.17 | 168.6 (305.1/32.1) | 2029 | 135 / 220 | 1.800 / 0.000 | 0.40 | 170.4, 2000 |
+| udvolt_lsdcvs_2 | tt/27C (req.) | NO | yes | 17.32 / 8.81 | 251.1 (206.9/295.2) | 658 | 0.152 / 0.511 | 1.800 / 0.000 | 0.34 | 250.8, 608 |
+| udvolt_lsdcvs_2 | sf/-25C (req.) | NO | no | 37.84 / 18.02 | 1204.0 (180.2/2227.8) | 389 | 0.0955 / 58.1 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_2 | fs/-25C (req.) | NO | no | 45.82 / 43.12 | - (-/-) | 69 | 278 / 1.17 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_2 | sf/125C (req.) | yes | yes | 0.21 / 0.25 | 23.6 (9.1/38.0) | 625 | 25.1 / 30.1 | 1.800 / 0.000 | 0.23 | 23.4, 575 |
+| udvolt_lsdcvs_2 | ss/100C | yes | yes | 3.37 / 1.59 | 127.6 (146.9/108.3) | 509 | 1.25 / 4.51 | 1.800 / 0.000 | 0.27 | 127.4, 455 |
+| udvolt_lsdcvs_2 | ff/-40C | NO | yes | 32.29 / 34.14 | 218.5 (225.4/211.6) | 484 | 0.104 / 0.16 | 1.800 / 0.000 | 0.38 | 218.2, 445 |
+| udvolt_lsdcvs_2 | fs/125C | yes | yes | 0.46 / 0.15 | 171.7 (310.5/32.8) | 2476 | 135 / 330 | 1.800 / 0.000 | 0.40 | 171.6, 2434 |
+| udvolt_lsdcvs_4 | tt/27C (req.) | NO | yes | 17.85 / 6.92 | 257.6 (220.1/295.0) | 745 | 0.157 / 0.823 | 1.800 / 0.000 | 0.34 | 257.4, 712 |
+| udvolt_lsdcvs_4 | sf/-25C (req.) | NO | no | 36.09 / 17.97 | 1142.7 (194.8/2090.6) | 500 | 0.0909 / 58.3 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_4 | fs/-25C (req.) | NO | no | 48.41 / 37.78 | - (-/-) | 67 | 2.04 / 1.64 | 0.000 / 0.000 | 0.49 | no |
+| udvolt_lsdcvs_4 | sf/125C (req.) | yes | yes | 0.22 / 0.25 | 24.0 (9.9/38.1) | 689 | 25.6 / 35.4 | 1.800 / 0.000 | 0.23 | 23.9, 645 |
+| udvolt_lsdcvs_4 | ss/100C | yes | yes | 3.50 / 1.34 | 132.8 (154.5/111.1) | 576 | 1.26 / 7.63 | 1.800 / 0.000 | 0.27 | 132.6, 536 |
+| udvolt_lsdcvs_4 | ff/-40C | NO | yes | 32.76 / 33.53 | 219.2 (240.5/197.9) | 647 | 0.113 / 0.182 | 1.800 / 0.000 | 0.38 | 219.0, 620 |
+| udvolt_lsdcvs_4 | fs/125C | yes | yes | 0.41 / 0.14 | 169.3 (303.8/34.7) | 2992 | 135 / 550 | 1.800 / 0.000 | 0.40 | 169.1, 2950 |
+| udvolt_lsdcvs_en_1 | tt/27C (req.) | NO | yes | 17.79 / 12.02 | 270.3 (221.6/319.1) | 689 | 0.168 / 0.374 | 1.800 / 0.000 | 0.35 | 270.1, 641 |
+| udvolt_lsdcvs_en_1 | sf/-25C (req.) | NO | no | 38.52 / 19.10 | 1420.0 (195.8/2644.3) | 375 | 0.121 / 59.3 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_en_1 | fs/-25C (req.) | NO | no | 48.30 / 21.93 | - (-/-) | 59 | 52.6 / 2.29 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_en_1 | sf/125C (req.) | yes | yes | 0.24 / 0.29 | 26.0 (10.2/41.9) | 651 | 24.9 / 27.5 | 1.800 / 0.000 | 0.23 | 25.9, 594 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes | yes | 3.72 / 2.20 | 139.3 (157.7/120.9) | 518 | 1.25 / 2.96 | 1.800 / 0.000 | 0.27 | 139.0, 462 |
+| udvolt_lsdcvs_en_1 | ff/-40C | NO | yes | 33.17 / 36.61 | 241.8 (237.8/245.9) | 454 | 0.129 / 0.196 | 1.800 / 0.000 | 0.38 | 241.6, 403 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes | yes | 0.45 / 0.19 | 181.9 (327.5/36.3) | 2104 | 136 / 222 | 1.800 / 0.000 | 0.40 | 181.7, 2063 |
+| udvolt_lsdcvs_en_2 | tt/27C (req.) | NO | yes | 17.53 / 9.55 | 250.6 (209.4/291.7) | 721 | 0.167 / 0.523 | 1.800 / 0.000 | 0.35 | 250.3, 679 |
+| udvolt_lsdcvs_en_2 | sf/-25C (req.) | NO | no | 40.47 / 18.06 | 1050.0 (177.3/1922.6) | 385 | 0.136 / 58.5 | 1.800 / 1.800 | 0.29 | no |
+| udvolt_lsdcvs_en_2 | fs/-25C (req.) | NO | no | 48.99 / 21.47 | - (-/-) | 56 | 27.7 / 2.25 | 0.000 / 0.000 | 0.50 | no |
+| udvolt_lsdcvs_en_2 | sf/125C (req.) | yes | yes | 0.25 / 0.27 | 23.2 (9.3/37.2) | 655 | 25.1 / 30 | 1.800 / 0.000 | 0.23 | 23.1, 601 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes | yes | 3.58 / 1.76 | 129.8 (150.9/108.6) | 530 | 1.26 / 4.45 | 1.800 / 0.000 | 0.27 | 129.5, 481 |
+| udvolt_lsdcvs_en_2 | ff/-40C | NO | yes | 34.28 / 35.32 | 195.0 (217.2/172.8) | 498 | 0.133 / 0.189 | 1.800 / 0.000 | 0.38 | 194.7, 460 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes | yes | 0.42 / 0.17 | 180.1 (326.5/33.7) | 2319 | 136 / 320 | 1.800 / 0.000 | 0.40 | 180.0, 2265 |
+| udvolt_lsdiode_1 | tt/27C (req.) | NO | no | 8.42 / never | - (-/-) | 690 | 0.041 / 280 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_1 | sf/-25C (req.) | NO | no | 15.67 / never | - (-/-) | 0 | 0.00679 / 284 | 1.800 / 1.800 | 0.54 | no |
+| udvolt_lsdiode_1 | fs/-25C (req.) | NO | no | never / 22.90 | - (-/-) | 111 | 42.4 / 0.175 | 0.000 / 0.000 | 0.66 | no |
+| udvolt_lsdiode_1 | sf/125C (req.) | NO | no | never / 0.07 | 3.3 (4.9/1.7) | 55633 | 2.18e+04 / 63.1 | 1.688 / 0.000 | 0.41 | no |
+| udvolt_lsdiode_1 | ss/100C | NO | no | 1.25 / never | - (-/-) | 1135 | 0.658 / 451 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdiode_1 | ff/-40C | NO | no | 21.97 / never | - (-/-) | 248 | 0.0086 / 170 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_1 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2071 | 56.3 / 765 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_2 | tt/27C (req.) | NO | no | 8.17 / never | - (-/-) | 690 | 0.0418 / 280 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_2 | sf/-25C (req.) | NO | no | 15.42 / never | - (-/-) | 0 | 0.00688 / 284 | 1.800 / 1.800 | 0.54 | no |
+| udvolt_lsdiode_2 | fs/-25C (req.) | NO | no | never / 21.10 | - (-/-) | 288 | 110 / 0.639 | 0.000 / 0.000 | 0.67 | no |
+| udvolt_lsdiode_2 | sf/125C (req.) | yes | yes | 0.01 / 0.08 | 2.7 (3.6/1.9) | 59514 | 2.53e+04 / 283 | 1.747 / 0.000 | 0.40 | 2.2, 59485 |
+| udvolt_lsdiode_2 | ss/100C | NO | no | 1.22 / never | - (-/-) | 1135 | 0.665 / 451 | 1.800 / 1.800 | 0.59 | no |
+| udvolt_lsdiode_2 | ff/-40C | NO | no | 21.59 / never | - (-/-) | 249 | 0.0097 / 170 | 1.800 / 1.800 | 0.60 | no |
+| udvolt_lsdiode_2 | fs/125C | NO | no | 0.15 / never | - (-/-) | 2072 | 56.3 / 765 | 1.800 / 1.800 | 0.60 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | tt/27C (req.) | NO | no | never / 10.22 | - (-/-) | 69 | 27.7 / 0.0066 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.00386 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.229 / 0.00531 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.11 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | ss/100C | NO | no | 2.98 / never | - (-/-) | 257 | 0.0371 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.28 / 0.00462 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/125C | NO | no | 25.84 / 13.66 | - (-/-) | 223 | 1.79 / 1.74 | 0.000 / 1.800 | 0.67 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | tt/27C (req.) | NO | no | never / 10.00 | - (-/-) | 69 | 27.7 / 0.0094 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.00665 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.231 / 0.0081 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.12 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | ss/100C | NO | no | 2.93 / never | - (-/-) | 257 | 0.0432 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.28 / 0.00848 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/125C | NO | no | 25.82 / 13.66 | - (-/-) | 225 | 1.8 / 2.32 | 0.000 / 1.800 | 0.67 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | tt/27C (req.) | NO | no | never / 9.70 | - (-/-) | 69 | 27.7 / 0.0149 | 0.000 / 0.000 | 0.83 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | sf/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 86 | 34.3 / 0.0121 | 0.000 / 0.000 | 0.80 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/-25C (req.) | NO | no | never / 0.00 | - (-/-) | 1 | 0.237 / 0.0135 | 0.000 / 0.000 | 0.95 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | sf/125C (req.) | NO | no | never / 0.19 | - (-/-) | 4247 | 1.7e+03 / 1.14 | 0.000 / 0.000 | 0.65 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | ss/100C | NO | no | 2.84 / never | - (-/-) | 257 | 0.0553 / 108 | 1.800 / 1.800 | 0.81 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | ff/-40C | NO | no | never / 0.00 | - (-/-) | 16 | 6.29 / 0.0154 | 0.000 / 0.000 | 0.82 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/125C | NO | no | 25.84 / 13.66 | - (-/-) | 233 | 1.82 / 3.76 | 0.000 / 1.800 | 0.67 | no |
 
 ## Reading the table
 
 - Ours, extracted, required corners: 15 of 20 drive/corner points do not both convert and settle within the half period.
-- X1 at tt/27: standby 0.44 nW (the worse held state, both supplies), energy 640 fJ per transition, delay 245.4 ns, min VDDL 0.34 V.
+- X1 at tt/27: standby 0.356 nW (the worse held state, both supplies), energy 637 fJ per transition, delay 245.5 ns, min VDDL 0.34 V.
 - What misses issue 6's targets (conversion and settling at the required corners; energy, standby and min VDDL at tt) is listed in UNMET.md, which make shifter-accept keeps equal to what it measures.
 - Rivals (issue 9: udvolt_lscc_1, udvolt_lscc_2, udvolt_lsdiode_1, udvolt_lsdiode_2; reported, not gated at 0.4 V): convert 0.4 V at 1 of 28 cell/corner points; 0.8 V (the acceptance's gate for them) at 28 of 28.
 - The kit's lpflow_lsbuf_lh_isowell_tap cells convert 0.4 V at 0 of 21 corner/drive points; their lowest converting VDDL: tap_1 tt 0.83 V, tap_1 sf_m25 0.80 V, tap_1 fs_m25 0.95 V, tap_1 sf_125 0.65 V, tap_1 ss_100 0.81 V, tap_1 ff_m40 0.82 V, tap_1 fs_125 0.67 V, tap_2 tt 0.83 V, tap_2 sf_m25 0.80 V, tap_2 fs_m25 0.95 V, tap_2 sf_125 0.65 V, tap_2 ss_100 0.81 V, tap_2 ff_m40 0.82 V, tap_2 fs_125 0.67 V, tap_4 tt 0.83 V, tap_4 sf_m25 0.80 V, tap_4 fs_m25 0.95 V, tap_4 sf_125 0.65 V, tap_4 ss_100 0.81 V, tap_4 ff_m40 0.82 V, tap_4 fs_125 0.67 V.
@@ -107,41 +107,41 @@ Bench: src/udvolt/characterise/fanout.py `fanout_bench`: X into 4 extracted udvo
 
 | cell | corner | converts | X rise / fall ns | buffer rise / fall ns | shifter fJ | receivers fJ | total fJ | before fJ (shifter alone) |
 |---|---|---|---|---|---|---|---|---|
-| udvolt_lsdcvs_1 | tt/27C | yes | 1.35 / 0.822 | 0.65 / 0.337 (udvolt_buf_1) | 637 | 27.4 | 665 | 460 |
-| udvolt_lsdcvs_1 | sf/-25C | yes | 2.03 / 3.47 | 0.792 / 0.28 (udvolt_buf_1) | 357 | 32.2 | 389 | 251 |
-| udvolt_lsdcvs_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 69 | 0.0 | 69 | 80 |
-| udvolt_lsdcvs_1 | sf/125C | yes | 0.8 / 0.577 | 0.685 / 0.362 (udvolt_buf_1) | 599 | 35.6 | 635 | 489 |
-| udvolt_lsdcvs_1 | ss/100C | yes | 1.2 / 0.765 | 0.71 / 0.446 (udvolt_buf_1) | 478 | 27.4 | 506 | 342 |
+| udvolt_lsdcvs_1 | tt/27C | yes | 1.36 / 0.822 | 0.65 / 0.337 (udvolt_buf_1) | 638 | 27.5 | 665 | 460 |
+| udvolt_lsdcvs_1 | sf/-25C | yes | 2.03 / 3.47 | 0.792 / 0.28 (udvolt_buf_1) | 359 | 32.2 | 392 | 251 |
+| udvolt_lsdcvs_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 67 | 0.0 | 67 | 80 |
+| udvolt_lsdcvs_1 | sf/125C | yes | 0.79 / 0.577 | 0.685 / 0.362 (udvolt_buf_1) | 599 | 35.6 | 634 | 489 |
+| udvolt_lsdcvs_1 | ss/100C | yes | 1.2 / 0.766 | 0.71 / 0.446 (udvolt_buf_1) | 478 | 27.5 | 505 | 342 |
 | udvolt_lsdcvs_1 | ff/-40C | yes | 1.74 / 1.13 | 0.639 / 0.258 (udvolt_buf_1) | 452 | 35.3 | 487 | 367 |
-| udvolt_lsdcvs_1 | fs/125C | yes | 0.65 / 0.55 | 0.569 / 0.443 (udvolt_buf_1) | 2060 | 33.1 | 2093 | 1632 |
-| udvolt_lsdcvs_2 | tt/27C | yes | 1.02 / 0.711 | 0.335 / 0.191 (udvolt_buf_2) | 659 | 23.5 | 682 | 672 |
-| udvolt_lsdcvs_2 | sf/-25C | yes | 1.52 / 2.84 | 0.404 / 0.165 (udvolt_buf_2) | 385 | 27.1 | 412 | 292 |
-| udvolt_lsdcvs_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 71 | 0.0 | 71 | 176 |
+| udvolt_lsdcvs_1 | fs/125C | yes | 0.65 / 0.551 | 0.569 / 0.443 (udvolt_buf_1) | 2060 | 33.3 | 2093 | 1632 |
+| udvolt_lsdcvs_2 | tt/27C | yes | 1.01 / 0.711 | 0.335 / 0.191 (udvolt_buf_2) | 657 | 23.5 | 681 | 672 |
+| udvolt_lsdcvs_2 | sf/-25C | yes | 1.53 / 2.84 | 0.404 / 0.165 (udvolt_buf_2) | 382 | 27.1 | 409 | 292 |
+| udvolt_lsdcvs_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 69 | -0.0 | 69 | 176 |
 | udvolt_lsdcvs_2 | sf/125C | yes | 0.48 / 0.468 | 0.355 / 0.205 (udvolt_buf_2) | 625 | 26.4 | 651 | 579 |
-| udvolt_lsdcvs_2 | ss/100C | yes | 0.89 / 0.626 | 0.368 / 0.245 (udvolt_buf_2) | 508 | 23.5 | 531 | 599 |
-| udvolt_lsdcvs_2 | ff/-40C | yes | 1.3 / 0.985 | 0.328 / 0.155 (udvolt_buf_2) | 488 | 29.1 | 517 | 571 |
-| udvolt_lsdcvs_2 | fs/125C | yes | 0.45 / 0.388 | 0.302 / 0.242 (udvolt_buf_2) | 2504 | 23.3 | 2527 | 3294 |
-| udvolt_lsdcvs_4 | tt/27C | yes | 1.1 / 0.762 | 0.192 / 0.135 (udvolt_buf_4) | 741 | 25.3 | 766 | 946 |
-| udvolt_lsdcvs_4 | sf/-25C | yes | 1.82 / 3.48 | 0.22 / 0.122 (udvolt_buf_4) | 493 | 32.6 | 525 | 351 |
-| udvolt_lsdcvs_4 | fs/-25C | no | - / - | 0.176 / 0.129 (udvolt_buf_4) | 69 | -0.0 | 69 | 240 |
-| udvolt_lsdcvs_4 | sf/125C | yes | 0.38 / 0.46 | 0.206 / 0.146 (udvolt_buf_4) | 689 | 23.6 | 713 | 747 |
-| udvolt_lsdcvs_4 | ss/100C | yes | 0.92 / 0.632 | 0.214 / 0.164 (udvolt_buf_4) | 569 | 24.0 | 593 | 890 |
-| udvolt_lsdcvs_4 | ff/-40C | yes | 1.58 / 1.15 | 0.184 / 0.118 (udvolt_buf_4) | 638 | 34.3 | 673 | 856 |
-| udvolt_lsdcvs_4 | fs/125C | yes | 0.41 / 0.356 | 0.187 / 0.161 (udvolt_buf_4) | 2985 | 23.5 | 3009 | 5120 |
-| udvolt_lsdcvs_en_1 | tt/27C | yes | 1.44 / 0.87 | 0.65 / 0.337 (udvolt_buf_1) | 645 | 29.0 | 674 | 483 |
-| udvolt_lsdcvs_en_1 | sf/-25C | yes | 2.13 / 3.35 | 0.792 / 0.28 (udvolt_buf_1) | 367 | 32.1 | 399 | 251 |
-| udvolt_lsdcvs_en_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 71 | 0.0 | 71 | 77 |
-| udvolt_lsdcvs_en_1 | sf/125C | yes | 0.81 / 0.618 | 0.685 / 0.362 (udvolt_buf_1) | 618 | 36.8 | 655 | 509 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes | 1.26 / 0.814 | 0.71 / 0.446 (udvolt_buf_1) | 480 | 28.9 | 508 | 346 |
-| udvolt_lsdcvs_en_1 | ff/-40C | yes | 1.84 / 1.17 | 0.639 / 0.258 (udvolt_buf_1) | 467 | 36.9 | 504 | 383 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes | 0.68 / 0.574 | 0.569 / 0.443 (udvolt_buf_1) | 2238 | 33.8 | 2271 | 1651 |
-| udvolt_lsdcvs_en_2 | tt/27C | yes | 1.46 / 0.816 | 0.335 / 0.191 (udvolt_buf_2) | 635 | 29.1 | 664 | 770 |
-| udvolt_lsdcvs_en_2 | sf/-25C | yes | 2.24 / 2.94 | 0.404 / 0.165 (udvolt_buf_2) | 404 | 30.0 | 434 | 300 |
-| udvolt_lsdcvs_en_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 72 | -0.0 | 72 | 146 |
-| udvolt_lsdcvs_en_2 | sf/125C | yes | 0.51 / 0.489 | 0.355 / 0.205 (udvolt_buf_2) | 604 | 27.4 | 631 | 667 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes | 1.27 / 0.687 | 0.368 / 0.245 (udvolt_buf_2) | 481 | 28.3 | 510 | 658 |
-| udvolt_lsdcvs_en_2 | ff/-40C | yes | 1.83 / 1.19 | 0.328 / 0.155 (udvolt_buf_2) | 525 | 36.3 | 561 | 616 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes | 0.56 / 0.394 | 0.302 / 0.242 (udvolt_buf_2) | 2457 | 27.3 | 2484 | 3643 |
+| udvolt_lsdcvs_2 | ss/100C | yes | 0.89 / 0.627 | 0.368 / 0.245 (udvolt_buf_2) | 507 | 23.4 | 531 | 599 |
+| udvolt_lsdcvs_2 | ff/-40C | yes | 1.29 / 0.985 | 0.328 / 0.155 (udvolt_buf_2) | 485 | 29.0 | 514 | 571 |
+| udvolt_lsdcvs_2 | fs/125C | yes | 0.44 / 0.388 | 0.302 / 0.242 (udvolt_buf_2) | 2506 | 24.2 | 2530 | 3294 |
+| udvolt_lsdcvs_4 | tt/27C | yes | 1.11 / 0.762 | 0.192 / 0.135 (udvolt_buf_4) | 739 | 25.3 | 764 | 946 |
+| udvolt_lsdcvs_4 | sf/-25C | yes | 1.83 / 3.48 | 0.22 / 0.122 (udvolt_buf_4) | 492 | 32.6 | 525 | 351 |
+| udvolt_lsdcvs_4 | fs/-25C | no | - / - | 0.176 / 0.129 (udvolt_buf_4) | 67 | -0.0 | 67 | 240 |
+| udvolt_lsdcvs_4 | sf/125C | yes | 0.38 / 0.461 | 0.206 / 0.146 (udvolt_buf_4) | 689 | 23.6 | 712 | 747 |
+| udvolt_lsdcvs_4 | ss/100C | yes | 0.92 / 0.632 | 0.214 / 0.164 (udvolt_buf_4) | 566 | 24.0 | 590 | 890 |
+| udvolt_lsdcvs_4 | ff/-40C | yes | 1.57 / 1.15 | 0.184 / 0.118 (udvolt_buf_4) | 636 | 34.3 | 670 | 856 |
+| udvolt_lsdcvs_4 | fs/125C | yes | 0.41 / 0.355 | 0.187 / 0.161 (udvolt_buf_4) | 2985 | 24.7 | 3010 | 5120 |
+| udvolt_lsdcvs_en_1 | tt/27C | yes | 0.9 / 0.852 | 0.65 / 0.337 (udvolt_buf_1) | 701 | 22.8 | 724 | 483 |
+| udvolt_lsdcvs_en_1 | sf/-25C | yes | 2.04 / 3.11 | 0.792 / 0.28 (udvolt_buf_1) | 368 | 30.1 | 398 | 251 |
+| udvolt_lsdcvs_en_1 | fs/-25C | no | - / - | 0.591 / 0.339 (udvolt_buf_1) | 59 | 0.0 | 59 | 77 |
+| udvolt_lsdcvs_en_1 | sf/125C | yes | 0.8 / 0.608 | 0.685 / 0.362 (udvolt_buf_1) | 649 | 36.2 | 686 | 509 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes | 0.98 / 0.801 | 0.71 / 0.446 (udvolt_buf_1) | 522 | 25.6 | 547 | 346 |
+| udvolt_lsdcvs_en_1 | ff/-40C | yes | 0.86 / 1.15 | 0.639 / 0.258 (udvolt_buf_1) | 461 | 24.6 | 485 | 383 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes | 0.64 / 0.572 | 0.569 / 0.443 (udvolt_buf_1) | 2142 | 33.7 | 2176 | 1651 |
+| udvolt_lsdcvs_en_2 | tt/27C | yes | 1.33 / 0.717 | 0.335 / 0.191 (udvolt_buf_2) | 722 | 26.8 | 749 | 770 |
+| udvolt_lsdcvs_en_2 | sf/-25C | yes | 2.03 / 2.56 | 0.404 / 0.165 (udvolt_buf_2) | 382 | 27.8 | 410 | 300 |
+| udvolt_lsdcvs_en_2 | fs/-25C | no | - / - | 0.305 / 0.189 (udvolt_buf_2) | 56 | -0.0 | 56 | 146 |
+| udvolt_lsdcvs_en_2 | sf/125C | yes | 0.51 / 0.467 | 0.355 / 0.205 (udvolt_buf_2) | 657 | 26.6 | 684 | 667 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes | 1.15 / 0.636 | 0.368 / 0.245 (udvolt_buf_2) | 527 | 26.5 | 554 | 658 |
+| udvolt_lsdcvs_en_2 | ff/-40C | yes | 1.68 / 0.957 | 0.328 / 0.155 (udvolt_buf_2) | 499 | 32.9 | 532 | 616 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes | 0.48 / 0.392 | 0.302 / 0.242 (udvolt_buf_2) | 2321 | 26.0 | 2347 | 3643 |
 
 ## Before and after issue 17 (the bench above, 54 fF bare capacitor)
 
@@ -151,88 +151,88 @@ Before: level_shifter_before_issue17.csv (make shifter at a4c9f86, the split buf
 |---|---|---|---|---|---|
 | udvolt_lscc_1 | tt/27C | no / no | never / never | 579 / 579 | 0.60 / 0.60 |
 | udvolt_lscc_1 | sf/-25C | no / no | never / never | 982 / 982 | 0.57 / 0.57 |
-| udvolt_lscc_1 | fs/-25C | no / no | never / never | 9.63 / 9.63 | 0.73 / 0.73 |
+| udvolt_lscc_1 | fs/-25C | no / no | never / never | 9.63 / 9.6 | 0.73 / 0.73 |
 | udvolt_lscc_1 | sf/125C | no / no | never / never | 1.07e+04 / 1.07e+04 | 0.43 / 0.43 |
 | udvolt_lscc_1 | ss/100C | no / no | never / never | 737 / 737 | 0.59 / 0.59 |
 | udvolt_lscc_1 | ff/-40C | no / no | never / never | 508 / 508 | 0.60 / 0.60 |
 | udvolt_lscc_1 | fs/125C | no / no | never / never | 1.04e+03 / 1.04e+03 | 0.59 / 0.59 |
 | udvolt_lscc_2 | tt/27C | no / no | never / never | 579 / 579 | 0.60 / 0.60 |
 | udvolt_lscc_2 | sf/-25C | no / no | never / never | 982 / 982 | 0.57 / 0.57 |
-| udvolt_lscc_2 | fs/-25C | no / no | never / never | 9.75 / 9.75 | 0.73 / 0.73 |
+| udvolt_lscc_2 | fs/-25C | no / no | never / never | 9.75 / 9.72 | 0.73 / 0.73 |
 | udvolt_lscc_2 | sf/125C | no / no | never / never | 1.14e+04 / 1.14e+04 | 0.43 / 0.43 |
 | udvolt_lscc_2 | ss/100C | no / no | never / never | 742 / 742 | 0.59 / 0.59 |
 | udvolt_lscc_2 | ff/-40C | no / no | never / never | 508 / 508 | 0.60 / 0.60 |
 | udvolt_lscc_2 | fs/125C | no / no | never / never | 1.04e+03 / 1.04e+03 | 0.59 / 0.59 |
-| udvolt_lsdcvs_1 | tt/27C | yes / yes | 10.31 / 12.27 | 0.257 / 0.44 | 0.34 / 0.34 |
-| udvolt_lsdcvs_1 | sf/-25C | no / no | 29.59 / 36.19 | 56.1 / 58.4 | 0.35 / 0.29 |
-| udvolt_lsdcvs_1 | fs/-25C | no / no | 48.39 / 48.15 | 9.38 / 38.8 | 0.50 / 0.50 |
-| udvolt_lsdcvs_1 | sf/125C | yes / yes | 0.22 / 0.26 | 24.7 / 27.6 | 0.23 / 0.23 |
-| udvolt_lsdcvs_1 | ss/100C | yes / yes | 2.31 / 3.03 | 1.37 / 3.03 | 0.27 / 0.27 |
-| udvolt_lsdcvs_1 | ff/-40C | yes / yes | 29.65 / 33.65 | 0.152 / 0.221 | 0.39 / 0.38 |
+| udvolt_lsdcvs_1 | tt/27C | yes / yes | 10.31 / 16.95 | 0.257 / 0.356 | 0.34 / 0.34 |
+| udvolt_lsdcvs_1 | sf/-25C | no / no | 29.59 / 37.77 | 56.1 / 58.3 | 0.35 / 0.29 |
+| udvolt_lsdcvs_1 | fs/-25C | no / no | 48.39 / 48.22 | 9.38 / 5.38 | 0.50 / 0.50 |
+| udvolt_lsdcvs_1 | sf/125C | yes / yes | 0.22 / 0.26 | 24.7 / 27.5 | 0.23 / 0.23 |
+| udvolt_lsdcvs_1 | ss/100C | yes / yes | 2.31 / 3.22 | 1.37 / 2.94 | 0.27 / 0.27 |
+| udvolt_lsdcvs_1 | ff/-40C | yes / yes | 29.65 / 35.20 | 0.152 / 0.156 | 0.39 / 0.38 |
 | udvolt_lsdcvs_1 | fs/125C | yes / yes | 0.42 / 0.43 | 135 / 220 | 0.40 / 0.40 |
-| udvolt_lsdcvs_2 | tt/27C | yes / yes | 9.99 / 12.62 | 0.608 / 0.602 | 0.33 / 0.34 |
-| udvolt_lsdcvs_2 | sf/-25C | no / no | 31.32 / 36.22 | 57.8 / 58.2 | 0.31 / 0.29 |
-| udvolt_lsdcvs_2 | fs/-25C | no / no | 48.64 / 45.93 | 34.9 / 570 | 0.50 / 0.50 |
-| udvolt_lsdcvs_2 | sf/125C | yes / yes | 0.22 / 0.25 | 31.3 / 30.2 | 0.23 / 0.23 |
-| udvolt_lsdcvs_2 | ss/100C | yes / yes | 2.40 / 3.18 | 4.99 / 4.6 | 0.27 / 0.27 |
-| udvolt_lsdcvs_2 | ff/-40C | yes / yes | 29.87 / 32.43 | 0.19 / 0.231 | 0.39 / 0.38 |
+| udvolt_lsdcvs_2 | tt/27C | yes / yes | 9.99 / 17.32 | 0.608 / 0.511 | 0.33 / 0.34 |
+| udvolt_lsdcvs_2 | sf/-25C | no / no | 31.32 / 37.84 | 57.8 / 58.1 | 0.31 / 0.29 |
+| udvolt_lsdcvs_2 | fs/-25C | no / no | 48.64 / 45.82 | 34.9 / 278 | 0.50 / 0.50 |
+| udvolt_lsdcvs_2 | sf/125C | yes / yes | 0.22 / 0.25 | 31.3 / 30.1 | 0.23 / 0.23 |
+| udvolt_lsdcvs_2 | ss/100C | yes / yes | 2.40 / 3.37 | 4.99 / 4.51 | 0.27 / 0.27 |
+| udvolt_lsdcvs_2 | ff/-40C | yes / yes | 29.87 / 34.14 | 0.19 / 0.16 | 0.39 / 0.38 |
 | udvolt_lsdcvs_2 | fs/125C | yes / yes | 0.40 / 0.46 | 234 / 330 | 0.40 / 0.40 |
-| udvolt_lsdcvs_4 | tt/27C | yes / yes | 10.62 / 13.00 | 1.06 / 0.928 | 0.34 / 0.34 |
-| udvolt_lsdcvs_4 | sf/-25C | no / no | 30.42 / 33.77 | 62 / 58.4 | 0.30 / 0.29 |
-| udvolt_lsdcvs_4 | fs/-25C | no / no | 48.37 / 48.90 | 247 / 35.5 | 0.50 / 0.49 |
-| udvolt_lsdcvs_4 | sf/125C | yes / yes | 0.24 / 0.25 | 40.8 / 35.5 | 0.23 / 0.23 |
-| udvolt_lsdcvs_4 | ss/100C | yes / yes | 2.58 / 3.30 | 8.58 / 7.73 | 0.27 / 0.27 |
-| udvolt_lsdcvs_4 | ff/-40C | yes / yes | 30.60 / 31.96 | 0.25 / 0.267 | 0.39 / 0.38 |
+| udvolt_lsdcvs_4 | tt/27C | yes / yes | 10.62 / 17.85 | 1.06 / 0.823 | 0.34 / 0.34 |
+| udvolt_lsdcvs_4 | sf/-25C | no / no | 30.42 / 36.09 | 62 / 58.3 | 0.30 / 0.29 |
+| udvolt_lsdcvs_4 | fs/-25C | no / no | 48.37 / 48.41 | 247 / 2.04 | 0.50 / 0.49 |
+| udvolt_lsdcvs_4 | sf/125C | yes / yes | 0.24 / 0.25 | 40.8 / 35.4 | 0.23 / 0.23 |
+| udvolt_lsdcvs_4 | ss/100C | yes / yes | 2.58 / 3.50 | 8.58 / 7.63 | 0.27 / 0.27 |
+| udvolt_lsdcvs_4 | ff/-40C | yes / yes | 30.60 / 33.53 | 0.25 / 0.182 | 0.39 / 0.38 |
 | udvolt_lsdcvs_4 | fs/125C | yes / yes | 0.43 / 0.41 | 377 / 550 | 0.40 / 0.40 |
-| udvolt_lsdcvs_en_1 | tt/27C | yes / yes | 11.50 / 11.12 | 0.262 / 0.432 | 0.33 / 0.34 |
-| udvolt_lsdcvs_en_1 | sf/-25C | no / no | 27.74 / 34.98 | 56.5 / 58.4 | 0.35 / 0.29 |
-| udvolt_lsdcvs_en_1 | fs/-25C | no / no | 45.99 / 48.72 | 0.911 / 14.6 | 0.50 / 0.50 |
-| udvolt_lsdcvs_en_1 | sf/125C | yes / yes | 0.24 / 0.27 | 25.3 / 27.4 | 0.23 / 0.23 |
-| udvolt_lsdcvs_en_1 | ss/100C | yes / yes | 2.64 / 2.48 | 1.74 / 2.92 | 0.27 / 0.27 |
-| udvolt_lsdcvs_en_1 | ff/-40C | yes / yes | 31.45 / 32.99 | 0.165 / 0.213 | 0.39 / 0.38 |
-| udvolt_lsdcvs_en_1 | fs/125C | yes / yes | 0.36 / 0.41 | 197 / 220 | 0.40 / 0.40 |
-| udvolt_lsdcvs_en_2 | tt/27C | yes / yes | 8.91 / 9.04 | 0.614 / 0.59 | 0.33 / 0.33 |
-| udvolt_lsdcvs_en_2 | sf/-25C | no / no | 30.34 / 31.47 | 61.6 / 58 | 0.32 / 0.29 |
-| udvolt_lsdcvs_en_2 | fs/-25C | no / no | 48.69 / 48.38 | 97.6 / 2.26 | 0.50 / 0.49 |
-| udvolt_lsdcvs_en_2 | sf/125C | yes / yes | 0.29 / 0.26 | 31.1 / 30 | 0.23 / 0.23 |
-| udvolt_lsdcvs_en_2 | ss/100C | yes / yes | 1.94 / 2.03 | 4.88 / 4.41 | 0.27 / 0.27 |
-| udvolt_lsdcvs_en_2 | ff/-40C | yes / yes | 34.95 / 32.99 | 0.25 / 0.238 | 0.39 / 0.38 |
-| udvolt_lsdcvs_en_2 | fs/125C | yes / yes | 0.43 / 0.39 | 234 / 319 | 0.40 / 0.40 |
-| udvolt_lsdiode_1 | tt/27C | no / no | never / never | 280 / 280 | 0.54 / 0.54 |
-| udvolt_lsdiode_1 | sf/-25C | no / no | never / never | 1.99e+03 / 1.97e+03 | 0.47 / 0.46 |
-| udvolt_lsdiode_1 | fs/-25C | no / no | never / never | 5.57 / 5.57 | 0.66 / 0.66 |
-| udvolt_lsdiode_1 | sf/125C | no / no | never / never | 2.13e+04 / 2.13e+04 | 0.41 / 0.41 |
+| udvolt_lsdcvs_en_1 | tt/27C | yes / yes | 11.50 / 17.79 | 0.262 / 0.374 | 0.33 / 0.35 |
+| udvolt_lsdcvs_en_1 | sf/-25C | no / no | 27.74 / 38.52 | 56.5 / 59.3 | 0.35 / 0.29 |
+| udvolt_lsdcvs_en_1 | fs/-25C | no / no | 45.99 / 48.30 | 0.911 / 52.6 | 0.50 / 0.50 |
+| udvolt_lsdcvs_en_1 | sf/125C | yes / yes | 0.24 / 0.29 | 25.3 / 27.5 | 0.23 / 0.23 |
+| udvolt_lsdcvs_en_1 | ss/100C | yes / yes | 2.64 / 3.72 | 1.74 / 2.96 | 0.27 / 0.27 |
+| udvolt_lsdcvs_en_1 | ff/-40C | yes / yes | 31.45 / 36.61 | 0.165 / 0.196 | 0.39 / 0.38 |
+| udvolt_lsdcvs_en_1 | fs/125C | yes / yes | 0.36 / 0.45 | 197 / 222 | 0.40 / 0.40 |
+| udvolt_lsdcvs_en_2 | tt/27C | yes / yes | 8.91 / 17.53 | 0.614 / 0.523 | 0.33 / 0.35 |
+| udvolt_lsdcvs_en_2 | sf/-25C | no / no | 30.34 / 40.47 | 61.6 / 58.5 | 0.32 / 0.29 |
+| udvolt_lsdcvs_en_2 | fs/-25C | no / no | 48.69 / 48.99 | 97.6 / 27.7 | 0.50 / 0.50 |
+| udvolt_lsdcvs_en_2 | sf/125C | yes / yes | 0.29 / 0.27 | 31.1 / 30 | 0.23 / 0.23 |
+| udvolt_lsdcvs_en_2 | ss/100C | yes / yes | 1.94 / 3.58 | 4.88 / 4.45 | 0.27 / 0.27 |
+| udvolt_lsdcvs_en_2 | ff/-40C | yes / yes | 34.95 / 35.32 | 0.25 / 0.189 | 0.39 / 0.38 |
+| udvolt_lsdcvs_en_2 | fs/125C | yes / yes | 0.43 / 0.42 | 234 / 320 | 0.40 / 0.40 |
+| udvolt_lsdiode_1 | tt/27C | no / no | never / never | 280 / 280 | 0.54 / 0.60 |
+| udvolt_lsdiode_1 | sf/-25C | no / no | never / never | 1.99e+03 / 284 | 0.47 / 0.54 |
+| udvolt_lsdiode_1 | fs/-25C | no / no | never / never | 5.57 / 42.4 | 0.66 / 0.66 |
+| udvolt_lsdiode_1 | sf/125C | no / no | never / never | 2.13e+04 / 2.18e+04 | 0.41 / 0.41 |
 | udvolt_lsdiode_1 | ss/100C | no / no | never / never | 451 / 451 | 0.59 / 0.59 |
-| udvolt_lsdiode_1 | ff/-40C | no / no | never / never | 1.45e+03 / 1.44e+03 | 0.54 / 0.54 |
-| udvolt_lsdiode_1 | fs/125C | no / no | never / never | 765 / 765 | 0.58 / 0.58 |
-| udvolt_lsdiode_2 | tt/27C | no / no | never / never | 5.95e+03 / 280 | 0.54 / 0.54 |
-| udvolt_lsdiode_2 | sf/-25C | no / no | never / never | 1.07e+04 / 1.06e+04 | 0.45 / 0.45 |
-| udvolt_lsdiode_2 | fs/-25C | no / no | never / never | 110 / 5.57 | 0.67 / 0.67 |
-| udvolt_lsdiode_2 | sf/125C | no / yes | never / 0.08 | 5.58e+03 / 2.46e+04 | 0.44 / 0.40 |
-| udvolt_lsdiode_2 | ss/100C | no / no | never / never | 7.51e+03 / 451 | 0.62 / 0.63 |
-| udvolt_lsdiode_2 | ff/-40C | no / no | never / never | 6.61e+03 / 6.61e+03 | 0.54 / 0.54 |
-| udvolt_lsdiode_2 | fs/125C | no / no | never / never | 765 / 765 | 0.60 / 0.58 |
-| lpflow_lsbuf_lh_isowell_tap_1 | tt/27C | no / no | never / never | 27.8 / 27.8 | 0.83 / 0.83 |
+| udvolt_lsdiode_1 | ff/-40C | no / no | never / never | 1.45e+03 / 170 | 0.54 / 0.60 |
+| udvolt_lsdiode_1 | fs/125C | no / no | never / never | 765 / 765 | 0.58 / 0.60 |
+| udvolt_lsdiode_2 | tt/27C | no / no | never / never | 5.95e+03 / 280 | 0.54 / 0.60 |
+| udvolt_lsdiode_2 | sf/-25C | no / no | never / never | 1.07e+04 / 284 | 0.45 / 0.54 |
+| udvolt_lsdiode_2 | fs/-25C | no / no | never / never | 110 / 110 | 0.67 / 0.67 |
+| udvolt_lsdiode_2 | sf/125C | no / yes | never / 0.08 | 5.58e+03 / 2.53e+04 | 0.44 / 0.40 |
+| udvolt_lsdiode_2 | ss/100C | no / no | never / never | 7.51e+03 / 451 | 0.62 / 0.59 |
+| udvolt_lsdiode_2 | ff/-40C | no / no | never / never | 6.61e+03 / 170 | 0.54 / 0.60 |
+| udvolt_lsdiode_2 | fs/125C | no / no | never / never | 765 / 765 | 0.60 / 0.60 |
+| lpflow_lsbuf_lh_isowell_tap_1 | tt/27C | no / no | never / never | 27.8 / 27.7 | 0.83 / 0.83 |
 | lpflow_lsbuf_lh_isowell_tap_1 | sf/-25C | no / no | never / never | 34.3 / 34.3 | 0.80 / 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C | no / no | never / never | 0.251 / 0.251 | 0.95 / 0.95 |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/-25C | no / no | never / never | 0.251 / 0.229 | 0.95 / 0.95 |
 | lpflow_lsbuf_lh_isowell_tap_1 | sf/125C | no / no | never / never | 1.7e+03 / 1.7e+03 | 0.65 / 0.65 |
 | lpflow_lsbuf_lh_isowell_tap_1 | ss/100C | no / no | never / never | 108 / 108 | 0.81 / 0.81 |
-| lpflow_lsbuf_lh_isowell_tap_1 | ff/-40C | no / no | never / never | 6.3 / 6.3 | 0.82 / 0.82 |
-| lpflow_lsbuf_lh_isowell_tap_1 | fs/125C | no / no | 26.14 / 26.14 | 1.82 / 1.82 | 0.67 / 0.67 |
-| lpflow_lsbuf_lh_isowell_tap_2 | tt/27C | no / no | never / never | 27.8 / 27.8 | 0.83 / 0.83 |
+| lpflow_lsbuf_lh_isowell_tap_1 | ff/-40C | no / no | never / never | 6.3 / 6.28 | 0.82 / 0.82 |
+| lpflow_lsbuf_lh_isowell_tap_1 | fs/125C | no / no | 26.14 / 25.84 | 1.82 / 1.79 | 0.67 / 0.67 |
+| lpflow_lsbuf_lh_isowell_tap_2 | tt/27C | no / no | never / never | 27.8 / 27.7 | 0.83 / 0.83 |
 | lpflow_lsbuf_lh_isowell_tap_2 | sf/-25C | no / no | never / never | 34.3 / 34.3 | 0.80 / 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_2 | fs/-25C | no / no | never / never | 0.257 / 0.257 | 0.95 / 0.95 |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/-25C | no / no | never / never | 0.257 / 0.231 | 0.95 / 0.95 |
 | lpflow_lsbuf_lh_isowell_tap_2 | sf/125C | no / no | never / never | 1.7e+03 / 1.7e+03 | 0.65 / 0.65 |
 | lpflow_lsbuf_lh_isowell_tap_2 | ss/100C | no / no | never / never | 108 / 108 | 0.81 / 0.81 |
-| lpflow_lsbuf_lh_isowell_tap_2 | ff/-40C | no / no | never / never | 6.31 / 6.31 | 0.82 / 0.82 |
-| lpflow_lsbuf_lh_isowell_tap_2 | fs/125C | no / no | 26.14 / 26.14 | 2.35 / 2.35 | 0.67 / 0.67 |
-| lpflow_lsbuf_lh_isowell_tap_4 | tt/27C | no / no | never / never | 27.8 / 27.8 | 0.83 / 0.83 |
+| lpflow_lsbuf_lh_isowell_tap_2 | ff/-40C | no / no | never / never | 6.31 / 6.28 | 0.82 / 0.82 |
+| lpflow_lsbuf_lh_isowell_tap_2 | fs/125C | no / no | 26.14 / 25.82 | 2.35 / 2.32 | 0.67 / 0.67 |
+| lpflow_lsbuf_lh_isowell_tap_4 | tt/27C | no / no | never / never | 27.8 / 27.7 | 0.83 / 0.83 |
 | lpflow_lsbuf_lh_isowell_tap_4 | sf/-25C | no / no | never / never | 34.3 / 34.3 | 0.80 / 0.80 |
-| lpflow_lsbuf_lh_isowell_tap_4 | fs/-25C | no / no | never / never | 0.269 / 0.269 | 0.95 / 0.95 |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/-25C | no / no | never / never | 0.269 / 0.237 | 0.95 / 0.95 |
 | lpflow_lsbuf_lh_isowell_tap_4 | sf/125C | no / no | never / never | 1.7e+03 / 1.7e+03 | 0.65 / 0.65 |
 | lpflow_lsbuf_lh_isowell_tap_4 | ss/100C | no / no | never / never | 108 / 108 | 0.81 / 0.81 |
-| lpflow_lsbuf_lh_isowell_tap_4 | ff/-40C | no / no | never / never | 6.32 / 6.32 | 0.82 / 0.82 |
-| lpflow_lsbuf_lh_isowell_tap_4 | fs/125C | no / no | 26.12 / 26.12 | 3.79 / 3.79 | 0.67 / 0.67 |
+| lpflow_lsbuf_lh_isowell_tap_4 | ff/-40C | no / no | never / never | 6.32 / 6.29 | 0.82 / 0.82 |
+| lpflow_lsbuf_lh_isowell_tap_4 | fs/125C | no / no | 26.12 / 25.84 | 3.79 / 3.76 | 0.67 / 0.67 |
 
 ## Sizing (make sizing, on the schematic)
 
@@ -421,3 +421,51 @@ Input stage of the best candidate (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.
 - X1: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=0.42, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=0.84, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
 - X2: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=0.84, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=1.68, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
 - X4: bdiode_model=pfet_01v8, boost_w=0.42, diode_l=0.15, diode_model=pfet_01v8, ideal_input=False, mn3_w=1.3, mn_w=5.1, mni_model=nfet_01v8_lvt, mni_w=1.7, mp9_w=2.52, mpi_w=3.4, pu_l=1.0, pu_model=pfet_01v8_hvt, pu_w=0.42, sw_gate=n, sw_l=0.15, sw_model=pfet_01v8
+
+## The EN arc after each EN-low history (udvolt_lsdcvs_en_*)
+
+Written by `python -m udvolt en-history` at 67c4f46 (with uncommitted changes in the tree) (src/udvolt/characterise/enable_history.py): each enabled shifter's extracted netlist (parasitic C) at the Liberty corners, each corner's VDDH and VDDL, X into 51.84 fF (the acceptance's load), gmin 1e-15 S. Delay: EN's 50 % rise to X's 50 % rise with A high at the end; EN's edges 100 ps, A's 1 ns (0-100 %); time step at most 1 ns, 20 ps for 5 ns after every edge. Histories: EN low from the DC operating point (A high); EN high from DC, low for T, high again; EN low and A low from DC, A rising T before EN; EN low with A low for 190 ns, EN rising T after A rose.
+
+udvolt_lsdcvs_en_1, EN to X (ns):
+
+| history | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| EN low from DC | 164.2 | 96.5 | 66.0 |
+| EN low 2 ns | 162.2 | X did not fall | 65.7 |
+| EN low 20 ns | 161.8 | 95.0 | 65.7 |
+| EN low 190 ns | 162.9 | 95.5 | 66.5 |
+| EN low 2 us | 163.1 | 95.4 | 66.8 |
+| EN low 20 us | 162.8 | 96.4 | 66.7 |
+| A rose 2 ns before EN (EN low from DC) | 162.7 | 95.4 | 66.1 |
+| A rose 20 ns before EN (EN low from DC) | 162.8 | 95.7 | 66.3 |
+| A rose 190 ns before EN (EN low from DC) | 163.9 | 96.4 | 66.6 |
+| A rose 2 us before EN (EN low from DC) | 164.2 | 96.5 | 66.0 |
+| A low for 190 ns while EN low, EN rises 2 ns after A | 161.6 | 94.3 | 66.5 |
+| A low for 190 ns while EN low, EN rises 20 ns after A | 161.6 | 94.4 | 65.8 |
+
+- tt_025C_1v80: slowest after 'A rose 2 us before EN (EN low from DC)' (164.2 ns); EN low from DC 164.2 ns, 0.0 % below the slowest; all timed histories 161.6-164.2 ns, a spread of 1.6 % of the slowest.
+- ss_100C_1v60: slowest after 'A rose 2 us before EN (EN low from DC)' (96.5 ns); EN low from DC 96.5 ns, 0.0 % below the slowest; all timed histories 94.3-96.5 ns, a spread of 2.4 % of the slowest.
+- ff_n40C_1v95: slowest after 'EN low 2 us' (66.8 ns); EN low from DC 66.0 ns, 1.2 % below the slowest; all timed histories 65.7-66.8 ns, a spread of 1.7 % of the slowest.
+
+udvolt_lsdcvs_en_2, EN to X (ns):
+
+| history | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| EN low from DC | 146.7 | 86.7 | 59.6 |
+| EN low 2 ns | 144.8 | 85.2 | 59.4 |
+| EN low 20 ns | 144.9 | 85.3 | 59.5 |
+| EN low 190 ns | 145.5 | 85.7 | 59.7 |
+| EN low 2 us | 145.5 | 85.7 | 59.6 |
+| EN low 20 us | 145.3 | 86.7 | 59.5 |
+| A rose 2 ns before EN (EN low from DC) | 145.3 | 85.8 | 59.1 |
+| A rose 20 ns before EN (EN low from DC) | 145.4 | 86.0 | 59.2 |
+| A rose 190 ns before EN (EN low from DC) | 146.4 | 86.7 | 59.7 |
+| A rose 2 us before EN (EN low from DC) | 146.7 | 86.7 | 59.6 |
+| A low for 190 ns while EN low, EN rises 2 ns after A | 144.2 | 84.6 | 59.3 |
+| A low for 190 ns while EN low, EN rises 20 ns after A | 144.3 | 84.9 | 59.4 |
+
+- tt_025C_1v80: slowest after 'A rose 2 us before EN (EN low from DC)' (146.7 ns); EN low from DC 146.7 ns, 0.0 % below the slowest; all timed histories 144.2-146.7 ns, a spread of 1.7 % of the slowest.
+- ss_100C_1v60: slowest after 'A rose 2 us before EN (EN low from DC)' (86.7 ns); EN low from DC 86.7 ns, 0.0 % below the slowest; all timed histories 84.6-86.7 ns, a spread of 2.4 % of the slowest.
+- ff_n40C_1v95: slowest after 'A rose 190 ns before EN (EN low from DC)' (59.7 ns); EN low from DC 59.6 ns, 0.2 % below the slowest; all timed histories 59.1-59.7 ns, a spread of 1.0 % of the slowest.
+
+The EN-low state is the same whatever came before it once EN has been low a few ns (every internal node but A's inverter output held by a device): the slowest history is EN low long enough to settle, as from the DC operating point, and 'EN low from DC' is within 1.2 % of the slowest at every cell and corner. The Liberty EN arc's stimulus: the DC operating point with EN low and A high (A at the corner's VDDL), then EN rises. Shorter EN-low pulses (2-20 ns) and EN rising within 20 ns of A are faster, by up to 2.4 %.
