@@ -424,7 +424,7 @@ Input stage of the best candidate (mn5.1_il1.7-3.4_ds0.15_puh1_bss0.42n_o1.26-0.
 
 ## The EN arc after each EN-low history (udvolt_lsdcvs_en_*)
 
-Written by `python -m udvolt en-history` at 67c4f46 (with uncommitted changes in the tree) (src/udvolt/characterise/enable_history.py): each enabled shifter's extracted netlist (parasitic C) at the Liberty corners, each corner's VDDH and VDDL, X into 51.84 fF (the acceptance's load), gmin 1e-15 S. Delay: EN's 50 % rise to X's 50 % rise with A high at the end; EN's edges 100 ps, A's 1 ns (0-100 %); time step at most 1 ns, 20 ps for 5 ns after every edge. Histories: EN low from the DC operating point (A high); EN high from DC, low for T, high again; EN low and A low from DC, A rising T before EN; EN low with A low for 190 ns, EN rising T after A rose.
+Written by `python -m udvolt en-history` at a482955 (src/udvolt/characterise/enable_history.py): each enabled shifter's extracted netlist (parasitic C) at the Liberty corners, each corner's VDDH and VDDL, X into 51.84 fF (the acceptance's load), gmin 1e-15 S. Delay: EN's 50 % rise to X's 50 % rise with A high at the end; EN's edges 100 ps, A's 1 ns (0-100 %); time step at most 1 ns, 20 ps for 5 ns after every edge. Histories: EN low from the DC operating point (A high); EN high from DC, low for T, high again; EN low and A low from DC, A rising T before EN; EN low with A low for 190 ns, EN rising T after A rose.
 
 udvolt_lsdcvs_en_1, EN to X (ns):
 
