@@ -213,6 +213,13 @@ figures beside the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) i
 A low domain need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_vddh` checks that the
 extracted X1 converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every
 required corner.
+Every bench runs at gmin 1e-15 S (`corners.GMIN_S`); at ngspice's default 1e-12 S the held states' final
+currents, which set the settling criterion and the standby figures, carried gmin's own current. At 1e-15 they
+rest on the devices: the acceptance bench rerun at `corners.GMIN_CHECK_S` (1e-17 S) moves every product
+drive's final VDDH current by at most 0.59 % (udvolt_lsdcvs_2, fs/-25, A held high; most under 0.1 %) and its
+settling times by at most 0.35 us of 46 us, at the four required corners (at 6b9a84d, the enabled drives
+again at a482955: at most 0.06 %). The lower final current is why settling at tt moved from about 12 to
+about 17 us (UNMET.md).
 
 Issue 17, the shifter into a real fan-out (src/udvolt/characterise/fanout.py, `make shifter-accept` at every one of
 the seven corners; reports/level_shifter.md "Into a real fan-out"): X drives 4 extracted udvolt_inv_1 inputs plus a
