@@ -9,7 +9,7 @@
 * nodes through their devices and sit at VDDH. The two cost no site (43 before and after).
 * Every EN pull-up is hvt: while EN is high each is off and its leakage (into NL or NH while
 * the branch below holds it low, into NS and on through MNE) is what it costs; as plain pfets
-* they added 36-80 nW at fs/125 (extracted en_1, A low and high), hvt none (en_2, A low:
+* they added about 80 nW at fs/125 in either A state (extracted en_1), hvt none (en_2, A low:
 * 320 nW against 319 before MPE3/MPE4; A high 119 against 180, MPE1 hvt).
 * NS at VDDH puts MNE's off leakage between VDDH and VSS (extracted, EN low, tt: 185 pA in
 * I(VDDH) against 179 pA before); MNE stays the only way to VSS, so there is still no DC path.
