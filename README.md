@@ -213,6 +213,13 @@ figures beside the kit's lpflow_lsbuf cells (which convert 0.4 V at no corner) i
 A low domain need not sit at 0.4 V: tests/test_sweep_mc.py `test_converts_up_to_vddh` checks that the
 extracted X1 converts (at 100 kHz and held) and settles with VDDL at 1.2 V and at 1.8 V (= VDDH) at every
 required corner.
+Every bench runs at gmin 1e-15 S (`corners.GMIN_S`); at ngspice's default 1e-12 S the held states' final
+currents, which set the settling criterion and the standby figures, carried gmin's own current. At 1e-15 they
+rest on the devices: the acceptance bench rerun at `corners.GMIN_CHECK_S` (1e-17 S) moves every product
+drive's final VDDH current by at most 0.59 % (udvolt_lsdcvs_2, fs/-25, A held high; most under 0.1 %) and its
+settling times by at most 0.35 us of 46 us, at the four required corners (at 6b9a84d, the enabled drives
+again at a482955: at most 0.06 %). The lower final current is why settling at tt moved from about 12 to
+about 17 us (UNMET.md).
 
 Issue 17, the shifter into a real fan-out (src/udvolt/characterise/fanout.py, `make shifter-accept` at every one of
 the seven corners; reports/level_shifter.md "Into a real fan-out"): X drives 4 extracted udvolt_inv_1 inputs plus a
@@ -267,9 +274,10 @@ rail. The 100 kHz figures (delay 50 % VDDL to 50 % VDDH, X on its rail at the en
 period) are reported apart. Winner: the lowest energy x delay among the topologies that convert at
 100 kHz, else the lowest energy among those that convert at all.
 Measured (`UDVOLT_JOBS=2 taskset -c 2-7 python -m udvolt sweep`, cells built, load average about 20 on 8 cores): 108 points in 153 s; rerun with nothing changed, every point from the cache (36 points of one topology in 4 s).
-The committed reports/sweep.* come from a clean clone at 0f4b280 (`UDVOLT_JOBS=6 taskset -c 2-7 python -m udvolt sweep`, 54 s).
-Result: udvolt_lsdcvs_1 wins 22 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 3 (sf/-25 at
-0.5 V and above), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
+The committed reports/sweep.* come from 3286eae at gmin 1e-15 S (`UDVOLT_JOBS=2 python -m udvolt sweep`, 141 s;
+before, from a clean clone at 0f4b280 at ngspice's default gmin 1e-12 S).
+Result: udvolt_lsdcvs_1 wins 23 of the 36 (corner, VDDL) points, udvolt_lsdiode_1 2 (sf/-25 at
+0.55 V and above; at 0f4b280 also at 0.5 V), udvolt_lscc_1 3 (sf/125 at 0.5 V and above), none converts at 8. At 0.4 V the
 product shifter ends both held states on its rails at all four corners, the rivals at none; where it
 misses the half period, UNMET.md's shifter- rows say so.
 
@@ -284,13 +292,16 @@ gives mean, sigma and sigma/mu of delay (converting samples) and energy (every s
 that fails to convert beside the paper's 0.21 and 0.26; reports/mc_hist.png the histograms.
 Measured (`UDVOLT_JOBS=2 taskset -c 2,3 python -m udvolt mc`, 3 x 1000 samples, cache empty): 831 s
 (13.9 min) with a load average of about 5 on 8 cores; 1739 s at a load of about 25. The committed
-reports/mc.* come from a clean clone at 0f4b280 (`MC_N=1000 UDVOLT_JOBS=6 taskset -c 2-7 python -m
-udvolt mc`, 338 s). At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all 1000 samples, delay 363 ns
-(sigma 141 ns, sigma/mu 0.39; rise alone 0.72, fall 0.12), energy 505 fJ (sigma/mu 0.20), beside the
-paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all of it in the rising edge
-(about 0.33 us at 0.4 V). udvolt_lscc_1 and udvolt_lsdiode_1 fail in every sample (as at nominal):
-energy 1534 fJ (sigma/mu 0.14) and 1358 fJ (sigma/mu 1.12: bimodal in reports/mc_hist.png, most
-samples near 0.7 pJ and a tail at 2-8 pJ), mostly contention current.
+reports/mc.* come from ee18e45 at gmin 1e-15 S (`MC_N=1000 UDVOLT_JOBS=3 python -m udvolt mc`, 738 s
+with the cache empty; the committed header's 4 s is the rerun at ee18e45 that read every run from the
+cache; before, a clean clone at 0f4b280, before issue 17's output stage, at gmin 1e-12 S: delay 363 ns,
+sigma/mu 0.39, energy 505 fJ, sigma/mu 0.20). At VDDL 0.4 V, tt/27: udvolt_lsdcvs_1 converts in all
+1000 samples, delay 329 ns (sigma 201 ns, sigma/mu 0.61; rise alone 1.13, fall 0.13), energy 732 fJ
+(sigma/mu 0.24), beside the paper's 0.21 and 0.26. The delay spreads more than the paper's, almost all
+of it in the rising edge (a tail of samples at 0.5-1.6 us in reports/mc_hist.png). udvolt_lscc_1 and
+udvolt_lsdiode_1 fail in every sample (as at nominal): energy 1533 fJ (sigma/mu 0.14) and 1628 fJ
+(sigma/mu 1.09: bimodal in reports/mc_hist.png, most samples near 0.7 pJ and a tail at 2-8 pJ),
+mostly contention current.
 
 CI (tests/test_sweep_mc.py, 30 to 50 s pinned to 2 cores): three sweep points (0.4 V at tt, fs/-25,
 sf/125: udvolt_lsdcvs_1 must convert, numbers in range) and one at 0.2 V that must not, and 24 Monte
@@ -326,7 +337,7 @@ two threads: the 0.4 V bench took 147 s instead of 6 s on 2 cores.
 | udvolt_fill_1/2/4 | rails, well and implants only (CLASS CORE SPACER) |
 | udvolt_lsdcvs_1/2/4 | DCVS level shifter with self-adapting pull-ups and a split-input stage (An Ultra-Low Voltage Energy Efficient Level Shifter) into one small gate Q, regenerated by a buffer's two stages with hysteresis on Q (issue 17: X switches in about a nanosecond and the gates it drives draw a few per cent of its energy), general chain placer and maze router; the VDDL input pfet in its own n-well with its own n+ tap (the only tap a logic cell carries), VDDL on a met2 bar at y = 1.87 um shared by every VDDL cell |
 | udvolt_lscc_1/2, udvolt_lsdiode_1/2 | rival shifters of issue 9 (library tags `shifter`, `rival`): the conventional cross-coupled shifter (Conventional CMOS Level Shifter) and the DCVS shifter with the diode current limiters only (udvolt_lsdcvs_<d> without MP5-MP8, plain output inverter on NH); every device they share with udvolt_lsdcvs_<d> has its size (input inverter, lvt input pair, hvt latch pfets), so only the topology differs; they keep the output stage that drove X before issue 17 (MP9/MN3 of the drive's size on X), which issue 17 left to them as comparison cells. Measured and reported at 0.4 V, gated only where they convert (see Level shifter status) |
-| udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and two pfets hold NH and NHH high, so X is clamped low and a switched-off VDDL domain neither makes it leak nor float; checked at VDDL 0.4 V at tt and ss (the sim step); the same output stage as udvolt_lsdcvs_<d> (en_2 without the pfet pair of Q's hysteresis, which the router cannot place) |
+| udvolt_lsdcvs_en_1/2 | the DCVS shifter with an enable, X = A & EN (EN in VDDH): while EN is low a footer under the input pair cuts every path from VDDH to VSS and hvt pfets gated by EN hold NH, NHH, NL and NS (and PK in en_1) high (hvt: off while EN is high, their leakage is what they cost), so X is clamped low, a switched-off VDDL domain neither makes it leak nor float, and no internal node is left to the simulator's gmin (tests/test_enable_driven.py, gate `shifter-enable-driven`: every internal node of the extracted cell within 10 mV when gmin goes from 1e-15 to 1e-12 or 1e-17 S, at the Liberty corners, A low and high; the cell before the NL/NS/PK pull-ups, kept in tests/cases/shifter, moved NL by about 1 V); the EN arc after each EN-low history in reports/level_shifter.md (`python -m udvolt en-history`); checked at VDDL 0.4 V at tt and ss (the sim step); the same output stage as udvolt_lsdcvs_<d> (en_2 without the pfet pair of Q's hysteresis, which the router cannot place) |
 
 ## Sequential cells
 
@@ -426,7 +437,7 @@ it (LVS catches that one); the bench does not measure retention.
   within the limits on both back ends, and each count set to exactly what a cell needs (passes, the same
   layout) and one below (fails with that line). The most any library cell needs (reports/synth_scaling.md):
   3 placements, 121 routing rounds and 417776 maze nodes (udvolt_dfxtp_1, whose 16-site split plans fail
-  before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 80 rounds, 357430 nodes; the limits sit
+  before an 18-site plan routes); udvolt_lsdcvs_en_1 2 placements, 69 rounds, 304271 nodes with its EN pull-ups on NL, NS and PK (80 and 357430 before them; reports/synth_scaling.md is from before); the limits sit
   above every library cell and the scaling bench's chains. `make sizing`'s candidates were measured before
   issue 18's router (at most 520 net orders and 1060162 maze nodes) and have not been run through it.
   `make bench` (`UDVOLT_JOBS=2 .venv/bin/python -m udvolt bench`, 8 cores beside a CI run, load average 9.6)
@@ -438,7 +449,7 @@ it (LVS catches that one); the bench does not measure retention.
 
 ## Level shifter layout
 
-udvolt_lsdcvs_1/2/4: 38/40/42 sites (71.3/75.1/78.8 um2), udvolt_lsdcvs_en_1/2: 41/43 (77.0/80.7 um2; en_1 44 before issue 18's router), since issue 17's
+udvolt_lsdcvs_1/2/4: 38/40/42 sites (71.3/75.1/78.8 um2), udvolt_lsdcvs_en_1/2: 45/43 (84.5/80.7 um2; en_1 41 before its NL/NS/PK pull-ups, 44 before issue 18's router), since issue 17's
 output stage (Q, its hysteresis pairs and a buffer's two stages: 6 to 8 devices more, 9 to 12 sites; before it
 29/29/30 and 32/32 sites, 36/36/37 and 41 before issue 7's denser placement); DRC/LVS clean, acceptance as UNMET.md says; reports/cells.md sets them beside the kit's lpflow_lsbuf_lh_isowell_tap_1/2/4
 (14/14/16 sites of the double-height hd row, 35.0/35.0/40.0 um2, read from the kit LEF): 2.04/2.14/1.97 x their
