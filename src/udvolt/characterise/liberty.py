@@ -930,7 +930,7 @@ def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str]
     if window is not None and not timing.sweep:
         w = row_window(window, SLEWS_NS[-1])
         b.deck += w.points("bpp")
-    ctrl = []
+    ctrl, logic_meas = [], []
     loads = loads_pf(subckt)
     for k, a in enumerate(all_arcs(function, inputs, outputs)):
         if timing.sweep:
@@ -951,7 +951,9 @@ def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str]
                              f"meas tran sb_{pt} WHEN {out}={SETTLE_LEVEL * vdd:.6g} FALL=LAST "
                              f"FROM={t_dn:.9g} TO={t_dn + w.window_ns * 1e-9:.9g}",
                              f"let st_{pt} = sa_{pt} - {t_up:.9g}", f"let su_{pt} = sb_{pt} - {t_dn:.9g}"]
-            ctrl += [w.tran()] + meas + _echo(meas)
+            logic_meas += meas
+    if logic_meas:   # every arc's instances in one transient (they share its times)
+        ctrl += [w.tran()] + logic_meas + _echo(logic_meas)
     b.deck += [".control"] + ctrl + [".endc", ".end"]
     meas = [ln for ln in ctrl if ln.startswith(("meas", "let"))]
     # only the levels are required: a shifter that does not convert fails its edge
