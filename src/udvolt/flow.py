@@ -775,37 +775,64 @@ def run_lib(names=()):
             + (f"\n{shown}" if shown else ""))
 
 
+LIBRESIM_JSON = "libresim"   # build/results/libresim.json: every entry, its re-simulation, the deviation
+
+
 def run_libcheck(names=()):
-    """Each Liberty file: our lint, then OpenSTA (read, link a netlist with every
-    cell, report_checks; any warning, error or non-zero exit fails), and for one
-    arc of every cell the plain delay bench at one table point against the table
-    (within 10 %)."""
-    from .characterise.liberty import lib_name, lib_netlist, resim_check
-    from .characterise.verilog_truth import model_function
+    """Each Liberty file: our lint, then OpenSTA (read, link a netlist with every cell,
+    report_checks; any warning, error or non-zero exit fails), then the independent check
+    (udvolt.verify.libresim): every cell re-simulated at every corner at two table points of
+    every entry kind and held to its Verilog model; any disagreement, missing entry, deck that
+    does not finish or figure it cannot decide fails.  Saves build/results/libresim.json."""
+    import resource
+    import subprocess
+    from .characterise.liberty import lib_name, lib_netlist
     from .corners import LIBERTY, corner
+    from .verify import libresim
     from .verify.sta import check
     out = LIB_DIR if not names else BUILD / "lib"
-    cells = [c for c in lib_cells(names) if c.inputs]
-    nets = {c.name: lib_netlist(WORK / "lib", c.name) for c in cells}
-    funcs = {c.name: (model_function(c.verilog, c.name, list(c.inputs), list(c.outputs)),
-                      list(c.inputs), list(c.outputs)) for c in cells}
+    cells = lib_cells(names)
+    paths = {cn: out / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
     record, bad = {}, []
     for cn in LIBERTY:
-        lib = out / f"{lib_name(corner(cn))}.lib"
+        lib = paths[cn]
         r = check(lib, WORK / "sta" / cn)
         say(f"[libcheck] {lib.name}: lint {'clean' if not r.lint else f'{len(r.lint)} problems'}, OpenSTA "
             f"{'ok' if r.ok else 'FAILED'} ({r.cells} cells, worst arrival {r.arrival_ns} ns, log {r.log})")
         for ln in (r.lint + r.problems)[:10]:
             say(f"[libcheck]   {ln}")
-        rows = resim_check(lib, nets, funcs, cn, WORK / "resim", jobs=jobs())
-        for x in rows:
-            say(f"[libcheck] {cn} {x['cell']:16s} {x['arc']:22s} rise lib {x['lib_rise_ps']:.1f} sim "
-                f"{x['sim_rise_ps']:.1f} ps, fall lib {x['lib_fall_ps']:.1f} sim {x['sim_fall_ps']:.1f} ps: "
-                f"{x['error'] * 100:.1f} % {'ok' if x['ok'] else 'FAIL'}")
         record[cn] = {"lib": str(lib), "lint": r.lint, "sta_ok": r.ok, "sta_problems": r.problems,
-                      "cells": r.cells, "arrival_ns": r.arrival_ns, "resim": rows}
-        if not r.ok or not all(x["ok"] for x in rows):
-            bad.append(cn)
+                      "cells": r.cells, "arrival_ns": r.arrival_ns}
+        if not r.ok:
+            bad.append(f"{cn} (lint/OpenSTA)")
+    nets = {c.name: lib_netlist(WORK / "lib", c.name) for c in cells}
+    t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    results, sims = libresim.check(paths, cells, nets, WORK / "libresim", jobs=jobs(), say=say)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cost = {"wall_s": round(time.time() - t0, 1), "ngspice_cpu_s": round(cpu1.ru_utime + cpu1.ru_stime
+                                                                         - cpu0.ru_utime - cpu0.ru_stime, 1),
+            "jobs": jobs(), "cores": len(os.sched_getaffinity(0)),
+            "decks": sum(s.decks for s in sims.values() if isinstance(s, libresim.CellSim))}
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    for cn, res in results.items():
+        fails = res.failures()
+        say(f"[libcheck] {cn} re-simulation: {len(res.rows)} entries, {sum(not x['ok'] for x in res.rows)} beyond "
+            f"tolerance, {len(res.findings)} findings: {'ok' if res.ok else 'FAILED'}")
+        for kind, x in sorted(res.largest().items()):
+            say(f"[libcheck]   largest {kind:12s} {x['dev'] * 100:7.2f} % (tolerance {x['tol'] * 100:g} %) "
+                f"{x['cell']} {x['entry']} {x['group']} ({x['point']})")
+        for ln in fails[:40]:
+            say(f"[libcheck]   {ln}")
+        if len(fails) > 40:
+            say(f"[libcheck]   ... {len(fails) - 40} more in build/results/{LIBRESIM_JSON}.json")
+        record[cn]["libresim_ok"] = res.ok
+        if not res.ok:
+            bad.append(f"{cn} (re-simulation: {len(fails)} disagreements)")
+    say(f"[libcheck] re-simulation: {cost['decks']} decks, {cost['wall_s']} s wall, {cost['ngspice_cpu_s']} s "
+        f"ngspice CPU on {cost['jobs']} jobs")
+    libresim.save(RESULTS / f"{LIBRESIM_JSON}.json", results, sims,
+                  {"cost": cost, "commit": head.stdout.strip(), "cells": [c.name for c in cells],
+                   "libs": {cn: str(p) for cn, p in paths.items()}})
     if not names:
         save("lib", record)
     if bad:
