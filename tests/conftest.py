@@ -36,8 +36,6 @@ DAMAGE = {
         ("MP1's gate-drain tie cut", "the shifter bench (simulation)"),
     "tests/test_block.py::test_moved_lef_pin_is_caught":
         ("a LEF pin moved off its shape", "LEF-versus-layout check"),
-    "tests/test_liberty.py::test_halved_delay_caught_by_resim":
-        ("a Liberty delay halved", "re-simulation within 10 %"),
     "tests/test_liberty.py::test_missing_pin_function_caught_by_lint_before_opensta":
         ("a Liberty function naming a missing pin", "our Liberty lint, before OpenSTA"),
     "tests/test_sequential.py::test_damaged_latch_fails":

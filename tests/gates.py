@@ -172,42 +172,13 @@ GATES: dict[str, dict] = {
             "a leakage near zero moved 1.1 x REPEAT_TOL of the leakage floor":
                 ("tests/test_libkeys.py::test_committed_leakage_floor_boundary[1.1]", "fail"),
         }},
-    "liberty-resim": {
-        "limit": "the Liberty's cell_rise and cell_fall at the re-simulated table point each within 10 % (RESIM_TOL) of the re-simulated delay, above or below",
+    "libresim-entry": {
+        "limit": "a Liberty entry within its kind's tolerance of the independent re-simulation (verify/libresim.py KINDS): delay 5 %, transition 8 %, internal power 10 % and input-pin power 15 % of the group's larger edge, leakage 10 % (floor 2 pW), capacitance 15 % outside the range over the other inputs' states",
         "cases": {
-            "udvolt_inv_1 cell_rise 9.9 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_above-9.9pct]", "pass"),
-            "udvolt_inv_1 cell_rise 10.1 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_above-10.1pct]", "fail"),
-            "udvolt_inv_1 cell_rise 9.9 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_below-9.9pct]", "pass"),
-            "udvolt_inv_1 cell_rise 10.1 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-rise-lib_below-10.1pct]", "fail"),
-            "udvolt_inv_1 cell_fall 9.9 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_above-9.9pct]", "pass"),
-            "udvolt_inv_1 cell_fall 10.1 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_above-10.1pct]", "fail"),
-            "udvolt_inv_1 cell_fall 9.9 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_below-9.9pct]", "pass"),
-            "udvolt_inv_1 cell_fall 10.1 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_inv_1-fall-lib_below-10.1pct]", "fail"),
-            "udvolt_lsdcvs_1 cell_rise 9.9 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_above-9.9pct]", "pass"),
-            "udvolt_lsdcvs_1 cell_rise 10.1 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_above-10.1pct]", "fail"),
-            "udvolt_lsdcvs_1 cell_rise 9.9 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_below-9.9pct]", "pass"),
-            "udvolt_lsdcvs_1 cell_rise 10.1 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-rise-lib_below-10.1pct]", "fail"),
-            "udvolt_lsdcvs_1 cell_fall 9.9 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_above-9.9pct]", "pass"),
-            "udvolt_lsdcvs_1 cell_fall 10.1 % above its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_above-10.1pct]", "fail"),
-            "udvolt_lsdcvs_1 cell_fall 9.9 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_below-9.9pct]", "pass"),
-            "udvolt_lsdcvs_1 cell_fall 10.1 % below its re-simulation":
-                ("tests/test_liberty_gates.py::test_resim_boundary[udvolt_lsdcvs_1-fall-lib_below-10.1pct]", "fail"),
-        }},
+            f"{kind}: a real re-simulated figure (tests/cases/libresim/sims_tt_025C_1v80.json), the Liberty {frac} x the tolerance {side} it":
+                (f"tests/test_libresim.py::test_entry_gate_boundary[{kind}-{side}-{frac}x]", "pass" if frac < 1 else "fail")
+            for kind in ("delay", "transition", "power", "input_power", "leakage", "capacitance")
+            for side in ("above", "below") for frac in (0.99, 1.01)}},
     "liberty-output-on-rails": {
         "limit": "every table instance's output ends its high half at or above 95 % of VDDH and its low half at or below 5 % of VDDH (LEVEL_TOL)",
         "cases": {

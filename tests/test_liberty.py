@@ -1,7 +1,7 @@
 """Liberty: the committed lib/*.lib pass our lint and OpenSTA, hold every cell with
-the attributes issue 8 lists, equal what `make lib` regenerates, and the checks
-catch a halved delay (re-simulation) and a function naming a missing pin (lint,
-before OpenSTA)."""
+the attributes issue 8 lists, equal what `make lib` regenerates, and the lint catches
+a function naming a missing pin before OpenSTA (the re-simulation's damage cases are in
+tests/test_libresim.py)."""
 import json
 import re
 import subprocess
@@ -128,19 +128,20 @@ def test_committed_equals_regenerated():
 
 
 def test_libcheck_results():
-    """The libcheck step: OpenSTA clean and every cell's re-simulated arc within 10 % at every corner."""
+    """The libcheck step: OpenSTA clean at every corner, and the independent re-simulation
+    (verify/libresim.py, build/results/libresim.json) found every cell at every corner in agreement."""
     p = RESULTS / "lib.json"
     assert p.exists(), f"{p} missing: run make lib"
     rec = json.loads(p.read_text())
     assert set(rec) == set(LIBERTY)
     for cn, r in rec.items():
         assert r["sta_ok"] and not r["lint"] and not r["sta_problems"], (cn, r)
-        assert {x["cell"] for x in r["resim"]} == {c.name for c in CHARACTERISED if c.inputs}
-        assert all(x["ok"] and x["error"] <= L.RESIM_TOL for x in r["resim"]), r["resim"]
-        # the level shifters are re-simulated too, at the library's VDDL
-        for x in r["resim"]:
-            if L.kind_of(spec(x["cell"])) == "shifter":
-                assert x["vddl"] == corner(cn).vddl and x["window_ns"] > 10, x
+        assert r["libresim_ok"], cn
+    res = json.loads((RESULTS / "libresim.json").read_text())
+    assert set(res["corners"]) == set(LIBERTY)
+    for cn, r in res["corners"].items():
+        assert r["ok"] and not r["findings"], (cn, r["findings"][:5])
+        assert {x["cell"] for x in r["rows"]} == {c.name for c in CHARACTERISED if c.role not in ("tap", "fill")}
 
 
 def test_window_probe_refuses_a_shifter_that_does_not_convert():
@@ -161,43 +162,6 @@ def test_window_probe_refuses_a_shifter_that_does_not_convert():
 
 
 # ---- damage: each check catches what it is for ------------------------------
-
-
-def _halve_first_cell_rise(text: str, cell: str, point=L.RESIM_POINT) -> str:
-    """The cell's first cell_rise table with the value at ``point`` halved."""
-    start = text.index(f"cell ({cell})")
-    t = text.index("cell_rise (", start)
-    v = text.index("values (", t)
-    end = text.index(");", v)
-    rows = re.findall(r'"([^"]*)"', text[v:end])
-    i, j = point
-    vals = rows[i].split(", ")
-    vals[j] = f"{float(vals[j]) / 2:.5g}"
-    rows[i] = ", ".join(vals)
-    old = text[v:end]
-    new = old
-    for k, r in enumerate(re.findall(r'"([^"]*)"', old)):
-        if k == i:
-            new = new.replace(f'"{r}"', f'"{rows[i]}"', 1)
-    return text[:v] + new + text[end:]
-
-
-@pytest.mark.parametrize("name", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
-def test_halved_delay_caught_by_resim(tmp_path, name):
-    cn = ROW_SIM[0]
-    s = spec(name)
-    net = L.lib_netlist(WORK / "lib", name)
-    assert net.exists(), f"{net} missing: run make lib"
-    funcs = {name: (model_function(s.verilog, name, list(s.inputs), list(s.outputs)), list(s.inputs),
-                    list(s.outputs))}
-    good = L.resim_check(_lib(cn), {name: net}, funcs, cn, tmp_path / "good")
-    assert good[0]["ok"], good
-    bad_lib = tmp_path / "halved.lib"
-    bad_lib.write_text(_halve_first_cell_rise(_lib(cn).read_text(), name))
-    assert lint(bad_lib) == []
-    bad = L.resim_check(bad_lib, {name: net}, funcs, cn, tmp_path / "bad")
-    assert not bad[0]["ok"]
-    assert bad[0]["lib_rise_ps"] == pytest.approx(good[0]["lib_rise_ps"] / 2, rel=1e-3)
 
 
 def test_missing_pin_function_caught_by_lint_before_opensta(tmp_path):

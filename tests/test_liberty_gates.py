@@ -3,7 +3,7 @@
 Each case takes real data (the committed lib/udvolt__tt_025C_1v80.lib, simulation
 results committed under tests/cases/, or a bench run here on a committed netlist),
 moves one figure just inside or just past the gate's limit, and runs the gate's
-own code path (the lint, resim_row, _check_levels, probe_window, OpenSTA's check,
+own code path (the lint, _check_levels, probe_window, OpenSTA's check,
 the sim benches' verdict functions) to the verdict the table in tests/gates.py
 names.
 """
@@ -40,19 +40,6 @@ def _cell_span(text: str, cell: str) -> tuple[int, int]:
     return start, (nxt if nxt >= 0 else len(text))
 
 
-def _set_table_entry(text: str, cell: str, table: str, point, value_ns: float) -> str:
-    """``text`` with the value at ``point`` of the cell's first ``table`` set to ``value_ns``."""
-    start, _ = _cell_span(text, cell)
-    v = text.index("values (", text.index(f"{table} (", start))
-    end = text.index(");", v)
-    parts = text[v:end].split('"')          # the quoted rows sit at the odd places
-    i, j = point
-    vals = parts[2 * i + 1].split(", ")
-    vals[j] = repr(value_ns)
-    parts[2 * i + 1] = ", ".join(vals)
-    return text[:v] + '"'.join(parts) + text[end:]
-
-
 def _set_pin_attr(text: str, cell: str, pin: str, attr: str, value: float) -> tuple[str, float]:
     """``text`` with the cell's ``pin`` ``attr`` set to ``value``; also the value it had."""
     start, stop = _cell_span(text, cell)
@@ -72,35 +59,6 @@ def _related_powers() -> dict:
 
 def _related_power(cell: str, pin: str) -> str:
     return _related_powers()[(cell, pin)]
-
-
-# ---- liberty-resim: the Liberty's delay against its re-simulation, 10 % --------------
-
-RESIM = {r["cell"]: r for r in DATA["resim"]}
-RESIM_CASES = [pytest.param(cell, edge, side, pct, id=f"{cell}-{edge}-lib_{side}-{pct}pct")
-               for cell in ("udvolt_inv_1", "udvolt_lsdcvs_1") for edge in ("rise", "fall")
-               for side in ("above", "below") for pct in (9.9, 10.1)]
-
-
-@pytest.mark.parametrize("cell,edge,side,pct", RESIM_CASES)
-def test_resim_boundary(tmp_path, cell, edge, side, pct):
-    """The committed Liberty with the arc's delay at the re-simulated point set
-    ``pct`` % above or below the re-simulated delay (the other edge equal to
-    its own re-simulation): within 10 % passes, past it fails."""
-    r = RESIM[cell]
-    lib_ps = {e: r[f"sim_{e}_ps"] for e in ("rise", "fall")}
-    lib_ps[edge] *= 1 + (pct if side == "above" else -pct) / 100
-    text = _lib_text()
-    for e in ("rise", "fall"):
-        text = _set_table_entry(text, cell, f"cell_{e}", L.RESIM_POINT, lib_ps[e] / 1e3)
-    scaled = tmp_path / "scaled.lib"
-    scaled.write_text(text)
-    assert LL.lint(scaled) == []
-    inp, out = r["arc"].split("->")
-    d = L.liberty_delays(scaled)[(cell, inp, out)]
-    row = L.resim_row(cell, r["arc"], d, L.RESIM_POINT, r["sim_rise_ps"], r["sim_fall_ps"])
-    assert row["error"] == pytest.approx(pct / 100, rel=1e-6)
-    assert row["ok"] is (pct <= L.RESIM_TOL * 100)
 
 
 # ---- liberty-output-on-rails: every table instance ends each half within 5 % ---------

@@ -140,3 +140,57 @@ def test_garbled_and_missing_liberty_fail_with_one_line(tmp_path):
         R.read_library(tmp_path / "missing.lib")
     res, _ = R.check({TT: bad}, [spec("udvolt_inv_1")], {}, tmp_path / "w", sims={}, whole=False)
     assert not res[TT].ok and str(bad) in res[TT].failures()[0]
+
+
+# ---- the gate libresim-entry at its limits, on real re-simulated figures -----------------
+
+FIX = json.loads((CASES / "sims_tt_025C_1v80.json").read_text())["sims"]
+
+
+def _figure(kind: str) -> tuple[float, float | None, list | None]:
+    """(simulated value, scale, range) of one real entry of ``kind`` (compare_cell's units)."""
+    inv, nand = FIX["udvolt_inv_1"], FIX["udvolt_nand2_1"]
+    vdd = inv["vddh"]
+    arcs = [r for r in inv["arcs"] if r["point"] == "min"]
+    if kind == "delay":
+        return arcs[0]["delay_s"] * 1e9, None, None
+    if kind == "transition":
+        return arcs[0]["transition_s"] * 1e9, None, None
+    if kind == "power":
+        big = [r for r in inv["arcs"] if r["point"] == "max"]
+        e = [R.internal_j(r, vdd) * 1e12 for r in big]
+        fall = [R.internal_j(r, vdd) * 1e12 for r in big if not r["out_rises"]][0]
+        return fall, max(map(abs, e)), None          # the small edge, held to the pair's larger
+    if kind == "input_power":
+        pair = [r for r in nand["inpower"] if r["pin"] == "A" and r["point"] == "min"]
+        return pair[0]["energy_j"] * 1e12, max(abs(r["energy_j"]) for r in pair) * 1e12, None
+    if kind == "leakage":
+        return max(r["p_w"] for r in inv["leak"]) * 1e9, R.LEAK_FLOOR_NW, None
+    if kind == "capacitance":
+        cs = [r["c_f"] * 1e12 for r in nand["arcs"] + nand["inpower"] if r["pin"] == "A" and r["in_rises"]]
+        return None, None, [min(cs), max(cs)]
+    raise KeyError(kind)
+
+
+GATE_CASES = [pytest.param(kind, side, frac, id=f"{kind}-{side}-{frac}x")
+              for kind in R.KINDS for side in ("above", "below") for frac in (0.99, 1.01)]
+
+
+@pytest.mark.parametrize("kind,side,frac", GATE_CASES)
+def test_entry_gate_boundary(kind, side, frac):
+    """A Liberty value ``frac`` x its kind's tolerance above or below a real re-simulated figure
+    (relative to the scale the check holds that kind to): within passes, past it fails."""
+    tol = R.KINDS[kind]
+    sign = 1 if side == "above" else -1
+    sim, scale, rng = _figure(kind)
+    if rng is not None:
+        end = rng[1] if side == "above" else rng[0]
+        lib = end * (1 + sign * frac * tol)
+        dev = R.range_deviation(lib, *rng)
+        assert R.range_deviation((rng[0] + rng[1]) / 2, *rng) == 0.0
+    else:
+        ref = max(abs(sim), abs(scale or 0.0))
+        lib = sim + sign * frac * tol * ref
+        dev = R.deviation(lib, sim, scale)
+    assert dev == pytest.approx(frac * tol, rel=1e-9)
+    assert R.entry_agrees(kind, dev) is (frac < 1)

@@ -84,7 +84,8 @@ EDGE_POINTS = 4                       # time points an output's 20-80 % edge mus
 WINDOW_TRIES = 3                      # a bench that has not settled runs again, its window doubled
 SHIFTER_WINDOW = 20e-6                # s: a level shifter's window, first try: its delay is
                                       # 0.1-1 us, its supplies settle over microseconds
-SHIFTER_POINTS = 2000                 # its max step: the window / this
+SHIFTER_POINTS = 1000                 # its max step: the window / this (udvolt_lsdcvs_en_1 at tt:
+                                      # delays and transitions as with 4000, energies within 0.1 %)
 SHIFTER_FINE = 10e-12                 # (a fine stretch, where a caller asks for one)
 SETTLE_TAIL = 0.2                     # the last fifth of a window ...
 SETTLE_FRAC = 2e-2                    # ... may hold at most this of the pair's larger internal
