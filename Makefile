@@ -58,7 +58,9 @@ mc: cells
 	MC_N=$(MC_N) $(RUN) mc
 # Liberty (NLDM) for every row cell at corners.LIBERTY from ngspice on the extracted netlists
 # into lib/ (committed; unchanged cells come from the cache in build/work/lib), then lint,
-# OpenSTA and the one-arc re-simulation check
+# OpenSTA and the independent re-simulation of every cell at every corner (verify/libresim.py:
+# two table points of every entry kind, the timing groups against the Verilog models;
+# build/results/libresim.json, README 'Independent Liberty check')
 lib: cells
 	$(RUN) lib
 	$(RUN) libcheck

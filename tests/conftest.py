@@ -36,6 +36,26 @@ DAMAGE = {
         ("MP1's gate-drain tie cut", "the shifter bench (simulation)"),
     "tests/test_block.py::test_moved_lef_pin_is_caught":
         ("a LEF pin moved off its shape", "LEF-versus-layout check"),
+    "tests/test_libresim.py::test_scaled_table_fails":
+        ("a Liberty table scaled by 2 or by 0.5 (a delay, a transition, an internal power)",
+         "the independent re-simulation (verify/libresim.py)"),
+    "tests/test_libresim.py::test_rise_and_fall_delay_swapped_fails":
+        ("cell_rise and cell_fall swapped", "the independent re-simulation"),
+    "tests/test_libresim.py::test_rise_and_fall_power_swapped_fails":
+        ("rise_power and fall_power swapped", "the independent re-simulation"),
+    "tests/test_libresim.py::test_negative_unate_group_dropped_fails":
+        ("a non-unate arc's negative_unate group dropped (xor2, mux2)", "the when states against the Verilog model"),
+    "tests/test_libresim.py::test_when_moved_to_the_fastest_state_fails":
+        ("udvolt_a21oi_1 B1's group for A1&!A2 labelled with the fastest state !A1&!A2",
+         "the when states against the model, and the re-simulated delay"),
+    "tests/test_libresim.py::test_leakage_divided_by_ten_fails":
+        ("one state's leakage divided by 10", "the independent re-simulation (DC)"),
+    "tests/test_libresim.py::test_pin_capacitance_doubled_fails":
+        ("a pin capacitance doubled", "the independent re-simulation"),
+    "tests/test_libresim.py::test_garbled_truncated_or_missing_library_fails":
+        ("a Liberty file cut in half, one line garbled, or missing", "libresim's reader: one line naming file and line"),
+    "tests/test_libresim.py::test_missing_netlist_fails":
+        ("a cell's extracted netlist missing", "libresim: the cell is not re-simulated and the check fails"),
     "tests/test_liberty.py::test_missing_pin_function_caught_by_lint_before_opensta":
         ("a Liberty function naming a missing pin", "our Liberty lint, before OpenSTA"),
     "tests/test_sequential.py::test_damaged_latch_fails":

@@ -194,3 +194,175 @@ def test_entry_gate_boundary(kind, side, frac):
         dev = R.deviation(lib, sim, scale)
     assert dev == pytest.approx(frac * tol, rel=1e-9)
     assert R.entry_agrees(kind, dev) is (frac < 1)
+
+
+# ---- the damage catalogue: a correct Liberty file, one thing damaged, one simulation -----
+
+@pytest.fixture(scope="module")
+def sim(tmp_path_factory):
+    """CELLS simulated once at tt from the committed Liberty's table points (the check's own
+    simulate_all, on the netlists `make lib` extracted), and the undamaged file's verdict."""
+    from udvolt.library import jobs
+    assert LIB.exists(), f"{LIB} missing: run make lib"
+    specs = [spec(c) for c in CELLS]
+    nets = {c: lib_netlist(WORK / "lib", c) for c in CELLS}
+    missing = [str(p) for p in nets.values() if not p.is_file()]
+    assert not missing, f"run make lib first: no {missing}"
+    work = tmp_path_factory.mktemp("libresim")
+    sims = R.simulate_all({TT: R.read_library(LIB)}, specs, nets, work, jobs=jobs())
+    failed = {k: v for k, v in sims.items() if not isinstance(v, R.CellSim)}
+    assert not failed, failed
+    return {"specs": specs, "nets": nets, "sims": sims, "work": work, "text": LIB.read_text()}
+
+
+def _verdict(sim, text: str, tmp_path, nets=None) -> R.Result:
+    p = tmp_path / "damaged.lib"
+    p.write_text(text)
+    res, _ = R.check({TT: p}, sim["specs"], nets or sim["nets"], sim["work"], sims=sim["sims"], whole=False)
+    return res[TT]
+
+
+def test_correct_library_passes(sim, tmp_path):
+    """The undamaged file: every entry of the cells within its tolerance, no finding."""
+    r = _verdict(sim, sim["text"], tmp_path)
+    assert r.ok, r.failures()[:20]
+    assert {x["cell"] for x in r.rows} == set(CELLS)
+
+
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    start = text.index(f"cell ({cell})")
+    stop = text.find("\n  cell (", start + 1)
+    return start, (len(text) if stop < 0 else stop)
+
+
+def _edit_group(text: str, cell: str, kind: str, rel: str, when: str | None, fn) -> str:
+    a, b = _group_span(text, cell, kind, rel, when)
+    new = fn(text[a:b])
+    assert new != text[a:b], (cell, kind, rel, when)
+    return text[:a] + new + text[b:]
+
+
+def _table(group: str, name: str) -> tuple[int, int]:
+    """The span of the values (...) of table ``name`` in a group's text."""
+    t = group.index(f"{name} (")
+    v = group.index("values (", t)
+    return v, group.index(");", v) + 2
+
+
+def _scale_table(name: str, k: float):
+    def fn(g: str) -> str:
+        a, b = _table(g, name)
+        vals = re.sub(r"-?\d+(\.\d+)?([eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) * k:.6g}", g[a:b])
+        return g[:a] + vals + g[b:]
+    return fn
+
+
+def _swap_tables(x: str, y: str):
+    def fn(g: str) -> str:
+        (a1, b1), (a2, b2) = _table(g, x), _table(g, y)
+        vx, vy = g[a1:b1], g[a2:b2]
+        if a1 < a2:
+            return g[:a1] + vy + g[b1:a2] + vx + g[b2:]
+        return g[:a2] + vx + g[b2:a1] + vy + g[b1:]
+    return fn
+
+
+def _failing(r: R.Result, *words) -> list:
+    return [f for f in r.failures() if all(w in f for w in words)]
+
+
+# (cell, group kind, related pin, when, table, factor): the tables scaled
+SCALED = [("udvolt_a21oi_1", "timing", "B1", "A1&!A2", "cell_rise", 2.0),
+          ("udvolt_inv_1", "internal_power", "A", None, "rise_power", 0.5),
+          ("udvolt_xor2_1", "timing", "A", "B", "fall_transition", 2.0),
+          ("udvolt_lsdcvs_1", "timing", "A", None, "cell_fall", 0.5)]
+
+
+@pytest.mark.parametrize("cell,kind,rel,when,table,k", SCALED,
+                         ids=[f"{c}-{rel}-{t}-x{k:g}" for c, _, rel, _, t, k in SCALED])
+def test_scaled_table_fails(sim, tmp_path, cell, kind, rel, when, table, k):
+    text = _edit_group(sim["text"], cell, kind, rel, when, _scale_table(table, k))
+    r = _verdict(sim, text, tmp_path)
+    assert not r.ok and _failing(r, cell, table), r.failures()[:10]
+
+
+def test_rise_and_fall_delay_swapped_fails(sim, tmp_path):
+    text = _edit_group(sim["text"], "udvolt_inv_1", "timing", "A", None, _swap_tables("cell_rise", "cell_fall"))
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, "udvolt_inv_1", "cell_rise") and _failing(r, "udvolt_inv_1", "cell_fall"), r.failures()[:10]
+
+
+def test_rise_and_fall_power_swapped_fails(sim, tmp_path):
+    text = _edit_group(sim["text"], "udvolt_inv_1", "internal_power", "A", None,
+                       _swap_tables("rise_power", "fall_power"))
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, "udvolt_inv_1", "rise_power") and _failing(r, "udvolt_inv_1", "fall_power"), r.failures()[:10]
+
+
+# a non-unate arc's negative_unate group (and its internal_power beside it) dropped
+DROPPED = [("udvolt_xor2_1", "A", "B", "X"), ("udvolt_mux2_1", "S", "A0&!A1", "X")]
+
+
+@pytest.mark.parametrize("cell,rel,when,out", DROPPED, ids=[d[0] for d in DROPPED])
+def test_negative_unate_group_dropped_fails(sim, tmp_path, cell, rel, when, out):
+    text = sim["text"]
+    for kind in ("timing", "internal_power"):
+        a, b = _group_span(text, cell, kind, rel, when)
+        assert kind != "timing" or "negative_unate" in text[a:b]
+        text = text[:a] + text[b:]
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, cell, f"timing {rel}->{out}: no group for the state {when}"), r.failures()[:10]
+
+
+def test_when_moved_to_the_fastest_state_fails(sim, tmp_path):
+    """udvolt_a21oi_1 B1's group for A1=1, A2=0 (1.8x slower) labelled A1=0, A2=0 (the fastest)."""
+    text = sim["text"]
+    for kind in ("timing", "internal_power"):
+        text = _edit_group(text, "udvolt_a21oi_1", kind, "B1", "A1&!A2",
+                           lambda g: g.replace('when : "A1&!A2"', 'when : "!A1&!A2"'))
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, "udvolt_a21oi_1", "the state !A1&!A2 has 2 groups"), r.failures()[:10]
+    assert _failing(r, "udvolt_a21oi_1", "no group for the state A1&!A2"), r.failures()[:10]
+    assert _failing(r, "udvolt_a21oi_1", "cell_", "B1->Y when !A1&!A2"), r.failures()[:10]
+
+
+def test_leakage_divided_by_ten_fails(sim, tmp_path):
+    text = sim["text"]
+    a, b = _cell_span(text, "udvolt_a21oi_1")
+    m = re.compile(r'(when : "A1&A2&!B1";\s*value : )([-0-9.eE+]+);').search(text, a, b)
+    assert m
+    text = text[:m.start(2)] + f"{float(m.group(2)) / 10:.6g}" + text[m.end(2):]
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, "udvolt_a21oi_1", "leakage_power when A1&A2&!B1"), r.failures()[:10]
+
+
+def test_pin_capacitance_doubled_fails(sim, tmp_path):
+    text = sim["text"]
+    a, b = _cell_span(text, "udvolt_a21oi_1")
+    p = text.index("pin (A1)", a)
+    m = re.compile(r"(\n\s*rise_capacitance : )([-0-9.eE+]+);").search(text, p, b)
+    text = text[:m.start(2)] + f"{float(m.group(2)) * 2:.6g}" + text[m.end(2):]
+    r = _verdict(sim, text, tmp_path)
+    assert _failing(r, "udvolt_a21oi_1", "rise_capacitance pin A1"), r.failures()[:10]
+
+
+def test_garbled_truncated_or_missing_library_fails(sim, tmp_path):
+    text = sim["text"]
+    cut = text[:len(text) // 2]
+    r = _verdict(sim, cut, tmp_path)
+    assert not r.ok and len(r.failures()) == 1 and "damaged.lib" in r.failures()[0]
+    r = _verdict(sim, text.replace("timing_type : combinational;", "timing_type combinational;", 1), tmp_path)
+    assert not r.ok and re.match(r".*damaged\.lib:\d+", r.failures()[0]), r.failures()[:3]
+    res, _ = R.check({TT: tmp_path / "none.lib"}, sim["specs"], sim["nets"], sim["work"], sims=sim["sims"],
+                     whole=False)
+    assert not res[TT].ok and "no such Liberty file" in res[TT].failures()[0]
+
+
+def test_missing_netlist_fails(sim, tmp_path):
+    """A cell whose extracted netlist is missing is not re-simulated, and the check fails."""
+    nets = dict(sim["nets"], udvolt_inv_1=tmp_path / "udvolt_inv_1.canon.spice")
+    lib = R.read_library(LIB)
+    sims = R.simulate_all({TT: lib}, [spec("udvolt_inv_1")], nets, tmp_path / "w", jobs=1)
+    assert "no extracted netlist" in sims[("udvolt_inv_1", TT)]
+    res, _ = R.check({TT: LIB}, [spec("udvolt_inv_1")], nets, tmp_path / "w", sims=sims, whole=False)
+    assert _failing(res[TT], "udvolt_inv_1", "not re-simulated", "no extracted netlist")

@@ -73,6 +73,9 @@ ENTRY_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "tr
               "rise_capacitance": "capacitance", "fall_capacitance": "capacitance",
               "capacitance": "capacitance"}
 
+REQUIRED_TABLES = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                   "power": ("rise_power", "fall_power"), "input_power": ("rise_power", "fall_power")}
+
 # ----------------------------------------------------------------------------------------
 # how the benches run (counts, not seconds)
 
@@ -1057,6 +1060,12 @@ def model_findings(lib: Library, cell: CellLib, spec, model: Model | None) -> li
                               f"output follows {x}")
                 for k in sorted({k for k in keys if keys.count(k) > 1}):
                     bad(line, f"{what} {x}->{o}: the state {k or '(none)'} has {keys.count(k)} groups")
+    # every table each group must hold
+    for g in cell.groups:
+        missing = sorted(set(REQUIRED_TABLES[g.kind]) - set(g.tables))
+        if missing:
+            bad(g.line, f"{g.kind} group on {g.pin} (related_pin {g.related_pin}, when {g.when}): no "
+                        f"{', '.join(missing)}")
     # input-pin internal power: held outputs
     for g in cell.groups:
         if g.kind != "input_power":
@@ -1415,3 +1424,32 @@ def report_section(data: dict, command: str, commit: str) -> str:
         out.append(f"| {cn} | findings (model, coverage, missing) | - | {len(r['findings'])} | "
                    f"{len(r['findings'])} | - | {r['findings'][0] if r['findings'] else '-'} |")
     return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    """python -m udvolt.verify.libresim section [JSON]: the markdown section of reports/liberty.md
+    from the results libcheck saved (build/results/libresim.json)."""
+    import sys
+    from udvolt.flow import RESULTS
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] != "section" or len(argv) > 2:
+        print("usage: python -m udvolt.verify.libresim section [JSON]", file=sys.stderr)
+        return 2
+    p = Path(argv[1]) if len(argv) == 2 else RESULTS / "libresim.json"
+    if not p.is_file():
+        print(f"{p}: missing: run python -m udvolt libcheck", file=sys.stderr)
+        return 1
+    data = json.loads(p.read_text())
+    cost = data.get("cost", {})
+    from udvolt.library import ROOT
+    cmd = f"UDVOLT_JOBS={cost.get('jobs', '?')} python -m udvolt libcheck"
+    print(report_section(data, cmd, data.get("commit", "?")).replace(f"{ROOT}/", ""), end="")
+    c = data.get("cost")
+    if c:
+        print(f"\nCost: {c['decks']} ngspice decks, {c['wall_s']} s wall, {c['ngspice_cpu_s']} s of ngspice CPU, "
+              f"{c['jobs']} jobs on {c['cores']} cores.")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
