@@ -654,6 +654,7 @@ class Edge:
     output: str | None = None       # a timing instance: the output that follows
     out_rises: bool | None = None
     load_pf: float = 0.0
+    full: float = 0.0               # s: the ramp's 0-100 % time
 
 
 def _power(deck_v: dict, tag: str, wf: dict, ports: list) -> list:
@@ -748,6 +749,7 @@ def _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges: list, slew_s: floa
             else:
                 d.source(f"in_{x.lower()}_{k}", nets[x], f"{e.state[x] * hi[x]:.6g}")
         e.tag = d.instance(nets)
+        e.full = slew_s / (HI - LO)
         for o in spec.outputs:
             if e.load_pf > 0:
                 d.lines.append(f"Cl_{o.lower()}_{e.tag} {nets[o]} 0 {e.load_pf * 1e-12:.6g}")
@@ -773,8 +775,11 @@ def _measure_edges(spec, d: _Deck, wf: dict, t: list, t_end: float, hi: dict, vd
         energy, tail = _excess(t, _power(d.v, e.tag, wf, d.ports), p_leak, T_START, t_end)
         i_pin = [-x for x in wf[f"i(vin_{e.pin.lower()}_{k})"]]       # into the pin
         q = trapezoid(t, i_pin, T_START, t_end)
+        q_ramp = trapezoid(t, i_pin, T_START, T_START + e.full)
+        sign = 1 if e.rising else -1
         rec = {"pin": e.pin, "in_rises": e.rising, "state": e.state, "energy_j": energy, "tail_j": tail,
-               "p_leak_w": p_leak, "span_s": t_end - T_START, "c_f": (q if e.rising else -q) / hi[e.pin]}
+               "p_leak_w": p_leak, "span_s": t_end - T_START, "c_f": sign * q / hi[e.pin],
+               "c_ramp_f": sign * q_ramp / hi[e.pin]}
         outs = {o: wf[f"v(out_{o.lower()}_{k})"] for o in spec.outputs}
         start = {o: value_at(t, v, T_START) for o, v in outs.items()}
         if e.output is not None:
