@@ -12,7 +12,7 @@ import pytest
 
 from udvolt.characterise.liberty import lib_name, lib_netlist
 from udvolt.corners import corner
-from udvolt.flow import LIB_DIR, RESULTS, WORK
+from udvolt.flow import LIB_DIR, WORK
 from udvolt.library import spec
 from udvolt.verify import libresim as R
 

@@ -89,7 +89,6 @@ SHIFTER_WINDOW = 20e-6                # s: a level shifter's window, first try: 
                                       # 0.1-1 us, its supplies settle over microseconds
 SHIFTER_POINTS = 1000                 # its max step: the window / this (udvolt_lsdcvs_en_1 at tt:
                                       # delays and transitions as with 4000, energies within 0.1 %)
-SHIFTER_FINE = 10e-12                 # (a fine stretch, where a caller asks for one)
 SETTLE_TAIL = 0.2                     # the last fifth of a window ...
 SETTLE_FRAC = 2e-2                    # ... may hold at most this of the pair's larger internal
                                       # energy (or of the floor): a slow subthreshold tail (an
@@ -554,19 +553,6 @@ def _ramp(v0: float, v1: float, slew: float) -> str:
     return _pwl([(0, v0), (T_START, v0), (T_START + full, v1)])
 
 
-def _fine(stretches, step: float, n_guard: int = 2_000_000) -> str:
-    """A source (on a node of its own) whose corners fall ``step`` apart in each stretch:
-    ngspice keeps a time point at every corner."""
-    ts = set()
-    for a, b in stretches:
-        n = int(round((b - a) / step))
-        if n > n_guard:
-            raise ValueError(f"fine stretch of {n} points")
-        ts.update(round(a + k * step, 15) for k in range(n + 1))
-    pts = [(0.0, 0.0)] + [(t, 1e-3 * (k % 2)) for k, t in enumerate(sorted(t for t in ts if t > 0))]
-    return _pwl(pts)
-
-
 def _read_wrdata(path: Path) -> tuple[list, dict]:
     """(times, {vector: values}) from ngspice's wrdata with wr_singlescale and wr_vecnames."""
     if not path.is_file():
@@ -835,13 +821,11 @@ def _edges(spec, model: Model, load_pf: float) -> list:
 
 
 def _transient(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, slew_ns: float,
-               load_pf: float, t_end: float, tmax: float, fine: list | None, what: str, sim: CellSim):
+               load_pf: float, t_end: float, tmax: float, what: str, sim: CellSim):
     """One deck of every edge at one table point; (deck, edges, times, waveforms)."""
     edges = _edges(spec, model, load_pf)
     d = _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges, slew_ns * 1e-9, what)
     d.vectors += [f"i(vin_{e.pin.lower()}_{e.tag[1:]})" for e in edges]
-    if fine:
-        d.lines += [f"Vfine fine 0 {_fine(fine, SHIFTER_FINE)}", "Rfine fine 0 1k"]
     _run(d, [f"tran {tmax:.3g} {t_end:.6g} 0 {tmax:.3g}", "wrdata waves.txt " + " ".join(d.vectors)],
          f"libresim {spec.name} {corner_name} {what}")
     sim.decks += 1
@@ -877,7 +861,7 @@ def _run_point(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, 
         t_end = T_START + window
         tmax = window / SHIFTER_POINTS if shifter else LOGIC_TMAX
         d, edges, t, wf = _transient(net, spec, model, corner_name, vddh, vddl, wd / f"{point}{attempt}", point,
-                                     slew_ns, load_pf, t_end, tmax, None, point, sim)
+                                     slew_ns, load_pf, t_end, tmax, point, sim)
         try:
             rows = _measure_edges(spec, d, wf, t, t_end, hi, vddh, edges, leak_of)
         except NotSwitched as exc:

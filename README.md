@@ -628,6 +628,54 @@ check that the committed lib/ equals what its sources give: a change to a cell l
 Liberty and keys (`make lib` writes them; commit them). `python -m udvolt libdiff OLD NEW [TOL]` compares two
 sets of Liberty files (folders or git revisions) entry by entry and prints the largest move per entry kind.
 
+### Independent Liberty check (libcheck)
+
+`python -m udvolt libcheck` (after lint and OpenSTA) runs src/udvolt/verify/libresim.py on every cell of
+every Liberty file at its corner and fails on any disagreement, missing entry, deck that does not finish or
+figure it cannot decide. It is written apart from the characteriser (it does not import
+characterise/liberty.py) and shares only the extracted netlist, the kit's models and the corner table
+(`corners.spice_header`), the ngspice runner and the Verilog model evaluator; its decks, stimulus and
+measurement are its own: ngspice writes the input, output, pin-source and per-instance supply-source
+waveforms with `wrdata`, and Python finds the threshold crossings (linear between samples) and integrates
+(trapezoid). Simulation (`simulate_all`) and comparison (`compare`) are apart: the damage tests compare
+damaged copies with one simulation. Results: build/results/libresim.json (per cell, corner and entry: the
+Liberty value, the simulated one, the deviation, and every simulation); `python -m udvolt.verify.libresim
+section` prints the section of reports/liberty.md.
+
+- Against the Verilog model alone: each output's `function`; each timing group's `when` is one state of every
+  other input under which the output follows `related_pin`, its `timing_sense` the model's there
+  (`non_unate` is an error: the states split it), and a pin's groups cover every such state once; one output
+  `internal_power` per timing group; each input pin's `internal_power` `when` a state that holds every output;
+  one `leakage_power` per input state; the required tables of every group; `related_power_pin` VDDL on the
+  shifters' data input.
+- Simulated, from the file's own indices, at the smallest slew with the smallest load and the largest with the
+  largest; every edge its own instance starting from DC, every state of the other inputs (so a damaged `when`
+  is looked up, never re-simulated): delay (50 % of the input swing, VDDL for a shifter's A, to 50 % of VDDH),
+  transition (20-80 % of VDDH; the input ramp's 20-80 % time is the slew index), internal energy (sum over
+  VDDH and VDDL of V x the integral of the instance's own supply current, from the input edge to the end of a
+  window in which the supplies have settled, less the final state's DC leakage over that time, less
+  C_load x VDDH^2 where the output rises), the same for an input edge under each state that holds the outputs
+  (input-pin power), DC leakage per input state (and their mean), and pin capacitance.
+- Pin capacitance, this check's method: the charge the ideal input source delivers into the pin from the start
+  of its ramp until the pin current has settled, over the swing, for every edge above (both table slews, every
+  state of the other inputs, outputs loaded as in the timing runs); the Liberty's rise_capacitance
+  (fall_capacitance, capacitance) must lie within the tolerance of the range of the rising (falling, all)
+  values.
+- Steps: the deck's own truncation-error control sets them (`.option chgtol=1e-18 trtol=1 method=gear`:
+  ngspice's default chgtol of 10 fC lets every step grow to the maximum step, two points on a 15 ps edge), max
+  step 100 ps for logic cells (windows 3 ns and 20 ns), 1/1000 of the window for level shifters (20 us),
+  every output edge to hold at least 4 points; a window doubles (at most 3 runs) until every output has
+  switched and every edge's energy in the last fifth of its window is under 2 % of its pair's larger internal
+  energy, or its mean excess power under 2 % of the final leakage or 100 pW. Against fixed 0.5 ps steps at
+  tt, smallest slew and load (udvolt_inv_1, buf_4, nor3_1, xor2_1, mux2_1): delays within 0.15 %,
+  transitions 0.8 %, energies 0.8 %, capacitance 0.2 %; level shifters at 4000 steps per window against 1000:
+  delays and transitions identical, energies within 0.1 %.
+
+Tolerances (`libresim.KINDS`, gate `libresim-entry`, boundary cases in tests/gates.py), each the largest
+deviation accepted, relative to the simulated value unless said: TOLERANCES_HERE
+
+MEASURED_HERE
+
 ## Notes for users
 
 - LVS of a lone cell: the VDDH n-well and the substrate carry body labels (VDDH, VSS) and are tied by
