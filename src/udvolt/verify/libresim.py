@@ -882,8 +882,12 @@ def _run_point(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, 
 def _run_leakage(net, spec, corner_name, vddh, vddl, wd: Path, sim: CellSim) -> None:
     """Every input state at DC: sum over the supplies of V x I (W)."""
     from udvolt.characterise import spice
+    from udvolt.corners import LEAKAGE_GMIN_S
     d = _Deck(net, spec.name, spice.subckt_ports(net, spec.name), corner_name, vddh, vddl,
               f"libresim {spec.name} {corner_name} leakage", wd / "leak")
+    # the header's gmin (from every node to ground) would be as large as the smallest states'
+    # leakage; the corner table's leakage gmin is not (a later .option overrides the earlier)
+    d.lines.append(f".option gmin={LEAKAGE_GMIN_S:g}")
     hi = _highs(spec, vddh, vddl)
     states = states_of(list(spec.inputs))
     tags = []
