@@ -173,7 +173,7 @@ GATES: dict[str, dict] = {
                 ("tests/test_libkeys.py::test_committed_leakage_floor_boundary[1.1]", "fail"),
         }},
     "libresim-entry": {
-        "limit": "a Liberty entry within its kind's tolerance of the independent re-simulation (verify/libresim.py KINDS): delay 5 %, transition 8 %, internal power 10 % and input-pin power 15 % of the group's larger edge, leakage 10 % (floor 2 pW), capacitance 15 % outside the range over the other inputs' states",
+        "limit": "a Liberty entry within its kind's tolerance of the independent re-simulation (verify/libresim.py KINDS): delay 3 %, transition 5 %, internal power 10 % and input-pin power 15 % of the group's larger edge, leakage 10 % (floor 2 pW), capacitance 15 % outside the range over the other inputs' states",
         "cases": {
             f"{kind}: a real re-simulated figure (tests/cases/libresim/sims_tt_025C_1v80.json), the Liberty {frac} x the tolerance {side} it":
                 (f"tests/test_libresim.py::test_entry_gate_boundary[{kind}-{side}-{frac}x]", "pass" if frac < 1 else "fail")

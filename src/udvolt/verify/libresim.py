@@ -43,26 +43,27 @@ from udvolt.gates import gate
 # tolerances (README 'Independent Liberty check'); each the largest |Liberty - simulation|
 # accepted, relative to the simulated value (or the scale named)
 
-# delay: two simulations of one netlist with one simulator differ by how their time points
-# fall; 1 ps steps through every edge here leave a few per mille
-TOL_DELAY = 0.05
-# transition: a 20-80 % time at the smallest load is 10-30 ps, where a time point more or
-# less moves it most (the old 25 ps max step moved it by tens of %)
-TOL_TRANSITION = 0.08
-# internal energy: relative to the larger of the two edges' energies of the group at that
-# point (a falling edge's energy is often near zero or negative); the leakage taken off and
-# where the integral stops differ between two benches by a few per cent of the larger edge
+# delay: 50 %-50 % on the same netlist and models; against fixed 0.5 ps steps this bench is
+# within 0.15 %, against the characteriser within 0.4 % (README); a 2x or swapped table is far out
+TOL_DELAY = 0.03
+# transition: a 20-80 % time of 8-30 ps at the smallest load moves most with the time points
+# (this bench within 0.8 % of 0.5 ps steps, the characteriser within 1.0 %; the old 25 ps max
+# step inflated it by 10-48 %)
+TOL_TRANSITION = 0.05
+# internal energy: relative to the larger of the two edges' energies of the group at that point
+# (a falling output's energy is often near zero or negative); the leakage taken off and where the
+# integral stops (a slow subthreshold tail) differ between two benches (measured: 2.2 %)
 TOL_POWER = 0.10
 # input-pin energy: relative to the larger of the pin's rising and falling energies at that
-# slew; a held output makes these small, so the same reasons weigh more
+# slew; the outputs held, these are small and the tails weigh more than in TOL_POWER
 TOL_INPUT_POWER = 0.15
-# leakage: a DC operating point; two benches agree to their convergence tolerance, and a
-# state leaking under LEAK_FLOOR_NW is held to that floor (ngspice's 1 pA abstol x 1.8 V)
+# leakage: a DC operating point of the same netlist (measured: equal to 5 digits); a state under
+# LEAK_FLOOR_NW is held to that floor (ngspice's 1 pA abstol x 1.8 V)
 TOL_LEAKAGE = 0.10
 LEAK_FLOOR_NW = 2e-3
-# capacitance: charge over swing depends on the ramp and on the other inputs' state (whether
-# the output moves, Miller charge); the Liberty's value must lie within this of the range of
-# those the states give here
+# capacitance: charge over swing; where the charge stops counting differs between benches (a level
+# shifter's internal nodes pull Miller charge through A for ~200 ns after its ramp: measured 6.9 %);
+# the Liberty's value must lie within this of the range over states and slews found here
 TOL_CAPACITANCE = 0.15
 
 KINDS = {"delay": TOL_DELAY, "transition": TOL_TRANSITION, "power": TOL_POWER,
@@ -120,7 +121,7 @@ def deviation(lib: float, sim: float, scale: float | None = None) -> float:
 
 
 @gate("libresim-entry", "a Liberty entry within its kind's tolerance of the independent re-simulation: "
-      "delay 5 %, transition 8 %, internal power 10 % and input-pin power 15 % (of the group's larger "
+      "delay 3 %, transition 5 %, internal power 10 % and input-pin power 15 % (of the group's larger "
       "edge), leakage 10 % (floor 2 pW), capacitance 15 % of the range over the other inputs' states")
 def entry_agrees(kind: str, dev: float) -> bool:
     """The deviation ``dev`` (deviation()) of an entry of ``kind`` is within its tolerance."""
