@@ -34,7 +34,7 @@ declaring it, so PyYAML is listed).
 | `make sweep` | issue 9: every shifter topology (udvolt_lsdcvs_1 and the rivals) on its extracted netlist, VDDL 0.20..0.60 V in 0.05 V steps at `corners.SWEEP` with the acceptance bench; parallel, resumable: reports/sweep.csv, sweep.md, sweep_<corner>.png (see Sweep and Monte Carlo) |
 | `make mc` | issue 9: mismatch Monte Carlo of every topology at VDDL 0.4 V, tt/27 C, `MC_N` samples each (default 1000), fixed seed: reports/mc.md, mc_hist.png |
 | `make report` | reports/cells.md, reports/level_shifter.md, .csv and _vs_vddl.png from build/results/*.json |
-| `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), each cell and corner characterised only where its key in lib/udvolt.keys.json changed (and udvolt_inv_1 and udvolt_lsdcvs_1 always; `UDVOLT_LIB_KEYS=ignore`: every cell), failing when lib/ then differs from what was there (see Liberty keys), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and one arc per cell re-simulated at one table point (within 10 %) |
+| `make lib` | Liberty (NLDM) for every cell (level shifters at the corner's VDDL, 0.4/0.4/0.45 V; not the rival shifters) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (`corners.LIBERTY`) from ngspice on the extracted netlists into lib/ (committed), each cell and corner characterised only where its key in lib/udvolt.keys.json changed (and udvolt_inv_1 and udvolt_lsdcvs_1 always; `UDVOLT_LIB_KEYS=ignore`: every cell), failing when lib/ then differs from what was there (see Liberty keys), then `libcheck`: our Liberty lint, OpenSTA (read, link a netlist instancing every cell, report_checks; any warning or error fails) and the independent re-simulation of every cell at every corner (see Independent Liberty check) |
 | `make block` | a two-domain block using every cell but the rival shifters (tests/cases/block/mvtop.v, .upf, generated from library.py), placed and routed by plain OpenROAD (src/udvolt/block/flow.tcl) at 70 % with taps counted, check_power_grid per supply, the merged GDS through Magic drc(full), KLayout sky130A_mr.drc and netgen LVS, OpenRCX and OpenSTA at every corner of ../shared/spec/signoff.toml against its SDC, derates and limits: reports/block.md, build/png/mvtop.png |
 | `make bench` | synthesis seconds per cell on laygo2 and `UDVOLT_BACKEND=gdstk` beside the counted work that bounds it (`udvolt.limits`: placements tried, routing attempts, maze nodes expanded), and the block's wall time (`run_block` into build/bench/block): reports/bench.md; then the scaling bench (issue 18): inverter chains of 10, 20, ..., 80 devices (`bench.chain_cdl`, generated into build/bench/chains) and every logic cell, each synthesised once, devices against seconds and the work counts, each count's growth exponent over the chains (log-log least squares) and the gate `synthesis-growth` on the router's work at 10, 20, 40, 80 devices (tests/test_synth_scaling.py asserts it): reports/synth_scaling.md and its plot (reports/ under 100 KiB, else build/png). `python -m udvolt bench scaling [DEVICES ...] [CELL ...]` runs the scaling bench alone (a selection into build/bench); then `bench repeat` (the simulator's repeatability on the Liberty entries, lib/ against 196bcf1) and CI's cost, `.ci/run` on a clean clone on two cores characterising every cell and again with the Liberty keys: reports/ci_cost.md (see make test and CI) |
 | `make ci-cost` | CI's cost alone (`CI_COST='--from CLONE'`: from a run made before; `CI_COST='--env UDVOLT_LIB_KEYS=ignore'`: characterising every cell) |
@@ -578,11 +578,9 @@ first try, the fine stretch from the probe and both edges in one deck, 36). Inte
 OpenSTA passes in silence, and every input pin's capacitance, rise and fall, above 0.5 fF, the kit's
 smallest gate, and under 20 fF, or 50 fF for a VDDL data input: a shifter's A is 21 fF), then OpenSTA
 (read, link a netlist instancing every cell in one chain,
-report_checks; any warning or error fails) and for one arc of every cell a re-simulation at one table
-point (slew 0.12 ns, load 9.2 fF x drive) within 10 %: logic cells on the plain delay bench
-(`sim.delay`, 5 ps steps), shifters on a single instance at the library's VDDL with a window of 4 x the
-table's edge there and 10000 steps per window. Reported in reports/liberty.md (`make report`): every arc
-of every cell at that point at every corner, and every re-simulated arc.
+report_checks; any warning or error fails), then the independent re-simulation of every cell at every
+corner (Independent Liberty check, below), which replaced a re-simulation of one arc per cell at one table
+point. Reported in reports/liberty.md (`make report`): every arc of every cell at one table point at every corner.
 
 Measured from an empty cache (`UDVOLT_BUILD=/tmp/helperL_build2 taskset -c 2,3 UDVOLT_JOBS=2
 .venv/bin/python -m udvolt lib`, cells built, the tree at a24ae53 plus this change, while other
@@ -672,9 +670,30 @@ section` prints the section of reports/liberty.md.
   delays and transitions identical, energies within 0.1 %.
 
 Tolerances (`libresim.KINDS`, gate `libresim-entry`, boundary cases in tests/gates.py), each the largest
-deviation accepted, relative to the simulated value unless said: TOLERANCES_HERE
+deviation accepted, relative to the simulated value unless said: delay 3 % (this bench within 0.15 % of
+fixed 0.5 ps steps), transition 5 % (the smallest load's 8-30 ps edges move most with the time points),
+internal power 10 % and input-pin power 15 %, each of the larger of the edge pair's energies at that
+point (a falling output's energy is near zero or negative; where two benches stop integrating a slow
+subthreshold tail differs), leakage 10 % with a floor of 2 pW (ngspice's 1 pA abstol x 1.8 V),
+capacitance 15 % outside the simulated range (where the charge stops counting differs: a level shifter's
+internal nodes pull Miller charge through A for ~200 ns after its ramp). Each damage case fails by far
+(tests/test_libresim.py, the damage catalogue).
 
-MEASURED_HERE
+Measured against the new characteriser (`UDVOLT_JOBS=3 python -m udvolt lib udvolt_inv_1 udvolt_mux2_1
+udvolt_lsdcvs_1`, then `libcheck` on them, at 210702b; udvolt_a21oi_1 and udvolt_xor2_1 were asked for too,
+and the characteriser wrote no table for them: its settling check refused their smallest-load arcs at tt),
+largest deviation at any of the three corners: delay 0.37 %, transition 1.27 %, internal power 2.21 %,
+input-pin power 4.70 %, leakage 0.00 % (equal to five digits), capacitance 6.91 % (udvolt_lsdcvs_1 A,
+fall, tt): 138 entries per corner, none past its tolerance, no finding. The committed lib/ of bfb200c (the
+old format) fails at every corner: 290 findings each (124 groups without `when` where the other inputs have
+2 or 4 states, 160 states without a group, 6 `non_unate` groups: xor2_1, xnor2_1, mux2_1/2 S) and
+113-219 entries past tolerance: leakage (states set by gmin: udvolt_nand3_2 A&B&!C at ff 0.030 nW in the file, 8.3e-6 nW simulated), the smallest load's
+transitions (up to 48 %, the 25 ps max step: udvolt_buf_1), energies at the largest load (up to 83 %:
+udvolt_lsdcvs_1, cut short; udvolt_inv_1's rise_power 28 %), input-pin energies (up to 106 %), the
+shifters' A capacitance (24-33 %). Cost of the whole check, every cell at three corners (`UDVOLT_JOBS=2
+taskset -c 4,5 python -m udvolt libcheck`, the machine's other cores busy, load about 6): 335 ngspice decks,
+321 s wall, 560 s of ngspice CPU on 2 cores (the five level shifters 41 % of the decks' wall time); reports/liberty.md has
+the figures per corner.
 
 ## Notes for users
 

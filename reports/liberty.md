@@ -191,3 +191,63 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 | ff_n40C_1v95 | udvolt_lsdcvs_1 | A->X (VDDL 0.45 V, window 4073 ns) | 73709.0 / 1017800.0 | 73472.7 / 1018220.0 | 0.3 % | yes |
 | ff_n40C_1v95 | udvolt_lsdcvs_2 | A->X (VDDL 0.45 V, window 4009 ns) | 75776.0 / 1001800.0 | 75809.8 / 1002250.0 | 0.0 % | yes |
 | ff_n40C_1v95 | udvolt_lsdcvs_4 | A->X (VDDL 0.45 V, window 3954 ns) | 81790.0 / 987640.0 | 82122.1 / 988259.0 | 0.4 % | yes |
+
+## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
+
+### Against the new characteriser (build/lib, three cells)
+
+`UDVOLT_JOBS=3 python -m udvolt lib udvolt_inv_1 udvolt_mux2_1 udvolt_lsdcvs_1 && UDVOLT_JOBS=3 python -m udvolt libcheck udvolt_inv_1 udvolt_lsdcvs_1 udvolt_mux2_1` at 210702b: the cells named, at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+
+| corner | kind | tolerance | entries | failing | largest | where |
+|---|---|---|---|---|---|---|
+| ff_n40C_1v95 | delay | 3 % | 32 | 0 | 0.37 % | udvolt_lsdcvs_1 cell_rise A->X (max): Liberty 76.564, simulated 76.846 |
+| ff_n40C_1v95 | transition | 5 % | 32 | 0 | 1.27 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.0098763, simulated 0.0097522 |
+| ff_n40C_1v95 | power | 10 % | 32 | 0 | 1.00 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 2.4871, simulated 2.5121 |
+| ff_n40C_1v95 | input_power | 15 % | 12 | 0 | 1.47 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0011341, simulated 0.001151 |
+| ff_n40C_1v95 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_mux2_1 leakage_power when !A0&A1&S (dc): Liberty 0.11193, simulated 0.11194 |
+| ff_n40C_1v95 | capacitance | 15 % | 15 | 0 | 0.56 % | udvolt_lsdcvs_1 rise_capacitance pin A (range): Liberty 0.022034, simulated [0.021886, 0.021911] |
+| ff_n40C_1v95 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+| ss_100C_1v60 | delay | 3 % | 32 | 0 | 0.13 % | udvolt_lsdcvs_1 cell_fall A->X (min): Liberty 153.92, simulated 153.73 |
+| ss_100C_1v60 | transition | 5 % | 32 | 0 | 1.03 % | udvolt_inv_1 fall_transition A->Y (min): Liberty 0.013548, simulated 0.013689 |
+| ss_100C_1v60 | power | 10 % | 32 | 0 | 2.21 % | udvolt_inv_1 rise_power A->Y (max): Liberty 0.006694, simulated 0.006549 |
+| ss_100C_1v60 | input_power | 15 % | 12 | 0 | 1.41 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0009254, simulated 0.00093867 |
+| ss_100C_1v60 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_lsdcvs_1 leakage_power when !A (dc): Liberty 2.2057, simulated 2.2057 |
+| ss_100C_1v60 | capacitance | 15 % | 15 | 0 | 0.92 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021244, simulated [0.021442, 0.02147] |
+| ss_100C_1v60 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+| tt_025C_1v80 | delay | 3 % | 32 | 0 | 0.15 % | udvolt_inv_1 cell_fall A->Y (min): Liberty 0.01402, simulated 0.01404 |
+| tt_025C_1v80 | transition | 5 % | 32 | 0 | 1.12 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.01373, simulated 0.013578 |
+| tt_025C_1v80 | power | 10 % | 32 | 0 | 1.34 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.55986, simulated 0.56748 |
+| tt_025C_1v80 | input_power | 15 % | 12 | 0 | 4.70 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0010305, simulated 0.0010813 |
+| tt_025C_1v80 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_lsdcvs_1 leakage_power when A (dc): Liberty 0.11445, simulated 0.11445 |
+| tt_025C_1v80 | capacitance | 15 % | 15 | 0 | 6.91 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.020507, simulated [0.022029, 0.022055] |
+| tt_025C_1v80 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+
+### The committed lib/ (the old format, bfb200c's)
+
+`UDVOLT_JOBS=2 taskset -c 4,5 python -m udvolt libcheck` at 210702b: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+
+| corner | kind | tolerance | entries | failing | largest | where |
+|---|---|---|---|---|---|---|
+| ff_n40C_1v95 | delay | 3 % | 36 | 6 | 3.89 % | udvolt_lsdcvs_2 cell_fall A->X (max): Liberty 1003.1, simulated 1043.7 |
+| ff_n40C_1v95 | transition | 5 % | 36 | 12 | 47.75 % | udvolt_buf_1 fall_transition A->X (min): Liberty 0.01652, simulated 0.011181 |
+| ff_n40C_1v95 | power | 10 % | 36 | 19 | 83.45 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.41572, simulated 2.5121 |
+| ff_n40C_1v95 | input_power | 15 % | 232 | 32 | 92.95 % | udvolt_lsdcvs_en_2 rise_power pin EN when !A (max): Liberty -0.0030036, simulated 0.0079724 |
+| ff_n40C_1v95 | leakage | 10 % | 199 | 147 | 1522.03 % | udvolt_nand3_2 leakage_power when A&B&!C (dc): Liberty 0.030449, simulated 8.3485e-06 |
+| ff_n40C_1v95 | capacitance | 15 % | 213 | 3 | 24.17 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.016135, simulated [0.021279, 0.021307] |
+| ff_n40C_1v95 | findings (model, coverage, missing) | - | 290 | 290 | - | lib/udvolt__ff_n40C_1v95.lib:790: udvolt_nand2_1: timing A->Y: no when, where the other inputs (B) have 2 states |
+| ss_100C_1v60 | delay | 3 % | 36 | 0 | 2.65 % | udvolt_inv_2 cell_rise A->Y (min): Liberty 0.021868, simulated 0.021304 |
+| ss_100C_1v60 | transition | 5 % | 36 | 8 | 20.26 % | udvolt_inv_2 fall_transition A->Y (min): Liberty 0.012302, simulated 0.010229 |
+| ss_100C_1v60 | power | 10 % | 36 | 20 | 52.23 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.13581, simulated 0.28432 |
+| ss_100C_1v60 | input_power | 15 % | 232 | 36 | 70.29 % | udvolt_nor3_2 fall_power pin A when !B&C (max): Liberty 0.0028093, simulated 0.0094572 |
+| ss_100C_1v60 | leakage | 10 % | 199 | 45 | 140.16 % | udvolt_nand3_1 leakage_power when A&!B&!C (dc): Liberty 0.011519, simulated 0.0047964 |
+| ss_100C_1v60 | capacitance | 15 % | 213 | 4 | 25.55 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.015963, simulated [0.021442, 0.02147] |
+| ss_100C_1v60 | findings (model, coverage, missing) | - | 290 | 290 | - | lib/udvolt__ss_100C_1v60.lib:790: udvolt_nand2_1: timing A->Y: no when, where the other inputs (B) have 2 states |
+| tt_025C_1v80 | delay | 3 % | 36 | 0 | 2.21 % | udvolt_buf_2 cell_rise A->X (min): Liberty 0.05399, simulated 0.052824 |
+| tt_025C_1v80 | transition | 5 % | 36 | 11 | 20.75 % | udvolt_buf_2 fall_transition A->X (min): Liberty 0.019398, simulated 0.016065 |
+| tt_025C_1v80 | power | 10 % | 36 | 21 | 69.54 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.17288, simulated 0.56748 |
+| tt_025C_1v80 | input_power | 15 % | 232 | 32 | 105.61 % | udvolt_lsdcvs_en_2 rise_power pin EN when !A (max): Liberty -0.0006576, simulated 0.011717 |
+| tt_025C_1v80 | leakage | 10 % | 199 | 86 | 1313.26 % | udvolt_nand3_2 leakage_power when A&B&!C (dc): Liberty 0.02657, simulated 0.00030487 |
+| tt_025C_1v80 | capacitance | 15 % | 213 | 6 | 33.27 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.014701, simulated [0.022029, 0.022055] |
+| tt_025C_1v80 | findings (model, coverage, missing) | - | 290 | 290 | - | lib/udvolt__tt_025C_1v80.lib:790: udvolt_nand2_1: timing A->Y: no when, where the other inputs (B) have 2 states |
+
+Cost of this run: 335 ngspice decks, 321.3 s wall, 560.2 s of ngspice CPU, 2 jobs on 2 cores (the machine's other cores busy, load about 6).
