@@ -37,7 +37,8 @@ DAMAGE = {
     "tests/test_block.py::test_moved_lef_pin_is_caught":
         ("a LEF pin moved off its shape", "LEF-versus-layout check"),
     "tests/test_libresim.py::test_scaled_table_fails":
-        ("a Liberty table scaled by 2 or by 0.5 (a delay, a transition, an internal power)",
+        ("a Liberty table scaled by 2 or by 0.5 (mux2 cell_rise, mux2 fall_transition, inv rise_power, "
+         "lsdcvs_1 cell_fall)",
          "the independent re-simulation (verify/libresim.py)"),
     "tests/test_libresim.py::test_rise_and_fall_delay_swapped_fails":
         ("cell_rise and cell_fall swapped", "the independent re-simulation"),
@@ -49,9 +50,9 @@ DAMAGE = {
         ("udvolt_a21oi_1 B1's group for A1&!A2 labelled with the fastest state !A1&!A2",
          "the when states against the model, and the re-simulated delay"),
     "tests/test_libresim.py::test_leakage_divided_by_ten_fails":
-        ("one state's leakage divided by 10", "the independent re-simulation (DC)"),
+        ("udvolt_mux2_1's leakage at A0&!A1&S divided by 10", "the independent re-simulation (DC)"),
     "tests/test_libresim.py::test_pin_capacitance_doubled_fails":
-        ("a pin capacitance doubled", "the independent re-simulation"),
+        ("udvolt_mux2_1 A0's rise_capacitance doubled", "the independent re-simulation"),
     "tests/test_libresim.py::test_garbled_truncated_or_missing_library_fails":
         ("a Liberty file cut in half, one line garbled, or missing", "libresim's reader: one line naming file and line"),
     "tests/test_libresim.py::test_missing_netlist_fails":

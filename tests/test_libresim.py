@@ -79,6 +79,7 @@ def test_hand_written_cases_agree_with_the_models(tmp_path, cell):
 def _group_span(text: str, cell: str, kind: str, rel: str, when: str | None) -> tuple[int, int]:
     """The text of the cell's first group ``kind`` ('timing' / 'internal_power') with related_pin
     ``rel`` and ``when`` (None: the first with that related_pin)."""
+    assert f"cell ({cell})" in text, f"no cell {cell} in the Liberty text: run make lib"
     start = text.index(f"cell ({cell})")
     stop = text.find("\n  cell (", start + 1)
     stop = len(text) if stop < 0 else stop
@@ -230,6 +231,7 @@ def test_correct_library_passes(sim, tmp_path):
 
 
 def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    assert f"cell ({cell})" in text, f"no cell {cell} in the Liberty text: run make lib"
     start = text.index(f"cell ({cell})")
     stop = text.find("\n  cell (", start + 1)
     return start, (len(text) if stop < 0 else stop)
@@ -272,9 +274,9 @@ def _failing(r: R.Result, *words) -> list:
 
 
 # (cell, group kind, related pin, when, table, factor): the tables scaled
-SCALED = [("udvolt_a21oi_1", "timing", "B1", "A1&!A2", "cell_rise", 2.0),
+SCALED = [("udvolt_mux2_1", "timing", "S", "A0&!A1", "cell_rise", 2.0),
           ("udvolt_inv_1", "internal_power", "A", None, "rise_power", 0.5),
-          ("udvolt_xor2_1", "timing", "A", "B", "fall_transition", 2.0),
+          ("udvolt_mux2_1", "timing", "A0", "!A1&!S", "fall_transition", 2.0),
           ("udvolt_lsdcvs_1", "timing", "A", None, "cell_fall", 0.5)]
 
 
@@ -328,22 +330,22 @@ def test_when_moved_to_the_fastest_state_fails(sim, tmp_path):
 
 def test_leakage_divided_by_ten_fails(sim, tmp_path):
     text = sim["text"]
-    a, b = _cell_span(text, "udvolt_a21oi_1")
-    m = re.compile(r'(when : "A1&A2&!B1";\s*value : )([-0-9.eE+]+);').search(text, a, b)
+    a, b = _cell_span(text, "udvolt_mux2_1")
+    m = re.compile(r'(when : "A0&!A1&S";\s*value : )([-0-9.eE+]+);').search(text, a, b)
     assert m
     text = text[:m.start(2)] + f"{float(m.group(2)) / 10:.6g}" + text[m.end(2):]
     r = _verdict(sim, text, tmp_path)
-    assert _failing(r, "udvolt_a21oi_1", "leakage_power when A1&A2&!B1"), r.failures()[:10]
+    assert _failing(r, "udvolt_mux2_1", "leakage_power when A0&!A1&S"), r.failures()[:10]
 
 
 def test_pin_capacitance_doubled_fails(sim, tmp_path):
     text = sim["text"]
-    a, b = _cell_span(text, "udvolt_a21oi_1")
-    p = text.index("pin (A1)", a)
+    a, b = _cell_span(text, "udvolt_mux2_1")
+    p = text.index("pin (A0)", a)
     m = re.compile(r"(\n\s*rise_capacitance : )([-0-9.eE+]+);").search(text, p, b)
     text = text[:m.start(2)] + f"{float(m.group(2)) * 2:.6g}" + text[m.end(2):]
     r = _verdict(sim, text, tmp_path)
-    assert _failing(r, "udvolt_a21oi_1", "rise_capacitance pin A1"), r.failures()[:10]
+    assert _failing(r, "udvolt_mux2_1", "rise_capacitance pin A0"), r.failures()[:10]
 
 
 def test_garbled_truncated_or_missing_library_fails(sim, tmp_path):

@@ -6,8 +6,8 @@ not import): its own decks, stimulus, sampling, threshold crossings and trapezoi
 integration, all in Python on the waveforms ngspice writes with ``wrdata`` (no ngspice
 ``meas``).  Shared with the characteriser: the extracted netlist
 (build/work/lib/<cell>/pex/<cell>.canon.spice), the kit's models and the corner table
-(udvolt.corners), the ngspice runner (characterise/spice.run), the Verilog model evaluator
-(characterise/verilog_truth.model_function) and the Liberty parser (verify/liberty_lint.parse).
+(udvolt.corners), the ngspice runner (characterise/spice.run), the Verilog model's truth table
+(characterise/verilog_truth, Icarus Verilog) and the Liberty parser (verify/liberty_lint.parse).
 
 Two steps, apart, so that a damaged copy of a Liberty file is compared with one simulation:
 
@@ -18,7 +18,7 @@ Two steps, apart, so that a damaged copy of a Liberty file is compared with one 
   (50 % of the input swing to 50 % of VDDH), transition (20-80 % of VDDH), the supplies'
   energy from the input edge until the output and the supply currents have settled; for every
   input and every state of the other inputs that holds the outputs, the same energy at both
-  slews; every pin's charge over a ramp; every input state's DC leakage.
+  slews; the charge into the pin on every edge until it settles; every input state's DC leakage.
 * ``compare(library, sims)``: every entry of the file against it, and the file against the
   model (timing_sense, when, the set of when states, function).
 
