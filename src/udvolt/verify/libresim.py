@@ -47,12 +47,12 @@ from udvolt.gates import gate
 # within 0.15 %, against the characteriser within 0.4 % (README); a 2x or swapped table is far out
 TOL_DELAY = 0.03
 # transition: a 20-80 % time of 8-30 ps at the smallest load moves most with the time points
-# (this bench within 0.8 % of 0.5 ps steps, the characteriser within 1.0 %; the old 25 ps max
+# (this bench within 0.8 % of 0.5 ps steps, the characteriser within 1.3 %; the old 25 ps max
 # step inflated it by 10-48 %)
 TOL_TRANSITION = 0.05
 # internal energy: relative to the larger of the two edges' energies of the group at that point
 # (a falling output's energy is often near zero or negative); the leakage taken off and where the
-# integral stops (a slow subthreshold tail) differ between two benches (measured: 2.2 %)
+# integral stops (a slow subthreshold tail) differ between two benches (measured: 2.5 %)
 TOL_POWER = 0.10
 # input-pin energy: relative to the larger of the pin's rising and falling energies at that
 # slew; the outputs held, these are small and the tails weigh more than in TOL_POWER

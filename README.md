@@ -679,12 +679,12 @@ capacitance 15 % outside the simulated range (where the charge stops counting di
 internal nodes pull Miller charge through A for ~200 ns after its ramp). Each damage case fails by far
 (tests/test_libresim.py, the damage catalogue).
 
-Measured against the new characteriser (`UDVOLT_JOBS=3 python -m udvolt lib udvolt_inv_1 udvolt_mux2_1
-udvolt_lsdcvs_1`, then `libcheck` on them, at 210702b; udvolt_a21oi_1 and udvolt_xor2_1 were asked for too,
-and the characteriser wrote no table for them: its settling check refused their smallest-load arcs at tt),
-largest deviation at any of the three corners: delay 0.37 %, transition 1.27 %, internal power 2.21 %,
-input-pin power 4.70 %, leakage 0.00 % (equal to five digits), capacitance 6.91 % (udvolt_lsdcvs_1 A,
-fall, tt): 138 entries per corner, none past its tolerance, no finding. The committed lib/ of bfb200c (the
+Measured against the new characteriser (`UDVOLT_JOBS=3 python -m udvolt lib udvolt_buf_1 udvolt_buf_4 udvolt_inv_4 udvolt_inv_1 udvolt_mux2_1 udvolt_lsdcvs_1`, then
+`libcheck` on them, at 6e6ae20; of the other cells asked for, udvolt_a21oi_1, xor2_1, nand2_1, nor2_1,
+and2_1, isolo_1, lsdcvs_en_1 and tiehi got no table from it: its settling and gmin checks refused an
+entry), largest deviation at any of the three corners: delay 0.37 %, transition 1.34 %, internal power
+2.46 %, input-pin power 4.70 %, leakage 0.00 % (equal to five digits), capacitance 6.91 % (udvolt_lsdcvs_1
+A, fall, tt): 192 entries per corner, none past its tolerance, no finding. The committed lib/ of bfb200c (the
 old format) fails at every corner: 290 findings each (124 groups without `when` where the other inputs have
 2 or 4 states, 160 states without a group, 6 `non_unate` groups: xor2_1, xnor2_1, mux2_1/2 S) and
 113-219 entries past tolerance: leakage (states set by gmin: udvolt_nand3_2 A&B&!C at ff 0.030 nW in the file, 8.3e-6 nW simulated), the smallest load's

@@ -194,32 +194,32 @@ Written by `make report` from lib/*.lib and build/results/lib.json (`make lib`: 
 
 ## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
 
-### Against the new characteriser (build/lib, three cells)
+### Against the new characteriser (build/lib, the cells it writes today)
 
-`UDVOLT_JOBS=3 python -m udvolt lib udvolt_inv_1 udvolt_mux2_1 udvolt_lsdcvs_1 && UDVOLT_JOBS=3 python -m udvolt libcheck udvolt_inv_1 udvolt_lsdcvs_1 udvolt_mux2_1` at 210702b: the cells named, at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+`UDVOLT_JOBS=3 python -m udvolt lib udvolt_buf_1 udvolt_buf_4 udvolt_inv_4 udvolt_inv_1 udvolt_mux2_1 udvolt_lsdcvs_1 && UDVOLT_JOBS=3 python -m udvolt libcheck udvolt_buf_1 udvolt_buf_4 udvolt_inv_4 udvolt_inv_1 udvolt_mux2_1 udvolt_lsdcvs_1` at 6e6ae20: the cells named, at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
 
 | corner | kind | tolerance | entries | failing | largest | where |
 |---|---|---|---|---|---|---|
-| ff_n40C_1v95 | delay | 3 % | 32 | 0 | 0.37 % | udvolt_lsdcvs_1 cell_rise A->X (max): Liberty 76.564, simulated 76.846 |
-| ff_n40C_1v95 | transition | 5 % | 32 | 0 | 1.27 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.0098763, simulated 0.0097522 |
-| ff_n40C_1v95 | power | 10 % | 32 | 0 | 1.00 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 2.4871, simulated 2.5121 |
+| ff_n40C_1v95 | delay | 3 % | 44 | 0 | 0.37 % | udvolt_lsdcvs_1 cell_rise A->X (max): Liberty 76.564, simulated 76.846 |
+| ff_n40C_1v95 | transition | 5 % | 44 | 0 | 1.27 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.0098763, simulated 0.0097522 |
+| ff_n40C_1v95 | power | 10 % | 44 | 0 | 1.00 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 2.4871, simulated 2.5121 |
 | ff_n40C_1v95 | input_power | 15 % | 12 | 0 | 1.47 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0011341, simulated 0.001151 |
-| ff_n40C_1v95 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_mux2_1 leakage_power when !A0&A1&S (dc): Liberty 0.11193, simulated 0.11194 |
-| ff_n40C_1v95 | capacitance | 15 % | 15 | 0 | 0.56 % | udvolt_lsdcvs_1 rise_capacitance pin A (range): Liberty 0.022034, simulated [0.021886, 0.021911] |
+| ff_n40C_1v95 | leakage | 10 % | 24 | 0 | 0.00 % | udvolt_mux2_1 leakage_power when !A0&A1&S (dc): Liberty 0.11193, simulated 0.11194 |
+| ff_n40C_1v95 | capacitance | 15 % | 24 | 0 | 0.56 % | udvolt_lsdcvs_1 rise_capacitance pin A (range): Liberty 0.022034, simulated [0.021886, 0.021911] |
 | ff_n40C_1v95 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
-| ss_100C_1v60 | delay | 3 % | 32 | 0 | 0.13 % | udvolt_lsdcvs_1 cell_fall A->X (min): Liberty 153.92, simulated 153.73 |
-| ss_100C_1v60 | transition | 5 % | 32 | 0 | 1.03 % | udvolt_inv_1 fall_transition A->Y (min): Liberty 0.013548, simulated 0.013689 |
-| ss_100C_1v60 | power | 10 % | 32 | 0 | 2.21 % | udvolt_inv_1 rise_power A->Y (max): Liberty 0.006694, simulated 0.006549 |
+| ss_100C_1v60 | delay | 3 % | 44 | 0 | 0.13 % | udvolt_lsdcvs_1 cell_fall A->X (min): Liberty 153.92, simulated 153.73 |
+| ss_100C_1v60 | transition | 5 % | 44 | 0 | 1.34 % | udvolt_inv_4 fall_transition A->Y (min): Liberty 0.010017, simulated 0.010153 |
+| ss_100C_1v60 | power | 10 % | 44 | 0 | 2.46 % | udvolt_inv_4 rise_power A->Y (max): Liberty 0.023054, simulated 0.0225 |
 | ss_100C_1v60 | input_power | 15 % | 12 | 0 | 1.41 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0009254, simulated 0.00093867 |
-| ss_100C_1v60 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_lsdcvs_1 leakage_power when !A (dc): Liberty 2.2057, simulated 2.2057 |
-| ss_100C_1v60 | capacitance | 15 % | 15 | 0 | 0.92 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021244, simulated [0.021442, 0.02147] |
+| ss_100C_1v60 | leakage | 10 % | 24 | 0 | 0.00 % | udvolt_buf_4 leakage_power when !A (dc): Liberty 11.29, simulated 11.29 |
+| ss_100C_1v60 | capacitance | 15 % | 24 | 0 | 0.92 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021244, simulated [0.021442, 0.02147] |
 | ss_100C_1v60 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
-| tt_025C_1v80 | delay | 3 % | 32 | 0 | 0.15 % | udvolt_inv_1 cell_fall A->Y (min): Liberty 0.01402, simulated 0.01404 |
-| tt_025C_1v80 | transition | 5 % | 32 | 0 | 1.12 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.01373, simulated 0.013578 |
-| tt_025C_1v80 | power | 10 % | 32 | 0 | 1.34 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.55986, simulated 0.56748 |
+| tt_025C_1v80 | delay | 3 % | 44 | 0 | 0.15 % | udvolt_inv_1 cell_fall A->Y (min): Liberty 0.01402, simulated 0.01404 |
+| tt_025C_1v80 | transition | 5 % | 44 | 0 | 1.12 % | udvolt_mux2_1 fall_transition A0->X when !A1&!S (min): Liberty 0.01373, simulated 0.013578 |
+| tt_025C_1v80 | power | 10 % | 44 | 0 | 1.34 % | udvolt_lsdcvs_1 fall_power A->X (max): Liberty 0.55986, simulated 0.56748 |
 | tt_025C_1v80 | input_power | 15 % | 12 | 0 | 4.70 % | udvolt_mux2_1 fall_power pin A0 when !A1&S (min): Liberty 0.0010305, simulated 0.0010813 |
-| tt_025C_1v80 | leakage | 10 % | 15 | 0 | 0.00 % | udvolt_lsdcvs_1 leakage_power when A (dc): Liberty 0.11445, simulated 0.11445 |
-| tt_025C_1v80 | capacitance | 15 % | 15 | 0 | 6.91 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.020507, simulated [0.022029, 0.022055] |
+| tt_025C_1v80 | leakage | 10 % | 24 | 0 | 0.00 % | udvolt_lsdcvs_1 leakage_power when A (dc): Liberty 0.11445, simulated 0.11445 |
+| tt_025C_1v80 | capacitance | 15 % | 24 | 0 | 6.91 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.020507, simulated [0.022029, 0.022055] |
 | tt_025C_1v80 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
 
 ### The committed lib/ (the old format, bfb200c's)
