@@ -929,7 +929,8 @@ def simulate(spec, net: Path, corner_name: str, vddh: float, vddl: float | None,
             raise SimFailed(f"{spec.name}: no timing table gives the points to simulate")
         for pt in ("min", "max"):
             sim.points[pt] = (points.slew[pt], points.load[pt])
-            _run_point(net, spec, model, corner_name, vddh, vddl, wd, pt, points.slew[pt], points.load[pt], leak_of, sim)
+            _run_point(net, spec, model, corner_name, vddh, vddl, wd, pt, points.slew[pt], points.load[pt],
+                       leak_of, sim)
         # input-pin energies at the slews of the pin's table (normally the same as the timing's)
         if slews and any(slews[pt] != points.slew[pt] for pt in slews):
             raise SimFailed(f"{spec.name}: input-pin power slews {slews} differ from the timing's")
