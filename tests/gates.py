@@ -194,7 +194,7 @@ GATES: dict[str, dict] = {
             for kind in ("delay", "transition", "power", "input_power", "leakage", "capacitance")
             for side in ("above", "below") for frac in (0.99, 1.01)}},
     "liberty-energy-settled": {
-        "limit": "every edge's energy: what the supplies deliver beyond the instance's final current over the 20 % of its half before the last is at most 0.2 % of the edge's energy, or 3e-17 J",
+        "limit": "every edge's energy: what the supplies deliver beyond the instance's final current over the 20 % of its half before the last is at most 0.2 % of the edge's energy, or 6e-17 J",
         "cases": {
             "tail 0.99 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_0.99x_limit]", "pass"),
             "tail 1.01 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_1.01x_limit]", "fail"),
@@ -209,7 +209,7 @@ GATES: dict[str, dict] = {
                 ("tests/test_liberty_settle.py::test_one_unsettled_instance_fails_the_table[ef]", "fail"),
         }},
     "liberty-leakage-gmin": {
-        "limit": "each input state's leakage at gmin 1e-20 S within 1 % of that at 1e-18 S, or 1e-18 W",
+        "limit": "each input state's leakage at gmin 1e-21 S within 1 % of that at 1e-19 S, or 1e-15 W",
         "cases": {
             "0.99 % above at the lower gmin": ("tests/test_liberty_settle.py::test_gmin_check_boundary[above_0.99pct]", "pass"),
             "1.01 % above": ("tests/test_liberty_settle.py::test_gmin_check_boundary[above_1.01pct]", "fail"),

@@ -146,8 +146,7 @@ def test_shifter_liberty_transitions_within_max_transition_up_to_max_capacitance
     up to its max_capacitance, at every input slew, are within the library's max_transition;
     and the largest load is at least udvolt_buf_<drive>'s fan-out bench load (54 fF x drive
     would be more than asked: 54 fF, the acceptance's)."""
-    from udvolt.characterise.liberty import liberty_delays
-    from udvolt.verify.liberty_lint import parse
+    from udvolt.verify.liberty_lint import parse, timing_tables
     from udvolt.write.liberty import MAX_TRANSITION_NS
     libs = sorted((ROOT / "lib").glob("*.lib"))
     assert libs
@@ -156,7 +155,7 @@ def test_shifter_liberty_transitions_within_max_transition_up_to_max_capacitance
         caps = {c.args[0]: float(p.attr("max_capacitance").value)
                 for c in root.groups("cell") for p in c.groups("pin")
                 if p.attr("max_capacitance") is not None}
-        for (cell, _, out), d in liberty_delays(lib).items():
+        for (cell, _, out, _), d in timing_tables(lib).items():
             if not cell.startswith("udvolt_lsdcvs"):
                 continue
             cap = caps[cell]
@@ -241,12 +240,12 @@ def test_fanout_edges_agree_with_the_liberty(cell):
     the Liberty's 20-80 % x 4/3, rise against rise and fall against fall (a factor of 2, or
     the two edges swapped where they differ by more than that, fails)."""
     import json
-    from udvolt.characterise.liberty import liberty_delays
     from udvolt.flow import RESULTS
+    from udvolt.verify.liberty_lint import timing_tables
     rows = json.loads((RESULTS / "shifter_accept.json").read_text())["rows"]
     f = next(r["fanout"] for r in rows if r["cell"] == cell and r["corner"] == "tt")
-    d = next(v for (c, _, o), v in liberty_delays(ROOT / "lib" / "udvolt__tt_025C_1v80.lib").items()
-             if c == cell and o == "X" and _ == "A")
+    d = next(v for (c, pin, o, _), v in timing_tables(ROOT / "lib" / "udvolt__tt_025C_1v80.lib").items()
+             if c == cell and o == "X" and pin == "A")
     load_pf = f["load_f"] * 1e12
     loads = d["loads"]
     j = max(k for k in range(len(loads) - 1) if loads[k] <= load_pf)

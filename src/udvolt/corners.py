@@ -82,10 +82,12 @@ TNOM = 25
 GMIN_S = 1e-15
 GMIN_CHECK_S = 1e-17
 # the Liberty leakage operating points: at 1e-15 S each node at 1.8 V carries 3e-6 nW through
-# gmin, as much as the kit's smallest leakage entries; at LEAKAGE_GMIN_S it is 3e-9 nW, and the
-# check (characterise/liberty.py gmin_check) runs again at LEAKAGE_GMIN_CHECK_S
-LEAKAGE_GMIN_S = 1e-18
-LEAKAGE_GMIN_CHECK_S = 1e-20
+# gmin, as much as the kit's smallest leakage entries; at LEAKAGE_GMIN_S it is 3e-10 nW, and the
+# check (characterise/liberty.py gmin_check) runs again at LEAKAGE_GMIN_CHECK_S (at 1e-18 S
+# udvolt_tiehi's open output, held at VDDH by its pfet, drew more through gmin at ff/-40 than the
+# cell leaks)
+LEAKAGE_GMIN_S = 1e-19
+LEAKAGE_GMIN_CHECK_S = 1e-21
 
 
 def corner(name: str) -> Corner:

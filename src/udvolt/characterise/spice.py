@@ -181,7 +181,22 @@ def instance(subckt: str, ports: Sequence[str], pmap: Mapping[str, str], name: s
 
 
 def pwl(points: Sequence[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    """A PWL source's points, each time with 6 significant digits, or with as many more as keep it
+    after the one before (a ramp of 16 ps at 36 us: 3.60010e-05 twice, which ngspice refuses as
+    non-increasing)."""
+    out, prev = [], None
+    times = [t for t, _ in points]
+    for k, (t, v) in enumerate(points):
+        nxt = times[k + 1] if k + 1 < len(times) else None
+        d = 6
+        s = f"{t:.{d}g}"
+        # more digits while the written time is not after the one before or not before the next
+        while d < 17 and ((prev is not None and float(s) <= prev) or (nxt is not None and nxt > t and float(s) >= nxt)):
+            d += 1
+            s = f"{t:.{d}g}"
+        out.append(f"{s} {v:.6g}")
+        prev = float(s)
+    return "PWL(" + " ".join(out) + ")"
 
 
 def fine_points(node: str, stretches, step: float) -> str:
@@ -243,9 +258,10 @@ def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
     env = dict(os.environ)
     env.setdefault("OMP_NUM_THREADS", "1")
     t0 = time.monotonic()
-    with open(log, "w") as fh:   # ledger.run: subprocess with the child's own CPU seconds
-        proc = ledger.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh,
-                          stderr=subprocess.STDOUT, env=env)
+    # stderr to a file of its own: a note ngspice writes there unbuffered ("Starting dynamic gmin
+    # stepping") landed inside a buffered "@@ name value" line and cut its number
+    with open(log, "w") as fh, open(workdir / "run.err", "w") as eh:   # ledger.run: the child's own CPU seconds
+        proc = ledger.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh, stderr=eh, env=env)
     dt = time.monotonic() - t0
     if not quiet:
         print(f"[udvolt.sim] {what}: {dt:.1f} s ({workdir})", file=sys.stderr, flush=True)
@@ -261,7 +277,7 @@ def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
     if proc.returncode != 0 or missing:
         raise SimError(
             f"ngspice {what} failed (rc={proc.returncode}, missing {missing[:5]}"
-            f"{'...' if len(missing) > 5 else ''}); log: {log}"
+            f"{'...' if len(missing) > 5 else ''}); log: {log} (and run.err beside it)"
         )
     res["_seconds"] = dt
     return res

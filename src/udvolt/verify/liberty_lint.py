@@ -220,7 +220,7 @@ ALLOWED: dict[str, set[str]] = {
             "max_capacitance", "related_power_pin", "related_ground_pin", "function", "timing",
             "internal_power", "isolation_cell_data_pin", "isolation_cell_enable_pin",
             "level_shifter_data_pin", "input_signal_level"},
-    "timing": {"related_pin", "timing_sense", "timing_type", "cell_rise", "cell_fall", "rise_transition",
+    "timing": {"related_pin", "timing_sense", "timing_type", "when", "cell_rise", "cell_fall", "rise_transition",
                "fall_transition"},
     "internal_power": {"related_pin", "related_pg_pin", "when", "rise_power", "fall_power"},
 }
@@ -404,6 +404,27 @@ def _output_checks(cname: str, n: str, p: Node, at, max_tran: float | None) -> l
                             f"{', when ' + w.value if w else ''}) passes max_transition {max_tran:g} ns at or below "
                             f"max_capacitance {cap:g} pF")
     return errs
+
+
+def timing_tables(lib: Path) -> dict[tuple[str, str, str, str], dict]:
+    """(cell, related pin, output, when) -> {"slews", "loads", "cell_rise", "cell_fall",
+    "rise_transition", "fall_transition"} of every timing group of a Liberty file."""
+    def nums(s):
+        return [float(x) for x in s.replace('"', "").split(",")]
+    out = {}
+    for c in parse(Path(lib).read_text()).groups("cell"):
+        for p in c.groups("pin"):
+            for t in p.groups("timing"):
+                d = {}
+                for tab in t.children:
+                    if tab.kind == "group" and tab.name in ("cell_rise", "cell_fall", "rise_transition",
+                                                            "fall_transition"):
+                        d["slews"] = nums(" ".join(tab.attr("index_1").args))
+                        d["loads"] = nums(" ".join(tab.attr("index_2").args))
+                        d[tab.name] = [nums(r) for r in tab.attr("values").args]
+                w = t.attr("when")
+                out[(c.args[0], t.attr("related_pin").value, p.args[0], w.value if w else "")] = d
+    return out
 
 
 def main(argv=None) -> int:

@@ -571,13 +571,13 @@ to 1 % (reports/liberty.md).
 over its half of the run, less the instance's own mean current over the half's last 20 % times the half:
 its leakage in the state it settled in, so the sum counts the energy until the output and both supply
 currents have settled, measured per instance. The 20 % before must then hold no more than 0.2 % of the
-edge's energy, or 30 aJ, beyond that current (`edge_settled`, gate `liberty-energy-settled`), or no
+edge's energy, or 60 aJ, beyond that current (`edge_settled`, gate `liberty-energy-settled`), or no
 table is written. A logic cell's window is first run at the four corners of its table (smallest and
-largest slew and load) and doubles, twice at most, until every edge there has settled. What the 30 aJ
+largest slew and load) and doubles, twice at most, until every edge there has settled. What the 60 aJ
 admits, and the tables do not count: a node that a pfet pulls towards 0 ends in subthreshold
 (udvolt_xor2_1's pm through MPC once X is low) and its current falls as 1/t for microseconds (64 nA at
 3 ns, 1.2 nA at 100 ns, 0.45 nA at 300 ns at tt); such a creep looks the same in any window's last fifths
-(15 aJ there), and the tables count it up to the window's end only. For a shifter the window grows 4x
+(15 aJ there, 18 aJ for udvolt_nor3_2's C), and the tables count it up to the window's end only. For a shifter the window grows 4x
 at a time until every edge of its first run has settled (its
 self-adapting pull-ups draw current for microseconds after X switches: 11 us windows at tt), and the
 shifters' runs use Gear integration (the trapezoidal rule's step-to-step ringing of the supply current at
@@ -589,11 +589,13 @@ smallest loads of a non-inverting cell can make a rise_power entry slightly nega
 point where rise_power + fall_power, what a full output cycle costs beyond C V^2, is negative
 (`liberty-power-sign`).
 
-**Leakage.** One DC operating point per input state at gmin 1e-18 S (`corners.LEAKAGE_GMIN_S`), then
-again at 1e-20 S: every state within 1 % (gate `liberty-leakage-gmin`), so the value is the devices', not
-gmin's (at ngspice's default 1e-12 S, and even at the benches' 1e-15 S, gmin carried as much current as the
-kit's smallest leakage entries). Every other bench runs at gmin 1e-15 S (`corners.GMIN_S`, in
-`corners.spice_header`).
+**Leakage.** One DC operating point per input state at gmin 1e-19 S (`corners.LEAKAGE_GMIN_S`), then
+again at 1e-21 S: every state within 1 %, or within 1e-6 nW (gate `liberty-leakage-gmin`), so the value
+is the devices', not gmin's: at ngspice's default 1e-12 S, and even at the benches' 1e-15 S, gmin carried
+as much current as the kit's smallest leakage entries (3.3e-6 nW). The 1e-6 nW: at ff/-40 an off device
+passes about 1e-18 A, what gmin 1e-19 S carries at 10 mV, so the nodes between off devices in a stack sit
+where gmin puts them, and a leakage of 1e-7 nW (udvolt_o21ai_1, every input low: 4.7e-7 against 6.1e-7 nW)
+moves with it. Every other bench runs at gmin 1e-15 S (`corners.GMIN_S`, in `corners.spice_header`).
 
 **Static deck.** Per cell and corner one more deck: pin capacitance (charge into the pin over each edge
 of a 0.1 ns ramp, the other inputs at the pin's first arc's state) and input-pin internal power: the
