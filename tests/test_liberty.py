@@ -140,7 +140,8 @@ def test_committed_equals_regenerated():
 
 def test_libcheck_results():
     """The libcheck step: OpenSTA clean at every corner, and the independent re-simulation
-    (verify/libresim.py, build/results/libresim.json) found every cell at every corner in agreement."""
+    (verify/libresim.py, build/results/libresim.json) re-simulated every cell at every corner, no
+    finding, and every entry beyond its tolerance an UNMET.md row (libresim), both ways."""
     p = RESULTS / "lib.json"
     assert p.exists(), f"{p} missing: run make lib"
     rec = json.loads(p.read_text())
@@ -150,9 +151,15 @@ def test_libcheck_results():
         assert r["libresim_ok"], cn
     res = json.loads((RESULTS / "libresim.json").read_text())
     assert set(res["corners"]) == set(LIBERTY)
+    from udvolt import unmet
+    from udvolt.flow import LIBRESIM_KIND, libresim_ids
+    beyond = set()
     for cn, r in res["corners"].items():
-        assert r["ok"] and not r["findings"], (cn, r["findings"][:5])
+        assert not r["findings"], (cn, r["findings"][:5])
+        beyond |= libresim_ids(cn, r["rows"])
         assert {x["cell"] for x in r["rows"]} == {c.name for c in CHARACTERISED if c.role not in ("tap", "fill")}
+    # every entry beyond its tolerance is an UNMET.md row (libresim), and every such row is one
+    assert beyond == unmet.ids(LIBRESIM_KIND + " "), (sorted(beyond ^ unmet.ids(LIBRESIM_KIND + " "))[:10])
 
 
 def test_window_probe_refuses_a_shifter_that_does_not_convert():
@@ -293,3 +300,29 @@ def test_shifter_fine_stretches_follow_the_first_run():
     early = dict(r, cr_a0_0_0=(a0 - w.t0) - 1e-9)      # one a nanosecond before (smallest slew)
     with pytest.raises(L.NotConverted, match="outside its fine stretch"):
         L._check_fine(p, early, 0)
+
+
+def _unsettled_in_lib() -> set[str]:
+    """'liberty-settle <cell> <corner> <pin>' for every input pin whose internal_power group carries
+    the characteriser's mark of input-power edges that had not settled (a level shifter's)."""
+    from udvolt.characterise.libkeys import cell_groups
+    from udvolt.write.liberty import UNSETTLED_MARK
+    out = set()
+    for cn in LIBERTY:
+        for cell, text in cell_groups(_lib(cn).read_text()).items():
+            pin = None
+            for ln in text.splitlines():
+                s = ln.strip()
+                if s.startswith("pin ("):
+                    pin = s[5:s.index(")")]
+                if UNSETTLED_MARK in s:
+                    out.add(f"liberty-settle {cell} {cn} {pin}")
+    return out
+
+
+def test_unsettled_input_power_rows_are_the_marked_pins():
+    """Issue 19: a level shifter's input-pin energy whose edges had not settled within the static run is
+    written (integrated to its end) with a mark, and each such pin and corner is an UNMET.md row
+    (liberty-settle), both ways."""
+    from udvolt import unmet
+    assert _unsettled_in_lib() == unmet.ids("liberty-settle ")

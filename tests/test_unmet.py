@@ -30,6 +30,10 @@ KINDS = {
     "block-max-transition": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-capacitance": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     "block-max-fanout": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
+    # an entry of lib/ the independent re-simulation disagrees with (issue 19), from libcheck's results
+    "libresim": "tests/test_liberty.py::test_libcheck_results",
+    # a level shifter's input-pin energy that had not settled, marked in lib/ (issue 19)
+    "liberty-settle": "tests/test_liberty.py::test_unsettled_input_power_rows_are_the_marked_pins",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
     "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
 }

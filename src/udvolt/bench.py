@@ -182,9 +182,26 @@ def write_report(synth: dict[str, dict], block: dict | None, cmd: str, path: Pat
                      f"**{block['wall_s']} s "
                      f"wall** (the run's own total {block['steps_s'].get('total', '-')} s; sign-off "
                      f"{'passed' if block['pass'] else 'failed'}). Steps: {steps}.")
-    text = "\n".join(lines) + "\n"
+    kept = kept_section(path)
+    text = "\n".join(lines) + "\n" + (f"\n{kept}" if kept else "")
     write_text_atomic(path, text)
     return text
+
+
+CI_SECTION = "## CI from an empty cache on two cores"
+
+
+def kept_section(path: Path = REPORT) -> str:
+    """The section of reports/bench.md that `make bench` does not measure (CI_SECTION: the clean-clone
+    CI run it quotes, written with that run), carried over verbatim."""
+    if not Path(path).is_file():
+        return ""
+    text = Path(path).read_text()
+    i = text.find(CI_SECTION)
+    if i < 0:
+        return ""
+    j = text.find("\n## ", i + len(CI_SECTION))
+    return text[i:] if j < 0 else text[i:j + 1]
 
 
 # ---------------------------------------------------------------- the scaling bench (issue 18)

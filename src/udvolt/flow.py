@@ -865,6 +865,14 @@ def run_lib(names=()):
             + (f"\n{shown}" if shown else ""))
 
 
+LIBRESIM_KIND = "libresim"    # UNMET.md rows: an entry the independent re-simulation disagrees with
+
+
+def libresim_ids(cn: str, rows: list) -> set[str]:
+    """The UNMET.md ids of the entries beyond tolerance: 'libresim <corner> <cell> <entry> <group>'."""
+    return {f"{LIBRESIM_KIND} {cn} {r['cell']} {r['entry']} {r['group']}" for r in rows if not r["ok"]}
+
+
 LIBRESIM_JSON = "libresim"   # build/results/libresim.json: every entry, its re-simulation, the deviation
 
 
@@ -904,10 +912,23 @@ def run_libcheck(names=()):
             "jobs": jobs(), "cores": len(os.sched_getaffinity(0)),
             "decks": sum(s.decks for s in sims.values() if isinstance(s, libresim.CellSim))}
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    from . import unmet
+    listed = unmet.ids(LIBRESIM_KIND + " ") if not names else set()
     for cn, res in results.items():
         fails = res.failures()
+        # an entry beyond tolerance that UNMET.md lists (libresim rows) is reported, not failed; one it does
+        # not list fails, as does a listed row whose entry now agrees; a finding (model, coverage) always fails
+        beyond = libresim_ids(cn, res.rows)
+        rows_here = {i for i in listed if i.split(" ")[1] == cn}
+        unlisted, agreeing = sorted(beyond - rows_here), sorted(rows_here - beyond)
+        ok = not res.findings and not unlisted and not agreeing
         say(f"[libcheck] {cn} re-simulation: {len(res.rows)} entries, {sum(not x['ok'] for x in res.rows)} beyond "
-            f"tolerance, {len(res.findings)} findings: {'ok' if res.ok else 'FAILED'}")
+            f"tolerance ({len(beyond & rows_here)} of them UNMET.md rows), {len(res.findings)} findings: "
+            f"{'ok' if ok else 'FAILED'}")
+        for i in unlisted[:20]:
+            say(f"[libcheck]   beyond tolerance and not an UNMET.md row: {i}")
+        for i in agreeing[:20]:
+            say(f"[libcheck]   an UNMET.md row whose entries now agree: {i}")
         for kind, x in sorted(res.largest().items()):
             say(f"[libcheck]   largest {kind:12s} {x['dev'] * 100:7.2f} % (tolerance {x['tol'] * 100:g} %) "
                 f"{x['cell']} {x['entry']} {x['group']} ({x['point']})")
@@ -915,9 +936,11 @@ def run_libcheck(names=()):
             say(f"[libcheck]   {ln}")
         if len(fails) > 40:
             say(f"[libcheck]   ... {len(fails) - 40} more in build/results/{LIBRESIM_JSON}.json")
-        record[cn]["libresim_ok"] = res.ok
-        if not res.ok:
-            bad.append(f"{cn} (re-simulation: {len(fails)} disagreements)")
+        record[cn]["libresim_ok"] = ok
+        record[cn]["libresim_unmet"] = sorted(beyond & rows_here)
+        if not ok:
+            bad.append(f"{cn} (re-simulation: {len(res.findings)} findings, {len(unlisted)} disagreements not in "
+                       f"UNMET.md, {len(agreeing)} UNMET.md rows that agree)")
     say(f"[libcheck] re-simulation: {cost['decks']} decks, {cost['wall_s']} s wall, {cost['ngspice_cpu_s']} s "
         f"ngspice CPU on {cost['jobs']} jobs")
     libresim.save(RESULTS / f"{LIBRESIM_JSON}.json", results, sims,

@@ -152,6 +152,7 @@ SHIFTER_SETTLE_TRIES = 4
 SHIFTER_METHOD = ".options method=gear"
 # after the edges' stretches each gap grows by this ratio up to the run's max step
 SHIFTER_RATIO = 1.05
+SHIFTER_STATIC_GROWTH = 16
 
 
 @dataclass(frozen=True)
@@ -248,6 +249,7 @@ class CellChar:
     vddl: float | None = None
     cached: bool = False
     input_power: dict = field(default_factory=dict)   # input -> (when, rise pJ, fall pJ) per slew
+    unsettled: dict = field(default_factory=dict)     # input -> (tail J, energy J, slew ns, edge): a shifter's
     low_inputs: tuple = ()           # inputs that swing 0..VDDL
     window_ns: float = WINDOW_NS     # each edge's half of the timing runs
 
@@ -676,15 +678,22 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     loads = loads_pf(subckt)
     arc_loads = loads if arc_loads is None else tuple(arc_loads)
     lets, states = add_leakage(b, inputs, highs)
-    meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, window) if inputs else []
+    # a shifter's static run: Gear, as its arcs, and SHIFTER_STATIC_GROWTH x their window (its core
+    # adapts for tens of us after EN toggles with A held: udvolt_lsdcvs_en_2 still drew 0.5 % of the
+    # edge's energy beyond leakage in the last fifth of 44.8 us at tt, 1.4 % of 89.6 us at ss)
+    # at the arcs' max step (steps of 1/300 of so long a window left Gear's supply current noise of a few fJ)
+    sw = window if not sweep else dataclasses.replace(window, window_ns=SHIFTER_STATIC_GROWTH * window.window_ns)
+    if sweep:
+        b.deck.append(SHIFTER_METHOD)
+    meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, sw) if inputs else []
     power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
-    meas += add_input_power(b, power_pins, highs, SLEWS_NS, window)
+    meas += add_input_power(b, power_pins, highs, SLEWS_NS, sw)
     # the pin ramps and the slowest input-power ramp: fine points over both (graded after)
-    static_w = row_window(window, max(SLEWS_NS + (PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO),)), step_scale)
+    static_w = row_window(sw, max(SLEWS_NS + (PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO),)), step_scale)
     ctrl = [".control"]
     if meas:
         b.deck += static_w.points("bps")
-        ctrl += [window.tran()] + meas + _echo(meas)
+        ctrl += [sw.tran()] + meas + _echo(meas)
     # the leakage at LEAKAGE_GMIN_S, then again at LEAKAGE_GMIN_CHECK_S (gmin_check)
     glets = [ln.replace("let p_", "let pg_", 1) for ln in lets]
     ctrl += [f"option gmin={LEAKAGE_GMIN_S:g}", "op"] + lets + _echo(lets)
@@ -756,10 +765,11 @@ def assemble(p: Plan, results: list[dict]) -> CellChar:
             for k, x in enumerate(p.inputs)}
     _check_gmin(p, r)
     leak = [(when(st), r[f"p_s{k}"] * 1e9) for k, st in enumerate(p.states)]
+    ipower, ipnotes = _input_power(p, r)
     funcs = {o: liberty_function(p.function, p.inputs, o) for o in p.outputs}
     return CellChar(p.subckt, p.corner.name, p.inputs, p.outputs, p.ports, funcs, caps, out_arcs, leak,
                     SLEWS_NS, p.loads, p.vddl, cached=all("_cached" in x for x in results),
-                    input_power=_input_power(p, r),
+                    input_power=ipower, unsettled=ipnotes,
                     low_inputs=tuple(x for x in p.inputs if p.highs[x] != p.corner.vddh),
                     window_ns=p.window.window_ns)
 
@@ -782,24 +792,33 @@ def _check_fine(p: Plan, r: dict, k: int) -> None:
                                        f"{p.loads[j]} pF); no table written")
 
 
-def _input_power(p: Plan, r: dict) -> dict:
-    """input -> (when, rise pJ per slew, fall pJ per slew): the supply energy of each
-    input edge with the outputs held (the blocking state), less the instance's leakage
-    in the state after the edge (_Bench.energy)."""
-    out = {}
+def _input_power(p: Plan, r: dict) -> tuple[dict, dict]:
+    """(input -> (when, rise pJ per slew, fall pJ per slew), input -> what did not settle): the
+    supply energy of each input edge with the outputs held (the blocking state), less the
+    instance's leakage in the state after the edge (_Bench.energy).  A logic cell's edge that has
+    not settled (edge_settled) writes no table; a level shifter's is written, integrated to the end
+    of its static run, with the shortfall in a comment of the pin's internal_power group and an
+    UNMET.md row (liberty-settle): with A held and EN toggled, or A toggled while EN is low, its core
+    drifts for milliseconds (udvolt_lsdcvs_en_1 at tt: -2.98 of -11.6 fJ in the last fifth of 3 ms)."""
+    out, notes = {}, {}
     for k, (pin, side) in enumerate(p.power_pins.items()):
         for i in range(len(SLEWS_NS)):
             for q in ("eir", "eif"):
                 n = f"{q}_i{k}_{i}"
-                if not edge_settled(r[n], r[n + "x"]):
-                    raise NotConverted(f"{p.subckt} {p.corner.name} {pin} input power, slew {SLEWS_NS[i]} ns: "
-                                       f"the supplies still draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the "
-                                       f"last {SETTLE_TAIL_FRAC:.0%} of a {p.window.window_ns:g} ns half "
-                                       f"(edge energy {r[n] * 1e15:.3g} fJ); no table written")
+                if edge_settled(r[n], r[n + "x"]):
+                    continue
+                msg = (f"{p.subckt} {p.corner.name} {pin} input power, slew {SLEWS_NS[i]} ns: the supplies still "
+                       f"draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the last {SETTLE_TAIL_FRAC:.0%} of the "
+                       f"half (edge energy {r[n] * 1e15:.3g} fJ)")
+                if not p.levels or not p.arc_windows:
+                    raise NotConverted(msg + "; no table written")
+                worst = notes.get(pin)
+                if worst is None or abs(r[n + "x"]) > abs(worst[0]):
+                    notes[pin] = (r[n + "x"], r[n], SLEWS_NS[i], "rise" if q == "eir" else "fall")
         rise = [r[f"eir_i{k}_{i}"] * 1e12 for i in range(len(SLEWS_NS))]
         fall = [r[f"eif_i{k}_{i}"] * 1e12 for i in range(len(SLEWS_NS))]
         out[pin] = (when(side), rise, fall)
-    return out
+    return out, notes
 
 
 @gate("liberty-energy-settled", "every edge's energy: what the supplies deliver beyond the instance's final "

@@ -13,6 +13,7 @@ INPUT_POWER_TEMPLATE = "udvolt_power_in_7"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 MAX_TRANSITION_NS = 1.5
+UNSETTLED_MARK = "input power not settled"   # a shifter pin whose input-power edges had not settled
 
 
 def num(v: float) -> str:
@@ -46,7 +47,9 @@ def max_capacitance(ch, output: str, kind: str = "") -> float:
     as a timer reads the table), the largest table load where none does; so that a net within
     max_capacitance is within max_transition.  The smallest table load when even that one
     is past it (the table still says so: an UNMET.md row, tests/test_liberty_gates.py)."""
-    tabs = [a.tables[t] for a in ch.arcs if a.output == output for t in ("rise_transition", "fall_transition")]
+    # the tables as written (num's digits): the timer reads those, not the simulated values
+    tabs = [[[float(num(v)) for v in row] for row in a.tables[t]]
+            for a in ch.arcs if a.output == output for t in ("rise_transition", "fall_transition")]
     worst = [max(row[j] for tab in tabs for row in tab) for j in range(len(ch.loads))]
     if not tabs or worst[-1] <= MAX_TRANSITION_NS:
         return ch.loads[-1]
@@ -163,6 +166,10 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         if x in ch.input_power:
             w, rise, fall = ch.input_power[x]
             out += [f"{i2}  internal_power () {{"] + ([f'{i2}    when : "{w}";'] if w else [])
+            if x in getattr(ch, "unsettled", {}):
+                tail, e, slew, edge = ch.unsettled[x]
+                out.append(f"{i2}    /* {UNSETTLED_MARK}: at slew {num(slew)} ns the {edge} still drew {num(tail * 1e15)} fJ "
+                           f"beyond leakage in the last fifth of the run, of {num(e * 1e15)} fJ */")
             out.append(f"{i2}    related_pg_pin : VDDH;")
             for t, vals in (("rise_power", rise), ("fall_power", fall)):
                 out += _table(t, INPUT_POWER_TEMPLATE, ch.slews, None, [vals], i2 + "    ")

@@ -646,21 +646,11 @@ report_checks; any warning or error fails), then the independent re-simulation o
 corner (Independent Liberty check, below), which replaced a re-simulation of one arc per cell at one table
 point. Reported in reports/liberty.md (`make report`): every arc of every cell at one table point at every corner.
 
-Measured from an empty cache (`UDVOLT_BUILD=/tmp/helperL_build2 taskset -c 2,3 UDVOLT_JOBS=2
-.venv/bin/python -m udvolt lib`, cells built, the tree at a24ae53 plus this change, while other
-sessions' jobs shared those cores: load average 20 at the start, 5 at the end): **5196 s wall, 5914 s
-CPU** (113 % of one core) for 27 cells x 3 corners, 63 window probes and 174 decks; before the shifters
-the same step was 1363 s wall, 2479 s CPU (22 cells, 138 decks, load near 14). The shifter decks take
-150 to 370 s each on that shared machine; the clean-clone CI times in "make test and CI" (25 min on 2 cores
-from an empty cache) supersede this figure. Savings in this figure: logic windows from the probe (1.5 x the slowest edge, most
-cells 4 to 7 ns instead of 10 ns; delays within 0.05 %, energies by the leakage of the dropped time),
-the swept shifter decks (8x cheaper than 49 instances per deck); a coarser step was tried and refused
-(logic: 50 ps moves transitions by 13 %; shifters: 1/500 of the window saves nothing). `libcheck`:
-38 s. OpenSTA reads all three files with no warning and times the chain through every cell (five
-shifters in it: worst arrival tt 1678 ns, ss 752 ns, ff 5253 ns); the re-simulated arc of every logic
-cell is within 1.4 % and of every shifter within 0.1 % at every corner. A second `lib` with nothing
-changed reads every deck from the cache and writes the same files; after the shifters' re-placement
-(dbf78cd..b2c77d6) `lib` re-simulated the five shifters only: 976 s (UDVOLT_JOBS=2, cores 2-7, load 4-5).
+Cost since issue 19 (every side state its own arc, one deck per input slew with fine points, windows
+until the supplies settle, the shifters' microsecond windows): see reports/bench.md, "CI from an empty
+cache on two cores", for the clean-clone figure with the Liberty keys, and reports/ci_cost.md for the
+figures of 53889a6, before issue 19, which have not been measured again. The characteriser's accuracy
+against its own halved steps is in reports/liberty.md ("Time step").
 
 ### Liberty keys: only what changed is characterised
 
