@@ -218,8 +218,9 @@ def test_cache_skips_unchanged(tmp_path):
     s = spec(name)
     net = L.lib_netlist(WORK / "lib", name)
     f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
-    a = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c")
-    b = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c")
+    w = L.Window(40.0)     # long enough for every edge to settle (make lib's comes from the probe)
+    a = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c", window=w)
+    b = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c", window=w)
     assert not a.cached and b.cached
     assert a.arcs[0].tables == b.arcs[0].tables
     assert not (tmp_path / "b" / ROW_SIM[0] / "run.log").exists()
