@@ -810,8 +810,14 @@ def write_liberty_report(command: str = "make report"):
     from .report import liberty_report
     libs = {cn: LIB_DIR / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
     step = BUILD / "bench" / "liberty_step.json"
+    check = None
+    if (RESULTS / f"{LIBRESIM_JSON}.json").exists():
+        from .verify.libresim import report_section
+        data = json.loads((RESULTS / f"{LIBRESIM_JSON}.json").read_text())
+        check = report_section(data, "python -m udvolt libcheck", data.get("commit", "-")).splitlines()
     text = liberty_report(load("lib"), libs, LIBERTY_REPORT_POINT,
-                          step=json.loads(step.read_text()) if step.exists() else None, command=command)
+                          step=json.loads(step.read_text()) if step.exists() else None, check=check,
+                          command=command)
     (ROOT / "reports" / "liberty.md").write_text(text)
     say("[report] reports/liberty.md")
 

@@ -8,6 +8,34 @@ Written by `python -m udvolt libreport` from lib/*.lib, build/results/lib.json (
 | ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 834.2407 |
 | ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5271.2275 |
 
+## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
+
+`python -m udvolt libcheck` at 61a623e: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+
+| corner | kind | tolerance | entries | failing | largest | where |
+|---|---|---|---|---|---|---|
+| ff_n40C_1v95 | delay | 3 % | 356 | 1 | 3.25 % | udvolt_nor3_2 cell_rise C->Y when !A&!B (min): Liberty 0.076816, simulated 0.079397 |
+| ff_n40C_1v95 | transition | 5 % | 356 | 0 | 3.58 % | udvolt_lsdcvs_en_1 fall_transition EN->X when A (min): Liberty 0.068407, simulated 0.066046 |
+| ff_n40C_1v95 | power | 10 % | 356 | 0 | 6.02 % | udvolt_xor2_1 rise_power A->X when B (min): Liberty 0.017061, simulated 0.018154 |
+| ff_n40C_1v95 | input_power | 15 % | 232 | 22 | 60.61 % | udvolt_nor3_2 fall_power pin A when !B&C (max): Liberty 0.0045888, simulated 0.01165 |
+| ff_n40C_1v95 | leakage | 10 % | 199 | 0 | 0.00 % | udvolt_isolo_1 leakage_power when !A&!SLEEP (dc): Liberty 0.11356, simulated 0.11355 |
+| ff_n40C_1v95 | capacitance | 15 % | 213 | 0 | 3.69 % | udvolt_lsdcvs_en_1 fall_capacitance pin A (range): Liberty 0.017576, simulated [0.011748, 0.016951] |
+| ff_n40C_1v95 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+| ss_100C_1v60 | delay | 3 % | 356 | 1 | 4.45 % | udvolt_xnor2_1 cell_fall A->Y when B (min): Liberty 0.11235, simulated 0.11758 |
+| ss_100C_1v60 | transition | 5 % | 356 | 0 | 1.83 % | udvolt_xnor2_1 fall_transition A->Y when B (min): Liberty 0.056549, simulated 0.055531 |
+| ss_100C_1v60 | power | 10 % | 356 | 0 | 8.28 % | udvolt_xor2_1 rise_power A->X when B (max): Liberty 0.012225, simulated 0.013329 |
+| ss_100C_1v60 | input_power | 15 % | 232 | 24 | 70.20 % | udvolt_nor3_2 fall_power pin A when !B&C (max): Liberty 0.002818, simulated 0.0094572 |
+| ss_100C_1v60 | leakage | 10 % | 199 | 0 | 0.00 % | udvolt_isolo_1 cell_leakage_power mean of the states (dc): Liberty 1.2913, simulated 1.2913 |
+| ss_100C_1v60 | capacitance | 15 % | 213 | 0 | 1.28 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021744, simulated [0.021442, 0.02147] |
+| ss_100C_1v60 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+| tt_025C_1v80 | delay | 3 % | 356 | 1 | 3.91 % | udvolt_xnor2_1 cell_fall A->Y when B (min): Liberty 0.07615, simulated 0.079245 |
+| tt_025C_1v80 | transition | 5 % | 356 | 1 | 5.40 % | udvolt_lsdcvs_en_1 fall_transition EN->X when A (min): Liberty 0.09391, simulated 0.089098 |
+| tt_025C_1v80 | power | 10 % | 356 | 0 | 7.24 % | udvolt_xor2_1 rise_power A->X when B (max): Liberty 0.015221, simulated 0.016409 |
+| tt_025C_1v80 | input_power | 15 % | 232 | 30 | 825.88 % | udvolt_lsdcvs_en_1 rise_power pin A when !EN (min): Liberty -0.011604, simulated 0.00031424 |
+| tt_025C_1v80 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_nor2_2 leakage_power when A&B (dc): Liberty 0.01431, simulated 0.014311 |
+| tt_025C_1v80 | capacitance | 15 % | 213 | 0 | 4.19 % | udvolt_lsdcvs_en_1 fall_capacitance pin EN (range): Liberty 0.009853, simulated [0.010284, 0.010453] |
+| tt_025C_1v80 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+
 ## Internal power below zero
 
 An edge's energy holds the charge its input couples into the supply rails, which the opposite edge returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is below zero (gate `liberty-power-sign`).
