@@ -327,3 +327,28 @@ def test_unsettled_input_power_rows_are_the_marked_pins():
     (liberty-settle), both ways."""
     from udvolt import unmet
     assert _unsettled_in_lib() == unmet.ids("liberty-settle ")
+
+
+def _negative_power_entries(cn) -> tuple[int, int]:
+    """(output internal_power tables with an entry below zero, such entries) of lib/ at ``cn``."""
+    tables = entries = 0
+    for c in parse(_lib(cn).read_text()).groups("cell"):
+        for p in c.groups("pin"):
+            for g in p.groups("internal_power"):
+                if g.attr("related_pin") is None:
+                    continue
+                for t in g.groups("rise_power") + g.groups("fall_power"):
+                    below = [v for r in t.attr("values").args for v in r.replace('"', "").split(",")
+                             if float(v) < 0]
+                    tables += bool(below)
+                    entries += len(below)
+    return tables, entries
+
+
+def test_negative_power_rows_are_the_corners_with_negative_entries():
+    """Issue 19 asks for no negative internal-power table. The lint refuses a wholly negative table and
+    a point where rise_power + fall_power is negative; a table with an entry below zero (the input's
+    coupled charge, README) is an UNMET.md row per corner (liberty-negative), both ways."""
+    from udvolt import unmet
+    got = {f"liberty-negative {cn}" for cn in LIBERTY if _negative_power_entries(cn)[0]}
+    assert got == unmet.ids("liberty-negative ")

@@ -32,6 +32,8 @@ KINDS = {
     "block-max-fanout": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     # an entry of lib/ the independent re-simulation disagrees with (issue 19), from libcheck's results
     "libresim": "tests/test_liberty.py::test_libcheck_results",
+    # output internal-power tables of lib/ with an entry below zero, per corner (issue 19)
+    "liberty-negative": "tests/test_liberty.py::test_negative_power_rows_are_the_corners_with_negative_entries",
     # a level shifter's input-pin energy that had not settled, marked in lib/ (issue 19)
     "liberty-settle": "tests/test_liberty.py::test_unsettled_input_power_rows_are_the_marked_pins",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)

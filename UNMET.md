@@ -156,3 +156,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `libresim tt_025C_1v80 udvolt_or2_1 fall_power pin A when B` | udvolt_or2_1 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018179, re-simulated 0.00286 (36.4 %); max: Liberty 0.001848, re-simulated 0.0029658 (37.7 %) | `make lib` (libcheck; build/results/libresim.json) |
 | `libresim tt_025C_1v80 udvolt_or2_2 fall_power pin A when B` | udvolt_or2_2 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018164, re-simulated 0.0028591 (36.5 %); max: Liberty 0.0018482, re-simulated 0.0029645 (37.7 %) | `make lib` (libcheck; build/results/libresim.json) |
 | `libresim tt_025C_1v80 udvolt_xnor2_1 cell_fall A->Y when B` | udvolt_xnor2_1 at tt_025C_1v80: cell_fall of A->Y when B against the independent re-simulation (verify/libresim.py) | within 3 % (delay: README, Independent Liberty check) (issue 19) | min: Liberty 0.07615, re-simulated 0.079245 (3.9 %) | `make lib` (libcheck; build/results/libresim.json) |
+| `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
