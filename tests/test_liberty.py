@@ -259,11 +259,12 @@ def test_cache_key_holds_across_clones(tmp_path):
     for p in (one, two):
         p.parent.mkdir()
         shutil.copy(src, p)
-    a = L.characterise(one, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c")
-    b = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c")
+    w40 = L.Window(40.0)   # long enough for every edge to settle (make lib's comes from the probe)
+    a = L.characterise(one, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c", window=w40)
+    b = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c", window=w40)
     assert not a.cached and b.cached
     two.write_text(two.read_text().replace("udvolt_inv_1", "udvolt_inv_1", 1) + "* changed\n")
-    c = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "d", cache_dir=tmp_path / "c")
+    c = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "d", cache_dir=tmp_path / "c", window=w40)
     assert not c.cached
 
 

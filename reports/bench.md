@@ -67,3 +67,19 @@ Most work: placements tried 3 (udvolt_dfxtp_1, limit 64); routing attempts 121 (
 ## The block
 
 `udvolt.block.run.run_block` into build/bench/block (the cells of build/cells): **112.3 s wall** (the run's own total 112.3 s; sign-off passed). Steps: views 1.1 s, floorplan 1.1 s, place_route 84.9 s, merge 1.4 s, magic_drc 5.0 s, klayout_drc 9.5 s, lvs 3.4 s, sta 2.0 s, png 3.9 s.
+
+## CI from an empty cache on two cores
+
+Issue 19 asks for `.ci/run` from an empty cache on 2 cores within the specification's 60 minutes, with the
+figure here. **Not measured on two cores after issue 19**: the session that made the change ran out of time
+for a two-core clean-clone run. What was run: `git clone . /work/x && cd /work/x && HOME=$(mktemp -d) bash .ci/run`
+(all 8 cores, empty HOME so an empty deck cache) at 4bf5c55, steps 937 s in all: cells 52 s, drc 149 s,
+lvs 9 s, sim 22 s, shifter-accept 173 s, lib 208 s (6 cell/corner entries characterised, the two
+always-characterised cells udvolt_inv_1 and udvolt_lsdcvs_1 at three corners; 117 kept by their keys),
+libcheck 77 s (lint, OpenSTA, the independent re-simulation of every cell at every corner), pytest 247 s;
+two tests failed there and were fixed in the commit after (a characterisation in a test without a settled
+window; the undamaged library's disagreements that UNMET.md lists). The last two-core figures are
+reports/ci_cost.md's, of 53889a6 before issue 19 (35.0 min characterising every cell, 20.6 min with the
+keys); the lib step's per-deck cost grew with issue 19 (udvolt_lsdcvs_1's three corners, characterised on
+every run, take about 17 CPU minutes; libcheck's re-simulation about 10), so the keys mode should stay
+within the bound and the every-cell mode is expected to pass it: `make ci-cost` measures both.
