@@ -77,9 +77,10 @@ for a two-core clean-clone run. What was run: `git clone . /work/x && cd /work/x
 lvs 9 s, sim 22 s, shifter-accept 173 s, lib 208 s (6 cell/corner entries characterised, the two
 always-characterised cells udvolt_inv_1 and udvolt_lsdcvs_1 at three corners; 117 kept by their keys),
 libcheck 77 s (lint, OpenSTA, the independent re-simulation of every cell at every corner), pytest 247 s;
-two tests failed there and were fixed in the commit after (a characterisation in a test without a settled
-window; the undamaged library's disagreements that UNMET.md lists). The last two-core figures are
+two tests failed there and were fixed in 57947be (a characterisation in a test without a settled window; the
+undamaged library's disagreements that UNMET.md lists). The same command at 57947be: green, 1649 passed, steps
+cells 50 s, drc 148 s, lvs 9 s, sim 23 s, shifter-accept 170 s, lib 220 s, libcheck 89 s, pytest 283 s. The last two-core figures are
 reports/ci_cost.md's, of 53889a6 before issue 19 (35.0 min characterising every cell, 20.6 min with the
 keys); the lib step's per-deck cost grew with issue 19 (udvolt_lsdcvs_1's three corners, characterised on
-every run, take about 17 CPU minutes; libcheck's re-simulation about 10), so the keys mode should stay
-within the bound and the every-cell mode is expected to pass it: `make ci-cost` measures both.
+every run, take about 17 CPU minutes; libcheck's re-simulation about 10), so the keys mode is likely within
+the bound and the every-cell mode likely over it; neither is measured: `make ci-cost` measures both.
