@@ -1,5 +1,5 @@
 """The independent Liberty check (src/udvolt/verify/libresim.py): its own measurement on
-known waveforms, the model checks on hand-written Liberty (tests/cases/libresim/), and the
+known waveforms, the model checks on Liberty written apart from the characteriser (tests/cases/libresim/), and the
 damage catalogue: a correct Liberty file (lib/, as `make lib` writes it) with one entry or
 group damaged must fail against one simulation of a few cells made here; a garbled or
 missing Liberty file or a missing netlist fails too."""

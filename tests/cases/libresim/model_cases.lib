@@ -1,4 +1,4 @@
-/* Hand-written: the new Liberty format's groups (one timing and one internal_power group per
+/* Written apart from the characteriser: the new Liberty format's groups (one timing and one internal_power group per
    input, output and state of the other inputs, `when` in pin order) for four cells, each table one
    point; tests/test_libresim.py checks them against the Verilog models and edits copies. */
 library (model_cases) {
