@@ -248,7 +248,7 @@ GATES: dict[str, dict] = {
             "udvolt_inv_1 at tt, every entry, full against half step": ("tests/test_liberty_step.py::test_halved_step_moves_inv_1_by_under_1pct", "pass"),
         }},
     "liberty-output-on-rails": {
-        "limit": "every table instance's output ends its high half at or above 95 % of VDDH and its low half at or below 5 % of VDDH (LEVEL_TOL)",
+        "limit": "every table instance's output ends its run to high at or above 95 % of VDDH and its run to low at or below 5 % of VDDH (LEVEL_TOL)",
         "cases": {
             "udvolt_inv_1 table instance, high level 4.9 % of VDDH off its rail":
                 ("tests/test_liberty_gates.py::test_table_levels_boundary[high-4.9pct]", "pass"),

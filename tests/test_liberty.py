@@ -268,6 +268,26 @@ def test_cache_key_holds_across_clones(tmp_path):
     assert not c.cached
 
 
+@pytest.mark.parametrize("rise,fall", [(0.1e-9, 0.5e-9), (0.5e-9, 0.1e-9)], ids=["fast_rise", "fast_fall"])
+def test_shifter_fine_step_follows_the_fastest_edge_of_its_direction(rise, fall):
+    """Each direction's fine step: SHIFTER_FINE_FRACTION of the fastest transition the first run found
+    in that direction where that is under SHIFTER_FINE_PS; the slowest of a direction's transitions,
+    or the other direction's, never sets it."""
+    r = {}
+    for i in range(len(L.SLEWS_NS)):       # the fastest first in one direction, last in the other
+        r[f"tr_a0_{i}_0"] = rise * (1 + i / 10)
+        r[f"tf_a0_{i}_0"] = fall * (1 + (len(L.SLEWS_NS) - 1 - i) / 10)
+    r["tr_a1_0_0"] = 1e-12                  # another arc's edge
+    assert L.coarse_transitions(r, 0) == (pytest.approx(rise), pytest.approx(fall))
+    pr = L.Probe(335.0, L.Window(700.0, 2333.0), fastest={0: L.coarse_transitions(r, 0)})
+    want = {True: min(L.SHIFTER_FINE_PS, L.SHIFTER_FINE_FRACTION * rise * 1e12),
+            False: min(L.SHIFTER_FINE_PS, L.SHIFTER_FINE_FRACTION * fall * 1e12)}
+    assert {d: pr.fine_ps(0, d) for d in (True, False)} == {d: pytest.approx(v) for d, v in want.items()}
+    assert min(want.values()) == pytest.approx(L.SHIFTER_FINE_FRACTION * 0.1e-9 * 1e12)
+    assert max(want.values()) == L.SHIFTER_FINE_PS
+    assert pr.fine_ps(1, True) == L.SHIFTER_FINE_PS      # an arc the first run did not give
+
+
 def test_shifter_fine_stretches_follow_the_first_run():
     """A shifter's tables: coarse steps over the delay, SHIFTER_FINE_PS points around each
     output edge where the first run put it; an edge outside its stretch writes no table."""

@@ -67,6 +67,49 @@ def test_unsettled_finds_the_one_edge():
     assert L.unsettled(r) is None
 
 
+def _inpower_results(tail_j: float, where: str = "eir_i0_3") -> dict:
+    """A shifter's input-power deck's results for one input pin at slew index 3 (both edges of 20 fJ),
+    every edge settled but ``where``, whose tail is ``tail_j``."""
+    r = {"eir_i0_3": 2e-14, "eir_i0_3x": 0.0, "eif_i0_3": 2e-14, "eif_i0_3x": 0.0}
+    r[where + "x"] = tail_j
+    return r
+
+
+class _ShifterPlan:
+    """What settle_inpower reads of a shifter's plan: its parts (static, one input-power deck)."""
+    subckt, levels, arc_windows = "udvolt_lsdcvs_en_1", True, {0: None}
+
+    def __init__(self, growth=16):
+        self.parts = ["static", f"input power at {growth:g}x"]
+
+
+@pytest.mark.parametrize("edge", ["eir_i0_3", "eif_i0_3"])
+@pytest.mark.parametrize("runs,grown", [(["settled"], []), (["late", "settled"], [64.0]),
+                                        (["late", "late", "settled"], [64.0, 256.0]),
+                                        (["late", "late", "late"], [64.0, 256.0])],
+                         ids=["settled_at_once", "settled_once_grown", "settled_twice_grown", "never_settled"])
+def test_shifter_inpower_run_grows_until_settled(monkeypatch, runs, grown, edge):
+    """A shifter's input-power deck with one edge not settled (its tail 1.01 x the limit, the rest
+    settled) is run again SHIFTER_SETTLE_GROWTH x longer, SHIFTER_STATIC_TRIES times at most; one
+    whose edges have all settled (0.99 x) is kept."""
+    limit = max(L.SETTLE_FRAC * 2e-14, L.SETTLE_FLOOR_J)
+    res = {"late": _inpower_results(1.01 * limit, edge), "settled": _inpower_results(0.99 * limit, edge)}
+    seq = iter(runs[1:])
+    asked = []
+
+    def replan(g):
+        asked.append(g)
+        return _ShifterPlan(g)
+
+    monkeypatch.setattr(L, "run_part", lambda p, part, cache: res[next(seq)])
+    p = _ShifterPlan()
+    out = L.settle_inpower(p, 1, res[runs[0]], replan, None)
+    assert asked == grown
+    assert out is res[runs[-1]]
+    assert p.parts == ["static", f"input power at {grown[-1] if grown else 16:g}x"]
+    assert L.inpower_unsettled(p, out) == ([edge] if runs[-1] == "late" else [])
+
+
 # ---- liberty-leakage-gmin ------------------------------------------------------------
 
 @pytest.mark.parametrize("frac,ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)],

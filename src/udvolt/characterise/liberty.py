@@ -6,15 +6,17 @@ ngspice deck:
 * timing: for every arc (sim.arcs: each input to each output, the other
   inputs at a value that lets it through) one transient holding 7 x 7
   instances of the cell, one per (input slew, output load), each with its own
-  input ramp and its own supply sense source.  The input rises at T0 and
-  falls at T0 + WINDOW.  Delay 50 % of the input swing to 50 % of VDDH;
+  input ramp and its own supply sense source: per point one instance whose
+  input rises at T0 and one whose input falls at T0, each from the DC state
+  of the level before it, run to T0 + WINDOW.  Delay 50 % of the input swing to 50 % of VDDH;
   transition 20 %-80 % of VDDH; the input slew of the table is its 20-80 %
   time (the ramp is 0-100 % over slew / 0.6).  Internal energy per edge:
-  VDDH x the charge the cell draws from its supply over that edge's half of
-  the run, less C_load x VDDH^2 on the output's rising edge (the load's
+  VDDH x the charge the cell draws from its supply over that edge's run,
+  less C_load x VDDH^2 on the output's rising edge (the load's
   share, which the timer counts itself).
-* pin capacitance: one instance per input pin, the pin ramped with
-  PIN_CAP_SLEW_NS, the charge into the pin over each edge / the swing.
+* pin capacitance: two instances per input pin, the pin rising in one and
+  falling in the other (from DC) with PIN_CAP_SLEW_NS, the charge into the pin
+  over the edge / the swing.
 * leakage: one instance per input state, DC operating point, sum over the
   supplies of V x I.
 
@@ -42,7 +44,7 @@ from .sim import Arc, arcs
 SLEWS_NS = (0.01, 0.023, 0.0531, 0.1225, 0.2823, 0.6507, 1.5)
 LOADS_PF = (0.0005, 0.0013, 0.0035, 0.0092, 0.0243, 0.0642, 0.1694)
 SLEW_LO, SLEW_HI = 0.2, 0.8
-WINDOW_NS = 10.0        # each edge's half of the timing run
+WINDOW_NS = 10.0        # each edge's run, from T0
 T0_NS = 1.0
 TMAX_PS = 100.0         # ngspice max step in the timing runs, away from the input edges
 # Time points of the logic cells' timing runs: FINE_STEP_PS apart while the input ramps (the
@@ -59,9 +61,9 @@ FINE_RATIO = 1.05
 # lasting a good part of the ramp: 5 ps over the 2.5 ns ramp of the 1.5 ns slew)
 FINE_RAMP_FRACTION = 1 / 500
 PIN_CAP_SLEW_NS = 0.1
-# Energy of an edge: the supplies' charge over its half of the run less the instance's own
-# current at the end of the half times the half (its leakage in the new state), which counts
-# the energy until the output and both supply currents have settled; the half's last
+# Energy of an edge: the supplies' charge over its run less the instance's own
+# current at the end of the run times the run (its leakage in the new state), which counts
+# the energy until the output and both supply currents have settled; the run's last
 # SETTLE_TAIL_FRAC must then hold no more than SETTLE_FRAC of the edge's internal energy
 # (SETTLE_FLOOR_J at least) beyond that leakage, or the table is refused (edge_settled).
 SETTLE_TAIL_FRAC = 0.2
@@ -88,7 +90,7 @@ GMIN_TOL = 0.01
 GMIN_FLOOR_W = 1e-15
 SUPPLIES = ("VDDH", "VDDL")
 GROUND = "VSS"
-LEVEL_TOL = 0.05        # an output must end each half within this fraction of its rail
+LEVEL_TOL = 0.05        # an output must end its run within this fraction of its rail
 
 
 @dataclass(frozen=True)
@@ -133,6 +135,11 @@ SHIFTER_TIMING = Timing(4000.0, 2000.0, 2.0, 50.0, WINDOW_NS, 20000.0, tmax_frac
 # come from the first run, not the probe: the coarse steps move a slow edge (36 ns of 1050 at
 # ff/-40, VDDL 0.45 V, against the probe's), and the same steps before the stretch keep it in place
 SHIFTER_FINE_PS = 80.0
+# ... or, where an arc's output edge is faster (EN -> X of the enabled shifters: a logic path in VDDH,
+# 0.09 ns falls at tt), this fraction of the fastest 20-80 % transition its first run found in that
+# direction. udvolt_lsdcvs_en_1 at tt, EN -> X at the smallest slew and load, fall_transition at 80 / 40 /
+# 20 / 10 ps: 0.0939 / 0.0892 / 0.0888 / 0.0887 ns, rise_transition 0.1834 / 0.1820 / 0.1818 / 0.1817 ns
+SHIFTER_FINE_FRACTION = 1 / 4
 # The first run, which only places the stretches, steps the smallest and the largest table
 # load (indices): a shifter's delay grows with its load (every cell_rise and cell_fall table of
 # lib/ at 196bcf1, earliest in the first load column and latest in the last), so these two give the
@@ -153,12 +160,16 @@ SHIFTER_METHOD = ".options method=gear"
 # after the edges' stretches each gap grows by this ratio up to the run's max step
 SHIFTER_RATIO = 1.05
 SHIFTER_STATIC_GROWTH = 16
+# ... grown SHIFTER_SETTLE_GROWTH x at a time, SHIFTER_STATIC_TRIES times at most, while an input
+# edge's energy has not settled (udvolt_lsdcvs_en_1 at ff/-40, EN rising with A low: the supply
+# power dips to 68.4 pW at 300 us and climbs back to its 70.5 pW leakage only by 4 ms)
+SHIFTER_STATIC_TRIES = 2
 
 
 @dataclass(frozen=True)
 class Window:
-    """Times of a transient: the input rises at t0 and falls at t1, run to tend.
-    ``fine``: stretches (s) where time points are ``fine_ps`` apart whatever tmax_ps
+    """Times of a transient: every input edge at t0, from the DC state of the level before it,
+    run to t1 (``window_ns`` after t0).  ``fine``: stretches (s) where time points are ``fine_ps`` apart whatever tmax_ps
     (a level shifter's output edges: a nanosecond after a delay of ~100 ns)."""
     window_ns: float = WINDOW_NS
     tmax_ps: float = TMAX_PS
@@ -177,16 +188,12 @@ class Window:
     def t1(self) -> float:
         return (self.t0_ns + self.window_ns) * 1e-9
 
-    @property
-    def tend(self) -> float:
-        return self.t1 + self.window_ns * 1e-9
-
     def tran(self) -> str:
-        return f"tran 1p {self.tend:.6g} 0 {self.tmax_ps}p"
+        return f"tran 1p {self.t1:.6g} 0 {self.tmax_ps}p"
 
     def points(self, node: str, end: float | None = None) -> list[str]:
         """The deck lines that force this window's fine time points (none without stretches)."""
-        end = self.tend if end is None else end
+        end = self.t1 if end is None else end
         out = []
         for tag, stretches, step in (("", self.fine, self.fine_ps), ("b", self.base, self.base_ps)):
             if not stretches:
@@ -206,10 +213,10 @@ class NotConverted(RuntimeError):
     """A shifter's output did not reach its rail within the window: no table from that run."""
 
 
-@gate("liberty-output-on-rails", "every table instance's output ends its high half at or above 95 % of VDDH "
-      "and its low half at or below 5 % of VDDH (LEVEL_TOL)")
+@gate("liberty-output-on-rails", "every table instance's output ends its run to high at or above 95 % of VDDH "
+      "and its run to low at or below 5 % of VDDH (LEVEL_TOL)")
 def ends_on_rails(high_v: float, low_v: float, vddh: float) -> bool:
-    """An output that ended its high half at ``high_v`` and its low half at ``low_v``
+    """An output that ended its run to high at ``high_v`` and its run to low at ``low_v``
     (V) reached both rails: a table from a run that did not is no timing of the cell."""
     return high_v >= (1 - LEVEL_TOL) * vddh and low_v <= LEVEL_TOL * vddh
 
@@ -251,7 +258,7 @@ class CellChar:
     input_power: dict = field(default_factory=dict)   # input -> (when, rise pJ, fall pJ) per slew
     unsettled: dict = field(default_factory=dict)     # input -> (tail J, energy J, slew ns, edge): a shifter's
     low_inputs: tuple = ()           # inputs that swing 0..VDDL
-    window_ns: float = WINDOW_NS     # each edge's half of the timing runs
+    window_ns: float = WINDOW_NS     # each edge's run in the timing decks
 
 
 # --------------------------------------------------------------------------
@@ -384,30 +391,9 @@ class _Bench:
         return lines
 
 
-def _ramp(t0: float, t1: float, full: float, hi: float) -> str:
-    return spice.pwl([(0, 0), (t0, 0), (t0 + full, hi), (t1, hi), (t1 + full, 0)])
-
-
-def _arc_meas(b: _Bench, arc: Arc, inp: str, inst: str, name: str, input_high: float, w: Window,
-              levels: bool) -> list[str]:
-    """The measure lines of one table point: instance ``inst`` (input net ``inp``),
-    results named ``<q>_<name>``."""
-    vdd = b.c.vddh
-    e_r, e_f = ("FALL", "RISE") if arc.inverting else ("RISE", "FALL")
-    (tr_from, tr_to), (tf_from, tf_to) = ((w.t1, w.tend), (w.t0, w.t1)) if arc.inverting \
-        else ((w.t0, w.t1), (w.t1, w.tend))
-    out = f"v(out_{inst})"
-    m = {
-        "cr": f"TRIG v({inp}) VAL={input_high / 2} {e_r}=1 TARG {out} VAL={vdd / 2} RISE=1",
-        "cf": f"TRIG v({inp}) VAL={input_high / 2} {e_f}=1 TARG {out} VAL={vdd / 2} FALL=1",
-        "tr": f"TRIG {out} VAL={SLEW_LO * vdd} RISE=1 TARG {out} VAL={SLEW_HI * vdd} RISE=1",
-        "tf": f"TRIG {out} VAL={SLEW_HI * vdd} FALL=1 TARG {out} VAL={SLEW_LO * vdd} FALL=1",
-    }
-    meas = [f"meas tran {q}_{name} {spec}" for q, spec in m.items()]
-    if levels:
-        meas += [f"meas tran lh_{name} FIND {out} AT={tr_to * (1 - 1e-6):.9g}",
-                 f"meas tran ll_{name} FIND {out} AT={tf_to * (1 - 1e-6):.9g}"]
-    return meas + b.energy(inst, f"er_{name}", tr_from, tr_to) + b.energy(inst, f"ef_{name}", tf_from, tf_to)
+def _step(t0: float, full: float, v0: float, v1: float) -> str:
+    """An input at ``v0`` (its DC level) ramping to ``v1`` from t0, 0-100 % in ``full`` s."""
+    return spice.pwl([(0, v0), (t0, v0), (t0 + full, v1)])
 
 
 def _arc_inputs(b: _Bench, k: int, arc: Arc, highs: dict) -> None:
@@ -424,20 +410,29 @@ def _arc_inst(b: _Bench, k: int, arc: Arc, i: int, inp: str, tag: str, cl: float
 
 def add_arc(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Window = LOGIC_WINDOW,
             levels: bool = False, rows: tuple | None = None) -> list[str]:
-    """7 x 7 instances for one arc (``rows``: only these slew indices); returns the measure
-    lines (names ``<q>_a<k>_<i>_<j>``).  ``highs``: each input's high level; ``levels``: also
-    the output at the end of each half (``lh_``/``ll_``: after the edge that drives it high / low)."""
+    """A logic arc's table points (``rows``: only these slew indices): per input slew and load
+    two instances, ``a<k>_<i>_<j>u`` whose input rises at t0 and ``..d`` whose input falls at
+    t0, each from the DC state of the level before it, so every edge starts from the same
+    state however the deck is cut (an edge that follows the opposite one can find an internal
+    node where that edge left it: udvolt_nor2_1's A fall with B high drew 1.80 fJ after a rise,
+    2.91 fJ from DC at tt).  Returns the measure lines (names ``<q>_a<k>_<i>_<j>``).
+    ``highs``: each input's high level; ``levels``: also each output's level at t1
+    (``lh_``/``ll_``: after the edge that drives it high / low)."""
     _arc_inputs(b, k, arc, highs)
+    hi = highs[arc.input]
     meas = []
     for i, s in enumerate(slews):
         if rows is not None and i not in rows:
             continue
-        inp = f"in_a{k}_{i}"
-        b.deck.append(f"Vin_a{k}_{i} {inp} 0 {_ramp(w.t0, w.t1, s * 1e-9 / (SLEW_HI - SLEW_LO), highs[arc.input])}")
-        for j, cl in enumerate(loads):
-            tag = f"a{k}_{i}_{j}"
-            _arc_inst(b, k, arc, i, inp, tag, cl)
-            meas += _arc_meas(b, arc, inp, tag, tag, highs[arc.input], w, levels)
+        full = s * 1e-9 / (SLEW_HI - SLEW_LO)
+        for tag, (v0, v1) in (("u", (0, hi)), ("d", (hi, 0))):
+            inp = f"in_a{k}_{i}{tag}"
+            b.deck.append(f"Vin_a{k}_{i}{tag} {inp} 0 {_step(w.t0, full, v0, v1)}")
+            for j, cl in enumerate(loads):
+                inst = f"a{k}_{i}_{j}{tag}"
+                _arc_inst(b, k, arc, i, inp, inst, cl)
+                lines = _edge_meas(b, arc, inp, inst, f"a{k}_{i}_{j}", hi, w, tag == "u")
+                meas += [ln for ln in lines if levels or not ln.startswith(("meas tran lh_", "meas tran ll_"))]
     return meas
 
 
@@ -477,7 +472,7 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
             if tag not in dirs:
                 continue
             inp, inst = f"in_a{k}_{i}{tag}", f"a{k}_{i}{tag}"
-            b.deck.append(f"Vin_{inst} {inp} 0 {spice.pwl([(0, v0), (w.t0, v0), (w.t0 + full, v1)])}")
+            b.deck.append(f"Vin_{inst} {inp} 0 {_step(w.t0, full, v0, v1)}")
             _arc_inst(b, k, arc, i, inp, inst, loads[0])
             insts.append((i, inp, inst, tag == "u"))
     if w.fine or w.base:
@@ -496,11 +491,13 @@ def add_arc_swept(b: _Bench, k: int, arc: Arc, slews, loads, highs: dict, w: Win
     return ctrl, names
 
 
-def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float, w: Window) -> None:
-    """Instance ``tag`` with ``pin`` ramped (0-100 % in ``full`` s) up at t0 and down
-    at t1 by ``Vin_<tag>``, the other inputs held at ``side``."""
+def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float, w: Window,
+            rising: bool) -> None:
+    """Instance ``tag`` with ``pin`` ramped (0-100 % in ``full`` s) up (``rising``) or down at t0
+    from its DC level by ``Vin_<tag>``, the other inputs held at ``side``."""
     nets = {pin: f"in_{tag}"}
-    b.deck.append(f"Vin_{tag} in_{tag} 0 {_ramp(w.t0, w.t1, full, highs[pin])}")
+    v0, v1 = (0, highs[pin]) if rising else (highs[pin], 0)
+    b.deck.append(f"Vin_{tag} in_{tag} 0 {_step(w.t0, full, v0, v1)}")
     for s, v in side.items():
         nets[s] = f"side_{s.lower()}_{tag}"
         b.deck.append(f"Vside_{s}_{tag} side_{s.lower()}_{tag} 0 {v * highs[s]}")
@@ -509,17 +506,16 @@ def _driven(b: _Bench, tag: str, pin: str, side: dict, highs: dict, full: float,
 
 def add_pin_caps(b: _Bench, pins: dict[str, dict], highs: dict[str, float],
                  w: Window = LOGIC_WINDOW) -> list[str]:
-    """One instance per input pin (``pins``: input -> the others' values while
-    it is ramped); measures ``qr_p<k>``/``qf_p<k>``, the charge through its source."""
+    """Two instances per input pin (``pins``: input -> the others' values while it is
+    ramped), ``p<k>u`` whose pin rises at t0 and ``p<k>d`` whose pin falls, each from
+    its DC level; measures ``qr_p<k>``/``qf_p<k>``, the charge through each one's source."""
     full = PIN_CAP_SLEW_NS * 1e-9
-    T0, T1, TEND = w.t0, w.t1, w.tend
     meas = []
     for k, (pin, side) in enumerate(pins.items()):
-        tag = f"p{k}"
-        _driven(b, tag, pin, side, highs, full, w)
-        # ngspice: i(V) flows + to - through the source, so the charge into the pin is -integ
-        meas += [f"meas tran qr_{tag} INTEG i(Vin_{tag}) FROM={T0:.6g} TO={T1:.6g}",
-                 f"meas tran qf_{tag} INTEG i(Vin_{tag}) FROM={T1:.6g} TO={TEND:.6g}"]
+        for tag, q in ((f"p{k}u", f"qr_p{k}"), (f"p{k}d", f"qf_p{k}")):
+            _driven(b, tag, pin, side, highs, full, w, tag.endswith("u"))
+            # ngspice: i(V) flows + to - through the source, so the charge into the pin is -integ
+            meas.append(f"meas tran {q} INTEG i(Vin_{tag}) FROM={w.t0:.6g} TO={w.t1:.6g}")
     return meas
 
 
@@ -536,16 +532,20 @@ def blocking_side(function: Callable, inputs: list[str], outputs: list[str], pin
 
 
 def add_input_power(b: _Bench, pins: dict[str, dict], highs: dict[str, float], slews,
-                    w: Window = LOGIC_WINDOW) -> list[str]:
+                    w: Window = LOGIC_WINDOW, rows: tuple | None = None) -> list[str]:
     """Input-pin internal energy (outputs not switching): per input with a blocking
-    state (``pins``: input -> that state) one instance per input slew, its supply
-    energy over each half of the run: ``eir_i<k>_<i>`` (pin rising), ``eif_i<k>_<i>``."""
+    state (``pins``: input -> that state) and input slew two instances, the pin rising
+    and falling at t0 from its DC level, each one's supply energy over the run:
+    ``eir_i<k>_<i>`` (pin rising), ``eif_i<k>_<i>`` (``rows``: only these slew indices)."""
     meas = []
     for k, (pin, side) in enumerate(pins.items()):
         for i, sl in enumerate(slews):
-            tag = f"i{k}_{i}"
-            _driven(b, tag, pin, side, highs, sl * 1e-9 / (SLEW_HI - SLEW_LO), w)
-            meas += b.energy(tag, f"eir_{tag}", w.t0, w.t1) + b.energy(tag, f"eif_{tag}", w.t1, w.tend)
+            if rows is not None and i not in rows:
+                continue
+            full = sl * 1e-9 / (SLEW_HI - SLEW_LO)
+            for tag, e in ((f"i{k}_{i}u", f"eir_i{k}_{i}"), (f"i{k}_{i}d", f"eif_i{k}_{i}")):
+                _driven(b, tag, pin, side, highs, full, w, tag.endswith("u"))
+                meas += b.energy(tag, e, w.t0, w.t1)
     return meas
 
 
@@ -566,12 +566,12 @@ def add_leakage(b: _Bench, inputs: list[str], highs) -> tuple[list[str], list[di
 
 
 def row_window(w: Window, slew_ns: float, scale: float = 1.0) -> Window:
-    """``w`` with fine time points while an input of 20-80 % slew ``slew_ns`` ramps at t0 and
-    at t1, graded after (FINE_STEP_PS, FINE_RATIO); ``scale``: the fine step and the growth
+    """``w`` with fine time points while an input of 20-80 % slew ``slew_ns`` ramps at t0,
+    graded after (FINE_STEP_PS, FINE_RATIO); ``scale``: the fine step and the growth
     times it (``w`` carries its own max step)."""
     full = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
     fine_ps = max(FINE_STEP_PS, FINE_RAMP_FRACTION * full * 1e12)
-    return Window(w.window_ns, w.tmax_ps, w.t0_ns, ((w.t0, w.t0 + full), (w.t1, w.t1 + full)),
+    return Window(w.window_ns, w.tmax_ps, w.t0_ns, ((w.t0, w.t0 + full),),
                   fine_ps * scale, 1 + (FINE_RATIO - 1) * scale)
 
 
@@ -623,6 +623,7 @@ class Part:
     names: list
     workdir: Path
     what: str
+    kind: str = "arc"    # "static" (leakage, pin capacitance), "inpower" (one input slew's), "arc"
 
 
 @dataclass
@@ -639,7 +640,7 @@ class Plan:
     highs: dict
     loads: tuple
     vddl: float | None
-    parts: list          # Part: [static (leakage, pin caps, input power), one per arc]
+    parts: list          # Part: [static (leakage, pin caps), input power per input slew, the arcs']
     window: Window = LOGIC_WINDOW
     levels: bool = False
     power_pins: dict = field(default_factory=dict)   # input -> its blocking state
@@ -653,15 +654,18 @@ def _echo(lines: list[str]) -> list[str]:
 def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], function: Callable,
          corner: str, workdir: Path, *, vddl: float | None = None, low_inputs: tuple = (),
          window: Window = LOGIC_WINDOW, levels: bool = False, sweep: bool = False,
-         probe: "Probe | None" = None, arc_loads: tuple | None = None, step_scale: float = 1.0) -> Plan:
-    """The decks that give every table of a cell at a corner: one for leakage,
-    pin capacitance and input-pin power (DC then a transient), one per arc.
+         probe: "Probe | None" = None, arc_loads: tuple | None = None, step_scale: float = 1.0,
+         static_growth: float = SHIFTER_STATIC_GROWTH) -> Plan:
+    """The decks that give every table of a cell at a corner: one for leakage and
+    pin capacitance (DC then a transient), one per input slew for input-pin power, one per arc
+    (a logic cell's: per arc and input slew).
     ``window``: the transients' times; ``levels``: measure every instance's
-    output at the end of each half (assemble refuses a run that did not
+    output at the end of its run (assemble refuses a run that did not
     convert); ``sweep``: the loads stepped in one session (add_arc_swept);
     ``arc_loads``: the arc decks at these loads instead of the table's (the
     shifters' first run, COARSE_LOADS); ``step_scale``: every time step times it (1/2: the
-    step check, STEP_CHECK)."""
+    step check, STEP_CHECK); ``static_growth``: a shifter's static and input-power runs, times its
+    arcs' window."""
     c = get_corner(corner)
     wd = Path(workdir) / c.name
     ports = spice.subckt_ports(netlist, subckt)
@@ -678,21 +682,17 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     loads = loads_pf(subckt)
     arc_loads = loads if arc_loads is None else tuple(arc_loads)
     lets, states = add_leakage(b, inputs, highs)
-    # a shifter's static run: Gear, as its arcs, and SHIFTER_STATIC_GROWTH x their window (its core
+    # a shifter's static run: Gear, as its arcs, and static_growth x their window (its core
     # adapts for tens of us after EN toggles with A held: udvolt_lsdcvs_en_2 still drew 0.5 % of the
     # edge's energy beyond leakage in the last fifth of 44.8 us at tt, 1.4 % of 89.6 us at ss)
     # at the arcs' max step (steps of 1/300 of so long a window left Gear's supply current noise of a few fJ)
-    sw = window if not sweep else dataclasses.replace(window, window_ns=SHIFTER_STATIC_GROWTH * window.window_ns)
+    sw = window if not sweep else dataclasses.replace(window, window_ns=static_growth * window.window_ns)
     if sweep:
         b.deck.append(SHIFTER_METHOD)
     meas = add_pin_caps(b, side_for_pins(inputs, arc_list), highs, sw) if inputs else []
-    power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
-    meas += add_input_power(b, power_pins, highs, SLEWS_NS, sw)
-    # the pin ramps and the slowest input-power ramp: fine points over both (graded after)
-    static_w = row_window(sw, max(SLEWS_NS + (PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO),)), step_scale)
     ctrl = [".control"]
-    if meas:
-        b.deck += static_w.points("bps")
+    if meas:   # fine points over the pin ramps, graded after
+        b.deck += row_window(sw, PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO), step_scale).points("bps")
         ctrl += [sw.tran()] + meas + _echo(meas)
     # the leakage at LEAKAGE_GMIN_S, then again at LEAKAGE_GMIN_CHECK_S (gmin_check)
     glets = [ln.replace("let p_", "let pg_", 1) for ln in lets]
@@ -700,7 +700,20 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
     ctrl += [f"option gmin={LEAKAGE_GMIN_CHECK_S:g}", "op"] + glets + _echo(glets)
     b.deck += ctrl + [".endc", ".end"]
     parts = [Part(b.deck, _names(lets) + _names(meas) + _names(glets), wd / "static",
-                  f"{subckt} {c.name} static")]
+                  f"{subckt} {c.name} static", "static")]
+    # input-pin power: one deck per input slew, fine points while its inputs ramp, graded after (one
+    # deck for all seven, its points as fine as the fastest ramp over the slowest, cost 8x; at the
+    # slowest ramp's step, halving every step moved udvolt_lsdcvs_en_1's A rise_power at 0.01 ns 2.6 %)
+    power_pins = {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
+    for i, slew in enumerate(SLEWS_NS if power_pins else ()):
+        b = bench(f"inpower{i}", f"input-pin power slew {slew} ns")
+        if sweep:
+            b.deck.append(SHIFTER_METHOD)
+        meas = add_input_power(b, power_pins, highs, SLEWS_NS, sw, rows=(i,))
+        b.deck += row_window(sw, slew, step_scale).points("bpi") + [".control", sw.tran()] + meas + _echo(meas) \
+            + [".endc", ".end"]
+        parts.append(Part(b.deck, _names(meas), wd / f"inpower{i}", f"{subckt} {c.name} input power slew {i}",
+                          "inpower"))
     arc_windows = {}
     for k, a in enumerate(arc_list):
         if sweep:
@@ -712,8 +725,11 @@ def plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str], func
                                          ratio=1 + (aw.ratio - 1) * step_scale, base_ps=aw.base_ps * step_scale)
             arc_windows[k] = aw
             for tag in ("u", "d"):
-                stretch = aw.fine[0 if (tag == "u") != a.inverting else 1:][:1] if aw.fine else ()
+                out_rises = (tag == "u") != a.inverting
+                stretch = aw.fine[0 if out_rises else 1:][:1] if aw.fine else ()
                 w1 = dataclasses.replace(aw, fine=stretch)
+                if stretch and probe is not None:
+                    w1 = dataclasses.replace(w1, fine_ps=probe.fine_ps(k, out_rises) * step_scale)
                 b = bench(f"arc{k}{tag}", f"{a.label} input {'rising' if tag == 'u' else 'falling'}")
                 b.deck.append(SHIFTER_METHOD)
                 ctrl, names = add_arc_swept(b, k, a, SLEWS_NS, arc_loads, highs, w1, levels, dirs=(tag,))
@@ -796,10 +812,10 @@ def _input_power(p: Plan, r: dict) -> tuple[dict, dict]:
     """(input -> (when, rise pJ per slew, fall pJ per slew), input -> what did not settle): the
     supply energy of each input edge with the outputs held (the blocking state), less the
     instance's leakage in the state after the edge (_Bench.energy).  A logic cell's edge that has
-    not settled (edge_settled) writes no table; a level shifter's is written, integrated to the end
-    of its static run, with the shortfall in a comment of the pin's internal_power group and an
-    UNMET.md row (liberty-settle): with A held and EN toggled, or A toggled while EN is low, its core
-    drifts for milliseconds (udvolt_lsdcvs_en_1 at tt: -2.98 of -11.6 fJ in the last fifth of 3 ms)."""
+    not settled (edge_settled) writes no table; a level shifter's input-power run grows first
+    (settle_inpower), and an edge still not settled then is written, integrated to the end of the
+    run, with the shortfall in a comment of the pin's internal_power group and an UNMET.md row
+    (liberty-settle)."""
     out, notes = {}, {}
     for k, (pin, side) in enumerate(p.power_pins.items()):
         for i in range(len(SLEWS_NS)):
@@ -809,7 +825,7 @@ def _input_power(p: Plan, r: dict) -> tuple[dict, dict]:
                     continue
                 msg = (f"{p.subckt} {p.corner.name} {pin} input power, slew {SLEWS_NS[i]} ns: the supplies still "
                        f"draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the last {SETTLE_TAIL_FRAC:.0%} of the "
-                       f"half (edge energy {r[n] * 1e15:.3g} fJ)")
+                       f"run (edge energy {r[n] * 1e15:.3g} fJ)")
                 if not p.levels or not p.arc_windows:
                     raise NotConverted(msg + "; no table written")
                 worst = notes.get(pin)
@@ -822,7 +838,7 @@ def _input_power(p: Plan, r: dict) -> tuple[dict, dict]:
 
 
 @gate("liberty-energy-settled", "every edge's energy: what the supplies deliver beyond the instance's final "
-      "current over the last 20 % of its half (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
+      "current over the last 20 % of its run (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
       "energy, or 6e-17 J (SETTLE_FLOOR_J)")
 def edge_settled(energy_j: float, tail_j: float, margin: float = 1.0) -> bool:
     """An edge whose energy was integrated for ``energy_j`` and whose run still drew ``tail_j``
@@ -832,7 +848,7 @@ def edge_settled(energy_j: float, tail_j: float, margin: float = 1.0) -> bool:
 
 
 def _check_settled(p: Plan, r: dict, k: int, a: Arc) -> None:
-    """Every instance of arc ``k`` had settled at the end of each half (edge_settled: the
+    """Every instance of arc ``k`` had settled at the end of its run (edge_settled: the
     tail against all the energy the edge drew, the load's C V^2 on a rising output included)."""
     vdd = p.corner.vddh
     for i in range(len(SLEWS_NS)):
@@ -846,7 +862,7 @@ def _check_settled(p: Plan, r: dict, k: int, a: Arc) -> None:
                     raise NotConverted(
                         f"{p.subckt} {p.corner.name} {a.label}, slew {SLEWS_NS[i]} ns, load {cl} pF: the supplies "
                         f"still draw {r[n + 'x'] * 1e15:.3g} fJ beyond leakage in the last {SETTLE_TAIL_FRAC:.0%} of "
-                        f"the {'rising' if q == 'er' else 'falling'} output's half ({p.window.window_ns:g} ns; "
+                        f"the {'rising' if q == 'er' else 'falling'} output's run ({p.window.window_ns:g} ns; "
                         f"internal energy {internal * 1e15:.3g} fJ): not settled, no table written")
 
 
@@ -868,7 +884,7 @@ def _check_gmin(p: Plan, r: dict) -> None:
 
 
 def _check_levels(p: Plan, r: dict, k: int, a: Arc) -> None:
-    """Every instance of arc ``k`` ended each half within LEVEL_TOL of its rail."""
+    """Every instance of arc ``k`` ended its run within LEVEL_TOL of its rail."""
     vdd = p.corner.vddh
     bad = [(i, j, r[f"lh_a{k}_{i}_{j}"], r[f"ll_a{k}_{i}_{j}"])
            for i in range(len(SLEWS_NS)) for j in range(len(p.loads))
@@ -899,6 +915,7 @@ class Probe:
     edge_ns: float                   # slowest delay plus 0-100 % output transition over its arcs
     window: Window                   # the run: as long as the supplies take to settle
     delays: dict = field(default_factory=dict)   # arc k -> ((rise min, max), (fall min, max)) delay, s
+    fastest: dict = field(default_factory=dict)  # arc k -> (fastest rise, fastest fall) transition, s
     edges: Window | None = None      # the window the probe's edges give (its steps find the edges)
 
     def coarse_window(self) -> Window:
@@ -916,6 +933,13 @@ class Probe:
         if e is None or e.window_ns >= w.window_ns:
             return {}
         return {"base": ((w.t0, w.t0 + e.window_ns * 1e-9),), "base_ps": e.tmax_ps}
+
+    def fine_ps(self, k: int, out_rises: bool) -> float:
+        """The fine step around arc ``k``'s output edges in one direction: SHIFTER_FINE_PS, or
+        SHIFTER_FINE_FRACTION of the fastest transition the first run found there if that is less."""
+        if k not in self.fastest:
+            return SHIFTER_FINE_PS
+        return min(SHIFTER_FINE_PS, SHIFTER_FINE_FRACTION * self.fastest[k][0 if out_rises else 1] * 1e12)
 
     def arc_window(self, k: int) -> Window:
         """The window with fine time points around arc ``k``'s two output edges: from
@@ -962,19 +986,17 @@ def probe_plan(netlist: Path, subckt: str, inputs: list[str], outputs: list[str]
         else:
             corners4 = (SLEWS_NS[0], SLEWS_NS[-1])
             meas = add_arc(b, k, a, corners4, (loads[0], loads[-1]), highs, w, levels=True)
-            # when the output last enters SETTLE_LEVEL of each rail, from the input edge that drives it there
-            t_up, t_dn = (w.t1, w.t0) if a.inverting else (w.t0, w.t1)
+            # when each output last enters SETTLE_LEVEL of its rail after its input's edge at t0
+            up, dn = ("d", "u") if a.inverting else ("u", "d")
             vdd = c.vddh
             for i in range(2):
                 for j in range(2):
-                    pt, out = f"a{k}_{i}_{j}", f"v(out_a{k}_{i}_{j})"
-                    # within the half the edge drives (a non-inverting cell's output dips a few mV
-                    # when its input falls, and climbs back through the level at the next edge)
-                    meas += [f"meas tran sa_{pt} WHEN {out}={(1 - SETTLE_LEVEL) * vdd:.6g} RISE=LAST "
-                             f"FROM={t_up:.9g} TO={t_up + w.window_ns * 1e-9:.9g}",
-                             f"meas tran sb_{pt} WHEN {out}={SETTLE_LEVEL * vdd:.6g} FALL=LAST "
-                             f"FROM={t_dn:.9g} TO={t_dn + w.window_ns * 1e-9:.9g}",
-                             f"let st_{pt} = sa_{pt} - {t_up:.9g}", f"let su_{pt} = sb_{pt} - {t_dn:.9g}"]
+                    pt = f"a{k}_{i}_{j}"
+                    meas += [f"meas tran sa_{pt} WHEN v(out_{pt}{up})={(1 - SETTLE_LEVEL) * vdd:.6g} RISE=LAST "
+                             f"FROM={w.t0:.9g} TO={w.t1:.9g}",
+                             f"meas tran sb_{pt} WHEN v(out_{pt}{dn})={SETTLE_LEVEL * vdd:.6g} FALL=LAST "
+                             f"FROM={w.t0:.9g} TO={w.t1:.9g}",
+                             f"let st_{pt} = sa_{pt} - {w.t0:.9g}", f"let su_{pt} = sb_{pt} - {w.t0:.9g}"]
             logic_meas += meas
     if logic_meas:   # every arc's instances in one transient (they share its times)
         ctrl += [w.tran()] + logic_meas + _echo(logic_meas)
@@ -1052,6 +1074,11 @@ def unsettled(res: dict) -> str | None:
     return None
 
 
+def coarse_transitions(res: dict, k: int) -> tuple[float, float]:
+    """(fastest rise, fastest fall) 20-80 % transition of arc ``k`` over a table run's results, s."""
+    return tuple(min(v for n, v in res.items() if n.startswith(f"{q}_a{k}_")) for q in ("tr", "tf"))
+
+
 def coarse_delays(res: dict, k: int) -> tuple[tuple[float, float], tuple[float, float]]:
     """((rise min, max), (fall min, max)) delay of arc ``k`` over a table run's results, s."""
     return tuple((min(v for n, v in res.items() if n.startswith(f"{q}_a{k}_")),
@@ -1065,6 +1092,27 @@ def physical(subckt: str, ports: list[str], corner: str) -> CellChar:
 
 # --------------------------------------------------------------------------
 # the library build (make lib)
+
+
+def inpower_unsettled(p: Plan, r: dict) -> list[str]:
+    """The input-pin energies in ``r`` (one input-power deck's results) whose edge has not settled."""
+    return sorted(n for n in r if n.startswith(("eir_i", "eif_i")) and not n.endswith("x")
+                  and n + "x" in r and not edge_settled(r[n], r[n + "x"]))
+
+
+def settle_inpower(p: Plan, k: int, res: dict, replan: Callable[[float], Plan], cache_dir: Path | None) -> dict:
+    """A shifter's input-power deck ``p.parts[k]`` grown (``replan(growth)``: the plan with its static
+    and input-power runs that many times the arcs' window) SHIFTER_SETTLE_GROWTH x at a time,
+    SHIFTER_STATIC_TRIES times at most, while one of its edges has not settled; the last run's
+    results.  ``p.parts[k]`` becomes that run."""
+    growth = SHIFTER_STATIC_GROWTH
+    for _ in range(SHIFTER_STATIC_TRIES):
+        if not inpower_unsettled(p, res):
+            break
+        growth *= SHIFTER_SETTLE_GROWTH
+        p.parts[k] = replan(growth).parts[k]
+        res = run_part(p, p.parts[k], cache_dir)
+    return res
 
 
 def lef_area(lef: Path, name: str) -> float:
@@ -1254,7 +1302,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                              window=pr.coarse_window(), levels=True, sweep=True,
                              arc_loads=tuple(loads[j] for j in COARSE_LOADS))
                 r = {}
-                for part in first.parts[1:]:
+                for part in (x for x in first.parts if x.kind == "arc"):
                     r.update(cached_run(nets[s.name], part.workdir, part.deck, part.names, part.what,
                                         cache_of(s.name)))
                 bad = unsettled(r)
@@ -1270,9 +1318,11 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
                 pr.window = Window(g * pr.window.window_ns, g * pr.window.tmax_ps)
             for k in range(len(first.arcs)):
                 pr.delays[k] = coarse_delays(r, k)
+                pr.fastest[k] = coarse_transitions(r, k)
             say(f"[lib]   {s.name:16s} {cn} VDDL {vddl:g} V: slowest edge {pr.edge_ns:.0f} ns -> window "
                 f"{pr.window.window_ns:g} ns, max step {pr.window.tmax_ps:g} ps, "
-                f"{pr.window.tmax_ps and SHIFTER_FINE_PS:g} ps around the edges ({time.time() - t0:.0f} s)")
+                f"{min(pr.fine_ps(k, r_) for k in pr.fastest for r_ in (True, False)):.3g}-{SHIFTER_FINE_PS:g} ps "
+                f"around the edges ({time.time() - t0:.0f} s)")
         return pr
 
     probes = dict(zip([(s.name, cn) for s, cn in probe_jobs], pool(probe, probe_jobs)))
@@ -1281,6 +1331,18 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         raise NotConverted(f"{len(failed)} cell/corner points do not convert (a shifter at the corner's "
                            f"VDDL, src/udvolt/corners.py): {failed[0]}")
     say(f"[lib]   windows probed: {len(probe_jobs)} cell/corner points ({time.time() - t0:.0f} s)")
+
+    by_name = {s.name: s for s in specs}
+
+    def make_plan(name, cn, static_growth=SHIFTER_STATIC_GROWTH) -> Plan:
+        s, net = by_name[name], nets[name]
+        sh = info[name]["kind"] == "shifter"
+        return plan(net, name, list(s.inputs), list(s.outputs), funcs[name], cn,
+                    Path(work) / name, vddl=get_corner(cn).vddl if sh else None,
+                    low_inputs=low_inputs_of(s),
+                    window=probes[(name, cn)].window if s.inputs else LOGIC_WINDOW,
+                    levels=True, sweep=sh, probe=probes[(name, cn)] if sh else None,
+                    step_scale=step_scale, static_growth=static_growth)
 
     plans: dict[str, dict[str, Plan | CellChar]] = {}
     for s in specs:
@@ -1292,13 +1354,7 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
             if kind in ("tap", "fill"):
                 per[cn] = physical(s.name, spice.subckt_ports(net, s.name), cn)
                 continue
-            sh = kind == "shifter"
-            per[cn] = plan(net, s.name, list(s.inputs), list(s.outputs), funcs[s.name], cn,
-                           Path(work) / s.name, vddl=get_corner(cn).vddl if sh else None,
-                           low_inputs=low_inputs_of(s),
-                           window=probes[(s.name, cn)].window if s.inputs else LOGIC_WINDOW,
-                           levels=True, sweep=sh, probe=probes[(s.name, cn)] if sh else None,
-                           step_scale=step_scale)
+            per[cn] = make_plan(s.name, cn)
         if per:
             plans[s.name] = per
     jobs_list = [(n, cn, k) for n, per in plans.items() for cn, p in per.items() if isinstance(p, Plan)
@@ -1323,6 +1379,8 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
         n, cn, k = job
         p = plans[n][cn]
         res = run_part(p, p.parts[k], cache_of(n))
+        if p.parts[k].kind == "inpower" and p.arc_windows:
+            res = settle_inpower(p, k, res, lambda g: make_plan(n, cn, g), cache_of(n))
         with lock:
             results[job] = res
             left[n] -= 1

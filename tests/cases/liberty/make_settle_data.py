@@ -26,10 +26,10 @@ def main():
         p = L.plan(NET, "udvolt_inv_1", ["A"], ["Y"], f, TT, Path(td), window=w, levels=True)
         runs = [L.run_part(p, x, None) for x in p.parts]
     keep = lambda r: {k: v for k, v in r.items() if not k.startswith("_")}   # noqa: E731
-    arc = {}
-    for r in runs[1:]:
-        arc.update(keep(r))
-    out = {"window_ns": w.window_ns, "static": keep(runs[0]), "arc": arc}
+    static, arc = {}, {}
+    for part, r in zip(p.parts, runs):
+        (static if part.kind != "arc" else arc).update(keep(r))
+    out = {"window_ns": w.window_ns, "static": static, "arc": arc}
     (HERE / "settle_udvolt_inv_1_tt.json").write_text(json.dumps(out, indent=0, sort_keys=True) + "\n")
 
 

@@ -555,20 +555,25 @@ arc**: a timer without case analysis takes the worst of a pin's groups; with it,
 one-input cell (inverter, buffer, lsdcvs_1/2/4) has one group and no `when`.
 
 **Timing decks.** A logic cell's arc is seven ngspice decks, one per input slew (0.01..1.5 ns), each
-holding seven instances, one per load (0.5..169 fF times the drive), with their own supply sense
-sources. The input rises at t0 and falls at t0 + window. Time points are forced (a dummy PWL source,
+holding two instances per load (0.5..169 fF times the drive), with their own supply sense
+sources: in one the input rises at t0, in the other it falls at t0, each from the DC state of the level
+before it, and the run ends a window after t0. **Every edge, timing and input-pin power alike, starts from
+the DC state of the level before it** (the other inputs held), as the shifters' always did: an edge that
+follows the opposite one finds a node that no device drives in either state where that edge left it, so
+its figure would depend on how the deck was cut (udvolt_nor2_1's A falling with B high: 1.80 fJ after a
+rising edge, 2.91 fJ from DC, at tt; udvolt_xnor2_1's and udvolt_nor3_2's delays moved 3-4 %). Time points are forced (a dummy PWL source,
 `spice.graded_points`) every `FINE_STEP_PS` (0.5 ps), or 1/500 of the ramp where that is longer, while
 that deck's input ramps, then each gap 5 % longer than the one before (`FINE_RATIO`) up to the 100 ps
 max step (`TMAX_PS`), so an edge that comes later, and lasts longer, gets steps of a few % of it. A
 uniform 25 ps step (what the tables had before issue 19) made udvolt_mux2_1's small-load transitions
 1.6-2x too long at tt; this grid is within 1.3 % of a uniform 1.25 ps step on every mux2_1 entry at tt
 (delays within 0.01 %) at about a fifth of its cost. cell_rise/fall 50 %-50 %, rise/fall_transition
-20-80 % of VDDH; every instance's output must end each half within 5 % of its rail, or no table is
+20-80 % of VDDH; every instance's output must end its run within 5 % of its rail, or no table is
 written. `python -m udvolt bench step` characterises again with every step halved and holds every entry
 to 1 % (reports/liberty.md).
 
 **Energy.** An edge's energy is what the supplies (VDDH, and VDDL on a shifter) deliver to its instance
-over its half of the run, less the instance's own mean current over the half's last 20 % times the half:
+over its run from the edge, less the instance's own mean current over the run's last 20 % times the run:
 its leakage in the state it settled in, so the sum counts the energy until the output and both supply
 currents have settled, measured per instance. The 20 % before must then hold no more than 0.2 % of the
 edge's energy, or 60 aJ, beyond that current (`edge_settled`, gate `liberty-energy-settled`), or no
@@ -597,12 +602,19 @@ passes about 1e-18 A, what gmin 1e-19 S carries at 10 mV, so the nodes between o
 where gmin puts them, and a leakage of 1e-7 nW (udvolt_o21ai_1, every input low: 4.7e-7 against 6.1e-7 nW)
 moves with it. Every other bench runs at gmin 1e-15 S (`corners.GMIN_S`, in `corners.spice_header`).
 
-**Static deck.** Per cell and corner one more deck: pin capacitance (charge into the pin over each edge
-of a 0.1 ns ramp, the other inputs at the pin's first arc's state) and input-pin internal power: the
+**Static deck.** Per cell and corner one more deck: pin capacitance (charge into the pin over a rising
+and a falling 0.1 ns ramp, each from DC, the other inputs at the pin's first arc's state) and input-pin
+internal power, each edge from DC as above: the
 kit's convention, energy drawn from the supplies when the input toggles with the output held (the first
 state of the other inputs that blocks it, written as `when`; 7 input slews, `udvolt_power_in_7`), less
 the instance's leakage as above; an input that no state blocks (inverter, buffer, a plain shifter's A)
-has none, its energy being in the output arc's tables.
+has none, its energy being in the output arc's tables. The input-pin power runs one deck per input slew,
+its time points as the timing decks' (0.5 ps or 1/500 of that slew's ramp while it ramps, graded after). A
+shifter's static and input-power runs are 16 x its arcs' window, and an input-power deck grows 4 x at a
+time, twice at most, while one of its edges' energy has not settled (`settle_inpower`:
+udvolt_lsdcvs_en_1 at ff/-40, EN rising with A low, draws 68.4 pW at 300 us and its 70.5 pW leakage only
+from about 4 ms); an edge still not settled after that is written integrated to the run's end, marked
+`/* input power not settled ... */` in its internal_power group, and is an UNMET.md row (liberty-settle).
 
 **max_capacitance.** Each output pin's is the load at which one of its rise or fall transitions, at any
 input slew, reaches the library's max_transition (1.5 ns), read linearly between table loads as a timer
@@ -628,7 +640,10 @@ stated there. Since issue 17 X switches in about a nanosecond (0.36 ns at tt int
 (the self-adapting pull-ups settled), which is the slow case. Each arc runs the input's rising edges and
 its falling edges in two decks, the 7 input slews side by side and the load stepped by `alter` between
 transients of one session, so the instances switch together and share time points. Time steps: 1/300
-of the window over the delay, and points 80 ps apart around each output edge, where a first run of the
+of the window over the delay, and points 80 ps apart around each output edge, or a quarter of the fastest
+20-80 % transition the first run found in that direction where that is less (`SHIFTER_FINE_FRACTION`: the
+enabled shifters' EN to X is a VDDH logic path whose X falls in 0.09 ns at tt; at 80 ps, halving every step
+moved that fall_transition 5 %; at 20 ps and 10 ps it is within 0.2 %), where a first run of the
 same deck without them, at the smallest and the largest table load (`liberty.COARSE_LOADS`: a shifter's
 delay grows with its load), put it (`liberty.coarse_delays`, `Probe.arc_window`); an edge that lands outside
 its stretch writes no table (`_check_fine`). Measured on udvolt_lsdcvs_en_1 at tt, 20-80 % at the
@@ -687,13 +702,14 @@ every Liberty file at its corner and fails on any finding (model, coverage, a mi
 not finish or figure it cannot decide, and on any entry beyond its tolerance that is not an UNMET.md row:
 each entry the whole library's run finds beyond tolerance is a row `libresim <corner> <cell> <entry>
 <group>` (tests/test_liberty.py holds the rows equal to build/results/libresim.json, both ways), and a row
-whose entry agrees again fails too. At 4bb0836 (`python -m udvolt libcheck`
-on lib/ as committed, 8 jobs): 1712 entries per corner; 32 beyond tolerance at tt, 25 at ss, 23 at ff (44
-rows): the input-pin fall_power of the cells whose blocked input charges a node between series pfets (nor2,
-nor3, or2, a21oi B1, isohi A, nand3 B: the Liberty 30-60 % under this check, whose windows and integration
-differ; not resolved in issue 19), the enabled shifters' input-pin energies (whose cores drift for
-milliseconds: liberty-settle rows), and delays and transitions of xnor2_1, nor3_2 and lsdcvs_en_1 3-5 % apart
-at the smallest point. It is written apart from the characteriser (it does not import
+whose entry agrees again fails too. reports/liberty.md gives, per corner and entry kind, the largest
+deviation the last run found, with its command and commit; the run after every characteriser edge began
+to start from DC, as this check's always did (Timing decks, above), found every entry of every cell at
+every corner within its tolerance. Before that, at 4bb0836, 44 rows: the input-pin fall_power of the cells
+whose blocked input charges a node between series pfets (nor2, nor3, or2, a21oi B1, isohi A, nand3 B)
+30-70 % apart, because the characteriser's fall followed its own rise; the enabled shifters' input-pin
+energies; delays of xnor2_1 and nor3_2 3-4 % apart, from the same cause; and udvolt_lsdcvs_en_1's EN to
+X fall_transition 5.4 % apart, from 80 ps steps around a 0.09 ns edge (SHIFTER_FINE_FRACTION). It is written apart from the characteriser (it does not import
 characterise/liberty.py) and shares only the extracted netlist, the kit's models and the corner table
 (`corners.spice_header`), the ngspice runner and the Verilog model evaluator; its decks, stimulus and
 measurement are its own: ngspice writes the input, output, pin-source and per-instance supply-source

@@ -108,54 +108,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `liberty-settle udvolt_lsdcvs_en_1 ff_n40C_1v95 EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: the input-pin energy of EN (its internal_power with the output held) | every edge's energy integrated until the supplies have settled: the last fifth of the run holds at most 0.2 % of the edge's energy, or 60 aJ, beyond leakage (issue 19) | EN's rise at slew 1.5 ns: -0.13035 fJ beyond leakage in the last fifth of its run, of 27.275 fJ; written as integrated to the run's end, marked in the Liberty (the core drifts for milliseconds with the output held) | `make lib` (lib/*.lib, the mark in the pin's internal_power) |
-| `liberty-settle udvolt_lsdcvs_en_2 ff_n40C_1v95 EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: the input-pin energy of EN (its internal_power with the output held) | every edge's energy integrated until the supplies have settled: the last fifth of the run holds at most 0.2 % of the edge's energy, or 60 aJ, beyond leakage (issue 19) | EN's rise at slew 0.1225 ns: 0.18307 fJ beyond leakage in the last fifth of its run, of 28.809 fJ; written as integrated to the run's end, marked in the Liberty (the core drifts for milliseconds with the output held) | `make lib` (lib/*.lib, the mark in the pin's internal_power) |
-| `liberty-settle udvolt_lsdcvs_en_1 tt_025C_1v80 A` | udvolt_lsdcvs_en_1 at tt_025C_1v80: the input-pin energy of A (its internal_power with the output held) | every edge's energy integrated until the supplies have settled: the last fifth of the run holds at most 0.2 % of the edge's energy, or 60 aJ, beyond leakage (issue 19) | A's rise at slew 0.01 ns: -2.9812 fJ beyond leakage in the last fifth of its run, of -11.604 fJ; written as integrated to the run's end, marked in the Liberty (the core drifts for milliseconds with the output held) | `make lib` (lib/*.lib, the mark in the pin's internal_power) |
-| `liberty-settle udvolt_lsdcvs_en_1 tt_025C_1v80 EN` | udvolt_lsdcvs_en_1 at tt_025C_1v80: the input-pin energy of EN (its internal_power with the output held) | every edge's energy integrated until the supplies have settled: the last fifth of the run holds at most 0.2 % of the edge's energy, or 60 aJ, beyond leakage (issue 19) | EN's rise at slew 0.01 ns: -41.539 fJ beyond leakage in the last fifth of its run, of -149.38 fJ; written as integrated to the run's end, marked in the Liberty (the core drifts for milliseconds with the output held) | `make lib` (lib/*.lib, the mark in the pin's internal_power) |
-| `libresim ff_n40C_1v95 udvolt_a21oi_1 fall_power pin B1 when A1&A2` | udvolt_a21oi_1 at ff_n40C_1v95: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0022774, re-simulated 0.0044597 (48.9 %); max: Liberty 0.0023096, re-simulated 0.0046293 (50.1 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_a21oi_2 fall_power pin B1 when A1&A2` | udvolt_a21oi_2 at ff_n40C_1v95: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0044352, re-simulated 0.0080395 (44.8 %); max: Liberty 0.0044969, re-simulated 0.0083256 (46.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_isohi_1 fall_power pin A when SLEEP` | udvolt_isohi_1 at ff_n40C_1v95: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.00090675, re-simulated 0.0014636 (38.0 %); max: Liberty 0.00092509, re-simulated 0.001505 (38.5 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_isohi_2 fall_power pin A when SLEEP` | udvolt_isohi_2 at ff_n40C_1v95: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.00090041, re-simulated 0.0014477 (37.8 %); max: Liberty 0.00091993, re-simulated 0.0014875 (38.2 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nand3_1 fall_power pin B when !A&!C` | udvolt_nand3_1 at ff_n40C_1v95: fall_power of pin B when !A&!C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | max: Liberty 0.0048059, re-simulated 0.005768 (16.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor2_1 fall_power pin A when B` | udvolt_nor2_1 at ff_n40C_1v95: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0022375, re-simulated 0.0032467 (31.1 %); max: Liberty 0.0022697, re-simulated 0.0033381 (32.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor2_2 fall_power pin A when B` | udvolt_nor2_2 at ff_n40C_1v95: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0045074, re-simulated 0.0074258 (39.3 %); max: Liberty 0.0045697, re-simulated 0.0076769 (40.5 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor3_1 fall_power pin A when !B&C` | udvolt_nor3_1 at ff_n40C_1v95: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0022237, re-simulated 0.0049717 (55.3 %); max: Liberty 0.0022551, re-simulated 0.0051616 (56.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor3_1 fall_power pin B when !A&C` | udvolt_nor3_1 at ff_n40C_1v95: fall_power of pin B when !A&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | max: Liberty 0.0025686, re-simulated 0.0030507 (15.8 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor3_2 cell_rise C->Y when !A&!B` | udvolt_nor3_2 at ff_n40C_1v95: cell_rise of C->Y when !A&!B against the independent re-simulation (verify/libresim.py) | within 3 % (delay: README, Independent Liberty check) (issue 19) | min: Liberty 0.076816, re-simulated 0.079397 (3.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_nor3_2 fall_power pin A when !B&C` | udvolt_nor3_2 at ff_n40C_1v95: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0045268, re-simulated 0.011175 (59.5 %); max: Liberty 0.0045888, re-simulated 0.01165 (60.6 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_or2_1 fall_power pin A when B` | udvolt_or2_1 at ff_n40C_1v95: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0022346, re-simulated 0.0032503 (31.2 %); max: Liberty 0.0022712, re-simulated 0.0033409 (32.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ff_n40C_1v95 udvolt_or2_2 fall_power pin A when B` | udvolt_or2_2 at ff_n40C_1v95: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0022326, re-simulated 0.0032494 (31.3 %); max: Liberty 0.0022714, re-simulated 0.0033392 (32.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_a21oi_1 fall_power pin B1 when A1&A2` | udvolt_a21oi_1 at ss_100C_1v60: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0014397, re-simulated 0.0034378 (58.1 %); max: Liberty 0.0014523, re-simulated 0.0037085 (60.8 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_a21oi_2 fall_power pin B1 when A1&A2` | udvolt_a21oi_2 at ss_100C_1v60: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0028067, re-simulated 0.0061011 (54.0 %); max: Liberty 0.0028318, re-simulated 0.0065393 (56.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_isohi_1 fall_power pin A when SLEEP` | udvolt_isohi_1 at ss_100C_1v60: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0005608, re-simulated 0.0010413 (46.1 %); max: Liberty 0.00057208, re-simulated 0.0010934 (47.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_isohi_2 fall_power pin A when SLEEP` | udvolt_isohi_2 at ss_100C_1v60: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.00052689, re-simulated 0.0010298 (48.8 %); max: Liberty 0.00056877, re-simulated 0.0010806 (47.4 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor2_1 fall_power pin A when B` | udvolt_nor2_1 at ss_100C_1v60: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.001392, re-simulated 0.002351 (40.8 %); max: Liberty 0.0014088, re-simulated 0.0024886 (43.4 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor2_2 fall_power pin A when B` | udvolt_nor2_2 at ss_100C_1v60: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0027949, re-simulated 0.0055188 (49.4 %); max: Liberty 0.002826, re-simulated 0.0059264 (52.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor3_1 fall_power pin A when !B&C` | udvolt_nor3_1 at ss_100C_1v60: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0013751, re-simulated 0.0038104 (63.9 %); max: Liberty 0.0013927, re-simulated 0.0041296 (66.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor3_1 fall_power pin B when !A&C` | udvolt_nor3_1 at ss_100C_1v60: fall_power of pin B when !A&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0015809, re-simulated 0.0020604 (23.3 %); max: Liberty 0.001602, re-simulated 0.0023551 (32.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor3_2 fall_power pin A when !B&C` | udvolt_nor3_2 at ss_100C_1v60: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0027851, re-simulated 0.0086372 (67.8 %); max: Liberty 0.002818, re-simulated 0.0094572 (70.2 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_nor3_2 fall_power pin B when !A&C` | udvolt_nor3_2 at ss_100C_1v60: fall_power of pin B when !A&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0033061, re-simulated 0.0038982 (15.2 %); max: Liberty 0.0033501, re-simulated 0.0045712 (26.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_or2_1 fall_power pin A when B` | udvolt_or2_1 at ss_100C_1v60: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0013771, re-simulated 0.0023537 (41.5 %); max: Liberty 0.0013962, re-simulated 0.002459 (43.2 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_or2_2 fall_power pin A when B` | udvolt_or2_2 at ss_100C_1v60: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.001376, re-simulated 0.0023527 (41.5 %); max: Liberty 0.0013964, re-simulated 0.0024578 (43.2 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim ss_100C_1v60 udvolt_xnor2_1 cell_fall A->Y when B` | udvolt_xnor2_1 at ss_100C_1v60: cell_fall of A->Y when B against the independent re-simulation (verify/libresim.py) | within 3 % (delay: README, Independent Liberty check) (issue 19) | min: Liberty 0.11235, re-simulated 0.11758 (4.4 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_a21oi_1 fall_power pin B1 when A1&A2` | udvolt_a21oi_1 at tt_025C_1v80: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018541, re-simulated 0.0040485 (54.2 %); max: Liberty 0.00188, re-simulated 0.0042511 (55.8 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_a21oi_2 fall_power pin B1 when A1&A2` | udvolt_a21oi_2 at tt_025C_1v80: fall_power of pin B1 when A1&A2 against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0036076, re-simulated 0.0072389 (50.2 %); max: Liberty 0.0036571, re-simulated 0.0075778 (51.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_isohi_1 fall_power pin A when SLEEP` | udvolt_isohi_1 at tt_025C_1v80: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.00074754, re-simulated 0.0012874 (41.9 %); max: Liberty 0.00076278, re-simulated 0.0013368 (42.9 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_isohi_2 fall_power pin A when SLEEP` | udvolt_isohi_2 at tt_025C_1v80: fall_power of pin A when SLEEP against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.00074252, re-simulated 0.0012733 (41.7 %); max: Liberty 0.00075865, re-simulated 0.0013212 (42.6 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power pin A when !EN` | udvolt_lsdcvs_en_1 at tt_025C_1v80: fall_power of pin A when !EN against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty -0.0015867, re-simulated 0.0014431 (210.0 %); max: Liberty 0.00043035, re-simulated 0.001447 (70.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power pin EN when !A` | udvolt_lsdcvs_en_1 at tt_025C_1v80: fall_power of pin EN when !A against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.01568, re-simulated 0.05971 (73.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition EN->X when A` | udvolt_lsdcvs_en_1 at tt_025C_1v80: fall_transition of EN->X when A against the independent re-simulation (verify/libresim.py) | within 5 % (transition: README, Independent Liberty check) (issue 19) | min: Liberty 0.09391, re-simulated 0.089098 (5.4 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power pin A when !EN` | udvolt_lsdcvs_en_1 at tt_025C_1v80: rise_power of pin A when !EN against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty -0.011604, re-simulated 0.00031424 (825.9 %); max: Liberty -0.0036887, re-simulated 0.0003087 (276.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power pin EN when !A` | udvolt_lsdcvs_en_1 at tt_025C_1v80: rise_power of pin EN when !A against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty -0.14938, re-simulated 0.015857 (276.7 %); max: Liberty 0.0078969, re-simulated 0.017284 (15.6 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor2_1 fall_power pin A when B` | udvolt_nor2_1 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018204, re-simulated 0.0028564 (36.3 %); max: Liberty 0.0018468, re-simulated 0.0029636 (37.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor2_2 fall_power pin A when B` | udvolt_nor2_2 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0036682, re-simulated 0.0066204 (44.6 %); max: Liberty 0.003719, re-simulated 0.0069191 (46.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor3_1 fall_power pin A when !B&C` | udvolt_nor3_1 at tt_025C_1v80: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.001741, re-simulated 0.0045224 (61.5 %); max: Liberty 0.0018349, re-simulated 0.0048292 (62.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor3_1 fall_power pin B when !A&C` | udvolt_nor3_1 at tt_025C_1v80: fall_power of pin B when !A&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0020023, re-simulated 0.00248 (19.3 %); max: Liberty 0.0021046, re-simulated 0.0027646 (23.9 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor3_2 fall_power pin A when !B&C` | udvolt_nor3_2 at tt_025C_1v80: fall_power of pin A when !B&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0035482, re-simulated 0.010209 (65.2 %); max: Liberty 0.0037328, re-simulated 0.010985 (66.0 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_nor3_2 fall_power pin B when !A&C` | udvolt_nor3_2 at tt_025C_1v80: fall_power of pin B when !A&C against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | max: Liberty 0.0043986, re-simulated 0.0052547 (16.3 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_or2_1 fall_power pin A when B` | udvolt_or2_1 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018179, re-simulated 0.00286 (36.4 %); max: Liberty 0.001848, re-simulated 0.0029658 (37.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_or2_2 fall_power pin A when B` | udvolt_or2_2 at tt_025C_1v80: fall_power of pin A when B against the independent re-simulation (verify/libresim.py) | within 15 % (input_power: README, Independent Liberty check) (issue 19) | min: Liberty 0.0018164, re-simulated 0.0028591 (36.5 %); max: Liberty 0.0018482, re-simulated 0.0029645 (37.7 %) | `make lib` (libcheck; build/results/libresim.json) |
-| `libresim tt_025C_1v80 udvolt_xnor2_1 cell_fall A->Y when B` | udvolt_xnor2_1 at tt_025C_1v80: cell_fall of A->Y when B against the independent re-simulation (verify/libresim.py) | within 3 % (delay: README, Independent Liberty check) (issue 19) | min: Liberty 0.07615, re-simulated 0.079245 (3.9 %) | `make lib` (libcheck; build/results/libresim.json) |
 | `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
 | `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
 | `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
