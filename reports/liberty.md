@@ -10,7 +10,7 @@ Written by `python -m udvolt libreport` from lib/*.lib, build/results/lib.json (
 
 ## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
 
-`python -m udvolt libcheck` at 334f75b: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+`python -m udvolt libcheck` at bfd489a: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
 
 | corner | kind | tolerance | entries | failing | largest | where |
 |---|---|---|---|---|---|---|
