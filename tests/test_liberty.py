@@ -366,6 +366,29 @@ def _negative_power_entries(cn) -> tuple[int, int]:
     return tables, entries
 
 
+def _power_lib(first: list, second: list) -> str:
+    """A Liberty text of one cell whose output pin has two internal_power groups with these values."""
+    def grp(rel, vals):
+        v = ", ".join(f"{x:g}" for x in vals)
+        return (f'internal_power () {{ related_pin : "{rel}"; rise_power (t) {{ values ("{v}"); }} '
+                f'fall_power (t) {{ values ("0.1, 0.2"); }} }}')
+    return (f'library (x) {{ cell (c) {{ pin (A) {{ direction : input; internal_power () {{ rise_power (t) '
+            f'{{ values ("-5, -6"); }} }} }} pin (Y) {{ direction : output; {grp("A", first)} {grp("B", second)} }} }} }}')
+
+
+@pytest.mark.parametrize("first,second,where", [([-0.1, 0.2], [-0.3, -0.4], "c B->Y rise_power"),
+                                                ([-0.3, -0.4], [-0.1, 0.2], "c A->Y rise_power")],
+                         ids=["lowest_second", "lowest_first"])
+def test_report_counts_negative_power_tables(first, second, where):
+    """reports/liberty.md's counts (report.negative_power_counts): output tables only (the input pin's
+    wholly negative table is not one), an entry below zero, wholly below zero, and the lowest entry
+    with its group, whichever group holds it."""
+    from udvolt.report import negative_power_counts
+    n = negative_power_counts(parse(_power_lib(first, second)))
+    assert (n["tables"], n["with_negative"], n["wholly_negative"], n["entries"]) == (4, 2, 1, 3)
+    assert n["worst"] == (-0.4, where)
+
+
 def test_negative_power_rows_are_the_corners_with_negative_entries():
     """Issue 19 asks for no negative internal-power table. The lint refuses a wholly negative table and
     a point where rise_power + fall_power is negative; a table with an entry below zero (the input's

@@ -131,6 +131,26 @@ def test_model_catches_sense_function_when_and_held_state(tmp_path):
                for f in _model_findings(moving, tmp_path, "udvolt_a21oi_1"))
 
 
+GARBLED_WHEN = [("timing", 'when : "A2&!B1";', 'when : "A2&!&B1";', "timing A1->Y: 'A2&!&B1': unexpected '&'"),
+                ("input-pin internal_power", 'when : "A1&A2";', 'when : "A1&(A2";',
+                 "pin B1 internal_power: 'A1&(A2': no ')'"),
+                ("leakage_power", 'when : "!A1&!A2&!B1";', 'when : "!A1&!A2&!Q";',
+                 "leakage_power: when '!A1&!A2&!Q' names ['Q'], not another input")]
+
+
+@pytest.mark.parametrize("where,good,bad,says", GARBLED_WHEN, ids=[w for w, *_ in GARBLED_WHEN])
+def test_garbled_when_is_a_finding(tmp_path, where, good, bad, says):
+    """A `when` the check cannot read (an operator without an operand, an unclosed parenthesis, a
+    pin the cell has not) is a finding at its group's line, never a group left out: the comparison
+    (compare_cell) skips that group only because the model check has already failed the file."""
+    text = _case_text()
+    assert good in text
+    found = _model_findings(text.replace(good, bad, 1), tmp_path, "udvolt_a21oi_1")
+    when_line = text[:text.index(good)].count("\n") + 1
+    near = {f"case.lib:{n}: udvolt_a21oi_1: {says}" for n in range(when_line - 4, when_line + 2)}
+    assert any(any(x in f for x in near) for f in found), (where, when_line, found)   # the group's own lines
+
+
 def test_garbled_and_missing_liberty_fail_with_one_line(tmp_path):
     bad = tmp_path / "garbled.lib"
     bad.write_text(_case_text().replace('values ("0.1");', 'values ("0.1";', 1))

@@ -527,6 +527,35 @@ def _sweep_findings(sweep, required) -> list[str]:
     return out
 
 
+def negative_power_counts(root) -> dict:
+    """Of a parsed Liberty file's output internal_power tables (rise_power, fall_power under a
+    related_pin): how many, how many hold an entry below zero, how many are wholly below zero, how
+    many such entries, and the lowest with where it is."""
+    def nums(s):
+        return [float(x) for x in s.replace('"', "").split(",")]
+    n = {"tables": 0, "with_negative": 0, "wholly_negative": 0, "entries": 0, "worst": (0.0, "")}
+    for c in root.groups("cell"):
+        for p in c.groups("pin"):
+            for g in p.groups("internal_power"):
+                if g.attr("related_pin") is None:
+                    continue
+                for t in g.groups("rise_power") + g.groups("fall_power"):
+                    vals = [v for r in t.attr("values").args for v in nums(r)]
+                    below = [v for v in vals if v < 0]
+                    n["tables"] += 1
+                    n["entries"] += len(below)
+                    n["with_negative"] += bool(below)
+                    n["wholly_negative"] += bool(vals) and len(below) == len(vals)
+                    if below and min(below) < n["worst"][0]:
+                        w = g.attr("when")
+                        n["worst"] = (min(below), f"{c.args[0]} {g.attr('related_pin').value}->{p.args[0]}"
+                                      f"{' when ' + w.value if w else ''} {t.name}")
+    return n
+
+
+KIT_POWER_COMPARISON = "sky130_fd_sc_hd"   # the kit's library whose tt Liberty the report counts beside ours
+
+
 def liberty_report(record, libs, point, step=None, check=None, command="make report") -> str:
     """reports/liberty.md: the libcheck results per corner (lint, OpenSTA), the independent
     re-simulation (``check``: its section's lines), the internal-power entries below zero, the
@@ -547,7 +576,7 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
     negatives: dict = {}
     for cn, path in libs.items():
         root = parse(Path(path).read_text())
-        neg = negatives.setdefault(cn, {"entries": 0, "tables": 0, "worst": (0.0, "")})
+        negatives[cn] = negative_power_counts(root)
         for c in root.groups("cell"):
             for p in c.groups("pin"):
                 for g in p.groups("timing"):
@@ -560,17 +589,9 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
                     d["slew"] = nums(" ".join(rise.attr("index_1").args))[i]
                     d["load"] = nums(" ".join(rise.attr("index_2").args))[j]
                     groups.setdefault(key, {})[cn] = d
-                for g in p.groups("internal_power"):
-                    if g.attr("related_pin") is None:
-                        continue
-                    for t in g.groups("rise_power") + g.groups("fall_power"):
-                        below = [v for r in t.attr("values").args for v in nums(r) if v < 0]
-                        neg["entries"] += len(below)
-                        neg["tables"] += bool(below)
-                        if below and min(below) < neg["worst"][0]:
-                            w = g.attr("when")
-                            neg["worst"] = (min(below), f"{c.args[0]} {g.attr('related_pin').value}->{p.args[0]}"
-                                            f"{' when ' + w.value if w else ''} {t.name}")
+    from .corners import kit_lib_dir
+    kit_path = kit_lib_dir(KIT_POWER_COMPARISON) / "lib" / f"{KIT_POWER_COMPARISON}__tt_025C_1v80.lib"
+    kit = negative_power_counts(parse(kit_path.read_text()))    # a missing kit file stops the report
     out = ["# Liberty (make lib)", "",
            f"Written by `{command}` from lib/*.lib, build/results/lib.json (`make lib`: "
            "src/udvolt/characterise/liberty.py, checked by `libcheck`) and, where it was run, "
@@ -589,12 +610,12 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
             "returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws "
             "besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is "
             "below zero (gate `liberty-power-sign`).", "",
-            "| corner | output power tables with an entry below zero | entries below zero | lowest entry pJ | where |",
-            "|---|---|---|---|---|"]
-    for cn in cns:
-        n = negatives[cn]
-        out.append(f"| {_corner(cn).liberty} | {n['tables']} | {n['entries']} | {n['worst'][0]:.4g} | "
-                   f"{n['worst'][1] or '-'} |")
+            "| corner | output power tables | with an entry below zero | wholly below zero | entries below zero | "
+            "lowest entry pJ | where |",
+            "|---|---|---|---|---|---|---|"]
+    for name, n in [(_corner(cn).liberty, negatives[cn]) for cn in cns] + [(f"the kit's {kit_path.name}", kit)]:
+        out.append(f"| {name} | {n['tables']} | {n['with_negative']} | {n['wholly_negative']} | {n['entries']} | "
+                   f"{n['worst'][0]:.4g} | {n['worst'][1] or '-'} |")
     out += ["", "## Time step: every step halved", ""]
     if step:
         out += [f"`{step['command']}` over {len(step['cells'])} cells at {', '.join(step['corners'])}: every "

@@ -108,6 +108,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
-| `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
-| `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |

@@ -40,11 +40,12 @@ Written by `python -m udvolt libreport` from lib/*.lib, build/results/lib.json (
 
 An edge's energy holds the charge its input couples into the supply rails, which the opposite edge returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is below zero (gate `liberty-power-sign`).
 
-| corner | output power tables with an entry below zero | entries below zero | lowest entry pJ | where |
-|---|---|---|---|---|
-| tt_025C_1v80 | 23 | 818 | -0.008349 | udvolt_inv_4 A->Y fall_power |
-| ss_100C_1v60 | 23 | 743 | -0.006462 | udvolt_inv_4 A->Y fall_power |
-| ff_n40C_1v95 | 26 | 812 | -0.01012 | udvolt_inv_4 A->Y fall_power |
+| corner | output power tables | with an entry below zero | wholly below zero | entries below zero | lowest entry pJ | where |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 178 | 23 | 0 | 818 | -0.008349 | udvolt_inv_4 A->Y fall_power |
+| ss_100C_1v60 | 178 | 23 | 0 | 743 | -0.006462 | udvolt_inv_4 A->Y fall_power |
+| ff_n40C_1v95 | 178 | 26 | 0 | 812 | -0.01012 | udvolt_inv_4 A->Y fall_power |
+| the kit's sky130_fd_sc_hd__tt_025C_1v80.lib | 2592 | 1376 | 33 | 33472 | -8.03 | sky130_fd_sc_hd__buf_8 A->X fall_power |
 
 ## Time step: every step halved
 
