@@ -31,3 +31,53 @@ def test_halved_step_moves_inv_1_by_under_1pct(tmp_path, monkeypatch):
     assert not r["unpaired"]
     assert sum(k["entries"] for k in r["kinds"].values()) > 300
     assert r["past"] == [], r["past"][:5]
+
+
+def test_step_rows_are_the_groups_past_the_tolerance():
+    """UNMET.md's liberty-step rows are the corner, cell and entry groups that reports/liberty.md's time
+    step section (the last `python -m udvolt bench step` over every cell) lists past 1 %, both ways; a
+    report without that run leaves no row standing."""
+    from udvolt import unmet
+    from udvolt.library import ROOT
+    from udvolt.report import read_step_groups
+    groups = read_step_groups((ROOT / "reports" / "liberty.md").read_text())
+    assert groups is not None or not unmet.ids("liberty-step "), "liberty-step rows, but the report has no step run"
+    assert set(groups or {}) == unmet.ids("liberty-step ")
+
+
+PAST = ["ff_n40C_1v95 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 250: -0.0004645 -> -0.0004125 (11.19 %)",
+        "ff_n40C_1v95 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 170: -0.0012905 -> -0.0013085 (1.38 %)",
+        "tt_025C_1v80 udvolt_lsdcvs_1 pin (A): capacitance, line 31: 0.022115 -> 0.022356 (1.08 %)"]
+
+
+@pytest.mark.parametrize("order", [PAST, PAST[::-1]], ids=["largest_first", "largest_last"])
+def test_step_groups_keep_the_largest_move_in_either_order(order):
+    from udvolt.report import STEP_GROUP_HEAD, read_step_groups, step_groups
+    g = step_groups(order)
+    assert set(g) == {"liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power",
+                      "liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A"}
+    n, worst, where = g["liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power"]
+    assert (n, worst) == (2, 11.19) and where == PAST[0]
+    table = "\n".join(["## Time step: every step halved", "", STEP_GROUP_HEAD, "|---|---|---|---|"]
+                      + [f"| `{k}` | {v[0]} | {v[1]:.2f} % | {v[2]} |" for k, v in g.items()] + ["", "## Next"])
+    assert read_step_groups(table) == {k: v[0] for k, v in g.items()}
+
+
+@pytest.mark.parametrize("bad", ["ff udvolt_mux2_1 rise_power: 0.1 -> 0.2", "",
+                                 "ff_n40C_1v95 udvolt_mux2_1 rise_power (t): rise_power, line x: 1 -> 2 (3 %)"],
+                         ids=["no_line", "empty", "line_not_a_number"])
+def test_step_groups_refuse_a_line_they_cannot_read(bad):
+    from udvolt.report import step_groups
+    with pytest.raises(ValueError, match="liberty_step.json"):
+        step_groups(PAST[:1] + [bad])
+
+
+@pytest.mark.parametrize("text,match", [("# Liberty\n", "no section"),
+                                        ("## Time step: every step halved\n\nsome text\n", "no table"),
+                                        ("## Time step: every step halved\n\n| UNMET.md id | entries past | largest move | "
+                                         "where |\n|---|---|---|---|\n| liberty-step x | 2 | 1 % | w |\n", "cannot read")],
+                         ids=["no_section", "no_table", "row_unread"])
+def test_step_section_missing_or_garbled_fails(text, match):
+    from udvolt.report import read_step_groups
+    with pytest.raises(ValueError, match=match):
+        read_step_groups(text)

@@ -36,6 +36,8 @@ KINDS = {
     "liberty-negative": "tests/test_liberty.py::test_negative_power_rows_are_the_corners_with_negative_entries",
     # a level shifter's input-pin energy that had not settled, marked in lib/ (issue 19)
     "liberty-settle": "tests/test_liberty.py::test_unsettled_input_power_rows_are_the_marked_pins",
+    # corner, cell and entry groups past 1 % with every time step halved (bench step; issue 19)
+    "liberty-step": "tests/test_liberty_step.py::test_step_rows_are_the_groups_past_the_tolerance",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
     "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
 }

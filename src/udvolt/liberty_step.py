@@ -67,9 +67,11 @@ def run_step(args, say=print) -> dict:
     cells = [c for c in lib_cells(names) if c.inputs]
     work = BUILD / "bench" / "step"
     r = step_moves(cells, corners, work, say=say)
+    import subprocess
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     rec = {"cells": [c.name for c in cells], "corners": corners, "tol": STEP_TOL, "kinds": r["kinds"],
            "past": r["past"], "unpaired": r["unpaired"], "seconds": r["seconds"],
-           "command": "python -m udvolt bench step " + " ".join(args)}
+           "command": "python -m udvolt bench step " + " ".join(args), "commit": head.stdout.strip() or None}
     write_text_atomic(BUILD / OUT, json.dumps(rec, indent=1, sort_keys=True))
     for kind, k in sorted(r["kinds"].items()):
         say(f"[step] {kind:24s} {k['entries']:7d} entries, largest move {k['max'] * 100:.3f} %  {k['where']}")

@@ -1,6 +1,8 @@
 """reports/cells.md from the JSON records that make leaves in build/results."""
 from __future__ import annotations
 
+import re
+
 from .corners import ROW_SIM, corner as _corner
 from . import kit as kitlef
 from .gates import gate
@@ -553,6 +555,56 @@ def negative_power_counts(root) -> dict:
     return n
 
 
+STEP_PAST = re.compile(r"^(\S+) (\S+) (.+?): (\w+), line \d+: (\S+) -> (\S+) \(([\d.]+) %\)$")
+STEP_SECTION = "## Time step: every step halved"
+STEP_GROUP_HEAD = "| UNMET.md id | entries past | largest move | where |"
+
+
+def step_groups(past: list[str]) -> dict:
+    """The step check's entries past its tolerance (build/bench/liberty_step.json "past") grouped by
+    corner, cell and entry ('liberty-step <corner> <cell> <entry>', a pin's capacitance as
+    '<attr> pin <name>'): {id: (count, largest %, its line)}.  A line it cannot read raises."""
+    out: dict = {}
+    for ln in past:
+        m = STEP_PAST.match(ln)
+        if not m:
+            raise ValueError(f"build/bench/liberty_step.json: a 'past' entry not of the form "
+                             f"'<corner> <cell> <group>: <entry>, line N: a -> b (x %)': {ln!r}")
+        cn, cell, group, attr, pct = m.group(1), m.group(2), m.group(3), m.group(4), float(m.group(7))
+        pin = re.fullmatch(r"pin \((\w+)\)", group)
+        key = f"liberty-step {cn} {cell} {attr}" + (f" pin {pin.group(1)}" if pin else "")
+        n, worst, where = out.get(key, (0, -1.0, ""))
+        out[key] = (n + 1, pct, ln) if pct > worst else (n + 1, worst, where)
+    return out
+
+
+def read_step_groups(report_text: str) -> dict | None:
+    """The groups reports/liberty.md's time step section lists ({id: entries past}); None when the
+    section says the check was not run.  A section missing or a row it cannot read raises."""
+    i = report_text.find(STEP_SECTION)
+    if i < 0:
+        raise ValueError(f"reports/liberty.md: no section {STEP_SECTION!r}")
+    j = report_text.find("\n## ", i + 1)
+    sec = report_text[i:j if j >= 0 else len(report_text)]
+    if "Not run for this report" in sec:
+        return None
+    if STEP_GROUP_HEAD not in sec:
+        raise ValueError(f"reports/liberty.md: the step section has no table {STEP_GROUP_HEAD!r}")
+    rows = sec.split(STEP_GROUP_HEAD, 1)[1].strip().splitlines()[1:]
+    out = {}
+    for r in rows:
+        if not r.startswith("|"):
+            break
+        cells = [c.strip() for c in r.strip("|").split("|")]
+        if cells[0] == "(none)":
+            continue
+        m = re.fullmatch(r"`(liberty-step [^`]+)`", cells[0])
+        if not m or not cells[1].isdigit():
+            raise ValueError(f"reports/liberty.md: a step group row it cannot read: {r!r}")
+        out[m.group(1)] = int(cells[1])
+    return out
+
+
 KIT_POWER_COMPARISON = "sky130_fd_sc_hd"   # the kit's library whose tt Liberty the report counts beside ours
 
 
@@ -616,9 +668,10 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
     for name, n in [(_corner(cn).liberty, negatives[cn]) for cn in cns] + [(f"the kit's {kit_path.name}", kit)]:
         out.append(f"| {name} | {n['tables']} | {n['with_negative']} | {n['wholly_negative']} | {n['entries']} | "
                    f"{n['worst'][0]:.4g} | {n['worst'][1] or '-'} |")
-    out += ["", "## Time step: every step halved", ""]
+    out += ["", STEP_SECTION, ""]
     if step:
-        out += [f"`{step['command']}` over {len(step['cells'])} cells at {', '.join(step['corners'])}: every "
+        at = f" at {step['commit']}" if step.get("commit") else ""
+        out += [f"`{step['command'].strip()}`{at} over {len(step['cells'])} cells at {', '.join(step['corners'])}: every "
                 f"entry characterised again with every time step halved (the max step, the fine step and its "
                 f"growth, the shifters' fine and base steps), against the entry at full step; gate "
                 f"`liberty-step`, within {step['tol']:.0%} (relative to the larger value, near zero to 1 % of "
@@ -628,7 +681,11 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
                 "| entry kind | entries | largest move | where |", "|---|---|---|---|"]
         for kind, k in sorted(step["kinds"].items()):
             out.append(f"| {kind} | {k['entries']} | {k['max'] * 100:.3f} % | {k['where']} |")
-        out += [""] + [f"- past: {x}" for x in step["past"][:20]]
+        past = step_groups(step["past"])
+        out += ["", "Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, "
+                "tests/test_liberty_step.py):", "", STEP_GROUP_HEAD, "|---|---|---|---|"]
+        out += [f"| `{k}` | {n} | {w:.2f} % | {where} |" for k, (n, w, where) in sorted(past.items())] \
+            or ["| (none) | 0 | - | - |"]
     else:
         out.append("Not run for this report (`python -m udvolt bench step` writes build/bench/liberty_step.json); "
                    "CI holds udvolt_inv_1 at tt to it (tests/test_liberty_step.py).")

@@ -570,7 +570,12 @@ uniform 25 ps step (what the tables had before issue 19) made udvolt_mux2_1's sm
 (delays within 0.01 %) at about a fifth of its cost. cell_rise/fall 50 %-50 %, rise/fall_transition
 20-80 % of VDDH; every instance's output must end its run within 5 % of its rail, or no table is
 written. `python -m udvolt bench step` characterises again with every step halved and holds every entry
-to 1 % (reports/liberty.md).
+to 1 % (reports/liberty.md; CI runs it on udvolt_inv_1 at tt). Its run over every cell at 3fea521 (5343 s
+at half step on 4-6 shared cores) moved 349 of about 100 000 entries past 1 %, in 53 corner, cell and
+entry groups, each an UNMET.md row (liberty-step): internal energies of a few fJ or less (udvolt_nand2_1's
+fall_power, mux2's rise_power, a small difference of two large charges at the large loads), the level
+shifters' VDDL input capacitance (1.0-2.5 %) and the enabled shifters' EN to X rise_transition at ff (up
+to 3 %).
 
 **Energy.** An edge's energy is what the supplies (VDDH, and VDDL on a shifter) deliver to its instance
 over its run from the edge, less the instance's own mean current over the run's last 20 % times the run:
@@ -592,7 +597,9 @@ charge its input couples into the supply rails, which the opposite edge returns:
 smallest loads of a non-inverting cell can make a rise_power entry slightly negative (udvolt_mux2_1 A0 at
 10 ps, 0.5 fF: -1.9 fJ, against its fall's +24 fJ). The lint refuses a wholly negative table and any
 point where rise_power + fall_power, what a full output cycle costs beyond C V^2, is negative
-(`liberty-power-sign`).
+(`liberty-power-sign`). reports/liberty.md counts the output power tables with an entry below zero beside
+the kit's own tt Liberty (the kit's: 1376 of 2592, 33 of them wholly below zero); UNMET.md keeps a
+liberty-negative row per corner while any of ours holds one.
 
 **Leakage.** One DC operating point per input state at gmin 1e-19 S (`corners.LEAKAGE_GMIN_S`), then
 again at 1e-21 S: every state within 1 %, or within 1e-6 nW (gate `liberty-leakage-gmin`), so the value

@@ -111,3 +111,56 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
 | `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
 | `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
+| `liberty-step ff_n40C_1v95 udvolt_isolo_2 fall_power` | udvolt_isolo_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest -3.2283e-05 -> -3.2619e-05 (1.03 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021764 -> 0.022007 (1.10 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021598 -> 0.021937 (1.55 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017457 -> 0.01767 (1.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.01785 -> 0.017618 (1.30 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016605 -> 0.0168 (1.16 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 22 entries past 1 %, the largest 0.15533 -> 0.15059 (3.05 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017611 -> 0.017397 (1.22 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017673 -> 0.01738 (1.66 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -4.2836e-05 -> -4.5641e-05 (6.15 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.1715 -> 0.16818 (1.94 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at ff_n40C_1v95: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.0099337 -> 0.0098288 (1.06 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 31 entries past 1 %, the largest -0.0004645 -> -0.0004125 (11.19 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 14 entries past 1 %, the largest 0.007683 -> 0.007813 (1.66 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 2 entries past 1 %, the largest -0.00034761 -> -0.00035157 (1.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_nand3_2 fall_power` | udvolt_nand3_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 1.6867e-05 -> 1.6578e-05 (1.44 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 9.1566e-06 -> 9.0036e-06 (1.67 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 13 entries past 1 %, the largest 3.8823e-05 -> 3.5986e-05 (7.31 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 7.0804e-06 -> 6.5885e-06 (3.90 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 4 entries past 1 %, the largest 0.0041415 -> 0.0041995 (1.38 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 22 entries past 1 %, the largest 2.4448e-06 -> 1.9381e-06 (15.81 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017476 -> 0.0173 (1.01 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017514 -> 0.01733 (1.05 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.0165 -> 0.016718 (1.30 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016493 -> 0.01674 (1.48 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016507 -> 0.016696 (1.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest -4.1e-05 -> -4.176e-05 (1.82 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at ss_100C_1v60: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021154 -> 0.020762 (1.85 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 33 entries past 1 %, the largest -0.000228 -> -0.000192 (15.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 12 entries past 1 %, the largest 0.005032 -> 0.00511 (1.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 10 entries past 1 %, the largest -1.4333e-05 -> -1.5879e-05 (9.74 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 8 entries past 1 %, the largest -2.7843e-05 -> -3.0489e-05 (8.68 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 6 entries past 1 %, the largest -1.3362e-06 -> -1.7998e-06 (14.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest 7.3903e-06 -> 6.3345e-06 (14.29 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 3 entries past 1 %, the largest -7.6532e-06 -> -8.9347e-06 (14.34 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.00303 -> 0.003067 (1.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 3 entries past 1 %, the largest 4.8899e-06 -> 4.5861e-06 (6.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022115 -> 0.022356 (1.08 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022132 -> 0.022375 (1.09 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022099 -> 0.022337 (1.07 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017874 -> 0.017427 (2.50 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017529 -> 0.017709 (1.02 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 2 entries past 1 %, the largest -2.9732e-05 -> -3.0488e-05 (2.48 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at tt_025C_1v80: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.013766 -> 0.013618 (1.08 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 37 entries past 1 %, the largest -0.000106 -> -6e-05 (43.40 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 15 entries past 1 %, the largest 0.006588 -> 0.006708 (1.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 14 entries past 1 %, the largest 6.5815e-06 -> 4.9304e-06 (25.09 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 18 entries past 1 %, the largest -2.4276e-05 -> -2.7653e-05 (12.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest -4.9414e-06 -> -5.0787e-06 (1.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest -3.6201e-05 -> -3.7559e-05 (3.62 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 9 entries past 1 %, the largest 1.7667e-05 -> 1.6514e-05 (6.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.003816 -> 0.003868 (1.34 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -0.00012669 -> -0.00013078 (3.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |

@@ -70,17 +70,21 @@ Most work: placements tried 3 (udvolt_dfxtp_1, limit 64); routing attempts 121 (
 
 ## CI from an empty cache on two cores
 
-Issue 19 asks for `.ci/run` from an empty cache on 2 cores within the specification's 60 minutes, with the
-figure here. **Not measured on two cores after issue 19**: the session that made the change ran out of time
-for a two-core clean-clone run. What was run: `git clone . /work/x && cd /work/x && HOME=$(mktemp -d) bash .ci/run`
-(all 8 cores, empty HOME so an empty deck cache) at 4bf5c55, steps 937 s in all: cells 52 s, drc 149 s,
-lvs 9 s, sim 22 s, shifter-accept 173 s, lib 208 s (6 cell/corner entries characterised, the two
-always-characterised cells udvolt_inv_1 and udvolt_lsdcvs_1 at three corners; 117 kept by their keys),
-libcheck 77 s (lint, OpenSTA, the independent re-simulation of every cell at every corner), pytest 247 s;
-two tests failed there and were fixed in 57947be (a characterisation in a test without a settled window; the
-undamaged library's disagreements that UNMET.md lists). The same command at 57947be: green, 1649 passed, steps
-cells 50 s, drc 148 s, lvs 9 s, sim 23 s, shifter-accept 170 s, lib 220 s, libcheck 89 s, pytest 283 s. The last two-core figures are
-reports/ci_cost.md's, of 53889a6 before issue 19 (35.0 min characterising every cell, 20.6 min with the
-keys); the lib step's per-deck cost grew with issue 19 (udvolt_lsdcvs_1's three corners, characterised on
-every run, take about 17 CPU minutes; libcheck's re-simulation about 10), so the keys mode is likely within
-the bound and the every-cell mode likely over it; neither is measured: `make ci-cost` measures both.
+`rm -rf /work/x2 && git clone -q /work/main /work/x2 && cd /work/x2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+at 3fea521 (the issue-19 characteriser of bfd489a and its lib/), HOME an empty folder so every cache is
+empty, `.venv` made by the run: **green (ci: 1659 passed, 0 failed), 2649 s = 44.1 minutes** from the
+clone to the last line (22:15:27 to 22:59:36 UTC), within the specification's 60 minutes on 2 cores
+([ci] max_minutes_on_2_cores). Steps (scripts/ci_steps.sh): cells 71 s, drc 298 s, lvs 22 s, sim 52 s,
+shifter-accept 463 s, lib 580 s (udvolt_inv_1 and udvolt_lsdcvs_1, characterised on every run, at three
+corners; every other entry kept by its key), libcheck 348 s (lint, OpenSTA and the independent
+re-simulation of every cell at every corner), pytest 794 s; the venv install the rest. Cores 0 and 1 were
+the run's alone, but the other six ran `python -m udvolt bench step` and a second clean-clone CI (below)
+at the same time, sharing memory and caches: the figure is what the run took under that load (not
+measured on an idle machine).
+
+This is the keys mode, what CI runs on a commit: the committed Liberty keys hold, so only the two cells
+above are characterised. reports/ci_cost.md holds the project's own bound for it, half the
+specification's (30 minutes): this run is over it (UNMET.md `ci-minutes keys`, once reports/ci_cost.md
+carries this run). A commit that changes every cell characterises all of them (UDVOLT_LIB_KEYS=ignore,
+the every-cell mode): that run, on cores 2 and 3 of the same machine at the same commit, is reported in
+reports/ci_cost.md where it finished, and said here otherwise.

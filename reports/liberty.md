@@ -49,53 +49,90 @@ An edge's energy holds the charge its input couples into the supply rails, which
 
 ## Time step: every step halved
 
-`python -m udvolt bench step udvolt_lsdcvs_en_1 --corners tt_025C_1v80` over 1 cells at tt_025C_1v80: every entry characterised again with every time step halved (the max step, the fine step and its growth, the shifters' fine and base steps), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 1 s at full step, 516 s at half; 33 entries past, 0 not paired.
+`python -m udvolt bench step ` at 3fea521 over {len(step['cells'])} cells at {', '.join(step['corners'])}: every entry characterised again with every time step halved (the max step, the fine step and its growth, the shifters' fine and base steps), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 21 s at full step, 5343 s at half; 349 entries past, 0 not paired.
 
 | entry kind | entries | largest move | where |
 |---|---|---|---|
-| area | 1 | 0.000 % |  |
-| capacitance | 2 | 0.483 % | tt_025C_1v80 udvolt_lsdcvs_en_1 pin (A): capacitance, line 39: 0.017599 -> 0.017514 |
-| cell_fall | 98 | 0.117 % | tt_025C_1v80 udvolt_lsdcvs_en_1 cell_fall (udvolt_delay_7x7): cell_fall, line 195: 0.96007 -> 0.96119 |
-| cell_fall index | 28 | 0.000 % |  |
-| cell_leakage_power | 1 | 0.000 % |  |
-| cell_rise | 98 | 0.031 % | tt_025C_1v80 udvolt_lsdcvs_en_1 cell_rise (udvolt_delay_7x7): cell_rise, line 177: 163.27 -> 163.22 |
-| cell_rise index | 28 | 0.000 % |  |
-| fall_capacitance | 2 | 0.913 % | tt_025C_1v80 udvolt_lsdcvs_en_1 pin (A): fall_capacitance, line 41: 0.01747 -> 0.017631 |
-| fall_power | 112 | 0.527 % | tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 56: 0.001434 -> 0.0014416 |
-| fall_power index | 42 | 0.000 % |  |
-| fall_transition | 98 | 5.061 % | tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 205: 0.09391 -> 0.089157 |
-| fall_transition index | 28 | 0.000 % |  |
-| input_voltage_range | 2 | 0.000 % |  |
-| max_capacitance | 1 | 0.000 % |  |
-| max_transition | 2 | 0.000 % |  |
-| output_voltage_range | 2 | 0.000 % |  |
-| rise_capacitance | 2 | 1.862 % | tt_025C_1v80 udvolt_lsdcvs_en_1 pin (A): rise_capacitance, line 40: 0.017727 -> 0.017397 |
-| rise_power | 112 | 2.587 % | tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 52: 0.00032202 -> 0.00031369 |
-| rise_power index | 42 | 0.000 % |  |
-| rise_transition | 98 | 1.092 % | tt_025C_1v80 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 189: 0.18412 -> 0.18211 |
-| rise_transition index | 28 | 0.000 % |  |
-| value | 4 | 0.000 % |  |
+| area | 105 | 0.000 % |  |
+| capacitance | 213 | 1.304 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 31: 0.0165 -> 0.016718 |
+| cell_fall | 13083 | 0.200 % | ff_n40C_1v95 udvolt_o21ai_2 cell_fall (udvolt_delay_7x7): cell_fall, line 303: 0.0068578 -> 0.0068795 |
+| cell_fall index | 3738 | 0.000 % |  |
+| cell_leakage_power | 105 | 0.000 % |  |
+| cell_rise | 13083 | 0.325 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 cell_rise (udvolt_delay_7x7): cell_rise, line 101: 84.549 -> 84.825 |
+| cell_rise index | 3738 | 0.000 % |  |
+| fall_capacitance | 213 | 2.501 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 41: 0.017874 -> 0.017427 |
+| fall_power | 14301 | 25.087 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 144: 6.5815e-06 -> 4.9304e-06 |
+| fall_power index | 4956 | 0.000 % |  |
+| fall_transition | 13083 | 1.853 % | ss_100C_1v60 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.021154 -> 0.020762 |
+| fall_transition index | 3738 | 0.000 % |  |
+| input_voltage_range | 30 | 0.000 % |  |
+| max_capacitance | 105 | 0.138 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (X): max_capacitance, line 45: 0.42122 -> 0.4218 |
+| max_transition | 213 | 0.000 % |  |
+| output_voltage_range | 30 | 0.000 % |  |
+| rise_capacitance | 213 | 1.658 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017673 -> 0.01738 |
+| rise_power | 14301 | 43.396 % | tt_025C_1v80 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 251: -0.000106 -> -6e-05 |
+| rise_power index | 4956 | 0.000 % |  |
+| rise_transition | 13083 | 3.052 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 112: 0.15533 -> 0.15059 |
+| rise_transition index | 3738 | 0.000 % |  |
+| value | 486 | 0.000 % |  |
 
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 pin (A): rise_capacitance, line 40: 0.017727 -> 0.017397 (1.86 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 52: 0.00032202 -> 0.00031369 (2.59 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 185: 0.18388 -> 0.18195 (1.05 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 189: 0.18412 -> 0.18211 (1.09 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 205: 0.09391 -> 0.089157 (5.06 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 205: 0.097938 -> 0.095422 (2.57 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 205: 0.11121 -> 0.10912 (1.88 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 205: 0.14117 -> 0.13945 (1.22 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 206: 0.092569 -> 0.089965 (2.81 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 206: 0.097615 -> 0.095216 (2.46 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 206: 0.1106 -> 0.10891 (1.53 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 206: 0.20694 -> 0.20481 (1.03 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 207: 0.091896 -> 0.08965 (2.44 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 207: 0.096696 -> 0.094815 (1.95 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 207: 0.11158 -> 0.10889 (2.41 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 207: 0.14086 -> 0.13941 (1.03 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 208: 0.091733 -> 0.089338 (2.61 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 208: 0.096966 -> 0.094676 (2.36 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 208: 0.11046 -> 0.10879 (1.51 %)
-- past: tt_025C_1v80 udvolt_lsdcvs_en_1 fall_transition (udvolt_delay_7x7): fall_transition, line 208: 0.14151 -> 0.1391 (1.70 %)
+Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, tests/test_liberty_step.py):
+
+| UNMET.md id | entries past | largest move | where |
+|---|---|---|---|
+| `liberty-step ff_n40C_1v95 udvolt_isolo_2 fall_power` | 1 | 1.03 % | ff_n40C_1v95 udvolt_isolo_2 fall_power (udvolt_power_7x7): fall_power, line 226: -3.2283e-05 -> -3.2619e-05 (1.03 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | 1 | 1.10 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): capacitance, line 31: 0.021764 -> 0.022007 (1.10 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.55 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 32: 0.021598 -> 0.021937 (1.55 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 1.21 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 33: 0.017457 -> 0.01767 (1.21 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.30 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 32: 0.01785 -> 0.017618 (1.30 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 1.16 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 33: 0.016605 -> 0.0168 (1.16 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition` | 22 | 3.05 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 112: 0.15533 -> 0.15059 (3.05 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 1.22 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): capacitance, line 39: 0.017611 -> 0.017397 (1.22 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.66 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017673 -> 0.01738 (1.66 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | 7 | 6.15 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -4.2836e-05 -> -4.5641e-05 (6.15 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition` | 5 | 1.94 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition (udvolt_delay_7x7): rise_transition, line 186: 0.1715 -> 0.16818 (1.94 %) |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_1 fall_transition` | 1 | 1.06 % | ff_n40C_1v95 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 462: 0.0099337 -> 0.0098288 (1.06 %) |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power` | 31 | 11.19 % | ff_n40C_1v95 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 250: -0.0004645 -> -0.0004125 (11.19 %) |
+| `liberty-step ff_n40C_1v95 udvolt_mux2_2 rise_power` | 14 | 1.66 % | ff_n40C_1v95 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 249: 0.007683 -> 0.007813 (1.66 %) |
+| `liberty-step ff_n40C_1v95 udvolt_nand2_2 fall_power` | 2 | 1.13 % | ff_n40C_1v95 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 221: -0.00034761 -> -0.00035157 (1.13 %) |
+| `liberty-step ff_n40C_1v95 udvolt_nand3_2 fall_power` | 1 | 1.44 % | ff_n40C_1v95 udvolt_nand3_2 fall_power (udvolt_power_7x7): fall_power, line 261: 1.6867e-05 -> 1.6578e-05 (1.44 %) |
+| `liberty-step ff_n40C_1v95 udvolt_nor3_1 fall_power` | 1 | 1.67 % | ff_n40C_1v95 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 9.1566e-06 -> 9.0036e-06 (1.67 %) |
+| `liberty-step ff_n40C_1v95 udvolt_o21ai_2 fall_power` | 13 | 7.31 % | ff_n40C_1v95 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 181: 3.8823e-05 -> 3.5986e-05 (7.31 %) |
+| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 fall_power` | 1 | 3.90 % | ff_n40C_1v95 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 123: 7.0804e-06 -> 6.5885e-06 (3.90 %) |
+| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 rise_power` | 4 | 1.38 % | ff_n40C_1v95 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 342: 0.0041415 -> 0.0041995 (1.38 %) |
+| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | 22 | 15.81 % | ss_100C_1v60 udvolt_a21oi_1 fall_power (udvolt_power_7x7): fall_power, line 490: 2.4448e-06 -> 1.9381e-06 (15.81 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | 1 | 1.01 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): capacitance, line 31: 0.017476 -> 0.0173 (1.01 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.05 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 32: 0.017514 -> 0.01733 (1.05 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | 1 | 1.30 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 31: 0.0165 -> 0.016718 (1.30 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 1.48 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 33: 0.016493 -> 0.01674 (1.48 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.13 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 32: 0.016507 -> 0.016696 (1.13 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 1 | 1.82 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -4.1e-05 -> -4.176e-05 (1.82 %) |
+| `liberty-step ss_100C_1v60 udvolt_mux2_1 fall_transition` | 1 | 1.85 % | ss_100C_1v60 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.021154 -> 0.020762 (1.85 %) |
+| `liberty-step ss_100C_1v60 udvolt_mux2_1 rise_power` | 33 | 15.79 % | ss_100C_1v60 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 252: -0.000228 -> -0.000192 (15.79 %) |
+| `liberty-step ss_100C_1v60 udvolt_mux2_2 rise_power` | 12 | 1.53 % | ss_100C_1v60 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 174: 0.005032 -> 0.00511 (1.53 %) |
+| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | 10 | 9.74 % | ss_100C_1v60 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 221: -1.4333e-05 -> -1.5879e-05 (9.74 %) |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 8 | 8.68 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 144: -2.7843e-05 -> -3.0489e-05 (8.68 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 6 | 14.79 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 145: -1.3362e-06 -> -1.7998e-06 (14.79 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 7 | 14.29 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 181: 7.3903e-06 -> 6.3345e-06 (14.29 %) |
+| `liberty-step ss_100C_1v60 udvolt_o21ai_2 fall_power` | 3 | 14.34 % | ss_100C_1v60 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 490: -7.6532e-06 -> -8.9347e-06 (14.34 %) |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 rise_power` | 5 | 1.21 % | ss_100C_1v60 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 344: 0.00303 -> 0.003067 (1.21 %) |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 3 | 6.21 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 353: 4.8899e-06 -> 4.5861e-06 (6.21 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | 1 | 1.08 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): capacitance, line 31: 0.022115 -> 0.022356 (1.08 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 1.09 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 33: 0.022132 -> 0.022375 (1.09 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.07 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 32: 0.022099 -> 0.022337 (1.07 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 2.50 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 41: 0.017874 -> 0.017427 (2.50 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.02 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017529 -> 0.017709 (1.02 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | 2 | 2.48 % | tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -2.9732e-05 -> -3.0488e-05 (2.48 %) |
+| `liberty-step tt_025C_1v80 udvolt_mux2_1 fall_transition` | 1 | 1.08 % | tt_025C_1v80 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.013766 -> 0.013618 (1.08 %) |
+| `liberty-step tt_025C_1v80 udvolt_mux2_1 rise_power` | 37 | 43.40 % | tt_025C_1v80 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 251: -0.000106 -> -6e-05 (43.40 %) |
+| `liberty-step tt_025C_1v80 udvolt_mux2_2 rise_power` | 15 | 1.79 % | tt_025C_1v80 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 172: 0.006588 -> 0.006708 (1.79 %) |
+| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | 14 | 25.09 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 144: 6.5815e-06 -> 4.9304e-06 (25.09 %) |
+| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | 18 | 12.21 % | tt_025C_1v80 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 144: -2.4276e-05 -> -2.7653e-05 (12.21 %) |
+| `liberty-step tt_025C_1v80 udvolt_nor2_1 fall_power` | 5 | 1.53 % | tt_025C_1v80 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -4.9414e-06 -> -5.0787e-06 (1.53 %) |
+| `liberty-step tt_025C_1v80 udvolt_nor3_1 fall_power` | 5 | 3.62 % | tt_025C_1v80 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 181: -3.6201e-05 -> -3.7559e-05 (3.62 %) |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 9 | 6.53 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 413: 1.7667e-05 -> 1.6514e-05 (6.53 %) |
+| `liberty-step tt_025C_1v80 udvolt_xnor2_1 rise_power` | 5 | 1.34 % | tt_025C_1v80 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 342: 0.003816 -> 0.003868 (1.34 %) |
+| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | 7 | 3.13 % | tt_025C_1v80 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 351: -0.00012669 -> -0.00013078 (3.13 %) |
 
 ## Every timing group at one table point
 
