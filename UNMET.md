@@ -164,3 +164,5 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 9 entries past 1 %, the largest 1.7667e-05 -> 1.6514e-05 (6.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step tt_025C_1v80 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.003816 -> 0.003868 (1.34 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -0.00012669 -> -0.00013078 (3.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
+| `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 165.3 minutes at 3fea521 (lib 8227 s: 2827 ngspice decks, 16025 CPU s, the level shifters' 281 of them 8104 CPU s; green, 1659 passed); over the CI service's 120 minutes too | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
+| `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most half the specification's [ci] max_minutes_on_2_cores: 30 minutes (reports/ci_cost.md) | 44.1 minutes at 3fea521 (green; within the specification's 60): shifter-accept 463 s, lib 580 s, libcheck 348 s, pytest 794 s | `python -m udvolt bench ci` (reports/ci_cost.md, run B) |

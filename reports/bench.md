@@ -83,8 +83,16 @@ at the same time, sharing memory and caches: the figure is what the run took und
 measured on an idle machine).
 
 This is the keys mode, what CI runs on a commit: the committed Liberty keys hold, so only the two cells
-above are characterised. reports/ci_cost.md holds the project's own bound for it, half the
-specification's (30 minutes): this run is over it (UNMET.md `ci-minutes keys`, once reports/ci_cost.md
-carries this run). A commit that changes every cell characterises all of them (UDVOLT_LIB_KEYS=ignore,
-the every-cell mode): that run, on cores 2 and 3 of the same machine at the same commit, is reported in
-reports/ci_cost.md where it finished, and said here otherwise.
+above are characterised. reports/ci_cost.md (`python -m udvolt bench ci --from /work/x3 --from /work/x2`)
+holds the project's own bound for it, half the specification's (30 minutes): this run is over it
+(UNMET.md `ci-minutes keys`).
+
+A commit that changes every cell characterises all of them (UDVOLT_LIB_KEYS=ignore, the every-cell mode):
+`HOME=$(mktemp -d) UDVOLT_LIB_KEYS=ignore taskset -c 2,3 bash .ci/run` in a clean clone at the same commit
+(/work/x3, beside the run above, the rest of the machine as busy): green, 1659 passed, **9918 s = 165.3
+minutes**, over the specification's 60 and over the CI service's 120 (UNMET.md `ci-minutes every-cell`).
+The lib step alone took 8227 s: 2827 ngspice decks, 16025 CPU s, of which the level shifters' 281 decks
+8104 CPU s (their EN to X and A to X decks at ff/-40 and tt, 110-210 s each) and the logic cells' 2546
+decks 7921 CPU s. Before issue 19 (reports/ci_cost.md at 53889a6) the same mode took 35.0 minutes; the
+issue-19 characteriser (every side state its own arc, one deck per input slew, settled windows, fine steps)
+made it five times longer.
