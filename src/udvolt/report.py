@@ -529,12 +529,15 @@ def _sweep_findings(sweep, required) -> list[str]:
     return out
 
 
+def _nums(s: str) -> list[float]:
+    """A Liberty values or index string's numbers."""
+    return [float(x) for x in s.replace('"', "").split(",")]
+
+
 def negative_power_counts(root) -> dict:
     """Of a parsed Liberty file's output internal_power tables (rise_power, fall_power under a
     related_pin): how many, how many hold an entry below zero, how many are wholly below zero, how
     many such entries, and the lowest with where it is."""
-    def nums(s):
-        return [float(x) for x in s.replace('"', "").split(",")]
     n = {"tables": 0, "with_negative": 0, "wholly_negative": 0, "entries": 0, "worst": (0.0, "")}
     for c in root.groups("cell"):
         for p in c.groups("pin"):
@@ -542,7 +545,7 @@ def negative_power_counts(root) -> dict:
                 if g.attr("related_pin") is None:
                     continue
                 for t in g.groups("rise_power") + g.groups("fall_power"):
-                    vals = [v for r in t.attr("values").args for v in nums(r)]
+                    vals = [v for r in t.attr("values").args for v in _nums(r)]
                     below = [v for v in vals if v < 0]
                     n["tables"] += 1
                     n["entries"] += len(below)
@@ -621,8 +624,6 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
     i, j = point
     cns = list(libs)
 
-    def nums(s):
-        return [float(x) for x in s.replace('"', "").split(",")]
 
     groups: dict = {}
     negatives: dict = {}
@@ -636,10 +637,10 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
                     key = (c.args[0], g.attr("related_pin").value, p.args[0], w.value if w else "",
                            g.attr("timing_sense").value)
                     rise = g.groups("cell_rise")[0]
-                    d = {t.name: [nums(r) for r in t.attr("values").args] for t in g.groups("cell_rise")
+                    d = {t.name: [_nums(r) for r in t.attr("values").args] for t in g.groups("cell_rise")
                          + g.groups("cell_fall")}
-                    d["slew"] = nums(" ".join(rise.attr("index_1").args))[i]
-                    d["load"] = nums(" ".join(rise.attr("index_2").args))[j]
+                    d["slew"] = _nums(" ".join(rise.attr("index_1").args))[i]
+                    d["load"] = _nums(" ".join(rise.attr("index_2").args))[j]
                     groups.setdefault(key, {})[cn] = d
     from .corners import kit_lib_dir
     kit_path = kit_lib_dir(KIT_POWER_COMPARISON) / "lib" / f"{KIT_POWER_COMPARISON}__tt_025C_1v80.lib"

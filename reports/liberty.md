@@ -49,7 +49,7 @@ An edge's energy holds the charge its input couples into the supply rails, which
 
 ## Time step: every step halved
 
-`python -m udvolt bench step ` at 3fea521 over {len(step['cells'])} cells at {', '.join(step['corners'])}: every entry characterised again with every time step halved (the max step, the fine step and its growth, the shifters' fine and base steps), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 21 s at full step, 5343 s at half; 349 entries past, 0 not paired.
+`python -m udvolt bench step` at 3fea521 over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the max step, the fine step and its growth, the shifters' fine and base steps), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 21 s at full step, 5343 s at half; 349 entries past, 0 not paired.
 
 | entry kind | entries | largest move | where |
 |---|---|---|---|
