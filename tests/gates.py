@@ -160,10 +160,19 @@ GATES: dict[str, dict] = {
                   "21 sites": ("tests/test_unmet.py::test_shifter_sites_gate[one-over]", "fail")}},
     "ci-minutes": {
         "limit": "a whole .ci/run on two cores within the specification, [ci] max_minutes_on_2_cores, characterising "
-                 "every cell (half of it with the Liberty keys reused)",
+                 "every cell ([ci] max_minutes_on_2_cores_keys with the Liberty keys reused)",
         "cases": {"59.9 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[under]", "pass"),
                   "60.0 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[at]", "pass"),
                   "60.1 of 60 minutes": ("tests/test_ci_cost.py::test_ci_minutes_boundary[over]", "fail")}},
+    "lib-cpu": {
+        "limit": "an every-cell make lib of today's cells at the three corners at most 3200 CPU s of ngspice",
+        "cases": {"3199.9 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[under]", "pass"),
+                  "3200.0 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[at]", "pass"),
+                  "3200.1 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[over]", "fail"),
+                  "the section from a run: logic and shifter CPU per cell-corner, in either order of the ledger":
+                      ("tests/test_ci_cost.py::test_liberty_cpu_section_from_a_run", "pass"),
+                  "a run that reused the keys: no figure, never a zero":
+                      ("tests/test_ci_cost.py::test_liberty_cpu_section_needs_an_every_cell_run", "fail")}},
     "liberty-committed": {
         "limit": "a freshly characterised entry within its repeatability tolerance of the committed lib/ entry "
                  "(2e-4 for logic, isolation and tie cells; 1 %, and 2.5 % for the VDDL input's capacitance, for "
@@ -192,9 +201,17 @@ GATES: dict[str, dict] = {
             f"{kind}: a real re-simulated figure (tests/cases/libresim/sims_tt_025C_1v80.json), the Liberty {frac} x the tolerance {side} it":
                 (f"tests/test_libresim.py::test_entry_gate_boundary[{kind}-{side}-{frac}x]", "pass" if frac < 1 else "fail")
             for kind in ("delay", "transition", "power", "input_power", "leakage", "capacitance")
-            for side in ("above", "below") for frac in (0.99, 1.01)}},
+            for side in ("above", "below") for frac in (0.99, 1.01)}
+        | {"udvolt_nor3_1 at tt, pin A when !B&C: the toggling Liberty (tests/cases/libresim/history_nor3_1_toggling.lib) "
+           "against the re-simulation under its udvolt_history_ns (10 ns)":
+               ("tests/test_libresim.py::test_toggling_liberty_agrees_under_history_and_fails_from_dc", "pass"),
+           "the same cell, the committed figures (from DC) against the re-simulation under 10 ns of history: "
+           "fall_power 0.00475 pJ against 0.00183":
+               ("tests/test_libresim.py::test_from_dc_liberty_fails_under_history", "fail"),
+           "the same fall simulated from DC against under history, each slew: apart by more than 15 % of the pair":
+               ("tests/test_libresim.py::test_history_moves_the_held_input_energy_past_its_tolerance[min]", "fail")}},
     "liberty-energy-settled": {
-        "limit": "every edge's energy: what the supplies deliver beyond the instance's final current over the 20 % of its half before the last is at most 0.2 % of the edge's energy, or 6e-17 J",
+        "limit": "every edge's energy: what the supplies deliver beyond the instance's DC leakage over the last 20 % of its span is at most 0.2 % of the edge's energy, or 6e-17 J (at the window's trial points: half of that, SETTLE_PROBE_MARGIN)",
         "cases": {
             "tail 0.99 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_0.99x_limit]", "pass"),
             "tail 1.01 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_1.01x_limit]", "fail"),
@@ -207,6 +224,15 @@ GATES: dict[str, dict] = {
                 ("tests/test_liberty_settle.py::test_one_unsettled_instance_fails_the_table[er]", "fail"),
             "one of 49 (falling output) just past, the rest as simulated":
                 ("tests/test_liberty_settle.py::test_one_unsettled_instance_fails_the_table[ef]", "fail"),
+            **{f"{cell}'s window trial at tt, {n}'s tail {frac} x SETTLE_PROBE_MARGIN x its limit, the rest as simulated":
+               (f"tests/test_liberty_settle.py::test_window_problem_energy_tail[{n}-{frac}x]", "pass" if frac < 1 else "fail")
+               for cell, n in (("udvolt_inv_1", "er_a0_6_6"), ("udvolt_inv_1", "ef_a0_0_0"), ("udvolt_nand2_1", "ef_a1_0_6"),
+                               ("udvolt_nand2_1", "eir_i0_6"), ("udvolt_nand2_1", "eif_i1_0"), ("udvolt_nand2_1", "dr_i0_0"))
+               for frac in (0.99, 1.01)},
+            **{f"udvolt_nand2_1's tables session at tt, held-pin edge {n}'s tail {frac} x its limit, the rest as simulated":
+               (f"tests/test_liberty_settle.py::test_one_unsettled_input_power_edge_fails_the_cell[{n}-{frac}x]",
+                "pass" if frac < 1 else "fail")
+               for n in ("eir_i0_6", "eif_i1_0", "dr_i0_3", "df_i1_3") for frac in (0.99, 1.01)},
         }},
     "liberty-leakage-gmin": {
         "limit": "each input state's leakage at gmin 1e-21 S within 1 % of that at 1e-19 S, or 1e-15 W",
@@ -231,11 +257,45 @@ GATES: dict[str, dict] = {
             "between table loads: 1.4992 ns passes, 1.5008 ns fails": ("tests/test_liberty_settle.py::test_max_capacitance_lint_between_loads", "fail"),
         }},
     "liberty-power-sign": {
-        "limit": "no internal_power table wholly negative, and rise_power + fall_power nowhere below zero",
+        "limit": "rise_power + fall_power of one arc (an output's internal_power group) or one input pin's internal_power "
+                 "group at least the specification, [liberty] power_pair_floor_pj (0 pJ) at every table point; one edge "
+                 "alone may be below zero; a pair that cannot be summed fails",
         "cases": {
-            "one small negative entry, the pair positive; -0.0099 pJ against +0.01: pass; wholly negative or -0.0101: fail":
-                ("tests/test_liberty_settle.py::test_power_tables_sign", "fail"),
-            "every committed table (the lint on lib/)": ("tests/test_liberty.py::test_lint_clean[tt_025C_1v80]", "pass"),
+            "a 7 x 7 pair, rise_power the kit's nand2_1 A -0.0039 pJ everywhere, the sum 1e-7 pJ below the floor at one point":
+                ("tests/test_liberty_settle.py::test_power_pair_boundary[sum_minus_1e-7pJ]", "fail"),
+            "the same, the sum at the floor (0 pJ)": ("tests/test_liberty_settle.py::test_power_pair_boundary[sum_0]", "pass"),
+            "the same, the sum 1e-7 pJ above the floor":
+                ("tests/test_liberty_settle.py::test_power_pair_boundary[sum_plus_1e-7pJ]", "pass"),
+            "every pair of the committed tt Liberty (lib/udvolt__tt_025C_1v80.lib), outputs' and input pins'":
+                ("tests/test_liberty_settle.py::test_committed_library_pairs_at_or_above_the_floor", "pass"),
+            **{f"the committed tt Liberty with one {where} pair ({grp}) at one point {what}, every other pair as committed":
+               (f"tests/test_liberty_settle.py::test_one_pair_planted_in_the_library[{pid}-{where}]", verdict)
+               for where, grp in (("input", "udvolt_nor3_1 pin A when !B&C"), ("output", "udvolt_inv_1 A->Y"))
+               for pid, what, verdict in (("sum_minus_1e-7pJ", "1e-7 pJ below the floor", "fail"),
+                                          ("sum_0", "at the floor", "pass"),
+                                          ("sum_plus_1e-7pJ", "1e-7 pJ above the floor", "pass"))},
+            **{f"the committed tt Liberty with one {where} pair's fall_power {what}":
+               (f"tests/test_liberty_settle.py::test_garbled_or_missing_table_of_a_pair_fails[{where}-{damage}]", "fail")
+               for where in ("input", "output")
+               for damage, what in (("fall_power_missing", "table missing"), ("value_garbled", "with one value garbled"),
+                                    ("value_short", "one value short"))},
+            **{f"a pair that cannot be summed: {what}":
+               (f"tests/test_liberty_settle.py::test_power_pair_unreadable_fails[{case}]", "fail")
+               for case, what in (("no_rise", "no rise_power"), ("no_fall", "no fall_power"),
+                                  ("one_value_short", "one value short"), ("another_shape", "tables of two shapes"),
+                                  ("empty", "no values"), ("nan", "a value not a number"))},
+        }},
+    "liberty-history": {
+        "limit": "every Liberty cell with an input pin states udvolt_history_ns, a positive finite number (ns), declared "
+                 "once at library level by define (udvolt_history_ns, cell, float)",
+        "cases": {
+            **{f"udvolt_nor3_1 (tests/cases/libresim/history_nor3_1_from_dc.lib) with udvolt_history_ns : {v or '(empty)'}":
+               (f"tests/test_libresim.py::test_history_attribute_value[{v or 'empty'}]", "pass" if ok else "fail")
+               for v, ok in (("10", True), ("1e-06", True), ("0", False), ("-1e-06", False), ("1o", False),
+                             ("nan", False), ("", False))},
+            "the same cell without udvolt_history_ns": ("tests/test_libresim.py::test_missing_history_fails_naming_the_cell",
+                                                        "fail"),
+            "the same library without its define": ("tests/test_libresim.py::test_missing_define_fails", "fail"),
         }},
     "liberty-step": {
         "limit": "every Liberty entry with every time step halved within 1 % of the entry at full step (near zero: of 1 % of its line's largest magnitude)",
@@ -258,14 +318,15 @@ GATES: dict[str, dict] = {
                 ("tests/test_liberty_gates.py::test_table_levels_boundary[low-4.9pct]", "pass"),
             "udvolt_inv_1 table instance, low level 5.1 % of VDDH off its rail":
                 ("tests/test_liberty_gates.py::test_table_levels_boundary[low-5.1pct]", "fail"),
-            "udvolt_lsdcvs_1 window probe at 0.4 V, X high 4.9 % of VDDH off its rail":
-                ("tests/test_liberty_gates.py::test_probe_levels_boundary[high-4.9pct]", "pass"),
-            "udvolt_lsdcvs_1 window probe at 0.4 V, X high 5.1 % of VDDH off its rail":
-                ("tests/test_liberty_gates.py::test_probe_levels_boundary[high-5.1pct]", "fail"),
-            "udvolt_lsdcvs_1 window probe at 0.4 V, X low 4.9 % of VDDH off its rail":
-                ("tests/test_liberty_gates.py::test_probe_levels_boundary[low-4.9pct]", "pass"),
-            "udvolt_lsdcvs_1 window probe at 0.4 V, X low 5.1 % of VDDH off its rail":
-                ("tests/test_liberty_gates.py::test_probe_levels_boundary[low-5.1pct]", "fail"),
+            **{f"udvolt_lsdcvs_1 window trial at tt (A at VDDL 0.4 V), X {level} {pct} % of VDDH off its rail at the largest "
+               f"slew and load, the other points as simulated":
+               (f"tests/test_liberty_gates.py::test_window_trial_levels_boundary[{level}-{pct}pct]",
+                "pass" if pct < 5 else "fail")
+               for level in ("high", "low") for pct in (4.9, 5.1)},
+            **{f"udvolt_inv_1 window trial at tt, Y {level} {pct} % of VDDH off its rail, the other points as simulated":
+               (f"tests/test_liberty_settle.py::test_window_problem_output_off_its_rail[{level}-{pct}pct]",
+                "pass" if pct < 5 else "fail")
+               for level in ("high", "low") for pct in (4.9, 5.1)},
         }},
     "pin-capacitance": {
         "limit": "an input pin's capacitance (and its rise and fall values) above 0.5 fF, and under 20 fF (a VDDH-domain input) or 50 fF (a VDDL-domain data input: a shifter's A)",

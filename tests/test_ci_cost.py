@@ -358,7 +358,7 @@ def test_summary_row_and_bounds(run_dir, tmp_path):
     (run_dir / "steps.json").write_text(json.dumps(data))
     out = tmp_path / "keys.md"
     ci_cost.main(["--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
-    assert ci_cost.read_summary(out.read_text())[0]["bound"] == 60.0 * ci_cost.KEYS_RUN_FRACTION
+    assert ci_cost.read_summary(out.read_text())[0]["bound"] == 30.0
 
 
 def test_summary_takes_the_whole_run_when_bench_recorded_it(run_dir, tmp_path):
@@ -383,3 +383,37 @@ def test_ci_minutes_boundary(minutes, verdict):
 def test_summary_that_does_not_read_fails(text):
     with pytest.raises(ci_cost.CiCostError):
         ci_cost.read_summary(text)
+
+
+@pytest.mark.parametrize("cpu,verdict", [(3199.9, True), (3200.0, True), (3200.1, False)], ids=["under", "at", "over"])
+def test_lib_cpu_boundary(cpu, verdict):
+    assert ci_cost.lib_cpu_within(cpu) is verdict
+
+
+def _every_cell(run):
+    run.head = {**run.head, "env": {**run.head.get("env", {}), "UDVOLT_LIB_KEYS": "ignore"}}
+    return run
+
+
+@pytest.mark.parametrize("order", ["as_recorded", "reversed"])
+def test_liberty_cpu_section_from_a_run(order):
+    """The fixture run's lib ledger (logic: inv_1 tt 200 + ss 150, nand2_1 tt 150 CPU s; shifter: lsdcvs_1 ss
+    300): 166.7 s per logic cell-corner, 300 per shifter one, 800 in all, the longest task the shifter's;
+    the same whichever order the ledger lists them (min and max never swapped)."""
+    run, cat = _every_cell(ci_cost.load_run(CASE / "run")), ci_cost.catalogue(SPEC)
+    if order == "reversed":
+        run.ledger = list(reversed(run.ledger))
+    text = "\n".join(ci_cost.liberty_cpu_section(run, cat))
+    assert "| 3 | 500 | 166.7 |" in text and "| 1 | 300 | 300.0 |" in text
+    assert ci_cost.read_lib_cpu(text) == [800.0] and "within it." in text
+    assert "The longest single cell-corner task: udvolt_lsdcvs_1 at ss_100C_1v60, 300 CPU s." in text
+    # the catalogue (6 logic, 3 shifters at 4 corners): 166.7 x 24 + 300 x 12 = 7600 s; 16 workers: 475 s
+    assert "2.11 CPU-hours" in text and "63 min of wall time on 2 cores" in text and "7.9 min on a 16-worker" in text
+
+
+def test_liberty_cpu_section_needs_an_every_cell_run():
+    """The same run as if it had reused the Liberty keys: no per-cell-corner figure, never a zero."""
+    run, cat = ci_cost.load_run(CASE / "run"), ci_cost.catalogue(SPEC)
+    run.head = {**run.head, "env": {k: v for k, v in run.head.get("env", {}).items() if k != "UDVOLT_LIB_KEYS"}}
+    text = "\n".join(ci_cost.liberty_cpu_section(run, cat))
+    assert text.count("No figure") == 1 and ci_cost.read_lib_cpu(text) == []

@@ -1,7 +1,10 @@
 """Liberty: the committed lib/*.lib pass our lint and OpenSTA, hold every cell with
 the attributes issue 8 lists, equal what `make lib` regenerates, and the lint catches
 a function naming a missing pin before OpenSTA (the re-simulation's damage cases are in
-tests/test_libresim.py)."""
+tests/test_libresim.py); the characteriser's sessions (table_deck) drive every measured edge
+after its history, take each energy beyond the leakage of the state after it, halve every step
+at step_scale 0.5, and read unchanged sessions from the cache; tie cells run their leakage only,
+tap and fill cells nothing."""
 import json
 import re
 import subprocess
@@ -10,18 +13,28 @@ from pathlib import Path
 import pytest
 
 from udvolt.characterise import liberty as L
+from udvolt.characterise import table_deck as TD
 from udvolt.characterise.libkeys import KEYS_FILE
 from udvolt.characterise.verilog_truth import model_function
 from udvolt.corners import LIBERTY, ROW_SIM, corner
-from udvolt.flow import LIB_DIR, RESULTS, WORK
+from udvolt.flow import LIB_DIR, RESULTS
 from udvolt.library import CELLS, ROOT, spec
 from udvolt.verify.liberty_lint import CAPACITANCES, lint, parse, pin_capacitance_ok
 from udvolt.verify.sta import check
 
+CASES = Path(__file__).parent / "cases" / "liberty"
+INV_NET = CASES / "udvolt_inv_1.canon.spice"     # make lib's extraction of udvolt_inv_1
+TT = "tt_025C_1v80"
 LIBS = {cn: LIB_DIR / f"{L.lib_name(corner(cn))}.lib" for cn in LIBERTY}
 # flow.lib_cells: every cell but the rival shifters and the sequential cells, whose Liberty
 # (setup, hold, clock-to-Q) waits for issue 20
 CHARACTERISED = [c for c in CELLS if not c.rival and not c.sequential]
+
+
+def _function(name: str):
+    """``name``'s function, from its Verilog model (as make lib reads it)."""
+    s = spec(name)
+    return model_function(s.verilog, name, list(s.inputs), list(s.outputs))
 
 
 def _lib(cn):
@@ -32,7 +45,13 @@ def _lib(cn):
 
 @pytest.mark.parametrize("cn", LIBERTY)
 def test_lint_clean(cn):
-    assert lint(_lib(cn)) == []
+    """No lint finding but the power pairs below the specification's floor ([liberty] power_pair_floor_pj),
+    and those exactly the corner's UNMET.md rows (liberty-pair), both ways."""
+    from udvolt import unmet
+    from udvolt.verify.liberty_lint import PAIR_KIND, pair_id
+    found = lint(_lib(cn))
+    assert [e for e in found if pair_id(e, cn) is None] == []
+    assert {pair_id(e, cn) for e in found} == {i for i in unmet.ids(PAIR_KIND + " ") if i.split(" ")[1] == cn}
 
 
 @pytest.mark.parametrize("cn", LIBERTY)
@@ -162,23 +181,6 @@ def test_libcheck_results():
     assert beyond == unmet.ids(LIBRESIM_KIND + " "), (sorted(beyond ^ unmet.ids(LIBRESIM_KIND + " "))[:10])
 
 
-def test_window_probe_refuses_a_shifter_that_does_not_convert():
-    """No table from a run whose output missed its rail: the probe's levels decide."""
-    cn = LIBERTY[0]
-    vdd = corner(cn).vddh
-    good = {"lh_a0_0_0": vdd, "ll_a0_0_0": 0.0, "cr_a0_0_0": 300e-9, "cf_a0_0_0": 100e-9,
-            "tr_a0_0_0": 60e-9, "tf_a0_0_0": 30e-9}
-    pr = L.probe_window("udvolt_lsdcvs_1", cn, 0.4, good)
-    assert pr.edge_ns == pytest.approx(400.0)
-    assert pr.window.window_ns == 800.0 and pr.window.tmax_ps == pytest.approx(800.0e3 / 300)
-    assert pr.delays == {}
-    assert L.coarse_delays({"cr_a0_0_0": 3e-7, "cr_a0_6_6": 3.1e-7, "cf_a0_0_0": 1e-7, "cf_a0_3_1": 0.9e-7, "cr_a1_0_0": 1.0}, 0) == ((3e-7, 3.1e-7), (0.9e-7, 1e-7))
-    with pytest.raises(L.NotConverted, match="does not convert"):
-        L.probe_window("udvolt_lsdcvs_1", cn, 0.4, {**good, "lh_a0_0_0": 0.55 * vdd})
-    with pytest.raises(L.NotConverted, match="does not complete"):
-        L.probe_window("udvolt_lsdcvs_1", cn, 0.4, {k: v for k, v in good.items() if k != "tr_a0_0_0"})
-
-
 # ---- damage: each check catches what it is for ------------------------------
 
 
@@ -213,17 +215,20 @@ def test_table_size_checked_against_template(tmp_path):
 
 
 def test_cache_skips_unchanged(tmp_path):
-    """A second characterisation of an unchanged netlist and bench reads the cache."""
+    """A second characterisation of an unchanged netlist and deck reads every session from the cache
+    (the window's trial and the tables), simulating nothing; the cell's history is the window."""
+    from udvolt.write import liberty as W
     name = "udvolt_inv_1"
-    s = spec(name)
-    net = L.lib_netlist(WORK / "lib", name)
-    f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
-    w = L.Window(40.0)     # long enough for every edge to settle (make lib's comes from the probe)
-    a = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c", window=w)
-    b = L.characterise(net, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c", window=w)
+    f = _function(name)
+    a = L.characterise(INV_NET, name, ["A"], ["Y"], f, TT, tmp_path / "a", cache_dir=tmp_path / "c")
+    b = L.characterise(INV_NET, name, ["A"], ["Y"], f, TT, tmp_path / "b", cache_dir=tmp_path / "c")
     assert not a.cached and b.cached
-    assert a.arcs[0].tables == b.arcs[0].tables
-    assert not (tmp_path / "b" / ROW_SIM[0] / "run.log").exists()
+    tried = [w for w in L.LOGIC_WINDOWS_NS if w <= a.window_ns]     # the windows up to the one that settled
+    assert a.decks == b.decks == len(tried) + 1 and a.window_ns == b.window_ns == tried[-1]
+    assert a.arcs[0].tables == b.arcs[0].tables and a.caps == b.caps and a.leakage == b.leakage
+    assert len(list((tmp_path / "a").rglob("run.log"))) == len(tried) + 1
+    assert list((tmp_path / "b").rglob("run.log")) == []
+    assert f"{W.HISTORY_ATTR} : {a.window_ns:g};" in "\n".join(W.cell(b, 1.0, "logic"))
 
 
 def test_blocking_state_for_input_power():
@@ -252,76 +257,238 @@ def test_cache_key_holds_across_clones(tmp_path):
     a changed netlist does not."""
     import shutil
     name = "udvolt_inv_1"
-    s = spec(name)
-    f = model_function(s.verilog, name, list(s.inputs), list(s.outputs))
-    src = L.lib_netlist(WORK / "lib", name)
-    one, two = tmp_path / "clone1" / src.name, tmp_path / "clone2" / src.name
+    f = _function(name)
+    one, two = tmp_path / "clone1" / INV_NET.name, tmp_path / "clone2" / INV_NET.name
     for p in (one, two):
         p.parent.mkdir()
-        shutil.copy(src, p)
-    w40 = L.Window(40.0)   # long enough for every edge to settle (make lib's comes from the probe)
-    a = L.characterise(one, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "a", cache_dir=tmp_path / "c", window=w40)
-    b = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "b", cache_dir=tmp_path / "c", window=w40)
+        shutil.copy(INV_NET, p)
+    a = L.characterise(one, name, ["A"], ["Y"], f, TT, tmp_path / "a", cache_dir=tmp_path / "c")
+    b = L.characterise(two, name, ["A"], ["Y"], f, TT, tmp_path / "b", cache_dir=tmp_path / "c")
     assert not a.cached and b.cached
-    two.write_text(two.read_text().replace("udvolt_inv_1", "udvolt_inv_1", 1) + "* changed\n")
-    c = L.characterise(two, name, ["A"], ["Y"], f, ROW_SIM[0], tmp_path / "d", cache_dir=tmp_path / "c", window=w40)
+    two.write_text(two.read_text() + "* changed\n")
+    c = L.characterise(two, name, ["A"], ["Y"], f, TT, tmp_path / "d", cache_dir=tmp_path / "c")
     assert not c.cached
 
 
-@pytest.mark.parametrize("rise,fall", [(0.1e-9, 0.5e-9), (0.5e-9, 0.1e-9)], ids=["fast_rise", "fast_fall"])
-def test_shifter_fine_step_follows_the_fastest_edge_of_its_direction(rise, fall):
-    """Each direction's fine step: SHIFTER_FINE_FRACTION of the fastest transition the first run found
-    in that direction where that is under SHIFTER_FINE_PS; the slowest of a direction's transitions,
-    or the other direction's, never sets it."""
-    r = {}
-    for i in range(len(L.SLEWS_NS)):       # the fastest first in one direction, last in the other
-        r[f"tr_a0_{i}_0"] = rise * (1 + i / 10)
-        r[f"tf_a0_{i}_0"] = fall * (1 + (len(L.SLEWS_NS) - 1 - i) / 10)
-    r["tr_a1_0_0"] = 1e-12                  # another arc's edge
-    assert L.coarse_transitions(r, 0) == (pytest.approx(rise), pytest.approx(fall))
-    pr = L.Probe(335.0, L.Window(700.0, 2333.0), fastest={0: L.coarse_transitions(r, 0)})
-    want = {True: min(L.SHIFTER_FINE_PS, L.SHIFTER_FINE_FRACTION * rise * 1e12),
-            False: min(L.SHIFTER_FINE_PS, L.SHIFTER_FINE_FRACTION * fall * 1e12)}
-    assert {d: pr.fine_ps(0, d) for d in (True, False)} == {d: pytest.approx(v) for d, v in want.items()}
-    assert min(want.values()) == pytest.approx(L.SHIFTER_FINE_FRACTION * 0.1e-9 * 1e12)
-    assert max(want.values()) == L.SHIFTER_FINE_PS
-    assert pr.fine_ps(1, True) == L.SHIFTER_FINE_PS      # an arc the first run did not give
+# ---- the history stimulus (table_deck): DC, then L0 -> L1 -> L0 -> L1, the last two edges measured ----
 
 
-def test_shifter_fine_stretches_follow_the_first_run():
-    """A shifter's tables: coarse steps over the delay, SHIFTER_FINE_PS points around each
-    output edge where the first run put it; an edge outside its stretch writes no table."""
-    from types import SimpleNamespace
-    w = L.Window(700.0, 2333.0)
-    pr = L.Probe(335.0, w, {0: ((213e-9, 214e-9), (330e-9, 331e-9))})
-    aw = pr.arc_window(0)
-    ramp = 0.5 * L.SLEWS_NS[-1] * 1e-9 / (L.SLEW_HI - L.SLEW_LO)
-    assert aw.fine_ps == L.SHIFTER_FINE_PS and aw.tmax_ps == 2333.0
-    (a0, b0), (a1, b1) = aw.fine
-    assert a0 == pytest.approx(w.t0 + 213e-9 - L.SHIFTER_FINE_BEFORE_S)
-    assert b0 == pytest.approx(w.t0 + 214e-9 + ramp + L.SHIFTER_FINE_AFTER_S)
-    assert a1 == pytest.approx(w.t0 + 330e-9 - L.SHIFTER_FINE_BEFORE_S)
-    assert pr.arc_window(1) is w                         # an arc the first run did not give
-    # steps longer than the margins (ff/-40: 6.8 ns): the stretch reaches a whole step past the
-    # first run's edges, where the fine run may find them
-    wide = L.Probe(1022.0, L.Window(2050.0, 6833.0), {0: ((70e-9, 71e-9), (90e-9, 91e-9))}).arc_window(0)
-    (c0, d0), _ = wide.fine
-    assert c0 == pytest.approx(wide.t0 + 70e-9 - 6833e-12)
-    assert d0 == pytest.approx(wide.t0 + 71e-9 + ramp + 6833e-12)
-    src = L.spice.fine_points("bp", aw.fine, L.SHIFTER_FINE_PS * 1e-12)
-    ts = [float(x) for x in src.split("PWL(")[1].rstrip(")").split()[0::2]][1:]
-    assert all(a0 <= t < b0 or a1 <= t < b1 for t in ts)
-    gaps = [q - p for p, q in zip(ts, ts[1:]) if q - p < 1e-9]
-    assert max(gaps) == pytest.approx(L.SHIFTER_FINE_PS * 1e-12, rel=1e-3)
-    p = SimpleNamespace(arc_windows={0: aw}, loads=(0.001,), subckt="x", corner=corner(LIBERTY[0]))
-    r = {f"{q}_a0_{i}_0": d for i in range(len(L.SLEWS_NS)) for q, d in (("cr", 213.5e-9), ("cf", 330.5e-9))}
-    L._check_fine(p, r, 0)                               # every edge inside: no error
-    late = dict(r, cf_a0_0_0=(b1 - w.t0) + 1e-9)        # one edge a nanosecond past its stretch
-    with pytest.raises(L.NotConverted, match="outside its fine stretch"):
-        L._check_fine(p, late, 0)
-    early = dict(r, cr_a0_0_0=(a0 - w.t0) - 1e-9)      # one a nanosecond before (smallest slew)
-    with pytest.raises(L.NotConverted, match="outside its fine stretch"):
-        L._check_fine(p, early, 0)
+def _job(name: str, tmp_path, step_scale: float = 1.0) -> L.Job:
+    """The Job make lib builds for ``name`` at tt, on its netlist committed in tests/cases/liberty."""
+    s = spec(name)
+    return L.Job(name, TT, (CASES / f"{name}.canon.spice").read_text(), tuple(s.inputs), tuple(s.outputs),
+                 L.truth_of(_function(name), list(s.inputs), list(s.outputs)), L.low_inputs_of(s),
+                 L.kind_of(s) == "shifter", step_scale, run_dir=str(tmp_path))
+
+
+def _deck(name: str, tmp_path, probe: bool = False, step_scale: float = 1.0):
+    """(job, deck, deck lines) of ``name``'s session at its first window."""
+    job = _job(name, tmp_path, step_scale)
+    d, lines = L.job_deck(job, CASES / f"{name}.canon.spice", job.windows_s()[0], probe)
+    return job, d, lines
+
+
+def _pwl_points(text: str) -> list[tuple[float, float]]:
+    nums = [float(x) for x in text.strip("[] ").split()]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+def _edges(pts) -> list[tuple[float, float, float, float]]:
+    """The PWL's ramps: (start, end, from level, to level)."""
+    return [(ta, tb, va, vb) for (ta, va), (tb, vb) in zip(pts, pts[1:]) if va != vb]
+
+
+def _point(d, name: str):
+    """The deck's point that measures ``name``."""
+    return next(p for p in d.points if name in TD.names(p.meas))
+
+
+@pytest.mark.parametrize("cell", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
+@pytest.mark.parametrize("i", [0, 6])
+def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
+    """A table point's driven pin: at DC at L0 until t0, then L0 -> L1 at t0, back at t0 + T_H and to L1
+    again at t0 + 2 T_H, each edge a ramp of slew / 0.6 (20-80 %), the level held between; the
+    transient ends T_H after the last edge; the second and third edges are the ones measured (delay
+    triggered on them, energy over their spans)."""
+    job, d, lines = _deck(cell, tmp_path)
+    t0, T, hi = TD.T0_S, d.window_s, d.highs["A"]
+    assert hi == (corner(TT).vddl if cell == "udvolt_lsdcvs_1" else corner(TT).vddh)
+    pt = _point(d, f"cr_a0_{i}_3")
+    assert not pt.rest and pt.rise_first and pt.slew_ns == L.SLEWS_NS[i]
+    full = L.SLEWS_NS[i] * 1e-9 / (L.SLEW_HI - L.SLEW_LO)
+    pts = _pwl_points(d._pwl("A", pt))
+    assert pts[0] == (0.0, 0.0)
+    want = [(t0, t0 + full, 0.0, hi), (t0 + T, t0 + T + full, hi, 0.0), (t0 + 2 * T, t0 + 2 * T + full, 0.0, hi)]
+    got = _edges(pts)
+    assert len(got) == 3
+    for g, w in zip(got, want):
+        assert g == pytest.approx(w, rel=1e-9, abs=1e-21)
+    assert d.edge_times(pt) == pytest.approx([t0, t0 + T, t0 + 2 * T])
+    assert d.t_end(pt) == pytest.approx(t0 + 3 * T)
+    # the measures: the output's edges after the second and third input edges; the first only sets history
+    inv = cell == "udvolt_inv_1"
+    trig = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran c")}
+    rise_out, fall_out = trig[f"cr_a0_{i}_3"], trig[f"cf_a0_{i}_3"]
+    assert f"TD={t0 + (T if inv else 2 * T):.12g} {'FALL' if inv else 'RISE'}=1" in rise_out
+    assert f"TD={t0 + (2 * T if inv else T):.12g} {'RISE' if inv else 'FALL'}=1" in fall_out
+    span = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran") and m.split()[2].endswith("_vddh")}
+    er, ef = span[f"er_a0_{i}_3_vddh"], span[f"ef_a0_{i}_3_vddh"]
+    t_er, t_ef = (t0 + T, t0 + 2 * T) if inv else (t0 + 2 * T, t0 + T)
+    assert f"FROM={t_er:.12g} TO={t_er + T:.12g}" in er and f"FROM={t_ef:.12g} TO={t_ef + T:.12g}" in ef
+    assert any(ln.startswith("tran ") and f" {t0 + 3 * T:.12g} 0 " in ln for ln in lines)
+
+
+def test_history_stimulus_holds_the_other_inputs(tmp_path):
+    """udvolt_nand2_1: every table point holds the inputs it does not drive at their side state, from DC
+    to the end."""
+    job, d, _ = _deck("udvolt_nand2_1", tmp_path)
+    vdd = d.vddh
+    for p in d.points:
+        for x in job.inputs:
+            if x == p.pin:
+                continue
+            assert _edges(_pwl_points(d._pwl(x, p))) == [], (p.pin, x)
+            assert _pwl_points(d._pwl(x, p))[0] == (0.0, p.side[x] * vdd)
+    arc_a = _point(d, "cr_a0_0_0")
+    assert (arc_a.pin, arc_a.side) == ("A", {"B": 1})
+    assert _pwl_points(d._pwl("B", arc_a)) == [(0.0, vdd), (1.0, vdd)]
+
+
+@pytest.mark.parametrize("k,pin,side", [(0, "A", {"B": 0}), (1, "B", {"A": 0})])
+def test_rest_points_take_one_edge_from_dc(tmp_path, k, pin, side):
+    """A held pin at rest (reported beside the table, not tabled): its from-DC fall is a point of its
+    own, one edge from DC at the other level (L1 -> L0 at t0, its span T_H), and its from-DC rise is
+    the first edge of its table point's history (over [t0, t0 + T_H], in the state after it)."""
+    job, d, _ = _deck("udvolt_nand2_1", tmp_path)
+    t0, T, vdd = TD.T0_S, d.window_s, d.vddh
+    rest = _point(d, f"df_i{k}_{L.REST_SLEW}")
+    assert rest.rest and not rest.rise_first and (rest.pin, rest.side) == (pin, side)
+    assert rest.slew_ns == L.SLEWS_NS[L.REST_SLEW]
+    full = rest.slew_ns * 1e-9 / (L.SLEW_HI - L.SLEW_LO)
+    pts = _pwl_points(d._pwl(pin, rest))
+    assert pts[0] == (0.0, vdd)
+    got = _edges(pts)
+    assert len(got) == 1 and got[0] == pytest.approx((t0, t0 + full, vdd, 0.0), rel=1e-9, abs=1e-21)
+    assert d.edge_times(rest) == [t0] and d.t_end(rest) == pytest.approx(t0 + T)
+    low = d.state_index({**side, pin: 0})
+    assert f"let df_i{k}_{L.REST_SLEW} = 1.8*df_i{k}_{L.REST_SLEW}_vddh - $pdc_s{low}*{T:.9g}" in rest.meas
+    held = _point(d, f"dr_i{k}_{L.REST_SLEW}")
+    assert not held.rest and _edges(_pwl_points(d._pwl(pin, held)))[0][0] == pytest.approx(t0)
+    high = d.state_index({**side, pin: 1})
+    assert any(m.startswith(f"meas tran dr_i{k}_{L.REST_SLEW}_vddh INTEG i(Vs_vddh) FROM={t0:.12g} "
+                            f"TO={t0 + T:.12g}") for m in held.meas)
+    assert f"let dr_i{k}_{L.REST_SLEW} = 1.8*dr_i{k}_{L.REST_SLEW}_vddh - $pdc_s{high}*{T:.9g}" in held.meas
+
+
+# udvolt_nand2_1 (inputs A, B: state index 2A + B): each energy and the state the inputs settle in after
+# its edge, whose DC leakage it is taken beyond
+NAND2_STATES = {"er_a0_2_5": 1, "ef_a0_2_5": 3,       # A with B high: A falls (Y rises) to !A&B, rises to A&B
+                "er_a1_2_5": 2, "ef_a1_2_5": 3,       # B with A high
+                "eif_i0_2": 0, "eir_i0_2": 2, "dr_i0_2": 2,    # A held by !B
+                "eif_i1_2": 0, "eir_i1_2": 1, "dr_i1_2": 1}    # B held by !A
+
+
+@pytest.mark.parametrize("name,state", NAND2_STATES.items(), ids=list(NAND2_STATES))
+def test_energy_subtracts_the_leakage_of_the_state_after_the_edge(tmp_path, name, state):
+    """Each edge's energy: the supplies' energy over its span less the DC leakage of the state after
+    the edge (pdc_s<k>, k = Deck.state_index) times the span; its tail the fifth before the last less
+    the last (a current still changing); a rising output's less VDDH x the load's charge too
+    (``<name>a`` without)."""
+    job, d, lines = _deck("udvolt_nand2_1", tmp_path)
+    T = d.window_s
+    pt = _point(d, name)
+    lets = {m.split()[1]: m for m in pt.meas if m.startswith("let ")}
+    rising_out = name.startswith("er_")
+    full = lets[name + "a"] if rising_out else lets[name]
+    assert full == f"let {name + 'a' if rising_out else name} = 1.8*{name}_vddh - $pdc_s{state}*{T:.9g}"
+    assert lets[name + "x"] == f"let {name}x = 1.8*({name}p_vddh - {name}t_vddh)"
+    tail = TD.SETTLE_TAIL_FRAC * T
+    meas = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran ")}
+    t_to = float(meas[f"{name}_vddh"].split("TO=")[1])
+    assert f"FROM={t_to - tail:.12g} TO={t_to:.12g}" in meas[f"{name}t_vddh"]
+    assert f"FROM={t_to - 2 * tail:.12g} TO={t_to - tail:.12g}" in meas[f"{name}p_vddh"]
+    if rising_out:
+        assert lets[name] == f"let {name} = {name}a - 1.8*{name}_load"
+        assert any(m.startswith(f"meas tran {name}_load INTEG i(Vl_y) ") for m in pt.meas)
+    else:
+        assert name + "a" not in lets
+    # pdc_s<k>: the operating point with the inputs at state k (binary count, A the most significant)
+    st = TD.all_states(list(job.inputs))[state]
+    assert d.state_index(st) == state
+    k = lines.index(f'set pdc_s{state} = "$&pdc"')
+    assert lines[k - 4:k - 2] == [f"alter @Vin_{x.lower()}[pwl] = [ 0 {st[x] * 1.8:.6g} 1 {st[x] * 1.8:.6g} ]"
+                                  for x in job.inputs]
+
+
+def test_energy_load_share_is_the_load_charge():
+    """udvolt_inv_1's tables session at tt: every rising output's energy with the load's share less
+    without it is VDDH x the load x the output's swing over the span (to 1e-4)."""
+    r = json.loads((CASES / "settle_udvolt_inv_1_tt.json").read_text())["tables"]
+    vdd = corner(TT).vddh
+    for i in range(len(L.SLEWS_NS)):
+        for j, cl in enumerate(L.loads_pf("udvolt_inv_1")):
+            n = f"er_a0_{i}_{j}"
+            swing = r[f"lh_a0_{i}_{j}"] - r[f"ll_a0_{i}_{j}"]
+            assert r[n + "a"] - r[n] == pytest.approx(vdd * cl * 1e-12 * swing, rel=1e-4), n
+
+
+@pytest.mark.parametrize("cell", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
+def test_step_scale_halves_every_step(tmp_path, cell):
+    """The step check (step_scale 0.5): the .options line's TRTOL times step_scale cubed and every
+    transient's maximum step times step_scale; nothing else of the session changes."""
+    shifter = cell == "udvolt_lsdcvs_1"
+    trtol, method = (L.SHIFTER_TRTOL, L.SHIFTER_METHOD) if shifter else (L.LOGIC_TRTOL, L.LOGIC_METHOD)
+    full_d, full = _deck(cell, tmp_path / "a", probe=True)[1:]
+    half_d, half = _deck(cell, tmp_path / "b", probe=True, step_scale=0.5)[1:]
+    assert len(full) == len(half)
+
+    def opt(lines, key):
+        ln = next(x for x in lines if x.startswith(".options method="))
+        return dict(t.split("=") for t in ln.split()[1:])[key]
+    assert opt(full, "method") == opt(half, "method") == method
+    assert float(opt(full, "trtol")) == pytest.approx(trtol)
+    assert float(opt(half, "trtol")) == pytest.approx(trtol * 0.5 ** 3)
+    trans = [(a.split(), b.split()) for a, b in zip(full, half) if a.startswith("tran ")]
+    assert len(trans) == len(full_d.points) > 0
+    w = full_d.window_s
+    for a, b in trans:
+        assert float(a[4]) == pytest.approx(w / TD.TMAX_DIVISOR)
+        assert float(b[4]) == pytest.approx(w / TD.TMAX_DIVISOR / 2)
+        assert a[2] == b[2]                                    # the same stop time: the same stimulus
+    assert [(a, b) for a, b in zip(full, half) if a != b and not a.startswith(("tran ", ".options method="))] == []
+
+
+# ---- cells without inputs ---------------------------------------------------------------
+
+
+def test_tie_cell_runs_its_leakage_only(tmp_path):
+    """A tie cell (no inputs): no window trial, one session of its leakage at the two gmins, no
+    transient; its Liberty group has its leakage and no history."""
+    from udvolt.write import liberty as W
+    ch = L.characterise(CASES / "udvolt_tiehi.canon.spice", "udvolt_tiehi", [], ["HI"], _function("udvolt_tiehi"),
+                        TT, tmp_path)
+    assert ch.decks == 1 and ch.arcs == [] and ch.caps == {} and ch.input_power == {}
+    assert len(ch.leakage) == 1 and ch.leakage[0][0] == "" and ch.leakage[0][1] > 0
+    runs = sorted(p.parent.name for p in tmp_path.rglob("deck.cir"))
+    assert runs == ["tables"]
+    deck = next(tmp_path.rglob("deck.cir")).read_text().splitlines()
+    assert not [x for x in deck if x.startswith("tran ")] and sum(x == "op" for x in deck) == 2
+    text = "\n".join(W.cell(ch, 1.0, "tie"))
+    assert "cell_leakage_power" in text and W.HISTORY_ATTR not in text
+
+
+@pytest.mark.parametrize("name", ["udvolt_tap", "udvolt_fill_1"])
+def test_tap_and_fill_stay_physical_only(name):
+    """Tap and fill cells are not simulated: power pins only, physical-only, no leakage, no history."""
+    from udvolt.write import liberty as W
+    s = spec(name)
+    assert L.kind_of(s) == s.role
+    ch = L.physical(name, ["VDDH", "VSS"], TT)
+    assert ch.inputs == ch.outputs == ch.arcs == ch.leakage == []
+    text = "\n".join(W.cell(ch, 1.0, s.role))
+    assert "is_physical_only : true;" in text and "dont_touch : true;" in text
+    assert W.HISTORY_ATTR not in text and "leakage" not in text
+    assert not [ln for ln in text.splitlines() if ln.strip().startswith("pin (")]
 
 
 def _unsettled_in_lib() -> set[str]:
@@ -350,22 +517,6 @@ def test_unsettled_input_power_rows_are_the_marked_pins():
     assert _unsettled_in_lib() == unmet.ids("liberty-settle ")
 
 
-def _negative_power_entries(cn) -> tuple[int, int]:
-    """(output internal_power tables with an entry below zero, such entries) of lib/ at ``cn``."""
-    tables = entries = 0
-    for c in parse(_lib(cn).read_text()).groups("cell"):
-        for p in c.groups("pin"):
-            for g in p.groups("internal_power"):
-                if g.attr("related_pin") is None:
-                    continue
-                for t in g.groups("rise_power") + g.groups("fall_power"):
-                    below = [v for r in t.attr("values").args for v in r.replace('"', "").split(",")
-                             if float(v) < 0]
-                    tables += bool(below)
-                    entries += len(below)
-    return tables, entries
-
-
 def _power_lib(first: list, second: list) -> str:
     """A Liberty text of one cell whose output pin has two internal_power groups with these values."""
     def grp(rel, vals):
@@ -387,12 +538,3 @@ def test_report_counts_negative_power_tables(first, second, where):
     n = negative_power_counts(parse(_power_lib(first, second)))
     assert (n["tables"], n["with_negative"], n["wholly_negative"], n["entries"]) == (4, 2, 1, 3)
     assert n["worst"] == (-0.4, where)
-
-
-def test_negative_power_rows_are_the_corners_with_negative_entries():
-    """Issue 19 asks for no negative internal-power table. The lint refuses a wholly negative table and
-    a point where rise_power + fall_power is negative; a table with an entry below zero (the input's
-    coupled charge, README) is an UNMET.md row per corner (liberty-negative), both ways."""
-    from udvolt import unmet
-    got = {f"liberty-negative {cn}" for cn in LIBERTY if _negative_power_entries(cn)[0]}
-    assert got == unmet.ids("liberty-negative ")

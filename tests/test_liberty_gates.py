@@ -3,7 +3,7 @@
 Each case takes real data (the committed lib/udvolt__tt_025C_1v80.lib, simulation
 results committed under tests/cases/, or a bench run here on a committed netlist),
 moves one figure just inside or just past the gate's limit, and runs the gate's
-own code path (the lint, _check_levels, probe_window, OpenSTA's check,
+own code path (the lint, _check_levels, window_problem, OpenSTA's check,
 the sim benches' verdict functions) to the verdict the table in tests/gates.py
 names.
 """
@@ -16,8 +16,10 @@ import pytest
 
 from udvolt.characterise import liberty as L
 from udvolt.characterise import sim
+from udvolt.characterise.verilog_truth import model_function
 from udvolt.corners import ROW_SIM, corner
 from udvolt.flow import LIB_DIR
+from udvolt.library import spec
 from udvolt.verify import liberty_lint as LL
 from udvolt.verify import sta as S
 
@@ -25,7 +27,6 @@ CASES = Path(__file__).parent / "cases"
 TT = "tt_025C_1v80"
 VDD = corner(TT).vddh
 LIB = LIB_DIR / f"{L.lib_name(corner(TT))}.lib"
-DATA = json.loads((CASES / "liberty" / f"gate_data_{TT}.json").read_text())
 HW = CASES / "sim" / "inv_handwritten.spice"
 
 
@@ -61,10 +62,31 @@ def _related_power(cell: str, pin: str) -> str:
     return _related_powers()[(cell, pin)]
 
 
-# ---- liberty-output-on-rails: every table instance ends each half within 5 % ---------
+# ---- liberty-output-on-rails: every table point ends each span within 5 % -------------
 
 LEVEL_CASES = [pytest.param(level, pct, id=f"{level}-{pct}pct") for level in ("high", "low")
                for pct in (4.9, 5.1)]
+
+
+def _settle_data(cell: str) -> dict:
+    p = CASES / "liberty" / f"settle_{cell}_tt.json"
+    assert p.is_file(), f"{p} missing: run tests/cases/liberty/make_settle_data.py"
+    return json.loads(p.read_text())
+
+
+def _session(cell: str, tmp_path, probe: bool):
+    """(job, deck, real results) of ``cell``'s session at tt as make lib runs it: the tables session
+    (``probe`` False) or the window's trial session, at the window it settled
+    (tests/cases/liberty/settle_<cell>_tt.json, on tests/cases/liberty/<cell>.canon.spice)."""
+    data = _settle_data(cell)
+    s = spec(cell)
+    f = model_function(s.verilog, cell, list(s.inputs), list(s.outputs))
+    net = CASES / "liberty" / f"{cell}.canon.spice"
+    job = L.Job(cell, TT, net.read_text(), tuple(s.inputs), tuple(s.outputs),
+                L.truth_of(f, list(s.inputs), list(s.outputs)), L.low_inputs_of(s), L.kind_of(s) == "shifter",
+                run_dir=str(tmp_path))
+    d, _ = L.job_deck(job, net, data["window_s"], probe)
+    return job, d, dict(data["trials"][-1]["results"] if probe else data["tables"])
 
 
 def _moved(res: dict, name: str, level: str, pct: float) -> dict:
@@ -78,33 +100,35 @@ def _moved(res: dict, name: str, level: str, pct: float) -> dict:
 
 @pytest.mark.parametrize("level,pct", LEVEL_CASES)
 def test_table_levels_boundary(tmp_path, level, pct):
-    """udvolt_inv_1's table run (every instance's output at the end of each half),
-    one instance's level moved to the limit: make lib's own check (_check_levels)."""
-    res = DATA["arc0_levels"]["udvolt_inv_1"]
+    """udvolt_inv_1's tables session (every table point's output at the end of each span), one
+    point's level moved to the limit: make lib's own check (_check_levels)."""
+    job, d, res = _session("udvolt_inv_1", tmp_path, False)
+    loads = L.loads_pf(job.cell)
     assert all(L.ends_on_rails(res[f"lh_a0_{i}_{j}"], res[f"ll_a0_{i}_{j}"], VDD)
                for i in range(7) for j in range(7))
-    net = CASES / "liberty" / "udvolt_inv_1.canon.spice"
-    p = L.plan(net, "udvolt_inv_1", ["A"], ["Y"], lambda v: {"Y": 1 - v["A"]}, TT, tmp_path, levels=True,
-               window=L.Window(DATA["window_ns"]["udvolt_inv_1"]))
+    arc = L.all_arcs(job.function(), list(job.inputs), list(job.outputs))[0]
     r = _moved(res, f"{'lh' if level == 'high' else 'll'}_a0_3_3", level, pct)
     if pct < 5:
-        L._check_levels(p, r, 0, p.arcs[0])
+        L._check_levels(job, d, r, 0, arc, loads)
     else:
-        with pytest.raises(L.NotConverted, match="1 of 49 table points do not convert"):
-            L._check_levels(p, r, 0, p.arcs[0])
+        with pytest.raises(L.NotConverted, match="1 of 49 table points do not switch within 1e-08 s"):
+            L._check_levels(job, d, r, 0, arc, loads)
 
 
 @pytest.mark.parametrize("level,pct", LEVEL_CASES)
-def test_probe_levels_boundary(level, pct):
-    """udvolt_lsdcvs_1's window probe at 0.4 V, its X level moved to the limit:
-    probe_window, which decides whether a shifter's tables are written at all."""
-    res = DATA["probe"]["udvolt_lsdcvs_1"]
-    r = _moved(res, f"{'lh' if level == 'high' else 'll'}_a0_0_0", level, pct)
+def test_window_trial_levels_boundary(tmp_path, level, pct):
+    """udvolt_lsdcvs_1's window trial at tt (A at the corner's VDDL), its X level at the largest
+    slew and load moved to the limit, every other point as simulated: window_problem, which decides
+    whether that window is the tables' (past every window tried, no table is written)."""
+    job, d, res = _session("udvolt_lsdcvs_1", tmp_path, True)
+    assert job.shifter and d.highs == {"A": corner(TT).vddl} and d.vddh == VDD
+    assert L.window_problem(job, res, d) is None
+    n = f"{'lh' if level == 'high' else 'll'}_a0_6_6"
+    got = L.window_problem(job, _moved(res, n, level, pct), d)
     if pct < 5:
-        assert L.probe_window("udvolt_lsdcvs_1", TT, 0.4, r).window.window_ns == DATA["window_ns"]["udvolt_lsdcvs_1"]
+        assert got is None
     else:
-        with pytest.raises(L.NotConverted, match="does not convert"):
-            L.probe_window("udvolt_lsdcvs_1", TT, 0.4, r)
+        assert got.startswith(f"{n}: the output ends its span at"), got
 
 
 # ---- pin-capacitance: 0.5 fF < C < 20 fF (VDDH inputs) or 50 fF (VDDL data inputs) ---

@@ -277,7 +277,7 @@ def small_lib(tmp_path_factory):
 def _build(src: Path, dst: Path, tmp_path, **kw):
     shutil.copytree(src, dst)
     return L.build_libraries([spec("udvolt_inv_1"), spec("udvolt_tap")], CELL_DIR, tmp_path / "work", dst,
-                             LIBERTY, jobs=2, say=lambda m: None, **kw)
+                             LIBERTY, say=lambda m: None, **kw)
 
 
 def test_lib_step_keeps_what_its_keys_allow_and_characterises_the_rest(small_lib, tmp_path):

@@ -2,7 +2,10 @@
 known waveforms, the model checks on Liberty written apart from the characteriser (tests/cases/libresim/), and the
 damage catalogue: a correct Liberty file (lib/, as `make lib` writes it) with one entry or
 group damaged must fail against one simulation of a few cells made here; a garbled or
-missing Liberty file or a missing netlist fails too."""
+missing Liberty file or a missing netlist fails too; and the history every edge follows (the cell's
+udvolt_history_ns): udvolt_nor3_1 simulated under it and under the swapped rule (every edge from DC),
+each Liberty figure held to the rule it was made under (tests/cases/libresim/history_nor3_1_*.lib), a
+missing or garbled udvolt_history_ns or define a finding naming the cell."""
 import json
 import math
 import re
@@ -393,3 +396,176 @@ def test_missing_netlist_fails(sim, tmp_path):
     assert "no extracted netlist" in sims[("udvolt_inv_1", TT)]
     res, _ = R.check({TT: LIB}, [spec("udvolt_inv_1")], nets, tmp_path / "w", sims=sims, whole=False)
     assert _failing(res[TT], "udvolt_inv_1", "not re-simulated", "no extracted netlist")
+
+
+# ---- the history every edge follows (udvolt_history_ns) ---------------------------------
+# tests/cases/libresim/history_nor3_1_*.lib (make_history_case.py): udvolt_nor3_1 of the committed tt
+# Liberty with the define and udvolt_history_ns : 10; pin A's input-pin fall_power (when !B&C) from DC as
+# committed, or the toggling figure of a deck independent of both benches
+
+NOR3 = "udvolt_nor3_1"
+HISTORY_NS = 10.0
+HELD = {"B": 0, "C": 1}                       # when !B&C: C high holds Y low whatever A does
+TOGGLING_FALL_PJ, FROM_DC_FALL_PJ = 0.00183, 0.00475
+# both slews of the file's tables (the input-pin energies'), at the smallest load
+NOR3_POINTS = R.Points({"min": 0.01, "max": 1.5}, {"min": 0.0005, "max": 0.0005})
+HISTORY_LINE = "    udvolt_history_ns : 10;\n"
+
+
+def _history_case(which: str) -> Path:
+    return CASES / f"history_nor3_1_{which}.lib"
+
+
+@pytest.fixture(scope="module")
+def nor3(tmp_path_factory):
+    """udvolt_nor3_1 extracted with parasitic C (verify.pex, in canonical order, as make lib) and simulated
+    at tt at NOR3_POINTS: every edge 10 ns after its opposite edge (the case files' udvolt_history_ns), and
+    under the swapped rule, every edge from DC."""
+    from built import views
+
+    from udvolt.characterise.spice import canonical
+    from udvolt.verify.pex import extract_pex
+    wd = tmp_path_factory.mktemp("history")
+    raw = extract_pex(views(NOR3) / f"{NOR3}.gds", NOR3, wd / "pex")
+    net = wd / f"{NOR3}.canon.spice"
+    net.write_text(canonical(raw.read_text()))
+    lib = R.read_library(_history_case("toggling"))
+    cell, s = lib.cells[NOR3], spec(NOR3)
+    assert cell.history_ns == HISTORY_NS and [HISTORY_LINE.split()[0], "cell", "float"] in lib.defines
+
+    def run(name, **kw):
+        return R.simulate(s, net, TT, lib.vddh, lib.vddl, NOR3_POINTS, R.input_slews(cell), wd / name, **kw)
+    return {"net": net, "history": run("history", history_ns=cell.history_ns),
+            "from_dc": run("from_dc", history_ns=None, from_dc=True)}
+
+
+def _held_pair(sim: R.CellSim, point: str) -> dict:
+    """{rising: energy pJ} of pin A's two edges when !B&C at ``point``."""
+    pair = {r["in_rises"]: r["energy_j"] * 1e12 for r in sim.inpower
+            if r["pin"] == "A" and r["state"] == HELD and r["point"] == point}
+    assert len(pair) == 2, sim.inpower
+    return pair
+
+
+@pytest.mark.parametrize("point", ["min", "max"])
+def test_history_moves_the_held_input_energy_past_its_tolerance(nor3, point):
+    """Pin A's fall with the output held: 10 ns after A's rise about 0.0018 pJ, from DC about 0.0047 pJ (the
+    figures of a deck independent of both benches); the one exceeds the other by more than the input-pin power
+    tolerance of the pair's larger edge, so a Liberty made under one rule and checked under the other fails."""
+    hist, dc = _held_pair(nor3["history"], point), _held_pair(nor3["from_dc"], point)
+    assert nor3["history"].history_ns == HISTORY_NS and not nor3["history"].from_dc
+    assert nor3["from_dc"].from_dc and nor3["from_dc"].history_ns is None
+    assert hist[False] == pytest.approx(TOGGLING_FALL_PJ, rel=R.TOL_INPUT_POWER)
+    assert dc[False] == pytest.approx(FROM_DC_FALL_PJ, rel=R.TOL_INPUT_POWER)
+    scale = max(abs(x) for x in hist.values())            # compare_cell's scale for the pair
+    assert dc[False] - hist[False] > R.TOL_INPUT_POWER * scale
+    assert not R.entry_agrees("input_power", R.deviation(dc[False], hist[False], scale))
+
+
+def _compare(path: Path, sim) -> R.Result:
+    s = spec(NOR3)
+    return R.compare(R.read_library(path), TT, [s], {NOR3: sim}, {NOR3: R.model_of(s)})
+
+
+def _held_rows(res: R.Result, entry: str) -> list:
+    rows = [r for r in res.rows if r["group"] == "pin A when !B&C" and r["entry"] == entry]
+    assert len(rows) == 2, res.rows
+    return rows
+
+
+def test_toggling_liberty_agrees_under_history_and_fails_from_dc(nor3):
+    """The Liberty holding the toggling figures: pin A's input-pin entries within tolerance of the re-simulation
+    under the history it states; against a re-simulation from DC its fall_power fails at both slews, and the
+    re-simulation's rule is a finding of its own."""
+    res = _compare(_history_case("toggling"), nor3["history"])
+    rows = _held_rows(res, "rise_power") + _held_rows(res, "fall_power")
+    assert all(r["ok"] for r in rows), rows
+    assert not [f for f in res.findings if R.HISTORY_ATTR in str(f)], res.findings
+    res = _compare(_history_case("toggling"), nor3["from_dc"])
+    assert not any(r["ok"] for r in _held_rows(res, "fall_power"))
+    assert [str(f) for f in res.findings if "from DC" in str(f)] == [
+        f"{_history_case('toggling')}:{_line_of(_history_case('toggling'), HISTORY_LINE)}: {NOR3}: re-simulated "
+        f"with every edge from DC (the swapped rule), where the Liberty states {R.HISTORY_ATTR} 10 ns"]
+
+
+def test_from_dc_liberty_fails_under_history(nor3):
+    """The committed figures (every edge from DC) with udvolt_history_ns added: pin A's fall_power fails against
+    the re-simulation under that history at both slews."""
+    res = _compare(_history_case("from_dc"), nor3["history"])
+    falls = _held_rows(res, "fall_power")
+    assert not any(r["ok"] for r in falls)
+    assert all(r["lib"] == pytest.approx(FROM_DC_FALL_PJ, rel=0.01) for r in falls)
+    assert [f for f in res.failures() if "fall_power pin A when !B&C" in f], res.failures()
+
+
+def _line_of(path: Path, text: str) -> int:
+    t = path.read_text()
+    return t[:t.index(text)].count("\n") + 1
+
+
+# (value written, the lint passes): just above zero passes, zero, below it or unreadable fails
+HISTORY_VALUES = [("10", True), ("1e-06", True), ("0", False), ("-1e-06", False), ("1o", False), ("nan", False),
+                  ("", False)]
+
+
+@pytest.mark.parametrize("value,ok", HISTORY_VALUES, ids=[v or "empty" for v, _ in HISTORY_VALUES])
+def test_history_attribute_value(tmp_path, value, ok):
+    """udvolt_history_ns as written: the lint's gate (liberty-history) and libresim's reader agree; a value that
+    is no positive number is one line naming the file, the line and the cell."""
+    from udvolt.verify import liberty_lint as LL
+    src = _history_case("from_dc")
+    line = _line_of(src, HISTORY_LINE)
+    p = tmp_path / "case.lib"
+    p.write_text(src.read_text().replace(HISTORY_LINE, f"    udvolt_history_ns : {value};\n"))
+    found = LL.lint(p)
+    assert LL.history_ok(value) is ok
+    if ok:
+        assert found == []
+        assert R.read_library(p).cells[NOR3].history_ns == float(value)
+        return
+    assert found == [f"{p}:{line}: cell {NOR3}: udvolt_history_ns {value!r} is not a positive number of ns"]
+    with pytest.raises(R.CheckError) as e:
+        R.read_library(p)
+    assert str(e.value) == f"{p}:{line}: cell {NOR3}: udvolt_history_ns {value!r} is not a positive number of ns"
+
+
+def test_missing_history_fails_naming_the_cell(tmp_path):
+    """A cell with inputs and no udvolt_history_ns: a lint finding and a libresim finding naming the cell; the
+    re-simulation refuses it (CheckError) before any deck, and has no default rule to fall back on."""
+    from udvolt.verify import liberty_lint as LL
+    src = _history_case("from_dc")
+    p = tmp_path / "case.lib"
+    p.write_text(src.read_text().replace(HISTORY_LINE, ""))
+    cell_line = _line_of(p, f"  cell ({NOR3}) {{")
+    assert LL.lint(p) == [f"{p}:{cell_line}: cell {NOR3}: no udvolt_history_ns (the time, ns, from an input's "
+                          f"opposite edge to its measured edge, which every cell with an input pin states)"]
+    lib = R.read_library(p)
+    assert lib.cells[NOR3].history_ns is None
+    res = _compare(p, "no simulation")
+    assert f"{p}:{cell_line}: {NOR3}: no udvolt_history_ns" in "\n".join(str(f) for f in res.findings)
+    net = tmp_path / f"{NOR3}.canon.spice"
+    net.write_text("* never read: the history is refused first\n")
+    args = (spec(NOR3), net, TT, lib.vddh, lib.vddl, NOR3_POINTS, R.input_slews(lib.cells[NOR3]), tmp_path / "w")
+    with pytest.raises(R.CheckError, match=f"^{NOR3}: the Liberty cell states no udvolt_history_ns"):
+        R.simulate(*args, history_ns=lib.cells[NOR3].history_ns)
+    with pytest.raises(TypeError, match="history_ns"):
+        R.simulate(*args)
+    # T_H no longer than the largest slew's ramp (1.5 ns 20-80 %: 2.5 ns in all)
+    with pytest.raises(R.CheckError, match=f"^{NOR3}: udvolt_history_ns 2.4 ns is not longer than the ramp"):
+        R.simulate(*args, history_ns=2.4)
+    assert not (tmp_path / "w").exists()
+
+
+def test_missing_define_fails(tmp_path):
+    """udvolt_history_ns stated without its define at library level: a lint finding and a libresim finding."""
+    from udvolt.verify import liberty_lint as LL
+    src = _history_case("from_dc")
+    p = tmp_path / "case.lib"
+    p.write_text(src.read_text().replace("  define (udvolt_history_ns, cell, float);\n", ""))
+    found = LL.lint(p)
+    assert len(found) == 1 and found[0].startswith(f"{p}:2: no define (udvolt_history_ns, cell, float)"), found
+    res = _compare(p, "no simulation")
+    assert any("without define (udvolt_history_ns, cell, float)" in str(f) for f in res.findings), res.findings
+    p.write_text(src.read_text().replace("define (udvolt_history_ns, cell, float)", "define (udvolt_history_ns, "
+                                                                                      "cell, string)"))
+    assert any("is not define (udvolt_history_ns, cell, float)" in f for f in LL.lint(p))

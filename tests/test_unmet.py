@@ -32,12 +32,14 @@ KINDS = {
     "block-max-fanout": "tests/test_block.py::test_limit_violations_are_the_unmet_rows",
     # an entry of lib/ the independent re-simulation disagrees with (issue 19), from libcheck's results
     "libresim": "tests/test_liberty.py::test_libcheck_results",
-    # output internal-power tables of lib/ with an entry below zero, per corner (issue 19)
-    "liberty-negative": "tests/test_liberty.py::test_negative_power_rows_are_the_corners_with_negative_entries",
-    # a level shifter's input-pin energy that had not settled, marked in lib/ (issue 19)
+    # a level shifter's edges that had not settled within its longest window, marked in lib/
     "liberty-settle": "tests/test_liberty.py::test_unsettled_input_power_rows_are_the_marked_pins",
+    # an arc's or input pin's rise_power + fall_power below the specification's floor in lib/, from the lint
+    "liberty-pair": "tests/test_liberty.py::test_lint_clean",
     # corner, cell and entry groups past 1 % with every time step halved (bench step; issue 19)
     "liberty-step": "tests/test_liberty_step.py::test_step_rows_are_the_groups_past_the_tolerance",
+    # an every-cell make lib's ngspice CPU past its bound, from the committed reports/ci_cost.md (make ci-cost)
+    "lib-cpu": "tests/test_unmet.py::test_lib_cpu_row_is_the_every_cell_run_over_its_bound",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
     "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
 }
@@ -130,6 +132,16 @@ def test_make_release_tags_when_nothing_is_unmet(tmp_path):
 def test_the_committed_unmet_blocks_a_release():
     """Today's UNMET.md holds rows, so no release can be cut from this tree."""
     assert unmet.rows(), "UNMET.md is empty: a release may be cut (and this test must change)"
+
+
+def test_lib_cpu_row_is_the_every_cell_run_over_its_bound():
+    """reports/ci_cost.md holds one every-cell run's Liberty CPU figure, and a row `lib-cpu every-cell`
+    exactly when it is past the bound (ci_cost.lib_cpu_within); a report without the figure fails."""
+    from udvolt import ci_cost
+    found = ci_cost.read_lib_cpu((ROOT / "reports" / "ci_cost.md").read_text())
+    assert len(found) == 1, f"reports/ci_cost.md: {len(found)} every-cell Liberty CPU figures, not one"
+    want = set() if ci_cost.lib_cpu_within(found[0]) else {"lib-cpu every-cell"}
+    assert unmet.ids("lib-cpu ") == want
 
 
 def test_ci_minutes_rows_are_the_runs_over_their_bound():

@@ -1,3 +1,5 @@
 from .flow import main
 
-main()
+# guarded: the embedded Dask cluster's worker processes (spawned) import the main module again
+if __name__ == "__main__":
+    main()

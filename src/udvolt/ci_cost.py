@@ -264,17 +264,22 @@ def _parts(rec: dict) -> list[str]:
     return Path(rec["dir"]).parts
 
 
-def lib_split(run: Run) -> dict[str, dict]:
-    """The lib step's ngspice by the kind of its cell (the dir names the cell):
-    {"logic"|"shifter"|"other": {"cpu_s", "decks", "simulated": set of (cell, corner)}}."""
+def lib_runs(run: Run):
+    """The lib step's ngspice ledger lines with the cell and corner their folder names (None where not)."""
     kinds, corners = run.library["lib_kinds"], set(run.library["liberty_corners"])
-    out = {k: {"cpu_s": 0.0, "decks": 0, "simulated": set()} for k in ("logic", "shifter", "other")}
     for r in run.ledger:
         if r["step"] != "lib" or r["kind"] != "ngspice":
             continue
         parts = _parts(r)
-        cell = next((p for p in parts if p in kinds), None)
-        corner = next((p for p in parts if p in corners), None)
+        yield r, next((p for p in parts if p in kinds), None), next((p for p in parts if p in corners), None)
+
+
+def lib_split(run: Run) -> dict[str, dict]:
+    """The lib step's ngspice by the kind of its cell (the dir names the cell):
+    {"logic"|"shifter"|"other": {"cpu_s", "decks", "simulated": set of (cell, corner)}}."""
+    kinds = run.library["lib_kinds"]
+    out = {k: {"cpu_s": 0.0, "decks": 0, "simulated": set()} for k in ("logic", "shifter", "other")}
+    for r, cell, corner in lib_runs(run):
         o = out[kinds[cell]] if cell else out["other"]
         o["cpu_s"] += r["cpu_s"]
         o["decks"] += 1
@@ -297,11 +302,13 @@ def catalogue(path: Path | None = None) -> dict:
                    ("catalogue.liberty_corners_low_voltage", cat.get("liberty_corners_low_voltage"))):
         if not isinstance(v, list):
             raise CiCostError(f"{path}: no list {key}")
-    if not _num(ci.get("max_minutes_on_2_cores")):
-        raise CiCostError(f"{path}: no number ci.max_minutes_on_2_cores")
+    for key in ("max_minutes_on_2_cores", "max_minutes_on_2_cores_keys"):
+        if not _num(ci.get(key)):
+            raise CiCostError(f"{path}: no number ci.{key}")
     return {"cells": list(cat["cells"]),
             "corners": list(cat["liberty_corners"]) + list(cat["liberty_corners_low_voltage"]),
-            "max_minutes": ci["max_minutes_on_2_cores"], "path": path}
+            "max_minutes": ci["max_minutes_on_2_cores"], "max_minutes_keys": ci["max_minutes_on_2_cores_keys"],
+            "path": path}
 
 
 def catalogue_kind(name: str) -> str:
@@ -583,17 +590,88 @@ def projection_section(run: Run, cat: dict) -> list[str]:
     return lines
 
 
-# What a commit that changes no cell (every Liberty key reused) may take on two cores: half the
-# specification's bound, leaving the rest for the library to grow
-KEYS_RUN_FRACTION = 0.5
+# The Liberty's ngspice CPU per cell-corner before the one-session characteriser: reports/ci_cost.md's
+# run A at 3fea521 (UDVOLT_LIB_KEYS=ignore, `taskset -c 2,3`): 7921 CPU s over 96 logic, isolation and tie
+# cell-corners, 8104 over 15 level-shifter cell-corners (16025 in all)
+BEFORE_LIB = {"commit": "3fea521", "logic": (7921.0, 96), "shifter": (8104.0, 15)}
+# the one-session characteriser's bound (the specification's [ci] bound is the run's): at most this much
+# ngspice CPU for an every-cell `make lib` of today's cells at the three corners
+LIB_CPU_BOUND_S = 3200.0
+CLUSTER_WORKERS = 16
+LIB_CPU_SECTION = "### Liberty: ngspice CPU per cell-corner"
+
+
+@gate("lib-cpu", "an every-cell `make lib` of today's cells at the three corners takes at most LIB_CPU_BOUND_S "
+      "(3200) CPU seconds of ngspice")
+def lib_cpu_within(cpu_s: float, bound: float = LIB_CPU_BOUND_S) -> bool:
+    return cpu_s <= bound
+
+
+def read_lib_cpu(text: str) -> list[float]:
+    """The every-cell lib CPU seconds of each run section of reports/ci_cost.md (none: no such run)."""
+    return [float(m.group(1)) for m in re.finditer(r"^- Every-cell lib, [^:]*: \*\*(\d+(?:\.\d+)?) CPU s\*\*",
+                                                    text, re.M)]
+
+
+def task_cpu(run: Run) -> dict[tuple, float]:
+    """(cell, corner) -> the lib step's ngspice CPU seconds for it (one task: its window trials and
+    its tables session)."""
+    out: dict[tuple, float] = {}
+    for r, cell, corner in lib_runs(run):
+        if cell and corner:
+            out[(cell, corner)] = out.get((cell, corner), 0.0) + r["cpu_s"]
+    return out
+
+
+def liberty_cpu_section(run: Run, cat: dict) -> list[str]:
+    """The lib step's ngspice CPU per logic and per level-shifter cell-corner, before (BEFORE_LIB) and
+    in this run, the sequential cells projected, and the catalogue at its corners in CPU-hours with its
+    wall time on two cores and on a CLUSTER_WORKERS-worker cluster (the CPU over the workers, or the
+    longest single cell-corner task where that is longer)."""
+    split, tasks = lib_split(run), task_cpu(run)
+    lines = [LIB_CPU_SECTION, ""]
+    n = {k: len(split[k]["simulated"]) for k in ("logic", "shifter")}
+    if run.head.get("env", {}).get("UDVOLT_LIB_KEYS") != "ignore" or not n["logic"] or not n["shifter"]:
+        return lines + [f"No figure: this run characterised {n['logic']} logic and {n['shifter']} level-shifter "
+                        "cell-corners (a run with the Liberty keys reused simulates only what changed; the mode "
+                        "UDVOLT_LIB_KEYS=ignore characterises every cell)."]
+    per = {k: split[k]["cpu_s"] / n[k] for k in n}
+    total = split["logic"]["cpu_s"] + split["shifter"]["cpu_s"]
+    units = catalogue_units(cat, len(cat["corners"]))
+    seq = sum(1 for c in cat["cells"] if re.match(r"udvolt_(dfr|dfs|dfx|dlx|dlclk)", c))
+    cat_cpu = per["logic"] * units["logic cell-corner"] + per["shifter"] * units["shifter cell-corner"]
+    longest = max(tasks.items(), key=lambda kv: kv[1]) if tasks else (("-", "-"), 0.0)
+    b = BEFORE_LIB
+    lines += [f"| kind | before: CPU s per cell-corner ({b['commit']}, run A of that report) | this run: cell-corners | "
+              "CPU s | per cell-corner |", "|---|---|---|---|---|",
+              f"| logic, isolation, tie | {b['logic'][0] / b['logic'][1]:.1f} ({b['logic'][0]:.0f} s / {b['logic'][1]}) | "
+              f"{n['logic']} | {split['logic']['cpu_s']:.0f} | {per['logic']:.1f} |",
+              f"| level shifter | {b['shifter'][0] / b['shifter'][1]:.1f} ({b['shifter'][0]:.0f} s / {b['shifter'][1]}) | "
+              f"{n['shifter']} | {split['shifter']['cpu_s']:.0f} | {per['shifter']:.1f} |",
+              f"| sequential (projected: none characterised yet) | - | - | - | {per['logic']:.1f} (a logic cell-corner's) |",
+              "",
+              f"- Every-cell lib, today's cells at {len(run.library['liberty_corners'])} corners: **{total:.0f} CPU s** of "
+              f"ngspice (bound {LIB_CPU_BOUND_S:.0f}; before {b['logic'][0] + b['shifter'][0]:.0f}); "
+              + ("within it." if lib_cpu_within(total) else "**past it**."),
+              f"- The longest single cell-corner task: {longest[0][0]} at {longest[0][1]}, {longest[1]:.0f} CPU s.",
+              f"- The catalogue ({units['logic cell-corner'] // len(cat['corners'])} logic cells, {seq} of them "
+              f"sequential, and {units['shifter cell-corner'] // len(cat['corners'])} level shifters in the Liberty) "
+              f"at its {len(cat['corners'])} corners: {cat_cpu / 3600:.2f} CPU-hours at this run's rates (a "
+              "low-voltage corner counted as one of today's; its microsecond edges cost more), "
+              f"{cat_cpu / 2 / 60:.0f} min of wall time on 2 cores, "
+              f"{max(cat_cpu / CLUSTER_WORKERS, longest[1]) / 60:.1f} min on a {CLUSTER_WORKERS}-worker cluster "
+              "(the CPU over the workers, at least the longest task)."]
+    return lines
+
+
 SUMMARY_HEAD = "| run | mode | commit | cores | .ci/run wall s | minutes | bound, minutes | within |"
 
 
 def bound_minutes(run: Run, cat: dict) -> float:
     """The bound a run is held to: the specification's, [ci] max_minutes_on_2_cores, for a run that
-    characterises every cell; KEYS_RUN_FRACTION of it for one that reuses the keys."""
+    characterises every cell; [ci] max_minutes_on_2_cores_keys for one that reuses the keys."""
     every = run.head.get("env", {}).get("UDVOLT_LIB_KEYS") == "ignore"
-    return float(cat["max_minutes"]) * (1.0 if every else KEYS_RUN_FRACTION)
+    return float(cat["max_minutes"] if every else cat["max_minutes_keys"])
 
 
 def run_wall_s(run: Run) -> float:
@@ -604,7 +682,8 @@ def run_wall_s(run: Run) -> float:
 
 
 @gate("ci-minutes", "a whole .ci/run on two cores within its bound: the specification, [ci] "
-      "max_minutes_on_2_cores, characterising every cell; half of it with the Liberty keys reused")
+      "max_minutes_on_2_cores, characterising every cell; [ci] max_minutes_on_2_cores_keys with the Liberty keys "
+      "reused")
 def within_bound(minutes: float, bound: float) -> bool:
     return minutes <= bound
 
@@ -613,7 +692,8 @@ def summary_section(runs: list[Run], cat: dict) -> list[str]:
     lines = ["## Summary", "",
              "Each run's whole `.ci/run` on its cores (venv install included) against its bound: the "
              f"specification, [ci] max_minutes_on_2_cores ({cat['max_minutes']} min), for a run that characterises "
-             f"every cell; {KEYS_RUN_FRACTION:g} x that for a commit that changes no cell (the Liberty keys reused). "
+             f"every cell; [ci] max_minutes_on_2_cores_keys ({cat['max_minutes_keys']} min) for a commit that changes "
+             "no cell (the Liberty keys reused). "
              "A run over its bound is a row of UNMET.md (`ci-minutes <mode>`, tests/test_unmet.py).", "",
              SUMMARY_HEAD, "|---|---|---|---|---|---|---|---|"]
     for i, run in enumerate(runs):
@@ -660,6 +740,7 @@ def write_report(runs: list[Run], cmd: str, cat: dict, out: Path) -> str:
     lines += summary_section(runs, cat)
     for i, run in enumerate(runs):
         lines += run_section(run, cat, f"Run {chr(ord('A') + i)}") + [""]
+        lines += liberty_cpu_section(run, cat) + [""]
     from .liberty_repeat import section
     lines += section()
     text = "\n".join(lines).rstrip() + "\n"

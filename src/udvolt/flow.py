@@ -26,6 +26,7 @@ from .staging import OutputError, staged, writable_dir, write_text_atomic
 from .spec import SpecError
 from .unmet import UnmetError
 from .verify._run import VerifyError
+from .engine import EngineError
 from .characterise.acceptance import SHIFTER_FIGURES_CORNER, shifter_gate, shifter_unmet_row
 
 BUILD = Path(os.environ.get("UDVOLT_BUILD", ROOT / "build"))
@@ -341,68 +342,82 @@ def run_lvs(names=()):
 
 
 # ---------------------------------------------------------------- sim
-def run_sim(names=()):
+def _sim_cell(args) -> tuple:
+    """One cell of run_sim (an engine task): its extraction and benches; its record, the
+    lines of a sequential cell's clocked benches and the seconds."""
     from .characterise import sim
     from .characterise.verilog_truth import model_function
     from .verify.pex import extract_pex
+    name, cell_dir, work = args
+    c = spec(name)
+    t0 = time.time()
+    lines: list[str] = []
+    wd = work / "sim" / c.name
+    net = extract_pex(cell_dir / f"{c.name}.gds", c.name, wd / "pex")
+    ports = sim.subckt_ports(net, c.name)
+    r = {"ports": ports}
+    if c.role in ("tap", "fill"):
+        dc = sim.shorts_and_devices(net, c.name, ports, ROW_SIM[0], wd)
+        r["dc"] = {"supply_current_a": dc.supply_current_a, "devices": dc.device_count}
+        r["pass"] = sim.tap_fill_clean(dc.device_count, dc.supply_current_a)
+    elif c.sequential:
+        # a latch or flip-flop has no truth table: the clocked bench against its Verilog model
+        from .characterise.sequential import check_cell
+        r["sequential"] = check_cell(net, c, ports, ROW_SIM, wd, LOAD_FF, say=lines.append)
+        r["pass"] = all(v["pass"] for v in r["sequential"].values())
+    else:
+        r["logic"] = {}
+        ok = True
+        # expected outputs from the cell's Verilog model, simulated in iverilog
+        model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
+        for corner in ROW_SIM:
+            lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
+                                 corner, wd, load_ff=LOAD_FF, **_vddl_bench(c))
+            if not c.inputs:  # tie cells: within 5% of the rail
+                out = c.outputs[0]
+                level = lr.levels[out]
+                good = sim.tie_on_rail(level, model({})[out], lr.vddh)
+            else:
+                good = lr.passed
+                level = None
+            r["logic"][corner] = {"pass": good, "failures": len(lr.failures) if lr.failures else 0,
+                                  "level": level}
+            ok &= good
+        if c.inputs and c.vddl is None:
+            # every arc, the other inputs at a value that lets it through
+            r["delay"] = {}
+            r["arcs"] = {}
+            for arc in sim.arcs(model, list(c.inputs), list(c.outputs)):
+                per = {}
+                for corner in ROW_SIM:
+                    d = sim.delay(net, c.name, ports, arc.input, arc.output, corner, wd, LOAD_FF,
+                                  inverting=arc.inverting, side_inputs=arc.side)
+                    per[corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
+                r["arcs"][arc.label] = per
+                if not r["delay"]:  # the first arc is the cell's headline delay
+                    r["delay"] = per
+        r["pass"] = ok
+    return r, lines, time.time() - t0
 
+
+def run_sim(names=()):
+    from . import engine
     record = {}
+    cells = [c for c in _select(names) if not c.shifter]
 
-    def one(c: CellSpec):
-        t0 = time.time()
-        wd = WORK / "sim" / c.name
-        net = extract_pex(CELL_DIR / f"{c.name}.gds", c.name, wd / "pex")
-        ports = sim.subckt_ports(net, c.name)
-        r = {"ports": ports}
-        if c.role in ("tap", "fill"):
-            dc = sim.shorts_and_devices(net, c.name, ports, ROW_SIM[0], wd)
-            r["dc"] = {"supply_current_a": dc.supply_current_a, "devices": dc.device_count}
-            r["pass"] = sim.tap_fill_clean(dc.device_count, dc.supply_current_a)
-        elif c.sequential:
-            # a latch or flip-flop has no truth table: the clocked bench against its Verilog model
-            from .characterise.sequential import check_cell
-            r["sequential"] = check_cell(net, c, ports, ROW_SIM, wd, LOAD_FF, say=say)
-            r["pass"] = all(v["pass"] for v in r["sequential"].values())
-        else:
-            r["logic"] = {}
-            ok = True
-            # expected outputs from the cell's Verilog model, simulated in iverilog
-            model = model_function(c.verilog, c.name, list(c.inputs), list(c.outputs))
-            for corner in ROW_SIM:
-                lr = sim.logic_check(net, c.name, ports, list(c.inputs), list(c.outputs), model,
-                                     corner, wd, load_ff=LOAD_FF, **_vddl_bench(c))
-                if not c.inputs:  # tie cells: within 5% of the rail
-                    out = c.outputs[0]
-                    level = lr.levels[out]
-                    good = sim.tie_on_rail(level, model({})[out], lr.vddh)
-                else:
-                    good = lr.passed
-                    level = None
-                r["logic"][corner] = {"pass": good, "failures": len(lr.failures) if lr.failures else 0,
-                                      "level": level}
-                ok &= good
-            if c.inputs and c.vddl is None:
-                # every arc, the other inputs at a value that lets it through
-                r["delay"] = {}
-                r["arcs"] = {}
-                for arc in sim.arcs(model, list(c.inputs), list(c.outputs)):
-                    per = {}
-                    for corner in ROW_SIM:
-                        d = sim.delay(net, c.name, ports, arc.input, arc.output, corner, wd, LOAD_FF,
-                                      inverting=arc.inverting, side_inputs=arc.side)
-                        per[corner] = {"rise_ps": d.rise_ps, "fall_ps": d.fall_ps}
-                    r["arcs"][arc.label] = per
-                    if not r["delay"]:  # the first arc is the cell's headline delay
-                        r["delay"] = per
-            r["pass"] = ok
+    def one(i, out):   # as each cell finishes: its lines, its record
+        c, (r, lines, seconds) = cells[i], out
+        for line in lines:
+            say(line)
         record[c.name] = r
         shown = {k: v for k, v in r.items() if k in ('logic', 'delay', 'dc')}
         if "sequential" in r:
             shown["sequential"] = {k: "pass" if v["pass"] else "FAIL" for k, v in r["sequential"].items()}
         say(f"[sim]   {c.name:16s} {'pass' if r['pass'] else 'FAIL'} {json.dumps(shown)} "
-            f"({time.time() - t0:.1f} s)")
+            f"({seconds:.1f} s)")
 
-    _parallel(one, [c for c in _select(names) if not c.shifter])
+    _engine_first()
+    engine.map_tasks(_sim_cell, [(c.name, CELL_DIR, WORK) for c in cells], label="sim", each=one)
     if not names:
         kit = run_kit()
         save("sim", {"cells": record, "kit": kit, "load_ff": LOAD_FF})
@@ -492,6 +507,68 @@ def shifter_load(step: str) -> tuple[float, float]:
     return cin, 20 * cin
 
 
+def _shifter_ports(kit: bool):
+    """The bench's port map: the enabled product drives' EN tied to VDDH."""
+    return None if kit else {"EN": "vddh"}
+
+
+def _shifter_fanout(label, net, sub, corner, wd: Path, load: float, fan: tuple) -> dict:
+    """Issue 17's fan-out bench of one product drive at one corner, beside its
+    udvolt_buf_<drive>'s edges into the same load (``fan``: receiver, C_in, buffer, its netlist)."""
+    from .characterise import fanout as fo
+    receiver, cin, buf, buf_net = fan
+    r = fo.fanout_bench(net, sub, corner, receiver, wd / "fanout", load_f=load, cin_f=cin,
+                        port_map=_shifter_ports(False), fine_ps=SHIFTER_STEP_PS)
+    b_rise, b_fall = fo.buffer_transitions(buf_net, buf, corner, receiver, wd / "fanout",
+                                           load_f=load, cin_f=cin)
+    return {**r.summary(), "buffer": buf, "buf_rise_ps": b_rise, "buf_fall_ps": b_fall,
+            "before_fj": fo.before_fj(label, corner)}
+
+
+def _shifter_point(args) -> dict:
+    """One target at one corner of run_shifter (an engine task): the benches its row reads,
+    "nominal" (VDDL_NOMINAL into the load), "fanout" (product drives), "rival_check" (rivals at
+    RIVAL_VDDL), "min_vddl_check" (product drives at SHIFTER_FIGURES_CORNER), with ``full``
+    "load16", "min_vddl" and "curve"; and "seconds"."""
+    from .characterise import shifter as sh
+    label, net, sub, kit, rival, corner, full, wd, load, small, fan = args
+    t0 = time.time()
+
+    def bench(v, cl, hold=True):
+        return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
+                                fine_ps=SHIFTER_STEP_PS, port_map=_shifter_ports(kit))
+
+    out = {"nominal": bench(VDDL_NOMINAL, load)}
+    if not kit and not rival:
+        out["fanout"] = _shifter_fanout(label, net, sub, corner, wd, load, fan)
+    if rival:
+        out["rival_check"] = bench(RIVAL_VDDL, load, hold=False)
+    if not kit and not rival and corner == SHIFTER_FIGURES_CORNER:
+        # issue 6's min VDDL: converts at MIN_VDDL_ASKED (the bisection's folder: one cache)
+        out["min_vddl_check"] = sh.shifter_bench(
+            net, sub, corner, sh.MIN_VDDL_ASKED, load, wd / "bench" / "minvddl", hold=False,
+            fine_ps=SHIFTER_STEP_PS, port_map=_shifter_ports(kit))
+    if full:
+        out["load16"] = bench(VDDL_NOMINAL, small)
+        out["min_vddl"] = sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
+                                      lo=VDDL_SCAN_LO, hi=VDDL_SCAN_TOP[kit],
+                                      resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS,
+                                      port_map=_shifter_ports(kit))
+        curve = label.endswith("_1") and (kit or spec(label).shifter)   # X1 and the kit's tap_1
+        out["curve"] = {str(v): bench(v, load) for v in (VDDL_CURVE if curve else ())}
+    out["seconds"] = time.time() - t0
+    return out
+
+
+def _shifter_fanout_point(args) -> dict:
+    """One product drive at a corner where run_shifter runs the fan-out bench alone (an
+    engine task): {"fanout": its figures, "seconds"}."""
+    label, net, sub, corner, wd, load, fan = args
+    t0 = time.time()
+    f = _shifter_fanout(label, net, sub, corner, wd, load, fan)
+    return {"fanout": f, "seconds": time.time() - t0}
+
+
 def run_shifter_accept(names=()):
     """The acceptance alone (what make test needs): each shifter's extracted
     netlist at VDDL 0.4 V into 20 x C_in at the four required corners
@@ -512,6 +589,7 @@ def run_shifter(names=(), full=True):
     full=True: every corner of SHIFTER_ALL, the 16 fF load too, the min-VDDL
     bisection (10 mV) and, for X1 and the kit's tap_1, the VDDL curves.
     full=False: the required corners and our cells only."""
+    from . import engine
     from .characterise import fanout as fo
     from .characterise import shifter as sh
     from .characterise.sim import kit_area
@@ -521,6 +599,7 @@ def run_shifter(names=(), full=True):
     cells = [c for c in _select(names) if c.shifter or "enabled_shifter" in c.tags]
     wd = SHIFTER_WORK
     sh._one_thread_per_ngspice()
+    _engine_first()
     cin, load = shifter_load("shifter")
     targets = []
     for c in cells:
@@ -541,21 +620,8 @@ def run_shifter(names=(), full=True):
     buffers = {t[0]: f"udvolt_buf_{t[0].rsplit('_', 1)[1]}" for t in products}
     buffer_net = {b: shifter_netlist(b) for b in sorted(set(buffers.values()))}
 
-    def ports(kit):   # the enabled product drives' EN tied to VDDH
-        return None if kit else {"EN": "vddh"}
-
-    def bench(net, sub, kit, corner, v, cl, hold=True):
-        return sh.shifter_bench(net, sub, corner, v, cl, wd / "bench", kit=kit, hold=hold,
-                                fine_ps=SHIFTER_STEP_PS, port_map=ports(kit))
-
-    def fanout(label, net, sub, corner):
-        buf = buffers[label]
-        r = fo.fanout_bench(net, sub, corner, receiver, wd / "fanout", load_f=load, cin_f=cin,
-                            port_map=ports(False), fine_ps=SHIFTER_STEP_PS)
-        b_rise, b_fall = fo.buffer_transitions(buffer_net[buf], buf, corner, receiver, wd / "fanout",
-                                               load_f=load, cin_f=cin)
-        return {**r.summary(), "buffer": buf, "buf_rise_ps": b_rise, "buf_fall_ps": b_fall,
-                "before_fj": fo.before_fj(label, corner)}
+    def fan(label):   # the fan-out bench's arguments: receiver, C_in, the drive's buffer and its netlist
+        return (receiver, cin, buffers[label], buffer_net[buffers[label]])
 
     def fanout_line(f):
         if not f["converts"]:
@@ -564,41 +630,41 @@ def run_shifter(names=(), full=True):
                 f"{_ns(f['buf_rise_ps'])} / {_ns(f['buf_fall_ps'])}), {f['e_shifter_fj']:.0f} + "
                 f"{f['e_receivers_fj']:.1f} fJ (receivers)")
 
-    def one_fanout(args):
-        label, net, sub, kit, area, corner = args
-        t0 = time.time()
+    fanout_args = [(label, net, sub, corner, wd, load, fan(label))
+                   for label, net, sub, kit, area, corner in fanout_only]
+
+    def one_fanout(i, res):   # as each fan-out-only point finishes: its row and line
+        label, net, sub, kit, area, corner = fanout_only[i]
         row = {"cell": label, "corner": corner, "kit": False, "rival": False, "area_um2": round(area, 2),
                "required": False, "fanout_only": True, "vddl": VDDL_NOMINAL, "load_f": load,
-               "fanout": fanout(label, net, sub, corner)}
+               "fanout": res["fanout"]}
         rows.append(row)
-        say(f"[shifter] {label:44s} {corner}{fanout_line(row['fanout'])} ({time.time() - t0:.0f} s)")
+        say(f"[shifter] {label:44s} {corner}{fanout_line(row['fanout'])} ({res['seconds']:.0f} s)")
 
-    def one(args):
-        label, net, sub, kit, area, corner = args
-        t0 = time.time()
-        nominal = bench(net, sub, kit, corner, VDDL_NOMINAL, load)
+    points = [t + (corner,) for t in targets for corner in corners]
+    point_args = []
+    for label, net, sub, kit, area, corner in points:
+        rival = not kit and spec(label).rival
+        point_args.append((label, net, sub, kit, rival, corner, full, wd, load, small,
+                           fan(label) if not kit and not rival else None))
+
+    def one(i, res):   # as each point finishes: its row from the benches, its line
+        label, net, sub, kit, area, corner = points[i]
+        nominal = res["nominal"]
         row = {"cell": label, "corner": corner, "kit": kit, "rival": not kit and spec(label).rival,
                "area_um2": round(area, 2),
                "required": corner in SHIFTER_REQUIRED, "vddl": VDDL_NOMINAL,
                "load_f": load, **_shifter_fields(nominal)}
-        if not kit and not row["rival"]:
-            row["fanout"] = fanout(label, net, sub, corner)
+        if "fanout" in res:
+            row["fanout"] = res["fanout"]
         if row["rival"]:
-            row["rival_check"] = _shifter_fields(bench(net, sub, kit, corner, RIVAL_VDDL, load, hold=False))
-        if not kit and not row["rival"] and corner == SHIFTER_FIGURES_CORNER:
-            # issue 6's min VDDL: converts at MIN_VDDL_ASKED (the bisection's folder: one cache)
-            row["min_vddl_check"] = _shifter_fields(sh.shifter_bench(
-                net, sub, corner, sh.MIN_VDDL_ASKED, load, wd / "bench" / "minvddl", hold=False,
-                fine_ps=SHIFTER_STEP_PS, port_map=ports(kit)))
+            row["rival_check"] = _shifter_fields(res["rival_check"])
+        if "min_vddl_check" in res:
+            row["min_vddl_check"] = _shifter_fields(res["min_vddl_check"])
         if full:
-            row["load16"] = _shifter_fields(bench(net, sub, kit, corner, VDDL_NOMINAL, small))
-            row["min_vddl"] = _finite(sh.min_vddl(net, sub, corner, load, wd / "bench", kit=kit,
-                                                  lo=VDDL_SCAN_LO, hi=VDDL_SCAN_TOP[kit],
-                                                  resolution=VDDL_SCAN_RES, fine_ps=SHIFTER_STEP_PS,
-                                                  port_map=ports(kit)))
-            curve = label.endswith("_1") and (kit or spec(label).shifter)   # X1 and the kit's tap_1
-            row["curve"] = {str(v): _shifter_fields(bench(net, sub, kit, corner, v, load))
-                            for v in (VDDL_CURVE if curve else ())}
+            row["load16"] = _shifter_fields(res["load16"])
+            row["min_vddl"] = _finite(res["min_vddl"])
+            row["curve"] = {v: _shifter_fields(r) for v, r in res["curve"].items()}
         rows.append(row)
         say(f"[shifter] {label:44s} {corner}: converts {nominal.converts}, settles "
             f"{_us(nominal.settle_s)}, rise {_ns(nominal.rise_ps)} fall {_ns(nominal.fall_ps)}, "
@@ -610,10 +676,10 @@ def run_shifter(names=(), full=True):
                f"{_ns(row['rival_check']['rise_ps'])} fall {_ns(row['rival_check']['fall_ps'])}, "
                f"{row['rival_check']['energy_fj']:.0f} fJ" if row["rival"] else "")
             + (fanout_line(row["fanout"]) if "fanout" in row else "")
-            + f" ({time.time() - t0:.0f} s)")
+            + f" ({res['seconds']:.0f} s)")
 
-    _parallel(one, [t + (corner,) for t in targets for corner in corners])
-    _parallel(one_fanout, fanout_only)
+    engine.map_tasks(_shifter_point, point_args, label="shifter", each=one)
+    engine.map_tasks(_shifter_fanout_point, fanout_args, label="shifter-fanout", each=one_fanout)
     rows.sort(key=lambda r: (r["kit"], r["cell"], SHIFTER_ALL.index(r["corner"])))
     if not names:
         save("shifter" if full else "shifter_accept",
@@ -650,11 +716,20 @@ def _finite(v):
 EN_HISTORY_SECTION = "## The EN arc after each EN-low history (udvolt_lsdcvs_en_*)"
 
 
+def _en_history_point(args) -> dict:
+    """One (cell, corner, EN-low history) of run_en_history (an engine task): its row."""
+    from .characterise import enable_history as eh
+    name, cn, h, net, load, work = args
+    wd = work / "en_history" / name / cn / f"{h.kind}_{h.t:g}"
+    return {"cell": name, "corner": cn, **eh.en_rise(net, name, cn, h, load, wd)}
+
+
 def run_en_history(names=()):
     """python -m udvolt en-history [CELL ...]: each enabled shifter's EN-to-X rise (A high) after
     every EN-low history of characterise/enable_history.py, on its extracted netlist at the
     Liberty corners (each corner's VDDH and VDDL), X into the acceptance's load:
     build/results/en_history.json and its section of reports/level_shifter.md."""
+    from . import engine
     from .bench import _commit
     from .characterise import enable_history as eh
     from .corners import LIBERTY
@@ -663,20 +738,20 @@ def run_en_history(names=()):
     if not cells:
         raise UnmetError("en-history: no enabled shifter among " + ", ".join(names))
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    _engine_first()
     _, load = shifter_load("en-history")
     nets = {c.name: shifter_netlist(c.name) for c in cells}
     points = [(c.name, cn, h) for c in cells for cn in LIBERTY for h in eh.HISTORIES]
     rows = []
 
-    def one(p):
-        name, cn, h = p
-        wd = SHIFTER_WORK / "en_history" / name / cn / f"{h.kind}_{h.t:g}"
-        r = {"cell": name, "corner": cn, **eh.en_rise(nets[name], name, cn, h, load, wd)}
+    def one(i, r):   # as each point finishes: its row and line
+        name, cn, h = points[i]
         rows.append(r)
         d = "-" if r["delay_s"] is None else f"{r['delay_s'] * 1e9:.1f} ns"
         say(f"[en-history] {name} {cn} {h.label}: {r['status']}, EN to X {d}")
 
-    _parallel(one, points)
+    engine.map_tasks(_en_history_point, [(name, cn, h, nets[name], load, SHIFTER_WORK)
+                                         for name, cn, h in points], label="en-history", each=one)
     order = {h.label: k for k, h in enumerate(eh.HISTORIES)}
     rows.sort(key=lambda r: (r["cell"], LIBERTY.index(r["corner"]), order[r["history"]]))
     rec = {"rows": rows, "load_f": load, "commit": _commit(),
@@ -815,9 +890,10 @@ def write_liberty_report(command: str = "make report"):
         from .verify.libresim import report_section
         data = json.loads((RESULTS / f"{LIBRESIM_JSON}.json").read_text())
         check = report_section(data, "python -m udvolt libcheck", data.get("commit", "-")).splitlines()
+    from .characterise.liberty import read_rest
     text = liberty_report(load("lib"), libs, LIBERTY_REPORT_POINT,
                           step=json.loads(step.read_text()) if step.exists() else None, check=check,
-                          command=command)
+                          command=command, rest=read_rest(LIB_DIR))
     (ROOT / "reports" / "liberty.md").write_text(text)
     say("[report] reports/liberty.md")
 
@@ -837,6 +913,32 @@ def lib_cells(names=()) -> list[CellSpec]:
 LIB_KEYS_ENV = "UDVOLT_LIB_KEYS"   # "ignore": characterise every cell and corner, keys or not
 
 
+def corner_option(step: str, args) -> tuple[list[str], tuple[str, ...] | None]:
+    """A step's cell names and its ``--corners C1,C2`` (corners.LIBERTY names), None without one."""
+    from .corners import LIBERTY
+    names, chosen, args = [], None, list(args)
+    while args:
+        a = args.pop(0)
+        if a == "--corners" or a.startswith("--corners="):
+            value = a.split("=", 1)[1] if "=" in a else (args.pop(0) if args else "")
+            chosen = tuple(c for c in value.split(",") if c)
+            bad = [c for c in chosen if c not in LIBERTY]
+            if not chosen or bad:
+                raise SystemExit(f"udvolt {step}: --corners {value!r}: give a comma-separated list of "
+                                 f"{', '.join(LIBERTY)}")
+        else:
+            names.append(a)
+    return names, chosen
+
+
+def _engine_first():
+    """An existing cluster (UDVOLT_SCHEDULER) is connected to before any work, so one
+    that is not there fails the step with nothing written."""
+    from . import engine
+    if os.environ.get(engine.SCHEDULER_ENV):
+        engine.client()
+
+
 def run_lib(names=()):
     """Liberty for every cell at every corners.LIBERTY corner from ngspice on the
     extracted netlists (udvolt.characterise.liberty): lib/*.lib for the whole
@@ -845,15 +947,18 @@ def run_lib(names=()):
     its committed entry, every other one and the ALWAYS_CHARACTERISED cells are
     characterised, and the step fails when lib/ then differs from what was there
     (the committed lib/ in CI): an entry beyond the simulator's repeatability, or
-    the keys.  UDVOLT_LIB_KEYS=ignore characterises every cell."""
+    the keys.  UDVOLT_LIB_KEYS=ignore characterises every cell.  ``--corners C1,C2``: those
+    corners alone, into build/lib/ like a selection of cells."""
     from .characterise.liberty import build_libraries
     from .corners import LIBERTY
-    whole = not names
+    names, chosen = corner_option("lib", names)
+    whole = not names and chosen is None
     mode = os.environ.get(LIB_KEYS_ENV, "use")
     if mode not in ("use", "ignore"):
         raise SystemExit(f"udvolt lib: {LIB_KEYS_ENV}={mode!r}: 'use' (the default) or 'ignore'")
     out = LIB_DIR if whole else BUILD / "lib"
-    b = build_libraries(lib_cells(names), CELL_DIR, WORK / "lib", out, LIBERTY, jobs=jobs(), say=say,
+    _engine_first()
+    b = build_libraries(lib_cells(names), CELL_DIR, WORK / "lib", out, chosen or LIBERTY, say=say,
                         reuse=mode == "use", committed=whole)
     if whole:
         save("lib_build", {"characterised": b.characterised, "reused": b.reused, "keys": mode,
@@ -887,27 +992,44 @@ def run_libcheck(names=()):
     report_checks; any warning, error or non-zero exit fails), then the independent check
     (udvolt.verify.libresim): every cell re-simulated at every corner at two table points of
     every entry kind and held to its Verilog model; any disagreement, missing entry, deck that
-    does not finish or figure it cannot decide fails.  Saves build/results/libresim.json."""
+    does not finish or figure it cannot decide fails.  Saves build/results/libresim.json.
+    ``--corners C1,C2``: those corners of build/lib/ alone, like a selection of cells."""
     import resource
     import subprocess
     from .characterise.liberty import lib_name, lib_netlist
     from .corners import LIBERTY, corner
     from .verify import libresim
     from .verify.sta import check
-    out = LIB_DIR if not names else BUILD / "lib"
+    names, chosen = corner_option("libcheck", names)
+    whole = not names and chosen is None
+    out = LIB_DIR if whole else BUILD / "lib"
+    _engine_first()
     cells = lib_cells(names)
-    paths = {cn: out / f"{lib_name(corner(cn))}.lib" for cn in LIBERTY}
+    paths = {cn: out / f"{lib_name(corner(cn))}.lib" for cn in chosen or LIBERTY}
     record, bad = {}, []
-    for cn in LIBERTY:
+    from . import unmet
+    from .verify.liberty_lint import PAIR_KIND, pair_id
+    pair_rows = unmet.ids(PAIR_KIND + " ") if whole else set()
+    for cn in paths:
         lib = paths[cn]
-        r = check(lib, WORK / "sta" / cn)
-        say(f"[libcheck] {lib.name}: lint {'clean' if not r.lint else f'{len(r.lint)} problems'}, OpenSTA "
-            f"{'ok' if r.ok else 'FAILED'} ({r.cells} cells, worst arrival {r.arrival_ns} ns, log {r.log})")
-        for ln in (r.lint + r.problems)[:10]:
+        # a power pair below the specification's floor is a figure not met: an UNMET.md row (liberty-pair)
+        # is reported, not failed; one without a row fails, as does a row whose pair now meets the floor
+        r = check(lib, WORK / "sta" / cn, listed=lambda e, cn=cn: pair_id(e, cn) in pair_rows)
+        pairs = {pair_id(e, cn) for e in r.lint} - {None}
+        rows_here = {i for i in pair_rows if i.split(" ")[1] == cn}
+        stale = sorted(rows_here - pairs)
+        others = [e for e in r.lint if pair_id(e, cn) not in pair_rows]
+        ok = r.ok and not others and not stale
+        say(f"[libcheck] {lib.name}: lint {'clean' if not others else f'{len(others)} problems'}"
+            f"{f' ({len(pairs & rows_here)} power pairs below the floor, each an UNMET.md row)' if pairs & rows_here else ''}, "
+            f"OpenSTA {'ok' if r.ok else 'FAILED'} ({r.cells} cells, worst arrival {r.arrival_ns} ns, log {r.log})")
+        for ln in (others + r.problems)[:10]:
             say(f"[libcheck]   {ln}")
-        record[cn] = {"lib": str(lib), "lint": r.lint, "sta_ok": r.ok, "sta_problems": r.problems,
-                      "cells": r.cells, "arrival_ns": r.arrival_ns}
-        if not r.ok:
+        for i in stale[:10]:
+            say(f"[libcheck]   an UNMET.md row whose power pair now meets the floor: {i}")
+        record[cn] = {"lib": str(lib), "lint": others, "pairs_unmet": sorted(pairs & rows_here), "sta_ok": r.ok,
+                      "sta_problems": r.problems, "cells": r.cells, "arrival_ns": r.arrival_ns}
+        if not ok:
             bad.append(f"{cn} (lint/OpenSTA)")
     nets = {c.name: lib_netlist(WORK / "lib", c.name) for c in cells}
     t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -919,7 +1041,7 @@ def run_libcheck(names=()):
             "decks": sum(s.decks for s in sims.values() if isinstance(s, libresim.CellSim))}
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     from . import unmet
-    listed = unmet.ids(LIBRESIM_KIND + " ") if not names else set()
+    listed = unmet.ids(LIBRESIM_KIND + " ") if whole else set()
     for cn, res in results.items():
         fails = res.failures()
         # an entry beyond tolerance that UNMET.md lists (libresim rows) is reported, not failed; one it does
@@ -952,7 +1074,7 @@ def run_libcheck(names=()):
     libresim.save(RESULTS / f"{LIBRESIM_JSON}.json", results, sims,
                   {"cost": cost, "commit": head.stdout.strip(), "cells": [c.name for c in cells],
                    "libs": {cn: str(p) for cn, p in paths.items()}})
-    if not names:
+    if whole:
         save("lib", record)
     if bad:
         raise SystemExit(f"udvolt libcheck: failed at {', '.join(bad)}")
@@ -1063,7 +1185,7 @@ def main(argv=None):
     try:
         STEPS[step](names)
     except (NetlistError, RuleFileError, PlaceError, RouteError, OutputError, KitError, UnmetError,
-            SpecError, VerifyError) as exc:  # bad input, a missing build input or tool: one clear line
+            SpecError, VerifyError, EngineError) as exc:  # bad input, a missing build input or tool: one clear line
         raise SystemExit(f"udvolt {step}: {exc}")
     except Exception as exc:
         traceback.print_exc(file=sys.stderr)

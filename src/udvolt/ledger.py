@@ -71,12 +71,33 @@ class Counted:
     timed_out: bool = False
 
 
+def _die_with_parent(parent: int):
+    """In the child: SIGKILL when the thread that waits for it dies (PR_SET_PDEATHSIG), so a
+    Dask worker killed mid-run (udvolt.engine) leaves no ngspice writing into a folder its
+    rerun elsewhere uses."""
+    def preexec():
+        _PRCTL(1, 9)    # PR_SET_PDEATHSIG, SIGKILL
+        if os.getppid() != parent:
+            os._exit(1)
+    return preexec
+
+
+try:
+    import ctypes
+    _PRCTL = ctypes.CDLL(None, use_errno=True).prctl   # resolved here: nothing is looked up after fork
+except (OSError, AttributeError):   # not Linux
+    _PRCTL = None
+
+
 def run(cmd, *, timeout: float | None = None, **popen) -> Counted:
     """``cmd`` run to its end (subprocess.Popen keywords), reaped with os.wait4 for
     its own CPU seconds. Past ``timeout`` seconds the child is killed and the
-    result says ``timed_out`` (the caller decides what that means)."""
+    result says ``timed_out`` (the caller decides what that means). The child dies
+    with the thread that waits for it."""
     fired = threading.Event()
     t0 = time.monotonic()
+    if _PRCTL is not None:
+        popen.setdefault("preexec_fn", _die_with_parent(os.getpid()))
     with subprocess.Popen(cmd, **popen) as p:
         timer = None
         if timeout is not None:

@@ -20,7 +20,7 @@ import json
 import time
 from pathlib import Path
 
-from .library import ROOT, jobs, spec
+from .library import ROOT, spec
 from .staging import write_text_atomic
 
 BASE_REV = "196bcf1"      # lib/ before KLU and the shifters' two-load first run
@@ -45,26 +45,19 @@ def _stats(old: dict[str, str], new: dict[str, str], names: list[str]) -> dict:
 
 def _characterise(names: list[str], folder: Path, sparse: bool, say) -> dict[str, str]:
     """Liberty texts of ``names`` characterised into ``folder`` (no deck cache), KLU or the sparse solver."""
-    import udvolt.characterise.spice as S
-    import udvolt.corners as C
+    import os
+    import shutil
+
     from .characterise.liberty import build_libraries
     from .corners import LIBERTY
     from .flow import CELL_DIR, _lib_texts
-
-    import os
-    import shutil
-    orig, cache = C.spice_header, os.environ.get("UDVOLT_CACHE")
-
-    def header(*a, **k):
-        return [ln for ln in orig(*a, **k) if not (sparse and ln == ".option klu")]
+    cache = os.environ.get("UDVOLT_CACHE")
     shutil.rmtree(folder, ignore_errors=True)
-    C.spice_header = S.spice_header = header
     os.environ["UDVOLT_CACHE"] = str(folder / "cache")      # every deck simulated here
     try:
         build_libraries([spec(n) for n in names], CELL_DIR, folder / "work", folder / "lib", LIBERTY,
-                        jobs=jobs(), say=say, committed=False)
+                        say=say, committed=False, sparse=sparse)
     finally:
-        C.spice_header = S.spice_header = orig
         if cache is None:
             os.environ.pop("UDVOLT_CACHE", None)
         else:

@@ -4,8 +4,9 @@
 
 The cells (default: every Liberty cell) are characterised twice at the corners (default
 corners.LIBERTY) into build/bench/step/{full,half}: as `make lib` does, and with every time step
-of the tables' runs halved (characterise.liberty STEP_CHECK: the max step, the fine step, the
-growth of the gaps after it, the shifters' fine and base steps).  Each entry of the halved run
+of the tables' runs halved (characterise/table_deck.py: the maximum step halved and the
+truncation-error tolerance TRTOL divided by 8, which halves every step of ngspice's second-order
+truncation-error control).  Each entry of the halved run
 is compared with the full one (libkeys.compare_libraries: relative to the larger value, near
 zero to 1 % of its line's largest magnitude); the check passes when none moves more than
 STEP_TOL.  Written to build/bench/liberty_step.json; reports/liberty.md quotes it.
@@ -17,7 +18,7 @@ import time
 from pathlib import Path
 
 from .gates import gate
-from .library import ROOT, jobs
+from .library import ROOT
 from .staging import write_text_atomic
 
 STEP_TOL = 0.01          # halving every step moves no table value by more than 1 %
@@ -43,7 +44,7 @@ def step_moves(cells, corners, work: Path, say=print) -> dict:
     texts, seconds = {}, {}
     for tag, scale in (("full", 1.0), ("half", 0.5)):
         t0 = time.time()
-        b = build_libraries(cells, CELL_DIR, work / "work", work / tag, corners, jobs=jobs(), say=say,
+        b = build_libraries(cells, CELL_DIR, work / "work", work / tag, corners, say=say,
                             reuse=False, committed=False, step_scale=scale)
         seconds[tag] = round(time.time() - t0, 1)
         texts[tag] = {cn: Path(b.written[cn]).read_text() for cn in corners}

@@ -611,7 +611,28 @@ def read_step_groups(report_text: str) -> dict | None:
 KIT_POWER_COMPARISON = "sky130_fd_sc_hd"   # the kit's library whose tt Liberty the report counts beside ours
 
 
-def liberty_report(record, libs, point, step=None, check=None, command="make report") -> str:
+def rest_section(rest: dict, cns: list) -> list[str]:
+    """reports/liberty.md's table of each held input pin's energies: the Liberty's (steady toggling, the
+    history rule) beside the same edges from DC (a pin at rest: its bound), from lib/udvolt.rest.json."""
+    out = ["", "## Input-pin energy: toggling against a pin at rest", "",
+           "Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_history_ns`, README "
+           "'The history rule'): steady toggling, what a power tool multiplies by the toggle rate. Beside it the "
+           "same edges from DC, each pin held at its level long enough for every node to settle: the bound for a "
+           "pin at rest. fJ at the input slew shown, the outputs held by `when` (lib/udvolt.rest.json, written by "
+           "`make lib`).", "",
+           "| corner | cell | pin | when | slew ns | rise toggling | rise from DC | fall toggling | fall from DC | "
+           "fall from DC / toggling |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for cn in cns:
+        for cell in sorted(rest):
+            for pin, r in sorted(rest[cell].get(cn, {}).items()):
+                (tr, tf), (dr, df) = r["toggling"], r["rest"]
+                ratio = f"{df / tf:.2f}" if tf else "-"
+                out.append(f"| {_corner(cn).liberty} | {cell} | {pin} | {r['when'] or '-'} | {r['slew_ns']:g} | "
+                           f"{tr * 1e3:.4g} | {dr * 1e3:.4g} | {tf * 1e3:.4g} | {df * 1e3:.4g} | {ratio} |")
+    return out
+
+
+def liberty_report(record, libs, point, step=None, check=None, command="make report", rest=None) -> str:
     """reports/liberty.md: the libcheck results per corner (lint, OpenSTA), the independent
     re-simulation (``check``: its section's lines), the internal-power entries below zero, the
     time step check (``step``: build/bench/liberty_step.json) and every timing group of every
@@ -658,11 +679,14 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
                    f"{'ok' if r.get('sta_ok') else 'FAIL'} | {r.get('cells', '-')} | {r.get('arrival_ns', '-')} |")
     if check:
         out += [""] + list(check)
+    if rest is not None:
+        out += rest_section(rest, cns)
     out += ["", "## Internal power below zero", "",
             "An edge's energy holds the charge its input couples into the supply rails, which the opposite edge "
             "returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws "
-            "besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is "
-            "below zero (gate `liberty-power-sign`).", "",
+            "besides. The specification, [liberty] power_pair_floor_pj, holds rise_power + fall_power of each arc "
+            "and input pin at or above its floor at every table point (the lint, gate `liberty-power-sign`); one "
+            "edge alone may be below zero, as in the kit's own Liberty. These counts are information.", "",
             "| corner | output power tables | with an entry below zero | wholly below zero | entries below zero | "
             "lowest entry pJ | where |",
             "|---|---|---|---|---|---|---|"]
@@ -673,8 +697,8 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
     if step:
         at = f" at {step['commit']}" if step.get("commit") else ""
         out += [f"`{step['command'].strip()}`{at} over {len(step['cells'])} cells at {', '.join(step['corners'])}: every "
-                f"entry characterised again with every time step halved (the max step, the fine step and its "
-                f"growth, the shifters' fine and base steps), against the entry at full step; gate "
+                f"entry characterised again with every time step halved (the maximum step halved and the "
+                f"truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate "
                 f"`liberty-step`, within {step['tol']:.0%} (relative to the larger value, near zero to 1 % of "
                 f"its line's largest). {step['seconds']['full']:.0f} s at full step, "
                 f"{step['seconds']['half']:.0f} s at half; {len(step['past'])} entries past, "

@@ -35,7 +35,7 @@ from udvolt.gates import gate
 KEYS_FILE = "udvolt.keys.json"
 KEYS_VERSION = 1
 # the code that decides a Liberty entry (paths below src/udvolt)
-CODE_FILES = ("characterise/liberty.py", "characterise/spice.py",
+CODE_FILES = ("characterise/liberty.py", "characterise/table_deck.py", "characterise/spice.py",
               "characterise/sim.py", "characterise/verilog_truth.py", "corners.py", "write/liberty.py")
 SRC = Path(__file__).resolve().parents[1]
 

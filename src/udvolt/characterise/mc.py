@@ -7,8 +7,9 @@ measurements) on the kit's mismatch models: the ``tt_mm`` section of
 sky130.lib.spice (MC_MM_SWITCH=1), in which every device instance draws its
 own AGAUSS threshold offset scaled by 1/sqrt(W L mult).  Sample i runs with
 ngspice's ``setseed MC_SEED + i`` and ``mc_source``, so a rerun gives the same
-figures; chunks of CHUNK samples are one ngspice run each, in parallel over
-udvolt.library.jobs(), one progress line per chunk, cached like every bench.
+figures; chunks of CHUNK samples are one ngspice run each, in parallel on
+udvolt.engine's workers (udvolt.library.jobs()), one progress line per chunk,
+cached like every bench.
 
 Per sample, without the held step (the bench's 100 kHz part, ``hold=False``):
 delay = mean of the rise and fall delays (50 % VDDL to 50 % VDDH), energy per
@@ -23,10 +24,10 @@ import math
 import os
 import statistics
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable, Sequence
 
+from udvolt import engine
 from udvolt.corners import MC, corner as get_corner
 from udvolt.library import ROOT, jobs
 
@@ -45,23 +46,31 @@ PAPER = {"delay": 0.21, "energy": 0.26}
 def samples(net: Path, cell: str, load_f: float, n: int, workdir: Path, *, seed: int = MC_SEED,
             chunk: int = CHUNK, n_jobs: int | None = None,
             say: Callable[[str], None] = print) -> list[sh.ShifterResult]:
-    """``n`` mismatch samples of ``cell`` (seeds seed .. seed+n-1), in chunks."""
+    """``n`` mismatch samples of ``cell`` (seeds seed .. seed+n-1), in chunks on udvolt.engine's
+    workers (``n_jobs`` is kept for callers: the engine's cluster sets the parallelism)."""
     sh._one_thread_per_ngspice()
     seeds = list(range(seed, seed + n))
     chunks = [seeds[k:k + chunk] for k in range(0, n, chunk)]
     done = [0]
 
-    def one(ch):
-        t0 = time.monotonic()
-        rs = sh.shifter_bench_mc(net, cell, MC, VDDL, load_f, workdir, seeds=ch, fine_ps=MC_STEP_PS)
+    def each(i, out):
+        rs, seconds = out
+        ch = chunks[i]
         done[0] += 1
         ok = sum(r.converts for r in rs)
         say(f"[mc {cell} {done[0]}/{len(chunks)}] seeds {ch[0]}..{ch[-1]}: {ok}/{len(rs)} convert "
-            f"({'cached' if rs[0].seconds == 0 else f'{time.monotonic() - t0:.0f} s'})")
-        return rs
+            f"({'cached' if rs[0].seconds == 0 else f'{seconds:.0f} s'})")
 
-    with ThreadPoolExecutor(n_jobs or jobs()) as ex:
-        return [r for rs in ex.map(one, chunks) for r in rs]
+    args = [(net, cell, load_f, workdir, ch) for ch in chunks]
+    return [r for rs, _ in engine.map_tasks(_chunk, args, label=f"mc-{cell}", each=each) for r in rs]
+
+
+def _chunk(args) -> tuple:
+    """One chunk of samples, one ngspice run (an engine task): the results and seconds."""
+    net, cell, load_f, workdir, ch = args
+    t0 = time.monotonic()
+    rs = sh.shifter_bench_mc(net, cell, MC, VDDL, load_f, workdir, seeds=ch, fine_ps=MC_STEP_PS)
+    return rs, time.monotonic() - t0
 
 
 def _spread(xs: Sequence[float]) -> dict:

@@ -38,11 +38,11 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Mapping, Sequence
 
+from udvolt import engine
 from udvolt.corners import GMIN_CHECK_S, GMIN_S, SHIFTER_REQUIRED, corner as get_corner, spice_header
 from udvolt.gates import gate
 
@@ -907,12 +907,21 @@ def corners_missed(results: Mapping[str, dict]) -> int:
 def run_points(sizings: Sequence[Sizing], workdir: Path, *, load_f: float, vddl: float = 0.4,
                corners: Sequence[str] = SHIFTER_REQUIRED, template: str | None = None,
                jobs: int = 3) -> list[dict]:
+    """Every sizing benched at every corner (_point), on udvolt.engine's workers (``jobs`` is
+    kept for callers: the engine's cluster sets the parallelism)."""
     _one_thread_per_ngspice()
     template = template or (CELLS / "udvolt_lsdcvs_1.cdl").read_text()
     n = len(sizings)
     args = [(s, template, workdir, load_f, vddl, tuple(corners), i, n) for i, s in enumerate(sizings)]
-    with ThreadPoolExecutor(jobs) as ex:
-        return list(ex.map(_point, args))
+    return engine.map_tasks(_point, args, label="sizing")
+
+
+def _buffer_point(args) -> dict:
+    """Stage 2's point: one output-buffer sizing at n x the load (an engine task)."""
+    n, s, workdir, load_f, vddl = args
+    row = run_points([s], Path(workdir) / f"buf_x{n}", load_f=n * load_f, vddl=vddl, jobs=1)[0]
+    row["drive"] = n
+    return row
 
 
 def search_space() -> list[Sizing]:
@@ -985,14 +994,8 @@ def sweep_sizes(workdir: Path, *, load_f: float = LOADS_F[0], jobs: int = 3, vdd
         for pw, nw in opts:
             bufs.append((n, Sizing(**{**asdict(base), "mp9_w": pw, "mn3_w": nw})))
     print(f"[sizing] stage 2: {len(bufs)} buffer points", file=sys.stderr, flush=True)
-    rows: list[dict] = []
-    with ThreadPoolExecutor(jobs) as ex:
-        futs = [ex.submit(run_points, [s], workdir / f"buf_x{n}", load_f=n * load_f, vddl=vddl, jobs=1)
-                for n, s in bufs]
-        for (n, _), f in zip(bufs, futs):
-            row = f.result()[0]
-            row["drive"] = n
-            rows.append(row)
+    rows: list[dict] = engine.map_tasks(_buffer_point, [(n, s, workdir, load_f, vddl) for n, s in bufs],
+                                        label="sizing-buffer")
     chosen = {n: Sizing(**min((r for r in rows if r["drive"] == n), key=lambda r: r["key"])["sizing"])
               for n in (1, 2, 4)}
     nok = sum(1 for r in table if r["key"][0] == 0)
@@ -1041,20 +1044,21 @@ def extracted_candidates(sizings: Sequence[Sizing], workdir: Path, *, load_f: fl
         nets[s.label()] = (name, lay.sites, extract_pex(wd / f"{name}.gds", name, wd / "pex",
                                                           ports=["A", "X", "VDDL", "VDDH", "VSS"]))
     points = [(label, c) for label in nets for c in SHIFTER_REQUIRED]
-
-    def one(p):
-        label, c = p
-        name, _, net = nets[label]
-        return shifter_bench(net, name, c, vddl, load_f, Path(workdir) / name / "bench").summary()
-
-    with ThreadPoolExecutor(jobs) as ex:
-        res = dict(zip(points, ex.map(one, points)))
+    args = [(nets[label][2], nets[label][0], c, vddl, load_f, Path(workdir) / nets[label][0] / "bench")
+            for label, c in points]
+    res = dict(zip(points, engine.map_tasks(_extracted_point, args, label="sizing-extracted")))
     out = []
     for label, (name, sites, _) in nets.items():
         out.append({"label": label, "sites": sites, "results": {c: res[label, c] for c in SHIFTER_REQUIRED}})
         print(f"[sizing] extracted {label}: {sites} sites " + " ".join(
             f"{c}:{_us(res[label, c]['settle_s'])}us" for c in SHIFTER_REQUIRED), file=sys.stderr, flush=True)
     return out
+
+
+def _extracted_point(args) -> dict:
+    """One extracted candidate at one corner (an engine task)."""
+    net, name, c, vddl, load_f, wd = args
+    return shifter_bench(net, name, c, vddl, load_f, wd).summary()
 
 
 # --------------------------------------------------------------------------
@@ -1067,6 +1071,39 @@ PROBE_NODES = ("an", "nh", "nhh", "nl", "nll")
 def _flat(folded: str, keep) -> list[str]:
     """Device lines of a folded .subckt for which ``keep(name)`` holds."""
     return [ln for ln in folded.splitlines() if ln[:1] in "Xx" and keep(ln.split()[0].upper())]
+
+
+def _probe_corner(args) -> dict:
+    """probe_input_stage at one corner (an engine task)."""
+    cn, net, name, s, folded, vddl, load_f, workdir = args
+    r = shifter_bench(net, name, cn, vddl, load_f, workdir, probe=PROBE_NODES)
+    wd = workdir / f"dev-{cn}"
+    wd.mkdir(exist_ok=True)
+    deck = spice_header(cn, net, f"input stage currents {s.label()}")
+    deck += [f"Vvl vddl 0 {vddl}", f"Vdp dp 0 {vddl / 2}", f"Vdn dn 0 {vddl / 2}",
+             f"Vgn gn 0 {vddl}", f"Vd1 d1 0 {VDDH / 2}"]
+    for ln in _flat(folded, lambda n: n.startswith(("XMPI_", "XMNI_", "XMN1_"))):
+        tok = ln.split()
+        nodes = {"XMPI": "dp 0 vddl vddl", "XMNI": "dn gn 0 0", "XMN1": "d1 gn 0 0"}[tok[0][:4].upper()]
+        deck.append(f"{tok[0]} {nodes} " + " ".join(tok[5:]))
+    # AN's charge: the cell flattened, A held high, AN driven 0 -> VDDL in 1 ns
+    nets = {"A": "a", "X": "x", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    deck += [f"Vvh vddh 0 {VDDH}", f"Va a 0 {vddl}", "Van an 0 PWL(0 0 1n 0 2n " + f"{vddl})",
+             f"Cl x 0 {load_f:.6g}"]
+    for ln in _flat(folded, lambda n: not n.startswith(("XMPI_", "XMNI_"))):
+        tok = ln.split()
+        deck.append(f"{tok[0]}c " + " ".join(nets.get(t, t.lower()) for t in tok[1:5]) + " "
+                    + " ".join(tok[5:]))
+    deck += [".control", "op", 'echo "@@ ip $&i(vdp)"', 'echo "@@ in $&i(vdn)"',
+             'echo "@@ i1 $&i(vd1)"', "tran 1p 3n", "meas tran q INTEG i(van) FROM=0.9n TO=3n",
+             'echo "@@ q $&q"', ".endc", ".end"]
+    d = _run(wd, deck, ["ip", "in", "i1", "q"], f"{cn} input stage currents")
+    c_an = -d["q"] / vddl
+    i_p, i_n = abs(d["ip"]), abs(d["in"])
+    return {"probes": r.probes, "ok": r.ok, "settle_rise_s": r.settle_rise_s,
+            "settle_fall_s": r.settle_fall_s, "i_mpi_a": i_p, "i_mni_a": i_n,
+            "i_mn1_a": abs(d["i1"]), "c_an_f": c_an,
+            "t_an_rise_s": c_an * vddl / 2 / i_p, "t_an_fall_s": c_an * vddl / 2 / i_n}
 
 
 def probe_input_stage(workdir: Path, s: Sizing, *, corners: Sequence[str] = SHIFTER_REQUIRED,
@@ -1085,41 +1122,10 @@ def probe_input_stage(workdir: Path, s: Sizing, *, corners: Sequence[str] = SHIF
     net = folded_netlist(src, name, workdir / f"{name}.folded.spice")
     folded = net.read_text()
     out: dict = {"label": s.label(), "corners": {}}
-
-    def one(cn: str) -> dict:
-        r = shifter_bench(net, name, cn, vddl, load_f, workdir, probe=PROBE_NODES)
-        wd = workdir / f"dev-{cn}"
-        wd.mkdir(exist_ok=True)
-        deck = spice_header(cn, net, f"input stage currents {s.label()}")
-        deck += [f"Vvl vddl 0 {vddl}", f"Vdp dp 0 {vddl / 2}", f"Vdn dn 0 {vddl / 2}",
-                 f"Vgn gn 0 {vddl}", f"Vd1 d1 0 {VDDH / 2}"]
-        for ln in _flat(folded, lambda n: n.startswith(("XMPI_", "XMNI_", "XMN1_"))):
-            tok = ln.split()
-            nodes = {"XMPI": "dp 0 vddl vddl", "XMNI": "dn gn 0 0", "XMN1": "d1 gn 0 0"}[tok[0][:4].upper()]
-            deck.append(f"{tok[0]} {nodes} " + " ".join(tok[5:]))
-        # AN's charge: the cell flattened, A held high, AN driven 0 -> VDDL in 1 ns
-        nets = {"A": "a", "X": "x", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
-        deck += [f"Vvh vddh 0 {VDDH}", f"Va a 0 {vddl}", "Van an 0 PWL(0 0 1n 0 2n " + f"{vddl})",
-                 f"Cl x 0 {load_f:.6g}"]
-        for ln in _flat(folded, lambda n: not n.startswith(("XMPI_", "XMNI_"))):
-            tok = ln.split()
-            deck.append(f"{tok[0]}c " + " ".join(nets.get(t, t.lower()) for t in tok[1:5]) + " "
-                        + " ".join(tok[5:]))
-        deck += [".control", "op", 'echo "@@ ip $&i(vdp)"', 'echo "@@ in $&i(vdn)"',
-                 'echo "@@ i1 $&i(vd1)"', "tran 1p 3n", "meas tran q INTEG i(van) FROM=0.9n TO=3n",
-                 'echo "@@ q $&q"', ".endc", ".end"]
-        d = _run(wd, deck, ["ip", "in", "i1", "q"], f"{cn} input stage currents")
-        c_an = -d["q"] / vddl
-        i_p, i_n = abs(d["ip"]), abs(d["in"])
-        return {"probes": r.probes, "ok": r.ok, "settle_rise_s": r.settle_rise_s,
-                "settle_fall_s": r.settle_fall_s, "i_mpi_a": i_p, "i_mni_a": i_n,
-                "i_mn1_a": abs(d["i1"]), "c_an_f": c_an,
-                "t_an_rise_s": c_an * vddl / 2 / i_p, "t_an_fall_s": c_an * vddl / 2 / i_n}
-
-    with ThreadPoolExecutor(min(3, len(corners))) as ex:
-        for cn, v in zip(corners, ex.map(one, corners)):
-            out["corners"][cn] = v
-            print(f"[probe] {cn}: MPI {v['i_mpi_a']:.3g} A, MNI {v['i_mni_a']:.3g} A, C(AN) "
-                  f"{v['c_an_f'] * 1e15:.2f} fF, AN rise {v['t_an_rise_s'] * 1e6:.3g} us, fall "
-                  f"{v['t_an_fall_s'] * 1e6:.3g} us; nodes {v['probes']}", file=sys.stderr, flush=True)
+    args = [(cn, net, name, s, folded, vddl, load_f, workdir) for cn in corners]
+    for cn, v in zip(corners, engine.map_tasks(_probe_corner, args, label="probe")):
+        out["corners"][cn] = v
+        print(f"[probe] {cn}: MPI {v['i_mpi_a']:.3g} A, MNI {v['i_mni_a']:.3g} A, C(AN) "
+              f"{v['c_an_f'] * 1e15:.2f} fF, AN rise {v['t_an_rise_s'] * 1e6:.3g} us, fall "
+              f"{v['t_an_fall_s'] * 1e6:.3g} us; nodes {v['probes']}", file=sys.stderr, flush=True)
     return out

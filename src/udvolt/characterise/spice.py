@@ -274,10 +274,14 @@ def run(workdir: Path, deck: list[str], expect: Sequence[str], what: str, *,
         except ValueError:
             pass  # e.g. a failed .meas echoes "$&name"
     missing = [e for e in expect if e not in res]
-    if proc.returncode != 0 or missing:
+    # an analysis ngspice gave up on (a step under its smallest) leaves its measures at 0 over an
+    # interval it never reached ("from= nan"): never a result
+    err = (workdir / "run.err").read_text(errors="replace")
+    aborted = "simulation(s) aborted" in err or re.search(r"(from|to)=\s+nan", text) is not None
+    if proc.returncode != 0 or missing or aborted:
         raise SimError(
             f"ngspice {what} failed (rc={proc.returncode}, missing {missing[:5]}"
-            f"{'...' if len(missing) > 5 else ''}); log: {log} (and run.err beside it)"
-        )
+            f"{'...' if len(missing) > 5 else ''}{', an analysis aborted' if aborted else ''}); "
+            f"log: {log} (and run.err beside it)")
     res["_seconds"] = dt
     return res

@@ -5,9 +5,10 @@ udvolt.library: udvolt_lsdcvs_1 and the cells tagged ``rival``), VDDL 0.20 to
 0.60 V in 0.05 V steps, at corners.SWEEP (tt/27, fs/-25, sf/125, sf/-25), the
 acceptance bench (characterise/shifter.py ``shifter_bench``: 100 kHz input,
 50 us held step, the same load 20 x C_in(udvolt_inv_1), the same step) on the
-Magic-extracted netlists of the cells step.  Points run in parallel
-(udvolt.library.jobs()), one progress line each; a point whose deck and
-netlist are unchanged is read from the bench's cache, not rerun.
+Magic-extracted netlists of the cells step.  Points run in parallel on
+udvolt.engine's workers (udvolt.library.jobs()), one progress line each; a
+point whose deck and netlist are unchanged is read from the bench's cache,
+not rerun.
 
 What a point reports
   converts     X ends each held state (50 us high, 50 us low) on its correct
@@ -33,10 +34,10 @@ import io
 import math
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable, Sequence
 
+from udvolt import engine
 from udvolt.corners import SWEEP, corner as get_corner
 from udvolt.library import CELLS, ROOT, CellSpec, jobs
 
@@ -74,25 +75,32 @@ def row(r: sh.ShifterResult) -> dict:
 def sweep_points(nets: dict[str, Path], corners: Sequence[str], vddls: Sequence[float], load_f: float,
                  workdir: Path, *, fine_ps: float, n_jobs: int | None = None,
                  say: Callable[[str], None] = print) -> list[dict]:
-    """Every (topology, corner, VDDL) point through shifter_bench, in parallel."""
+    """Every (topology, corner, VDDL) point through shifter_bench, on udvolt.engine's workers
+    (``n_jobs`` is kept for callers: the engine's cluster sets the parallelism), one progress
+    line each as it finishes."""
     sh._one_thread_per_ngspice()
     pts = [(c, cn, v) for c in nets for cn in corners for v in vddls]
     n, done = len(pts), [0]
 
-    def one(p):
-        cell, cn, v = p
-        t0 = time.monotonic()
-        r = sh.shifter_bench(nets[cell], cell, cn, v, load_f, workdir, fine_ps=fine_ps)
-        d = row(r)
+    def each(_, out):
+        (cell, cn, v), d, seconds = out
         done[0] += 1
         say(f"[sweep {done[0]}/{n}] {cell} {cn} {v:.2f} V: converts {'yes' if d['converts'] else 'no'} "
             f"(100 kHz {'yes' if d['converts_100k'] else 'no'}), rise {_ns(d['rise_ps'])} fall "
             f"{_ns(d['fall_ps'])}, {d['energy_fj']:.0f} fJ, leakage {d['standby_nw']:.3g} nW "
-            f"({'cached' if d['cached'] else f'{time.monotonic() - t0:.0f} s'})")
-        return d
+            f"({'cached' if d['cached'] else f'{seconds:.0f} s'})")
 
-    with ThreadPoolExecutor(n_jobs or jobs()) as ex:
-        return list(ex.map(one, pts))
+    args = [(p, nets[p[0]], load_f, workdir, fine_ps) for p in pts]
+    return [d for _, d, _ in engine.map_tasks(_point, args, label="sweep", each=each)]
+
+
+def _point(args) -> tuple:
+    """One sweep point (an engine task): its (cell, corner, VDDL), row and seconds."""
+    p, net, load_f, workdir, fine_ps = args
+    cell, cn, v = p
+    t0 = time.monotonic()
+    r = sh.shifter_bench(net, cell, cn, v, load_f, workdir, fine_ps=fine_ps)
+    return p, row(r), time.monotonic() - t0
 
 
 def winners(rows: Sequence[dict]) -> dict[tuple[str, float], str | None]:

@@ -8,12 +8,18 @@ template's) and names a declared template; every function, ``when`` and
 is defined twice; every related power/ground pin is a
 pg_pin of the cell and every pg_pin's voltage_name is in a voltage_map;
 every input pin's capacitance, rise_capacitance and fall_capacitance lies
-within the bounds of pin_capacitance_ok.
+within the bounds of pin_capacitance_ok; every internal_power group, an
+output's (one arc) or an input pin's, has rise_power + fall_power at least
+the specification, [liberty] power_pair_floor_pj at every table point
+(power_pair_ok: one edge alone may be below zero); every cell with an input
+pin states udvolt_history_ns, a positive number, declared once by
+``define (udvolt_history_ns, cell, float)`` (history_ok).
 
     python -m udvolt.verify.liberty_lint FILE.lib ...
 """
 from __future__ import annotations
 
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -69,15 +75,69 @@ def max_capacitance_ok(loads: list[float], rows: list[list[float]], max_cap: flo
     return True
 
 
-@gate("liberty-power-sign", "no internal_power table (rise_power or fall_power) whose every value is negative, and "
-      "for each related pin and state no point where rise_power + fall_power (the energy of a full cycle less the "
-      "load's C V^2) is negative")
-def power_tables_ok(rise: list[list[float]], fall: list[list[float]]) -> bool:
-    """One output internal_power group's two tables: neither wholly negative, and their sum,
-    what a full cycle of the output costs beyond the load's C V^2, nowhere negative."""
-    if all(v < 0 for row in rise for v in row) or all(v < 0 for row in fall for v in row):
+@gate("liberty-power-sign", "rise_power + fall_power of one arc (an output pin's internal_power group) or of one "
+      "input pin's internal_power group at least the specification, [liberty] power_pair_floor_pj (0 pJ) at every "
+      "table point; one edge alone may be below zero, a wholly negative table too (the specification asks nothing "
+      "of one edge alone: the kit's nand2_1 pin A rise_power is -0.0039 pJ at every slew); a pair with a table "
+      "missing, unreadable or of another shape fails")
+def power_pair_ok(rise: list[list[float]] | None, fall: list[list[float]] | None, floor_pj: float) -> bool:
+    """One internal_power group's rise_power and fall_power values (rows over the same index
+    points; None where a table is missing or cannot be read): their sum, what a full cycle of
+    the pin costs beyond the load's C V^2, at least ``floor_pj`` at every point."""
+    if not rise or not fall or len(rise) != len(fall) or any(len(r) != len(f) or not r for r, f in zip(rise, fall)):
         return False
-    return all(r + f >= 0 for ra, fa in zip(rise, fall) for r, f in zip(ra, fa))
+    sums = [r + f for ra, fa in zip(rise, fall) for r, f in zip(ra, fa)]
+    return all(math.isfinite(x) and x >= floor_pj for x in sums)
+
+
+# ../shared/spec/library.toml beside the repository: [liberty] power_pair_floor_pj, read here and
+# nowhere typed again
+def library_spec_path() -> Path:
+    from udvolt.ci_cost import spec_path
+    return spec_path()
+
+
+def power_pair_floor_pj(path: Path | None = None) -> float:
+    """The specification, [liberty] power_pair_floor_pj (pJ); SpecError (one line naming the
+    file and the key) when the file cannot be read or the key is missing or not a number."""
+    import tomllib
+
+    from udvolt.spec import SpecError
+    path = Path(path) if path else library_spec_path()
+    try:
+        doc = tomllib.loads(path.read_text())
+    except OSError as exc:
+        raise SpecError(f"{path}: cannot read the specification ({exc.strerror}; put ../shared beside the "
+                        f"repository)") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise SpecError(f"{path}: {exc}") from None
+    v = doc.get("liberty", {}).get("power_pair_floor_pj") if isinstance(doc.get("liberty"), dict) else None
+    if v is None:
+        raise SpecError(f"{path}: no key 'liberty.power_pair_floor_pj' in the specification")
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise SpecError(f"{path}: liberty.power_pair_floor_pj = {v!r} is not a number")
+    return float(v)
+
+
+# The history every characterised edge starts from: the switching input rests at DC at the level
+# the measured edge ends at, its opposite edge comes first and the measured edge udvolt_history_ns
+# later.  A user attribute, declared once at library level (OpenSTA reads it without a warning).
+HISTORY_ATTR = "udvolt_history_ns"
+HISTORY_DEFINE = [HISTORY_ATTR, "cell", "float"]
+
+
+@gate("liberty-history", "every cell with an input pin states udvolt_history_ns, a positive finite number of ns "
+      "(the time from the opposite edge of an input to its measured edge), and the library declares it once with "
+      "define (udvolt_history_ns, cell, float); missing, zero, negative or unreadable fails")
+def history_ok(text: str | None) -> bool:
+    """``text``, a cell's udvolt_history_ns as written (None: absent), is a positive finite number."""
+    if text is None:
+        return False
+    try:
+        v = float(text)
+    except ValueError:
+        return False
+    return math.isfinite(v) and v > 0
 
 
 @dataclass
@@ -207,13 +267,13 @@ ALLOWED: dict[str, set[str]] = {
                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
                 "default_max_transition", "nom_process", "nom_temperature", "nom_voltage",
                 "operating_conditions", "default_operating_conditions", "voltage_map", "lu_table_template",
-                "power_lut_template", "cell"},
+                "power_lut_template", "cell", "define"},
     "operating_conditions": {"process", "temperature", "voltage"},
     "lu_table_template": {"variable_1", "variable_2", "index_1", "index_2"},
     "power_lut_template": {"variable_1", "variable_2", "index_1", "index_2"},
     "cell": {"area", "dont_touch", "dont_use", "is_physical_only", "cell_leakage_power", "leakage_power",
              "is_isolation_cell", "is_level_shifter", "level_shifter_type", "input_voltage_range",
-             "output_voltage_range", "pg_pin", "pin"},
+             "output_voltage_range", "pg_pin", "pin", HISTORY_ATTR},
     "leakage_power": {"when", "value", "related_pg_pin"},
     "pg_pin": {"voltage_name", "pg_type", "std_cell_main_rail"},
     "pin": {"direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
@@ -243,14 +303,22 @@ def _names(expr: str) -> set[str]:
     return set(_IDENT.findall(expr))
 
 
-def lint(path: Path) -> list[str]:
-    """Every problem in the file as 'file:line: message'; empty when clean."""
+def lint(path: Path, floor_pj: float | None = None) -> list[str]:
+    """Every problem in the file as 'file:line: message'; empty when clean.  ``floor_pj``: the
+    power pairs' floor (default: the specification's, power_pair_floor_pj(); a specification
+    that cannot be read is a problem, the check never left out)."""
+    from udvolt.spec import SpecError
     path = Path(path)
     try:
         lib = parse(path.read_text())
     except LibertySyntaxError as exc:
         return [f"{path}: {exc}"]
     errs: list[str] = []
+    if floor_pj is None:
+        try:
+            floor_pj = power_pair_floor_pj()
+        except SpecError as exc:
+            errs.append(f"{path}: the power pairs (rise_power + fall_power) cannot be checked: {exc}")
 
     def at(n: Node) -> str:
         return f"{path}:{n.line}"
@@ -264,10 +332,12 @@ def lint(path: Path) -> list[str]:
                 names(ch, ch.name)
 
     names(lib, "library")
-    templates = {}
+    templates, template_index = {}, {}
     for t in lib.groups("lu_table_template") + lib.groups("power_lut_template"):
         ix = [a for a in t.children if a.name in ("index_1", "index_2")]
         templates[t.args[0]] = [len(_numbers(" ".join(a.args), at(a), errs)) for a in ix]
+        template_index[t.args[0]] = {a.name: _numbers(" ".join(a.args), at(a), []) for a in ix}
+    errs += _history_define(lib, path)
     voltages = {v.args[0] for v in lib.children if v.name == "voltage_map" and v.args}
     dmt = lib.attr("default_max_transition")
     max_tran = _numbers(dmt.value, at(dmt), errs) if dmt is not None else []
@@ -289,6 +359,12 @@ def lint(path: Path) -> list[str]:
         pins = {p.args[0]: p for p in cell.groups("pin")}
         pg = {p.args[0]: p for p in cell.groups("pg_pin")}
         inputs = {n for n, p in pins.items() if (p.attr("direction") or Node("", "", [], 0)).value == "input"}
+        ha = cell.attr(HISTORY_ATTR)
+        if (inputs or ha is not None) and not history_ok(None if ha is None else ha.value):
+            errs.append(f"{at(ha or cell)}: cell {cname}: " + (
+                f"no {HISTORY_ATTR} (the time, ns, from an input's opposite edge to its measured edge, which "
+                f"every cell with an input pin states)" if ha is None else
+                f"{HISTORY_ATTR} {ha.value!r} is not a positive number of ns"))
         for n, p in pg.items():
             vn = p.attr("voltage_name")
             if vn is None or vn.value not in voltages:
@@ -337,6 +413,8 @@ def lint(path: Path) -> list[str]:
                 if rpg is not None and rpg.value not in pg:
                     errs.append(f"{at(rpg)}: cell {cname} pin {n}: related_pg_pin {rpg.value} is not a "
                                 f"pg_pin of the cell")
+                if g.name == "internal_power" and floor_pj is not None:
+                    errs += _power_pair(g, cname, n, n in inputs, at, template_index, floor_pj)
                 for tab in g.children:
                     if tab.kind != "group" or tab.name not in TABLES:
                         continue
@@ -375,17 +453,102 @@ def _table(g: Node, name: str) -> tuple[list[float], list[list[float]]] | None:
     return loads, rows
 
 
+def _history_define(lib: Node, path: Path) -> list[str]:
+    """The library's define statements: each the one this project's writer uses, written once, and
+    present where a cell states udvolt_history_ns or has an input pin."""
+    errs, ours = [], []
+    for d in lib.children:
+        if d.name != "define":
+            continue
+        if d.kind != "complex" or [a.strip() for a in d.args] != HISTORY_DEFINE:
+            errs.append(f"{path}:{d.line}: define ({', '.join(d.args)}) is not "
+                        f"define ({', '.join(HISTORY_DEFINE)}), the one define this library may hold")
+        else:
+            ours.append(d)
+    if len(ours) > 1:
+        errs.append(f"{path}:{ours[1].line}: define ({', '.join(HISTORY_DEFINE)}) again (first on line "
+                    f"{ours[0].line})")
+    needs = [c for c in lib.groups("cell") if c.attr(HISTORY_ATTR) is not None or any(
+        (p.attr("direction") or Node("", "", [], 0)).value == "input" for p in c.groups("pin"))]
+    if needs and not ours:
+        errs.append(f"{path}:{lib.line}: no define ({', '.join(HISTORY_DEFINE)}) at library level, where "
+                    f"{len(needs)} cell(s) ({needs[0].args[0] if needs[0].args else '?'}, ...) must state "
+                    f"{HISTORY_ATTR}")
+    return errs
+
+
+def _power_values(g: Node, name: str, template_index: dict) -> tuple[list, list, list] | str:
+    """(index_1, index_2 or [], value rows) of table ``name`` of group ``g`` (its own indices, else
+    its template's), or why it cannot be read."""
+    tabs = g.groups(name)
+    if len(tabs) != 1:
+        return f"{len(tabs)} {name} tables, not one"
+    tab = tabs[0]
+    tmpl = template_index.get(tab.args[0] if tab.args else None, {})
+    idx = []
+    for key in ("index_1", "index_2"):
+        ia = tab.attr(key)
+        try:
+            idx.append([float(x) for x in " ".join(ia.args).replace('"', "").split(",") if x.strip()]
+                       if ia is not None else list(tmpl.get(key, [])))
+        except ValueError:
+            return f"{name} {key} is not a list of numbers"
+    va = tab.attr("values")
+    if va is None or not va.args:
+        return f"{name} has no values"
+    try:
+        rows = [[float(x) for x in r.replace('"', "").split(",") if x.strip()] for r in va.args]
+    except ValueError:
+        return f"{name} values are not numbers"
+    want_rows = len(idx[0]) if idx[1] else 1
+    want_cols = len(idx[1]) if idx[1] else len(idx[0])
+    if not idx[0] or not table_size_ok(rows, want_rows, want_cols):
+        return f"{name} values are not {want_rows} x {want_cols} (its indices)"
+    return idx[0], idx[1], rows
+
+
+def _power_pair(g: Node, cname: str, n: str, on_input: bool, at, template_index: dict, floor_pj: float) -> list[str]:
+    """The internal_power group ``g`` of pin ``n`` against power_pair_ok: rise_power + fall_power at
+    every index point at least the specification's floor; a table missing, unreadable or over
+    other indices is a problem too (the pair cannot be summed)."""
+    rp, w = g.attr("related_pin"), g.attr("when")
+    label = (f"cell {cname} pin {n} internal_power ("
+             + ("input pin" if on_input and rp is None else f"related_pin {rp.value if rp else '?'}")
+             + (f", when {w.value}" if w else "") + ")")
+    r, f = _power_values(g, "rise_power", template_index), _power_values(g, "fall_power", template_index)
+    why = next((x for x in (r, f) if isinstance(x, str)), None)
+    if why is None and (r[0] != f[0] or r[1] != f[1]):
+        why = "rise_power and fall_power over different index points"
+    if power_pair_ok(None if why else r[2], None if why else f[2], floor_pj):
+        return []
+    if why is not None:
+        return [f"{at(g)}: {label}: rise_power + fall_power cannot be checked against the specification, "
+                f"[liberty] power_pair_floor_pj: {why}"]
+    worst = min(((a + b, i, j) for i, (ra, fa) in enumerate(zip(r[2], f[2])) for j, (a, b) in enumerate(zip(ra, fa))),
+                key=lambda x: x[0] if math.isfinite(x[0]) else -math.inf)
+    s, i, j = worst
+    pt = (f"slew {r[0][i]:g} ns, load {r[1][j]:g} pF" if r[1] else f"slew {r[0][j]:g} ns")
+    return [f"{at(g)}: {label}: rise_power + fall_power {s:.4g} pJ at {pt}, below the specification, "
+            f"[liberty] power_pair_floor_pj {floor_pj:g} pJ"]
+
+
+PAIR_KIND = "liberty-pair"    # UNMET.md rows: a pair below the specification's floor (a figure not met)
+_PAIR_BELOW = re.compile(r"cell (\S+) pin (\S+) internal_power \(([^)]*)\): rise_power \+ fall_power \S+ pJ at .*, "
+                         r"below the specification, \[liberty\] power_pair_floor_pj")
+
+
+def pair_id(finding: str, corner: str) -> str | None:
+    """The UNMET.md id of a lint finding that is a power pair below the floor ('liberty-pair <corner>
+    <cell> <pin> (<group>)'): a figure not met, which UNMET.md may list; None for any other finding
+    (a pair that cannot be summed among them: that is a broken file, never a row)."""
+    m = _PAIR_BELOW.search(finding)
+    return f"{PAIR_KIND} {corner} {m.group(1)} {m.group(2)} ({m.group(3)})" if m else None
+
+
 def _output_checks(cname: str, n: str, p: Node, at, max_tran: float | None) -> list[str]:
-    """An output pin's power tables' sign (power_tables_ok) and its transitions within max_transition
-    up to its max_capacitance (max_capacitance_ok)."""
+    """An output pin's transitions within max_transition up to its max_capacitance
+    (max_capacitance_ok)."""
     errs = []
-    for g in p.groups("internal_power"):
-        r, f = _table(g, "rise_power"), _table(g, "fall_power")
-        if r and f and len(r[1]) == len(f[1]) and not power_tables_ok(r[1], f[1]):
-            rp, w = g.attr("related_pin"), g.attr("when")
-            errs.append(f"{at(g)}: cell {cname} pin {n} internal_power (related_pin {rp.value if rp else '?'}"
-                        f"{', when ' + w.value if w else ''}): a wholly negative table, or rise_power + fall_power "
-                        f"below zero")
     mc = p.attr("max_capacitance")
     if mc is None or max_tran is None:
         if p.groups("timing"):

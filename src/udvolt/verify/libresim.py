@@ -11,16 +11,26 @@ integration, all in Python on the waveforms ngspice writes with ``wrdata`` (no n
 
 Two steps, apart, so that a damaged copy of a Liberty file is compared with one simulation:
 
-* ``simulate(cell, corner, points, ...)``: what the cell does, whatever a Liberty file says
-  of it: for every (input, output, state of the other inputs) under which the output follows
-  the input (from the model), at each table point (the smallest slew with the smallest load,
-  the largest with the largest), one instance per input edge, each from its DC state: delay
-  (50 % of the input swing to 50 % of VDDH), transition (20-80 % of VDDH), the supplies'
-  energy from the input edge until the output and the supply currents have settled; for every
-  input and every state of the other inputs that holds the outputs, the same energy at both
-  slews; the charge into the pin on every edge until it settles; every input state's DC leakage.
+* ``simulate(cell, corner, points, ..., history_ns=T_H)``: what the cell does, whatever a
+  Liberty file says of it: for every (input, output, state of the other inputs) under which the
+  output follows the input (from the model), at each table point (the smallest slew with the
+  smallest load, the largest with the largest), one instance per input edge, each following
+  the opposite edge of its input T_H earlier: the input rests at DC at its low level (the other
+  inputs held throughout) and toggles every T_H from T_START, the measured fall its second edge
+  and the measured rise its third (the characteriser's table point), all ramps of the point's slew.  T_H is the
+  Liberty cell's ``udvolt_history_ns`` (the characteriser's rule, stated in the file; a cell
+  with inputs but without it is not simulated).  On the measured edge alone, from its own
+  start: delay (50 % of the input swing to 50 % of VDDH), transition (20-80 % of VDDH), the
+  supplies' energy above the final state's DC leakage until the output and the supply
+  currents have settled; for every input and every state of the other inputs that holds the
+  outputs, the same energy at both slews; the charge into the pin on every edge until it
+  settles; every input state's DC leakage.  ``from_dc=True`` (tests only) runs the swapped
+  rule, every edge from the DC state of the level before it, to show that a Liberty made
+  under one rule fails against the other.
 * ``compare(library, sims)``: every entry of the file against it, and the file against the
-  model (timing_sense, when, the set of when states, function).
+  model (timing_sense, when, the set of when states, function); a cell whose
+  ``udvolt_history_ns`` is missing, or differs from the history it was simulated with, is a
+  finding.
 
 ``python -m udvolt libcheck`` runs it on every cell of every Liberty corner (flow.run_libcheck)
 and saves build/results/libresim.json.  README 'Independent Liberty check' states the
@@ -81,8 +91,10 @@ REQUIRED_TABLES = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall
 # how the benches run (counts, not seconds)
 
 LO, MID, HI = 0.2, 0.5, 0.8          # slew and delay thresholds, fractions of the swing
-T_START = 0.1e-9                      # s: every input edge starts here, from DC
-LOGIC_WINDOW = {"min": 3e-9, "max": 20e-9}       # s after T_START, first try
+T_START = 0.1e-9                      # s: the opposite edge of the switching input starts here; the
+                                      # measured edge T_H (the cell's udvolt_history_ns) later
+HISTORY_ATTR = "udvolt_history_ns"    # the Liberty cell's T_H, ns (liberty_lint.HISTORY_ATTR)
+LOGIC_WINDOW = {"min": 3e-9, "max": 20e-9}       # s after the measured edge starts, first try
 LOGIC_TMAX = 100e-12                  # s: max step; the truncation error sets the steps on edges
 EDGE_POINTS = 4                       # time points an output's 20-80 % edge must hold at least
 WINDOW_TRIES = 3                      # a bench that has not settled runs again, its window doubled
@@ -197,6 +209,8 @@ class CellLib:
     leakage: list                  # (when, value nW, line)
     cell_leakage: tuple | None     # (value nW, line)
     physical_only: bool
+    history_ns: float | None = None    # udvolt_history_ns (None: the cell states none)
+    history_line: int = 0
 
 
 @dataclass
@@ -205,6 +219,7 @@ class Library:
     vddh: float
     vddl: float | None
     cells: dict
+    defines: list = field(default_factory=list)     # the define (...) statements' arguments
 
 
 def _nums(s: str, where: str) -> list:
@@ -301,8 +316,20 @@ def read_library(path: Path) -> Library:
             cell_leak = (float(cl.value), cl.line) if cl is not None else None
         except ValueError:
             raise CheckError(f"{at(cl)}: cell_leakage_power {cl.value!r} is not a number") from None
-        cells[name] = CellLib(name, c.line, pins, groups, leak, cell_leak, attr(c, "is_physical_only") == "true")
-    return Library(path, vm["VDDH"], vm.get("VDDL"), cells)
+        h = c.attr(HISTORY_ATTR)
+        hist = None
+        if h is not None:
+            try:
+                hist = float(h.value)
+            except ValueError:
+                hist = math.nan
+            if not (math.isfinite(hist) and hist > 0):
+                raise CheckError(f"{at(h)}: cell {name}: {HISTORY_ATTR} {h.value!r} is not a positive number "
+                                 f"of ns") from None
+        cells[name] = CellLib(name, c.line, pins, groups, leak, cell_leak, attr(c, "is_physical_only") == "true",
+                              hist, h.line if h is not None else c.line)
+    defines = [[a.strip() for a in d.args] for d in root.children if d.name == "define"]
+    return Library(path, vm["VDDH"], vm.get("VDDL"), cells, defines)
 
 
 # ----------------------------------------------------------------------------------------
@@ -505,12 +532,14 @@ class _Deck:
         self.workdir.mkdir(parents=True, exist_ok=True)
         include = spice.prepare_netlist(netlist, self.workdir)
         self.lines = spice_header(corner(corner_name), include, title)
-        # abstol: leakage states of a few pA (the default is 1 pA); chgtol and trtol: the step
-        # follows the local truncation error of the cells' femtocoulomb charges (the default
-        # chgtol of 10 fC let every step grow to the max step: a 10-30 ps edge got 1-2 points
-        # at 20 ps); gear: no trapezoidal ringing in the settling currents. README states the
-        # agreement against 0.5-1 ps fixed steps
-        self.lines.append(".option abstol=1e-15 chgtol=1e-18 trtol=1 method=gear")
+        # chgtol and trtol: the step follows the local truncation error of the cells' femtocoulomb
+        # charges (the default chgtol of 10 fC let every step grow to the max step: a 10-30 ps edge
+        # got 1-2 points at 20 ps); gear: no trapezoidal ringing in the settling currents; abstol:
+        # ngspice's default 1 pA in the transients (at 1e-15 A gear's step fell under ngspice's
+        # smallest at udvolt_mux2_1's 17 ps ramp after 40 ns of history; 1 pA over a 40 ns span is
+        # 0.04 aJ), 1e-15 A in the leakage operating points (_run_leakage: states of a few pA).
+        # README states the agreement against 0.5-1 ps fixed steps
+        self.lines.append(".option abstol=1e-12 chgtol=1e-18 trtol=1 method=gear")
         self.subckt, self.ports = subckt, ports
         self.v = {"VDDH": vddh, "VDDL": vddl}
         self.vectors: list[str] = []
@@ -548,10 +577,27 @@ def _pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
-def _ramp(v0: float, v1: float, slew: float) -> str:
-    """From v0 (DC) to v1: a linear ramp from T_START whose 20-80 % time is ``slew``."""
+def _stimulus(v0: float, v1: float, slew: float, history_s: float | None) -> str:
+    """The switching input of a measured edge from v0 to v1, linear ramps whose 20-80 % time is
+    ``slew``, toggled every ``history_s`` from DC at its low level (the characteriser's table point:
+    low, high from T_START, low from T_START + T_H, high from T_START + 2 T_H): the measured fall is
+    the second edge, the measured rise the third, each T_H after its opposite edge; ``history_s``
+    None (the swapped rule, tests only): at DC at v0, to v1 from T_START."""
     full = slew / (HI - LO)
-    return _pwl([(0, v0), (T_START, v0), (T_START + full, v1)])
+    if history_s is None:
+        return _pwl([(0, v0), (T_START, v0), (T_START + full, v1)])
+    lo, hi = min(v0, v1), max(v0, v1)
+    pts = [(0, lo)]
+    for k in range(3 if v1 > v0 else 2):
+        t = T_START + k * history_s
+        pts += [(t, (lo, hi)[k % 2]), (t + full, (hi, lo)[k % 2])]
+    return _pwl(pts)
+
+
+def edge_start(history_s: float | None, rising: bool = True) -> float:
+    """When the measured edge starts (s): 2 T_H after T_START for a rise, T_H for a fall (_stimulus),
+    or T_START from DC."""
+    return T_START + (0.0 if history_s is None else (2 if rising else 1) * history_s)
 
 
 def _read_wrdata(path: Path) -> tuple[list, dict]:
@@ -633,7 +679,8 @@ def value_at(t: list, y: list, x: float) -> float:
 
 @dataclass
 class Edge:
-    """One instance: ``pin`` moves from DC (rising or falling), the others held at ``state``."""
+    """One instance: ``pin``'s measured edge (rising or falling) after its history (_stimulus),
+    the others held at ``state``."""
     pin: str
     rising: bool
     state: dict
@@ -642,6 +689,8 @@ class Edge:
     out_rises: bool | None = None
     load_pf: float = 0.0
     full: float = 0.0               # s: the ramp's 0-100 % time
+    start: float = T_START          # s: the measured edge's ramp starts here
+    history_s: float | None = None  # s: T_H, the opposite edge's start before ``start`` (None: from DC)
 
 
 def _power(deck_v: dict, tag: str, wf: dict, ports: list) -> list:
@@ -703,6 +752,8 @@ class CellSim:
     retries: list = field(default_factory=list)
     decks: int = 0
     seconds: float = 0.0
+    history_ns: float | None = None     # T_H every edge followed its opposite edge by (None: not stated)
+    from_dc: bool = False               # the swapped rule (tests only): every edge from DC
 
     def to_json(self) -> dict:
         return dict(self.__dict__)
@@ -717,7 +768,8 @@ def _highs(spec, vddh: float, vddl: float | None) -> dict:
     return {x: (vddl if x in low else vddh) for x in spec.inputs}
 
 
-def _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges: list, slew_s: float, what: str) -> _Deck:
+def _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges: list, slew_s: float, what: str,
+               history_s: float | None) -> _Deck:
     from udvolt.characterise import spice
     d = _Deck(net, spec.name, spice.subckt_ports(net, spec.name), corner_name, vddh, vddl,
               f"libresim {spec.name} {corner_name} {what}", wd)
@@ -732,11 +784,12 @@ def _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges: list, slew_s: floa
         for x in spec.inputs:
             if x == e.pin:
                 v0, v1 = (0.0, hi[x]) if e.rising else (hi[x], 0.0)
-                d.source(f"in_{x.lower()}_{k}", nets[x], _ramp(v0, v1, slew_s))
+                d.source(f"in_{x.lower()}_{k}", nets[x], _stimulus(v0, v1, slew_s, history_s))
             else:
                 d.source(f"in_{x.lower()}_{k}", nets[x], f"{e.state[x] * hi[x]:.6g}")
         e.tag = d.instance(nets)
         e.full = slew_s / (HI - LO)
+        e.start, e.history_s = edge_start(history_s, e.rising), history_s
         for o in spec.outputs:
             if e.load_pf > 0:
                 d.lines.append(f"Cl_{o.lower()}_{e.tag} {nets[o]} 0 {e.load_pf * 1e-12:.6g}")
@@ -746,29 +799,36 @@ def _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges: list, slew_s: floa
 
 def _measure_edges(spec, d: _Deck, wf: dict, t: list, t_end: float, hi: dict, vddh: float,
                    edges: list, leak_of: Callable) -> list:
-    """Per edge its record: the input's 50 % time, the supplies' energy above the final
-    state's leakage and its tail, the charge into the pin; for a timing edge the output's
-    delay and transition, for a held one the check that no output moved."""
+    """Per edge its record, on the measured edge alone from its own start (``e.start``): the
+    input's 50 % time, the supplies' energy above the final state's leakage and its tail, the
+    charge into the pin; for a timing edge the output's delay and transition, for a held one the
+    check that no output moved."""
     rows = []
     for e in edges:
         k = e.tag[1:]
+        t0 = e.start
         where = f"{spec.name} {e.pin}{'^' if e.rising else 'v'} at {state_key(e.state, spec.inputs) or '-'}"
         vin = wf[f"v(in_{e.pin.lower()}_{k})"]
-        t_in = crossings(t, vin, MID * hi[e.pin], e.rising)
-        if len(t_in) != 1:
-            raise SimFailed(f"{where}: the input crosses 50 % {len(t_in)} times")
+        # the measured edge once from its start, and its opposite edge once in the T_H before it
+        t_in = crossings(t, vin, MID * hi[e.pin], e.rising, t0)
+        before = t0 - (e.history_s or 0.0)
+        t_back = [x for x in crossings(t, vin, MID * hi[e.pin], not e.rising, before) if x < t0]
+        want_back = 0 if t0 == T_START else 1
+        if len(t_in) != 1 or len(t_back) != want_back or (t_back and not t_back[0] < t0 <= t_in[0]):
+            raise SimFailed(f"{where}: the input crosses 50 % {len(t_in)} times on its measured edge and "
+                            f"{len(t_back)} on its opposite edge ({want_back} before {t0 * 1e9:.4g} ns wanted)")
         final = {**e.state, e.pin: 1 if e.rising else 0}
         p_leak = leak_of(final)
-        energy, tail = _excess(t, _power(d.v, e.tag, wf, d.ports), p_leak, T_START, t_end)
+        energy, tail = _excess(t, _power(d.v, e.tag, wf, d.ports), p_leak, t0, t_end)
         i_pin = [-x for x in wf[f"i(vin_{e.pin.lower()}_{k})"]]       # into the pin
-        q = trapezoid(t, i_pin, T_START, t_end)
-        q_ramp = trapezoid(t, i_pin, T_START, T_START + e.full)
+        q = trapezoid(t, i_pin, t0, t_end)
+        q_ramp = trapezoid(t, i_pin, t0, t0 + e.full)
         sign = 1 if e.rising else -1
         rec = {"pin": e.pin, "in_rises": e.rising, "state": e.state, "energy_j": energy, "tail_j": tail,
-               "p_leak_w": p_leak, "span_s": t_end - T_START, "c_f": sign * q / hi[e.pin],
+               "p_leak_w": p_leak, "span_s": t_end - t0, "c_f": sign * q / hi[e.pin],
                "c_ramp_f": sign * q_ramp / hi[e.pin]}
         outs = {o: wf[f"v(out_{o.lower()}_{k})"] for o in spec.outputs}
-        start = {o: value_at(t, v, T_START) for o, v in outs.items()}
+        start = {o: value_at(t, v, t0) for o, v in outs.items()}
         if e.output is not None:
             vo, r = outs[e.output], e.out_rises
             if not abs(start[e.output] - (0 if r else vddh)) <= RAIL_FRAC * vddh:
@@ -777,9 +837,9 @@ def _measure_edges(spec, d: _Deck, wf: dict, t: list, t_end: float, hi: dict, vd
             if not abs(vo[-1] - (vddh if r else 0)) <= RAIL_FRAC * vddh:
                 raise NotSwitched(f"{where} -> {e.output}: the output goes from {start[e.output]:.3f} to "
                                 f"{vo[-1]:.3f} V, not from rail to rail")
-            c50 = crossings(t, vo, MID * vddh, r, T_START)
-            c20 = crossings(t, vo, LO * vddh, r, T_START)
-            c80 = crossings(t, vo, HI * vddh, r, T_START)
+            c50 = crossings(t, vo, MID * vddh, r, t0)
+            c20 = crossings(t, vo, LO * vddh, r, t0)
+            c80 = crossings(t, vo, HI * vddh, r, t0)
             if not (c50 and c20 and c80):
                 raise SimFailed(f"{where} -> {e.output}: an output crossing (20/50/80 %) not found")
             a, b = sorted((c20[-1], c80[-1]))
@@ -791,7 +851,8 @@ def _measure_edges(spec, d: _Deck, wf: dict, t: list, t_end: float, hi: dict, vd
                         "delay_s": c50[-1] - t_in[0], "transition_s": b - a, "t_edge": (a, b)})
         else:
             moved = [o for o, v in outs.items()
-                     if abs(start[o] - v[-1]) > RAIL_FRAC * vddh or crossings(t, v, MID * vddh, start[o] < MID * vddh)]
+                     if abs(start[o] - v[-1]) > RAIL_FRAC * vddh
+                     or crossings(t, v, MID * vddh, start[o] < MID * vddh, t0)]
             if moved:
                 raise SimFailed(f"{where}: output {', '.join(moved)} crosses 50 % of VDDH or ends off its rail, "
                                 f"where the model holds it")
@@ -822,10 +883,11 @@ def _edges(spec, model: Model, load_pf: float) -> list:
 
 
 def _transient(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, slew_ns: float,
-               load_pf: float, t_end: float, tmax: float, what: str, sim: CellSim):
-    """One deck of every edge at one table point; (deck, edges, times, waveforms)."""
+               load_pf: float, t_end: float, tmax: float, what: str, sim: CellSim, history_s: float | None):
+    """One deck of every edge at one table point, each after its history (_stimulus); (deck, edges,
+    times, waveforms)."""
     edges = _edges(spec, model, load_pf)
-    d = _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges, slew_ns * 1e-9, what)
+    d = _edge_deck(net, spec, corner_name, vddh, vddl, wd, edges, slew_ns * 1e-9, what, history_s)
     d.vectors += [f"i(vin_{e.pin.lower()}_{e.tag[1:]})" for e in edges]
     _run(d, [f"tran {tmax:.3g} {t_end:.6g} 0 {tmax:.3g}", "wrdata waves.txt " + " ".join(d.vectors)],
          f"libresim {spec.name} {corner_name} {what}")
@@ -834,9 +896,9 @@ def _transient(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, 
     return d, edges, t, wf
 
 
-def _late(point: str, t_end: float, late: list) -> str:
+def _late(point: str, late: list) -> str:
     r = late[0]
-    return (f"{point}: {len(late)} edges not settled at {(t_end - T_START) * 1e9:.4g} ns, e.g. {r['pin']}"
+    return (f"{point}: {len(late)} edges not settled at {r['span_s'] * 1e9:.4g} ns, e.g. {r['pin']}"
             f"{'^' if r['in_rises'] else 'v'} at {json.dumps(r['state'])}: tail {r['tail_j'] * 1e15:.3g} fJ "
             f"of {r['energy_j'] * 1e15:.3g} fJ")
 
@@ -849,20 +911,21 @@ def _keep(sim: CellSim, rows: list, point: str, slew_ns: float) -> None:
 
 
 def _run_point(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, slew_ns: float,
-               load_pf: float, leak_of, sim: CellSim) -> None:
-    """Every timing and held edge at one table point in one deck: a logic cell in
-    LOGIC_WINDOW[point] with max step LOGIC_TMAX, a level shifter in SHIFTER_WINDOW with
-    SHIFTER_POINTS steps (the truncation error puts fine steps on its ~1 ns output edge);
-    the window doubles (at most WINDOW_TRIES runs) until every output has switched and
-    every edge's supply energy has settled."""
+               load_pf: float, leak_of, sim: CellSim, history_s: float | None) -> None:
+    """Every timing and held edge at one table point in one deck, each after its history
+    (``history_s``, s; None: from DC), the window counted from the measured edge's start: a
+    logic cell in LOGIC_WINDOW[point] with max step LOGIC_TMAX, a level shifter in
+    SHIFTER_WINDOW with SHIFTER_POINTS steps (the truncation error puts fine steps on its ~1 ns
+    output edge); the window doubles (at most WINDOW_TRIES runs) until every output has
+    switched and every edge's supply energy has settled."""
     hi = _highs(spec, vddh, vddl)
     shifter = bool(low_inputs(spec))
     window = SHIFTER_WINDOW if shifter else LOGIC_WINDOW[point]
     for attempt in range(WINDOW_TRIES):
-        t_end = T_START + window
+        t_end = edge_start(history_s, True) + window   # the rises' windows; the falls' are T_H longer
         tmax = window / SHIFTER_POINTS if shifter else LOGIC_TMAX
         d, edges, t, wf = _transient(net, spec, model, corner_name, vddh, vddl, wd / f"{point}{attempt}", point,
-                                     slew_ns, load_pf, t_end, tmax, point, sim)
+                                     slew_ns, load_pf, t_end, tmax, point, sim, history_s)
         try:
             rows = _measure_edges(spec, d, wf, t, t_end, hi, vddh, edges, leak_of)
         except NotSwitched as exc:
@@ -873,7 +936,7 @@ def _run_point(net, spec, model, corner_name, vddh, vddl, wd: Path, point: str, 
         if not late:
             _keep(sim, rows, point, slew_ns)
             return
-        sim.retries.append(_late(point, t_end, late))
+        sim.retries.append(_late(point, late))
         window *= 2
     raise SimFailed(f"{spec.name} {corner_name} {point}: "
                     + (sim.retries[-1] if sim.retries else "no result")
@@ -888,7 +951,7 @@ def _run_leakage(net, spec, corner_name, vddh, vddl, wd: Path, sim: CellSim) -> 
               f"libresim {spec.name} {corner_name} leakage", wd / "leak")
     # the header's gmin (from every node to ground) would be as large as the smallest states'
     # leakage; the corner table's leakage gmin is not (a later .option overrides the earlier)
-    d.lines.append(f".option gmin={LEAKAGE_GMIN_S:g}")
+    d.lines.append(f".option gmin={LEAKAGE_GMIN_S:g} abstol=1e-15")
     hi = _highs(spec, vddh, vddl)
     states = states_of(list(spec.inputs))
     tags = []
@@ -907,15 +970,37 @@ def _run_leakage(net, spec, corner_name, vddh, vddl, wd: Path, sim: CellSim) -> 
         sim.leak.append({"state": s, "p_w": p})
 
 
+def history_s_of(name: str, history_ns, points: Points | None, slews: dict | None) -> float:
+    """The history T_H (s) of a cell with inputs, from its Liberty's ``udvolt_history_ns``
+    (``history_ns``); CheckError naming the cell where it is missing, not a positive number, or
+    too short for the opposite edge's ramp (at the largest slew) to end before the measured one."""
+    if history_ns is None:
+        raise CheckError(f"{name}: the Liberty cell states no {HISTORY_ATTR} (the time from an input's "
+                         f"opposite edge to its measured edge): not simulated")
+    if isinstance(history_ns, bool) or not isinstance(history_ns, (int, float)) \
+            or not (math.isfinite(history_ns) and history_ns > 0):
+        raise CheckError(f"{name}: {HISTORY_ATTR} {history_ns!r} is not a positive number of ns")
+    slew = max([*(points.slew.values() if points else ()), *((slews or {}).values())], default=0.0)
+    if history_ns <= slew / (HI - LO):
+        raise CheckError(f"{name}: {HISTORY_ATTR} {history_ns:g} ns is not longer than the ramp of the "
+                         f"largest slew ({slew:g} ns 20-80 %, {slew / (HI - LO):g} ns in all)")
+    return history_ns * 1e-9
+
+
 def simulate(spec, net: Path, corner_name: str, vddh: float, vddl: float | None, points: Points | None,
-             slews: dict | None, workdir: Path) -> CellSim:
+             slews: dict | None, workdir: Path, *, history_ns: float | None, from_dc: bool = False) -> CellSim:
     """Everything the cell does at the corner (see the module's text); SimFailed / CheckError
-    on a deck that does not finish or a result that cannot be decided."""
+    on a deck that does not finish or a result that cannot be decided.  ``history_ns``: the
+    Liberty cell's udvolt_history_ns, required (CheckError where a cell with inputs has none);
+    ``from_dc``: the swapped rule, every edge from DC (tests only; ``history_ns`` not used)."""
     t0 = time.time()
     net = Path(net)
     if not net.is_file():
         raise CheckError(f"{net}: no extracted netlist of {spec.name}")
-    sim = CellSim(spec.name, corner_name, vddh, vddl)
+    history_s = None
+    if spec.inputs and not from_dc:
+        history_s = history_s_of(spec.name, history_ns, points, slews)
+    sim = CellSim(spec.name, corner_name, vddh, vddl, history_ns=None if from_dc else history_ns, from_dc=from_dc)
     wd = Path(workdir) / spec.name / corner_name
     _run_leakage(net, spec, corner_name, vddh, vddl, wd, sim)
     leak = {state_key(r["state"], list(spec.inputs)): r["p_w"] for r in sim.leak}
@@ -930,7 +1015,7 @@ def simulate(spec, net: Path, corner_name: str, vddh: float, vddl: float | None,
         for pt in ("min", "max"):
             sim.points[pt] = (points.slew[pt], points.load[pt])
             _run_point(net, spec, model, corner_name, vddh, vddl, wd, pt, points.slew[pt], points.load[pt],
-                       leak_of, sim)
+                       leak_of, sim, history_s)
         # input-pin energies at the slews of the pin's table (normally the same as the timing's)
         if slews and any(slews[pt] != points.slew[pt] for pt in slews):
             raise SimFailed(f"{spec.name}: input-pin power slews {slews} differ from the timing's")
@@ -1097,6 +1182,27 @@ def model_findings(lib: Library, cell: CellLib, spec, model: Model | None) -> li
                 bad(cell.line, f"leakage_power: the state {k} has {got.count(k)} groups")
     if cell.cell_leakage is None:
         bad(cell.line, "no cell_leakage_power")
+    return out
+
+
+def history_findings(lib: Library, cell: CellLib, spec, sim) -> list:
+    """A cell with inputs: its ``udvolt_history_ns`` stated, and the simulation (a CellSim, or
+    the message of what failed) made with that history: a simulation from DC (the swapped
+    rule) or with another T_H is no check of the file's entries."""
+    out = []
+    if not spec.inputs:
+        return out
+    at = f"{lib.path}:{cell.history_line or cell.line}"
+    if cell.history_ns is None:
+        out.append(Finding(at, cell.name, f"no {HISTORY_ATTR}: the history its edges follow (the opposite edge "
+                                          f"of the input, that long before) is not stated"))
+    elif isinstance(sim, CellSim):
+        if sim.from_dc:
+            out.append(Finding(at, cell.name, f"re-simulated with every edge from DC (the swapped rule), where the "
+                                              f"Liberty states {HISTORY_ATTR} {cell.history_ns:g} ns"))
+        elif sim.history_ns is None or not math.isclose(sim.history_ns, cell.history_ns, rel_tol=1e-9):
+            out.append(Finding(at, cell.name, f"re-simulated with {HISTORY_ATTR} {sim.history_ns}, where the "
+                                              f"Liberty states {cell.history_ns:g} ns"))
     return out
 
 
@@ -1267,6 +1373,11 @@ def compare(lib: Library, corner_name: str, specs: list, sims: dict, models: dic
     if not math.isclose(lib.vddh, c.vddh) or (lib.vddl is not None and not math.isclose(lib.vddl, c.vddl)):
         res.findings.append(Finding(str(lib.path), "-", f"voltage_map VDDH {lib.vddh}, VDDL {lib.vddl}: the "
                                                        f"corner {corner_name} has {c.vddh}, {c.vddl}"))
+    want = [HISTORY_ATTR, "cell", "float"]
+    stated = [c for c in lib.cells.values() if c.history_ns is not None]
+    if stated and want not in lib.defines:
+        res.findings.append(Finding(str(lib.path), stated[0].name, f"{HISTORY_ATTR} stated without "
+                                                                   f"define ({', '.join(want)}) in the library"))
     names = {s.name for s in specs}
     for extra in sorted(set(lib.cells) - names if whole else ()):
         res.findings.append(Finding(f"{lib.path}:{lib.cells[extra].line}", extra, "a cell the library does not "
@@ -1283,6 +1394,7 @@ def compare(lib: Library, corner_name: str, specs: list, sims: dict, models: dic
             continue
         res.findings += model_findings(lib, cell, s, models.get(s.name))
         sim = sims.get(s.name)
+        res.findings += history_findings(lib, cell, s, sim)
         if not isinstance(sim, CellSim):
             res.findings.append(Finding(f"{lib.path}:{cell.line}", s.name, f"not re-simulated: {sim}"))
             continue
@@ -1306,8 +1418,10 @@ def simulate_all(libs: dict, specs: list, netlists: dict, workdir: Path, *, jobs
                  say=print) -> dict:
     """Every cell with a netlist at every corner of ``libs`` (corner -> Library, or the
     CheckError text where the file cannot be read): {(cell, corner): CellSim or the message
-    of what failed}.  The table points come from each file's own indices."""
-    from concurrent.futures import ThreadPoolExecutor
+    of what failed}.  The table points come from each file's own indices.  The decks run on
+    udvolt.engine's workers (``jobs`` is kept for callers: the engine's cluster sets the
+    parallelism), one progress line per cell and corner as it finishes."""
+    from udvolt import engine
     work = []
     for cn, lib in libs.items():
         if not isinstance(lib, Library):
@@ -1317,22 +1431,23 @@ def simulate_all(libs: dict, specs: list, netlists: dict, workdir: Path, *, jobs
                 continue
             work.append((s, cn, lib))
     work.sort(key=lambda w: -_cost(w[0]))
-
-    def one(w):
-        s, cn, lib = w
+    calls = []
+    for s, cn, lib in work:
         cell = lib.cells[s.name]
-        try:
-            sim = simulate(s, netlists[s.name], cn, lib.vddh, lib.vddl, table_points(cell) if s.inputs else None,
-                           input_slews(cell), workdir)
-        except (SimFailed, CheckError) as exc:
-            say(f"[libresim] {s.name:18s} {cn}: FAILED {exc}")
-            return (s.name, cn), str(exc)
-        say(f"[libresim] {s.name:18s} {cn}: {sim.decks} decks, {sim.seconds:.1f} s"
-            + (f" ({len(sim.retries)} window(s) doubled)" if sim.retries else ""))
-        return (s.name, cn), sim
+        calls.append(engine.Call(s, netlists[s.name], cn, lib.vddh, lib.vddl,
+                                 table_points(cell) if s.inputs else None, input_slews(cell), workdir,
+                                 history_ns=cell.history_ns))
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        return dict(ex.map(one, work))
+    def each(i, sim):
+        s, cn, _ = work[i]
+        if isinstance(sim, Exception):
+            say(f"[libresim] {s.name:18s} {cn}: FAILED {sim}")
+        else:
+            say(f"[libresim] {s.name:18s} {cn}: {sim.decks} decks, {sim.seconds:.1f} s"
+                + (f" ({len(sim.retries)} window(s) doubled)" if sim.retries else ""))
+
+    sims = engine.starmap_tasks(simulate, calls, label="libresim", each=each, catch=(SimFailed, CheckError))
+    return {(s.name, cn): str(sim) if isinstance(sim, Exception) else sim for (s, cn, _), sim in zip(work, sims)}
 
 
 def read_all(paths: dict) -> dict:

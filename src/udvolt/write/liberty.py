@@ -13,7 +13,8 @@ INPUT_POWER_TEMPLATE = "udvolt_power_in_7"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 MAX_TRANSITION_NS = 1.5
-UNSETTLED_MARK = "input power not settled"   # a shifter pin whose input-power edges had not settled
+UNSETTLED_MARK = "energy not settled"   # a level shifter pin whose edges had not settled in the longest window
+HISTORY_ATTR = "udvolt_history_ns"   # a shifter pin whose input-power edges had not settled
 
 
 def num(v: float) -> str:
@@ -92,6 +93,9 @@ def header(lib: str, c: Corner, vddl: float, slews, loads) -> list[str]:
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
         "  default_max_transition : " + num(MAX_TRANSITION_NS) + ";",
+        # each cell's history (README, Liberty): every edge of its tables follows the opposite edge of the
+        # same input this many ns earlier, the input having rested at DC before that opposite edge
+        f"  define ({HISTORY_ATTR}, cell, float);",
         "  nom_process : 1;",
         f"  nom_temperature : {num(c.temp_c)};",
         f"  nom_voltage : {num(c.vddh)};",
@@ -127,6 +131,8 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
     """One cell group.  ``kind``: logic, tie, tap, fill, isolation, shifter."""
     i2 = "    "
     out = [f"  cell ({ch.name}) {{", f"{i2}area : {num(area)};"]
+    if ch.inputs:
+        out.append(f"{i2}{HISTORY_ATTR} : {num(ch.window_ns)};")
     if kind in ("tap", "fill"):
         out += [f"{i2}dont_touch : true;", f"{i2}dont_use : true;", f"{i2}is_physical_only : true;"]
     if ch.leakage:
@@ -166,10 +172,7 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         if x in ch.input_power:
             w, rise, fall = ch.input_power[x]
             out += [f"{i2}  internal_power () {{"] + ([f'{i2}    when : "{w}";'] if w else [])
-            if x in getattr(ch, "unsettled", {}):
-                tail, e, slew, edge = ch.unsettled[x]
-                out.append(f"{i2}    /* {UNSETTLED_MARK}: at slew {num(slew)} ns the {edge} still drew {num(tail * 1e15)} fJ "
-                           f"beyond leakage in the last fifth of the run, of {num(e * 1e15)} fJ */")
+            out += _unsettled(ch, x, i2 + "    ")
             out.append(f"{i2}    related_pg_pin : VDDH;")
             for t, vals in (("rise_power", rise), ("fall_power", fall)):
                 out += _table(t, INPUT_POWER_TEMPLATE, ch.slews, None, [vals], i2 + "    ")
@@ -177,7 +180,7 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         out.append(f"{i2}}}")
     for o in ch.outputs:
         out += [f"{i2}pin ({o}) {{", f"{i2}  direction : output;", f'{i2}  function : "{ch.function[o]}";',
-                f"{i2}  related_power_pin : VDDH;", f"{i2}  related_ground_pin : VSS;"]
+                f"{i2}  related_power_pin : VDDH;", f"{i2}  related_ground_pin : VSS;"] + _unsettled(ch, o, i2 + "  ")
         if ch.loads and ch.inputs:
             out.append(f"{i2}  max_capacitance : {num(max_capacitance(ch, o, kind))};")
         for a in ch.arcs:
@@ -197,6 +200,16 @@ def cell(ch, area: float, kind: str, *, vddl: float | None = None, vddh: float =
         out.append(f"{i2}}}")
     out.append("  }")
     return out
+
+
+def _unsettled(ch, pin: str, ind: str) -> list[str]:
+    """A level shifter's mark on a pin whose edges (an output's arcs, an input's held edges) had not
+    settled at the end of the longest window: written, integrated to the span's end (UNMET.md)."""
+    if pin not in getattr(ch, "unsettled", {}):
+        return []
+    tail, e, name = ch.unsettled[pin]
+    return [f"{ind}/* {UNSETTLED_MARK}: {name} still drew {num(tail * 1e15)} fJ beyond leakage in the last fifth "
+            f"of its {num(ch.window_ns)} ns span, of {num(e * 1e15)} fJ */"]
 
 
 def library(lib: str, c: Corner, vddl: float, cells: list, slews, loads) -> str:

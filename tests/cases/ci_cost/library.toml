@@ -1,6 +1,7 @@
 # A small catalogue for tests/test_ci_cost.py (the layout of the specification's [ci] and [catalogue])
 [ci]
 max_minutes_on_2_cores = 60
+max_minutes_on_2_cores_keys = 30
 
 [catalogue]
 cells = ["udvolt_inv_1", "udvolt_inv_2", "udvolt_nand2_1", "udvolt_nand2_2", "udvolt_lsdcvs_1",

@@ -67,6 +67,26 @@ diffusion break; the library's udvolt_xor2_1, a NOR2 into an AOI21 (10 devices),
 takes: `M` device cards and W/L with unit suffixes (`W=0.65u`) are compared as the reader reads them, and a CDL
 whose first line is its .subckt is handed to netgen as .spice (netgen knows no .cdl extension).
 
+## Fan-out (Dask)
+
+The ngspice runs of `make lib`, `libcheck`, `sweep`, `mc` and `sizing` are tasks on dask.distributed
+(src/udvolt/engine.py, `map_tasks`). By default each step starts an embedded `LocalCluster`: one
+single-threaded worker process per core in the affinity mask (`UDVOLT_JOBS=N`: N), no dashboard, each
+worker with its own run folder (build/work/engine/local/<worker>); the workers inherit the step's
+environment (PDK_ROOT, UDVOLT_*, OMP_NUM_THREADS=1). A task's error stops the step; a worker that dies
+mid-run has its tasks rerun on another (its ngspice dies with it). To use an existing cluster:
+
+    dask scheduler                                   # one machine: tcp://HOST:8786
+    dask worker tcp://HOST:8786 --nthreads 1         # every other machine
+    UDVOLT_SCHEDULER=tcp://HOST:8786 make lib
+
+Every worker needs this package, ngspice, Magic and the kit at its `$PDK_ROOT`; each task gets the step's
+UDVOLT_* variables. `make lib`'s tasks carry what they simulate (a cell's GDS to extract, its extracted
+netlist to characterise) and run in the worker's own run folder; `libcheck` and the shifter benches read
+the build folder, so their workers need it at the same path (a shared file system). A
+`UDVOLT_SCHEDULER` where no scheduler answers stops the step with one line naming the address, before
+anything is written (tests/test_engine.py).
+
 ## Sign-off: gates, UNMET.md, release
 
 Every pass/fail verdict of the project is one function registered with `udvolt.gates.gate` where the figure is
@@ -540,12 +560,6 @@ they do not convert 0.4 V at the Liberty corners (udvolt_lscc_1 and udvolt_lsdio
 ss: X stays low at the largest table load; both convert at 0.6 V at tt and ff), and one VDDL per
 library cannot describe both them and the product shifters.
 
-Per cell and corner, a probe first: one instance per arc at the slowest table point (input slew 1.5 ns,
-largest load) gives the slowest edge: for a logic cell the time from the input edge until the output has
-entered 0.01 % of its rail for the last time (`SETTLE_LEVEL`), or the delay plus the 0-100 % transition
-where that is longer; the tables' window per edge is 1.5 x that (rounded up to 0.5 ns, 40 ns at most) and
-2 x the slowest edge for the shifters (rounded up to 50 ns), grown until their supplies settle (below).
-
 **Arcs.** Every state of the other inputs under which the output follows an input is an arc of its own
 (`liberty.all_arcs`), written as its own `timing ()` and `internal_power ()` group with that state as
 `when` ("A1&!A2"): a non-unate pin (xor2's A, mux2's S) gets its positive_unate and its negative_unate
@@ -554,52 +568,86 @@ negative_unate groups (A1A2 = 00, 01, 10). The rule is **every state written wit
 arc**: a timer without case analysis takes the worst of a pin's groups; with it, the state's own. A
 one-input cell (inverter, buffer, lsdcvs_1/2/4) has one group and no `when`.
 
-**Timing decks.** A logic cell's arc is seven ngspice decks, one per input slew (0.01..1.5 ns), each
-holding two instances per load (0.5..169 fF times the drive), with their own supply sense
-sources: in one the input rises at t0, in the other it falls at t0, each from the DC state of the level
-before it, and the run ends a window after t0. **Every edge, timing and input-pin power alike, starts from
-the DC state of the level before it** (the other inputs held), as the shifters' always did: an edge that
-follows the opposite one finds a node that no device drives in either state where that edge left it, so
-its figure would depend on how the deck was cut (udvolt_nor2_1's A falling with B high: 1.80 fJ after a
-rising edge, 2.91 fJ from DC, at tt; udvolt_xnor2_1's and udvolt_nor3_2's delays moved 3-4 %). Time points are forced (a dummy PWL source,
-`spice.graded_points`) every `FINE_STEP_PS` (0.5 ps), or 1/500 of the ramp where that is longer, while
-that deck's input ramps, then each gap 5 % longer than the one before (`FINE_RATIO`) up to the 100 ps
-max step (`TMAX_PS`), so an edge that comes later, and lasts longer, gets steps of a few % of it. A
-uniform 25 ps step (what the tables had before issue 19) made udvolt_mux2_1's small-load transitions
-1.6-2x too long at tt; this grid is within 1.3 % of a uniform 1.25 ps step on every mux2_1 entry at tt
-(delays within 0.01 %) at about a fifth of its cost. cell_rise/fall 50 %-50 %, rise/fall_transition
-20-80 % of VDDH; every instance's output must end its run within 5 % of its rail, or no table is
-written. `python -m udvolt bench step` characterises again with every step halved and holds every entry
-to 1 % (reports/liberty.md; CI runs it on udvolt_inv_1 at tt). Its run over every cell at 3fea521 (5343 s
-at half step on 4-6 shared cores) moved 349 of about 100 000 entries past 1 %, in 53 corner, cell and
-entry groups, each an UNMET.md row (liberty-step): internal energies of a few fJ or less (udvolt_nand2_1's
-fall_power, mux2's rise_power, a small difference of two large charges at the large loads), the level
-shifters' VDDL input capacitance (1.0-2.5 %) and the enabled shifters' EN to X rise_transition at ff (up
-to 3 %).
+**One task per cell and corner.** `characterise_job` (characterise/liberty.py) runs on the fan-out engine
+(Fan-out (Dask), above): one ngspice session per window tried and one for the tables
+(characterise/table_deck.py), each reading the kit's models once and holding a single instance of the
+cell, every input on a PWL source of its own, every output on a load capacitor through a 0 V source,
+each supply through a sense source. Between transients the control loop changes the sources and the
+load (`alter`), so every table point runs alone and ngspice's truncation-error control puts the time
+points on that point's own edges (instances batched in one transient all step at the fastest edge among
+them, and each pays for the slowest one's window).
 
-**Energy.** An edge's energy is what the supplies (VDDH, and VDDL on a shifter) deliver to its instance
-over its run from the edge, less the instance's own mean current over the run's last 20 % times the run:
-its leakage in the state it settled in, so the sum counts the energy until the output and both supply
-currents have settled, measured per instance. The 20 % before must then hold no more than 0.2 % of the
-edge's energy, or 60 aJ, beyond that current (`edge_settled`, gate `liberty-energy-settled`), or no
-table is written. A logic cell's window is first run at the four corners of its table (smallest and
-largest slew and load) and doubles, twice at most, until every edge there has settled. What the 60 aJ
-admits, and the tables do not count: a node that a pfet pulls towards 0 ends in subthreshold
-(udvolt_xor2_1's pm through MPC once X is low) and its current falls as 1/t for microseconds (64 nA at
-3 ns, 1.2 nA at 100 ns, 0.45 nA at 300 ns at tt); such a creep looks the same in any window's last fifths
-(15 aJ there, 18 aJ for udvolt_nor3_2's C), and the tables count it up to the window's end only. For a shifter the window grows 4x
-at a time until every edge of its first run has settled (its
-self-adapting pull-ups draw current for microseconds after X switches: 11 us windows at tt), and the
-shifters' runs use Gear integration (the trapezoidal rule's step-to-step ringing of the supply current at
-steps of tens of ns swamped the leakage). rise_power is that energy less C_load x VDDH^2 (the load's
-share, which the timer adds as switching power), fall_power the energy itself. An edge's energy holds the
-charge its input couples into the supply rails, which the opposite edge returns: a fast input into the
-smallest loads of a non-inverting cell can make a rise_power entry slightly negative (udvolt_mux2_1 A0 at
-10 ps, 0.5 fF: -1.9 fJ, against its fall's +24 fJ). The lint refuses a wholly negative table and any
-point where rise_power + fall_power, what a full output cycle costs beyond C V^2, is negative
-(`liberty-power-sign`). reports/liberty.md counts the output power tables with an entry below zero beside
-the kit's own tt Liberty (the kit's: 1376 of 2592, 33 of them wholly below zero); UNMET.md keeps a
-liberty-negative row per corner while any of ours holds one.
+**The history rule.** Every edge that a table holds, timing, internal power, pin capacitance, logic
+cells and level shifters alike, **follows the opposite edge of the same input T_H earlier**: a table
+point is one transient from DC with the input low (the other inputs held throughout), toggled every T_H,
+high at t0, low at t0 + T_H and high again at t0 + 2 T_H; the fall (the second edge) and the last rise
+(the third) are the table's, the first only sets the history. T_H is the cell's window at the corner
+(below) and is written into the Liberty: `define (udvolt_history_ns, cell, float);` at library level and
+`udvolt_history_ns : <T_H>;` in every cell with inputs. This is steady toggling, as a power tool assumes
+when it multiplies an entry by the toggle rate. From DC, a node between series pfets that nothing drives
+while the pin is high sits near VDDH (about 1.65 V in udvolt_nor3_1 between its pA and pB) and reaches
+that only after 0.1-1 ms at rest; while the pin toggles it stays near 0.5-0.9 V, and udvolt_nor3_1's A
+fall_power at tt is 0.0018 pJ toggling against 0.0047 pJ from DC. The from-DC energy of every held input
+edge, the bound for a pin at rest, is measured too (the first edge of each transient, and one more
+transient for the fall), integrated over its span of T_H like the table's edges but not held to their
+settling rule (a node at rest creeps for up to a millisecond), and reported beside the table in
+reports/liberty.md, not written to the Liberty.
+The independent check simulates with the T_H each cell states and fails a table made with the other rule
+(Independent Liberty check, below).
+
+**The window.** T_H is the first of 10, 20, 40, 80 ns (a logic cell; `LOGIC_WINDOWS_NS`) or 64, 256,
+1024 us (a level shifter; `SHIFTER_WINDOWS_US`) at which the table's corner points (smallest and largest
+slew and load) of every arc, every held input edge at the smallest and largest slew and every pin's
+capacitance edges all end each span with the output within 5 % of its rail and every energy settled
+within half the limit below (`window_problem`). Each edge's span is T_H; the steps over a settled span
+grow to T_H / 100 (`TMAX_DIVISOR`), so a longer window costs few time points.
+
+**Time steps.** ngspice's own truncation-error control (`.options` RELTOL 1e-4, CHGTOL 1e-19 C, ABSTOL
+1e-15 A, VNTOL 0.1 uV: the defaults, 1e-14 C and 1 pA, exceed a small cell's whole edge), TRTOL 0.125 for
+a logic cell with the trapezoidal rule and TRTOL 1 for a level shifter with Gear (`LOGIC_TRTOL`,
+`SHIFTER_TRTOL`, `LOGIC_METHOD`, `SHIFTER_METHOD`). The trapezoidal rule integrates a capacitor's current on
+its own time points to exactly C times its voltage step, so a falling output's energy, a small
+difference of coupled charges, converges: with Gear at TRTOL 0.125, halving every step moved
+udvolt_nor3_1's A fall_power at tt (-46 aJ at 0.01 ns and 64 fF) by 1.1 %, with the trapezoidal rule by
+under 0.1 %. A level shifter's steps grow to microseconds over its settling supplies, where the
+trapezoidal rule leaves the currents ringing from step to step (tails of +-3 fJ beyond leakage in
+udvolt_lsdcvs_1 at tt); Gear does not. `python -m udvolt bench step` characterises again with every step
+halved: the maximum step halved and TRTOL divided by 8 (the second-order truncation error grows as the
+step cubed), and holds every entry to the specification, [liberty] step_convergence (reports/liberty.md,
+"Time step: every step halved"; CI runs it on udvolt_inv_1 at tt).
+
+**Measures.** cell_rise/fall 50 % of the input swing to 50 % of VDDH, rise/fall_transition 20-80 % of
+VDDH; every table point's output must end each span within 5 % of its rail, or no table is written.
+**Energy**: what the supplies (VDDH, and VDDL on a shifter) deliver over the edge's span beyond the
+instance's DC leakage in the state after the edge (an operating point per input state at the transients'
+gmin), so that a pin's rise and fall add up to what a cycle draws beyond the leakage the Liberty's own
+leakage tables give; on a rising output less VDDH times the charge into the load measured through its
+0 V source on the same time points (the load's share, which the timer counts as switching power;
+measured rather than C VDDH^2, so both charges carry the same integration error). What the supplies
+deliver over the span's fifth before the last beyond what they deliver over its last fifth (a current
+still changing at the span's end) must then be no more than 0.2 % of the edge's energy (the load's share
+included), or 60 aJ (`edge_settled`, gate `liberty-energy-settled`): a logic cell's table is refused where an edge has
+not; a level shifter's is written, integrated to the span's end, marked `/* energy not settled ... */` on
+the pin, and is an UNMET.md row (liberty-settle): udvolt_lsdcvs_en_1's supply power after EN rises at
+ff/-40 dips below its 70.5 pW leakage and returns only after about 4 ms, past the longest window. What the
+60 aJ admits, and the tables do not count: a node that a pfet pulls towards 0 ends in subthreshold
+(udvolt_xor2_1's pm through MPC once X is low) and its current falls as 1/t for microseconds; the tables
+count that creep up to the span's end only. **Input-pin power** (the kit's convention): the energy of the
+pin's edges with every output held (the first state of the other inputs that blocks them, its `when`; 7
+input slews, `udvolt_power_in_7`), the outputs unloaded; an input that no state blocks (inverter, buffer,
+a plain shifter's A) has none, its energy being in the output arc's tables. **Pin capacitance**: the
+charge into the pin over a 0.1 ns edge's span, after the history, over the swing (the other inputs at the
+pin's first arc's state).
+
+An edge's energy holds the charge its input couples into the supply rails, which the opposite edge
+returns: one edge alone can be below zero (the kit's nand2_1 pin A rise_power is -0.0039 pJ at every
+slew). The rule is the specification's, [liberty] power_pair_floor_pj: rise_power + fall_power of one arc
+or one input pin, what a full cycle costs beyond C V^2 and the DC leakage, at least the floor (0 pJ) at
+every table point. The lint holds every internal_power group to it, the outputs' and the input pins', the
+floor read from the specification (`liberty_lint.power_pair_floor_pj`); a pair that cannot be summed (a
+table missing, a value unreadable or short) fails too (`liberty-power-sign`). reports/liberty.md counts
+the output power tables with an entry below zero beside the kit's own tt Liberty (the kit's: 1376 of
+2592, 33 of them wholly below zero), as information.
 
 **Leakage.** One DC operating point per input state at gmin 1e-19 S (`corners.LEAKAGE_GMIN_S`), then
 again at 1e-21 S: every state within 1 %, or within 1e-6 nW (gate `liberty-leakage-gmin`), so the value
@@ -608,20 +656,6 @@ as much current as the kit's smallest leakage entries (3.3e-6 nW). The 1e-6 nW: 
 passes about 1e-18 A, what gmin 1e-19 S carries at 10 mV, so the nodes between off devices in a stack sit
 where gmin puts them, and a leakage of 1e-7 nW (udvolt_o21ai_1, every input low: 4.7e-7 against 6.1e-7 nW)
 moves with it. Every other bench runs at gmin 1e-15 S (`corners.GMIN_S`, in `corners.spice_header`).
-
-**Static deck.** Per cell and corner one more deck: pin capacitance (charge into the pin over a rising
-and a falling 0.1 ns ramp, each from DC, the other inputs at the pin's first arc's state) and input-pin
-internal power, each edge from DC as above: the
-kit's convention, energy drawn from the supplies when the input toggles with the output held (the first
-state of the other inputs that blocks it, written as `when`; 7 input slews, `udvolt_power_in_7`), less
-the instance's leakage as above; an input that no state blocks (inverter, buffer, a plain shifter's A)
-has none, its energy being in the output arc's tables. The input-pin power runs one deck per input slew,
-its time points as the timing decks' (0.5 ps or 1/500 of that slew's ramp while it ramps, graded after). A
-shifter's static and input-power runs are 16 x its arcs' window, and an input-power deck grows 4 x at a
-time, twice at most, while one of its edges' energy has not settled (`settle_inpower`:
-udvolt_lsdcvs_en_1 at ff/-40, EN rising with A low, draws 68.4 pW at 300 us and its 70.5 pW leakage only
-from about 4 ms); an edge still not settled after that is written integrated to the run's end, marked
-`/* input power not settled ... */` in its internal_power group, and is an UNMET.md row (liberty-settle).
 
 **max_capacitance.** Each output pin's is the load at which one of its rise or fall transitions, at any
 input slew, reaches the library's max_transition (1.5 ns), read linearly between table loads as a timer
@@ -642,22 +676,7 @@ the VDDH pg_pin, A with `related_power_pin VDDL` and `level_shifter_data_pin` (E
 shifters is a VDDH pin). **The stated VDDL (voltage_map VDDL, `corners.CORNERS[...].vddl`) is 0.4 V at
 tt_025C_1v80 and ss_100C_1v60 and 0.45 V at ff_n40C_1v95**: at ff/-40 with VDDH 1.95 V, 0.4 V does not
 convert within 4 us at the largest load (X reaches 0.98 V); 0.45 V, the lowest 50 mV step that does, is
-stated there. Since issue 17 X switches in about a nanosecond (0.36 ns at tt into 0.5 fF, 1.6 ns into
-169 fF) after a delay of 70-1000 ns; each edge is simulated from the DC state of the level before it
-(the self-adapting pull-ups settled), which is the slow case. Each arc runs the input's rising edges and
-its falling edges in two decks, the 7 input slews side by side and the load stepped by `alter` between
-transients of one session, so the instances switch together and share time points. Time steps: 1/300
-of the window over the delay, and points 80 ps apart around each output edge, or a quarter of the fastest
-20-80 % transition the first run found in that direction where that is less (`SHIFTER_FINE_FRACTION`: the
-enabled shifters' EN to X is a VDDH logic path whose X falls in 0.09 ns at tt; at 80 ps, halving every step
-moved that fall_transition 5 %; at 20 ps and 10 ps it is within 0.2 %), where a first run of the
-same deck without them, at the smallest and the largest table load (`liberty.COARSE_LOADS`: a shifter's
-delay grows with its load), put it (`liberty.coarse_delays`, `Probe.arc_window`); an edge that lands outside
-its stretch writes no table (`_check_fine`). Measured on udvolt_lsdcvs_en_1 at tt, 20-80 % at the
-smallest load: 0.360/0.246 ns this way, 0.359/0.246 ns with 20 ps, 0.370/0.257 ns with 100 ps
-everywhere (4x the run time), 0.79/0.60 ns with 1/1000 of the window everywhere (what served the slow
-edges before issue 17); udvolt_lsdcvs_en_1's three corners take 6.5 CPU minutes (the
-first try, the fine stretch from the probe and both edges in one deck, 36). Internal power of a shifter is both supplies' energy
+stated there. Since issue 17 X switches in about a nanosecond (0.36 ns at tt into 0.5 fF, 1.6 ns into 169 fF) after a delay of 70-1000 ns; its self-adapting pull-ups draw current for microseconds after, so its window is 64 us or more, its steps at most 1 us (`SHIFTER_TMAX_S`: ngspice's smallest step is 1e-11 of the largest, and a 17 ps input ramp after a 10 us step needed less). Internal power of a shifter is both supplies' energy
 (written under related_pg_pin VDDH).
 
 `libcheck`: our Liberty lint (besides names, table sizes and pins: no cell or pin defined twice, which
@@ -668,11 +687,7 @@ report_checks; any warning or error fails), then the independent re-simulation o
 corner (Independent Liberty check, below), which replaced a re-simulation of one arc per cell at one table
 point. Reported in reports/liberty.md (`make report`): every arc of every cell at one table point at every corner.
 
-Cost since issue 19 (every side state its own arc, one deck per input slew with fine points, windows
-until the supplies settle, the shifters' microsecond windows): see reports/bench.md, "CI from an empty
-cache on two cores", for the clean-clone figure with the Liberty keys, and reports/ci_cost.md for the
-figures of 53889a6, before issue 19, which have not been measured again. The characteriser's accuracy
-against its own halved steps is in reports/liberty.md ("Time step").
+Cost: reports/ci_cost.md gives the CPU seconds of ngspice per logic and per level-shifter cell and corner, before and after this characteriser, from runs named there; the characteriser's accuracy against its own halved steps is in reports/liberty.md ("Time step: every step halved").
 
 ### Liberty keys: only what changed is characterised
 
@@ -710,9 +725,18 @@ not finish or figure it cannot decide, and on any entry beyond its tolerance tha
 each entry the whole library's run finds beyond tolerance is a row `libresim <corner> <cell> <entry>
 <group>` (tests/test_liberty.py holds the rows equal to build/results/libresim.json, both ways), and a row
 whose entry agrees again fails too. reports/liberty.md gives, per corner and entry kind, the largest
-deviation the last run found, with its command and commit; the run after every characteriser edge began
-to start from DC, as this check's always did (Timing decks, above), found every entry of every cell at
-every corner within its tolerance. Before that, at 4bb0836, 44 rows: the input-pin fall_power of the cells
+deviation the last run found, with its command and commit. The history an edge starts from is the
+Liberty's own statement: every cell with an input pin states `udvolt_history_ns` (T_H, a user attribute
+declared once by `define (udvolt_history_ns, cell, float)`; the lint requires both, gate `liberty-history`),
+and both the characteriser and this check run every edge after the opposite edge of the same input T_H
+earlier: the input rests at DC at the level the measured edge ends at, the other inputs held throughout.
+A cell without the attribute is a finding and is not simulated (`simulate` has no default rule: its
+`history_ns` is required, the swapped rule, every edge from DC, only a test's `from_dc=True`), and a
+re-simulation under another rule than the file states is a finding. The rule decides the held inputs'
+energies: udvolt_nor3_1's pin A fall with C high is 0.00183 pJ 10 ns after its rise and 0.00475 pJ from
+DC, far past the 15 % tolerance either way (tests/test_libresim.py). Before this rule every characteriser
+edge started from DC, as this check's did, and the run at bfd489a (reports/liberty.md) found every entry of
+every cell at every corner within its tolerance. Before that, at 4bb0836, 44 rows: the input-pin fall_power of the cells
 whose blocked input charges a node between series pfets (nor2, nor3, or2, a21oi B1, isohi A, nand3 B)
 30-70 % apart, because the characteriser's fall followed its own rise; the enabled shifters' input-pin
 energies; delays of xnor2_1 and nor3_2 3-4 % apart, from the same cause; and udvolt_lsdcvs_en_1's EN to
@@ -733,15 +757,18 @@ section` prints the section of reports/liberty.md.
   one `leakage_power` per input state; the required tables of every group; `related_power_pin` VDDL on the
   shifters' data input.
 - Simulated, from the file's own indices, at the smallest slew with the smallest load and the largest with the
-  largest; every edge its own instance starting from DC, every state of the other inputs (so a damaged `when`
-  is looked up, never re-simulated): delay (50 % of the input swing, VDDL for a shifter's A, to 50 % of VDDH),
+  largest; every edge its own instance, every state of the other inputs (so a damaged `when` is looked up,
+  never re-simulated). Each instance's switching input rests at DC at the level its measured edge ends at,
+  moves to the other level at 0.1 ns and back T_H (the cell's `udvolt_history_ns`) later, both ramps of the
+  point's slew; everything below is measured on that measured edge alone, from its own start, with the
+  window after it (an output not at its rail when the measured edge starts fails the instance): delay (50 % of the input swing, VDDL for a shifter's A, to 50 % of VDDH),
   transition (20-80 % of VDDH; the input ramp's 20-80 % time is the slew index), internal energy (sum over
   VDDH and VDDL of V x the integral of the instance's own supply current, from the input edge to the end of a
   window in which the supplies have settled, less the final state's DC leakage over that time, less
   C_load x VDDH^2 where the output rises), the same for an input edge under each state that holds the outputs
   (input-pin power), DC leakage per input state (and their mean), and pin capacitance.
 - Pin capacitance, this check's method: the charge the ideal input source delivers into the pin from the start
-  of its ramp until the pin current has settled, over the swing, for every edge above (both table slews, every
+  of its measured ramp until the pin current has settled, over the swing, for every edge above (both table slews, every
   state of the other inputs, outputs loaded as in the timing runs); the Liberty's rise_capacitance
   (fall_capacitance, capacitance) must lie within the tolerance of the range of the rising (falling, all)
   values.

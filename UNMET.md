@@ -108,9 +108,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `liberty-negative tt_025C_1v80` | lib/ at tt_025C_1v80: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 818 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
-| `liberty-negative ss_100C_1v60` | lib/ at ss_100C_1v60: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 23 tables hold 743 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
-| `liberty-negative ff_n40C_1v95` | lib/ at ff_n40C_1v95: output internal_power tables (rise_power, fall_power) with an entry below zero | no negative internal-power table (issue 19) | 26 tables hold 812 entries below zero (the input's charge coupled into the supplies, returned on the opposite edge: README, Liberty; no table wholly negative and rise_power + fall_power nowhere below zero, which the lint holds; of 178 output power tables; beside it the kit's own tt Liberty, 1376 of 2592 with an entry below zero and 33 wholly below zero) | `make lib` (reports/liberty.md, 'Internal power below zero') |
 | `liberty-step ff_n40C_1v95 udvolt_isolo_2 fall_power` | udvolt_isolo_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest -3.2283e-05 -> -3.2619e-05 (1.03 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021764 -> 0.022007 (1.10 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021598 -> 0.021937 (1.55 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
@@ -166,3 +163,25 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -0.00012669 -> -0.00013078 (3.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 165.3 minutes at 3fea521 (lib 8227 s: 2827 ngspice decks, 16025 CPU s, the level shifters' 281 of them 8104 CPU s; green, 1659 passed); over the CI service's 120 minutes too | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
 | `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most half the specification's [ci] max_minutes_on_2_cores: 30 minutes (reports/ci_cost.md) | 44.1 minutes at 3fea521 (green; within the specification's 60): shifter-accept 463 s, lib 580 s, libcheck 348 s, pytest 794 s | `python -m udvolt bench ci` (reports/ci_cost.md, run B) |
+| `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-06 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -5e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at tt_025C_1v80: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-08 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.0531 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2.6e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1.6e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_mux2_1 A0 (input pin, when !A1&S)` | udvolt_mux2_1 at ff_n40C_1v95: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.1225 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_mux2_1 A1 (input pin, when !A0&!S)` | udvolt_mux2_1 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_mux2_2 A1 (input pin, when !A0&!S)` | udvolt_mux2_2 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ff_n40C_1v95: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at ff_n40C_1v95: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -4e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_2 C (input pin, when !A&!B)` | udvolt_nand3_2 at ff_n40C_1v95: pin C's internal_power (input pin, when !A&!B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.023 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2.1e-06 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_o21ai_1 A2 (input pin, when !A1&!B1)` | udvolt_o21ai_1 at ff_n40C_1v95: pin A2's internal_power (input pin, when !A1&!B1), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.0531 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_or2_1 A (input pin, when B)` | udvolt_or2_1 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_or2_2 A (input pin, when B)` | udvolt_or2_2 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
