@@ -169,8 +169,10 @@ GATES: dict[str, dict] = {
         "cases": {"3199.9 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[under]", "pass"),
                   "3200.0 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[at]", "pass"),
                   "3200.1 s": ("tests/test_ci_cost.py::test_lib_cpu_boundary[over]", "fail"),
-                  "the section from a run: logic and shifter CPU per cell-corner, in either order of the ledger":
-                      ("tests/test_ci_cost.py::test_liberty_cpu_section_from_a_run", "pass"),
+                  "the section from a run: logic and shifter CPU per cell-corner, the ledger as recorded":
+                      ("tests/test_ci_cost.py::test_liberty_cpu_section_from_a_run[as_recorded]", "pass"),
+                  "the same, the ledger's lines in the reverse order":
+                      ("tests/test_ci_cost.py::test_liberty_cpu_section_from_a_run[reversed]", "pass"),
                   "a run that reused the keys: no figure, never a zero":
                       ("tests/test_ci_cost.py::test_liberty_cpu_section_needs_an_every_cell_run", "fail")}},
     "liberty-committed": {
@@ -211,7 +213,7 @@ GATES: dict[str, dict] = {
            "the same fall simulated from DC against under history, each slew: apart by more than 15 % of the pair":
                ("tests/test_libresim.py::test_history_moves_the_held_input_energy_past_its_tolerance[min]", "fail")}},
     "liberty-energy-settled": {
-        "limit": "every edge's energy: what the supplies deliver beyond the instance's DC leakage over the last 20 % of its span is at most 0.2 % of the edge's energy, or 6e-17 J (at the window's trial points: half of that, SETTLE_PROBE_MARGIN)",
+        "limit": "every edge's energy: what the supplies deliver over its span's fifth before the last beyond what they deliver over the last is at most 0.2 % of the edge's energy, or 6e-17 J (at the window's trial points: half of that, SETTLE_PROBE_MARGIN); the from-DC edges of a pin at rest are reported, not judged",
         "cases": {
             "tail 0.99 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_0.99x_limit]", "pass"),
             "tail 1.01 x the limit": ("tests/test_liberty_settle.py::test_edge_settled_boundary[tail_1.01x_limit]", "fail"),
@@ -227,12 +229,12 @@ GATES: dict[str, dict] = {
             **{f"{cell}'s window trial at tt, {n}'s tail {frac} x SETTLE_PROBE_MARGIN x its limit, the rest as simulated":
                (f"tests/test_liberty_settle.py::test_window_problem_energy_tail[{n}-{frac}x]", "pass" if frac < 1 else "fail")
                for cell, n in (("udvolt_inv_1", "er_a0_6_6"), ("udvolt_inv_1", "ef_a0_0_0"), ("udvolt_nand2_1", "ef_a1_0_6"),
-                               ("udvolt_nand2_1", "eir_i0_6"), ("udvolt_nand2_1", "eif_i1_0"), ("udvolt_nand2_1", "dr_i0_0"))
+                               ("udvolt_nand2_1", "eir_i0_6"), ("udvolt_nand2_1", "eif_i1_0"))
                for frac in (0.99, 1.01)},
             **{f"udvolt_nand2_1's tables session at tt, held-pin edge {n}'s tail {frac} x its limit, the rest as simulated":
                (f"tests/test_liberty_settle.py::test_one_unsettled_input_power_edge_fails_the_cell[{n}-{frac}x]",
                 "pass" if frac < 1 else "fail")
-               for n in ("eir_i0_6", "eif_i1_0", "dr_i0_3", "df_i1_3") for frac in (0.99, 1.01)},
+               for n in ("eir_i0_6", "eif_i1_0", "eir_i1_0", "eif_i0_6") for frac in (0.99, 1.01)},
         }},
     "liberty-leakage-gmin": {
         "limit": "each input state's leakage at gmin 1e-21 S within 1 % of that at 1e-19 S, or 1e-15 W",
@@ -270,7 +272,7 @@ GATES: dict[str, dict] = {
                 ("tests/test_liberty_settle.py::test_committed_library_pairs_at_or_above_the_floor", "pass"),
             **{f"the committed tt Liberty with one {where} pair ({grp}) at one point {what}, every other pair as committed":
                (f"tests/test_liberty_settle.py::test_one_pair_planted_in_the_library[{pid}-{where}]", verdict)
-               for where, grp in (("input", "udvolt_nor3_1 pin A when !B&C"), ("output", "udvolt_inv_1 A->Y"))
+               for where, grp in (("input", "udvolt_nand2_1 pin A when !B"), ("output", "udvolt_inv_1 A->Y"))
                for pid, what, verdict in (("sum_minus_1e-7pJ", "1e-7 pJ below the floor", "fail"),
                                           ("sum_0", "at the floor", "pass"),
                                           ("sum_plus_1e-7pJ", "1e-7 pJ above the floor", "pass"))},

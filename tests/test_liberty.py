@@ -49,7 +49,8 @@ def test_lint_clean(cn):
     and those exactly the corner's UNMET.md rows (liberty-pair), both ways."""
     from udvolt import unmet
     from udvolt.verify.liberty_lint import PAIR_KIND, pair_id
-    found = lint(_lib(cn))
+    assert lint(_lib(cn)) == []
+    found = lint(_lib(cn), listed=False)
     assert [e for e in found if pair_id(e, cn) is None] == []
     assert {pair_id(e, cn) for e in found} == {i for i in unmet.ids(PAIR_KIND + " ") if i.split(" ")[1] == cn}
 
@@ -154,7 +155,7 @@ def test_committed_equals_regenerated():
                        text=True)
     assert r.returncode == 0, r.stdout
     tracked = subprocess.run(["git", "ls-files", "lib"], cwd=ROOT, capture_output=True, text=True).stdout.split()
-    assert sorted(tracked) == sorted([f"lib/{p.name}" for p in LIBS.values()] + [f"lib/{KEYS_FILE}"])
+    assert sorted(tracked) == sorted([f"lib/{p.name}" for p in LIBS.values()] + [f"lib/{KEYS_FILE}", f"lib/{L.REST_FILE}"])
 
 
 def test_libcheck_results():
@@ -307,9 +308,9 @@ def _point(d, name: str):
 @pytest.mark.parametrize("i", [0, 6])
 def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     """A table point's driven pin: at DC at L0 until t0, then L0 -> L1 at t0, back at t0 + T_H and to L1
-    again at t0 + 2 T_H, each edge a ramp of slew / 0.6 (20-80 %), the level held between; the
-    transient ends T_H after the last edge; the second and third edges are the ones measured (delay
-    triggered on them, energy over their spans)."""
+    again at t0 + 2 T_H, each edge a ramp of slew / 0.6 (20-80 %), the level held between (a corner where
+    each span's last two fifths start); the transient ends T_H (and END_MARGIN of it) after the last edge;
+    the second and third edges are the ones measured (delay triggered on them, energy over their spans)."""
     job, d, lines = _deck(cell, tmp_path)
     t0, T, hi = TD.T0_S, d.window_s, d.highs["A"]
     assert hi == (corner(TT).vddl if cell == "udvolt_lsdcvs_1" else corner(TT).vddh)
@@ -324,7 +325,11 @@ def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     for g, w in zip(got, want):
         assert g == pytest.approx(w, rel=1e-9, abs=1e-21)
     assert d.edge_times(pt) == pytest.approx([t0, t0 + T, t0 + 2 * T])
-    assert d.t_end(pt) == pytest.approx(t0 + 3 * T)
+    assert d.t_end(pt) == pytest.approx(t0 + 3 * T + TD.END_MARGIN * T)
+    corners = {t for t, _ in pts}
+    for te in (t0, t0 + T, t0 + 2 * T):
+        for f in (0.6, 0.8):
+            assert any(c == pytest.approx(te + f * T, rel=1e-9) for c in corners), (te, f)
     # the measures: the output's edges after the second and third input edges; the first only sets history
     inv = cell == "udvolt_inv_1"
     trig = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran c")}
@@ -335,7 +340,7 @@ def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     er, ef = span[f"er_a0_{i}_3_vddh"], span[f"ef_a0_{i}_3_vddh"]
     t_er, t_ef = (t0 + T, t0 + 2 * T) if inv else (t0 + 2 * T, t0 + T)
     assert f"FROM={t_er:.12g} TO={t_er + T:.12g}" in er and f"FROM={t_ef:.12g} TO={t_ef + T:.12g}" in ef
-    assert any(ln.startswith("tran ") and f" {t0 + 3 * T:.12g} 0 " in ln for ln in lines)
+    assert any(ln.startswith("tran ") and f" {t0 + 3 * T + TD.END_MARGIN * T:.12g} 0 " in ln for ln in lines)
 
 
 def test_history_stimulus_holds_the_other_inputs(tmp_path):
@@ -369,7 +374,7 @@ def test_rest_points_take_one_edge_from_dc(tmp_path, k, pin, side):
     assert pts[0] == (0.0, vdd)
     got = _edges(pts)
     assert len(got) == 1 and got[0] == pytest.approx((t0, t0 + full, vdd, 0.0), rel=1e-9, abs=1e-21)
-    assert d.edge_times(rest) == [t0] and d.t_end(rest) == pytest.approx(t0 + T)
+    assert d.edge_times(rest) == [t0] and d.t_end(rest) == pytest.approx(t0 + T * (1 + TD.END_MARGIN))
     low = d.state_index({**side, pin: 0})
     assert f"let df_i{k}_{L.REST_SLEW} = 1.8*df_i{k}_{L.REST_SLEW}_vddh - $pdc_s{low}*{T:.9g}" in rest.meas
     held = _point(d, f"dr_i{k}_{L.REST_SLEW}")
@@ -408,8 +413,10 @@ def test_energy_subtracts_the_leakage_of_the_state_after_the_edge(tmp_path, name
     assert f"FROM={t_to - tail:.12g} TO={t_to:.12g}" in meas[f"{name}t_vddh"]
     assert f"FROM={t_to - 2 * tail:.12g} TO={t_to - tail:.12g}" in meas[f"{name}p_vddh"]
     if rising_out:
-        assert lets[name] == f"let {name} = {name}a - 1.8*{name}_load"
-        assert any(m.startswith(f"meas tran {name}_load INTEG i(Vl_y) ") for m in pt.meas)
+        # the load's share: C x the output's voltage step over the span (the load capacitor's charge)
+        assert lets[name] == f"let {name} = {name}a - 1.8*{pt.load_pf * 1e-12:.9g}*({name}_lv1 - {name}_lv0)"
+        assert any(m.startswith(f"meas tran {name}_lv0 FIND v(out_y) AT=") for m in pt.meas)
+        assert any(m.startswith(f"meas tran {name}_lv1 FIND v(out_y) AT=") for m in pt.meas)
     else:
         assert name + "a" not in lets
     # pdc_s<k>: the operating point with the inputs at state k (binary count, A the most significant)

@@ -111,7 +111,7 @@ def test_table_levels_boundary(tmp_path, level, pct):
     if pct < 5:
         L._check_levels(job, d, r, 0, arc, loads)
     else:
-        with pytest.raises(L.NotConverted, match="1 of 49 table points do not switch within 1e-08 s"):
+        with pytest.raises(L.NotConverted, match=f"1 of 49 table points do not switch within {d.window_s:.6g} s"):
             L._check_levels(job, d, r, 0, arc, loads)
 
 

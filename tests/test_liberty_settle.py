@@ -397,7 +397,7 @@ def test_power_pair_unreadable_fails(rise, fall):
 # a copy of the committed Liberty's text with one pair planted at one point
 
 LIB_TT = Path(__file__).resolve().parents[1] / "lib" / "udvolt__tt_025C_1v80.lib"
-PLANTED = {"input": ("udvolt_nor3_1", "A", "internal_power (input pin, when !B&C)", 0, 3),
+PLANTED = {"input": ("udvolt_nand2_1", "A", "internal_power (input pin, when !B)", 0, 3),
            "output": ("udvolt_inv_1", "Y", "internal_power (related_pin A)", 3, 4)}
 
 

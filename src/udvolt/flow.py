@@ -994,7 +994,6 @@ def run_libcheck(names=()):
     every entry kind and held to its Verilog model; any disagreement, missing entry, deck that
     does not finish or figure it cannot decide fails.  Saves build/results/libresim.json.
     ``--corners C1,C2``: those corners of build/lib/ alone, like a selection of cells."""
-    import resource
     import subprocess
     from .characterise.liberty import lib_name, lib_netlist
     from .corners import LIBERTY, corner
@@ -1008,35 +1007,35 @@ def run_libcheck(names=()):
     paths = {cn: out / f"{lib_name(corner(cn))}.lib" for cn in chosen or LIBERTY}
     record, bad = {}, []
     from . import unmet
-    from .verify.liberty_lint import PAIR_KIND, pair_id
+    from .verify.liberty_lint import PAIR_KIND, lint, pair_id
     pair_rows = unmet.ids(PAIR_KIND + " ") if whole else set()
     for cn in paths:
         lib = paths[cn]
         # a power pair below the specification's floor is a figure not met: an UNMET.md row (liberty-pair)
-        # is reported, not failed; one without a row fails, as does a row whose pair now meets the floor
-        r = check(lib, WORK / "sta" / cn, listed=lambda e, cn=cn: pair_id(e, cn) in pair_rows)
-        pairs = {pair_id(e, cn) for e in r.lint} - {None}
+        # is reported, not failed (the lint leaves it out); one without a row fails, as does a row whose
+        # pair now meets the floor
+        r = check(lib, WORK / "sta" / cn)
+        pairs = {pair_id(e, cn) for e in lint(lib, listed=False)} - {None}
         rows_here = {i for i in pair_rows if i.split(" ")[1] == cn}
         stale = sorted(rows_here - pairs)
-        others = [e for e in r.lint if pair_id(e, cn) not in pair_rows]
-        ok = r.ok and not others and not stale
-        say(f"[libcheck] {lib.name}: lint {'clean' if not others else f'{len(others)} problems'}"
+        ok = r.ok and not stale
+        say(f"[libcheck] {lib.name}: lint {'clean' if not r.lint else f'{len(r.lint)} problems'}"
             f"{f' ({len(pairs & rows_here)} power pairs below the floor, each an UNMET.md row)' if pairs & rows_here else ''}, "
             f"OpenSTA {'ok' if r.ok else 'FAILED'} ({r.cells} cells, worst arrival {r.arrival_ns} ns, log {r.log})")
-        for ln in (others + r.problems)[:10]:
+        for ln in (r.lint + r.problems)[:10]:
             say(f"[libcheck]   {ln}")
         for i in stale[:10]:
             say(f"[libcheck]   an UNMET.md row whose power pair now meets the floor: {i}")
-        record[cn] = {"lib": str(lib), "lint": others, "pairs_unmet": sorted(pairs & rows_here), "sta_ok": r.ok,
+        record[cn] = {"lib": str(lib), "lint": r.lint, "pairs_unmet": sorted(pairs & rows_here), "sta_ok": r.ok,
                       "sta_problems": r.problems, "cells": r.cells, "arrival_ns": r.arrival_ns}
         if not ok:
             bad.append(f"{cn} (lint/OpenSTA)")
     nets = {c.name: lib_netlist(WORK / "lib", c.name) for c in cells}
-    t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    from . import ledger
+    t0, since = time.time(), ledger.mark()
     results, sims = libresim.check(paths, cells, nets, WORK / "libresim", jobs=jobs(), say=say)
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cost = {"wall_s": round(time.time() - t0, 1), "ngspice_cpu_s": round(cpu1.ru_utime + cpu1.ru_stime
-                                                                         - cpu0.ru_utime - cpu0.ru_stime, 1),
+    # the ledger's lines (the workers' ngspice runs are no children of this process)
+    cost = {"wall_s": round(time.time() - t0, 1), "ngspice_cpu_s": round(ledger.ngspice_cpu_since(since, "libresim"), 1),
             "jobs": jobs(), "cores": len(os.sched_getaffinity(0)),
             "decks": sum(s.decks for s in sims.values() if isinstance(s, libresim.CellSim))}
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)

@@ -147,6 +147,28 @@ def record(kind: str, **fields) -> dict:
     return rec
 
 
+def mark() -> dict[str, int]:
+    """Where every ledger file ends now (mark, then ngspice_cpu_since: what ran in between, in any
+    process: the fan-out's workers write their own files)."""
+    d = ledger_dir()
+    return {f.name: f.stat().st_size for f in d.glob("*.jsonl")} if d.is_dir() else {}
+
+
+def ngspice_cpu_since(start: dict[str, int], what_prefix: str) -> float:
+    """The CPU seconds of the ngspice runs whose ``what`` starts with ``what_prefix``, recorded since
+    ``start`` (mark)."""
+    total = 0.0
+    d = ledger_dir()
+    for f in sorted(d.glob("*.jsonl")) if d.is_dir() else ():
+        with open(f) as fh:
+            fh.seek(start.get(f.name, 0))
+            for line in fh:
+                rec = json.loads(line)
+                if rec.get("kind") == "ngspice" and str(rec.get("what", "")).startswith(what_prefix):
+                    total += rec.get("cpu_s") or 0.0
+    return total
+
+
 def ngspice(what: str, workdir, proc: Counted, log_text: str) -> dict:
     """The ledger line of one ngspice run (spice.run)."""
     points, analyses = data_rows(log_text)

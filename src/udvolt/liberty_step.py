@@ -6,7 +6,7 @@ The cells (default: every Liberty cell) are characterised twice at the corners (
 corners.LIBERTY) into build/bench/step/{full,half}: as `make lib` does, and with every time step
 of the tables' runs halved (characterise/table_deck.py: the maximum step halved and the
 truncation-error tolerance TRTOL divided by 8, which halves every step of ngspice's second-order
-truncation-error control).  Each entry of the halved run
+truncation-error control), each cell and corner at the window the full run found.  Each entry of the halved run
 is compared with the full one (libkeys.compare_libraries: relative to the larger value, near
 zero to 1 % of its line's largest magnitude); the check passes when none moves more than
 STEP_TOL.  Written to build/bench/liberty_step.json; reports/liberty.md quotes it.
@@ -41,11 +41,13 @@ def step_moves(cells, corners, work: Path, say=print) -> dict:
     from .characterise.liberty import build_libraries, lib_name
     from .corners import corner
     from .flow import CELL_DIR
-    texts, seconds = {}, {}
+    texts, seconds, windows = {}, {}, None
     for tag, scale in (("full", 1.0), ("half", 0.5)):
         t0 = time.time()
+        # the halved steps at the full run's windows: only the steps differ
         b = build_libraries(cells, CELL_DIR, work / "work", work / tag, corners, say=say,
-                            reuse=False, committed=False, step_scale=scale)
+                            reuse=False, committed=False, step_scale=scale, windows=windows)
+        windows = {k: ch.window_ns * 1e-9 for k, ch in b.chars.items()}
         seconds[tag] = round(time.time() - t0, 1)
         texts[tag] = {cn: Path(b.written[cn]).read_text() for cn in corners}
     r = K.compare_libraries(texts["full"], texts["half"], STEP_TOL, cells=[c.name for c in cells], judge=step_within)

@@ -82,11 +82,10 @@ PROBE_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0), (len(SLE
 PROBE_SLEWS = (0, len(SLEWS_NS) - 1)
 # the from-DC energy of a held input edge (a pin at rest: reported beside the table, not tabled) at this slew
 REST_SLEW = 3
-# Energy of an edge: the supplies' charge over its span less the instance's own current at the
-# end of the span times the span (its leakage in the new state), which counts the energy until
-# the output and both supply currents have settled; the span's last SETTLE_TAIL_FRAC must then
-# hold no more than SETTLE_FRAC of the edge's energy (SETTLE_FLOOR_J at least) beyond that
-# leakage, or the table is refused (edge_settled).
+# Energy of an edge: the supplies' energy over its span beyond the DC leakage of the state after it
+# (table_deck.Deck.energy); what they deliver over the span's fifth before the last beyond the last
+# (SETTLE_TAIL_FRAC: a current still changing at the span's end) must then be no more than SETTLE_FRAC
+# of the edge's energy (SETTLE_FLOOR_J at least), or the table is refused (edge_settled).
 SETTLE_TAIL_FRAC = TD.SETTLE_TAIL_FRAC
 SETTLE_FRAC = 0.002
 # 60 aJ: 4 % of the smallest table load's C V^2 (0.5 fF at 1.8 V: 1.6 fJ).  A node that a pfet
@@ -305,6 +304,7 @@ class Job:
     cache_dir: str | None = None
     run_dir: str | None = None       # where the decks run (None: the engine's run folder of the worker)
     sparse: bool = False             # ngspice's sparse solver instead of KLU (the repeatability bench)
+    window_s: float | None = None    # the window (T_H) given, not tried (the step check: the full run's)
 
     def function(self) -> Callable:
         table = {vals: dict(outs) for vals, outs in self.truth}
@@ -399,11 +399,12 @@ def characterise_job(job: Job) -> "CellChar":
     net.write_text(job.netlist)
     cache = Path(job.cache_dir) if job.cache_dir else None
     why, decks, cached = "", 0, True
-    w = job.windows_s()[0]
+    w = job.window_s or job.windows_s()[0]
     # a level shifter's last window that switched every edge, its energies not all settled (written with
     # a mark and an UNMET.md row, liberty-settle): (window, what has not settled)
     switched = None
-    for w in job.windows_s() if job.inputs else ():   # a tie cell: its leakage alone
+    # a tie cell: its leakage alone; a window given (the step check): the tables at it
+    for w in job.windows_s() if job.inputs and not job.window_s else ():
         d, deck = job_deck(job, net, w, True)
         try:
             r = cached_run(net, wd / f"window{w:.6g}", deck, [], f"{job.cell} {job.corner} window {w:.6g} s", cache)
@@ -487,12 +488,12 @@ def _mark(marks: dict, pin: str, late: list, r: dict) -> None:
         marks[pin] = (r[n + "x"], r.get(n + "a", r[n]), n)
 
 
-@gate("liberty-energy-settled", "every edge's energy: what the supplies deliver beyond the instance's final "
-      "current over the last 20 % of its span (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
+@gate("liberty-energy-settled", "every edge's energy: what the supplies deliver over its span's fifth before the "
+      "last beyond what they deliver over the last (SETTLE_TAIL_FRAC) is at most 0.2 % (SETTLE_FRAC) of the edge's "
       "energy, or 6e-17 J (SETTLE_FLOOR_J)")
 def edge_settled(energy_j: float, tail_j: float, margin: float = 1.0) -> bool:
-    """An edge whose energy was integrated for ``energy_j`` and whose span still drew ``tail_j``
-    beyond its final current over the tail had settled: the energy is all there (``margin``:
+    """An edge whose energy was integrated for ``energy_j`` and whose span drew ``tail_j`` more over
+    its fifth before the last than over its last had settled: the energy is all there (``margin``:
     the limit times it, SETTLE_PROBE_MARGIN at the window's trial points)."""
     return abs(tail_j) <= margin * max(SETTLE_FRAC * abs(energy_j), SETTLE_FLOOR_J)
 
@@ -637,8 +638,10 @@ REST_FILE = "udvolt.rest.json"   # beside the Liberty: each held input pin's tog
 def rest_record(ch: "CellChar") -> dict:
     """pin -> its ``when``, the table's (rise, fall) pJ at SLEWS_NS[REST_SLEW] (steady toggling) and the
     same edges from DC (a pin at rest: rest_power)."""
-    return {pin: {"when": w, "slew_ns": SLEWS_NS[REST_SLEW], "toggling": [rise[REST_SLEW], fall[REST_SLEW]],
-                  "rest": list(ch.rest_power[pin])} for pin, (w, rise, fall) in sorted(ch.input_power.items())}
+    def g(v):   # the digits the Liberty writes, and one more
+        return float(f"{v:.6g}")
+    return {pin: {"when": w, "slew_ns": SLEWS_NS[REST_SLEW], "toggling": [g(rise[REST_SLEW]), g(fall[REST_SLEW])],
+                  "rest": [g(v) for v in ch.rest_power[pin]]} for pin, (w, rise, fall) in sorted(ch.input_power.items())}
 
 
 def read_rest(lib_dir: Path) -> dict:
@@ -669,7 +672,7 @@ def extract_task(item: tuple) -> str:
 
 def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *, say=print,
                     reuse: bool = True, committed: bool = True, always: tuple = ALWAYS_CHARACTERISED,
-                    step_scale: float = 1.0, sparse: bool = False) -> LibraryBuild:
+                    step_scale: float = 1.0, sparse: bool = False, windows: dict | None = None) -> LibraryBuild:
     """Characterise every cell at every corner (extraction, then one task per cell and corner,
     characterise_job, every task on the fan-out engine: udvolt.engine) and write
     ``out_dir/<lib>.lib`` per corner.  Shifters run at the corner's VDDL (corners.CORNERS) and must
@@ -683,7 +686,9 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     simulator's repeatability, the committed text stays; the differences are returned.
     Simulation results are also cached outside the repo and the build (cache_root()),
     keyed by the netlist's content and the deck.  ``step_scale``: every time step times it
-    (the step check, bench step: 0.5); ``sparse``: ngspice's sparse solver, not KLU (bench repeat)."""
+    (the step check, bench step: 0.5); ``sparse``: ngspice's sparse solver, not KLU (bench repeat);
+    ``windows``: (cell, corner) -> the window (s) to characterise at instead of trying (the step check
+    runs the halved steps at the full run's windows, so that only the steps differ)."""
     from udvolt import engine
     from udvolt.characterise.verilog_truth import model_function
     from udvolt.corners import model_section
@@ -710,7 +715,8 @@ def build_libraries(specs, cell_dir: Path, work: Path, out_dir: Path, corners, *
     def job_of(s, cn) -> Job:
         return Job(s.name, cn, nets[s.name].read_text(), tuple(s.inputs), tuple(s.outputs),
                    truth_of(funcs[s.name], list(s.inputs), list(s.outputs)), low_inputs_of(s),
-                   info[s.name]["kind"] == "shifter", step_scale, cache_of(s.name), sparse=sparse)
+                   info[s.name]["kind"] == "shifter", step_scale, cache_of(s.name), sparse=sparse,
+                   window_s=(windows or {}).get((s.name, cn)))
 
     # every cell and corner's key, and what lib/ holds now
     keys: dict[str, dict] = {}

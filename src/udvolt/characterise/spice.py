@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -208,28 +207,6 @@ def fine_points(node: str, stretches, step: float) -> str:
         while t < b:
             ts.add(round(t, 14))
             t += step
-    pts = [(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(sorted(ts))]
-    return f"V{node} {node} 0 {pwl(pts)}"
-
-
-def graded_points(node: str, stretches, step: float, ratio: float, coarsest: float, end: float) -> str:
-    """A dummy PWL source ``V<node>`` whose corners are ngspice time points: ``step`` apart
-    inside each stretch (t_start, t_end), s, then each gap ``ratio`` x the one before until it
-    reaches ``coarsest`` (the run's max step takes over), the next stretch or ``end``: an
-    edge that comes later than the stretch, and so lasts longer, has steps in proportion."""
-    ts: set[float] = set()
-    bounds = sorted(stretches)
-    for n, (a, b) in enumerate(bounds):
-        stop = min(bounds[n + 1][0] if n + 1 < len(bounds) else end, end)
-        t = max(a, step)
-        while t < b:
-            ts.add(round(t, 15))
-            t += step
-        gap = step
-        while t < stop and gap < coarsest:
-            ts.add(round(t, 15))
-            gap *= ratio
-            t += gap
     pts = [(0.0, 0.0)] + [(t, 1e-3 * (i % 2)) for i, t in enumerate(sorted(ts))]
     return f"V{node} {node} 0 {pwl(pts)}"
 

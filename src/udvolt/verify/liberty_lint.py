@@ -303,10 +303,29 @@ def _names(expr: str) -> set[str]:
     return set(_IDENT.findall(expr))
 
 
-def lint(path: Path, floor_pj: float | None = None) -> list[str]:
+def lint(path: Path, floor_pj: float | None = None, listed: bool = True) -> list[str]:
     """Every problem in the file as 'file:line: message'; empty when clean.  ``floor_pj``: the
     power pairs' floor (default: the specification's, power_pair_floor_pj(); a specification
-    that cannot be read is a problem, the check never left out)."""
+    that cannot be read is a problem, the check never left out).  ``listed``: leave out a power
+    pair below the floor that UNMET.md lists for the library's corner (a figure not met, its row:
+    pair_id; flow.run_libcheck and tests/test_liberty.py hold the rows to the findings both ways)."""
+    errs = _lint(Path(path), floor_pj)
+    if not listed or not errs:
+        return errs
+    from udvolt import unmet
+    rows = unmet.ids(PAIR_KIND + " ")
+    cn = library_corner(Path(path))
+    return [e for e in errs if cn is None or pair_id(e, cn) not in rows]
+
+
+def library_corner(path: Path) -> str | None:
+    """The corner (udvolt.corners) whose Liberty name the file's ``library (udvolt__<name>)`` gives."""
+    from udvolt.corners import CORNERS
+    m = re.search(r"^library \(udvolt__(\S+)\)", Path(path).read_text(errors="replace"), re.M)
+    return next((c.name for c in CORNERS.values() if m and c.liberty == m.group(1)), None)
+
+
+def _lint(path: Path, floor_pj: float | None) -> list[str]:
     from udvolt.spec import SpecError
     path = Path(path)
     try:

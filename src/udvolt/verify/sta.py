@@ -91,16 +91,15 @@ def sta_clean(returncode: int, stdout: str, stderr: str) -> bool:
     return returncode == 0 and not problems_of(stdout + stderr) and bool(arrivals_of(stdout))
 
 
-def check(lib: Path, workdir: Path, listed=lambda finding: False) -> StaResult:
-    """Lint, then OpenSTA: read_liberty, read_verilog, link_design, report_checks.  ``listed(finding)``:
-    a lint finding that is a figure not met and an UNMET.md row (a power pair below the floor) keeps its
-    place in ``lint`` but does not stop OpenSTA (the caller judges the rows both ways)."""
+def check(lib: Path, workdir: Path) -> StaResult:
+    """Lint (liberty_lint.lint: a power pair below the floor that UNMET.md lists is no problem here),
+    then OpenSTA: read_liberty, read_verilog, link_design, report_checks."""
     lib = Path(lib).resolve()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / "sta.log"
     errs = lint(lib)
-    if [e for e in errs if not listed(e)]:
+    if errs:
         log.write_text("\n".join(errs) + "\n")
         return StaResult(False, errs, [], -1, log, 0, None)
     cells = library_cells(lib)
@@ -130,4 +129,4 @@ def check(lib: Path, workdir: Path, listed=lambda finding: False) -> StaResult:
     problems = problems_of(text)
     arr = arrivals_of(p.stdout)
     ok = sta_clean(p.returncode, p.stdout, p.stderr)
-    return StaResult(ok, errs, problems, p.returncode, log, len(cells), max(arr) if arr else None)
+    return StaResult(ok, [], problems, p.returncode, log, len(cells), max(arr) if arr else None)

@@ -150,13 +150,16 @@ so their decks cost more than a 1.8 V corner's and the projection is low for the
 What made it so (each measured in reports/ci_cost.md or below):
 - the Liberty step keeps every entry whose inputs did not change (Liberty keys, below) and characterises the
   rest; two cells, a logic cell and a shifter, in full on every run;
-- ngspice's KLU solver on every bench (`corners.spice_header`): `ngspice -b` on a logic arc deck of 196bcf1's
-  `make lib` (build/work/lib/udvolt_mux2_1/tt_025C_1v80/arc0: 49 instances, 3255 equations, 547 time points)
-  took 8.3-9.6 s and 6.4-7.9 s with `.option klu` added (two runs each), on a shifter's fine deck
-  (udvolt_lsdcvs_1/tt_025C_1v80/arc0u) 23.0 s and 15.8 s; every logic entry identical, every other within
-  the repeatability below;
-- the shifters' first Liberty run, which only finds where each output edge falls, steps the smallest and the
-  largest table load instead of all seven (`liberty.COARSE_LOADS`): the stretches it places are the same;
+- one ngspice session per cell and corner for its tables (the kit's models read once, 0.3 s a session), a
+  single instance of the cell, every table point a transient of its own whose time points ngspice's
+  truncation-error control puts on that point's edges (Liberty, above): an every-cell `make lib` of the 41
+  cells at the three corners took 4085 s of ngspice CPU with the characteriser of c666ffe (the run that
+  wrote its lib/: `UDVOLT_CACHE=<empty> UDVOLT_LIB_KEYS=ignore python -m udvolt lib`, 8 workers on 8 cores,
+  a shifter bench running beside it for its first minutes; the ledger's CPU seconds per ngspice run),
+  against 16 025 s at 3fea521: 28.2 s per logic cell-corner (82 before) and 108 s per level-shifter
+  cell-corner (540 before); reports/ci_cost.md gives the figures of the runs it names;
+- the fan-out on dask.distributed (Fan-out (Dask), above): one single-threaded worker process per core;
+- ngspice's KLU solver on every bench (`corners.spice_header`);
 - Magic checks the abutment array in overlapping pieces on every core (DRC in pieces, below), and KLayout
   runs on the cores it is given;
 - `make cells` synthesises in one process per core and renders every PNG in one KLayout run (3 s a cell
@@ -164,11 +167,10 @@ What made it so (each measured in reports/ci_cost.md or below):
 - the tests take a cell's views from build/cells while they are this source's, and one synthesis per cell
   and back end per pytest worker (tests/built.py); pytest runs one worker per core the run may use (the
   Makefile reads the affinity: `nproc` also reads OMP_NUM_THREADS, which udvolt sets for ngspice).
-Tried and left: a coarser maximum step or breakpoints only around the edges in the logic decks (the 25 ps
-maximum step sets most of their 550 time points; transitions at the smallest loads depend on where the points
-fall, so moving them moves those entries by more than 1 %), shorter windows per slew row (the largest loads'
-energy would be cut shorter still), fewer parasitic capacitors (they add no node; 70 % of a logic deck's time
-is the devices' evaluation).
+Tried and left (udvolt_nor3_1 at tt, every entry against the same characterisation with every step halved):
+TRTOL 0.25 for the logic cells (two falling-output energies near zero moved 1.3-2.3 %), RELTOL 1e-3 or
+3e-4 (14 and 5 entries past 1 %), a maximum step of the window / 50 (2 entries at 1.0-1.1 %), and Gear for
+the logic cells (1.1-4.8 % on the same entries).
 
 ### DRC in pieces
 
@@ -729,18 +731,21 @@ deviation the last run found, with its command and commit. The history an edge s
 Liberty's own statement: every cell with an input pin states `udvolt_history_ns` (T_H, a user attribute
 declared once by `define (udvolt_history_ns, cell, float)`; the lint requires both, gate `liberty-history`),
 and both the characteriser and this check run every edge after the opposite edge of the same input T_H
-earlier: the input rests at DC at the level the measured edge ends at, the other inputs held throughout.
+earlier: the input rests at DC at its low level, the other inputs held throughout, and toggles every T_H,
+the measured fall its second edge and the measured rise its third.
 A cell without the attribute is a finding and is not simulated (`simulate` has no default rule: its
 `history_ns` is required, the swapped rule, every edge from DC, only a test's `from_dc=True`), and a
 re-simulation under another rule than the file states is a finding. The rule decides the held inputs'
 energies: udvolt_nor3_1's pin A fall with C high is 0.00183 pJ 10 ns after its rise and 0.00475 pJ from
 DC, far past the 15 % tolerance either way (tests/test_libresim.py). Before this rule every characteriser
 edge started from DC, as this check's did, and the run at bfd489a (reports/liberty.md) found every entry of
-every cell at every corner within its tolerance. Before that, at 4bb0836, 44 rows: the input-pin fall_power of the cells
+every cell at every corner within its tolerance; under the rule, `python -m udvolt libcheck` on c666ffe's
+lib/ (8 cores) found every entry of every cell at every corner within its tolerance too (1712 entries a
+corner; the largest input-pin power 12.2 %, udvolt_nor3_2 C at ss). Before that, at 4bb0836, 44 rows: the input-pin fall_power of the cells
 whose blocked input charges a node between series pfets (nor2, nor3, or2, a21oi B1, isohi A, nand3 B)
 30-70 % apart, because the characteriser's fall followed its own rise; the enabled shifters' input-pin
 energies; delays of xnor2_1 and nor3_2 3-4 % apart, from the same cause; and udvolt_lsdcvs_en_1's EN to
-X fall_transition 5.4 % apart, from 80 ps steps around a 0.09 ns edge (SHIFTER_FINE_FRACTION). It is written apart from the characteriser (it does not import
+X fall_transition 5.4 % apart, from 80 ps steps around a 0.09 ns edge. It is written apart from the characteriser (it does not import
 characterise/liberty.py) and shares only the extracted netlist, the kit's models and the corner table
 (`corners.spice_header`), the ngspice runner and the Verilog model evaluator; its decks, stimulus and
 measurement are its own: ngspice writes the input, output, pin-source and per-instance supply-source
