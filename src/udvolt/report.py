@@ -701,7 +701,8 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
                 f"truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate "
                 f"`liberty-step`, within {step['tol']:.0%} (relative to the larger value, near zero to 1 % of "
                 f"its line's largest). {step['seconds']['full']:.0f} s at full step, "
-                f"{step['seconds']['half']:.0f} s at half; {len(step['past'])} entries past, "
+                f"{step['seconds']['half']:.0f} s at half (that run's wall seconds: decks the deck cache held were read, "
+                f"not simulated); {len(step['past'])} entries past, "
                 f"{len(step['unpaired'])} not paired.", "",
                 "| entry kind | entries | largest move | where |", "|---|---|---|---|"]
         for kind, k in sorted(step["kinds"].items()):

@@ -108,59 +108,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `liberty-step ff_n40C_1v95 udvolt_isolo_2 fall_power` | udvolt_isolo_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest -3.2283e-05 -> -3.2619e-05 (1.03 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021764 -> 0.022007 (1.10 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021598 -> 0.021937 (1.55 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017457 -> 0.01767 (1.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.01785 -> 0.017618 (1.30 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016605 -> 0.0168 (1.16 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 22 entries past 1 %, the largest 0.15533 -> 0.15059 (3.05 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017611 -> 0.017397 (1.22 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017673 -> 0.01738 (1.66 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -4.2836e-05 -> -4.5641e-05 (6.15 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.1715 -> 0.16818 (1.94 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at ff_n40C_1v95: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.0099337 -> 0.0098288 (1.06 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 31 entries past 1 %, the largest -0.0004645 -> -0.0004125 (11.19 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 14 entries past 1 %, the largest 0.007683 -> 0.007813 (1.66 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 2 entries past 1 %, the largest -0.00034761 -> -0.00035157 (1.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_nand3_2 fall_power` | udvolt_nand3_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 1.6867e-05 -> 1.6578e-05 (1.44 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 9.1566e-06 -> 9.0036e-06 (1.67 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 13 entries past 1 %, the largest 3.8823e-05 -> 3.5986e-05 (7.31 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 7.0804e-06 -> 6.5885e-06 (3.90 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 4 entries past 1 %, the largest 0.0041415 -> 0.0041995 (1.38 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 22 entries past 1 %, the largest 2.4448e-06 -> 1.9381e-06 (15.81 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017476 -> 0.0173 (1.01 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017514 -> 0.01733 (1.05 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.0165 -> 0.016718 (1.30 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016493 -> 0.01674 (1.48 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.016507 -> 0.016696 (1.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest -4.1e-05 -> -4.176e-05 (1.82 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at ss_100C_1v60: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.021154 -> 0.020762 (1.85 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 33 entries past 1 %, the largest -0.000228 -> -0.000192 (15.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 12 entries past 1 %, the largest 0.005032 -> 0.00511 (1.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 10 entries past 1 %, the largest -1.4333e-05 -> -1.5879e-05 (9.74 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 8 entries past 1 %, the largest -2.7843e-05 -> -3.0489e-05 (8.68 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 6 entries past 1 %, the largest -1.3362e-06 -> -1.7998e-06 (14.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest 7.3903e-06 -> 6.3345e-06 (14.29 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 3 entries past 1 %, the largest -7.6532e-06 -> -8.9347e-06 (14.34 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.00303 -> 0.003067 (1.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 3 entries past 1 %, the largest 4.8899e-06 -> 4.5861e-06 (6.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022115 -> 0.022356 (1.08 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022132 -> 0.022375 (1.09 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.022099 -> 0.022337 (1.07 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017874 -> 0.017427 (2.50 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.017529 -> 0.017709 (1.02 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 2 entries past 1 %, the largest -2.9732e-05 -> -3.0488e-05 (2.48 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_mux2_1 fall_transition` | udvolt_mux2_1 at tt_025C_1v80: fall_transition with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 1 entry past 1 %, the largest 0.013766 -> 0.013618 (1.08 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_mux2_1 rise_power` | udvolt_mux2_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 37 entries past 1 %, the largest -0.000106 -> -6e-05 (43.40 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_mux2_2 rise_power` | udvolt_mux2_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 15 entries past 1 %, the largest 0.006588 -> 0.006708 (1.79 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 14 entries past 1 %, the largest 6.5815e-06 -> 4.9304e-06 (25.09 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 18 entries past 1 %, the largest -2.4276e-05 -> -2.7653e-05 (12.21 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest -4.9414e-06 -> -5.0787e-06 (1.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest -3.6201e-05 -> -3.7559e-05 (3.62 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 9 entries past 1 %, the largest 1.7667e-05 -> 1.6514e-05 (6.53 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xnor2_1 rise_power` | udvolt_xnor2_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 5 entries past 1 %, the largest 0.003816 -> 0.003868 (1.34 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no table value by more than 1 % (issue 19) | 7 entries past 1 %, the largest -0.00012669 -> -0.00013078 (3.13 %) | `python -m udvolt bench step` at 3fea521 (reports/liberty.md, 'Time step: every step halved') |
 | `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 165.3 minutes at 3fea521 (lib 8227 s: 2827 ngspice decks, 16025 CPU s, the level shifters' 281 of them 8104 CPU s; green, 1659 passed); over the CI service's 120 minutes too | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
 | `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most half the specification's [ci] max_minutes_on_2_cores: 30 minutes (reports/ci_cost.md) | 44.1 minutes at 3fea521 (green; within the specification's 60): shifter-accept 463 s, lib 580 s, libcheck 348 s, pytest 794 s | `python -m udvolt bench ci` (reports/ci_cost.md, run B) |
 | `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
@@ -185,3 +132,73 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-pair ff_n40C_1v95 udvolt_or2_2 A (input pin, when B)` | udvolt_or2_2 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair ff_n40C_1v95 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair ff_n40C_1v95 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.020455 -> 0.021168 (3.37 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.019826 -> 0.020918 (5.22 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.021085 -> 0.021418 (1.55 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016404 -> 0.017068 (3.89 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015811 -> 0.016832 (6.07 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016997 -> 0.017304 (1.77 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015543 -> 0.016213 (4.13 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.014946 -> 0.015975 (6.44 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016141 -> 0.01645 (1.88 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.016141 -> 0.016823 (4.05 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0096587 -> 0.010177 (5.09 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015541 -> 0.016589 (6.32 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.009236 -> 0.010007 (7.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 9 entries past 1 %, the largest fall_power, line 57: 0.0014897 -> 0.001817 (18.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.016741 -> 0.017057 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.010081 -> 0.010347 (2.57 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 21 entries past 1 %, the largest rise_power, line 53: 0.00047923 -> 0.00033847 (29.37 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.01622 -> 0.0169 (4.02 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0087773 -> 0.0092378 (4.98 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015624 -> 0.016667 (6.26 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.0083928 -> 0.0090836 (7.60 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest fall_power, line 57: 0.0018843 -> 0.0022088 (14.69 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.016816 -> 0.017133 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.0091618 -> 0.0093921 (2.45 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 16 entries past 1 %, the largest rise_power, line 53: 4.7278e-05 -> -4.1151e-05 (187.04 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.020302 -> 0.021018 (3.41 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.019687 -> 0.020775 (5.24 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.020917 -> 0.02126 (1.61 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016322 -> 0.01699 (3.93 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015745 -> 0.016763 (6.07 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016899 -> 0.017218 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015449 -> 0.016122 (4.17 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.014866 -> 0.015892 (6.46 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016031 -> 0.016352 (1.96 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0014116 -> 0.0015154 (6.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 15 entries past 1 %, the largest rise_power, line 53: 0.00036884 -> 0.0002624 (28.86 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0017306 -> 0.0018328 (5.58 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest rise_power, line 53: 5.968e-05 -> -4.256e-05 (171.31 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 147: 8.529e-06 -> 8.4391e-06 (1.03 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 146: -2.2851e-06 -> -2.3331e-06 (1.53 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 183: 1.7705e-06 -> 1.7166e-06 (3.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | udvolt_nor3_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 127: 6.001e-06 -> 5.8286e-06 (2.54 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 355: 3.1621e-06 -> 3.0737e-06 (2.80 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.021063 -> 0.02177 (3.25 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.020447 -> 0.021526 (5.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.021679 -> 0.022015 (1.53 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016746 -> 0.017406 (3.79 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.016168 -> 0.017177 (5.87 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.017324 -> 0.017635 (1.76 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015768 -> 0.016432 (4.04 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015186 -> 0.016201 (6.27 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.01635 -> 0.016662 (1.87 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0013108 -> 0.001438 (8.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 15 entries past 1 %, the largest rise_power, line 53: 0.00044098 -> 0.00031534 (28.49 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.016516 -> 0.017186 (3.90 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0085974 -> 0.0090504 (5.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015938 -> 0.016961 (6.03 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.0082163 -> 0.0088987 (7.67 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest fall_power, line 57: 0.0015218 -> 0.0017594 (13.50 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.017093 -> 0.017411 (1.83 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.0089786 -> 0.0092021 (2.43 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 12 entries past 1 %, the largest rise_power, line 53: 1.7203e-05 -> -1.209e-05 (170.28 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 415: 6.3229e-06 -> 6.1232e-06 (1.90 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |

@@ -4,135 +4,334 @@ Written by `python -m udvolt libreport` from lib/*.lib, build/results/lib.json (
 
 | corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1719.0471 |
-| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 834.2482 |
-| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5271.23 |
+| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1714.326 |
+| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 834.2517 |
+| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5114.7451 |
 
 ## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
 
-`python -m udvolt libcheck` at bfd489a: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+`python -m udvolt libcheck` at 5864552: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
 
 | corner | kind | tolerance | entries | failing | largest | where |
 |---|---|---|---|---|---|---|
-| ff_n40C_1v95 | delay | 3 % | 356 | 0 | 0.52 % | udvolt_lsdcvs_en_1 cell_rise A->X when EN (max): Liberty 85.343, simulated 85.791 |
-| ff_n40C_1v95 | transition | 5 % | 356 | 0 | 1.48 % | udvolt_isohi_2 rise_transition SLEEP->X when !A (min): Liberty 0.016287, simulated 0.016532 |
-| ff_n40C_1v95 | power | 10 % | 356 | 0 | 3.15 % | udvolt_nand3_2 rise_power A->Y when B&C (max): Liberty 0.027323, simulated 0.026487 |
-| ff_n40C_1v95 | input_power | 15 % | 232 | 0 | 9.33 % | udvolt_lsdcvs_en_2 rise_power pin EN when !A (min): Liberty 0.031008, simulated 0.025426 |
-| ff_n40C_1v95 | leakage | 10 % | 199 | 0 | 0.00 % | udvolt_isolo_1 leakage_power when !A&!SLEEP (dc): Liberty 0.11356, simulated 0.11355 |
-| ff_n40C_1v95 | capacitance | 15 % | 213 | 0 | 3.21 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021991, simulated [0.021279, 0.021307] |
+| ff_n40C_1v95 | delay | 3 % | 356 | 0 | 0.47 % | udvolt_inv_4 cell_rise A->Y (min): Liberty 0.014225, simulated 0.014293 |
+| ff_n40C_1v95 | transition | 5 % | 356 | 0 | 1.76 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.01672, simulated 0.01702 |
+| ff_n40C_1v95 | power | 10 % | 356 | 0 | 3.24 % | udvolt_isohi_2 rise_power A->X when !SLEEP (max): Liberty 0.02054, simulated 0.01968 |
+| ff_n40C_1v95 | input_power | 15 % | 232 | 0 | 8.53 % | udvolt_lsdcvs_en_1 fall_power pin A when !EN (min): Liberty 0.0016185, simulated 0.0017695 |
+| ff_n40C_1v95 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_lsdcvs_4 leakage_power when A (dc): Liberty 0.017734, simulated 0.017737 |
+| ff_n40C_1v95 | capacitance | 15 % | 213 | 0 | 8.44 % | udvolt_lsdcvs_en_1 fall_capacitance pin EN (range): Liberty 0.0092359, simulated [0.010088, 0.010652] |
 | ff_n40C_1v95 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
-| ss_100C_1v60 | delay | 3 % | 356 | 0 | 0.15 % | udvolt_or2_1 cell_rise B->X when !A (min): Liberty 0.078937, simulated 0.079057 |
-| ss_100C_1v60 | transition | 5 % | 356 | 0 | 1.47 % | udvolt_isohi_1 rise_transition SLEEP->X when !A (min): Liberty 0.030454, simulated 0.030907 |
-| ss_100C_1v60 | power | 10 % | 356 | 0 | 3.11 % | udvolt_nor3_2 fall_power C->Y when !A&!B (min): Liberty 0.0068299, simulated 0.006103 |
-| ss_100C_1v60 | input_power | 15 % | 232 | 0 | 14.67 % | udvolt_nor3_2 fall_power pin B when !A&C (min): Liberty 0.0044699, simulated 0.0038982 |
-| ss_100C_1v60 | leakage | 10 % | 199 | 0 | 0.00 % | udvolt_isolo_1 cell_leakage_power mean of the states (dc): Liberty 1.2913, simulated 1.2913 |
-| ss_100C_1v60 | capacitance | 15 % | 213 | 0 | 1.28 % | udvolt_lsdcvs_1 fall_capacitance pin A (range): Liberty 0.021744, simulated [0.021442, 0.02147] |
+| ss_100C_1v60 | delay | 3 % | 356 | 0 | 0.40 % | udvolt_inv_4 cell_rise A->Y (min): Liberty 0.021153, simulated 0.021238 |
+| ss_100C_1v60 | transition | 5 % | 356 | 0 | 2.11 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.030855, simulated 0.031519 |
+| ss_100C_1v60 | power | 10 % | 356 | 0 | 5.53 % | udvolt_inv_4 rise_power A->Y (max): Liberty 0.023252, simulated 0.022033 |
+| ss_100C_1v60 | input_power | 15 % | 232 | 0 | 12.18 % | udvolt_nor3_2 rise_power pin C when !A&B (min): Liberty -0.0046355, simulated -0.0053796 |
+| ss_100C_1v60 | leakage | 10 % | 199 | 0 | 0.03 % | udvolt_lsdcvs_en_1 leakage_power when !A&EN (dc): Liberty 2.2095, simulated 2.2102 |
+| ss_100C_1v60 | capacitance | 15 % | 213 | 0 | 8.04 % | udvolt_lsdcvs_4 fall_capacitance pin A (range): Liberty 0.014866, simulated [0.016166, 0.016449] |
 | ss_100C_1v60 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
-| tt_025C_1v80 | delay | 3 % | 356 | 0 | 0.21 % | udvolt_lsdcvs_en_2 cell_rise EN->X when A (max): Liberty 147.62, simulated 147.31 |
-| tt_025C_1v80 | transition | 5 % | 356 | 0 | 1.35 % | udvolt_or2_2 rise_transition B->X when !A (min): Liberty 0.018016, simulated 0.018262 |
-| tt_025C_1v80 | power | 10 % | 356 | 0 | 3.08 % | udvolt_o21ai_2 rise_power B1->Y when A1&!A2 (max): Liberty 0.017918, simulated 0.017383 |
-| tt_025C_1v80 | input_power | 15 % | 232 | 0 | 8.22 % | udvolt_nor3_1 fall_power pin B when !A&C (min): Liberty 0.0026839, simulated 0.00248 |
-| tt_025C_1v80 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_nor2_2 leakage_power when A&B (dc): Liberty 0.01431, simulated 0.014311 |
-| tt_025C_1v80 | capacitance | 15 % | 213 | 0 | 1.99 % | udvolt_lsdcvs_en_2 fall_capacitance pin A (range): Liberty 0.017874, simulated [0.011736, 0.017524] |
+| tt_025C_1v80 | delay | 3 % | 356 | 0 | 0.44 % | udvolt_inv_1 cell_rise A->Y (min): Liberty 0.019497, simulated 0.019584 |
+| tt_025C_1v80 | transition | 5 % | 356 | 0 | 1.98 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.021313, simulated 0.021745 |
+| tt_025C_1v80 | power | 10 % | 356 | 0 | 4.53 % | udvolt_inv_4 rise_power A->Y (max): Liberty 0.033898, simulated 0.03243 |
+| tt_025C_1v80 | input_power | 15 % | 232 | 0 | 9.67 % | udvolt_nor3_2 rise_power pin C when !A&B (min): Liberty -0.0061345, simulated -0.0068751 |
+| tt_025C_1v80 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_o21ai_1 leakage_power when A1&!A2&!B1 (dc): Liberty 0.00020501, simulated 0.00020515 |
+| tt_025C_1v80 | capacitance | 15 % | 213 | 0 | 6.89 % | udvolt_lsdcvs_4 fall_capacitance pin A (range): Liberty 0.015186, simulated [0.01631, 0.016827] |
 | tt_025C_1v80 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
+
+## Input-pin energy: toggling against a pin at rest
+
+Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_history_ns`, README 'The history rule'): steady toggling, what a power tool multiplies by the toggle rate. Beside it the same edges from DC, each pin held at its level long enough for every node to settle: the bound for a pin at rest. fJ at the input slew shown, the outputs held by `when` (lib/udvolt.rest.json, written by `make lib`).
+
+| corner | cell | pin | when | slew ns | rise toggling | rise from DC | fall toggling | fall from DC | fall from DC / toggling |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | udvolt_a21oi_1 | A1 | !A2&!B1 | 0.1225 | -4.522 | -3.327 | 4.552 | 4.549 | 1.00 |
+| tt_025C_1v80 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -4.01 | -3.983 | 4.015 | 4.015 | 1.00 |
+| tt_025C_1v80 | udvolt_a21oi_1 | B1 | A1&A2 | 0.1225 | -1.878 | -1.878 | 1.882 | 4.338 | 2.31 |
+| tt_025C_1v80 | udvolt_a21oi_2 | A1 | !A2&!B1 | 0.1225 | -8.985 | -5.159 | 9.072 | 9.065 | 1.00 |
+| tt_025C_1v80 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -8.241 | -8.078 | 8.242 | 8.242 | 1.00 |
+| tt_025C_1v80 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -3.652 | -3.652 | 3.661 | 7.721 | 2.11 |
+| tt_025C_1v80 | udvolt_and2_1 | A | !B | 0.1225 | -4.579 | -3.409 | 4.61 | 4.606 | 1.00 |
+| tt_025C_1v80 | udvolt_and2_1 | B | !A | 0.1225 | -4.423 | -4.397 | 4.426 | 4.426 | 1.00 |
+| tt_025C_1v80 | udvolt_and2_2 | A | !B | 0.1225 | -4.599 | -3.439 | 4.63 | 4.626 | 1.00 |
+| tt_025C_1v80 | udvolt_and2_2 | B | !A | 0.1225 | -4.714 | -4.685 | 4.716 | 4.716 | 1.00 |
+| tt_025C_1v80 | udvolt_isohi_1 | A | SLEEP | 0.1225 | -0.7628 | -0.7628 | 0.7628 | 1.34 | 1.76 |
+| tt_025C_1v80 | udvolt_isohi_1 | SLEEP | A | 0.1225 | -1.988 | -1.988 | 2.028 | 2.076 | 1.02 |
+| tt_025C_1v80 | udvolt_isohi_2 | A | SLEEP | 0.1225 | -0.7586 | -0.7586 | 0.7587 | 1.325 | 1.75 |
+| tt_025C_1v80 | udvolt_isohi_2 | SLEEP | A | 0.1225 | -2.447 | -2.447 | 2.499 | 2.556 | 1.02 |
+| tt_025C_1v80 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.233 | 2.361 | 9.108 | 9.102 | 1.00 |
+| tt_025C_1v80 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -4.677 | -4.677 | 5.019 | 5.083 | 1.01 |
+| tt_025C_1v80 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.009 | 5.282 | 13.56 | 13.54 | 1.00 |
+| tt_025C_1v80 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -8.332 | -8.332 | 8.828 | 8.992 | 1.02 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3954 | 0.3066 | 1.356 | 1.445 | 1.07 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 10.41 | 16.18 | 58.32 | 58.55 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.07624 | -0.01648 | 1.561 | 1.782 | 1.14 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 12.14 | 25.73 | 51.79 | 52.58 | 1.02 |
+| tt_025C_1v80 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.082 | -1.082 | 1.082 | 1.082 | 1.00 |
+| tt_025C_1v80 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.119 | -2.119 | 2.119 | 2.119 | 1.00 |
+| tt_025C_1v80 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.146 | -1.146 | 12.19 | 12.19 | 1.00 |
+| tt_025C_1v80 | udvolt_mux2_2 | A0 | !A1&S | 0.1225 | -1.719 | -1.719 | 1.719 | 1.719 | 1.00 |
+| tt_025C_1v80 | udvolt_mux2_2 | A1 | !A0&!S | 0.1225 | -1.891 | -1.891 | 1.891 | 1.891 | 1.00 |
+| tt_025C_1v80 | udvolt_mux2_2 | S | !A0&!A1 | 0.1225 | -0.9526 | -0.9526 | 12.31 | 12.31 | 1.00 |
+| tt_025C_1v80 | udvolt_nand2_1 | A | !B | 0.1225 | -4.563 | -3.404 | 4.595 | 4.59 | 1.00 |
+| tt_025C_1v80 | udvolt_nand2_1 | B | !A | 0.1225 | -4.015 | -3.987 | 4.017 | 4.017 | 1.00 |
+| tt_025C_1v80 | udvolt_nand2_2 | A | !B | 0.1225 | -8.964 | -5.548 | 9.048 | 9.039 | 1.00 |
+| tt_025C_1v80 | udvolt_nand2_2 | B | !A | 0.1225 | -7.875 | -7.783 | 7.877 | 7.877 | 1.00 |
+| tt_025C_1v80 | udvolt_nand3_1 | A | !B&!C | 0.1225 | -4.564 | -3.439 | 4.595 | 4.591 | 1.00 |
+| tt_025C_1v80 | udvolt_nand3_1 | B | !A&!C | 0.1225 | -4.08 | -4.076 | 4.08 | 4.635 | 1.14 |
+| tt_025C_1v80 | udvolt_nand3_1 | C | !A&!B | 0.1225 | -3.917 | -3.914 | 3.917 | 3.917 | 1.00 |
+| tt_025C_1v80 | udvolt_nand3_2 | A | !B&!C | 0.1225 | -9.016 | -5.161 | 9.112 | 9.101 | 1.00 |
+| tt_025C_1v80 | udvolt_nand3_2 | B | !A&!C | 0.1225 | -8.367 | -8.367 | 8.367 | 9.219 | 1.10 |
+| tt_025C_1v80 | udvolt_nand3_2 | C | !A&!B | 0.1225 | -7.693 | -7.683 | 7.693 | 7.693 | 1.00 |
+| tt_025C_1v80 | udvolt_nor2_1 | A | B | 0.1225 | -1.846 | -1.846 | 1.848 | 3.007 | 1.63 |
+| tt_025C_1v80 | udvolt_nor2_1 | B | A | 0.1225 | -3.573 | -3.573 | 3.885 | 3.989 | 1.03 |
+| tt_025C_1v80 | udvolt_nor2_2 | A | B | 0.1225 | -3.717 | -3.717 | 3.72 | 7.044 | 1.89 |
+| tt_025C_1v80 | udvolt_nor2_2 | B | A | 0.1225 | -7.07 | -7.07 | 7.668 | 7.958 | 1.04 |
+| tt_025C_1v80 | udvolt_nor3_1 | A | !B&C | 0.1225 | -1.837 | -1.839 | 1.834 | 4.836 | 2.64 |
+| tt_025C_1v80 | udvolt_nor3_1 | B | !A&C | 0.1225 | -2.071 | -2.009 | 2.101 | 2.771 | 1.32 |
+| tt_025C_1v80 | udvolt_nor3_1 | C | !A&B | 0.1225 | -3.63 | -3.677 | 3.842 | 3.898 | 1.01 |
+| tt_025C_1v80 | udvolt_nor3_2 | A | !B&C | 0.1225 | -3.732 | -3.732 | 3.732 | 11 | 2.95 |
+| tt_025C_1v80 | udvolt_nor3_2 | B | !A&C | 0.1225 | -4.313 | -4.23 | 4.391 | 5.27 | 1.20 |
+| tt_025C_1v80 | udvolt_nor3_2 | C | !A&B | 0.1225 | -7.23 | -7.327 | 7.587 | 7.76 | 1.02 |
+| tt_025C_1v80 | udvolt_o21ai_1 | A1 | !A2&!B1 | 0.1225 | -3.912 | -3.879 | 3.913 | 3.913 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_1 | A2 | !A1&!B1 | 0.1225 | -3.99 | -3.958 | 3.99 | 3.99 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -4.489 | -1.823 | 4.546 | 4.541 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -7.792 | -7.716 | 7.794 | 7.794 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -8.171 | -8.096 | 8.172 | 8.172 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -8.85 | -4.108 | 8.953 | 8.945 | 1.00 |
+| tt_025C_1v80 | udvolt_or2_1 | A | B | 0.1225 | -1.848 | -1.848 | 1.848 | 2.973 | 1.61 |
+| tt_025C_1v80 | udvolt_or2_1 | B | A | 0.1225 | -3.623 | -3.623 | 3.877 | 3.997 | 1.03 |
+| tt_025C_1v80 | udvolt_or2_2 | A | B | 0.1225 | -1.848 | -1.848 | 1.849 | 2.972 | 1.61 |
+| tt_025C_1v80 | udvolt_or2_2 | B | A | 0.1225 | -3.861 | -3.861 | 4.103 | 4.224 | 1.03 |
+| ss_100C_1v60 | udvolt_a21oi_1 | A1 | !A2&!B1 | 0.1225 | -3.542 | -2.456 | 3.578 | 3.573 | 1.00 |
+| ss_100C_1v60 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -3.163 | -3.146 | 3.182 | 3.182 | 1.00 |
+| ss_100C_1v60 | udvolt_a21oi_1 | B1 | A1&A2 | 0.1225 | -1.412 | -1.411 | 1.475 | 3.719 | 2.52 |
+| ss_100C_1v60 | udvolt_a21oi_2 | A1 | !A2&!B1 | 0.1225 | -7.022 | -3.612 | 7.124 | 7.113 | 1.00 |
+| ss_100C_1v60 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -6.503 | -6.397 | 6.517 | 6.517 | 1.00 |
+| ss_100C_1v60 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -2.738 | -2.735 | 2.869 | 6.559 | 2.29 |
+| ss_100C_1v60 | udvolt_and2_1 | A | !B | 0.1225 | -3.587 | -2.533 | 3.624 | 3.618 | 1.00 |
+| ss_100C_1v60 | udvolt_and2_1 | B | !A | 0.1225 | -3.489 | -3.473 | 3.5 | 3.5 | 1.00 |
+| ss_100C_1v60 | udvolt_and2_2 | A | !B | 0.1225 | -3.603 | -2.557 | 3.64 | 3.634 | 1.00 |
+| ss_100C_1v60 | udvolt_and2_2 | B | !A | 0.1225 | -3.719 | -3.7 | 3.728 | 3.728 | 1.00 |
+| ss_100C_1v60 | udvolt_isohi_1 | A | SLEEP | 0.1225 | -0.5726 | -0.5725 | 0.5726 | 1.097 | 1.92 |
+| ss_100C_1v60 | udvolt_isohi_1 | SLEEP | A | 0.1225 | -1.521 | -1.521 | 1.586 | 1.615 | 1.02 |
+| ss_100C_1v60 | udvolt_isohi_2 | A | SLEEP | 0.1225 | -0.5694 | -0.5693 | 0.5695 | 1.084 | 1.90 |
+| ss_100C_1v60 | udvolt_isohi_2 | SLEEP | A | 0.1225 | -1.885 | -1.885 | 1.961 | 1.994 | 1.02 |
+| ss_100C_1v60 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.019 | 2.079 | 7.224 | 7.222 | 1.00 |
+| ss_100C_1v60 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -3.576 | -3.576 | 3.978 | 4.002 | 1.01 |
+| ss_100C_1v60 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 2.383 | 4.595 | 10.64 | 10.64 | 1.00 |
+| ss_100C_1v60 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -6.232 | -6.232 | 7.019 | 7.075 | 1.01 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.335 | 0.2618 | 1.45 | 1.521 | 1.05 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 14.17 | 13.72 | 49.46 | 49.76 | 1.01 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.02944 | -0.04388 | 1.766 | 1.838 | 1.04 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 21.27 | 20.93 | 49.18 | 49.4 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -0.9393 | -0.9393 | 0.9393 | 0.9393 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -1.762 | -1.762 | 1.762 | 1.762 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -0.81 | -0.81 | 9.63 | 9.63 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_2 | A0 | !A1&S | 0.1225 | -1.442 | -1.442 | 1.442 | 1.442 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_2 | A1 | !A0&!S | 0.1225 | -1.582 | -1.582 | 1.582 | 1.582 | 1.00 |
+| ss_100C_1v60 | udvolt_mux2_2 | S | !A0&!A1 | 0.1225 | -0.653 | -0.653 | 9.737 | 9.737 | 1.00 |
+| ss_100C_1v60 | udvolt_nand2_1 | A | !B | 0.1225 | -3.575 | -2.529 | 3.611 | 3.606 | 1.00 |
+| ss_100C_1v60 | udvolt_nand2_1 | B | !A | 0.1225 | -3.167 | -3.148 | 3.177 | 3.177 | 1.00 |
+| ss_100C_1v60 | udvolt_nand2_2 | A | !B | 0.1225 | -7.011 | -3.951 | 7.11 | 7.097 | 1.00 |
+| ss_100C_1v60 | udvolt_nand2_2 | B | !A | 0.1225 | -6.213 | -6.154 | 6.222 | 6.222 | 1.00 |
+| ss_100C_1v60 | udvolt_nand3_1 | A | !B&!C | 0.1225 | -3.575 | -2.536 | 3.611 | 3.606 | 1.00 |
+| ss_100C_1v60 | udvolt_nand3_1 | B | !A&!C | 0.1225 | -3.213 | -3.212 | 3.213 | 3.6 | 1.12 |
+| ss_100C_1v60 | udvolt_nand3_1 | C | !A&!B | 0.1225 | -3.09 | -3.088 | 3.09 | 3.09 | 1.00 |
+| ss_100C_1v60 | udvolt_nand3_2 | A | !B&!C | 0.1225 | -7.051 | -3.577 | 7.162 | 7.148 | 1.00 |
+| ss_100C_1v60 | udvolt_nand3_2 | B | !A&!C | 0.1225 | -6.588 | -6.592 | 6.588 | 7.181 | 1.09 |
+| ss_100C_1v60 | udvolt_nand3_2 | C | !A&!B | 0.1225 | -6.069 | -6.063 | 6.07 | 6.07 | 1.00 |
+| ss_100C_1v60 | udvolt_nor2_1 | A | B | 0.1225 | -1.39 | -1.389 | 1.42 | 2.494 | 1.76 |
+| ss_100C_1v60 | udvolt_nor2_1 | B | A | 0.1225 | -2.715 | -2.715 | 3.096 | 3.138 | 1.01 |
+| ss_100C_1v60 | udvolt_nor2_2 | A | B | 0.1225 | -2.798 | -2.796 | 2.853 | 5.941 | 2.08 |
+| ss_100C_1v60 | udvolt_nor2_2 | B | A | 0.1225 | -5.311 | -5.311 | 6.125 | 6.253 | 1.02 |
+| ss_100C_1v60 | udvolt_nor3_1 | A | !B&C | 0.1225 | -1.379 | -1.379 | 1.395 | 4.137 | 2.96 |
+| ss_100C_1v60 | udvolt_nor3_1 | B | !A&C | 0.1225 | -1.522 | -1.452 | 1.569 | 2.363 | 1.51 |
+| ss_100C_1v60 | udvolt_nor3_1 | C | !A&B | 0.1225 | -2.748 | -2.757 | 3.063 | 3.042 | 0.99 |
+| ss_100C_1v60 | udvolt_nor3_2 | A | !B&C | 0.1225 | -2.8 | -2.799 | 2.832 | 9.477 | 3.35 |
+| ss_100C_1v60 | udvolt_nor3_2 | B | !A&C | 0.1225 | -3.175 | -3.014 | 3.284 | 4.589 | 1.40 |
+| ss_100C_1v60 | udvolt_nor3_2 | C | !A&B | 0.1225 | -5.452 | -5.499 | 6.1 | 6.044 | 0.99 |
+| ss_100C_1v60 | udvolt_o21ai_1 | A1 | !A2&!B1 | 0.1225 | -3.087 | -3.065 | 3.092 | 3.092 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_1 | A2 | !A1&!B1 | 0.1225 | -3.148 | -3.127 | 3.152 | 3.152 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -3.507 | -1.159 | 3.573 | 3.567 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -6.148 | -6.096 | 6.159 | 6.159 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -6.447 | -6.396 | 6.458 | 6.458 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -6.917 | -2.792 | 7.036 | 7.025 | 1.00 |
+| ss_100C_1v60 | udvolt_or2_1 | A | B | 0.1225 | -1.393 | -1.393 | 1.404 | 2.468 | 1.76 |
+| ss_100C_1v60 | udvolt_or2_1 | B | A | 0.1225 | -2.761 | -2.761 | 3.087 | 3.145 | 1.02 |
+| ss_100C_1v60 | udvolt_or2_2 | A | B | 0.1225 | -1.393 | -1.393 | 1.404 | 2.467 | 1.76 |
+| ss_100C_1v60 | udvolt_or2_2 | B | A | 0.1225 | -2.948 | -2.948 | 3.266 | 3.325 | 1.02 |
+| ff_n40C_1v95 | udvolt_a21oi_1 | A1 | !A2&!B1 | 0.1225 | -5.351 | -4.099 | 5.377 | 5.374 | 1.00 |
+| ff_n40C_1v95 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -4.716 | -4.685 | 4.717 | 4.717 | 1.00 |
+| ff_n40C_1v95 | udvolt_a21oi_1 | B1 | A1&A2 | 0.1225 | -2.31 | -2.31 | 2.31 | 4.641 | 2.01 |
+| ff_n40C_1v95 | udvolt_a21oi_2 | A1 | !A2&!B1 | 0.1225 | -10.65 | -6.523 | 10.73 | 10.72 | 1.00 |
+| ff_n40C_1v95 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -9.687 | -9.508 | 9.687 | 9.687 | 1.00 |
+| ff_n40C_1v95 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -4.497 | -4.497 | 4.497 | 8.345 | 1.86 |
+| ff_n40C_1v95 | udvolt_and2_1 | A | !B | 0.1225 | -5.417 | -4.185 | 5.444 | 5.441 | 1.00 |
+| ff_n40C_1v95 | udvolt_and2_1 | B | !A | 0.1225 | -5.201 | -5.17 | 5.201 | 5.201 | 1.00 |
+| ff_n40C_1v95 | udvolt_and2_2 | A | !B | 0.1225 | -5.442 | -4.22 | 5.468 | 5.465 | 1.00 |
+| ff_n40C_1v95 | udvolt_and2_2 | B | !A | 0.1225 | -5.541 | -5.508 | 5.541 | 5.541 | 1.00 |
+| ff_n40C_1v95 | udvolt_isohi_1 | A | SLEEP | 0.1225 | -0.9251 | -0.9251 | 0.9251 | 1.493 | 1.61 |
+| ff_n40C_1v95 | udvolt_isohi_1 | SLEEP | A | 0.1225 | -2.393 | -2.393 | 2.402 | 2.47 | 1.03 |
+| ff_n40C_1v95 | udvolt_isohi_2 | A | SLEEP | 0.1225 | -0.9199 | -0.9199 | 0.9199 | 1.476 | 1.60 |
+| ff_n40C_1v95 | udvolt_isohi_2 | SLEEP | A | 0.1225 | -2.936 | -2.936 | 2.951 | 3.034 | 1.03 |
+| ff_n40C_1v95 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.501 | 2.546 | 10.79 | 10.78 | 1.00 |
+| ff_n40C_1v95 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -5.659 | -5.659 | 5.878 | 5.993 | 1.02 |
+| ff_n40C_1v95 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.614 | 5.806 | 16.22 | 16.2 | 1.00 |
+| ff_n40C_1v95 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -9.98 | -9.98 | 10.36 | 10.61 | 1.02 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.4493 | 0.3298 | 1.556 | 1.837 | 1.18 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 6.507 | 16.18 | 64.61 | 65.27 | 1.01 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.07354 | -0.04515 | 1.944 | 2.231 | 1.15 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 13.23 | 26.42 | 57.89 | 58.39 | 1.01 |
+| ff_n40C_1v95 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.152 | -1.152 | 1.152 | 1.152 | 1.00 |
+| ff_n40C_1v95 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.371 | -2.371 | 2.371 | 2.371 | 1.00 |
+| ff_n40C_1v95 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.387 | -1.387 | 14.59 | 14.59 | 1.00 |
+| ff_n40C_1v95 | udvolt_mux2_2 | A0 | !A1&S | 0.1225 | -1.899 | -1.899 | 1.899 | 1.899 | 1.00 |
+| ff_n40C_1v95 | udvolt_mux2_2 | A1 | !A0&!S | 0.1225 | -2.104 | -2.104 | 2.104 | 2.104 | 1.00 |
+| ff_n40C_1v95 | udvolt_mux2_2 | S | !A0&!A1 | 0.1225 | -1.167 | -1.167 | 14.71 | 14.71 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand2_1 | A | !B | 0.1225 | -5.4 | -4.152 | 5.426 | 5.423 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand2_1 | B | !A | 0.1225 | -4.722 | -4.689 | 4.722 | 4.722 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand2_2 | A | !B | 0.1225 | -10.62 | -6.888 | 10.69 | 10.68 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand2_2 | B | !A | 0.1225 | -9.26 | -9.156 | 9.26 | 9.26 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand3_1 | A | !B&!C | 0.1225 | -5.401 | -4.164 | 5.426 | 5.423 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand3_1 | B | !A&!C | 0.1225 | -4.806 | -4.803 | 4.806 | 5.675 | 1.18 |
+| ff_n40C_1v95 | udvolt_nand3_1 | C | !A&!B | 0.1225 | -4.605 | -4.601 | 4.605 | 4.605 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand3_2 | A | !B&!C | 0.1225 | -10.68 | -6.334 | 10.76 | 10.75 | 1.00 |
+| ff_n40C_1v95 | udvolt_nand3_2 | B | !A&!C | 0.1225 | -9.862 | -9.865 | 9.862 | 11.35 | 1.15 |
+| ff_n40C_1v95 | udvolt_nand3_2 | C | !A&!B | 0.1225 | -9.046 | -9.034 | 9.046 | 9.046 | 1.00 |
+| ff_n40C_1v95 | udvolt_nor2_1 | A | B | 0.1225 | -2.27 | -2.27 | 2.27 | 3.344 | 1.47 |
+| ff_n40C_1v95 | udvolt_nor2_1 | B | A | 0.1225 | -4.347 | -4.347 | 4.53 | 4.712 | 1.04 |
+| ff_n40C_1v95 | udvolt_nor2_2 | A | B | 0.1225 | -4.57 | -4.57 | 4.57 | 7.693 | 1.68 |
+| ff_n40C_1v95 | udvolt_nor2_2 | B | A | 0.1225 | -8.648 | -8.648 | 8.931 | 9.418 | 1.05 |
+| ff_n40C_1v95 | udvolt_nor3_1 | A | !B&C | 0.1225 | -2.257 | -2.258 | 2.255 | 5.237 | 2.32 |
+| ff_n40C_1v95 | udvolt_nor3_1 | B | !A&C | 0.1225 | -2.544 | -2.501 | 2.568 | 3.126 | 1.22 |
+| ff_n40C_1v95 | udvolt_nor3_1 | C | !A&B | 0.1225 | -4.377 | -4.396 | 4.461 | 4.601 | 1.03 |
+| ff_n40C_1v95 | udvolt_nor3_2 | A | !B&C | 0.1225 | -4.589 | -4.589 | 4.589 | 11.84 | 2.58 |
+| ff_n40C_1v95 | udvolt_nor3_2 | B | !A&C | 0.1225 | -5.305 | -5.27 | 5.357 | 5.961 | 1.11 |
+| ff_n40C_1v95 | udvolt_nor3_2 | C | !A&B | 0.1225 | -8.701 | -8.716 | 8.817 | 9.166 | 1.04 |
+| ff_n40C_1v95 | udvolt_o21ai_1 | A1 | !A2&!B1 | 0.1225 | -4.6 | -4.562 | 4.6 | 4.6 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_1 | A2 | !A1&!B1 | 0.1225 | -4.69 | -4.654 | 4.691 | 4.69 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -5.32 | -2.471 | 5.368 | 5.364 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -9.161 | -9.075 | 9.161 | 9.161 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -9.606 | -9.52 | 9.606 | 9.606 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -10.49 | -5.379 | 10.58 | 10.57 | 1.00 |
+| ff_n40C_1v95 | udvolt_or2_1 | A | B | 0.1225 | -2.271 | -2.271 | 2.271 | 3.314 | 1.46 |
+| ff_n40C_1v95 | udvolt_or2_1 | B | A | 0.1225 | -4.387 | -4.387 | 4.528 | 4.722 | 1.04 |
+| ff_n40C_1v95 | udvolt_or2_2 | A | B | 0.1225 | -2.271 | -2.271 | 2.271 | 3.313 | 1.46 |
+| ff_n40C_1v95 | udvolt_or2_2 | B | A | 0.1225 | -4.664 | -4.664 | 4.793 | 4.989 | 1.04 |
 
 ## Internal power below zero
 
-An edge's energy holds the charge its input couples into the supply rails, which the opposite edge returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws besides. The lint refuses a wholly negative table and any point where rise_power + fall_power is below zero (gate `liberty-power-sign`).
+An edge's energy holds the charge its input couples into the supply rails, which the opposite edge returns (README, Liberty): an entry is below zero where that charge is more than what the edge draws besides. The specification, [liberty] power_pair_floor_pj, holds rise_power + fall_power of each arc and input pin at or above its floor at every table point (the lint, gate `liberty-power-sign`); one edge alone may be below zero, as in the kit's own Liberty. These counts are information.
 
 | corner | output power tables | with an entry below zero | wholly below zero | entries below zero | lowest entry pJ | where |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 178 | 23 | 0 | 818 | -0.008349 | udvolt_inv_4 A->Y fall_power |
-| ss_100C_1v60 | 178 | 23 | 0 | 743 | -0.006462 | udvolt_inv_4 A->Y fall_power |
-| ff_n40C_1v95 | 178 | 26 | 0 | 812 | -0.01012 | udvolt_inv_4 A->Y fall_power |
+| tt_025C_1v80 | 178 | 24 | 0 | 838 | -0.008349 | udvolt_inv_4 A->Y fall_power |
+| ss_100C_1v60 | 178 | 24 | 0 | 751 | -0.006462 | udvolt_inv_4 A->Y fall_power |
+| ff_n40C_1v95 | 178 | 27 | 0 | 850 | -0.01012 | udvolt_inv_4 A->Y fall_power |
 | the kit's sky130_fd_sc_hd__tt_025C_1v80.lib | 2592 | 1376 | 33 | 33472 | -8.03 | sky130_fd_sc_hd__buf_8 A->X fall_power |
 
 ## Time step: every step halved
 
-`python -m udvolt bench step` at 3fea521 over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the max step, the fine step and its growth, the shifters' fine and base steps), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 21 s at full step, 5343 s at half; 349 entries past, 0 not paired.
+`python -m udvolt bench step` at d7b7e4e over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the maximum step halved and the truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 4 s at full step, 35 s at half (that run's wall seconds: decks the deck cache held were read, not simulated); 192 entries past, 0 not paired.
 
 | entry kind | entries | largest move | where |
 |---|---|---|---|
 | area | 105 | 0.000 % |  |
-| capacitance | 213 | 1.304 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 31: 0.0165 -> 0.016718 |
-| cell_fall | 13083 | 0.200 % | ff_n40C_1v95 udvolt_o21ai_2 cell_fall (udvolt_delay_7x7): cell_fall, line 303: 0.0068578 -> 0.0068795 |
+| capacitance | 213 | 5.093 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): capacitance, line 63: 0.0096587 -> 0.010177 |
+| cell_fall | 13083 | 0.097 % | ff_n40C_1v95 udvolt_nor2_1 cell_fall (udvolt_delay_7x7): cell_fall, line 190: 0.0072942 -> 0.0073024 |
 | cell_fall index | 3738 | 0.000 % |  |
 | cell_leakage_power | 105 | 0.000 % |  |
-| cell_rise | 13083 | 0.325 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 cell_rise (udvolt_delay_7x7): cell_rise, line 101: 84.549 -> 84.825 |
+| cell_rise | 13083 | 0.051 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 cell_rise (udvolt_delay_7x7): cell_rise, line 177: 59.175 -> 59.145 |
 | cell_rise index | 3738 | 0.000 % |  |
-| fall_capacitance | 213 | 2.501 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 41: 0.017874 -> 0.017427 |
-| fall_power | 14301 | 25.087 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 144: 6.5815e-06 -> 4.9304e-06 |
+| fall_capacitance | 213 | 7.705 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): fall_capacitance, line 65: 0.009236 -> 0.010007 |
+| fall_power | 14301 | 18.013 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014897 -> 0.001817 |
 | fall_power index | 4956 | 0.000 % |  |
-| fall_transition | 13083 | 1.853 % | ss_100C_1v60 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.021154 -> 0.020762 |
+| fall_transition | 13083 | 0.179 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 88: 0.72638 -> 0.72508 |
 | fall_transition index | 3738 | 0.000 % |  |
 | input_voltage_range | 30 | 0.000 % |  |
-| max_capacitance | 105 | 0.138 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (X): max_capacitance, line 45: 0.42122 -> 0.4218 |
+| max_capacitance | 105 | 0.315 % | ss_100C_1v60 udvolt_lsdcvs_en_2 pin (X): max_capacitance, line 87: 0.16791 -> 0.16844 |
 | max_transition | 213 | 0.000 % |  |
 | output_voltage_range | 30 | 0.000 % |  |
-| rise_capacitance | 213 | 1.658 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017673 -> 0.01738 |
-| rise_power | 14301 | 43.396 % | tt_025C_1v80 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 251: -0.000106 -> -6e-05 |
+| rise_capacitance | 213 | 2.571 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): rise_capacitance, line 64: 0.010081 -> 0.010347 |
+| rise_power | 14301 | 187.040 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 4.7278e-05 -> -4.1151e-05 |
 | rise_power index | 4956 | 0.000 % |  |
-| rise_transition | 13083 | 3.052 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 112: 0.15533 -> 0.15059 |
+| rise_transition | 13083 | 0.241 % | ss_100C_1v60 udvolt_lsdcvs_1 rise_transition (udvolt_delay_7x7): rise_transition, line 68: 0.57733 -> 0.57594 |
 | rise_transition index | 3738 | 0.000 % |  |
+| udvolt_history_ns | 105 | 0.000 % |  |
 | value | 486 | 0.000 % |  |
 
 Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, tests/test_liberty_step.py):
 
 | UNMET.md id | entries past | largest move | where |
 |---|---|---|---|
-| `liberty-step ff_n40C_1v95 udvolt_isolo_2 fall_power` | 1 | 1.03 % | ff_n40C_1v95 udvolt_isolo_2 fall_power (udvolt_power_7x7): fall_power, line 226: -3.2283e-05 -> -3.2619e-05 (1.03 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | 1 | 1.10 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): capacitance, line 31: 0.021764 -> 0.022007 (1.10 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.55 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 32: 0.021598 -> 0.021937 (1.55 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 1.21 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 33: 0.017457 -> 0.01767 (1.21 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.30 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 32: 0.01785 -> 0.017618 (1.30 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 1.16 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 33: 0.016605 -> 0.0168 (1.16 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition` | 22 | 3.05 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_transition (udvolt_delay_7x7): rise_transition, line 112: 0.15533 -> 0.15059 (3.05 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 1.22 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): capacitance, line 39: 0.017611 -> 0.017397 (1.22 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.66 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017673 -> 0.01738 (1.66 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | 7 | 6.15 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -4.2836e-05 -> -4.5641e-05 (6.15 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition` | 5 | 1.94 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_transition (udvolt_delay_7x7): rise_transition, line 186: 0.1715 -> 0.16818 (1.94 %) |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_1 fall_transition` | 1 | 1.06 % | ff_n40C_1v95 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 462: 0.0099337 -> 0.0098288 (1.06 %) |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_1 rise_power` | 31 | 11.19 % | ff_n40C_1v95 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 250: -0.0004645 -> -0.0004125 (11.19 %) |
-| `liberty-step ff_n40C_1v95 udvolt_mux2_2 rise_power` | 14 | 1.66 % | ff_n40C_1v95 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 249: 0.007683 -> 0.007813 (1.66 %) |
-| `liberty-step ff_n40C_1v95 udvolt_nand2_2 fall_power` | 2 | 1.13 % | ff_n40C_1v95 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 221: -0.00034761 -> -0.00035157 (1.13 %) |
-| `liberty-step ff_n40C_1v95 udvolt_nand3_2 fall_power` | 1 | 1.44 % | ff_n40C_1v95 udvolt_nand3_2 fall_power (udvolt_power_7x7): fall_power, line 261: 1.6867e-05 -> 1.6578e-05 (1.44 %) |
-| `liberty-step ff_n40C_1v95 udvolt_nor3_1 fall_power` | 1 | 1.67 % | ff_n40C_1v95 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 9.1566e-06 -> 9.0036e-06 (1.67 %) |
-| `liberty-step ff_n40C_1v95 udvolt_o21ai_2 fall_power` | 13 | 7.31 % | ff_n40C_1v95 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 181: 3.8823e-05 -> 3.5986e-05 (7.31 %) |
-| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 fall_power` | 1 | 3.90 % | ff_n40C_1v95 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 123: 7.0804e-06 -> 6.5885e-06 (3.90 %) |
-| `liberty-step ff_n40C_1v95 udvolt_xnor2_1 rise_power` | 4 | 1.38 % | ff_n40C_1v95 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 342: 0.0041415 -> 0.0041995 (1.38 %) |
-| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | 22 | 15.81 % | ss_100C_1v60 udvolt_a21oi_1 fall_power (udvolt_power_7x7): fall_power, line 490: 2.4448e-06 -> 1.9381e-06 (15.81 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | 1 | 1.01 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): capacitance, line 31: 0.017476 -> 0.0173 (1.01 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.05 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 32: 0.017514 -> 0.01733 (1.05 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | 1 | 1.30 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 31: 0.0165 -> 0.016718 (1.30 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 1.48 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 33: 0.016493 -> 0.01674 (1.48 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.13 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 32: 0.016507 -> 0.016696 (1.13 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 1 | 1.82 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -4.1e-05 -> -4.176e-05 (1.82 %) |
-| `liberty-step ss_100C_1v60 udvolt_mux2_1 fall_transition` | 1 | 1.85 % | ss_100C_1v60 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.021154 -> 0.020762 (1.85 %) |
-| `liberty-step ss_100C_1v60 udvolt_mux2_1 rise_power` | 33 | 15.79 % | ss_100C_1v60 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 252: -0.000228 -> -0.000192 (15.79 %) |
-| `liberty-step ss_100C_1v60 udvolt_mux2_2 rise_power` | 12 | 1.53 % | ss_100C_1v60 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 174: 0.005032 -> 0.00511 (1.53 %) |
-| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | 10 | 9.74 % | ss_100C_1v60 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 221: -1.4333e-05 -> -1.5879e-05 (9.74 %) |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 8 | 8.68 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 144: -2.7843e-05 -> -3.0489e-05 (8.68 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 6 | 14.79 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 145: -1.3362e-06 -> -1.7998e-06 (14.79 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 7 | 14.29 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 181: 7.3903e-06 -> 6.3345e-06 (14.29 %) |
-| `liberty-step ss_100C_1v60 udvolt_o21ai_2 fall_power` | 3 | 14.34 % | ss_100C_1v60 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 490: -7.6532e-06 -> -8.9347e-06 (14.34 %) |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 rise_power` | 5 | 1.21 % | ss_100C_1v60 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 344: 0.00303 -> 0.003067 (1.21 %) |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 3 | 6.21 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 353: 4.8899e-06 -> 4.5861e-06 (6.21 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | 1 | 1.08 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): capacitance, line 31: 0.022115 -> 0.022356 (1.08 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 1.09 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 33: 0.022132 -> 0.022375 (1.09 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.07 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 32: 0.022099 -> 0.022337 (1.07 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 2.50 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 41: 0.017874 -> 0.017427 (2.50 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.02 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 40: 0.017529 -> 0.017709 (1.02 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | 2 | 2.48 % | tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 52: -2.9732e-05 -> -3.0488e-05 (2.48 %) |
-| `liberty-step tt_025C_1v80 udvolt_mux2_1 fall_transition` | 1 | 1.08 % | tt_025C_1v80 udvolt_mux2_1 fall_transition (udvolt_delay_7x7): fall_transition, line 463: 0.013766 -> 0.013618 (1.08 %) |
-| `liberty-step tt_025C_1v80 udvolt_mux2_1 rise_power` | 37 | 43.40 % | tt_025C_1v80 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 251: -0.000106 -> -6e-05 (43.40 %) |
-| `liberty-step tt_025C_1v80 udvolt_mux2_2 rise_power` | 15 | 1.79 % | tt_025C_1v80 udvolt_mux2_2 rise_power (udvolt_power_7x7): rise_power, line 172: 0.006588 -> 0.006708 (1.79 %) |
-| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | 14 | 25.09 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 144: 6.5815e-06 -> 4.9304e-06 (25.09 %) |
-| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | 18 | 12.21 % | tt_025C_1v80 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 144: -2.4276e-05 -> -2.7653e-05 (12.21 %) |
-| `liberty-step tt_025C_1v80 udvolt_nor2_1 fall_power` | 5 | 1.53 % | tt_025C_1v80 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -4.9414e-06 -> -5.0787e-06 (1.53 %) |
-| `liberty-step tt_025C_1v80 udvolt_nor3_1 fall_power` | 5 | 3.62 % | tt_025C_1v80 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 181: -3.6201e-05 -> -3.7559e-05 (3.62 %) |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 9 | 6.53 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 413: 1.7667e-05 -> 1.6514e-05 (6.53 %) |
-| `liberty-step tt_025C_1v80 udvolt_xnor2_1 rise_power` | 5 | 1.34 % | tt_025C_1v80 udvolt_xnor2_1 rise_power (udvolt_power_7x7): rise_power, line 342: 0.003816 -> 0.003868 (1.34 %) |
-| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | 7 | 3.13 % | tt_025C_1v80 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 351: -0.00012669 -> -0.00013078 (3.13 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.37 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.020455 -> 0.021168 (3.37 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.22 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.019826 -> 0.020918 (5.22 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.55 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.021085 -> 0.021418 (1.55 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.89 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016404 -> 0.017068 (3.89 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 6.07 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.015811 -> 0.016832 (6.07 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.77 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.016997 -> 0.017304 (1.77 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.13 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015543 -> 0.016213 (4.13 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.44 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.014946 -> 0.015975 (6.44 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.88 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.016141 -> 0.01645 (1.88 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin A` | 1 | 4.05 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): capacitance, line 40: 0.016141 -> 0.016823 (4.05 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin EN` | 1 | 5.09 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): capacitance, line 63: 0.0096587 -> 0.010177 (5.09 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin A` | 1 | 6.32 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): fall_capacitance, line 42: 0.015541 -> 0.016589 (6.32 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin EN` | 1 | 7.70 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): fall_capacitance, line 65: 0.009236 -> 0.010007 (7.70 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power` | 9 | 18.01 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014897 -> 0.001817 (18.01 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin A` | 1 | 1.85 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): rise_capacitance, line 41: 0.016741 -> 0.017057 (1.85 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin EN` | 1 | 2.57 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): rise_capacitance, line 64: 0.010081 -> 0.010347 (2.57 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power` | 21 | 29.37 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00047923 -> 0.00033847 (29.37 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 4.02 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): capacitance, line 40: 0.01622 -> 0.0169 (4.02 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin EN` | 1 | 4.98 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): capacitance, line 63: 0.0087773 -> 0.0092378 (4.98 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 6.26 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 42: 0.015624 -> 0.016667 (6.26 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | 1 | 7.60 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): fall_capacitance, line 65: 0.0083928 -> 0.0090836 (7.60 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power` | 7 | 14.69 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0018843 -> 0.0022088 (14.69 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.85 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 41: 0.016816 -> 0.017133 (1.85 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | 1 | 2.45 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): rise_capacitance, line 64: 0.0091618 -> 0.0093921 (2.45 %) |
+| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | 16 | 187.04 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 4.7278e-05 -> -4.1151e-05 (187.04 %) |
+| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | 4 | 1.70 % | ss_100C_1v60 udvolt_a21oi_1 fall_power (udvolt_power_7x7): fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.41 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.020302 -> 0.021018 (3.41 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.24 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.019687 -> 0.020775 (5.24 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.61 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.020917 -> 0.02126 (1.61 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.93 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016322 -> 0.01699 (3.93 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 6.07 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.015745 -> 0.016763 (6.07 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.85 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.016899 -> 0.017218 (1.85 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.17 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015449 -> 0.016122 (4.17 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.46 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.014866 -> 0.015892 (6.46 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.96 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.016031 -> 0.016352 (1.96 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power` | 4 | 6.85 % | ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014116 -> 0.0015154 (6.85 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power` | 15 | 28.86 % | ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00036884 -> 0.0002624 (28.86 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power` | 4 | 5.58 % | ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0017306 -> 0.0018328 (5.58 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 7 | 171.31 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 5.968e-05 -> -4.256e-05 (171.31 %) |
+| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | 2 | 1.70 % | ss_100C_1v60 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 1 | 1.03 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 147: 8.529e-06 -> 8.4391e-06 (1.03 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 2 | 1.53 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -2.2851e-06 -> -2.3331e-06 (1.53 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 3 | 3.01 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 1.7705e-06 -> 1.7166e-06 (3.01 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | 1 | 1.32 % | ss_100C_1v60 udvolt_nor3_2 fall_power (udvolt_power_7x7): fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | 1 | 2.54 % | ss_100C_1v60 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 127: 6.001e-06 -> 5.8286e-06 (2.54 %) |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 2 | 2.80 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 355: 3.1621e-06 -> 3.0737e-06 (2.80 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.25 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.021063 -> 0.02177 (3.25 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.01 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.020447 -> 0.021526 (5.01 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.53 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.021679 -> 0.022015 (1.53 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.79 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016746 -> 0.017406 (3.79 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 5.87 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.016168 -> 0.017177 (5.87 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.76 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.017324 -> 0.017635 (1.76 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.04 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015768 -> 0.016432 (4.04 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.27 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.015186 -> 0.016201 (6.27 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.87 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.01635 -> 0.016662 (1.87 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power` | 4 | 8.85 % | tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0013108 -> 0.001438 (8.85 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power` | 15 | 28.49 % | tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00044098 -> 0.00031534 (28.49 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 3.90 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): capacitance, line 40: 0.016516 -> 0.017186 (3.90 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin EN` | 1 | 5.01 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): capacitance, line 63: 0.0085974 -> 0.0090504 (5.01 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 6.03 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 42: 0.015938 -> 0.016961 (6.03 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | 1 | 7.67 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): fall_capacitance, line 65: 0.0082163 -> 0.0088987 (7.67 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power` | 7 | 13.50 % | tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0015218 -> 0.0017594 (13.50 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.83 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 41: 0.017093 -> 0.017411 (1.83 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | 1 | 2.43 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): rise_capacitance, line 64: 0.0089786 -> 0.0092021 (2.43 %) |
+| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | 12 | 170.28 % | tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 1.7203e-05 -> -1.209e-05 (170.28 %) |
+| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | 1 | 1.49 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) |
+| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | 2 | 1.59 % | tt_025C_1v80 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 3 | 1.90 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 415: 6.3229e-06 -> 6.1232e-06 (1.90 %) |
+| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | 3 | 5.16 % | tt_025C_1v80 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) |
+| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | 1 | 1.48 % | tt_025C_1v80 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) |
 
 ## Every timing group at one table point
 
@@ -140,92 +339,92 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 
 | cell | arc | when | sense | slew ns | load pF | tt_025C_1v80 rise / fall ns | ss_100C_1v60 rise / fall ns | ff_n40C_1v95 rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| udvolt_a21oi_1 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2029 / 0.1231 | 0.2598 / 0.1827 | 0.1744 / 0.08948 |
-| udvolt_a21oi_1 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2182 / 0.1226 | 0.2793 / 0.1868 | 0.1874 / 0.08768 |
-| udvolt_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.148 / 0.08674 | 0.1834 / 0.1159 | 0.1303 / 0.06303 |
-| udvolt_a21oi_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1807 / 0.08709 | 0.2284 / 0.1163 | 0.1565 / 0.06335 |
-| udvolt_a21oi_1 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.1975 / 0.08734 | 0.2506 / 0.1165 | 0.1704 / 0.06371 |
-| udvolt_a21oi_2 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0184 | 0.1928 / 0.1183 | 0.2455 / 0.1738 | 0.1666 / 0.08628 |
-| udvolt_a21oi_2 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0184 | 0.2112 / 0.12 | 0.2692 / 0.1818 | 0.1822 / 0.08594 |
-| udvolt_a21oi_2 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.1425 / 0.08418 | 0.1755 / 0.1124 | 0.126 / 0.06098 |
-| udvolt_a21oi_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1736 / 0.08461 | 0.2181 / 0.1129 | 0.1511 / 0.06136 |
-| udvolt_a21oi_2 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.193 / 0.08478 | 0.2437 / 0.113 | 0.1671 / 0.06164 |
+| udvolt_a21oi_1 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2018 / 0.1231 | 0.2593 / 0.1827 | 0.1731 / 0.08948 |
+| udvolt_a21oi_1 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2171 / 0.1219 | 0.2788 / 0.1857 | 0.1862 / 0.08724 |
+| udvolt_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.148 / 0.08673 | 0.1834 / 0.1159 | 0.1303 / 0.06303 |
+| udvolt_a21oi_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1807 / 0.08709 | 0.2284 / 0.1163 | 0.1565 / 0.06334 |
+| udvolt_a21oi_1 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.1975 / 0.08731 | 0.2506 / 0.1165 | 0.1704 / 0.06365 |
+| udvolt_a21oi_2 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0184 | 0.192 / 0.1183 | 0.2452 / 0.1738 | 0.1656 / 0.08628 |
+| udvolt_a21oi_2 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0184 | 0.2104 / 0.1189 | 0.2688 / 0.18 | 0.1812 / 0.08523 |
+| udvolt_a21oi_2 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.1426 / 0.08418 | 0.1755 / 0.1124 | 0.126 / 0.06097 |
+| udvolt_a21oi_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1736 / 0.0846 | 0.2181 / 0.1129 | 0.1511 / 0.06135 |
+| udvolt_a21oi_2 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.193 / 0.08475 | 0.2437 / 0.113 | 0.1671 / 0.06158 |
 | udvolt_and2_1 | A->X | B | positive_unate | 0.1225 | 0.0092 | 0.1524 / 0.1348 | 0.2116 / 0.1781 | 0.1176 / 0.1093 |
-| udvolt_and2_1 | B->X | A | positive_unate | 0.1225 | 0.0092 | 0.1539 / 0.1449 | 0.2174 / 0.1898 | 0.1193 / 0.1191 |
+| udvolt_and2_1 | B->X | A | positive_unate | 0.1225 | 0.0092 | 0.153 / 0.1449 | 0.216 / 0.1898 | 0.1187 / 0.119 |
 | udvolt_and2_2 | A->X | B | positive_unate | 0.1225 | 0.0184 | 0.1701 / 0.1538 | 0.2379 / 0.2018 | 0.1318 / 0.1268 |
-| udvolt_and2_2 | B->X | A | positive_unate | 0.1225 | 0.0184 | 0.1707 / 0.1631 | 0.2442 / 0.2133 | 0.1317 / 0.1354 |
+| udvolt_and2_2 | B->X | A | positive_unate | 0.1225 | 0.0184 | 0.1698 / 0.1631 | 0.2428 / 0.2133 | 0.1312 / 0.1354 |
 | udvolt_buf_1 | A->X | - | positive_unate | 0.1225 | 0.0092 | 0.1288 / 0.1309 | 0.1747 / 0.1727 | 0.1006 / 0.1062 |
-| udvolt_buf_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 0.1426 / 0.1518 | 0.1909 / 0.1987 | 0.1125 / 0.1255 |
+| udvolt_buf_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 0.1426 / 0.1518 | 0.1909 / 0.1987 | 0.1125 / 0.1254 |
 | udvolt_buf_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 0.1682 / 0.1901 | 0.2261 / 0.2509 | 0.1343 / 0.158 |
 | udvolt_inv_1 | A->Y | - | negative_unate | 0.1225 | 0.0092 | 0.1126 / 0.08331 | 0.1333 / 0.1113 | 0.1027 / 0.06019 |
-| udvolt_inv_2 | A->Y | - | negative_unate | 0.1225 | 0.0184 | 0.1099 / 0.08129 | 0.1296 / 0.1086 | 0.1004 / 0.05855 |
-| udvolt_inv_4 | A->Y | - | negative_unate | 0.1225 | 0.0368 | 0.1098 / 0.08121 | 0.1294 / 0.1085 | 0.1003 / 0.05848 |
+| udvolt_inv_2 | A->Y | - | negative_unate | 0.1225 | 0.0184 | 0.1099 / 0.08128 | 0.1296 / 0.1086 | 0.1004 / 0.05855 |
+| udvolt_inv_4 | A->Y | - | negative_unate | 0.1225 | 0.0368 | 0.1098 / 0.0812 | 0.1295 / 0.1085 | 0.1003 / 0.05848 |
 | udvolt_isohi_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.1428 / 0.2554 | 0.1981 / 0.3675 | 0.1114 / 0.1906 |
-| udvolt_isohi_1 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1485 / 0.2679 | 0.206 / 0.3911 | 0.116 / 0.1956 |
-| udvolt_isohi_2 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0184 | 0.1614 / 0.3361 | 0.2248 / 0.4895 | 0.1271 / 0.2467 |
-| udvolt_isohi_2 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1672 / 0.3527 | 0.2342 / 0.5194 | 0.1318 / 0.2549 |
-| udvolt_isolo_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.2114 / 0.1802 | 0.2914 / 0.247 | 0.1661 / 0.14 |
-| udvolt_isolo_1 | SLEEP->X | A | negative_unate | 0.1225 | 0.0092 | 0.194 / 0.09231 | 0.2482 / 0.1233 | 0.1674 / 0.0679 |
+| udvolt_isohi_1 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1485 / 0.2666 | 0.206 / 0.3898 | 0.1161 / 0.1944 |
+| udvolt_isohi_2 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0184 | 0.1614 / 0.3361 | 0.2248 / 0.4895 | 0.1272 / 0.2467 |
+| udvolt_isohi_2 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1672 / 0.3514 | 0.2342 / 0.5181 | 0.1318 / 0.2537 |
+| udvolt_isolo_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.2114 / 0.1802 | 0.2915 / 0.247 | 0.1661 / 0.14 |
+| udvolt_isolo_1 | SLEEP->X | A | negative_unate | 0.1225 | 0.0092 | 0.1935 / 0.09231 | 0.2479 / 0.1233 | 0.1669 / 0.06789 |
 | udvolt_isolo_2 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0184 | 0.2282 / 0.1806 | 0.3146 / 0.2428 | 0.1806 / 0.1417 |
-| udvolt_isolo_2 | SLEEP->X | A | negative_unate | 0.1225 | 0.0184 | 0.1884 / 0.08981 | 0.241 / 0.1196 | 0.1627 / 0.06589 |
-| udvolt_lsdcvs_1 | A->X | - | positive_unate | 0.1225 | 0.0092 | 221 / 333 | 115.4 / 154.2 | 75.13 / 1057 |
-| udvolt_lsdcvs_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 229.5 / 338 | 117.8 / 162.7 | 77.47 / 1043 |
-| udvolt_lsdcvs_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 243.3 / 339.1 | 125.6 / 164.8 | 83.64 / 1026 |
-| udvolt_lsdcvs_en_1 | A->X | EN | positive_unate | 0.1225 | 0.0092 | 249 / 367.8 | 129.6 / 185.1 | 84.16 / 1099 |
-| udvolt_lsdcvs_en_1 | EN->X | A | positive_unate | 0.1225 | 0.0092 | 163.9 / 1.054 | 96.21 / 1.685 | 66.56 / 0.7325 |
-| udvolt_lsdcvs_en_2 | A->X | EN | positive_unate | 0.1225 | 0.0184 | 237.2 / 336.4 | 123 / 160.7 | 79.31 / 1042 |
-| udvolt_lsdcvs_en_2 | EN->X | A | positive_unate | 0.1225 | 0.0184 | 146.1 / 0.9802 | 86.32 / 1.542 | 59.49 / 0.6865 |
+| udvolt_isolo_2 | SLEEP->X | A | negative_unate | 0.1225 | 0.0184 | 0.1877 / 0.08981 | 0.2407 / 0.1196 | 0.1621 / 0.06589 |
+| udvolt_lsdcvs_1 | A->X | - | positive_unate | 0.1225 | 0.0092 | 220.5 / 332.1 | 115.4 / 154.2 | 73.71 / 1028 |
+| udvolt_lsdcvs_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 229.1 / 337 | 117.8 / 162.7 | 76.08 / 1011 |
+| udvolt_lsdcvs_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 242.9 / 337.9 | 125.6 / 164.8 | 82.37 / 995.3 |
+| udvolt_lsdcvs_en_1 | A->X | EN | positive_unate | 0.1225 | 0.0092 | 249 / 367.5 | 129.6 / 185.1 | 82.41 / 1064 |
+| udvolt_lsdcvs_en_1 | EN->X | A | positive_unate | 0.1225 | 0.0092 | 163.9 / 1.054 | 96.21 / 1.686 | 66.58 / 0.7342 |
+| udvolt_lsdcvs_en_2 | A->X | EN | positive_unate | 0.1225 | 0.0184 | 236.4 / 335.1 | 123 / 160.7 | 77.63 / 1012 |
+| udvolt_lsdcvs_en_2 | EN->X | A | positive_unate | 0.1225 | 0.0184 | 144.6 / 0.9812 | 86.31 / 1.542 | 59.38 / 0.6875 |
 | udvolt_mux2_1 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.161 | 0.2461 / 0.224 | 0.1327 / 0.1229 |
 | udvolt_mux2_1 | A0->X | A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.1609 | 0.2461 / 0.2239 | 0.1327 / 0.1229 |
 | udvolt_mux2_1 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0092 | 0.18 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
-| udvolt_mux2_1 | A1->X | A0&S | positive_unate | 0.1225 | 0.0092 | 0.18 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
+| udvolt_mux2_1 | A1->X | A0&S | positive_unate | 0.1225 | 0.0092 | 0.1799 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
 | udvolt_mux2_1 | S->X | !A0&A1 | positive_unate | 0.1225 | 0.0092 | 0.2199 / 0.2185 | 0.3175 / 0.3035 | 0.1681 / 0.167 |
-| udvolt_mux2_1 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0092 | 0.2088 / 0.1599 | 0.2795 / 0.2312 | 0.171 / 0.1132 |
+| udvolt_mux2_1 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0092 | 0.2088 / 0.1599 | 0.2795 / 0.2312 | 0.1709 / 0.1132 |
 | udvolt_mux2_2 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0184 | 0.2054 / 0.204 | 0.2911 / 0.2844 | 0.1587 / 0.1565 |
 | udvolt_mux2_2 | A0->X | A1&!S | positive_unate | 0.1225 | 0.0184 | 0.2054 / 0.204 | 0.2911 / 0.2843 | 0.1587 / 0.1565 |
 | udvolt_mux2_2 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0184 | 0.2067 / 0.2002 | 0.2937 / 0.2776 | 0.1598 / 0.1541 |
 | udvolt_mux2_2 | A1->X | A0&S | positive_unate | 0.1225 | 0.0184 | 0.2067 / 0.2002 | 0.2936 / 0.2776 | 0.1598 / 0.1541 |
-| udvolt_mux2_2 | S->X | !A0&A1 | positive_unate | 0.1225 | 0.0184 | 0.2447 / 0.261 | 0.3593 / 0.3635 | 0.1839 / 0.1981 |
-| udvolt_mux2_2 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0184 | 0.2265 / 0.1985 | 0.3135 / 0.2888 | 0.181 / 0.1398 |
-| udvolt_nand2_1 | A->Y | B | negative_unate | 0.1225 | 0.0092 | 0.1147 / 0.1086 | 0.1363 / 0.1568 | 0.1043 / 0.07891 |
-| udvolt_nand2_1 | B->Y | A | negative_unate | 0.1225 | 0.0092 | 0.1216 / 0.1079 | 0.1448 / 0.1608 | 0.1105 / 0.07761 |
-| udvolt_nand2_2 | A->Y | B | negative_unate | 0.1225 | 0.0184 | 0.113 / 0.1069 | 0.134 / 0.1536 | 0.1029 / 0.07764 |
-| udvolt_nand2_2 | B->Y | A | negative_unate | 0.1225 | 0.0184 | 0.1212 / 0.108 | 0.1442 / 0.1609 | 0.1103 / 0.07765 |
+| udvolt_mux2_2 | S->X | !A0&A1 | positive_unate | 0.1225 | 0.0184 | 0.2447 / 0.2611 | 0.3593 / 0.3635 | 0.1839 / 0.1981 |
+| udvolt_mux2_2 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0184 | 0.2265 / 0.1986 | 0.3135 / 0.2888 | 0.181 / 0.1398 |
+| udvolt_nand2_1 | A->Y | B | negative_unate | 0.1225 | 0.0092 | 0.1147 / 0.1086 | 0.1363 / 0.1568 | 0.1043 / 0.0789 |
+| udvolt_nand2_1 | B->Y | A | negative_unate | 0.1225 | 0.0092 | 0.1216 / 0.1071 | 0.1448 / 0.1595 | 0.1105 / 0.07715 |
+| udvolt_nand2_2 | A->Y | B | negative_unate | 0.1225 | 0.0184 | 0.113 / 0.1069 | 0.134 / 0.1536 | 0.1029 / 0.07763 |
+| udvolt_nand2_2 | B->Y | A | negative_unate | 0.1225 | 0.0184 | 0.1212 / 0.1069 | 0.1442 / 0.159 | 0.1103 / 0.07696 |
 | udvolt_nand3_1 | A->Y | B&C | negative_unate | 0.1225 | 0.0092 | 0.119 / 0.1374 | 0.1421 / 0.2125 | 0.1079 / 0.09756 |
-| udvolt_nand3_1 | B->Y | A&C | negative_unate | 0.1225 | 0.0092 | 0.1261 / 0.1435 | 0.151 / 0.2269 | 0.1142 / 0.1001 |
-| udvolt_nand3_1 | C->Y | A&B | negative_unate | 0.1225 | 0.0092 | 0.132 / 0.1431 | 0.158 / 0.2323 | 0.1199 / 0.09587 |
-| udvolt_nand3_2 | A->Y | B&C | negative_unate | 0.1225 | 0.0184 | 0.1161 / 0.1325 | 0.1381 / 0.2034 | 0.1054 / 0.09462 |
-| udvolt_nand3_2 | B->Y | A&C | negative_unate | 0.1225 | 0.0184 | 0.1254 / 0.143 | 0.1498 / 0.2255 | 0.1138 / 0.0998 |
-| udvolt_nand3_2 | C->Y | A&B | negative_unate | 0.1225 | 0.0184 | 0.1305 / 0.1418 | 0.1557 / 0.2289 | 0.1189 / 0.09515 |
-| udvolt_nor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.1771 / 0.08559 | 0.223 / 0.1142 | 0.1538 / 0.06214 |
-| udvolt_nor2_1 | B->Y | !A | negative_unate | 0.1225 | 0.0092 | 0.189 / 0.09097 | 0.2406 / 0.1214 | 0.1636 / 0.06681 |
+| udvolt_nand3_1 | B->Y | A&C | negative_unate | 0.1225 | 0.0092 | 0.1261 / 0.1423 | 0.151 / 0.2248 | 0.1142 / 0.09943 |
+| udvolt_nand3_1 | C->Y | A&B | negative_unate | 0.1225 | 0.0092 | 0.132 / 0.1404 | 0.158 / 0.228 | 0.1199 / 0.0944 |
+| udvolt_nand3_2 | A->Y | B&C | negative_unate | 0.1225 | 0.0184 | 0.1161 / 0.1325 | 0.1381 / 0.2034 | 0.1055 / 0.09462 |
+| udvolt_nand3_2 | B->Y | A&C | negative_unate | 0.1225 | 0.0184 | 0.1254 / 0.141 | 0.1498 / 0.222 | 0.1138 / 0.09867 |
+| udvolt_nand3_2 | C->Y | A&B | negative_unate | 0.1225 | 0.0184 | 0.1305 / 0.1382 | 0.1557 / 0.2235 | 0.1189 / 0.09317 |
+| udvolt_nor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.1771 / 0.08558 | 0.223 / 0.1142 | 0.1538 / 0.06214 |
+| udvolt_nor2_1 | B->Y | !A | negative_unate | 0.1225 | 0.0092 | 0.1886 / 0.09097 | 0.2404 / 0.1214 | 0.1631 / 0.06681 |
 | udvolt_nor2_2 | A->Y | !B | negative_unate | 0.1225 | 0.0184 | 0.1725 / 0.08409 | 0.2167 / 0.1122 | 0.1502 / 0.0609 |
-| udvolt_nor2_2 | B->Y | !A | negative_unate | 0.1225 | 0.0184 | 0.1884 / 0.09036 | 0.2396 / 0.1205 | 0.163 / 0.06632 |
-| udvolt_nor3_1 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0092 | 0.2511 / 0.08851 | 0.3269 / 0.1182 | 0.2111 / 0.06459 |
-| udvolt_nor3_1 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0092 | 0.2805 / 0.09409 | 0.3673 / 0.126 | 0.2351 / 0.06941 |
-| udvolt_nor3_1 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0092 | 0.2921 / 0.09679 | 0.3852 / 0.1297 | 0.2429 / 0.07191 |
+| udvolt_nor2_2 | B->Y | !A | negative_unate | 0.1225 | 0.0184 | 0.1876 / 0.09036 | 0.2391 / 0.1205 | 0.1622 / 0.06631 |
+| udvolt_nor3_1 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0092 | 0.2511 / 0.08851 | 0.3269 / 0.1182 | 0.2112 / 0.06459 |
+| udvolt_nor3_1 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0092 | 0.2798 / 0.09409 | 0.367 / 0.126 | 0.2344 / 0.06941 |
+| udvolt_nor3_1 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0092 | 0.2901 / 0.09679 | 0.3839 / 0.1297 | 0.2409 / 0.07191 |
 | udvolt_nor3_2 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0184 | 0.2393 / 0.08637 | 0.31 / 0.1152 | 0.2021 / 0.06284 |
-| udvolt_nor3_2 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0184 | 0.2784 / 0.09326 | 0.3637 / 0.1246 | 0.2336 / 0.06878 |
-| udvolt_nor3_2 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0184 | 0.2885 / 0.09542 | 0.3792 / 0.1275 | 0.2405 / 0.07083 |
-| udvolt_o21ai_1 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0092 | 0.2056 / 0.1163 | 0.2611 / 0.175 | 0.1771 / 0.08338 |
-| udvolt_o21ai_1 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0092 | 0.2179 / 0.1245 | 0.2789 / 0.1894 | 0.1876 / 0.08899 |
-| udvolt_o21ai_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1182 / 0.1211 | 0.1412 / 0.1787 | 0.1073 / 0.08821 |
+| udvolt_nor3_2 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0184 | 0.2767 / 0.09326 | 0.3627 / 0.1246 | 0.2321 / 0.06878 |
+| udvolt_nor3_2 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0184 | 0.2854 / 0.09542 | 0.377 / 0.1275 | 0.2374 / 0.07083 |
+| udvolt_o21ai_1 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0092 | 0.2056 / 0.1148 | 0.2611 / 0.1727 | 0.1771 / 0.08243 |
+| udvolt_o21ai_1 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0092 | 0.2175 / 0.1231 | 0.2787 / 0.1872 | 0.1871 / 0.08805 |
+| udvolt_o21ai_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1182 / 0.1211 | 0.1412 / 0.1787 | 0.1072 / 0.08821 |
 | udvolt_o21ai_1 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.1176 / 0.1112 | 0.1402 / 0.1614 | 0.1067 / 0.08099 |
 | udvolt_o21ai_1 | B1->Y | A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1172 / 0.09908 | 0.1398 / 0.1376 | 0.1065 / 0.07221 |
-| udvolt_o21ai_2 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0184 | 0.1947 / 0.1112 | 0.2457 / 0.1661 | 0.1686 / 0.08001 |
-| udvolt_o21ai_2 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0184 | 0.2111 / 0.1206 | 0.2689 / 0.1827 | 0.1822 / 0.08644 |
-| udvolt_o21ai_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1142 / 0.1179 | 0.1356 / 0.1731 | 0.104 / 0.08606 |
+| udvolt_o21ai_2 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0184 | 0.1947 / 0.1099 | 0.2457 / 0.1641 | 0.1686 / 0.07913 |
+| udvolt_o21ai_2 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0184 | 0.2103 / 0.1193 | 0.2684 / 0.1806 | 0.1814 / 0.08559 |
+| udvolt_o21ai_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1141 / 0.1179 | 0.1356 / 0.1731 | 0.1038 / 0.08606 |
 | udvolt_o21ai_2 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.1136 / 0.1072 | 0.1347 / 0.1542 | 0.1034 / 0.07799 |
 | udvolt_o21ai_2 | B1->Y | A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1132 / 0.09562 | 0.1342 / 0.132 | 0.1032 / 0.06946 |
 | udvolt_or2_1 | A->X | !B | positive_unate | 0.1225 | 0.0092 | 0.1328 / 0.1759 | 0.1797 / 0.2387 | 0.1039 / 0.1407 |
-| udvolt_or2_1 | B->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1418 / 0.1888 | 0.1909 / 0.2589 | 0.1113 / 0.1502 |
+| udvolt_or2_1 | B->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1418 / 0.1882 | 0.1909 / 0.2584 | 0.1113 / 0.1496 |
 | udvolt_or2_2 | A->X | !B | positive_unate | 0.1225 | 0.0184 | 0.1449 / 0.2102 | 0.194 / 0.2866 | 0.1145 / 0.1683 |
-| udvolt_or2_2 | B->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1527 / 0.2239 | 0.2045 / 0.3074 | 0.1209 / 0.1787 |
-| udvolt_xnor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.2074 / 0.1189 | 0.2634 / 0.1801 | 0.1786 / 0.0848 |
-| udvolt_xnor2_1 | A->Y | B | positive_unate | 0.1225 | 0.0092 | 0.1587 / 0.1683 | 0.2201 / 0.2394 | 0.1228 / 0.13 |
-| udvolt_xnor2_1 | B->Y | !A | negative_unate | 0.1225 | 0.0092 | 0.2209 / 0.1271 | 0.2829 / 0.1939 | 0.19 / 0.09062 |
-| udvolt_xnor2_1 | B->Y | A | positive_unate | 0.1225 | 0.0092 | 0.1602 / 0.1747 | 0.2262 / 0.2442 | 0.1245 / 0.1374 |
-| udvolt_xor2_1 | A->X | !B | positive_unate | 0.1225 | 0.0092 | 0.2191 / 0.1834 | 0.2984 / 0.2497 | 0.1717 / 0.1464 |
-| udvolt_xor2_1 | A->X | B | negative_unate | 0.1225 | 0.0092 | 0.2064 / 0.124 | 0.2652 / 0.1843 | 0.1771 / 0.09018 |
-| udvolt_xor2_1 | B->X | !A | positive_unate | 0.1225 | 0.0092 | 0.219 / 0.1967 | 0.2968 / 0.2706 | 0.1725 / 0.1562 |
-| udvolt_xor2_1 | B->X | A | negative_unate | 0.1225 | 0.0092 | 0.222 / 0.124 | 0.2846 / 0.1892 | 0.1905 / 0.08864 |
+| udvolt_or2_2 | B->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1527 / 0.2233 | 0.2045 / 0.3069 | 0.1209 / 0.1781 |
+| udvolt_xnor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.2074 / 0.1163 | 0.2634 / 0.1755 | 0.1786 / 0.08342 |
+| udvolt_xnor2_1 | A->Y | B | positive_unate | 0.1225 | 0.0092 | 0.1587 / 0.1654 | 0.2201 / 0.2339 | 0.1228 / 0.1284 |
+| udvolt_xnor2_1 | B->Y | !A | negative_unate | 0.1225 | 0.0092 | 0.2205 / 0.1254 | 0.2827 / 0.1912 | 0.1896 / 0.08952 |
+| udvolt_xnor2_1 | B->Y | A | positive_unate | 0.1225 | 0.0092 | 0.1593 / 0.1747 | 0.225 / 0.2442 | 0.1239 / 0.1374 |
+| udvolt_xor2_1 | A->X | !B | positive_unate | 0.1225 | 0.0092 | 0.217 / 0.1834 | 0.2934 / 0.2497 | 0.1707 / 0.1464 |
+| udvolt_xor2_1 | A->X | B | negative_unate | 0.1225 | 0.0092 | 0.2047 / 0.124 | 0.2635 / 0.1843 | 0.1753 / 0.09018 |
+| udvolt_xor2_1 | B->X | !A | positive_unate | 0.1225 | 0.0092 | 0.219 / 0.1963 | 0.2968 / 0.2704 | 0.1725 / 0.1557 |
+| udvolt_xor2_1 | B->X | A | negative_unate | 0.1225 | 0.0092 | 0.2208 / 0.1233 | 0.284 / 0.188 | 0.1891 / 0.08819 |
