@@ -135,17 +135,16 @@ What CI costs, from reports/ci_cost.md (its Summary; the commands and commits ar
 | `.ci/run` on 2 cores, clean clone, empty HOME | cells | drc | lvs | sim | shifter-accept | lib | libcheck | pytest | whole run |
 |---|---|---|---|---|---|---|---|---|---|
 | 196bcf1, before (measured then: `taskset -c 6,7`, the rest of the machine busy with other work) | 146 | 694 | 45 | 72 | 404 | 3746 | 158 | 1300 | 6587 s (1 h 50 min) |
-| 53889a6, every cell characterised (`UDVOLT_LIB_KEYS=ignore`, `taskset -c 0,1`) | 59 | 281 | 21 | 47 | 254 | 1034 | 41 | 339 | **2102 s (35.0 min)** |
-| 53889a6, keys reused (`taskset -c 2,3`) | 58 | 295 | 23 | 55 | 249 | 82 | 54 | 397 | **1235 s (20.6 min)** |
+| 9719393, every cell characterised (`UDVOLT_LIB_KEYS=ignore`, `taskset -c 0,1`, alone) | 42 | 202 | 18 | 50 | 309 | 1692 | 381 | 377 | **3092 s (51.5 min)** |
+| 9719393, keys reused (`taskset -c 0,1`, alone, after the run above) | 40 | 177 | 14 | 41 | 323 | 113 | 433 | 355 | **1515 s (25.3 min)** |
 
-The two 53889a6 runs ran side by side on four of the machine's eight cores, nothing else heavy beside them,
-so the before and after are not on equally loaded machines; the specification's bound, [ci]
-max_minutes_on_2_cores, is 60 minutes, and half of it for a commit that changes no cell. Each run failed one
-test, tests/test_unmet.py's ci-minutes check, which reads reports/ci_cost.md: the report those runs make. The
-report's projection to the catalogue (69 cells; linear in cells and Liberty cell-corners): 57 min at today's
-3 Liberty corners, 112 min at the catalogue's 8, where the lib step alone (85 min) passes 60 minutes and is
-the step that takes the run towards 120 minutes first; the low-voltage corners' windows are microseconds long,
-so their decks cost more than a 1.8 V corner's and the projection is low for them.
+The two 9719393 runs ran one after the other on cores 0 and 1, nothing else running on the machine:
+within the specification's [ci] max_minutes_on_2_cores (60 minutes) and [ci] max_minutes_on_2_cores_keys
+(30 minutes). Each failed one test, tests/test_unmet.py's lib-cpu check, which reads the committed
+reports/ci_cost.md: the report those runs made. The report's projection to the catalogue (69 cells,
+linear in cells and Liberty cell-corners) and its Liberty section give the catalogue at its 8 corners:
+4.71 CPU-hours of Liberty at these rates, 141 minutes on two cores, 17.7 minutes on a 16-worker cluster;
+the low-voltage corners' edges are microseconds long, so the projection is low for them.
 
 What made it so (each measured in reports/ci_cost.md or below):
 - the Liberty step keeps every entry whose inputs did not change (Liberty keys, below) and characterises the
@@ -153,11 +152,10 @@ What made it so (each measured in reports/ci_cost.md or below):
 - one ngspice session per cell and corner for its tables (the kit's models read once, 0.3 s a session), a
   single instance of the cell, every table point a transient of its own whose time points ngspice's
   truncation-error control puts on that point's edges (Liberty, above): an every-cell `make lib` of the 41
-  cells at the three corners took 4085 s of ngspice CPU with the characteriser of c666ffe (the run that
-  wrote its lib/: `UDVOLT_CACHE=<empty> UDVOLT_LIB_KEYS=ignore python -m udvolt lib`, 8 workers on 8 cores,
-  a shifter bench running beside it for its first minutes; the ledger's CPU seconds per ngspice run),
-  against 16 025 s at 3fea521: 28.2 s per logic cell-corner (82 before) and 108 s per level-shifter
-  cell-corner (540 before); reports/ci_cost.md gives the figures of the runs it names;
+  cells at the three corners took 3197 s of ngspice CPU in a clean-clone `.ci/run` of 9719393 on two cores
+  alone on the machine (`UDVOLT_LIB_KEYS=ignore`, reports/ci_cost.md run B; the ledger's CPU seconds per
+  ngspice run), against 16 025 s at 3fea521: 18.4 s per logic, isolation or tie cell-corner (82 before)
+  and 95.4 s per level-shifter cell-corner (540 before);
 - the fan-out on dask.distributed (Fan-out (Dask), above): one single-threaded worker process per core;
 - ngspice's KLU solver on every bench (`corners.spice_header`);
 - Magic checks the abutment array in overlapping pieces on every core (DRC in pieces, below), and KLayout
@@ -573,8 +571,8 @@ one-input cell (inverter, buffer, lsdcvs_1/2/4) has one group and no `when`.
 **One task per cell and corner.** `characterise_job` (characterise/liberty.py) runs on the fan-out engine
 (Fan-out (Dask), above): one ngspice session per window tried and one for the tables
 (characterise/table_deck.py), each reading the kit's models once and holding a single instance of the
-cell, every input on a PWL source of its own, every output on a load capacitor through a 0 V source,
-each supply through a sense source. Between transients the control loop changes the sources and the
+cell, every input on a PWL source of its own, every output on a load capacitor, each supply through a
+sense source. Between transients the control loop changes the sources and the
 load (`alter`), so every table point runs alone and ngspice's truncation-error control puts the time
 points on that point's own edges (instances batched in one transient all step at the fastest edge among
 them, and each pays for the slowest one's window).
@@ -602,7 +600,8 @@ The independent check simulates with the T_H each cell states and fails a table 
 slew and load) of every arc, every held input edge at the smallest and largest slew and every pin's
 capacitance edges all end each span with the output within 5 % of its rail and every energy settled
 within half the limit below (`window_problem`). Each edge's span is T_H; the steps over a settled span
-grow to T_H / 100 (`TMAX_DIVISOR`), so a longer window costs few time points.
+grow to T_H / 100 (`TMAX_DIVISOR`; a level shifter's to 1 us at most, `SHIFTER_TMAX_S`: ngspice's
+smallest step is 1e-11 of the largest), so a longer window costs few time points.
 
 **Time steps.** ngspice's own truncation-error control (`.options` RELTOL 1e-4, CHGTOL 1e-19 C, ABSTOL
 1e-15 A, VNTOL 0.1 uV: the defaults, 1e-14 C and 1 pA, exceed a small cell's whole edge), TRTOL 0.125 for
@@ -623,15 +622,15 @@ VDDH; every table point's output must end each span within 5 % of its rail, or n
 **Energy**: what the supplies (VDDH, and VDDL on a shifter) deliver over the edge's span beyond the
 instance's DC leakage in the state after the edge (an operating point per input state at the transients'
 gmin), so that a pin's rise and fall add up to what a cycle draws beyond the leakage the Liberty's own
-leakage tables give; on a rising output less VDDH times the charge into the load measured through its
-0 V source on the same time points (the load's share, which the timer counts as switching power;
-measured rather than C VDDH^2, so both charges carry the same integration error). What the supplies
+leakage tables give; on a rising output less VDDH times the load's charge, C times its voltage step
+over the span (the load's share, which the timer counts as switching power; the output's own step rather
+than the full swing, so an output a hair short of its rail moves both charges alike). What the supplies
 deliver over the span's fifth before the last beyond what they deliver over its last fifth (a current
 still changing at the span's end) must then be no more than 0.2 % of the edge's energy (the load's share
 included), or 60 aJ (`edge_settled`, gate `liberty-energy-settled`): a logic cell's table is refused where an edge has
 not; a level shifter's is written, integrated to the span's end, marked `/* energy not settled ... */` on
-the pin, and is an UNMET.md row (liberty-settle): udvolt_lsdcvs_en_1's supply power after EN rises at
-ff/-40 dips below its 70.5 pW leakage and returns only after about 4 ms, past the longest window. What the
+the pin, and is an UNMET.md row (liberty-settle; at 9719393 every shifter settled within 64 or 256 us,
+none is marked). What the
 60 aJ admits, and the tables do not count: a node that a pfet pulls towards 0 ends in subthreshold
 (udvolt_xor2_1's pm through MPC once X is low) and its current falls as 1/t for microseconds; the tables
 count that creep up to the span's end only. **Input-pin power** (the kit's convention): the energy of the

@@ -108,8 +108,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 165.3 minutes at 3fea521 (lib 8227 s: 2827 ngspice decks, 16025 CPU s, the level shifters' 281 of them 8104 CPU s; green, 1659 passed); over the CI service's 120 minutes too | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
-| `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most half the specification's [ci] max_minutes_on_2_cores: 30 minutes (reports/ci_cost.md) | 44.1 minutes at 3fea521 (green; within the specification's 60): shifter-accept 463 s, lib 580 s, libcheck 348 s, pytest 794 s | `python -m udvolt bench ci` (reports/ci_cost.md, run B) |
 | `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair tt_025C_1v80 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair tt_025C_1v80 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-06 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
