@@ -1,6 +1,6 @@
 # CI cost: `.ci/run` measured and projected to the catalogue
 
-Written by `.venv/bin/python -m udvolt bench ci --run --from build/bench/ci/ignore/udvolt` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
+Written by `.venv/bin/python -m udvolt bench ci --from build/bench/ci/clean/udvolt --from build/bench/ci/ignore/udvolt` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
 
 ## Summary
 
@@ -195,4 +195,77 @@ The catalogue (the specification, [catalogue]): 69 cells (this run: 47), 65 of t
 
 ## Liberty: repeatability, and every entry before and after
 
-Not measured for this report: /work/main/build/bench/liberty_repeat.json is missing (`python -m udvolt bench repeat`).
+From `python -m udvolt bench repeat 196bcf1` at 14f0d96513ea (build/bench/liberty_repeat.json, 278 s, on the cores `UDVOLT_JOBS` gave it).
+
+**The same decks again** (udvolt_inv_1, udvolt_lsdcvs_1, every corner, no deck cache) against the committed lib/:
+
+| cell kind, entry kind | entries | changed | largest move | where |
+|---|---|---|---|---|
+| logic area | 3 | 0 | 0.0000 % |  |
+| logic capacitance | 9 | 0 | 0.0000 % |  |
+| logic cell_fall | 147 | 0 | 0.0000 % |  |
+| logic cell_leakage_power | 3 | 0 | 0.0000 % |  |
+| logic cell_rise | 147 | 0 | 0.0000 % |  |
+| logic fall_power | 147 | 0 | 0.0000 % |  |
+| logic fall_transition | 147 | 0 | 0.0000 % |  |
+| logic max_capacitance | 3 | 0 | 0.0000 % |  |
+| logic max_transition | 3 | 0 | 0.0000 % |  |
+| logic rise_power | 147 | 0 | 0.0000 % |  |
+| logic rise_transition | 147 | 0 | 0.0000 % |  |
+| logic udvolt_history_ns | 3 | 0 | 0.0000 % |  |
+| logic value | 6 | 0 | 0.0000 % |  |
+| shifter area | 3 | 0 | 0.0000 % |  |
+| shifter capacitance | 9 | 0 | 0.0000 % |  |
+| shifter cell_fall | 147 | 12 | 0.0097 % | ff_n40C_1v95 udvolt_lsdcvs_1 cell_fall (udvolt_delay_7x7): cell_fall, line 78: 1028 -> 1027.9 |
+| shifter cell_leakage_power | 3 | 0 | 0.0000 % |  |
+| shifter cell_rise | 147 | 21 | 0.0087 % | ss_100C_1v60 udvolt_lsdcvs_1 cell_rise (udvolt_delay_7x7): cell_rise, line 54: 115.12 -> 115.13 |
+| shifter fall_power | 147 | 67 | 0.0118 % | ff_n40C_1v95 udvolt_lsdcvs_1 fall_power (udvolt_power_7x7): fall_power, line 119: 2.5365 -> 2.5362 |
+| shifter fall_transition | 147 | 124 | 0.0398 % | ss_100C_1v60 udvolt_lsdcvs_1 fall_transition (udvolt_delay_7x7): fall_transition, line 92: 0.3769 -> 0.37705 |
+| shifter input_voltage_range | 6 | 0 | 0.0000 % |  |
+| shifter max_capacitance | 3 | 1 | 0.0258 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (X): max_capacitance, line 46: 0.1161 -> 0.11607 |
+| shifter max_transition | 3 | 0 | 0.0000 % |  |
+| shifter output_voltage_range | 6 | 0 | 0.0000 % |  |
+| shifter rise_power | 147 | 72 | 0.1372 % | ss_100C_1v60 udvolt_lsdcvs_1 rise_power (udvolt_power_7x7): rise_power, line 106: 0.21143 -> 0.21114 |
+| shifter rise_transition | 147 | 138 | 0.1680 % | ss_100C_1v60 udvolt_lsdcvs_1 rise_transition (udvolt_delay_7x7): rise_transition, line 65: 0.5764 -> 0.57737 |
+| shifter udvolt_history_ns | 3 | 0 | 0.0000 % |  |
+| shifter value | 6 | 0 | 0.0000 % |  |
+
+**A rounding-only perturbation**: udvolt_inv_1, udvolt_lsdcvs_1, udvolt_lsdcvs_en_1, udvolt_lsdcvs_en_2, udvolt_lsdcvs_2, udvolt_lsdcvs_4 with ngspice's default sparse solver instead of KLU, the decks otherwise the same, against the committed lib/ (what another host's arithmetic may move). From it the tolerances of the check that a fresh entry equals the committed one (libkeys.tolerance): 0.0002 for logic, isolation and tie cells, 1 % for level shifters, 2.5 % for their VDDL input's capacitance.
+
+| cell kind, entry kind | entries | changed | largest move | where |
+|---|---|---|---|---|
+| logic area | 3 | 0 | 0.0000 % |  |
+| logic capacitance | 9 | 0 | 0.0000 % |  |
+| logic cell_fall | 147 | 65 | 0.0207 % | ff_n40C_1v95 udvolt_inv_1 cell_fall (udvolt_delay_7x7): cell_fall, line 70: 0.33887 -> 0.33894 |
+| logic cell_leakage_power | 3 | 0 | 0.0000 % |  |
+| logic cell_rise | 147 | 70 | 0.0189 % | tt_025C_1v80 udvolt_inv_1 cell_rise (udvolt_delay_7x7): cell_rise, line 47: 1.0583 -> 1.0581 |
+| logic fall_power | 147 | 36 | 0.0571 % | ff_n40C_1v95 udvolt_inv_1 fall_power (udvolt_power_7x7): fall_power, line 106: -1.3992e-05 -> -1.4e-05 |
+| logic fall_transition | 147 | 67 | 0.0606 % | ss_100C_1v60 udvolt_inv_1 fall_transition (udvolt_delay_7x7): fall_transition, line 80: 0.1816 -> 0.18149 |
+| logic max_capacitance | 3 | 0 | 0.0000 % |  |
+| logic max_transition | 3 | 0 | 0.0000 % |  |
+| logic rise_power | 147 | 20 | 0.0031 % | ss_100C_1v60 udvolt_inv_1 rise_power (udvolt_power_7x7): rise_power, line 94: 0.0063972 -> 0.0063974 |
+| logic rise_transition | 147 | 74 | 0.0403 % | ss_100C_1v60 udvolt_inv_1 rise_transition (udvolt_delay_7x7): rise_transition, line 58: 0.14883 -> 0.14877 |
+| logic udvolt_history_ns | 3 | 0 | 0.0000 % |  |
+| logic value | 6 | 2 | 0.0011 % | tt_025C_1v80 udvolt_inv_1 leakage_power (): value, line 7: 0.00020495 -> 0.00020493 |
+| shifter area | 15 | 0 | 0.0000 % |  |
+| shifter capacitance | 63 | 3 | 0.0065 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015448 -> 0.015449 |
+| shifter cell_fall | 1029 | 108 | 0.0099 % | tt_025C_1v80 udvolt_lsdcvs_en_1 cell_fall (udvolt_delay_7x7): cell_fall, line 198: 1.0092 -> 1.0091 |
+| shifter cell_leakage_power | 15 | 6 | 0.0109 % | ss_100C_1v60 udvolt_lsdcvs_en_1 cell (udvolt_lsdcvs_en_1): cell_leakage_power, line 4: 1.8426 -> 1.8428 |
+| shifter cell_rise | 1029 | 121 | 0.0087 % | ss_100C_1v60 udvolt_lsdcvs_1 cell_rise (udvolt_delay_7x7): cell_rise, line 58: 115.16 -> 115.17 |
+| shifter fall_power | 1113 | 498 | 0.1577 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power (udvolt_power_7x7): fall_power, line 239: 0.1583 -> 0.15855 |
+| shifter fall_transition | 1029 | 829 | 0.0854 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 92: 0.72637 -> 0.72575 |
+| shifter input_voltage_range | 30 | 0 | 0.0000 % |  |
+| shifter max_capacitance | 15 | 6 | 0.0839 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (X): max_capacitance, line 46: 0.15501 -> 0.15488 |
+| shifter max_transition | 21 | 0 | 0.0000 % |  |
+| shifter output_voltage_range | 30 | 0 | 0.0000 % |  |
+| shifter rise_power | 1113 | 778 | 4.6512 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 6.56e-06 -> 6.88e-06 |
+| shifter rise_transition | 1029 | 880 | 0.1663 % | ss_100C_1v60 udvolt_lsdcvs_1 rise_transition (udvolt_delay_7x7): rise_transition, line 65: 0.5764 -> 0.57736 |
+| shifter udvolt_history_ns | 15 | 0 | 0.0000 % |  |
+| shifter value | 42 | 18 | 0.0317 % | ss_100C_1v60 udvolt_lsdcvs_en_1 leakage_power (): value, line 11: 2.2095 -> 2.2102 |
+
+**lib/ against lib/ at 196bcf1** (before KLU and the shifters' two-load first run), every entry (`python -m udvolt libdiff 196bcf1 lib`): 24 entries, 5 changed, 0 past 1 %, 105 not paired.
+
+| entry kind | entries | changed | largest move | where |
+|---|---|---|---|---|
+| area | 18 | 0 | 0.0000 % |  |
+| cell_leakage_power | 6 | 5 | 0.0031 % | ss_100C_1v60 udvolt_tielo cell (udvolt_tielo): cell_leakage_power, line 3: 4.4409e-08 -> -1.1102e-08 |
