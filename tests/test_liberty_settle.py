@@ -1,4 +1,4 @@
-"""The characteriser's energy, leakage, window, arc and max_capacitance rules (issue 19), each at its
+"""The characteriser's energy, leakage, window, arc and max_capacitance rules, each at its
 limit on both sides, and over several items with one item planted past it.
 
 Real data: tests/cases/liberty/settle_<cell>_tt.json hold a cell's sessions at tt, make lib's decks

@@ -5,9 +5,9 @@ lib/ (KEYS_FILE), and the committed entry of a cell whose key is unchanged.
 A key is the SHA-256 of these parts, each itself a SHA-256 (or a version string):
 
 * ``netlist``: the extracted netlist the cell is simulated on (canonical order);
-* ``decks``: the decks that can be written before any simulation: the window
-  probe's (every later deck of the cell at the corner is a function of the
-  probe's results, of the code and of these inputs), include lines reduced to
+* ``decks``: the decks that can be written before any simulation: the first window
+  trial's (liberty.first_deck: every later deck of the cell at the corner is a function
+  of its results, of the code and of these inputs), include lines reduced to
   what they name (the netlist and the models are parts of their own);
 * ``models``: the kit's model files the corner's section includes, by content;
 * ``ngspice``: the simulator's version line;

@@ -694,7 +694,7 @@ Cost: reports/ci_cost.md gives the CPU seconds of ngspice per logic and per leve
 
 lib/udvolt.keys.json holds, per cell and corner, the SHA-256 of every input that decides the cell's entries
 (`udvolt.characterise.libkeys`): the extracted netlist (canonical order), the decks that can be written
-before any simulation (the window probe's; every later deck is a function of its results, the code and these
+before any simulation (the first window trial's; every later deck is a function of its results, the code and these
 inputs), the kit's model files of the corner's section by content, ngspice's version line, the
 characterisation and Liberty-writer code (`libkeys.CODE_FILES`), and what the library says of the cell (kind,
 pins, the inputs that swing to VDDL, its Verilog model, its area) with the corner's section, temperature and
