@@ -65,31 +65,41 @@ class Spec:
         return p
 
 
-def _get(doc: dict, path: Path, key: str):
+def _get(doc: dict, path: Path, key: str, what: str = "the sign-off spec"):
     node = doc
     for part in key.split("."):
         if not isinstance(node, dict) or part not in node:
-            raise SpecError(f"{path}: no key {key!r} in the sign-off spec")
+            raise SpecError(f"{path}: no key {key!r} in {what}")
         node = node[part]
     return node
 
 
-def _num(doc: dict, path: Path, key: str) -> float:
-    v = _get(doc, path, key)
-    if isinstance(v, bool) or not isinstance(v, (int, float)):
+def _num(doc: dict, path: Path, key: str, what: str = "the sign-off spec") -> float:
+    v = _get(doc, path, key, what)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v in (float("inf"), float("-inf")):
         raise SpecError(f"{path}: {key} = {v!r} is not a number")
     return float(v)
 
 
-def load(path: Path | None = None) -> Spec:
-    path = Path(path) if path else spec_path()
+def read_toml(path: Path, what: str, hint: str) -> dict:
+    """A specification file's table; SpecError, one line naming the file, where it cannot be read."""
     try:
-        doc = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as exc:
-        raise SpecError(f"{path}: cannot read the sign-off spec ({exc.strerror}; set ${SPEC_ENV} "
-                        f"or put ../shared beside the repository)") from None
+        raise SpecError(f"{path}: cannot read {what} ({exc.strerror}; {hint})") from None
     except tomllib.TOMLDecodeError as exc:
         raise SpecError(f"{path}: {exc}") from None
+
+
+def spec_number(path: Path, key: str) -> float:
+    """A number of the library's specification (library.toml), ``key`` dotted ("liberty.power_pair_floor_pj")."""
+    doc = read_toml(path, "the specification", "put ../shared beside the repository")
+    return _num(doc, Path(path), key, "the specification")
+
+
+def load(path: Path | None = None) -> Spec:
+    path = Path(path) if path else spec_path()
+    doc = read_toml(path, "the sign-off spec", f"set ${SPEC_ENV} or put ../shared beside the repository")
     corners = {}
     table = _get(doc, path, "corners")
     if not isinstance(table, dict) or not table:

@@ -100,23 +100,8 @@ def library_spec_path() -> Path:
 def power_pair_floor_pj(path: Path | None = None) -> float:
     """The specification, [liberty] power_pair_floor_pj (pJ); SpecError (one line naming the
     file and the key) when the file cannot be read or the key is missing or not a number."""
-    import tomllib
-
-    from udvolt.spec import SpecError
-    path = Path(path) if path else library_spec_path()
-    try:
-        doc = tomllib.loads(path.read_text())
-    except OSError as exc:
-        raise SpecError(f"{path}: cannot read the specification ({exc.strerror}; put ../shared beside the "
-                        f"repository)") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise SpecError(f"{path}: {exc}") from None
-    v = doc.get("liberty", {}).get("power_pair_floor_pj") if isinstance(doc.get("liberty"), dict) else None
-    if v is None:
-        raise SpecError(f"{path}: no key 'liberty.power_pair_floor_pj' in the specification")
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-        raise SpecError(f"{path}: liberty.power_pair_floor_pj = {v!r} is not a number")
-    return float(v)
+    from udvolt.spec import spec_number
+    return spec_number(Path(path) if path else library_spec_path(), "liberty.power_pair_floor_pj")
 
 
 # The history every characterised edge starts from: the switching input rests at DC at the level
