@@ -295,8 +295,27 @@ def _pwl_points(text: str) -> list[tuple[float, float]]:
 
 
 def _edges(pts) -> list[tuple[float, float, float, float]]:
-    """The PWL's ramps: (start, end, from level, to level)."""
-    return [(ta, tb, va, vb) for (ta, va), (tb, vb) in zip(pts, pts[1:]) if va != vb]
+    """The PWL's ramps: (start, end, from level, to level), a ramp's straight pieces
+    (Deck.ramp_pieces) joined."""
+    out = []
+    for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+        if va == vb:
+            continue
+        if out and out[-1][1] == ta and (out[-1][3] - out[-1][2]) * (vb - va) > 0:
+            out[-1] = (out[-1][0], tb, out[-1][2], vb)
+        else:
+            out.append((ta, tb, va, vb))
+    return out
+
+
+def _span_charge(d, pt, name: str) -> tuple[float, float]:
+    """The (from, to) of the supply charge ``name`` (``<energy>_vddh``): a measure's INTEG under the
+    trapezoidal rule, the integrator's two readings under Gear."""
+    ms = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran ")}
+    if not d.integrated:
+        m = ms[name]
+        return float(m.split("FROM=")[1].split()[0]), float(m.split("TO=")[1].split()[0])
+    return float(ms[name + "_q0"].split("AT=")[1]), float(ms[name + "_q1"].split("AT=")[1])
 
 
 def _point(d, name: str):
@@ -330,16 +349,21 @@ def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     for te in (t0, t0 + T, t0 + 2 * T):
         for f in (0.6, 0.8):
             assert any(c == pytest.approx(te + f * T, rel=1e-9) for c in corners), (te, f)
+        # each ramp in its straight pieces: a level shifter's in 4 (a time point at each), a logic cell's in one
+        n = L.SHIFTER_RAMP_PIECES if cell == "udvolt_lsdcvs_1" else 1
+        assert d.ramp_pieces == n
+        inside = [c for c in corners if te < c < te + full and c != pytest.approx(te, rel=1e-9)
+                  and c != pytest.approx(te + full, rel=1e-9)]
+        assert sorted(inside) == pytest.approx([te + full * m / n for m in range(1, n)], rel=1e-9), te
     # the measures: the output's edges after the second and third input edges; the first only sets history
     inv = cell == "udvolt_inv_1"
     trig = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran c")}
     rise_out, fall_out = trig[f"cr_a0_{i}_3"], trig[f"cf_a0_{i}_3"]
     assert f"TD={t0 + (T if inv else 2 * T):.12g} {'FALL' if inv else 'RISE'}=1" in rise_out
     assert f"TD={t0 + (2 * T if inv else T):.12g} {'RISE' if inv else 'FALL'}=1" in fall_out
-    span = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran") and m.split()[2].endswith("_vddh")}
-    er, ef = span[f"er_a0_{i}_3_vddh"], span[f"ef_a0_{i}_3_vddh"]
     t_er, t_ef = (t0 + T, t0 + 2 * T) if inv else (t0 + 2 * T, t0 + T)
-    assert f"FROM={t_er:.12g} TO={t_er + T:.12g}" in er and f"FROM={t_ef:.12g} TO={t_ef + T:.12g}" in ef
+    assert _span_charge(d, pt, f"er_a0_{i}_3_vddh") == pytest.approx((t_er, t_er + T), rel=1e-11)
+    assert _span_charge(d, pt, f"ef_a0_{i}_3_vddh") == pytest.approx((t_ef, t_ef + T), rel=1e-11)
     assert any(ln.startswith("tran ") and f" {t0 + 3 * T + TD.END_MARGIN * T:.12g} 0 " in ln for ln in lines)
 
 
@@ -376,13 +400,13 @@ def test_rest_points_take_one_edge_from_dc(tmp_path, k, pin, side):
     assert len(got) == 1 and got[0] == pytest.approx((t0, t0 + full, vdd, 0.0), rel=1e-9, abs=1e-21)
     assert d.edge_times(rest) == [t0] and d.t_end(rest) == pytest.approx(t0 + T * (1 + TD.END_MARGIN))
     low = d.state_index({**side, pin: 0})
-    assert f"let df_i{k}_{L.REST_SLEW} = 1.8*df_i{k}_{L.REST_SLEW}_vddh - $pdc_s{low}*{T:.9g}" in rest.meas
+    assert f"let df_i{k}_{L.REST_SLEW} = 1.8*df_i{k}_{L.REST_SLEW}_vddh - pdc_s{low}*{T:.9g}" in rest.meas
     held = _point(d, f"dr_i{k}_{L.REST_SLEW}")
     assert not held.rest and _edges(_pwl_points(d._pwl(pin, held)))[0][0] == pytest.approx(t0)
     high = d.state_index({**side, pin: 1})
     assert any(m.startswith(f"meas tran dr_i{k}_{L.REST_SLEW}_vddh INTEG i(Vs_vddh) FROM={t0:.12g} "
                             f"TO={t0 + T:.12g}") for m in held.meas)
-    assert f"let dr_i{k}_{L.REST_SLEW} = 1.8*dr_i{k}_{L.REST_SLEW}_vddh - $pdc_s{high}*{T:.9g}" in held.meas
+    assert f"let dr_i{k}_{L.REST_SLEW} = 1.8*dr_i{k}_{L.REST_SLEW}_vddh - pdc_s{high}*{T:.9g}" in held.meas
 
 
 # udvolt_nand2_1 (inputs A, B: state index 2A + B): each energy and the state the inputs settle in after
@@ -405,7 +429,7 @@ def test_energy_subtracts_the_leakage_of_the_state_after_the_edge(tmp_path, name
     lets = {m.split()[1]: m for m in pt.meas if m.startswith("let ")}
     rising_out = name.startswith("er_")
     full = lets[name + "a"] if rising_out else lets[name]
-    assert full == f"let {name + 'a' if rising_out else name} = 1.8*{name}_vddh - $pdc_s{state}*{T:.9g}"
+    assert full == f"let {name + 'a' if rising_out else name} = 1.8*{name}_vddh - pdc_s{state}*{T:.9g}"
     assert lets[name + "x"] == f"let {name}x = 1.8*({name}p_vddh - {name}t_vddh)"
     tail = TD.SETTLE_TAIL_FRAC * T
     meas = {m.split()[2]: m for m in pt.meas if m.startswith("meas tran ")}
@@ -422,8 +446,9 @@ def test_energy_subtracts_the_leakage_of_the_state_after_the_edge(tmp_path, name
     # pdc_s<k>: the operating point with the inputs at state k (binary count, A the most significant)
     st = TD.all_states(list(job.inputs))[state]
     assert d.state_index(st) == state
-    k = lines.index(f'set pdc_s{state} = "$&pdc"')
-    assert lines[k - 4:k - 2] == [f"alter @Vin_{x.lower()}[pwl] = [ 0 {st[x] * 1.8:.6g} 1 {st[x] * 1.8:.6g} ]"
+    k = lines.index(f"let pdc_s{state} = {{$udvolt_op}}.pdc")
+    assert lines[k - 4:k] == ["op", "let pdc = 1.8*i(Vs_vddh)", "set udvolt_op = $curplot", "setplot const"]
+    assert lines[k - 6:k - 4] == [f"alter @Vin_{x.lower()}[pwl] = [ 0 {st[x] * 1.8:.6g} 1 {st[x] * 1.8:.6g} ]"
                                   for x in job.inputs]
 
 

@@ -563,6 +563,26 @@ STEP_SECTION = "## Time step: every step halved"
 STEP_GROUP_HEAD = "| UNMET.md id | entries past | largest move | where |"
 
 
+# what the step check found and what was done about it (README, Liberty: 'Time steps', 'Charges')
+STEP_STUDY = [
+    "What moved, and what was changed. At d7b7e4e the same run found 192 entries past 1 % in 70 groups: "
+    "every level shifter's pin capacitance (1.5-7.7 %), the enabled shifters' input-pin energies (up to 187 %) "
+    "and falling-output energies of logic cells near zero (1.0-5.2 %). The shifters' entries were charges "
+    "summed by the trapezoidal rule over currents Gear had integrated, which do not cancel when a charge is "
+    "stored and returned; and a measure's 7 digits and a string's 6 over a 256 us span that carries 1e-13 C "
+    "of leakage. They are now read from integrators Gear integrates too, at full precision, and a shifter's "
+    "input ramp is cut in 4 pieces (README, 'Charges'); a probe of known charges holds both "
+    "(tests/test_table_deck_charge.py: 10 fF x 1.8 V to 1e-5, a 3.2 aJ edge beside 0.67 pJ of leakage to "
+    "1e-4). What is left: udvolt_lsdcvs_en_2's A rise at ss, -44 aJ over a 256 us span that carries 0.7 pJ of "
+    "leakage, where the transient's settled supply current and the operating point's differ by 2e-6 of it "
+    "from step to step; and the logic cells' falling-output energies near zero, which are some 1e-4 of the "
+    "charge that flows in and out during the edge (udvolt_nand2_1's A fall at ss, 0.65 ns and 1.3 fF: "
+    "-9.49 aJ, -9.66 with every step halved, -9.70 halved twice). Tried on single cells and left: RELTOL 3e-5 "
+    "for the logic cells (+37 % CPU on udvolt_nand2_1 at ss, still 1.07 % there, and udvolt_xnor2_1 at tt "
+    "30 % on a creeping subthreshold node's entry), the logic ramps in pieces (+13 % CPU, no change).",
+]
+
+
 def step_groups(past: list[str]) -> dict:
     """The step check's entries past its tolerance (build/bench/liberty_step.json "past") grouped by
     corner, cell and entry ('liberty-step <corner> <cell> <entry>', a pin's capacitance as
@@ -708,6 +728,7 @@ def liberty_report(record, libs, point, step=None, check=None, command="make rep
         for kind, k in sorted(step["kinds"].items()):
             out.append(f"| {kind} | {k['entries']} | {k['max'] * 100:.3f} % | {k['where']} |")
         past = step_groups(step["past"])
+        out += [""] + STEP_STUDY
         out += ["", "Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, "
                 "tests/test_liberty_step.py):", "", STEP_GROUP_HEAD, "|---|---|---|---|"]
         out += [f"| `{k}` | {n} | {w:.2f} % | {where} |" for k, (n, w, where) in sorted(past.items())] \

@@ -70,13 +70,21 @@ SHIFTER_TRTOL = 1.0
 # coupled charges, converges: Gear's moved 1.1-4.8 % with every step halved where the trapezoidal rule's
 # moved under 0.1 %); Gear for a level shifter, whose steps grow to microseconds over its settling
 # supplies and whose currents the trapezoidal rule leaves ringing from step to step (udvolt_lsdcvs_1 at
-# tt: tails of +-3 fJ beyond leakage, a 200 ns delay not found at every step halved)
+# tt: tails of +-3 fJ beyond leakage, a 200 ns delay not found at every step halved); its charges are then
+# read from integrators Gear integrates too (table_deck.Deck.charge: a trapezoidal sum of Gear's currents
+# moved the shifters' pin capacitance 1.5-7.7 % and their input-pin energies up to 187 % with every step
+# halved)
 LOGIC_METHOD = "trap"
 SHIFTER_METHOD = "gear"
 # a level shifter's maximum step at most this: ngspice's smallest step is 1e-11 of the maximum, and at a
 # millisecond window (maximum step 10 us) udvolt_lsdcvs_en_2's 17 ps input ramp at tt needed 3.5e-17 s
 # steps, under that floor ("timestep too small")
 SHIFTER_TMAX_S = 1e-6
+# a level shifter's input ramps in this many straight pieces (table_deck.Deck.ramp_pieces): after a settled
+# span of 64 us, Gear's first steps strode across udvolt_lsdcvs_en_1's 0.47 ns EN ramp at ff and missed 0.46 fC
+# of its 4.15 fC into VDDH (every step halved, or the ramp in 4 or 8 pieces, agree within 0.01 %).  A logic
+# cell's maximum step (the window / table_deck.TMAX_DIVISOR, 0.1-0.8 ns) is no longer than its ramps: one piece
+SHIFTER_RAMP_PIECES = 4
 # The table's corner points the window is tried at (slew index, load index)
 PROBE_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
 PROBE_SLEWS = (0, len(SLEWS_NS) - 1)
@@ -340,7 +348,7 @@ def job_deck(job: Job, netlist: Path, window_s: float, probe: bool) -> tuple[TD.
     highs = {x: (vsup["VDDL"] if x in job.low_inputs else vddh) for x in job.inputs}
     d = TD.Deck(job.cell, ports, list(job.inputs), list(job.outputs), highs, vsup, vddh, window_s, job.step_scale,
                 SHIFTER_TRTOL if job.shifter else LOGIC_TRTOL, SHIFTER_METHOD if job.shifter else LOGIC_METHOD,
-                SHIFTER_TMAX_S if job.shifter else 0.0)
+                SHIFTER_TMAX_S if job.shifter else 0.0, SHIFTER_RAMP_PIECES if job.shifter else 1)
     fn = job.function()
     arcs = all_arcs(fn, list(job.inputs), list(job.outputs))
     loads = loads_pf(job.cell)

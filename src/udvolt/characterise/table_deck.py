@@ -20,6 +20,12 @@ step of the window / TMAX_DIVISOR.  ``step_scale`` (the step check,
 every step halved): the maximum step times it and TRTOL times its cube (the second-order
 truncation error grows as the step cubed, so TRTOL / 8 halves every step the control takes).
 
+Charges (Deck.charge): every energy and pin charge is a charge through a source over a span.  Under the
+trapezoidal rule a measure's INTEG, whose trapezoidal sum is the simulator's own; under Gear (level
+shifters) the source's current charges a 1 F integrator per edge, integrated by Gear as the cell's own
+charges are, read in two measures per end (a measure keeps 7 digits).  Each input state's DC power is
+kept as a vector of the const plot (a string keeps 6 digits).
+
 Results are echoed as ``@@ name value`` lines with the names the tables are read by
 (liberty.assemble): ``cr/cf/tr/tf/lh/ll/er/ef_a<k>_<i>_<j>`` (arc k, slew i, load j),
 ``eir/eif_i<k>_<i>`` (input pin k's energy, outputs held), ``qr/qf_p<k>`` (pin k's charge),
@@ -86,6 +92,7 @@ class Deck:
     trtol: float = 0.0         # the truncation-error tolerance before step_scale (0: TRTOL)
     method: str = ""           # the integration method ("": METHOD)
     tmax_cap_s: float = 0.0    # the maximum step at most this (0: none)
+    ramp_pieces: int = 1       # each input ramp in this many straight pieces (a time point at each corner)
     points: list = field(default_factory=list)
     leak_states: list = field(default_factory=list)
 
@@ -114,7 +121,57 @@ class Deck:
                 if p in self.outputs:
                     lines.append(f"Cl_{p.lower()} out_{p.lower()} 0 1f")
         lines.append("X1 " + " ".join(conn) + f" {self.subckt}")
+        for p in self.ports if self.integrated else ():
+            if p in SUPPLIES:
+                lines += self.integrators(f"Vs_{p.lower()}")
+            elif p in self.inputs:
+                lines += self.integrators(f"Vin_{p.lower()}")
         return lines
+
+    # ---- charge: a source's current integrated by the simulator's own rule
+
+    @property
+    def integrated(self) -> bool:
+        """Charges read from integrators (Deck.integrators): under any method but the trapezoidal rule,
+        whose own sum over its time points a measure's INTEG repeats."""
+        return (self.method or METHOD) != "trap"
+
+    def gate_times(self) -> list:
+        """The times the integrators start: every edge of a table point (Deck.edge_times)."""
+        return [T0_S + k * self.window_s for k in range(3)]
+
+    def integrators(self, source: str) -> list:
+        """Per edge k, a 1 F capacitor charged by ``source``'s current from the edge on (0 before it, and
+        at the DC operating point; 1 TOhm holds it at 0 V there): its voltage is the charge through the
+        source since the edge, in coulombs.  The capacitor is integrated by the method the cell's own
+        charges are, so a charge stored and returned through the source cancels on the simulator's own
+        time points whatever the method (a current summed by the trapezoidal rule cancels so only under
+        the trapezoidal method: under Gear it moved a level shifter's pin charge 10 % from step to step
+        halved).  One per edge, not one for the transient: a measure keeps 7 digits, and the charge
+        of the edges before (a load charged once: 1e-13 C) would leave 1e-19 C of an edge's."""
+        n = source.lower()
+        out = []
+        for k, t in enumerate(self.gate_times()):
+            out += [f"Bq_{n}_{k} 0 q_{n}_{k} I = i({source}) * (time > {t:.12g} ? 1 : 0)",
+                    f"Cq_{n}_{k} q_{n}_{k} 0 1", f"Rq_{n}_{k} q_{n}_{k} 0 1e12"]
+        return out
+
+    def charge(self, name: str, source: str, t_from: float, t_to: float) -> list:
+        """``name``: the charge through ``source`` (into its + node) over [t_from, t_to] (both time points:
+        edges and span corners of the stimulus).  Under the trapezoidal rule a measure's INTEG; else read
+        from the integrator of the edge whose span holds them, each end in two measures (a measure keeps
+        7 digits: the first reading, then the node less that reading), so that a level shifter's edge of
+        tens of aJ is not lost in the 1e-13 C of leakage its span of 256 us carries."""
+        if not self.integrated:
+            return [f"meas tran {name} INTEG i({source}) FROM={t_from:.12g} TO={t_to:.12g}"]
+        k = max(i for i, t in enumerate(self.gate_times()) if t <= t_from * (1 + 1e-12))
+        q = f"v(q_{source.lower()}_{k})"
+        out = []
+        for end, t in ((0, t_from), (1, t_to)):
+            out += [f"meas tran {name}_q{end} FIND {q} AT={t:.12g}",
+                    f"let {name}_r{end} = {q} - {name}_q{end}",
+                    f"meas tran {name}_s{end} FIND {name}_r{end} AT={t:.12g}"]
+        return out + [f"let {name} = ({name}_q1 - {name}_q0) + ({name}_s1 - {name}_s0)"]
 
     # ---- stimulus
 
@@ -137,7 +194,11 @@ class Deck:
         for k, t in enumerate(self.edge_times(pt)):
             # corners (time points of ngspice's) where each span's last two fifths start: their charges
             # are then integrated from a time point, not interpolated inside a step
-            pts += [(t, lv[k % 2]), (t + full, lv[(k + 1) % 2]),
+            # the ramp in ramp_pieces: a time point at each corner, so that the first steps after a long
+            # settled span cannot stride across the edge
+            n = self.ramp_pieces
+            pts += [(t + full * m / n, lv[k % 2] + (lv[(k + 1) % 2] - lv[k % 2]) * m / n) for m in range(n)]
+            pts += [(t + full, lv[(k + 1) % 2]),
                     (t + (1 - 2 * SETTLE_TAIL_FRAC) * self.window_s, lv[(k + 1) % 2]),
                     (t + (1 - SETTLE_TAIL_FRAC) * self.window_s, lv[(k + 1) % 2])]
         return "[ " + " ".join(f"{t:.12g} {v:.6g}" for t, v in pts) + " ]"
@@ -167,23 +228,22 @@ class Deck:
         gmin, ``pdc_s<k>``, so that a pin's rise and fall add up to what a cycle draws beyond the
         leakage the Liberty's own leakage tables give), less VDDH x the charge into the load
         ``load_out`` (``load_f`` x its voltage step over the span: the load's share on a rising output,
-        which the trapezoidal rule's supply current carries exactly; ``<name>a``: the energy with it);
+        which the supply's charge (Deck.charge) carries exactly; ``<name>a``: the energy with it);
         ``<name>x``: what the supplies delivered over the fifth before the last beyond what they delivered
         over the last (edge_settled: a current still changing at the span's end, which the energy would
         miss; a creep that goes on as 1/t, a subthreshold node's, leaves the same in any span's last
         fifths and is counted to the span's end)."""
         span = t_to - t_from
         tail = SETTLE_TAIL_FRAC * span
-        pdc = f"$pdc_s{self.state_index(state)}"
+        pdc = f"pdc_s{self.state_index(state)}"
         lines, parts, tails = [], [], []
         for s in SUPPLIES:
             if s not in self.ports:
                 continue
-            src = f"i(Vs_{s.lower()})"
             q, qt, qp = f"{name}_{s.lower()}", f"{name}t_{s.lower()}", f"{name}p_{s.lower()}"
-            lines += [f"meas tran {q} INTEG {src} FROM={t_from:.12g} TO={t_to:.12g}",
-                      f"meas tran {qt} INTEG {src} FROM={t_to - tail:.12g} TO={t_to:.12g}",
-                      f"meas tran {qp} INTEG {src} FROM={t_to - 2 * tail:.12g} TO={t_to - tail:.12g}"]
+            lines += self.charge(q, f"Vs_{s.lower()}", t_from, t_to)
+            lines += self.charge(qt, f"Vs_{s.lower()}", t_to - tail, t_to)
+            lines += self.charge(qp, f"Vs_{s.lower()}", t_to - 2 * tail, t_to - tail)
             parts.append(f"{self.vsup[s]}*{q}")
             tails.append(f"{self.vsup[s]}*({qp} - {qt})")
         lines.append(f"let {name}x = " + " + ".join(tails))
@@ -247,8 +307,7 @@ class Deck:
         pt = Point(pin, side, PIN_CAP_SLEW_NS * (SLEW_HI - SLEW_LO), NO_LOAD_PF)
         t = self.edge_times(pt)
         for q, te in (("qf", t[1]), ("qr", t[2])):
-            pt.meas.append(f"meas tran {q}_p{k} INTEG i(Vin_{pin.lower()}) FROM={te:.12g} "
-                           f"TO={te + self.window_s:.12g}")
+            pt.meas += self.charge(f"{q}_p{k}", f"Vin_{pin.lower()}", te, te + self.window_s)
         return pt
 
     # ---- the whole session
@@ -264,7 +323,10 @@ class Deck:
         out = [".control"]
         if self.points:   # every input state's DC power at the transients' gmin: pdc_s<k> (energy)
             for k, st in enumerate(all_states(self.inputs)):
-                out += self._set_state(st) + ["op", f"let pdc = {self._power()}", f'set pdc_s{k} = "$&pdc"',
+                # kept as a vector of the const plot, which outlives `destroy all` (a string keeps 6
+                # digits: 4e-19 J of a shifter's 7e-13 J of leakage over its span)
+                out += self._set_state(st) + ["op", f"let pdc = {self._power()}", "set udvolt_op = $curplot",
+                                              "setplot const", f"let pdc_s{k} = {{$udvolt_op}}.pdc",
                                               "destroy all"]
         for pt in self.points:
             out += self.stimulus(pt)
@@ -285,14 +347,19 @@ def all_states(inputs) -> list:
     return [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
 
 
+# the partial results of a measure line: an output's level at a span's ends, a charge's readings, a
+# supply's share of an energy
+INTERNAL_SUFFIXES = ("_lv0", "_lv1", "_q0", "_q1", "_r0", "_r1", "_s0", "_s1", "_vddh", "_vddl")
+
+
 def names(lines: list) -> list:
     """The result names of measure and let lines (a supply's partial charges are not results)."""
     out = []
     for ln in lines:
         tok = ln.split()
-        if tok[:2] == ["meas", "tran"] and not tok[2].endswith(("_vddh", "_vddl", "_lv0", "_lv1")):
+        if tok[:2] == ["meas", "tran"] and not tok[2].endswith(INTERNAL_SUFFIXES):
             out.append(tok[2])
-        elif tok[0] == "let":
+        elif tok[0] == "let" and not tok[1].endswith(INTERNAL_SUFFIXES):
             out.append(tok[1])
     return out
 

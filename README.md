@@ -612,7 +612,19 @@ difference of coupled charges, converges: with Gear at TRTOL 0.125, halving ever
 udvolt_nor3_1's A fall_power at tt (-46 aJ at 0.01 ns and 64 fF) by 1.1 %, with the trapezoidal rule by
 under 0.1 %. A level shifter's steps grow to microseconds over its settling supplies, where the
 trapezoidal rule leaves the currents ringing from step to step (tails of +-3 fJ beyond leakage in
-udvolt_lsdcvs_1 at tt); Gear does not. `python -m udvolt bench step` characterises again with every step
+udvolt_lsdcvs_1 at tt); Gear does not. A level shifter's input ramps are cut in 4 straight pieces
+(`SHIFTER_RAMP_PIECES`), a time point at each corner: after a settled span of 64 us Gear's first steps
+strode across a 0.47 ns ramp.
+
+**Charges.** Every energy and pin capacitance is a charge through a source over a span
+(`table_deck.Deck.charge`). Under the trapezoidal rule a measure's INTEG: its trapezoidal sum is the
+simulator's own, so a charge stored and returned cancels exactly. Under Gear it is not (the sum moved the
+shifters' pin capacitance 1.5-7.7 % and their input-pin energies up to 187 % with every step halved), so a
+level shifter's source currents each charge a 1 F integrator per edge (a B source from the edge on), which
+Gear integrates as it does the cell's own charges; each end is read in two measures (a measure keeps 7
+digits: an edge of tens of aJ rides on 1e-13 C of leakage over a 256 us span), and each input state's DC
+power is kept as a vector of ngspice's const plot (a string keeps 6 digits). tests/test_table_deck_charge.py
+holds both on a probe of known charges. `python -m udvolt bench step` characterises again with every step
 halved: the maximum step halved and TRTOL divided by 8 (the second-order truncation error grows as the
 step cubed), and holds every entry to the specification, [liberty] step_convergence (reports/liberty.md,
 "Time step: every step halved"; CI runs it on udvolt_inv_1 at tt).
