@@ -130,73 +130,17 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-pair ff_n40C_1v95 udvolt_or2_2 A (input pin, when B)` | udvolt_or2_2 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair ff_n40C_1v95 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair ff_n40C_1v95 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.020455 -> 0.021168 (3.37 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.019826 -> 0.020918 (5.22 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.021085 -> 0.021418 (1.55 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016404 -> 0.017068 (3.89 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015811 -> 0.016832 (6.07 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016997 -> 0.017304 (1.77 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015543 -> 0.016213 (4.13 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.014946 -> 0.015975 (6.44 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016141 -> 0.01645 (1.88 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.016141 -> 0.016823 (4.05 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0096587 -> 0.010177 (5.09 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015541 -> 0.016589 (6.32 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.009236 -> 0.010007 (7.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 9 entries past 1 %, the largest fall_power, line 57: 0.0014897 -> 0.001817 (18.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin A` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.016741 -> 0.017057 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin EN` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.010081 -> 0.010347 (2.57 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 21 entries past 1 %, the largest rise_power, line 53: 0.00047923 -> 0.00033847 (29.37 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.01622 -> 0.0169 (4.02 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0087773 -> 0.0092378 (4.98 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015624 -> 0.016667 (6.26 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.0083928 -> 0.0090836 (7.60 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest fall_power, line 57: 0.0018843 -> 0.0022088 (14.69 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.016816 -> 0.017133 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.0091618 -> 0.0093921 (2.45 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ff_n40C_1v95: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 16 entries past 1 %, the largest rise_power, line 53: 4.7278e-05 -> -4.1151e-05 (187.04 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.020302 -> 0.021018 (3.41 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.019687 -> 0.020775 (5.24 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.020917 -> 0.02126 (1.61 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016322 -> 0.01699 (3.93 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015745 -> 0.016763 (6.07 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016899 -> 0.017218 (1.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015449 -> 0.016122 (4.17 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.014866 -> 0.015892 (6.46 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at ss_100C_1v60: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.016031 -> 0.016352 (1.96 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0014116 -> 0.0015154 (6.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 15 entries past 1 %, the largest rise_power, line 53: 0.00036884 -> 0.0002624 (28.86 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0017306 -> 0.0018328 (5.58 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest rise_power, line 53: 5.968e-05 -> -4.256e-05 (171.31 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 147: 8.529e-06 -> 8.4391e-06 (1.03 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 146: -2.2851e-06 -> -2.3331e-06 (1.53 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 183: 1.7705e-06 -> 1.7166e-06 (3.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | udvolt_nor3_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 127: 6.001e-06 -> 5.8286e-06 (2.54 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 355: 3.1621e-06 -> 3.0737e-06 (2.80 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.021063 -> 0.02177 (3.25 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.020447 -> 0.021526 (5.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | udvolt_lsdcvs_1 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.021679 -> 0.022015 (1.53 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.016746 -> 0.017406 (3.79 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 fall_capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.016168 -> 0.017177 (5.87 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 rise_capacitance pin A` | udvolt_lsdcvs_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.017324 -> 0.017635 (1.76 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 32: 0.015768 -> 0.016432 (4.04 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 fall_capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 34: 0.015186 -> 0.016201 (6.27 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 rise_capacitance pin A` | udvolt_lsdcvs_4 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 33: 0.01635 -> 0.016662 (1.87 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power` | udvolt_lsdcvs_en_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 57: 0.0013108 -> 0.001438 (8.85 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power` | udvolt_lsdcvs_en_1 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 15 entries past 1 %, the largest rise_power, line 53: 0.00044098 -> 0.00031534 (28.49 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 40: 0.016516 -> 0.017186 (3.90 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest capacitance, line 63: 0.0085974 -> 0.0090504 (5.01 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 42: 0.015938 -> 0.016961 (6.03 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_capacitance, line 65: 0.0082163 -> 0.0088987 (7.67 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest fall_power, line 57: 0.0015218 -> 0.0017594 (13.50 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin A with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 41: 0.017093 -> 0.017411 (1.83 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_capacitance pin EN with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest rise_capacitance, line 64: 0.0089786 -> 0.0092021 (2.43 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at tt_025C_1v80: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 12 entries past 1 %, the largest rise_power, line 53: 1.7203e-05 -> -1.209e-05 (170.28 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 415: 6.3229e-06 -> 6.1232e-06 (1.90 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at d7b7e4e (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest rise_power, line 53: -4.353e-05 -> -4.2184e-05 (3.09 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 147: 8.5282e-06 -> 8.4383e-06 (1.03 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 146: -2.2852e-06 -> -2.3331e-06 (1.52 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 183: 1.7704e-06 -> 1.7164e-06 (3.02 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | udvolt_nor3_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 127: 6.0009e-06 -> 5.8286e-06 (2.54 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 355: 3.162e-06 -> 3.0737e-06 (2.79 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 415: 6.3228e-06 -> 6.1231e-06 (1.90 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |

@@ -4,36 +4,36 @@ Written by `python -m udvolt libreport` from lib/*.lib, build/results/lib.json (
 
 | corner | VDDH V | VDDL V | lint | OpenSTA | cells | worst arrival ns |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1714.326 |
-| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 834.2517 |
-| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5114.7451 |
+| tt_025C_1v80 | 1.8 | 0.4 | clean | ok | 41 | 1714.4364 |
+| ss_100C_1v60 | 1.6 | 0.4 | clean | ok | 41 | 834.334 |
+| ff_n40C_1v95 | 1.95 | 0.45 | clean | ok | 41 | 5115.0835 |
 
 ## Independent re-simulation (libcheck, src/udvolt/verify/libresim.py)
 
-`python -m udvolt libcheck` at 5864552: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
+`python -m udvolt libcheck` at 73ac8e7: every cell at every corner, the smallest slew with the smallest load and the largest with the largest, on a bench written apart from the characteriser (README 'Independent Liberty check'). Per entry kind the largest deviation found:
 
 | corner | kind | tolerance | entries | failing | largest | where |
 |---|---|---|---|---|---|---|
 | ff_n40C_1v95 | delay | 3 % | 356 | 0 | 0.47 % | udvolt_inv_4 cell_rise A->Y (min): Liberty 0.014225, simulated 0.014293 |
 | ff_n40C_1v95 | transition | 5 % | 356 | 0 | 1.76 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.01672, simulated 0.01702 |
 | ff_n40C_1v95 | power | 10 % | 356 | 0 | 3.24 % | udvolt_isohi_2 rise_power A->X when !SLEEP (max): Liberty 0.02054, simulated 0.01968 |
-| ff_n40C_1v95 | input_power | 15 % | 232 | 0 | 8.53 % | udvolt_lsdcvs_en_1 fall_power pin A when !EN (min): Liberty 0.0016185, simulated 0.0017695 |
-| ff_n40C_1v95 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_lsdcvs_4 leakage_power when A (dc): Liberty 0.017734, simulated 0.017737 |
-| ff_n40C_1v95 | capacitance | 15 % | 213 | 0 | 8.44 % | udvolt_lsdcvs_en_1 fall_capacitance pin EN (range): Liberty 0.0092359, simulated [0.010088, 0.010652] |
+| ff_n40C_1v95 | input_power | 15 % | 232 | 0 | 8.09 % | udvolt_nor3_2 rise_power pin C when !A&B (min): Liberty -0.0074346, simulated -0.0081532 |
+| ff_n40C_1v95 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_a21oi_2 leakage_power when !A1&!A2&!B1 (dc): Liberty 1.2597e-05, simulated 1.2381e-05 |
+| ff_n40C_1v95 | capacitance | 15 % | 213 | 0 | 0.58 % | udvolt_lsdcvs_1 rise_capacitance pin A (range): Liberty 0.02164, simulated [0.02104, 0.021515] |
 | ff_n40C_1v95 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
 | ss_100C_1v60 | delay | 3 % | 356 | 0 | 0.40 % | udvolt_inv_4 cell_rise A->Y (min): Liberty 0.021153, simulated 0.021238 |
 | ss_100C_1v60 | transition | 5 % | 356 | 0 | 2.11 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.030855, simulated 0.031519 |
 | ss_100C_1v60 | power | 10 % | 356 | 0 | 5.53 % | udvolt_inv_4 rise_power A->Y (max): Liberty 0.023252, simulated 0.022033 |
 | ss_100C_1v60 | input_power | 15 % | 232 | 0 | 12.18 % | udvolt_nor3_2 rise_power pin C when !A&B (min): Liberty -0.0046355, simulated -0.0053796 |
-| ss_100C_1v60 | leakage | 10 % | 199 | 0 | 0.03 % | udvolt_lsdcvs_en_1 leakage_power when !A&EN (dc): Liberty 2.2095, simulated 2.2102 |
-| ss_100C_1v60 | capacitance | 15 % | 213 | 0 | 8.04 % | udvolt_lsdcvs_4 fall_capacitance pin A (range): Liberty 0.014866, simulated [0.016166, 0.016449] |
+| ss_100C_1v60 | leakage | 10 % | 199 | 0 | 0.00 % | udvolt_lsdcvs_2 leakage_power when !A (dc): Liberty 3.3653, simulated 3.3652 |
+| ss_100C_1v60 | capacitance | 15 % | 213 | 0 | 0.72 % | udvolt_lsdcvs_4 fall_capacitance pin A (range): Liberty 0.016567, simulated [0.016166, 0.016449] |
 | ss_100C_1v60 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
 | tt_025C_1v80 | delay | 3 % | 356 | 0 | 0.44 % | udvolt_inv_1 cell_rise A->Y (min): Liberty 0.019497, simulated 0.019584 |
 | tt_025C_1v80 | transition | 5 % | 356 | 0 | 1.98 % | udvolt_buf_4 rise_transition A->X (min): Liberty 0.021313, simulated 0.021745 |
 | tt_025C_1v80 | power | 10 % | 356 | 0 | 4.53 % | udvolt_inv_4 rise_power A->Y (max): Liberty 0.033898, simulated 0.03243 |
 | tt_025C_1v80 | input_power | 15 % | 232 | 0 | 9.67 % | udvolt_nor3_2 rise_power pin C when !A&B (min): Liberty -0.0061345, simulated -0.0068751 |
 | tt_025C_1v80 | leakage | 10 % | 199 | 0 | 0.01 % | udvolt_o21ai_1 leakage_power when A1&!A2&!B1 (dc): Liberty 0.00020501, simulated 0.00020515 |
-| tt_025C_1v80 | capacitance | 15 % | 213 | 0 | 6.89 % | udvolt_lsdcvs_4 fall_capacitance pin A (range): Liberty 0.015186, simulated [0.01631, 0.016827] |
+| tt_025C_1v80 | capacitance | 15 % | 213 | 0 | 0.62 % | udvolt_lsdcvs_en_1 fall_capacitance pin A (range): Liberty 0.017573, simulated [0.011219, 0.017465] |
 | tt_025C_1v80 | findings (model, coverage, missing) | - | 0 | 0 | - | - |
 
 ## Input-pin energy: toggling against a pin at rest
@@ -60,10 +60,10 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | tt_025C_1v80 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -4.677 | -4.677 | 5.019 | 5.083 | 1.01 |
 | tt_025C_1v80 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.009 | 5.282 | 13.56 | 13.54 | 1.00 |
 | tt_025C_1v80 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -8.332 | -8.332 | 8.828 | 8.992 | 1.02 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3954 | 0.3066 | 1.356 | 1.445 | 1.07 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 10.41 | 16.18 | 58.32 | 58.55 | 1.00 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.07624 | -0.01648 | 1.561 | 1.782 | 1.14 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 12.14 | 25.73 | 51.79 | 52.58 | 1.02 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3068 | 0.3068 | 1.445 | 1.445 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 9.767 | 16.19 | 58.71 | 58.57 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.01177 | -0.01657 | 1.775 | 1.782 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 11.65 | 25.75 | 52.66 | 52.6 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.082 | -1.082 | 1.082 | 1.082 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.119 | -2.119 | 2.119 | 2.119 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.146 | -1.146 | 12.19 | 12.19 | 1.00 |
@@ -118,10 +118,10 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | ss_100C_1v60 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -3.576 | -3.576 | 3.978 | 4.002 | 1.01 |
 | ss_100C_1v60 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 2.383 | 4.595 | 10.64 | 10.64 | 1.00 |
 | ss_100C_1v60 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -6.232 | -6.232 | 7.019 | 7.075 | 1.01 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.335 | 0.2618 | 1.45 | 1.521 | 1.05 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 14.17 | 13.72 | 49.46 | 49.76 | 1.01 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.02944 | -0.04388 | 1.766 | 1.838 | 1.04 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 21.27 | 20.93 | 49.18 | 49.4 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.2597 | 0.2597 | 1.523 | 1.523 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 13.73 | 13.73 | 49.77 | 49.77 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04496 | -0.04495 | 1.838 | 1.838 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 20.95 | 20.95 | 49.42 | 49.42 | 1.00 |
 | ss_100C_1v60 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -0.9393 | -0.9393 | 0.9393 | 0.9393 | 1.00 |
 | ss_100C_1v60 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -1.762 | -1.762 | 1.762 | 1.762 | 1.00 |
 | ss_100C_1v60 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -0.81 | -0.81 | 9.63 | 9.63 | 1.00 |
@@ -176,10 +176,10 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | ff_n40C_1v95 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -5.659 | -5.659 | 5.878 | 5.993 | 1.02 |
 | ff_n40C_1v95 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.614 | 5.806 | 16.22 | 16.2 | 1.00 |
 | ff_n40C_1v95 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -9.98 | -9.98 | 10.36 | 10.61 | 1.02 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.4493 | 0.3298 | 1.556 | 1.837 | 1.18 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 6.507 | 16.18 | 64.61 | 65.27 | 1.01 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | 0.07354 | -0.04515 | 1.944 | 2.231 | 1.15 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 13.23 | 26.42 | 57.89 | 58.39 | 1.01 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3317 | 0.3317 | 1.835 | 1.835 | 1.00 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 5.493 | 16.19 | 65.97 | 65.29 | 0.99 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04364 | -0.04365 | 2.229 | 2.229 | 1.00 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 12.42 | 26.43 | 58.91 | 58.41 | 0.99 |
 | ff_n40C_1v95 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.152 | -1.152 | 1.152 | 1.152 | 1.00 |
 | ff_n40C_1v95 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.371 | -2.371 | 2.371 | 2.371 | 1.00 |
 | ff_n40C_1v95 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.387 | -1.387 | 14.59 | 14.59 | 1.00 |
@@ -230,106 +230,52 @@ An edge's energy holds the charge its input couples into the supply rails, which
 
 ## Time step: every step halved
 
-`python -m udvolt bench step` at d7b7e4e over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the maximum step halved and the truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 4 s at full step, 35 s at half (that run's wall seconds: decks the deck cache held were read, not simulated); 192 entries past, 0 not paired.
+`python -m udvolt bench step` at 73ac8e7 over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the maximum step halved and the truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 80 s at full step, 949 s at half (that run's wall seconds: decks the deck cache held were read, not simulated); 33 entries past, 0 not paired.
 
 | entry kind | entries | largest move | where |
 |---|---|---|---|
 | area | 105 | 0.000 % |  |
-| capacitance | 213 | 5.093 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): capacitance, line 63: 0.0096587 -> 0.010177 |
+| capacitance | 213 | 0.006 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.01751 -> 0.017509 |
 | cell_fall | 13083 | 0.097 % | ff_n40C_1v95 udvolt_nor2_1 cell_fall (udvolt_delay_7x7): cell_fall, line 190: 0.0072942 -> 0.0073024 |
 | cell_fall index | 3738 | 0.000 % |  |
 | cell_leakage_power | 105 | 0.000 % |  |
-| cell_rise | 13083 | 0.051 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 cell_rise (udvolt_delay_7x7): cell_rise, line 177: 59.175 -> 59.145 |
+| cell_rise | 13083 | 0.038 % | tt_025C_1v80 udvolt_nand2_1 cell_rise (udvolt_delay_7x7): cell_rise, line 86: 0.95896 -> 0.9586 |
 | cell_rise index | 3738 | 0.000 % |  |
-| fall_capacitance | 213 | 7.705 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): fall_capacitance, line 65: 0.009236 -> 0.010007 |
-| fall_power | 14301 | 18.013 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014897 -> 0.001817 |
+| fall_capacitance | 213 | 0.008 % | ss_100C_1v60 udvolt_nor3_1 pin (A): fall_capacitance, line 49: 0.0026216 -> 0.0026218 |
+| fall_power | 14301 | 5.157 % | tt_025C_1v80 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 121: -1.2468e-05 -> -1.3146e-05 |
 | fall_power index | 4956 | 0.000 % |  |
-| fall_transition | 13083 | 0.179 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 88: 0.72638 -> 0.72508 |
+| fall_transition | 13083 | 0.175 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 88: 0.72633 -> 0.72506 |
 | fall_transition index | 3738 | 0.000 % |  |
 | input_voltage_range | 30 | 0.000 % |  |
-| max_capacitance | 105 | 0.315 % | ss_100C_1v60 udvolt_lsdcvs_en_2 pin (X): max_capacitance, line 87: 0.16791 -> 0.16844 |
+| max_capacitance | 105 | 0.321 % | ss_100C_1v60 udvolt_lsdcvs_en_2 pin (X): max_capacitance, line 87: 0.1679 -> 0.16844 |
 | max_transition | 213 | 0.000 % |  |
 | output_voltage_range | 30 | 0.000 % |  |
-| rise_capacitance | 213 | 2.571 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): rise_capacitance, line 64: 0.010081 -> 0.010347 |
-| rise_power | 14301 | 187.040 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 4.7278e-05 -> -4.1151e-05 |
+| rise_capacitance | 213 | 0.006 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.01751 -> 0.017509 |
+| rise_power | 14301 | 3.092 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: -4.353e-05 -> -4.2184e-05 |
 | rise_power index | 4956 | 0.000 % |  |
-| rise_transition | 13083 | 0.241 % | ss_100C_1v60 udvolt_lsdcvs_1 rise_transition (udvolt_delay_7x7): rise_transition, line 68: 0.57733 -> 0.57594 |
+| rise_transition | 13083 | 0.213 % | ss_100C_1v60 udvolt_lsdcvs_2 rise_transition (udvolt_delay_7x7): rise_transition, line 67: 0.5624 -> 0.5612 |
 | rise_transition index | 3738 | 0.000 % |  |
 | udvolt_history_ns | 105 | 0.000 % |  |
 | value | 486 | 0.000 % |  |
+
+What moved, and what was changed. At d7b7e4e the same run found 192 entries past 1 % in 70 groups: every level shifter's pin capacitance (1.5-7.7 %), the enabled shifters' input-pin energies (up to 187 %) and falling-output energies of logic cells near zero (1.0-5.2 %). The shifters' entries were charges summed by the trapezoidal rule over currents Gear had integrated, which do not cancel when a charge is stored and returned; and a measure's 7 digits and a string's 6 over a 256 us span that carries 1e-13 C of leakage. They are now read from integrators Gear integrates too, at full precision, and a shifter's input ramp is cut in 4 pieces (README, 'Charges'); a probe of known charges holds both (tests/test_table_deck_charge.py: 10 fF x 1.8 V to 1e-5, a 3.2 aJ edge beside 0.67 pJ of leakage to 1e-4). What is left: udvolt_lsdcvs_en_2's A rise at ss, -44 aJ over a 256 us span that carries 0.7 pJ of leakage, where the transient's settled supply current and the operating point's differ by 2e-6 of it from step to step; and the logic cells' falling-output energies near zero, which are some 1e-4 of the charge that flows in and out during the edge (udvolt_nand2_1's A fall at ss, 0.65 ns and 1.3 fF: -9.49 aJ, -9.66 with every step halved, -9.70 halved twice). Tried on single cells and left: RELTOL 3e-5 for the logic cells (+37 % CPU on udvolt_nand2_1 at ss, still 1.07 % there, and udvolt_xnor2_1 at tt 30 % on a creeping subthreshold node's entry), the logic ramps in pieces (+13 % CPU, no change).
 
 Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, tests/test_liberty_step.py):
 
 | UNMET.md id | entries past | largest move | where |
 |---|---|---|---|
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.37 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.020455 -> 0.021168 (3.37 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.22 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.019826 -> 0.020918 (5.22 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.55 % | ff_n40C_1v95 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.021085 -> 0.021418 (1.55 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.89 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016404 -> 0.017068 (3.89 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 6.07 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.015811 -> 0.016832 (6.07 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.77 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.016997 -> 0.017304 (1.77 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.13 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015543 -> 0.016213 (4.13 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.44 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.014946 -> 0.015975 (6.44 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.88 % | ff_n40C_1v95 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.016141 -> 0.01645 (1.88 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin A` | 1 | 4.05 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): capacitance, line 40: 0.016141 -> 0.016823 (4.05 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 capacitance pin EN` | 1 | 5.09 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): capacitance, line 63: 0.0096587 -> 0.010177 (5.09 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin A` | 1 | 6.32 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): fall_capacitance, line 42: 0.015541 -> 0.016589 (6.32 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_capacitance pin EN` | 1 | 7.70 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): fall_capacitance, line 65: 0.009236 -> 0.010007 (7.70 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power` | 9 | 18.01 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014897 -> 0.001817 (18.01 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin A` | 1 | 1.85 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (A): rise_capacitance, line 41: 0.016741 -> 0.017057 (1.85 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_capacitance pin EN` | 1 | 2.57 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 pin (EN): rise_capacitance, line 64: 0.010081 -> 0.010347 (2.57 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power` | 21 | 29.37 % | ff_n40C_1v95 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00047923 -> 0.00033847 (29.37 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 4.02 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): capacitance, line 40: 0.01622 -> 0.0169 (4.02 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 capacitance pin EN` | 1 | 4.98 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): capacitance, line 63: 0.0087773 -> 0.0092378 (4.98 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 6.26 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 42: 0.015624 -> 0.016667 (6.26 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | 1 | 7.60 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): fall_capacitance, line 65: 0.0083928 -> 0.0090836 (7.60 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power` | 7 | 14.69 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0018843 -> 0.0022088 (14.69 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.85 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 41: 0.016816 -> 0.017133 (1.85 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | 1 | 2.45 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 pin (EN): rise_capacitance, line 64: 0.0091618 -> 0.0093921 (2.45 %) |
-| `liberty-step ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power` | 16 | 187.04 % | ff_n40C_1v95 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 4.7278e-05 -> -4.1151e-05 (187.04 %) |
 | `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | 4 | 1.70 % | ss_100C_1v60 udvolt_a21oi_1 fall_power (udvolt_power_7x7): fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.41 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.020302 -> 0.021018 (3.41 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.24 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.019687 -> 0.020775 (5.24 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.61 % | ss_100C_1v60 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.020917 -> 0.02126 (1.61 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.93 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016322 -> 0.01699 (3.93 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 6.07 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.015745 -> 0.016763 (6.07 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.85 % | ss_100C_1v60 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.016899 -> 0.017218 (1.85 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.17 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015449 -> 0.016122 (4.17 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.46 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.014866 -> 0.015892 (6.46 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.96 % | ss_100C_1v60 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.016031 -> 0.016352 (1.96 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power` | 4 | 6.85 % | ss_100C_1v60 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0014116 -> 0.0015154 (6.85 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power` | 15 | 28.86 % | ss_100C_1v60 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00036884 -> 0.0002624 (28.86 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power` | 4 | 5.58 % | ss_100C_1v60 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0017306 -> 0.0018328 (5.58 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 7 | 171.31 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 5.968e-05 -> -4.256e-05 (171.31 %) |
+| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 7 | 3.09 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: -4.353e-05 -> -4.2184e-05 (3.09 %) |
 | `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | 2 | 1.70 % | ss_100C_1v60 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 1 | 1.03 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 147: 8.529e-06 -> 8.4391e-06 (1.03 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 2 | 1.53 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -2.2851e-06 -> -2.3331e-06 (1.53 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 3 | 3.01 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 1.7705e-06 -> 1.7166e-06 (3.01 %) |
+| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 1 | 1.03 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 147: 8.5282e-06 -> 8.4383e-06 (1.03 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 2 | 1.52 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -2.2852e-06 -> -2.3331e-06 (1.52 %) |
+| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 3 | 3.02 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 1.7704e-06 -> 1.7164e-06 (3.02 %) |
 | `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | 1 | 1.32 % | ss_100C_1v60 udvolt_nor3_2 fall_power (udvolt_power_7x7): fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | 1 | 2.54 % | ss_100C_1v60 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 127: 6.001e-06 -> 5.8286e-06 (2.54 %) |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 2 | 2.80 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 355: 3.1621e-06 -> 3.0737e-06 (2.80 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 capacitance pin A` | 1 | 3.25 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): capacitance, line 32: 0.021063 -> 0.02177 (3.25 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 fall_capacitance pin A` | 1 | 5.01 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): fall_capacitance, line 34: 0.020447 -> 0.021526 (5.01 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_1 rise_capacitance pin A` | 1 | 1.53 % | tt_025C_1v80 udvolt_lsdcvs_1 pin (A): rise_capacitance, line 33: 0.021679 -> 0.022015 (1.53 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 capacitance pin A` | 1 | 3.79 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.016746 -> 0.017406 (3.79 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 fall_capacitance pin A` | 1 | 5.87 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): fall_capacitance, line 34: 0.016168 -> 0.017177 (5.87 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_2 rise_capacitance pin A` | 1 | 1.76 % | tt_025C_1v80 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.017324 -> 0.017635 (1.76 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 capacitance pin A` | 1 | 4.04 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): capacitance, line 32: 0.015768 -> 0.016432 (4.04 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 fall_capacitance pin A` | 1 | 6.27 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): fall_capacitance, line 34: 0.015186 -> 0.016201 (6.27 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_4 rise_capacitance pin A` | 1 | 1.87 % | tt_025C_1v80 udvolt_lsdcvs_4 pin (A): rise_capacitance, line 33: 0.01635 -> 0.016662 (1.87 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power` | 4 | 8.85 % | tt_025C_1v80 udvolt_lsdcvs_en_1 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0013108 -> 0.001438 (8.85 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power` | 15 | 28.49 % | tt_025C_1v80 udvolt_lsdcvs_en_1 rise_power (udvolt_power_in_7): rise_power, line 53: 0.00044098 -> 0.00031534 (28.49 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin A` | 1 | 3.90 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): capacitance, line 40: 0.016516 -> 0.017186 (3.90 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 capacitance pin EN` | 1 | 5.01 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): capacitance, line 63: 0.0085974 -> 0.0090504 (5.01 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin A` | 1 | 6.03 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): fall_capacitance, line 42: 0.015938 -> 0.016961 (6.03 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_capacitance pin EN` | 1 | 7.67 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): fall_capacitance, line 65: 0.0082163 -> 0.0088987 (7.67 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power` | 7 | 13.50 % | tt_025C_1v80 udvolt_lsdcvs_en_2 fall_power (udvolt_power_in_7): fall_power, line 57: 0.0015218 -> 0.0017594 (13.50 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin A` | 1 | 1.83 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (A): rise_capacitance, line 41: 0.017093 -> 0.017411 (1.83 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_capacitance pin EN` | 1 | 2.43 % | tt_025C_1v80 udvolt_lsdcvs_en_2 pin (EN): rise_capacitance, line 64: 0.0089786 -> 0.0092021 (2.43 %) |
-| `liberty-step tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power` | 12 | 170.28 % | tt_025C_1v80 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: 1.7203e-05 -> -1.209e-05 (170.28 %) |
+| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | 1 | 2.54 % | ss_100C_1v60 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 127: 6.0009e-06 -> 5.8286e-06 (2.54 %) |
+| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 2 | 2.79 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 355: 3.162e-06 -> 3.0737e-06 (2.79 %) |
 | `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | 1 | 1.49 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) |
 | `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | 2 | 1.59 % | tt_025C_1v80 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 3 | 1.90 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 415: 6.3229e-06 -> 6.1232e-06 (1.90 %) |
+| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 3 | 1.90 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 415: 6.3228e-06 -> 6.1231e-06 (1.90 %) |
 | `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | 3 | 5.16 % | tt_025C_1v80 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) |
 | `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | 1 | 1.48 % | tt_025C_1v80 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) |
 
@@ -369,11 +315,11 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 | udvolt_isolo_2 | SLEEP->X | A | negative_unate | 0.1225 | 0.0184 | 0.1877 / 0.08981 | 0.2407 / 0.1196 | 0.1621 / 0.06589 |
 | udvolt_lsdcvs_1 | A->X | - | positive_unate | 0.1225 | 0.0092 | 220.5 / 332.1 | 115.4 / 154.2 | 73.71 / 1028 |
 | udvolt_lsdcvs_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 229.1 / 337 | 117.8 / 162.7 | 76.08 / 1011 |
-| udvolt_lsdcvs_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 242.9 / 337.9 | 125.6 / 164.8 | 82.37 / 995.3 |
+| udvolt_lsdcvs_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 242.9 / 337.9 | 125.6 / 164.8 | 82.37 / 995.4 |
 | udvolt_lsdcvs_en_1 | A->X | EN | positive_unate | 0.1225 | 0.0092 | 249 / 367.5 | 129.6 / 185.1 | 82.41 / 1064 |
 | udvolt_lsdcvs_en_1 | EN->X | A | positive_unate | 0.1225 | 0.0092 | 163.9 / 1.054 | 96.21 / 1.686 | 66.58 / 0.7342 |
 | udvolt_lsdcvs_en_2 | A->X | EN | positive_unate | 0.1225 | 0.0184 | 236.4 / 335.1 | 123 / 160.7 | 77.63 / 1012 |
-| udvolt_lsdcvs_en_2 | EN->X | A | positive_unate | 0.1225 | 0.0184 | 144.6 / 0.9812 | 86.31 / 1.542 | 59.38 / 0.6875 |
+| udvolt_lsdcvs_en_2 | EN->X | A | positive_unate | 0.1225 | 0.0184 | 144.6 / 0.9812 | 86.31 / 1.542 | 59.37 / 0.6875 |
 | udvolt_mux2_1 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.161 | 0.2461 / 0.224 | 0.1327 / 0.1229 |
 | udvolt_mux2_1 | A0->X | A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.1609 | 0.2461 / 0.2239 | 0.1327 / 0.1229 |
 | udvolt_mux2_1 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0092 | 0.18 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
