@@ -42,6 +42,8 @@ KINDS = {
     "lib-cpu": "tests/test_unmet.py::test_lib_cpu_row_is_the_every_cell_run_over_its_bound",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
     "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
+    # a module that fans out on a pool of its own rather than the fan-out engine (issue 39)
+    "fanout-pool": "tests/test_unmet.py::test_fanout_pool_rows_are_the_modules_with_a_pool",
 }
 
 
@@ -152,3 +154,22 @@ def test_ci_minutes_rows_are_the_runs_over_their_bound():
     assert {r["mode"] for r in rows} == {"every-cell", "keys"}, rows
     over = {f"ci-minutes {r['mode']}" for r in rows if not r["within"]}
     assert over == unmet.ids("ci-minutes "), "UNMET.md's ci-minutes rows differ from reports/ci_cost.md"
+
+
+POOLS = ("ThreadPoolExecutor", "ProcessPoolExecutor", "multiprocessing.Pool")
+
+
+def pool_modules(src: Path, root: Path = ROOT) -> set[str]:
+    """The modules under ``src`` (paths from ``root``) that name a pool of the standard library (POOLS)."""
+    return {str(f.relative_to(root)) for f in sorted(src.rglob("*.py"))
+            if any(p in f.read_text() for p in POOLS)}
+
+
+def test_fanout_pool_rows_are_the_modules_with_a_pool(tmp_path):
+    """A row `fanout-pool <module>` exactly for each module of src/ that fans out on a pool of its own
+    (udvolt.engine is the fan-out engine); a pool planted in one of two modules is found, and only there."""
+    assert unmet.ids("fanout-pool ") == {f"fanout-pool {m}" for m in pool_modules(ROOT / "src")}
+    (tmp_path / "src").mkdir()
+    (tmp_path / "src" / "m.py").write_text("from concurrent.futures import ThreadPoolExecutor\n")
+    (tmp_path / "src" / "n.py").write_text("from udvolt import engine\n")
+    assert pool_modules(tmp_path / "src", tmp_path) == {"src/m.py"}

@@ -144,3 +144,4 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 415: 6.3228e-06 -> 6.1231e-06 (1.90 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
+| `fanout-pool src/udvolt/flow.py` | the sign-off runs of make cells, drc, lvs and sim (Magic, KLayout, netgen: flow._parallel) on a ThreadPoolExecutor, and synthesis (flow.layouts) on a ProcessPoolExecutor | fanned out through the fan-out engine (udvolt.engine, dask.distributed), not a pool of their own (issue 39) | 2 pools in src/udvolt/flow.py; lib, libcheck and the shifter benches are on the engine | `grep -n PoolExecutor src/udvolt/flow.py` (tests/test_unmet.py) |
