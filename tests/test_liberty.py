@@ -464,6 +464,41 @@ def test_energy_load_share_is_the_load_charge():
             assert r[n + "a"] - r[n] == pytest.approx(vdd * cl * 1e-12 * swing, rel=1e-4), n
 
 
+@pytest.mark.parametrize("cell", ["udvolt_nand2_1", "udvolt_lsdcvs_1"])
+def test_tables_after_a_trial_hold_the_other_points(tmp_path, cell):
+    """The tables' session at a window a trial ran holds every table point but the trial's, and the
+    trial's and its points together are the whole tables' session, each the same transient."""
+    job = _job(cell, tmp_path)
+    net, w = CASES / f"{cell}.canon.spice", job.windows_s()[0]
+    full, _ = L.job_deck(job, net, w, False)
+    probe, _ = L.job_deck(job, net, w, True)
+    rest, _ = L.job_deck(job, net, w, False, tried=True)
+
+    def by_name(d):
+        return {n: p for p in d.points for n in TD.names(p.meas)}
+    f, pr, re_ = by_name(full), by_name(probe), by_name(rest)
+    assert set(pr) and set(re_) and not set(pr) & set(re_)
+    assert set(pr) | set(re_) == set(f)
+    for n, p in {**pr, **re_}.items():
+        assert (p.pin, p.side, p.slew_ns, p.load_pf, p.rest, p.meas) == \
+            (f[n].pin, f[n].side, f[n].slew_ns, f[n].load_pf, f[n].rest, f[n].meas), n
+    assert rest.leak_states == full.leak_states and not probe.leak_states
+    assert rest.circuit([]) == full.circuit([]) == probe.circuit([])
+
+
+def test_tables_from_a_trial_equal_the_tables_run_whole(tmp_path):
+    """udvolt_inv_1 at tt in ngspice: characterised as make lib does (the trial's points taken from the
+    trial) and with its window given (every point run in the tables' session), the same Liberty text."""
+    import dataclasses
+    from udvolt.write import liberty as W
+    job = _job("udvolt_inv_1", tmp_path / "a")
+    tried = L.characterise_job(job)
+    whole = L.characterise_job(dataclasses.replace(job, window_s=tried.window_ns * 1e-9, run_dir=str(tmp_path / "b")))
+    assert tried.decks >= 2 and whole.decks == 1
+    c = corner(TT)
+    assert W.cell(tried, 1.0, "logic", vddl=c.vddl, vddh=c.vddh) == W.cell(whole, 1.0, "logic", vddl=c.vddl, vddh=c.vddh)
+
+
 @pytest.mark.parametrize("cell", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
 def test_step_scale_halves_every_step(tmp_path, cell):
     """The step check (step_scale 0.5): the .options line's TRTOL times step_scale cubed and every

@@ -13,7 +13,9 @@ points set by ngspice's truncation-error control):
 * the tables at that window: every arc (each state of the other inputs under which the output
   follows the input: all_arcs) at 7 x 7 (input slew, output load) points, each input pin's energy
   with the outputs held (blocking_side) at 7 slews, each pin's capacitance, every input state's
-  leakage (DC, at two gmins: gmin_check).
+  leakage (DC, at two gmins: gmin_check).  The points the trial at that window ran are not run
+  again: the tables' session holds the others and takes theirs from the trial (the same transients
+  in the same circuit; the tables came out byte-identical, and a logic cell's session a fifth shorter).
 
 The history rule (README, Liberty): every edge a table holds follows the opposite edge of the same
 input T_H earlier (table_deck: DC, then L0 -> L1 -> L0 -> L1, the last two measured), the other
@@ -339,9 +341,10 @@ def power_pins(function: Callable, inputs: list, outputs: list) -> dict:
     return {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
 
 
-def job_deck(job: Job, netlist: Path, window_s: float, probe: bool) -> tuple[TD.Deck, list]:
+def job_deck(job: Job, netlist: Path, window_s: float, probe: bool, tried: bool = False) -> tuple[TD.Deck, list]:
     """The session of ``job`` at ``window_s``: its table deck (``probe``: the window's trial points
-    only) and its lines."""
+    only; ``tried``: the tables less those points, whose results the trial at this window gave) and
+    its lines."""
     c = get_corner(job.corner)
     ports = spice.subckt_ports(netlist, job.cell)
     vddh, vsup = TD.corner_supplies(job.corner, job.vddl)
@@ -352,17 +355,19 @@ def job_deck(job: Job, netlist: Path, window_s: float, probe: bool) -> tuple[TD.
     fn = job.function()
     arcs = all_arcs(fn, list(job.inputs), list(job.outputs))
     loads = loads_pf(job.cell)
-    pts = PROBE_POINTS if probe else tuple(itertools.product(range(len(SLEWS_NS)), range(len(loads))))
+    every = tuple(itertools.product(range(len(SLEWS_NS)), range(len(loads))))
+    pts = PROBE_POINTS if probe else tuple(x for x in every if not (tried and x in PROBE_POINTS))
     for k, a in enumerate(arcs):
         for i, j in pts:
             d.points.append(d.arc_point(k, i, j, a.input, a.output, a.side, a.inverting, SLEWS_NS[i], loads[j]))
     for k, (pin, side) in enumerate(power_pins(fn, list(job.inputs), list(job.outputs)).items()):
-        for i in (PROBE_SLEWS if probe else range(len(SLEWS_NS))):
+        for i in (PROBE_SLEWS if probe else [i for i in range(len(SLEWS_NS)) if not (tried and i in PROBE_SLEWS)]):
             d.points.append(d.inpower_point(k, i, pin, side, SLEWS_NS[i]))
         if not probe:
             d.points.append(d.inpower_rest_fall(k, REST_SLEW, pin, side, SLEWS_NS[REST_SLEW]))
-    for k, (x, side) in enumerate(side_for_pins(list(job.inputs), arcs).items()):
-        d.points.append(d.pin_cap_point(k, x, side))
+    if not tried:
+        for k, (x, side) in enumerate(side_for_pins(list(job.inputs), arcs).items()):
+            d.points.append(d.pin_cap_point(k, x, side))
     if not probe:
         d.leak_states = [dict(zip(job.inputs, v)) for v in itertools.product((0, 1), repeat=len(job.inputs))]
     title = f"liberty {'window' if probe else 'tables'} {job.cell} {c.name} T_H {window_s:.6g} s"
@@ -411,6 +416,7 @@ def characterise_job(job: Job) -> "CellChar":
     # a level shifter's last window that switched every edge, its energies not all settled (written with
     # a mark and an UNMET.md row, liberty-settle): (window, what has not settled)
     switched = None
+    trials = {}    # window -> the trial's results: its points are the tables' own at that window
     # a tie cell: its leakage alone; a window given (the step check): the tables at it
     for w in job.windows_s() if job.inputs and not job.window_s else ():
         d, deck = job_deck(job, net, w, True)
@@ -421,6 +427,7 @@ def characterise_job(job: Job) -> "CellChar":
                 raise
             break   # a longer window ngspice does not finish: the last one that switched
         decks, cached = decks + 1, cached and "_cached" in r
+        trials[w] = r
         why = window_problem(job, r, d)
         if why is None:
             break
@@ -431,10 +438,17 @@ def characterise_job(job: Job) -> "CellChar":
             raise NotConverted(f"{job.cell} {job.corner}: no window up to {job.windows_s()[-1]:.6g} s settles "
                                f"every edge ({why}); no table written")
         w = switched[0]
-    d, deck = job_deck(job, net, w, False)
+    # the trial's points at the tables' window are not run again: the same transients in the same
+    # circuit (each from its own operating point), their results taken from the trial
+    tried = w in trials
+    d, deck = job_deck(job, net, w, False, tried)
     r = cached_run(net, wd / "tables", deck, TD.result_names(d), f"{job.cell} {job.corner} tables", cache)
+    tables_cached = "_cached" in r
+    if tried:
+        probe_d, _ = job_deck(job, net, w, True)
+        r = {**{n: trials[w][n] for n in TD.result_names(probe_d)}, **r}
     ch = assemble(job, d, r)
-    ch.cached = cached and "_cached" in r
+    ch.cached = cached and tables_cached
     ch.seconds, ch.decks = round(time.time() - t0, 2), decks + 1
     return ch
 

@@ -601,7 +601,7 @@ slew and load) of every arc, every held input edge at the smallest and largest s
 capacitance edges all end each span with the output within 5 % of its rail and every energy settled
 within half the limit below (`window_problem`). Each edge's span is T_H; the steps over a settled span
 grow to T_H / 100 (`TMAX_DIVISOR`; a level shifter's to 1 us at most, `SHIFTER_TMAX_S`: ngspice's
-smallest step is 1e-11 of the largest), so a longer window costs few time points.
+smallest step is 1e-11 of the largest), so a longer window costs few time points. The tables' session does not run the trial's points again: it takes their results from the trial at its window (the same transients in the same circuit; tests/test_liberty.py holds the tables equal to those of a session that runs every point).
 
 **Time steps.** ngspice's own truncation-error control (`.options` RELTOL 1e-4, CHGTOL 1e-19 C, ABSTOL
 1e-15 A, VNTOL 0.1 uV: the defaults, 1e-14 C and 1 pA, exceed a small cell's whole edge), TRTOL 0.125 for
