@@ -417,3 +417,16 @@ def test_liberty_cpu_section_needs_an_every_cell_run():
     run.head = {**run.head, "env": {k: v for k, v in run.head.get("env", {}).items() if k != "UDVOLT_LIB_KEYS"}}
     text = "\n".join(ci_cost.liberty_cpu_section(run, cat))
     assert text.count("No figure") == 1 and ci_cost.read_lib_cpu(text) == []
+
+
+def test_conditions_written_under_the_summary(run_dir, tmp_path):
+    """--conditions TEXT: the text under the Summary, the command line naming it TEXT."""
+    out = tmp_path / "ci_cost.md"
+    ci_cost.main(["--from", str(run_dir), "--spec", str(SPEC), "--out", str(out),
+                  "--conditions", "cores 2,3 busy with another run"])
+    text = out.read_text()
+    assert "**Conditions of the runs.** cores 2,3 busy with another run" in text
+    assert text.index("## Summary") < text.index("**Conditions of the runs.**") < text.index("## Run A")
+    assert "--conditions TEXT" in text.splitlines()[2] and "busy" not in text.splitlines()[2]
+    ci_cost.main(["--from", str(run_dir), "--spec", str(SPEC), "--out", str(out)])
+    assert "Conditions of the runs" not in out.read_text()

@@ -42,7 +42,7 @@ KINDS = {
     "lib-cpu": "tests/test_unmet.py::test_lib_cpu_row_is_the_every_cell_run_over_its_bound",
     # CI's own time on two cores, per mode, from the committed reports/ci_cost.md (make ci-cost)
     "ci-minutes": "tests/test_unmet.py::test_ci_minutes_rows_are_the_runs_over_their_bound",
-    # a module that fans out on a pool of its own rather than the fan-out engine (issue 39)
+    # a module that fans out on a pool of its own rather than on the fan-out engine (udvolt.engine)
     "fanout-pool": "tests/test_unmet.py::test_fanout_pool_rows_are_the_modules_with_a_pool",
 }
 

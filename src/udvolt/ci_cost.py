@@ -3,6 +3,7 @@
     python -m udvolt bench ci [--cores 0,1] [--env K=V ...] [--dir DIR] [--out FILE]   # CI run, then the report
     python -m udvolt bench ci --from CLONE [--from CLONE ...]     # the report only, from runs made before
     python -m udvolt bench ci --run --env UDVOLT_LIB_KEYS=ignore --from CLONE   # a new run beside an old one
+    ... --conditions TEXT     # what else ran on the machine meanwhile, written under the Summary
 
 A run: HEAD cloned into a scratch folder (build/bench/ci/<the --env given, or 'clean'>/udvolt,
 ../shared beside it a link to the real one), ``taskset -c CORES bash .ci/run`` there (CORES:
@@ -730,7 +731,7 @@ def read_summary(text: str) -> list[dict]:
     return out
 
 
-def write_report(runs: list[Run], cmd: str, cat: dict, out: Path) -> str:
+def write_report(runs: list[Run], cmd: str, cat: dict, out: Path, conditions: str = "") -> str:
     lines = ["# CI cost: `.ci/run` measured and projected to the catalogue", "",
              f"Written by `{cmd}` from {len(runs)} run{'s' if len(runs) > 1 else ''} (each below names how it "
              "was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole "
@@ -738,6 +739,8 @@ def write_report(runs: list[Run], cmd: str, cat: dict, out: Path) -> str:
              "build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to "
              "(build/ci/ledger) and from pytest.xml.", ""]
     lines += summary_section(runs, cat)
+    if conditions:   # what else the machine ran meanwhile, and how fast it was (--conditions)
+        lines += [f"**Conditions of the runs.** {conditions.strip()}", ""]
     for i, run in enumerate(runs):
         lines += run_section(run, cat, f"Run {chr(ord('A') + i)}") + [""]
         lines += liberty_cpu_section(run, cat) + [""]
@@ -841,11 +844,16 @@ def parse(args) -> argparse.Namespace:
     ap.add_argument("--out", default=None, help="the report (default reports/ci_cost.md; build/bench/ci_cost.md "
                     "when a run lacks a CI step)")
     ap.add_argument("--spec", default=None, help="the specification (default ../shared/spec/library.toml)")
+    ap.add_argument("--conditions", default="", metavar="TEXT",
+                    help="what else ran on the machine during the runs, written under the Summary")
     return ap.parse_args(list(args))
 
 
 def command(args) -> str:
-    return " ".join([".venv/bin/python -m udvolt bench ci", *args])
+    """The command line as the report names it (a --conditions text stands under the Summary)."""
+    args = list(args)
+    shown = [("TEXT" if i and args[i - 1] == "--conditions" else a) for i, a in enumerate(args)]
+    return " ".join([".venv/bin/python -m udvolt bench ci", *shown])
 
 
 def main(args=()) -> Path:
@@ -866,7 +874,7 @@ def main(args=()) -> Path:
             runs.insert(0, load_run(run_ci(scratch, a.cores or default_cores(), env)))
         partial = any(r.absent for r in runs)
         out = Path(a.out) if a.out else (build_dir() / PARTIAL if partial else REPORT)
-        text = write_report(runs, command(args), cat, out)
+        text = write_report(runs, command(args), cat, out, a.conditions)
     except CiCostError as exc:
         raise SystemExit(f"udvolt bench ci: {exc}") from None
     print(text, flush=True)

@@ -137,14 +137,19 @@ What CI costs, from reports/ci_cost.md (its Summary; the commands and commits ar
 | 196bcf1, before (measured then: `taskset -c 6,7`, the rest of the machine busy with other work) | 146 | 694 | 45 | 72 | 404 | 3746 | 158 | 1300 | 6587 s (1 h 50 min) |
 | 9719393, every cell characterised (`UDVOLT_LIB_KEYS=ignore`, `taskset -c 0,1`, alone) | 42 | 202 | 18 | 50 | 309 | 1692 | 381 | 377 | **3092 s (51.5 min)** |
 | 9719393, keys reused (`taskset -c 0,1`, alone, after the run above) | 40 | 177 | 14 | 41 | 323 | 113 | 433 | 355 | **1515 s (25.3 min)** |
+| 3ea7eaa, every cell characterised (`taskset -c 0,1`, beside the run below for 33 min) | 56 | 272 | 19 | 46 | 414 | 2151 | 511 | 495 | **3984 s (66.4 min)** |
+| 3ea7eaa, keys reused (`taskset -c 2,3`, beside the run above) | 57 | 270 | 21 | 48 | 413 | 164 | 545 | 450 | **1988 s (33.1 min)** |
 
 The two 9719393 runs ran one after the other on cores 0 and 1, nothing else running on the machine:
 within the specification's [ci] max_minutes_on_2_cores (60 minutes) and [ci] max_minutes_on_2_cores_keys
-(30 minutes). Each failed one test, tests/test_unmet.py's lib-cpu check, which reads the committed
-reports/ci_cost.md: the report those runs made. The report's projection to the catalogue (69 cells,
-linear in cells and Liberty cell-corners) and its Liberty section give the catalogue at its 8 corners:
-4.71 CPU-hours of Liberty at these rates, 141 minutes on two cores, 17.7 minutes on a 16-worker cluster;
-the low-voltage corners' edges are microseconds long, so the projection is low for them.
+(30 minutes). The two 3ea7eaa runs ran side by side, on a machine that ran the same work 29-33 % slower
+than for the 9719393 runs (the same 323 libcheck decks: 925 ngspice CPU s against 696, run B's libcheck step
+alone on the machine; reports/ci_cost.md, 'Conditions of the runs'): both are over their bounds there, and
+the every-cell `make lib` over its 3200 CPU s (3984), each a row of UNMET.md. Side by side at one time on
+one machine, 3ea7eaa's characteriser takes 0.94 of e90124c's CPU (4103 s against 4369 s). The report's
+projection to the catalogue (69 cells, linear in cells and Liberty cell-corners) and its Liberty section
+give the catalogue at its 8 corners at run B's rates; the low-voltage corners' edges are microseconds long,
+so the projection is low for them.
 
 What made it so (each measured in reports/ci_cost.md or below):
 - the Liberty step keeps every entry whose inputs did not change (Liberty keys, below) and characterises the
@@ -153,9 +158,9 @@ What made it so (each measured in reports/ci_cost.md or below):
   single instance of the cell, every table point a transient of its own whose time points ngspice's
   truncation-error control puts on that point's edges (Liberty, above): an every-cell `make lib` of the 41
   cells at the three corners took 3197 s of ngspice CPU in a clean-clone `.ci/run` of 9719393 on two cores
-  alone on the machine (`UDVOLT_LIB_KEYS=ignore`, reports/ci_cost.md run B; the ledger's CPU seconds per
-  ngspice run), against 16 025 s at 3fea521: 18.4 s per logic, isolation or tie cell-corner (82 before)
-  and 95.4 s per level-shifter cell-corner (540 before);
+  alone on the machine (`UDVOLT_LIB_KEYS=ignore`; the ledger's CPU seconds per ngspice run), against
+  16 025 s at 3fea521: 18.4 s per logic, isolation or tie cell-corner (82 before) and 95.4 s per
+  level-shifter cell-corner (540 before); the tables' session takes the trial's points from the trial;
 - the fan-out on dask.distributed (Fan-out (Dask), above): one single-threaded worker process per core;
 - ngspice's KLU solver on every bench (`corners.spice_header`);
 - Magic checks the abutment array in overlapping pieces on every core (DRC in pieces, below), and KLayout

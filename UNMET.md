@@ -145,3 +145,6 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
 | `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
 | `fanout-pool src/udvolt/flow.py` | the sign-off runs of make cells, drc, lvs and sim (Magic, KLayout, netgen: flow._parallel) on a ThreadPoolExecutor, and synthesis (flow.layouts) on a ProcessPoolExecutor | fanned out through the fan-out engine (udvolt.engine, dask.distributed), not a pool of their own (issue 39) | 2 pools in src/udvolt/flow.py; lib, libcheck and the shifter benches are on the engine | `grep -n PoolExecutor src/udvolt/flow.py` (tests/test_unmet.py) |
+| `lib-cpu every-cell` | the ngspice CPU of an every-cell `make lib` (41 cells at the three corners) in a clean-clone `.ci/run` on two cores | at most 3200 CPU s (`ci_cost.LIB_CPU_BOUND_S`) | 3984 CPU s at 3ea7eaa (logic, isolation and tie 22.6 per cell-corner, level shifters 120.8), on a machine that ran the same libcheck decks 33 % slower than at 9719393 (3197 s then); the same two characterisers side by side at one time: 4103 s now against 4369 s for e90124c's (0.94) | `python -m udvolt bench ci --env UDVOLT_LIB_KEYS=ignore` (reports/ci_cost.md, run B and 'Conditions of the runs') |
+| `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 66.4 minutes at 3ea7eaa (lib 2151 s, libcheck 511 s, pytest 495 s; green, 1782 passed), beside run A for its first 33 minutes, on a machine 29-33 % slower on the same work than at 9719393 (51.5 minutes then) | `python -m udvolt bench ci --env UDVOLT_LIB_KEYS=ignore` (reports/ci_cost.md, run B) |
+| `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most the specification, [ci] max_minutes_on_2_cores_keys: 30 minutes | 33.1 minutes at 3ea7eaa (green, 1782 passed), beside run B throughout, on the slower machine (25.3 minutes at 9719393, alone) | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |

@@ -1,6 +1,6 @@
 # CI cost: `.ci/run` measured and projected to the catalogue
 
-Written by `.venv/bin/python -m udvolt bench ci --from build/bench/ci/clean/udvolt --from build/bench/ci/ignore/udvolt` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
+Written by `.venv/bin/python -m udvolt bench ci --from build/bench/ci/clean/udvolt --from build/bench/ci/ignore/udvolt --conditions TEXT` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
 
 ## Summary
 
@@ -8,67 +8,67 @@ Each run's whole `.ci/run` on its cores (venv install included) against its boun
 
 | run | mode | commit | cores | .ci/run wall s | minutes | bound, minutes | within |
 |---|---|---|---|---|---|---|---|
-| A | keys | 9719393bb6d0 | 2 | 1515 | 25.3 | 30 | yes |
-| B | every-cell | 9719393bb6d0 | 2 | 3092 | 51.5 | 60 | yes |
+| A | keys | 3ea7eaaf6d50 | 2 | 1988 | 33.1 | 30 | no |
+| B | every-cell | 3ea7eaaf6d50 | 2 | 3984 | 66.4 | 60 | no |
+
+**Conditions of the runs.** Run B (every cell) ran on cores 0,1 from 11:13 UTC; run A (keys) on cores 2,3 beside it until 11:46, and a clean-clone .ci/run of the same commit on cores 4-7 until 11:32, so run B's lib step (11:28-12:04) shared the machine for its first 18 minutes and both runs' times are long. The machine itself was slower than for the runs at 9719393 (reports at that commit): the same 323 libcheck decks took 925 ngspice CPU s here (696 then), run B's libcheck step alone on the machine; shifter-accept's same 149 decks 746 (563); Magic's DRC 400 CPU s (310). The characteriser against the one before it, at the same time on the same machine (python -m udvolt lib with UDVOLT_LIB_KEYS=ignore, e90124c on cores 0-3 and 3ea7eaa on 4-7, empty deck caches, the per-task seconds of single-threaded workers summed): 4369 s before, 4103 s now (0.94; level shifters 1862 -> 1806, logic 2302 -> 2106, isolation 205 -> 190).
 
 ## Run A: keys reused (UDVOLT_LIB_KEYS unset)
 
-`taskset -c 0,1 bash .ci/run` in a clone of 9719393bb6d0 (/work/main/build/bench/ci/clean/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 1515 s wall, venv install included, exit status 2. Recorded in /work/main/build/bench/ci/clean/udvolt/build/ci; 2 cores allowed; the environment that changes the work: none.
+`taskset -c 2,3 bash .ci/run` in a clone of 3ea7eaaf6d50 (/work/main/build/bench/ci/clean/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 1988 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/clean/udvolt/build/ci; 2 cores allowed; the environment that changes the work: none.
 
 | step | exit | wall s | CPU s | CPU / wall | cores | the work behind it |
 |---|---|---|---|---|---|---|
-| cells | 0 | 40 | 67 | 1.66 | 2 | 47 cells; magic 47 runs, 15 s (14 CPU s) |
-| drc | 0 | 177 | 325 | 1.83 | 2 | 47 cells; klayout 1 run, 41 s (53 CPU s); magic 56 runs, 272 s (272 CPU s) |
-| lvs | 0 | 14 | 28 | 1.94 | 2 | 47 cells; magic 93 runs, 27 s (26 CPU s); netgen 43 runs, 1 s (1 CPU s) |
-| sim | 0 | 41 | 79 | 1.92 | 2 | 47 cells; ngspice 260 decks, 58 CPU s, 458223 time points; magic 40 runs, 13 s (12 CPU s) |
-| shifter-accept | 0 | 323 | 629 | 1.95 | 2 | 9 shifters; ngspice 149 decks, 592 CPU s, 2865136 time points; magic 14 runs, 4 s (4 CPU s) |
-| lib | 0 | 113 | 191 | 1.69 | 2 | 41 Liberty cells x 3 corners; simulated here: 3 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (9 decks, 7 CPU s), 3 of 15 shifter cell-corners (6 decks, 158 CPU s); ngspice 15 decks, 165 CPU s, 868622 time points; magic 41 runs, 15 s (14 CPU s) |
-| libcheck | 0 | 433 | 861 | 1.99 | 2 | ngspice 323 decks, 784 CPU s, 559954 time points |
-| pytest | 1 | 355 | 700 | 1.97 | 2 | 1767 tests (1 failed, 1766 passed); ngspice 169 decks, 189 CPU s, 2925201 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 101 s (89 CPU s); magic 132 runs, 80 s (66 CPU s); netgen 34 runs, 2 s (2 CPU s); openroad 12 runs, 73 s (71 CPU s); python3 3 runs, 1 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
+| cells | 0 | 57 | 91 | 1.60 | 2 | 47 cells; magic 47 runs, 20 s (19 CPU s) |
+| drc | 0 | 270 | 485 | 1.80 | 2 | 47 cells; klayout 1 run, 71 s (91 CPU s); magic 56 runs, 395 s (393 CPU s) |
+| lvs | 0 | 21 | 41 | 1.97 | 2 | 47 cells; magic 93 runs, 39 s (39 CPU s); netgen 43 runs, 1 s (1 CPU s) |
+| sim | 0 | 48 | 90 | 1.90 | 2 | 47 cells; ngspice 260 decks, 64 CPU s, 458223 time points; magic 40 runs, 17 s (15 CPU s) |
+| shifter-accept | 0 | 413 | 800 | 1.94 | 2 | 9 shifters; ngspice 149 decks, 739 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
+| lib | 0 | 164 | 282 | 1.72 | 2 | 41 Liberty cells x 3 corners; simulated here: 3 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (9 decks, 8 CPU s), 3 of 15 shifter cell-corners (6 decks, 228 CPU s); ngspice 15 decks, 236 CPU s, 803379 time points; magic 41 runs, 23 s (20 CPU s) |
+| libcheck | 0 | 545 | 1084 | 1.99 | 2 | ngspice 323 decks, 977 CPU s, 559954 time points |
+| pytest | 0 | 450 | 891 | 1.98 | 2 | 1775 tests (1775 passed); ngspice 174 decks, 232 CPU s, 2950718 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 139 s (127 CPU s); magic 132 runs, 106 s (88 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 90 s (94 CPU s); python3 3 runs, 1 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
 
-Steps together: **1497 s wall (25.0 min)**, 2879 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
-
-Tests that did not pass in this run (1): tests.test_unmet::test_lib_cpu_row_is_the_every_cell_run_over_its_bound.
+Steps together: **1968 s wall (32.8 min)**, 3763 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
 
 Heaviest 15 tests (seconds from pytest.xml: setup, call and teardown):
 
 | test | s | outcome |
 |---|---|---|
-| tests.test_block::test_block_routes_and_signs_off | 62.2 | passed |
-| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 45.6 | passed |
-| tests.test_pin_access::test_openroad_agrees | 24.2 | passed |
-| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 23.2 | passed |
-| tests.test_libresim::test_correct_library_passes | 21.3 | passed |
-| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 15.8 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 14.4 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 13.6 | passed |
-| tests.test_sweep_mc::test_reduced_sweep | 13.2 | passed |
-| tests.test_sweep_mc::test_reduced_mc | 13.1 | passed |
-| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 12.0 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 11.8 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 11.4 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 10.2 | passed |
-| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 10.1 | passed |
+| tests.test_block::test_block_routes_and_signs_off | 79.5 | passed |
+| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 55.7 | passed |
+| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 32.2 | passed |
+| tests.test_pin_access::test_openroad_agrees | 28.0 | passed |
+| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 20.2 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 19.2 | passed |
+| tests.test_libresim::test_correct_library_passes | 17.9 | passed |
+| tests.test_sweep_mc::test_reduced_mc | 17.9 | passed |
+| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 17.8 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 16.5 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_2] | 15.7 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 14.6 | passed |
+| tests.test_sweep_mc::test_reduced_sweep | 14.4 | passed |
+| tests.test_verify::test_narrowed_spacing_flagged_by_both_decks[met1] | 14.1 | passed |
+| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 13.4 | passed |
 
-Heaviest 15 ngspice decks (of 916; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
+Heaviest 15 ngspice decks (of 921; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
 
 | step | deck | wall s | CPU s | time points |
 |---|---|---|---|---|
-| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/max0) | 76.2 | 68.9 | 28107 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/min0) | 68.1 | 66.7 | 28233 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/max0) | 66.2 | 64.3 | 28070 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 64.1 | 58.9 | 28211 |
-| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/min0) | 62.4 | 59.5 | 28199 |
-| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 53.7 | 50.7 | 188770 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 52.5 | 51.9 | 28118 |
-| lib | udvolt_lsdcvs_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/tt_025C_1v80/tables) | 50.4 | 49.7 | 179273 |
-| lib | udvolt_lsdcvs_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ss_100C_1v60/tables) | 42.7 | 42.7 | 168554 |
-| libcheck | libresim udvolt_lsdcvs_en_2 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_2/tt_025C_1v80/max0) | 24.8 | 21.8 | 8883 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/max0) | 23.3 | 20.7 | 8999 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/min0) | 23.2 | 21.0 | 9052 |
-| libcheck | libresim udvolt_lsdcvs_en_2 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_2/tt_025C_1v80/min0) | 22.1 | 22.1 | 9028 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/max0) | 19.6 | 19.4 | 8937 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/min0) | 18.9 | 18.7 | 9059 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/max0) | 93.0 | 87.9 | 28107 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 92.1 | 88.2 | 28118 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/max0) | 89.2 | 83.4 | 28070 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 88.9 | 82.1 | 28211 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/min0) | 88.5 | 80.7 | 28233 |
+| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 82.9 | 78.4 | 172664 |
+| lib | udvolt_lsdcvs_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ss_100C_1v60/tables) | 70.7 | 65.2 | 155460 |
+| lib | udvolt_lsdcvs_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/tt_025C_1v80/tables) | 62.0 | 61.7 | 164251 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/min0) | 55.0 | 52.5 | 28199 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/max0) | 35.8 | 32.0 | 8999 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/min0) | 33.9 | 32.0 | 9052 |
+| shifter-accept | udvolt_lsdcvs_4 tt fan-out (work/shifter/fanout/udvolt_lsdcvs_4-tt-400mV-fo4-51.84fF/fine) | 26.6 | 24.5 | 60624 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/max0) | 23.9 | 23.5 | 8937 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/min0) | 23.7 | 23.3 | 9059 |
+| shifter-accept | udvolt_lsdcvs_2 tt fan-out (work/shifter/fanout/udvolt_lsdcvs_2-tt-400mV-fo4-51.84fF/fine) | 23.1 | 21.9 | 60745 |
 
 Not in the ledger (their seconds are in their step's, not in its work column): KLayout's PNG renders (udvolt.write.png, cells), OpenSTA (udvolt.verify.sta, libcheck), iverilog (udvolt.characterise.verilog_truth) and the ngspice runs tests start themselves (tests/test_models.py, test_sequential_resim.py, test_verify.py).
 
@@ -78,21 +78,21 @@ The catalogue (the specification, [catalogue]): 69 cells (this run: 47), 65 of t
 
 | step | unit | units in run | s per unit | catalogue units, 3 corners | s | catalogue units, 8 corners | s |
 |---|---|---|---|---|---|---|---|
-| cells | cell | 47 | 0.86 | 69 | 59 | 69 | 59 |
-| drc | cell | 47 | 3.77 | 69 | 260 | 69 | 260 |
-| lvs | cell | 47 | 0.30 | 69 | 21 | 69 | 21 |
-| sim | cell | 47 | 0.88 | 69 | 60 | 69 | 60 |
-| shifter-accept | shifter benched | 9 | 35.87 | 16 | 574 | 16 | 574 |
-| lib | logic cell-corner | 108 | 0.04 | 159 | 6 | 424 | 15 |
-| lib | shifter cell-corner | 15 | 6.27 | 36 | 226 | 96 | 601 |
-| lib | Liberty cell | 41 | 0.38 | 65 | 24 | 65 | 24 |
-| libcheck | Liberty cell-corner | 123 | 3.52 | 195 | 686 | 520 | 1830 |
-| pytest | cell | 47 | 1.48 | 69 | 102 | 69 | 102 |
-| pytest | fixed | 1 | 285.66 | 1 | 286 | 1 | 286 |
+| cells | cell | 47 | 1.21 | 69 | 83 | 69 | 83 |
+| drc | cell | 47 | 5.74 | 69 | 396 | 69 | 396 |
+| lvs | cell | 47 | 0.44 | 69 | 30 | 69 | 30 |
+| sim | cell | 47 | 1.01 | 69 | 70 | 69 | 70 |
+| shifter-accept | shifter benched | 9 | 45.92 | 16 | 735 | 16 | 735 |
+| lib | logic cell-corner | 108 | 0.04 | 159 | 7 | 424 | 19 |
+| lib | shifter cell-corner | 15 | 8.85 | 36 | 318 | 96 | 849 |
+| lib | Liberty cell | 41 | 0.66 | 65 | 43 | 65 | 43 |
+| libcheck | Liberty cell-corner | 123 | 4.43 | 195 | 864 | 520 | 2305 |
+| pytest | cell | 47 | 1.97 | 69 | 136 | 69 | 136 |
+| pytest | fixed | 1 | 357.35 | 1 | 357 | 1 | 357 |
 
-- catalogue cells at 3 corners: **2305 s (38 min)** for the steps; by step cells 1.0 min, drc 4.3 min, lvs 0.3 min, sim 1.0 min, shifter-accept 9.6 min, lib 4.3 min, libcheck 11.4 min, pytest 6.5 min. Past 60 min: not passed; no step alone. Past 120 min: not passed; no step alone.
+- catalogue cells at 3 corners: **3040 s (51 min)** for the steps; by step cells 1.4 min, drc 6.6 min, lvs 0.5 min, sim 1.2 min, shifter-accept 12.2 min, lib 6.1 min, libcheck 14.4 min, pytest 8.2 min. Past 60 min: not passed; no step alone. Past 120 min: not passed; no step alone.
 
-- catalogue cells at 8 corners: **3834 s (64 min)** for the steps; by step cells 1.0 min, drc 4.3 min, lvs 0.3 min, sim 1.0 min, shifter-accept 9.6 min, lib 10.7 min, libcheck 30.5 min, pytest 6.5 min. Past 60 min: during pytest (the steps before it and pytest together); no step alone. Past 120 min: not passed; no step alone.
+- catalogue cells at 8 corners: **5024 s (84 min)** for the steps; by step cells 1.4 min, drc 6.6 min, lvs 0.5 min, sim 1.2 min, shifter-accept 12.2 min, lib 15.2 min, libcheck 38.4 min, pytest 8.2 min. Past 60 min: during libcheck (the steps before it and libcheck together); no step alone. Past 120 min: not passed; no step alone.
 
 ### Liberty: ngspice CPU per cell-corner
 
@@ -100,62 +100,60 @@ No figure: this run characterised 3 logic and 3 level-shifter cell-corners (a ru
 
 ## Run B: every cell characterised (UDVOLT_LIB_KEYS=ignore)
 
-`UDVOLT_LIB_KEYS=ignore taskset -c 0,1 bash .ci/run` in a clone of 9719393bb6d0 (/work/main/build/bench/ci/ignore/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 3092 s wall, venv install included, exit status 2. Recorded in /work/main/build/bench/ci/ignore/udvolt/build/ci; 2 cores allowed; the environment that changes the work: UDVOLT_LIB_KEYS=ignore.
+`UDVOLT_LIB_KEYS=ignore taskset -c 0,1 bash .ci/run` in a clone of 3ea7eaaf6d50 (/work/main/build/bench/ci/ignore/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 3984 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/ignore/udvolt/build/ci; 2 cores allowed; the environment that changes the work: UDVOLT_LIB_KEYS=ignore.
 
 | step | exit | wall s | CPU s | CPU / wall | cores | the work behind it |
 |---|---|---|---|---|---|---|
-| cells | 0 | 42 | 70 | 1.66 | 2 | 47 cells; magic 47 runs, 15 s (15 CPU s) |
-| drc | 0 | 202 | 370 | 1.83 | 2 | 47 cells; klayout 1 run, 47 s (60 CPU s); magic 56 runs, 310 s (310 CPU s) |
-| lvs | 0 | 18 | 36 | 1.97 | 2 | 47 cells; magic 93 runs, 35 s (34 CPU s); netgen 43 runs, 1 s (1 CPU s) |
-| sim | 0 | 50 | 96 | 1.92 | 2 | 47 cells; ngspice 260 decks, 68 CPU s, 458223 time points; magic 40 runs, 17 s (15 CPU s) |
-| shifter-accept | 0 | 309 | 602 | 1.95 | 2 | 9 shifters; ngspice 149 decks, 563 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
-| lib | 0 | 1692 | 3372 | 1.99 | 2 | 41 Liberty cells x 3 corners; simulated here: 96 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (290 decks, 1767 CPU s), 15 of 15 shifter cell-corners (33 decks, 1431 CPU s); ngspice 323 decks, 3197 CPU s, 36677206 time points; magic 41 runs, 16 s (15 CPU s) |
-| libcheck | 0 | 381 | 759 | 1.99 | 2 | ngspice 323 decks, 696 CPU s, 559954 time points |
-| pytest | 1 | 377 | 742 | 1.97 | 2 | 1767 tests (1 failed, 1766 passed); ngspice 169 decks, 195 CPU s, 2925201 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 101 s (90 CPU s); magic 132 runs, 81 s (67 CPU s); netgen 34 runs, 2 s (2 CPU s); openroad 12 runs, 89 s (89 CPU s); python3 3 runs, 1 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
+| cells | 0 | 56 | 92 | 1.64 | 2 | 47 cells; magic 47 runs, 20 s (20 CPU s) |
+| drc | 0 | 272 | 490 | 1.80 | 2 | 47 cells; klayout 1 run, 70 s (90 CPU s); magic 56 runs, 401 s (400 CPU s) |
+| lvs | 0 | 18 | 36 | 1.96 | 2 | 47 cells; magic 93 runs, 35 s (34 CPU s); netgen 43 runs, 1 s (1 CPU s) |
+| sim | 0 | 46 | 89 | 1.92 | 2 | 47 cells; ngspice 260 decks, 65 CPU s, 458223 time points; magic 40 runs, 15 s (14 CPU s) |
+| shifter-accept | 0 | 414 | 805 | 1.95 | 2 | 9 shifters; ngspice 149 decks, 746 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
+| lib | 0 | 2151 | 4273 | 1.99 | 2 | 41 Liberty cells x 3 corners; simulated here: 96 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (290 decks, 2172 CPU s), 15 of 15 shifter cell-corners (33 decks, 1811 CPU s); ngspice 323 decks, 3984 CPU s, 33604010 time points; magic 41 runs, 22 s (20 CPU s) |
+| libcheck | 0 | 511 | 1016 | 1.99 | 2 | ngspice 323 decks, 925 CPU s, 559954 time points |
+| pytest | 0 | 495 | 980 | 1.98 | 2 | 1775 tests (1775 passed); ngspice 174 decks, 268 CPU s, 2950718 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 132 s (121 CPU s); magic 132 runs, 110 s (91 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 108 s (108 CPU s); python3 3 runs, 2 s (2 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
 
-Steps together: **3073 s wall (51.2 min)**, 6047 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
-
-Tests that did not pass in this run (1): tests.test_unmet::test_lib_cpu_row_is_the_every_cell_run_over_its_bound.
+Steps together: **3963 s wall (66.1 min)**, 7780 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
 
 Heaviest 15 tests (seconds from pytest.xml: setup, call and teardown):
 
 | test | s | outcome |
 |---|---|---|
-| tests.test_block::test_block_routes_and_signs_off | 81.6 | passed |
-| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 46.6 | passed |
-| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 22.9 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 20.2 | passed |
-| tests.test_pin_access::test_openroad_agrees | 19.9 | passed |
-| tests.test_libresim::test_correct_library_passes | 17.9 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 15.7 | passed |
-| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 14.7 | passed |
-| tests.test_sweep_mc::test_reduced_mc | 14.3 | passed |
-| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 13.1 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 12.0 | passed |
-| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 11.8 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 11.7 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.8] | 10.7 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 10.1 | passed |
+| tests.test_block::test_block_routes_and_signs_off | 89.8 | passed |
+| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 63.9 | passed |
+| tests.test_pin_access::test_openroad_agrees | 38.0 | passed |
+| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 31.3 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 25.3 | passed |
+| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 25.1 | passed |
+| tests.test_libresim::test_correct_library_passes | 22.6 | passed |
+| tests.test_sweep_mc::test_reduced_mc | 19.7 | passed |
+| tests.test_sweep_mc::test_reduced_sweep | 19.1 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 18.7 | passed |
+| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 16.6 | passed |
+| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 16.5 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 15.6 | passed |
+| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 13.9 | passed |
+| tests.test_sweep_mc::test_converts_up_to_vddh[1.8] | 13.1 | passed |
 
-Heaviest 15 ngspice decks (of 1224; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
+Heaviest 15 ngspice decks (of 1229; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
 
 | step | deck | wall s | CPU s | time points |
 |---|---|---|---|---|
-| lib | udvolt_lsdcvs_en_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/ss_100C_1v60/tables) | 147.9 | 141.0 | 449273 |
-| lib | udvolt_lsdcvs_en_1 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/tt_025C_1v80/tables) | 137.7 | 134.2 | 456882 |
-| lib | udvolt_lsdcvs_en_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/ff_n40C_1v95/tables) | 134.9 | 131.7 | 401701 |
-| lib | udvolt_lsdcvs_en_2 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/ff_n40C_1v95/tables) | 130.4 | 123.4 | 390647 |
-| lib | udvolt_lsdcvs_en_2 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/ss_100C_1v60/tables) | 127.0 | 124.5 | 435929 |
-| lib | udvolt_lsdcvs_en_2 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/tt_025C_1v80/tables) | 125.3 | 117.2 | 391314 |
-| lib | udvolt_lsdcvs_4 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/ff_n40C_1v95/tables) | 63.7 | 62.2 | 188902 |
-| lib | udvolt_lsdcvs_2 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_2/ss_100C_1v60/tables) | 61.2 | 58.8 | 169902 |
-| lib | udvolt_mux2_2 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_mux2_2/ff_n40C_1v95/tables) | 60.9 | 56.4 | 763455 |
-| lib | udvolt_mux2_2 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_mux2_2/tt_025C_1v80/tables) | 60.8 | 57.0 | 768896 |
-| lib | udvolt_mux2_1 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_mux2_1/ss_100C_1v60/tables) | 59.4 | 56.2 | 769742 |
-| lib | udvolt_lsdcvs_2 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_2/tt_025C_1v80/tables) | 59.0 | 54.8 | 183269 |
-| lib | udvolt_mux2_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_mux2_1/tt_025C_1v80/tables) | 58.8 | 58.3 | 772533 |
-| lib | udvolt_lsdcvs_4 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/tt_025C_1v80/tables) | 58.3 | 56.9 | 182093 |
-| lib | udvolt_lsdcvs_2 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_2/ff_n40C_1v95/tables) | 57.6 | 54.5 | 190249 |
+| lib | udvolt_lsdcvs_en_1 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/ff_n40C_1v95/tables) | 188.7 | 183.2 | 368659 |
+| lib | udvolt_lsdcvs_en_1 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/ss_100C_1v60/tables) | 173.3 | 163.0 | 407965 |
+| lib | udvolt_lsdcvs_en_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/tt_025C_1v80/tables) | 172.3 | 164.2 | 414317 |
+| lib | udvolt_lsdcvs_en_2 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/ff_n40C_1v95/tables) | 163.3 | 152.5 | 356011 |
+| lib | udvolt_lsdcvs_en_2 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/tt_025C_1v80/tables) | 151.7 | 140.8 | 357197 |
+| lib | udvolt_lsdcvs_en_2 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/ss_100C_1v60/tables) | 133.3 | 131.5 | 396332 |
+| lib | udvolt_lsdcvs_4 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/ss_100C_1v60/tables) | 98.3 | 87.1 | 153658 |
+| lib | udvolt_mux2_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_mux2_1/ss_100C_1v60/tables) | 93.1 | 83.8 | 692262 |
+| lib | udvolt_lsdcvs_4 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_4/ff_n40C_1v95/tables) | 92.0 | 90.2 | 172774 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 89.0 | 88.4 | 28118 |
+| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 86.2 | 79.1 | 172664 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 83.2 | 76.9 | 28211 |
+| lib | udvolt_mux2_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_mux2_1/ff_n40C_1v95/tables) | 80.9 | 80.7 | 695870 |
+| lib | udvolt_lsdcvs_4 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_4/tt_025C_1v80/tables) | 80.4 | 77.1 | 166737 |
+| lib | udvolt_mux2_2 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_mux2_2/tt_025C_1v80/tables) | 76.0 | 69.1 | 692338 |
 
 Not in the ledger (their seconds are in their step's, not in its work column): KLayout's PNG renders (udvolt.write.png, cells), OpenSTA (udvolt.verify.sta, libcheck), iverilog (udvolt.characterise.verilog_truth) and the ngspice runs tests start themselves (tests/test_models.py, test_sequential_resim.py, test_verify.py).
 
@@ -165,33 +163,33 @@ The catalogue (the specification, [catalogue]): 69 cells (this run: 47), 65 of t
 
 | step | unit | units in run | s per unit | catalogue units, 3 corners | s | catalogue units, 8 corners | s |
 |---|---|---|---|---|---|---|---|
-| cells | cell | 47 | 0.90 | 69 | 62 | 69 | 62 |
-| drc | cell | 47 | 4.31 | 69 | 297 | 69 | 297 |
+| cells | cell | 47 | 1.18 | 69 | 82 | 69 | 82 |
+| drc | cell | 47 | 5.78 | 69 | 399 | 69 | 399 |
 | lvs | cell | 47 | 0.39 | 69 | 27 | 69 | 27 |
-| sim | cell | 47 | 1.06 | 69 | 73 | 69 | 73 |
-| shifter-accept | shifter benched | 9 | 34.35 | 16 | 550 | 16 | 550 |
-| lib | logic cell-corner | 108 | 8.21 | 159 | 1305 | 424 | 3481 |
-| lib | shifter cell-corner | 15 | 47.86 | 36 | 1723 | 96 | 4594 |
-| lib | Liberty cell | 41 | 2.13 | 65 | 139 | 65 | 139 |
-| libcheck | Liberty cell-corner | 123 | 3.10 | 195 | 605 | 520 | 1612 |
-| pytest | cell | 47 | 1.62 | 69 | 112 | 69 | 112 |
-| pytest | fixed | 1 | 301.08 | 1 | 301 | 1 | 301 |
+| sim | cell | 47 | 0.99 | 69 | 68 | 69 | 68 |
+| shifter-accept | shifter benched | 9 | 45.96 | 16 | 735 | 16 | 735 |
+| lib | logic cell-corner | 108 | 10.13 | 159 | 1610 | 424 | 4294 |
+| lib | shifter cell-corner | 15 | 60.79 | 36 | 2189 | 96 | 5836 |
+| lib | Liberty cell | 41 | 3.55 | 65 | 231 | 65 | 231 |
+| libcheck | Liberty cell-corner | 123 | 4.15 | 195 | 810 | 520 | 2160 |
+| pytest | cell | 47 | 2.15 | 69 | 148 | 69 | 148 |
+| pytest | fixed | 1 | 393.96 | 1 | 394 | 1 | 394 |
 
-- catalogue cells at 3 corners: **5194 s (87 min)** for the steps; by step cells 1.0 min, drc 5.0 min, lvs 0.5 min, sim 1.2 min, shifter-accept 9.2 min, lib 52.8 min, libcheck 10.1 min, pytest 6.9 min. Past 60 min: during lib (the steps before it and lib together); no step alone. Past 120 min: not passed; no step alone.
+- catalogue cells at 3 corners: **6693 s (112 min)** for the steps; by step cells 1.4 min, drc 6.7 min, lvs 0.5 min, sim 1.1 min, shifter-accept 12.3 min, lib 67.2 min, libcheck 13.5 min, pytest 9.0 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: not passed; no step alone.
 
-- catalogue cells at 8 corners: **11248 s (187 min)** for the steps; by step cells 1.0 min, drc 5.0 min, lvs 0.5 min, sim 1.2 min, shifter-accept 9.2 min, lib 136.9 min, libcheck 26.9 min, pytest 6.9 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: during lib (the steps before it and lib together); alone past it: lib.
+- catalogue cells at 8 corners: **14375 s (240 min)** for the steps; by step cells 1.4 min, drc 6.7 min, lvs 0.5 min, sim 1.1 min, shifter-accept 12.3 min, lib 172.7 min, libcheck 36.0 min, pytest 9.0 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: during lib (the steps before it and lib together); alone past it: lib.
 
 ### Liberty: ngspice CPU per cell-corner
 
 | kind | before: CPU s per cell-corner (3fea521, run A of that report) | this run: cell-corners | CPU s | per cell-corner |
 |---|---|---|---|---|
-| logic, isolation, tie | 82.5 (7921 s / 96) | 96 | 1767 | 18.4 |
-| level shifter | 540.3 (8104 s / 15) | 15 | 1431 | 95.4 |
-| sequential (projected: none characterised yet) | - | - | - | 18.4 (a logic cell-corner's) |
+| logic, isolation, tie | 82.5 (7921 s / 96) | 96 | 2172 | 22.6 |
+| level shifter | 540.3 (8104 s / 15) | 15 | 1811 | 120.8 |
+| sequential (projected: none characterised yet) | - | - | - | 22.6 (a logic cell-corner's) |
 
-- Every-cell lib, today's cells at 3 corners: **3197 CPU s** of ngspice (bound 3200; before 16025); within it.
-- The longest single cell-corner task: udvolt_lsdcvs_en_1 at ss_100C_1v60, 172 CPU s.
-- The catalogue (53 logic cells, 7 of them sequential, and 12 level shifters in the Liberty) at its 8 corners: 4.71 CPU-hours at this run's rates (a low-voltage corner counted as one of today's; its microsecond edges cost more), 141 min of wall time on 2 cores, 17.7 min on a 16-worker cluster (the CPU over the workers, at least the longest task).
+- Every-cell lib, today's cells at 3 corners: **3984 CPU s** of ngspice (bound 3200; before 16025); **past it**.
+- The longest single cell-corner task: udvolt_lsdcvs_en_1 at ss_100C_1v60, 217 CPU s.
+- The catalogue (53 logic cells, 7 of them sequential, and 12 level shifters in the Liberty) at its 8 corners: 5.89 CPU-hours at this run's rates (a low-voltage corner counted as one of today's; its microsecond edges cost more), 177 min of wall time on 2 cores, 22.1 min on a 16-worker cluster (the CPU over the workers, at least the longest task).
 
 ## Liberty: repeatability, and every entry before and after
 
