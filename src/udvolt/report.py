@@ -577,9 +577,11 @@ STEP_STUDY = [
     "leakage, where the transient's settled supply current and the operating point's differ by 2e-6 of it "
     "from step to step; and the logic cells' falling-output energies near zero, which are some 1e-4 of the "
     "charge that flows in and out during the edge (udvolt_nand2_1's A fall at ss, 0.65 ns and 1.3 fF: "
-    "-9.49 aJ, -9.66 with every step halved, -9.70 halved twice). Tried on single cells and left: RELTOL 3e-5 "
-    "for the logic cells (+37 % CPU on udvolt_nand2_1 at ss, still 1.07 % there, and udvolt_xnor2_1 at tt "
-    "30 % on a creeping subthreshold node's entry), the logic ramps in pieces (+13 % CPU, no change).",
+    "-9.49 aJ, -9.66 with every step halved in this run, -9.70 halved twice in a scratch run). Tried on single "
+    "cells and left, in scratch runs of one cell and corner with the characteriser's constants overridden (their "
+    "scripts are not kept): RELTOL 3e-5 for the logic cells (+37 % CPU on udvolt_nand2_1 at ss, still 1.07 % "
+    "there, and udvolt_xnor2_1 at tt 30 % on a creeping subthreshold node's entry), the logic ramps in pieces "
+    "(+13 % CPU, no change).",
 ]
 
 

@@ -15,7 +15,7 @@ points set by ngspice's truncation-error control):
   with the outputs held (blocking_side) at 7 slews, each pin's capacitance, every input state's
   leakage (DC, at two gmins: gmin_check).  The points the trial at that window ran are not run
   again: the tables' session holds the others and takes theirs from the trial (the same transients
-  in the same circuit; the tables came out byte-identical, and a logic cell's session a fifth shorter).
+  in the same circuit: tests/test_liberty.py holds the tables equal to a session that runs every point).
 
 The history rule (README, Liberty): every edge a table holds follows the opposite edge of the same
 input T_H earlier (table_deck: DC, then L0 -> L1 -> L0 -> L1, the last two measured), the other
@@ -357,11 +357,12 @@ def job_deck(job: Job, netlist: Path, window_s: float, probe: bool, tried: bool 
     loads = loads_pf(job.cell)
     every = tuple(itertools.product(range(len(SLEWS_NS)), range(len(loads))))
     pts = PROBE_POINTS if probe else tuple(x for x in every if not (tried and x in PROBE_POINTS))
+    slews = PROBE_SLEWS if probe else tuple(i for i in range(len(SLEWS_NS)) if not (tried and i in PROBE_SLEWS))
     for k, a in enumerate(arcs):
         for i, j in pts:
             d.points.append(d.arc_point(k, i, j, a.input, a.output, a.side, a.inverting, SLEWS_NS[i], loads[j]))
     for k, (pin, side) in enumerate(power_pins(fn, list(job.inputs), list(job.outputs)).items()):
-        for i in (PROBE_SLEWS if probe else [i for i in range(len(SLEWS_NS)) if not (tried and i in PROBE_SLEWS)]):
+        for i in slews:
             d.points.append(d.inpower_point(k, i, pin, side, SLEWS_NS[i]))
         if not probe:
             d.points.append(d.inpower_rest_fall(k, REST_SLEW, pin, side, SLEWS_NS[REST_SLEW]))
@@ -416,7 +417,7 @@ def characterise_job(job: Job) -> "CellChar":
     # a level shifter's last window that switched every edge, its energies not all settled (written with
     # a mark and an UNMET.md row, liberty-settle): (window, what has not settled)
     switched = None
-    trials = {}    # window -> the trial's results: its points are the tables' own at that window
+    trials = {}    # window -> (the trial's deck, its results): its points are the tables' own at that window
     # a tie cell: its leakage alone; a window given (the step check): the tables at it
     for w in job.windows_s() if job.inputs and not job.window_s else ():
         d, deck = job_deck(job, net, w, True)
@@ -427,7 +428,7 @@ def characterise_job(job: Job) -> "CellChar":
                 raise
             break   # a longer window ngspice does not finish: the last one that switched
         decks, cached = decks + 1, cached and "_cached" in r
-        trials[w] = r
+        trials[w] = (d, r)
         why = window_problem(job, r, d)
         if why is None:
             break
@@ -445,8 +446,8 @@ def characterise_job(job: Job) -> "CellChar":
     r = cached_run(net, wd / "tables", deck, TD.result_names(d), f"{job.cell} {job.corner} tables", cache)
     tables_cached = "_cached" in r
     if tried:
-        probe_d, _ = job_deck(job, net, w, True)
-        r = {**{n: trials[w][n] for n in TD.result_names(probe_d)}, **r}
+        probe_d, probe_r = trials[w]
+        r = {**{n: probe_r[n] for n in TD.result_names(probe_d)}, **r}
     ch = assemble(job, d, r)
     ch.cached = cached and tables_cached
     ch.seconds, ch.decks = round(time.time() - t0, 2), decks + 1
