@@ -225,9 +225,10 @@ def test_cache_skips_unchanged(tmp_path):
     b = L.characterise(INV_NET, name, ["A"], ["Y"], f, TT, tmp_path / "b", cache_dir=tmp_path / "c")
     assert not a.cached and b.cached
     tried = [w for w in L.LOGIC_WINDOWS_NS if w <= a.window_ns]     # the windows up to the one that settled
-    assert a.decks == b.decks == len(tried) + 1 and a.window_ns == b.window_ns == tried[-1]
+    again = len(list((tmp_path / "a").rglob("again")))                # the near-zero energies' session, if any
+    assert a.decks == b.decks == len(tried) + 1 + again and a.window_ns == b.window_ns == tried[-1]
     assert a.arcs[0].tables == b.arcs[0].tables and a.caps == b.caps and a.leakage == b.leakage
-    assert len(list((tmp_path / "a").rglob("run.log"))) == len(tried) + 1
+    assert len(list((tmp_path / "a").rglob("run.log"))) == len(tried) + 1 + again
     assert list((tmp_path / "b").rglob("run.log")) == []
     assert f"{W.HISTORY_ATTR} : {a.window_ns:g};" in "\n".join(W.cell(b, 1.0, "logic"))
 
@@ -327,8 +328,8 @@ def _point(d, name: str):
 @pytest.mark.parametrize("i", [0, 6])
 def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     """A table point's driven pin: at DC at L0 until t0, then L0 -> L1 at t0, back at t0 + T_H and to L1
-    again at t0 + 2 T_H, each edge a ramp of slew / 0.6 (20-80 %), the level held between (a corner where
-    each span's last two fifths start); the transient ends T_H (and END_MARGIN of it) after the last edge;
+    again at t0 + 2 T_H, each edge a ramp of slew / 0.6 (20-80 %), the level held between with no corner on
+    it (a corner is a breakpoint, where ngspice restarts at first order); the transient ends T_H (and END_MARGIN of it) after the last edge;
     the second and third edges are the ones measured (delay triggered on them, energy over their spans)."""
     job, d, lines = _deck(cell, tmp_path)
     t0, T, hi = TD.T0_S, d.window_s, d.highs["A"]
@@ -346,9 +347,9 @@ def test_history_stimulus_drives_the_pin_three_times_from_dc(tmp_path, cell, i):
     assert d.edge_times(pt) == pytest.approx([t0, t0 + T, t0 + 2 * T])
     assert d.t_end(pt) == pytest.approx(t0 + 3 * T + TD.END_MARGIN * T)
     corners = {t for t, _ in pts}
+    flat = [b for a, b, c in zip(pts, pts[1:], pts[2:]) if a[1] == b[1] == c[1]]
+    assert flat == []                                      # no point inside a level
     for te in (t0, t0 + T, t0 + 2 * T):
-        for f in (0.6, 0.8):
-            assert any(c == pytest.approx(te + f * T, rel=1e-9) for c in corners), (te, f)
         # each ramp in its straight pieces: a level shifter's in 4 (a time point at each), a logic cell's in one
         n = L.SHIFTER_RAMP_PIECES if cell == "udvolt_lsdcvs_1" else 1
         assert d.ramp_pieces == n
@@ -494,7 +495,8 @@ def test_tables_from_a_trial_equal_the_tables_run_whole(tmp_path):
     job = _job("udvolt_inv_1", tmp_path / "a")
     tried = L.characterise_job(job)
     whole = L.characterise_job(dataclasses.replace(job, window_s=tried.window_ns * 1e-9, run_dir=str(tmp_path / "b")))
-    assert tried.decks >= 2 and whole.decks == 1
+    again = len(list((tmp_path / "b").rglob("again")))               # the near-zero energies' session, if any
+    assert tried.decks >= 2 + again and whole.decks == 1 + again
     c = corner(TT)
     assert W.cell(tried, 1.0, "logic", vddl=c.vddl, vddh=c.vddh) == W.cell(whole, 1.0, "logic", vddl=c.vddl, vddh=c.vddh)
 
@@ -605,3 +607,114 @@ def test_report_counts_negative_power_tables(first, second, where):
     n = negative_power_counts(parse(_power_lib(first, second)))
     assert (n["tables"], n["with_negative"], n["wholly_negative"], n["entries"]) == (4, 2, 1, 3)
     assert n["worst"] == (-0.4, where)
+
+
+# ---- near-zero energies run again (liberty.refine_points) ---------------------------------
+
+
+def _energies(job: L.Job, value: float = 1e-15) -> dict:
+    """Every arc and held-pin energy of ``job``'s tables at ``value``."""
+    fn = job.function()
+    n_l = len(L.loads_pf(job.cell))
+    r = {}
+    for k in range(len(L.all_arcs(fn, list(job.inputs), list(job.outputs)))):
+        for i in range(len(L.SLEWS_NS)):
+            for j in range(n_l):
+                r[f"er_a{k}_{i}_{j}"] = r[f"ef_a{k}_{i}_{j}"] = value
+    for k in range(len(L.power_pins(fn, list(job.inputs), list(job.outputs)))):
+        for i in range(len(L.SLEWS_NS)):
+            r[f"eir_i{k}_{i}"] = r[f"eif_i{k}_{i}"] = value
+    return r
+
+
+@pytest.mark.parametrize("ratio", [0.29, 0.31], ids=["0.29x", "0.31x"])
+@pytest.mark.parametrize("top_at", [0, 6], ids=["largest-first", "largest-last"])
+@pytest.mark.parametrize("q", ["er", "ef"])
+def test_refine_points_takes_what_is_small_in_its_line(tmp_path, q, top_at, ratio):
+    """udvolt_nand2_1: arc 1's ``q`` energy at slew 4 and load 3 at -``ratio`` x its line's largest magnitude
+    (at load ``top_at``), every other entry equal: run again below REFINE_FRACTION (0.3) and not above, and
+    nothing else; the line's largest first or last."""
+    job = _job("udvolt_nand2_1", tmp_path)
+    r = _energies(job)
+    r[f"{q}_a1_4_{top_at}"] = 2e-15
+    r[f"{q}_a1_4_3"] = -ratio * 2e-15
+    assert L.REFINE_FRACTION == 0.3
+    assert L.refine_points(job, r) == (frozenset({("arc", 1, 4, 3)}) if ratio < L.REFINE_FRACTION else frozenset())
+
+
+@pytest.mark.parametrize("ratio", [0.29, 0.31], ids=["0.29x", "0.31x"])
+@pytest.mark.parametrize("q", ["eir", "eif"])
+def test_refine_points_takes_a_small_held_pin_energy(tmp_path, q, ratio):
+    """udvolt_nand2_1's held pin B (pin 1): its ``q`` energy at slew 2 at ``ratio`` x the largest over its
+    slews (at slew 6): run again below REFINE_FRACTION, and nothing else."""
+    job = _job("udvolt_nand2_1", tmp_path)
+    r = _energies(job, 2e-15)
+    r[f"{q}_i1_6"] = 4e-15
+    r[f"{q}_i1_2"] = ratio * 4e-15
+    assert L.refine_points(job, r) == (frozenset({("pin", 1, 2, 0)}) if ratio < L.REFINE_FRACTION else frozenset())
+
+
+@pytest.mark.parametrize("step_scale", [1.0, 0.5])
+def test_again_session_holds_those_points_at_the_tighter_trtol(tmp_path, step_scale):
+    """The session of the near-zero energies: those points only, each as the tables' session has it, no
+    pin capacitance and no leakage; TRTOL the tables' / REFINE_TRTOL_DIVISOR (times step_scale cubed),
+    RELTOL the logic cell's / REFINE_RELTOL_DIVISOR; nothing else of the circuit changes."""
+    job = _job("udvolt_nand2_1", tmp_path, step_scale)
+    net, w = CASES / "udvolt_nand2_1.canon.spice", job.windows_s()[1]
+    full, full_lines = L.job_deck(job, net, w, False)
+    again = frozenset({("arc", 1, 4, 3), ("arc", 0, 0, 6), ("pin", 0, 2, 0)})
+    d, lines = L.job_deck(job, net, w, False, again=again)
+    want = [p for p in full.points if {"er_a1_4_3", "er_a0_0_6", "eir_i0_2"} & set(TD.names(p.meas))]
+    assert len(want) == len(d.points) == 3
+    for p, f in zip(d.points, want):
+        assert (p.pin, p.side, p.slew_ns, p.load_pf, p.meas) == (f.pin, f.side, f.slew_ns, f.load_pf, f.meas)
+    assert d.leak_states == [] and full.leak_states
+
+    def opt(ls):
+        return dict(t.split("=") for t in next(x for x in ls if x.startswith(".options method=")).split()[1:])
+    o, of = opt(lines), opt(full_lines)
+    assert float(o["trtol"]) == pytest.approx(L.LOGIC_TRTOL / L.REFINE_TRTOL_DIVISOR * step_scale ** 3)
+    assert float(of["trtol"]) == pytest.approx(L.LOGIC_TRTOL * step_scale ** 3)
+    assert float(of["reltol"]) == L.LOGIC_RELTOL
+    assert float(o["reltol"]) == pytest.approx(L.LOGIC_RELTOL / L.REFINE_RELTOL_DIVISOR)
+    assert float(o["abstol"]) == float(of["abstol"]) == TD.ABSTOL        # the operating points'
+    ctl, fctl = d.control(), full.control()
+    assert f"option abstol={L.LOGIC_TRAN_ABSTOL:g}" in ctl and f"option abstol={L.LOGIC_TRAN_ABSTOL:g}" in fctl
+    first_tran = fctl.index(next(x for x in fctl if x.startswith("tran ")))
+    assert fctl.index(f"option abstol={L.LOGIC_TRAN_ABSTOL:g}") < first_tran
+    gmin = fctl.index(next(x for x in fctl if x.startswith("option gmin=")))   # the leakage's operating points
+    assert fctl.index(f"option abstol={TD.ABSTOL:g}") < gmin and fctl.index(f"option reltol={TD.RELTOL:g}") < gmin
+    assert [x for x in d.circuit([]) if not x.startswith(".options")] == \
+        [x for x in full.circuit([]) if not x.startswith(".options")]
+
+
+@pytest.mark.parametrize("cell", ["udvolt_inv_1", "udvolt_lsdcvs_1"])
+def test_energy_baseline_by_kind(tmp_path, cell):
+    """A logic cell's energies are counted beyond the operating point's leakage of the state after the edge
+    (pdc_s<k>), a level shifter's beyond its transient's own current over each span's last fifth
+    (README, 'Measures')."""
+    job, d, lines = _deck(cell, tmp_path)
+    shifter = cell == "udvolt_lsdcvs_1"
+    assert d.tail_baseline is shifter
+    import re
+    lets = [m for p in d.points for m in p.meas if re.match(r"let e[rf]_a\d+_\d+_\d+a? = ", m) and "_vddh" in m]
+    assert lets
+    assert all(("pdc_s" in m) is not shifter and ("*(" in m.split(" - ")[-1]) is shifter for m in lets)
+    assert any(ln.startswith("let pdc = ") for ln in d.control()) is not shifter
+
+
+@pytest.mark.parametrize("ratio", [0.099, 0.101], ids=["0.099x", "0.101x"])
+@pytest.mark.parametrize("q", ["er", "ef"])
+def test_refine_points_takes_a_small_line_whole(tmp_path, q, ratio):
+    """udvolt_nand2_1's arc 0: its ``q`` table line at slew 0 all at ``ratio`` x the table's largest magnitude
+    (2e-15 at slew 6, every other entry 1e-15): below REFINE_LINE_FRACTION (0.1) every point of that line runs
+    again, above it none."""
+    job = _job("udvolt_nand2_1", tmp_path)
+    r = _energies(job)
+    n_l = len(L.loads_pf(job.cell))
+    r[f"{q}_a0_6_0"] = 2e-15 if ratio < 0.1 else -2e-15
+    for j in range(n_l):
+        r[f"{q}_a0_0_{j}"] = ratio * 2e-15
+    assert L.REFINE_LINE_FRACTION == 0.1
+    want = frozenset(("arc", 0, 0, j) for j in range(n_l)) if ratio < L.REFINE_LINE_FRACTION else frozenset()
+    assert L.refine_points(job, r) == want

@@ -169,13 +169,14 @@ def test_window_problem_leaves_the_rest_edges_unjudged(tmp_path, n):
 
 def _fake_runs(monkeypatch, trial_at: dict) -> list:
     """cached_run replaced: the window's trial in run folder ``window<w>`` returns ``trial_at[w]``
-    (udvolt_inv_1's real trial results, or them with one output off its rail), the tables session its
-    real results; the (run folder, deck title) pairs asked for, in order, are returned."""
+    (udvolt_inv_1's real trial results, or them with one output off its rail), the tables session and
+    the session of its near-zero energies (``again``) their real results; the (run folder, deck title)
+    pairs asked for, in order, are returned."""
     asked = []
 
     def run(netlist, workdir, deck, expect, what, cache_dir):
         asked.append((Path(workdir).name, deck[0]))
-        if Path(workdir).name == "tables":
+        if Path(workdir).name in ("tables", "again"):
             return dict(DATA["tables"])
         return dict(trial_at[Path(workdir).name])
 
@@ -197,9 +198,10 @@ def test_window_grows_until_the_trial_settles(tmp_path, monkeypatch, first_ok):
                                                          else _off_rail()) for k, w in enumerate(ws)})
     ch = L.characterise_job(_job("udvolt_inv_1", tmp_path))
     w = ws[first_ok - 1]
-    assert [a for a, _ in asked] == [f"window{x:.6g}" for x in ws[:first_ok]] + ["tables"]
-    assert asked[-1][1].startswith(f"* liberty tables udvolt_inv_1 tt_025C_1v80 T_H {w:.6g} s")
-    assert ch.window_ns == pytest.approx(w * 1e9) and ch.decks == first_ok + 1
+    again = ["again"] if L.refine_points(_job("udvolt_inv_1", tmp_path), DATA["tables"]) else []
+    assert [a for a, _ in asked] == [f"window{x:.6g}" for x in ws[:first_ok]] + ["tables"] + again
+    assert all(t.startswith(f"* liberty tables udvolt_inv_1 tt_025C_1v80 T_H {w:.6g} s") for _, t in asked[first_ok:])
+    assert ch.window_ns == pytest.approx(w * 1e9) and ch.decks == first_ok + 1 + len(again)
 
 
 def test_no_window_settles(tmp_path, monkeypatch):

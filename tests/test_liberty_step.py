@@ -12,8 +12,10 @@ from udvolt.library import spec
 @pytest.mark.parametrize("frac,ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)],
                          ids=["up_0.99pct", "up_1.01pct", "down_0.99pct", "down_1.01pct"])
 def test_step_gate_boundary(frac, ok):
+    tol = S.step_tolerance()
+    assert tol == 0.01      # the specification, [liberty] step_convergence
     full = 0.1234     # judged against the larger of the two: |half - full| = frac x 1 % of it
-    half = full / (1 - frac * S.STEP_TOL) if frac > 0 else full * (1 + frac * S.STEP_TOL)
+    half = full / (1 - frac * tol) if frac > 0 else full * (1 + frac * tol)
     assert S.step_within(full, half, 0.0) is ok
 
 
@@ -81,3 +83,66 @@ def test_step_section_missing_or_garbled_fails(text, match):
     from udvolt.report import read_step_groups
     with pytest.raises(ValueError, match=match):
         read_step_groups(text)
+
+
+# ---- the check over three corners: one entry planted at one corner, a run missing or garbled ----------
+
+def _libs() -> dict:
+    from udvolt.characterise.liberty import lib_name
+    from udvolt.corners import LIBERTY, corner
+    from udvolt.library import ROOT
+    return {cn: (ROOT / "lib" / f"{lib_name(corner(cn))}.lib").read_text() for cn in LIBERTY}
+
+
+def _compare(full: dict, half: dict) -> list:
+    from udvolt.characterise import libkeys as K
+    tol = S.step_tolerance()
+    return S.step_verdict(K.compare_libraries(full, half, tol, cells=["udvolt_nand2_1"],
+                                              judge=lambda a, b, f: S.step_within(a, b, f, tol)))
+
+
+def _planted(text: str, factor: float) -> str:
+    """udvolt_nand2_1's first cell_rise line with its largest entry times ``factor`` (the line's
+    largest, so that it is judged against itself)."""
+    import re
+    a = text.index("cell (udvolt_nand2_1)")
+    b = text.index("cell_rise", a)
+    m = re.compile(r'values \("([^"]+)"').search(text, b)
+    nums = m.group(1).split(", ")
+    k = max(range(len(nums)), key=lambda i: abs(float(nums[i])))
+    nums[k] = f"{float(nums[k]) * factor:.8g}"
+    return text[:m.start(1)] + ", ".join(nums) + text[m.end(1):]
+
+
+@pytest.mark.parametrize("corner_at", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+@pytest.mark.parametrize("move,ok", [(1.0099, True), (1.0102, False), (1 / 1.0099, True), (1 / 1.0102, False)],
+                         ids=["up_0.99pct", "up_1.01pct", "down_0.99pct", "down_1.01pct"])
+def test_step_check_one_entry_at_one_corner(corner_at, move, ok):
+    """The committed Liberty against itself with one udvolt_nand2_1 entry moved by ``move`` at one corner,
+    the other two corners as written: past 1 % the check fails on that entry alone, inside it passes."""
+    full = _libs()
+    half = {cn: (_planted(t, move) if cn == corner_at else t) for cn, t in full.items()}
+    failing = _compare(full, half)
+    assert (failing == []) is ok, failing
+    assert all(f.startswith(corner_at) for f in failing) and len(failing) <= 1
+
+
+@pytest.mark.parametrize("damage", ["missing_corner", "missing_cell", "garbled_line", "cut_short"])
+def test_step_check_fails_on_a_missing_or_garbled_halved_run(damage):
+    """A halved run without a corner's Liberty, without the cell, with one table line garbled or cut short:
+    the check fails (nothing unpaired passes)."""
+    full = _libs()
+    half = dict(full)
+    t = half["ss_100C_1v60"]
+    if damage == "missing_corner":
+        del half["ss_100C_1v60"]
+    elif damage == "missing_cell":
+        half["ss_100C_1v60"] = t.replace("cell (udvolt_nand2_1)", "cell (udvolt_nand2_9)")
+    elif damage == "garbled_line":
+        a = t.index("cell (udvolt_nand2_1)")
+        i = t.index("values (", t.index("cell_fall", a))
+        half["ss_100C_1v60"] = t[:i] + "values (\"0.1, 0.2\"x" + t[t.index(")", i):]
+    else:
+        a = t.index("cell (udvolt_nand2_1)")
+        half["ss_100C_1v60"] = t[:t.index("cell_fall", a)]
+    assert _compare(full, half) != []

@@ -8,6 +8,8 @@ beside a leakage, in ngspice with the kit's models read as make lib reads them.
 * An edge of a few aJ over a span of 256 us that carries 0.67 pJ of leakage is the coupling's
   -C V VDDH to 1e-4: the leakage is taken away at full precision (a string of 6 digits, or a
   measure of 7 over the whole span, left 0.19 % here and 1.7 % of udvolt_lsdcvs_en_2's A rise at ss).
+* The same edge counted beyond the transient's own current over the span's last fifth (a level
+  shifter's baseline, Deck.tail_baseline) is the same -C V VDDH to 1e-4.
 * Under the trapezoidal rule (logic cells) the measure's INTEG is the simulator's own sum."""
 from pathlib import Path
 
@@ -24,9 +26,9 @@ C_PIN, C_COUPLE = 10e-15, 1e-18
 WINDOW_S = 256e-6
 
 
-def _deck(method: str) -> TD.Deck:
+def _deck(method: str, tail: bool = False) -> TD.Deck:
     d = TD.Deck("rc_leak", ["A", "Y", "VDDH", "VSS"], ["A"], ["Y"], {"A": VDD}, {"VDDH": VDD, "VDDL": 0.4}, VDD,
-                WINDOW_S, 1.0, 1.0, method, 1e-6, 4)
+                WINDOW_S, 1.0, 1.0, method, 1e-6, 4, tail_baseline=tail)
     d.points.append(d.pin_cap_point(0, "A", {}))
     d.points.append(d.inpower_point(0, 3, "A", {}, 0.1225))
     return d
@@ -40,6 +42,11 @@ def _run(d: TD.Deck, tmp_path) -> dict:
 @pytest.fixture(scope="module")
 def gear(tmp_path_factory):
     return _run(_deck("gear"), tmp_path_factory.mktemp("gear"))
+
+
+@pytest.fixture(scope="module")
+def gear_tail(tmp_path_factory):
+    return _run(_deck("gear", tail=True), tmp_path_factory.mktemp("gear_tail"))
 
 
 def test_gear_pin_charge_is_c_times_v(gear):
@@ -56,6 +63,28 @@ def test_gear_edge_energy_beyond_a_long_leakage(gear):
     assert gear["eir_i0_3"] == pytest.approx(-e, rel=1e-4)
     assert gear["eif_i0_3"] == pytest.approx(e, rel=1e-4)
     assert gear["dr_i0_3"] == pytest.approx(-e, rel=1e-4)
+
+
+def test_edge_energy_beyond_the_spans_own_tail(gear_tail):
+    """Counted beyond the transient's own current over each span's last fifth (a level shifter's
+    baseline): the pin's rise and fall are -+C_couple x V x VDDH to 1e-4 beside the 0.67 pJ of leakage
+    (the tail's charge taken span / tail times: 4 or 6 times would leave 0.13 pJ)."""
+    e = C_COUPLE * VDD * VDD
+    assert gear_tail["eir_i0_3"] == pytest.approx(-e, rel=1e-4)
+    assert gear_tail["eif_i0_3"] == pytest.approx(e, rel=1e-4)
+    assert gear_tail["dr_i0_3"] == pytest.approx(-e, rel=1e-4)
+
+
+def test_tail_baseline_reads_no_operating_point():
+    """Deck.tail_baseline: every energy is its span's charge less span / tail times the last fifth's, and
+    the session runs no operating point for it; without it, the state's pdc_s<k>."""
+    t, o = _deck("gear", tail=True), _deck("gear")
+    lets = [m for p in t.points for m in p.meas if m.startswith("let eir_i0_3 =")]
+    assert lets == [f"let eir_i0_3 = {VDD}*eir_i0_3_vddh - 5*({VDD}*eir_i0_3t_vddh)"]
+    assert not any(ln == "op" for ln in t.control())
+    assert [m for p in o.points for m in p.meas if m.startswith("let eir_i0_3 =")] == \
+        [f"let eir_i0_3 = {VDD}*eir_i0_3_vddh - pdc_s1*{WINDOW_S:.9g}"]
+    assert any(ln == "op" for ln in o.control())
 
 
 def test_charges_read_by_the_method():

@@ -9,7 +9,7 @@ truncation-error tolerance TRTOL divided by 8, which halves every step of ngspic
 truncation-error control), each cell and corner at the window the full run found.  Each entry of the halved run
 is compared with the full one (libkeys.compare_libraries: relative to the larger value, near
 zero to 1 % of its line's largest magnitude); the check passes when none moves more than
-STEP_TOL.  Written to build/bench/liberty_step.json; reports/liberty.md quotes it.
+the specification, [liberty] step_convergence, and every corner, cell and line pairs.  Written to build/bench/liberty_step.json; reports/liberty.md quotes it.
 """
 from __future__ import annotations
 
@@ -21,16 +21,31 @@ from .gates import gate
 from .library import ROOT
 from .staging import write_text_atomic
 
-STEP_TOL = 0.01          # halving every step moves no table value by more than 1 %
 OUT = "bench/liberty_step.json"
 
 
-@gate("liberty-step", "every Liberty entry characterised with every time step halved within 1 % (STEP_TOL) of "
-      "the entry at full step, relative to the larger value or, near zero, to 1 % of its line's largest magnitude")
-def step_within(full: float, half: float, floor: float) -> bool:
-    """One entry at full step against the same at half step (libkeys.within at STEP_TOL)."""
+def step_tolerance(path: Path | None = None) -> float:
+    """The specification, [liberty] step_convergence; SpecError (one line naming the file and the key)
+    when it cannot be read."""
+    from .spec import spec_number
+    from .verify.liberty_lint import library_spec_path
+    return spec_number(Path(path) if path else library_spec_path(), "liberty.step_convergence")
+
+
+@gate("liberty-step", "every Liberty entry characterised with every time step halved within the specification, "
+      "[liberty] step_convergence (1 %) of the entry at full step, relative to the larger value or, near zero, "
+      "to 1 % of its line's largest magnitude")
+def step_within(full: float, half: float, floor: float, tol: float | None = None) -> bool:
+    """One entry at full step against the same at half step (libkeys.within at ``tol``, else
+    step_tolerance())."""
     from .characterise.libkeys import within
-    return within(full, half, floor, STEP_TOL)
+    return within(full, half, floor, step_tolerance() if tol is None else tol)
+
+
+def step_verdict(r: dict) -> list[str]:
+    """What fails the check in a comparison (libkeys.compare_libraries): every entry past the
+    tolerance and everything that does not pair (a corner, cell or line missing or garbled in one run)."""
+    return list(r["past"]) + list(r["unpaired"])
 
 
 def step_moves(cells, corners, work: Path, say=print) -> dict:
@@ -50,7 +65,9 @@ def step_moves(cells, corners, work: Path, say=print) -> dict:
         windows = {k: ch.window_ns * 1e-9 for k, ch in b.chars.items()}
         seconds[tag] = round(time.time() - t0, 1)
         texts[tag] = {cn: Path(b.written[cn]).read_text() for cn in corners}
-    r = K.compare_libraries(texts["full"], texts["half"], STEP_TOL, cells=[c.name for c in cells], judge=step_within)
+    tol = step_tolerance()
+    r = K.compare_libraries(texts["full"], texts["half"], tol, cells=[c.name for c in cells],
+                            judge=lambda a, b, f: step_within(a, b, f, tol))
     r["seconds"] = seconds
     r["libs"] = {cn: lib_name(corner(cn)) for cn in corners}
     return r
@@ -72,17 +89,19 @@ def run_step(args, say=print) -> dict:
     r = step_moves(cells, corners, work, say=say)
     import subprocess
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    rec = {"cells": [c.name for c in cells], "corners": corners, "tol": STEP_TOL, "kinds": r["kinds"],
+    tol = step_tolerance()
+    rec = {"cells": [c.name for c in cells], "corners": corners, "tol": tol, "kinds": r["kinds"],
            "past": r["past"], "unpaired": r["unpaired"], "seconds": r["seconds"],
            "command": "python -m udvolt bench step " + " ".join(args), "commit": head.stdout.strip() or None}
     write_text_atomic(BUILD / OUT, json.dumps(rec, indent=1, sort_keys=True))
     for kind, k in sorted(r["kinds"].items()):
         say(f"[step] {kind:24s} {k['entries']:7d} entries, largest move {k['max'] * 100:.3f} %  {k['where']}")
-    say(f"[step] {len(r['past'])} entries past {STEP_TOL:.0%}, {len(r['unpaired'])} not paired "
+    say(f"[step] {len(r['past'])} entries past {tol:.0%}, {len(r['unpaired'])} not paired "
         f"({r['seconds']['full']:.0f} s full, {r['seconds']['half']:.0f} s half) -> {(BUILD / OUT).relative_to(ROOT)}")
-    if r["past"] or r["unpaired"]:
-        for ln in (r["past"] + r["unpaired"])[:20]:
+    failing = step_verdict(r)
+    if failing:
+        for ln in failing[:20]:
             say(f"[step]   {ln}")
-        raise SystemExit(f"udvolt bench step: {len(r['past'])} entries move more than {STEP_TOL:.0%} with the "
+        raise SystemExit(f"udvolt bench step: {len(r['past'])} entries move more than {tol:.0%} with the "
                          f"time steps halved, {len(r['unpaired'])} do not pair")
     return rec

@@ -15,7 +15,11 @@ points set by ngspice's truncation-error control):
   with the outputs held (blocking_side) at 7 slews, each pin's capacitance, every input state's
   leakage (DC, at two gmins: gmin_check).  The points the trial at that window ran are not run
   again: the tables' session holds the others and takes theirs from the trial (the same transients
-  in the same circuit: tests/test_liberty.py holds the tables equal to a session that runs every point).
+  in the same circuit: tests/test_liberty.py holds the tables equal to a session that runs every point);
+* the energies near zero: the table points whose energy is below REFINE_FRACTION of its table line's
+  largest run again in a session of their own at RELTOL / REFINE_RELTOL_DIVISOR and TRTOL /
+  REFINE_TRTOL_DIVISOR (refine_points), their
+  results in place of the tables session's.
 
 The history rule (README, Liberty): every edge a table holds follows the opposite edge of the same
 input T_H earlier (table_deck: DC, then L0 -> L1 -> L0 -> L1, the last two measured), the other
@@ -64,8 +68,9 @@ LOGIC_WINDOWS_NS = (10.0, 20.0, 40.0, 80.0)
 SHIFTER_WINDOWS_US = (64.0, 256.0, 1024.0)
 # ngspice's truncation-error tolerance (table_deck): a logic cell's falling-output energies near zero
 # (udvolt_nor3_1's A fall_power, -46 aJ at the 0.01 ns slew and 0.0642 pF) moved 1.1-2.3 % with every step
-# halved at TRTOL 0.25 and none past 0.1 % at 0.125; a level shifter's entries are hundreds of fJ and ns
-LOGIC_TRTOL = 0.125
+# halved at TRTOL 0.25 and none past 0.1 % at 0.125 (RELTOL 1e-4: LOGIC_RELTOL); a level shifter's entries
+# are hundreds of fJ and ns
+LOGIC_TRTOL = 0.625
 SHIFTER_TRTOL = 1.0
 # The integration: the trapezoidal rule for a logic cell (a capacitor's current integrated on its own
 # time points is then exactly C x its voltage step, so a falling output's energy, a small difference of
@@ -87,6 +92,35 @@ SHIFTER_TMAX_S = 1e-6
 # of its 4.15 fC into VDDH (every step halved, or the ramp in 4 or 8 pieces, agree within 0.01 %).  A logic
 # cell's maximum step (the window / table_deck.TMAX_DIVISOR, 0.1-0.8 ns) is no longer than its ramps: one piece
 SHIFTER_RAMP_PIECES = 4
+# A logic cell's session at RELTOL 2e-5 (ngspice's Newton tolerance) and TRTOL 0.625 (table_deck's RELTOL
+# 1e-4 and LOGIC_TRTOL 0.125 before: the truncation-error control, which scales with their product, steps
+# the same).  Newton's error at each time point, some 1e-4 of the current at RELTOL 1e-4, stayed in a charge
+# summed over the edge: udvolt_xor2_1's B fall at ss, 3.2 aJ in a table line whose largest is 220 aJ, moved
+# 3.0 % with every step halved at RELTOL 1e-4, 1.3 % at 2e-5 and 0.1 % at 2e-5 with TRTOL / 8 (refine_points).
+# The transients' ABSTOL 1e-12 A (ngspice's default; the operating points keep table_deck.ABSTOL, 1e-15 A, under
+# a small cell's leakage): at 1e-15 A and RELTOL 2e-5, Newton's test on the supply's sense-source current,
+# a sum of the cell's capacitor currents whose round-off the companion model of a 1e-22 s step makes large,
+# stopped udvolt_buf_1 at ff ("timestep too small"); 1e-12 A moved udvolt_o21ai_2's energies at tt by at
+# most 0.2 % (0.06 aJ) from 1e-13 A
+LOGIC_RELTOL = 2e-5
+LOGIC_TRAN_ABSTOL = 1e-12
+# An energy below this fraction of its table line's largest magnitude is what is left of charges stored in
+# and returned through the supply during its edge (udvolt_nand2_1's A fall at ss, -9.5 aJ beside 1.7 fJ
+# through VDDH), and carries the truncation error of their trajectory, some 1e-4 of them, at full size
+# (2.8 % with every step halved); so does every entry of a line whose largest is below REFINE_LINE_FRACTION
+# of its table's (udvolt_xor2_1's B fall at tt and 0.01 ns, 89-102 aJ beside -1.2 fJ at the larger slews:
+# 1.03 %).  Such points are run again in a session of their own at RELTOL / REFINE_RELTOL_DIVISOR and TRTOL /
+# REFINE_TRTOL_DIVISOR (the truncation-error control, which scales with their product, 12 times tighter:
+# every step it takes 0.44 times as long; Newton's noise half).  Every step halved, bench step at every cell
+# and corner: at TRTOL / 8 (RELTOL as the tables') udvolt_xor2_1's B fall at ss, 3.1 aJ beside 220 aJ in its
+# line, moved 1.09 %; at TRTOL / 12 udvolt_xnor2_1's A fall at tt, -2.4 aJ, 1.05 % (0.03 aJ: Newton's noise);
+# at TRTOL / 27 ngspice stopped at a ramp's first corner (udvolt_inv_2 at ff: "timestep too small" on the
+# VDDH sense source's current, whose round-off grows as the step shrinks).  0.3: udvolt_xnor2_1's A fall at
+# tt, 0.23 of its line's largest, moved 1.6 % at full TRTOL.
+REFINE_FRACTION = 0.3
+REFINE_LINE_FRACTION = 0.1
+REFINE_TRTOL_DIVISOR = 6.0
+REFINE_RELTOL_DIVISOR = 2.0
 # The table's corner points the window is tried at (slew index, load index)
 PROBE_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
 PROBE_SLEWS = (0, len(SLEWS_NS) - 1)
@@ -341,35 +375,42 @@ def power_pins(function: Callable, inputs: list, outputs: list) -> dict:
     return {x: sd for x in inputs if (sd := blocking_side(function, inputs, outputs, x)) is not None}
 
 
-def job_deck(job: Job, netlist: Path, window_s: float, probe: bool, tried: bool = False) -> tuple[TD.Deck, list]:
+def job_deck(job: Job, netlist: Path, window_s: float, probe: bool, tried: bool = False,
+             again: frozenset | None = None) -> tuple[TD.Deck, list]:
     """The session of ``job`` at ``window_s``: its table deck (``probe``: the window's trial points
-    only; ``tried``: the tables less those points, whose results the trial at this window gave) and
-    its lines."""
+    only; ``tried``: the tables less those points, whose results the trial at this window gave;
+    ``again``: only these table points (refine_points), at the tighter RELTOL and TRTOL) and its lines."""
     c = get_corner(job.corner)
     ports = spice.subckt_ports(netlist, job.cell)
     vddh, vsup = TD.corner_supplies(job.corner, job.vddl)
     highs = {x: (vsup["VDDL"] if x in job.low_inputs else vddh) for x in job.inputs}
     d = TD.Deck(job.cell, ports, list(job.inputs), list(job.outputs), highs, vsup, vddh, window_s, job.step_scale,
-                SHIFTER_TRTOL if job.shifter else LOGIC_TRTOL, SHIFTER_METHOD if job.shifter else LOGIC_METHOD,
-                SHIFTER_TMAX_S if job.shifter else 0.0, SHIFTER_RAMP_PIECES if job.shifter else 1)
+                (SHIFTER_TRTOL if job.shifter else LOGIC_TRTOL) / (REFINE_TRTOL_DIVISOR if again else 1.0),
+                SHIFTER_METHOD if job.shifter else LOGIC_METHOD,
+                SHIFTER_TMAX_S if job.shifter else 0.0, SHIFTER_RAMP_PIECES if job.shifter else 1,
+                0.0 if job.shifter else LOGIC_RELTOL / (REFINE_RELTOL_DIVISOR if again else 1.0),
+                0.0 if job.shifter else LOGIC_TRAN_ABSTOL,
+                tail_baseline=job.shifter)
     fn = job.function()
     arcs = all_arcs(fn, list(job.inputs), list(job.outputs))
     loads = loads_pf(job.cell)
     every = tuple(itertools.product(range(len(SLEWS_NS)), range(len(loads))))
     pts = PROBE_POINTS if probe else tuple(x for x in every if not (tried and x in PROBE_POINTS))
     slews = PROBE_SLEWS if probe else tuple(i for i in range(len(SLEWS_NS)) if not (tried and i in PROBE_SLEWS))
+    if again is not None:
+        pts = slews = ()
     for k, a in enumerate(arcs):
-        for i, j in pts:
+        for i, j in pts or sorted((i, j) for kind, k_, i, j in again or () if (kind, k_) == ("arc", k)):
             d.points.append(d.arc_point(k, i, j, a.input, a.output, a.side, a.inverting, SLEWS_NS[i], loads[j]))
     for k, (pin, side) in enumerate(power_pins(fn, list(job.inputs), list(job.outputs)).items()):
-        for i in slews:
+        for i in slews or sorted(i for kind, k_, i, _ in again or () if (kind, k_) == ("pin", k)):
             d.points.append(d.inpower_point(k, i, pin, side, SLEWS_NS[i]))
-        if not probe:
+        if not probe and again is None:
             d.points.append(d.inpower_rest_fall(k, REST_SLEW, pin, side, SLEWS_NS[REST_SLEW]))
-    if not tried:
+    if not tried and again is None:
         for k, (x, side) in enumerate(side_for_pins(list(job.inputs), arcs).items()):
             d.points.append(d.pin_cap_point(k, x, side))
-    if not probe:
+    if not probe and again is None:
         d.leak_states = [dict(zip(job.inputs, v)) for v in itertools.product((0, 1), repeat=len(job.inputs))]
     title = f"liberty {'window' if probe else 'tables'} {job.cell} {c.name} T_H {window_s:.6g} s"
     head = [ln for ln in spice.header(c, netlist, title)[0] if not (job.sparse and ln == ".option klu")]
@@ -448,10 +489,45 @@ def characterise_job(job: Job) -> "CellChar":
     if tried:
         probe_d, probe_r = trials[w]
         r = {**{n: probe_r[n] for n in TD.result_names(probe_d)}, **r}
+    again = refine_points(job, r)
+    if again:
+        d2, deck2 = job_deck(job, net, w, False, again=again)
+        r2 = cached_run(net, wd / "again", deck2, TD.result_names(d2), f"{job.cell} {job.corner} near-zero energies",
+                        cache)
+        tables_cached = tables_cached and "_cached" in r2
+        r = {**r, **{n: r2[n] for n in TD.result_names(d2)}}
+        decks += 1
     ch = assemble(job, d, r)
     ch.cached = cached and tables_cached
     ch.seconds, ch.decks = round(time.time() - t0, 2), decks + 1
     return ch
+
+
+def refine_points(job: Job, r: dict) -> frozenset:
+    """The table points to run again at the tighter RELTOL and TRTOL: ("arc", k, i, j) where arc k's rising- or
+    falling-output energy at slew i and load j is below REFINE_FRACTION of the largest magnitude of its
+    table line (slew i, every load), or that line's largest is below REFINE_LINE_FRACTION of its
+    table's; ("pin", k, i, 0) where input pin k's rising or falling energy at slew i is below
+    REFINE_FRACTION of the largest over its slews (its table's one line)."""
+    fn = job.function()
+    n_s, n_l = len(SLEWS_NS), len(loads_pf(job.cell))
+    out = set()
+
+    def small(values: list, table_top: float | None = None) -> list:
+        top = max(abs(v) for v in values)
+        if table_top is not None and top < REFINE_LINE_FRACTION * table_top:
+            return [True] * len(values)
+        return [abs(v) < REFINE_FRACTION * top for v in values]
+    for k in range(len(all_arcs(fn, list(job.inputs), list(job.outputs)))):
+        for q in ("er", "ef"):
+            table = [[r[f"{q}_a{k}_{i}_{j}"] for j in range(n_l)] for i in range(n_s)]
+            table_top = max(abs(v) for line in table for v in line)
+            for i, line in enumerate(table):
+                out |= {("arc", k, i, j) for j, s in enumerate(small(line, table_top)) if s}
+    for k in range(len(power_pins(fn, list(job.inputs), list(job.outputs)))):
+        for q in ("eir", "eif"):
+            out |= {("pin", k, i, 0) for i, s in enumerate(small([r[f"{q}_i{k}_{i}"] for i in range(n_s)])) if s}
+    return frozenset(out)
 
 
 def assemble(job: Job, d: TD.Deck, r: dict) -> "CellChar":

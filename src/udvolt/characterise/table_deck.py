@@ -14,9 +14,10 @@ second and third edges are the table's, the first only sets the history.  T_H is
 the corner (the time its slowest edge takes to settle: liberty.characterise_job) and is written into
 the Liberty (``udvolt_history_ns``), so a timer and the independent check know the condition.
 
-Time steps: ngspice's truncation-error control (TRTOL, RELTOL, CHGTOL, ABSTOL below; the method and
-TRTOL per kind of cell: liberty.LOGIC_METHOD, SHIFTER_METHOD, LOGIC_TRTOL, SHIFTER_TRTOL) and a maximum
-step of the window / TMAX_DIVISOR.  ``step_scale`` (the step check,
+Time steps: ngspice's truncation-error control (TRTOL, RELTOL, CHGTOL, ABSTOL below; the method, TRTOL,
+and a logic cell's RELTOL and transients' ABSTOL per kind of cell: liberty.LOGIC_METHOD, SHIFTER_METHOD,
+LOGIC_TRTOL, SHIFTER_TRTOL, LOGIC_RELTOL, LOGIC_TRAN_ABSTOL; the leakage's operating points always at RELTOL
+and ABSTOL) and a maximum step of the window / TMAX_DIVISOR.  ``step_scale`` (the step check,
 every step halved): the maximum step times it and TRTOL times its cube (the second-order
 truncation error grows as the step cubed, so TRTOL / 8 halves every step the control takes).
 
@@ -61,6 +62,12 @@ PIN_CAP_SLEW_NS = 0.1
 NO_LOAD_PF = 0.0            # an input-pin power instance's outputs: unloaded (their extracted caps only)
 NO_LOAD_F = 1e-21           # ... a load capacitor of 1 zF
 END_MARGIN = 1e-3           # the transient runs this fraction of a window past its last span
+# each input's source drives its pin through this: the source's current is then the resistor's, not the
+# sum of the gate's capacitor currents, whose round-off the companion model of a 1e-22 s step (a ramp's
+# corner) makes larger than Newton's test on that current allows ("timestep too small": udvolt_a21oi_2 at
+# ss and ff and udvolt_o21ai_2 at ff at RELTOL 1e-5 and 2e-5, and at ABSTOL 1e-15 to 1e-12 A; none with it).
+# With the gate's fF, 1e-15 s; its drop, uV
+R_IN_OHM = 1.0
 
 
 @dataclass
@@ -93,6 +100,9 @@ class Deck:
     method: str = ""           # the integration method ("": METHOD)
     tmax_cap_s: float = 0.0    # the maximum step at most this (0: none)
     ramp_pieces: int = 1       # each input ramp in this many straight pieces (a time point at each corner)
+    reltol: float = 0.0        # RELTOL of the session (0: RELTOL)
+    tran_abstol: float = 0.0   # ABSTOL of the transients (0: ABSTOL, as the operating points always have)
+    tail_baseline: bool = False  # an edge's energy beyond the transient's own leakage (Deck.energy)
     points: list = field(default_factory=list)
     leak_states: list = field(default_factory=list)
 
@@ -103,7 +113,7 @@ class Deck:
 
     def circuit(self, header: list) -> list:
         lines = list(header)
-        lines.append(f".options method={self.method or METHOD} reltol={RELTOL:g} trtol={(self.trtol or TRTOL) * self.step_scale ** 3:g} "
+        lines.append(f".options method={self.method or METHOD} reltol={self.reltol or RELTOL:g} trtol={(self.trtol or TRTOL) * self.step_scale ** 3:.9g} "
                      f"chgtol={CHGTOL:g} abstol={ABSTOL:g} vntol={VNTOL:g}")
         conn = []
         for p in self.ports:
@@ -114,7 +124,8 @@ class Deck:
             elif p == GROUND:
                 conn.append("0")
             elif p in self.inputs:
-                lines.append(f"Vin_{p.lower()} in_{p.lower()} 0 PWL(0 0 1 0)")
+                lines += [f"Vin_{p.lower()} src_{p.lower()} 0 PWL(0 0 1 0)",
+                          f"Rin_{p.lower()} src_{p.lower()} in_{p.lower()} {R_IN_OHM:g}"]
                 conn.append(f"in_{p.lower()}")
             else:
                 conn.append(f"out_{p.lower()}")
@@ -157,8 +168,7 @@ class Deck:
         return out
 
     def charge(self, name: str, source: str, t_from: float, t_to: float) -> list:
-        """``name``: the charge through ``source`` (into its + node) over [t_from, t_to] (both time points:
-        edges and span corners of the stimulus).  Under the trapezoidal rule a measure's INTEG; else read
+        """``name``: the charge through ``source`` (into its + node) over [t_from, t_to].  Under the trapezoidal rule a measure's INTEG; else read
         from the integrator of the edge whose span holds them, each end in two measures (a measure keeps
         7 digits: the first reading, then the node less that reading), so that a level shifter's edge of
         tens of aJ is not lost in the 1e-13 C of leakage its span of 256 us carries."""
@@ -192,15 +202,14 @@ class Deck:
         lv = (0.0, hi) if pt.rise_first else (hi, 0.0)
         pts = [(0.0, lv[0])]
         for k, t in enumerate(self.edge_times(pt)):
-            # corners (time points of ngspice's) where each span's last two fifths start: their charges
-            # are then integrated from a time point, not interpolated inside a step
             # the ramp in ramp_pieces: a time point at each corner, so that the first steps after a long
-            # settled span cannot stride across the edge
+            # settled span cannot stride across the edge.  No corner on a level: a corner is a
+            # breakpoint, where ngspice restarts its integration at first order, and the trapezoidal
+            # rule's step-to-step ripple that the restart cuts off stays in a charge summed across it
+            # (udvolt_xnor2_1's A fall at tt moved 5 % with every step halved, 0.1 % without them)
             n = self.ramp_pieces
             pts += [(t + full * m / n, lv[k % 2] + (lv[(k + 1) % 2] - lv[k % 2]) * m / n) for m in range(n)]
-            pts += [(t + full, lv[(k + 1) % 2]),
-                    (t + (1 - 2 * SETTLE_TAIL_FRAC) * self.window_s, lv[(k + 1) % 2]),
-                    (t + (1 - SETTLE_TAIL_FRAC) * self.window_s, lv[(k + 1) % 2])]
+            pts += [(t + full, lv[(k + 1) % 2])]
         return "[ " + " ".join(f"{t:.12g} {v:.6g}" for t, v in pts) + " ]"
 
     def stimulus(self, pt: Point) -> list:
@@ -226,7 +235,10 @@ class Deck:
         """``name``: the energy the supplies deliver over [t_from, t_to] beyond the instance's DC
         leakage in ``state`` (the inputs after the edge: its operating point at the transient's
         gmin, ``pdc_s<k>``, so that a pin's rise and fall add up to what a cycle draws beyond the
-        leakage the Liberty's own leakage tables give), less VDDH x the charge into the load
+        leakage the Liberty's own leakage tables give; under ``tail_baseline`` the transient's own
+        current over the span's last fifth instead: a level shifter's span of 64-1024 us carries
+        1e4-1e5 times an edge's energy in leakage, and the transient's settled current sits 1e-6 of it
+        off the operating point's, differently at every step size), less VDDH x the charge into the load
         ``load_out`` (``load_f`` x its voltage step over the span: the load's share on a rising output,
         which the supply's charge (Deck.charge) carries exactly; ``<name>a``: the energy with it);
         ``<name>x``: what the supplies delivered over the fifth before the last beyond what they delivered
@@ -247,12 +259,15 @@ class Deck:
             parts.append(f"{self.vsup[s]}*{q}")
             tails.append(f"{self.vsup[s]}*({qp} - {qt})")
         lines.append(f"let {name}x = " + " + ".join(tails))
+        leak = (f"{span / tail:.9g}*(" + " + ".join(f"{self.vsup[s]}*{name}t_{s.lower()}" for s in SUPPLIES
+                                                  if s in self.ports) + ")") if self.tail_baseline \
+            else f"{pdc}*{span:.9g}"
         if load_out is None:
-            return lines + [f"let {name} = " + " + ".join(parts) + f" - {pdc}*{span:.9g}"]
+            return lines + [f"let {name} = " + " + ".join(parts) + f" - {leak}"]
         o = f"v(out_{load_out.lower()})"
         return lines + [f"meas tran {name}_lv0 FIND {o} AT={t_from:.12g}",
                         f"meas tran {name}_lv1 FIND {o} AT={t_to:.12g}",
-                        f"let {name}a = " + " + ".join(parts) + f" - {pdc}*{span:.9g}",
+                        f"let {name}a = " + " + ".join(parts) + f" - {leak}",
                         f"let {name} = {name}a - {self.vddh}*{load_f:.9g}*({name}_lv1 - {name}_lv0)"]
 
     def arc_point(self, k: int, i: int, j: int, pin: str, output: str, side: dict, inverting: bool,
@@ -321,19 +336,25 @@ class Deck:
 
     def control(self) -> list:
         out = [".control"]
-        if self.points:   # every input state's DC power at the transients' gmin: pdc_s<k> (energy)
+        if self.points and not self.tail_baseline:   # every input state's DC power at the transients' gmin: pdc_s<k> (energy)
             for k, st in enumerate(all_states(self.inputs)):
                 # kept as a vector of the const plot, which outlives `destroy all` (a string keeps 6
                 # digits: 4e-19 J of a shifter's 7e-13 J of leakage over its span)
                 out += self._set_state(st) + ["op", f"let pdc = {self._power()}", "set udvolt_op = $curplot",
                                               "setplot const", f"let pdc_s{k} = {{$udvolt_op}}.pdc",
                                               "destroy all"]
+        if self.points and self.tran_abstol:
+            out.append(f"option abstol={self.tran_abstol:g}")
         for pt in self.points:
             out += self.stimulus(pt)
             out.append(f"tran {self.tmax / 10:.6g} {self.t_end(pt):.12g} 0 {self.tmax:.6g}")
             out += pt.meas + [f'echo "@@ {n} $&{n}"' for n in names(pt.meas)]
             out.append("destroy all")
         if self.leak_states:
+            # the leakage's operating points at RELTOL and ABSTOL whatever the transients had: at gmin 1e-21 S
+            # and RELTOL 2e-5 udvolt_nand3_2's at ff (a node between series devices held by fA) went to nW
+            if self.reltol or self.tran_abstol:
+                out += [f"option reltol={RELTOL:g}", f"option abstol={ABSTOL:g}"]
             for tag, gmin in (("p", LEAKAGE_GMIN_S), ("pg", LEAKAGE_GMIN_CHECK_S)):
                 out.append(f"option gmin={gmin:g}")
                 for k, st in enumerate(self.leak_states):

@@ -608,18 +608,38 @@ within half the limit below (`window_problem`). Each edge's span is T_H; the ste
 grow to T_H / 100 (`TMAX_DIVISOR`; a level shifter's to 1 us at most, `SHIFTER_TMAX_S`: ngspice's
 smallest step is 1e-11 of the largest), so a longer window costs few time points. The tables' session does not run the trial's points again: it takes their results from the trial at its window (the same transients in the same circuit; tests/test_liberty.py holds the tables equal to those of a session that runs every point).
 
-**Time steps.** ngspice's own truncation-error control (`.options` RELTOL 1e-4, CHGTOL 1e-19 C, ABSTOL
-1e-15 A, VNTOL 0.1 uV: the defaults, 1e-14 C and 1 pA, exceed a small cell's whole edge), TRTOL 0.125 for
-a logic cell with the trapezoidal rule and TRTOL 1 for a level shifter with Gear (`LOGIC_TRTOL`,
-`SHIFTER_TRTOL`, `LOGIC_METHOD`, `SHIFTER_METHOD`). The trapezoidal rule integrates a capacitor's current on
-its own time points to exactly C times its voltage step, so a falling output's energy, a small
-difference of coupled charges, converges: with Gear at TRTOL 0.125, halving every step moved
-udvolt_nor3_1's A fall_power at tt (-46 aJ at 0.01 ns and 64 fF) by 1.1 %, with the trapezoidal rule by
-under 0.1 %. A level shifter's steps grow to microseconds over its settling supplies, where the
-trapezoidal rule leaves the currents ringing from step to step (tails of +-3 fJ beyond leakage in
-udvolt_lsdcvs_1 at tt); Gear does not. A level shifter's input ramps are cut in 4 straight pieces
-(`SHIFTER_RAMP_PIECES`), a time point at each corner: after a settled span of 64 us Gear's first steps
-strode across a 0.47 ns ramp.
+**Time steps.** ngspice's own truncation-error control (`.options` CHGTOL 1e-19 C, VNTOL 0.1 uV; the
+default CHGTOL, 1e-14 C, exceeds a small cell's whole edge), ABSTOL 1e-15 A (the default, 1 pA, is a small cell's leakage).
+A logic cell: the trapezoidal rule, RELTOL 2e-5, TRTOL 0.625, its transients at ABSTOL 1e-12 A (`LOGIC_METHOD`,
+`LOGIC_RELTOL`, `LOGIC_TRTOL`, `LOGIC_TRAN_ABSTOL`: at 1e-15 A Newton's test on the supply's sense-source
+current, whose round-off grows as the step shrinks, stopped runs);
+a level shifter: Gear, RELTOL 1e-4, TRTOL 1 (`SHIFTER_METHOD`, `SHIFTER_TRTOL`; table_deck's RELTOL). The truncation-error control scales with RELTOL x TRTOL, so a logic cell steps as it did at RELTOL
+1e-4 and TRTOL 0.125; the tighter RELTOL is Newton's, whose error at each time point (some 1e-4 of the
+current at 1e-4) stayed in a charge summed over an edge: udvolt_xor2_1's B fall at ss, 3.2 aJ in a table line
+whose largest is 220 aJ, moved 3 % with every step halved at RELTOL 1e-4, 1.3 % at 2e-5, and 0.1 % at 2e-5
+run again at TRTOL / 8 (below). Each input's source drives its pin through 1 Ohm (`R_IN_OHM`; 1e-15 s
+with the gate): the source's current is then the resistor's, not the sum of the gate's capacitor currents,
+whose round-off at a ramp's corner, in steps of 1e-22 s, outgrew Newton's test on it and stopped runs
+("timestep too small"). The trapezoidal
+rule integrates a capacitor's current on its own time points to exactly C times its voltage step, so a
+falling output's energy, a small difference of coupled charges, converges where Gear's does not (Gear at
+TRTOL 0.125 moved udvolt_nor3_1's A fall_power at tt by 1.1 %). A level shifter's steps grow to
+microseconds over its settling supplies, where the trapezoidal rule leaves the currents ringing from step
+to step (tails of +-3 fJ beyond leakage in udvolt_lsdcvs_1 at tt); Gear does not. A level shifter's input
+ramps are cut in 4 straight pieces (`SHIFTER_RAMP_PIECES`), a time point at each corner: after a settled
+span of 64 us Gear's first steps strode across a 0.47 ns ramp. No input has a corner on a level (a
+corner is a breakpoint, where ngspice restarts at first order, and the trapezoidal rule's step-to-step
+ripple the restart cuts off stayed in a charge summed across it: 5 % of udvolt_xnor2_1's A fall at tt).
+
+**Energies near zero, run again.** A logic cell's energy below 0.3 of the largest magnitude in its table
+line (`REFINE_FRACTION`: a falling output's energy, or a held pin's, that is what is left of charges stored
+in and returned through the supply during the edge, as udvolt_nand2_1's A fall at ss, -9.5 aJ beside
+1.7 fJ through VDDH) carries the truncation error of their trajectory, some 1e-4 of them, at its full
+size; so does every entry of a table line whose largest is below 0.1 of its table's
+(`REFINE_LINE_FRACTION`). Those table points (a few in a hundred) are run again in a session of their own
+at RELTOL / 2 and TRTOL / 6 (the truncation-error control 12 times tighter, every step it takes 0.44 times
+as long, and Newton's noise half: `refine_points`, `REFINE_RELTOL_DIVISOR`, `REFINE_TRTOL_DIVISOR`; at TRTOL
+/ 27 ngspice stopped at a ramp's first corner), and their results replace the first session's.
 
 **Charges.** Every energy and pin capacitance is a charge through a source over a span
 (`table_deck.Deck.charge`). Under the trapezoidal rule a measure's INTEG: its trapezoidal sum is the
@@ -639,7 +659,12 @@ VDDH; every table point's output must end each span within 5 % of its rail, or n
 **Energy**: what the supplies (VDDH, and VDDL on a shifter) deliver over the edge's span beyond the
 instance's DC leakage in the state after the edge (an operating point per input state at the transients'
 gmin), so that a pin's rise and fall add up to what a cycle draws beyond the leakage the Liberty's own
-leakage tables give; on a rising output less VDDH times the load's charge, C times its voltage step
+leakage tables give. A level shifter's beyond the transient's own current over the span's last fifth
+instead (`Deck.tail_baseline`): its span of 64-1024 us carries 1e4-1e5 times an edge's energy in leakage,
+and the transient's settled current sits some 1e-6 of it off the operating point's, differently at every
+step size (udvolt_lsdcvs_en_2's A rise at ss, -44 aJ beside 0.83 pJ, moved 3 % with every step halved);
+the two leakages agree to 1e-6, so the pair still adds up to a cycle's energy beyond the Liberty's
+leakage. On a rising output less VDDH times the load's charge, C times its voltage step
 over the span (the load's share, which the timer counts as switching power; the output's own step rather
 than the full swing, so an output a hair short of its rail moves both charges alike). What the supplies
 deliver over the span's fifth before the last beyond what they deliver over its last fifth (a current
