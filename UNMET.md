@@ -108,43 +108,36 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 sf_m25` | udvolt_lsdcvs_en_2 at sf/-25C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 30.3 -> 40.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 ss_100` | udvolt_lsdcvs_en_2 at ss/100C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 1.94 -> 3.58 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
-| `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair tt_025C_1v80 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair tt_025C_1v80 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-06 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair tt_025C_1v80 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -5e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair tt_025C_1v80 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at tt_025C_1v80: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-08 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ss_100C_1v60 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.0531 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ss_100C_1v60 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ss_100C_1v60 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2.6e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ss_100C_1v60 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1.6e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_mux2_1 A0 (input pin, when !A1&S)` | udvolt_mux2_1 at ff_n40C_1v95: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.1225 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_mux2_1 A1 (input pin, when !A0&!S)` | udvolt_mux2_1 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_mux2_2 A1 (input pin, when !A0&!S)` | udvolt_mux2_2 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ff_n40C_1v95: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at ff_n40C_1v95: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -4e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_nand3_2 C (input pin, when !A&!B)` | udvolt_nand3_2 at ff_n40C_1v95: pin C's internal_power (input pin, when !A&!B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.023 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2.1e-06 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_o21ai_1 A2 (input pin, when !A1&!B1)` | udvolt_o21ai_1 at ff_n40C_1v95: pin A2's internal_power (input pin, when !A1&!B1), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.0531 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_or2_1 A (input pin, when B)` | udvolt_or2_1 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_or2_2 A (input pin, when B)` | udvolt_or2_2 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-pair ff_n40C_1v95 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-08 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
-| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | udvolt_a21oi_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 4 entries past 1 %, the largest fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | udvolt_lsdcvs_en_2 at ss_100C_1v60: rise_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 7 entries past 1 %, the largest rise_power, line 53: -4.353e-05 -> -4.2184e-05 (3.09 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 147: 8.5282e-06 -> 8.4383e-06 (1.03 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | udvolt_nor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 146: -2.2852e-06 -> -2.3331e-06 (1.52 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | udvolt_nor3_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 183: 1.7704e-06 -> 1.7164e-06 (3.02 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | udvolt_nor3_2 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 127: 6.0009e-06 -> 5.8286e-06 (2.54 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at ss_100C_1v60: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 355: 3.162e-06 -> 3.0737e-06 (2.79 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | udvolt_nand2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | udvolt_nand2_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 2 entries past 1 %, the largest fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | udvolt_o21ai_2 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 415: 6.3228e-06 -> 6.1231e-06 (1.90 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | udvolt_xnor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 3 entries past 1 %, the largest fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
-| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | udvolt_xor2_1 at tt_025C_1v80: fall_power with every time step halved (python -m udvolt bench step) | halving every time step moves no entry by more than the specification, [liberty] step_convergence (1 %) | 1 entry past 1 %, the largest fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) | `python -m udvolt bench step` at 73ac8e7 (reports/liberty.md, 'Time step: every step halved') |
 | `fanout-pool src/udvolt/flow.py` | the sign-off runs of make cells, drc, lvs and sim (Magic, KLayout, netgen: flow._parallel) on a ThreadPoolExecutor, and synthesis (flow.layouts) on a ProcessPoolExecutor | fanned out through the fan-out engine (udvolt.engine, dask.distributed), not a pool of their own (issue 39) | 2 pools in src/udvolt/flow.py; lib, libcheck and the shifter benches are on the engine | `grep -n PoolExecutor src/udvolt/flow.py` (tests/test_unmet.py) |
 | `lib-cpu every-cell` | the ngspice CPU of an every-cell `make lib` (41 cells at the three corners) in a clean-clone `.ci/run` on two cores | at most 3200 CPU s (`ci_cost.LIB_CPU_BOUND_S`) | 3984 CPU s at 3ea7eaa (logic, isolation and tie 22.6 per cell-corner, level shifters 120.8), on a machine that ran the same libcheck decks 33 % slower than at 9719393 (3197 s then); the same two characterisers side by side at one time: 4103 s now against 4369 s for e90124c's (0.94) | `python -m udvolt bench ci --env UDVOLT_LIB_KEYS=ignore` (reports/ci_cost.md, run B and 'Conditions of the runs') |
 | `ci-minutes every-cell` | a clean-clone `.ci/run` on two cores that characterises every cell (UDVOLT_LIB_KEYS=ignore, empty caches) | at most the specification, [ci] max_minutes_on_2_cores: 60 minutes | 66.4 minutes at 3ea7eaa (lib 2151 s, libcheck 511 s, pytest 495 s; green, 1782 passed), beside run A for its first 33 minutes, on a machine 29-33 % slower on the same work than at 9719393 (51.5 minutes then) | `python -m udvolt bench ci --env UDVOLT_LIB_KEYS=ignore` (reports/ci_cost.md, run B) |
 | `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most the specification, [ci] max_minutes_on_2_cores_keys: 30 minutes | 33.1 minutes at 3ea7eaa (green, 1782 passed), beside run B throughout, on the slower machine (25.3 minutes at 9719393, alone) | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
+| `liberty-pair tt_025C_1v80 udvolt_mux2_1 A0 (input pin, when !A1&S)` | udvolt_mux2_1 at tt_025C_1v80: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3.2e-06 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at tt_025C_1v80: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -4e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at tt_025C_1v80: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1.7e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair tt_025C_1v80 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at tt_025C_1v80: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -6e-08 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_mux2_1 A0 (input pin, when !A1&S)` | udvolt_mux2_1 at ss_100C_1v60: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-08 pJ at slew 0.2823 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_mux2_1 A1 (input pin, when !A0&!S)` | udvolt_mux2_1 at ss_100C_1v60: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_mux2_2 A0 (input pin, when !A1&S)` | udvolt_mux2_2 at ss_100C_1v60: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_mux2_2 A1 (input pin, when !A0&!S)` | udvolt_mux2_2 at ss_100C_1v60: pin A1's internal_power (input pin, when !A0&!S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at ss_100C_1v60: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.1225 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -4.2e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ss_100C_1v60 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ss_100C_1v60: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3.6e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_mux2_2 A0 (input pin, when !A1&S)` | udvolt_mux2_2 at ff_n40C_1v95: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.023 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at ff_n40C_1v95: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_1 C (input pin, when !A&!B)` | udvolt_nand3_1 at ff_n40C_1v95: pin C's internal_power (input pin, when !A&!B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nand3_2 C (input pin, when !A&!B)` | udvolt_nand3_2 at ff_n40C_1v95: pin C's internal_power (input pin, when !A&!B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.0531 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nor3_1 A (input pin, when !B&C)` | udvolt_nor3_1 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2.1e-06 pJ at slew 0.023 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_nor3_2 A (input pin, when !B&C)` | udvolt_nor3_2 at ff_n40C_1v95: pin A's internal_power (input pin, when !B&C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -4e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_a21oi_1 B1 (input pin, when A1&A2)` | udvolt_a21oi_1 at ff_n40C_1v95: pin B1's internal_power (input pin, when A1&A2), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_o21ai_1 A1 (input pin, when !A2&!B1)` | udvolt_o21ai_1 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A2&!B1), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_o21ai_1 A2 (input pin, when !A1&!B1)` | udvolt_o21ai_1 at ff_n40C_1v95: pin A2's internal_power (input pin, when !A1&!B1), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.2823 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_o21ai_2 A1 (input pin, when !A2&!B1)` | udvolt_o21ai_2 at ff_n40C_1v95: pin A1's internal_power (input pin, when !A2&!B1), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_or2_1 A (input pin, when B)` | udvolt_or2_1 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_or2_2 A (input pin, when B)` | udvolt_or2_2 at ff_n40C_1v95: pin A's internal_power (input pin, when B), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -3e-07 pJ at slew 0.6507 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_isohi_1 A (input pin, when SLEEP)` | udvolt_isohi_1 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -2e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
+| `liberty-pair ff_n40C_1v95 udvolt_isohi_2 A (input pin, when SLEEP)` | udvolt_isohi_2 at ff_n40C_1v95: pin A's internal_power (input pin, when SLEEP), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -7e-08 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |

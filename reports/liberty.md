@@ -46,7 +46,7 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | tt_025C_1v80 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -4.01 | -3.983 | 4.015 | 4.015 | 1.00 |
 | tt_025C_1v80 | udvolt_a21oi_1 | B1 | A1&A2 | 0.1225 | -1.878 | -1.878 | 1.882 | 4.338 | 2.31 |
 | tt_025C_1v80 | udvolt_a21oi_2 | A1 | !A2&!B1 | 0.1225 | -8.985 | -5.159 | 9.072 | 9.065 | 1.00 |
-| tt_025C_1v80 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -8.241 | -8.078 | 8.242 | 8.242 | 1.00 |
+| tt_025C_1v80 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -8.24 | -8.078 | 8.242 | 8.242 | 1.00 |
 | tt_025C_1v80 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -3.652 | -3.652 | 3.661 | 7.721 | 2.11 |
 | tt_025C_1v80 | udvolt_and2_1 | A | !B | 0.1225 | -4.579 | -3.409 | 4.61 | 4.606 | 1.00 |
 | tt_025C_1v80 | udvolt_and2_1 | B | !A | 0.1225 | -4.423 | -4.397 | 4.426 | 4.426 | 1.00 |
@@ -57,13 +57,13 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | tt_025C_1v80 | udvolt_isohi_2 | A | SLEEP | 0.1225 | -0.7586 | -0.7586 | 0.7587 | 1.325 | 1.75 |
 | tt_025C_1v80 | udvolt_isohi_2 | SLEEP | A | 0.1225 | -2.447 | -2.447 | 2.499 | 2.556 | 1.02 |
 | tt_025C_1v80 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.233 | 2.361 | 9.108 | 9.102 | 1.00 |
-| tt_025C_1v80 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -4.677 | -4.677 | 5.019 | 5.083 | 1.01 |
+| tt_025C_1v80 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -4.677 | -4.676 | 5.019 | 5.083 | 1.01 |
 | tt_025C_1v80 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.009 | 5.282 | 13.56 | 13.54 | 1.00 |
 | tt_025C_1v80 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -8.332 | -8.332 | 8.828 | 8.992 | 1.02 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3068 | 0.3068 | 1.445 | 1.445 | 1.00 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 9.767 | 16.19 | 58.71 | 58.57 | 1.00 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.01177 | -0.01657 | 1.775 | 1.782 | 1.00 |
-| tt_025C_1v80 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 11.65 | 25.75 | 52.66 | 52.6 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3079 | 0.3078 | 1.445 | 1.445 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 9.832 | 16.41 | 58 | 57.86 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.002784 | -0.004284 | 1.769 | 1.77 | 1.00 |
+| tt_025C_1v80 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 11.55 | 24.61 | 52.13 | 52.07 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.082 | -1.082 | 1.082 | 1.082 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.119 | -2.119 | 2.119 | 2.119 | 1.00 |
 | tt_025C_1v80 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.146 | -1.146 | 12.19 | 12.19 | 1.00 |
@@ -95,32 +95,32 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | tt_025C_1v80 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -4.489 | -1.823 | 4.546 | 4.541 | 1.00 |
 | tt_025C_1v80 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -7.792 | -7.716 | 7.794 | 7.794 | 1.00 |
 | tt_025C_1v80 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -8.171 | -8.096 | 8.172 | 8.172 | 1.00 |
-| tt_025C_1v80 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -8.85 | -4.108 | 8.953 | 8.945 | 1.00 |
+| tt_025C_1v80 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -8.85 | -4.109 | 8.953 | 8.945 | 1.00 |
 | tt_025C_1v80 | udvolt_or2_1 | A | B | 0.1225 | -1.848 | -1.848 | 1.848 | 2.973 | 1.61 |
 | tt_025C_1v80 | udvolt_or2_1 | B | A | 0.1225 | -3.623 | -3.623 | 3.877 | 3.997 | 1.03 |
 | tt_025C_1v80 | udvolt_or2_2 | A | B | 0.1225 | -1.848 | -1.848 | 1.849 | 2.972 | 1.61 |
 | tt_025C_1v80 | udvolt_or2_2 | B | A | 0.1225 | -3.861 | -3.861 | 4.103 | 4.224 | 1.03 |
 | ss_100C_1v60 | udvolt_a21oi_1 | A1 | !A2&!B1 | 0.1225 | -3.542 | -2.456 | 3.578 | 3.573 | 1.00 |
-| ss_100C_1v60 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -3.163 | -3.146 | 3.182 | 3.182 | 1.00 |
+| ss_100C_1v60 | udvolt_a21oi_1 | A2 | !A1&!B1 | 0.1225 | -3.162 | -3.146 | 3.182 | 3.182 | 1.00 |
 | ss_100C_1v60 | udvolt_a21oi_1 | B1 | A1&A2 | 0.1225 | -1.412 | -1.411 | 1.475 | 3.719 | 2.52 |
 | ss_100C_1v60 | udvolt_a21oi_2 | A1 | !A2&!B1 | 0.1225 | -7.022 | -3.612 | 7.124 | 7.113 | 1.00 |
 | ss_100C_1v60 | udvolt_a21oi_2 | A2 | !A1&!B1 | 0.1225 | -6.503 | -6.397 | 6.517 | 6.517 | 1.00 |
-| ss_100C_1v60 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -2.738 | -2.735 | 2.869 | 6.559 | 2.29 |
+| ss_100C_1v60 | udvolt_a21oi_2 | B1 | A1&A2 | 0.1225 | -2.738 | -2.735 | 2.869 | 6.558 | 2.29 |
 | ss_100C_1v60 | udvolt_and2_1 | A | !B | 0.1225 | -3.587 | -2.533 | 3.624 | 3.618 | 1.00 |
 | ss_100C_1v60 | udvolt_and2_1 | B | !A | 0.1225 | -3.489 | -3.473 | 3.5 | 3.5 | 1.00 |
 | ss_100C_1v60 | udvolt_and2_2 | A | !B | 0.1225 | -3.603 | -2.557 | 3.64 | 3.634 | 1.00 |
-| ss_100C_1v60 | udvolt_and2_2 | B | !A | 0.1225 | -3.719 | -3.7 | 3.728 | 3.728 | 1.00 |
+| ss_100C_1v60 | udvolt_and2_2 | B | !A | 0.1225 | -3.719 | -3.7 | 3.729 | 3.728 | 1.00 |
 | ss_100C_1v60 | udvolt_isohi_1 | A | SLEEP | 0.1225 | -0.5726 | -0.5725 | 0.5726 | 1.097 | 1.92 |
 | ss_100C_1v60 | udvolt_isohi_1 | SLEEP | A | 0.1225 | -1.521 | -1.521 | 1.586 | 1.615 | 1.02 |
 | ss_100C_1v60 | udvolt_isohi_2 | A | SLEEP | 0.1225 | -0.5694 | -0.5693 | 0.5695 | 1.084 | 1.90 |
 | ss_100C_1v60 | udvolt_isohi_2 | SLEEP | A | 0.1225 | -1.885 | -1.885 | 1.961 | 1.994 | 1.02 |
-| ss_100C_1v60 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.019 | 2.079 | 7.224 | 7.222 | 1.00 |
+| ss_100C_1v60 | udvolt_isolo_1 | A | SLEEP | 0.1225 | 1.02 | 2.079 | 7.224 | 7.222 | 1.00 |
 | ss_100C_1v60 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -3.576 | -3.576 | 3.978 | 4.002 | 1.01 |
 | ss_100C_1v60 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 2.383 | 4.595 | 10.64 | 10.64 | 1.00 |
 | ss_100C_1v60 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -6.232 | -6.232 | 7.019 | 7.075 | 1.01 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.2597 | 0.2597 | 1.523 | 1.523 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.2595 | 0.2595 | 1.523 | 1.523 | 1.00 |
 | ss_100C_1v60 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 13.73 | 13.73 | 49.77 | 49.77 | 1.00 |
-| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04496 | -0.04495 | 1.838 | 1.838 | 1.00 |
+| ss_100C_1v60 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04412 | -0.04413 | 1.839 | 1.839 | 1.00 |
 | ss_100C_1v60 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 20.95 | 20.95 | 49.42 | 49.42 | 1.00 |
 | ss_100C_1v60 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -0.9393 | -0.9393 | 0.9393 | 0.9393 | 1.00 |
 | ss_100C_1v60 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -1.762 | -1.762 | 1.762 | 1.762 | 1.00 |
@@ -153,7 +153,7 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | ss_100C_1v60 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -3.507 | -1.159 | 3.573 | 3.567 | 1.00 |
 | ss_100C_1v60 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -6.148 | -6.096 | 6.159 | 6.159 | 1.00 |
 | ss_100C_1v60 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -6.447 | -6.396 | 6.458 | 6.458 | 1.00 |
-| ss_100C_1v60 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -6.917 | -2.792 | 7.036 | 7.025 | 1.00 |
+| ss_100C_1v60 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -6.917 | -2.793 | 7.036 | 7.025 | 1.00 |
 | ss_100C_1v60 | udvolt_or2_1 | A | B | 0.1225 | -1.393 | -1.393 | 1.404 | 2.468 | 1.76 |
 | ss_100C_1v60 | udvolt_or2_1 | B | A | 0.1225 | -2.761 | -2.761 | 3.087 | 3.145 | 1.02 |
 | ss_100C_1v60 | udvolt_or2_2 | A | B | 0.1225 | -1.393 | -1.393 | 1.404 | 2.467 | 1.76 |
@@ -176,10 +176,10 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | ff_n40C_1v95 | udvolt_isolo_1 | SLEEP | !A | 0.1225 | -5.659 | -5.659 | 5.878 | 5.993 | 1.02 |
 | ff_n40C_1v95 | udvolt_isolo_2 | A | SLEEP | 0.1225 | 3.614 | 5.806 | 16.22 | 16.2 | 1.00 |
 | ff_n40C_1v95 | udvolt_isolo_2 | SLEEP | !A | 0.1225 | -9.98 | -9.98 | 10.36 | 10.61 | 1.02 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3317 | 0.3317 | 1.835 | 1.835 | 1.00 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 5.493 | 16.19 | 65.97 | 65.29 | 0.99 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04364 | -0.04365 | 2.229 | 2.229 | 1.00 |
-| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 12.42 | 26.43 | 58.91 | 58.41 | 0.99 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | A | !EN | 0.1225 | 0.3319 | 0.3318 | 1.836 | 1.836 | 1.00 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_1 | EN | !A | 0.1225 | 5.321 | 15.68 | 65.96 | 65.28 | 0.99 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | A | !EN | 0.1225 | -0.04323 | -0.04326 | 2.229 | 2.229 | 1.00 |
+| ff_n40C_1v95 | udvolt_lsdcvs_en_2 | EN | !A | 0.1225 | 12.6 | 24.69 | 58.87 | 58.36 | 0.99 |
 | ff_n40C_1v95 | udvolt_mux2_1 | A0 | !A1&S | 0.1225 | -1.152 | -1.152 | 1.152 | 1.152 | 1.00 |
 | ff_n40C_1v95 | udvolt_mux2_1 | A1 | !A0&!S | 0.1225 | -2.371 | -2.371 | 2.371 | 2.371 | 1.00 |
 | ff_n40C_1v95 | udvolt_mux2_1 | S | !A0&!A1 | 0.1225 | -1.387 | -1.387 | 14.59 | 14.59 | 1.00 |
@@ -197,21 +197,21 @@ Every Liberty edge follows the opposite edge of its input T_H earlier (`udvolt_h
 | ff_n40C_1v95 | udvolt_nand3_2 | B | !A&!C | 0.1225 | -9.862 | -9.865 | 9.862 | 11.35 | 1.15 |
 | ff_n40C_1v95 | udvolt_nand3_2 | C | !A&!B | 0.1225 | -9.046 | -9.034 | 9.046 | 9.046 | 1.00 |
 | ff_n40C_1v95 | udvolt_nor2_1 | A | B | 0.1225 | -2.27 | -2.27 | 2.27 | 3.344 | 1.47 |
-| ff_n40C_1v95 | udvolt_nor2_1 | B | A | 0.1225 | -4.347 | -4.347 | 4.53 | 4.712 | 1.04 |
+| ff_n40C_1v95 | udvolt_nor2_1 | B | A | 0.1225 | -4.347 | -4.347 | 4.53 | 4.713 | 1.04 |
 | ff_n40C_1v95 | udvolt_nor2_2 | A | B | 0.1225 | -4.57 | -4.57 | 4.57 | 7.693 | 1.68 |
 | ff_n40C_1v95 | udvolt_nor2_2 | B | A | 0.1225 | -8.648 | -8.648 | 8.931 | 9.418 | 1.05 |
 | ff_n40C_1v95 | udvolt_nor3_1 | A | !B&C | 0.1225 | -2.257 | -2.258 | 2.255 | 5.237 | 2.32 |
 | ff_n40C_1v95 | udvolt_nor3_1 | B | !A&C | 0.1225 | -2.544 | -2.501 | 2.568 | 3.126 | 1.22 |
-| ff_n40C_1v95 | udvolt_nor3_1 | C | !A&B | 0.1225 | -4.377 | -4.396 | 4.461 | 4.601 | 1.03 |
+| ff_n40C_1v95 | udvolt_nor3_1 | C | !A&B | 0.1225 | -4.378 | -4.396 | 4.461 | 4.601 | 1.03 |
 | ff_n40C_1v95 | udvolt_nor3_2 | A | !B&C | 0.1225 | -4.589 | -4.589 | 4.589 | 11.84 | 2.58 |
 | ff_n40C_1v95 | udvolt_nor3_2 | B | !A&C | 0.1225 | -5.305 | -5.27 | 5.357 | 5.961 | 1.11 |
 | ff_n40C_1v95 | udvolt_nor3_2 | C | !A&B | 0.1225 | -8.701 | -8.716 | 8.817 | 9.166 | 1.04 |
 | ff_n40C_1v95 | udvolt_o21ai_1 | A1 | !A2&!B1 | 0.1225 | -4.6 | -4.562 | 4.6 | 4.6 | 1.00 |
-| ff_n40C_1v95 | udvolt_o21ai_1 | A2 | !A1&!B1 | 0.1225 | -4.69 | -4.654 | 4.691 | 4.69 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_1 | A2 | !A1&!B1 | 0.1225 | -4.69 | -4.654 | 4.69 | 4.69 | 1.00 |
 | ff_n40C_1v95 | udvolt_o21ai_1 | B1 | !A1&!A2 | 0.1225 | -5.32 | -2.471 | 5.368 | 5.364 | 1.00 |
 | ff_n40C_1v95 | udvolt_o21ai_2 | A1 | !A2&!B1 | 0.1225 | -9.161 | -9.075 | 9.161 | 9.161 | 1.00 |
 | ff_n40C_1v95 | udvolt_o21ai_2 | A2 | !A1&!B1 | 0.1225 | -9.606 | -9.52 | 9.606 | 9.606 | 1.00 |
-| ff_n40C_1v95 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -10.49 | -5.379 | 10.58 | 10.57 | 1.00 |
+| ff_n40C_1v95 | udvolt_o21ai_2 | B1 | !A1&!A2 | 0.1225 | -10.49 | -5.38 | 10.58 | 10.57 | 1.00 |
 | ff_n40C_1v95 | udvolt_or2_1 | A | B | 0.1225 | -2.271 | -2.271 | 2.271 | 3.314 | 1.46 |
 | ff_n40C_1v95 | udvolt_or2_1 | B | A | 0.1225 | -4.387 | -4.387 | 4.528 | 4.722 | 1.04 |
 | ff_n40C_1v95 | udvolt_or2_2 | A | B | 0.1225 | -2.271 | -2.271 | 2.271 | 3.313 | 1.46 |
@@ -230,54 +230,47 @@ An edge's energy holds the charge its input couples into the supply rails, which
 
 ## Time step: every step halved
 
-`python -m udvolt bench step` at 73ac8e7 over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the maximum step halved and the truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 80 s at full step, 949 s at half (that run's wall seconds: decks the deck cache held were read, not simulated); 33 entries past, 0 not paired.
+`python -m udvolt bench step` at 53138b4 over 35 cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: every entry characterised again with every time step halved (the maximum step halved and the truncation-error tolerance TRTOL divided by 8), against the entry at full step; gate `liberty-step`, within 1% (relative to the larger value, near zero to 1 % of its line's largest). 5 s at full step, 4 s at half (that run's wall seconds: decks the deck cache held were read, not simulated); 0 entries past, 0 not paired.
 
 | entry kind | entries | largest move | where |
 |---|---|---|---|
 | area | 105 | 0.000 % |  |
-| capacitance | 213 | 0.006 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): capacitance, line 32: 0.01751 -> 0.017509 |
-| cell_fall | 13083 | 0.097 % | ff_n40C_1v95 udvolt_nor2_1 cell_fall (udvolt_delay_7x7): cell_fall, line 190: 0.0072942 -> 0.0073024 |
+| capacitance | 213 | 0.008 % | ss_100C_1v60 udvolt_nor3_1 pin (A): capacitance, line 47: 0.0026216 -> 0.0026218 |
+| cell_fall | 13083 | 0.119 % | ff_n40C_1v95 udvolt_nor2_2 cell_fall (udvolt_delay_7x7): cell_fall, line 190: 0.0052386 -> 0.0052487 |
 | cell_fall index | 3738 | 0.000 % |  |
 | cell_leakage_power | 105 | 0.000 % |  |
-| cell_rise | 13083 | 0.038 % | tt_025C_1v80 udvolt_nand2_1 cell_rise (udvolt_delay_7x7): cell_rise, line 86: 0.95896 -> 0.9586 |
+| cell_rise | 13083 | 0.049 % | ff_n40C_1v95 udvolt_mux2_1 cell_rise (udvolt_delay_7x7): cell_rise, line 511: 1.0192 -> 1.0187 |
 | cell_rise index | 3738 | 0.000 % |  |
-| fall_capacitance | 213 | 0.008 % | ss_100C_1v60 udvolt_nor3_1 pin (A): fall_capacitance, line 49: 0.0026216 -> 0.0026218 |
-| fall_power | 14301 | 5.157 % | tt_025C_1v80 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 121: -1.2468e-05 -> -1.3146e-05 |
+| fall_capacitance | 213 | 0.011 % | ss_100C_1v60 udvolt_nor3_1 pin (A): fall_capacitance, line 49: 0.0026215 -> 0.0026218 |
+| fall_power | 14301 | 0.969 % | ss_100C_1v60 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 127: 5.895e-06 -> 5.8293e-06 |
 | fall_power index | 4956 | 0.000 % |  |
-| fall_transition | 13083 | 0.175 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 88: 0.72633 -> 0.72506 |
+| fall_transition | 13083 | 0.175 % | ss_100C_1v60 udvolt_lsdcvs_4 fall_transition (udvolt_delay_7x7): fall_transition, line 88: 0.72634 -> 0.72507 |
 | fall_transition index | 3738 | 0.000 % |  |
 | input_voltage_range | 30 | 0.000 % |  |
 | max_capacitance | 105 | 0.321 % | ss_100C_1v60 udvolt_lsdcvs_en_2 pin (X): max_capacitance, line 87: 0.1679 -> 0.16844 |
 | max_transition | 213 | 0.000 % |  |
 | output_voltage_range | 30 | 0.000 % |  |
-| rise_capacitance | 213 | 0.006 % | ff_n40C_1v95 udvolt_lsdcvs_2 pin (A): rise_capacitance, line 33: 0.01751 -> 0.017509 |
-| rise_power | 14301 | 3.092 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: -4.353e-05 -> -4.2184e-05 |
+| rise_capacitance | 213 | 0.008 % | ss_100C_1v60 udvolt_and2_2 pin (A): rise_capacitance, line 32: 0.0026361 -> 0.0026363 |
+| rise_power | 14301 | 0.523 % | ff_n40C_1v95 udvolt_mux2_1 rise_power (udvolt_power_7x7): rise_power, line 481: 0.0024653 -> 0.0024524 |
 | rise_power index | 4956 | 0.000 % |  |
-| rise_transition | 13083 | 0.213 % | ss_100C_1v60 udvolt_lsdcvs_2 rise_transition (udvolt_delay_7x7): rise_transition, line 67: 0.5624 -> 0.5612 |
+| rise_transition | 13083 | 0.208 % | ss_100C_1v60 udvolt_lsdcvs_2 rise_transition (udvolt_delay_7x7): rise_transition, line 66: 0.56241 -> 0.56124 |
 | rise_transition index | 3738 | 0.000 % |  |
 | udvolt_history_ns | 105 | 0.000 % |  |
 | value | 486 | 0.000 % |  |
 
-What moved, and what was changed. At d7b7e4e the same run found 192 entries past 1 % in 70 groups: every level shifter's pin capacitance (1.5-7.7 %), the enabled shifters' input-pin energies (up to 187 %) and falling-output energies of logic cells near zero (1.0-5.2 %). The shifters' entries were charges summed by the trapezoidal rule over currents Gear had integrated, which do not cancel when a charge is stored and returned; and a measure's 7 digits and a string's 6 over a 256 us span that carries 1e-13 C of leakage. They are now read from integrators Gear integrates too, at full precision, and a shifter's input ramp is cut in 4 pieces (README, 'Charges'); a probe of known charges holds both (tests/test_table_deck_charge.py: 10 fF x 1.8 V to 1e-5, a 3.2 aJ edge beside 0.67 pJ of leakage to 1e-4). What is left: udvolt_lsdcvs_en_2's A rise at ss, -44 aJ over a 256 us span that carries 0.7 pJ of leakage, where the transient's settled supply current and the operating point's differ by 2e-6 of it from step to step; and the logic cells' falling-output energies near zero, which are some 1e-4 of the charge that flows in and out during the edge (udvolt_nand2_1's A fall at ss, 0.65 ns and 1.3 fF: -9.49 aJ, -9.66 with every step halved in this run, -9.70 halved twice in a scratch run). Tried on single cells and left, in scratch runs of one cell and corner with the characteriser's constants overridden (their scripts are not kept): RELTOL 3e-5 for the logic cells (+37 % CPU on udvolt_nand2_1 at ss, still 1.07 % there, and udvolt_xnor2_1 at tt 30 % on a creeping subthreshold node's entry), the logic ramps in pieces (+13 % CPU, no change).
+What moved, and what was changed. At d7b7e4e the same run found 192 entries past 1 % in 70 groups: every level shifter's pin capacitance (1.5-7.7 %), the enabled shifters' input-pin energies (up to 187 %) and falling-output energies of logic cells near zero (1.0-5.2 %). The shifters' entries were charges summed by the trapezoidal rule over currents Gear had integrated, and a measure's 7 digits and a string's 6 over a 256 us span that carries 1e-13 C of leakage: at 73ac8e7 they were read from integrators Gear integrates too, at full precision, a shifter's input ramp cut in 4 pieces (README, 'Charges'; tests/test_table_deck_charge.py holds both on a probe of known charges), and 33 entries in 14 groups were left.
+
+Those 33, and what was changed for them (each found on single table points in scratch decks of one cell and corner written from the characteriser's own, at every step halved and halved again; the scripts are not kept):
+
+- udvolt_lsdcvs_en_2's A rise at ss (7 entries, 2.4-3.1 %): -44 aJ beside 0.83 pJ of leakage over its 256 us span. The transient's settled supply power sat -3.4e-15 W off the operating point's at full step and +2.0e-15 W at half, constant from 50 us after the edge to the span's end: 1e-6 of the leakage, 1.4 aJ over the span. A level shifter's energy is now counted beyond the transient's own current over the span's last fifth (README, 'Measures'; tests/test_table_deck_charge.py: the probe's aJ edge to 1e-4 that way too).
+- udvolt_xnor2_1's A fall at tt (line 121, up to 5.2 %): the level after each edge had two corners, where each span's last two fifths start, put there so that their charges start on a time point. A corner is a breakpoint, where ngspice restarts at first order, and the trapezoidal rule's step-to-step ripple left from the 17 ps edge stayed in the charge summed across it: -0.45 aJ at the corner 24 ns after the edge, at every step size. Without the corners the entry moved 0.13 %.
+- the logic cells' falling-output energies near zero (1.0-3.9 %): what is left of charges stored in and returned through VDDH during the edge (udvolt_nand2_1's A fall at ss, 0.65 ns and 1.3 fF: -9.5 aJ beside 1.7 fJ that flows out and back in the first 0.8 ns). Two errors, each some 1e-4 of that charge: the trajectory's truncation error, which grew over the ramp's middle as the step squared (-9.49, -9.66, -9.70, -9.72 aJ with every step halved three times), and Newton's, a noise from point to point that did not shrink with the step (udvolt_xor2_1's B fall at ss: 3.20, 3.16 and 3.10 aJ at TRTOL 0.125, 0.03 and 0.0046, and 3.11, 3.11 and 3.16 with every step halved). A logic cell now runs at RELTOL 2e-5 and TRTOL 0.625 (the same truncation-error control, which scales with their product, and Newton's tolerance five times tighter), and its table points whose energy is below 0.3 of the largest in its table line, or in a line whose largest is below 0.1 of its table's, run again at RELTOL / 2 and TRTOL / 6 (README, 'Energies near zero, run again'). With every cell at every corner, every step halved, the near-zero points at TRTOL / 8 left udvolt_xor2_1's B fall at ss at 1.09 % and at TRTOL / 12 udvolt_xnor2_1's A fall at tt at 1.05 % (a move of 0.03 aJ, Newton's noise from point to point), each the one entry past; the largest move above, under 1 %, is that noise's size. At the tighter RELTOL ngspice stopped at ramp corners ('timestep too small': udvolt_a21oi_2 at ss and ff, udvolt_o21ai_2 and udvolt_buf_1 at ff), Newton's test failing on a source's current, a sum of capacitor currents whose round-off grows as the step shrinks: each input now drives its pin through 1 Ohm, and the transients run at ABSTOL 1e-12 A (the leakage's operating points at 1e-15 A and RELTOL 1e-4, as before: at RELTOL 2e-5 udvolt_nand3_2's at ff and gmin 1e-21 S went to nW). Tried and left: the near-zero points at TRTOL / 27 (stopped at a ramp's first corner, udvolt_inv_2 at ff, on the VDDH sense source's current), 1 mOhm between each supply's sense source and the cell (its round-off, 1000 S against fA, moved a tie cell's leakage to -0.4 pW), TRTOL / 10 on every point (2.1x the time points, and the noise left), Gear of order 3 to 6 (no better than order 2).
 
 Entries past the tolerance, per corner, cell and entry (each an UNMET.md row, tests/test_liberty_step.py):
 
 | UNMET.md id | entries past | largest move | where |
 |---|---|---|---|
-| `liberty-step ss_100C_1v60 udvolt_a21oi_1 fall_power` | 4 | 1.70 % | ss_100C_1v60 udvolt_a21oi_1 fall_power (udvolt_power_7x7): fall_power, line 491: 1.5275e-06 -> 1.4731e-06 (1.70 %) |
-| `liberty-step ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power` | 7 | 3.09 % | ss_100C_1v60 udvolt_lsdcvs_en_2 rise_power (udvolt_power_in_7): rise_power, line 53: -4.353e-05 -> -4.2184e-05 (3.09 %) |
-| `liberty-step ss_100C_1v60 udvolt_nand2_1 fall_power` | 2 | 1.70 % | ss_100C_1v60 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 150: -9.4945e-06 -> -9.6589e-06 (1.70 %) |
-| `liberty-step ss_100C_1v60 udvolt_nand2_2 fall_power` | 1 | 1.03 % | ss_100C_1v60 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 147: 8.5282e-06 -> 8.4383e-06 (1.03 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor2_1 fall_power` | 2 | 1.52 % | ss_100C_1v60 udvolt_nor2_1 fall_power (udvolt_power_7x7): fall_power, line 146: -2.2852e-06 -> -2.3331e-06 (1.52 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor3_1 fall_power` | 3 | 3.02 % | ss_100C_1v60 udvolt_nor3_1 fall_power (udvolt_power_7x7): fall_power, line 183: 1.7704e-06 -> 1.7164e-06 (3.02 %) |
-| `liberty-step ss_100C_1v60 udvolt_nor3_2 fall_power` | 1 | 1.32 % | ss_100C_1v60 udvolt_nor3_2 fall_power (udvolt_power_7x7): fall_power, line 188: 4.4454e-05 -> 4.3867e-05 (1.32 %) |
-| `liberty-step ss_100C_1v60 udvolt_xnor2_1 fall_power` | 1 | 2.54 % | ss_100C_1v60 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 127: 6.0009e-06 -> 5.8286e-06 (2.54 %) |
-| `liberty-step ss_100C_1v60 udvolt_xor2_1 fall_power` | 2 | 2.79 % | ss_100C_1v60 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 355: 3.162e-06 -> 3.0737e-06 (2.79 %) |
-| `liberty-step tt_025C_1v80 udvolt_nand2_1 fall_power` | 1 | 1.49 % | tt_025C_1v80 udvolt_nand2_1 fall_power (udvolt_power_7x7): fall_power, line 145: 3.5761e-06 -> 3.5227e-06 (1.49 %) |
-| `liberty-step tt_025C_1v80 udvolt_nand2_2 fall_power` | 2 | 1.59 % | tt_025C_1v80 udvolt_nand2_2 fall_power (udvolt_power_7x7): fall_power, line 227: 2.8672e-05 -> 2.8215e-05 (1.59 %) |
-| `liberty-step tt_025C_1v80 udvolt_o21ai_2 fall_power` | 3 | 1.90 % | tt_025C_1v80 udvolt_o21ai_2 fall_power (udvolt_power_7x7): fall_power, line 415: 6.3228e-06 -> 6.1231e-06 (1.90 %) |
-| `liberty-step tt_025C_1v80 udvolt_xnor2_1 fall_power` | 3 | 5.16 % | tt_025C_1v80 udvolt_xnor2_1 fall_power (udvolt_power_7x7): fall_power, line 121: -1.2468e-05 -> -1.3146e-05 (5.16 %) |
-| `liberty-step tt_025C_1v80 udvolt_xor2_1 fall_power` | 1 | 1.48 % | tt_025C_1v80 udvolt_xor2_1 fall_power (udvolt_power_7x7): fall_power, line 352: 8.8607e-05 -> 8.7298e-05 (1.48 %) |
+| (none) | 0 | - | - |
 
 ## Every timing group at one table point
 
@@ -287,13 +280,13 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 |---|---|---|---|---|---|---|---|---|
 | udvolt_a21oi_1 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2018 / 0.1231 | 0.2593 / 0.1827 | 0.1731 / 0.08948 |
 | udvolt_a21oi_1 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0092 | 0.2171 / 0.1219 | 0.2788 / 0.1857 | 0.1862 / 0.08724 |
-| udvolt_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.148 / 0.08673 | 0.1834 / 0.1159 | 0.1303 / 0.06303 |
-| udvolt_a21oi_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1807 / 0.08709 | 0.2284 / 0.1163 | 0.1565 / 0.06334 |
+| udvolt_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.148 / 0.08674 | 0.1834 / 0.1159 | 0.1303 / 0.06303 |
+| udvolt_a21oi_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1807 / 0.08708 | 0.2284 / 0.1163 | 0.1565 / 0.06335 |
 | udvolt_a21oi_1 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.1975 / 0.08731 | 0.2506 / 0.1165 | 0.1704 / 0.06365 |
 | udvolt_a21oi_2 | A1->Y | A2&!B1 | negative_unate | 0.1225 | 0.0184 | 0.192 / 0.1183 | 0.2452 / 0.1738 | 0.1656 / 0.08628 |
 | udvolt_a21oi_2 | A2->Y | A1&!B1 | negative_unate | 0.1225 | 0.0184 | 0.2104 / 0.1189 | 0.2688 / 0.18 | 0.1812 / 0.08523 |
 | udvolt_a21oi_2 | B1->Y | !A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.1426 / 0.08418 | 0.1755 / 0.1124 | 0.126 / 0.06097 |
-| udvolt_a21oi_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1736 / 0.0846 | 0.2181 / 0.1129 | 0.1511 / 0.06135 |
+| udvolt_a21oi_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1736 / 0.0846 | 0.2181 / 0.1129 | 0.1511 / 0.06136 |
 | udvolt_a21oi_2 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0184 | 0.193 / 0.08475 | 0.2437 / 0.113 | 0.1671 / 0.06158 |
 | udvolt_and2_1 | A->X | B | positive_unate | 0.1225 | 0.0092 | 0.1524 / 0.1348 | 0.2116 / 0.1781 | 0.1176 / 0.1093 |
 | udvolt_and2_1 | B->X | A | positive_unate | 0.1225 | 0.0092 | 0.153 / 0.1449 | 0.216 / 0.1898 | 0.1187 / 0.119 |
@@ -303,14 +296,14 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 | udvolt_buf_2 | A->X | - | positive_unate | 0.1225 | 0.0184 | 0.1426 / 0.1518 | 0.1909 / 0.1987 | 0.1125 / 0.1254 |
 | udvolt_buf_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 0.1682 / 0.1901 | 0.2261 / 0.2509 | 0.1343 / 0.158 |
 | udvolt_inv_1 | A->Y | - | negative_unate | 0.1225 | 0.0092 | 0.1126 / 0.08331 | 0.1333 / 0.1113 | 0.1027 / 0.06019 |
-| udvolt_inv_2 | A->Y | - | negative_unate | 0.1225 | 0.0184 | 0.1099 / 0.08128 | 0.1296 / 0.1086 | 0.1004 / 0.05855 |
-| udvolt_inv_4 | A->Y | - | negative_unate | 0.1225 | 0.0368 | 0.1098 / 0.0812 | 0.1295 / 0.1085 | 0.1003 / 0.05848 |
+| udvolt_inv_2 | A->Y | - | negative_unate | 0.1225 | 0.0184 | 0.1099 / 0.08129 | 0.1296 / 0.1086 | 0.1004 / 0.05854 |
+| udvolt_inv_4 | A->Y | - | negative_unate | 0.1225 | 0.0368 | 0.1098 / 0.08121 | 0.1295 / 0.1085 | 0.1003 / 0.05848 |
 | udvolt_isohi_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.1428 / 0.2554 | 0.1981 / 0.3675 | 0.1114 / 0.1906 |
 | udvolt_isohi_1 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1485 / 0.2666 | 0.206 / 0.3898 | 0.1161 / 0.1944 |
 | udvolt_isohi_2 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0184 | 0.1614 / 0.3361 | 0.2248 / 0.4895 | 0.1272 / 0.2467 |
 | udvolt_isohi_2 | SLEEP->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1672 / 0.3514 | 0.2342 / 0.5181 | 0.1318 / 0.2537 |
-| udvolt_isolo_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.2114 / 0.1802 | 0.2915 / 0.247 | 0.1661 / 0.14 |
-| udvolt_isolo_1 | SLEEP->X | A | negative_unate | 0.1225 | 0.0092 | 0.1935 / 0.09231 | 0.2479 / 0.1233 | 0.1669 / 0.06789 |
+| udvolt_isolo_1 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0092 | 0.2114 / 0.1802 | 0.2914 / 0.247 | 0.1661 / 0.14 |
+| udvolt_isolo_1 | SLEEP->X | A | negative_unate | 0.1225 | 0.0092 | 0.1935 / 0.09231 | 0.2479 / 0.1233 | 0.1669 / 0.0679 |
 | udvolt_isolo_2 | A->X | !SLEEP | positive_unate | 0.1225 | 0.0184 | 0.2282 / 0.1806 | 0.3146 / 0.2428 | 0.1806 / 0.1417 |
 | udvolt_isolo_2 | SLEEP->X | A | negative_unate | 0.1225 | 0.0184 | 0.1877 / 0.08981 | 0.2407 / 0.1196 | 0.1621 / 0.06589 |
 | udvolt_lsdcvs_1 | A->X | - | positive_unate | 0.1225 | 0.0092 | 220.5 / 332.1 | 115.4 / 154.2 | 73.71 / 1028 |
@@ -318,45 +311,45 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 | udvolt_lsdcvs_4 | A->X | - | positive_unate | 0.1225 | 0.0368 | 242.9 / 337.9 | 125.6 / 164.8 | 82.37 / 995.4 |
 | udvolt_lsdcvs_en_1 | A->X | EN | positive_unate | 0.1225 | 0.0092 | 249 / 367.5 | 129.6 / 185.1 | 82.41 / 1064 |
 | udvolt_lsdcvs_en_1 | EN->X | A | positive_unate | 0.1225 | 0.0092 | 163.9 / 1.054 | 96.21 / 1.686 | 66.58 / 0.7342 |
-| udvolt_lsdcvs_en_2 | A->X | EN | positive_unate | 0.1225 | 0.0184 | 236.4 / 335.1 | 123 / 160.7 | 77.63 / 1012 |
+| udvolt_lsdcvs_en_2 | A->X | EN | positive_unate | 0.1225 | 0.0184 | 236.4 / 335.2 | 123 / 160.7 | 77.63 / 1012 |
 | udvolt_lsdcvs_en_2 | EN->X | A | positive_unate | 0.1225 | 0.0184 | 144.6 / 0.9812 | 86.31 / 1.542 | 59.37 / 0.6875 |
 | udvolt_mux2_1 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.161 | 0.2461 / 0.224 | 0.1327 / 0.1229 |
 | udvolt_mux2_1 | A0->X | A1&!S | positive_unate | 0.1225 | 0.0092 | 0.1766 / 0.1609 | 0.2461 / 0.2239 | 0.1327 / 0.1229 |
-| udvolt_mux2_1 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0092 | 0.18 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
+| udvolt_mux2_1 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0092 | 0.1799 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
 | udvolt_mux2_1 | A1->X | A0&S | positive_unate | 0.1225 | 0.0092 | 0.1799 / 0.1568 | 0.2513 / 0.2169 | 0.136 / 0.1198 |
 | udvolt_mux2_1 | S->X | !A0&A1 | positive_unate | 0.1225 | 0.0092 | 0.2199 / 0.2185 | 0.3175 / 0.3035 | 0.1681 / 0.167 |
-| udvolt_mux2_1 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0092 | 0.2088 / 0.1599 | 0.2795 / 0.2312 | 0.1709 / 0.1132 |
-| udvolt_mux2_2 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0184 | 0.2054 / 0.204 | 0.2911 / 0.2844 | 0.1587 / 0.1565 |
+| udvolt_mux2_1 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0092 | 0.2088 / 0.16 | 0.2795 / 0.2313 | 0.171 / 0.1132 |
+| udvolt_mux2_2 | A0->X | !A1&!S | positive_unate | 0.1225 | 0.0184 | 0.2054 / 0.204 | 0.2912 / 0.2844 | 0.1587 / 0.1565 |
 | udvolt_mux2_2 | A0->X | A1&!S | positive_unate | 0.1225 | 0.0184 | 0.2054 / 0.204 | 0.2911 / 0.2843 | 0.1587 / 0.1565 |
-| udvolt_mux2_2 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0184 | 0.2067 / 0.2002 | 0.2937 / 0.2776 | 0.1598 / 0.1541 |
+| udvolt_mux2_2 | A1->X | !A0&S | positive_unate | 0.1225 | 0.0184 | 0.2067 / 0.2003 | 0.2937 / 0.2776 | 0.1598 / 0.1541 |
 | udvolt_mux2_2 | A1->X | A0&S | positive_unate | 0.1225 | 0.0184 | 0.2067 / 0.2002 | 0.2936 / 0.2776 | 0.1598 / 0.1541 |
 | udvolt_mux2_2 | S->X | !A0&A1 | positive_unate | 0.1225 | 0.0184 | 0.2447 / 0.2611 | 0.3593 / 0.3635 | 0.1839 / 0.1981 |
 | udvolt_mux2_2 | S->X | A0&!A1 | negative_unate | 0.1225 | 0.0184 | 0.2265 / 0.1986 | 0.3135 / 0.2888 | 0.181 / 0.1398 |
-| udvolt_nand2_1 | A->Y | B | negative_unate | 0.1225 | 0.0092 | 0.1147 / 0.1086 | 0.1363 / 0.1568 | 0.1043 / 0.0789 |
+| udvolt_nand2_1 | A->Y | B | negative_unate | 0.1225 | 0.0092 | 0.1147 / 0.1086 | 0.1363 / 0.1568 | 0.1043 / 0.07891 |
 | udvolt_nand2_1 | B->Y | A | negative_unate | 0.1225 | 0.0092 | 0.1216 / 0.1071 | 0.1448 / 0.1595 | 0.1105 / 0.07715 |
-| udvolt_nand2_2 | A->Y | B | negative_unate | 0.1225 | 0.0184 | 0.113 / 0.1069 | 0.134 / 0.1536 | 0.1029 / 0.07763 |
+| udvolt_nand2_2 | A->Y | B | negative_unate | 0.1225 | 0.0184 | 0.113 / 0.1069 | 0.134 / 0.1536 | 0.1029 / 0.07764 |
 | udvolt_nand2_2 | B->Y | A | negative_unate | 0.1225 | 0.0184 | 0.1212 / 0.1069 | 0.1442 / 0.159 | 0.1103 / 0.07696 |
 | udvolt_nand3_1 | A->Y | B&C | negative_unate | 0.1225 | 0.0092 | 0.119 / 0.1374 | 0.1421 / 0.2125 | 0.1079 / 0.09756 |
 | udvolt_nand3_1 | B->Y | A&C | negative_unate | 0.1225 | 0.0092 | 0.1261 / 0.1423 | 0.151 / 0.2248 | 0.1142 / 0.09943 |
 | udvolt_nand3_1 | C->Y | A&B | negative_unate | 0.1225 | 0.0092 | 0.132 / 0.1404 | 0.158 / 0.228 | 0.1199 / 0.0944 |
 | udvolt_nand3_2 | A->Y | B&C | negative_unate | 0.1225 | 0.0184 | 0.1161 / 0.1325 | 0.1381 / 0.2034 | 0.1055 / 0.09462 |
 | udvolt_nand3_2 | B->Y | A&C | negative_unate | 0.1225 | 0.0184 | 0.1254 / 0.141 | 0.1498 / 0.222 | 0.1138 / 0.09867 |
-| udvolt_nand3_2 | C->Y | A&B | negative_unate | 0.1225 | 0.0184 | 0.1305 / 0.1382 | 0.1557 / 0.2235 | 0.1189 / 0.09317 |
+| udvolt_nand3_2 | C->Y | A&B | negative_unate | 0.1225 | 0.0184 | 0.1305 / 0.1382 | 0.1557 / 0.2235 | 0.1189 / 0.09316 |
 | udvolt_nor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.1771 / 0.08558 | 0.223 / 0.1142 | 0.1538 / 0.06214 |
 | udvolt_nor2_1 | B->Y | !A | negative_unate | 0.1225 | 0.0092 | 0.1886 / 0.09097 | 0.2404 / 0.1214 | 0.1631 / 0.06681 |
-| udvolt_nor2_2 | A->Y | !B | negative_unate | 0.1225 | 0.0184 | 0.1725 / 0.08409 | 0.2167 / 0.1122 | 0.1502 / 0.0609 |
-| udvolt_nor2_2 | B->Y | !A | negative_unate | 0.1225 | 0.0184 | 0.1876 / 0.09036 | 0.2391 / 0.1205 | 0.1622 / 0.06631 |
-| udvolt_nor3_1 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0092 | 0.2511 / 0.08851 | 0.3269 / 0.1182 | 0.2112 / 0.06459 |
+| udvolt_nor2_2 | A->Y | !B | negative_unate | 0.1225 | 0.0184 | 0.1725 / 0.08409 | 0.2167 / 0.1122 | 0.1502 / 0.06089 |
+| udvolt_nor2_2 | B->Y | !A | negative_unate | 0.1225 | 0.0184 | 0.1876 / 0.09036 | 0.2391 / 0.1205 | 0.1622 / 0.06632 |
+| udvolt_nor3_1 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0092 | 0.2511 / 0.08851 | 0.3269 / 0.1182 | 0.2111 / 0.06459 |
 | udvolt_nor3_1 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0092 | 0.2798 / 0.09409 | 0.367 / 0.126 | 0.2344 / 0.06941 |
-| udvolt_nor3_1 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0092 | 0.2901 / 0.09679 | 0.3839 / 0.1297 | 0.2409 / 0.07191 |
+| udvolt_nor3_1 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0092 | 0.2901 / 0.09679 | 0.3839 / 0.1297 | 0.2409 / 0.0719 |
 | udvolt_nor3_2 | A->Y | !B&!C | negative_unate | 0.1225 | 0.0184 | 0.2393 / 0.08637 | 0.31 / 0.1152 | 0.2021 / 0.06284 |
 | udvolt_nor3_2 | B->Y | !A&!C | negative_unate | 0.1225 | 0.0184 | 0.2767 / 0.09326 | 0.3627 / 0.1246 | 0.2321 / 0.06878 |
 | udvolt_nor3_2 | C->Y | !A&!B | negative_unate | 0.1225 | 0.0184 | 0.2854 / 0.09542 | 0.377 / 0.1275 | 0.2374 / 0.07083 |
-| udvolt_o21ai_1 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0092 | 0.2056 / 0.1148 | 0.2611 / 0.1727 | 0.1771 / 0.08243 |
+| udvolt_o21ai_1 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0092 | 0.2056 / 0.1148 | 0.2611 / 0.1727 | 0.1771 / 0.08242 |
 | udvolt_o21ai_1 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0092 | 0.2175 / 0.1231 | 0.2787 / 0.1872 | 0.1871 / 0.08805 |
 | udvolt_o21ai_1 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1182 / 0.1211 | 0.1412 / 0.1787 | 0.1072 / 0.08821 |
 | udvolt_o21ai_1 | B1->Y | A1&!A2 | negative_unate | 0.1225 | 0.0092 | 0.1176 / 0.1112 | 0.1402 / 0.1614 | 0.1067 / 0.08099 |
-| udvolt_o21ai_1 | B1->Y | A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1172 / 0.09908 | 0.1398 / 0.1376 | 0.1065 / 0.07221 |
+| udvolt_o21ai_1 | B1->Y | A1&A2 | negative_unate | 0.1225 | 0.0092 | 0.1172 / 0.09908 | 0.1398 / 0.1377 | 0.1065 / 0.07221 |
 | udvolt_o21ai_2 | A1->Y | !A2&B1 | negative_unate | 0.1225 | 0.0184 | 0.1947 / 0.1099 | 0.2457 / 0.1641 | 0.1686 / 0.07913 |
 | udvolt_o21ai_2 | A2->Y | !A1&B1 | negative_unate | 0.1225 | 0.0184 | 0.2103 / 0.1193 | 0.2684 / 0.1806 | 0.1814 / 0.08559 |
 | udvolt_o21ai_2 | B1->Y | !A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1141 / 0.1179 | 0.1356 / 0.1731 | 0.1038 / 0.08606 |
@@ -364,7 +357,7 @@ cell_rise / cell_fall ns at input slew index 3 and load index 3 of each table (t
 | udvolt_o21ai_2 | B1->Y | A1&A2 | negative_unate | 0.1225 | 0.0184 | 0.1132 / 0.09562 | 0.1342 / 0.132 | 0.1032 / 0.06946 |
 | udvolt_or2_1 | A->X | !B | positive_unate | 0.1225 | 0.0092 | 0.1328 / 0.1759 | 0.1797 / 0.2387 | 0.1039 / 0.1407 |
 | udvolt_or2_1 | B->X | !A | positive_unate | 0.1225 | 0.0092 | 0.1418 / 0.1882 | 0.1909 / 0.2584 | 0.1113 / 0.1496 |
-| udvolt_or2_2 | A->X | !B | positive_unate | 0.1225 | 0.0184 | 0.1449 / 0.2102 | 0.194 / 0.2866 | 0.1145 / 0.1683 |
+| udvolt_or2_2 | A->X | !B | positive_unate | 0.1225 | 0.0184 | 0.1449 / 0.2102 | 0.1941 / 0.2866 | 0.1145 / 0.1683 |
 | udvolt_or2_2 | B->X | !A | positive_unate | 0.1225 | 0.0184 | 0.1527 / 0.2233 | 0.2045 / 0.3069 | 0.1209 / 0.1781 |
 | udvolt_xnor2_1 | A->Y | !B | negative_unate | 0.1225 | 0.0092 | 0.2074 / 0.1163 | 0.2634 / 0.1755 | 0.1786 / 0.08342 |
 | udvolt_xnor2_1 | A->Y | B | positive_unate | 0.1225 | 0.0092 | 0.1587 / 0.1654 | 0.2201 / 0.2339 | 0.1228 / 0.1284 |
