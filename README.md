@@ -139,13 +139,17 @@ What CI costs, from reports/ci_cost.md (its Summary; the commands and commits ar
 | 9719393, keys reused (`taskset -c 0,1`, alone, after the run above) | 40 | 177 | 14 | 41 | 323 | 113 | 433 | 355 | **1515 s (25.3 min)** |
 | 3ea7eaa, every cell characterised (`taskset -c 0,1`, beside the run below for 33 min) | 56 | 272 | 19 | 46 | 414 | 2151 | 511 | 495 | **3984 s (66.4 min)** |
 | 3ea7eaa, keys reused (`taskset -c 2,3`, beside the run above) | 57 | 270 | 21 | 48 | 413 | 164 | 545 | 450 | **1988 s (33.1 min)** |
+| c557e36, every cell characterised (`taskset -c 0,1`, alone) | 45 | 200 | 15 | 45 | 354 | 1940 | 419 | 436 | **3474 s (57.9 min)** |
 
 The two 9719393 runs ran one after the other on cores 0 and 1, nothing else running on the machine:
 within the specification's [ci] max_minutes_on_2_cores (60 minutes) and [ci] max_minutes_on_2_cores_keys
 (30 minutes). The two 3ea7eaa runs ran side by side, on a machine that ran the same work 29-33 % slower
 than for the 9719393 runs (the same 323 libcheck decks: 925 ngspice CPU s against 696, run B's libcheck step
 alone on the machine; reports/ci_cost.md, 'Conditions of the runs'): both are over their bounds there, and
-the every-cell `make lib` over its 3200 CPU s (3984), each a row of UNMET.md. Side by side at one time on
+the every-cell `make lib` over its 3200 CPU s (3984), each a row of UNMET.md. At c557e36 (every entry
+converged with every step halved: Liberty, 'Energies near zero, run again') the every-cell run alone on
+cores 0 and 1 took 57.9 minutes, within its 60, its `make lib` 3612 s of ngspice CPU, still over 3200 (an
+UNMET.md row); the keys mode was not measured again at that commit. Side by side at one time on
 one machine, 3ea7eaa's characteriser takes 0.94 of e90124c's CPU (4103 s against 4369 s). The report's
 projection to the catalogue (69 cells, linear in cells and Liberty cell-corners) and its Liberty section
 give the catalogue at its 8 corners at run B's rates; the low-voltage corners' edges are microseconds long,

@@ -9,9 +9,9 @@ Each run's whole `.ci/run` on its cores (venv install included) against its boun
 | run | mode | commit | cores | .ci/run wall s | minutes | bound, minutes | within |
 |---|---|---|---|---|---|---|---|
 | A | keys | 3ea7eaaf6d50 | 2 | 1988 | 33.1 | 30 | no |
-| B | every-cell | 3ea7eaaf6d50 | 2 | 3984 | 66.4 | 60 | no |
+| B | every-cell | c557e3622ac4 | 2 | 3474 | 57.9 | 60 | yes |
 
-**Conditions of the runs.** Run B (every cell) ran on cores 0,1 from 11:13 UTC; run A (keys) on cores 2,3 beside it until 11:46, and a clean-clone .ci/run of the same commit on cores 4-7 until 11:32, so run B's lib step (11:28-12:04) shared the machine for its first 18 minutes and both runs' times are long. The machine itself was slower than for the runs at 9719393 (reports at that commit): the same 323 libcheck decks took 925 ngspice CPU s here (696 then), run B's libcheck step alone on the machine; shifter-accept's same 149 decks 746 (563); Magic's DRC 400 CPU s (310). The characteriser against the one before it, at the same time on the same machine (python -m udvolt lib with UDVOLT_LIB_KEYS=ignore, e90124c on cores 0-3 and 3ea7eaa on 4-7, empty deck caches, the per-task seconds of single-threaded workers summed): 4369 s before, 4103 s now (0.94; level shifters 1862 -> 1806, logic 2302 -> 2106, isolation 205 -> 190).
+**Conditions of the runs.** Run B (every cell, c557e36) ran alone on the machine: cores 0,1 from 16:32 to 17:30 UTC, nothing else running on any core. Run A (the Liberty keys reused) is the run of 3ea7eaa made in an earlier session beside other runs on a machine 29-33 % slower on the same work (that report's conditions); it was not made again at this commit, and the keys mode's figure at c557e36 is not measured. The characteriser at c557e36 runs a logic cell at RELTOL 2e-5 and its near-zero energies again (README, 'Energies near zero, run again'): lib's ngspice CPU 3612 s here against 3984 s at 3ea7eaa on the slower machine, not a comparison at one time.
 
 ## Run A: keys reused (UDVOLT_LIB_KEYS unset)
 
@@ -100,60 +100,60 @@ No figure: this run characterised 3 logic and 3 level-shifter cell-corners (a ru
 
 ## Run B: every cell characterised (UDVOLT_LIB_KEYS=ignore)
 
-`UDVOLT_LIB_KEYS=ignore taskset -c 0,1 bash .ci/run` in a clone of 3ea7eaaf6d50 (/work/main/build/bench/ci/ignore/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 3984 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/ignore/udvolt/build/ci; 2 cores allowed; the environment that changes the work: UDVOLT_LIB_KEYS=ignore.
+`UDVOLT_LIB_KEYS=ignore taskset -c 0,1 bash .ci/run` in a clone of c557e3622ac4 (/work/main/build/bench/ci/ignore/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 3474 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/ignore/udvolt/build/ci; 2 cores allowed; the environment that changes the work: UDVOLT_LIB_KEYS=ignore.
 
 | step | exit | wall s | CPU s | CPU / wall | cores | the work behind it |
 |---|---|---|---|---|---|---|
-| cells | 0 | 56 | 92 | 1.64 | 2 | 47 cells; magic 47 runs, 20 s (20 CPU s) |
-| drc | 0 | 272 | 490 | 1.80 | 2 | 47 cells; klayout 1 run, 70 s (90 CPU s); magic 56 runs, 401 s (400 CPU s) |
-| lvs | 0 | 18 | 36 | 1.96 | 2 | 47 cells; magic 93 runs, 35 s (34 CPU s); netgen 43 runs, 1 s (1 CPU s) |
-| sim | 0 | 46 | 89 | 1.92 | 2 | 47 cells; ngspice 260 decks, 65 CPU s, 458223 time points; magic 40 runs, 15 s (14 CPU s) |
-| shifter-accept | 0 | 414 | 805 | 1.95 | 2 | 9 shifters; ngspice 149 decks, 746 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
-| lib | 0 | 2151 | 4273 | 1.99 | 2 | 41 Liberty cells x 3 corners; simulated here: 96 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (290 decks, 2172 CPU s), 15 of 15 shifter cell-corners (33 decks, 1811 CPU s); ngspice 323 decks, 3984 CPU s, 33604010 time points; magic 41 runs, 22 s (20 CPU s) |
-| libcheck | 0 | 511 | 1016 | 1.99 | 2 | ngspice 323 decks, 925 CPU s, 559954 time points |
-| pytest | 0 | 495 | 980 | 1.98 | 2 | 1775 tests (1775 passed); ngspice 174 decks, 268 CPU s, 2950718 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 132 s (121 CPU s); magic 132 runs, 110 s (91 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 108 s (108 CPU s); python3 3 runs, 2 s (2 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
+| cells | 0 | 45 | 74 | 1.64 | 2 | 47 cells; magic 47 runs, 17 s (16 CPU s) |
+| drc | 0 | 200 | 367 | 1.84 | 2 | 47 cells; klayout 1 run, 44 s (56 CPU s); magic 56 runs, 311 s (310 CPU s) |
+| lvs | 0 | 15 | 30 | 1.97 | 2 | 47 cells; magic 93 runs, 29 s (29 CPU s); netgen 43 runs, 1 s (1 CPU s) |
+| sim | 0 | 45 | 85 | 1.89 | 2 | 47 cells; ngspice 260 decks, 61 CPU s, 458223 time points; magic 40 runs, 15 s (14 CPU s) |
+| shifter-accept | 0 | 354 | 692 | 1.95 | 2 | 9 shifters; ngspice 149 decks, 636 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
+| lib | 0 | 1940 | 3866 | 1.99 | 2 | 41 Liberty cells x 3 corners; simulated here: 96 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (348 decks, 2134 CPU s), 15 of 15 shifter cell-corners (33 decks, 1477 CPU s); ngspice 381 decks, 3612 CPU s, 38831842 time points; magic 41 runs, 17 s (16 CPU s) |
+| libcheck | 0 | 419 | 834 | 1.99 | 2 | ngspice 323 decks, 758 CPU s, 559954 time points |
+| pytest | 0 | 436 | 862 | 1.98 | 2 | 1814 tests (1814 passed); ngspice 197 decks, 232 CPU s, 3617548 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 123 s (107 CPU s); magic 132 runs, 104 s (82 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 69 s (69 CPU s); python3 3 runs, 2 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
 
-Steps together: **3963 s wall (66.1 min)**, 7780 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
+Steps together: **3455 s wall (57.6 min)**, 6810 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
 
 Heaviest 15 tests (seconds from pytest.xml: setup, call and teardown):
 
 | test | s | outcome |
 |---|---|---|
-| tests.test_block::test_block_routes_and_signs_off | 89.8 | passed |
-| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 63.9 | passed |
-| tests.test_pin_access::test_openroad_agrees | 38.0 | passed |
-| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 31.3 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 25.3 | passed |
-| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 25.1 | passed |
-| tests.test_libresim::test_correct_library_passes | 22.6 | passed |
-| tests.test_sweep_mc::test_reduced_mc | 19.7 | passed |
-| tests.test_sweep_mc::test_reduced_sweep | 19.1 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 18.7 | passed |
-| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 16.6 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 16.5 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 15.6 | passed |
-| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 13.9 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.8] | 13.1 | passed |
+| tests.test_block::test_block_routes_and_signs_off | 62.5 | passed |
+| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 60.0 | passed |
+| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 35.9 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 30.1 | passed |
+| tests.test_libresim::test_correct_library_passes | 23.7 | passed |
+| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 22.0 | passed |
+| tests.test_pin_access::test_openroad_agrees | 21.7 | passed |
+| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 15.9 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 15.4 | passed |
+| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 12.9 | passed |
+| tests.test_sweep_mc::test_reduced_mc | 12.7 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 12.5 | passed |
+| tests.test_libkeys::test_lib_step_keeps_what_its_keys_allow_and_characterises_the_rest | 11.9 | passed |
+| tests.test_sweep_mc::test_converts_up_to_vddh[1.8] | 11.8 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 11.5 | passed |
 
-Heaviest 15 ngspice decks (of 1229; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
+Heaviest 15 ngspice decks (of 1310; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
 
 | step | deck | wall s | CPU s | time points |
 |---|---|---|---|---|
-| lib | udvolt_lsdcvs_en_1 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/ff_n40C_1v95/tables) | 188.7 | 183.2 | 368659 |
-| lib | udvolt_lsdcvs_en_1 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/ss_100C_1v60/tables) | 173.3 | 163.0 | 407965 |
-| lib | udvolt_lsdcvs_en_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/tt_025C_1v80/tables) | 172.3 | 164.2 | 414317 |
-| lib | udvolt_lsdcvs_en_2 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/ff_n40C_1v95/tables) | 163.3 | 152.5 | 356011 |
-| lib | udvolt_lsdcvs_en_2 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/tt_025C_1v80/tables) | 151.7 | 140.8 | 357197 |
-| lib | udvolt_lsdcvs_en_2 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/ss_100C_1v60/tables) | 133.3 | 131.5 | 396332 |
-| lib | udvolt_lsdcvs_4 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/ss_100C_1v60/tables) | 98.3 | 87.1 | 153658 |
-| lib | udvolt_mux2_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_mux2_1/ss_100C_1v60/tables) | 93.1 | 83.8 | 692262 |
-| lib | udvolt_lsdcvs_4 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_4/ff_n40C_1v95/tables) | 92.0 | 90.2 | 172774 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 89.0 | 88.4 | 28118 |
-| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 86.2 | 79.1 | 172664 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 83.2 | 76.9 | 28211 |
-| lib | udvolt_mux2_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_mux2_1/ff_n40C_1v95/tables) | 80.9 | 80.7 | 695870 |
-| lib | udvolt_lsdcvs_4 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_4/tt_025C_1v80/tables) | 80.4 | 77.1 | 166737 |
-| lib | udvolt_mux2_2 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_mux2_2/tt_025C_1v80/tables) | 76.0 | 69.1 | 692338 |
+| lib | udvolt_lsdcvs_en_2 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_2/ss_100C_1v60/tables) | 147.1 | 140.1 | 396369 |
+| lib | udvolt_lsdcvs_en_1 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/tt_025C_1v80/tables) | 144.7 | 139.4 | 414890 |
+| lib | udvolt_lsdcvs_en_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_en_1/ff_n40C_1v95/tables) | 141.6 | 135.4 | 368920 |
+| lib | udvolt_lsdcvs_en_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_1/ss_100C_1v60/tables) | 140.1 | 133.5 | 408340 |
+| lib | udvolt_lsdcvs_en_2 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/tt_025C_1v80/tables) | 139.5 | 130.2 | 357304 |
+| lib | udvolt_lsdcvs_en_2 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_en_2/ff_n40C_1v95/tables) | 138.2 | 130.0 | 356275 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/max0) | 65.6 | 58.5 | 28107 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 64.2 | 61.3 | 28211 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/min0) | 63.0 | 60.6 | 28199 |
+| lib | udvolt_lsdcvs_4 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/tt_025C_1v80/tables) | 61.8 | 60.5 | 166924 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 60.3 | 60.0 | 28118 |
+| lib | udvolt_lsdcvs_4 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_4/ff_n40C_1v95/tables) | 59.4 | 59.2 | 173003 |
+| lib | udvolt_lsdcvs_4 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_4/ss_100C_1v60/tables) | 58.5 | 52.8 | 153703 |
+| lib | udvolt_mux2_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_mux2_1/tt_025C_1v80/tables) | 58.4 | 55.0 | 663910 |
+| lib | udvolt_mux2_1 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_mux2_1/ss_100C_1v60/tables) | 57.1 | 53.7 | 657454 |
 
 Not in the ledger (their seconds are in their step's, not in its work column): KLayout's PNG renders (udvolt.write.png, cells), OpenSTA (udvolt.verify.sta, libcheck), iverilog (udvolt.characterise.verilog_truth) and the ngspice runs tests start themselves (tests/test_models.py, test_sequential_resim.py, test_verify.py).
 
@@ -163,33 +163,33 @@ The catalogue (the specification, [catalogue]): 69 cells (this run: 47), 65 of t
 
 | step | unit | units in run | s per unit | catalogue units, 3 corners | s | catalogue units, 8 corners | s |
 |---|---|---|---|---|---|---|---|
-| cells | cell | 47 | 1.18 | 69 | 82 | 69 | 82 |
-| drc | cell | 47 | 5.78 | 69 | 399 | 69 | 399 |
-| lvs | cell | 47 | 0.39 | 69 | 27 | 69 | 27 |
-| sim | cell | 47 | 0.99 | 69 | 68 | 69 | 68 |
-| shifter-accept | shifter benched | 9 | 45.96 | 16 | 735 | 16 | 735 |
-| lib | logic cell-corner | 108 | 10.13 | 159 | 1610 | 424 | 4294 |
-| lib | shifter cell-corner | 15 | 60.79 | 36 | 2189 | 96 | 5836 |
-| lib | Liberty cell | 41 | 3.55 | 65 | 231 | 65 | 231 |
-| libcheck | Liberty cell-corner | 123 | 4.15 | 195 | 810 | 520 | 2160 |
-| pytest | cell | 47 | 2.15 | 69 | 148 | 69 | 148 |
-| pytest | fixed | 1 | 393.96 | 1 | 394 | 1 | 394 |
+| cells | cell | 47 | 0.96 | 69 | 66 | 69 | 66 |
+| drc | cell | 47 | 4.25 | 69 | 293 | 69 | 293 |
+| lvs | cell | 47 | 0.33 | 69 | 23 | 69 | 23 |
+| sim | cell | 47 | 0.95 | 69 | 66 | 69 | 66 |
+| shifter-accept | shifter benched | 9 | 39.36 | 16 | 630 | 16 | 630 |
+| lib | logic cell-corner | 108 | 9.92 | 159 | 1577 | 424 | 4206 |
+| lib | shifter cell-corner | 15 | 49.44 | 36 | 1780 | 96 | 4746 |
+| lib | Liberty cell | 41 | 3.11 | 65 | 202 | 65 | 202 |
+| libcheck | Liberty cell-corner | 123 | 3.41 | 195 | 664 | 520 | 1772 |
+| pytest | cell | 47 | 1.88 | 69 | 130 | 69 | 130 |
+| pytest | fixed | 1 | 347.78 | 1 | 348 | 1 | 348 |
 
-- catalogue cells at 3 corners: **6693 s (112 min)** for the steps; by step cells 1.4 min, drc 6.7 min, lvs 0.5 min, sim 1.1 min, shifter-accept 12.3 min, lib 67.2 min, libcheck 13.5 min, pytest 9.0 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: not passed; no step alone.
+- catalogue cells at 3 corners: **5779 s (96 min)** for the steps; by step cells 1.1 min, drc 4.9 min, lvs 0.4 min, sim 1.1 min, shifter-accept 10.5 min, lib 59.3 min, libcheck 11.1 min, pytest 8.0 min. Past 60 min: during lib (the steps before it and lib together); no step alone. Past 120 min: not passed; no step alone.
 
-- catalogue cells at 8 corners: **14375 s (240 min)** for the steps; by step cells 1.4 min, drc 6.7 min, lvs 0.5 min, sim 1.1 min, shifter-accept 12.3 min, lib 172.7 min, libcheck 36.0 min, pytest 9.0 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: during lib (the steps before it and lib together); alone past it: lib.
+- catalogue cells at 8 corners: **12481 s (208 min)** for the steps; by step cells 1.1 min, drc 4.9 min, lvs 0.4 min, sim 1.1 min, shifter-accept 10.5 min, lib 152.6 min, libcheck 29.5 min, pytest 8.0 min. Past 60 min: during lib (the steps before it and lib together); alone past it: lib. Past 120 min: during lib (the steps before it and lib together); alone past it: lib.
 
 ### Liberty: ngspice CPU per cell-corner
 
 | kind | before: CPU s per cell-corner (3fea521, run A of that report) | this run: cell-corners | CPU s | per cell-corner |
 |---|---|---|---|---|
-| logic, isolation, tie | 82.5 (7921 s / 96) | 96 | 2172 | 22.6 |
-| level shifter | 540.3 (8104 s / 15) | 15 | 1811 | 120.8 |
-| sequential (projected: none characterised yet) | - | - | - | 22.6 (a logic cell-corner's) |
+| logic, isolation, tie | 82.5 (7921 s / 96) | 96 | 2134 | 22.2 |
+| level shifter | 540.3 (8104 s / 15) | 15 | 1477 | 98.5 |
+| sequential (projected: none characterised yet) | - | - | - | 22.2 (a logic cell-corner's) |
 
-- Every-cell lib, today's cells at 3 corners: **3984 CPU s** of ngspice (bound 3200; before 16025); **past it**.
-- The longest single cell-corner task: udvolt_lsdcvs_en_1 at ss_100C_1v60, 217 CPU s.
-- The catalogue (53 logic cells, 7 of them sequential, and 12 level shifters in the Liberty) at its 8 corners: 5.89 CPU-hours at this run's rates (a low-voltage corner counted as one of today's; its microsecond edges cost more), 177 min of wall time on 2 cores, 22.1 min on a 16-worker cluster (the CPU over the workers, at least the longest task).
+- Every-cell lib, today's cells at 3 corners: **3612 CPU s** of ngspice (bound 3200; before 16025); **past it**.
+- The longest single cell-corner task: udvolt_lsdcvs_en_2 at ss_100C_1v60, 174 CPU s.
+- The catalogue (53 logic cells, 7 of them sequential, and 12 level shifters in the Liberty) at its 8 corners: 5.24 CPU-hours at this run's rates (a low-voltage corner counted as one of today's; its microsecond edges cost more), 157 min of wall time on 2 cores, 19.7 min on a 16-worker cluster (the CPU over the workers, at least the longest task).
 
 ## Liberty: repeatability, and every entry before and after
 
