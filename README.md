@@ -140,6 +140,7 @@ What CI costs, from reports/ci_cost.md (its Summary; the commands and commits ar
 | 3ea7eaa, every cell characterised (`taskset -c 0,1`, beside the run below for 33 min) | 56 | 272 | 19 | 46 | 414 | 2151 | 511 | 495 | **3984 s (66.4 min)** |
 | 3ea7eaa, keys reused (`taskset -c 2,3`, beside the run above) | 57 | 270 | 21 | 48 | 413 | 164 | 545 | 450 | **1988 s (33.1 min)** |
 | c557e36, every cell characterised (`taskset -c 0,1`, alone) | 45 | 200 | 15 | 45 | 354 | 1940 | 419 | 436 | **3474 s (57.9 min)** |
+| 78971d9, keys reused (`taskset -c 0,1`, alone, after the run above) | 63 | 281 | 23 | 55 | 358 | 118 | 480 | 539 | **1942 s (32.4 min)** |
 
 The two 9719393 runs ran one after the other on cores 0 and 1, nothing else running on the machine:
 within the specification's [ci] max_minutes_on_2_cores (60 minutes) and [ci] max_minutes_on_2_cores_keys
@@ -149,7 +150,8 @@ alone on the machine; reports/ci_cost.md, 'Conditions of the runs'): both are ov
 the every-cell `make lib` over its 3200 CPU s (3984), each a row of UNMET.md. At c557e36 (every entry
 converged with every step halved: Liberty, 'Energies near zero, run again') the every-cell run alone on
 cores 0 and 1 took 57.9 minutes, within its 60, its `make lib` 3612 s of ngspice CPU, still over 3200 (an
-UNMET.md row); the keys mode was not measured again at that commit. Side by side at one time on
+UNMET.md row); the keys mode at 78971d9, alone after it on the same cores, took 32.4 minutes, over its 30
+(an UNMET.md row). Side by side at one time on
 one machine, 3ea7eaa's characteriser takes 0.94 of e90124c's CPU (4103 s against 4369 s). The report's
 projection to the catalogue (69 cells, linear in cells and Liberty cell-corners) and its Liberty section
 give the catalogue at its 8 corners at run B's rates; the low-voltage corners' edges are microseconds long,
@@ -621,7 +623,9 @@ a level shifter: Gear, RELTOL 1e-4, TRTOL 1 (`SHIFTER_METHOD`, `SHIFTER_TRTOL`; 
 1e-4 and TRTOL 0.125; the tighter RELTOL is Newton's, whose error at each time point (some 1e-4 of the
 current at 1e-4) stayed in a charge summed over an edge: udvolt_xor2_1's B fall at ss, 3.2 aJ in a table line
 whose largest is 220 aJ, moved 3 % with every step halved at RELTOL 1e-4, 1.3 % at 2e-5, and 0.1 % at 2e-5
-run again at TRTOL / 8 (below). Each input's source drives its pin through 1 Ohm (`R_IN_OHM`; 1e-15 s
+run again at TRTOL / 8 (below; these figures, and the others in this paragraph and the next, from scratch
+decks of single table points written from the characteriser's own, reports/liberty.md 'Time step: every
+step halved'). Each input's source drives its pin through 1 Ohm (`R_IN_OHM`; 1e-15 s
 with the gate): the source's current is then the resistor's, not the sum of the gate's capacitor currents,
 whose round-off at a ramp's corner, in steps of 1e-22 s, outgrew Newton's test on it and stopped runs
 ("timestep too small"). The trapezoidal

@@ -110,7 +110,7 @@ row they can and fail when a figure is met but keeps its row, or is unmet withou
 | `shifter-regress udvolt_lsdcvs_en_2 tt` | udvolt_lsdcvs_en_2 at tt/27C: conversion, settling, standby and min VDDL (54 fF bare capacitor, 0.4 V) | no worse than before issue 17 by more than 10 % (issue 17) | settling 8.91 -> 17.5 us | `make shifter report` (reports/level_shifter.csv against level_shifter_before_issue17.csv) |
 | `fanout-pool src/udvolt/flow.py` | the sign-off runs of make cells, drc, lvs and sim (Magic, KLayout, netgen: flow._parallel) on a ThreadPoolExecutor, and synthesis (flow.layouts) on a ProcessPoolExecutor | fanned out through the fan-out engine (udvolt.engine, dask.distributed), not a pool of their own (issue 39) | 2 pools in src/udvolt/flow.py; lib, libcheck and the shifter benches are on the engine | `grep -n PoolExecutor src/udvolt/flow.py` (tests/test_unmet.py) |
 | `lib-cpu every-cell` | the ngspice CPU of an every-cell `make lib` (41 cells at the three corners) in a clean-clone `.ci/run` on two cores | at most 3200 CPU s (`ci_cost.LIB_CPU_BOUND_S`) | 3612 CPU s at c557e36, alone on the machine (logic, isolation and tie 22.2 per cell-corner, level shifters 98.5); 3984 s at 3ea7eaa on a slower machine | `python -m udvolt bench ci --env UDVOLT_LIB_KEYS=ignore` (reports/ci_cost.md, run B) |
-| `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most the specification, [ci] max_minutes_on_2_cores_keys: 30 minutes | 33.1 minutes at 3ea7eaa (green, 1782 passed), beside another run throughout, on a machine 29-33 % slower (25.3 minutes at 9719393, alone); not measured again at c557e36 | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
+| `ci-minutes keys` | a clean-clone `.ci/run` on two cores with the committed Liberty keys (what CI runs; empty caches) | at most the specification, [ci] max_minutes_on_2_cores_keys: 30 minutes | 32.4 minutes at 78971d9, alone on the machine (green, 1814 passed; drc 281 s, shifter-accept 358, libcheck 480, pytest 539) | `python -m udvolt bench ci` (reports/ci_cost.md, run A) |
 | `liberty-pair tt_025C_1v80 udvolt_mux2_1 A0 (input pin, when !A1&S)` | udvolt_mux2_1 at tt_025C_1v80: pin A0's internal_power (input pin, when !A1&S), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair tt_025C_1v80 udvolt_nand3_1 B (input pin, when !A&!C)` | udvolt_nand3_1 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 1.5 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |
 | `liberty-pair tt_025C_1v80 udvolt_nand3_2 B (input pin, when !A&!C)` | udvolt_nand3_2 at tt_025C_1v80: pin B's internal_power (input pin, when !A&!C), rise_power + fall_power at every table point | at least the specification, [liberty] power_pair_floor_pj (0 pJ) | -1e-07 pJ at slew 0.01 ns (the least; lib/ as written, five digits) | `make lib` (libcheck's lint) |

@@ -1,6 +1,6 @@
 # CI cost: `.ci/run` measured and projected to the catalogue
 
-Written by `.venv/bin/python -m udvolt bench ci --from build/bench/ci/clean/udvolt --from build/bench/ci/ignore/udvolt --conditions TEXT` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
+Written by `.venv/bin/python -m udvolt bench ci --from build/bench/ci/keys/udvolt --from build/bench/ci/ignore/udvolt --conditions TEXT` from 2 runs (each below names how it was made and its commit). Per step: wall and CPU seconds (user and system of the step's whole process tree), the cores it could use, its exit status (scripts/ci_steps.sh through udvolt.ledger: build/ci/steps.json); the work from the ledger every ngspice and sign-off tool run appends to (build/ci/ledger) and from pytest.xml.
 
 ## Summary
 
@@ -8,67 +8,67 @@ Each run's whole `.ci/run` on its cores (venv install included) against its boun
 
 | run | mode | commit | cores | .ci/run wall s | minutes | bound, minutes | within |
 |---|---|---|---|---|---|---|---|
-| A | keys | 3ea7eaaf6d50 | 2 | 1988 | 33.1 | 30 | no |
+| A | keys | 78971d9a456d | 2 | 1942 | 32.4 | 30 | no |
 | B | every-cell | c557e3622ac4 | 2 | 3474 | 57.9 | 60 | yes |
 
-**Conditions of the runs.** Run B (every cell, c557e36) ran alone on the machine: cores 0,1 from 16:32 to 17:30 UTC, nothing else running on any core. Run A (the Liberty keys reused) is the run of 3ea7eaa made in an earlier session beside other runs on a machine 29-33 % slower on the same work (that report's conditions); it was not made again at this commit, and the keys mode's figure at c557e36 is not measured. The characteriser at c557e36 runs a logic cell at RELTOL 2e-5 and its near-zero energies again (README, 'Energies near zero, run again'): lib's ngspice CPU 3612 s here against 3984 s at 3ea7eaa on the slower machine, not a comparison at one time.
+**Conditions of the runs.** Run A (keys reused, 78971d9) ran alone on cores 0,1 from 17:35 to 18:08 UTC, after run B (every cell, c557e36) alone on cores 0,1 from 16:32 to 17:30 UTC; nothing else ran on any core during either. The characteriser at c557e36 runs a logic cell at RELTOL 2e-5 and its near-zero energies again (README, 'Energies near zero, run again'): lib's ngspice CPU 3612 s here against 3984 s at 3ea7eaa on a machine 29-33 % slower, not a comparison at one time.
 
 ## Run A: keys reused (UDVOLT_LIB_KEYS unset)
 
-`taskset -c 2,3 bash .ci/run` in a clone of 3ea7eaaf6d50 (/work/main/build/bench/ci/clean/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 1988 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/clean/udvolt/build/ci; 2 cores allowed; the environment that changes the work: none.
+`taskset -c 0,1 bash .ci/run` in a clone of 78971d9a456d (/work/main/build/bench/ci/keys/udvolt; HOME an empty folder, UDVOLT_* unset but what is shown): .ci/run 1942 s wall, venv install included, exit status 0. Recorded in /work/main/build/bench/ci/keys/udvolt/build/ci; 2 cores allowed; the environment that changes the work: none.
 
 | step | exit | wall s | CPU s | CPU / wall | cores | the work behind it |
 |---|---|---|---|---|---|---|
-| cells | 0 | 57 | 91 | 1.60 | 2 | 47 cells; magic 47 runs, 20 s (19 CPU s) |
-| drc | 0 | 270 | 485 | 1.80 | 2 | 47 cells; klayout 1 run, 71 s (91 CPU s); magic 56 runs, 395 s (393 CPU s) |
-| lvs | 0 | 21 | 41 | 1.97 | 2 | 47 cells; magic 93 runs, 39 s (39 CPU s); netgen 43 runs, 1 s (1 CPU s) |
-| sim | 0 | 48 | 90 | 1.90 | 2 | 47 cells; ngspice 260 decks, 64 CPU s, 458223 time points; magic 40 runs, 17 s (15 CPU s) |
-| shifter-accept | 0 | 413 | 800 | 1.94 | 2 | 9 shifters; ngspice 149 decks, 739 CPU s, 2865136 time points; magic 14 runs, 5 s (5 CPU s) |
-| lib | 0 | 164 | 282 | 1.72 | 2 | 41 Liberty cells x 3 corners; simulated here: 3 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (9 decks, 8 CPU s), 3 of 15 shifter cell-corners (6 decks, 228 CPU s); ngspice 15 decks, 236 CPU s, 803379 time points; magic 41 runs, 23 s (20 CPU s) |
-| libcheck | 0 | 545 | 1084 | 1.99 | 2 | ngspice 323 decks, 977 CPU s, 559954 time points |
-| pytest | 0 | 450 | 891 | 1.98 | 2 | 1775 tests (1775 passed); ngspice 174 decks, 232 CPU s, 2950718 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 139 s (127 CPU s); magic 132 runs, 106 s (88 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 90 s (94 CPU s); python3 3 runs, 1 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
+| cells | 0 | 63 | 105 | 1.67 | 2 | 47 cells; magic 47 runs, 27 s (26 CPU s) |
+| drc | 0 | 281 | 508 | 1.81 | 2 | 47 cells; klayout 1 run, 72 s (91 CPU s); magic 56 runs, 417 s (417 CPU s) |
+| lvs | 0 | 23 | 44 | 1.95 | 2 | 47 cells; magic 93 runs, 43 s (42 CPU s); netgen 43 runs, 1 s (1 CPU s) |
+| sim | 0 | 55 | 107 | 1.92 | 2 | 47 cells; ngspice 260 decks, 73 CPU s, 458223 time points; magic 40 runs, 20 s (18 CPU s) |
+| shifter-accept | 0 | 358 | 694 | 1.94 | 2 | 9 shifters; ngspice 149 decks, 636 CPU s, 2865136 time points; magic 14 runs, 6 s (6 CPU s) |
+| lib | 0 | 118 | 200 | 1.69 | 2 | 41 Liberty cells x 3 corners; simulated here: 3 of 108 other cell-corners (logic, isolation, tie; tap and fill have no deck) (12 decks, 9 CPU s), 3 of 15 shifter cell-corners (6 decks, 156 CPU s); ngspice 18 decks, 165 CPU s, 940650 time points; magic 41 runs, 19 s (17 CPU s) |
+| libcheck | 0 | 480 | 955 | 1.99 | 2 | ngspice 323 decks, 861 CPU s, 559954 time points |
+| pytest | 0 | 539 | 1059 | 1.97 | 2 | 1814 tests (1814 passed); ngspice 197 decks, 301 CPU s, 3617548 time points (1 of the decks printed none: missing, not counted); klayout 30 runs, 149 s (131 CPU s); magic 132 runs, 121 s (94 CPU s); netgen 34 runs, 3 s (2 CPU s); openroad 12 runs, 68 s (79 CPU s); python3 3 runs, 2 s (1 CPU s); sleep 1 run, 0 s (0 CPU s); sta 3 runs, 0 s (0 CPU s) |
 
-Steps together: **1968 s wall (32.8 min)**, 3763 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
+Steps together: **1917 s wall (31.9 min)**, 3672 CPU s; the specification, [ci] max_minutes_on_2_cores: 60 min; the CI service's hard limit 120 min.
 
 Heaviest 15 tests (seconds from pytest.xml: setup, call and teardown):
 
 | test | s | outcome |
 |---|---|---|
-| tests.test_block::test_block_routes_and_signs_off | 79.5 | passed |
-| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 55.7 | passed |
-| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 32.2 | passed |
-| tests.test_pin_access::test_openroad_agrees | 28.0 | passed |
-| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 20.2 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 19.2 | passed |
-| tests.test_libresim::test_correct_library_passes | 17.9 | passed |
-| tests.test_sweep_mc::test_reduced_mc | 17.9 | passed |
-| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 17.8 | passed |
-| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 16.5 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_2] | 15.7 | passed |
-| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 14.6 | passed |
-| tests.test_sweep_mc::test_reduced_sweep | 14.4 | passed |
-| tests.test_verify::test_narrowed_spacing_flagged_by_both_decks[met1] | 14.1 | passed |
-| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 13.4 | passed |
+| tests.test_fanout::test_split_buffer_on_x_makes_its_fanout_burn[tt] | 72.2 | passed |
+| tests.test_block::test_block_routes_and_signs_off | 64.7 | passed |
+| tests.test_engine::test_lib_on_an_existing_cluster_matches_the_embedded_one | 48.5 | passed |
+| tests.test_engine::test_a_worker_killed_mid_run_loses_nothing | 29.4 | passed |
+| tests.test_libresim::test_correct_library_passes | 28.6 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_lsdcvs_en_1] | 24.5 | passed |
+| tests.test_synth::test_limit_at_a_cells_need[at_need-udvolt_lsdcvs_en_1-placements] | 22.2 | passed |
+| tests.test_pin_access::test_openroad_agrees | 21.9 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_dfxtp_1] | 20.9 | passed |
+| tests.test_sweep_mc::test_reduced_sweep | 18.3 | passed |
+| tests.test_newuser_cells::test_drc_clean_between_taps_both_decks | 18.2 | passed |
+| tests.test_synth::test_laygo2_and_gdstk_paths_draw_the_same[udvolt_lsdcvs_en_1] | 18.1 | passed |
+| tests.test_sweep_mc::test_reduced_mc | 17.4 | passed |
+| tests.test_synth::test_signal_pins_offer_two_access_points[udvolt_dfxtp_1] | 17.0 | passed |
+| tests.test_sweep_mc::test_converts_up_to_vddh[1.2] | 16.6 | passed |
 
-Heaviest 15 ngspice decks (of 921; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
+Heaviest 15 ngspice decks (of 947; time points: the `No. of Data Rows` ngspice printed, summed over the deck's analyses):
 
 | step | deck | wall s | CPU s | time points |
 |---|---|---|---|---|
-| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/max0) | 93.0 | 87.9 | 28107 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 92.1 | 88.2 | 28118 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/max0) | 89.2 | 83.4 | 28070 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 88.9 | 82.1 | 28211 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/min0) | 88.5 | 80.7 | 28233 |
-| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/1/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 82.9 | 78.4 | 172664 |
-| lib | udvolt_lsdcvs_1 ss_100C_1v60 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ss_100C_1v60/tables) | 70.7 | 65.2 | 155460 |
-| lib | udvolt_lsdcvs_1 tt_025C_1v80 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/tt_025C_1v80/tables) | 62.0 | 61.7 | 164251 |
-| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/min0) | 55.0 | 52.5 | 28199 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/max0) | 35.8 | 32.0 | 8999 |
-| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/min0) | 33.9 | 32.0 | 9052 |
-| shifter-accept | udvolt_lsdcvs_4 tt fan-out (work/shifter/fanout/udvolt_lsdcvs_4-tt-400mV-fo4-51.84fF/fine) | 26.6 | 24.5 | 60624 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/max0) | 23.9 | 23.5 | 8937 |
-| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/min0) | 23.7 | 23.3 | 9059 |
-| shifter-accept | udvolt_lsdcvs_2 tt fan-out (work/shifter/fanout/udvolt_lsdcvs_2-tt-400mV-fo4-51.84fF/fine) | 23.1 | 21.9 | 60745 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/max0) | 74.1 | 71.0 | 28118 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/max0) | 67.3 | 61.6 | 28107 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/min0) | 59.9 | 57.3 | 28233 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ss_100C_1v60 min (work/libresim/udvolt_lsdcvs_en_1/ss_100C_1v60/min0) | 56.3 | 52.6 | 28211 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ss_100C_1v60 max (work/libresim/udvolt_lsdcvs_en_2/ss_100C_1v60/max0) | 56.2 | 54.3 | 28070 |
+| libcheck | libresim udvolt_lsdcvs_en_1 tt_025C_1v80 min (work/libresim/udvolt_lsdcvs_en_1/tt_025C_1v80/min0) | 55.6 | 54.1 | 28199 |
+| lib | udvolt_lsdcvs_1 ff_n40C_1v95 tables (work/engine/local/0/lib/udvolt_lsdcvs_1/ff_n40C_1v95/tables) | 50.6 | 48.7 | 172875 |
+| lib | udvolt_lsdcvs_1 tt_025C_1v80 tables (work/engine/local/1/lib/udvolt_lsdcvs_1/tt_025C_1v80/tables) | 47.1 | 47.0 | 164364 |
+| lib | udvolt_lsdcvs_1 ss_100C_1v60 tables (work/engine/local/1/lib/udvolt_lsdcvs_1/ss_100C_1v60/tables) | 46.4 | 43.1 | 155780 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/max0) | 36.1 | 33.2 | 8999 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 max (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/max0) | 26.5 | 25.6 | 8937 |
+| libcheck | libresim udvolt_lsdcvs_en_2 tt_025C_1v80 max (work/libresim/udvolt_lsdcvs_en_2/tt_025C_1v80/max0) | 26.2 | 23.0 | 8883 |
+| shifter-accept | udvolt_lsdcvs_en_2 sf_m25 fan-out (work/shifter/fanout/udvolt_lsdcvs_en_2-sf_m25-400mV-fo4-51.84fF/fine) | 24.0 | 23.2 | 60740 |
+| libcheck | libresim udvolt_lsdcvs_en_1 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_1/ff_n40C_1v95/min0) | 23.4 | 21.1 | 9052 |
+| libcheck | libresim udvolt_lsdcvs_en_2 ff_n40C_1v95 min (work/libresim/udvolt_lsdcvs_en_2/ff_n40C_1v95/min0) | 23.2 | 23.1 | 9059 |
 
 Not in the ledger (their seconds are in their step's, not in its work column): KLayout's PNG renders (udvolt.write.png, cells), OpenSTA (udvolt.verify.sta, libcheck), iverilog (udvolt.characterise.verilog_truth) and the ngspice runs tests start themselves (tests/test_models.py, test_sequential_resim.py, test_verify.py).
 
@@ -78,21 +78,21 @@ The catalogue (the specification, [catalogue]): 69 cells (this run: 47), 65 of t
 
 | step | unit | units in run | s per unit | catalogue units, 3 corners | s | catalogue units, 8 corners | s |
 |---|---|---|---|---|---|---|---|
-| cells | cell | 47 | 1.21 | 69 | 83 | 69 | 83 |
-| drc | cell | 47 | 5.74 | 69 | 396 | 69 | 396 |
-| lvs | cell | 47 | 0.44 | 69 | 30 | 69 | 30 |
-| sim | cell | 47 | 1.01 | 69 | 70 | 69 | 70 |
-| shifter-accept | shifter benched | 9 | 45.92 | 16 | 735 | 16 | 735 |
-| lib | logic cell-corner | 108 | 0.04 | 159 | 7 | 424 | 19 |
-| lib | shifter cell-corner | 15 | 8.85 | 36 | 318 | 96 | 849 |
-| lib | Liberty cell | 41 | 0.66 | 65 | 43 | 65 | 43 |
-| libcheck | Liberty cell-corner | 123 | 4.43 | 195 | 864 | 520 | 2305 |
-| pytest | cell | 47 | 1.97 | 69 | 136 | 69 | 136 |
-| pytest | fixed | 1 | 357.35 | 1 | 357 | 1 | 357 |
+| cells | cell | 47 | 1.34 | 69 | 93 | 69 | 93 |
+| drc | cell | 47 | 5.97 | 69 | 412 | 69 | 412 |
+| lvs | cell | 47 | 0.48 | 69 | 33 | 69 | 33 |
+| sim | cell | 47 | 1.18 | 69 | 81 | 69 | 81 |
+| shifter-accept | shifter benched | 9 | 39.73 | 16 | 636 | 16 | 636 |
+| lib | logic cell-corner | 108 | 0.05 | 159 | 8 | 424 | 21 |
+| lib | shifter cell-corner | 15 | 6.14 | 36 | 221 | 96 | 589 |
+| lib | Liberty cell | 41 | 0.50 | 65 | 33 | 65 | 33 |
+| libcheck | Liberty cell-corner | 123 | 3.90 | 195 | 761 | 520 | 2029 |
+| pytest | cell | 47 | 2.49 | 69 | 172 | 69 | 172 |
+| pytest | fixed | 1 | 421.85 | 1 | 422 | 1 | 422 |
 
-- catalogue cells at 3 corners: **3040 s (51 min)** for the steps; by step cells 1.4 min, drc 6.6 min, lvs 0.5 min, sim 1.2 min, shifter-accept 12.2 min, lib 6.1 min, libcheck 14.4 min, pytest 8.2 min. Past 60 min: not passed; no step alone. Past 120 min: not passed; no step alone.
+- catalogue cells at 3 corners: **2872 s (48 min)** for the steps; by step cells 1.5 min, drc 6.9 min, lvs 0.6 min, sim 1.4 min, shifter-accept 10.6 min, lib 4.4 min, libcheck 12.7 min, pytest 9.9 min. Past 60 min: not passed; no step alone. Past 120 min: not passed; no step alone.
 
-- catalogue cells at 8 corners: **5024 s (84 min)** for the steps; by step cells 1.4 min, drc 6.6 min, lvs 0.5 min, sim 1.2 min, shifter-accept 12.2 min, lib 15.2 min, libcheck 38.4 min, pytest 8.2 min. Past 60 min: during libcheck (the steps before it and libcheck together); no step alone. Past 120 min: not passed; no step alone.
+- catalogue cells at 8 corners: **4522 s (75 min)** for the steps; by step cells 1.5 min, drc 6.9 min, lvs 0.6 min, sim 1.4 min, shifter-accept 10.6 min, lib 10.7 min, libcheck 33.8 min, pytest 9.9 min. Past 60 min: during libcheck (the steps before it and libcheck together); no step alone. Past 120 min: not passed; no step alone.
 
 ### Liberty: ngspice CPU per cell-corner
 
